@@ -1,0 +1,135 @@
+import numpy as np
+
+from waveform import MeasurementError, crossings
+
+
+def _waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly")
+    return time, value
+
+
+def full_swing_edges(time, value, level, margin):
+    """rising crossings of level by a signal that swings past level +- margin on both sides
+
+    A crossing counts only when the signal was below level - margin before it and reaches
+    level + margin before it next falls through level, so a runt or a ripple near the level
+    gives no edge.
+    """
+    time, value = _waveform(time, value)
+    if margin <= 0:
+        raise MeasurementError("margin must be positive")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    low = value < level - margin
+    high = value > level + margin
+    edges = []
+    for rise in rises:
+        before = falls[falls < rise]
+        start = before[-1] if before.size else time[0]
+        after = falls[falls > rise]
+        stop = after[0] if after.size else time[-1]
+        dipped = np.any(low & (time >= start) & (time <= rise))
+        reached = np.any(high & (time >= rise) & (time <= stop))
+        if dipped and reached:
+            edges.append(rise)
+    return np.array(edges)
+
+
+def divides_by_two(clock_edges, output_edges, start, stop, tolerance=0.25):
+    """True when the output has one rising edge for every two clock edges in [start, stop]
+
+    Every output interval in the window must lie within 2 +- tolerance clock periods, and the
+    window must hold at least three output edges.
+    """
+    clock = np.asarray(clock_edges, dtype=float)
+    output = np.asarray(output_edges, dtype=float)
+    if not stop > start:
+        raise MeasurementError("the window must have stop after start")
+    clock = clock[(clock >= start) & (clock <= stop)]
+    if clock.size < 7:
+        raise MeasurementError(f"only {clock.size} clock edges in the window, 7 or more are needed")
+    period = np.mean(np.diff(clock))
+    output = output[(output >= start) & (output <= stop)]
+    if output.size < 3:
+        return False
+    intervals = np.diff(output) / period
+    if np.any(np.abs(intervals - 2.0) > tolerance):
+        return False
+    expected = (stop - start) / (2.0 * period)
+    return abs(output.size - expected) <= 1.0
+
+
+def phase_after(early_edges, late_edges, period):
+    """mean phase in degrees, 0 to 360, of each late edge after the nearest early edge before it"""
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    early = np.asarray(early_edges, dtype=float)
+    late = np.asarray(late_edges, dtype=float)
+    if early.size == 0 or late.size == 0:
+        raise MeasurementError("an edge list is empty")
+    index = np.searchsorted(early, late, side="right") - 1
+    keep = index >= 0
+    if not np.any(keep):
+        raise MeasurementError("no late edge follows an early edge")
+    offsets = late[keep] - early[index[keep]]
+    angles = 2.0 * np.pi * offsets / period
+
+    # circular mean, so phases near 0 and 360 do not average to 180
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return float(np.degrees(mean) % 360.0)
+
+
+def quadrature_error(phase_deg):
+    """distance in degrees of a phase from 90"""
+    phase = float(phase_deg)
+    if not np.isfinite(phase):
+        raise MeasurementError("phase is not finite")
+    return abs(phase - 90.0)
+
+
+def worst(values):
+    """largest value and its index, refusing an empty or non-finite list"""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError("no values to take the worst of")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a value is not finite")
+    index = int(np.argmax(values))
+    return float(values[index]), index
+
+
+def skew_sigma_ps(phases_deg, output_hz):
+    """sample standard deviation in ps of the departure of each phase from 90 degrees"""
+    phases = np.asarray(phases_deg, dtype=float)
+    if phases.size < 2:
+        raise MeasurementError("two phases or more are needed for a spread")
+    if not np.all(np.isfinite(phases)):
+        raise MeasurementError("a phase is not finite")
+    if not output_hz > 0:
+        raise MeasurementError("output frequency must be positive")
+    skew = (phases - 90.0) / 360.0 / output_hz
+    return float(np.std(skew, ddof=1) * 1e12)
+
+
+def search_edge(passes, good, bad, resolution):
+    """bisect between a passing frequency and a failing one, return the last that passes
+
+    good must pass and bad must fail, which the caller checks first. bad may lie on either
+    side of good.
+    """
+    if not resolution > 0:
+        raise MeasurementError("resolution must be positive")
+    while abs(bad - good) > resolution:
+        middle = 0.5 * (good + bad)
+        if passes(middle):
+            good = middle
+        else:
+            bad = middle
+    return good

@@ -1,0 +1,86 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sym/nmos_lvt.sym} 0 0 0 0 {name=M1 l=40n nfin=2}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBL}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {diode for ibl, tail reference} -40 50 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 200 0 0 0 {name=M2 l=40n nfin=12}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=TAIL}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IBL}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=SW}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
+T {6x ibl, 36 ua tail for the pair} 160 50 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 400 0 0 0 {name=M3 l=20n nfin=12}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=SW}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
+T {enable switch, wide for a 10 mv drop} 360 50 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 600 0 0 0 {name=M4 l=30n nfin=16}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=D1}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=FB}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
+T {pair in weak inversion for gm} 560 50 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 800 0 0 0 {name=M5 l=30n nfin=16}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=GATE}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=VBG}
+C {lab_pin.sym} 820 30 0 0 {name=l19 lab=TAIL}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
+T {pair in weak inversion for gm} 760 50 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 0 200 0 0 {name=M6 l=30n nfin=8}
+C {lab_pin.sym} 20 170 0 0 {name=l21 lab=D1}
+C {lab_pin.sym} -20 200 0 0 {name=l22 lab=D1}
+C {lab_pin.sym} 20 230 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 20 200 0 0 {name=l24 lab=VDD}
+T {mirror diode, weak inversion for headroom} -40 250 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 200 200 0 0 {name=M7 l=30n nfin=8}
+C {lab_pin.sym} 220 170 0 0 {name=l25 lab=GATE}
+C {lab_pin.sym} 180 200 0 0 {name=l26 lab=D1}
+C {lab_pin.sym} 220 230 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 220 200 0 0 {name=l28 lab=VDD}
+T {mirror output, stays saturated with the gate high} 160 250 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 400 200 0 0 {name=M8 l=20n nfin=2}
+C {lab_pin.sym} 420 170 0 0 {name=l29 lab=GATE}
+C {lab_pin.sym} 380 200 0 0 {name=l30 lab=EN}
+C {lab_pin.sym} 420 230 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 420 200 0 0 {name=l32 lab=VDD}
+T {holds the pass gate at vdd when off} 360 250 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 600 200 0 0 {name=M9 l=20n nfin=2000}
+C {lab_pin.sym} 620 170 0 0 {name=l33 lab=VRING}
+C {lab_pin.sym} 580 200 0 0 {name=l34 lab=GATE}
+C {lab_pin.sym} 620 230 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 620 200 0 0 {name=l36 lab=VDD}
+T {pass, 5 ma at 115 mv dropout at ss_hot} 560 250 0 0 0.2 0.2 {}
+C {res.sym} 0 500 0 0 {name=R1 value="\{20k*rscale\}" m=1}
+C {lab_pin.sym} 0 470 0 0 {name=l37 lab=VRING}
+C {lab_pin.sym} 0 530 0 0 {name=l38 lab=FB}
+T {divider top, 0.55 v to 0.45 v} -40 550 0 0 0.2 0.2 {}
+C {res.sym} 200 500 0 0 {name=R2 value="\{90k*rscale\}" m=1}
+C {lab_pin.sym} 200 470 0 0 {name=l39 lab=FB}
+C {lab_pin.sym} 200 530 0 0 {name=l40 lab=VSS}
+T {divider bottom, 5 ua with r1} 160 550 0 0 0.2 0.2 {}
+C {capa.sym} 400 500 0 0 {name=C1 value="\{50p*cscale\}" m=1}
+C {lab_pin.sym} 400 470 0 0 {name=l41 lab=VRING}
+C {lab_pin.sym} 400 530 0 0 {name=l42 lab=VSS}
+T {decoupling, output pole above the loop crossover} 360 550 0 0 0.2 0.2 {}
+C {capa.sym} 600 500 0 0 {name=C2 value="\{20f*cscale\}" m=1}
+C {lab_pin.sym} 600 470 0 0 {name=l43 lab=VRING}
+C {lab_pin.sym} 600 530 0 0 {name=l44 lab=FB}
+T {lead across r1 for phase margin} 560 550 0 0 0.2 0.2 {}
+C {capa.sym} 800 500 0 0 {name=C3 value="\{5f*cscale\}" m=1}
+C {lab_pin.sym} 800 470 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 800 530 0 0 {name=l46 lab=FB}
+T {supply feedforward, see doc/regulator.md} 760 550 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -60 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -20 0 0 {name=p3 lab=VBG}
+C {ipin.sym} -300 20 0 0 {name=p4 lab=EN}
+C {ipin.sym} -300 60 0 0 {name=p5 lab=IBL}
+C {opin.sym} -300 100 0 0 {name=p6 lab=VRING}

@@ -1,0 +1,39 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop_measure  # noqa: E402
+import ngspice  # noqa: E402
+import waveform  # noqa: E402
+
+
+def main(folder, output):
+    data = ngspice.read_table(Path(folder) / "loop.txt")
+    t = data["time"]
+    vdd = float(np.median(data["v(ref)"].max()))
+    ref = waveform.crossings(t, data["v(ref)"], vdd / 2)
+    div = waveform.crossings(t, data["v(div)"], vdd / 2)
+    times, offsets = loop_measure.phase_offsets(ref, div)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=90)
+    top.plot(t * 1e9, data["v(vctrl)"] * 1e3, lw=0.8)
+    top.set_ylabel("VCTRL (mV)")
+    bottom.plot(times * 1e9, offsets * 1e12, ".-", ms=3, lw=0.8)
+    bottom.axhline(0, color="grey", lw=0.5)
+    bottom.set_ylabel("DIV - REF (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title("closed loop at tt, transistors (loop bench)")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    main(sys.argv[1], sys.argv[2])

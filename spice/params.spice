@@ -1,0 +1,2 @@
+.param mm=0
+.param cwire=0.15f

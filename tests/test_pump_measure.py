@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from pump_measure import (harmonic_amplitude, kvco, largest_gain, needed_bands, period_difference,
+                          pulse_widths, ring_frequency, spur_dbc, window, worst_mismatch_pct)
+from waveform import MeasurementError
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+TIME = np.arange(0.0, 6 * PERIOD, 1e-12)
+
+
+def decaying_ripple(time, step, tau):
+    """a kick of step at each reference edge that relaxes with tau"""
+    return step * np.exp(-np.mod(time - 0.25e-12, PERIOD) / tau)
+
+
+# harmonic amplitude
+def test_harmonic_amplitude_of_a_sine_with_drift_and_second_harmonic():
+    value = (0.32 + 2e-3 * np.sin(2 * np.pi * F_REF * TIME + 0.4)
+             + 1e-3 * np.cos(4 * np.pi * F_REF * TIME) + 5e3 * TIME)
+    assert harmonic_amplitude(TIME, value, F_REF, PERIOD, 4) == pytest.approx(2e-3, rel=1e-3)
+    assert harmonic_amplitude(TIME, value, F_REF, PERIOD, 4, harmonic=2) == pytest.approx(1e-3, rel=2e-2)
+
+
+def test_harmonic_amplitude_of_a_decaying_kick_matches_its_fourier_series():
+    step, tau = 3e-3, 1.5e-9
+    omega = 2 * np.pi * F_REF
+    expected = abs(2 * step / PERIOD * (1 - np.exp(-PERIOD / tau)) / (1 / tau + 1j * omega))
+    value = decaying_ripple(TIME, step, tau)
+    found = harmonic_amplitude(TIME, value, F_REF, 2 * PERIOD, 3, detrend=False)
+    assert found == pytest.approx(expected, rel=1e-2)
+
+
+def test_harmonic_amplitude_window_outside_the_run_fails():
+    value = np.sin(2 * np.pi * F_REF * TIME)
+    with pytest.raises(MeasurementError, match="outside the run"):
+        harmonic_amplitude(TIME, value, F_REF, 4 * PERIOD, 3)
+
+
+def test_harmonic_amplitude_rejects_garbled_waveforms():
+    value = np.sin(2 * np.pi * F_REF * TIME)
+    value[100] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        harmonic_amplitude(TIME, value, F_REF, PERIOD, 2)
+    with pytest.raises(MeasurementError, match="equal"):
+        harmonic_amplitude(TIME, value[:-1], F_REF, PERIOD, 2)
+    with pytest.raises(MeasurementError, match="whole count"):
+        window(TIME, np.zeros_like(TIME), 0.0, PERIOD, 1.5)
+
+
+# periodicity
+def test_period_difference_is_small_when_periodic_and_large_when_growing():
+    value = decaying_ripple(TIME, 2e-3, 1e-9)
+    assert period_difference(TIME, value, PERIOD, PERIOD, 4) < 0.03
+    growing = value * (1 + TIME / PERIOD)
+    assert period_difference(TIME, growing, PERIOD, PERIOD, 4) == pytest.approx(0.25, rel=0.1)
+
+
+# spur
+def test_spur_from_gain_and_amplitude():
+    assert spur_dbc(2e9, 1e-3, F_REF) == pytest.approx(20 * np.log10(4e-3), abs=1e-6)
+    assert spur_dbc(2e9, 1e-3, F_REF) == pytest.approx(-47.96, abs=0.01)
+    assert spur_dbc(2e9, 2e-3, F_REF) - spur_dbc(2e9, 1e-3, F_REF) == pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_rejects_a_zero_amplitude():
+    with pytest.raises(MeasurementError, match="positive"):
+        spur_dbc(2e9, 0.0, F_REF)
+
+
+# up and down mismatch
+def test_worst_mismatch_in_both_orders_and_only_inside_the_range():
+    vctrl = np.array([0.10, 0.15, 0.30, 0.50])
+    up = np.array([150e-6, 100e-6, 100e-6, 100e-6])
+    down = np.array([-100e-6, -95e-6, -100e-6, -103e-6])
+    expected = 100 * 5 / 97.5
+    assert worst_mismatch_pct(vctrl, up, down, 0.15, 0.50) == pytest.approx(expected, rel=1e-9)
+    assert worst_mismatch_pct(vctrl[::-1], up[::-1], down[::-1], 0.15, 0.50) == pytest.approx(expected, rel=1e-9)
+    swapped = np.array([-100e-6, -103e-6, -100e-6, -95e-6])
+    assert worst_mismatch_pct(vctrl, up, swapped, 0.15, 0.50) == pytest.approx(expected, rel=1e-9)
+
+
+def test_worst_mismatch_needs_both_ends_and_good_numbers():
+    vctrl = np.array([0.20, 0.30, 0.40])
+    current = np.full(3, 100e-6)
+    with pytest.raises(MeasurementError, match="both ends"):
+        worst_mismatch_pct(vctrl, current, current, 0.15, 0.50)
+    with pytest.raises(MeasurementError, match="equal"):
+        worst_mismatch_pct(vctrl, current[:2], current, 0.2, 0.4)
+    broken = current.copy()
+    broken[1] = np.inf
+    with pytest.raises(MeasurementError, match="not finite"):
+        worst_mismatch_pct(vctrl, broken, current, 0.2, 0.4)
+
+
+# pulse width
+def test_pulse_widths_measure_the_high_pulse_not_the_gap():
+    value = np.where(np.mod(TIME - 1e-9, PERIOD) < 40e-12, 0.7, 0.0)
+    widths = pulse_widths(TIME, value, 0.35)
+    assert widths.size == 6
+    assert widths == pytest.approx(np.full(6, 40e-12), abs=1.5e-12)
+    inverted = 0.7 - value
+    assert np.all(pulse_widths(TIME, inverted, 0.35) > 3e-9)
+
+
+def test_pulse_widths_inside_a_window():
+    value = np.where(np.mod(TIME - 1e-9, PERIOD) < 40e-12, 0.7, 0.0)
+    assert pulse_widths(TIME, value, 0.35, start=4e-9, stop=13.5e-9).size == 3
+
+
+# ring gain and bands
+def test_ring_frequency_from_both_differential_edges():
+    time = np.arange(0.0, 2e-9, 0.5e-12)
+    plus = 0.275 + 0.27 * np.sin(2 * np.pi * 3.5e9 * time)
+    minus = 0.55 - plus
+    assert ring_frequency(time, plus, minus, 0.3e-9) == pytest.approx(3.5e9, rel=1e-3)
+    with pytest.raises(MeasurementError, match="did not run"):
+        ring_frequency(time, np.full_like(time, 0.3), np.full_like(time, 0.25), 0.3e-9)
+
+
+def test_kvco_sign_and_size():
+    gains = kvco([3.0e9, 3.4e9], [3.1e9, 3.52e9], 0.30, 0.35)
+    assert gains == pytest.approx([2.0e9, 2.4e9], rel=1e-9)
+    with pytest.raises(MeasurementError, match="above"):
+        kvco([3.0e9], [3.1e9], 0.35, 0.30)
+
+
+def test_needed_bands_bracket_the_carriers_in_any_order():
+    frequency = np.array([2.4e9, 2.8e9, 3.1e9, 3.5e9, 3.9e9, 4.3e9, 4.7e9])
+    needed, bracketed = needed_bands(frequency, 3.0e9, 4.0e9)
+    assert list(needed) == [1, 2, 3, 4, 5] and bracketed
+    shuffled = frequency[[6, 0, 3, 1, 5, 2, 4]]
+    needed, bracketed = needed_bands(shuffled, 3.0e9, 4.0e9)
+    assert sorted(shuffled[needed]) == list(frequency[1:6]) and bracketed
+
+
+def test_needed_bands_short_of_the_carriers_take_the_nearest():
+    frequency = np.array([1.7e9, 2.2e9, 2.7e9, 3.2e9])
+    needed, bracketed = needed_bands(frequency, 3.0e9, 4.0e9)
+    assert list(needed) == [2, 3] and not bracketed
+    needed, bracketed = needed_bands(frequency, 3.5e9, 4.0e9)
+    assert list(needed) == [3] and not bracketed
+    with pytest.raises(MeasurementError, match="not finite"):
+        needed_bands(np.array([3.0e9, np.nan]), 3.0e9, 4.0e9)
+
+
+def test_largest_gain_over_the_needed_bands_in_both_orders():
+    frequency = np.array([2.0e9, 2.9e9, 3.4e9, 4.1e9, 4.9e9])
+    gains = np.array([9.0e9, 1.5e9, 2.3e9, 2.1e9, 9.0e9])
+    assert largest_gain(gains, frequency, 3.0e9, 4.0e9)[0] == pytest.approx(2.3e9)
+    assert largest_gain(gains[::-1], frequency[::-1], 3.0e9, 4.0e9)[0] == pytest.approx(2.3e9)
+    with pytest.raises(MeasurementError, match="one gain"):
+        largest_gain(gains[:-1], frequency, 3.0e9, 4.0e9)
+
+
+def test_largest_gain_interpolates_at_the_top_carrier_not_the_band_beyond():
+    frequency = np.array([2.9e9, 3.5e9, 4.5e9])
+    gains = np.array([1.5e9, 1.8e9, 2.8e9])
+    gain, inside, bracketed = largest_gain(gains, frequency, 3.0e9, 4.0e9)
+    assert gain == pytest.approx(2.3e9) and list(inside) == [1] and bracketed
+    assert largest_gain(gains[::-1], frequency[::-1], 3.0e9, 4.0e9)[0] == pytest.approx(2.3e9)
+    short = largest_gain(gains[:2], frequency[:2], 3.0e9, 4.0e9)
+    assert short[0] == pytest.approx(1.8e9) and not short[2]

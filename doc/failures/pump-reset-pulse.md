@@ -1,0 +1,14 @@
+# Detector: reset pulse too long at ss_hot
+
+## Symptom
+With a reset chain of a NAND and three 1-fin inverters, the UP pulse in lock was 47 ps at tt,
+34 ps at ff_cold and 66 ps at ss_hot, over the 60 ps bound.
+
+## Cause
+The pulse is a sum of gate delays, so it spreads by a factor of about 1.95 from ff_cold to ss_hot.
+The 30 to 60 ps window allows a factor of 2, which leaves the pulse only one centre.
+
+## Fix
+The chain inverters were raised to 2 fins, which speeds the last stage into the reset gates of both
+flip-flops. The pump bench now gives reset_pulse_ps of 31.1 at ff_cold and 58.6 at ss_hot, with
+41.8 at tt.

@@ -1,0 +1,174 @@
+# Bias, detector, pump and filter
+
+These four leaf cells turn the phase error between REF and DIV into the ring's control voltage
+VCTRL. All run on VDD (0.7 V ±5%). The figures below come from the schematic netlists
+(build/cells/*.spice, with wire loads) in the pump bench, benches/pump.py, run with
+`signoff sim signoff/aucqua.toml pump --corner NAME`.
+
+## Bias (cells/bias.sch)
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V rail |
+| VBG | in | bandgap voltage, 0.45 V, drives a gate only |
+| EN | in | high enables the block, low turns every current off |
+| ICP5..ICP0 | in | pump code, Icp = code × I_u, codes 8 to 63 |
+| PRE_SEL1, PRE_SEL0 | in | preset select, 0 VPRE_LO, 1 VPRE_MID, 2 and 3 VPRE_HI |
+| IBL | out | one unit current sourced from VDD into the regulator's input diode |
+| VBP, VBN | out | gate voltages of the pump's source and sink mirrors |
+| VPRE | out | buffered preset level for the filter |
+
+A beta multiplier (MB1 to MB4, RB, weak inversion, about 1.5 uA) biases the amplifier of the unit
+loop. Its start-up compares a weak four-device pull-up against eight copies of the core current and
+pulls the PMOS gates down while the core is off. EN low holds the core, the unit loop and the tail
+bias off.
+
+The unit current is not taken from the beta multiplier, because a beta multiplier follows
+temperature as well as the resistor, and the allowed range of 5 to 7.5 uA is only the ±20% of the
+resistor. The amplifier (MA1 to MA4) forces node T of a three-resistor string to VBG, so the string
+carries VBG over its total resistance and its taps are fixed ratios of VBG. The source MS and every
+copy of it are stacks of two 40 nm devices, which keeps the copies within about 2% of the string
+current although they work at different drain voltages. RX, from VDD to T, lowers the unit current
+by about 3% for each 35 mV of supply, which moves the slow corners (low supply, high resistance)
+up and the fast corners down, inside the range.
+
+The taps give VPRE_HI = VBG (0.45 V), VPRE_MID = 0.722 × VBG (0.325 V) and VPRE_LO = 0.444 × VBG
+(0.20 V). The difference VPRE_HI − VPRE_LO equals I_s·(RS1 + RS2), where I_s is the string current
+and RS1 and RS2 are of the filter's resistor type, so the trim's ratio of like resistors holds. Note
+that I_s and the pump's unit current differ by the RX share, which moves by ±3% with the supply. A
+transmission gate per level, decoded from PRE_SEL, feeds a follower with NMOS and PMOS input pairs
+(32-fin pairs, single-device tails of eight units each), which covers 0.2 to 0.45 V at 0.665 V
+and charges the filter.
+
+The pump reference is built at a quarter scale. Six binary-weighted copies of the unit (2 to 64
+fins, each a two-device stack with a series switch) sum code × I_u/4 into the stacked NMOS diode
+that sets VBN. A copy of that diode feeds the stacked PMOS diode that sets VBP. The pump's source
+is four times the PMOS diode. Its sink is deliberately larger (136 fins against 24) and is trimmed
+down by the replica loop.
+
+## Detector (cells/pfd.sch)
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V rail |
+| REF, DIV | in | reference and divided clock, rising edges compared |
+| UP, UPB | out | up pulse and its complement |
+| DN, DNB | out | down pulse and its complement |
+
+Each side is a true single-phase-clock flip-flop with its input tied high, after the TSPC
+flip-flop of *A High-Speed Programmable Frequency Divider for a Ka-Band Phase Locked Loop-Type
+Frequency Synthesizer in 90-nm CMOS* (Section 2.1). The first stage precharges node A while the
+clock is low, the second evaluates node B on the rising edge, and reset discharges A, which pulls B
+back up through P3. A NAND of both outputs drives RST through a chain of three 2-fin inverters,
+which sets the reset pulse and removes the dead zone. UP takes three inverters from node B and UPB
+two, so UPB leads UP by about one inverter delay at both edges. The same holds for DN and DNB.
+
+## Pump (cells/cp.sch)
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V rail |
+| UP, UPB, DN, DNB | in | steering signals from the detector |
+| VBP, VBN | in | mirror gates from the bias |
+| CP_EN | in | low turns both currents off |
+| VCTRL | inout | filter node |
+
+The UP source (two stacked devices of 128 fins at VBP) and the DN sink (two stacked devices of 136
+fins at VBN) run all the time. PMOS switches steer the UP current to VCTRL or to the dump node, and
+NMOS switches do the same for DN, so the sources never leave saturation and no charge is shared at
+an edge. A follower (amplifier B) holds the dump node at VCTRL.
+
+A stack of two devices is used for each mirror because a single ASAP7 device changes its current by
+about 13% from 0.15 to 0.50 V of drain voltage, even at long channel. To hold UP and DN within a few
+percent over the whole control range, a quarter-scale replica of one on-path (RPS, RPU, RNU, RNS)
+is compared with VCTRL by amplifier A, which drives MNI. MNI feeds current from VDD into the
+midpoint of the sink stack, taking it from the DN path, so the sink is deliberately oversized.
+Both amplifiers have NMOS and PMOS input pairs with summed outputs, since VCTRL spans 0.15 to
+0.50 V on a 0.665 V supply. Their tails are fractions of the pump reference. CP_EN low opens the
+mirror gates and pulls them to the rails, which also removes the amplifier tails.
+
+## Filter (cells/lpf.sch)
+
+| Port | Direction | Function |
+|---|---|---|
+| VSS | supply | ground |
+| VCTRL | inout | control node |
+| VPRE | in | preset level |
+| PRE_EN | in | high connects VCTRL and the C1 node to VPRE |
+
+R and C1 in series from VCTRL to VSS, with C2 on VCTRL. With
+f_c = Icp·R·Kvco/(2π·2N) = 16 MHz, the zero at f_c/4.5 and C1/C2 = 20 (pole at 4.67·f_c), the
+values follow from the ring's gain near VPRE_MID at 3.5 GHz.
+
+| Quantity | Value | Basis |
+|---|---|---|
+| Kvco | 1.7 GHz/V | ring at 3.5 GHz (between bands 21 and 26) near VPRE_MID, pump bench at tt |
+| N | 7 | 3.5 GHz |
+| Icp | 140 uA | code 24, pump bench at tt |
+| R | 5.9 kΩ × rscale | f_c = 16.0 MHz |
+| C1 | 7.6 pF × cscale | zero at 3.55 MHz |
+| C2 | 380 fF × cscale | C1/20, pole at 74.5 MHz (4.67·f_c) |
+
+The cell has no VDD pin, so the preset switches are NMOS only, with PRE_EN on their gates. At
+VPRE_HI they have only about 0.2 V of gate drive at the low supply, so the switch on the C1 node has
+192 fins and the one on VCTRL 32. A step from VPRE_LO to VPRE_HI crosses 90% about 60 ns after
+PRE_SEL changes at ss_cold (hand deck of bias and filter), limited mostly by the follower's slew
+current of eight units.
+
+## Pump bench
+
+The bench runs an operating-point sweep, a locked run and two short ring runs at the corner.
+
+1. An operating-point sweep with three bias blocks (one per preset, IBL into a copy of the
+   regulator's 2-fin input diode, VBG through 2 kΩ) and two pumps with VCTRL forced from 0.15 to
+   0.50 V, one with UP on alone and one with DN on alone. It gives I_u, the presets, the bias power
+   and the worst UP to DN mismatch.
+2. The locked run: bias, detector, pump and filter, with REF and DIV from 25 ps edges through
+   500 Ω, aligned and at 250 MHz, and the ring's three stages on VCTRL as its load. The filter is
+   preset to VPRE_MID for the first 0.5 ns, then six reference periods are simulated at a 1 ps
+   step. The last three whole periods give the amplitude A1 of the 250 MHz component of VCTRL,
+   after the drift between their first and last period means is removed. The run fails if the last
+   two periods differ by more than 10% rms, or if any reference edge in the window does not give
+   one pulse on each side.
+3. Two ring runs with seven bands (1, 6, 11, 16, 21, 26, 31), each ring with its divide-by-two and
+   load, at the mean locked VCTRL ± 25 mV. The gain used is the largest of the sampled bands that
+   lie inside 3.0 to 4.0 GHz at that level and of the gain interpolated in frequency at 3.0 and
+   4.0 GHz. Where the bands fall short of a carrier, the nearest band stands in and a note is
+   printed.
+
+The spur is spur_dbc = 20·log10(Kvco·A1/(2·f_ref)).
+
+The load ring on VCTRL is held still (cut open) because a running ring triples the run time. Its
+gate load is kept, and only its kickback at the ring frequency, far from the reference, is left
+out. REF and DIV are aligned, so any net charge per cycle shows as a drift, which is removed, and
+not as the small static phase offset that a closed loop would settle to. At tt the aligned run
+leaves about -1 fC a cycle (the DN side is slightly stronger while the switches change over), which
+a closed loop would cancel with about 7 ps of offset.
+
+## Results
+
+Schematic figures from the pump bench, `signoff sim signoff/aucqua.toml pump --corner NAME`, at
+code 24. The limit of the specification for spur_dbc is -35 dBc at every corner.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| spur_dbc (dBc) | -49.84 | -51.63 | -51.61 | -49.8 | -49.64 |
+| kvco_used_ghz_per_v (GHz/V) | 2.094 | 1.972 | 1.808 | 2.031 | 2.092 |
+| up_dn_mismatch_pct (%) | 0.5975 | 2.12 | 0.6502 | 1.948 | 0.3601 |
+| icp_ua (uA) | 139.9 | 116.8 | 117 | 177.2 | 171.8 |
+| reset_pulse_ps (ps) | 41.75 | 58.55 | 49.73 | 36.42 | 31.05 |
+| iu_ua (uA) | 5.97 | 5.189 | 5.102 | 7.289 | 7.239 |
+| vpre_lo (V) | 0.2051 | 0.2098 | 0.2041 | 0.2081 | 0.2037 |
+| vpre_mid (V) | 0.3249 | 0.3245 | 0.3244 | 0.3259 | 0.3251 |
+| vpre_hi (V) | 0.4456 | 0.4415 | 0.4446 | 0.4461 | 0.4471 |
+| bias_power_mw (mW) | 0.1232 | 0.1024 | 0.08788 | 0.1717 | 0.1589 |
+| bench CPU time (s) | 262 | 221 | 263 | 246 | 287 |
+
+I_u is the IBL output into the regulator's input diode. The pump current is 2.5% below
+24 × I_u at tt because the binary weights and the pump mirrors work at other drain voltages than
+the unit source. At ss_hot the UP source runs out of headroom near VCTRL = 0.50 V (Icp falls to
+about 86 uA there), but the replica loop keeps DN equal to it.
+
+The start-up was checked in a hand deck of the bias alone with EN rising at 10 ns. At ff_hot, IBL
+reaches 90% 36 ns after EN and VPRE reaches VPRE_MID 43 ns after EN. At ss_cold, started from zero
+bias, VPRE reaches VPRE_MID about 180 ns after EN. With EN low the IBL leakage is 14 nA at ff_hot.

@@ -1,0 +1,171 @@
+# Ring-rail regulator
+
+The ldo cell makes VRING, the 0.55 V rail of the ring, the divide-by-two and the TSPC divider, from
+the chip bandgap voltage VBG (0.45 V) and the shared 0.7 V supply. A PMOS pass device feeds VRING
+from VDD, and a five-transistor error amplifier compares VBG with VRING divided by a resistive
+divider. Every figure on this page comes from the schematic (build/cells/ldo.spice), never from a
+layout, and each table names the run that made it.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 0.7 V supply, 0.665 to 0.735 V over corners |
+| VSS | supply | ground |
+| VBG | input | bandgap reference, 0.45 V, entering through its source resistance (2 kohm in the bench) |
+| EN | input | VDD logic, high turns the regulator on |
+| IBL | input | bias current of about I_u (5 to 7.5 uA) sourced by the bias block from VDD into a diode-connected NMOS |
+| VRING | output | regulated ring rail, 0.55 V |
+
+## Circuit
+
+The input pair (M4, M5) compares the feedback node FB with VBG. FB drives the device on the
+mirror-diode side (M4), so a rise of VRING raises the pass gate and lowers the pass current. The
+tail (M2) mirrors IBL from the diode M1 with a gain of six. EN low opens the tail switch M3 and pulls
+the pass gate to VDD through M8, which turns the pass device off.
+
+The divider sets VRING = VBG (1 + R1/R2) = 0.45 V x 110/90 = 0.55 V. R1 and R2 are the same
+resistor type, so the ratio holds while rscale moves both by 20%.
+
+| Device | Size | Reason |
+|---|---|---|
+| M1 | NMOS, 2 fins, l = 40 nm | diode for IBL, reference of the tail mirror, long for matching |
+| M2 | NMOS, 12 fins, l = 40 nm | tail, six times IBL (36 uA at 6 uA, about 27 uA at its low drain voltage) |
+| M3 | NMOS, 12 fins, l = 20 nm | enable switch in the tail, wide for a drop of about 10 mV |
+| M4, M5 | NMOS, 16 fins, l = 30 nm | input pair in weak inversion, the most transconductance for the tail current |
+| M6, M7 | PMOS, 8 fins, l = 30 nm | mirror load in weak inversion, so M7 stays saturated with the pass gate high at light load |
+| M8 | PMOS, 2 fins, l = 20 nm | holds the pass gate at VDD while EN is low |
+| M9 | PMOS, 2000 fins, l = 20 nm | pass device, 5 mA at ss_hot with 115 mV of headroom and its gate above 0.3 V |
+| R1 | 20 kohm x rscale | divider top |
+| R2 | 90 kohm x rscale | divider bottom, 5 uA through the divider |
+| C1 | 50 pF x cscale | decoupling for the ring's switching current |
+| C2 | 20 fF x cscale | lead across R1 (zero near 400 MHz) for phase margin |
+| C3 | 5 fF x cscale | supply feedforward from VDD into FB |
+
+The decoupling is 50 pF. The ring and the divide-by-two draw a nearly constant current (six edges a
+cycle), so 50 pF holds their ripple on VRING to a fraction of a millivolt, and with the ring's
+85 ohm small-signal load it keeps the output pole above the loop's crossover. More decoupling
+lowers that pole into the crossover and costs rejection from 10 to 30 MHz.
+
+### Supply feedforward
+
+At ss_hot the pass device works with 115 mV across it, and its output conductance is close to that
+of the load, so VDD reaches VRING almost unattenuated wherever the loop has no gain. The amplifier's
+mirror makes the pass gate follow VDD, but the pass current only holds still when the gate moves by
+(1 + gds/gm) times the supply step, and above the gate pole (a few MHz) the amplifier lags. C3 injects
+the supply ripple into FB with a 90 degree lead, which cancels that lag from about 5 to 100 MHz.
+Its size is a compromise: 10 fF gave 2 to 5 dB more at 30 MHz with a 5 mA load but left only 1 dB
+of margin against peaking near 200 MHz at ss_cold with the ring's 2 mA load, so 5 fF was kept.
+
+## DC regulation
+
+Hand decks of the schematic with IBL = 6 uA, VBG through 2 kohm, and a resistive load to a fixed
+voltage that draws 2 mA at 0.55 V with 85 ohm small-signal (the ring and the divide-by-two, as
+measured in the bench). The 4 mA column adds 270 ohm to ground.
+
+| Corner | VRING at 2 mA | VRING at 4 mA |
+|---|---|---|
+| tt | 0.552 V | 0.550 V |
+| ss_hot | 0.553 V | 0.549 V |
+| ss_cold | 0.551 V | 0.550 V |
+| ff_hot | 0.553 V | 0.551 V |
+| ff_cold | 0.551 V | 0.550 V |
+
+VRING stays within 0.5335 to 0.5665 V (0.55 V +-3%) at every corner. At ss_hot VDD is 0.665 V, so
+the regulator works with 112 to 116 mV of dropout.
+
+## Start-up and load step
+
+Same hand decks. EN rises in 200 ps; at 600 ns the load steps from 2 to 4 mA in 100 ps, and back at
+800 ns.
+
+| Corner | 90% of VRING after EN | Start-up peak | Dip at the step | Peak at the release |
+|---|---|---|---|---|
+| tt | 1.2 ns | 0.607 V | 0.534 V | 0.566 V |
+| ss_hot | 1.4 ns | 0.590 V | 0.531 V | 0.569 V |
+| ss_cold | 1.3 ns | 0.601 V | 0.536 V | 0.564 V |
+| ff_hot | 1.1 ns | 0.607 V | 0.533 V | 0.570 V |
+| ff_cold | 1.2 ns | 0.613 V | 0.537 V | 0.564 V |
+
+The start-up rings at about 300 MHz for 10 ns and settles within 15 ns. The fixed voltage behind the
+hand load holds VRING at 0.42 V before EN rises, so these rise times are shorter than from zero; the
+regulator bench repeats the start-up from zero with the ring running (below). The load step settles
+within 5 ns with one overshoot. A 2 mA step in 100 ps takes VRING below 0.5335 V for under 2 ns at
+ss_hot, tt and ff_hot.
+
+## Supply rejection
+
+Rejection is 20 log10 of the 5 mV tone on VDD over the same tone on VRING, each taken as the Fourier
+component at the tone's frequency over whole periods, with the ring (band 20, VCTRL at VPRE_MID) and
+the divide-by-two running from VRING. The limit is 24 dB from 1 to 30 MHz and 10 dB at 100 MHz.
+
+| Corner | 1 MHz | 10 MHz | 30 MHz | 100 MHz | Run |
+|---|---|---|---|---|---|
+SS_HOT_ROW
+| ss_cold | ACSS_COLD | 48.8 dB | 42.2 dB | 28.9 dB | bench with a 100 ns window |
+| tt | ACTT | 50.0 dB | 48.4 dB | 34.1 dB | bench with a 100 ns window |
+
+"Bench with a 100 ns window" is benches/regulator.py with its window cut from 1 us to 100 ns and the
+1 MHz tone left out, run outside signoff with the same header and netlists, because the full window
+takes about two hours a corner. The 1 MHz figures in parentheses for those corners come from an AC
+hand deck of the schematic with the ring replaced by 85 ohm to a fixed voltage (2 mA at 0.55 V).
+
+## Operating point with the ring
+
+| Figure | tt | ss_cold | SS_HOT_HEAD
+|---|---|---|SS_HOT_SEP
+| VRING, mean over the window | 0.5514 V | 0.5510 V | SS_HOT_VRING
+| VRING, lowest sample (5 ps grid) | 0.5512 V | 0.5507 V | SS_HOT_MIN
+| load current (ring and divide-by-two) | 2.35 mA | 1.84 mA | SS_HOT_LOAD
+| ring frequency | | 2.67 GHz | SS_HOT_RING
+| quiescent current (IBL, tail and divider) | 38.1 uA | 31.8 uA | SS_HOT_IQ
+| power in the pass device | 0.350 mW | 0.210 mW | SS_HOT_PASS
+
+The quiescent current counts IBL, which the bias cell sources into the ldo. The tail carries less than
+six times IBL because its drain sits near 0.13 V.
+
+## Start-up with the ring
+
+The bench powers up from zero with EN low, raises EN at 5 ns and steps the band from 20 to 28 at
+250 ns. VRING cannot rise before the bias cell delivers IBL, so the start-up time is mostly the bias
+cell's.
+
+| Corner | EN to VRING within 3% | Start-up peak | Run |
+|---|---|---|---|
+| ss_cold | 136 ns | 0.580 V | start-up part of the bench (band step not reached) |
+START_TT
+
+## Noise
+
+`.noise` at VRING with the ring replaced by a resistor equal to its mean voltage over its mean
+current, the 2 kohm VBG source resistance made noiseless, and the default sparse solver. VBG noise is
+an assumption of 100 nV/rtHz, white, carried to VRING by the simulated gain from VBG (1.23, the
+divider's 110/90).
+
+| Corner | Total at 1 MHz | Total at 10 MHz | Regulator alone at 10 MHz | Run |
+|---|---|---|---|---|
+SS_HOT_NOISE
+| ss_cold | 124.8 nV/rtHz | 124.8 nV/rtHz | 21.9 nV/rtHz | bench |
+| tt | 125.1 nV/rtHz | 125.1 nV/rtHz | 23.0 nV/rtHz | bench |
+
+The VBG term dominates. The regulator's own noise comes mostly from the divider and the input pair.
+
+
+## Running the bench
+
+The regulator bench, benches/regulator.py, loads the ldo with the ring (spice/ring.spice at band 20
+with VCTRL preset to VPRE_MID through the filter cell, near 3.5 GHz) feeding the divide-by-two, whose
+outputs carry 1.5 fF each for their buffer and divider inputs. IBL and VPRE come from the bias cell.
+VDD carries a 5 mV peak sine at 1, 10, 30 and 100 MHz together. Each tone fills whole periods of a
+1 us window after 40 ns of settling, and its rejection is the ratio of its Fourier components on VDD
+and VRING, which leaves out the ring's own ripple near 3.5 GHz. It then runs `.noise` at VRING with
+the ring replaced by a resistor of its mean voltage over its mean current, and an EN start-up with a
+band step from 20 to 28 at 40 ns.
+
+```
+signoff sim benches/studies.toml regulator --corner ss_hot
+signoff sim benches/studies.toml regulator --corner ss_cold
+```
+
+The bench is not part of CI. One corner takes about two hours of CPU, almost all of it in the 1 us
+transient at 1 ps steps with the ring, the divide-by-two and the 100-device bias cell.
