@@ -31,5 +31,5 @@ loop: cells
 	$(PYTHON) doc/plot_lock.py build/signoff/aucqua.sim.loop/spec/loop/tt build/lock_transient.png
 
 regulator: cells
-	signoff sim benches/studies.toml regulator --corner ss_hot
-	signoff sim benches/studies.toml regulator --corner ss_cold
+	signoff sim benches/studies.toml regulator --corner ss_hot --out build/studies/regulator_ss_hot
+	signoff sim benches/studies.toml regulator --corner ss_cold --out build/studies/regulator_ss_cold

@@ -17,11 +17,12 @@ NSEL = RATIO - 6
 ICP_CODE = 24
 PHASE_STEP = 60e-12
 VPRE_MID = 0.325
-SETTLE_CYCLES = 25
+SETTLE_CYCLES = 20
 WINDOW_CYCLES = 20
 FILTER_NODE = "xip.xlpf.c1n"
 RAMP = 1e-9
-RELEASE = 20e-9
+RELEASE = 16e-9
+RING_START = 2e-9
 LEVELS = ["ring", "div2", "divn", "outputs", "aucqua"]
 TMAX = float(os.environ.get("LOOP_TMAX", "2e-12"))
 
@@ -103,6 +104,8 @@ def control_bits(settings, band, cp_enable):
 
 def loop_deck(settings, band, vctrl, ref_delay, stop, release, title):
     vdd = settings["vdd"]
+    device = pass_device(open(ngspice.environment("SIGNOFF_NETLIST")).read())
+    pass_current = f"@n.xip.xldo.{device}[ids]"
     lines = [title, ngspice.preamble(LEVELS),
              f"Vdd vdd 0 PWL(0 0 {RAMP:.3g} {{vdd}})",
              "Vbg vbgsrc 0 {vbg}",
@@ -122,9 +125,10 @@ def loop_deck(settings, band, vctrl, ref_delay, stop, release, title):
     lines += [f".ic v(vctrl)={vctrl:.5f} v({FILTER_NODE})={vctrl:.5f} v(xip.ckp)=0.1 v(xip.ckn)=0",
               ".options method=trap",
               ".control", "set num_threads=1",
+              f"save v(ref) v(div) v(vctrl) v({FILTER_NODE}) v(xip.vring) i(vdd) {pass_current}",
               f"tran {TMAX:.3g} {stop:.6e} 0 {TMAX:.3g} uic",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {title}.txt v(ref) v(div) v(vctrl) v(xip.vring) i(vdd)",
+              f"wrdata {title}.txt v(ref) v(div) v(vctrl) v({FILTER_NODE}) v(xip.vring) i(vdd) {pass_current}",
               "echo DONE", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -132,6 +136,24 @@ def loop_deck(settings, band, vctrl, ref_delay, stop, release, title):
 def run_loop(settings, band, vctrl, ref_delay, stop, release, title):
     ngspice.run(loop_deck(settings, band, vctrl, ref_delay, stop, release, title), title)
     return ngspice.read_table(ngspice.workdir() / f"{title}.txt")
+
+
+def pass_device(netlist):
+    """instance name of the regulator's pass device: the PMOS between VDD and VRING in subckt ldo"""
+    inside = False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "ldo"
+            continue
+        if inside and fields[0].lower().startswith(".ends"):
+            break
+        if inside and fields[0][0] in "Nn" and len(fields) > 5 and fields[5].lower() == "pmos_lvt":
+            if {fields[1].upper(), fields[3].upper()} == {"VDD", "VRING"}:
+                return fields[0].lower()
+    raise SimulationError("no PMOS between VDD and VRING in subckt ldo")
 
 
 def child_cpu():
@@ -157,7 +179,10 @@ def main():
         raise MeasurementError("the divided clock did not run before the loop was closed")
     f_div = 1 / np.mean(np.diff(div_edges))
     vlock -= (f_div * 2 * RATIO - target) / kvco
+
+    # the corrected VCTRL runs the ring faster or slower from its start, which moves DIV's phase
     first = div_edges[-1] + 1 / F_REF
+    first -= (target / (f_div * 2 * RATIO) - 1) * (first - RING_START)
     ref_delay = first - PHASE_STEP
     while ref_delay - 1 / F_REF > 2e-9:
         ref_delay -= 1 / F_REF
@@ -171,16 +196,22 @@ def main():
     div = waveform.crossings(t, data["v(div)"], vdd / 2)
     ref_closed = ref[ref > release]
     times, offsets = loop_measure.phase_offsets(ref_closed, div)
-    steps = np.diff(np.interp(ref_closed[:4], t, data["v(vctrl)"]))
+    # the C1 node integrates the pump's charge, free of the ripple on C2
+    integral = np.interp(np.concatenate(([release], ref_closed[:3])), t, data[f"v({FILTER_NODE})"])
+    steps = np.diff(integral)
     window = (ref_closed[-WINDOW_CYCLES - 1], ref_closed[-1])
     power = loop_measure.mean_power(t, np.full_like(t, vdd), -data["i(vdd)"], *window)
     vring = np.mean(data["v(xip.vring)"][(t > window[0]) & (t < window[1])])
+    device = pass_device(open(ngspice.environment("SIGNOFF_NETLIST")).read())
+    pass_power = loop_measure.mean_power(t, vdd - data["v(xip.vring)"],
+                                         np.abs(data[f"@n.xip.xldo.{device}[ids]"]), *window)
 
     figures = {
         "lock_err_ps": loop_measure.lock_error_ps(ref_closed, div, WINDOW_CYCLES),
         "count_err": loop_measure.count_error(ref_closed, div, 10),
         "sign_ok": loop_measure.correction_sign_ok(offsets, steps),
         "power_mw": power * 1e3,
+        "pass_share_mw": pass_power * 1e3,
         "loop_vring_v": vring,
         "loop_final_offset_ps": offsets[-1] * 1e12,
         "loop_initial_offset_ps": offsets[0] * 1e12,

@@ -30,6 +30,15 @@ WINDOW = 3
 PERIODIC = 0.1
 LOAD_BAND = 16
 
+# start-up and enable run
+RAMP = 1e-9
+START_STOP = 15e-9
+ENABLE = 12e-9
+ENABLE_EDGE = 50e-12
+SETTLE = 0.02
+STEP_BEFORE = 2e-9
+STEP_AFTER = 2.5e-9
+
 # ring gain runs
 VRING = 0.55
 KVCO_HALF = 0.025
@@ -46,26 +55,26 @@ def bits(code, width, vdd):
 
 
 def netlist():
-    """the leaf netlist, with the divide-by-two latch added when the configuration leaves it out"""
-    lines = [ngspice.preamble(levels=["div2", "ring"])]
+    """the leaf netlist of the configuration with the divider and ring levels"""
     text = Path(ngspice.environment("SIGNOFF_NETLIST")).read_text().lower()
     if ".subckt dlatch " not in text:
-        # ring.spice and div2.spice use dlatch, which the bench's cell list should hold
-        latch = ngspice.ROOT / "build" / "cells" / "dlatch.spice"
-        if not latch.is_file():
-            raise ngspice.SimulationError(f"dlatch netlist missing: {latch} (run make cells)")
-        print("note: dlatch is not among the bench cells, build/cells/dlatch.spice is included", file=sys.stderr)
-        lines.insert(1, f".include {latch}")
-    return "\n".join(lines)
+        raise ngspice.SimulationError("dlatch is missing from the bench's cells (ring.spice and div2.spice use it)")
+    return ngspice.preamble(levels=["div2", "ring"])
 
 
-def bias_instance(name, select, vdd, supply="VDD"):
-    """one bias block at code CODE and preset select, its IBL into a copy of the regulator's input diode"""
-    lines = [f"VE{name} EN{name} 0 {vdd:g}"]
-    for bit, level in bits(CODE, 6, vdd).items():
-        lines.append(f"VI{name}{bit} ICP{bit}{name} 0 {level:g}")
-    for bit, level in bits(select, 2, vdd).items():
-        lines.append(f"VS{name}{bit} SEL{bit}{name} 0 {level:g}")
+def bias_instance(name, select, vdd, supply="VDD", ramp=None):
+    """one bias block at code CODE and preset select, its IBL into a copy of the regulator's input diode
+
+    With ramp set, EN and every control bit rise with the supply over ramp seconds.
+    """
+    def level(value):
+        return f"PWL(0 0 {ramp:.4e} {value:g})" if ramp else f"{value:g}"
+
+    lines = [f"VE{name} EN{name} 0 {level(vdd)}"]
+    for bit, value in bits(CODE, 6, vdd).items():
+        lines.append(f"VI{name}{bit} ICP{bit}{name} 0 {level(value)}")
+    for bit, value in bits(select, 2, vdd).items():
+        lines.append(f"VS{name}{bit} SEL{bit}{name} 0 {level(value)}")
     codes = " ".join(f"ICP{bit}{name}" for bit in range(5, -1, -1))
     lines += [
         f"X{name} {supply} 0 VBG EN{name} {codes} SEL1{name} SEL0{name} IBL{name} VBP{name} VBN{name} VPRE{name} bias",
@@ -181,8 +190,8 @@ def ripple_run(settings):
     ]
     lines += ring_load(LOAD_BAND, vdd)
     lines += [
-        "* with both clocks low the detector's evaluate nodes float in dc, so they start precharged",
-        f".ic v(xp.bu)={vdd:g} v(xp.bd)={vdd:g}",
+        "* both clocks low leave the evaluate nodes floating in dc, so they start high with the precharged nodes",
+        f".ic v(xp.bu)={vdd:g} v(xp.bd)={vdd:g} v(xp.au)={vdd:g} v(xp.ad)={vdd:g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -197,6 +206,39 @@ def ripple_run(settings):
     table = ngspice.read_table(ngspice.workdir() / "ripple.txt")
     start = FIRST_EDGE + (PERIODS - WINDOW) * period - period / 4
     return table, start
+
+
+def start_run(settings, vctrl):
+    """power-up with EN tied to the ramping supply, then the pump enabled with REF and DIV idle"""
+    vdd = settings["vdd"]
+    lines = [f"* bias start-up and pump enable at {settings['corner']}", netlist(), ".options rshunt=1e12",
+             f"VDD VDD 0 PWL(0 0 {RAMP:.4e} {vdd:g})",
+             f"VBGS VBGS 0 {settings['vbg']:g}",
+             f"RBG VBGS VBG {VBG_OHMS:g}"]
+    lines += bias_instance("B", PRE_MID, vdd, ramp=RAMP)
+    lines += [
+        "VREF REFS 0 0",
+        f"RREF REFS REF {CLOCK_OHMS:g}",
+        "VDIV DIVS 0 0",
+        f"RDIV DIVS DIV {CLOCK_OHMS:g}",
+        "XP VDD 0 REF DIV UP UPB DN DNB pfd",
+        f"VEN CP_EN 0 PWL(0 0 {ENABLE:.4e} 0 {ENABLE + ENABLE_EDGE:.4e} {vdd:g})",
+        "XC VDD 0 UP UPB DN DNB VBPB VBNB CP_EN VCTRL cp",
+        "VPR PRE_EN 0 0",
+        "XF 0 VCTRL VPREB PRE_EN lpf",
+        f".ic v(vctrl)={vctrl:.5f} v(xf.c1n)={vctrl:.5f}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {START_STOP:.4e} 0 2p uic",
+        "wrdata start.txt i(vlb) v(vctrl) v(vbpb) v(vbnb) v(vpreb)",
+        "echo DONE",
+        ".endc",
+        ".end",
+        "",
+    ]
+    ngspice.run("\n".join(lines), "pump_start")
+    return ngspice.read_table(ngspice.workdir() / "start.txt")
 
 
 def ring_run(settings, vctrl, name):
@@ -232,6 +274,12 @@ def main():
     settings = ngspice.corner()
     operating = operating_run(settings)
     vpre_lo, vpre_mid, vpre_hi = operating["vpre"]
+
+    started = start_run(settings, vpre_mid)
+    # the ramp starts at zero and the first sample a few fs later
+    bias_start = measure.settling_time(started["time"], started["i(vlb)"], operating["iu"], SETTLE,
+                                       started["time"][0])
+    enable_step = measure.enable_step(started["time"], started["v(vctrl)"], ENABLE, STEP_BEFORE, STEP_AFTER)
 
     table, start = ripple_run(settings)
     time, vctrl = table["time"], table["v(vctrl)"]
@@ -277,6 +325,8 @@ def main():
         "vpre_mid": vpre_mid,
         "vpre_hi": vpre_hi,
         "bias_power_mw": operating["bias_power"] * 1e3,
+        "bias_start_ns": bias_start * 1e9,
+        "cp_enable_step_mv": abs(enable_step) * 1e3,
     }
     if not bracketed:
         print(f"  note: the bands span {centre.min() / 1e9:.3f} to {centre.max() / 1e9:.3f} GHz at the lock "
@@ -284,6 +334,8 @@ def main():
     print(f"  gain at the carriers: largest of the bands inside and of the gain interpolated at "
           f"{CARRIER_LOW / 1e9:.1f} and {CARRIER_HIGH / 1e9:.1f} GHz")
     print(f"  ripple at the reference: {ripple * 1e3:.3f} mV, period difference {100 * drift:.1f}%")
+    print(f"  start-up: IBL within {100 * SETTLE:g}% of {operating['iu'] * 1e6:.3f} uA from the start of a "
+          f"{RAMP * 1e9:g} ns supply ramp; VCTRL moves {enable_step * 1e3:+.3f} mV on CP_EN at {ENABLE * 1e9:g} ns")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)

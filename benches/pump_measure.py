@@ -167,3 +167,48 @@ def largest_gain(gains, frequency, low, high):
     ends = np.interp([low, high], frequency[order], gains[order])
     inside = needed[(frequency[needed] >= low) & (frequency[needed] <= high)]
     return float(max(np.max(ends), np.max(gains[inside], initial=0.0))), inside, bracketed
+
+
+def settling_time(time, value, final, tolerance, start):
+    """time from start until value last leaves the band of final ± tolerance·|final|"""
+    time, value = _series(time, value)
+    if not (np.isfinite(final) and final != 0):
+        raise MeasurementError("the final value must be finite and not zero")
+    if not 0 < tolerance < 1:
+        raise MeasurementError("the tolerance is a fraction between 0 and 1")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"start {start:.4g} s lies outside the run ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    after = time >= start
+    outside = np.abs(value[after] - final) > tolerance * abs(final)
+    if outside[-1]:
+        raise MeasurementError(f"the waveform ends {value[-1]:.4g}, outside {100 * tolerance:g}% of {final:.4g}")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    moments, levels = time[after], value[after]
+
+    # exit between the last sample outside and the first inside
+    bound = final + np.sign(levels[last] - final) * tolerance * abs(final)
+    share = (bound - levels[last]) / (levels[last + 1] - levels[last])
+    exit = moments[last] + share * (moments[last + 1] - moments[last])
+    return float(exit - start)
+
+
+def enable_step(time, value, edge, before, after):
+    """largest departure of value from its drift line within after the edge, signed
+
+    The drift line is a straight fit over before the edge, so a slow leak of the
+    held filter is not counted as a step.
+    """
+    time, value = _series(time, value)
+    if not (before > 0 and after > 0):
+        raise MeasurementError("the windows before and after the edge must be positive")
+    if edge - before < time[0] or edge + after > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"the windows around the edge at {edge:.4g} s lie outside the run")
+    fit = (time >= edge - before) & (time <= edge)
+    watch = (time > edge) & (time <= edge + after)
+    if fit.sum() < 3 or watch.sum() < 3:
+        raise MeasurementError("too few samples around the edge")
+    slope, offset = np.polyfit(time[fit] - edge, value[fit], 1)
+    departure = value[watch] - (offset + slope * (time[watch] - edge))
+    return float(departure[np.argmax(np.abs(departure))])

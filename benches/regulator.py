@@ -19,7 +19,9 @@ VBG_SOURCE = "2k"
 VBG_NOISE = 100e-9
 PASS_DEVICE = "@n.xldo.nm9[ids]"
 
-# the 1 us transient at 1 ps steps takes about two hours with the ring and the bias cell
+# the 1 us transient takes about an hour with the ring and the bias cell at a 3 ps step;
+# the rejection is read at 1 to 100 MHz, far below the ring's edges
+STEP = 3e-12
 TIMEOUT = 4 * 3600
 
 # ring near 3.5 GHz with VCTRL preset to VPRE_MID
@@ -119,7 +121,7 @@ def startup_and_step(settings, folder):
             *fixture(settings, enable, stepped_band(settings, BAND, BAND_STEP)),
             *ring_load("div2" in levels(), STEP_AT - 30e-9)]
     control = ["save v(vring) v(en) v(ckp)",
-               f"tran {SAMPLE} {STEP_STOP} 0 1p uic",
+               f"tran {SAMPLE} {STEP_STOP} 0 {STEP} uic",
                "linearize v(vring) v(en) v(ckp)",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata startup.txt v(vring) v(en) v(ckp)"]
@@ -130,7 +132,11 @@ def startup_and_step(settings, folder):
 
 
 def rejection_run(settings, folder):
-    """one transient with every tone on VDD at once; each tone fills whole periods of the window"""
+    """one transient with every tone on VDD at once; each tone fills whole periods of the window
+
+    it starts from zero with uic, because the operating point with the ring and the bias start-up
+    comparator does not converge at ss_cold; the window begins after SETTLE
+    """
     body = []
     node = "0"
     for index, (frequency, label) in enumerate(TONES):
@@ -142,7 +148,7 @@ def rejection_run(settings, folder):
              *ring_load("div2" in levels(), 0.1e-9)]
     vectors = f"v(vdd) v(vring) v(ckp) i(vsupply) i(vibl) i(vout) {PASS_DEVICE}"
     control = [f"save v(vdd) v(vring) v(ckp) vsupply#branch vibl#branch vout#branch {PASS_DEVICE}",
-               f"tran {SAMPLE} {SETTLE + WINDOW:.6g} 0 1p",
+               f"tran {SAMPLE} {SETTLE + WINDOW:.6g} 0 {STEP} uic",
                f"linearize {vectors}",
                "set wr_singlescale", "set wr_vecnames",
                f"wrdata tones.txt {vectors}"]

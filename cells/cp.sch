@@ -26,293 +26,323 @@ C {lab_pin.sym} 400 100 0 0 {name=l6 lab=CP_EN}
 C {lab_pin.sym} 440 130 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 100 0 0 {name=l8 lab=VSS}
 T {minimum size, logic level only} 460 140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 100 0 0 {name=NGP l=20n nfin=2}
-C {lab_pin.sym} 760 70 0 0 {name=l9 lab=VBPG}
-C {lab_pin.sym} 720 100 0 0 {name=l10 lab=CP_EN}
-C {lab_pin.sym} 760 130 0 0 {name=l11 lab=VBP}
-C {lab_pin.sym} 760 100 0 0 {name=l12 lab=VSS}
-T {passes vbp when enabled} 780 140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1060 100 0 0 {name=PGP l=20n nfin=2}
-C {lab_pin.sym} 1080 70 0 0 {name=l13 lab=VBPG}
-C {lab_pin.sym} 1040 100 0 0 {name=l14 lab=CP_ENB}
-C {lab_pin.sym} 1080 130 0 0 {name=l15 lab=VBP}
+C {sym/pmos_lvt.sym} 740 100 0 0 {name=PGUA l=20n nfin=4}
+C {lab_pin.sym} 760 70 0 0 {name=l9 lab=SUB}
+C {lab_pin.sym} 720 100 0 0 {name=l10 lab=UP}
+C {lab_pin.sym} 760 130 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 760 100 0 0 {name=l12 lab=VDD}
+T {4 fins, turns the up switch on one gate after up} 780 140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1060 100 0 0 {name=PGUB l=20n nfin=4}
+C {lab_pin.sym} 1080 70 0 0 {name=l13 lab=SUB}
+C {lab_pin.sym} 1040 100 0 0 {name=l14 lab=CP_EN}
+C {lab_pin.sym} 1080 130 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1080 100 0 0 {name=l16 lab=VDD}
-T {matches NGP} 1100 140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1380 100 0 0 {name=MPOFF l=20n nfin=2}
-C {lab_pin.sym} 1400 70 0 0 {name=l17 lab=VBPG}
-C {lab_pin.sym} 1360 100 0 0 {name=l18 lab=CP_EN}
-C {lab_pin.sym} 1400 130 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 1400 100 0 0 {name=l20 lab=VDD}
-T {turns the up sources off} 1420 140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1700 100 0 0 {name=NGN l=20n nfin=2}
-C {lab_pin.sym} 1720 70 0 0 {name=l21 lab=VBNG}
+T {matches PGUA} 1100 140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1380 100 0 0 {name=NGUA l=20n nfin=4}
+C {lab_pin.sym} 1400 70 0 0 {name=l17 lab=SUB}
+C {lab_pin.sym} 1360 100 0 0 {name=l18 lab=UP}
+C {lab_pin.sym} 1400 130 0 0 {name=l19 lab=gu_m}
+C {lab_pin.sym} 1400 100 0 0 {name=l20 lab=VSS}
+T {matches PGUA} 1420 140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1700 100 0 0 {name=NGUB l=20n nfin=4}
+C {lab_pin.sym} 1720 70 0 0 {name=l21 lab=gu_m}
 C {lab_pin.sym} 1680 100 0 0 {name=l22 lab=CP_EN}
-C {lab_pin.sym} 1720 130 0 0 {name=l23 lab=VBN}
+C {lab_pin.sym} 1720 130 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1720 100 0 0 {name=l24 lab=VSS}
-T {passes vbn when enabled} 1740 140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2020 100 0 0 {name=PGN l=20n nfin=2}
-C {lab_pin.sym} 2040 70 0 0 {name=l25 lab=VBNG}
-C {lab_pin.sym} 2000 100 0 0 {name=l26 lab=CP_ENB}
-C {lab_pin.sym} 2040 130 0 0 {name=l27 lab=VBN}
+T {matches PGUA} 1740 140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2020 100 0 0 {name=PIGU l=20n nfin=4}
+C {lab_pin.sym} 2040 70 0 0 {name=l25 lab=SU}
+C {lab_pin.sym} 2000 100 0 0 {name=l26 lab=SUB}
+C {lab_pin.sym} 2040 130 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 2040 100 0 0 {name=l28 lab=VDD}
-T {matches NGN} 2060 140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 2340 100 0 0 {name=MNOFF l=20n nfin=2}
-C {lab_pin.sym} 2360 70 0 0 {name=l29 lab=VBNG}
-C {lab_pin.sym} 2320 100 0 0 {name=l30 lab=CP_ENB}
+T {4 fins, turns the up dump off after the switch is on} 2060 140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2340 100 0 0 {name=NIGU l=20n nfin=4}
+C {lab_pin.sym} 2360 70 0 0 {name=l29 lab=SU}
+C {lab_pin.sym} 2320 100 0 0 {name=l30 lab=SUB}
 C {lab_pin.sym} 2360 130 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2360 100 0 0 {name=l32 lab=VSS}
-T {turns the down sinks off} 2380 140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 300 0 0 {name=MXOFF l=20n nfin=2}
-C {lab_pin.sym} 120 270 0 0 {name=l33 lab=VNX}
+T {matches PIGU} 2380 140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 100 300 0 0 {name=PGDA l=20n nfin=4}
+C {lab_pin.sym} 120 270 0 0 {name=l33 lab=gd_m}
 C {lab_pin.sym} 80 300 0 0 {name=l34 lab=CP_ENB}
-C {lab_pin.sym} 120 330 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 120 300 0 0 {name=l36 lab=VSS}
-T {clears the trim gate} 140 340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 420 300 0 0 {name=MPSA l=40n nfin=128}
-C {lab_pin.sym} 440 270 0 0 {name=l37 lab=PS}
-C {lab_pin.sym} 400 300 0 0 {name=l38 lab=VBPG}
-C {lab_pin.sym} 440 330 0 0 {name=l39 lab=mps_m}
+C {lab_pin.sym} 120 330 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 120 300 0 0 {name=l36 lab=VDD}
+T {4 fins, turns the down switch on one gate after dnb} 140 340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 420 300 0 0 {name=PGDB l=20n nfin=4}
+C {lab_pin.sym} 440 270 0 0 {name=l37 lab=SD}
+C {lab_pin.sym} 400 300 0 0 {name=l38 lab=DNB}
+C {lab_pin.sym} 440 330 0 0 {name=l39 lab=gd_m}
 C {lab_pin.sym} 440 300 0 0 {name=l40 lab=VDD}
-T {128 fins, four times the bias diode} 460 340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 740 300 0 0 {name=MPSB l=40n nfin=128}
-C {lab_pin.sym} 760 270 0 0 {name=l41 lab=mps_m}
-C {lab_pin.sym} 720 300 0 0 {name=l42 lab=VBPG}
-C {lab_pin.sym} 760 330 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 760 300 0 0 {name=l44 lab=VDD}
-T {matches MPSA} 780 340 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 300 0 0 {name=MNSA l=40n nfin=136}
-C {lab_pin.sym} 1080 270 0 0 {name=l45 lab=NS}
-C {lab_pin.sym} 1040 300 0 0 {name=l46 lab=VBNG}
-C {lab_pin.sym} 1080 330 0 0 {name=l47 lab=mns_m}
+T {matches PGDA} 460 340 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 740 300 0 0 {name=NGDA l=20n nfin=4}
+C {lab_pin.sym} 760 270 0 0 {name=l41 lab=SD}
+C {lab_pin.sym} 720 300 0 0 {name=l42 lab=DNB}
+C {lab_pin.sym} 760 330 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 760 300 0 0 {name=l44 lab=VSS}
+T {matches PGDA} 780 340 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1060 300 0 0 {name=NGDB l=20n nfin=4}
+C {lab_pin.sym} 1080 270 0 0 {name=l45 lab=SD}
+C {lab_pin.sym} 1040 300 0 0 {name=l46 lab=CP_ENB}
+C {lab_pin.sym} 1080 330 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1080 300 0 0 {name=l48 lab=VSS}
-T {136 fins, four times the bias diode} 1100 340 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1380 300 0 0 {name=MNSB l=40n nfin=136}
-C {lab_pin.sym} 1400 270 0 0 {name=l49 lab=mns_m}
-C {lab_pin.sym} 1360 300 0 0 {name=l50 lab=VBNG}
-C {lab_pin.sym} 1400 330 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 1400 300 0 0 {name=l52 lab=VSS}
-T {matches MNSA} 1420 340 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1700 300 0 0 {name=MNI l=20n nfin=32}
-C {lab_pin.sym} 1720 270 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 1680 300 0 0 {name=l54 lab=VNX}
-C {lab_pin.sym} 1720 330 0 0 {name=l55 lab=mns_m}
+T {matches PGDA} 1100 340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1380 300 0 0 {name=PIGD l=20n nfin=4}
+C {lab_pin.sym} 1400 270 0 0 {name=l49 lab=SDB}
+C {lab_pin.sym} 1360 300 0 0 {name=l50 lab=SD}
+C {lab_pin.sym} 1400 330 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 1400 300 0 0 {name=l52 lab=VDD}
+T {4 fins, turns the down dump off after the switch is on} 1420 340 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1700 300 0 0 {name=NIGD l=20n nfin=4}
+C {lab_pin.sym} 1720 270 0 0 {name=l53 lab=SDB}
+C {lab_pin.sym} 1680 300 0 0 {name=l54 lab=SD}
+C {lab_pin.sym} 1720 330 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1720 300 0 0 {name=l56 lab=VSS}
-T {feeds the sink stack midpoint, set by the replica loop} 1740 340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2020 300 0 0 {name=MPU l=20n nfin=16}
-C {lab_pin.sym} 2040 270 0 0 {name=l57 lab=VCTRL}
-C {lab_pin.sym} 2000 300 0 0 {name=l58 lab=UPB}
-C {lab_pin.sym} 2040 330 0 0 {name=l59 lab=PS}
+T {matches PIGD} 1740 340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2020 300 0 0 {name=MPSA l=40n nfin=128}
+C {lab_pin.sym} 2040 270 0 0 {name=l57 lab=PS}
+C {lab_pin.sym} 2000 300 0 0 {name=l58 lab=VBP}
+C {lab_pin.sym} 2040 330 0 0 {name=l59 lab=mps_m}
 C {lab_pin.sym} 2040 300 0 0 {name=l60 lab=VDD}
-T {steers up current into the filter} 2060 340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2340 300 0 0 {name=MPD l=20n nfin=16}
-C {lab_pin.sym} 2360 270 0 0 {name=l61 lab=DUMP}
-C {lab_pin.sym} 2320 300 0 0 {name=l62 lab=UP}
-C {lab_pin.sym} 2360 330 0 0 {name=l63 lab=PS}
+T {128 fins, four times the bias diode} 2060 340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2340 300 0 0 {name=MPSB l=40n nfin=128}
+C {lab_pin.sym} 2360 270 0 0 {name=l61 lab=mps_m}
+C {lab_pin.sym} 2320 300 0 0 {name=l62 lab=VBP}
+C {lab_pin.sym} 2360 330 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 2360 300 0 0 {name=l64 lab=VDD}
-T {steers up current into the dump} 2380 340 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 500 0 0 {name=MNU l=20n nfin=16}
-C {lab_pin.sym} 120 470 0 0 {name=l65 lab=VCTRL}
-C {lab_pin.sym} 80 500 0 0 {name=l66 lab=DN}
-C {lab_pin.sym} 120 530 0 0 {name=l67 lab=NS}
+T {matches MPSA} 2380 340 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 100 500 0 0 {name=MNSA l=40n nfin=136}
+C {lab_pin.sym} 120 470 0 0 {name=l65 lab=NS}
+C {lab_pin.sym} 80 500 0 0 {name=l66 lab=VBN}
+C {lab_pin.sym} 120 530 0 0 {name=l67 lab=mns_m}
 C {lab_pin.sym} 120 500 0 0 {name=l68 lab=VSS}
-T {steers down current from the filter} 140 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 500 0 0 {name=MND l=20n nfin=16}
-C {lab_pin.sym} 440 470 0 0 {name=l69 lab=DUMP}
-C {lab_pin.sym} 400 500 0 0 {name=l70 lab=DNB}
-C {lab_pin.sym} 440 530 0 0 {name=l71 lab=NS}
+T {136 fins, four times the bias diode} 140 540 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 420 500 0 0 {name=MNSB l=40n nfin=136}
+C {lab_pin.sym} 440 470 0 0 {name=l69 lab=mns_m}
+C {lab_pin.sym} 400 500 0 0 {name=l70 lab=VBN}
+C {lab_pin.sym} 440 530 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 440 500 0 0 {name=l72 lab=VSS}
-T {steers down current from the dump} 460 540 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 740 500 0 0 {name=RPSA l=40n nfin=32}
-C {lab_pin.sym} 760 470 0 0 {name=l73 lab=RPS}
-C {lab_pin.sym} 720 500 0 0 {name=l74 lab=VBPG}
-C {lab_pin.sym} 760 530 0 0 {name=l75 lab=rps_m}
-C {lab_pin.sym} 760 500 0 0 {name=l76 lab=VDD}
-T {replica source, quarter scale} 780 540 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1060 500 0 0 {name=RPSB l=40n nfin=32}
-C {lab_pin.sym} 1080 470 0 0 {name=l77 lab=rps_m}
-C {lab_pin.sym} 1040 500 0 0 {name=l78 lab=VBPG}
-C {lab_pin.sym} 1080 530 0 0 {name=l79 lab=VDD}
+T {matches MNSA} 460 540 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 740 500 0 0 {name=MNI l=20n nfin=32}
+C {lab_pin.sym} 760 470 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 720 500 0 0 {name=l74 lab=VNX}
+C {lab_pin.sym} 760 530 0 0 {name=l75 lab=mns_m}
+C {lab_pin.sym} 760 500 0 0 {name=l76 lab=VSS}
+T {feeds the sink stack midpoint, set by the replica loop} 780 540 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1060 500 0 0 {name=MPU l=20n nfin=16}
+C {lab_pin.sym} 1080 470 0 0 {name=l77 lab=VCTRL}
+C {lab_pin.sym} 1040 500 0 0 {name=l78 lab=SUB}
+C {lab_pin.sym} 1080 530 0 0 {name=l79 lab=PS}
 C {lab_pin.sym} 1080 500 0 0 {name=l80 lab=VDD}
-T {matches RPSA} 1100 540 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1380 500 0 0 {name=RPU l=20n nfin=4}
-C {lab_pin.sym} 1400 470 0 0 {name=l81 lab=RR}
-C {lab_pin.sym} 1360 500 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 1400 530 0 0 {name=l83 lab=RPS}
+T {steers up current into the filter} 1100 540 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1380 500 0 0 {name=MPD l=20n nfin=16}
+C {lab_pin.sym} 1400 470 0 0 {name=l81 lab=DUMP}
+C {lab_pin.sym} 1360 500 0 0 {name=l82 lab=SU}
+C {lab_pin.sym} 1400 530 0 0 {name=l83 lab=PS}
 C {lab_pin.sym} 1400 500 0 0 {name=l84 lab=VDD}
-T {replica of an on up switch} 1420 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1700 500 0 0 {name=RNU l=20n nfin=4}
-C {lab_pin.sym} 1720 470 0 0 {name=l85 lab=RR}
-C {lab_pin.sym} 1680 500 0 0 {name=l86 lab=VDD}
-C {lab_pin.sym} 1720 530 0 0 {name=l87 lab=RNS}
+T {steers up current into the dump} 1420 540 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1700 500 0 0 {name=MNU l=20n nfin=16}
+C {lab_pin.sym} 1720 470 0 0 {name=l85 lab=VCTRL}
+C {lab_pin.sym} 1680 500 0 0 {name=l86 lab=SD}
+C {lab_pin.sym} 1720 530 0 0 {name=l87 lab=NS}
 C {lab_pin.sym} 1720 500 0 0 {name=l88 lab=VSS}
-T {replica of an on down switch} 1740 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 2020 500 0 0 {name=RNSA l=40n nfin=34}
-C {lab_pin.sym} 2040 470 0 0 {name=l89 lab=RNS}
-C {lab_pin.sym} 2000 500 0 0 {name=l90 lab=VBNG}
-C {lab_pin.sym} 2040 530 0 0 {name=l91 lab=rns_m}
+T {steers down current from the filter} 1740 540 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2020 500 0 0 {name=MND l=20n nfin=16}
+C {lab_pin.sym} 2040 470 0 0 {name=l89 lab=DUMP}
+C {lab_pin.sym} 2000 500 0 0 {name=l90 lab=SDB}
+C {lab_pin.sym} 2040 530 0 0 {name=l91 lab=NS}
 C {lab_pin.sym} 2040 500 0 0 {name=l92 lab=VSS}
-T {replica sink, quarter scale} 2060 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 2340 500 0 0 {name=RNSB l=40n nfin=34}
-C {lab_pin.sym} 2360 470 0 0 {name=l93 lab=rns_m}
-C {lab_pin.sym} 2320 500 0 0 {name=l94 lab=VBNG}
-C {lab_pin.sym} 2360 530 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 2360 500 0 0 {name=l96 lab=VSS}
-T {matches RNSA} 2380 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 700 0 0 {name=RNI l=20n nfin=8}
-C {lab_pin.sym} 120 670 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 80 700 0 0 {name=l98 lab=VNX}
-C {lab_pin.sym} 120 730 0 0 {name=l99 lab=rns_m}
-C {lab_pin.sym} 120 700 0 0 {name=l100 lab=VSS}
-T {replica of the midpoint feed} 140 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 700 0 0 {name=ATNA l=40n nfin=4}
-C {lab_pin.sym} 440 670 0 0 {name=l101 lab=a_tn}
-C {lab_pin.sym} 400 700 0 0 {name=l102 lab=VBNG}
-C {lab_pin.sym} 440 730 0 0 {name=l103 lab=atn_m}
-C {lab_pin.sym} 440 700 0 0 {name=l104 lab=VSS}
-T {nmos pair tail, a share of the pump reference} 460 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 700 0 0 {name=ATNB l=40n nfin=4}
-C {lab_pin.sym} 760 670 0 0 {name=l105 lab=atn_m}
-C {lab_pin.sym} 720 700 0 0 {name=l106 lab=VBNG}
-C {lab_pin.sym} 760 730 0 0 {name=l107 lab=VSS}
+T {steers down current from the dump} 2060 540 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2340 500 0 0 {name=RPSA l=40n nfin=32}
+C {lab_pin.sym} 2360 470 0 0 {name=l93 lab=RPS}
+C {lab_pin.sym} 2320 500 0 0 {name=l94 lab=VBP}
+C {lab_pin.sym} 2360 530 0 0 {name=l95 lab=rps_m}
+C {lab_pin.sym} 2360 500 0 0 {name=l96 lab=VDD}
+T {replica source, quarter scale} 2380 540 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 100 700 0 0 {name=RPSB l=40n nfin=32}
+C {lab_pin.sym} 120 670 0 0 {name=l97 lab=rps_m}
+C {lab_pin.sym} 80 700 0 0 {name=l98 lab=VBP}
+C {lab_pin.sym} 120 730 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 120 700 0 0 {name=l100 lab=VDD}
+T {matches RPSA} 140 740 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 420 700 0 0 {name=RPU l=20n nfin=4}
+C {lab_pin.sym} 440 670 0 0 {name=l101 lab=RR}
+C {lab_pin.sym} 400 700 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 440 730 0 0 {name=l103 lab=RPS}
+C {lab_pin.sym} 440 700 0 0 {name=l104 lab=VDD}
+T {replica of an on up switch} 460 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 740 700 0 0 {name=RNU l=20n nfin=4}
+C {lab_pin.sym} 760 670 0 0 {name=l105 lab=RR}
+C {lab_pin.sym} 720 700 0 0 {name=l106 lab=VDD}
+C {lab_pin.sym} 760 730 0 0 {name=l107 lab=RNS}
 C {lab_pin.sym} 760 700 0 0 {name=l108 lab=VSS}
-T {matches ATNA} 780 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 700 0 0 {name=AN1 l=40n nfin=4}
-C {lab_pin.sym} 1080 670 0 0 {name=l109 lab=a_dn}
-C {lab_pin.sym} 1040 700 0 0 {name=l110 lab=VCTRL}
-C {lab_pin.sym} 1080 730 0 0 {name=l111 lab=a_tn}
+T {replica of an on down switch} 780 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1060 700 0 0 {name=RNSA l=40n nfin=34}
+C {lab_pin.sym} 1080 670 0 0 {name=l109 lab=RNS}
+C {lab_pin.sym} 1040 700 0 0 {name=l110 lab=VBN}
+C {lab_pin.sym} 1080 730 0 0 {name=l111 lab=rns_m}
 C {lab_pin.sym} 1080 700 0 0 {name=l112 lab=VSS}
-T {input pair, 40n for offset} 1100 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1380 700 0 0 {name=AN2 l=40n nfin=4}
-C {lab_pin.sym} 1400 670 0 0 {name=l113 lab=VNX}
-C {lab_pin.sym} 1360 700 0 0 {name=l114 lab=RR}
-C {lab_pin.sym} 1400 730 0 0 {name=l115 lab=a_tn}
+T {replica sink, quarter scale} 1100 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1380 700 0 0 {name=RNSB l=40n nfin=34}
+C {lab_pin.sym} 1400 670 0 0 {name=l113 lab=rns_m}
+C {lab_pin.sym} 1360 700 0 0 {name=l114 lab=VBN}
+C {lab_pin.sym} 1400 730 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 1400 700 0 0 {name=l116 lab=VSS}
-T {matches AN1} 1420 740 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1700 700 0 0 {name=APL1 l=40n nfin=2}
-C {lab_pin.sym} 1720 670 0 0 {name=l117 lab=a_dn}
-C {lab_pin.sym} 1680 700 0 0 {name=l118 lab=a_dn}
-C {lab_pin.sym} 1720 730 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 1720 700 0 0 {name=l120 lab=VDD}
-T {mirror load} 1740 740 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2020 700 0 0 {name=APL2 l=40n nfin=2}
-C {lab_pin.sym} 2040 670 0 0 {name=l121 lab=VNX}
-C {lab_pin.sym} 2000 700 0 0 {name=l122 lab=a_dn}
-C {lab_pin.sym} 2040 730 0 0 {name=l123 lab=VDD}
-C {lab_pin.sym} 2040 700 0 0 {name=l124 lab=VDD}
-T {matches APL1} 2060 740 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2340 700 0 0 {name=ATPA l=40n nfin=5}
-C {lab_pin.sym} 2360 670 0 0 {name=l125 lab=a_tp}
-C {lab_pin.sym} 2320 700 0 0 {name=l126 lab=VBPG}
-C {lab_pin.sym} 2360 730 0 0 {name=l127 lab=atp_m}
-C {lab_pin.sym} 2360 700 0 0 {name=l128 lab=VDD}
-T {pmos pair tail, covers the low end of the input range} 2380 740 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 100 900 0 0 {name=ATPB l=40n nfin=5}
-C {lab_pin.sym} 120 870 0 0 {name=l129 lab=atp_m}
-C {lab_pin.sym} 80 900 0 0 {name=l130 lab=VBPG}
-C {lab_pin.sym} 120 930 0 0 {name=l131 lab=VDD}
-C {lab_pin.sym} 120 900 0 0 {name=l132 lab=VDD}
-T {matches ATPA} 140 940 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 420 900 0 0 {name=AP1 l=40n nfin=4}
-C {lab_pin.sym} 440 870 0 0 {name=l133 lab=a_dp}
-C {lab_pin.sym} 400 900 0 0 {name=l134 lab=VCTRL}
-C {lab_pin.sym} 440 930 0 0 {name=l135 lab=a_tp}
-C {lab_pin.sym} 440 900 0 0 {name=l136 lab=VDD}
-T {input pair} 460 940 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 740 900 0 0 {name=AP2 l=40n nfin=4}
-C {lab_pin.sym} 760 870 0 0 {name=l137 lab=VNX}
-C {lab_pin.sym} 720 900 0 0 {name=l138 lab=RR}
-C {lab_pin.sym} 760 930 0 0 {name=l139 lab=a_tp}
+T {matches RNSA} 1420 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1700 700 0 0 {name=RNI l=20n nfin=8}
+C {lab_pin.sym} 1720 670 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 1680 700 0 0 {name=l118 lab=VNX}
+C {lab_pin.sym} 1720 730 0 0 {name=l119 lab=rns_m}
+C {lab_pin.sym} 1720 700 0 0 {name=l120 lab=VSS}
+T {replica of the midpoint feed} 1740 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2020 700 0 0 {name=ATNA l=40n nfin=4}
+C {lab_pin.sym} 2040 670 0 0 {name=l121 lab=a_tn}
+C {lab_pin.sym} 2000 700 0 0 {name=l122 lab=VBN}
+C {lab_pin.sym} 2040 730 0 0 {name=l123 lab=atn_m}
+C {lab_pin.sym} 2040 700 0 0 {name=l124 lab=VSS}
+T {nmos pair tail, a share of the pump reference} 2060 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2340 700 0 0 {name=ATNB l=40n nfin=4}
+C {lab_pin.sym} 2360 670 0 0 {name=l125 lab=atn_m}
+C {lab_pin.sym} 2320 700 0 0 {name=l126 lab=VBN}
+C {lab_pin.sym} 2360 730 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 2360 700 0 0 {name=l128 lab=VSS}
+T {matches ATNA} 2380 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 100 900 0 0 {name=AN1 l=40n nfin=4}
+C {lab_pin.sym} 120 870 0 0 {name=l129 lab=a_dn}
+C {lab_pin.sym} 80 900 0 0 {name=l130 lab=VCTRL}
+C {lab_pin.sym} 120 930 0 0 {name=l131 lab=a_tn}
+C {lab_pin.sym} 120 900 0 0 {name=l132 lab=VSS}
+T {input pair, 40n for offset} 140 940 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 420 900 0 0 {name=AN2 l=40n nfin=4}
+C {lab_pin.sym} 440 870 0 0 {name=l133 lab=VNX}
+C {lab_pin.sym} 400 900 0 0 {name=l134 lab=RR}
+C {lab_pin.sym} 440 930 0 0 {name=l135 lab=a_tn}
+C {lab_pin.sym} 440 900 0 0 {name=l136 lab=VSS}
+T {matches AN1} 460 940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 740 900 0 0 {name=APL1 l=40n nfin=2}
+C {lab_pin.sym} 760 870 0 0 {name=l137 lab=a_dn}
+C {lab_pin.sym} 720 900 0 0 {name=l138 lab=a_dn}
+C {lab_pin.sym} 760 930 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 760 900 0 0 {name=l140 lab=VDD}
-T {matches AP1} 780 940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 900 0 0 {name=ANL1 l=40n nfin=2}
-C {lab_pin.sym} 1080 870 0 0 {name=l141 lab=a_dp}
-C {lab_pin.sym} 1040 900 0 0 {name=l142 lab=a_dp}
-C {lab_pin.sym} 1080 930 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 1080 900 0 0 {name=l144 lab=VSS}
-T {mirror load} 1100 940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1380 900 0 0 {name=ANL2 l=40n nfin=2}
-C {lab_pin.sym} 1400 870 0 0 {name=l145 lab=VNX}
-C {lab_pin.sym} 1360 900 0 0 {name=l146 lab=a_dp}
-C {lab_pin.sym} 1400 930 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 1400 900 0 0 {name=l148 lab=VSS}
-T {matches ANL1} 1420 940 0 0 0.15 0.15 {}
-C {capa.sym} 1700 900 0 0 {name=CX value="\{400f*cscale\}" m=1}
-C {lab_pin.sym} 1700 870 0 0 {name=l149 lab=VNX}
-C {lab_pin.sym} 1700 930 0 0 {name=l150 lab=VSS}
-T {dominant pole of the replica loop} 1720 940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 2020 900 0 0 {name=BTNA l=40n nfin=4}
-C {lab_pin.sym} 2040 870 0 0 {name=l151 lab=b_tn}
-C {lab_pin.sym} 2000 900 0 0 {name=l152 lab=VBNG}
-C {lab_pin.sym} 2040 930 0 0 {name=l153 lab=btn_m}
-C {lab_pin.sym} 2040 900 0 0 {name=l154 lab=VSS}
-T {nmos pair tail, a share of the pump reference} 2060 940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 2340 900 0 0 {name=BTNB l=40n nfin=4}
-C {lab_pin.sym} 2360 870 0 0 {name=l155 lab=btn_m}
-C {lab_pin.sym} 2320 900 0 0 {name=l156 lab=VBNG}
-C {lab_pin.sym} 2360 930 0 0 {name=l157 lab=VSS}
-C {lab_pin.sym} 2360 900 0 0 {name=l158 lab=VSS}
-T {matches BTNA} 2380 940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 1100 0 0 {name=BN1 l=40n nfin=4}
-C {lab_pin.sym} 120 1070 0 0 {name=l159 lab=b_dn}
-C {lab_pin.sym} 80 1100 0 0 {name=l160 lab=VCTRL}
-C {lab_pin.sym} 120 1130 0 0 {name=l161 lab=b_tn}
-C {lab_pin.sym} 120 1100 0 0 {name=l162 lab=VSS}
-T {input pair, 40n for offset} 140 1140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 1100 0 0 {name=BN2 l=40n nfin=4}
-C {lab_pin.sym} 440 1070 0 0 {name=l163 lab=DUMP}
-C {lab_pin.sym} 400 1100 0 0 {name=l164 lab=DUMP}
-C {lab_pin.sym} 440 1130 0 0 {name=l165 lab=b_tn}
-C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=VSS}
-T {matches BN1} 460 1140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 740 1100 0 0 {name=BPL1 l=40n nfin=2}
-C {lab_pin.sym} 760 1070 0 0 {name=l167 lab=b_dn}
-C {lab_pin.sym} 720 1100 0 0 {name=l168 lab=b_dn}
-C {lab_pin.sym} 760 1130 0 0 {name=l169 lab=VDD}
-C {lab_pin.sym} 760 1100 0 0 {name=l170 lab=VDD}
-T {mirror load} 780 1140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1060 1100 0 0 {name=BPL2 l=40n nfin=2}
-C {lab_pin.sym} 1080 1070 0 0 {name=l171 lab=DUMP}
-C {lab_pin.sym} 1040 1100 0 0 {name=l172 lab=b_dn}
-C {lab_pin.sym} 1080 1130 0 0 {name=l173 lab=VDD}
-C {lab_pin.sym} 1080 1100 0 0 {name=l174 lab=VDD}
-T {matches BPL1} 1100 1140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1380 1100 0 0 {name=BTPA l=40n nfin=5}
-C {lab_pin.sym} 1400 1070 0 0 {name=l175 lab=b_tp}
-C {lab_pin.sym} 1360 1100 0 0 {name=l176 lab=VBPG}
-C {lab_pin.sym} 1400 1130 0 0 {name=l177 lab=btp_m}
-C {lab_pin.sym} 1400 1100 0 0 {name=l178 lab=VDD}
-T {pmos pair tail, covers the low end of the input range} 1420 1140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1700 1100 0 0 {name=BTPB l=40n nfin=5}
-C {lab_pin.sym} 1720 1070 0 0 {name=l179 lab=btp_m}
-C {lab_pin.sym} 1680 1100 0 0 {name=l180 lab=VBPG}
-C {lab_pin.sym} 1720 1130 0 0 {name=l181 lab=VDD}
-C {lab_pin.sym} 1720 1100 0 0 {name=l182 lab=VDD}
-T {matches BTPA} 1740 1140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2020 1100 0 0 {name=BP1 l=40n nfin=4}
-C {lab_pin.sym} 2040 1070 0 0 {name=l183 lab=b_dp}
-C {lab_pin.sym} 2000 1100 0 0 {name=l184 lab=VCTRL}
-C {lab_pin.sym} 2040 1130 0 0 {name=l185 lab=b_tp}
-C {lab_pin.sym} 2040 1100 0 0 {name=l186 lab=VDD}
-T {input pair} 2060 1140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2340 1100 0 0 {name=BP2 l=40n nfin=4}
-C {lab_pin.sym} 2360 1070 0 0 {name=l187 lab=DUMP}
-C {lab_pin.sym} 2320 1100 0 0 {name=l188 lab=DUMP}
-C {lab_pin.sym} 2360 1130 0 0 {name=l189 lab=b_tp}
+T {mirror load} 780 940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1060 900 0 0 {name=APL2 l=40n nfin=2}
+C {lab_pin.sym} 1080 870 0 0 {name=l141 lab=VNX}
+C {lab_pin.sym} 1040 900 0 0 {name=l142 lab=a_dn}
+C {lab_pin.sym} 1080 930 0 0 {name=l143 lab=VDD}
+C {lab_pin.sym} 1080 900 0 0 {name=l144 lab=VDD}
+T {matches APL1} 1100 940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1380 900 0 0 {name=ATPA l=40n nfin=5}
+C {lab_pin.sym} 1400 870 0 0 {name=l145 lab=a_tp}
+C {lab_pin.sym} 1360 900 0 0 {name=l146 lab=VBP}
+C {lab_pin.sym} 1400 930 0 0 {name=l147 lab=atp_m}
+C {lab_pin.sym} 1400 900 0 0 {name=l148 lab=VDD}
+T {pmos pair tail, covers the low end of the input range} 1420 940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1700 900 0 0 {name=ATPB l=40n nfin=5}
+C {lab_pin.sym} 1720 870 0 0 {name=l149 lab=atp_m}
+C {lab_pin.sym} 1680 900 0 0 {name=l150 lab=VBP}
+C {lab_pin.sym} 1720 930 0 0 {name=l151 lab=VDD}
+C {lab_pin.sym} 1720 900 0 0 {name=l152 lab=VDD}
+T {matches ATPA} 1740 940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2020 900 0 0 {name=AP1 l=40n nfin=4}
+C {lab_pin.sym} 2040 870 0 0 {name=l153 lab=a_dp}
+C {lab_pin.sym} 2000 900 0 0 {name=l154 lab=VCTRL}
+C {lab_pin.sym} 2040 930 0 0 {name=l155 lab=a_tp}
+C {lab_pin.sym} 2040 900 0 0 {name=l156 lab=VDD}
+T {input pair} 2060 940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2340 900 0 0 {name=AP2 l=40n nfin=4}
+C {lab_pin.sym} 2360 870 0 0 {name=l157 lab=VNX}
+C {lab_pin.sym} 2320 900 0 0 {name=l158 lab=RR}
+C {lab_pin.sym} 2360 930 0 0 {name=l159 lab=a_tp}
+C {lab_pin.sym} 2360 900 0 0 {name=l160 lab=VDD}
+T {matches AP1} 2380 940 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 100 1100 0 0 {name=ANL1 l=40n nfin=2}
+C {lab_pin.sym} 120 1070 0 0 {name=l161 lab=a_dp}
+C {lab_pin.sym} 80 1100 0 0 {name=l162 lab=a_dp}
+C {lab_pin.sym} 120 1130 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 120 1100 0 0 {name=l164 lab=VSS}
+T {mirror load} 140 1140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 420 1100 0 0 {name=ANL2 l=40n nfin=2}
+C {lab_pin.sym} 440 1070 0 0 {name=l165 lab=VNX}
+C {lab_pin.sym} 400 1100 0 0 {name=l166 lab=a_dp}
+C {lab_pin.sym} 440 1130 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 440 1100 0 0 {name=l168 lab=VSS}
+T {matches ANL1} 460 1140 0 0 0.15 0.15 {}
+C {capa.sym} 740 1100 0 0 {name=CX value="\{400f*cscale\}" m=1}
+C {lab_pin.sym} 740 1070 0 0 {name=l169 lab=VNX}
+C {lab_pin.sym} 740 1130 0 0 {name=l170 lab=VSS}
+T {dominant pole of the replica loop} 760 1140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1060 1100 0 0 {name=BTNA l=40n nfin=4}
+C {lab_pin.sym} 1080 1070 0 0 {name=l171 lab=b_tn}
+C {lab_pin.sym} 1040 1100 0 0 {name=l172 lab=VBN}
+C {lab_pin.sym} 1080 1130 0 0 {name=l173 lab=btn_m}
+C {lab_pin.sym} 1080 1100 0 0 {name=l174 lab=VSS}
+T {nmos pair tail, a share of the pump reference} 1100 1140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1380 1100 0 0 {name=BTNB l=40n nfin=4}
+C {lab_pin.sym} 1400 1070 0 0 {name=l175 lab=btn_m}
+C {lab_pin.sym} 1360 1100 0 0 {name=l176 lab=VBN}
+C {lab_pin.sym} 1400 1130 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 1400 1100 0 0 {name=l178 lab=VSS}
+T {matches BTNA} 1420 1140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1700 1100 0 0 {name=BN1 l=40n nfin=4}
+C {lab_pin.sym} 1720 1070 0 0 {name=l179 lab=b_dn}
+C {lab_pin.sym} 1680 1100 0 0 {name=l180 lab=VCTRL}
+C {lab_pin.sym} 1720 1130 0 0 {name=l181 lab=b_tn}
+C {lab_pin.sym} 1720 1100 0 0 {name=l182 lab=VSS}
+T {input pair, 40n for offset} 1740 1140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2020 1100 0 0 {name=BN2 l=40n nfin=4}
+C {lab_pin.sym} 2040 1070 0 0 {name=l183 lab=DUMP}
+C {lab_pin.sym} 2000 1100 0 0 {name=l184 lab=DUMP}
+C {lab_pin.sym} 2040 1130 0 0 {name=l185 lab=b_tn}
+C {lab_pin.sym} 2040 1100 0 0 {name=l186 lab=VSS}
+T {matches BN1} 2060 1140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2340 1100 0 0 {name=BPL1 l=40n nfin=2}
+C {lab_pin.sym} 2360 1070 0 0 {name=l187 lab=b_dn}
+C {lab_pin.sym} 2320 1100 0 0 {name=l188 lab=b_dn}
+C {lab_pin.sym} 2360 1130 0 0 {name=l189 lab=VDD}
 C {lab_pin.sym} 2360 1100 0 0 {name=l190 lab=VDD}
-T {matches BP1} 2380 1140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 1300 0 0 {name=BNL1 l=40n nfin=2}
-C {lab_pin.sym} 120 1270 0 0 {name=l191 lab=b_dp}
-C {lab_pin.sym} 80 1300 0 0 {name=l192 lab=b_dp}
-C {lab_pin.sym} 120 1330 0 0 {name=l193 lab=VSS}
-C {lab_pin.sym} 120 1300 0 0 {name=l194 lab=VSS}
-T {mirror load} 140 1340 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 1300 0 0 {name=BNL2 l=40n nfin=2}
-C {lab_pin.sym} 440 1270 0 0 {name=l195 lab=DUMP}
-C {lab_pin.sym} 400 1300 0 0 {name=l196 lab=b_dp}
-C {lab_pin.sym} 440 1330 0 0 {name=l197 lab=VSS}
-C {lab_pin.sym} 440 1300 0 0 {name=l198 lab=VSS}
-T {matches BNL1} 460 1340 0 0 0.15 0.15 {}
-C {capa.sym} 740 1300 0 0 {name=CD value="\{40f*cscale\}" m=1}
-C {lab_pin.sym} 740 1270 0 0 {name=l199 lab=DUMP}
-C {lab_pin.sym} 740 1330 0 0 {name=l200 lab=VSS}
-T {holds the dump node during a swap} 760 1340 0 0 0.15 0.15 {}
+T {mirror load} 2380 1140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 100 1300 0 0 {name=BPL2 l=40n nfin=2}
+C {lab_pin.sym} 120 1270 0 0 {name=l191 lab=DUMP}
+C {lab_pin.sym} 80 1300 0 0 {name=l192 lab=b_dn}
+C {lab_pin.sym} 120 1330 0 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 120 1300 0 0 {name=l194 lab=VDD}
+T {matches BPL1} 140 1340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 420 1300 0 0 {name=BTPA l=40n nfin=5}
+C {lab_pin.sym} 440 1270 0 0 {name=l195 lab=b_tp}
+C {lab_pin.sym} 400 1300 0 0 {name=l196 lab=VBP}
+C {lab_pin.sym} 440 1330 0 0 {name=l197 lab=btp_m}
+C {lab_pin.sym} 440 1300 0 0 {name=l198 lab=VDD}
+T {pmos pair tail, covers the low end of the input range} 460 1340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 740 1300 0 0 {name=BTPB l=40n nfin=5}
+C {lab_pin.sym} 760 1270 0 0 {name=l199 lab=btp_m}
+C {lab_pin.sym} 720 1300 0 0 {name=l200 lab=VBP}
+C {lab_pin.sym} 760 1330 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 760 1300 0 0 {name=l202 lab=VDD}
+T {matches BTPA} 780 1340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1060 1300 0 0 {name=BP1 l=40n nfin=4}
+C {lab_pin.sym} 1080 1270 0 0 {name=l203 lab=b_dp}
+C {lab_pin.sym} 1040 1300 0 0 {name=l204 lab=VCTRL}
+C {lab_pin.sym} 1080 1330 0 0 {name=l205 lab=b_tp}
+C {lab_pin.sym} 1080 1300 0 0 {name=l206 lab=VDD}
+T {input pair} 1100 1340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1380 1300 0 0 {name=BP2 l=40n nfin=4}
+C {lab_pin.sym} 1400 1270 0 0 {name=l207 lab=DUMP}
+C {lab_pin.sym} 1360 1300 0 0 {name=l208 lab=DUMP}
+C {lab_pin.sym} 1400 1330 0 0 {name=l209 lab=b_tp}
+C {lab_pin.sym} 1400 1300 0 0 {name=l210 lab=VDD}
+T {matches BP1} 1420 1340 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1700 1300 0 0 {name=BNL1 l=40n nfin=2}
+C {lab_pin.sym} 1720 1270 0 0 {name=l211 lab=b_dp}
+C {lab_pin.sym} 1680 1300 0 0 {name=l212 lab=b_dp}
+C {lab_pin.sym} 1720 1330 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 1720 1300 0 0 {name=l214 lab=VSS}
+T {mirror load} 1740 1340 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2020 1300 0 0 {name=BNL2 l=40n nfin=2}
+C {lab_pin.sym} 2040 1270 0 0 {name=l215 lab=DUMP}
+C {lab_pin.sym} 2000 1300 0 0 {name=l216 lab=b_dp}
+C {lab_pin.sym} 2040 1330 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 2040 1300 0 0 {name=l218 lab=VSS}
+T {matches BNL1} 2060 1340 0 0 0.15 0.15 {}
+C {capa.sym} 2340 1300 0 0 {name=CD value="\{40f*cscale\}" m=1}
+C {lab_pin.sym} 2340 1270 0 0 {name=l219 lab=DUMP}
+C {lab_pin.sym} 2340 1330 0 0 {name=l220 lab=VSS}
+T {holds the dump node during a swap} 2360 1340 0 0 0.15 0.15 {}

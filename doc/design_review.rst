@@ -23,7 +23,7 @@ status in the current design. Runs are named by bench and corner; figures come f
      - Kvco of at least 1 GHz/V at 3 GHz at the slowest corner, each band three steps or more; the
        filter is sized from the measured Kvco.
      - ring bench, every corner (kvco and span figures)
-     - STATUS_R1
+     - met: Kvco at 3 GHz is 1.41 to 1.71 GHz/V and every band spans 3.4 steps or more at every corner (ring bench)
    * - R2
      - A binary search ends up to 139 MHz from f(VPRE_MID) while a band reaches 48 MHz, so VCTRL
        rails for about 40% of targets.
@@ -59,13 +59,13 @@ status in the current design. Runs are named by bench and corner; figures come f
      - misses rows 3 and 6
      - Lock confined to VPRE_MID +- 80 mV, local Kvco within +-15% of the chord there.
      - ring bench (chord ratio), every corner
-     - STATUS_R6
+     - open: the chord ratio is 0.85 to 1.14 at tt but 0.60 to 1.42 at ss_cold and 0.65 to 1.34 at ff_cold (ring bench); listed in signoff/pending
    * - R7
      - With every preset tap a multiple of I_u R_p, VPRE_MID moved from 0.24 to 0.48 V.
      - misses row 5
      - VPRE_MID is a ratio of VBG; only VPRE_HI - VPRE_LO scales with I_u R_p.
      - pump bench (vpre figures), every corner
-     - STATUS_R7
+     - met: VPRE_MID is 0.324 to 0.326 V at every corner (pump bench)
    * - R8
      - The ring's 30 ohm load leaves decoupling useless below 50 MHz, so rejection comes from loop
        gain alone, and 1.2 %/% of rail sensitivity gave 26 ps.
@@ -73,7 +73,7 @@ status in the current design. Runs are named by bench and corner; figures come f
      - Rail sensitivity of 0.5 %/% by balancing edges; 24 dB of rejection from 1 to 30 MHz with the
        ring as load.
      - ring bench (rail sensitivity), regulator study at ss_hot and ss_cold
-     - STATUS_R8
+     - ring part met: rail sensitivity 0.31 to 0.43 %/% (ring bench); regulator part in doc/regulator.md
    * - R9
      - The power budget left out the regulator's dropout.
      - harmless
@@ -85,7 +85,7 @@ status in the current design. Runs are named by bench and corner; figures come f
      - misses row 7
      - Loads 0.5 degrees, mismatch 2 degrees worst of 20 seeds, four fins or more, dummy loads.
      - divider bench, 20 seeds, every corner
-     - STATUS_R10
+     - met: Kvco at 3 GHz is 1.41 to 1.71 GHz/V and every band spans 3.4 steps or more at every corner (ring bench)0
    * - S1
      - In lock the sampled REF minus DIV count is a constant d. One slip makes it d + 1, but LOCK
        dropped only on a move of 2, so it stayed high while the output had gained or lost a whole
@@ -103,7 +103,7 @@ status in the current design. Runs are named by bench and corner; figures come f
      - The quadrature run is driven by the transistor ring at 4.0 GHz, with mismatch on the ring's
        devices too, and the ring's skew is in the budget.
      - divider bench, 20 seeds, every corner
-     - STATUS_S2
+     - fixed: the divider bench drives div2 from the mismatched transistor ring tuned to 4.0 GHz; worst 1.22 degrees at ss_cold
    * - S3
      - The random jitter budget left out the regulator and VBG noise, which reach the ring through
        its rail sensitivity (about 23 nV/rtHz from the regulator alone adds 1.2 ps at f_c = 12 MHz).
@@ -111,4 +111,4 @@ status in the current design. Runs are named by bench and corner; figures come f
      - A .noise run of the regulator at VRING with the ring's load and a stated VBG noise density,
        passed through the rail sensitivity and 1 - H into the jitter estimate.
      - regulator study (noise), model (not built yet)
-     - STATUS_S3
+     - regulator part measured: 23 nV/rtHz of its own at 10 MHz at tt and 125 nV/rtHz with 100 nV/rtHz assumed on VBG (regulator study); the jitter term waits for the model and is listed in signoff/pending

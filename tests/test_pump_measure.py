@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from pump_measure import (harmonic_amplitude, kvco, largest_gain, needed_bands, period_difference,
-                          pulse_widths, ring_frequency, spur_dbc, window, worst_mismatch_pct)
+from pump_measure import (enable_step, harmonic_amplitude, kvco, largest_gain, needed_bands, period_difference,
+                          pulse_widths, ring_frequency, settling_time, spur_dbc, window, worst_mismatch_pct)
 from waveform import MeasurementError
 
 F_REF = 250e6
@@ -162,3 +162,79 @@ def test_largest_gain_interpolates_at_the_top_carrier_not_the_band_beyond():
     assert largest_gain(gains[::-1], frequency[::-1], 3.0e9, 4.0e9)[0] == pytest.approx(2.3e9)
     short = largest_gain(gains[:2], frequency[:2], 3.0e9, 4.0e9)
     assert short[0] == pytest.approx(1.8e9) and not short[2]
+
+
+# settling
+START_TIME = np.arange(0.0, 20e-9, 1e-12)
+
+
+def test_settling_time_of_an_exponential_rise():
+    value = 6e-6 * (1 - np.exp(-START_TIME / 2e-9))
+    assert settling_time(START_TIME, value, 6e-6, 0.02, 0.0) == pytest.approx(2e-9 * np.log(50), rel=1e-3)
+    assert settling_time(START_TIME, value, 6e-6, 0.02, 1e-9) == pytest.approx(2e-9 * np.log(50) - 1e-9, rel=1e-3)
+
+
+def test_settling_time_counts_the_last_exit_of_an_overshoot():
+    value = 6e-6 * (1 + np.exp(-START_TIME / 1e-9) * np.cos(2 * np.pi * START_TIME / 4e-9))
+    bound = 0.02
+    expected = max(t for t, v in zip(START_TIME, value) if abs(v / 6e-6 - 1) > bound)
+    assert settling_time(START_TIME, value, 6e-6, bound, 0.0) == pytest.approx(expected, abs=2e-12)
+
+
+def test_settling_time_of_a_falling_wave_and_of_one_already_settled():
+    value = 0.3 + 0.4 * np.exp(-START_TIME / 1e-9)
+    assert settling_time(START_TIME, value, 0.3, 0.02, 0.0) == pytest.approx(1e-9 * np.log(0.4 / 0.006), rel=1e-3)
+    assert settling_time(START_TIME, np.full(START_TIME.size, 0.3), 0.3, 0.02, 0.0) == 0.0
+
+
+def test_settling_time_fails_when_the_end_is_outside_the_band():
+    value = 3e-6 * (1 - np.exp(-START_TIME / 2e-9))
+    with pytest.raises(MeasurementError, match="outside 2% of"):
+        settling_time(START_TIME, value, 6e-6, 0.02, 0.0)
+
+
+def test_settling_time_rejects_garbled_input():
+    value = 1 - np.exp(-START_TIME / 2e-9)
+    with pytest.raises(MeasurementError, match="not zero"):
+        settling_time(START_TIME, value, 0.0, 0.02, 0.0)
+    with pytest.raises(MeasurementError, match="outside the run"):
+        settling_time(START_TIME, value, 1.0, 0.02, 30e-9)
+    with pytest.raises(MeasurementError, match="not finite"):
+        settling_time(START_TIME, np.where(START_TIME > 5e-9, np.nan, value), 1.0, 0.02, 0.0)
+
+
+# enable step
+def test_enable_step_of_a_downward_kick_on_a_drift():
+    edge = 12e-9
+    drift = 0.325 + 2e3 * START_TIME
+    kick = np.where(START_TIME > edge, -3e-3 * np.exp(-(START_TIME - edge) / 0.5e-9), 0.0)
+    found = enable_step(START_TIME, drift + kick, edge, 2e-9, 2.5e-9)
+    assert found == pytest.approx(-3e-3, rel=1e-2)
+
+
+def test_enable_step_keeps_the_sign_and_ignores_the_drift():
+    edge = 12e-9
+    drift = 0.4 - 5e3 * START_TIME
+    kick = np.where(START_TIME > edge, 1.5e-3 * np.exp(-(START_TIME - edge) / 0.5e-9), 0.0)
+    assert enable_step(START_TIME, drift + kick, edge, 2e-9, 2.5e-9) == pytest.approx(1.5e-3, rel=1e-2)
+    assert abs(enable_step(START_TIME, drift, edge, 2e-9, 2.5e-9)) < 1e-9
+
+
+def test_enable_step_windows_outside_the_run_fail():
+    value = np.full(START_TIME.size, 0.3)
+    with pytest.raises(MeasurementError, match="outside the run"):
+        enable_step(START_TIME, value, 19e-9, 2e-9, 2.5e-9)
+    with pytest.raises(MeasurementError, match="outside the run"):
+        enable_step(START_TIME, value, 1e-9, 2e-9, 2.5e-9)
+    with pytest.raises(MeasurementError, match="positive"):
+        enable_step(START_TIME, value, 12e-9, 0.0, 2.5e-9)
+
+
+def test_enable_step_picks_the_larger_departure_in_either_order():
+    edge = 12e-9
+    first = np.exp(-((START_TIME - edge - 0.5e-9) / 0.1e-9) ** 2)
+    second = np.exp(-((START_TIME - edge - 1.5e-9) / 0.1e-9) ** 2)
+    value = 0.3 - 2e-3 * first + 3e-3 * second
+    assert enable_step(START_TIME, value, edge, 2e-9, 2.5e-9) == pytest.approx(3e-3, rel=1e-3)
+    value = 0.3 + 2e-3 * first - 3e-3 * second
+    assert enable_step(START_TIME, value, edge, 2e-9, 2.5e-9) == pytest.approx(-3e-3, rel=1e-3)

@@ -23,6 +23,16 @@ loop. Its start-up compares a weak four-device pull-up against eight copies of t
 pulls the PMOS gates down while the core is off. EN low holds the core, the unit loop and the tail
 bias off.
 
+The unit loop has a start-up of its own, because its amplifier alone slews the source gate VPU with
+a tail of about 3 uA. A comparator (MKT, MK1, MK2, MKL1, MKL2) weighs T against VBG with a 16-fin
+input against a 2-fin one, so it trips when T is 50 to 90 mV below VBG, at 80 to 89% of the final
+unit current. Below that point the inverter IK turns on MK, which pulls VPU down with tens of
+microamperes. Above it the gate of MK sits at VSS. The kick can only raise the current, and only
+while the current is below the trip point, so it cannot hold the loop away from its settled point.
+In the settled state T sits at VBG, 48 mV (ss_cold) to 89 mV (ff_hot) above the trip point. CPU is
+150 fF, which leaves the loop's response to a 10 mV step of VBG free of overshoot at every corner
+and settles it within about 1 ns of the kick.
+
 The unit current is not taken from the beta multiplier, because a beta multiplier follows
 temperature as well as the resistor, and the allowed range of 5 to 7.5 uA is only the ±20% of the
 resistor. The amplifier (MA1 to MA4) forces node T of a three-resistor string to VBG, so the string
@@ -30,7 +40,8 @@ carries VBG over its total resistance and its taps are fixed ratios of VBG. The 
 copy of it are stacks of two 40 nm devices, which keeps the copies within about 2% of the string
 current although they work at different drain voltages. RX, from VDD to T, lowers the unit current
 by about 3% for each 35 mV of supply, which moves the slow corners (low supply, high resistance)
-up and the fast corners down, inside the range.
+up and the fast corners down, inside the range. MRX opens RX when EN is low, so that it draws no
+current from VDD through the string.
 
 The taps give VPRE_HI = VBG (0.45 V), VPRE_MID = 0.722 × VBG (0.325 V) and VPRE_LO = 0.444 × VBG
 (0.20 V). The difference VPRE_HI − VPRE_LO equals I_s·(RS1 + RS2), where I_s is the string current
@@ -63,6 +74,12 @@ back up through P3. A NAND of both outputs drives RST through a chain of three 2
 which sets the reset pulse and removes the dead zone. UP takes three inverters from node B and UPB
 two, so UPB leads UP by about one inverter delay at both edges. The same holds for DN and DNB.
 
+The reset pulse is a sum of about seven gate delays. Process, supply, temperature and the wire
+capacitance all move these delays the same way, so the pulse spreads by a factor of 1.9 from
+ff_cold (30.7 ps) to ss_hot (58.3 ps). It sits at the geometric centre of the 30 to 60 ps window
+with 2 to 3% to spare at each end. A window of 35 to 50 ps would need a spread of 1.43, which a
+chain of gates in this cell cannot give.
+
 ## Pump (cells/cp.sch)
 
 | Port | Direction | Function |
@@ -70,7 +87,7 @@ two, so UPB leads UP by about one inverter delay at both edges. The same holds f
 | VDD, VSS | supply | 0.7 V rail |
 | UP, UPB, DN, DNB | in | steering signals from the detector |
 | VBP, VBN | in | mirror gates from the bias |
-| CP_EN | in | low turns both currents off |
+| CP_EN | in | low steers both currents into the dump node |
 | VCTRL | inout | filter node |
 
 The UP source (two stacked devices of 128 fins at VBP) and the DN sink (two stacked devices of 136
@@ -84,8 +101,14 @@ percent over the whole control range, a quarter-scale replica of one on-path (RP
 is compared with VCTRL by amplifier A, which drives MNI. MNI feeds current from VDD into the
 midpoint of the sink stack, taking it from the DN path, so the sink is deliberately oversized.
 Both amplifiers have NMOS and PMOS input pairs with summed outputs, since VCTRL spans 0.15 to
-0.50 V on a 0.665 V supply. Their tails are fractions of the pump reference. CP_EN low opens the
-mirror gates and pulls them to the rails, which also removes the amplifier tails.
+0.50 V on a 0.665 V supply. Their tails are fractions of the pump reference.
+
+The sources, the replica loop and the dump buffer run whenever the bias is enabled, and CP_EN acts
+on the steering alone. A NAND of UP and CP_EN drives the UP switch MPU, and its inverse drives the
+dump switch MPD, so MPU turns on one gate delay before MPD turns off. A NOR of DNB and CP_ENB drives
+MNU, and its inverse MND, in the same order. With CP_EN low both currents flow into the dump node
+and the filter sees none. With REF and DIV idle, raising CP_EN changes no switch gate, so VCTRL
+does not move.
 
 ## Filter (cells/lpf.sch)
 
@@ -117,20 +140,28 @@ current of eight units.
 
 ## Pump bench
 
-The bench runs an operating-point sweep, a locked run and two short ring runs at the corner.
+The bench runs an operating-point sweep, a start-up run, a locked run and two short ring runs at the
+corner.
 
 1. An operating-point sweep with three bias blocks (one per preset, IBL into a copy of the
    regulator's 2-fin input diode, VBG through 2 kΩ) and two pumps with VCTRL forced from 0.15 to
    0.50 V, one with UP on alone and one with DN on alone. It gives I_u, the presets, the bias power
    and the worst UP to DN mismatch.
-2. The locked run: bias, detector, pump and filter, with REF and DIV from 25 ps edges through
+2. The start-up run: the supply ramps from 0 to VDD in 1 ns, and EN and the control bits of one
+   bias block rise with it. The bias feeds a detector, a pump and the filter, with REF and DIV held
+   low through 500 Ω. VCTRL starts at VPRE_MID with the preset off, and CP_EN rises with a 50 ps
+   edge at 12 ns. bias_start_ns is the time from the start of the ramp until IBL last leaves 2% of
+   I_u from the sweep. cp_enable_step_mv is the largest departure of VCTRL, within 2.5 ns of the
+   enable, from a straight line fitted over the 2 ns before it, which removes the filter's leakage
+   drift.
+3. The locked run: bias, detector, pump and filter, with REF and DIV from 25 ps edges through
    500 Ω, aligned and at 250 MHz, and the ring's three stages on VCTRL as its load. The filter is
    preset to VPRE_MID for the first 0.5 ns, then six reference periods are simulated at a 1 ps
    step. The last three whole periods give the amplitude A1 of the 250 MHz component of VCTRL,
    after the drift between their first and last period means is removed. The run fails if the last
    two periods differ by more than 10% rms, or if any reference edge in the window does not give
    one pulse on each side.
-3. Two ring runs with seven bands (1, 6, 11, 16, 21, 26, 31), each ring with its divide-by-two and
+4. Two ring runs with seven bands (1, 6, 11, 16, 21, 26, 31), each ring with its divide-by-two and
    load, at the mean locked VCTRL ± 25 mV. The gain used is the largest of the sampled bands that
    lie inside 3.0 to 4.0 GHz at that level and of the gain interpolated in frequency at 3.0 and
    4.0 GHz. Where the bands fall short of a carrier, the nearest band stands in and a note is
@@ -142,33 +173,39 @@ The load ring on VCTRL is held still (cut open) because a running ring triples t
 gate load is kept, and only its kickback at the ring frequency, far from the reference, is left
 out. REF and DIV are aligned, so any net charge per cycle shows as a drift, which is removed, and
 not as the small static phase offset that a closed loop would settle to. At tt the aligned run
-leaves about -1 fC a cycle (the DN side is slightly stronger while the switches change over), which
-a closed loop would cancel with about 7 ps of offset.
+leaves about +0.3 fC a cycle (the UP side delivers slightly more while the switches change over),
+which a closed loop would cancel with about 2 ps of offset.
 
 ## Results
 
 Schematic figures from the pump bench, `signoff sim signoff/aucqua.toml pump --corner NAME`, at
-code 24. The limit of the specification for spur_dbc is -35 dBc at every corner.
+code 24. The limit of the specification for spur_dbc is -35 dBc at every corner. The CPU times
+were taken while other simulations shared the machine.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| spur_dbc (dBc) | -49.84 | -51.63 | -51.61 | -49.8 | -49.64 |
-| kvco_used_ghz_per_v (GHz/V) | 2.094 | 1.972 | 1.808 | 2.031 | 2.092 |
-| up_dn_mismatch_pct (%) | 0.5975 | 2.12 | 0.6502 | 1.948 | 0.3601 |
-| icp_ua (uA) | 139.9 | 116.8 | 117 | 177.2 | 171.8 |
-| reset_pulse_ps (ps) | 41.75 | 58.55 | 49.73 | 36.42 | 31.05 |
-| iu_ua (uA) | 5.97 | 5.189 | 5.102 | 7.289 | 7.239 |
-| vpre_lo (V) | 0.2051 | 0.2098 | 0.2041 | 0.2081 | 0.2037 |
-| vpre_mid (V) | 0.3249 | 0.3245 | 0.3244 | 0.3259 | 0.3251 |
-| vpre_hi (V) | 0.4456 | 0.4415 | 0.4446 | 0.4461 | 0.4471 |
-| bias_power_mw (mW) | 0.1232 | 0.1024 | 0.08788 | 0.1717 | 0.1589 |
-| bench CPU time (s) | 262 | 221 | 263 | 246 | 287 |
+| spur_dbc (dBc) | -60.76 | -57.35 | -62.67 | -60.13 | -64.21 |
+| kvco_used_ghz_per_v (GHz/V) | 2.109 | 1.971 | 1.854 | 2.028 | 2.122 |
+| up_dn_mismatch_pct (%) | 0.5952 | 2.192 | 0.651 | 2.031 | 0.3608 |
+| icp_ua (uA) | 140 | 116.9 | 117.1 | 177.8 | 171.9 |
+| reset_pulse_ps (ps) | 41.45 | 58.33 | 49.53 | 36.01 | 30.7 |
+| iu_ua (uA) | 5.975 | 5.197 | 5.106 | 7.305 | 7.245 |
+| vpre_lo (V) | 0.2051 | 0.2098 | 0.2041 | 0.2082 | 0.2037 |
+| vpre_mid (V) | 0.3249 | 0.3246 | 0.3244 | 0.326 | 0.3251 |
+| vpre_hi (V) | 0.4456 | 0.4416 | 0.4446 | 0.4464 | 0.4471 |
+| bias_power_mw (mW) | 0.1245 | 0.1039 | 0.08866 | 0.1745 | 0.1603 |
+| bias_start_ns (ns) | 5.004 | 5.665 | 6.712 | 3.37 | 4.455 |
+| cp_enable_step_mv (mV) | 0.006877 | 0.0794 | 0.01146 | 0.101 | 0.1895 |
+| bench CPU time (s) | 339 | 332 | 320 | 317 | 295 |
 
 I_u is the IBL output into the regulator's input diode. The pump current is 2.5% below
 24 × I_u at tt because the binary weights and the pump mirrors work at other drain voltages than
 the unit source. At ss_hot the UP source runs out of headroom near VCTRL = 0.50 V (Icp falls to
-about 86 uA there), but the replica loop keeps DN equal to it.
+about 86 uA there), but the replica loop keeps DN equal to it. The bias draws 0.175 mW at ff_hot,
+above its budget of 0.15 mW, most of it in the preset follower.
 
-The start-up was checked in a hand deck of the bias alone with EN rising at 10 ns. At ff_hot, IBL
-reaches 90% 36 ns after EN and VPRE reaches VPRE_MID 43 ns after EN. At ss_cold, started from zero
-bias, VPRE reaches VPRE_MID about 180 ns after EN. With EN low the IBL leakage is 14 nA at ff_hot.
+The start-up was also checked in a hand deck of bias, pump and filter (REF and DIV idle, VCTRL held
+at VPRE_MID) from a 1 ns supply ramp. With EN rising with VDD or already high, IBL, VBP, VBN and
+VPRE settle within 2% in 3.3 ns (ff_hot) to 6.8 ns (ss_cold). With EN rising 5 ns after the ramp
+at ss_cold they settle within 6.3 ns of EN. With EN low the IBL leakage is 14 nA and the supply
+current 0.9 uA at ff_hot.

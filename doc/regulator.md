@@ -54,14 +54,16 @@ of the load, so VDD reaches VRING almost unattenuated wherever the loop has no g
 mirror makes the pass gate follow VDD, but the pass current only holds still when the gate moves by
 (1 + gds/gm) times the supply step, and above the gate pole (a few MHz) the amplifier lags. C3 injects
 the supply ripple into FB with a 90 degree lead, which cancels that lag from about 5 to 100 MHz.
-Its size is a compromise: 10 fF gave 2 to 5 dB more at 30 MHz with a 5 mA load but left only 1 dB
-of margin against peaking near 200 MHz at ss_cold with the ring's 2 mA load, so 5 fF was kept.
+Its size is a compromise. In hand AC decks 10 fF gave 3 to 4 dB more at 30 MHz with a 5 mA load, but
+with the ring's 2 mA load the supply then reached VRING with only 1 dB of rejection near 200 MHz at
+ss_cold, so 5 fF was kept. With a 5 mA, 30 ohm load the cell gives 22 to 23 dB at ss_hot from 1 to
+30 MHz, short of 24 dB; the ring as simulated draws about 2 mA, where the margin is wide.
 
 ## DC regulation
 
 Hand decks of the schematic with IBL = 6 uA, VBG through 2 kohm, and a resistive load to a fixed
 voltage that draws 2 mA at 0.55 V with 85 ohm small-signal (the ring and the divide-by-two, as
-measured in the bench). The 4 mA column adds 270 ohm to ground.
+measured on a fixed rail). The 4 mA column adds 270 ohm to ground.
 
 | Corner | VRING at 2 mA | VRING at 4 mA |
 |---|---|---|
@@ -101,25 +103,30 @@ the divide-by-two running from VRING. The limit is 24 dB from 1 to 30 MHz and 10
 
 | Corner | 1 MHz | 10 MHz | 30 MHz | 100 MHz | Run |
 |---|---|---|---|---|---|
-SS_HOT_ROW
-| ss_cold | ACSS_COLD | 48.8 dB | 42.2 dB | 28.9 dB | bench with a 100 ns window |
-| tt | ACTT | 50.0 dB | 48.4 dB | 34.1 dB | bench with a 100 ns window |
+| ss_hot | (58.2 dB) | 41.6 dB | 34.7 dB | 21.5 dB | bench with a 100 ns window |
+| ss_cold | (54.5 dB) | 48.8 dB | 42.2 dB | 28.9 dB | bench with a 100 ns window |
+| tt | (54.7 dB) | 50.0 dB | 48.4 dB | 34.1 dB | bench with a 100 ns window |
 
 "Bench with a 100 ns window" is benches/regulator.py with its window cut from 1 us to 100 ns and the
 1 MHz tone left out, run outside signoff with the same header and netlists, because the full window
-takes about two hours a corner. The 1 MHz figures in parentheses for those corners come from an AC
-hand deck of the schematic with the ring replaced by 85 ohm to a fixed voltage (2 mA at 0.55 V).
+takes two to three hours a corner. The full 1 us run at ss_hot and ss_cold has not been completed:
+its first attempt was stopped by the one-hour limit of the simulation call, which the bench now
+raises to four hours. The 1 MHz figures in parentheses come from an AC hand deck of the schematic
+with the ring replaced by 85 ohm to a fixed voltage (2 mA at 0.55 V). The same deck gives 53.7, 48.9
+and 33.8 dB at tt and 47.0, 37.3 and 22.6 dB at ss_hot at 10, 30 and 100 MHz, close to the
+transient figures, and 53.1 and 69.9 dB at 1 MHz at ff_hot and ff_cold. The ring and bias cells
+changed between the tt run and the two slow runs, so their load currents differ.
 
 ## Operating point with the ring
 
-| Figure | tt | ss_cold | SS_HOT_HEAD
-|---|---|---|SS_HOT_SEP
-| VRING, mean over the window | 0.5514 V | 0.5510 V | SS_HOT_VRING
-| VRING, lowest sample (5 ps grid) | 0.5512 V | 0.5507 V | SS_HOT_MIN
-| load current (ring and divide-by-two) | 2.35 mA | 1.84 mA | SS_HOT_LOAD
-| ring frequency | | 2.67 GHz | SS_HOT_RING
-| quiescent current (IBL, tail and divider) | 38.1 uA | 31.8 uA | SS_HOT_IQ
-| power in the pass device | 0.350 mW | 0.210 mW | SS_HOT_PASS
+| Figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| VRING, mean over the window | 0.5514 V | 0.5530 V | 0.5510 V |
+| VRING, lowest sample (5 ps grid) | 0.5512 V | 0.5524 V | 0.5507 V |
+| load current (ring and divide-by-two) | 2.35 mA | 1.90 mA | 1.84 mA |
+| ring frequency | 3.11 GHz | 2.66 GHz | 2.67 GHz |
+| quiescent current (IBL, tail and divider) | 38.1 uA | 33.2 uA | 31.8 uA |
+| power in the pass device | 0.350 mW | 0.213 mW | 0.210 mW |
 
 The quiescent current counts IBL, which the bias cell sources into the ldo. The tail carries less than
 six times IBL because its drain sits near 0.13 V.
@@ -130,10 +137,13 @@ The bench powers up from zero with EN low, raises EN at 5 ns and steps the band 
 250 ns. VRING cannot rise before the bias cell delivers IBL, so the start-up time is mostly the bias
 cell's.
 
-| Corner | EN to VRING within 3% | Start-up peak | Run |
-|---|---|---|---|
-| ss_cold | 136 ns | 0.580 V | start-up part of the bench (band step not reached) |
-START_TT
+| Corner | EN to VRING within 3% | Start-up peak | VRING through the band step | Run |
+|---|---|---|---|---|
+| ss_cold | 136 ns | 0.580 V | not reached | start-up part of the bench, step at 120 ns |
+| tt | 67 ns | 0.583 V | 0.5513 to 0.5516 V | start-up part of the bench, step at 120 ns |
+
+At tt the band step moves the ring from 3.11 to 4.29 GHz and VRING by less than 0.5 mV. At ss_cold the
+bias cell took 120 ns to start, so the step at 120 ns came too early; the bench now steps at 250 ns.
 
 ## Noise
 
@@ -144,28 +154,31 @@ divider's 110/90).
 
 | Corner | Total at 1 MHz | Total at 10 MHz | Regulator alone at 10 MHz | Run |
 |---|---|---|---|---|
-SS_HOT_NOISE
+| ss_hot | 126.6 nV/rtHz | 126.4 nV/rtHz | 29.5 nV/rtHz | bench |
 | ss_cold | 124.8 nV/rtHz | 124.8 nV/rtHz | 21.9 nV/rtHz | bench |
 | tt | 125.1 nV/rtHz | 125.1 nV/rtHz | 23.0 nV/rtHz | bench |
 
-The VBG term dominates. The regulator's own noise comes mostly from the divider and the input pair.
+The VBG term dominates at every corner.
 
 
 ## Running the bench
 
 The regulator bench, benches/regulator.py, loads the ldo with the ring (spice/ring.spice at band 20
-with VCTRL preset to VPRE_MID through the filter cell, near 3.5 GHz) feeding the divide-by-two, whose
+with VCTRL preset to VPRE_MID through the filter cell, 3.1 GHz at tt and 2.7 GHz at ss with the ring
+cells of these runs) feeding the divide-by-two, whose
 outputs carry 1.5 fF each for their buffer and divider inputs. IBL and VPRE come from the bias cell.
 VDD carries a 5 mV peak sine at 1, 10, 30 and 100 MHz together. Each tone fills whole periods of a
 1 us window after 40 ns of settling, and its rejection is the ratio of its Fourier components on VDD
 and VRING, which leaves out the ring's own ripple near 3.5 GHz. It then runs `.noise` at VRING with
 the ring replaced by a resistor of its mean voltage over its mean current, and an EN start-up with a
-band step from 20 to 28 at 40 ns.
+band step from 20 to 28 at 250 ns.
 
 ```
 signoff sim benches/studies.toml regulator --corner ss_hot
 signoff sim benches/studies.toml regulator --corner ss_cold
 ```
 
-The bench is not part of CI. One corner takes about two hours of CPU, almost all of it in the 1 us
-transient at 1 ps steps with the ring, the divide-by-two and the 100-device bias cell.
+The bench is not part of CI. One corner takes two to three hours of CPU on a loaded machine, almost
+all of it in the 1 us transient at 1 ps steps (about 7 ms a step) with the ring, the divide-by-two
+and the 100-device bias cell. The second corner needs its own output folder when both run at once
+(`--out build/signoff/studies.sim.regulator_ss_cold`).

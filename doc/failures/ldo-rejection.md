@@ -16,6 +16,7 @@ The pass device was doubled to 2000 fins, the pair widened to 16 fins in weak in
 tail, and the decoupling cut to 50 pF so that the output pole sits above the loop crossover. A 5 fF
 capacitor from VDD to the feedback node feeds the supply forward into the amplifier input, whose
 90 degree lead cancels the lag of the gate pole, so the pass gate keeps following VDD by the
-factor (1 + gds/gm) that holds the pass current constant. Hand AC decks then gave 23 to 26 dB at
-ss_hot from 1 to 30 MHz with the 30 ohm load, and the regulator bench gives the figures in
-doc/regulator.md.
+factor (1 + gds/gm) that holds the pass current constant. With the ring's real load (about 2 mA,
+85 ohm) the regulator bench gives 34.7 dB at 30 MHz at ss_hot (doc/regulator.md). With a 5 mA,
+30 ohm load the final cell still gives only 22 to 23 dB at ss_hot from 1 to 30 MHz in hand AC decks,
+so a ring grown to its 5 mA budget would need this note reopened.

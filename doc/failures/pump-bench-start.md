@@ -11,5 +11,7 @@ alone, which at -40 C leaves the matrix nearly singular. Setting the ring's outp
 the same run made it fail at tt as well.
 
 ## Fix
-The bench starts both B nodes at VDD with .ic, their idle level, and adds 1 TΩ shunts for the
-other dynamic nodes. The load ring on VCTRL is held still instead of started with .ic.
+The bench starts both B nodes at VDD with .ic, their idle level, and adds 1 TΩ shunts for the other
+dynamic nodes. The precharged A nodes are started at VDD as well, because without them the operating
+point at tt went through a singular matrix after the bias gained its start-up kick. The load ring on
+VCTRL is held still instead of started with .ic.

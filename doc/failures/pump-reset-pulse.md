@@ -12,3 +12,7 @@ The 30 to 60 ps window allows a factor of 2, which leaves the pulse only one cen
 The chain inverters were raised to 2 fins, which speeds the last stage into the reset gates of both
 flip-flops. The pump bench now gives reset_pulse_ps of 31.1 at ff_cold and 58.6 at ss_hot, with
 41.8 at tt.
+
+The pump's steering gates later lightened the load on UP and DN, and the pulse is now 30.7 ps at
+ff_cold and 58.3 ps at ss_hot. Its spread of 1.9 over the corners is that of the gate chain
+itself, so no sizing of the chain brings it to 35 to 50 ps at every corner.
