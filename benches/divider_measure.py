@@ -1,18 +1,6 @@
 import numpy as np
 
-from waveform import MeasurementError, crossings
-
-
-def _waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value must be equal arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must rise strictly")
-    return time, value
+from waveform import MeasurementError, crossings, series
 
 
 def full_swing_edges(time, value, level, margin):
@@ -22,7 +10,7 @@ def full_swing_edges(time, value, level, margin):
     level + margin before it next falls through level, so a runt or a ripple near the level
     gives no edge.
     """
-    time, value = _waveform(time, value)
+    time, value = series(time, value)
     if margin <= 0:
         raise MeasurementError("margin must be positive")
     rises = crossings(time, value, level, "rise")

@@ -219,7 +219,8 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    (ngspice.workdir() / "loop_figures.json").write_text(json.dumps(figures, indent=1))
+    record = dict(figures, release_s=release, band=band, vctrl_preset_v=vlock)
+    (ngspice.workdir() / "loop_figures.json").write_text(json.dumps(record, indent=1))
 
 
 if __name__ == "__main__":

@@ -1,23 +1,11 @@
 import numpy as np
 
-from waveform import MeasurementError, crossings, differential_crossings
-
-
-def _series(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value must be equal one-dimensional arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not rise monotonically")
-    return time, value
+from waveform import MeasurementError, crossings, differential_crossings, series
 
 
 def window(time, value, start, period, count):
     """samples of value from start over count whole periods, on a uniform grid"""
-    time, value = _series(time, value)
+    time, value = series(time, value)
     if not period > 0 or count < 1 or int(count) != count:
         raise MeasurementError("the window needs a positive period and a whole count of periods")
     stop = start + count * period
@@ -98,7 +86,7 @@ def worst_mismatch_pct(vctrl, up, down, low, high):
 
 def pulse_widths(time, value, level, start=None, stop=None):
     """width of each high pulse (rising to the next falling crossing) that starts inside the window"""
-    time, value = _series(time, value)
+    time, value = series(time, value)
     rises = crossings(time, value, level, "rise")
     falls = crossings(time, value, level, "fall")
     start = time[0] if start is None else start
@@ -143,7 +131,7 @@ def needed_bands(frequency, low, high):
 
 def ring_frequency(time, plus, minus, start, least=4):
     """oscillation frequency from the differential crossings after start, both edges counted"""
-    time, plus = _series(time, plus)
+    time, plus = series(time, plus)
     minus = np.asarray(minus, dtype=float)
     edges = np.sort(np.concatenate([differential_crossings(time, plus, minus, "rise"),
                                     differential_crossings(time, plus, minus, "fall")]))
@@ -171,7 +159,7 @@ def largest_gain(gains, frequency, low, high):
 
 def settling_time(time, value, final, tolerance, start):
     """time from start until value last leaves the band of final ± tolerance·|final|"""
-    time, value = _series(time, value)
+    time, value = series(time, value)
     if not (np.isfinite(final) and final != 0):
         raise MeasurementError("the final value must be finite and not zero")
     if not 0 < tolerance < 1:
@@ -200,7 +188,7 @@ def enable_step(time, value, edge, before, after):
     The drift line is a straight fit over before the edge, so a slow leak of the
     held filter is not counted as a step.
     """
-    time, value = _series(time, value)
+    time, value = series(time, value)
     if not (before > 0 and after > 0):
         raise MeasurementError("the windows before and after the edge must be positive")
     if edge - before < time[0] or edge + after > time[-1] * (1 + 1e-12):

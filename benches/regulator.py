@@ -33,7 +33,7 @@ PRE_SEL = 1
 # the operating point with the ring and the bias fails at ss_cold with the default gmin of 1e-12 S
 GMIN = ".options gmin=1e-10"
 
-# start-up and load step; the bias cell takes about 120 ns to start at ss_cold
+# start-up and load step
 EN_RISE = 5e-9
 STEP_AT = 250e-9
 STEP_STOP = 290e-9

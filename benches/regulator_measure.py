@@ -1,20 +1,6 @@
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
-
-
-def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value must be equal one-dimensional arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must rise strictly")
-    return time, value
+from waveform import MeasurementError, series
 
 
 def _clip(time, value, start, stop):
@@ -45,7 +31,7 @@ def fourier_component(time, value, frequency, start, stop):
     The integral is taken piecewise linear between samples, so unequal
     simulator steps need no resampling.
     """
-    time, value = _checked(time, value)
+    time, value = series(time, value)
     if frequency <= 0:
         raise MeasurementError("frequency must be positive")
     cycles = (stop - start) * frequency
@@ -83,14 +69,14 @@ def rejection_db(supply_amplitude, rail_amplitude):
 
 def window_mean(time, value, start, stop):
     """time-weighted mean over [start, stop]"""
-    time, value = _checked(time, value)
+    time, value = series(time, value)
     t, v = _clip(time, value, start, stop)
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
 def window_min(time, value, start, stop):
     """lowest value over [start, stop]"""
-    time, value = _checked(time, value)
+    time, value = series(time, value)
     t, v = _clip(time, value, start, stop)
     return float(np.min(v))
 

@@ -5,6 +5,19 @@ class MeasurementError(ValueError):
     pass
 
 
+def series(time, value):
+    """time and value as float arrays, checked to be equal, finite and rising in time"""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal arrays of two points or more, in one dimension")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly")
+    return time, value
+
+
 def crossings(time, value, level, edge="rise"):
     """times where value crosses level, linearly interpolated"""
     time = np.asarray(time, dtype=float)

@@ -79,7 +79,7 @@ status in the current design. Runs are named by bench and corner; figures come f
      - harmless
      - Ring-rail loads counted at VDD.
      - loop bench (power from VDD, pass device share)
-     - STATUS_R9
+     - met: 2.20 mW from VDD at tt, of which 0.35 mW in the pass device (loop bench)
    * - R10
      - Quadrature error had no budget.
      - misses row 7

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -15,20 +16,23 @@ import waveform  # noqa: E402
 
 def main(folder, output):
     data = ngspice.read_table(Path(folder) / "loop.txt")
+    release = json.loads((Path(folder) / "loop_figures.json").read_text())["release_s"]
     t = data["time"]
     vdd = float(np.median(data["v(ref)"].max()))
     ref = waveform.crossings(t, data["v(ref)"], vdd / 2)
     div = waveform.crossings(t, data["v(div)"], vdd / 2)
-    times, offsets = loop_measure.phase_offsets(ref, div)
+    times, offsets = loop_measure.phase_offsets(ref[ref > release], div)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=90)
     top.plot(t * 1e9, data["v(vctrl)"] * 1e3, lw=0.8)
     top.set_ylabel("VCTRL (mV)")
     bottom.plot(times * 1e9, offsets * 1e12, ".-", ms=3, lw=0.8)
     bottom.axhline(0, color="grey", lw=0.5)
+    for axis in (top, bottom):
+        axis.axvline(release * 1e9, color="grey", lw=0.5, ls=":")
     bottom.set_ylabel("DIV - REF (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("closed loop at tt, transistors (loop bench)")
+    top.set_title("closed loop at tt, schematic transistors, loop bench")
     figure.tight_layout()
     figure.savefig(output)
 

@@ -1,0 +1,31 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import plot_tuning  # noqa: E402
+
+LOG = "band table at tt, GHz at VCTRL 0.15, 0.325, 0.5 V\n" + "".join(
+    f"  band {band:02d}: {2 + band * 0.1:.3f}  {2.1 + band * 0.1:.3f}  {2.2 + band * 0.1:.3f}\n"
+    for band in range(32)) + "f_low_ghz = 2\n"
+
+
+def test_band_table_reads_every_band():
+    corner, levels, bands = plot_tuning.band_table(LOG)
+    assert corner == "tt"
+    assert levels == [0.15, 0.325, 0.5]
+    assert bands[0] == pytest.approx([2.0, 2.1, 2.2])
+    assert bands[31] == pytest.approx([5.1, 5.2, 5.3])
+
+
+def test_band_table_missing_band_fails():
+    with pytest.raises(ValueError):
+        plot_tuning.band_table(LOG.replace("  band 17:", "  bend 17:"))
+
+
+def test_band_table_garbled_row_fails():
+    with pytest.raises(ValueError):
+        plot_tuning.band_table(LOG.replace("  band 05: 2.500  2.600  2.700", "  band 05: 2.500  2.600"))
+    with pytest.raises(ValueError):
+        plot_tuning.band_table("")

@@ -103,19 +103,18 @@ the divide-by-two running from VRING. The limit is 24 dB from 1 to 30 MHz and 10
 
 | Corner | 1 MHz | 10 MHz | 30 MHz | 100 MHz | Run |
 |---|---|---|---|---|---|
-| ss_hot | (58.2 dB) | 41.6 dB | 34.7 dB | 21.5 dB | bench with a 100 ns window |
-| ss_cold | (54.5 dB) | 48.8 dB | 42.2 dB | 28.9 dB | bench with a 100 ns window |
-| tt | (54.7 dB) | 50.0 dB | 48.4 dB | 34.1 dB | bench with a 100 ns window |
+| ss_hot | 47.0 dB | 42.9 dB | 34.9 dB | 21.0 dB | regulator study, 1 us window |
+| ss_cold | 50.5 dB | 48.0 dB | 41.1 dB | 28.6 dB | regulator study, 1 us window |
+| tt | | 50.0 dB | 48.4 dB | 34.1 dB | the bench with a 100 ns window and no 1 MHz tone |
 
-"Bench with a 100 ns window" is benches/regulator.py with its window cut from 1 us to 100 ns and the
-1 MHz tone left out, run outside signoff with the same header and netlists, because the full window
-takes two to three hours a corner. The full 1 us run at ss_hot and ss_cold has not been completed:
-its first attempt was stopped by the one-hour limit of the simulation call, which the bench now
-raises to four hours. The 1 MHz figures in parentheses come from an AC hand deck of the schematic
-with the ring replaced by 85 ohm to a fixed voltage (2 mA at 0.55 V). The same deck gives 53.7, 48.9
-and 33.8 dB at tt and 47.0, 37.3 and 22.6 dB at ss_hot at 10, 30 and 100 MHz, close to the
-transient figures, and 53.1 and 69.9 dB at 1 MHz at ff_hot and ff_cold. The ring and bias cells
-changed between the tt run and the two slow runs, so their load currents differ.
+The ss_hot and ss_cold rows are the regulator study (`make regulator`, benches/regulator.py under
+`signoff sim benches/studies.toml`), run once outside CI with a step of at most 3 ps. The ring ran
+at band 20, 2.66 GHz at ss_hot and 2.68 GHz at ss_cold, and drew 1.90 and 1.84 mA with the
+divide-by-two. The ss_cold run used the same cells as the CI run of commit 2820815. The ss_hot
+run used the bias cell before its two enable switches (MKOFF, MRX) were added, which move I_u by at
+most 0.2%. The tt row is an earlier copy of the bench cut to a 100 ns window. Every row meets
+24 dB from 1 to 30 MHz and 10 dB at 100 MHz. With a 5 mA, 30 ohm load (the plan's budget, not the
+ring as built) hand AC decks give only 22 to 23 dB at ss_hot from 1 to 30 MHz.
 
 ## Operating point with the ring
 
@@ -139,11 +138,13 @@ cell's.
 
 | Corner | EN to VRING within 3% | Start-up peak | VRING through the band step | Run |
 |---|---|---|---|---|
-| ss_cold | 136 ns | 0.580 V | not reached | start-up part of the bench, step at 120 ns |
-| tt | 67 ns | 0.583 V | 0.5513 to 0.5516 V | start-up part of the bench, step at 120 ns |
+| ss_hot | 8.5 ns | 0.608 V | 0.5529 to 0.5532 V | regulator study |
+| ss_cold | 8.7 ns | 0.619 V | 0.5509 to 0.5512 V | regulator study |
 
-At tt the band step moves the ring from 3.11 to 4.29 GHz and VRING by less than 0.5 mV. At ss_cold the
-bias cell took 120 ns to start, so the step at 120 ns came too early; the bench now steps at 250 ns.
+The band step from 20 to 28 moves the ring from 2.66 to 3.60 GHz at ss_hot and from 2.68 to
+3.64 GHz at ss_cold, and VRING by less than 0.5 mV. An earlier bias cell took 120 ns to deliver
+IBL at ss_cold (doc/failures/bias-slow-start.md); with its start-up fixed the regulator is within
+3% of its final value 8.7 ns after EN.
 
 ## Noise
 
@@ -154,9 +155,9 @@ divider's 110/90).
 
 | Corner | Total at 1 MHz | Total at 10 MHz | Regulator alone at 10 MHz | Run |
 |---|---|---|---|---|
-| ss_hot | 126.6 nV/rtHz | 126.4 nV/rtHz | 29.5 nV/rtHz | bench |
-| ss_cold | 124.8 nV/rtHz | 124.8 nV/rtHz | 21.9 nV/rtHz | bench |
-| tt | 125.1 nV/rtHz | 125.1 nV/rtHz | 23.0 nV/rtHz | bench |
+| ss_hot | 126.6 nV/rtHz | 126.8 nV/rtHz | 29.5 nV/rtHz | regulator study |
+| ss_cold | 124.8 nV/rtHz | 124.9 nV/rtHz | 21.9 nV/rtHz | regulator study |
+| tt | 125.1 nV/rtHz | 125.1 nV/rtHz | 23.0 nV/rtHz | the bench with a 100 ns window |
 
 The VBG term dominates at every corner.
 
@@ -173,12 +174,6 @@ and VRING, which leaves out the ring's own ripple near 3.5 GHz. It then runs `.n
 the ring replaced by a resistor of its mean voltage over its mean current, and an EN start-up with a
 band step from 20 to 28 at 250 ns.
 
-```
-signoff sim benches/studies.toml regulator --corner ss_hot
-signoff sim benches/studies.toml regulator --corner ss_cold
-```
-
-The bench is not part of CI. One corner takes two to three hours of CPU on a loaded machine, almost
-all of it in the 1 us transient at 1 ps steps (about 7 ms a step) with the ring, the divide-by-two
-and the 100-device bias cell. The second corner needs its own output folder when both run at once
-(`--out build/signoff/studies.sim.regulator_ss_cold`).
+`make regulator` runs it at ss_hot and ss_cold, each into its own output folder. It is not part of
+CI. One corner took 3257 s of CPU at ss_cold with a step of at most 3 ps, almost all of it in the
+1 us transient with the ring and the divide-by-two.
