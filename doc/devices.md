@@ -14,7 +14,8 @@ loaded through the kit's OSDI library. The project's xschem symbols (cells/sym) 
 
 The kit's cards leave the junction section empty, so the BSIM-CMG default junction capacitances
 apply. With the areas above, the drain capacitance of a four-fin NMOS at 0.3 V rises from 0.045 fF
-to 0.145 fF (an AC run of one device at tt), so the areas are kept on every device.
+to 0.145 fF (a hand AC deck of one device at tt on the kit model, outside the benches), so the areas
+are kept on every device.
 
 Mismatch seeds are set with `.options seed=K`. `agauss` is evaluated once for each device instance
 when the deck is read, so one seed gives one fixed sample of the whole circuit.
