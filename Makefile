@@ -4,7 +4,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells test loop regulator clean
+.PHONY: all cells test loop regulator clean target-sweep
 .DELETE_ON_ERROR:
 
 all: cells
@@ -21,7 +21,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cells
+test: cells synth
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
@@ -33,3 +33,31 @@ loop: cells
 regulator: cells
 	signoff sim benches/studies.toml regulator --corner ss_hot --out build/studies/regulator_ss_hot
 	signoff sim benches/studies.toml regulator --corner ss_cold --out build/studies/regulator_ss_cold
+
+# ctrl synthesis with the cells, corner and dont_use list of the flow's asap7 platform
+SYNTH_PLATFORM = $(FLOW_HOME)/platforms/asap7
+synth_platform = $(shell printf 'include $$(PLATFORM_DIR)/config.mk\nprint:\n\t@echo $$($(1))\n' \
+  | env -u MAKEFLAGS -u MAKELEVEL make -s --no-print-directory -f - PLATFORM_DIR=$(SYNTH_PLATFORM) CORNER=WC print)
+
+.PHONY: synth
+synth: build/synth/ctrl.v
+	@grep -E '^ +[0-9]+ +[0-9.]+ cells$$' build/synth/stat.txt | awk '{print "ctrl cells: " $$1 ", area " $$2 " um2"}'
+
+build/synth/ctrl.v: rtl/ctrl.sv rtl/synth.tcl
+	@test -f $(SYNTH_PLATFORM)/config.mk || { echo "no asap7 platform under FLOW_HOME ($(FLOW_HOME))"; exit 1; }
+	@mkdir -p build/synth
+	SYNTH_LIBS="$(call synth_platform,LIB_FILES)" SYNTH_DONT_USE="$(call synth_platform,DONT_USE_CELLS)" \
+	  SYNTH_TIEHI="$(call synth_platform,TIEHI_CELL_AND_PORT)" SYNTH_TIELO="$(call synth_platform,TIELO_CELL_AND_PORT)" \
+	  SYNTH_DRIVER="$(call synth_platform,ABC_DRIVER_CELL)" SYNTH_LOAD="$(call synth_platform,ABC_LOAD_IN_FF)" \
+	  SYNTH_SOURCE=rtl/ctrl.sv SYNTH_DIR=build/synth TMPDIR=/tmp \
+	  yosys -c rtl/synth.tcl > build/synth/yosys.log 2>&1 || { tail -20 build/synth/yosys.log; exit 1; }
+	@! grep -n -E '^(ABC: )?Warning|: warning:' build/synth/yosys.log || { echo "warnings in build/synth/yosys.log"; exit 1; }
+	@iverilog -g2012 -o build/synth/ctrl.vvp rtl/ctrl.sv
+
+# trim against the target's place in its band at ss_cold, outside CI (doc/failures/bandwidth-band-position.md)
+SWEEP_RUN = build/studies/model_ss_cold
+target-sweep: cells
+	-signoff sim signoff/aucqua.toml model --corner ss_cold --out $(SWEEP_RUN)
+	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --out build/target_sweep/a182_w16
+	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --window 64 --out build/target_sweep/a182_w64
+	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --trim-a 210 --out build/target_sweep/a210_w16

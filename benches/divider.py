@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -39,12 +38,8 @@ TUNE_START = 0.2e-9
 
 # quadrature run, settling and measuring window
 QUAD_SETTLE = 0.5e-9
-QUAD_WINDOW = 1.0e-9
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
+QUAD_WINDOW = 1.5e-9
+OUTPUTS = ("cki", "ckq", "ckib", "ckqb")
 
 
 def supplies(settings):
@@ -359,7 +354,7 @@ set wr_singlescale
 set wr_vecnames
 tran 1p {QUAD_SETTLE + QUAD_WINDOW:.4e} uic
 let ck = v(ckp) - v(ckn)
-wrdata quadrature.txt ck v(cki) v(ckq)
+wrdata quadrature_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
 echo DONE
 .endc
 .end
@@ -367,31 +362,47 @@ echo DONE
 
 
 def quadrature(settings, band, vctrl):
-    phases = []
+    """phase steps CKI to CKQ to CKIB to CKQB and back, and duty cycles, for every seed"""
+    steps = []
+    duties = []
     periods = []
     level = settings["vdd"] / 2
     margin = 0.25 * settings["vdd"]
     for seed in SEEDS:
         ngspice.run(quadrature_deck(settings, seed, band, vctrl), f"quadrature_seed{seed}")
-        table = ngspice.read_table(ngspice.workdir() / "quadrature.txt")
+        table = ngspice.read_table(ngspice.workdir() / f"quadrature_seed{seed}.txt")
         keep = table["time"] >= QUAD_SETTLE
         moments = table["time"][keep]
         clock = crossings(moments, table["ck"][keep], 0.0, "rise")
-        early = measure.full_swing_edges(moments, table["v(cki)"][keep], level, margin)
-        late = measure.full_swing_edges(moments, table["v(ckq)"][keep], level, margin)
-        if clock.size < 4 or early.size < 2 or late.size < 2:
-            raise MeasurementError(f"seed {seed}: {clock.size} clock, {early.size} CKI and "
-                                   f"{late.size} CKQ edges in the window")
+        if clock.size < 4:
+            raise MeasurementError(f"seed {seed}: {clock.size} clock edges in the window")
         period = 2 * np.mean(np.diff(clock))
-        phases.append(measure.phase_after(early, late, period))
+        rises = []
+        seed_duties = []
+        for name in OUTPUTS:
+            value = table[f"v({name})"][keep]
+            rise = measure.full_swing_edges(moments, value, level, margin)
+            fall = measure.falling_edges(moments, value, level, margin)
+            try:
+                seed_duties.append(measure.duty_cycle(rise, fall))
+            except MeasurementError as error:
+                raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
+            rises.append(rise)
+        try:
+            steps.append(measure.phase_steps(rises, period))
+        except MeasurementError as error:
+            raise MeasurementError(f"seed {seed}: {error}") from error
+        duties.append(seed_duties)
         periods.append(period)
-        print(f"seed {seed}: {phases[-1]:.2f} deg at {1e-9 / period:.4f} GHz", file=sys.stderr)
-    return np.array(phases), 1 / np.mean(periods)
+        print(f"seed {seed}: steps " + " ".join(f"{step:.2f}" for step in steps[-1])
+              + " deg, duty " + " ".join(f"{duty:.1f}" for duty in seed_duties)
+              + f" % at {1e-9 / period:.4f} GHz", file=sys.stderr)
+    return np.array(steps), np.array(duties), 1 / np.mean(periods)
 
 
 def main():
     settings = ngspice.corner()
-    started = cpu_seconds()
+    started = ngspice.cpu_seconds()
 
     low, high, info = divider_range(settings)
     print(f"f_min_ghz = {low:.3f}")
@@ -411,14 +422,17 @@ def main():
     band, vctrl, ghz = tune_ring(settings, QUAD_INPUT_GHZ)
     print(f"quad_ring_band = {band}")
     print(f"quad_ring_vctrl_v = {vctrl:.4f}")
-    phases, output_hz = quadrature(settings, band, vctrl)
+    steps, duties, output_hz = quadrature(settings, band, vctrl)
     print(f"quad_output_ghz = {output_hz / 1e9:.4f}")
-    errors = [measure.quadrature_error(phase) for phase in phases]
-    for error in errors:
-        print(f"quad_err_deg = {error:.3f}")
+    errors = []
+    for seed_steps in steps:
+        errors.append(measure.worst_quadrature_error(seed_steps)[0])
+        print(f"quad_err_deg = {errors[-1]:.3f}")
     print(f"quad_err_worst_deg = {measure.worst(errors)[0]:.3f}")
-    print(f"iq_skew_sigma_ps = {measure.skew_sigma_ps(phases, output_hz):.3f}")
-    print(f"divider bench CPU {cpu_seconds() - started:.0f} s", file=sys.stderr)
+    print(f"iq_skew_sigma_ps = {measure.skew_sigma_ps(steps[:, 0], output_hz):.3f}")
+    for name, column in zip(OUTPUTS, duties.T):
+        print(f"duty_{name}_pct = {measure.farthest_from(column, 50.0)[0]:.1f}")
+    print(f"cpu time: {ngspice.cpu_seconds() - started:.0f} s")
 
 
 if __name__ == "__main__":

@@ -82,6 +82,72 @@ def quadrature_error(phase_deg):
     return abs(phase - 90.0)
 
 
+def falling_edges(time, value, level, margin):
+    """falling crossings of level by a full-swing signal, found as the rises of its negative"""
+    return full_swing_edges(time, -np.asarray(value, dtype=float), -level, margin)
+
+
+def edge_train(edges, least=2):
+    """edge times as a float array, refusing too few, non-finite or out-of-order times"""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasurementError("an edge list must have one dimension")
+    if edges.size < least:
+        raise MeasurementError(f"{edges.size} edges in a list that needs {least} or more")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError("an edge time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times must rise strictly")
+    return edges
+
+
+def phase_steps(trains, period, tolerance=0.25):
+    """phase in degrees from each train to the next, the last one wrapping round to the first
+
+    For the outputs in the order CKI, CKQ, CKIB, CKQB each step is ideally 90 degrees. Every
+    interval within a train must lie within 1 +- tolerance periods, so that a missing edge or a
+    period off by a factor of 2 fails rather than wrapping into a plausible phase.
+    """
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    if len(trains) < 2:
+        raise MeasurementError("two edge lists or more are needed")
+    trains = [edge_train(train) for train in trains]
+    for index, train in enumerate(trains):
+        intervals = np.diff(train) / period
+        if np.any(np.abs(intervals - 1.0) > tolerance):
+            raise MeasurementError(f"edge list {index} has intervals of {intervals.min():.2f} to "
+                                   f"{intervals.max():.2f} periods")
+    following = trains[1:] + trains[:1]
+    return np.array([phase_after(early, late, period) for early, late in zip(trains, following)])
+
+
+def worst_quadrature_error(steps):
+    """largest departure from 90 degrees among the phase steps, and the index of its step"""
+    return worst([quadrature_error(step) for step in steps])
+
+
+def duty_cycle(rises, falls):
+    """mean share in percent of each cycle, from one rising edge to the next, spent high"""
+    rises = edge_train(rises, least=2)
+    falls = edge_train(falls, least=1)
+    shares = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falling edges between the rising edges at "
+                                   f"{start:.4e} and {stop:.4e} s")
+        shares.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(shares))
+
+
+def farthest_from(values, centre):
+    """the value farthest from centre and its index"""
+    values = np.asarray(values, dtype=float)
+    _, index = worst(np.abs(values - centre))
+    return float(values[index]), index
+
+
 def worst(values):
     """largest value and its index, refusing an empty or non-finite list"""
     values = np.asarray(values, dtype=float)

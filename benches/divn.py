@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -36,11 +35,6 @@ SETTLE_CYCLES = 2
 # a later stage waits up to one period for its first output edge after settling, then holds a
 # whole period, so it lasts two periods and a few cycles
 STAGE_CYCLES = 2 * RATIOS[SWEEP_NSEL] + SETTLE_CYCLES + 2
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 def clock_edges(stages):
@@ -182,7 +176,7 @@ def sweep(direction, stages_ghz, settings):
 
 def main():
     settings = ngspice.corner()
-    start = cpu_seconds()
+    start = ngspice.cpu_seconds()
     try:
         cases, currents = [], []
         for ghz, codes in FIXED_RUNS:
@@ -204,7 +198,7 @@ def main():
         if limit is not None:
             print(f"{name} = {limit:.2f}")
     print(f"divn_current_ua = {max(currents) * 1e6:.1f}")
-    print(f"cpu time of the bench at {settings['corner']}: {cpu_seconds() - start:.0f} s")
+    print(f"cpu time: {ngspice.cpu_seconds() - start:.0f} s")
     if f_max is None or f_min is None:
         print("divn bench failed: a sweep missed its ratio at its first stage", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -56,6 +57,43 @@ def spiceinit(folder):
     text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
             f"osdi {osdi}\n")
     (Path(folder) / ".spiceinit").write_text(text)
+
+
+def bits(value, width):
+    """bits of value, most significant first"""
+    if not 0 <= value < 1 << width:
+        raise SimulationError(f"{value} does not fit in {width} bits")
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def bit_levels(value, width, high):
+    """level of each bit of value, keyed by bit number"""
+    return {bit: high * level for bit, level in zip(range(width - 1, -1, -1), bits(value, width))}
+
+
+def pass_device(netlist):
+    """instance name of the regulator's pass device, the PMOS between VDD and VRING in subckt ldo"""
+    inside = False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "ldo"
+            continue
+        if inside and fields[0].lower().startswith(".ends"):
+            break
+        if inside and fields[0][0] in "Nn" and len(fields) > 5 and fields[5].lower() == "pmos_lvt":
+            if {fields[1].upper(), fields[3].upper()} == {"VDD", "VRING"}:
+                return fields[0].lower()
+    raise SimulationError("no PMOS between VDD and VRING in subckt ldo")
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulation it has waited for"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def check_log(text, name="ngspice"):

@@ -1,4 +1,3 @@
-import resource
 import sys
 from pathlib import Path
 
@@ -39,6 +38,12 @@ SETTLE = 0.02
 STEP_BEFORE = 2e-9
 STEP_AFTER = 2.5e-9
 
+# enable case, DIV first and lagging REF by LAG
+LAG = 300e-12
+DIV_FIRST = 1.0e-9
+REF_FIRST = 5.0e-9
+CORRECTION_FLOOR = 0.05e-3
+
 # ring gain runs
 VRING = 0.55
 KVCO_HALF = 0.025
@@ -48,10 +53,6 @@ KVCO_SETTLE = 0.6e-9
 CARRIER_LOW = 3.0e9
 CARRIER_HIGH = 4.0e9
 PHASE_LOAD_FF = 2.0
-
-
-def bits(code, width, vdd):
-    return {bit: vdd if (code >> bit) & 1 else 0.0 for bit in range(width)}
 
 
 def netlist():
@@ -71,9 +72,9 @@ def bias_instance(name, select, vdd, supply="VDD", ramp=None):
         return f"PWL(0 0 {ramp:.4e} {value:g})" if ramp else f"{value:g}"
 
     lines = [f"VE{name} EN{name} 0 {level(vdd)}"]
-    for bit, value in bits(CODE, 6, vdd).items():
+    for bit, value in ngspice.bit_levels(CODE, 6, vdd).items():
         lines.append(f"VI{name}{bit} ICP{bit}{name} 0 {level(value)}")
-    for bit, value in bits(select, 2, vdd).items():
+    for bit, value in ngspice.bit_levels(select, 2, vdd).items():
         lines.append(f"VS{name}{bit} SEL{bit}{name} 0 {level(value)}")
     codes = " ".join(f"ICP{bit}{name}" for bit in range(5, -1, -1))
     lines += [
@@ -92,7 +93,7 @@ def supplies(settings):
 
 def ring_instance(name, band, vdd, vctrl="VCTRL"):
     """a ring with its divide-by-two and the buffer load, as the ring bench loads it"""
-    lines = [f"VB{name}{bit} BAND{bit}{name} 0 {level:g}" for bit, level in bits(band, 5, vdd).items()]
+    lines = [f"VB{name}{bit} BAND{bit}{name} 0 {level:g}" for bit, level in ngspice.bit_levels(band, 5, vdd).items()]
     codes = " ".join(f"BAND{bit}{name}" for bit in range(4, -1, -1))
     lines += [
         f"XR{name} VRING 0 {vctrl} {codes} CKP{name} CKN{name} ring",
@@ -108,7 +109,7 @@ def ring_load(band, vdd):
     A running ring on VCTRL triples the run time; held still it keeps its gate load
     and drops only its kickback at the ring frequency, far above the reference.
     """
-    lines = [f"VBL{bit} BANDL{bit} 0 {level:g}" for bit, level in bits(band, 5, vdd).items()]
+    lines = [f"VBL{bit} BANDL{bit} 0 {level:g}" for bit, level in ngspice.bit_levels(band, 5, vdd).items()]
     codes = " ".join(f"BANDL{bit}" for bit in range(4, -1, -1))
     lines.append(f"XS1 VRING 0 VCTRL {codes} VRING 0 SP1 SN1 ring_stage")
     lines.append(f"XS2 VRING 0 VCTRL {codes} SP1 SN1 SP2 SN2 ring_stage")
@@ -181,7 +182,7 @@ def ripple_run(settings):
         f"RREF REFS REF {CLOCK_OHMS:g}",
         f"VDIV DIVS 0 {clock}",
         f"RDIV DIVS DIV {CLOCK_OHMS:g}",
-        "XP VDD 0 REF DIV UP UPB DN DNB pfd",
+        "XP VDD 0 REF DIV CP_EN UP UPB DN DNB pfd",
         f"VEN CP_EN 0 {vdd:g}",
         "XC VDD 0 UP UPB DN DNB VBPB VBNB CP_EN VCTRL cp",
         f"VPR PRE_EN 0 PWL(0 {vdd:g} {RELEASE:.4e} {vdd:g} {RELEASE + EDGE:.4e} 0)",
@@ -208,6 +209,48 @@ def ripple_run(settings):
     return table, start
 
 
+def enable_run(settings):
+    """DIV runs while the detector is disabled, REF starts later, and CP_EN rises on REF's falling edge"""
+    vdd = settings["vdd"]
+    period = 1.0 / F_REF
+    high = period / 2 - EDGE
+    enable = REF_FIRST + EDGE + high
+    stop = enable + 1.5 * period
+    lines = [f"* pump enable with DIV first at {settings['corner']}", netlist(), ".options rshunt=1e12"]
+    lines += supplies(settings)
+    lines += bias_instance("B", PRE_MID, vdd)
+    lines += [
+        f"VREF REFS 0 PULSE(0 {vdd:g} {REF_FIRST:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {period:.4e})",
+        f"RREF REFS REF {CLOCK_OHMS:g}",
+        f"VDIV DIVS 0 PULSE(0 {vdd:g} {DIV_FIRST + LAG:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {period:.4e})",
+        f"RDIV DIVS DIV {CLOCK_OHMS:g}",
+        "XP VDD 0 REF DIV CP_EN UP UPB DN DNB pfd",
+        # the operating point with the pump disabled does not converge at ss_cold, so CP_EN starts high
+        # and falls with PRE_EN, before the first clock edge
+        f"VEN CP_EN 0 PWL(0 {vdd:g} {RELEASE:.4e} {vdd:g} {RELEASE + ENABLE_EDGE:.4e} 0 "
+        f"{enable:.4e} 0 {enable + ENABLE_EDGE:.4e} {vdd:g})",
+        "XC VDD 0 UP UPB DN DNB VBPB VBNB CP_EN VCTRL cp",
+        f"VPR PRE_EN 0 PWL(0 {vdd:g} {RELEASE:.4e} {vdd:g} {RELEASE + EDGE:.4e} 0)",
+        "XF 0 VCTRL VPREB PRE_EN lpf",
+        f"VR VRING 0 {VRING:g}",
+    ]
+    lines += ring_load(LOAD_BAND, vdd)
+    lines += [
+        f".ic v(xp.bu)={vdd:g} v(xp.bd)={vdd:g} v(xp.au)={vdd:g} v(xp.ad)={vdd:g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop:.6e} 0 1p",
+        "wrdata enable.txt v(vctrl) v(xf.c1n) v(up) v(dn) v(ref) v(div) v(cp_en)",
+        "echo DONE",
+        ".endc",
+        ".end",
+        "",
+    ]
+    ngspice.run("\n".join(lines), "pump_enable")
+    return ngspice.read_table(ngspice.workdir() / "enable.txt"), enable, stop
+
+
 def start_run(settings, vctrl):
     """power-up with EN tied to the ramping supply, then the pump enabled with REF and DIV idle"""
     vdd = settings["vdd"]
@@ -221,7 +264,7 @@ def start_run(settings, vctrl):
         f"RREF REFS REF {CLOCK_OHMS:g}",
         "VDIV DIVS 0 0",
         f"RDIV DIVS DIV {CLOCK_OHMS:g}",
-        "XP VDD 0 REF DIV UP UPB DN DNB pfd",
+        "XP VDD 0 REF DIV CP_EN UP UPB DN DNB pfd",
         f"VEN CP_EN 0 PWL(0 0 {ENABLE:.4e} 0 {ENABLE + ENABLE_EDGE:.4e} {vdd:g})",
         "XC VDD 0 UP UPB DN DNB VBPB VBNB CP_EN VCTRL cp",
         "VPR PRE_EN 0 0",
@@ -281,6 +324,13 @@ def main():
                                        started["time"][0])
     enable_step = measure.enable_step(started["time"], started["v(vctrl)"], ENABLE, STEP_BEFORE, STEP_AFTER)
 
+    enabled, enable, enable_stop = enable_run(settings)
+    # the first comparison after the enable must give UP, since DIV lags by less than half a period
+    enable_ok, enable_move = measure.first_correction(enabled["time"], enabled["v(xf.c1n)"], enable,
+                                                      enable_stop, +1, CORRECTION_FLOOR)
+    vctrl_move = float(np.interp(enable_stop, enabled["time"], enabled["v(vctrl)"])
+                       - np.interp(enable, enabled["time"], enabled["v(vctrl)"]))
+
     table, start = ripple_run(settings)
     time, vctrl = table["time"], table["v(vctrl)"]
     period = 1.0 / F_REF
@@ -327,6 +377,9 @@ def main():
         "bias_power_mw": operating["bias_power"] * 1e3,
         "bias_start_ns": bias_start * 1e9,
         "cp_enable_step_mv": abs(enable_step) * 1e3,
+        "enable_sign_ok": enable_ok,
+        "enable_c1_move_mv": enable_move * 1e3,
+        "enable_vctrl_move_mv": vctrl_move * 1e3,
     }
     if not bracketed:
         print(f"  note: the bands span {centre.min() / 1e9:.3f} to {centre.max() / 1e9:.3f} GHz at the lock "
@@ -336,10 +389,11 @@ def main():
     print(f"  ripple at the reference: {ripple * 1e3:.3f} mV, period difference {100 * drift:.1f}%")
     print(f"  start-up: IBL within {100 * SETTLE:g}% of {operating['iu'] * 1e6:.3f} uA from the start of a "
           f"{RAMP * 1e9:g} ns supply ramp; VCTRL moves {enable_step * 1e3:+.3f} mV on CP_EN at {ENABLE * 1e9:g} ns")
+    print(f"  enable with DIV first: DIV lags REF by {LAG * 1e12:g} ps, CP_EN rises at {enable * 1e9:.3f} ns, "
+          f"C1 and VCTRL read {(enable_stop - enable) * 1e9:.1f} ns later")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu time: {spent.ru_utime + spent.ru_stime:.0f} s")
+    print(f"cpu time: {ngspice.cpu_seconds():.0f} s")
 
 
 if __name__ == "__main__":

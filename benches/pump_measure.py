@@ -200,3 +200,20 @@ def enable_step(time, value, edge, before, after):
     slope, offset = np.polyfit(time[fit] - edge, value[fit], 1)
     departure = value[watch] - (offset + slope * (time[watch] - edge))
     return float(departure[np.argmax(np.abs(departure))])
+
+
+def first_correction(time, value, start, stop, expected, floor):
+    """(1 or 0, move) for the move of value from start to stop against the expected sign
+
+    The move must have the expected sign and exceed floor, so that a leak or the
+    enable's own step is not taken for a correction.
+    """
+    time, value = series(time, value)
+    if expected not in (-1, 1):
+        raise MeasurementError(f"expected sign must be +1 or -1, not {expected!r}")
+    if not (floor > 0 and stop > start):
+        raise MeasurementError("the floor must be positive and the window must not be empty")
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    move = float(np.interp(stop, time, value) - np.interp(start, time, value))
+    return int(np.sign(move) == expected and abs(move) > floor), move

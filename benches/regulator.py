@@ -1,6 +1,4 @@
-import resource
 import sys
-import time
 
 import numpy as np
 
@@ -17,7 +15,6 @@ SETTLE = 40e-9
 SAMPLE = 5e-12
 VBG_SOURCE = "2k"
 VBG_NOISE = 100e-9
-PASS_DEVICE = "@n.xldo.nm9[ids]"
 
 # the 1 us transient takes about an hour with the ring and the bias cell at a 3 ps step;
 # the rejection is read at 1 to 100 MHz, far below the ring's edges
@@ -39,8 +36,9 @@ STEP_AT = 250e-9
 STEP_STOP = 290e-9
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
+def pass_current():
+    device = ngspice.pass_device(open(ngspice.environment("SIGNOFF_NETLIST")).read())
+    return f"@n.xldo.{device}[ids]"
 
 
 def levels():
@@ -65,9 +63,9 @@ def fixture(settings, enable, band_source, vbg_noisy=True):
              "* pump mirror gates stand in for the charge pump",
              "Cvbp vbp vdd {5f*cscale}",
              "Cvbn vbn 0 {5f*cscale}"]
-    for index, bit in zip(range(5, -1, -1), bits(ICP_CODE, 6)):
+    for index, bit in zip(range(5, -1, -1), ngspice.bits(ICP_CODE, 6)):
         lines.append(f"Vicp{index} icp{index} 0 {bit * settings['vdd']}")
-    for index, bit in zip(range(1, -1, -1), bits(PRE_SEL, 2)):
+    for index, bit in zip(range(1, -1, -1), ngspice.bits(PRE_SEL, 2)):
         lines.append(f"Vpre{index} pre_sel{index} 0 {bit * settings['vdd']}")
     lines += band_source
     for net in ("vbg", "en", "ibl", "ibl_bias", "vring_ldo", "vdd_ldo"):
@@ -96,12 +94,12 @@ def ring_load(with_div2, kick):
 
 def static_band(settings, code):
     return [f"Vband{index} band{index} 0 {bit * settings['vdd']}"
-            for index, bit in zip(range(4, -1, -1), bits(code, 5))]
+            for index, bit in zip(range(4, -1, -1), ngspice.bits(code, 5))]
 
 
 def stepped_band(settings, first, second):
     lines = []
-    for index, a, b in zip(range(4, -1, -1), bits(first, 5), bits(second, 5)):
+    for index, a, b in zip(range(4, -1, -1), ngspice.bits(first, 5), ngspice.bits(second, 5)):
         low, high = a * settings["vdd"], b * settings["vdd"]
         lines.append(f"Vband{index} bands{index} 0 pwl(0 {low} {STEP_AT} {low} {STEP_AT + 50e-12} {high})")
         lines.append(f"Rband{index} bands{index} band{index} 500")
@@ -146,8 +144,8 @@ def rejection_run(settings, folder):
         node = top
     body += [*fixture(settings, "{vdd}", static_band(settings, BAND)),
              *ring_load("div2" in levels(), 0.1e-9)]
-    vectors = f"v(vdd) v(vring) v(ckp) i(vsupply) i(vibl) i(vout) {PASS_DEVICE}"
-    control = [f"save v(vdd) v(vring) v(ckp) vsupply#branch vibl#branch vout#branch {PASS_DEVICE}",
+    vectors = f"v(vdd) v(vring) v(ckp) i(vsupply) i(vibl) i(vout) {pass_current()}"
+    control = [f"save v(vdd) v(vring) v(ckp) vsupply#branch vibl#branch vout#branch {pass_current()}",
                f"tran {SAMPLE} {SETTLE + WINDOW:.6g} 0 {STEP} uic",
                f"linearize {vectors}",
                "set wr_singlescale", "set wr_vecnames",
@@ -208,13 +206,13 @@ def figures(settings, folder):
     supply_current = column(table, "i(vsupply)", "vsupply#branch")
     bias_current = column(table, "i(vibl)", "vibl#branch")
     load_current = column(table, "i(vout)", "vout#branch")
-    pass_current = -column(table, PASS_DEVICE)
+    pass_ids = -column(table, pass_current())
     results["vring_v"] = measure.window_mean(t, vring, start, stop)
     results["vring_min_v"] = measure.window_min(t, vring, start, stop)
     results["vring_load_ma"] = measure.window_mean(t, load_current, start, stop) * 1e3
     quiescent = supply_current + bias_current - load_current
     results["ldo_quiescent_ua"] = measure.window_mean(t, quiescent, start, stop) * 1e6
-    results["pass_share_mw"] = measure.window_mean(t, (vdd - vring) * pass_current, start, stop) * 1e3
+    results["pass_share_mw"] = measure.window_mean(t, (vdd - vring) * pass_ids, start, stop) * 1e3
     inside = t >= start
     ckp = column(table, "v(ckp)", "ckp")
     results["ring_ghz"] = waveform.frequency(t[inside], ckp[inside], results["vring_v"] / 2) / 1e9
@@ -251,7 +249,6 @@ def figures(settings, folder):
 
 
 def main():
-    begin = time.process_time()
     settings = ngspice.corner()
     folder = ngspice.workdir()
     try:
@@ -260,9 +257,7 @@ def main():
         print(f"regulator bench failed at {settings['corner']}: {exc}", file=sys.stderr)
         return 1
     print(f"assumed VBG noise {VBG_NOISE * 1e9:g} nV/rtHz, figures from the schematic", file=sys.stderr)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = time.process_time() - begin + children.ru_utime + children.ru_stime
-    print(f"bench CPU time {spent:.0f} s", file=sys.stderr)
+    print(f"cpu time: {ngspice.cpu_seconds():.0f} s")
     return 0
 
 

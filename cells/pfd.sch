@@ -8,6 +8,7 @@ C {iopin.sym} -200 100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 140 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 180 0 0 {name=p3 lab=REF}
 C {ipin.sym} -200 220 0 0 {name=p4 lab=DIV}
+C {ipin.sym} -200 420 0 0 {name=p9 lab=EN}
 C {opin.sym} -200 260 0 0 {name=p5 lab=UP}
 C {opin.sym} -200 300 0 0 {name=p6 lab=UPB}
 C {opin.sym} -200 340 0 0 {name=p7 lab=DN}
@@ -261,6 +262,18 @@ T {2 fins, chain sets the 30 to 60 ps pulse} 140 1140 0 0 0.15 0.15 {}
 C {sym/nmos_lvt.sym} 420 1100 0 0 {name=NID2 l=20n nfin=2}
 C {lab_pin.sym} 440 1070 0 0 {name=l165 lab=RST}
 C {lab_pin.sym} 400 1100 0 0 {name=l166 lab=RD1}
-C {lab_pin.sym} 440 1130 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 440 1130 0 0 {name=l167 lab=rsn}
 C {lab_pin.sym} 440 1100 0 0 {name=l168 lab=VSS}
-T {matches PID2} 460 1140 0 0 0.15 0.15 {}
+T {matches PID2, no load added to RD1} 460 1140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 740 1100 0 0 {name=NEN l=20n nfin=4}
+C {lab_pin.sym} 760 1070 0 0 {name=l169 lab=rsn}
+C {lab_pin.sym} 720 1100 0 0 {name=l170 lab=EN}
+C {lab_pin.sym} 760 1130 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 760 1100 0 0 {name=l172 lab=VSS}
+T {4 fins, so the stack releases RST nearly as fast as NID2 alone} 780 1140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1060 1100 0 0 {name=PEN l=20n nfin=1}
+C {lab_pin.sym} 1080 1070 0 0 {name=l173 lab=RST}
+C {lab_pin.sym} 1040 1100 0 0 {name=l174 lab=EN}
+C {lab_pin.sym} 1080 1130 0 0 {name=l175 lab=VDD}
+C {lab_pin.sym} 1080 1100 0 0 {name=l176 lab=VDD}
+T {1 fin, holds RST high while EN is low, least drain load on RST} 1100 1140 0 0 0.15 0.15 {}

@@ -9,27 +9,28 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import loop_measure  # noqa: E402
 import ngspice  # noqa: E402
-import waveform  # noqa: E402
 
 
 def main(folder, output):
     data = ngspice.read_table(Path(folder) / "loop.txt")
-    release = json.loads((Path(folder) / "loop_figures.json").read_text())["release_s"]
+    record = json.loads((Path(folder) / "loop_figures.json").read_text())
+    enable = record["enable_s"]
+    times = np.array(record["cycles"]["ref_edges_s"])
+    offsets = np.array(record["cycles"]["offsets_s"])
     t = data["time"]
-    vdd = float(np.median(data["v(ref)"].max()))
-    ref = waveform.crossings(t, data["v(ref)"], vdd / 2)
-    div = waveform.crossings(t, data["v(div)"], vdd / 2)
-    times, offsets = loop_measure.phase_offsets(ref[ref > release], div)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=90)
     top.plot(t * 1e9, data["v(vctrl)"] * 1e3, lw=0.8)
     top.set_ylabel("VCTRL (mV)")
-    bottom.plot(times * 1e9, offsets * 1e12, ".-", ms=3, lw=0.8)
+    bottom.plot(times * 1e9, offsets * 1e12, ".-", ms=3, lw=0.8, label="transistors")
+    if "model_offsets_s" in record:
+        model = np.array(record["model_offsets_s"])
+        bottom.plot(times[:model.size] * 1e9, model * 1e12, "x", ms=3, label="model, same start")
+        bottom.legend(fontsize=7)
     bottom.axhline(0, color="grey", lw=0.5)
     for axis in (top, bottom):
-        axis.axvline(release * 1e9, color="grey", lw=0.5, ls=":")
+        axis.axvline(enable * 1e9, color="grey", lw=0.5, ls=":")
     bottom.set_ylabel("DIV - REF (ps)")
     bottom.set_xlabel("time (ns)")
     top.set_title("closed loop at tt, schematic transistors, loop bench")

@@ -13,7 +13,7 @@ xdivn VRING VSS I NSEL1 NSEL0 DIVR DIVRB divn
 xout VRING VDD VSS I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV outputs
 
 * detector, pump and filter
-xpfd VDD VSS REF DIV UP UPB DN DNB pfd
+xpfd VDD VSS REF DIV CP_EN UP UPB DN DNB pfd
 xcp VDD VSS UP UPB DN DNB VBP VBN CP_EN VCTRL cp
 xlpf VSS VCTRL VPRE PRE_EN lpf
 

@@ -1,15 +1,16 @@
 import numpy as np
 import pytest
 
-from divider_measure import (divides_by_two, full_swing_edges, phase_after, quadrature_error,
-                             search_edge, skew_sigma_ps, worst)
+from divider_measure import (divides_by_two, duty_cycle, falling_edges, farthest_from,
+                             full_swing_edges, phase_after, phase_steps, quadrature_error,
+                             search_edge, skew_sigma_ps, worst, worst_quadrature_error)
 from waveform import MeasurementError
 
 
-def square(time, period, delay=0.0, low=0.0, high=0.55, edge=10e-12):
+def square(time, period, delay=0.0, low=0.0, high=0.55, edge=10e-12, duty=0.5):
     phase = np.mod(time - delay, period)
     rise = np.clip(phase / edge, 0.0, 1.0)
-    fall = np.clip((phase - period / 2) / edge, 0.0, 1.0)
+    fall = np.clip((phase - duty * period) / edge, 0.0, 1.0)
     return low + (high - low) * (rise - fall)
 
 
@@ -93,6 +94,117 @@ def test_quadrature_error_both_sides():
     assert quadrature_error(87.5) == pytest.approx(2.5)
     with pytest.raises(MeasurementError):
         quadrature_error(float("nan"))
+
+
+# four phases
+PERIOD = 500e-12
+
+
+def four_phases(skews=(0.0, 0.0, 0.0, 0.0), cycles=6):
+    """rising edges of CKI, CKQ, CKIB and CKQB a quarter period apart, each moved by its skew"""
+    start = np.arange(cycles) * PERIOD + 40e-12
+    return [start + index * PERIOD / 4 + skew for index, skew in enumerate(skews)]
+
+
+def test_phase_steps_ideal():
+    assert phase_steps(four_phases(), PERIOD) == pytest.approx([90.0] * 4, abs=1e-9)
+    cki, ckq, ckib, ckqb = four_phases()
+    steps = phase_steps([cki[1:], ckq, ckib, ckqb[:-1]], PERIOD)
+    assert steps == pytest.approx([90.0] * 4, abs=1e-9)
+
+
+def test_skew_on_one_phase_is_its_error():
+    # 5 ps at 2 GHz is 3.6 degrees, late on CKIB
+    steps = phase_steps(four_phases((0.0, 0.0, 5e-12, 0.0)), PERIOD)
+    assert steps == pytest.approx([90.0, 93.6, 86.4, 90.0], abs=1e-9)
+    assert worst_quadrature_error(steps) == pytest.approx((3.6, 1))
+
+
+def test_skew_on_cki_reaches_the_wrapping_step():
+    steps = phase_steps(four_phases((-2.5e-12, 0.0, 0.0, 0.0)), PERIOD)
+    assert steps == pytest.approx([91.8, 90.0, 90.0, 88.2], abs=1e-9)
+
+
+def test_worst_step_in_both_orders():
+    assert worst_quadrature_error([90.5, 92.0, 89.0, 88.5]) == pytest.approx((2.0, 1))
+    assert worst_quadrature_error([88.5, 89.0, 92.0, 90.5]) == pytest.approx((2.0, 2))
+    assert worst_quadrature_error([87.0, 91.0, 90.0, 92.0]) == pytest.approx((3.0, 0))
+    assert worst_quadrature_error([92.0, 90.0, 91.0, 87.0]) == pytest.approx((3.0, 3))
+
+
+def test_worst_step_from_two_skewed_phases():
+    # 1 ps early on CKQ and 2 ps late on CKIB make the CKQ to CKIB step 3 ps long
+    steps = phase_steps(four_phases((0.0, -1e-12, 2e-12, 0.0)), PERIOD)
+    assert steps == pytest.approx([89.28, 92.16, 88.56, 90.0], abs=1e-9)
+    assert worst_quadrature_error(steps) == pytest.approx((2.16, 1))
+    steps = phase_steps(four_phases((0.0, 0.0, -2e-12, 1e-12)), PERIOD)
+    assert steps == pytest.approx([90.0, 88.56, 92.16, 89.28], abs=1e-9)
+    assert worst_quadrature_error(steps) == pytest.approx((2.16, 2))
+
+
+def test_swapped_outputs_are_far_from_quadrature():
+    cki, ckq, ckib, ckqb = four_phases()
+    steps = phase_steps([cki, ckqb, ckib, ckq], PERIOD)
+    assert worst_quadrature_error(steps)[0] == pytest.approx(180.0)
+
+
+def test_phase_steps_refuses_garbled_edges():
+    trains = four_phases()
+    with pytest.raises(MeasurementError, match="rise strictly"):
+        phase_steps(trains[:2] + [trains[2][::-1]] + trains[3:], PERIOD)
+    with pytest.raises(MeasurementError, match="needs 2"):
+        phase_steps(trains[:3] + [trains[3][:1]], PERIOD)
+    with pytest.raises(MeasurementError, match="not finite"):
+        phase_steps(trains[:1] + [np.append(trains[1][:-1], np.nan)] + trains[2:], PERIOD)
+    with pytest.raises(MeasurementError, match="two edge lists"):
+        phase_steps(trains[:1], PERIOD)
+
+
+def test_phase_steps_refuses_missing_edge_and_wrong_period():
+    trains = four_phases()
+    with pytest.raises(MeasurementError, match="intervals"):
+        phase_steps([np.delete(trains[0], 3)] + trains[1:], PERIOD)
+    with pytest.raises(MeasurementError, match="intervals"):
+        phase_steps(trains, PERIOD / 2)
+    with pytest.raises(MeasurementError, match="positive"):
+        phase_steps(trains, 0.0)
+
+
+# duty cycle
+def test_duty_cycle_from_edges():
+    rises = np.arange(4) * PERIOD
+    falls = rises + 0.4 * PERIOD
+    assert duty_cycle(rises, falls) == pytest.approx(40.0)
+    assert duty_cycle(falls, rises[1:]) == pytest.approx(60.0)
+
+
+def test_duty_cycle_of_a_waveform():
+    value = square(TIME, PERIOD, delay=100e-12, duty=0.45)
+    rises = full_swing_edges(TIME, value, 0.275, 0.1)
+    falls = falling_edges(TIME, value, 0.275, 0.1)
+    assert falls - rises[:falls.size] == pytest.approx(np.full(falls.size, 225e-12), abs=0.5e-12)
+    assert duty_cycle(rises, falls) == pytest.approx(45.0, abs=0.1)
+
+
+def test_duty_cycle_refuses_missing_or_garbled_edges():
+    rises = np.arange(4) * PERIOD
+    falls = rises + 0.4 * PERIOD
+    with pytest.raises(MeasurementError, match="needs 2"):
+        duty_cycle(rises[:1], falls)
+    with pytest.raises(MeasurementError, match="needs 1"):
+        duty_cycle(rises, [])
+    with pytest.raises(MeasurementError, match="0 falling edges"):
+        duty_cycle(rises, np.delete(falls, 1))
+    with pytest.raises(MeasurementError, match="2 falling edges"):
+        duty_cycle(rises, np.sort(np.append(falls, 0.2 * PERIOD)))
+    with pytest.raises(MeasurementError, match="rise strictly"):
+        duty_cycle(rises[::-1], falls)
+
+
+def test_farthest_from_in_both_orders():
+    assert farthest_from([49.0, 52.5, 47.0], 50.0) == (47.0, 2)
+    assert farthest_from([47.0, 52.5, 49.0], 50.0) == (47.0, 0)
+    assert farthest_from([49.0, 53.5, 47.0], 50.0) == (53.5, 1)
 
 
 # worst and spread

@@ -44,3 +44,47 @@ def test_environment_required(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimulationError):
         ngspice.preamble()
+
+
+LDO = """.subckt bias VDD VSS
+NM1 VRING GATE VDD VDD pmos_lvt l=20n nfin=4
+.ends
+.subckt ldo VDD VSS VBG EN IBL VRING
+NM1 IBL IBL VSS VSS nmos_lvt l=40n nfin=2
+NM8 GATE EN VDD VDD pmos_lvt l=20n nfin=2
+NM9 VRING GATE VDD VDD pmos_lvt l=20n nfin=2000
+.ends
+"""
+
+
+def test_pass_device_is_found_in_ldo_only():
+    assert ngspice.pass_device(LDO) == "nm9"
+
+
+def test_pass_device_with_swapped_terminals():
+    swapped = LDO.replace("NM9 VRING GATE VDD VDD", "NM9 VDD GATE VRING VDD")
+    assert ngspice.pass_device(swapped) == "nm9"
+
+
+def test_pass_device_missing_fails():
+    with pytest.raises(SimulationError):
+        ngspice.pass_device(LDO.replace("pmos_lvt l=20n nfin=2000", "nmos_lvt l=20n nfin=2000"))
+    with pytest.raises(SimulationError):
+        ngspice.pass_device("")
+
+
+def test_bits_order_and_range():
+    assert ngspice.bits(24, 6) == [0, 1, 1, 0, 0, 0]
+    assert ngspice.bits(1, 2) == [0, 1]
+    assert ngspice.bits(2, 2) == [1, 0]
+    with pytest.raises(SimulationError):
+        ngspice.bits(32, 5)
+    with pytest.raises(SimulationError):
+        ngspice.bits(-1, 5)
+
+
+def test_bit_levels_keyed_by_bit_number():
+    assert ngspice.bit_levels(5, 3, 0.7) == {2: 0.7, 1: 0.0, 0: 0.7}
+    assert ngspice.bit_levels(1, 2, 0.7) == {1: 0.0, 0: 0.7}
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.bit_levels(8, 3, 0.7)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pump_measure import (enable_step, harmonic_amplitude, kvco, largest_gain, needed_bands, period_difference,
+from pump_measure import (enable_step, first_correction, harmonic_amplitude, kvco, largest_gain, needed_bands, period_difference,
                           pulse_widths, ring_frequency, settling_time, spur_dbc, window, worst_mismatch_pct)
 from waveform import MeasurementError
 
@@ -238,3 +238,53 @@ def test_enable_step_picks_the_larger_departure_in_either_order():
     assert enable_step(START_TIME, value, edge, 2e-9, 2.5e-9) == pytest.approx(3e-3, rel=1e-3)
     value = 0.3 + 2e-3 * first - 3e-3 * second
     assert enable_step(START_TIME, value, edge, 2e-9, 2.5e-9) == pytest.approx(-3e-3, rel=1e-3)
+
+
+# first correction after the enable
+def correction_wave(move):
+    """flat C1 until 7 ns, then a step of move spread over the next 200 ps"""
+    time = np.arange(0.0, 12e-9, 1e-12)
+    return time, 0.325 + move * np.clip((time - 7e-9) / 200e-12, 0, 1)
+
+
+def test_first_correction_up_is_right_when_up_is_expected():
+    time, value = correction_wave(4.6e-3)
+    ok, move = first_correction(time, value, 6.9e-9, 11e-9, +1, 0.05e-3)
+    assert ok == 1
+    assert move == pytest.approx(4.6e-3, rel=1e-6)
+
+
+def test_first_correction_of_the_wrong_sign_fails_in_both_directions():
+    time, value = correction_wave(-4.6e-3)
+    assert first_correction(time, value, 6.9e-9, 11e-9, +1, 0.05e-3)[0] == 0
+    time, value = correction_wave(4.6e-3)
+    assert first_correction(time, value, 6.9e-9, 11e-9, -1, 0.05e-3)[0] == 0
+
+
+def test_first_correction_below_the_floor_fails():
+    time, value = correction_wave(0.04e-3)
+    assert first_correction(time, value, 6.9e-9, 11e-9, +1, 0.05e-3)[0] == 0
+    time, value = correction_wave(0.1e-3)
+    assert first_correction(time, value, 6.9e-9, 11e-9, +1, 0.05e-3)[0] == 1
+
+
+def test_first_correction_window_before_the_step_sees_nothing():
+    time, value = correction_wave(4.6e-3)
+    ok, move = first_correction(time, value, 1e-9, 6.5e-9, +1, 0.05e-3)
+    assert (ok, move) == (0, 0.0)
+
+
+def test_first_correction_rejects_bad_arguments_and_windows():
+    time, value = correction_wave(4.6e-3)
+    with pytest.raises(MeasurementError):
+        first_correction(time, value, 6.9e-9, 13e-9, +1, 0.05e-3)
+    with pytest.raises(MeasurementError):
+        first_correction(time, value, 11e-9, 6.9e-9, +1, 0.05e-3)
+    with pytest.raises(MeasurementError):
+        first_correction(time, value, 6.9e-9, 11e-9, 0, 0.05e-3)
+    with pytest.raises(MeasurementError):
+        first_correction(time, value, 6.9e-9, 11e-9, +1, 0.0)
+    garbled = value.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError):
+        first_correction(time, garbled, 6.9e-9, 11e-9, +1, 0.05e-3)

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Logic testbench: rtl/ctrl.sv under Icarus and cocotb, its loops closed around the plant.
+
+Run from the repository root: python3 tb/run.py [CASE ...]
+"""
+import os
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from model.cosim import CosimError, build, simulate  # noqa: E402
+
+CASES_DIR = REPO / "tests" / "cases" / "logic"
+MAX_CYCLES = 2000
+
+CASES = [
+    ("cold_n6", "cold_start", {"params": "nominal", "nsel": 0}),
+    ("cold_n7", "cold_start", {"params": "nominal", "nsel": 1}),
+    ("cold_n8", "cold_start", {"params": "nominal", "nsel": 2}),
+    ("short_ring", "short_ring", {"params": "short", "nsel": 2, "after_cycles": 300}),
+    ("off_plus_0p3", "off_frequency", {"params": "nominal", "nsel": 0, "offset": 0.003, "hold_cycles": 1100}),
+    ("off_minus_0p3", "off_frequency", {"params": "nominal", "nsel": 0, "offset": -0.003, "hold_cycles": 1100}),
+    ("off_plus_3", "off_frequency", {"params": "nominal", "nsel": 2, "offset": 0.03, "hold_cycles": 1100}),
+    ("slip_plus", "slip", {"params": "nominal", "nsel": 1, "direction": 1}),
+    ("slip_minus", "slip", {"params": "nominal", "nsel": 1, "direction": -1}),
+    ("jitter", "jitter_hold", {"params": "nominal", "nsel": 2, "jitter_rms_s": 1.5e-12, "hold_cycles": 2000}),
+    ("ratio_change", "ratio_change", {"params": "nominal", "nsel": 0, "new_nsel": 2}),
+    ("registers", "registers", {"params": "nominal", "nsel": 1}),
+    ("reset_in_search", "reset_in_search", {"params": "nominal", "nsel": 1, "search_cycles": 45, "reset_cycles": 2}),
+    ("reset_x", "reset_x", {"params": "nominal", "nsel": 1, "reset_cycles": 4, "after_cycles": 50}),
+]
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def fail(message):
+    print(f"logic bench cannot run: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def main():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        fail("iverilog or vvp is not on PATH")
+    workdir = Path(os.environ.get("SIGNOFF_DIR", REPO / "build" / "logic")).resolve() / "cosim"
+
+    chosen = sys.argv[1:]
+    unknown = set(chosen) - {name for name, _, _ in CASES}
+    if unknown:
+        fail(f"unknown case {', '.join(sorted(unknown))}")
+
+    configs = []
+    for name, test, settings in CASES:
+        if chosen and name not in chosen:
+            continue
+        params = CASES_DIR / f"{settings['params']}.json"
+        if not params.is_file():
+            fail(f"missing parameter file {params}")
+        config = {key: value for key, value in settings.items() if key != "params"}
+        config.update(params_file=str(params), seed=1, max_cycles=MAX_CYCLES)
+        configs.append((name, test, config))
+
+    try:
+        runner = build(workdir)
+    except CosimError as error:
+        fail(str(error))
+
+    failures = 0
+    lines = []
+    cal_fail_flagged = None
+    reset_x = None
+    for name, test, config in configs:
+        try:
+            result = simulate(runner, workdir, "tb.test_logic", test, config, seed=config["seed"], name=name)
+        except CosimError as error:
+            fail(f"case {name}: {error}")
+
+        checks = result.get("checks")
+        if result.get("error") or not checks:
+            failures += 1
+            reason = str(result.get("error") or "no checks recorded").replace(" = ", " is ").replace("=", " ")
+            lines.append(f"case {name}: FAIL {reason}")
+        else:
+            failed = [check for check in checks if not check["ok"]]
+            failures += len(failed)
+            text = result.get("info", {}).get("text", "")
+            if failed:
+                reasons = "; ".join(f"{check['name']} ({check['detail']})" for check in failed)
+                lines.append(f"case {name}: FAIL {reasons}" + (f" [{text}]" if text else ""))
+            else:
+                lines.append(f"case {name}: pass" + (f" ({text})" if text else ""))
+
+        info = result.get("info", {})
+        if test == "short_ring" and "cal_fail_flagged" in info:
+            cal_fail_flagged = int(info["cal_fail_flagged"])
+        if test == "reset_x" and "reset_x" in info:
+            reset_x = int(info["reset_x"])
+
+    for line in lines:
+        print(line)
+    print(f"failures = {failures}")
+    if cal_fail_flagged is not None:
+        print(f"cal_fail_flagged = {cal_fail_flagged}")
+    if reset_x is not None:
+        print(f"reset_x = {reset_x}")
+    print(f"cpu time: {cpu_seconds():.0f} s")
+
+
+if __name__ == "__main__":
+    main()

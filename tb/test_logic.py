@@ -1,0 +1,361 @@
+import logging
+import traceback
+
+import cocotb
+
+from model.cosim import (
+    ADDR_CODES, ADDR_CONTROL, ADDR_STATUS, OUTPUTS, Loop, load_config, lock_time, select_ratio,
+    write_result,
+)
+from model.plant import Plant, load_params
+
+SETTLE_WINDOW_S = 20e-12
+SLIP_LIMIT_S = 1e-6
+
+# register map of rtl/ctrl.sv
+ADDR_TRIM_A = 0x7
+ADDR_SEARCH_WINDOW = 0x8
+ADDR_POWER_WAIT = 0x9
+ADDR_SEARCH_SETTLE = 0xA
+ADDR_PRESET_SETTLE = 0xB
+ADDR_LOG_INDEX = 0xC
+
+
+class Checks:
+    def __init__(self, config):
+        self.config = config
+        self.items = []
+        self.info = {}
+
+    def check(self, name, ok, detail=""):
+        self.items.append({"name": name, "ok": bool(ok), "detail": detail})
+        return bool(ok)
+
+    def write(self, error=None):
+        write_result(self.config, {"checks": self.items, "info": self.info, "error": error})
+
+
+def case(function):
+    """Run a case body and write its checks, with any exception as the case's error."""
+    async def wrapper(dut):
+        config = load_config()
+        checks = Checks(config)
+        try:
+            await function(dut, config, checks)
+        except Exception as error:
+            checks.write(f"{type(error).__name__}: {error}")
+            logging.getLogger("cocotb.tb").error(traceback.format_exc())
+            return
+        checks.write()
+
+    wrapper.__name__ = function.__name__
+    wrapper.__qualname__ = function.__name__
+    return cocotb.test()(wrapper)
+
+
+def new_plant(config, jitter_rms_s=0.0):
+    return Plant(load_params(config["params_file"]), nsel=config["nsel"], seed=config["seed"],
+                 jitter_rms_s=jitter_rms_s)
+
+
+async def started(dut, config, jitter_rms_s=0.0):
+    loop = Loop(dut, new_plant(config, jitter_rms_s))
+    loop.start()
+    await loop.release()
+    await select_ratio(loop, config["nsel"])
+    return loop
+
+
+async def run_until(loop, condition, limit):
+    """Run REF cycles until condition(loop) holds; the number of cycles, or None after limit."""
+    for count in range(1, limit + 1):
+        await loop.cycle()
+        if condition(loop):
+            return count
+    return None
+
+
+def locked(loop):
+    return loop.levels["lock"] == 1
+
+
+def describe_lock(loop):
+    figures = lock_time(loop.history(), loop.t_release, SETTLE_WINDOW_S)
+    if figures["lock_time_s"] is None:
+        return figures, "never locks"
+    return figures, f"lock time {figures['lock_time_s'] * 1e6:.2f} us"
+
+
+def last_phase_error(loop):
+    history = loop.history()
+    return history[-1]["phase_error_s"] if history else None
+
+
+def phase_inside(error):
+    return error is not None and abs(error) <= SETTLE_WINDOW_S
+
+
+def picoseconds(error):
+    return "none" if error is None else f"{error * 1e12:.1f} ps"
+
+
+async def lock_and_check(loop, checks, limit, after=50):
+    """Wait for LOCK, then check the flags, codes and final phase error of a cold start."""
+    if not checks.check("lock rises", await run_until(loop, locked, limit) is not None,
+                        f"no LOCK within {limit} cycles"):
+        return False
+    await loop.cycle(after)
+    await loop.finish()
+    levels = loop.levels
+    checks.check("lock held", locked(loop), "LOCK fell after rising")
+    checks.check("cal_fail low", levels["cal_fail"] == 0, f"CAL_FAIL {levels['cal_fail']}")
+    checks.check("band legal", levels["band"] is not None and 0 <= levels["band"] <= 31,
+                 f"band {levels['band']}")
+    checks.check("icp legal", levels["icp"] is not None and 8 <= levels["icp"] <= 63,
+                 f"icp {levels['icp']}")
+    checks.check("icp 10 to 50", levels["icp"] is not None and 10 <= levels["icp"] <= 50,
+                 f"icp {levels['icp']}")
+    error = last_phase_error(loop)
+    checks.check("phase error", phase_inside(error), f"final phase error {picoseconds(error)}")
+    figures, text = describe_lock(loop)
+    checks.info.update(figures)
+    checks.info.update(band=levels["band"], icp=levels["icp"], text=text)
+    return True
+
+
+# cold start
+@case
+async def cold_start(dut, config, checks):
+    loop = await started(dut, config)
+    await lock_and_check(loop, checks, config["max_cycles"])
+    checks.info["text"] = (f"ratio {6 + config['nsel']}, " + checks.info.get("text", "")
+                           + f", band {loop.levels['band']}, icp {loop.levels['icp']}")
+
+
+# ring short of the target
+@case
+async def short_ring(dut, config, checks):
+    loop = await started(dut, config)
+    flagged = await run_until(loop, lambda loop: loop.levels["cal_fail"] == 1, config["max_cycles"])
+    checks.check("cal_fail rises", flagged is not None, f"no CAL_FAIL within {config['max_cycles']} cycles")
+    await loop.cycle(config["after_cycles"])
+    history = loop.history()[loop.released_at:]
+    checks.check("lock never rises", all(record["lock"] == 0 for record in history), "LOCK rose")
+    checks.check("cp_en stays low", loop.cp_en_high == 0,
+                 f"cp_en high for {loop.cp_en_high} half cycles")
+    checks.info["cal_fail_flagged"] = int(flagged is not None)
+    outcome = "no CAL_FAIL" if flagged is None else f"CAL_FAIL after {flagged} cycles"
+    checks.info["text"] = f"{outcome}, band {loop.levels['band']}"
+
+
+# loop held off frequency
+@case
+async def off_frequency(dut, config, checks):
+    loop = await started(dut, config)
+    released = await run_until(loop, lambda loop: loop.levels["cp_en"] == 1, config["max_cycles"])
+    if not checks.check("loop released", released is not None, "cp_en never rose"):
+        return
+    target = 2 * (6 + config["nsel"]) / loop.plant.ref_period
+    loop.plant.hold(target * (1 + config["offset"]))
+    held_at = len(loop.records)
+    await loop.cycle(config["hold_cycles"])
+    history = loop.history()[loop.released_at:]
+    rises = [record["t"] for record in history if record["lock"] != 0]
+    checks.check("lock never rises", not rises,
+                 f"LOCK high {len(rises)} cycles, first at {rises[0] * 1e6:.3f} us" if rises else "")
+    checks.info["text"] = (f"ratio {6 + config['nsel']}, held {config['offset'] * 100:+.1f}% "
+                           f"for {len(loop.records) - held_at} cycles")
+
+
+# forced slip after lock
+@case
+async def slip(dut, config, checks):
+    loop = await started(dut, config)
+    if not checks.check("lock rises", await run_until(loop, locked, config["max_cycles"]) is not None,
+                        "no LOCK before the slip"):
+        return
+    await loop.cycle(20)
+    if not checks.check("lock held before the slip", locked(loop), "LOCK fell before the slip"):
+        return
+    t_slip = loop.t
+    loop.plant.slip(config["direction"])
+    limit = int(SLIP_LIMIT_S / loop.plant.ref_period) + 10
+    fell = await run_until(loop, lambda loop: loop.levels["lock"] == 0, limit)
+    if fell is None:
+        checks.check("lock falls within 1 us", False, f"LOCK still high {limit} cycles after the slip")
+        return
+    delay = loop.t - t_slip
+    checks.check("lock falls within 1 us", delay <= SLIP_LIMIT_S, f"LOCK fell {delay * 1e6:.3f} us after the slip")
+    checks.info["text"] = f"slip {config['direction']:+d}, LOCK fell after {delay * 1e9:.0f} ns"
+
+
+# clean lock with edge jitter
+@case
+async def jitter_hold(dut, config, checks):
+    loop = await started(dut, config, config["jitter_rms_s"])
+    if not checks.check("lock rises", await run_until(loop, locked, config["max_cycles"]) is not None,
+                        "no LOCK"):
+        return
+    rose_at = len(loop.records)
+    await loop.cycle(config["hold_cycles"])
+    history = loop.history()[rose_at:]
+    drops = sum(1 for record in history if record["lock"] != 1)
+    checks.check("lock never falls", drops == 0, f"LOCK low {drops} of {len(history)} cycles")
+    checks.info["text"] = (f"{config['jitter_rms_s'] * 1e12:.1f} ps rms on DIV, "
+                           f"{len(history)} cycles after LOCK")
+
+
+# ratio change after lock
+@case
+async def ratio_change(dut, config, checks):
+    loop = await started(dut, config)
+    if not checks.check("first lock", await run_until(loop, locked, config["max_cycles"]) is not None,
+                        f"no LOCK at ratio {6 + config['nsel']}"):
+        return
+    await loop.cycle(20)
+
+    new = config["new_nsel"]
+    t_write = loop.t
+    await loop.write(ADDR_CONTROL, new)
+    restarted = await run_until(loop, lambda loop: loop.levels["pre_en"] == 1, 20)
+    checks.check("sequence restarts", restarted is not None, "pre_en did not rise after the write")
+    checks.check("lock drops", loop.levels["lock"] == 0, "LOCK high after the restart")
+    checks.check("nsel output", loop.levels["nsel"] == new, f"nsel {loop.levels['nsel']}")
+    t_restart = loop.t
+    if not await lock_and_check(loop, checks, config["max_cycles"]):
+        return
+    checks.check("plant ratio", loop.plant.ratio == 6 + new, f"plant divides by {loop.plant.ratio}")
+    relock = [record["t"] for record in loop.history() if record["t"] > t_restart and record["lock"] == 1]
+    checks.info["text"] = (f"ratio {6 + config['nsel']} to {6 + new}, LOCK again "
+                           f"{(relock[0] - t_write) * 1e6:.2f} us after the write, "
+                           f"band {loop.levels['band']}, icp {loop.levels['icp']}")
+
+
+# register port
+READ_BACK = [
+    (ADDR_CONTROL, 0x7FFB, [0x2A52, 0x55A9, 0x0001]),
+    (ADDR_TRIM_A, 0x0FFF, [0x0A5C, 0x05A3, 0x00B6]),
+    (ADDR_SEARCH_WINDOW, 0x007F, [32, 64, 16]),
+    (ADDR_POWER_WAIT, 0xFFFF, [0xA5C3, 0x5A3C, 0x0064]),
+    (ADDR_SEARCH_SETTLE, 0xFFFF, [0xC35A, 0x3CA5, 0x0004]),
+    (ADDR_PRESET_SETTLE, 0xFFFF, [0x9669, 0x6996, 0x0014]),
+    (ADDR_LOG_INDEX, 0x0007, [5, 2, 0]),
+]
+
+
+def status_mismatches(status, codes, control, levels):
+    expected = {
+        "lock": (status >> 4) & 1,
+        "cal_fail": (status >> 5) & 1,
+        "band": (status >> 8) & 0x1F,
+        "cp_en": (status >> 13) & 1,
+        "icp": codes & 0x3F,
+        "nsel": control & 0x3,
+    }
+    return [f"{name} reads {value}, output {levels[name]}"
+            for name, value in expected.items() if levels[name] != value]
+
+
+@case
+async def registers(dut, config, checks):
+    loop = await started(dut, config)
+    mismatches = []
+    samples = 0
+
+    # status against outputs through the whole sequence
+    for _ in range(config["max_cycles"] // 4):
+        await loop.cycle(4)
+        status, levels = await loop.peek(ADDR_STATUS)
+        codes, _ = await loop.peek(ADDR_CODES)
+        control, _ = await loop.peek(ADDR_CONTROL)
+        samples += 1
+        if None in (status, codes, control):
+            mismatches.append(f"unknown read at {loop.t * 1e6:.3f} us")
+        else:
+            mismatches += [f"{text} at {loop.t * 1e6:.3f} us"
+                           for text in status_mismatches(status, codes, control, levels)]
+        if locked(loop):
+            break
+    checks.check("status matches outputs", not mismatches, "; ".join(mismatches[:3]))
+    checks.check("lock during the status reads", locked(loop), "no LOCK")
+
+    # read back every writable register
+    failed = []
+    for address, mask, values in READ_BACK:
+        for value in values:
+            await loop.write(address, value)
+            read = await loop.read(address)
+            if read != value & mask:
+                failed.append(f"0x{address:X} wrote 0x{value:04X} read "
+                              + ("X" if read is None else f"0x{read:04X}"))
+    checks.check("registers read back", not failed, "; ".join(failed[:3]))
+
+    status, levels = await loop.peek(ADDR_STATUS)
+    codes, _ = await loop.peek(ADDR_CODES)
+    control, _ = await loop.peek(ADDR_CONTROL)
+    after = (["unknown read"] if None in (status, codes, control)
+             else status_mismatches(status, codes, control, levels))
+    checks.check("status matches outputs after writes", not after, "; ".join(after))
+    checks.info["text"] = f"{samples} status samples, {sum(len(v) for _, _, v in READ_BACK)} writes"
+
+
+# reset during the band search
+def unknown_now(loop):
+    return sum(loop.unknown.values())
+
+
+@case
+async def reset_in_search(dut, config, checks):
+    from cocotb.triggers import Timer
+
+    loop = await started(dut, config)
+    searching = await run_until(loop, lambda loop: loop.levels["pre_en"] == 1, config["max_cycles"])
+    if not checks.check("search starts", searching is not None, "pre_en never rose"):
+        return
+    await loop.cycle(config["search_cycles"])
+    band_before = loop.levels["band"]
+    status, _ = await loop.peek(ADDR_STATUS)
+    checks.check("reset lands in the search", status is not None and 2 <= status & 0xF <= 4,
+                 f"STATUS {status}")
+
+    worst = 0
+    await loop.at(loop.t + loop.half_period / 2)
+    dut.rst_n.value = 0
+    loop.rst_n = 0
+    await Timer(1, unit="step")
+    loop.sample()
+    worst = max(worst, unknown_now(loop))
+    reset_levels = dict(loop.levels)
+    for _ in range(2 * config["reset_cycles"]):
+        await loop.half()
+        worst = max(worst, unknown_now(loop))
+    await loop.release_now()
+
+    idle = {name: reset_levels[name] for name in ("cp_en", "lock", "cal_fail")}
+    checks.check("outputs idle in reset", all(value == 0 for value in idle.values()), str(idle))
+    flags = []
+    loop.after_edge.append(lambda loop: flags.append(unknown_now(loop)))
+    done = await run_until(loop, locked, config["max_cycles"])
+    worst = max([worst] + flags)
+    checks.check("outputs known", worst == 0, f"{worst} output bits unknown")
+    checks.check("sequence completes", done is not None and loop.levels["cal_fail"] == 0,
+                 "no LOCK after the reset" if done is None else "CAL_FAIL after the reset")
+    checks.info["text"] = f"reset in the search at band {band_before}, LOCK {done} cycles after release"
+
+
+# reset from time zero
+@case
+async def reset_x(dut, config, checks):
+    loop = Loop(dut, new_plant(config))
+    loop.start()
+    await loop.at(loop.half_period)
+    loop.sample()
+    at_start = sum(loop.unknown.values())
+    await loop.release(config["reset_cycles"])
+    await loop.cycle(config["after_cycles"])
+    seen = {name: sorted(bits) for name, bits in loop.unknown_seen.items() if bits}
+    count = sum(len(bits) for bits in seen.values())
+    checks.check("no unknown output bit", count == 0, str(seen))
+    checks.info["reset_x"] = count
+    checks.info["text"] = (f"{count} of {sum(OUTPUTS.values())} output bits unknown "
+                           f"({at_start} before the first REF edge)")

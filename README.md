@@ -26,36 +26,48 @@ Frequency Synthesizer in 90-nm CMOS* (Section 2). Level-restoring buffers bring 
 ## Results
 
 Every figure below comes from the schematic netlists (transistors with junction areas and estimated
-wire loads), simulated by the project's benches under `signoff`. The ring, divider, pump and loop
-rows are from one `signoff run signoff/aucqua.toml` of commit 2820815 in a fresh clone; each figure
-is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), at the corner named.
+wire loads) or from the loop model fed by block simulations of those netlists at the same corner,
+as the last column says. Each is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot,
+ff_cold), from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
+RUNCOMMIT.
 
-| Row of the specification | Limit | Worst figure | Bench |
+| Row of the specification | Limit | Worst figure | Bench, view |
 |---|---|---|---|
-| 1, ring range: lowest frequency | at most 3.0 GHz | 2.552 GHz (ff_hot) | ring |
-| 1, ring range: highest frequency | at least 4.0 GHz | 4.428 GHz (ss_hot) | ring |
-| 1, overlap of adjacent bands | at least 20% of a step | 248% (ss_hot) | ring |
-| 5, reference spur | at most -35 dBc | -57.4 dBc (ss_hot) | pump |
-| 7, quadrature error at 2.0 GHz, worst of 20 seeds | at most 3 degrees | 1.22 degrees (ss_cold) | divider |
-| divide-by-two, lowest input | at most 3.0 GHz | 2.0 GHz, the search floor | divider |
-| divide-by-two, highest input | at least 4.0 GHz | 7.875 GHz (ss_cold) | divider |
-| 8, power from VDD in lock | at most 20 mW at tt | 2.20 mW, of which 0.35 mW in the pass device | loop |
-| lock at tt (lock_typical) | spread at most 10 ps | 2.08 ps | loop |
-| lock at every corner (lock_corners) | spread at most 10 ps | 1.47 to 5.52 ps at four corners, 185 ps at ff_cold (unmet) | loop |
-| edge count in lock (lock_count) | 0 | 0 at every corner | loop |
-| correction of the right sign (lock_sign) | 1 | 1 at four corners, 0 at ff_cold (unmet) | loop |
+| 1, ring range: lowest frequency | at most 3.0 GHz | 2.552 GHz (ff_hot) | ring, schematic |
+| 1, ring range: highest frequency | at least 4.0 GHz | 4.428 GHz (ss_hot) | ring, schematic |
+| 1, overlap of adjacent bands | at least 20% of a step | 248% (ss_hot) | ring, schematic |
+| 2, lock from cold start, N = 6, 7, 8 | at most 5 us | LOCKUS | model with the logic |
+| 3, bandwidth after trim, every ratio | 12 to 25 MHz | BWRANGE | model |
+| 3, phase margin after trim, every ratio | at least 45 degrees | PMMIN | model |
+| 5, reference spur | at most -35 dBc | -57.4 dBc (ss_hot) | pump, schematic |
+| 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | QUAD | divider, schematic |
+| divide-by-two, lowest input | at most 3.0 GHz | 2.0 GHz, the search floor | divider, schematic |
+| divide-by-two, highest input | at least 4.0 GHz | 7.875 GHz (ss_cold) | divider, schematic |
+| 8, power from VDD in lock | at most 20 mW at tt | 2.20 mW, of which 0.35 mW in the pass device | loop, schematic |
+| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | LOCKERR | loop, schematic |
+| edge count in lock (lock_count) | 0 | 0 at every corner | loop, schematic |
+| correction of the right sign (lock_sign) | 1 | 1 at every corner | loop, schematic |
+| model against transistors on a 70 ps step (model_agreement) | at most 20% | STEPERR | loop, model and schematic |
+| logic testbench (logic_bench, logic_calibration_fault, logic_reset) | 0 failures, CAL_FAIL raised, 0 unknown bits | 0, 1, 0 | logic, RTL |
 
-At ff_cold the pump drained VCTRL from 335 to 52 mV as soon as it was enabled, before any REF
-edge, so the loop started 2 ns out and had not settled within the run. Its cause is not found yet,
-and both rows stand in signoff/pending (doc/failures/loop-ff-cold-enable.md). The closed loop at
-tt with the lock transient is in doc/plots/lock_transient_tt.png, and the ring's bands at every
-corner in doc/plots/ring_tuning.png.
+The project's own rows add the pump bench's enable case (the first correction after CP_EN rises,
+with DIV's first edge before REF's, has the sign of the phase error: 1 at every corner) and the
+model's cases (model_cases). Every cold start of the band-step sweep and of the count-window sweep
+locks with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, but at ss_cold one target a
+quarter step below a band's centre locks where the tuning curve is flat and gives 10.5 MHz, so
+model_cases is 1 there and stands in signoff/pending (doc/failures/bandwidth-band-position.md).
 
-The rows that the loop model, the control logic and its flow will judge (lock time, bandwidth,
-phase margin, random and supply-induced jitter, model agreement, logic bench, reset, slack and
-routing) are not built yet and stand in signoff/pending, with the four planted faults, which are
-not written yet. The regulator's supply rejection with the ring as its load, run outside CI, is in
-doc/regulator.md.
+Random and supply-induced jitter, the flow rows and the divide-by-two's range prediction are not
+built yet and stand in signoff/pending, with the circuit fault on a transistor bench and the layout
+fault. The closed loop at tt, with the model's response from the same start, is in
+doc/plots/lock_transient_tt.png, and the ring's bands at every corner in doc/plots/ring_tuning.png.
+The regulator's supply rejection with the ring as its load, run outside CI, is in doc/regulator.md.
+
+The control logic (rtl/ctrl.sv, doc/control.md) calibrates the loop itself: it waits for the
+regulator, searches the band with VCTRL preset to VPRE_MID, trims the pump code from two counts at
+VPRE_LO and VPRE_HI, releases the loop on a falling REF edge and flags LOCK and CAL_FAIL. The loop
+model (model/, doc/model.md) steps the ring, dividers, detector and pump edge by edge around the
+logic under Icarus, with its parameters measured at each corner by the model bench.
 
 ## Sign-off
 
@@ -65,17 +77,24 @@ benches' printed figures. Its last line is the verdict, and only `SIGNOFF PASS` 
 
 ## Commands
 
-On a fresh machine with the tools installed (ngspice, xschem, signoff, the ASAP7 kit under
-`PDK_ROOT`) and Python 3 with NumPy, SciPy, matplotlib and pytest:
+On a fresh machine with the tools installed (ngspice, xschem, Icarus Verilog, Yosys, signoff, the
+ASAP7 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`) and Python 3 with NumPy,
+SciPy, matplotlib, pytest and cocotb:
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the cells, runs the closed loop in transistors at tt through `signoff sim`, prints its figures and writes build/lock_transient.png |
-| `make test` | netlists the cells, runs the measurement code's tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make test` | netlists the cells, synthesises the logic, runs the measurement code's tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make synth` | maps rtl/ctrl.sv to the ASAP7 cells with Yosys and fails on any latch or warning |
+| `make loop` | runs the loop bench at tt through `signoff sim` (the model, then the closed loop in transistors and the comparison) and writes build/lock_transient.png |
+| `make target-sweep` | runs the model bench at ss_cold and three sweeps of the target across one band step (outside CI) |
+| `python3 tb/run.py` | runs the logic testbench alone |
 
-`.ci/run` installs the Python packages and Debian tools that the project uses and runs `make test`.
-On 8 cores it took about 41 minutes, 40 of them in the benches. The closed-loop bench alone takes
-28 to 30 CPU minutes at each corner.
+`.ci/run` installs the Python packages and Debian tools that the project uses and runs `make test`,
+and prints its CPU time and its wall time.
+
+| Bench | CPU a corner | Corners |
+|---|---|---|
+CPUTABLE
 
 ## Repository
 
@@ -84,6 +103,8 @@ On 8 cores it took about 41 minutes, 40 of them in the benches. The closed-loop 
 | cells | xschem leaf cells and the device symbols, netlisted into build/cells by make |
 | spice | hand-written levels above the leaves (ring, div2, divn, outputs, aucqua) |
 | benches | bench scripts run by signoff, their measurement code, and the study configuration |
+| model | loop plant, sampled-loop analysis, block measurements and the logic's cosimulation |
+| rtl, tb | control logic, its synthesis script and its testbench |
 | signoff | aucqua.toml, the locked limits copy, and the pending list |
 | doc | datasheet, block notes, design review, failure notes, plots |
-| tests | tests of the measurement code, with their cases |
+| tests | tests of the measurement code, with their cases and the planted faults |

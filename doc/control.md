@@ -1,26 +1,213 @@
 # Control logic
 
-The control block (ctrl) is not built in this release. The benches set its outputs from preset
-codes. This page states the rules that the logic must follow, so that its testbench can hold it to
-them.
+The control block ctrl (rtl/ctrl.sv) brings the loop up from reset and watches it in lock. It
+enables the regulator, searches the ring band, trims the pump code from the ring gain, releases the
+loop and raises LOCK. It is synthesisable SystemVerilog clocked by REF (ref_clk, 250 MHz) with three
+clock domains: ref_clk, the DIV clock div and the count clock cnt. Every output except reg_rdata is
+a flip-flop in the ref_clk domain. pre_en and cp_en change on the falling edge of ref_clk, and the
+other outputs on its rising edge.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ref_clk | in | 1 | REF, 250 MHz |
+| rst_n | in | 1 | active-low reset, asserted asynchronously, released through two flip-flops in each domain |
+| div | in | 1 | DIV from the divider, f_ref in lock |
+| cnt | in | 1 | count clock, f_ring/2, up to about 3 GHz |
+| reg_sel, reg_write | in | 1 | register strobe and write enable, sampled on the rising edge of ref_clk |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 16 | write data |
+| reg_rdata | out | 16 | read data, combinational from reg_addr (reg_sel is not needed for a read) |
+| ldo_en | out | 1 | regulator and bias enable |
+| band | out | 5 | ring band, code 31 the fastest |
+| icp | out | 6 | pump code, legal 8 to 63 |
+| nsel | out | 2 | ratio N = 6 + nsel |
+| pre_en | out | 1 | preset switches on VCTRL and C1 |
+| pre_sel | out | 2 | preset level, 0 VPRE_LO, 1 VPRE_MID, 2 VPRE_HI |
+| cp_en | out | 1 | pump enable, which also releases the detector from reset |
+| lock | out | 1 | lock flag |
+| cal_fail | out | 1 | calibration failure flag |
 
 ## Sequence
 
-| Step | Action |
-|---|---|
-| regulator | LDO_EN high, then a fixed wait of at least ten regulator time constants at the slowest corner |
-| band search | VCTRL preset to VPRE_MID, binary search over BAND by counting CNT edges over 16 reference cycles against 16 N, keeping the nearer of the two bracketing bands |
-| trim | CNT counted over 64 reference cycles at VPRE_LO and at VPRE_HI, each after five filter time constants, and ICP = round(A N / difference) |
-| lock | preset released, CP_EN high, lock detection started |
+After reset the sequencer raises ldo_en and waits POWER_WAIT cycles. It then presets VCTRL to
+VPRE_MID, searches the band, trims the pump code at VPRE_LO and VPRE_HI, returns the preset to
+VPRE_MID and releases the loop. The state is readable in STATUS.
 
-CAL_FAIL is raised when the search ends at band 0 or 31 with its last comparison failing, or when the
-trim's difference or code falls outside its range (codes 8 to 63).
+| Code | State | ldo_en | pre_en | pre_sel | cp_en | Duration in REF cycles |
+|---|---|---|---|---|---|---|
+| 0 | OFF | 0 | 0 | 1 | 0 | 1 |
+| 1 | POWER | 1 | 0 | 1 | 0 | POWER_WAIT |
+| 2 | SEARCH_SETTLE | 1 | 1 | 1 | 0 | PRESET_SETTLE before the first count, SEARCH_SETTLE before the others |
+| 3 | SEARCH_COUNT | 1 | 1 | 1 | 0 | W_s (SEARCH_WINDOW) |
+| 4 | SEARCH_PICK | 1 | 1 | 1 | 0 | 1 |
+| 5 | TRIM_LO_SETTLE | 1 | 1 | 0 | 0 | PRESET_SETTLE |
+| 6 | TRIM_LO_COUNT | 1 | 1 | 0 | 0 | 64 |
+| 7 | TRIM_HI_SETTLE | 1 | 1 | 2 | 0 | PRESET_SETTLE |
+| 8 | TRIM_HI_COUNT | 1 | 1 | 2 | 0 | 64 |
+| 9 | TRIM_DIVIDE | 1 | 1 | 2 | 0 | 18 |
+| 10 | RELEASE_SETTLE | 1 | 1 | 1 | 0 | PRESET_SETTLE |
+| 11 | LOOP | 1 | 0 | 1 | 1 | until restart or reset |
+| 12 | FAIL | 1 | 1 | 1 | 0 | until restart or reset |
+
+pre_en and cp_en follow the state half a cycle later, on the falling edge. A wait register of 0
+gives one cycle. With the reset values the search takes 116 cycles, or 136 when the last bracket is
+bands 0 and 1 or bands 30 and 31, because one more band is then counted.
+
+## Band search
+
+Every count is the number of rising cnt edges over a window of REF cycles. The search counts over
+W_s cycles (16, 32 or 64) and compares the count with the target W_s·N. It starts with the brackets
+low = 0 and high = 31 and, while high − low > 1, counts band (low + high)/2. A count below the
+target means the ring is slow, so low moves to that band. Otherwise high moves to it. The first
+probe is band 15.
+
+When the brackets are adjacent, a bracket band that was never counted (band 0 or 31) is counted
+too. The search then keeps the band whose count is nearer the target, and the lower band on a tie.
+SEARCH_COUNT holds the count of the chosen band, and the search log holds every count of the
+search in order (LOG_INDEX, LOG_DATA).
+
+## Trim
+
+The trim counts cnt over 64 cycles at VPRE_LO (c_lo) and at VPRE_HI (c_hi), each after
+PRESET_SETTLE cycles, and takes Δ = c_hi − c_lo. The pump code is
+
+ICP = round(A·N/Δ) = floor((2·A·N + Δ)/(2·Δ)),
+
+where A is TRIM_A (reset value 182). A restoring divider computes it in 17 steps. The code is
+written to icp only when it is legal.
 
 ## Lock detection
 
-Free-running counters of DIV and REF are compared in the REF domain, with the DIV count crossing as
-a Gray code. The DIV count is sampled on the falling edge of REF, half a reference period away from
-the aligned rising edges, so jitter in lock cannot move the sampled count. LOCK is asserted once
-the difference has held constant for 256 reference cycles, and dropped on any change of 1, because
-one cycle slip changes the difference by exactly 1 (6 to 8 ring cycles at the output). The
-testbench must force one slip in each direction after lock and see LOCK fall within 1 us.
+The loop is released on a falling edge of REF, half a period after the sequencer enters LOOP, so
+the first edges that the detector compares are a REF edge and the DIV edge nearest to it.
+
+A free-running 8-bit counter on div is converted to Gray code and sampled into the ref_clk domain
+on the falling edge of ref_clk, then passed through two flip-flops. In lock the DIV edges line up
+with the rising edges of REF, so the sample is taken half a period away from them. A free-running
+8-bit REF counter gives the difference d = REF count − DIV count (modulo 256), readable in
+LOCK_DIFF. One cycle slip changes d by exactly 1.
+
+LOCK is evaluated only while cp_en is high. A change of d clears LOCK and restarts the
+qualification. Once d has held for 256 cycles, the count of cnt edges over those 256 cycles is
+compared with 256·N. LOCK is asserted when it is within ±1 and cleared when it is not. The check is
+repeated every 64 cycles over the last 256 cycles, from four snapshots of the count, so a loop whose
+phase is still moving at the end of the first window locks 64 cycles later instead of 256. The
+count of the last check is readable in LOCK_COUNT. The count check refuses a loop held 0.3% off
+frequency (a difference of 4.6 counts or more at N = 6).
+
+## Calibration failure
+
+CAL_FAIL is raised, and the sequencer stops in FAIL, in any of these cases:
+
+| Cause (STATUS[7:6]) | Condition |
+|---|---|
+| 1, search | the chosen band is 0 with a count above the target, or 31 with a count below it |
+| 2, trim difference | Δ < 16 or Δ > 1023 (a negative Δ included) |
+| 3, trim code | the rounded code is outside 8 to 63 |
+
+In FAIL, cp_en stays low, pre_en stays high with VPRE_MID, band holds the chosen band, and icp keeps
+its previous value, which is 24 after reset or the code of the last successful trim. LOCK is never
+evaluated, because cp_en is low.
+
+## Restart and manual mode
+
+A write to CONTROL restarts the sequence when it sets the restart bit or changes nsel. The restart
+clears LOCK and CAL_FAIL, drops cp_en and raises pre_en on the next falling edge, and starts again
+from the preset settle before the band search. The regulator stays enabled. A restart written
+during OFF or POWER is ignored, because the sequence has not reached the search yet, but the new
+ratio is applied at once. An nsel value of 3 is not accepted, and the ratio stays as it was.
+
+In manual mode (CONTROL bit 3) the search and the trim are skipped. band and icp take the manual
+values (a manual icp below 8 gives 8), VCTRL is preset to VPRE_MID for PRESET_SETTLE cycles, and
+the loop is released as above. The manual fields take effect at the end of POWER or at a restart.
+
+## Registers
+
+Writes take effect on the rising edge of ref_clk when reg_sel and reg_write are both high. Counts
+are unsigned numbers of cnt edges. Unused bits read 0.
+
+| Address | Name | Bits | Field | Access | Reset value |
+|---|---|---|---|---|---|
+| 0x0 | STATUS | 3:0 | state code | RO | 0 |
+| | | 4 | lock | RO | 0 |
+| | | 5 | cal_fail | RO | 0 |
+| | | 7:6 | failure cause | RO | 0 |
+| | | 12:8 | band | RO | 16 |
+| | | 13 | cp_en | RO | 0 |
+| 0x1 | CODES | 5:0 | icp | RO | 24 |
+| | | 10:8 | number of search log entries | RO | 0 |
+| 0x2 | SEARCH_COUNT | 11:0 | count of the chosen band | RO | 0 |
+| 0x3 | TRIM_LO | 11:0 | c_lo | RO | 0 |
+| 0x4 | TRIM_HI | 11:0 | c_hi | RO | 0 |
+| 0x5 | TRIM_DELTA | 15:0 | Δ = c_hi − c_lo, two's complement | RO | 0 |
+| 0x6 | CONTROL | 1:0 | nsel | RW | 1 |
+| | | 2 | restart, reads 0 | WO | 0 |
+| | | 3 | manual mode | RW | 0 |
+| | | 8:4 | manual band | RW | 16 |
+| | | 14:9 | manual icp | RW | 24 |
+| 0x7 | TRIM_A | 11:0 | trim constant A | RW | 182 |
+| 0x8 | SEARCH_WINDOW | 6:0 | W_s, writes other than 16, 32 and 64 are ignored | RW | 16 |
+| 0x9 | POWER_WAIT | 15:0 | regulator wait in cycles | RW | 100 |
+| 0xA | SEARCH_SETTLE | 15:0 | wait after a band change | RW | 4 |
+| 0xB | PRESET_SETTLE | 15:0 | wait after a preset change | RW | 20 |
+| 0xC | LOG_INDEX | 2:0 | search log entry shown in LOG_DATA | RW | 0 |
+| 0xD | LOG_DATA | 15:11 | band of the entry | RO | 0 |
+| | | 10:0 | count of the entry, held at 2047 if larger | RO | 0 |
+| 0xE | LOCK_COUNT | 11:0 | count of the last 256-cycle lock check | RO | 0 |
+| 0xF | LOCK_DIFF | 7:0 | d | RO | 0 |
+
+The reset value of CONTROL reads 0x3101. A search makes at most seven counts, and LOG_DATA reads 0
+for an index at or beyond the number of entries.
+
+## Cold start time
+
+Cycles are counted from the first rising edge of REF after the release of rst_n. At N = 7 with the
+reset values the sequencer enters LOOP on cycle 425, and cp_en rises half a cycle later.
+
+| Step | REF cycles |
+|---|---|
+| reset synchroniser and OFF | 2 |
+| regulator wait | 100 |
+| band search, five counts | 116 |
+| choice of band | 1 |
+| trim, two presets and two counts | 168 |
+| division | 18 |
+| preset back to VPRE_MID | 20 |
+| total to LOOP | 425 |
+
+A band search that ends at either end of the range adds 20 cycles. When d holds from the release and
+the phase settles within the first window, LOCK rises 256 cycles after LOOP is entered, on cycle 681
+(2.72 us). Otherwise it rises at the first 64-cycle check after the phase has settled.
+
+## Clock domains and timing
+
+| Clock | Period to meet | Flip-flops |
+|---|---|---|
+| ref_clk, both edges | 4 ns | sequencer, registers, synchronisers, lock detector |
+| div | 4 ns | 8-bit binary counter with its Gray copy |
+| cnt | 333 ps | 8-bit Johnson counter and the reset synchroniser |
+
+The cnt clock reaches about 2.3 GHz in a normal search and nearly 3 GHz when a search at a fast
+corner probes the top band, so the flow must meet a cnt period of 333 ps at its slow corner. The
+count is kept in a Johnson code, which has only an inverter between its flip-flops and changes one
+bit per edge. It is sampled into the ref_clk domain by two flip-flops, and the ref_clk domain adds
+the steps between successive samples to a 12-bit count. The code wraps every 16 cnt edges, so the
+count is correct while cnt stays below 16 edges per REF cycle (4 GHz).
+
+The three clocks are asynchronous to each other. Every path from cnt into the ref_clk domain ends
+at the Johnson synchroniser (cnt_sync1), and every path from div ends at the Gray sample
+(div_sample). Each bus must reach its first flip-flop with less skew than one source period, so
+the flow constrains them by clock with set_max_delay -datapath_only, 333 ps from cnt and 4 ns from
+div. No path runs from ref_clk into the other two domains. The cnt and div counters leave reset on the second edge of their own clock after rst_n
+rises, so they hold zero while the ring is stopped.
+
+## Synthesis
+
+`make synth` maps ctrl with Yosys (read_slang) to the ASAP7 cells of the flow's platform, with the
+library files, dont_use list, tie cells and ABC script that the flow's synthesis takes at its WC
+corner (RVT, SS). The ABC mapping leaves out the multi-output full adder, which it cannot use. The
+target fails on any latch or combinational loop (read_slang turns an incomplete always_comb into a
+loop), on any warning in the log and on a failed Icarus compile, and prints the cell count. The log, statistics and netlist are kept in build/synth/. With the present source it
+gives 3991 cells and 554 um2, of which 38% is flip-flops.

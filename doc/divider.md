@@ -31,7 +31,7 @@ time showed that the rising output edge carries most of the skew, because the cl
 at a clock level set by its own threshold. With 16-fin loads the skew from div2 and the buffers was
 0.48 ps sigma from a pulse clock, but the clock load held the ring below 4.0 GHz at ss_cold. With
 10 fins the ring reaches 4.0 GHz at every corner, and the skew sigma from the ring, div2 and the
-buffers together is 0.70 to 0.92 ps (doc/failures/divider-skew.md).
+buffers together is 0.70 to 0.93 ps (doc/failures/divider-skew.md).
 
 ## Time constants
 
@@ -69,7 +69,8 @@ balances its two nodes. OUT follows IN. The VRING pin is not used inside the cel
 The divider bench takes these (lvlup_rise_ps, lvlup_fall_ps, lvlup_vdd_ua) from a differential
 pulse input with 25 ps edges from 0 to 0.55 V, through 200 ohm, into 20 fF. The falling
 edge passes through both sides of the switch and is the slower one. Every quadrature figure uses
-rising edges only, so the difference shows as duty-cycle error, not as I-Q error.
+rising edges only, so the difference shows as a duty cycle of about 53% on each output and not as
+quadrature error.
 
 ## Output stage
 
@@ -97,12 +98,14 @@ benches/divider.py runs at one corner through signoff and prints:
 | Figure | Meaning |
 |---|---|
 | f_min_ghz, f_max_ghz | lowest and highest input frequency that divides, searched between 2.0 and 12.0 GHz to 0.125 GHz |
-| quad_err_deg | absolute departure from 90 degrees of CKQ after CKI, one line for each of the seeds 1 to 20 |
-| quad_err_worst_deg, iq_skew_sigma_ps | worst of the 20 seeds and the spread of the I-Q skew, for information |
+| quad_err_deg | largest departure from 90 degrees of the four phase steps between the buffered outputs, one line for each of the seeds 1 to 20 |
+| quad_err_worst_deg, iq_skew_sigma_ps | worst of the 20 seeds and the spread of the CKI to CKQ skew, for information |
+| duty_cki_pct, duty_ckq_pct, duty_ckib_pct, duty_ckqb_pct | duty cycle of each buffered output at the seed farthest from 50%, for information |
 | tau_sample_rise_ps, tau_sample_fall_ps, tau_hold_ns | the time constants above, for information |
 | lvlup_rise_ps, lvlup_fall_ps, lvlup_vdd_ua | the buffer delays and current above, for information |
 | div2_ring_rail_ua, outputs_vdd_ua | div2 current from VRING (divn has its own copy of the rail) and output stage current from VDD, at 4.0 GHz input from the pulse clock |
 | quad_ring_band, quad_ring_vctrl_v, quad_output_ghz | the ring setting found for the quadrature run and its output frequency |
+| cpu time | CPU seconds of the bench and its simulations, the last line |
 
 For the range, div2 is driven by a differential pulse clock through 200 ohm with edges of one sixth
 of the period, and loaded by divn on I and by the output stage with 20 fF on each quadrature output.
@@ -115,10 +118,24 @@ For quadrature, the transistor ring drives div2. The bench finds the band neares
 of 0.325 V by a binary search (with lumped capacitors standing in for the phase loads, which reads
 about 0.3% fast), then sets VCTRL within 0.15 to 0.50 V by secant steps on the full circuit to within
 10 MHz. It fails if the ring cannot come within 1% of 4.0 GHz. Each seed then runs the whole circuit
-with `.param mm=1`, so every device of the ring, div2, divn and the output stage carries its offset,
-and the phase of CKQ after CKI is averaged over the rising edges between 0.5 and 1.5 ns. The signoff
-header already sets a seed, and ngspice keeps the first one that it reads, so the bench writes a copy
-of the header with the seed replaced (doc/failures/divider-seed.md).
+for 2.0 ns with `.param mm=1`, so every device of the ring, div2, divn and the output stage carries
+its offset. The signoff header already sets a seed, and ngspice keeps the first one that it reads, so
+the bench writes a copy of the header with the seed replaced (doc/failures/divider-seed.md).
+
+The quadrature error is taken at the buffered outputs from their rising VDD/2 crossings between 0.5
+and 2.0 ns, which is three output cycles. An edge counts only when the output swings past VDD/2 by a
+quarter of VDD on both sides. The four phase steps are CKI to CKQ, CKQ to CKIB, CKIB to CKQB and
+CKQB to the next CKI. Each step is the circular mean over the window of the delay from an edge to the
+next edge of the following output, in degrees of the output period (twice the mean ring period in
+the window). The four steps add up to 360 degrees, so a skew on one output shows with opposite signs
+in the two steps on either side of it. The duty cycle of an output is the time from each rising
+crossing to the next falling crossing, as a share of that cycle, averaged over the window.
+
+The bench stops with an error when an output has fewer than two rising edges in the window, when its
+edges are out of order, when a cycle holds other than one falling edge, or when an interval between
+rising edges departs from the output period by more than 25%. The last check keeps a missing edge
+from wrapping into a plausible phase. At tt and ss_cold the steps of every seed moved by at most
+0.05 degrees between windows starting at 0.3, 0.5 and 1.0 ns, so the outputs have settled by 0.5 ns.
 
 ## Results
 
@@ -127,24 +144,43 @@ schematic, one run for each corner, with the ring netlist of the same tree. The 
 the specification's 3 degrees at the worst seed, and the range limits are at most 3.0 GHz for f_min
 and at least 4.0 GHz for f_max.
 
-| Corner | f_min (GHz) | f_max (GHz) | worst quadrature error (deg) | I-Q skew sigma (ps) | div2 from VRING (uA) | outputs from VDD (uA) | ring band, VCTRL (V) | output (GHz) | bench CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.0 | 11.75 | 1.07 | 0.81 | 172 | 279 | 26, 0.328 | 1.996 | 337 |
-| ss_hot | 2.0 | 10.375 | 1.06 | 0.80 | 137 | 268 | 30, 0.352 | 1.997 | 305 |
-| ss_cold | 2.0 | 7.875 | 1.22 | 0.92 | 143 | 241 | 30, 0.304 | 1.984 | 363 |
-| ff_hot | 2.0 | 12.0 | 0.91 | 0.70 | 217 | 385 | 18, 0.310 | 1.998 | 285 |
-| ff_cold | 2.0 | 12.0 | 1.10 | 0.83 | 219 | 313 | 18, 0.319 | 1.994 | 230 |
+The four-phase measurement was run at tt and ss_cold.
+
+| Corner | worst quadrature error (deg) | worst seed and step | duty cycle CKI, CKQ, CKIB, CKQB (%) | output (GHz) | bench CPU (s) |
+|---|---|---|---|---|---|
+| tt | 1.913 | seed 9, CKQ to CKIB | 53.5, 53.4, 53.5, 53.5 | 1.996 | 293 |
+| ss_cold | 2.187 | seed 9, CKQ to CKIB | 53.9, 53.8, 53.9, 54.0 | 1.984 | 346 |
+
+Both corners meet the limit. The CKQ to CKIB step has the widest spread over the seeds (1.08 ps
+sigma at tt and 1.24 ps at ss_cold, against 0.57 to 0.93 ps for the other three steps) and sets the
+worst seed at both corners. The mean of every step over the 20 seeds lies within 0.2 degrees of 90,
+so the error comes from mismatch and not from unequal loads. The duty cycle is 52.6 to 53.5% at tt
+and 53.0 to 54.0% at ss_cold over all outputs and seeds, and comes from the slower falling edge of
+lvlup.
+
+The remaining figures are for all five corners. The tt and ss_cold rows are from the runs above.
+The ss_hot, ff_hot and ff_cold rows are from earlier runs of the bench, which measured CKI to CKQ
+alone over 0.5 to 1.5 ns and have not been repeated with the four-phase measurement. At tt and
+ss_cold the four-phase worst is about 1.75 times the CKI to CKQ worst.
+
+| Corner | f_min (GHz) | f_max (GHz) | worst CKI to CKQ error (deg) | CKI to CKQ skew sigma (ps) | div2 from VRING (uA) | outputs from VDD (uA) | ring band, VCTRL (V) | output (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.0 | 11.75 | 1.10 | 0.81 | 172 | 279 | 26, 0.328 | 1.996 |
+| ss_hot | 2.0 | 10.375 | 1.06 | 0.80 | 137 | 268 | 30, 0.352 | 1.997 |
+| ss_cold | 2.0 | 7.875 | 1.25 | 0.93 | 143 | 241 | 30, 0.304 | 1.984 |
+| ff_hot | 2.0 | 12.0 | 0.91 | 0.70 | 217 | 385 | 18, 0.310 | 1.998 |
+| ff_cold | 2.0 | 12.0 | 1.10 | 0.83 | 219 | 313 | 18, 0.319 | 1.994 |
 
 An f_min of 2.0 GHz and an f_max of 12.0 GHz are the search bounds, so the divider divides there and
 its true range is wider. The output frequency is the mean over the seeds. The ring is tuned to
-4.0 GHz without mismatch, and the offsets move it by up to 0.8%. Without mismatch the phase at
-ss_hot is 90.07 degrees, so unequal loads add under 0.1 degree.
+4.0 GHz without mismatch, and the offsets move it by up to 0.8%. Without mismatch the CKI to CKQ
+phase at ss_hot is 90.07 degrees, so unequal loads add under 0.1 degree to that step.
 
-The same bench was also run outside signoff at two crossings of the corner ranges. With ff devices
-at 125 C and VDD = 0.665 V (R 0.8, C 0.9), the worst error was 0.89 degrees with a skew sigma of
-0.69 ps and a range of 2.0 to 12.0 GHz. With ss devices at -40 C, VDD = 0.735 V and fast passives
-(R 0.8, C 0.9), the worst error was 1.41 degrees with a skew sigma of 0.89 ps and a range of 2.0 to
-7.875 GHz.
+The earlier CKI to CKQ measurement was also run outside signoff at two crossings of the corner
+ranges. With ff devices at 125 C and VDD = 0.665 V (R 0.8, C 0.9), the worst error was 0.89 degrees
+with a skew sigma of 0.69 ps and a range of 2.0 to 12.0 GHz. With ss devices at -40 C, VDD = 0.735 V
+and fast passives (R 0.8, C 0.9), the worst error was 1.41 degrees with a skew sigma of 0.89 ps and
+a range of 2.0 to 7.875 GHz.
 
-The bench takes about 4 to 6 minutes of CPU at one corner. Most of it is the 20 seeds, each 1.5 ns of
-the ring, div2, divn and the output stage at a 1 ps step.
+The bench takes 5 to 6 minutes of CPU at one corner. Most of it is the 20 seeds, each 2.0 ns of the
+ring, div2, divn and the output stage at a 1 ps step.

@@ -1,13 +1,293 @@
 # Loop model
 
-The loop model is not built in this release, and the rows that it judges (lock time, bandwidth,
-phase margin, random jitter, supply-induced jitter and the agreement with the transistors) stand
-in signoff/pending.
+The loop model is Python with NumPy and SciPy, in the folder model. The plant (model/plant.py) is
+everything outside the control logic: the regulator start, the ring, the divide-by-two (CNT), divn
+(DIV), the detector, the pump and the filter with its presets. It steps from event to event through
+the ring phase, the dividers and the detector, and solves the filter exactly between events. The
+control logic's cosimulation and the model bench both drive it. model/analysis.py gives the loop
+bandwidth and phase margin of the sampled loop at a lock point, and the step error that compares
+two step responses.
 
-Its random jitter estimate must include the regulator. The ring moves by 0.31 to 0.43 % of its
-frequency for 1 % of VRING (ring bench), so noise on VRING enters the ring as frequency noise with
-a gain of 2.0 to 2.7 GHz/V at 3.5 GHz. The regulator's own output noise is 23 nV/rtHz at 10 MHz at tt,
+## Plant state
+
+| Quantity | Attribute | Unit |
+|---|---|---|
+| time | `t` | s |
+| VCTRL, the voltage on C2 | `vctrl` | V |
+| C1 node, between R and C1 | `c1` | V |
+| ring phase since the start | `phase` | ring cycles |
+| ring running | `ring_on` | |
+| next DIV rising edge | `div_next` | ring edge index |
+| CNT level | `cnt_level` | |
+| detector outputs | `up`, `dn` | |
+| control bits | `controls` | dict of codes |
+| open-loop frequency | `hold_hz` | Hz, or None |
+
+REF is ideal and internal. It is low for 0 ≤ t < T_ref, rises at k·T_ref for k ≥ 1 and falls at
+k·T_ref + T_ref/2, with T_ref = 1/f_ref.
+
+## Ring and dividers
+
+The ring frequency is f = F_b(VCTRL), where F_b is a monotone cubic (PCHIP) through the measured
+points of band b. Points given as null are left out. Outside the measured span the curve is
+extended along its end slope by at most one grid step. Beyond that, or for a band with fewer than
+two measured points, the plant raises PlantError and never extrapolates further.
+
+The phase φ, in ring cycles, follows dφ/dt = f, and the ring has a rising edge wherever φ crosses
+an integer k. The dividers count these edges.
+
+| Output | Rises | Falls |
+|---|---|---|
+| CNT | at every even k, after cnt_delay_s | at the next odd k, after cnt_delay_s |
+| DIV | once every 2N ring edges, on an even k, after dividers.div_delay_s | ⌊N/2⌋ CNT cycles after it rose |
+
+N = 6 + NSEL, with NSEL = 3 dividing by 8 as the divider does. A change of NSEL acts from the DIV
+edge after the one already due. DIV rising edges carry the optional Gaussian jitter (`jitter_rms_s`,
+from a generator seeded by `seed`), which the detector sees as well.
+
+`slip(+1)` splits the DIV cycle that starts at the next DIV edge into two of ⌊N/2⌋ and N − ⌊N/2⌋ CNT
+cycles, so exactly one DIV edge is added and later edges keep their places. `slip(−1)` makes that
+cycle 2N CNT cycles long, which removes one edge.
+
+`hold(f)` opens the loop. While the regulator is up, the ring then runs at exactly f whatever
+VCTRL and the band are, until `hold(None)`. While it holds, the pump stops when VCTRL leaves the
+pump's curve, as it would at a rail, so a long off-frequency case does not end in PlantError. Note
+that VCTRL must be back inside the ring's curve when the hold is released.
+
+## Regulator
+
+The ring stands still until LDO_EN has been high for ldo.start_s, and from then on follows its band
+curve at once. The rail's time constant and the ring's rail sensitivity are carried in the
+parameters but not used. LDO_EN also enables the bias, so the pump and the presets act only while
+it is high. LDO_EN low stops the ring, which then keeps its phase.
+
+## Detector
+
+A rising REF edge sets UP after pfd.ref_delay_s, and a rising DIV edge sets DN after
+pfd.div_delay_s. Once both are high they are cleared pfd.reset_s later, and an edge that arrives
+during that reset pulse is lost, as in the flip-flops. While CP_EN is low the detector is held in
+reset, so the first edges after CP_EN rises start from UP = DN = 0.
+
+## Pump and filter
+
+The pump current into VCTRL is
+
+```
+I = ICP · (UP · i_up(VCTRL) − DN · i_dn(VCTRL))
+```
+
+with i_up and i_dn the unit currents, interpolated like the ring curve. Where the parameters carry
+curves for several codes (pump.by_code, codes 8, 24 and 63 from the model bench), the unit currents
+at ICP are interpolated linearly in the code between the two nearest codes measured, because the
+pump's current per unit falls at high codes (doc/failures/pump-code-linearity.md). I is taken at the start of
+each interval and held over it. Intervals with UP or DN high last at most 50 ps, so the current
+follows VCTRL closely during long pulses.
+
+With R from VCTRL to the C1 node, C1 from there to ground and C2 on VCTRL, the filter is solved in
+two modes, the charge-weighted mean m and the difference d:
+
+```
+m = (C1·V1 + C2·V2) / (C1 + C2)        d = V2 − V1
+dm/dt = I/(C1 + C2) − g·(m − VPRE)/τ_pre
+dd/dt = I/C2 − d/τ_RC − g·d/τ_pre       τ_RC = R·C1·C2/(C1 + C2)
+V2 = m + d·C1/(C1 + C2)                V1 = m − d·C2/(C1 + C2)
+```
+
+g is 1 while PRE_EN and LDO_EN are high and 0 otherwise. The presets are modelled as a conductance
+C2/τ_pre on VCTRL and C1/τ_pre on the C1 node, so both nodes settle toward VPRE(PRE_SEL) with
+exactly τ_pre when they start equal. Each mode is a first-order equation with a constant input over
+the interval, so its solution is a closed-form exponential (or a ramp, for m without presets), and
+VCTRL is known in closed form at any time inside the interval.
+
+## Events and stepping
+
+`advance(t_stop)` repeats the following until it reaches t_stop:
+
+1. The interval ends at the earliest pending event (REF edge, UP or DN set, reset, regulator start,
+   DIV edge), at t_stop, or after 1 ns (50 ps while UP or DN is high).
+2. The phase gained over the interval is the integral of F_b(VCTRL(t)), by four-point Gauss-Legendre
+   quadrature on the closed-form VCTRL.
+3. If the phase passes the index of the next DIV edge, the crossing time is solved by Newton's
+   method on the same integral to within 0.01 fs, and the interval ends there.
+4. CNT edges and DIV falling edges inside the interval are placed by inverting the cubic Hermite
+   interpolant of the phase, which uses the phase and the frequency at both ends.
+5. The filter is moved to the end of the interval, and the events due then are applied in the order
+   they were scheduled.
+
+The returned list holds every CNT and DIV edge in (t, t_stop] as `(time, "cnt" or "div", level)`, in
+time order. An edge delayed past t_stop is kept for the next call. A 5 µs cold start at N = 7 (about
+17,500 ring cycles, tt test set, controls set from a script at every REF half period) takes about
+0.3 s of CPU for the plant alone.
+
+## Controls and start
+
+`set_controls` takes any of LDO_EN, BAND (0 to 31), ICP (0 to 63), NSEL (0 to 3), PRE_EN, PRE_SEL
+(0 to 3, with 3 giving VPRE_HI as in the bias) and CP_EN, and applies them from the present time.
+Any other name or value raises ValueError.
+
+Without a start state the plant begins with every control low except PRE_SEL = 1, the ring stopped,
+and VCTRL and the C1 node at VPRE_MID. The logic presets VCTRL before it counts, so the filter
+starts at the preset level. The divider starts a
+seeded number of CNT cycles (1 to N) before its first DIV edge.
+
+A start state for step responses is a dict with `vctrl`, `band` and `icp`, and optionally `c1`
+(default VCTRL), `nsel`, `phase_s`, `ldo_on` (default True), `cp_en` (default 1 with the regulator
+on), `pre_en` and `pre_sel`. The ring phase is set so that at the starting frequency the first DIV
+edge lags the first REF edge (at T_ref) by `phase_s`, which must lie within half a reference period.
+
+## History
+
+`history` holds one record per REF rising edge.
+
+| Key | Meaning |
+|---|---|
+| t | REF edge time, k·T_ref |
+| vctrl, c1 | filter voltages at the edge |
+| phase_error_s | DIV rising edge minus this REF edge, for the nearest DIV edge within T_ref/2, or None |
+| charge_c | net pump charge into VCTRL over the cycle that ends at this edge |
+| band | band code at the edge |
+| freq_hz | ring frequency at the edge, 0 while the ring stands still |
+
+phase_error_s is filled in when its DIV edge is reached, which can be after the record is written.
+It compares the DIV edge as seen by the detector and the logic (after dividers.div_delay_s) with the
+ideal REF edge, so the detector's own delays are not in it.
+
+## Parameters
+
+load_params reads a JSON file, and Plant also takes the same structure as a dict. Both raise
+PlantError for a missing key, a value that is not a finite number, a grid that does not rise, a
+curve whose length differs from its grid, or a band key outside 0 to 31. Other keys are ignored.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| f_ref_hz | Hz | reference frequency |
+| ring.vctrl_v | V | rising grid of the band curves |
+| ring.bands | Hz | one list per band code (as a string), null where not measured |
+| ring.rail_sensitivity | | (df/f)/(dV/V) of VRING, information only |
+| pump.vctrl_v | V | rising grid of the pump curves |
+| pump.up_unit_a | A | UP current into VCTRL per unit of ICP |
+| pump.dn_unit_a | A | DN current out of VCTRL per unit of ICP, positive |
+| pfd.reset_s | s | reset pulse, UP and DN both high |
+| pfd.ref_delay_s, pfd.div_delay_s | s | REF edge to UP, DIV edge to DN |
+| presets.lo_v, mid_v, hi_v | V | VPRE for PRE_SEL 0, 1 and 2 |
+| presets.tau_s | s | settling time constant toward VPRE with PRE_EN high |
+| filter.r_ohm, c1_f, c2_f | Ω, F | series R and C1 from VCTRL, shunt C2 on VCTRL |
+| dividers.cnt_delay_s, div_delay_s | s | ring edge to CNT edge and to DIV edge |
+| ldo.start_s | s | LDO_EN high to the ring running |
+| ldo.tau_s | s | rail time constant, information only |
+
+## Sampled loop
+
+The continuous open loop, with phase in seconds at the reference and the ring-to-DIV ratio
+M = 2N, is
+
+```
+L(s) = K·(1 + s·τz) / (s²·(1 + s·τp))
+K = Icp·Kvco / (M·(C1 + C2))     τz = R·C1     τp = R·C1·C2/(C1 + C2)
+```
+
+The pump delivers its charge once per reference cycle, so the loop is sampled. Its open loop is the
+impulse-invariant transform of L(s), with T = 1/f_ref and δ = exp(−T/τp):
+
+```
+L(z) = K·T·( T·z/(z − 1)² + (τz − τp)·z/(z − 1) + (τp − τz)·z/(z − δ) )
+```
+
+`sampled_loop` returns the unity-gain frequency of |L(e^{j2πfT})| below f_ref/2 as bw_hz and
+180° plus its phase there as pm_deg, together with the continuous-time values (bw_ct_hz, pm_ct_deg)
+for reference. A loop whose gain is still above 1 at f_ref/2 is unstable, and both sampled figures
+are NaN. `sampled_step` gives the phase error at each REF edge after a phase step, with the charge
+of every earlier edge acting as an impulse. The plant's own step response at the tt test set agrees
+with it to within 0.3% of a 5 to 70 ps step.
+
+`lock_point_figures(params, band, vctrl, icp, nsel)` takes Kvco as the slope of that band's
+measured curve at the lock VCTRL, never a straight line over the band, and Icp as the code times the
+mean of the UP and DN unit currents at that VCTRL. It raises PlantError for a band or a lock point
+that the parameters do not cover.
+
+## Step error
+
+The model and the transistor loop are started from the same state and given the same phase step,
+and the phase error (DIV edge minus REF edge) is taken once per REF cycle from both. Each response
+is taken relative to its own final value, the mean of its last ten cycles, because the transistor
+loop settles to a static offset of a few picoseconds (pump mismatch and leakage) that is no part of
+the step response. The step error is
+
+```
+r[n] = e[n] − mean(e[last 10 cycles])
+step_err_pct = 100 · Σ|r_model[n] − r_transistor[n]| / Σ|r_transistor[n]|
+```
+
+over the compared cycles, with the transistor response as the reference. Both responses must have
+the same length, at least two cycles, finite values and a reference that is not all zero, otherwise
+ValueError is raised. At the tt test set, with a 70 ps step, a loop whose Kvco is scaled by 1.5 about
+the lock point gives a step error of 33 to 37%, and one scaled by 1/1.5 gives 39 to 53%, over 10 to
+60 cycles. The largest difference over the peak would give only 21 to 23% for either, too close to a
+20% limit to catch that error.
+
+## Model bench
+
+The model bench (benches/model_bench.py, bench `model`) measures the blocks at its corner through
+the corner's header and netlists (model/blocks.py) and writes them as params.json in its run
+folder. No result is shared with another bench. It then runs the logic around the plant from cold
+start at N = 6, 7 and 8 (model/cosim.py, Icarus with cocotb), and takes the loop bandwidth and
+phase margin of the sampled loop at each lock point, with the local slope of the chosen band's
+measured curve at the locked VCTRL and the pump current at the trimmed code.
+
+| Measurement | Circuit and method |
+|---|---|
+| ring curves | ring with div2, staircase of BAND and VCTRL in one transient; every band at VPRE_LO, VPRE_MID and VPRE_HI, and the bands a search at VPRE_MID would choose at each ratio, with their neighbours, at 0 to 0.70 V (16 levels), each band started with a point that is thrown away |
+| pump | bias and cp with UP or DN held on, VCTRL swept by a source in two legs from 0.30 V to 0 V and to VDD, at codes 8, 24 and 63 |
+| detector | pfd with EN high, REF and DIV through 100 ohm with 20 ps edges; reset pulse and edge delays |
+| presets | bias and lpf, PRE_SEL stepped with PRE_EN high; VPRE levels and the settling time constant |
+| filter | R, C1 and C2 of lpf read from the netlist with the corner's scales |
+| dividers | ring, div2, divn and outputs at N = 7; ring edge to CNT and to DIV |
+| regulator | bias and ldo with the ring's mean current as a resistor; LDO_EN to VRING at 10% and 1% |
+
+| Figure | Meaning |
+|---|---|
+| lock_us | cold start to lock, the later of LOCK rising and the phase error staying within 20 ps, worst of N = 6, 7, 8 (the run's length, 8 us, where a ratio never locks) |
+| bw_mhz, pm_deg | sampled-loop unity-gain frequency and phase margin after trim, one line for each ratio |
+| trim_code_nN, search_band_nN, vctrl_lock_nN_v | the logic's code and band, and the locked VCTRL, at each ratio |
+| case_failures | cases that fail: no lock, a locked VCTRL outside 0.20 to 0.45 V, a code outside 10 to 50, and in the sweeps a bandwidth outside 12 to 25 MHz (13 to 20 MHz in the window sweep) or a margin under 45 degrees |
+
+Two sweeps follow the three cold starts. The target is moved across one band step at N = 7, in
+quarter steps about the centre of the band that the search picks at 250 MHz, by moving f_ref
+(R2, R12). At ss_hot and ss_cold the count window is moved over one CNT cycle at N = 8, in eighths,
+by delaying the ring's start (R5). `make target-sweep` runs a finer sweep (nine targets at each
+ratio) outside CI, with the trim constant and the search window as options.
+
+The loop bench (bench `loop`) is the same script with `--loop`. It measures the blocks with dense
+curves for N = 7 only, runs the cold start at N = 7, and then runs the closed loop in transistors
+(benches/loop.py, doc/loop.md) with the band and code that the logic chose, from VCTRL where the
+transistor ring runs at the target and with DIV 70 ps behind REF when the pump is enabled. The plant
+is then started from the same state (its own VCTRL for the target, the same band, code and first
+offset), and step_err_pct compares the two responses over the 40 cycles of the transistor run.
+
+## Random jitter
+
+The random jitter estimate must include the regulator. The ring moves by 0.31 to 0.43 % of its
+frequency for 1 % of VRING (ring bench), so noise on VRING enters the ring as frequency noise with a
+gain of 2.0 to 2.7 GHz/V at 3.5 GHz. The regulator's own output noise is 23 nV/rtHz at 10 MHz at tt,
 and VBG noise reaches VRING with a gain of 1.23, so 100 nV/rtHz on VBG gives 125 nV/rtHz at VRING
-(regulator study, `.noise` with the ring as a resistive load, schematic). The model passes this
-density through the rail sensitivity and through 1 - H of the loop, and adds it to the ring,
-pump, filter, reference, detector, divider and buffer terms.
+(regulator study, `.noise` with the ring as a resistive load, schematic). This density is passed
+through the rail sensitivity and through 1 − H of the loop, and added to the ring, pump, filter,
+reference, detector, divider and buffer terms.
+
+## Tests
+
+tests/test_plant.py and tests/test_analysis.py run under pytest on the typed-in tt stand-in set in
+tests/cases/model (not a measurement). They check the following against known answers:
+
+- with `hold(f)` the CNT and DIV periods are 2/f and 2N/f to within 1 fs, for N = 6, 7 and 8,
+- `slip(+1)` adds exactly one DIV edge and `slip(−1)` removes one,
+- the filter solution matches a fine numerical integration with a pump pulse and with the presets,
+- an UP pulse of known width leaves exactly I·t on C1 + C2,
+- the detector stays in reset while CP_EN is low, and a leading DIV edge pulls VCTRL down once CP_EN rises,
+- a slow loop with a far pole follows the closed-form second-order step response, and the sampled
+  loop's bandwidth and margin tend to the closed-form second-order values as f_ref grows,
+- the sampled margin is lower than the continuous one at f_c/f_ref = 1/15,
+- a loop whose Kvco is scaled by 1.5 or 1/1.5 about the lock point fails a 20% step error limit, in
+  both orders, and two identical runs give 0,
+- a mirrored tuning curve (the loop's sign swapped) diverges until VCTRL leaves the curve,
+- a non-rising grid, a missing key, NaN, an unmeasured band and a VCTRL far outside the curve raise.

@@ -63,22 +63,45 @@ down by the replica loop.
 |---|---|---|
 | VDD, VSS | supply | 0.7 V rail |
 | REF, DIV | in | reference and divided clock, rising edges compared |
+| EN | in | low holds both flip-flops in reset, connected to CP_EN |
 | UP, UPB | out | up pulse and its complement |
 | DN, DNB | out | down pulse and its complement |
+
+```
+ REF --> TSPC flip-flop, input high --QU--+--> UP, UPB
+            ^ RST                         |
+            |                          NAND --RNA--> inv --RD0--> inv --RD1--> NAND --> RST
+            v RST                         |                                     ^
+ DIV --> TSPC flip-flop, input high --QD--+--> DN, DNB                          EN
+```
 
 Each side is a true single-phase-clock flip-flop with its input tied high, after the TSPC
 flip-flop of *A High-Speed Programmable Frequency Divider for a Ka-Band Phase Locked Loop-Type
 Frequency Synthesizer in 90-nm CMOS* (Section 2.1). The first stage precharges node A while the
 clock is low, the second evaluates node B on the rising edge, and reset discharges A, which pulls B
-back up through P3. A NAND of both outputs drives RST through a chain of three 2-fin inverters,
-which sets the reset pulse and removes the dead zone. UP takes three inverters from node B and UPB
-two, so UPB leads UP by about one inverter delay at both edges. The same holds for DN and DNB.
+back up through P3. A NAND of both outputs drives RST through two 2-fin inverters and a 2-fin
+NAND, which set the reset pulse and remove the dead zone. UP takes three inverters from node B
+and UPB two, so UPB leads UP by about one inverter delay at both edges. The same holds for DN and DNB.
 
 The reset pulse is a sum of about seven gate delays. Process, supply, temperature and the wire
 capacitance all move these delays the same way, so the pulse spreads by a factor of 1.9 from
-ff_cold (30.7 ps) to ss_hot (58.3 ps). It sits at the geometric centre of the 30 to 60 ps window
-with 2 to 3% to spare at each end. A window of 35 to 50 ps would need a spread of 1.43, which a
+ff_cold (30.9 ps) to ss_hot (58.8 ps). It sits near the geometric centre of the 30 to 60 ps window,
+with 3% to spare at ff_cold and 2% at ss_hot. A window of 35 to 50 ps would need a spread of 1.43, which a
 chain of gates in this cell cannot give.
+
+The last gate of the chain is a NAND of RD1 and EN (PID2, NID2, PEN, NEN). While EN is low, RST
+is held high, node A of each side stays discharged, and UP and DN stay low whatever REF and DIV
+do. When EN rises, RST falls, and each side precharges A as soon as its clock is low, so the
+first rising edges of REF and DIV after the release are the first ones compared. The logic raises
+CP_EN, and with it EN, on a falling edge of REF. A phase error within half a period is then
+measured with its own sign at the next REF edge, whichever clock ran first while the detector was
+held. A detector that runs while the pump is disabled can instead be left with DN set by a DIV
+edge that came before the first REF edge, which each later REF edge resets only until the next
+DIV edge (doc/failures/loop-ff-cold-enable.md).
+
+PEN has one fin, so that it adds little drain load to RST, which is on the path that sets the
+pulse. NEN has four fins, so that the stack releases RST nearly as fast as NID2 alone. The gate
+lengthened the reset pulse by 0.2 ps at ff_cold and 0.5 ps at ss_hot.
 
 ## Pump (cells/cp.sch)
 
@@ -140,8 +163,8 @@ current of eight units.
 
 ## Pump bench
 
-The bench runs an operating-point sweep, a start-up run, a locked run and two short ring runs at the
-corner.
+The bench runs an operating-point sweep, a start-up run, a locked run, an enable run and two short
+ring runs at the corner.
 
 1. An operating-point sweep with three bias blocks (one per preset, IBL into a copy of the
    regulator's 2-fin input diode, VBG through 2 kΩ) and two pumps with VCTRL forced from 0.15 to
@@ -161,7 +184,15 @@ corner.
    after the drift between their first and last period means is removed. The run fails if the last
    two periods differ by more than 10% rms, or if any reference edge in the window does not give
    one pulse on each side.
-4. Two ring runs with seven bands (1, 6, 11, 16, 21, 26, 31), each ring with its divide-by-two and
+4. The enable run: bias, detector, pump, filter and the held ring as in the locked run, with DIV
+   starting at 1.3 ns and REF at 5 ns, both at 250 MHz, so that DIV lags REF by 300 ps and its
+   first edge comes a whole period before the first REF edge. CP_EN falls with PRE_EN at 0.5 ns,
+   before any clock edge, and rises with a 50 ps edge at the first falling edge of REF (7 ns). The
+   run ends 1.5 periods later. enable_sign_ok is 1 when the filter's C1 node rises by more than
+   0.05 mV over that time, which is the sign of UP. enable_c1_move_mv and enable_vctrl_move_mv
+   are the moves of C1 and VCTRL. CP_EN starts high only because the operating point with the pump
+   disabled does not converge at ss_cold (doc/failures/pump-enable-operating-point.md).
+5. Two ring runs with seven bands (1, 6, 11, 16, 21, 26, 31), each ring with its divide-by-two and
    load, at the mean locked VCTRL ± 25 mV. The gain used is the largest of the sampled bands that
    lie inside 3.0 to 4.0 GHz at that level and of the gain interpolated in frequency at 3.0 and
    4.0 GHz. Where the bands fall short of a carrier, the nearest band stands in and a note is
@@ -179,24 +210,28 @@ which a closed loop would cancel with about 2 ps of offset.
 ## Results
 
 Schematic figures from the pump bench, `signoff sim signoff/aucqua.toml pump --corner NAME`, at
-code 24. The limit of the specification for spur_dbc is -35 dBc at every corner. The CPU times
-were taken while other simulations shared the machine.
+code 24, one corner at a time. The limit of the specification for spur_dbc is -35 dBc at every
+corner, and enable_sign_ok must be 1 at every corner. The CPU times were taken while other
+simulations shared the machine.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| spur_dbc (dBc) | -60.76 | -57.35 | -62.67 | -60.13 | -64.21 |
+| spur_dbc (dBc) | -60.78 | -57.37 | -62.69 | -60.13 | -64.11 |
 | kvco_used_ghz_per_v (GHz/V) | 2.109 | 1.971 | 1.854 | 2.028 | 2.122 |
 | up_dn_mismatch_pct (%) | 0.5952 | 2.192 | 0.651 | 2.031 | 0.3608 |
 | icp_ua (uA) | 140 | 116.9 | 117.1 | 177.8 | 171.9 |
-| reset_pulse_ps (ps) | 41.45 | 58.33 | 49.53 | 36.01 | 30.7 |
+| reset_pulse_ps (ps) | 41.78 | 58.8 | 49.95 | 36.29 | 30.94 |
 | iu_ua (uA) | 5.975 | 5.197 | 5.106 | 7.305 | 7.245 |
 | vpre_lo (V) | 0.2051 | 0.2098 | 0.2041 | 0.2082 | 0.2037 |
 | vpre_mid (V) | 0.3249 | 0.3246 | 0.3244 | 0.326 | 0.3251 |
 | vpre_hi (V) | 0.4456 | 0.4416 | 0.4446 | 0.4464 | 0.4471 |
 | bias_power_mw (mW) | 0.1245 | 0.1039 | 0.08866 | 0.1745 | 0.1603 |
-| bias_start_ns (ns) | 5.004 | 5.665 | 6.712 | 3.37 | 4.455 |
+| bias_start_ns (ns) | 5.004 | 5.666 | 6.712 | 3.37 | 4.455 |
 | cp_enable_step_mv (mV) | 0.006877 | 0.0794 | 0.01146 | 0.101 | 0.1895 |
-| bench CPU time (s) | 339 | 332 | 320 | 317 | 295 |
+| enable_sign_ok | 1 | 1 | 1 | 1 | 1 |
+| enable_c1_move_mv (mV) | 3.757 | 2.563 | 2.572 | 5.797 | 5.612 |
+| enable_vctrl_move_mv (mV) | 20.03 | 21.77 | 21.76 | 17.35 | 16.75 |
+| bench CPU time (s) | 226 | 244 | 204 | 287 | 228 |
 
 I_u is the IBL output into the regulator's input diode. The pump current is 2.5% below
 24 × I_u at tt because the binary weights and the pump mirrors work at other drain voltages than

@@ -1,0 +1,70 @@
+# Logic testbench
+
+The logic testbench runs rtl/ctrl.sv under Icarus with cocotb and closes its loops around the loop
+plant (model/plant.py). The harness in model/cosim.py drives ref_clk with the plant's REF edges,
+applies the plant's DIV and CNT edges at their own times, reads the outputs 1 ps after every REF
+edge and passes them back to the plant as its controls. Each case is its own simulation, built
+once under `build/logic/cosim` (or `$SIGNOFF_DIR/cosim` under signoff). The bench has no corners.
+
+```
+python3 tb/run.py            # every case
+python3 tb/run.py cold_n7    # some cases, by name
+```
+
+## Parameters
+
+The plant parameters are typed-in stand-ins shaped like the tt corner, not measured values. They are
+written by tests/cases/logic/generate.py, which must be rerun after any change to it.
+
+| File | Contents |
+|---|---|
+| nominal.json | 32 bands from about 2.1 to 5.5 GHz over VCTRL 0 to 0.7 V, 1.3 to 1.7 GHz/V at VPRE_MID in the bands chosen at N = 6 to 8, 6 uA pump units, the loop deck's filter |
+| short.json | nominal.json with every band scaled so that band 31 at 0.7 V is 1.25% below 4.0 GHz (2·8·f_ref) |
+
+The ring is given from rail to rail because the first detector pulse after the loop release can
+move VCTRL by 0.2 V, and the plant refuses a VCTRL more than one grid step outside its data.
+
+## Cases
+
+Every run starts with rst_n low from its own time zero and releases it on the falling REF edge
+after two cycles. The ratio is then written to CONTROL. LOCK and the other outputs are sampled
+after every REF edge.
+
+| Case | Run | Checks |
+|---|---|---|
+| cold_n6, cold_n7, cold_n8 | cold start at N = 6, 7, 8 | LOCK rises within 2,000 cycles and holds for 50 more, CAL_FAIL low, band 0 to 31, icp 8 to 63 and 10 to 50, final phase error within ±20 ps |
+| short_ring | short.json at N = 8 | CAL_FAIL rises, LOCK never rises, cp_en never high |
+| off_plus_0p3, off_minus_0p3 | ring held at 2·N·f_ref·(1 ± 0.003) at N = 6 from the loop release | LOCK never rises over 1,100 held cycles |
+| off_plus_3 | ring held at 2·N·f_ref·1.03 at N = 8 | as above |
+| slip_plus, slip_minus | one DIV cycle inserted or swallowed 20 cycles after LOCK, at N = 7 | LOCK falls within 1 us of the slip |
+| jitter | 1.5 ps rms on the DIV edges at N = 8 | LOCK never falls over 2,000 cycles after it rises |
+| ratio_change | N = 6 to lock, then nsel = 2 written to CONTROL | pre_en rises and LOCK drops, nsel and the plant follow, then the cold start checks at N = 8 |
+| registers | N = 7 | STATUS, CODES and CONTROL match the outputs every 4 cycles up to LOCK and after the writes, every writable register reads back three values |
+| reset_in_search | rst_n pulled low between REF edges for two cycles during the second band count | cp_en, LOCK and CAL_FAIL low in reset, no unknown output bit during or after reset, LOCK rises again without CAL_FAIL |
+| reset_x | rst_n low from simulation time zero for four cycles, then 50 cycles | no output bit is X or Z, counted from half a REF period after time zero |
+
+Lock time is the later of LOCK rising for good and the phase error (DIV edge minus REF edge)
+settling within ±20 ps for good, from the release of rst_n. It is printed for information.
+
+The writable registers are CONTROL (nsel, manual, manual band and code), TRIM_A, SEARCH_WINDOW
+(16, 32 or 64 only), POWER_WAIT, SEARCH_SETTLE, PRESET_SETTLE and LOG_INDEX.
+
+## Output
+
+Each case prints one line, `case NAME: pass` or `case NAME: FAIL` with the failed checks. The
+figures follow.
+
+| Figure | Meaning |
+|---|---|
+| failures | failed checks over every case, a case that raised counting as one |
+| cal_fail_flagged | 1 when short_ring raised CAL_FAIL |
+| reset_x | output bits unknown in reset_x |
+
+The last line is the CPU time of the bench. The script exits non-zero only when the bench cannot
+run (no Icarus, a missing parameter file, a build error or a simulator that stops), and then it
+prints no figure.
+
+## Fault
+
+tests/faults/logic-lock-count.patch widens the lock detector's CNT check from ±1 to ±16 counts. A
+loop held 0.3% off frequency then raises LOCK, so off_plus_0p3 and off_minus_0p3 fail.
