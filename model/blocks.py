@@ -71,6 +71,15 @@ GMIN = ".options gmin=1e-10"
 RUN_TAIL = 30e-12
 
 
+def rising(code, width, high):
+    """bit levels from bit 0 up
+
+    The decks write their bit sources in this order because the pump sweep at ss_cold met a
+    singular matrix in its operating point with the sources written from the top bit down.
+    """
+    return sorted(ngspice.bit_levels(code, width, high).items())
+
+
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -94,9 +103,9 @@ def supplies(settings):
 def bias_lines(name, code, select, settings):
     """one bias block, its IBL into a copy of the regulator's input diode"""
     vdd = settings["vdd"]
-    lines = [f"VI{name}{bit} ICP{bit}{name} 0 {level:g}" for bit, level in ngspice.bit_levels(code, 6, vdd).items()]
+    lines = [f"VI{name}{bit} ICP{bit}{name} 0 {level:g}" for bit, level in rising(code, 6, vdd)]
     if select is not None:
-        lines += [f"VS{name}{bit} SEL{bit}{name} 0 {level:g}" for bit, level in ngspice.bit_levels(select, 2, vdd).items()]
+        lines += [f"VS{name}{bit} SEL{bit}{name} 0 {level:g}" for bit, level in rising(select, 2, vdd)]
     codes = " ".join(f"ICP{bit}{name}" for bit in range(5, -1, -1))
     lines += [
         f"X{name} VDD 0 VBG VDD {codes} SEL1{name} SEL0{name} IBL{name} VBP{name} VBN{name} VPRE{name} bias",
@@ -108,7 +117,7 @@ def bias_lines(name, code, select, settings):
 
 def ring_stage_load(name, band, settings):
     """the three ring stages on VCTRL, held still, as the filter's gate load"""
-    lines = [f"VB{name}{bit} BAND{bit}{name} 0 {level:g}" for bit, level in ngspice.bit_levels(band, 5, settings["vdd"]).items()]
+    lines = [f"VB{name}{bit} BAND{bit}{name} 0 {level:g}" for bit, level in rising(band, 5, settings["vdd"])]
     codes = " ".join(f"BAND{bit}{name}" for bit in range(4, -1, -1))
     lines += [f"VR{name} VRING{name} 0 {VRING:g}",
               f"X{name}1 VRING{name} 0 VCTRL {codes} VRING{name} 0 SP1{name} SN1{name} ring_stage",
@@ -410,8 +419,8 @@ def regulator(settings, current):
     # the operating point with EN low fails at ss_cold, so the supply ramps up from zero first
     lines = [f"VDD VDD 0 PWL(0 0 {SUPPLY_RAMP:.4e} {vdd:g})"] + supplies(settings)[1:]
     lines += [f"VEN ENS 0 {enable}", "REN ENS LDO_EN 500"]
-    lines += [f"VI{bit} ICP{bit} 0 {level:g}" for bit, level in ngspice.bit_levels(ICP_CODE, 6, vdd).items()]
-    lines += [f"VS{bit} SEL{bit} 0 {level:g}" for bit, level in ngspice.bit_levels(1, 2, vdd).items()]
+    lines += [f"VI{bit} ICP{bit} 0 {level:g}" for bit, level in rising(ICP_CODE, 6, vdd)]
+    lines += [f"VS{bit} SEL{bit} 0 {level:g}" for bit, level in rising(1, 2, vdd)]
     lines += ["XB VDD 0 VBG LDO_EN ICP5 ICP4 ICP3 ICP2 ICP1 ICP0 SEL1 SEL0 IBL VBP VBN VPRE bias",
               "XL VDD 0 VBG LDO_EN IBL VRING ldo",
               f"RLOAD VRING 0 {load:.4g}",

@@ -47,6 +47,8 @@ not by the dividers' start-up state.
    VRING, the regulator's pass gate and C1 are held. Their other nodes are left to the operating
    point, because holding two nodes joined by a switch that is on makes the matrix singular
    (doc/failures/loop-held-nodes.md).
+   Where the operating point under the held nodes fails, the probe is repeated with VCTRL and C1
+   moved together by 1 mV and then 2 mV each way (doc/failures/loop-probe-operating-point.md).
 5. Closed loop. The same deck, now with REF running and CP_EN rising with a 50 ps edge. The detector
    is held in reset and the pump steers into its dump node until the enable, so DIV's edges up to
    the enable are exactly those of the probe. REF is placed so that its first rising edge after the
@@ -87,6 +89,8 @@ own, so the caller passes the VCTRL at which it wants the loop to start. It retu
 | enable_s | time at which CP_EN starts to rise, the start of the closed loop |
 | ring_start_ghz | ring frequency on the start run |
 | ring_current_ma | mean VRING current on the start run |
+| ring_closed_start_hz | ring frequency over the last DIV period of the probe, before the enable |
+| vctrl_start_v | the start VCTRL that was used, which can differ from the one passed by 1 or 2 mV |
 
 ## Results
 

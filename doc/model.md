@@ -261,8 +261,15 @@ The loop bench (bench `loop`) is the same script with `--loop`. It measures the 
 curves for N = 7 only, runs the cold start at N = 7, and then runs the closed loop in transistors
 (benches/loop.py, doc/loop.md) with the band and code that the logic chose, from VCTRL where the
 transistor ring runs at the target and with DIV 70 ps behind REF when the pump is enabled. The plant
-is then started from the same state (its own VCTRL for the target, the same band, code and first
-offset), and step_err_pct compares the two responses over the 40 cycles of the transistor run.
+is then started from the same state: the same band, code and first offset, and the VCTRL at which
+its curve gives the frequency that the transistor ring had over the last DIV period of the probe.
+The start is matched in frequency and not in volts, because the transistor ring and the model's
+curve differ by about 0.03% at one VCTRL, and 1 MHz off the target moves DIV by 1.1 ps a cycle
+until the integrator has taken it out. step_err_pct compares the two responses over the 40 cycles
+of the transistor run. Started at the model's own VCTRL for the target instead, the first runs at
+tt and ss_hot gave 28.4% and 22.8%, while the transistor ring ran 2.1 MHz below and 0.9 MHz above
+the target at their starts; the same waveforms compared from the matched start give 11.5% and
+16.7%.
 
 ## Random jitter
 
