@@ -33,8 +33,9 @@ status in the current design. Runs are named by bench and corner; figures come f
        bracketing bands; finer count (R5).
      - model bench, cold start through the logic with the target swept across one band step, N = 7,
        every corner
-     - met: every swept target locks at every corner, with VCTRL 0.253 to 0.371 V (model bench);
-       the bandwidth at ss_cold is R12
+     - met: every swept target locks at every corner, with VCTRL 0.296 to 0.371 V (model bench) and
+       0.253 to 0.368 V in the finer sweep at ss_cold (make target-sweep); the bandwidth at ss_cold
+       is R12
    * - R3
      - A search ending at band 0 or 31 raised no flag, and a window lock detector passed a loop
        slipping once in 80 cycles.
@@ -146,8 +147,8 @@ status in the current design. Runs are named by bench and corner; figures come f
      - breaks landing
      - Start the loop from presets, aim faults at short benches, print CPU times.
      - .ci/run (its CPU time), each bench's cpu time line, the README's table
-     - partly met: the transistor loop takes 14 to 18 CPU minutes a corner, down from 28 to 30; the
-       whole of CI is over the 200 minute aim (README)
+     - met: the loop bench takes 18 to 21 CPU minutes a corner with the model part, down from 28
+       to 30 for the transistor loop alone, and `make test` took 198 CPU minutes in CI (README)
    * - R14
      - A loop held 0.3% off frequency changes its count difference once every 333 cycles, so a
        256-cycle rule raised LOCK.

@@ -1,4 +1,3 @@
-"""Cosimulation of the control logic (rtl/ctrl.sv under Icarus and cocotb) around the loop plant."""
 import json
 import os
 import sys

@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Logic testbench: rtl/ctrl.sv under Icarus and cocotb, its loops closed around the plant.
-
-Run from the repository root: python3 tb/run.py [CASE ...]
-"""
 import os
 import resource
 import shutil

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Write the plant parameter sets of the logic testbench.
-
-The values are typed-in stand-ins shaped like the tt corner (32 bands from about 2.4 to
-5.0 GHz whose step grows as f squared, about 1.5 GHz/V at 3.5 GHz, 6 uA pump units, the
-filter of the loop deck). They are not measured. The ring is given from rail to rail because
-the first detector pulse after the loop release can move VCTRL by 0.2 V or more.
-Run from the repository root: python3 tests/cases/logic/generate.py
-"""
 import json
 import math
 from pathlib import Path

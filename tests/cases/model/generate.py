@@ -1,7 +1,3 @@
-"""Writes tt.json, the typed-in tt stand-in for the loop model's tests.
-
-Run from the repository root: python3 tests/cases/model/generate.py
-"""
 import json
 import re
 from pathlib import Path

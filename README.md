@@ -29,25 +29,25 @@ Every figure below comes from the schematic netlists (transistors with junction 
 wire loads) or from the loop model fed by block simulations of those netlists at the same corner,
 as the last column says. Each is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot,
 ff_cold), from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
-RUNCOMMIT.
+3385243.
 
 | Row of the specification | Limit | Worst figure | Bench, view |
 |---|---|---|---|
 | 1, ring range: lowest frequency | at most 3.0 GHz | 2.552 GHz (ff_hot) | ring, schematic |
 | 1, ring range: highest frequency | at least 4.0 GHz | 4.428 GHz (ss_hot) | ring, schematic |
 | 1, overlap of adjacent bands | at least 20% of a step | 248% (ss_hot) | ring, schematic |
-| 2, lock from cold start, N = 6, 7, 8 | at most 5 us | LOCKUS | model with the logic |
-| 3, bandwidth after trim, every ratio | 12 to 25 MHz | BWRANGE | model |
-| 3, phase margin after trim, every ratio | at least 45 degrees | PMMIN | model |
+| 2, lock from cold start, N = 6, 7, 8 | at most 5 us | 3.06 us (ss_hot, N = 8) | model with the logic |
+| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.56 MHz (ss_cold, N = 8) to 18.09 MHz (ff_cold, N = 6) | model |
+| 3, phase margin after trim, every ratio | at least 45 degrees | 59.9 degrees (ff_cold, N = 8) | model |
 | 5, reference spur | at most -35 dBc | -57.4 dBc (ss_hot) | pump, schematic |
-| 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | QUAD | divider, schematic |
+| 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.19 degrees (ss_cold) | divider, schematic |
 | divide-by-two, lowest input | at most 3.0 GHz | 2.0 GHz, the search floor | divider, schematic |
 | divide-by-two, highest input | at least 4.0 GHz | 7.875 GHz (ss_cold) | divider, schematic |
 | 8, power from VDD in lock | at most 20 mW at tt | 2.20 mW, of which 0.35 mW in the pass device | loop, schematic |
-| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | LOCKERR | loop, schematic |
+| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 2.18 ps at tt, 0.89 to 4.25 ps over the corners (4.25 at ss_hot) | loop, schematic |
 | edge count in lock (lock_count) | 0 | 0 at every corner | loop, schematic |
 | correction of the right sign (lock_sign) | 1 | 1 at every corner | loop, schematic |
-| model against transistors on a 70 ps step (model_agreement) | at most 20% | STEPERR | loop, model and schematic |
+| model against transistors on a 70 ps step (model_agreement) | at most 20% | 8.8 to 16.7% (16.7 at ss_hot) | loop, model and schematic |
 | logic testbench (logic_bench, logic_calibration_fault, logic_reset) | 0 failures, CAL_FAIL raised, 0 unknown bits | 0, 1, 0 | logic, RTL |
 
 The project's own rows add the pump bench's enable case (the first correction after CP_EN rises,
@@ -56,6 +56,12 @@ model's cases (model_cases). Every cold start of the band-step sweep and of the 
 locks with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, but at ss_cold one target a
 quarter step below a band's centre locks where the tuning curve is flat and gives 10.5 MHz, so
 model_cases is 1 there and stands in signoff/pending (doc/failures/bandwidth-band-position.md).
+
+Two planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
+lock detector's CNT check to 16 counts, and the logic bench catches it (CI run of 3385243).
+tests/faults/lpf-c2-decimal.patch writes 3.8p for the filter's 380f, and the model bench shows the
+bandwidth at 7.9 to 10.7 MHz and the margin at 25 to 30 degrees at every corner (one
+`signoff sim signoff/aucqua.toml model --corner NAME` a corner on a patched clone of 3385243).
 
 Random and supply-induced jitter, the flow rows and the divide-by-two's range prediction are not
 built yet and stand in signoff/pending, with the circuit fault on a transistor bench and the layout
@@ -94,7 +100,21 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-CPUTABLE
+| ring | 113 to 163 s | 5 |
+| divider (20 seeds) | 218 to 251 s | 5 |
+| pump | 234 to 256 s | 5 |
+| model | 244 to 325 s | 5 |
+| loop (model at N = 7, then the transistor loop) | 1064 to 1267 s | 5 |
+| logic | 76 s | none |
+| planted faults (logic bench once, model bench at every corner) | about 1,500 s | |
+
+The CPU times are those that each bench printed in the same CI run, with eight benches sharing the
+machine's eight cores. The benches alone take about 175 CPU minutes and the faults about 25 more,
+so the whole of CI is at the 200-minute aim, with the loop bench more than half of it. In the CI run of commit 3385243, `make test` took
+11,902 s of user CPU (198 minutes) and 42 minutes on eight cores. That run failed only on its
+circuit fault, a filter resistor of 59k that crashed the preset deck at ss_cold instead of moving
+a row, and the fault was replaced by the C2 slip that the configuration now holds
+(doc/failures/fault-lpf-resistor.md).
 
 ## Repository
 

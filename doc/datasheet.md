@@ -35,7 +35,8 @@ netlists with estimated wire loads, and nothing is drawn.
 | DIV | output | divided clock at f_REF in lock |
 | VCTRL | output | control voltage, for observation |
 
-Control inputs are full-swing VDD logic from the control block, which is not part of this release.
+Control inputs are full-swing VDD logic from the control block (rtl/ctrl.sv), which calibrates the
+loop from reset. Its ports and register map are in doc/control.md.
 
 | NSEL | Ratio N | Ring | Outputs |
 |---|---|---|---|
@@ -45,25 +46,27 @@ Control inputs are full-swing VDD logic from the control block, which is not par
 
 ## Performance
 
-Figures from the schematic, from one `signoff run signoff/aucqua.toml` (commit 2820815) over
-the five corners, and from the regulator study (`make regulator`, outside CI). The loop model is
-not built yet, so lock time, bandwidth, phase margin and jitter are not given.
+Figures from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
+3385243 over the five corners (schematic netlists, or the loop model fed by block simulations of
+them at each corner), and from the regulator study (`make regulator`, outside CI). Random and
+supply-induced jitter are not given yet.
 
-| Parameter | Condition | Value | Run |
+| Parameter | Condition | Value | Run, view |
 |---|---|---|---|
-| ring range | all bands, VCTRL 0.15 to 0.50 V | 1.47 to 6.56 GHz over corners, 3.0 to 4.0 GHz covered at every corner | ring bench |
-| band overlap | adjacent bands | 248% of a step or more | ring bench |
-| Kvco at 3 GHz | every corner | 1.41 to 1.71 GHz/V | ring bench |
-| ring rail sensitivity | VRING +-1% | 0.31 to 0.43 % per % | ring bench |
-| quadrature error | 2.0 GHz outputs, 20 mismatch seeds | 1.22 degrees worst (ss_cold) | divider bench |
-| divide-by-two range | input | 2.0 (search floor) to at least 7.875 GHz | divider bench |
-| reference spur | at the ring carrier | -57.4 dBc worst (ss_hot) | pump bench |
-| pump current | code 24 | 117 to 178 uA over corners | pump bench |
-| bias start | 1 ns VDD ramp | 3.4 to 6.7 ns to 2% | pump bench |
-| VRING | in lock | 0.551 to 0.553 V | loop bench |
-| supply rejection | 1, 10, 30, 100 MHz on VDD, ring as load, ss_hot | 47.0, 42.9, 34.9, 21.0 dB | regulator study |
-| lock | N = 7, spread over 20 cycles | 1.5 to 5.5 ps at four corners, unmet at ff_cold | loop bench |
-| power from VDD | in lock, tt | 2.20 mW (pass device 0.35 mW) | loop bench |
+| ring range | all bands, VCTRL 0.15 to 0.50 V | 1.47 to 6.56 GHz over corners, 3.0 to 4.0 GHz covered at every corner | ring bench, schematic |
+| band overlap | adjacent bands | 248% of a step or more | ring bench, schematic |
+| lock time | cold start through the logic, N = 6, 7, 8 | 3.06 us (ss_hot, N = 8) worst | model bench, model |
+| loop bandwidth | after trim, every ratio | 14.56 to 18.09 MHz | model bench, model |
+| phase margin | after trim, every ratio | 59.9 degrees or more | model bench, model |
+| pump code after trim | every corner and ratio | 21 to 27 | model bench, model |
+| quadrature error | 2.0 GHz, four buffered phases, 20 mismatch seeds | 2.19 degrees (ss_cold) worst | divider bench, schematic |
+| duty cycle | buffered outputs | 52.7 to 54.9% (54.9% at ss_hot) | divider bench, schematic |
+| divide-by-two range | input | 2.0 (search floor) to at least 7.875 GHz | divider bench, schematic |
+| reference spur | at the ring carrier | -57.4 dBc (ss_hot) worst | pump bench, schematic |
+| lock in transistors | N = 7, spread over 20 cycles | 0.89 to 4.25 ps | loop bench, schematic |
+| model against transistors | 70 ps step, N = 7 | 8.8 to 16.7% | loop bench, model and schematic |
+| supply rejection | 1, 10, 30, 100 MHz on VDD, ring as load, ss_hot | 47.0, 42.9, 34.9, 21.0 dB | regulator study, schematic |
+| power from VDD | in lock, tt | 2.19 mW (pass device 0.35 mW) | loop bench, schematic |
 
 ## Blocks
 

@@ -92,10 +92,11 @@ own, so the caller passes the VCTRL at which it wants the loop to start. It retu
 | ring_closed_start_hz | ring frequency over the last DIV period of the probe, before the enable |
 | vctrl_start_v | the start VCTRL that was used, which can differ from the one passed by 1 or 2 mV |
 
-## Results
+## Results of benches/loop.py alone
 
-`signoff sim signoff/aucqua.toml loop --corner NAME`, one corner at a time, schematic netlists,
-N = 7 (3.5 GHz ring, 1.75 GHz outputs), pump code 24, phase step 70 ps. The CPU time is the bench's
+`signoff sim signoff/aucqua.toml loop --corner NAME` with the loop bench still pointing at
+benches/loop.py, one corner at a time before the bench was moved into the model bench's script,
+schematic netlists, N = 7 (3.5 GHz ring, 1.75 GHz outputs), pump code 24, phase step 70 ps. The CPU time is the bench's
 own, with other simulations sharing the 8 cores.
 
 | Corner | Band | lock_err_ps | count_err | sign_ok | Initial offset | Miss | Final offset | power_mw | Pass device | VRING | CPU |
@@ -115,6 +116,23 @@ At ff_cold the detector held UP and DN below 10 uV and RST at VDD until the enab
 edge after it raised UP for 102 ps and DN for the 31 ps reset pulse, and VCTRL rose by up to
 30 mV, the right way for a lagging DIV. The earlier failure at this corner is described in
 doc/failures/loop-ff-cold-enable.md.
+
+## Results in the loop bench
+
+The loop bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
+3385243, schematic netlists, N = 7, phase step 70 ps, with the band and code from the model's cold
+start through the logic. At ff_cold the probe's operating point failed at the first start VCTRL
+and converged 1 mV above it.
+
+| Corner | Band, code | lock_err_ps | count_err | sign_ok | Initial offset | Final offset | power_mw | Pass device | VRING | step_err_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 22, 23 | 2.18 | 0 | 1 | 70.04 ps | -3.83 ps | 2.19 | 0.35 mW | 0.551 V | 11.55 | 1163 s |
+| ss_hot | 27, 26 | 4.25 | 0 | 1 | 70.04 ps | -7.05 ps | 1.79 | 0.21 mW | 0.553 V | 16.70 | 1064 s |
+| ss_cold | 27, 24 | 0.89 | 0 | 1 | 69.98 ps | -6.32 ps | 1.69 | 0.21 mW | 0.551 V | 14.71 | 1202 s |
+| ff_hot | 11, 25 | 3.35 | 0 | 1 | 70.00 ps | -2.01 ps | 3.09 | 0.57 mW | 0.552 V | 13.24 | 1134 s |
+| ff_cold | 12, 22 | 2.13 | 0 | 1 | 69.97 ps | -0.91 ps | 2.87 | 0.55 mW | 0.551 V | 8.79 | 1267 s |
+
+The CPU time is the whole loop bench's, the model part included.
 
 ## Run time
 
