@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 came from the first review, S1 to S3 from a second reading of the plan and the specification, and
 R11 to R15 from a reading of the plan against the first transistor loop.
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
-status in the current design. Runs are named by bench and corner; figures come from the schematic.
+status in the current design. Runs are named by bench and corner, and the figures come from the
+`signoff run` of `.ci/run` on commit 3385243 (schematic, or the model fed by block simulations of
+the schematic) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +94,9 @@ status in the current design. Runs are named by bench and corner; figures come f
      - misses row 7
      - Loads 0.5 degrees, mismatch 2 degrees worst of 20 seeds, four fins or more, dummy loads.
      - divider bench, 20 seeds, every corner
-     - met: worst error over the four buffered phases 1.91 degrees at tt and 2.19 degrees at
-       ss_cold over 20 seeds (divider bench); the CKQ to CKIB step has a skew sigma of 1.24 ps at
-       ss_cold, over the 1.1 ps budget
+     - met: worst error over the four buffered phases and 20 seeds 2.19 degrees, at ss_cold
+       (divider bench); the CKQ to CKIB step has a skew sigma of 1.24 ps at ss_cold, over the 1.1 ps
+       budget
    * - S1
      - In lock the sampled REF minus DIV count is a constant d. One slip makes it d + 1, but LOCK
        dropped only on a move of 2, so it stayed high while the output had gained or lost a whole
@@ -130,7 +132,7 @@ status in the current design. Runs are named by bench and corner; figures come f
      - The detector is held in reset while CP_EN is low, and CP_EN rises on a falling REF edge.
      - pump bench enable case with DIV first, every corner; loop bench, every corner
      - met: enable_sign_ok is 1 at every corner (pump bench), and the loop locks at every corner
-       with a spread of 0.32 to 4.82 ps (loop bench)
+       with a spread of 0.89 to 4.25 ps (loop bench)
    * - R12
      - The trim's chord differs from the local slope at the lock point, 0.60 to 1.42 of it at
        ss_cold, so a 16 MHz trim gives 9.6 MHz there.
@@ -138,7 +140,7 @@ status in the current design. Runs are named by bench and corner; figures come f
      - The model takes the slope of the chosen band's measured curve at the lock point; a lock point
        nearer the chord's centre or a straighter curve.
      - model bench, bandwidth and margin at every corner and ratio, and over a band step of targets
-     - open: row 3 is met at every corner and ratio at 250 MHz (14.0 to 18.0 MHz, 59.8 degrees or
+     - open: row 3 is met at every corner and ratio at 250 MHz (14.56 to 18.09 MHz, 59.9 degrees or
        more), but one swept target at ss_cold gives 10.5 MHz; two attempts and one analysis in
        doc/failures/bandwidth-band-position.md, listed in signoff/pending (model_cases)
    * - R13
@@ -163,4 +165,4 @@ status in the current design. Runs are named by bench and corner; figures come f
      - .ic on the ring's and dividers' state nodes too, and a probe run from the same start that
        places REF for the chosen step.
      - loop bench initial offset and its miss, every corner
-     - met: the initial offset is 69.98 to 70.04 ps for a 70 ps step at every corner (loop bench)
+     - met: the initial offset is 69.97 to 70.04 ps for a 70 ps step at every corner (loop bench)

@@ -161,7 +161,11 @@ lvlup.
 The remaining figures are for all five corners. The tt and ss_cold rows are from the runs above.
 The ss_hot, ff_hot and ff_cold rows are from earlier runs of the bench, which measured CKI to CKQ
 alone over 0.5 to 1.5 ns and have not been repeated with the four-phase measurement. At tt and
-ss_cold the four-phase worst is about 1.75 times the CKI to CKQ worst.
+ss_cold the four-phase worst is about 1.75 times the CKI to CKQ worst. The four-phase bench did run
+at all five corners in the `signoff run` of `.ci/run` on commit 3385243, where the worst
+quad_err_deg over the corners and seeds was 2.187 degrees, at ss_cold, and the duty cycles of the
+four outputs lay within 52.7 to 54.9% (54.9% at ss_hot). Its other figures were not kept from that
+run.
 
 | Corner | f_min (GHz) | f_max (GHz) | worst CKI to CKQ error (deg) | CKI to CKQ skew sigma (ps) | div2 from VRING (uA) | outputs from VDD (uA) | ring band, VCTRL (V) | output (GHz) |
 |---|---|---|---|---|---|---|---|---|
