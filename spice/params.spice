@@ -1,2 +1,1 @@
 .param mm=0
-.param cwire=0.15f
