@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import analysis, blocks, cosim  # noqa: E402
 from model import blocks_measure  # noqa: E402
 from model.plant import PlantError  # noqa: E402
+import model_jitter  # noqa: E402
 import ngspice  # noqa: E402
 from ngspice import SimulationError, corner, workdir  # noqa: E402
 
@@ -205,6 +206,16 @@ def model_bench(settings, folder, ratios_run=RATIOS, cases=True):
 
     if not cases:
         return params, entries
+
+    locked = {ratio: entry for ratio, entry in entries.items() if "vctrl" in entry}
+    for ratio in sorted(set(entries) - set(locked)):
+        failures.append(f"N = {ratio}: no lock point, so no jitter estimate")
+    if locked:
+        results, rings, shared, edges = model_jitter.random_jitter(settings, params, locked, folder,
+                                                                   model_jitter.noise_measurements())
+        print("random jitter, an estimate from the ring's impulse sensitivity and .noise of each block:")
+        model_jitter.show_sources(rings, shared, edges)
+        model_jitter.show_jitter(results)
 
     print("target swept across one band step:")
     for entry in target_sweep(params, folder, failures):

@@ -143,7 +143,9 @@ def rejection_run(settings, folder):
         body.append(f"Vdd_{label} {top} {node} dc {offset} sin({offset} {RIPPLE} {frequency:g} 0 0 0)")
         node = top
     body += [*fixture(settings, "{vdd}", static_band(settings, BAND)),
-             *ring_load("div2" in levels(), 0.1e-9)]
+             *ring_load("div2" in levels(), 0.1e-9),
+             # the VBG filter would start from zero under uic and hold VRING low for microseconds
+             ".ic v(xldo.vbgf)={vbg}"]
     vectors = f"v(vdd) v(vring) v(ckp) i(vsupply) i(vibl) i(vout) {pass_current()}"
     control = [f"save v(vdd) v(vring) v(ckp) vsupply#branch vibl#branch vout#branch {pass_current()}",
                f"tran {SAMPLE} {SETTLE + WINDOW:.6g} 0 {STEP} uic",

@@ -30,7 +30,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 T {pair in weak inversion for gm} 560 50 0 0 0.2 0.2 {}
 C {sym/nmos_lvt.sym} 800 0 0 0 {name=M5 l=30n nfin=16}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=GATE}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=VBG}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=VBGF}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
 T {pair in weak inversion for gm} 760 50 0 0 0.2 0.2 {}
@@ -78,6 +78,38 @@ C {capa.sym} 800 500 0 0 {name=C3 value="\{5f*cscale\}" m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 800 530 0 0 {name=l46 lab=FB}
 T {supply feedforward, see doc/regulator.md} 760 550 0 0 0.2 0.2 {}
+C {res.sym} 0 700 0 0 {name=R3 value="\{4.7Meg*rscale\}" m=1}
+C {lab_pin.sym} 0 670 0 0 {name=l47 lab=VBG}
+C {lab_pin.sym} 0 730 0 0 {name=l48 lab=VBGF}
+T {vbg noise filter with c4, corner near 0.34 mhz, large so its own noise is small above the pll bandwidth} -40 750 0 0 0.2 0.2 {}
+C {capa.sym} 200 700 0 0 {name=C4 value="\{100f*cscale\}" m=1}
+C {lab_pin.sym} 200 670 0 0 {name=l49 lab=VBGF}
+C {lab_pin.sym} 200 730 0 0 {name=l50 lab=VSS}
+T {small, so it charges through the 2 kohm vbg source within 2 ns of power-up} 160 750 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 400 700 0 0 {name=M10 l=20n nfin=16}
+C {lab_pin.sym} 420 670 0 0 {name=l51 lab=VBGF}
+C {lab_pin.sym} 380 700 0 0 {name=l52 lab=EN}
+C {lab_pin.sym} 420 730 0 0 {name=l53 lab=VBG}
+C {lab_pin.sym} 420 700 0 0 {name=l54 lab=VBG}
+T {bypasses r3 while en is low so vbgf starts at vbg, 16 fins for ss_cold, body on vbg to keep vdd off vbgf} 360 750 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 600 700 0 0 {name=M11 l=20n nfin=16}
+C {lab_pin.sym} 620 670 0 0 {name=l55 lab=VBGF}
+C {lab_pin.sym} 580 700 0 0 {name=l56 lab=ENB}
+C {lab_pin.sym} 620 730 0 0 {name=l57 lab=VBG}
+C {lab_pin.sym} 620 700 0 0 {name=l58 lab=VSS}
+T {charges vbgf from zero, equal to m10 so their charge at turn-off cancels} 560 750 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 800 700 0 0 {name=M12 l=20n nfin=1}
+C {lab_pin.sym} 820 670 0 0 {name=l59 lab=ENB}
+C {lab_pin.sym} 780 700 0 0 {name=l60 lab=EN}
+C {lab_pin.sym} 820 730 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 820 700 0 0 {name=l62 lab=VDD}
+T {enable complement} 760 750 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 0 900 0 0 {name=M13 l=20n nfin=1}
+C {lab_pin.sym} 20 870 0 0 {name=l63 lab=ENB}
+C {lab_pin.sym} -20 900 0 0 {name=l64 lab=EN}
+C {lab_pin.sym} 20 930 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 20 900 0 0 {name=l66 lab=VSS}
+T {minimum size, logic level only} -40 950 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=VBG}

@@ -127,3 +127,36 @@ def sampled_step(kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f, ratio, f_ref_hz, step_
     for n in range(int(cycles)):
         error[n] = step_s - np.dot(response[n:0:-1], error[:n])
     return error
+
+
+def closed_loop(kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f, ratio, f_ref_hz):
+    """closed-loop timing transfer H(f) from the detector's input to the output, and the open-loop gain G(f)
+
+    The sampled open-loop gain is read at z = exp(j 2 pi f / f_ref), so noise near f_ref/2 and its aliases
+    are only as good as that approximation.
+    """
+    gain, tau_zero, tau_pole = _loop_terms(_positive("kvco_hz_per_v", kvco_hz_per_v), _positive("icp_a", icp_a),
+                                           _positive("r_ohm", r_ohm), _positive("c1_f", c1_f),
+                                           _positive("c2_f", c2_f), _positive("ratio", ratio))
+    period = 1.0 / _positive("f_ref_hz", f_ref_hz)
+
+    def open_loop(f):
+        f = np.asarray(f, dtype=float)
+        if np.any(f <= 0) or np.any(f >= 0.5 / period):
+            raise ValueError("the loop's transfer is read between 0 and f_ref/2 only")
+        return sampled_gain(np.exp(2j * math.pi * f * period), gain, tau_zero, tau_pole, period)
+
+    def transfer(f):
+        g = open_loop(f)
+        return g / (1 + g)
+
+    return transfer, open_loop
+
+
+def lock_point_loop(params, band, vctrl, icp, nsel):
+    """closed_loop at a lock point, with the local Kvco and the pump current at the trimmed code"""
+    figures = lock_point_figures(params, band, vctrl, icp, nsel)
+    filt = params["filter"]
+    transfer, open_loop = closed_loop(figures["kvco_hz_per_v"], figures["icp_a"], filt["r_ohm"], filt["c1_f"],
+                                      filt["c2_f"], 2 * ratio_of(nsel), params["f_ref_hz"])
+    return transfer, figures

@@ -29,3 +29,15 @@ def test_band_table_garbled_row_fails():
         plot_tuning.band_table(LOG.replace("  band 05: 2.500  2.600  2.700", "  band 05: 2.500  2.600"))
     with pytest.raises(ValueError):
         plot_tuning.band_table("")
+
+
+def test_noise_plot_takes_the_worst_ratio_in_either_order():
+    import plot_noise
+    first = {"ratios": {"6": {"rj_s": 1.7e-12}, "7": {"rj_s": 2.1e-12}, "8": {"rj_s": 1.9e-12}}}
+    second = {"ratios": dict(reversed(list(first["ratios"].items())))}
+    assert plot_noise.worst_ratio(first) == "7"
+    assert plot_noise.worst_ratio(second) == "7"
+    with pytest.raises(ValueError):
+        plot_noise.worst_ratio({"ratios": {}})
+    with pytest.raises(ValueError):
+        plot_noise.worst_ratio({})

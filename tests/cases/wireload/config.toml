@@ -1,0 +1,5 @@
+include = "tests/cases/wireload/limits.toml"
+
+[[spec]]
+name = "cases"
+max = 0

@@ -128,3 +128,31 @@ cannot discharge its node.
 The bench takes about 300 to 360 s of CPU at one corner on a loaded machine. Most of it is the 1 ps
 time step over the 1.0 and 0.5 GHz runs. No mismatch run was made, since the divider has
 no matched pair and its range reaches past 10 GHz against the 3 GHz that it needs.
+
+## Edge jitter
+
+The DIV rising edge at N = 7 carries the noise of every stage from the I edge that ends the count
+to DIV, measured as described on the noise page. From `python3 model/edge_noise.py` run by `signoff sim` at tt and ss_cold, with the bench configuration on
+the noise page (schematic). σ is per DIV edge, at 250 MHz.
+
+| Node | Edge | Slope tt (V/ns) | Noise tt (mV) | σ tt (fs) | Slope ss_cold (V/ns) | Noise ss_cold (mV) | σ ss_cold (fs) |
+|---|---|---|---|---|---|---|---|
+| Y of Xpre1 | fall | 44.9 | 9.70 | 216 | 42.7 | 10.17 | 238 |
+| Q1B | rise | 42.0 | 5.16 | 123 | 39.6 | 5.22 | 132 |
+| Q1 | fall | 60.2 | 7.99 | 133 | 55.0 | 8.06 | 146 |
+| PCK | rise | 39.5 | 4.14 | 105 | 38.4 | 4.24 | 111 |
+| Y of Xcnt2 | fall | 55.8 | 8.32 | 149 | 49.3 | 8.65 | 175 |
+| QB of Xcnt2 | rise | 56.5 | 6.71 | 119 | 51.3 | 6.61 | 129 |
+| BB | fall | 35.6 | 6.64 | 187 | 32.7 | 6.98 | 214 |
+| B | rise | 31.9 | 3.98 | 124 | 31.1 | 4.12 | 132 |
+| BX | fall | 40.7 | 7.54 | 186 | 38.7 | 7.75 | 201 |
+| DIVR | rise | 54.3 | 3.54 | 65 | 51.4 | 3.61 | 70 |
+| divn alone | | | | 465 | | | 513 |
+| AB of XDIV | fall | 63.6 | 3.35 | 53 | 59.7 | 3.26 | 55 |
+| A of XDIV | rise | 49.2 | 2.05 | 42 | 45.1 | 2.04 | 45 |
+| DIV | rise | 115.0 | 2.29 | 20 | 101.9 | 2.17 | 21 |
+| with the buffer | | | | 470 | | | 519 |
+
+The small gates of the path dominate. NM8 of Xpre1 (the evaluate stack's clocked device), NM11 of
+Xcnt2 (the 1-fin output inverter that pulls BB down) and the 2-fin NMOS of the BX inverter give 16% of
+the variance each.

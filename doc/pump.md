@@ -244,3 +244,27 @@ at VPRE_MID) from a 1 ns supply ramp. With EN rising with VDD or already high, I
 VPRE settle within 2% in 3.3 ns (ff_hot) to 6.8 ns (ss_cold). With EN rising 5 ns after the ramp
 at ss_cold they settle within 6.3 ns of EN. With EN low the IBL leakage is 14 nA and the supply
 current 0.9 uA at ff_hot.
+
+## Detector edge jitter
+
+The UP and DN rising edges are measured as described on the noise page, with the pump and its bias
+as the load and REF and DIV aligned. From `python3 model/edge_noise.py` run by `signoff sim` at tt and
+ss_cold, with the bench configuration on the noise page (schematic). σ is per edge, at 250 MHz.
+
+| Path | Node | Edge | Slope tt (V/ns) | Noise tt (mV) | σ tt (fs) | Slope ss_cold (V/ns) | Noise ss_cold (mV) | σ ss_cold (fs) |
+|---|---|---|---|---|---|---|---|---|
+| UP | BU | fall | 56.5 | 5.14 | 91 | 54.6 | 4.91 | 90 |
+| UP | QU | rise | 67.6 | 4.73 | 70 | 59.0 | 4.68 | 79 |
+| UP | SU | fall | 84.9 | 6.74 | 79 | 74.2 | 6.91 | 93 |
+| UP | UP | rise | 115.2 | 4.18 | 36 | 99.7 | 4.12 | 41 |
+| UP | all | | | | 144 | | | 157 |
+| DN | BD | fall | 56.5 | 5.14 | 91 | 54.6 | 4.91 | 90 |
+| DN | QD | rise | 65.6 | 4.64 | 71 | 57.5 | 4.61 | 80 |
+| DN | SD | fall | 83.2 | 6.74 | 81 | 73.5 | 6.90 | 94 |
+| DN | DN | rise | 155.0 | 6.15 | 40 | 131.6 | 5.79 | 44 |
+| DN | all | | | | 146 | | | 159 |
+| UP and DN | | | | | 205 | | | 224 |
+
+The pump acts on the time between the UP and DN edges, so their variances add. The NMOS of the
+second 2-fin inverter after B (NNI4U, NNI4D) and the PMOS of the first (NPI1U, NPI1D) give 15% and
+12% each at tt.
