@@ -29,10 +29,16 @@ START = 0.3e-9
 SETTLE = 0.08e-9
 EDGE = 20e-12
 PERIODS_PER_POINT = 1.15
+# the bench's own points allow a band to run up to 30% slower than the line from band 0 to band 31,
+# as a band capacitor of the wrong weight makes it, and still hold one whole period
+BENCH_PERIODS_PER_POINT = 1.3
 SCALE_RUN = 1.5e-9
+STEP = "2p"
 
-# stand-in for the buffer inputs on the divider outputs
+# loads on the divider outputs
 PHASE_LOAD_FF = 2.0
+STUB_FF = 20.0
+LOGIC_LOAD_FF = 2.0
 
 
 def plan():
@@ -58,9 +64,26 @@ def pwl(times, values, start_value):
     return "PWL(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in pairs) + ")"
 
 
-def bench_circuit(band_sources, vctrl_source, vring_source):
+def next_stage(vdd):
+    """output buffers and dummy loads on the divider outputs, on the divider's rail"""
+    # I carries the ckload gate model of the divn clock input, not divn itself, and the DIV buffer
+    # is held still. At tt the whole divn on I gave the same band table to within 1 MHz for about
+    # half again the CPU.
     lines = [
-        ngspice.preamble(levels=["div2", "ring"]),
+        f"VD VDD 0 {vdd:g}",
+        "XO VRD VDD 0 I IB Q QB 0 VRD CKI CKIB CKQ CKQB CNT DIV outputs",
+        "XCKLOADI VRD 0 I ckload",
+    ]
+    lines += [f"CS{name} {name} 0 {{{STUB_FF:g}f*cscale}}" for name in ("CKI", "CKIB", "CKQ", "CKQB")]
+    lines += [f"CS{name} {name} 0 {{{LOGIC_LOAD_FF:g}f*cscale}}" for name in ("CNT", "DIV")]
+    return lines
+
+
+def bench_circuit(band_sources, vctrl_source, vring_source, vdd=None):
+    """ring and div2 with the next stage at supply vdd, or with PHASE_LOAD_FF on each phase when vdd is None"""
+    levels = ["div2", "ring"] if vdd is None else ["div2", "ring", "outputs"]
+    lines = [
+        ngspice.preamble(levels=levels),
         f"VR VRING 0 {vring_source}",
         f"VRD VRD 0 {vring_source}",
         f"VC VCTRL 0 {vctrl_source}",
@@ -72,7 +95,10 @@ def bench_circuit(band_sources, vctrl_source, vring_source):
         "* divide-by-two on the ring outputs, on its own copy of the rail",
         "XD VRD 0 CKP CKN I IB Q QB div2",
     ]
-    lines += [f"CL{name} {name} 0 {{{PHASE_LOAD_FF:g}f*cscale}}" for name in ("I", "IB", "Q", "QB")]
+    if vdd is None:
+        lines += [f"CL{name} {name} 0 {{{PHASE_LOAD_FF:g}f*cscale}}" for name in ("I", "IB", "Q", "QB")]
+    else:
+        lines += next_stage(vdd)
     lines += [f"Cw_{name} {name} 0 {{cwire*cscale}}" for name in ("CKP", "CKN", "I", "IB", "Q", "QB")]
     lines.append(".ic v(CKP)=0.55 v(CKN)=0 v(I)=0.55 v(IB)=0 v(Q)=0 v(QB)=0.55")
     return "\n".join(lines)
@@ -86,12 +112,12 @@ def scale_run(settings):
     """lowest frequency of bands 0 and 31, which sets the time spent on each point"""
     lowest = min(ENDS)
     deck = [f"* ring period scale at {settings['corner']}",
-            bench_circuit({bit: "0" for bit in range(5)}, f"{lowest:g}", f"{VRING:g}"),
+            bench_circuit({bit: "0" for bit in range(5)}, f"{lowest:g}", f"{VRING:g}", settings["vdd"]),
             ".control", "set wr_singlescale", "set wr_vecnames"]
     for band in (0, 31):
         for bit, level in band_levels(band, settings["vdd"]).items():
             deck.append(f"alter VB{bit} dc = {level:g}")
-        deck += [f"tran 1p {SCALE_RUN:.4e} 0 1p uic",
+        deck += [f"tran {STEP} {SCALE_RUN:.4e} 0 {STEP} uic",
                  f"wrdata scale{band}.txt v(ckp) v(ckn)",
                  "destroy all"]
     deck += ["echo DONE", ".endc", ".end", ""]
@@ -105,12 +131,12 @@ def scale_run(settings):
     return result
 
 
-def dwell(band, scale):
+def dwell(band, scale, periods=PERIODS_PER_POINT):
     """time on one point of a band: settling plus a little over one period at its lowest frequency"""
     slow = 1 / scale[0]
     fast = 1 / scale[31]
     period = slow + (fast - slow) * band / 31
-    return SETTLE + PERIODS_PER_POINT * period
+    return SETTLE + periods * period
 
 
 def staircase_run(settings, points, scale):
@@ -118,7 +144,7 @@ def staircase_run(settings, points, scale):
     moment = START
     for band, _, _ in points:
         starts.append(moment)
-        moment += dwell(band, scale)
+        moment += dwell(band, scale, BENCH_PERIODS_PER_POINT)
     stop = moment
     starts = np.array(starts)
     ends = np.append(starts[1:], stop)
@@ -133,11 +159,11 @@ def staircase_run(settings, points, scale):
 
     deck = "\n".join([
         f"* ring bands and control staircase at {settings['corner']}",
-        bench_circuit(band_sources, vctrl, vring),
+        bench_circuit(band_sources, vctrl, vring, settings["vdd"]),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop + 5 * EDGE:.6e} 0 1p uic",
+        f"tran {STEP} {stop + 5 * EDGE:.6e} 0 {STEP} uic",
         "wrdata staircase.txt v(ckp) v(ckn) i(vr)",
         "echo DONE",
         ".endc",

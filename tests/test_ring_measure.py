@@ -133,3 +133,21 @@ def test_settings_for():
     assert band == 1
     assert level == pytest.approx(0.15 + 0.5 * 0.175)
     assert measure.settings_for(4.5, levels, table) is None
+
+
+def test_bench_circuit_next_stage(monkeypatch):
+    import ring
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    bands = {bit: "0" for bit in range(5)}
+    loaded = ring.bench_circuit(bands, "0.15", "0.55", 0.665).splitlines()
+    assert "VD VDD 0 0.665" in loaded
+    assert "XO VRD VDD 0 I IB Q QB 0 VRD CKI CKIB CKQ CKQB CNT DIV outputs" in loaded
+    assert "XCKLOADI VRD 0 I ckload" in loaded
+    assert any(line.endswith("outputs.spice") for line in loaded)
+    assert not any(line.startswith("CLI ") for line in loaded)
+
+    bare = ring.bench_circuit(bands, "0.15", "0.55").splitlines()
+    assert "CLI I 0 {2f*cscale}" in bare
+    assert not any(line.endswith(("outputs", "outputs.spice")) or line.startswith("VD ") for line in bare)
