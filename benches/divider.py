@@ -5,9 +5,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import divider_measure as measure  # noqa: E402
 import ngspice  # noqa: E402
+from model import divider_range as prediction  # noqa: E402
 from waveform import MeasurementError, crossings, frequency  # noqa: E402
 
 VRING = 0.55
@@ -17,15 +19,27 @@ LOGIC_LOAD_FF = 2.0
 PHASE_LOAD_FF = 3.5
 SEEDS = range(1, 21)
 
-# search bounds and resolution of the range, in GHz
-SEARCH_FLOOR = 2.0
-SEARCH_CEILING = 12.0
-SEARCH_START = 3.0
-RESOLUTION = 0.125
+# range search in GHz, bisected in log frequency until the edge is known to within 2%
+SEARCH_FLOOR = 0.05
+SEARCH_CEILING = 50.0
+RESOLUTION = 0.02
 
-# input cycles per range run
+# input cycles per range run, and the longest time step, a share of the input period up to 10 ps
+# the run goes on for a cycle after the window, so that an output edge late in the window is
+# complete and counts as a full swing
 SETTLE_CYCLES = 2
 WINDOW_CYCLES = 8
+TAIL_CYCLES = 1
+STEPS_PER_CYCLE = 250
+LONGEST_STEP = 10e-12
+
+# ngspice stops with a time step too small where a held latch flips after a long step, so such a
+# run is repeated with the step halved, down to 1 ps
+SHORTEST_STEP = 1e-12
+
+# clock edges are a sixth of the period, but no slower than the ring's own at 4 GHz, because
+# a slow edge holds both latches half open and ngspice stopped on it at 50 MHz
+LONGEST_EDGE = 42e-12
 
 # ring tuning for the quadrature run
 QUAD_INPUT_GHZ = 4.0
@@ -40,6 +54,7 @@ TUNE_START = 0.2e-9
 QUAD_SETTLE = 0.5e-9
 QUAD_WINDOW = 1.5e-9
 OUTPUTS = ("cki", "ckq", "ckib", "ckqb")
+PHASES = ("I", "IB", "Q", "QB")
 
 
 def supplies(settings):
@@ -51,12 +66,17 @@ def supplies(settings):
     ])
 
 
-def loads():
-    """the loads that div2 drives in the loop, with divn on its own copy of the rail"""
-    lines = [
-        "XN VRINGN 0 I 0 0 DIVR DIVRB divn",
-        "XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV outputs",
-    ]
+def loads(light=False):
+    """the loads that div2 drives in the loop, with divn on its own copy of the rail
+
+    A light load puts the divn clock load copy on I in place of divn, and holds the divided
+    inputs of the DIV buffer still.
+    """
+    if light:
+        lines = ["XCI VRING 0 I ckload", "VDR DIVR 0 0", "VDRB DIVRB 0 {vring}"]
+    else:
+        lines = ["XN VRINGN 0 I 0 0 DIVR DIVRB divn"]
+    lines.append("XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV outputs")
     lines += [f"CL{name} {name} 0 {LOAD_FF:g}f" for name in ("CKI", "CKIB", "CKQ", "CKQB")]
     lines += [f"CL{name} {name} 0 {LOGIC_LOAD_FF:g}f" for name in ("CNT", "DIV")]
     return "\n".join(lines)
@@ -64,7 +84,7 @@ def loads():
 
 def pulse_clock(ghz):
     period = 1e-9 / ghz
-    edge = period / 6
+    edge = min(period / 6, LONGEST_EDGE)
     return "\n".join([
         "* clock with real edges through the source impedance",
         f"VP SP 0 PULSE(0 {{vring}} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
@@ -103,16 +123,18 @@ def measured(log, name):
 
 
 # range
-def range_deck(settings, ghz):
+def range_deck(settings, ghz, light=False, step=None):
     period = 1e-9 / ghz
-    stop = (SETTLE_CYCLES + WINDOW_CYCLES) * period
     start = SETTLE_CYCLES * period
-    return f"""* divide-by-two range at {ghz:.3f} GHz
-{circuit(settings, ngspice.preamble(levels=["div2", "divn", "outputs"]), pulse_clock(ghz))}
+    stop = (SETTLE_CYCLES + WINDOW_CYCLES) * period
+    step = step or min(period / STEPS_PER_CYCLE, LONGEST_STEP)
+    levels = ["div2", "outputs"] if light else ["div2", "divn", "outputs"]
+    return f"""* divide-by-two range at {ghz:.4g} GHz{', light' if light else ''}
+{circuit(settings, ngspice.preamble(levels=levels), pulse_clock(ghz), loads(light))}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.4e} uic
+tran {step:.4e} {stop + TAIL_CYCLES * period:.4e} 0 {step:.4e} uic
 let ck = v(ckp) - v(ckn)
 let di = v(i) - v(ib)
 let dq = v(q) - v(qb)
@@ -125,12 +147,45 @@ echo DONE
 """
 
 
-def divides(settings, ghz, info=None):
-    log = ngspice.run(range_deck(settings, ghz), f"range_{ghz * 1000:.0f}mhz")
-    table = ngspice.read_table(ngspice.workdir() / "range.txt")
+def light_loads():
+    return "\n".join(f"CL{name} {name} 0 {{{PHASE_LOAD_FF:g}f*cscale}}" for name in PHASES)
+
+
+def gate_loads(nodes):
+    """three buffer input devices, a divn clock load and the wire on each node, as in the loop"""
+    fins = 24
+    device = (f"nmos_lvt l=20n nfin={fins} asej={{{fins}*7.29e-16}} adej={{{fins}*7.29e-16}} "
+              f"psej={{{fins}*54e-9}} pdej={{{fins}*54e-9}}")
+    lines = [f"Nload{node}{index} 0 {node} 0 0 {device}" for node in nodes for index in range(3)]
+    lines += [f"Cw{node} {node} 0 {{cwire*cscale}}" for node in nodes]
+    lines += [f"XC{node} VRING 0 {node} ckload" for node in nodes]
+    return "\n".join(lines)
+
+
+def divides(settings, ghz, info=None, folder=None, light=False):
+    """True when div2 and its buffers divide a pulse clock of ghz by two
+
+    A light run has a copy of the divn clock load in place of divn, at about 60% of the cost.
+    """
+    folder = Path(folder) if folder else ngspice.workdir()
+    name = f"range_{ghz * 1e6:.0f}khz{'_light' if light else ''}"
+    step = min(1e-9 / ghz / STEPS_PER_CYCLE, LONGEST_STEP)
+    while True:
+        try:
+            log = ngspice.run(range_deck(settings, ghz, light, step), name, folder)
+            break
+        except ngspice.SimulationError:
+            record = folder / f"{name}.log"
+            stopped = record.is_file() and "timestep too small" in record.read_text().lower()
+            if not stopped or step / 2 < SHORTEST_STEP * 0.999:
+                raise
+            step /= 2
+            print(f"range {ghz:.4g} GHz: time step too small, run again with at most "
+                  f"{step * 1e12:.3g} ps", file=sys.stderr)
+    table = ngspice.read_table(folder / "range.txt")
     period = 1e-9 / ghz
     start = SETTLE_CYCLES * period
-    stop = table["time"][-1]
+    stop = (SETTLE_CYCLES + WINDOW_CYCLES) * period
     clock = crossings(table["time"], table["ck"], 0.0, "rise")
     vdd = settings["vdd"]
     trains = {
@@ -147,37 +202,41 @@ def divides(settings, ghz, info=None):
     if info is not None:
         info["iring"] = -measured(log, "iring")
         info["ivdd"] = -measured(log, "ivdd")
-    print(f"range {ghz:.3f} GHz {'divides' if good else 'fails'}", file=sys.stderr)
+    print(f"range {ghz:.4g} GHz{' light' if light else ''} {'divides' if good else 'fails'}",
+          file=sys.stderr)
     return good
 
 
-def divider_range(settings):
+def divider_range(settings, folder=None, light=False, start=QUAD_INPUT_GHZ, floor=SEARCH_FLOOR,
+                  ceiling=SEARCH_CEILING, resolution=RESOLUTION, near=2.0):
+    """lowest and highest input that divides, each with a flag that is set where it is only a bound"""
     info = {}
-    if not divides(settings, QUAD_INPUT_GHZ, info):
-        raise MeasurementError(f"the divider fails at {QUAD_INPUT_GHZ} GHz, where the search starts")
+    found = {}
 
-    if divides(settings, SEARCH_CEILING):
-        high = SEARCH_CEILING
-    else:
-        high = measure.search_edge(lambda f: divides(settings, f), QUAD_INPUT_GHZ, SEARCH_CEILING,
-                                   RESOLUTION)
-    if divides(settings, SEARCH_FLOOR):
-        low = SEARCH_FLOOR
-    elif divides(settings, SEARCH_START):
-        low = measure.search_edge(lambda f: divides(settings, f), SEARCH_START, SEARCH_FLOOR,
-                                  RESOLUTION)
-    else:
-        low = measure.search_edge(lambda f: divides(settings, f), QUAD_INPUT_GHZ, SEARCH_START,
-                                  RESOLUTION)
-    return low, high, info
+    # each frequency is simulated once, since both searches start from the same run
+    def passes(ghz):
+        if ghz not in found:
+            found[ghz] = divides(settings, ghz, info if not found else None, folder, light)
+        return found[ghz]
+
+    if not passes(start):
+        raise MeasurementError(f"the divider fails at {start:g} GHz, where the search starts")
+    high, high_bound = measure.range_edge(passes, start, ceiling, resolution, near)
+    low, low_bound = measure.range_edge(passes, start, floor, resolution, near)
+    return {"low": low, "low_bound": low_bound, "high": high, "high_bound": high_bound,
+            "runs": len(found), **info}
 
 
 # latch time constants
-def time_constants(settings):
+def time_constants(settings, folder=None):
     """sampling and holding time constants of one latch, as node capacitance over conductance
 
     Each output node is driven by a source in the state that the equation assumes, loaded as Q
-    is in the loop, and its admittance gives C at 1 GHz and R at low frequency.
+    is in the loop, and its admittance gives C at 1 GHz and R at low frequency. tau_hold_loop is
+    the holding constant in the state that the loop gives, where the other latch is sampling and
+    so drives the inputs against the held output, with the ratioed levels of a sampling latch.
+    Its R is the held level over the leakage current, since that current and not the
+    small-signal conductance at the full level sets the droop.
     """
     cases = {
         "tau_sample_rise": ("vq", 0.0, 0.0, VRING / 2, VRING, "1e6"),
@@ -199,13 +258,22 @@ def time_constants(settings):
             f"let {name} = {name}_c * ac{2 * index + 1}.{name}_r",
             f"print {name}",
         ]
-    # three buffer input devices on each node, as in the loop
-    fins = 24
-    device = (f"nmos_lvt l=20n nfin={fins} asej={{{fins}*7.29e-16}} adej={{{fins}*7.29e-16}} "
-              f"psej={{{fins}*54e-9}} pdej={{{fins}*54e-9}}")
-    loads_on = "\n".join(f"Nload{node}{index} 0 {node} 0 0 {device}"
-                          for node in ("Q", "QB") for index in range(3))
-    loads_on += "\nCwQ Q 0 {cwire*cscale}\nCwQB QB 0 {cwire*cscale}"
+
+    # held output against the sampled levels of the other latch
+    control += [
+        "op",
+        "let hold_low = v(sqb)",
+        "let hold_high = v(sq)",
+        "print hold_low hold_high",
+        f"alter vck dc = {VRING:g}", f"alter vq dc = {VRING:g}", "alter vqb dc = 0",
+        "alter vdata dc = $&hold_low", "alter vdatab dc = $&hold_high",
+        "op",
+        "let hold_leak = -i(vq)",
+        "print hold_leak",
+        f"let tau_hold_loop = ac{2 * len(cases)}.tau_hold_c * {VRING:g} / hold_leak",
+        "print tau_hold_loop",
+    ]
+    loads_on = gate_loads(("Q", "QB"))
     deck = f"""* latch time constants
 {ngspice.preamble(levels=["div2", "outputs"])}
 {supplies(settings)}
@@ -216,8 +284,7 @@ VQ Q 0 0 AC 1
 VQB QB 0 0 AC 0
 XL VRING 0 CK D DB Q QB dlatch
 {loads_on}
-XCQ VRING 0 Q ckload
-XCQB VRING 0 QB ckload
+XS VRING 0 0 VRING 0 SQ SQB dlatch
 
 .control
 {chr(10).join(control)}
@@ -225,8 +292,12 @@ echo DONE
 .endc
 .end
 """
-    log = ngspice.run(deck, "time_constants")
-    return {name: measured(log, name) for name in cases}
+    log = ngspice.run(deck, "time_constants", folder)
+    values = {name: measured(log, name) for name in list(cases) + ["tau_hold_loop", "hold_low",
+                                                                     "hold_high", "hold_leak"]}
+    if not values["hold_leak"] > 0:
+        raise MeasurementError(f"the held output leaks {values['hold_leak']:.3g} A, not downwards")
+    return values
 
 
 # buffer delay
@@ -263,8 +334,7 @@ def ring_ghz(settings, band, vctrl, light=False):
     about 0.3% fast and a third of the cost, so it serves the band search only.
     """
     levels = ["ring", "div2"] if light else ["ring", "div2", "divn", "outputs"]
-    phase_loads = "\n".join(f"CL{name} {name} 0 {{{PHASE_LOAD_FF:g}f*cscale}}"
-                             for name in ("I", "IB", "Q", "QB")) if light else None
+    phase_loads = light_loads() if light else None
     deck = f"""* ring at band {band}, VCTRL {vctrl:.4f} V
 {circuit(settings, ngspice.preamble(levels=levels), ring_clock(settings, band, vctrl), phase_loads)}
 .control
@@ -404,15 +474,42 @@ def main():
     settings = ngspice.corner()
     started = ngspice.cpu_seconds()
 
-    low, high, info = divider_range(settings)
-    print(f"f_min_ghz = {low:.3f}")
-    print(f"f_max_ghz = {high:.3f}")
-    print(f"div2_ring_rail_ua = {info['iring'] * 1e6:.1f}")
-    print(f"outputs_vdd_ua = {info['ivdd'] * 1e6:.1f}")
+    found = divider_range(settings)
+    range_cpu = ngspice.cpu_seconds() - started
+    for end, name, limit in (("low", "f_min_ghz", "floor"), ("high", "f_max_ghz", "ceiling")):
+        if not found[f"{end}_bound"]:
+            print(f"{name} = {found[end]:.4g}")
+        elif end == "low":
+            # a divider that still divides at the floor has its lowest frequency below it, so the floor
+            # is an upper bound, which the row's maximum can judge
+            print(f"f_min is an upper bound: the divider still divides at the search floor of {found[end]:.4g} GHz")
+            print(f"{name} = {found[end]:.4g}")
+        else:
+            print(f"{name} not measured: the divider still divides at the search {limit} of "
+                  f"{found[end]:.4g} GHz, which is a bound")
+    print(f"range search: {found['runs']} runs, edges to within {RESOLUTION:.0%}, "
+          f"{range_cpu:.0f} s of CPU")
+    print(f"div2_ring_rail_ua = {found['iring'] * 1e6:.1f}")
+    print(f"outputs_vdd_ua = {found['ivdd'] * 1e6:.1f}")
 
-    for name, value in time_constants(settings).items():
-        scale, unit = (1e9, "ns") if name == "tau_hold" else (1e12, "ps")
-        print(f"{name}_{unit} = {value * scale:.4g}")
+    taus = time_constants(settings)
+    for name in ("tau_sample_rise", "tau_sample_fall", "tau_hold", "tau_hold_loop"):
+        scale, unit = (1e12, "ps") if "sample" in name else (1e9, "ns")
+        print(f"{name}_{unit} = {taus[name] * scale:.4g}")
+    print(f"hold_leak_na = {taus['hold_leak'] * 1e9:.4g}")
+    print(f"hold_input_low_v = {taus['hold_low']:.4f}")
+    low, high = prediction.predicted_range(taus["tau_sample_rise"], taus["tau_sample_fall"],
+                                           taus["tau_hold_loop"])
+    print(f"predicted_f_min_ghz = {low / 1e9:.4g}")
+    print(f"predicted_f_max_ghz = {high / 1e9:.4g}")
+    error, low_error, high_error = prediction.range_error(
+        low / 1e9, high / 1e9, found["low"], found["high"], found["low_bound"], found["high_bound"])
+    for end, value in (("f_min", low_error), ("f_max", high_error)):
+        if value is None:
+            print(f"{end}: the prediction lies beyond the search bound, so its error is not known")
+        else:
+            print(f"{end}_err_pct = {value:.1f}")
+    print(f"range_err_pct = {error:.1f}")
 
     buffer = buffer_delay(settings)
     print(f"lvlup_rise_ps = {buffer['buffer_rise'] * 1e12:.1f}")
@@ -438,6 +535,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, MeasurementError) as error:
+    except (ngspice.SimulationError, MeasurementError, prediction.RangeError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)

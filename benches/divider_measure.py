@@ -172,18 +172,40 @@ def skew_sigma_ps(phases_deg, output_hz):
     return float(np.std(skew, ddof=1) * 1e12)
 
 
-def search_edge(passes, good, bad, resolution):
-    """bisect between a passing frequency and a failing one, return the last that passes
+def range_edge(passes, good, limit, resolution, near=2.0):
+    """edge of the passing range from good towards limit, and whether it is only a bound
 
-    good must pass and bad must fail, which the caller checks first. bad may lie on either
-    side of good.
+    The edge is bisected in log frequency until the last passing frequency and the first failing
+    one differ by at most a ratio of 1 + resolution. The limit itself is simulated once the
+    passing frequency comes within a ratio of near of it with no failure found on the way. If
+    the limit passes, the range reaches at least that far, and the limit is returned with the
+    flag set. limit may lie on either side of good, and good must pass.
     """
-    if not resolution > 0:
-        raise MeasurementError("resolution must be positive")
-    while abs(bad - good) > resolution:
-        middle = 0.5 * (good + bad)
+    if not resolution > 0 or not near > 1:
+        raise MeasurementError("resolution must be positive and near above 1")
+    if not (good > 0 and limit > 0) or not (np.isfinite(good) and np.isfinite(limit)):
+        raise MeasurementError("search frequencies must be positive and finite")
+
+    def ratio(first, second):
+        return max(first, second) / min(first, second)
+
+    if ratio(good, limit) <= 1 + resolution:
+        raise MeasurementError("the search limit lies within the resolution of its start")
+    if not passes(good):
+        raise MeasurementError(f"the search starts at {good:g}, which fails")
+    bad = limit
+    limit_tried = False
+    while ratio(good, bad) > 1 + resolution:
+        if bad == limit and not limit_tried and ratio(good, limit) <= near:
+            limit_tried = True
+            if passes(limit):
+                return float(limit), True
+            continue
+        middle = float(np.sqrt(good * bad))
         if passes(middle):
             good = middle
         else:
             bad = middle
-    return good
+    if bad == limit and not limit_tried and passes(limit):
+        return float(limit), True
+    return float(good), False

@@ -10,6 +10,7 @@ from model import analysis, blocks, cosim  # noqa: E402
 from model import blocks_measure  # noqa: E402
 from model.plant import PlantError  # noqa: E402
 import model_jitter  # noqa: E402
+from model.divider_range import divider_range  # noqa: E402
 import ngspice  # noqa: E402
 from ngspice import SimulationError, corner, workdir  # noqa: E402
 
@@ -175,6 +176,19 @@ def lock_us(entry, params):
     return entry["lock_time_s"] * 1e6
 
 
+def show_divider(divider):
+    print(f"model_div_predicted_low_ghz = {divider['predicted_low_ghz']:.4g}")
+    print(f"model_div_predicted_high_ghz = {divider['predicted_high_ghz']:.4g}")
+    for end in ("low", "high"):
+        if divider[f"bench_{end}_bound"]:
+            print(f"divider range {end} end: divides at the search limit of {divider[f'bench_{end}_ghz']:.3g} GHz, "
+                  "a bound")
+        else:
+            print(f"model_div_bench_{end}_ghz = {divider[f'bench_{end}_ghz']:.4g}")
+    print(f"divider range: {divider['runs']} runs, {divider['cpu_s']:.0f} s of ngspice cpu")
+    print(f"div_range_err_pct = {divider['err_pct']:.4g}")
+
+
 def model_bench(settings, folder, ratios_run=RATIOS, cases=True):
     params = blocks.measure(settings, ratios_run)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
@@ -216,6 +230,16 @@ def model_bench(settings, folder, ratios_run=RATIOS, cases=True):
         print("random jitter, an estimate from the ring's impulse sensitivity and .noise of each block:")
         model_jitter.show_sources(rings, shared, edges)
         model_jitter.show_jitter(results)
+
+    # the range prediction feeds a stretch row only, so its failure leaves that row unmeasured and
+    # the gated rows above standing
+    try:
+        divider = divider_range(settings, folder)
+    except (SimulationError, ValueError) as error:
+        print(f"divider range prediction not measured: {error}")
+        divider = None
+    if divider is not None:
+        show_divider(divider)
 
     print("target swept across one band step:")
     for entry in target_sweep(params, folder, failures):

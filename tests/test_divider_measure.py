@@ -3,7 +3,7 @@ import pytest
 
 from divider_measure import (divides_by_two, duty_cycle, falling_edges, farthest_from,
                              full_swing_edges, phase_after, phase_steps, quadrature_error,
-                             search_edge, skew_sigma_ps, worst, worst_quadrature_error)
+                             range_edge, skew_sigma_ps, worst, worst_quadrature_error)
 from waveform import MeasurementError
 
 
@@ -228,7 +228,67 @@ def test_skew_sigma_at_two_gigahertz():
         skew_sigma_ps([90.0], 2e9)
 
 
-# search
-def test_search_edge_in_both_directions():
-    assert search_edge(lambda f: f <= 5.37, 3.0, 16.0, 0.05) == pytest.approx(5.37, abs=0.05)
-    assert search_edge(lambda f: f >= 1.62, 3.0, 0.5, 0.05) == pytest.approx(1.62, abs=0.05)
+# range search
+class Divider:
+    """a divider that divides from low to high GHz, counting the frequencies tried"""
+
+    def __init__(self, low, high):
+        self.low, self.high = low, high
+        self.tried = []
+
+    def __call__(self, ghz):
+        self.tried.append(ghz)
+        return self.low <= ghz <= self.high
+
+
+def test_range_edge_finds_the_top():
+    divider = Divider(0.137, 23.4)
+    edge, bound = range_edge(divider, 4.0, 50.0, 0.02)
+    assert not bound
+    assert 23.4 / 1.02 <= edge <= 23.4
+    assert 50.0 not in divider.tried
+
+
+def test_range_edge_finds_the_bottom():
+    divider = Divider(0.137, 23.4)
+    edge, bound = range_edge(divider, 4.0, 0.05, 0.02)
+    assert not bound
+    assert 0.137 <= edge <= 0.137 * 1.02
+    assert 0.05 not in divider.tried
+
+
+def test_range_edge_reports_a_limit_that_passes_as_a_bound():
+    divider = Divider(0.01, 23.4)
+    assert range_edge(divider, 4.0, 0.05, 0.02) == (0.05, True)
+    assert divider.tried[-1] == 0.05
+    assert range_edge(Divider(0.137, 80.0), 4.0, 50.0, 0.02) == (50.0, True)
+
+
+def test_range_edge_just_inside_the_limit_is_a_measurement():
+    edge, bound = range_edge(Divider(0.052, 23.4), 4.0, 0.05, 0.02)
+    assert not bound
+    assert 0.052 <= edge <= 0.052 * 1.02
+
+
+def test_range_edge_refuses_bad_searches():
+    with pytest.raises(MeasurementError, match="which fails"):
+        range_edge(Divider(5.0, 23.4), 4.0, 50.0, 0.02)
+    with pytest.raises(MeasurementError, match="positive"):
+        range_edge(Divider(0.1, 23.4), 4.0, 50.0, 0.0)
+    with pytest.raises(MeasurementError, match="positive and finite"):
+        range_edge(Divider(0.1, 23.4), 4.0, 0.0, 0.02)
+    with pytest.raises(MeasurementError, match="positive and finite"):
+        range_edge(Divider(0.1, 23.4), float("nan"), 50.0, 0.02)
+    with pytest.raises(MeasurementError, match="within the resolution"):
+        range_edge(Divider(0.1, 23.4), 4.0, 4.05, 0.02)
+
+
+def test_range_edge_tries_the_limit_once_when_it_comes_near():
+    divider = Divider(0.01, 23.4)
+    assert range_edge(divider, 4.0, 0.05, 0.02) == (0.05, True)
+    assert len(divider.tried) == 5
+    divider = Divider(0.052, 23.4)
+    range_edge(divider, 4.0, 0.05, 0.02)
+    assert divider.tried.count(0.05) == 1
+    with pytest.raises(MeasurementError, match="near"):
+        range_edge(divider, 4.0, 0.05, 0.02, near=1.0)

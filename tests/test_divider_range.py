@@ -1,0 +1,93 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from model import divider_range as prediction  # noqa: E402
+from model.divider_range import RangeError, end_error, predicted_range, range_error  # noqa: E402
+from ngspice import SimulationError  # noqa: E402
+
+
+# prediction
+def test_prediction_from_known_time_constants():
+    low, high = predicted_range(8e-12, 10e-12, 100e-9)
+    # a third of the period for ln 9 times 10 ps, and half a period for ln 2 times 100 ns
+    assert high == pytest.approx(1 / (3 * math.log(9) * 10e-12), rel=1e-12)
+    assert high == pytest.approx(15.17e9, rel=1e-3)
+    assert low == pytest.approx(7.213e6, rel=1e-3)
+
+
+def test_prediction_takes_the_slower_sampling_edge_in_either_order():
+    assert predicted_range(8e-12, 10e-12, 100e-9) == predicted_range(10e-12, 8e-12, 100e-9)
+    assert predicted_range(8e-12, 20e-12, 100e-9)[1] == pytest.approx(
+        predicted_range(8e-12, 10e-12, 100e-9)[1] / 2, rel=1e-12)
+
+
+def test_prediction_scales_with_the_hold_and_the_edge():
+    assert predicted_range(8e-12, 10e-12, 200e-9)[0] == pytest.approx(
+        predicted_range(8e-12, 10e-12, 100e-9)[0] / 2, rel=1e-12)
+    assert predicted_range(8e-12, 10e-12, 100e-9, edge_share=0.0)[1] == pytest.approx(
+        1.5 * predicted_range(8e-12, 10e-12, 100e-9)[1], rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(None, 10e-12, 1e-7), (8e-12, float("nan"), 1e-7),
+                                    (8e-12, 10e-12, 0.0), (-8e-12, 10e-12, 1e-7)])
+def test_prediction_refuses_missing_or_garbled_time_constants(values):
+    with pytest.raises(RangeError):
+        predicted_range(*values)
+
+
+def test_prediction_refuses_an_empty_range_and_a_bad_edge():
+    with pytest.raises(RangeError, match="no range"):
+        predicted_range(8e-12, 10e-12, 10e-12)
+    with pytest.raises(RangeError, match="edge_share"):
+        predicted_range(8e-12, 10e-12, 100e-9, edge_share=0.5)
+
+
+# error against the bench
+def test_error_in_percent_of_the_bench():
+    assert end_error(0.05, 0.1, False, "low") == pytest.approx(50.0)
+    assert end_error(14.0, 10.0, False, "high") == pytest.approx(40.0)
+
+
+def test_error_takes_the_worse_end_in_either_order():
+    assert range_error(0.08, 12.0, 0.1, 10.0) == (pytest.approx(20.0), pytest.approx(20.0),
+                                                  pytest.approx(20.0))
+    worst, low, high = range_error(0.05, 11.0, 0.1, 10.0)
+    assert (worst, low, high) == (pytest.approx(50.0), pytest.approx(50.0), pytest.approx(10.0))
+    worst, low, high = range_error(0.09, 15.0, 0.1, 10.0)
+    assert (worst, low, high) == (pytest.approx(50.0), pytest.approx(10.0), pytest.approx(50.0))
+
+
+def test_error_at_a_bound():
+    # the divider still divides at a 0.05 GHz floor, so a lower prediction cannot be judged
+    assert end_error(0.001, 0.05, True, "low") is None
+    assert end_error(0.1, 0.05, True, "low") == pytest.approx(100.0)
+    assert end_error(60.0, 50.0, True, "high") is None
+    assert end_error(40.0, 50.0, True, "high") == pytest.approx(20.0)
+    assert range_error(0.001, 11.0, 0.05, 10.0, low_bound=True) == (pytest.approx(10.0), None,
+                                                                     pytest.approx(10.0))
+
+
+def test_error_refuses_missing_values_and_two_open_ends():
+    with pytest.raises(RangeError):
+        end_error(None, 0.1, False, "low")
+    with pytest.raises(RangeError):
+        end_error(0.1, float("nan"), False, "low")
+    with pytest.raises(RangeError):
+        end_error(0.1, 0.1, False, "middle")
+    with pytest.raises(RangeError, match="both ends"):
+        range_error(0.001, 60.0, 0.05, 50.0, low_bound=True, high_bound=True)
+
+
+# model bench entry
+def test_divider_range_fails_outside_signoff(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    settings = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0, "vbg": 0.45}
+    with pytest.raises(SimulationError, match="not set"):
+        prediction.divider_range(settings, tmp_path)

@@ -45,11 +45,91 @@ load and the wire). C is taken at 1 GHz and R at low frequency.
 | sampling, Q rising, C_Q (r_on7 ‖ r_on2) | 2 | 8.4 ps | 9.9 ps | 10.2 ps | 6.7 ps | 6.7 ps |
 | sampling, QB falling, C_QB (r_on6 ‖ (r_on3 + r_on5)) | 1 | 10.8 ps | 12.6 ps | 12.8 ps | 8.7 ps | 8.6 ps |
 | holding, C_Q R_LQ | 3, 4 | 193 ns | 4.9 ns | 8.1 us | 4.3 ns | 7.0 us |
+| holding in the loop, C_Q VRING / I_leak | | 62.1 ns | 10.7 ns | 1.32 us | 3.90 ns | 330 ns |
 
-The node capacitance is about 4.8 fF at tt. The holding time constant is longest when cold, where
-leakage is smallest, and shortest at ff_hot, where it is still 17 times the 250 ps hold at 2.0 GHz
-input. The divider therefore divides down to the bench's search floor at every corner, and its upper
-limit comes from the sampling time constants.
+The node capacitance is about 4.8 fF at tt. The holding time constant of equations 3 and 4 takes the
+inputs on the side of the held state, as the paper does. In the loop a latch holds while the other
+latch samples its output, so its inputs have already turned against the held state. The input
+device on the high output (M4) is then on, and the one on the low output (M3) has its gate at the
+low level of a sampling latch, 0.135 V at tt, which the clocked PMOS load holds above ground. The
+high output leaks through M4 and M3 into the low output (57 nA at tt, 286 nA at ss_hot, 2.4 nA at
+ss_cold, 1.04 uA at ff_hot and 13 nA at ff_cold). The bench measures this state separately as
+tau_hold_loop, with the other latch's levels taken from a sampling latch at the same corner and R
+as the held level over the leakage current. Its entries are from the runs under Range.
+
+## Range
+
+The range is limited at the top by sampling and at the bottom by holding. At the top, the slower
+output edge no longer completes while the clock is low. At the bottom, the held output droops
+until a level-restoring buffer switches. At tt and 50 MHz, I and Q still divide with the held
+difference down to 0.1 V, but CKI and CKQ switch at every input cycle. The droop is not a plain RC
+decay, because it feeds itself through the other latch. As I falls, the Q latch, which samples I,
+raises its low output, and that output is the gate of M3 in the I latch, so the leakage grows. At
+tt the held I falls by about 12 mV in the first nanosecond and flips after 7.4 ns. One latch alone,
+held with its inputs fixed at the loop's levels, keeps its state at every corner, with the high
+output settling at 0.42 to 0.44 V (a DC operating point of each corner, run outside the bench). The
+bottom of the range therefore depends on both latches. At ss_hot and ff_hot the divider still
+divides at 50 MHz although the held output leaks 5 to 18 times faster than at tt, and the reason
+for that difference was not analysed.
+
+The prediction uses the time constants alone. A latch samples during the flat low part of its
+clock, T (1/2 - e), where e = 1/6 is the share of the period taken by each clock edge at the top of
+the range. The slower output edge takes ln 9 time constants from 10 to 90%. A latch holds for half
+a period, and its output must not decay to half its level, which takes ln 2 holding time constants
+in the loop's state. So
+
+```
+f_max = (1/2 - e) / (ln 9 max(tau_sample_rise, tau_sample_fall))
+f_min = 1 / (2 ln 2 tau_hold_loop)
+```
+
+The error of an end is |predicted - bench| / bench in percent, and the range error is the larger of
+the two ends. Where the bench value is a bound (the divider still divides at the search limit), a
+prediction beyond the bound cannot be judged and that end is left out. A prediction inside the
+bound is at least that far off and counts. The model (model/divider_range.py) and the divider
+bench use the same formula.
+
+| Corner | f_min bench | f_min predicted | f_max bench | f_max predicted | f_min error | f_max error | range error | search runs, CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.0692 GHz | 0.0116 GHz | 11.84 GHz | 14.11 GHz | 83.2% | 19.2% | 83.2% | 17, 318 s |
+| ss_hot | divides at 0.05 GHz | 0.0675 GHz | 10.31 GHz | 12.05 GHz | 34.9% at least | 16.8% | 34.9% | 12, 185 s |
+| ss_cold | divides at 0.05 GHz | 0.00055 GHz | 11.16 GHz | 11.81 GHz | not known | 5.8% | 5.8% | 12, 150 s |
+| ff_hot | divides at 0.05 GHz | 0.185 GHz | 12.32 GHz | 17.52 GHz | 270% at least | 42.2% | 270% | 12, 204 s |
+| ff_cold | divides at 0.05 GHz | 0.0022 GHz | 13.07 GHz | 17.54 GHz | not known | 34.2% | 34.2% | 12, 247 s |
+
+These come from `signoff sim signoff/aucqua.toml divider --corner NAME` on the schematic, one run
+for each corner. The top of the range is predicted within 20% at tt, ss_hot and ss_cold, and 34 to
+42% high at the ff corners, which was not analysed further. The bottom is not predicted by
+the time constants. At tt the prediction is a factor of 6 low, because the droop speeds itself up
+through the other latch and the held output fails after about a sixth of the time that a fixed
+leakage would take. With the paper's own holding constant (193 ns) it would be 3.7 MHz, a factor
+of 18 low. At the hot corners the prediction says that the divider fails where it still divides,
+because tau_hold_loop counts the pull-down at the full level alone, while a held latch settles
+where the other currents into the node balance it. At ss_cold the leakage is 24 times smaller than at tt, and a run long enough to reach the predicted
+bottom (0.55 MHz) would take about an hour of CPU, so the bottom stays a bound there, as it does at
+ff_cold (predicted 2.2 MHz). At ff_cold every run below 0.5 GHz stopped once with a 10 ps step and
+was run again with 5 ps.
+
+The model bench runs a cheap version of the same search at its own corner
+(`divider_range(settings, folder)` in model/divider_range.py), to stay within 60 s of ngspice CPU.
+It uses the divider bench's search code with divn replaced by the copy of its clock load on I,
+searches down to 0.25 GHz rather than 0.05 GHz, tries that floor as soon as the search is within a
+factor of 4 of it, and stops at 5% rather than 2%. Its low end is therefore a bound at every corner,
+and its figure (div_range_err_pct) judges the top of the range and any predicted bottom above
+0.25 GHz. The function was run at each corner outside signoff, with a corner header of the same
+form and the same cell netlists:
+
+| Corner | f_max, cheap search | f_max predicted | div_range_err_pct | runs | ngspice CPU |
+|---|---|---|---|---|---|
+| tt | 11.61 GHz | 14.11 GHz | 21.5 | 9 | 42 s |
+| ss_hot | 10.31 GHz | 12.05 GHz | 16.8 | 9 | 32 s |
+| ss_cold | 11.16 GHz | 11.81 GHz | 5.8 | 9 | 38 s |
+| ff_hot | 12.08 GHz | 17.52 GHz | 45.0 | 9 | 39 s |
+| ff_cold | 13.07 GHz | 17.54 GHz | 34.2 | 9 | 51 s |
+
+The ff_cold search ran its 0.25 GHz run twice, the second time with a 5 ps step
+(doc/failures/divider-range-step.md). The CPU times were taken with the machine shared by other
+runs.
 
 ## Level-restoring buffer
 
@@ -97,22 +177,38 @@ benches/divider.py runs at one corner through signoff and prints:
 
 | Figure | Meaning |
 |---|---|
-| f_min_ghz, f_max_ghz | lowest and highest input frequency that divides, searched between 2.0 and 12.0 GHz to 0.125 GHz |
+| f_min_ghz, f_max_ghz | lowest and highest input frequency that divides, searched from 4.0 GHz down to 0.05 GHz and up to 50 GHz, to within 2%; where the divider still divides at the floor, f_min_ghz is the floor, an upper bound, with a line saying so, and f_max_ghz is not printed where it divides at the ceiling |
+| range search | runs, resolution and CPU seconds of the range search, for information |
 | quad_err_deg | largest departure from 90 degrees of the four phase steps between the buffered outputs, one line for each of the seeds 1 to 20 |
 | quad_err_worst_deg, iq_skew_sigma_ps | worst of the 20 seeds and the spread of the CKI to CKQ skew, for information |
 | duty_cki_pct, duty_ckq_pct, duty_ckib_pct, duty_ckqb_pct | duty cycle of each buffered output at the seed farthest from 50%, for information |
-| tau_sample_rise_ps, tau_sample_fall_ps, tau_hold_ns | the time constants above, for information |
+| tau_sample_rise_ps, tau_sample_fall_ps, tau_hold_ns, tau_hold_loop_ns | the time constants above, for information |
+| hold_leak_na, hold_input_low_v | leakage of the held output in the loop's state, and the low level of a sampling latch that it assumes, for information |
+| predicted_f_min_ghz, predicted_f_max_ghz | the range predicted from the time constants, for information |
+| f_min_err_pct, f_max_err_pct, range_err_pct | the error of each end and the larger of the two, as defined under Range, for information |
 | lvlup_rise_ps, lvlup_fall_ps, lvlup_vdd_ua | the buffer delays and current above, for information |
 | div2_ring_rail_ua, outputs_vdd_ua | div2 current from VRING (divn has its own copy of the rail) and output stage current from VDD, at 4.0 GHz input from the pulse clock |
 | quad_ring_band, quad_ring_vctrl_v, quad_output_ghz | the ring setting found for the quadrature run and its output frequency |
 | cpu time | CPU seconds of the bench and its simulations, the last line |
 
-For the range, div2 is driven by a differential pulse clock through 200 ohm with edges of one sixth
-of the period, and loaded by divn on I and by the output stage with 20 fF on each quadrature output.
-A frequency divides when I, Q, CKI and CKQ each have one full-swing rising edge for every two clock
-edges over eight clock cycles, after two cycles to settle, and CKQ follows CKI by 45 to 135 degrees.
-The search starts at 4.0 GHz and bisects towards 12.0 and 2.0 GHz. A figure equal to a search bound
-means that the divider still divides there.
+For the range, div2 is driven by a differential pulse clock through 200 ohm, with edges of one sixth
+of the period and at most 42 ps, the ring's own edge at 4.0 GHz. It is loaded by divn on I and by the
+output stage with 20 fF on each quadrature output. A frequency divides when I, Q, CKI and CKQ each
+have one full-swing rising edge for every two clock edges over a window of eight clock cycles, after
+two cycles to settle, and CKQ follows CKI by 45 to 135 degrees. The run goes on for one cycle after
+the window, so that an edge late in the window is complete (doc/failures/divider-range-window.md).
+The time step is at most 1/250 of the period and at most 10 ps, because ngspice stops where a held
+latch flips after a longer step (doc/failures/divider-range-step.md). A run that still stops in
+that way is run again with the step halved, down to 1 ps, as every run below 0.5 GHz at ff_cold
+was. A run costs about 5 s of CPU above 0.5 GHz and about 40 s at 50 MHz.
+
+The search starts at 4.0 GHz and bisects in log frequency towards 50 GHz and towards 0.05 GHz, until
+the last frequency that divides and the first that fails differ by at most 2%. The figure is the
+last frequency that divides. A search limit is simulated once the search has come within a factor
+of 2 of it without a failure. If the divider divides there, the limit is a bound and not a
+measurement. At the floor the lowest frequency lies below the bound, and the divider_low row is a
+maximum, so the bench prints the floor as f_min_ghz after a line that calls it an upper bound. At
+the ceiling the bench prints only that line, and the divider_high row has no value at that corner.
 
 For quadrature, the transistor ring drives div2. The bench finds the band nearest 4.0 GHz at a VCTRL
 of 0.325 V by a binary search (with lumped capacitors standing in for the phase loads, which reads
@@ -144,47 +240,49 @@ schematic, one run for each corner, with the ring netlist of the same tree. The 
 the specification's 3 degrees at the worst seed, and the range limits are at most 3.0 GHz for f_min
 and at least 4.0 GHz for f_max.
 
-The four-phase measurement was run at tt and ss_cold.
-
 | Corner | worst quadrature error (deg) | worst seed and step | duty cycle CKI, CKQ, CKIB, CKQB (%) | output (GHz) | bench CPU (s) |
 |---|---|---|---|---|---|
-| tt | 1.913 | seed 9, CKQ to CKIB | 53.5, 53.4, 53.5, 53.5 | 1.996 | 293 |
-| ss_cold | 2.187 | seed 9, CKQ to CKIB | 53.9, 53.8, 53.9, 54.0 | 1.984 | 346 |
+| tt | 1.913 | seed 9, CKQ to CKIB | 53.5, 53.4, 53.5, 53.5 | 1.996 | 534 |
+| ss_hot | 1.963 | seed 9, CKQ to CKIB | 54.9, 54.8, 54.9, 54.9 | 1.997 | 402 |
+| ss_cold | 2.187 | seed 9, CKQ to CKIB | 53.9, 53.8, 53.9, 54.0 | 1.984 | 323 |
+| ff_hot | 1.655 | seed 9, CKQ to CKIB | 53.6, 53.5, 53.6, 53.7 | 1.998 | 423 |
+| ff_cold | 1.826 | seed 9, CKQ to CKIB | 52.7, 52.7, 52.7, 52.8 | 1.994 | 426 |
 
-Both corners meet the limit. The CKQ to CKIB step has the widest spread over the seeds (1.08 ps
-sigma at tt and 1.24 ps at ss_cold, against 0.57 to 0.93 ps for the other three steps) and sets the
-worst seed at both corners. The mean of every step over the 20 seeds lies within 0.2 degrees of 90,
-so the error comes from mismatch and not from unequal loads. The duty cycle is 52.6 to 53.5% at tt
+Every corner meets the limit. The CKQ to CKIB step of seed 9 sets the worst at every corner. At tt
+and ss_cold that step has the widest spread over the seeds (1.08 ps sigma at tt and 1.24 ps at
+ss_cold, against 0.57 to 0.93 ps for the other three steps), and the other corners were not
+analysed for it. At tt and ss_cold the mean of every step over the 20 seeds lies within 0.2
+degrees of 90, so the error comes from mismatch and not from unequal loads. The duty cycle is 52.6 to 53.5% at tt
 and 53.0 to 54.0% at ss_cold over all outputs and seeds, and comes from the slower falling edge of
 lvlup.
 
-The remaining figures are for all five corners. The tt and ss_cold rows are from the runs above.
-The ss_hot, ff_hot and ff_cold rows are from earlier runs of the bench, which measured CKI to CKQ
-alone over 0.5 to 1.5 ns and have not been repeated with the four-phase measurement. At tt and
-ss_cold the four-phase worst is about 1.75 times the CKI to CKQ worst. The four-phase bench did run
-at all five corners in the `signoff run` of `.ci/run` on commit 3385243, where the worst
-quad_err_deg over the corners and seeds was 2.187 degrees, at ss_cold, and the duty cycles of the
-four outputs lay within 52.7 to 54.9% (54.9% at ss_hot). Its other figures were not kept from that
-run.
+The table below keeps the figures of earlier runs of the bench, which measured CKI to CKQ alone
+over 0.5 to 1.5 ns. At tt and ss_cold the four-phase worst is about 1.75 times the CKI to CKQ
+worst. The skew sigma of the runs above (iq_skew_sigma_ps) is within 0.02 ps of this table at every
+corner.
 
-| Corner | f_min (GHz) | f_max (GHz) | worst CKI to CKQ error (deg) | CKI to CKQ skew sigma (ps) | div2 from VRING (uA) | outputs from VDD (uA) | ring band, VCTRL (V) | output (GHz) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 2.0 | 11.75 | 1.10 | 0.81 | 172 | 279 | 26, 0.328 | 1.996 |
-| ss_hot | 2.0 | 10.375 | 1.06 | 0.80 | 137 | 268 | 30, 0.352 | 1.997 |
-| ss_cold | 2.0 | 7.875 | 1.25 | 0.93 | 143 | 241 | 30, 0.304 | 1.984 |
-| ff_hot | 2.0 | 12.0 | 0.91 | 0.70 | 217 | 385 | 18, 0.310 | 1.998 |
-| ff_cold | 2.0 | 12.0 | 1.10 | 0.83 | 219 | 313 | 18, 0.319 | 1.994 |
+| Corner | worst CKI to CKQ error (deg) | CKI to CKQ skew sigma (ps) | div2 from VRING (uA) | outputs from VDD (uA) | ring band, VCTRL (V) | output (GHz) |
+|---|---|---|---|---|---|---|
+| tt | 1.10 | 0.81 | 172 | 279 | 26, 0.328 | 1.996 |
+| ss_hot | 1.06 | 0.80 | 137 | 268 | 30, 0.352 | 1.997 |
+| ss_cold | 1.25 | 0.93 | 143 | 241 | 30, 0.304 | 1.984 |
+| ff_hot | 0.91 | 0.70 | 217 | 385 | 18, 0.310 | 1.998 |
+| ff_cold | 1.10 | 0.83 | 219 | 313 | 18, 0.319 | 1.994 |
 
-An f_min of 2.0 GHz and an f_max of 12.0 GHz are the search bounds, so the divider divides there and
-its true range is wider. The output frequency is the mean over the seeds. The ring is tuned to
+The range is given under Range. The earlier runs searched it only between 2.0 and 12.0 GHz, and
+their f_max of 7.875 GHz at ss_cold was cut short by the counting fault in
+doc/failures/divider-range-window.md. The output frequency is the mean over the seeds. The ring is tuned to
 4.0 GHz without mismatch, and the offsets move it by up to 0.8%. Without mismatch the CKI to CKQ
 phase at ss_hot is 90.07 degrees, so unequal loads add under 0.1 degree to that step.
 
 The earlier CKI to CKQ measurement was also run outside signoff at two crossings of the corner
 ranges. With ff devices at 125 C and VDD = 0.665 V (R 0.8, C 0.9), the worst error was 0.89 degrees
-with a skew sigma of 0.69 ps and a range of 2.0 to 12.0 GHz. With ss devices at -40 C, VDD = 0.735 V
-and fast passives (R 0.8, C 0.9), the worst error was 1.41 degrees with a skew sigma of 0.89 ps and
-a range of 2.0 to 7.875 GHz.
+with a skew sigma of 0.69 ps. With ss devices at -40 C, VDD = 0.735 V and fast passives (R 0.8,
+C 0.9), the worst error was 1.41 degrees with a skew sigma of 0.89 ps. Their range figures came from
+the earlier search and are not repeated here.
 
-The bench takes 5 to 6 minutes of CPU at one corner. Most of it is the 20 seeds, each 2.0 ns of the
-ring, div2, divn and the output stage at a 1 ps step.
+The bench takes 5 to 9 minutes of CPU at one corner (323 s at ss_cold, 402 s at ss_hot, 423 s at
+ff_hot, 426 s at ff_cold and 534 s at tt), on a machine shared with other runs. The range search
+takes 150 to 318 s of it, most of that in the runs below
+0.2 GHz, and the 20 seeds, each 2.0 ns of the ring, div2, divn and the output stage at a 1 ps step,
+take most of the rest.
