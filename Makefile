@@ -4,7 +4,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells test loop regulator clean target-sweep
+.PHONY: all cells test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot
 .DELETE_ON_ERROR:
 
 all: cells
@@ -61,3 +61,21 @@ target-sweep: cells
 	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --out build/target_sweep/a182_w16
 	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --window 64 --out build/target_sweep/a182_w64
 	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --trim-a 210 --out build/target_sweep/a210_w16
+
+# closed transistor loop at tt, with and without a 5 mV sine on VDD at the model's worst frequency, outside CI
+supply-check: cells
+	signoff sim benches/studies.toml supply_check --corner tt --out build/studies/supply_check_tt
+
+# every bench at every corner with the wire load doubled, outside CI, and the table against a run at 0.15f
+WIRE_RUN = build/studies/wire_doubled
+NOMINAL_RUN ?= build/signoff/aucqua
+wireload: cells
+	-signoff sim signoff/aucqua.toml ring divider divn pump model loop -D wireload=spice/wire_doubled.spice --out $(WIRE_RUN)
+	$(PYTHON) benches/wireload_table.py $(NOMINAL_RUN)/spec/values.csv --doubled $(WIRE_RUN)/spec/values.csv
+
+# plots from the runs of `make test`
+noise-plot:
+	$(PYTHON) doc/plot_noise.py $(NOMINAL_RUN)/spec/model/tt/noise.json doc/plots/phase_noise_tt.png
+rejection-plot:
+	$(PYTHON) doc/plot_rejection.py $(wildcard $(NOMINAL_RUN)/spec/model/*/supply_paths.json) \
+	  --run "model bench of $(NOMINAL_RUN), every corner, schematic"

@@ -230,6 +230,8 @@ def model_bench(settings, folder, ratios_run=RATIOS, cases=True):
         print("random jitter, an estimate from the ring's impulse sensitivity and .noise of each block:")
         model_jitter.show_sources(rings, shared, edges)
         model_jitter.show_jitter(results)
+        print("supply-induced jitter, 5 mV peak on VDD from 1 to 100 MHz, model:")
+        model_jitter.show_supply(*model_jitter.supply_jitter(settings, params, locked, folder))
 
     # the range prediction feeds a stretch row only, so its failure leaves that row unmeasured and
     # the gated rows above standing

@@ -117,3 +117,33 @@ def noise_measurements():
                                                 "icp": entry["icp"]}, folder)
 
     return {"sources": shared, "edges": edge_noise, "ring": ring_noise}
+
+
+def supply_jitter(settings, params, entries, folder):
+    """peak-to-peak jitter for the VDD sine at each ratio's lock point, paths measured once at the corner"""
+    from model import supply
+
+    paths = supply.supply_paths(settings, params, folder / "supply")
+    (folder / "supply_paths.json").write_text(json.dumps(paths, indent=1) + "\n")
+    results = {}
+    for ratio, entry in entries.items():
+        lock = {"band": entry["band"], "vctrl": entry["vctrl"], "icp": entry["icp"],
+                "f_ring_hz": 2 * ratio * params["f_ref_hz"]}
+        transfer, _ = analysis.lock_point_loop(params, entry["band"], entry["vctrl"], entry["icp"], ratio - 6)
+        results[ratio] = supply.supply_jitter(params, paths, lock, transfer)
+        (folder / f"supply_jitter_n{ratio}.json").write_text(json.dumps(results[ratio], indent=1) + "\n")
+    return paths, results
+
+
+def show_supply(paths, results):
+    cpu = paths["cpu_s"]
+    if isinstance(cpu, dict):
+        print("supply paths cpu: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items()))
+    rejection = paths["rejection"]
+    for at in (1e6, 10e6, 30e6, 100e6):
+        db = float(np.interp(np.log(at), np.log(rejection["freq_hz"]), rejection["db"]))
+        print(f"model_ldo_rejection_{at / 1e6:g}mhz_db = {db:.4g}")
+    for ratio, result in results.items():
+        print(f"sij_pp_ps_n{ratio} = {result['sij_pp_ps']:.4g}")
+        print(f"sij_worst_mhz_n{ratio} = {result['worst_hz'] / 1e6:.4g}")
+    print(f"sij_pp_ps = {max(result['sij_pp_ps'] for result in results.values()):.4g}")

@@ -243,12 +243,20 @@ measured curve at the locked VCTRL and the pump current at the trimmed code.
 | filter | R, C1 and C2 of lpf read from the netlist with the corner's scales |
 | dividers | ring, div2, divn and outputs at N = 7; ring edge to CNT and to DIV |
 | regulator | bias and ldo with the ring's mean current as a resistor; LDO_EN to VRING at 10% and 1% |
+| ring noise | ring at each lock point, 24 charge kicks in one transient and `.noise` at 16 frozen bias points (doc/noise.md) |
+| pump, rail and reference noise | `.noise` of each pump branch on at the lock code and VCTRL, and of the regulator with VBG at VRING (doc/noise.md) |
+| edge noise | div2, divn, buffers and detector held at each crossing, `.noise` over the crossing slope (doc/noise.md) |
+| supply paths | AC rejection of the ldo with the ring's incremental load, buffer and detector delay and pump mismatch against VDD (doc/supply.md) |
+| divider range | latch time constants and a range search on div2 with the divn clock load (doc/divider.md) |
 
 | Figure | Meaning |
 |---|---|
 | lock_us | cold start to lock, the later of LOCK rising and the phase error staying within 20 ps, worst of N = 6, 7, 8 (the run's length, 8 us, where a ratio never locks) |
 | bw_mhz, pm_deg | sampled-loop unity-gain frequency and phase margin after trim, one line for each ratio |
 | trim_code_nN, search_band_nN, vctrl_lock_nN_v | the logic's code and band, and the locked VCTRL, at each ratio |
+| rj_ps | random jitter from 10 kHz to 100 MHz, worst of N = 6, 7, 8, an estimate (rj_ps_nN for each ratio) |
+| sij_pp_ps | peak-to-peak jitter for a 5 mV peak sine on VDD at its worst frequency from 1 to 100 MHz, worst ratio |
+| div_range_err_pct | the divide-by-two's range from its time constants against the search, worse end |
 | case_failures | cases that fail: no lock, a locked VCTRL outside 0.20 to 0.45 V, a code outside 10 to 50, and in the sweeps a bandwidth outside 12 to 25 MHz (13 to 20 MHz in the window sweep) or a margin under 45 degrees |
 
 Two sweeps follow the three cold starts. The target is moved across one band step at N = 7, in
@@ -315,13 +323,40 @@ static offset of -0.9 to -7.1 ps (pump mismatch and leakage) along a slower tail
 
 ## Random jitter
 
-The random jitter estimate must include the regulator. The ring moves by 0.31 to 0.43 % of its
-frequency for 1 % of VRING (ring bench), so noise on VRING enters the ring as frequency noise with a
-gain of 2.0 to 2.7 GHz/V at 3.5 GHz. The regulator's own output noise is 23 nV/rtHz at 10 MHz at tt,
-and VBG noise reaches VRING with a gain of 1.23, so 100 nV/rtHz on VBG gives 125 nV/rtHz at VRING
-(regulator study, `.noise` with the ring as a resistive load, schematic). This density is passed
-through the rail sensitivity and through 1 − H of the loop, and added to the ring, pump, filter,
-reference, detector, divider and buffer terms.
+After the cold starts the model bench estimates the random jitter at each ratio's lock point
+(doc/noise.md). The ring's phase noise comes from its impulse sensitivity, measured with small
+charge kicks in one transient, and `.noise` at bias points frozen from the same transient
+(model/ring_noise.py, at each lock point). The pump, the regulator with VBG and the reference are
+measured once a corner at the lock point of N = 7 (model/noise_sources.py), and the edges of the
+dividers, the buffers and the detector as noise voltage over crossing slope
+(model/edge_noise.py). Every source passes through its own transfer of the sampled loop at the
+lock point and is integrated from 10 kHz to 100 MHz (model/noise.py). The bench prints rj_ps_nN for
+each ratio, rj_ps for the worst of them, and each source's share at the worst ratio
+(rj_share_NAME_pct), and writes noise.json for doc/plot_noise.py. The figure is an estimate.
+
+## Supply-induced jitter
+
+model/supply.py measures once a corner the regulator's rejection from VDD to VRING with the ring's
+small-signal load, the buffers' and detector's delay change and the pump's mismatch change per
+volt of VDD. `supply_jitter` adds them with the ring's rail sensitivity and the sampled loop's
+closed-loop transfer H(f) at each lock point, as phasors, for a 5 mV peak sine swept from 1 to
+100 MHz, and the bench prints sij_pp_ps_nN, the worst frequency, and sij_pp_ps, the worst ratio
+(doc/supply.md). The rejection at 1, 10, 30 and 100 MHz is printed for information
+(model_ldo_rejection_NMHZ_db).
+
+## Divide-by-two range
+
+The divide-by-two's range is predicted from the latch time constants of the divider bench
+(*A novel wideband low phase noise 2:1 frequency divider*, Section 3). The slower sampling edge,
+ln 9 time constants, must fit the flat low part of the clock, a third of the period at the top of
+the range, and the held output must not decay to half its level, ln 2 holding time constants,
+within half a period. The holding constant is taken in the loop's state (tau_hold_loop,
+doc/divider.md). The model bench measures the time constants at its corner and runs a cheap
+version of the divider bench's range search (divn replaced by its clock load, the low end searched
+down to 0.25 GHz, 5% resolution), and prints div_range_err_pct, the larger error of the two ends in
+% of the bench value. An end where the bench value is a bound and the prediction lies beyond it is
+left out, and one where the prediction lies inside the bound counts. The row is a stretch row, so a
+failure of this search leaves its figure unprinted and the bench's other figures standing.
 
 ## Tests
 

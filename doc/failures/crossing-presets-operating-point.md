@@ -1,0 +1,38 @@
+# Model bench: no operating point for the preset deck at two cold crossings
+
+## Symptom
+With the pump sweep mended (doc/failures/crossing-pump-sweep.md), the model bench stopped in its
+preset deck (model_presets) at two crossings, both at -40 C:
+
+- ss_cold devices with VDD = 0.735 V (`--corner ss_cold --at vdd=0.735`),
+- ff_cold devices with R and C at their high ends
+  (`--corner ff_cold --at rscale=1.2 --at cscale=1.1`).
+
+The transient's operating point failed after gmin and source stepping, with ngspice naming node
+VBG, and no time step was taken.
+
+## Cause
+The deck holds one bias block, a pump with CP_EN low, the filter with PRE_EN high, the ring's three
+stages as load, and a `.nodeset` of VCTRL, the C1 node and VPRE at VPRE_LO, which was added because
+the operating point failed at ss_cold without it. The operating point alone was rerun with the
+bias, filter and ring nodes printed (VBG, VBP, VBN, VPU, T, VGN, VGP, KX, SU, IBL, VPRE, VCTRL).
+
+| Variant | ff_cold, R and C high | ss_cold, 0.735 V |
+|---|---|---|
+| deck as written | fails | fails |
+| without the ring load | converges | not run |
+| without the pump | converges | not run |
+| without the `.nodeset` | converges | fails |
+| with `.options itl1=500` | converges | converges |
+
+Every variant that converges gives the same point at ff_cold, with T at 0.4496 V against VBG, VPRE
+and VCTRL at 0.2030 V and IBL at 4.85 uA. The circuit is in its expected state, and the solver
+needs more than the default 100 Newton iterations to reach it from the node set before its
+fallbacks take over.
+
+## Fix
+The preset deck in model/blocks.py (`presets`) is given `.options itl1=500`, and the `.nodeset`
+stays for ss_cold. With this and the changes for the pump sweep, the ring staircase
+(doc/failures/crossing-ring-staircase-step.md) and the regulator start
+(doc/failures/crossing-regulator-start-step.md), the model bench ran to its end at both crossings
+(doc/crossings.md).
