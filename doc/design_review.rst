@@ -81,8 +81,11 @@ the schematic) unless a row names another run.
      - misses row 6
      - Rail sensitivity of 0.5 %/% by balancing edges; 24 dB of rejection from 1 to 30 MHz with the
        ring as load.
-     - ring bench (rail sensitivity), regulator study at ss_hot and ss_cold
-     - ring part met: rail sensitivity 0.31 to 0.43 %/% (ring bench); regulator part in doc/regulator.md
+     - ring bench (rail sensitivity); model bench, every corner (rejection with the ring's
+       incremental load, model_ldo_rejection_NMHZ_db, and sij_pp_ps); `make supply-check` at tt
+     - met: the model's supply-induced jitter is at most SIJ_WORST (model bench); the transistor check at tt
+       agrees within 16% at 100 MHz but gives 0.58 ps against the model's 0.17 ps at 12.5 MHz, from a path
+       that the model misses (doc/failures/supply-model-loop-band.md)
    * - R9
      - The power budget left out the regulator's dropout.
      - harmless
@@ -123,8 +126,10 @@ the schematic) unless a row names another run.
      - misses row 4
      - A .noise run of the regulator at VRING with the ring's load and a stated VBG noise density,
        passed through the rail sensitivity and 1 - H into the jitter estimate.
-     - regulator study (noise), model (not built yet)
-     - regulator part measured: 23 nV/rtHz of its own at 10 MHz at tt and 125 nV/rtHz with 100 nV/rtHz assumed on VBG (regulator study); the jitter term waits for the noise model and is listed in signoff/pending (regulator-noise-jitter)
+     - model bench, every corner (rj_share_regulator_VBG_pct)
+     - met: with 100 nV/rtHz assumed on VBG the unfiltered VBG term alone gave about 3.2 to 3.4 ps, so
+       the ldo gained an RC filter on VBG (4.7 Mohm, 100 fF, corner 0.34 MHz,
+       doc/failures/ldo-vbg-filter.md); the regulator and VBG term is now RJ_REG (model bench)
    * - R11
      - At ff_cold the ring's first DIV edge came before the first REF edge, so the idle detector held
        DN high for 3.9 of every 4 ns and the pump drained VCTRL from 335 to 52 mV when enabled.

@@ -31,6 +31,8 @@ GRID = (0.0, 0.05, 0.10) + INNER + (0.55, 0.60, 0.65, 0.70)
 COARSE = (VPRE_LO, VPRE_MID, VPRE_HI)
 RAIL_STEP = 0.01
 STEP_RING = "2p"
+# a staircase whose step collapses at a band edge is run again at this step
+STEP_RING_RETRY = "1p"
 # a dense point may lie below the slowest coarse point of its band, so its dwell allows 15% less
 SLOW_MARGIN = 0.85
 # below the grid's inner span the ring slows far more than between the presets
@@ -48,9 +50,13 @@ PFD_FIRST = 1e-9
 PFD_CYCLES = 4
 
 # presets
-PRESET_STEP = 5e-9
+# the preset deck powers up from zero, and the filter charges to VPRE_LO through its presets in
+# about six time constants at ss_cold (23 ns) before PRE_SEL first steps
+PRESET_STEP = 150e-9
+PRESET_SLOW_RAMP = 5e-9
 PRESET_HOLD = 80e-9
 PRESET_WINDOW = 2e-9
+PRESET_READY = 20e-9
 PRESET_STILL = 2e-3
 PRESET_STEP_MAX = "50p"
 
@@ -127,7 +133,7 @@ def ring_stage_load(name, band, settings):
 
 
 # ring
-def ring_staircase(settings, points, dwells, name):
+def ring_staircase(settings, points, dwells, name, step=STEP_RING):
     """one transient through every (band, vctrl, vring) point with the divide-by-two as load"""
     starts = ring.START + np.concatenate([[0.0], np.cumsum(dwells[:-1])])
     stop = starts[-1] + dwells[-1]
@@ -144,14 +150,22 @@ def ring_staircase(settings, points, dwells, name):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP_RING} {stop + 5 * ring.EDGE:.6e} 0 {STEP_RING} uic",
+        f"tran {step} {stop + 5 * ring.EDGE:.6e} 0 {step} uic",
         f"wrdata {name}.txt v(ckp) v(ckn) i(vr) i(vrd)",
         "echo DONE",
         ".endc",
         ".end",
         "",
     ])
-    ngspice.run(text, name)
+    try:
+        ngspice.run(text, name)
+    except ngspice.SimulationError as error:
+        # at ff_cold with high R the 2 ps step collapsed at a band edge while the ring ran on
+        log = (ngspice.workdir() / f"{name}.log").read_text().lower()
+        if step == STEP_RING_RETRY or "timestep too small" not in log:
+            raise
+        print(f"{name}: {error}, time step too small, run again at a {STEP_RING_RETRY}s step")
+        return ring_staircase(settings, points, dwells, name, STEP_RING_RETRY)
     table = ngspice.read_table(ngspice.workdir() / f"{name}.txt")
     windows = (starts + ring.SETTLE, starts + dwells)
     frequency = ring_measure.window_frequencies(table["time"], table["v(ckp)"], table["v(ckn)"], *windows)
@@ -245,7 +259,7 @@ def pump_currents(settings):
                  f"wrdata model_pump_low.txt {probes} {vpre}",
                  f"dc VSW {PUMP_START:g} {vdd - 1e-4:g} {PUMP_STEP:g}",
                  f"wrdata model_pump_high.txt {probes} {vpre}"],
-                [".options rshunt=1e12"])
+                [".options rshunt=1e12", ".options itl2=200"])
     ngspice.run(text, "model_pump")
     low_leg = ngspice.read_table(ngspice.workdir() / "model_pump_low.txt")
     high_leg = ngspice.read_table(ngspice.workdir() / "model_pump_high.txt")
@@ -328,20 +342,31 @@ def presets(settings, vpre, band):
     # PRE_SEL steps from 0 to 2 and back, so only bit 1 moves
     select = (f"PWL(0 0 {first:.4e} 0 {first + CONTROL_EDGE:.4e} {vdd:g} "
               f"{second:.4e} {vdd:g} {second + CONTROL_EDGE:.4e} 0)")
-    lines = supplies(settings) + bias_lines("B", ICP_CODE, None, settings)
+    # the operating point with the bias start-up fails at ss_cold for some band codes of the ring
+    # load, whatever the wire load, so the supply ramps up from zero and no operating point is solved
+    lines = supplies(settings)[1:] + bias_lines("B", ICP_CODE, None, settings)
     lines += [f"VSEL1 SEL1B 0 {select}", "VSEL0 SEL0B 0 0",
               f"VPEN PRE_EN 0 {vdd:g}",
               "VCPEN CP_EN 0 0",
               "XC VDD 0 0 VDD 0 VDD VBPB VBNB CP_EN VCTRL cp",
-              "XF 0 VCTRL VPREB PRE_EN lpf",
-              "* the operating point fails at ss_cold unless the filter nodes start near VPRE_LO",
-              f".nodeset v(vctrl)={vpre[0]:.4f} v(xf.c1n)={vpre[0]:.4f} v(vpreb)={vpre[0]:.4f}"]
+              "XF 0 VCTRL VPREB PRE_EN lpf"]
     lines += ring_stage_load("L", band, settings)
-    text = deck(f"presets at {settings['corner']}", lines,
-                [f"tran 10p {stop + RUN_TAIL:.6e} 0 {PRESET_STEP_MAX}",
-                 "wrdata model_presets.txt v(vctrl) v(xf.c1n) v(vpreb)"],
-                [".options rshunt=1e12"])
-    ngspice.run(text, "model_presets")
+    for ramp in (SUPPLY_RAMP, PRESET_SLOW_RAMP):
+        text = deck(f"presets at {settings['corner']}", [f"VDD VDD 0 PWL(0 0 {ramp:.4e} {vdd:g})"] + lines,
+                    [f"tran 10p {stop + RUN_TAIL:.6e} 0 {PRESET_STEP_MAX} uic",
+                     "wrdata model_presets.txt v(vctrl) v(xf.c1n) v(vpreb)"],
+                    [".options rshunt=1e12"])
+        try:
+            ngspice.run(text, "model_presets")
+            break
+        except ngspice.SimulationError as error:
+            # the step collapsed as the start-up kick let go at ss_cold with VDD at 0.735 V, and a
+            # slower ramp passes it; the failure comes within a few nanoseconds, so the retry is cheap
+            log = (ngspice.workdir() / "model_presets.log").read_text().lower()
+            if ramp == PRESET_SLOW_RAMP or "timestep too small" not in log:
+                raise
+            print(f"model_presets: {error}, time step too small, "
+                  f"run again with a {PRESET_SLOW_RAMP * 1e9:g} ns supply ramp")
     table = ngspice.read_table(ngspice.workdir() / "model_presets.txt")
     time = table["time"]
     moments = (first + CONTROL_EDGE / 2, second + CONTROL_EDGE / 2)
@@ -349,6 +374,8 @@ def presets(settings, vpre, band):
     taus, offsets = [], []
     for node in ("v(vctrl)", "v(xf.c1n)"):
         value = table[node]
+        # each time constant is taken from VPRE_LO, so the power-up must be over by the first step
+        measurements.settled_value(time, value, first - PRESET_READY, first, PRESET_STILL)
         for end, target in zip((first, second, stop), targets):
             level = measurements.settled_value(time, value, end - PRESET_WINDOW, end, PRESET_STILL)
             offsets.append(level - target)
@@ -426,10 +453,19 @@ def regulator(settings, current):
               f"RLOAD VRING 0 {load:.4g}",
               "Cw_IBL IBL 0 {cwire*cscale}",
               "Cw_VRING VRING 0 {cwire*cscale}"]
-    text = deck(f"regulator start at {settings['corner']}", lines,
-                [f"tran 5p {LDO_STOP + RUN_TAIL:.6e} 0 20p uic", "wrdata model_ldo.txt v(vring)"],
-                [GMIN])
-    ngspice.run(text, "model_ldo")
+    for step, most in (("5p", "20p"), ("1p", "2p")):
+        text = deck(f"regulator start at {settings['corner']}", lines,
+                    [f"tran {step} {LDO_STOP + RUN_TAIL:.6e} 0 {most} uic", "wrdata model_ldo.txt v(vring)"],
+                    [GMIN])
+        try:
+            ngspice.run(text, "model_ldo")
+            break
+        except ngspice.SimulationError as error:
+            # at ff_cold with high R the step collapsed as LDO_EN rose, and a 2 ps step passes it
+            log = (ngspice.workdir() / "model_ldo.log").read_text().lower()
+            if most == "2p" or "timestep too small" not in log:
+                raise
+            print(f"model_ldo: {error}, time step too small, run again at a 2 ps step")
     table = ngspice.read_table(ngspice.workdir() / "model_ldo.txt")
     time, vring = table["time"], table["v(vring)"]
     final = measurements.settled_value(time, vring, LDO_STOP - LDO_FINAL, LDO_STOP, 2e-3)

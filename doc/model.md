@@ -239,7 +239,7 @@ measured curve at the locked VCTRL and the pump current at the trimmed code.
 | ring curves | ring with div2, staircase of BAND and VCTRL in one transient; every band at VPRE_LO, VPRE_MID and VPRE_HI, and the bands a search at VPRE_MID would choose at each ratio, with their neighbours, at 0 to 0.70 V (16 levels), each band started with a point that is thrown away |
 | pump | bias and cp with UP or DN held on, VCTRL swept by a source in two legs from 0.30 V to 0 V and to VDD, at codes 8, 24 and 63 |
 | detector | pfd with EN high, REF and DIV through 100 ohm with 20 ps edges; reset pulse and edge delays |
-| presets | bias and lpf, PRE_SEL stepped with PRE_EN high; VPRE levels and the settling time constant |
+| presets | bias, cp with CP_EN low, lpf and the three ring stages on VCTRL, powered up from zero with `uic` and a 1 ns supply ramp (5 ns if the step collapses), no operating point; PRE_SEL stepped from 0 to 2 at 150 ns and back 80 ns later with PRE_EN high; VPRE levels and the settling time constant |
 | filter | R, C1 and C2 of lpf read from the netlist with the corner's scales |
 | dividers | ring, div2, divn and outputs at N = 7; ring edge to CNT and to DIV |
 | regulator | bias and ldo with the ring's mean current as a resistor; LDO_EN to VRING at 10% and 1% |

@@ -24,6 +24,19 @@ mirror-diode side (M4), so a rise of VRING raises the pass gate and lowers the p
 tail (M2) mirrors IBL from the diode M1 with a gain of six. EN low opens the tail switch M3 and pulls
 the pass gate to VDD through M8, which turns the pass device off.
 
+VBG reaches the input device M5 through a low-pass filter, R3 and C4, whose corner lies near
+0.34 MHz, far below the PLL bandwidth of 12 to 25 MHz. The loop removes what the filter passes below
+its bandwidth, and above it the filter has cut both the bandgap's noise and R3's own by about 29 dB
+at 10 MHz. C4 is small because it must charge through the bandgap's source resistance (2 kohm in the
+benches) between power-up and EN. While EN is low the switches M10 and M11 short R3, so VBGF follows
+VBG within about 2 ns of the supply. When EN rises they open together, and their charge at turn-off
+moves VBGF by 1 mV or less (+1.0 mV at ff_hot, -0.6 mV at ss_cold in the model's regulator start
+deck), which decays with R3·C4, about 0.5 us. M10's body is tied to VBG,
+because a body on VDD couples the supply's ripple into the high-impedance VBGF. The overlap
+capacitance of M5 to the pass gate still couples some ripple in, which costs up to 13 dB of
+rejection from 1 to 10 MHz at the slow and cold corners, down to 39.4 dB at 10 MHz at ss_hot in an
+AC run with EN on VDD (doc/failures/ldo-vbg-filter.md).
+
 The divider sets VRING = VBG (1 + R1/R2) = 0.45 V x 110/90 = 0.55 V. R1 and R2 are the same
 resistor type, so the ratio holds while rscale moves both by 20%.
 
@@ -41,6 +54,11 @@ resistor type, so the ratio holds while rscale moves both by 20%.
 | C1 | 50 pF x cscale | decoupling for the ring's switching current |
 | C2 | 20 fF x cscale | lead across R1 (zero near 400 MHz) for phase margin |
 | C3 | 5 fF x cscale | supply feedforward from VDD into FB |
+| R3 | 4.7 Mohm x rscale | VBG filter, corner 0.34 MHz with C4, large so that its own noise above the PLL bandwidth stays under that of the divider's R1 |
+| C4 | 100 fF x cscale | charges through the 2 kohm VBG source within 2 ns of power-up |
+| M10 | PMOS, 16 fins, l = 20 nm, body on VBG | shorts R3 while EN is low, sized for ss_cold |
+| M11 | NMOS, 16 fins, l = 20 nm | charges VBGF from zero, equal to M10 so that their turn-off charges cancel |
+| M12, M13 | PMOS and NMOS, 1 fin, l = 20 nm | EN complement for M11 |
 
 The decoupling is 50 pF. The ring and the divide-by-two draw a nearly constant current (six edges a
 cycle), so 50 pF holds their ripple on VRING to a fraction of a millivolt, and with the ring's
@@ -94,6 +112,28 @@ hand load holds VRING at 0.42 V before EN rises, so these rise times are shorter
 regulator bench repeats the start-up from zero with the ring running (below). The load step settles
 within 5 ns with one overshoot. A 2 mA step in 100 ps takes VRING below 0.5335 V for under 2 ns at
 ss_hot, tt and ff_hot.
+
+### With the VBG filter
+
+A hand deck, benches/noise_ldo_start.sp (IBL = 6 uA, VBG through 2 kohm, 85 ohm to 0.38 V as the
+2 mA load, EN through 500 ohm rising in 200 ps at 20 ns, 2 mA more from 600 to 800 ns), was run at
+every corner with the cell before and after the VBG filter. With the filter, VRING moved by at most
+0.3 mV at 2 mA and at 4 mA, the start-up peak by at most 0.7 mV, and the time from EN to 0.495 V by
+at most 0.002 ns. The model bench (`signoff sim signoff/aucqua.toml model --corner NAME`) gave
+model_ldo_start_ns = 4.149 at tt and 5.089 at ss_hot with the filter. Its regulator start deck
+(model/blocks.py regulator()) run on its own with one load gave 4.146 and 5.083 ns with the filter
+and 4.156 and 5.098 ns without it.
+
+| Corner | 90% after EN | Start-up peak | VRING at 2 mA | Dip at the step | VRING at 4 mA | Peak at the release | VBGF at 590 ns |
+|---|---|---|---|---|---|---|---|
+| tt | 1.22 ns | 0.619 V | 0.5516 V | 0.5341 V | 0.5499 V | 0.5664 V | 0.44992 V |
+| ss_hot | 1.38 ns | 0.597 V | 0.5534 V | 0.5311 V | 0.5488 V | 0.5698 V | 0.44997 V |
+| ss_cold | 1.31 ns | 0.609 V | 0.5509 V | 0.5354 V | 0.5495 V | 0.5643 V | 0.44982 V |
+| ff_hot | 1.12 ns | 0.622 V | 0.5533 V | 0.5323 V | 0.5505 V | 0.5701 V | 0.44999 V |
+| ff_cold | 1.16 ns | 0.626 V | 0.5509 V | 0.5362 V | 0.5500 V | 0.5638 V | 0.44989 V |
+
+The deck includes noise_ldo_start.inc, which holds the `.include` lines of a corner's header and
+netlist, and is run with `ngspice -b` from the folder that holds both.
 
 ## Supply rejection
 
@@ -189,19 +229,23 @@ IBL at ss_cold (doc/failures/bias-slow-start.md); with its start-up fixed the re
 
 ## Noise
 
-`.noise` at VRING with the ring replaced by a resistor equal to its mean voltage over its mean
-current, the 2 kohm VBG source resistance made noiseless, and the default sparse solver. VBG noise is
-an assumption of 100 nV/rtHz, white, carried to VRING by the simulated gain from VBG (1.23, the
-divider's 110/90).
+`.noise` at VRING with the ring replaced by a noiseless resistor equal to its mean voltage over its
+mean current, the 2 kohm VBG source resistance made noiseless, and the default sparse solver
+(benches/noise_rail.sp through model/noise_sources.py). VBG noise is an assumption of 100 nV/rtHz,
+white, carried to VRING by the simulated gain from VBG, which is 1.23 at low frequency and falls with
+the VBG filter to 0.39 at 1 MHz and 0.043 at 10 MHz (tt).
 
-| Corner | Total at 1 MHz | Total at 10 MHz | Regulator alone at 10 MHz | Run |
-|---|---|---|---|---|
-| ss_hot | 126.6 nV/rtHz | 126.8 nV/rtHz | 29.5 nV/rtHz | regulator study |
-| ss_cold | 124.8 nV/rtHz | 124.9 nV/rtHz | 21.9 nV/rtHz | regulator study |
-| tt | 125.1 nV/rtHz | 125.1 nV/rtHz | 23.0 nV/rtHz | the bench with a 100 ns window |
+| Corner | Total at 1 MHz | Total at 10 MHz | Regulator alone at 10 MHz | VBG term at 10 MHz | Run |
+|---|---|---|---|---|---|
+| tt | 116.5 nV/rtHz | 26.0 nV/rtHz | 25.6 nV/rtHz | 4.3 nV/rtHz | model bench run folder, then `python3 model/noise_sources.py RUN` |
+| ss_hot | 113.7 nV/rtHz | 31.7 nV/rtHz | 31.4 nV/rtHz | 4.2 nV/rtHz | the same |
 
-The VBG term dominates at every corner.
-
+Below the filter's corner the rail carries R3's thermal noise times the divider's gain (343 nV/rtHz
+at 10 kHz at tt), which the PLL removes. At 10 MHz the regulator's own noise is mostly the divider.
+R1 gives 18.0 nV/rtHz at tt (22.4 at ss_hot), because the loop holds FB at VBGF and R1's noise
+voltage appears at VRING whole, then R3 gives 11.3, R2 8.5 and each input device about 6. Without
+the filter the VBG term was 123 nV/rtHz at 1 and 10 MHz, 96% of the rail's noise power, in the same
+runs with the earlier cell.
 
 ## Running the bench
 

@@ -31,8 +31,8 @@ needs more than the default 100 Newton iterations to reach it from the node set 
 fallbacks take over.
 
 ## Fix
-The preset deck in model/blocks.py (`presets`) is given `.options itl1=500`, and the `.nodeset`
-stays for ss_cold. With this and the changes for the pump sweep, the ring staircase
-(doc/failures/crossing-ring-staircase-step.md) and the regulator start
-(doc/failures/crossing-regulator-start-step.md), the model bench ran to its end at both crossings
-(doc/crossings.md).
+`.options itl1=500` let the deck converge at both crossings, and the model bench ran to its end
+there with it (doc/crossings.md). The same deck then failed at ss_cold with the loop's band 28
+under the doubled wire load, with the option and the `.nodeset` together
+(doc/failures/model-presets-operating-point.md), so the preset deck no longer solves an operating
+point at all. It powers up from zero with `uic`, and the option was left out.
