@@ -305,7 +305,9 @@ def rejection(settings, load, folder):
             "Vbg vbgs 0 dc {vbg}",
             *regulator_lines("_quiet", "high", load),
             *regulator_lines("_logic", "vdd", load),
-            regulator.GMIN]
+            regulator.GMIN,
+            # a bias-select device's internal node is singular at tt with PRE_SEL on VDD
+            ".options rshunt=1e12"]
     vectors = []
     for name in COPIES:
         vectors += [f"re{name}", f"im{name}"]

@@ -200,10 +200,73 @@ With the raised iteration limit the pump deck took 71 s of CPU at X1 and 48 s at
 for the unchanged deck at X2 and X3. The CPU time at X4 also includes the reruns of the first ring
 staircase at a 1 ps step and of the regulator start at a 2 ps step (ring 250 s, regulator 29 s).
 
+## Ring
+
+Ring bench (benches/ring.py) with the loop's next stage on the outputs of div2, run from a clone of
+commit 9b1156a with the bench's new load and the ring bench's cell list as they are in the tree
+now (commit ff70304).
+
+Limits: f_low at most 3.0 GHz, f_high at least 4.0 GHz, worst overlap at least 20% of a step. No
+crossing misses a row. The nominal corner beside each crossing is the run of the same bench at that
+corner without `--at`.
+
+| Crossing | Corner and settings | f_low (GHz) | f_high (GHz) | Worst overlap (%) | Kvco at 3 GHz (GHz/V) | Rail sensitivity (%/%) | Least band span (steps) | Bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| X1, slow and cold at the highest supply | ss_cold, vdd = 0.735 | 1.482 | 4.649 | 295 | 1.66 | 0.43 | 3.88 | 150 |
+| (nominal) | ss_cold | 1.475 | 4.654 | 292 | 1.67 | 0.43 | 3.84 | 171 |
+| X2, fast and hot at the lowest supply | ff_hot, vdd = 0.665 | 2.546 | 6.298 | 383 | 1.42 | 0.39 | 4.75 | 89 |
+| (nominal) | ff_hot | 2.546 | 6.294 | 385 | 1.42 | 0.39 | 4.76 | 130 |
+| X3, slow devices with low R and C | ss_hot, rscale = 0.8, cscale = 0.9 | 2.167 | 5.366 | 138 | 0.78 | 0.67 | 2.36 | 134 |
+| (nominal) | ss_hot | 1.466 | 4.427 | 246 | 1.41 | 0.32 | 3.38 | 142 |
+| X4, fast devices with high R and C | ff_cold, rscale = 1.2, cscale = 1.1 | 1.382 | 5.065 | 914 | 3.80 | -0.72 | 9.95 | 190 |
+| (nominal) | ff_cold | 2.531 | 6.563 | 475 | 1.72 | 0.41 | 5.66 | 124 |
+
+Bands and control voltage for the loop frequencies at the crossings:
+
+| Crossing | 3.0 GHz | 3.5 GHz | 4.0 GHz |
+|---|---|---|---|
+| X1 | band 23 at 0.351 V | band 27 at 0.342 V | band 30 at 0.334 V |
+| X2 | band 4 at 0.330 V | band 12 at 0.322 V | band 18 at 0.314 V |
+| X3 | band 13 at 0.349 V | band 19 at 0.343 V | band 24 at 0.277 V |
+| X4 | band 23 at 0.335 V | band 28 at 0.311 V | band 31 at 0.319 V |
+
+### What the ring crossings show
+
+The supply alone (X1, X2) moves the ring by a few MHz, because VRING is held at 0.55 V and VDD only
+sets the band bits and the buffers.
+
+R and C move it far more than the corner's process does. At X3 the always-on footer R1 (160 ohm)
+carries a larger share of the stage current, so Kvco at 3 GHz falls to 0.78 GHz/V, the least band
+span to 2.36 steps and the overlap to 138%, and the rail sensitivity about doubles to 0.58 to 0.67 %/%
+over bands 0, 15 and 31.
+
+At X4 the ring runs at 0.61 to 0.69 of its ff_cold frequency at VCTRL 0.325 V (bands 0, 15 and 31)
+and at 0.55 at the bottom of band 0, where 10% more C alone would slow it by less than 10%, and its
+frequency falls as VRING rises (-0.59 to -0.72 %/% over bands 0,
+15 and 31). Kvco at 3 GHz is 3.80 GHz/V and 4.0 GHz needs band 31, the top band, at 0.319 V. A rerun
+of band 15 at VCTRL 0.325 V with the nodes of the first stage saved (the ring_scale.sp deck of each
+run, with band 15 and VCTRL set in the deck, VRING set by alter, 3 ns a run, measured over the last
+1.5 ns) gave:
+
+| Run | VRING (V) | Frequency (GHz) | SN mean (V) | SN peak (V) | Ring current (mA) |
+|---|---|---|---|---|---|
+| ff_cold | 0.55 | 3.712 | 0.058 | 0.162 | 2.74 |
+| ff_cold | 0.5555 | 3.724 | 0.060 | 0.166 | 2.83 |
+| X4 | 0.55 | 2.341 | 0.067 | 0.185 | 2.62 |
+| X4 | 0.5555 | 2.325 | 0.069 | 0.189 | 2.71 |
+
+The stage delay (CKP to P1) grows from 44 to 46 ps to 69 to 76 ps while the ring current falls by
+4%, and the footer node SN rises higher on each falling edge. The likely cause is the balance that
+the ring page describes under rail sensitivity: the main pull-downs work through SN, the
+cross-coupled NMOS do not, and with R1 at 240 ohm the main inverter overcomes the cross-coupled pair
+with less margin, which also grows with the rail. This reading was not checked further (for example
+by sweeping rscale), and no cell was changed. No row fails, but a Kvco of 3.8 GHz/V and a negative
+rail sensitivity at this crossing matter to the trim range of the pump and to the supply-induced
+jitter, which the model takes from the nominal corners.
+
 ## Not run
 
-The ring bench's crossings are run separately after a change to its load, and its table is added
-to this page from that run. The loop bench is the whole IP in transistors with the model and is no
-block bench, so it was left out, and so was the logic bench, which has no corners. The four deck
-changes of the model bench were run at X1 and X4 alone, not at the five corners, and they are not
-in the tree yet.
+The loop bench is the whole IP in transistors with the model and is no
+block bench, so it was left out, and so was the logic bench, which has no corners. The deck changes of the model bench are in the tree now (commit 2b64b2b), except the iteration
+limit of the preset deck, which was replaced by a power-up from zero
+(doc/failures/model-presets-operating-point.md). The crossings were not run again with them.
