@@ -36,9 +36,10 @@ RING_NETS = ("ckp", "ckn", "i", "ib", "q", "qb", "divr", "divrb")
 OUTPUT_PORTS = ("cki", "ckib", "ckq", "ckqb", "cnt", "div")
 BIAS_NETS = ("ibl", "vbp", "vbn", "vpre", "vring")
 
-# the regulator's pass gate sets the loaded rail. Other internal nodes are left to the operating
+# the regulator's pass gate sets the loaded rail, and the VBG filter node hangs on 4.7 Mohm, without
+# which the probe's operating point fails at ff_cold. Other internal nodes are left to the operating
 # point, because holding two nodes joined by a switch that is on makes the matrix singular.
-HELD_NODES = ("xldo.gate", "xlpf.c1n")
+HELD_NODES = ("xldo.gate", "xldo.vbgf", "xlpf.c1n")
 
 
 def ring_sweep(points, settings):

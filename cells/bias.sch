@@ -440,37 +440,37 @@ C {lab_pin.sym} 2320 1700 0 0 {name=l274 lab=ICB5}
 C {lab_pin.sym} 2360 1730 0 0 {name=l275 lab=w5}
 C {lab_pin.sym} 2360 1700 0 0 {name=l276 lab=VDD}
 T {bit switch} 2380 1740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 1900 0 0 {name=MDNA l=40n nfin=48}
+C {sym/nmos_lvt.sym} 100 1900 0 0 {name=MDNA l=40n nfin=24}
 C {lab_pin.sym} 120 1870 0 0 {name=l277 lab=VBN}
 C {lab_pin.sym} 80 1900 0 0 {name=l278 lab=VBN}
 C {lab_pin.sym} 120 1930 0 0 {name=l279 lab=mdn_m}
 C {lab_pin.sym} 120 1900 0 0 {name=l280 lab=VSS}
-T {48 fins, keeps vbn low so the code copies stay saturated at code 63} 140 1940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 1900 0 0 {name=MDNB l=40n nfin=48}
+T {24 fins, a quarter of the pump sink} 140 1940 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 420 1900 0 0 {name=MDNB l=40n nfin=24}
 C {lab_pin.sym} 440 1870 0 0 {name=l281 lab=mdn_m}
 C {lab_pin.sym} 400 1900 0 0 {name=l282 lab=VBN}
 C {lab_pin.sym} 440 1930 0 0 {name=l283 lab=VSS}
 C {lab_pin.sym} 440 1900 0 0 {name=l284 lab=VSS}
 T {matches MDNA} 460 1940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 1900 0 0 {name=MCNA l=40n nfin=48}
+C {sym/nmos_lvt.sym} 740 1900 0 0 {name=MCNA l=40n nfin=24}
 C {lab_pin.sym} 760 1870 0 0 {name=l285 lab=VBP}
 C {lab_pin.sym} 720 1900 0 0 {name=l286 lab=VBN}
 C {lab_pin.sym} 760 1930 0 0 {name=l287 lab=mcn_m}
 C {lab_pin.sym} 760 1900 0 0 {name=l288 lab=VSS}
 T {copies the reference to the pmos diode} 780 1940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 1900 0 0 {name=MCNB l=40n nfin=48}
+C {sym/nmos_lvt.sym} 1060 1900 0 0 {name=MCNB l=40n nfin=24}
 C {lab_pin.sym} 1080 1870 0 0 {name=l289 lab=mcn_m}
 C {lab_pin.sym} 1040 1900 0 0 {name=l290 lab=VBN}
 C {lab_pin.sym} 1080 1930 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 1080 1900 0 0 {name=l292 lab=VSS}
 T {matches MCNA} 1100 1940 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1380 1900 0 0 {name=MDPA l=40n nfin=96}
+C {sym/pmos_lvt.sym} 1380 1900 0 0 {name=MDPA l=40n nfin=32}
 C {lab_pin.sym} 1400 1870 0 0 {name=l293 lab=VBP}
 C {lab_pin.sym} 1360 1900 0 0 {name=l294 lab=VBP}
 C {lab_pin.sym} 1400 1930 0 0 {name=l295 lab=mdp_m}
 C {lab_pin.sym} 1400 1900 0 0 {name=l296 lab=VDD}
-T {96 fins, a quarter of the pump source, leaves mcna headroom} 1420 1940 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1700 1900 0 0 {name=MDPB l=40n nfin=96}
+T {32 fins, a quarter of the pump source} 1420 1940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1700 1900 0 0 {name=MDPB l=40n nfin=32}
 C {lab_pin.sym} 1720 1870 0 0 {name=l297 lab=mdp_m}
 C {lab_pin.sym} 1680 1900 0 0 {name=l298 lab=VBP}
 C {lab_pin.sym} 1720 1930 0 0 {name=l299 lab=VDD}

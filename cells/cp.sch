@@ -98,109 +98,109 @@ C {lab_pin.sym} 1680 300 0 0 {name=l54 lab=SD}
 C {lab_pin.sym} 1720 330 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1720 300 0 0 {name=l56 lab=VSS}
 T {matches PIGD} 1740 340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2020 300 0 0 {name=MPSA l=40n nfin=384}
+C {sym/pmos_lvt.sym} 2020 300 0 0 {name=MPSA l=40n nfin=128}
 C {lab_pin.sym} 2040 270 0 0 {name=l57 lab=PS}
 C {lab_pin.sym} 2000 300 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 2040 330 0 0 {name=l59 lab=mps_m}
 C {lab_pin.sym} 2040 300 0 0 {name=l60 lab=VDD}
-T {384 fins, four times the bias diode, low overdrive for headroom at code 63} 2060 340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2340 300 0 0 {name=MPSB l=40n nfin=384}
+T {128 fins, four times the bias diode} 2060 340 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2340 300 0 0 {name=MPSB l=40n nfin=128}
 C {lab_pin.sym} 2360 270 0 0 {name=l61 lab=mps_m}
 C {lab_pin.sym} 2320 300 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 2360 330 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 2360 300 0 0 {name=l64 lab=VDD}
 T {matches MPSA} 2380 340 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 500 0 0 {name=MNSA l=40n nfin=248}
+C {sym/nmos_lvt.sym} 100 500 0 0 {name=MNSA l=40n nfin=136}
 C {lab_pin.sym} 120 470 0 0 {name=l65 lab=NS}
 C {lab_pin.sym} 80 500 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 120 530 0 0 {name=l67 lab=mns_m}
 C {lab_pin.sym} 120 500 0 0 {name=l68 lab=VSS}
-T {248 fins, oversized against four times the bias diode} 140 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 500 0 0 {name=MNSB l=40n nfin=248}
+T {136 fins, four times the bias diode} 140 540 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 420 500 0 0 {name=MNSB l=40n nfin=136}
 C {lab_pin.sym} 440 470 0 0 {name=l69 lab=mns_m}
 C {lab_pin.sym} 400 500 0 0 {name=l70 lab=VBN}
 C {lab_pin.sym} 440 530 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 440 500 0 0 {name=l72 lab=VSS}
 T {matches MNSA} 460 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 500 0 0 {name=MNI l=20n nfin=24}
+C {sym/nmos_lvt.sym} 740 500 0 0 {name=MNI l=20n nfin=32}
 C {lab_pin.sym} 760 470 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 720 500 0 0 {name=l74 lab=VNX}
 C {lab_pin.sym} 760 530 0 0 {name=l75 lab=mns_m}
 C {lab_pin.sym} 760 500 0 0 {name=l76 lab=VSS}
-T {feeds the sink stack midpoint, small to limit the feed at the rails} 780 540 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1060 500 0 0 {name=MPU l=20n nfin=64}
+T {feeds the sink stack midpoint, set by the replica loop} 780 540 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1060 500 0 0 {name=MPU l=20n nfin=16}
 C {lab_pin.sym} 1080 470 0 0 {name=l77 lab=VCTRL}
 C {lab_pin.sym} 1040 500 0 0 {name=l78 lab=SUB}
 C {lab_pin.sym} 1080 530 0 0 {name=l79 lab=PS}
 C {lab_pin.sym} 1080 500 0 0 {name=l80 lab=VDD}
-T {64 fins, keeps the source stack saturated at 63 units} 1100 540 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1380 500 0 0 {name=MPD l=20n nfin=64}
+T {steers up current into the filter} 1100 540 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1380 500 0 0 {name=MPD l=20n nfin=16}
 C {lab_pin.sym} 1400 470 0 0 {name=l81 lab=DUMP}
 C {lab_pin.sym} 1360 500 0 0 {name=l82 lab=SU}
 C {lab_pin.sym} 1400 530 0 0 {name=l83 lab=PS}
 C {lab_pin.sym} 1400 500 0 0 {name=l84 lab=VDD}
-T {matches MPU} 1420 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1700 500 0 0 {name=MNU l=20n nfin=48}
+T {steers up current into the dump} 1420 540 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1700 500 0 0 {name=MNU l=20n nfin=16}
 C {lab_pin.sym} 1720 470 0 0 {name=l85 lab=VCTRL}
 C {lab_pin.sym} 1680 500 0 0 {name=l86 lab=SD}
 C {lab_pin.sym} 1720 530 0 0 {name=l87 lab=NS}
 C {lab_pin.sym} 1720 500 0 0 {name=l88 lab=VSS}
-T {48 fins, steers down current from the filter} 1740 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 2020 500 0 0 {name=MND l=20n nfin=48}
+T {steers down current from the filter} 1740 540 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2020 500 0 0 {name=MND l=20n nfin=16}
 C {lab_pin.sym} 2040 470 0 0 {name=l89 lab=DUMP}
 C {lab_pin.sym} 2000 500 0 0 {name=l90 lab=SDB}
 C {lab_pin.sym} 2040 530 0 0 {name=l91 lab=NS}
 C {lab_pin.sym} 2040 500 0 0 {name=l92 lab=VSS}
-T {matches MNU} 2060 540 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2340 500 0 0 {name=RPSA l=40n nfin=96}
+T {steers down current from the dump} 2060 540 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 2340 500 0 0 {name=RPSA l=40n nfin=32}
 C {lab_pin.sym} 2360 470 0 0 {name=l93 lab=RPS}
 C {lab_pin.sym} 2320 500 0 0 {name=l94 lab=VBP}
 C {lab_pin.sym} 2360 530 0 0 {name=l95 lab=rps_m}
 C {lab_pin.sym} 2360 500 0 0 {name=l96 lab=VDD}
 T {replica source, quarter scale} 2380 540 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 100 700 0 0 {name=RPSB l=40n nfin=96}
+C {sym/pmos_lvt.sym} 100 700 0 0 {name=RPSB l=40n nfin=32}
 C {lab_pin.sym} 120 670 0 0 {name=l97 lab=rps_m}
 C {lab_pin.sym} 80 700 0 0 {name=l98 lab=VBP}
 C {lab_pin.sym} 120 730 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 120 700 0 0 {name=l100 lab=VDD}
 T {matches RPSA} 140 740 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 420 700 0 0 {name=RPU l=20n nfin=16}
+C {sym/pmos_lvt.sym} 420 700 0 0 {name=RPU l=20n nfin=4}
 C {lab_pin.sym} 440 670 0 0 {name=l101 lab=RR}
 C {lab_pin.sym} 400 700 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 440 730 0 0 {name=l103 lab=RPS}
 C {lab_pin.sym} 440 700 0 0 {name=l104 lab=VDD}
-T {replica of an on up switch, quarter of MPU} 460 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 700 0 0 {name=RNU l=20n nfin=12}
+T {replica of an on up switch} 460 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 740 700 0 0 {name=RNU l=20n nfin=4}
 C {lab_pin.sym} 760 670 0 0 {name=l105 lab=RR}
 C {lab_pin.sym} 720 700 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 760 730 0 0 {name=l107 lab=RNS}
 C {lab_pin.sym} 760 700 0 0 {name=l108 lab=VSS}
-T {replica of an on down switch, quarter of MNU} 780 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 700 0 0 {name=RNSA l=40n nfin=62}
+T {replica of an on down switch} 780 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 1060 700 0 0 {name=RNSA l=40n nfin=34}
 C {lab_pin.sym} 1080 670 0 0 {name=l109 lab=RNS}
 C {lab_pin.sym} 1040 700 0 0 {name=l110 lab=VBN}
 C {lab_pin.sym} 1080 730 0 0 {name=l111 lab=rns_m}
 C {lab_pin.sym} 1080 700 0 0 {name=l112 lab=VSS}
 T {replica sink, quarter scale} 1100 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1380 700 0 0 {name=RNSB l=40n nfin=62}
+C {sym/nmos_lvt.sym} 1380 700 0 0 {name=RNSB l=40n nfin=34}
 C {lab_pin.sym} 1400 670 0 0 {name=l113 lab=rns_m}
 C {lab_pin.sym} 1360 700 0 0 {name=l114 lab=VBN}
 C {lab_pin.sym} 1400 730 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 1400 700 0 0 {name=l116 lab=VSS}
 T {matches RNSA} 1420 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1700 700 0 0 {name=RNI l=20n nfin=6}
+C {sym/nmos_lvt.sym} 1700 700 0 0 {name=RNI l=20n nfin=8}
 C {lab_pin.sym} 1720 670 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 1680 700 0 0 {name=l118 lab=VNX}
 C {lab_pin.sym} 1720 730 0 0 {name=l119 lab=rns_m}
 C {lab_pin.sym} 1720 700 0 0 {name=l120 lab=VSS}
-T {replica of the midpoint feed, quarter of MNI} 1740 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 2020 700 0 0 {name=ATNA l=40n nfin=8}
+T {replica of the midpoint feed} 1740 740 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2020 700 0 0 {name=ATNA l=40n nfin=4}
 C {lab_pin.sym} 2040 670 0 0 {name=l121 lab=a_tn}
 C {lab_pin.sym} 2000 700 0 0 {name=l122 lab=VBN}
 C {lab_pin.sym} 2040 730 0 0 {name=l123 lab=atn_m}
 C {lab_pin.sym} 2040 700 0 0 {name=l124 lab=VSS}
 T {nmos pair tail, a share of the pump reference} 2060 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 2340 700 0 0 {name=ATNB l=40n nfin=8}
+C {sym/nmos_lvt.sym} 2340 700 0 0 {name=ATNB l=40n nfin=4}
 C {lab_pin.sym} 2360 670 0 0 {name=l125 lab=atn_m}
 C {lab_pin.sym} 2320 700 0 0 {name=l126 lab=VBN}
 C {lab_pin.sym} 2360 730 0 0 {name=l127 lab=VSS}
@@ -230,13 +230,13 @@ C {lab_pin.sym} 1040 900 0 0 {name=l142 lab=a_dn}
 C {lab_pin.sym} 1080 930 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 1080 900 0 0 {name=l144 lab=VDD}
 T {matches APL1} 1100 940 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1380 900 0 0 {name=ATPA l=40n nfin=15}
+C {sym/pmos_lvt.sym} 1380 900 0 0 {name=ATPA l=40n nfin=5}
 C {lab_pin.sym} 1400 870 0 0 {name=l145 lab=a_tp}
 C {lab_pin.sym} 1360 900 0 0 {name=l146 lab=VBP}
 C {lab_pin.sym} 1400 930 0 0 {name=l147 lab=atp_m}
 C {lab_pin.sym} 1400 900 0 0 {name=l148 lab=VDD}
 T {pmos pair tail, covers the low end of the input range} 1420 940 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1700 900 0 0 {name=ATPB l=40n nfin=15}
+C {sym/pmos_lvt.sym} 1700 900 0 0 {name=ATPB l=40n nfin=5}
 C {lab_pin.sym} 1720 870 0 0 {name=l149 lab=atp_m}
 C {lab_pin.sym} 1680 900 0 0 {name=l150 lab=VBP}
 C {lab_pin.sym} 1720 930 0 0 {name=l151 lab=VDD}
@@ -270,13 +270,13 @@ C {capa.sym} 740 1100 0 0 {name=CX value="\{400f*cscale\}" m=1}
 C {lab_pin.sym} 740 1070 0 0 {name=l169 lab=VNX}
 C {lab_pin.sym} 740 1130 0 0 {name=l170 lab=VSS}
 T {dominant pole of the replica loop} 760 1140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 1100 0 0 {name=BTNA l=40n nfin=8}
+C {sym/nmos_lvt.sym} 1060 1100 0 0 {name=BTNA l=40n nfin=4}
 C {lab_pin.sym} 1080 1070 0 0 {name=l171 lab=b_tn}
 C {lab_pin.sym} 1040 1100 0 0 {name=l172 lab=VBN}
 C {lab_pin.sym} 1080 1130 0 0 {name=l173 lab=btn_m}
 C {lab_pin.sym} 1080 1100 0 0 {name=l174 lab=VSS}
 T {nmos pair tail, a share of the pump reference} 1100 1140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1380 1100 0 0 {name=BTNB l=40n nfin=8}
+C {sym/nmos_lvt.sym} 1380 1100 0 0 {name=BTNB l=40n nfin=4}
 C {lab_pin.sym} 1400 1070 0 0 {name=l175 lab=btn_m}
 C {lab_pin.sym} 1360 1100 0 0 {name=l176 lab=VBN}
 C {lab_pin.sym} 1400 1130 0 0 {name=l177 lab=VSS}
@@ -306,13 +306,13 @@ C {lab_pin.sym} 80 1300 0 0 {name=l192 lab=b_dn}
 C {lab_pin.sym} 120 1330 0 0 {name=l193 lab=VDD}
 C {lab_pin.sym} 120 1300 0 0 {name=l194 lab=VDD}
 T {matches BPL1} 140 1340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 420 1300 0 0 {name=BTPA l=40n nfin=15}
+C {sym/pmos_lvt.sym} 420 1300 0 0 {name=BTPA l=40n nfin=5}
 C {lab_pin.sym} 440 1270 0 0 {name=l195 lab=b_tp}
 C {lab_pin.sym} 400 1300 0 0 {name=l196 lab=VBP}
 C {lab_pin.sym} 440 1330 0 0 {name=l197 lab=btp_m}
 C {lab_pin.sym} 440 1300 0 0 {name=l198 lab=VDD}
 T {pmos pair tail, covers the low end of the input range} 460 1340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 740 1300 0 0 {name=BTPB l=40n nfin=15}
+C {sym/pmos_lvt.sym} 740 1300 0 0 {name=BTPB l=40n nfin=5}
 C {lab_pin.sym} 760 1270 0 0 {name=l199 lab=btp_m}
 C {lab_pin.sym} 720 1300 0 0 {name=l200 lab=VBP}
 C {lab_pin.sym} 760 1330 0 0 {name=l201 lab=VDD}

@@ -54,11 +54,8 @@ and charges the filter.
 The pump reference is built at a quarter scale. Six binary-weighted copies of the unit (2 to 64
 fins, each a two-device stack with a series switch) sum code × I_u/4 into the stacked NMOS diode
 that sets VBN. A copy of that diode feeds the stacked PMOS diode that sets VBP. The pump's source
-is four times the PMOS diode. Its sink is deliberately larger (248 fins against 48) and is trimmed
-down by the replica loop. The NMOS diode (48 fins) and the PMOS diode (96 fins) are wide for their
-current, so that VBN stays low enough for the binary copies and the copy into the PMOS diode to
-remain saturated at code 63. With 24 and 32 fins the diode current at code 63 fell to 0.94 (VBN)
-and 0.82 (VBP) of code × I_u/4 at ss devices, 125 C and rscale = 0.8.
+is four times the PMOS diode. Its sink is deliberately larger (136 fins against 24) and is trimmed
+down by the replica loop.
 
 ## Detector (cells/pfd.sch)
 
@@ -116,7 +113,7 @@ lengthened the reset pulse by 0.2 ps at ff_cold and 0.5 ps at ss_hot.
 | CP_EN | in | low steers both currents into the dump node |
 | VCTRL | inout | filter node |
 
-The UP source (two stacked devices of 384 fins at VBP) and the DN sink (two stacked devices of 248
+The UP source (two stacked devices of 128 fins at VBP) and the DN sink (two stacked devices of 136
 fins at VBN) run all the time. PMOS switches steer the UP current to VCTRL or to the dump node, and
 NMOS switches do the same for DN, so the sources never leave saturation and no charge is shared at
 an edge. A follower (amplifier B) holds the dump node at VCTRL.
@@ -128,18 +125,6 @@ is compared with VCTRL by amplifier A, which drives MNI. MNI feeds current from 
 midpoint of the sink stack, taking it from the DN path, so the sink is deliberately oversized.
 Both amplifiers have NMOS and PMOS input pairs with summed outputs, since VCTRL spans 0.15 to
 0.50 V on a 0.665 V supply. Their tails are fractions of the pump reference.
-
-The source, the switches and the replica are sized for code 63 at the largest unit current
-(ss devices at 125 C with the resistors at their low end, where I_u is near 7.8 uA). The UP
-switches MPU and MPD have 64 fins and the DN switches MNU and MND 48, so that the switch drop
-leaves the source stack in saturation, and the replica's RPU (16 fins) and RNU (12 fins) stay a
-quarter of them. The replica source and sink and the amplifier tails were scaled with the diodes,
-so the replica ratio and the tail currents are unchanged. With VCTRL held at VSS and DN on, the
-pump drives a small current into VCTRL, and it grows with the UP switch, the sink and MNI. Wider
-switches (96 and 64 fins) with a 272-fin sink and a 64-fin MNI took it to 3.8% of the code-8
-current at ff_hot and 5.5% at ss_hot, so the switches were kept at 64 and 48 fins, the sink at
-248 fins (5.2 times the NMOS diode) and MNI at 24 fins (RNI 6). A larger MNI also over-trims the
-sink at code 8 near VCTRL = 0.50 V, which lowers DN there.
 
 The sources, the replica loop and the dump buffer run whenever the bias is enabled, and CP_EN acts
 on the steering alone. A NAND of UP and CP_EN drives the UP switch MPU, and its inverse drives the
@@ -231,45 +216,27 @@ simulations shared the machine.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| spur_dbc (dBc) | -64.28 | -55.79 | -65.57 | -64.58 | -68.22 |
-| kvco_used_ghz_per_v (GHz/V) | 2.108 | 1.973 | 1.849 | 2.029 | 2.114 |
-| up_dn_mismatch_pct (%) | 0.1925 | 0.2799 | 0.1358 | 0.6876 | 0.06527 |
-| icp_ua (uA) | 147 | 130.4 | 122.7 | 188.5 | 178.3 |
-| reset_pulse_ps (ps) | 41.75 | 58.76 | 49.92 | 36.24 | 30.91 |
+| spur_dbc (dBc) | -60.78 | -57.37 | -62.69 | -60.13 | -64.11 |
+| kvco_used_ghz_per_v (GHz/V) | 2.109 | 1.971 | 1.854 | 2.028 | 2.122 |
+| up_dn_mismatch_pct (%) | 0.5952 | 2.192 | 0.651 | 2.031 | 0.3608 |
+| icp_ua (uA) | 140 | 116.9 | 117.1 | 177.8 | 171.9 |
+| reset_pulse_ps (ps) | 41.78 | 58.8 | 49.95 | 36.29 | 30.94 |
 | iu_ua (uA) | 5.975 | 5.197 | 5.106 | 7.305 | 7.245 |
 | vpre_lo (V) | 0.2051 | 0.2098 | 0.2041 | 0.2082 | 0.2037 |
 | vpre_mid (V) | 0.3249 | 0.3246 | 0.3244 | 0.326 | 0.3251 |
 | vpre_hi (V) | 0.4456 | 0.4416 | 0.4446 | 0.4464 | 0.4471 |
-| bias_power_mw (mW) | 0.1251 | 0.1046 | 0.08909 | 0.1754 | 0.1609 |
-| bias_start_ns (ns) | 5.003 | 5.665 | 6.711 | 3.369 | 4.455 |
-| cp_enable_step_mv (mV) | 0.06415 | 0.1505 | 0.004382 | 0.09231 | 0.1011 |
+| bias_power_mw (mW) | 0.1245 | 0.1039 | 0.08866 | 0.1745 | 0.1603 |
+| bias_start_ns (ns) | 5.004 | 5.666 | 6.712 | 3.37 | 4.455 |
+| cp_enable_step_mv (mV) | 0.006877 | 0.0794 | 0.01146 | 0.101 | 0.1895 |
 | enable_sign_ok | 1 | 1 | 1 | 1 | 1 |
-| enable_c1_move_mv (mV) | 3.023 | 2.289 | 2.076 | 4.811 | 4.398 |
-| enable_vctrl_move_mv (mV) | 16 | 19.38 | 17.44 | 14.37 | 13.03 |
-| bench CPU time (s) | 220 | 226 | 209 | 238 | 197 |
+| enable_c1_move_mv (mV) | 3.757 | 2.563 | 2.572 | 5.797 | 5.612 |
+| enable_vctrl_move_mv (mV) | 20.03 | 21.77 | 21.76 | 17.35 | 16.75 |
+| bench CPU time (s) | 226 | 244 | 204 | 287 | 228 |
 
-I_u is the IBL output into the regulator's input diode. The pump current is 2.5% above
+I_u is the IBL output into the regulator's input diode. The pump current is 2.5% below
 24 × I_u at tt because the binary weights and the pump mirrors work at other drain voltages than
-the unit source. At ss_hot the UP current at code 24 is 8% lower at VCTRL = 0.50 V than at
-0.325 V, and the replica loop keeps DN equal to it.
-
-The current per unit of code was checked with a hand deck that sweeps VCTRL from 0 V to VDD with
-UP or DN held on at codes 8, 24, 47 and 63, as in the model bench's pump sweep (bias and cp
-netlists from build/cells, schematic). At VCTRL = 0.325 V the UP current per unit, as a share of
-I_u from the same deck, is:
-
-| Corner | code 8 | code 47 | code 63 | code 47, lowest over 0.20 to 0.45 V |
-|---|---|---|---|---|
-| tt | 1.06 | 1.00 | 0.98 | 0.98 |
-| ss_hot | 1.12 | 0.98 | 0.94 | 0.90 |
-| ss_cold | 1.02 | 0.97 | 0.95 | 0.95 |
-| ff_hot | 1.21 | 1.04 | 1.02 | 1.02 |
-| ff_cold | 1.06 | 1.01 | 1.00 | 1.00 |
-| ss_hot, rscale = 0.8, cscale = 0.9 | 1.11 | 0.95 | 0.89 | 0.85 |
-
-DN is within 1% of UP at 0.325 V at every code and corner, except code 63 at the
-crossing with rscale = 0.8 (2.3%). Code 8 runs above I_u because its binary
-copies see the most drain voltage at the low VBN of a small code. The bias draws 0.175 mW at ff_hot,
+the unit source. At ss_hot the UP source runs out of headroom near VCTRL = 0.50 V (Icp falls to
+about 86 uA there), but the replica loop keeps DN equal to it. The bias draws 0.175 mW at ff_hot,
 above its budget of 0.15 mW, most of it in the preset follower.
 
 The start-up was also checked in a hand deck of bias, pump and filter (REF and DIV idle, VCTRL held
