@@ -7,7 +7,7 @@ R11 to R15 from a reading of the plan against the first transistor loop.
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
 status in the current design. Runs are named by bench and corner, and the figures come from the
 `signoff run` of `.ci/run` on commit 3385243 (schematic, or the model fed by block simulations of
-the schematic) unless a row names another run.
+the schematic), and for R8 and S3 from that of commit 28129a0, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ the schematic) unless a row names another run.
        ring as load.
      - ring bench (rail sensitivity); model bench, every corner (rejection with the ring's
        incremental load, model_ldo_rejection_NMHZ_db, and sij_pp_ps); `make supply-check` at tt
-     - met: the model's supply-induced jitter is at most SIJ_WORST (model bench); the transistor check at tt
+     - met: the model's supply-induced jitter is at most 1.18 ps (ss_hot, 100 MHz), 0.28 to 0.44 ps at the other corners (model bench); the transistor check at tt
        agrees within 16% at 100 MHz but gives 0.58 ps against the model's 0.17 ps at 12.5 MHz, from a path
        that the model misses (doc/failures/supply-model-loop-band.md)
    * - R9
@@ -129,7 +129,8 @@ the schematic) unless a row names another run.
      - model bench, every corner (rj_share_regulator_VBG_pct)
      - met: with 100 nV/rtHz assumed on VBG the unfiltered VBG term alone gave about 3.2 to 3.4 ps, so
        the ldo gained an RC filter on VBG (4.7 Mohm, 100 fF, corner 0.34 MHz,
-       doc/failures/ldo-vbg-filter.md); the regulator and VBG term is now RJ_REG (model bench)
+       doc/failures/ldo-vbg-filter.md); the regulator and VBG term is now 0.71 to 1.04 ps of a total
+       of 1.59 to 2.03 ps (model bench, estimate)
    * - R11
      - At ff_cold the ring's first DIV edge came before the first REF edge, so the idle detector held
        DN high for 3.9 of every 4 ns and the pump drained VCTRL from 335 to 52 mV when enabled.

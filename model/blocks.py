@@ -50,9 +50,9 @@ PFD_FIRST = 1e-9
 PFD_CYCLES = 4
 
 # presets
-# the preset deck powers up from zero, and the filter charges to VPRE_LO through its presets in
-# about six time constants at ss_cold (23 ns) before PRE_SEL first steps
-PRESET_STEP = 150e-9
+# the preset deck powers up from zero, and the filter must reach VPRE_LO through its presets before
+# PRE_SEL first steps; 150 ns left a filter with ten times its C2 still moving at ss_hot
+PRESET_STEP = 300e-9
 PRESET_SLOW_RAMP = 5e-9
 PRESET_HOLD = 80e-9
 PRESET_WINDOW = 2e-9

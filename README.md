@@ -29,45 +29,69 @@ Every figure below comes from the schematic netlists (transistors with junction 
 wire loads) or from the loop model fed by block simulations of those netlists at the same corner,
 as the last column says. Each is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot,
 ff_cold), from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
-3385243.
+28129a0. Random jitter is an estimate.
 
 | Row of the specification | Limit | Worst figure | Bench, view |
 |---|---|---|---|
-| 1, ring range: lowest frequency | at most 3.0 GHz | 2.552 GHz (ff_hot) | ring, schematic |
-| 1, ring range: highest frequency | at least 4.0 GHz | 4.428 GHz (ss_hot) | ring, schematic |
-| 1, overlap of adjacent bands | at least 20% of a step | 248% (ss_hot) | ring, schematic |
+| 1, ring range: lowest frequency | at most 3.0 GHz | 2.546 GHz (ff_hot) | ring, schematic |
+| 1, ring range: highest frequency | at least 4.0 GHz | 4.427 GHz (ss_hot) | ring, schematic |
+| 1, overlap of adjacent bands | at least 20% of a step | 245.7% (ss_hot) | ring, schematic |
 | 2, lock from cold start, N = 6, 7, 8 | at most 5 us | 3.06 us (ss_hot, N = 8) | model with the logic |
-| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.56 MHz (ss_cold, N = 8) to 18.09 MHz (ff_cold, N = 6) | model |
-| 3, phase margin after trim, every ratio | at least 45 degrees | 59.9 degrees (ff_cold, N = 8) | model |
+| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.34 MHz (ss_cold, N = 8) to 18.05 MHz (ff_cold, N = 6) | model |
+| 3, phase margin after trim, every ratio | at least 45 degrees | 60.0 degrees (ff_cold, N = 8) | model |
+| 4, random jitter, 10 kHz to 100 MHz (stretch 3 ps) | at most 4 ps rms | 2.03 ps (ss_hot, N = 8), an estimate | model from ISF and `.noise` |
 | 5, reference spur | at most -35 dBc | -57.4 dBc (ss_hot) | pump, schematic |
+| 6, supply-induced jitter, 5 mV peak on VDD, worst of 1 to 100 MHz (stretch 6 ps) | at most 12 ps pk-pk | 1.18 ps (ss_hot, 100 MHz) | model fed by block benches |
 | 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.19 degrees (ss_cold) | divider, schematic |
-| divide-by-two, lowest input | at most 3.0 GHz | 2.0 GHz, the search floor | divider, schematic |
-| divide-by-two, highest input | at least 4.0 GHz | 7.875 GHz (ss_cold) | divider, schematic |
-| 8, power from VDD in lock | at most 20 mW at tt | 2.20 mW, of which 0.35 mW in the pass device | loop, schematic |
-| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 2.18 ps at tt, 0.89 to 4.25 ps over the corners (4.25 at ss_hot) | loop, schematic |
+| divide-by-two, lowest input | at most 3.0 GHz | 0.069 GHz at tt; below the 0.05 GHz search floor at the other corners | divider, schematic |
+| divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
+| divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); 5.8 to 21.5% at the other corners | model against its own range search |
+| 8, power from VDD in lock | at most 20 mW at tt | 2.17 mW, of which 0.35 mW in the pass device | loop, schematic |
+| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 2.52 ps at tt, 1.03 to 3.87 ps over the corners (3.87 at ss_hot) | loop, schematic |
 | edge count in lock (lock_count) | 0 | 0 at every corner | loop, schematic |
 | correction of the right sign (lock_sign) | 1 | 1 at every corner | loop, schematic |
-| model against transistors on a 70 ps step (model_agreement) | at most 20% | 8.8 to 16.7% (16.7 at ss_hot) | loop, model and schematic |
+| model against transistors on a 70 ps step (model_agreement) | at most 20% | 12.5 to 17.2% (17.2 at ss_hot) | loop, model and schematic |
 | logic testbench (logic_bench, logic_calibration_fault, logic_reset) | 0 failures, CAL_FAIL raised, 0 unknown bits | 0, 1, 0 | logic, RTL |
+
+The divider's lowest frequency is printed as the 0.05 GHz search floor where the divider still
+divides there. That figure is an upper bound, which the row's maximum can judge, and the bench says
+so in its log (doc/divider.md).
 
 The project's own rows add the pump bench's enable case (the first correction after CP_EN rises,
 with DIV's first edge before REF's, has the sign of the phase error: 1 at every corner) and the
 model's cases (model_cases). Every cold start of the band-step sweep and of the count-window sweep
 locks with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, but at ss_cold one target a
-quarter step below a band's centre locks where the tuning curve is flat and gives 10.5 MHz, so
+quarter step below a band's centre locks where the tuning curve is flat and gives 10.39 MHz, so
 model_cases is 1 there and stands in signoff/pending (doc/failures/bandwidth-band-position.md).
 
-Two planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
-lock detector's CNT check to 16 counts, and the logic bench catches it (CI run of 3385243).
-tests/faults/lpf-c2-decimal.patch writes 3.8p for the filter's 380f, and the model bench shows the
-bandwidth at 7.9 to 10.7 MHz and the margin at 25 to 30 degrees at every corner (one
-`signoff sim signoff/aucqua.toml model --corner NAME` a corner on a patched clone of 3385243).
+Random jitter is estimated from the ring's impulse sensitivity (charge kicks in one transient) and
+`.noise` of every block at bias points taken from transients, carried through the sampled loop at
+each ratio's lock point (doc/noise.md). The ring gives 61 to 75% of the variance and the regulator
+with VBG 17 to 32%, with 100 nV/rtHz assumed on VBG, which the ldo filters with an RC of 0.34 MHz
+(doc/regulator.md). Supply-induced jitter adds the regulator's rejection with the ring's
+small-signal load, the ring's rail sensitivity and the direct paths through the buffers, the
+detector and the pump (doc/supply.md). A closed transistor loop at tt with and without a 5 mV sine
+on VDD (`make supply-check`, outside CI) moved CKI by 0.33 ps pk-pk at 100 MHz against the model's
+0.28 ps, and by 0.58 ps at 12.5 MHz against the model's 0.17 ps, from a path inside the loop
+bandwidth that the model misses (doc/failures/supply-model-loop-band.md).
 
-Random and supply-induced jitter, the flow rows and the divide-by-two's range prediction are not
-built yet and stand in signoff/pending, with the circuit fault on a transistor bench and the layout
-fault. The closed loop at tt, with the model's response from the same start, is in
-doc/plots/lock_transient_tt.png, and the ring's bands at every corner in doc/plots/ring_tuning.png.
-The regulator's supply rejection with the ring as its load, run outside CI, is in doc/regulator.md.
+Three planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
+lock detector's CNT check to 16 counts, and the logic bench catches it. tests/faults/lpf-c2-decimal.patch
+writes 3.8p for the filter's 380f, and the model bench shows the bandwidth at 7.9 to 10.7 MHz at
+every corner (one `signoff sim signoff/aucqua.toml model --corner NAME` a corner on a patched clone
+of 3385243). tests/faults/ring-band-bit3.patch enters the ring's bit-3 band capacitors at bit 4's
+value, and the ring bench shows the worst band overlap at -16 to -42% at every corner (a patched
+clone of 9b1156a, doc/failures/fault-ring-slow-band.md).
+In the CI run of 28129a0 the logic and ring faults were caught, but the C2 fault stopped the model
+bench at ss_hot in its preset deck instead of moving the row, and the deck now waits 300 ns for the
+filter before its first step (doc/failures/model-presets-operating-point.md).
+
+The flow rows and the layout fault stand in signoff/pending. The closed loop at tt, with the model's
+response from the same start, is in doc/plots/lock_transient_tt.png, the ring's bands at every
+corner in doc/plots/ring_tuning.png, the output's phase noise by source at tt in
+doc/plots/phase_noise_tt.png, and the regulator's rejection at every corner in
+doc/plots/regulator_rejection.png. The crossings of the corner ranges are in doc/crossings.md and
+the study with doubled wire loads in doc/wireload.md.
 
 The control logic (rtl/ctrl.sv, doc/control.md) calibrates the loop itself: it waits for the
 regulator, searches the band with VCTRL preset to VPRE_MID, trims the pump code from two counts at
@@ -93,6 +117,9 @@ SciPy, matplotlib, pytest and cocotb:
 | `make synth` | maps rtl/ctrl.sv to the ASAP7 cells with Yosys and fails on any latch or warning |
 | `make loop` | runs the loop bench at tt through `signoff sim` (the model, then the closed loop in transistors and the comparison) and writes build/lock_transient.png |
 | `make target-sweep` | runs the model bench at ss_cold and three sweeps of the target across one band step (outside CI) |
+| `make supply-check` | runs the model's supply paths at tt and then the closed transistor loop twice, without and with a 5 mV sine on VDD at the model's worst frequency, and compares the CKI edges (outside CI) |
+| `make wireload` | runs every bench at every corner with the wire load doubled and prints the table of doc/wireload.md against a run at the nominal load (outside CI) |
+| `make noise-plot`, `make rejection-plot` | draw doc/plots/phase_noise_tt.png and doc/plots/regulator_rejection.png from the model bench of a `make test` run |
 | `python3 tb/run.py` | runs the logic testbench alone |
 
 `.ci/run` installs the Python packages and Debian tools that the project uses and runs `make test`,

@@ -46,27 +46,34 @@ loop from reset. Its ports and register map are in doc/control.md.
 
 ## Performance
 
-Figures from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
-3385243 over the five corners (schematic netlists, or the loop model fed by block simulations of
-them at each corner), and from the regulator study (`make regulator`, outside CI). Random and
-supply-induced jitter are not given yet.
+Figures from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 28129a0
+over the five corners (schematic netlists, or the loop model fed by block simulations of them at
+each corner), unless the last column names another run. Random jitter is an estimate.
 
 | Parameter | Condition | Value | Run, view |
 |---|---|---|---|
-| ring range | all bands, VCTRL 0.15 to 0.50 V | 1.47 to 6.56 GHz over corners, 3.0 to 4.0 GHz covered at every corner | ring bench, schematic |
-| band overlap | adjacent bands | 248% of a step or more | ring bench, schematic |
+| ring range | all bands, VCTRL 0.15 to 0.50 V | 1.466 to 6.563 GHz over corners, 3.0 to 4.0 GHz covered at every corner | ring bench, schematic |
+| band overlap | adjacent bands | 245.7% of a step or more | ring bench, schematic |
 | lock time | cold start through the logic, N = 6, 7, 8 | 3.06 us (ss_hot, N = 8) worst | model bench, model |
-| loop bandwidth | after trim, every ratio | 14.56 to 18.09 MHz | model bench, model |
-| phase margin | after trim, every ratio | 59.9 degrees or more | model bench, model |
-| pump code after trim | every corner and ratio | 21 to 27 | model bench, model |
+| loop bandwidth | after trim, every ratio | 14.34 to 18.05 MHz | model bench, model |
+| phase margin | after trim, every ratio | 60.0 degrees or more | model bench, model |
+| pump code after trim | every corner and ratio | 21 to 26 | model bench, model |
+| random jitter | 10 kHz to 100 MHz, every ratio | 1.59 (ff_cold) to 2.03 ps rms (ss_hot), estimate | model bench, model from ISF and `.noise` |
+| ring phase noise, free running | 1 MHz offset, at the lock points | -80.9 to -86.5 dBc/Hz | model bench, schematic |
+| supply-induced jitter | 5 mV peak on VDD, worst of 1 to 100 MHz | 0.28 (tt) to 1.18 ps pk-pk (ss_hot, 100 MHz) | model bench, model |
+| supply rejection to VRING | 1 to 30 MHz, ring as load | 35.5 dB or more (ss_hot at 30 MHz) | model bench, schematic (AC) |
+| supply rejection to VRING | 100 MHz, ring as load | 21.3 dB or more (ss_hot) | model bench, schematic (AC) |
 | quadrature error | 2.0 GHz, four buffered phases, 20 mismatch seeds | 2.19 degrees (ss_cold) worst | divider bench, schematic |
-| duty cycle | buffered outputs | 52.7 to 54.9% (54.9% at ss_hot) | divider bench, schematic |
-| divide-by-two range | input | 2.0 (search floor) to at least 7.875 GHz | divider bench, schematic |
+| duty cycle | buffered outputs | 52.7 to 54.9% | divider bench, schematic |
+| divide-by-two range | input | below 0.05 GHz (0.069 GHz at tt) to 10.31 GHz or more (ss_hot) | divider bench, schematic |
 | reference spur | at the ring carrier | -57.4 dBc (ss_hot) worst | pump bench, schematic |
-| lock in transistors | N = 7, spread over 20 cycles | 0.89 to 4.25 ps | loop bench, schematic |
-| model against transistors | 70 ps step, N = 7 | 8.8 to 16.7% | loop bench, model and schematic |
-| supply rejection | 1, 10, 30, 100 MHz on VDD, ring as load, ss_hot | 47.0, 42.9, 34.9, 21.0 dB | regulator study, schematic |
-| power from VDD | in lock, tt | 2.19 mW (pass device 0.35 mW) | loop bench, schematic |
+| lock in transistors | N = 7, spread over 20 cycles | 1.03 to 3.87 ps | loop bench, schematic |
+| model against transistors | 70 ps step, N = 7 | 12.5 to 17.2% | loop bench, model and schematic |
+| power from VDD | in lock, tt | 2.17 mW (pass device 0.35 mW) | loop bench, schematic |
+
+Conditions assumed in the jitter figures: VBG carries 100 nV/rtHz of white noise from a 2 kohm
+source, which the ldo's RC filter (0.34 MHz) cuts, and the reference has a phase-noise floor of
+-150 dBc/Hz at 250 MHz. Every other source is simulated.
 
 ## Blocks
 
@@ -77,5 +84,9 @@ supply-induced jitter are not given yet.
 | programmable divider | doc/divn.md |
 | bias, detector, pump and filter | doc/pump.md |
 | regulator | doc/regulator.md |
+| random jitter | doc/noise.md |
+| supply-induced jitter | doc/supply.md |
+| corner crossings | doc/crossings.md |
+| doubled wire loads | doc/wireload.md |
 | closed loop | doc/loop.md |
 | devices, passives and wire loads | doc/devices.md |

@@ -120,19 +120,20 @@ doc/failures/loop-ff-cold-enable.md.
 ## Results in the loop bench
 
 The loop bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
-3385243, schematic netlists, N = 7, phase step 70 ps, with the band and code from the model's cold
-start through the logic. At ff_cold the probe's operating point failed at the first start VCTRL
-and converged 1 mV above it.
+28129a0, schematic netlists, N = 7, phase step 70 ps, with the band and code from the model's cold
+start through the logic. The start holds VBGF, the node of the ldo's VBG filter, beside the other
+held nodes (doc/failures/loop-probe-vbg-filter.md).
 
 | Corner | Band, code | lock_err_ps | count_err | sign_ok | Initial offset | Final offset | power_mw | Pass device | VRING | step_err_pct | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 22, 23 | 2.18 | 0 | 1 | 70.04 ps | -3.83 ps | 2.19 | 0.35 mW | 0.551 V | 11.55 | 1163 s |
-| ss_hot | 27, 26 | 4.25 | 0 | 1 | 70.04 ps | -7.05 ps | 1.79 | 0.21 mW | 0.553 V | 16.70 | 1064 s |
-| ss_cold | 27, 24 | 0.89 | 0 | 1 | 69.98 ps | -6.32 ps | 1.69 | 0.21 mW | 0.551 V | 14.71 | 1202 s |
-| ff_hot | 11, 25 | 3.35 | 0 | 1 | 70.00 ps | -2.01 ps | 3.09 | 0.57 mW | 0.552 V | 13.24 | 1134 s |
-| ff_cold | 12, 22 | 2.13 | 0 | 1 | 69.97 ps | -0.91 ps | 2.87 | 0.55 mW | 0.551 V | 8.79 | 1267 s |
+| tt | 22, 22 | 2.52 | 0 | 1 | 70.06 ps | -3.84 ps | 2.17 | 0.35 mW | 0.551 V | 13.26 | 1023 s |
+| ss_hot | 27, 27 | 3.87 | 0 | 1 | 70.03 ps | -7.06 ps | 1.80 | 0.21 mW | 0.553 V | 17.20 | 966 s |
+| ss_cold | 27, 24 | 1.03 | 0 | 1 | 69.99 ps | -6.35 ps | 1.69 | 0.21 mW | 0.551 V | 14.88 | 1035 s |
+| ff_hot | 12, 25 | 2.67 | 0 | 1 | 69.98 ps | -1.85 ps | 3.08 | 0.57 mW | 0.552 V | 12.53 | 962 s |
+| ff_cold | 12, 22 | 1.70 | 0 | 1 | 69.94 ps | -0.91 ps | 2.87 | 0.55 mW | 0.551 V | 12.89 | 1045 s |
 
-The CPU time is the whole loop bench's, the model part included.
+The CPU time is the whole loop bench's, the model part included. The earlier CI run of commit
+3385243, before the VBG filter, gave 0.89 to 4.25 ps and 8.8 to 16.7%.
 
 ## Run time
 

@@ -239,7 +239,7 @@ measured curve at the locked VCTRL and the pump current at the trimmed code.
 | ring curves | ring with div2, staircase of BAND and VCTRL in one transient; every band at VPRE_LO, VPRE_MID and VPRE_HI, and the bands a search at VPRE_MID would choose at each ratio, with their neighbours, at 0 to 0.70 V (16 levels), each band started with a point that is thrown away |
 | pump | bias and cp with UP or DN held on, VCTRL swept by a source in two legs from 0.30 V to 0 V and to VDD, at codes 8, 24 and 63 |
 | detector | pfd with EN high, REF and DIV through 100 ohm with 20 ps edges; reset pulse and edge delays |
-| presets | bias, cp with CP_EN low, lpf and the three ring stages on VCTRL, powered up from zero with `uic` and a 1 ns supply ramp (5 ns if the step collapses), no operating point; PRE_SEL stepped from 0 to 2 at 150 ns and back 80 ns later with PRE_EN high; VPRE levels and the settling time constant |
+| presets | bias, cp with CP_EN low, lpf and the three ring stages on VCTRL, powered up from zero with `uic` and a 1 ns supply ramp (5 ns if the step collapses), no operating point; PRE_SEL stepped from 0 to 2 at 300 ns and back 80 ns later with PRE_EN high; VPRE levels and the settling time constant |
 | filter | R, C1 and C2 of lpf read from the netlist with the corner's scales |
 | dividers | ring, div2, divn and outputs at N = 7; ring edge to CNT and to DIV |
 | regulator | bias and ldo with the ring's mean current as a resistor; LDO_EN to VRING at 10% and 1% |
@@ -282,30 +282,39 @@ the target at their starts; the same waveforms compared from the matched start g
 ## Results
 
 From the model bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of
-commit 3385243, one run a corner, with every parameter measured on the schematic netlists at that
+commit 28129a0, one run a corner, with every parameter measured on the schematic netlists at that
 corner. Bandwidth and margin are those of the sampled loop at each lock point.
 
 | Corner | Bands N = 6, 7, 8 | Codes | Locked VCTRL (V) | lock_us | bw_mhz | pm_deg |
 |---|---|---|---|---|---|---|
-| tt | 17, 22, 26 | 22, 22, 22 | 0.317, 0.333, 0.329 | 2.98, 2.73, 2.98 | 15.24, 16.01, 15.70 | 62.4, 62.3, 62.3 |
-| ss_hot | 23, 27, 30 | 26, 25, 27 | 0.362, 0.359, 0.357 | 2.98, 2.98, 3.06 | 16.20, 15.62, 16.24 | 62.1, 62.4, 62.1 |
-| ss_cold | 23, 27, 30 | 23, 24, 24 | 0.347, 0.336, 0.325 | 2.98, 2.73, 2.98 | 16.90, 16.00, 14.56 | 61.7, 62.2, 62.9 |
-| ff_hot | 4, 12, 18 | 25, 25, 24 | 0.324, 0.317, 0.309 | 2.98, 2.73, 2.98 | 17.61, 17.81, 17.52 | 60.3, 60.3, 60.3 |
-| ff_cold | 4, 12, 18 | 22, 21, 21 | 0.343, 0.333, 0.321 | 2.73, 2.73, 2.98 | 18.09, 16.27, 14.79 | 60.3, 60.2, 59.9 |
+| tt | 17, 22, 26 | 22, 22, 22 | 0.317, 0.333, 0.328 | 2.98, 2.73, 2.98 | 15.35, 15.85, 15.59 | 62.4, 62.3, 62.4 |
+| ss_hot | 23, 27, 30 | 26, 25, 26 | 0.363, 0.359, 0.357 | 2.98, 2.98, 3.06 | 16.16, 15.70, 15.73 | 62.1, 62.3, 62.3 |
+| ss_cold | 23, 27, 30 | 23, 24, 24 | 0.347, 0.336, 0.324 | 2.98, 2.73, 2.98 | 16.83, 16.30, 14.34 | 61.7, 62.0, 63.0 |
+| ff_hot | 4, 12, 17 | 25, 24, 26 | 0.324, 0.317, 0.357 | 2.98, 2.73, 2.98 | 17.81, 17.27, 17.41 | 60.3, 60.3, 60.3 |
+| ff_cold | 4, 12, 18 | 22, 21, 21 | 0.343, 0.333, 0.320 | 2.73, 2.73, 2.98 | 18.05, 16.44, 15.13 | 60.3, 60.2, 60.0 |
 
 | Corner | Band-step sweep, N = 7: VCTRL (V) | bandwidth (MHz) | Window sweep, N = 8: bandwidth (MHz) | case_failures |
 |---|---|---|---|---|
-| tt | 0.310 to 0.354 | 14.93 to 17.62 | not run | 0 |
-| ss_hot | 0.302 to 0.371 | 15.38 to 16.06 | 15.82 to 16.24 | 0 |
-| ss_cold | 0.296 to 0.368 | 10.51 to 20.09 | 14.04 to 14.56 | 1 |
-| ff_hot | 0.315 to 0.349 | 16.96 to 17.83 | not run | 0 |
-| ff_cold | 0.315 to 0.347 | 14.31 to 18.17 | not run | 0 |
+| tt | 0.310 to 0.354 | 14.75 to 17.62 | not run | 0 |
+| ss_hot | 0.302 to 0.372 | 15.62 to 16.00 | 15.73 to 16.14 | 0 |
+| ss_cold | 0.296 to 0.367 | 10.39 to 20.12 | 13.83 to 14.34 | 1 |
+| ff_hot | 0.315 to 0.349 | 17.09 to 17.86 | not run | 0 |
+| ff_cold | 0.315 to 0.347 | 14.67 to 18.34 | not run | 0 |
 
-Every cold start locks within 2.7 to 3.1 us with a code of 21 to 27. The one case failure is the
+Every cold start locks within 2.7 to 3.1 us with a code of 21 to 26. The one case failure is the
 target a quarter step below the centre of band 27 at ss_cold, which locks at 0.296 V, where the
-band's curve is flat (1.18 GHz/V against a chord of 1.78 GHz/V), and gives 10.51 MHz
+band's curve is flat (1.17 GHz/V), and gives 10.39 MHz
 (doc/failures/bandwidth-band-position.md). The finer sweep of `make target-sweep` finds the
-bandwidth at ss_cold anywhere from 8.9 to 20.1 MHz with the target's place in its band.
+bandwidth at ss_cold anywhere from 8.9 to 20.1 MHz with the target's place in its band (run on
+commit 3385243).
+
+| Corner | rj_ps, worst ratio (estimate) | sij_pp_ps, worst ratio | Worst frequency | div_range_err_pct | Model bench CPU |
+|---|---|---|---|---|---|
+| tt | 1.73 | 0.28 | 100 MHz | 21.5 | 347 s |
+| ss_hot | 2.03 | 1.18 | 100 MHz | 16.8 | 370 s |
+| ss_cold | 1.94 | 0.41 | 100 MHz | 5.8 | 390 s |
+| ff_hot | 1.83 | 0.44 | 100 MHz | 45.1 | 330 s |
+| ff_cold | 1.59 | 0.42 | 8.9 MHz | 34.2 | 380 s |
 
 The loop bench of the same run compares the model with the transistor loop at N = 7, after a
 70 ps step, with the band and code that the logic chose in the model's cold start.

@@ -42,6 +42,34 @@ The output's phase noise by source is L(f) = (2πf_out)²·S(f)/2 at the output 
 the ring's. The model bench writes every output density into noise.json in its run folder, and
 doc/plot_noise.py draws it (doc/plots/phase_noise_tt.png).
 
+## Results
+
+From the model bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of
+commit 28129a0, one run a corner, with every source measured on the schematic netlists at that
+corner. Each figure is an estimate, in ps rms from 10 kHz to 100 MHz at the output. The sources are
+given at the worst ratio, and add in power.
+
+| Corner | rj_ps at N = 6, 7, 8 | Worst | ring | regulator and VBG | pump | filter resistor | divn | reference | detector | div2 | buffers |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.73, 1.72, 1.70 | 1.73 (N = 6) | 1.50 | 0.71 | 0.28 | 0.26 | 0.25 | 0.17 | 0.11 | 0.10 | 0.04 |
+| ss_hot | 1.98, 2.03, 2.03 | 2.03 (N = 8) | 1.72 | 0.88 | 0.31 | 0.30 | 0.35 | 0.17 | 0.16 | 0.11 | 0.05 |
+| ss_cold | 1.81, 1.87, 1.94 | 1.94 (N = 8) | 1.64 | 0.91 | 0.31 | 0.23 | 0.26 | 0.16 | 0.11 | 0.08 | 0.03 |
+| ff_hot | 1.70, 1.82, 1.83 | 1.83 (N = 8) | 1.43 | 1.03 | 0.25 | 0.25 | 0.25 | 0.18 | 0.12 | 0.10 | 0.03 |
+| ff_cold | 1.43, 1.51, 1.59 | 1.59 (N = 8) | 1.23 | 0.91 | 0.27 | 0.22 | 0.18 | 0.17 | 0.08 | 0.07 | 0.02 |
+
+Row 4 (at most 4 ps) is met at every corner with 2.03 ps at worst (ss_hot, N = 8), and so is its
+stretch of 3 ps. The ring gives 61 to 75% of the variance and the regulator with VBG 17 to 32%.
+The plan's budget gave the ring 1.6 ps and the regulator with VBG 1.2 ps, and the estimate lies
+near both. The output's phase noise by source at tt is in doc/plots/phase_noise_tt.png, drawn by
+`make noise-plot` from the run's noise.json. The ring's free-running phase noise at 1 MHz is
+-80.9 to -86.5 dBc/Hz over the corners and ratios (model_ring_pn_1mhz_dbc_nN), with a figure of
+merit of about 154 dB (doc/ring.md).
+
+The regulator term rests on an assumed VBG density of 100 nV/rtHz, white, and the reference on a
+floor of -150 dBc/Hz. Without the VBG filter of the ldo (doc/regulator.md) the regulator and VBG
+term came to 3.2 ps at tt and 3.4 ps at ss_hot, in an estimate made outside the bench with the same
+rail densities, rail sensitivity and loop (doc/failures/ldo-vbg-filter.md).
+
 ## Ring
 
 The ring's timing noise is found from its impulse sensitivity function (ISF) and the noise of its

@@ -79,6 +79,23 @@ does not span the sweep, or an H that is not finite.
 
 ## Results
 
+From the model bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of
+commit 28129a0, at the lock points of the cold starts (model fed by schematic block measurements):
+
+| Corner | sij_pp_ps at N = 6, 7, 8 | Worst | Worst frequency | Rejection at 1, 10, 30, 100 MHz |
+|---|---|---|---|---|
+| tt | 0.277, 0.278, 0.277 | 0.278 ps | 100 MHz | 54.3, 55.7, 52.5, 34.4 dB |
+| ss_hot | 1.183, 1.179, 1.179 | 1.183 ps | 100 MHz | 51.2, 44.6, 35.5, 21.3 dB |
+| ss_cold | 0.412, 0.410, 0.402 | 0.412 ps | 100 MHz | 57.6, 51.8, 42.2, 29.0 dB |
+| ff_hot | 0.438, 0.435, 0.436 | 0.438 ps | 100 MHz | 50.9, 49.3, 42.7, 30.8 dB |
+| ff_cold | 0.365, 0.395, 0.425 | 0.425 ps | 8.9 to 10 MHz | 48.1, 47.4, 48.2, 41.2 dB |
+
+Row 6 (at most 12 ps) and its stretch (6 ps) are met at every corner. The rejection curves of that
+run are drawn in doc/plots/regulator_rejection.png (`make rejection-plot`).
+
+### Development runs
+
+
 Outside CI, `supply_paths` and `supply_jitter` were called at each corner on the netlists and
 corner headers that `signoff sim` made from the working tree on commit 9b1156a (the ldo with its
 VBG filter), through a configuration with the same cells and spice includes as

@@ -52,19 +52,12 @@ RPU (4 fins) was not scaled with it. The mend needs NMPU, the dump switch NMPD a
 together, and then the pump bench at every corner for the spur and the enable step, so it was not
 made here.
 
+A full resize of the pump and its bias diodes then removed the eleven failed cases at this crossing
+(bandwidth 18.72, 19.31 and 19.21 MHz), but it broke the loop bench's operating points at ss_cold
+and ff_cold in CI and was taken back (doc/failures/pump-code-linearity.md, Attempt).
+
 ## Fix
-The pump was resized so that its current follows the code up to 63 (doc/failures/pump-code-linearity.md).
-At the crossing the trim still asks for code 47, and the pump now delivers it. From
-`signoff sim signoff/aucqua.toml model --corner ss_hot --at rscale=0.8 --at cscale=0.9` (schematic):
-
-| Figure | Before | After |
-|---|---|---|
-| case_failures | 11 | 0 |
-| cold starts N = 6, 7, 8: code | 47, 47, 47 | 47, 47, 47 |
-| cold starts N = 6, 7, 8: bandwidth (MHz) | 12.17, 12.02, 12.63 | 18.72, 19.31, 19.21 |
-| cold starts N = 6, 7, 8: phase margin (deg) | 58.4, 58.3, 58.8 | 60.3, 60.2, 60.3 |
-| target swept over one band step: bandwidth (MHz) | 10.97 to 12.49 | 17.26 to 19.00 |
-| count window phase at N = 8: bandwidth (MHz) | 9.96 to 12.63 | 15.67 to 19.21 |
-| model_iu_spread_pct | 111.5 | 47.63 |
-
-The figures before come from the crossing run of an earlier tree (build/crossings/model_X3).
+Not made. The pump's steering switches must keep the source stacks in saturation up to the code
+that the trim can ask for at the low-gain end of the ring (47 here, with 1.5 times the unit current
+of ss_hot), or the ring's VCTRL share must not fall with R1 at the slow hot corner. The case is listed
+in signoff/pending (crossing-ss-hot-low-rc).

@@ -1,6 +1,11 @@
 # Regulator: VBG filter that started too slowly and let the supply into VBGF
 
 ## Symptom
+The filter was added because, with 100 nV/rtHz assumed on VBG, VRING carried 125 nV/rtHz at 10 MHz,
+of which the VBG term was 96% of the power, and that rail noise alone came to 3.2 ps rms at tt and
+3.4 ps at ss_hot through the ring's rail sensitivity and 1 - H (an estimate made outside the bench
+with the rail densities of model/noise_sources.py and the loop of model/analysis.py at N = 7).
+
 The first VBG filter (1 Mohm and 200 fF, one 8-fin PMOS with its gate on EN shorting the resistor
 while EN was low) failed the model's regulator start deck (model/blocks.py regulator(), run on its
 own through a driver with the corner's header). At tt VRING settled at 0.5276 V instead of 0.551 V,

@@ -79,3 +79,11 @@ model bench at ss_cold it took 15 s with the nominal wire load and 14 and 19 s i
 the doubled one. With the filter's C2 at 3.8p (the planted fault of
 tests/faults/lpf-c2-decimal.patch applied to a copy of the cells), the deck still runs at ss_cold
 and gives a time constant of 34.3 ns.
+
+## Under the filter fault
+In the CI run of commit 28129a0 the planted C2 fault (tests/faults/lpf-c2-decimal.patch, 3.8p for
+380f) stopped the model bench at ss_hot in this deck: over the 20 ns before the first step at
+150 ns, VCTRL still moved by 2.5 mV, so the deck's start-up check raised an error and the fault
+gave a crash in place of a moved row. Rerun by hand from that run's deck with the first step at
+300 ns, both filter nodes moved by 0.017 mV over the same window, so the first step is now at
+300 ns. The deck then took 24.5 s of CPU under the fault at ss_hot.

@@ -33,54 +33,32 @@ headroom to spare (NS at 0.165 V), but the replica loop trims it to the UP curre
 the loss (the NMNI feed takes 373 uA from the sink stack at code 63).
 
 ## Fix
+Not made in this release. The UP steering switch and the source stack must keep their
+headroom at 63 units, or the legal code range must end where the per-unit current is still within
+a few percent of code 8. The model bench stores the per-unit curves of all three codes in
+params.json (pump.by_code), and the plant takes the current at the trimmed code by linear
+interpolation in the code between them, so the model's loop gain follows the loss. The trim sets
+codes 21 to 27 at every corner and ratio (doc/model.md), where the per-unit current is within 5%
+of code 24's, and the spread is printed as model_iu_spread_pct.
+
+## Attempt
 The source stack, the switches, the reference diodes and the replica were resized together so
 that the UP source keeps its headroom at 63 units at the largest unit current (ss devices, 125 C,
-rscale = 0.8). The reference had a share of the loss too. With a 24-fin NMOS diode, VBN rose to
-0.46 V at code 63, and the binary copies and the copy into the 32-fin PMOS diode left saturation
-(diode current 0.94 and 0.82 of code × I_u/4 at that crossing).
+rscale = 0.8): bias diodes MDNA/MDNB and copies MCNA/MCNB from 24 to 48 fins, MDPA/MDPB from 32 to
+96, the UP source from 128 to 384, the DN sink from 136 to 248, the UP and DN switches from 16 to 64
+and 48, the replica a quarter of each, MNI and RNI down to 24 and 6, and the amplifier tails
+doubled and tripled. Code 47 then gave 0.95 to 1.04 of 47 units on UP at every corner and at the
+crossing, the pump bench met every row at all five corners (spur -55.8 to -68.2 dBc, mismatch at
+most 0.69%), and the model bench at the crossing had no failed case (`signoff sim
+signoff/aucqua.toml pump --corner NAME` and `... model --corner ss_hot --at rscale=0.8 --at
+cscale=0.9` on a clone of f690144 with the change).
 
-| Device | Before (fins) | After (fins) | Reason |
-|---|---|---|---|
-| MDNA, MDNB (bias, VBN diode) | 24 | 48 | lower VBN, copies stay saturated |
-| MCNA, MCNB (bias, copy to VBP diode) | 24 | 48 | follows the VBN diode |
-| MDPA, MDPB (bias, VBP diode) | 32 | 96 | lower overdrive, leaves MCNA headroom |
-| MPSA, MPSB (UP source) | 128 | 384 | four times the VBP diode |
-| MNSA, MNSB (DN sink) | 136 | 248 | 5.2 times the VBN diode, trimmed by the replica |
-| MPU, MPD (UP switches) | 16 | 64 | switch drop at 63 units |
-| MNU, MND (DN switches) | 16 | 48 | switch drop at 63 units |
-| RPSA, RPSB / RNSA, RNSB (replica source and sink) | 32 / 34 | 96 / 62 | a quarter of the source and sink |
-| RPU / RNU (replica switches) | 4 / 4 | 16 / 12 | a quarter of MPU and MNU |
-| MNI / RNI (midpoint feeds) | 32 / 8 | 24 / 6 | limit the feed at the rails |
-| ATNA, ATNB, BTNA, BTNB / ATPA, ATPB, BTPA, BTPB (amplifier tails) | 4 / 5 | 8 / 15 | same tail currents with the wider diodes |
-
-The switches on VCTRL, the sink and MNI were not made wider because, with VCTRL held at VSS and
-DN on, the pump then drives current into VCTRL. With 96-fin and 64-fin switches, a 272-fin sink and
-a 64-fin MNI it reached 3.8% of the code-8 current at ff_hot and 5.5% at ss_hot, above the 2% the
-model bench allows. With the sizes above it is 1.8% at ff_hot, 1.0% at ss_hot and 0.8% at
-rscale = 0.8, cscale = 0.9 (hand deck below). The ff_hot figure has little margin.
-
-A larger MNI also over-trims the sink at code 8 near VCTRL = 0.50 V, which lowers DN there, so MNI
-went down to 24 fins.
-
-Current per unit of code at VCTRL = 0.325 V as a share of I_u, UP side, from a hand deck that
-sweeps VCTRL from 0 V to VDD with UP or DN on at codes 8, 24, 47 and 63 (bias and cp netlists,
-schematic, as in the model bench's pump sweep). The last column is the lowest code-47 UP or DN
-share over VCTRL = 0.20 to 0.45 V.
-
-| Corner | code 8 before | code 47 before | code 63 before | code 8 after | code 47 after | code 63 after | code 47 lowest, after |
-|---|---|---|---|---|---|---|---|
-| tt | 1.03 | 0.86 | 0.75 | 1.06 | 1.00 | 0.98 | 0.98 |
-| ss_hot | 1.07 | 0.62 | 0.50 | 1.12 | 0.98 | 0.94 | 0.90 |
-| ss_cold | 1.00 | 0.76 | 0.63 | 1.02 | 0.97 | 0.95 | 0.95 |
-| ff_hot | 1.16 | 0.94 | 0.86 | 1.21 | 1.04 | 1.02 | 1.02 |
-| ff_cold | 1.03 | 0.96 | 0.93 | 1.06 | 1.01 | 1.00 | 1.00 |
-| ss_hot, rscale = 0.8, cscale = 0.9 | 1.05 | 0.52 | 0.41 | 1.11 | 0.95 | 0.89 | 0.85 |
-
-model_iu_spread_pct, from `signoff sim signoff/aucqua.toml model --corner ss_hot` and the same
-command with `--at rscale=0.8 --at cscale=0.9` (schematic), is now 33.1 at ss_hot and 47.6 at the
-crossing, against 93.1 and 111.5 before. Most of what is left is code 8, which runs 2 to 21% above
-I_u because its binary copies see the largest drain voltage at the low VBN of a small code, and
-the DN side at code 8 near VCTRL = 0.50 V.
-
-The legal code range stays 8 to 63. The model still takes the current at the trimmed code by
-interpolation between codes 8, 24 and 63 (pump.by_code), so the remaining loss is followed.
+In the CI run of the change (commit d2e398b) the loop bench lost its operating points. At ss_cold
+its static point (bias, regulator, detector, pump and filter, `op`) stopped with "trouble with node
+vbg", and the same deck rerun by hand with the earlier bias and pump cells converged. At ff_cold the
+probe's operating point failed at every start VCTRL, and by hand it still failed with VBGF held,
+where the earlier cells then converged. The model bench's detector deck met a singular matrix at
+ff_hot (doc/failures/model-pfd-singular.md). The resize was taken back in commit 28129a0, so the
+loss at high codes stands as described above and the crossing's case stays listed. A resize must
+come with operating points for the loop bench that do not rest on the wider bias cell's DC solution,
+for example a power-up from zero as the model's preset deck now does.
