@@ -66,8 +66,8 @@ model_cases is 1 there and stands in signoff/pending (doc/failures/bandwidth-ban
 
 Random jitter is estimated from the ring's impulse sensitivity (charge kicks in one transient) and
 `.noise` of every block at bias points taken from transients, carried through the sampled loop at
-each ratio's lock point (doc/noise.md). The ring gives 61 to 75% of the variance and the regulator
-with VBG 17 to 32%, with 100 nV/rtHz assumed on VBG, which the ldo filters with an RC of 0.34 MHz
+each ratio's lock point (doc/noise.md). The ring gives 60 to 75% of the variance and the regulator
+with VBG 17 to 33%, with 100 nV/rtHz assumed on VBG, which the ldo filters with an RC of 0.34 MHz
 (doc/regulator.md). Supply-induced jitter adds the regulator's rejection with the ring's
 small-signal load, the ring's rail sensitivity and the direct paths through the buffers, the
 detector and the pump (doc/supply.md). A closed transistor loop at tt with and without a 5 mV sine
@@ -90,8 +90,17 @@ The flow rows and the layout fault stand in signoff/pending. The closed loop at 
 response from the same start, is in doc/plots/lock_transient_tt.png, the ring's bands at every
 corner in doc/plots/ring_tuning.png, the output's phase noise by source at tt in
 doc/plots/phase_noise_tt.png, and the regulator's rejection at every corner in
-doc/plots/regulator_rejection.png. The crossings of the corner ranges are in doc/crossings.md and
-the study with doubled wire loads in doc/wireload.md.
+doc/plots/regulator_rejection.png.
+
+Each block's shortest bench was run once outside CI at four crossings of the corner ranges (slow
+and cold at the highest supply, fast and hot at the lowest, and slow or fast devices with the
+opposite passives, doc/crossings.md). Every specification row that they print is met there. With
+slow devices at 125 C and low R and C the ring's gain falls, the trim asks for pump code 47, the
+pump delivers about half of it, and eleven model cases fall under 12 MHz, which stands in
+signoff/pending (crossing-ss-hot-low-rc). With every bench run at every corner and the wire load
+doubled (doc/wireload.md), the ring's top frequency falls by 2% and every other row moves by a few
+percent or less, but the loop bench's starting operating point fails at ss_cold, which stands in
+signoff/pending too (wireload-loop-static-point).
 
 The control logic (rtl/ctrl.sv, doc/control.md) calibrates the loop itself: it waits for the
 regulator, searches the band with VCTRL preset to VPRE_MID, trims the pump code from two counts at

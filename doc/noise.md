@@ -58,7 +58,7 @@ given at the worst ratio, and add in power.
 | ff_cold | 1.43, 1.51, 1.59 | 1.59 (N = 8) | 1.23 | 0.91 | 0.27 | 0.22 | 0.18 | 0.17 | 0.08 | 0.07 | 0.02 |
 
 Row 4 (at most 4 ps) is met at every corner with 2.03 ps at worst (ss_hot, N = 8), and so is its
-stretch of 3 ps. The ring gives 61 to 75% of the variance and the regulator with VBG 17 to 32%.
+stretch of 3 ps. The ring gives 60 to 75% of the variance and the regulator with VBG 17 to 33%.
 The plan's budget gave the ring 1.6 ps and the regulator with VBG 1.2 ps, and the estimate lies
 near both. The output's phase noise by source at tt is in doc/plots/phase_noise_tt.png, drawn by
 `make noise-plot` from the run's noise.json. The ring's free-running phase noise at 1 MHz is

@@ -11,3 +11,61 @@ runs the ring, divider, divn, pump, model and loop benches at every corner with
 `-D wireload=spice/wire_doubled.spice` and writes the table below with benches/wireload_table.py
 from the two runs' spec/values.csv. The logic bench has no wire load and is left out. The study is
 outside CI.
+
+## Results
+
+The 0.15f column is the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
+28129a0. The 0.3f column is `signoff sim signoff/aucqua.toml BENCH -D wireload=spice/wire_doubled.spice`
+at every corner, for the loop, model and pump benches on a clone of the same commit, and for the
+ring, divider and divn benches on a clone of commit 5f02527, whose cells and benches for those
+three are the same as 28129a0's. Every figure comes from the schematic, or from the model fed by
+block simulations of the schematic, and the margin is the distance to the nearer limit (negative
+where the limit is missed). The table was written by benches/wireload_table.py from the runs'
+spec/values.csv, with the four loop rows at 0.3f filled in by hand from the loop bench's logs,
+because the bench stopped at ss_cold there (below). The flow rows are left out.
+
+| Row | Limit | 0.15f worst | Margin | 0.3f worst | Margin |
+|---|---|---|---|---|---|
+| ring_low | at most 3 GHz | 2.546 (ff_hot) | 0.454 | 2.54 (ff_hot) | 0.46 |
+| ring_high | at least 4 GHz | 4.427 (ss_hot) | 0.427 | 4.332 (ss_hot) | 0.332 |
+| ring_overlap | at least 20 % | 245.7 (ss_hot) | 225.7 | 242.1 (ss_hot) | 222.1 |
+| lock_time | at most 5 us | 3.062 (ss_hot) | 1.938 | 3.062 (ss_hot) | 1.938 |
+| bandwidth | at least 12, at most 25 MHz | 14.34 (ss_cold) | 2.34 | 15.37 (ff_cold) | 3.37 |
+| phase_margin | at least 45 deg | 59.97 (ff_cold) | 14.97 | 59.77 (ss_cold) | 14.77 |
+| random_jitter | at most 4 ps | 2.028 (ss_hot) | 1.972 | 2.141 (ss_hot) | 1.859 |
+| random_jitter_stretch (stretch) | at most 3 ps | 2.028 (ss_hot) | 0.972 | 2.141 (ss_hot) | 0.859 |
+| ref_spur | at most -35 dBc | -57.37 (ss_hot) | 22.37 | -56.43 (ss_hot) | 21.43 |
+| supply_jitter | at most 12 ps | 1.183 (ss_hot) | 10.82 | 1.184 (ss_hot) | 10.82 |
+| supply_jitter_stretch (stretch) | at most 6 ps | 1.183 (ss_hot) | 4.817 | 1.184 (ss_hot) | 4.816 |
+| quadrature | at most 3 deg | 2.187 (ss_cold) | 0.813 | 2.179 (ss_cold) | 0.821 |
+| divider_low | at most 3 GHz | 0.06922 (tt) | 2.931 | 0.06922 (tt) | 2.931 |
+| divider_high | at least 4 GHz | 10.31 (ss_hot) | 6.31 | 10.31 (ss_hot) | 6.31 |
+| divider_prediction (stretch) | at most 20 % | 45.05 (ff_hot) | -25.05 | 41.59 (ff_hot) | -21.59 |
+| power | at most 20 mW | 2.173 (tt) | 17.83 | 2.175 (tt) | 17.83 |
+| lock_typical | at most 10 ps | 2.521 (tt) | 7.479 | 2.497 (tt) | 7.503 |
+| lock_corners | at most 10 ps | 3.869 (ss_hot) | 6.131 | 2.497 (tt), ss_cold not measured | 7.503 over four corners |
+| lock_count | at most 0 | 0 (tt) | 0 | 0 at four corners, ss_cold not measured | 0 |
+| lock_sign | at least 1 | 1 (tt) | 0 | 1 at four corners, ss_cold not measured | 0 |
+| model_agreement | at most 20 % | 17.2 (ss_hot) | 2.8 | 19.36 (ss_hot), ss_cold not measured | 0.64 over four corners |
+| logic_bench | at most 0 | 0 (tt) | 0 | no wire load |  |
+| logic_calibration_fault | at least 1 | 1 (tt) | 0 | no wire load |  |
+| logic_reset | at most 0 | 0 (tt) | 0 | no wire load |  |
+| model_cases | at most 0 | 1 (ss_cold) | -1 | 1 (ss_cold) | -1 |
+| pump_enable_sign | at least 1 | 1 (tt) | 0 | 1 (tt) | 0 |
+
+Doubling the wire load lowers the ring's top frequency by 2% (4.427 to 4.332 GHz at ss_hot) and
+moves every other row by a few percent or less. The bandwidth's worst case moves from ss_cold to
+ff_cold because the ring's bands shift and the search picks other bands, and random jitter rises
+by 6% at ss_hot, mostly from the ring. The divider, the pump and the supply paths barely move.
+divn has no row. At 0.3f its ratio error was 0 and it divided from 0.5 to 10 GHz, the ends of its search, at every corner. The rows that fail at 0.15f fail
+at 0.3f too and for the same reasons: model_cases at ss_cold and the stretch row
+divider_prediction at ff_hot.
+
+At 0.3f the loop bench stopped at ss_cold before its transistor run, in its static point (the
+operating point of bias, regulator, detector, pump and filter that starts the loop), with "trouble
+with node vbg". The doubled load moved the ring's bands, so the start VCTRL was 0.362 V where it is
+0.334 V at 0.15f. Rerun by hand from that run's deck, the operating point converged with the start
+VCTRL of 0.15f, and with the deck's own VCTRL once `.options itl1=500` was added. The circuit is
+the same in both, so this is the fragile operating point of the bias cell at ss_cold that the
+model's preset deck met too (doc/failures/model-presets-operating-point.md). The static point has
+not been changed yet, and the case stands in signoff/pending (wireload-loop-static-point).
