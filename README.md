@@ -45,7 +45,7 @@ ff_cold), from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clo
 | 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.19 degrees (ss_cold) | divider, schematic |
 | divide-by-two, lowest input | at most 3.0 GHz | 0.069 GHz at tt; below the 0.05 GHz search floor at the other corners | divider, schematic |
 | divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
-| divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); 5.8 to 21.5% at the other corners | model against its own range search |
+| divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%), 5.8 and 16.8% at the slow corners | model against its own range search |
 | 8, power from VDD in lock | at most 20 mW at tt | 2.17 mW, of which 0.35 mW in the pass device | loop, schematic |
 | lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 2.52 ps at tt, 1.03 to 3.87 ps over the corners (3.87 at ss_hot) | loop, schematic |
 | edge count in lock (lock_count) | 0 | 0 at every corner | loop, schematic |
@@ -136,21 +136,18 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring | 113 to 163 s | 5 |
-| divider (20 seeds) | 218 to 251 s | 5 |
-| pump | 234 to 256 s | 5 |
-| model | 244 to 325 s | 5 |
-| loop (model at N = 7, then the transistor loop) | 1064 to 1267 s | 5 |
-| logic | 76 s | none |
-| planted faults (logic bench once, model bench at every corner) | about 1,500 s | |
+| ring (with the next stage on div2) | 74 to 104 s | 5 |
+| divider (20 seeds and the range search) | 358 to 491 s | 5 |
+| pump | 189 to 211 s | 5 |
+| model (with the jitter, supply and range parts) | 330 to 390 s | 5 |
+| loop (model at N = 7, then the transistor loop) | 962 to 1045 s | 5 |
+| logic | 53 s | none |
+| planted faults (logic bench once, model and ring benches at every corner) | about 2,700 s | |
 
-The CPU times are those that each bench printed in the same CI run, with eight benches sharing the
-machine's eight cores. The benches alone take about 175 CPU minutes and the faults about 25 more,
-so the whole of CI is at the 200-minute aim, with the loop bench more than half of it. In the CI run of commit 3385243, `make test` took
-11,902 s of user CPU (198 minutes) and 42 minutes on eight cores. That run failed only on its
-circuit fault, a filter resistor of 59k that crashed the preset deck at ss_cold instead of moving
-a row, and the fault was replaced by the C2 slip that the configuration now holds
-(doc/failures/fault-lpf-resistor.md).
+The CPU times are those that each bench printed in the CI run of commit 10fffe6, with eight
+benches sharing the machine's eight cores. In that run `make test` took 13,544 s (226 minutes) of user CPU and
+51 minutes, above the 200-minute aim, mostly because the divider's range search and
+the model's jitter, supply and range parts added about 40 CPU minutes.
 
 ## Repository
 
