@@ -136,12 +136,12 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring (with the next stage on div2) | 74 to 104 s | 5 |
-| divider (20 seeds and the range search) | 358 to 491 s | 5 |
-| pump | 189 to 211 s | 5 |
-| model (with the jitter, supply and range parts) | 330 to 390 s | 5 |
-| loop (model at N = 7, then the transistor loop) | 962 to 1045 s | 5 |
-| logic | 53 s | none |
+| ring (with the next stage on div2) | 99 to 146 s | 5 |
+| divider (20 seeds and the range search) | 313 to 481 s | 5 |
+| pump | 205 to 248 s | 5 |
+| model (with the jitter, supply and range parts) | 400 to 508 s | 5 |
+| loop (model at N = 7, then the transistor loop) | 906 to 997 s | 5 |
+| logic | 60 s | none |
 | planted faults (logic bench once, model and ring benches at every corner) | about 2,700 s | |
 
 The CPU times are those that each bench printed in the CI run of commit 10fffe6, with eight
