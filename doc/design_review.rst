@@ -7,7 +7,8 @@ R11 to R15 from a reading of the plan against the first transistor loop.
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
 status in the current design. Runs are named by bench and corner, and the figures come from the
 `signoff run` of `.ci/run` on commit 3385243 (schematic, or the model fed by block simulations of
-the schematic), and for R8 and S3 from that of commit 28129a0, unless a row names another run.
+the schematic) unless a row names another run, and every status that the CI run of commit 10fffe6
+changed names that run.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,8 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
        bracketing bands; finer count (R5).
      - model bench, cold start through the logic with the target swept across one band step, N = 7,
        every corner
-     - met: every swept target locks at every corner, with VCTRL 0.296 to 0.371 V (model bench) and
-       0.253 to 0.368 V in the finer sweep at ss_cold (make target-sweep); the bandwidth at ss_cold
+     - met: every swept target locks at every corner, with VCTRL 0.296 to 0.372 V (model bench, CI run of 10fffe6) and
+       0.253 to 0.368 V in the finer sweep at ss_cold (make target-sweep, run on 3385243); the bandwidth at ss_cold
        is R12
    * - R3
      - A search ending at band 0 or 31 raised no flag, and a window lock detector passed a loop
@@ -51,16 +52,18 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
      - breaks calibration
      - Six-bit ICP, legal codes 8 to 63, I_u of 5 to 7.5 uA.
      - model bench, trim at every corner and ratio, codes within 10 to 50
-     - met: the trim sets codes 21 to 27 at every corner and ratio (model bench); the pump's current
-       per unit falls at high codes (doc/failures/pump-code-linearity.md)
+     - met: the trim sets codes 21 to 26 at every corner and ratio (model bench, CI run of 10fffe6); the
+       pump's current per unit falls at high codes, which at the crossing of ss devices with low R and
+       C leaves eleven cases under 12 MHz (doc/failures/crossing-bandwidth-low-r.md, listed in
+       signoff/pending as crossing-ss-hot-low-rc)
    * - R5
      - Counting DIV over 125 cycles gave a difference of 6.25 counts, so f_c landed anywhere from
        12.1 to 23.5 MHz.
      - misses row 3
      - Count CNT (N times finer) over 64 reference cycles after five time constants of settling.
      - model bench at ss_hot and ss_cold, count window moved over one CNT cycle, N = 8
-     - met: the trim counts move by one, the code by one, and the bandwidth stays within 14.0 to
-       16.2 MHz (model bench)
+     - met: the trim counts move by one, the code by one, and the bandwidth stays within 13.83 to
+       16.14 MHz (model bench, CI run of 10fffe6)
    * - R6
      - The trim measured the chord over 0.15 to 0.50 V, where the slope varies from 0.3 to 1.5
        times the chord.
@@ -83,7 +86,7 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
        ring as load.
      - ring bench (rail sensitivity); model bench, every corner (rejection with the ring's
        incremental load, model_ldo_rejection_NMHZ_db, and sij_pp_ps); `make supply-check` at tt
-     - met: the model's supply-induced jitter is at most 1.18 ps (ss_hot, 100 MHz), 0.28 to 0.44 ps at the other corners (model bench); the transistor check at tt
+     - met: the model's supply-induced jitter is at most 1.18 ps (ss_hot, 100 MHz), 0.28 to 0.44 ps at the other corners (model bench, CI run of 10fffe6); the transistor check at tt
        agrees within 16% at 100 MHz but gives 0.58 ps against the model's 0.17 ps at 12.5 MHz, from a path
        that the model misses (doc/failures/supply-model-loop-band.md)
    * - R9
@@ -91,13 +94,13 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
      - harmless
      - Ring-rail loads counted at VDD.
      - loop bench (power from VDD, pass device share)
-     - met: 2.20 mW from VDD at tt, of which 0.35 mW in the pass device (loop bench)
+     - met: 2.17 mW from VDD at tt, of which 0.35 mW in the pass device (loop bench, CI run of 10fffe6)
    * - R10
      - Quadrature error had no budget.
      - misses row 7
      - Loads 0.5 degrees, mismatch 2 degrees worst of 20 seeds, four fins or more, dummy loads.
      - divider bench, 20 seeds, every corner
-     - met: worst error over the four buffered phases and 20 seeds 2.19 degrees, at ss_cold
+     - met: worst error over the four buffered phases and 20 seeds 2.19 degrees, at ss_cold (divider bench, CI run of 10fffe6)
        (divider bench); the CKQ to CKIB step has a skew sigma of 1.24 ps at ss_cold, over the 1.1 ps
        budget
    * - S1
@@ -127,10 +130,10 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
      - A .noise run of the regulator at VRING with the ring's load and a stated VBG noise density,
        passed through the rail sensitivity and 1 - H into the jitter estimate.
      - model bench, every corner (rj_share_regulator_VBG_pct)
-     - met: with 100 nV/rtHz assumed on VBG the unfiltered VBG term alone gave about 3.2 to 3.4 ps, so
+     - met: with 100 nV/rtHz assumed on VBG the unfiltered regulator and VBG term gave about 3.2 to 3.4 ps, so
        the ldo gained an RC filter on VBG (4.7 Mohm, 100 fF, corner 0.34 MHz,
        doc/failures/ldo-vbg-filter.md); the regulator and VBG term is now 0.71 to 1.04 ps of a total
-       of 1.59 to 2.03 ps (model bench, estimate)
+       of 1.59 to 2.03 ps (model bench, CI run of 10fffe6, estimate)
    * - R11
      - At ff_cold the ring's first DIV edge came before the first REF edge, so the idle detector held
        DN high for 3.9 of every 4 ns and the pump drained VCTRL from 335 to 52 mV when enabled.
@@ -138,7 +141,7 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
      - The detector is held in reset while CP_EN is low, and CP_EN rises on a falling REF edge.
      - pump bench enable case with DIV first, every corner; loop bench, every corner
      - met: enable_sign_ok is 1 at every corner (pump bench), and the loop locks at every corner
-       with a spread of 0.89 to 4.25 ps (loop bench)
+       with a spread of 1.03 to 3.87 ps (loop bench, CI run of 10fffe6)
    * - R12
      - The trim's chord differs from the local slope at the lock point, 0.60 to 1.42 of it at
        ss_cold, so a 16 MHz trim gives 9.6 MHz there.
@@ -146,8 +149,8 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
      - The model takes the slope of the chosen band's measured curve at the lock point; a lock point
        nearer the chord's centre or a straighter curve.
      - model bench, bandwidth and margin at every corner and ratio, and over a band step of targets
-     - open: row 3 is met at every corner and ratio at 250 MHz (14.56 to 18.09 MHz, 59.9 degrees or
-       more), but one swept target at ss_cold gives 10.5 MHz; two attempts and one analysis in
+     - open: row 3 is met at every corner and ratio at 250 MHz (14.34 to 18.05 MHz, 60.0 degrees or
+       more, CI run of 10fffe6), but one swept target at ss_cold gives 10.39 MHz; two attempts and one analysis in
        doc/failures/bandwidth-band-position.md, listed in signoff/pending (model_cases)
    * - R13
      - The first CI took 144 CPU minutes, and the model, logic, flow and faults would add about 90,
@@ -155,8 +158,10 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
      - breaks landing
      - Start the loop from presets, aim faults at short benches, print CPU times.
      - .ci/run (its CPU time), each bench's cpu time line, the README's table
-     - met: the loop bench takes 18 to 21 CPU minutes a corner with the model part, down from 28
-       to 30 for the transistor loop alone, and `make test` took 198 CPU minutes in CI (README)
+     - open: the loop bench takes 15 to 17 CPU minutes a corner with the model part, down from 28
+       to 30 for the transistor loop alone, but `make test` took 226 CPU minutes in the CI run of
+       10fffe6, above the 200-minute aim, after the divider's range search and the model's jitter,
+       supply and range parts were added (README)
    * - R14
      - A loop held 0.3% off frequency changes its count difference once every 333 cycles, so a
        256-cycle rule raised LOCK.
@@ -171,4 +176,5 @@ the schematic), and for R8 and S3 from that of commit 28129a0, unless a row name
      - .ic on the ring's and dividers' state nodes too, and a probe run from the same start that
        places REF for the chosen step.
      - loop bench initial offset and its miss, every corner
-     - met: the initial offset is 69.97 to 70.04 ps for a 70 ps step at every corner (loop bench)
+     - met: the initial offset is 69.94 to 70.06 ps for a 70 ps step at every corner (loop bench, CI run
+       of 10fffe6)

@@ -29,7 +29,7 @@ Every figure below comes from the schematic netlists (transistors with junction 
 wire loads) or from the loop model fed by block simulations of those netlists at the same corner,
 as the last column says. Each is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot,
 ff_cold), from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
-28129a0. Random jitter is an estimate.
+10fffe6 (the same figures as the run of 28129a0). Random jitter is an estimate.
 
 | Row of the specification | Limit | Worst figure | Bench, view |
 |---|---|---|---|

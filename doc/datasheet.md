@@ -46,7 +46,7 @@ loop from reset. Its ports and register map are in doc/control.md.
 
 ## Performance
 
-Figures from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 28129a0
+Figures from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 10fffe6
 over the five corners (schematic netlists, or the loop model fed by block simulations of them at
 each corner), unless the last column names another run. Random jitter is an estimate.
 

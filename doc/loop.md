@@ -120,7 +120,7 @@ doc/failures/loop-ff-cold-enable.md.
 ## Results in the loop bench
 
 The loop bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
-28129a0, schematic netlists, N = 7, phase step 70 ps, with the band and code from the model's cold
+10fffe6, schematic netlists, N = 7, phase step 70 ps, with the band and code from the model's cold
 start through the logic. The start holds VBGF, the node of the ldo's VBG filter, beside the other
 held nodes (doc/failures/loop-probe-vbg-filter.md).
 

@@ -282,7 +282,7 @@ the target at their starts; the same waveforms compared from the matched start g
 ## Results
 
 From the model bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of
-commit 28129a0, one run a corner, with every parameter measured on the schematic netlists at that
+commit 10fffe6, one run a corner, with every parameter measured on the schematic netlists at that
 corner. Bandwidth and margin are those of the sampled loop at each lock point.
 
 | Corner | Bands N = 6, 7, 8 | Codes | Locked VCTRL (V) | lock_us | bw_mhz | pm_deg |

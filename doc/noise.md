@@ -45,7 +45,7 @@ doc/plot_noise.py draws it (doc/plots/phase_noise_tt.png).
 ## Results
 
 From the model bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of
-commit 28129a0, one run a corner, with every source measured on the schematic netlists at that
+commit 10fffe6, one run a corner, with every source measured on the schematic netlists at that
 corner. Each figure is an estimate, in ps rms from 10 kHz to 100 MHz at the output. The sources are
 given at the worst ratio, and add in power.
 

@@ -159,7 +159,7 @@ they are from the control logic. The table gives the lower rejection of the two 
 | ff_cold | 48.1 dB | 47.4 dB | 48.2 dB | 41.2 dB | 47.4 dB | 2.97 mA, 16.4 mS (band 12) |
 
 Each row is `supply_paths()` of model/supply.py at that corner in the model bench of the
-`signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 28129a0 (schematic). An
+`signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 10fffe6 (schematic). An
 earlier call outside CI, on the working tree of commit 9b1156a with the same cells, gave the same
 figures. The ldo has its VBG filter (R3, C4, M10 to M13), and the ring runs at the band that the
 model's staircase chose for N = 7. doc/plots/regulator_rejection.png shows the five curves of the

@@ -80,7 +80,7 @@ does not span the sweep, or an H that is not finite.
 ## Results
 
 From the model bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of
-commit 28129a0, at the lock points of the cold starts (model fed by schematic block measurements):
+commit 10fffe6, at the lock points of the cold starts (model fed by schematic block measurements):
 
 | Corner | sij_pp_ps at N = 6, 7, 8 | Worst | Worst frequency | Rejection at 1, 10, 30, 100 MHz |
 |---|---|---|---|---|

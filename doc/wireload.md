@@ -68,4 +68,4 @@ with node vbg". The doubled load moved the ring's bands, so the start VCTRL was 
 VCTRL of 0.15f, and with the deck's own VCTRL once `.options itl1=500` was added. The circuit is
 the same in both, so this is the fragile operating point of the bias cell at ss_cold that the
 model's preset deck met too (doc/failures/model-presets-operating-point.md). The static point has
-not been changed yet, and the case stands in signoff/pending (wireload-loop-static-point).
+not been changed yet, and the case stands in signoff/pending (wireload-loop-static-point, doc/failures/wireload-loop-static-point.md).
