@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -73,16 +72,12 @@ def range_error(predicted_low, predicted_high, bench_low, bench_high, low_bound=
     return max(judged), low, high
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def divider_range(settings, folder):
     """time constants and a cheap range search at the corner of settings, with the prediction"""
     if str(ROOT / "benches") not in sys.path:
         sys.path.insert(0, str(ROOT / "benches"))
     import divider
+    from model.blocks import child_cpu
 
     began = child_cpu()
     folder = Path(folder) / "divider_range"

@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 import ngspice  # noqa: E402
 from model import blocks_measure  # noqa: E402
+from model.blocks import child_cpu  # noqa: E402
 from ngspice import SimulationError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -30,11 +30,6 @@ RAIL_DECK = ROOT / "benches" / "noise_rail.sp"
 
 class NoiseError(RuntimeError):
     pass
-
-
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def resistor_v2hz(settings, r_ohm):
@@ -162,7 +157,7 @@ def noise_sources(settings, params, lock, folder):
     """pump, rail and reference noise at the lock point of the corner in settings"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    began = _child_cpu()
+    began = child_cpu()
 
     up, down = pump_noise(settings, lock, folder)
     on_s = float(params["pfd"]["reset_s"])
@@ -190,7 +185,7 @@ def noise_sources(settings, params, lock, folder):
                     "load_ohm": float(params["ldo"]["load_ohm"])}
 
     reference = {"floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ, "f_ref_hz": f_ref, "stated": True}
-    return {"pump": pump, "rail": rail_figures, "reference": reference, "cpu_s": _child_cpu() - began}
+    return {"pump": pump, "rail": rail_figures, "reference": reference, "cpu_s": child_cpu() - began}
 
 
 def summary(sources):
