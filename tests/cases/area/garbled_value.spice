@@ -1,0 +1,3 @@
+.subckt garbled VDD VSS A B
+C1 A B {1p*cscale
+.ends

@@ -1,0 +1,3 @@
+.subckt orphan VDD VSS A
+xa VDD VSS A absent
+.ends

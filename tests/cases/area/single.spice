@@ -1,0 +1,3 @@
+.subckt single VDD VSS A
+xa VDD VSS A leaf
+.ends

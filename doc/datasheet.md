@@ -1,92 +1,287 @@
 # Aucqua datasheet
 
-Aucqua is a 1.5 to 2.0 GHz quadrature clock PLL for ASAP7 (`nmos_lvt`, `pmos_lvt`) with its own
-ring-rail regulator. Its outputs run at 6, 7 or 8 times a 250 MHz reference, in four phases 90
-degrees apart on the 0.7 V rail. This is a pre-layout design: every figure comes from the schematic
-netlists with estimated wire loads, and nothing is drawn.
+Aucqua is a 1.5 to 2.0 GHz quadrature clock PLL for ASAP7 low-threshold FinFETs (`nmos_lvt`,
+`pmos_lvt`). It multiplies a 250 MHz reference by 6, 7 or 8 and delivers four phases 90 degrees
+apart on the 0.7 V rail, each into a 20 fF spine stub. The oscillator runs on its own 0.55 V rail,
+made from the chip's bandgap voltage by a low-dropout regulator, so switching noise on the shared
+0.7 V rail reaches it only through the regulator's rejection. A control block in SystemVerilog
+brings the loop up from reset, calibrates the ring band and the pump current, and flags lock.
+
+The analog part is a pre-layout design. Its figures come from the schematic netlists (transistors
+with junction areas and estimated wire loads), from the loop model fed by block simulations of
+those netlists at the same corner, or from the RTL, and each table says which. The control block is
+synthesised with the ASAP7 cells and placed and routed by the kit's OpenROAD flow (doc/flow.md).
+
+## Features
+
+- outputs of 1.5, 1.75 and 2.0 GHz from a 250 MHz reference, in four phases (CKI, CKQ, CKIB, CKQB)
+- quadrature error within 3 degrees at 2.0 GHz without trim
+- three-stage pseudo-differential ring of 3.0 to 4.0 GHz with 32 capacitor bands
+- ring rail regulator with 35 dB or more of rejection from 1 to 30 MHz at every corner
+- automatic band search and pump-current trim, so the loop bandwidth stays within 12 to 25 MHz at
+  every corner and ratio
+- lock and calibration-failure flags, and a 16-register control interface
+- 2.17 mW from VDD in lock at the typical corner
+
+## Description
+
+| Block | Cell | Function | Page |
+|---|---|---|---|
+| bias | bias | beta-multiplier reference, binary-weighted pump mirrors, preset levels | doc/pump.md |
+| regulator | ldo | 0.55 V ring rail VRING from VBG, with a PMOS pass device and a five-transistor amplifier | doc/regulator.md |
+| ring | ring | three ring_stage cells, 3.0 to 4.0 GHz | doc/ring.md |
+| divide-by-two | div2 | two cross-coupled dynamic latches, four quadrature phases | doc/divider.md |
+| programmable divider | divn | TSPC divider of 6, 7 or 8 on the in-phase output | doc/divn.md |
+| output buffers | outputs | level-restoring buffers from VRING to VDD | doc/divider.md |
+| detector | pfd | TSPC phase-frequency detector with reset | doc/pump.md |
+| pump | cp | current-steering charge pump | doc/pump.md |
+| filter | lpf | passive second-order filter with preset switches | doc/pump.md |
+| control | ctrl | start-up sequencer, band search, trim, lock detector, registers | doc/control.md |
+
+The ring, the divide-by-two and divn run from VRING. The detector, the pump and the output stages
+run from VDD. The loop model is described in doc/model.md, the random jitter estimate in
+doc/noise.md and the supply-induced jitter in doc/supply.md.
 
 ## Operating conditions
 
 | Parameter | Value |
 |---|---|
-| supply VDD | 0.665 to 0.735 V |
+| supply VDD | 0.7 V +-5% (0.665 to 0.735 V) |
 | temperature | -40 to 125 C |
-| reference REF | 250 MHz, full-swing VDD logic |
-| bandgap input VBG | 0.45 V |
+| reference REF | 250 MHz, full-swing VDD logic, phase-noise floor of -150 dBc/Hz assumed |
+| bandgap input VBG | 0.45 V, 100 nV/rtHz white noise assumed, drives gates only |
 | ring rail VRING (internal) | 0.55 V from the regulator |
 | output load | 20 fF spine stub on each clock output |
+| process spread | resistors +-20%, capacitors +-10% |
 
-## Ports
+The five corners are tt (0.7 V, 25 C), ss_hot and ss_cold (0.665 V, 125 C and -40 C, R +20%, C +10%)
+and ff_hot and ff_cold (0.735 V, 125 C and -40 C, R -20%, C -10%).
 
-| Port | Direction | Function |
+## Pins
+
+The analog macro is the subckt aucqua of spice/aucqua.spice.
+
+| Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 0.7 V rail and ground |
-| VBG | input | bandgap voltage, drives gates only |
+| VBG | input | bandgap voltage |
 | REF | input | reference clock |
 | LDO_EN | input | enables the bias block and the regulator |
 | BAND4 to BAND0 | input | ring band, code 31 the fastest |
-| ICP5 to ICP0 | input | pump current, ICP x I_u with I_u of 5 to 7.5 uA, codes 8 to 63 |
-| NSEL1, NSEL0 | input | divide ratio N = 6 + NSEL (NSEL = 3 gives 8); outputs at N x f_REF |
+| ICP5 to ICP0 | input | pump current in units of 5 to 7.5 uA, codes 8 to 63 |
+| NSEL1, NSEL0 | input | ratio N = 6 + NSEL, with NSEL = 3 giving 8 |
 | PRE_EN | input | connects VCTRL and the filter's C1 node to VPRE |
-| PRE_SEL1, PRE_SEL0 | input | VPRE level: 0 VPRE_LO, 1 VPRE_MID, 2 and 3 VPRE_HI |
-| CP_EN | input | enables the charge pump |
+| PRE_SEL1, PRE_SEL0 | input | VPRE level, 0 VPRE_LO (0.20 V), 1 VPRE_MID (0.325 V), 2 and 3 VPRE_HI (0.45 V) |
+| CP_EN | input | enables the pump and releases the detector from reset |
 | CKI, CKIB, CKQ, CKQB | output | quadrature clocks at f_ring / 2 |
-| CNT | output | count clock, a copy of CKI for the calibration counter |
-| DIV | output | divided clock at f_REF in lock |
-| VCTRL | output | control voltage, for observation |
+| CNT | output | count clock for the control block, a copy of CKI |
+| DIV | output | divided clock, f_REF in lock |
+| VCTRL | output | control voltage, for observation only |
 
-Control inputs are full-swing VDD logic from the control block (rtl/ctrl.sv), which calibrates the
-loop from reset. Its ports and register map are in doc/control.md.
+The control block ctrl (rtl/ctrl.sv) drives every control input of the macro and is the user's
+interface. Its ports are listed in doc/control.md, and it connects to the macro as follows.
 
-| NSEL | Ratio N | Ring | Outputs |
-|---|---|---|---|
-| 0 | 6 | 3.0 GHz | 1.5 GHz |
-| 1 | 7 | 3.5 GHz | 1.75 GHz |
-| 2, 3 | 8 | 4.0 GHz | 2.0 GHz |
+| ctrl port | Macro pin |
+|---|---|
+| ref_clk | REF |
+| div | DIV |
+| cnt | CNT |
+| ldo_en | LDO_EN |
+| band[4:0] | BAND4 to BAND0 |
+| icp[5:0] | ICP5 to ICP0 |
+| nsel[1:0] | NSEL1, NSEL0 |
+| pre_en | PRE_EN |
+| pre_sel[1:0] | PRE_SEL1, PRE_SEL0 |
+| cp_en | CP_EN |
+
+The user drives rst_n and the register strobe (reg_sel, reg_write, reg_addr, reg_wdata), reads
+reg_rdata, and watches lock and cal_fail.
+
+## Modes
+
+| nsel | Ratio N | Ring | CKI, CKIB, CKQ, CKQB | CNT | DIV in lock |
+|---|---|---|---|---|---|
+| 0 | 6 | 3.0 GHz | 1.5 GHz | 1.5 GHz | 250 MHz |
+| 1 (reset value) | 7 | 3.5 GHz | 1.75 GHz | 1.75 GHz | 250 MHz |
+| 2 | 8 | 4.0 GHz | 2.0 GHz | 2.0 GHz | 250 MHz |
+
+The ratio is chosen by writing nsel in CONTROL (0x6), which restarts the calibration. The control
+block refuses nsel = 3. In manual mode (CONTROL bit 3) the band search and the trim are skipped and
+the band and pump code written in CONTROL are used. The register map, the failure causes and the
+manual mode are specified in doc/control.md.
+
+## Start-up
+
+After rst_n is released the control block raises ldo_en, waits for the regulator, presets VCTRL to
+VPRE_MID, searches the band by counting CNT against REF, trims the pump code from two counts at
+VPRE_LO and VPRE_HI, returns the preset to VPRE_MID and releases the loop on a falling REF edge.
+LOCK is raised once the DIV count has held against REF for 256 cycles and the CNT count over them is
+within one of 256·N. With the reset values at N = 7 the steps take the following times.
+
+| Step | REF cycles | Time |
+|---|---|---|
+| reset synchroniser and OFF | 2 | 8 ns |
+| regulator wait (POWER_WAIT) | 100 | 400 ns |
+| band search, five counts | 116 | 464 ns |
+| choice of band | 1 | 4 ns |
+| trim, two presets and two counts | 168 | 672 ns |
+| division | 18 | 72 ns |
+| preset back to VPRE_MID | 20 | 80 ns |
+| loop released (LOOP) | 425 | 1.70 us |
+| LOCK at the earliest | 681 | 2.72 us |
+
+A band search that ends at band 0 or 31 adds 20 cycles (80 ns). The regulator needs far less than
+its wait, since VRING is within 3% of its final value 8.7 ns after EN at ss_cold when powered up from
+zero with the ring running (regulator study, schematic, outside CI, doc/regulator.md).
+
+The model bench's cold starts through the RTL lock within 2.73 to 3.06 us at every corner and
+ratio, with a pump code of 21 to 26 (model with the RTL, the CI run of 10fffe6, doc/model.md). Lock
+is taken there as the later of LOCK rising and the phase error staying within 20 ps. The lock time
+of the transistor loop with the logic through d_cosim is from the loop bench; see doc/loop.md.
 
 ## Performance
 
-Figures from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 10fffe6
-over the five corners (schematic netlists, or the loop model fed by block simulations of them at
-each corner), unless the last column names another run. Random jitter is an estimate.
+The table below holds every row of signoff/aucqua.limits.toml and the project's own rows of
+signoff/aucqua.toml. Each figure is the worst over the five corners, with the corner where it
+occurs. The block between the markers is generated by doc/datasheet_table.py from a named run's
+spec/values.csv. Random jitter is an estimate from the ring's impulse sensitivity and the `.noise`
+of every block (doc/noise.md).
+
+<!-- datasheet_table begin -->
+Figures of the CI run of 10fffe6 (`signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone),
+as printed in README.md, in the layout of doc/datasheet_table.py. This block is not generated yet.
+
+| Row | Parameter | Limit | Worst | Corner | Bench | View | Status |
+|---|---|---|---|---|---|---|---|
+| ring_low | lowest ring frequency over all bands and the control range (row 1) | at most 3 GHz | 2.546 GHz | ff_hot | ring | schematic | met |
+| ring_high | highest ring frequency over all bands and the control range (row 1) | at least 4 GHz | 4.427 GHz | ss_hot | ring | schematic | met |
+| ring_overlap | worst overlap of bands adjacent in frequency, as a share of their step (row 1) | at least 20 % | 245.7 % | ss_hot | ring | schematic | met |
+| lock_time | cold start to lock at each ratio, model with the RTL (row 2) | at most 5 us | 3.06 us | ss_hot | model | model with the RTL | met |
+| bandwidth | open-loop unity-gain frequency after trim at each ratio, model (row 3) | 12 to 25 MHz | 14.34 MHz (range 14.34 to 18.05) | ss_cold | model | model | met |
+| phase_margin | phase margin after trim at each ratio, sampled loop, model (row 3) | at least 45 deg | 60 deg | ff_cold | model | model | met |
+| random_jitter | random jitter from 10 kHz to 100 MHz, estimate from ISF and noise analysis (row 4) | at most 4 ps | 2.03 ps | ss_hot | model | model | met |
+| random_jitter_stretch (stretch) | random jitter, stretch (row 4) | at most 3 ps | 2.03 ps | ss_hot | model | model | met |
+| ref_spur | reference spur at the ring carrier, detector and pump in transistors (row 5) | at most -35 dBc | -57.4 dBc | ss_hot | pump | schematic | met |
+| supply_jitter | peak-to-peak jitter for 5 mV peak on VDD at the worst frequency from 1 to 100 MHz, model (row 6) | at most 12 ps | 1.18 ps | ss_hot | model | model | met |
+| supply_jitter_stretch (stretch) | supply-induced jitter, stretch (row 6) | at most 6 ps | 1.18 ps | ss_hot | model | model | met |
+| quadrature | absolute quadrature error at 2.0 GHz at the buffered outputs, worst mismatch seed (row 7) | at most 3 deg | 2.19 deg | ss_cold | divider | schematic | met |
+| divider_low | lowest input frequency that the divide-by-two divides | at most 3 GHz | 0.069 GHz | tt | divider | schematic | met |
+| divider_high | highest input frequency that the divide-by-two divides | at least 4 GHz | 10.31 GHz | ss_hot | divider | schematic | met |
+| divider_prediction (stretch) | divide-by-two range from its time constants against its bench | at most 20 % | 45.1 % | ff_hot | model | model | not met |
+| power | power from VDD in lock, closed-loop transistor run (row 8) | at most 20 mW | 2.17 mW | tt | loop | schematic | met |
+| lock_typical | spread of the divided-to-reference offset over the last 20 reference cycles at tt | at most 10 ps | 2.52 ps | tt | loop | schematic | met |
+| lock_corners | spread of the divided-to-reference offset over the last 20 reference cycles | at most 10 ps | 3.87 ps | ss_hot | loop | schematic | met |
+| lock_count | absolute difference of divided and reference edge counts over the last ten reference cycles in transistors | at most 0 | 0 | every corner | loop | schematic | met |
+| lock_sign | the transistor loop corrects a phase offset with the right sign (1 is yes) | at least 1 | 1 | every corner | loop | schematic | met |
+| model_agreement | worst difference of the phase-step response, model against transistors, share of its peak | at most 20 % | 17.2 % | ss_hot | loop | model and schematic | met |
+| logic_bench | failed checks of the logic testbench around the model | at most 0 | 0 | tt | logic | RTL | met |
+| logic_calibration_fault | the case where calibration cannot succeed raises CAL_FAIL (1 is yes) | at least 1 | 1 | tt | logic | RTL | met |
+| logic_reset | output bits unknown after reset in Icarus | at most 0 | 0 | tt | logic | RTL | met |
+| flow_route | detailed-route violations of the logic | at most 0 | none |  | flow | layout flow | pending |
+| flow_setup_slow | worst setup slack at the slow corner with a 5% derate | at least 0 ns | none |  | flow | layout flow | pending |
+| flow_hold_slow | worst hold slack at the slow corner with a 5% derate | at least 0 ns | none |  | flow | layout flow | pending |
+| flow_setup_fast | worst setup slack at the fast corner with a 5% derate | at least 0 ns | none |  | flow | layout flow | pending |
+| flow_hold_fast | worst hold slack at the fast corner with a 5% derate | at least 0 ns | none |  | flow | layout flow | pending |
+| model_cases | failed model cases: every cold start locks with VCTRL within 0.20 to 0.45 V and a code within 10 to 50, across one band step of the target, and at the slow corners over the count window's phase | at most 0 | 1 | ss_cold | model | model | not met, pending |
+| pump_enable_sign | with the detector held in reset and DIV's first edge before REF's, the first correction after the enable on a falling REF edge has the sign of the phase error (1 is yes) | at least 1 | 1 | every corner | pump | schematic | met |
+<!-- datasheet_table end -->
+
+The flow rows are from the flow bench; see doc/flow.md. Their figures (route violations and the
+four slacks) are not yet in a CI run.
+
+The divide-by-two's lowest input is 0.069 GHz at tt, and at the other corners it still divides at
+the 0.05 GHz floor of the search, which is then printed as an upper bound (doc/divider.md). The
+divider_prediction row is a stretch row and gates nothing.
+
+Further figures of the same run, which no row judges:
 
 | Parameter | Condition | Value | Run, view |
 |---|---|---|---|
-| ring range | all bands, VCTRL 0.15 to 0.50 V | 1.466 to 6.563 GHz over corners, 3.0 to 4.0 GHz covered at every corner | ring bench, schematic |
-| band overlap | adjacent bands | 245.7% of a step or more | ring bench, schematic |
-| lock time | cold start through the logic, N = 6, 7, 8 | 3.06 us (ss_hot, N = 8) worst | model bench, model |
-| loop bandwidth | after trim, every ratio | 14.34 to 18.05 MHz | model bench, model |
-| phase margin | after trim, every ratio | 60.0 degrees or more | model bench, model |
-| pump code after trim | every corner and ratio | 21 to 26 | model bench, model |
-| random jitter | 10 kHz to 100 MHz, every ratio | 1.59 (ff_cold) to 2.03 ps rms (ss_hot), estimate | model bench, model from ISF and `.noise` |
-| ring phase noise, free running | 1 MHz offset, at the lock points | -80.9 to -86.5 dBc/Hz | model bench, schematic |
-| supply-induced jitter | 5 mV peak on VDD, worst of 1 to 100 MHz | 0.28 (tt) to 1.18 ps pk-pk (ss_hot, 100 MHz) | model bench, model |
-| supply rejection to VRING | 1 to 30 MHz, ring as load | 35.5 dB or more (ss_hot at 30 MHz) | model bench, schematic (AC) |
-| supply rejection to VRING | 100 MHz, ring as load | 21.3 dB or more (ss_hot) | model bench, schematic (AC) |
-| quadrature error | 2.0 GHz, four buffered phases, 20 mismatch seeds | 2.19 degrees (ss_cold) worst | divider bench, schematic |
-| duty cycle | buffered outputs | 52.7 to 54.9% | divider bench, schematic |
-| divide-by-two range | input | below 0.05 GHz (0.069 GHz at tt) to 10.31 GHz or more (ss_hot) | divider bench, schematic |
-| reference spur | at the ring carrier | -57.4 dBc (ss_hot) worst | pump bench, schematic |
-| lock in transistors | N = 7, spread over 20 cycles | 1.03 to 3.87 ps | loop bench, schematic |
-| model against transistors | 70 ps step, N = 7 | 12.5 to 17.2% | loop bench, model and schematic |
-| power from VDD | in lock, tt | 2.17 mW (pass device 0.35 mW) | loop bench, schematic |
+| pump code after trim | every corner and ratio | 21 to 26 | CI run of 10fffe6, model with the RTL |
+| locked VCTRL | every corner and ratio | 0.317 to 0.363 V | CI run of 10fffe6, model with the RTL |
+| random jitter | 10 kHz to 100 MHz, worst ratio at each corner | 1.59 (ff_cold) to 2.03 ps rms (ss_hot), estimate | CI run of 10fffe6, model from ISF and `.noise` |
+| ring phase noise, free running | 1 MHz offset, at the lock points | -80.9 to -86.5 dBc/Hz, estimate | CI run of 10fffe6, model bench on the schematic |
+| supply-induced jitter | 5 mV peak on VDD, worst of 1 to 100 MHz | 0.28 (tt) to 1.18 ps pk-pk (ss_hot, 100 MHz) | CI run of 10fffe6, model fed by block benches |
+| supply rejection to VRING | 1 to 30 MHz, ring as load | 35.5 dB or more (ss_hot, 30 MHz) | CI run of 10fffe6, schematic (AC) |
+| supply rejection to VRING | 100 MHz, ring as load | 21.3 dB or more (ss_hot) | CI run of 10fffe6, schematic (AC) |
+| duty cycle | buffered outputs, 20 mismatch seeds | 52.7 to 54.9% | divider bench, schematic (doc/divider.md) |
+| power from VDD | in lock, every corner | 1.69 (ss_cold) to 3.08 mW (ff_hot), 0.21 to 0.57 mW in the pass device | CI run of 10fffe6, loop bench, schematic |
+| VRING | in lock, every corner | 0.551 to 0.553 V | CI run of 10fffe6, loop bench, schematic |
 
-Conditions assumed in the jitter figures: VBG carries 100 nV/rtHz of white noise from a 2 kohm
-source, which the ldo's RC filter (0.34 MHz) cuts, and the reference has a phase-noise floor of
--150 dBc/Hz at 250 MHz. Every other source is simulated.
+The figures of the transistor loop with the control logic through d_cosim are from the loop bench;
+see doc/loop.md.
 
-## Blocks
+## Area
 
-| Block | Page |
+The area is an estimate from the schematic netlists, printed by `python3 doc/area.py` (working tree
+of 2026-12-21 at ce0f9fa). It walks the hierarchy from aucqua, counts every instance, and sizes
+each device from its fins and gates and each passive from an assumed density. No block is drawn.
+
+| Block | Cell | Devices | Fins | Capacitance | Resistance | Placed area |
+|---|---|---|---|---|---|---|
+| xbias | bias | 110 | 1039 | 0.25 pF | 316.5 kohm | 215 um2 |
+| xldo | ldo | 13 | 2110 | 50.13 pF | 4810 kohm | 7890 um2 |
+| xring | ring | 88 | 3370 | 0.40 pF | 0.6 kohm | 312 um2 |
+| xdiv2 | div2 | 14 | 140 | | | 0.8 um2 |
+| xdivn | divn | 72 | 131 | | | 1.8 um2 |
+| xout | outputs | 62 | 904 | | | 4.6 um2 |
+| xpfd | pfd | 44 | 105 | | | 1.2 um2 |
+| xcp | cp | 54 | 906 | 0.44 pF | | 337 um2 |
+| xlpf | lpf | 2 | 224 | 7.98 pF | 5.9 kohm | 1426 um2 |
+| analog total | | 459 | 8929 | 59.19 pF | 5133 kohm | 10189 um2 |
+| control logic | ctrl | | | | | from the flow bench; see doc/flow.md |
+
+The capacitors dominate. The regulator's 50 pF on VRING takes 5000 um2 drawn and 7500 um2 placed,
+74% of the analog total, and the filter's C1 (7.6 pF) and C2 (380 fF) take 950 um2 drawn and
+1425 um2 placed, another 14%. Every transistor together takes 31 um2 drawn. The regulator's VBG
+filter resistor (4.7 Mohm) is the largest resistor, at 188 um2 drawn. Synthesis alone maps ctrl to
+3991 cells of 554 um2 (doc/control.md), and its placed and routed area is from the flow bench; see
+doc/flow.md.
+
+| Assumption | Value | Basis |
+|---|---|---|
+| fin pitch | 27 nm | FIN.S.1, Section 3.3 of the ASAP7 design rule manual |
+| contacted gate pitch | 54 nm | GATE.S.1, Section 3.4 |
+| gate length | 20 nm, longer devices drawn as gates in series | GATE.W.1, Section 3.4 |
+| fins in one finger | at most 8 | assumed |
+| row height | fins in a finger plus 4 fin pitches | ACTIVE.FIN.EX.1 and ACTIVE.S.1 (Section 3.5), gate contact and strap |
+| row width | gates plus one gate pitch for the diffusion break | SDT rules, Section 3.8 |
+| MOS capacitor | 10 fF/um2, for capacitors of 1 pF or more to VSS, VDD or VRING | assumed |
+| MOM capacitor | 2 fF/um2, for every other capacitor | assumed |
+| resistor | 500 ohm/square, 0.1 um wide on a 0.2 um pitch | assumed |
+| placement overhead | 1.5 times the drawn area of every block | assumed |
+| wire-load capacitors (cwire) | no area | they stand for wiring |
+
+The kit has no capacitor or resistor devices, so the densities are assumptions and not kit data.
+
+## Plots
+
+| Plot | Content | Run | View |
+|---|---|---|---|
+| doc/plots/ring_tuning.png | the 32 bands against VCTRL at every corner | ring bench of the `signoff run` of commit 2820815 | schematic |
+| doc/plots/lock_transient_tt.png | the closed loop after a 70 ps step, with the model's response from the same start | loop bench at tt of the CI run of 3385243 | schematic and model |
+| doc/plots/cold_start.png | cold start at N = 7 through the control logic, with VCTRL, the ring frequency, the codes and the flags | model bench at tt, as named in the plot's title | model with the RTL |
+| doc/plots/phase_noise_tt.png | output phase noise by source at the worst ratio at tt | model bench at tt of the CI run of 10fffe6 | model, estimate |
+| doc/plots/regulator_rejection.png | rejection from VDD to VRING at every corner, ring as load | model bench of the CI run of 10fffe6 | schematic (AC) |
+| doc/plots/logic_layout.png | routed control logic | from the flow bench; see doc/flow.md | layout flow |
+
+The ring and lock plots come from runs of earlier commits. The ring's cells are the same in 2820815
+and 10fffe6, and the loop of 3385243 differs from 10fffe6 only in the regulator, which had no VBG
+filter yet.
+
+## Open items
+
+These items stand in signoff/pending.
+
+| Item | State |
 |---|---|
-| ring oscillator | doc/ring.md |
-| divide-by-two and output buffers | doc/divider.md |
-| programmable divider | doc/divn.md |
-| bias, detector, pump and filter | doc/pump.md |
-| regulator | doc/regulator.md |
-| random jitter | doc/noise.md |
-| supply-induced jitter | doc/supply.md |
-| corner crossings | doc/crossings.md |
-| doubled wire loads | doc/wireload.md |
-| closed loop | doc/loop.md |
-| devices, passives and wire loads | doc/devices.md |
+| flow rows (flow_route and the four slacks) | no CI run has the flow bench's figures yet (doc/flow.md) |
+| model_cases | at ss_cold one target of the band-step sweep locks on a flat part of the tuning curve and gives 10.4 MHz against 12 (doc/failures/bandwidth-band-position.md) |
+| fault-layout | no analog block is drawn on this kit, so there is no layout fault yet |
+| crossing-ss-hot-low-rc | at slow devices, 125 C and R and C at their low ends, the trim asks for code 47, the pump delivers about half of it, and eleven model cases fall under 12 MHz (doc/failures/crossing-bandwidth-low-r.md) |
+| wireload-loop-static-point | with the wire load doubled, the loop bench stops at ss_cold in its starting operating point (doc/wireload.md) |
+| ci-cpu-aim | `make test` took 226 CPU minutes and 51 minutes in the CI run of 10fffe6, over the aims of 200 CPU minutes and 30 minutes |
+
+Every row of the specification is met in the CI run of 10fffe6. The project's row model_cases is
+missed at ss_cold, and the stretch row divider_prediction is missed at three corners. No release is
+made while an item above stands.

@@ -1,0 +1,7 @@
+# Demo
+
+<!-- datasheet_table begin -->
+old table
+<!-- datasheet_table end -->
+
+End.
