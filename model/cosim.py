@@ -116,6 +116,7 @@ class Loop:
         self.cp_en_high = 0
         self.pins = {"div": dut.div, "cnt": dut.cnt}
         self.after_edge = []
+        self.trace = None
 
     @property
     def t(self):
@@ -184,6 +185,8 @@ class Loop:
         self.drive_plant()
         if self.levels["cp_en"] == 1:
             self.cp_en_high += 1
+        if self.trace is not None:
+            self.trace.append(self.trace_row())
         if rising:
             self.records.append({
                 "t": t_edge,
@@ -194,6 +197,26 @@ class Loop:
             })
         for hook in self.after_edge:
             hook(self)
+
+    def trace_row(self):
+        """Outputs, sequencer state and plant at this half edge, for a plot of a run."""
+        from model.plant import PlantError
+
+        # STATUS is on reg_rdata only while address 0 is set
+        address = str(self.dut.reg_addr.value)
+        status = self.levels["reg_rdata"]
+        state = None
+        if status is not None and address == f"{ADDR_STATUS:04b}":
+            state = status & 0xF
+        try:
+            frequency = self.plant.frequency_hz
+        except PlantError:
+            frequency = None
+
+        row = {"t": self.t, "rst_n": self.rst_n, "state": state}
+        row.update({name: self.levels[name] for name in OUTPUTS if name != "reg_rdata"})
+        row.update(vctrl=self.plant.vctrl, freq_hz=frequency)
+        return row
 
     async def cycle(self, count=1):
         """Run to the REF rising edge `count` cycles on."""
@@ -416,16 +439,19 @@ def load_config():
     return json.loads(Path(path).read_text())
 
 
-def write_result(config, result):
+def write_result(config, result, trace=None):
     Path(config["result"]).write_text(json.dumps(result, indent=1))
+    if config.get("trace"):
+        Path(config["trace"]).write_text(json.dumps(trace or [], indent=0))
 
 
 def cold_start(params, nsel, workdir, registers=None, max_cycles=2000, after_lock_cycles=50,
-               seed=1, jitter_rms_s=0.0):
+               seed=1, jitter_rms_s=0.0, trace=None):
     """Cold start of ctrl around a Plant of `params` (a dict or a parameter file).
 
     registers is a list of (address, data) writes made after the ratio is written. The run stops
     after_lock_cycles after LOCK or CAL_FAIL rises, or max_cycles after the release of rst_n.
+    With a path as trace, every REF half edge is also written there (Loop.trace_row).
     """
     if isinstance(params, (str, Path)):
         params_entry = {"params_file": str(Path(params).resolve())}
@@ -440,6 +466,8 @@ def cold_start(params, nsel, workdir, registers=None, max_cycles=2000, after_loc
         "seed": int(seed),
         "jitter_rms_s": float(jitter_rms_s),
     }
+    if trace is not None:
+        config["trace"] = str(Path(trace).resolve())
     runner = build(workdir)
     result = simulate(runner, workdir, "model.cosim_test", "cold_start", config, seed=seed)
 

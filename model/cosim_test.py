@@ -17,6 +17,8 @@ def plant_of(config):
 async def cold_start(dut):
     config = load_config()
     loop = Loop(dut, plant_of(config))
+    if config.get("trace"):
+        loop.trace = []
     loop.start()
     await loop.release()
     await select_ratio(loop, config["nsel"])
@@ -35,7 +37,7 @@ async def cold_start(dut):
         await loop.finish()
         counts = await read_counts(loop)
     except Exception as error:
-        write_result(config, {**summary(loop), "complete": False, "error": repr(error)})
+        write_result(config, {**summary(loop), "complete": False, "error": repr(error)}, loop.trace)
         raise
 
-    write_result(config, {**summary(loop), "counts": counts, "complete": True})
+    write_result(config, {**summary(loop), "counts": counts, "complete": True}, loop.trace)

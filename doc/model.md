@@ -330,6 +330,53 @@ The loop bench of the same run compares the model with the transistor loop at N 
 The two responses part mostly after the first undershoot, where the transistor loop settles to a
 static offset of -0.9 to -7.1 ps (pump mismatch and leakage) along a slower tail than the model's.
 
+## Cold-start plot
+
+doc/plots/cold_start.png shows one cold start of the model with the control logic at N = 7, from
+the release of rst_n to 50 REF cycles after LOCK rises. It plots VCTRL, the ring frequency with its
+target 2N·f_ref, the band and pump codes, and LDO_EN, PRE_EN, CP_EN and LOCK. The sequencer's
+phases are shaded from the state in STATUS: POWER (with OFF), SEARCH (states 2 to 4), TRIM (5 to 9),
+RELEASE and LOOP.
+
+doc/plot_coldstart.py runs the cold start itself with the model bench's settings (seed 1, no
+jitter, at most 2000 cycles after the release) from the params.json of a model bench run, so its
+run is the bench's cold_n7 case with a trace added. The plot in the repository was drawn from the
+model bench at tt, run with `signoff sim signoff/aucqua.toml model --corner tt` on the working tree
+of 2026-12-21 at commit ce0f9fa, with every parameter measured on the schematic netlists:
+
+```
+python3 doc/plot_coldstart.py RUN/spec/model/tt/params.json doc/plots/cold_start.png \
+  --run "the model bench at tt (schematic, signoff sim on the working tree of 2026-12-21 at ce0f9fa)"
+```
+
+Its history matched the bench's cold_n7 record for record. From the release of rst_n, POWER lasts
+until 0.41 µs, the search until 0.88 µs, the trim until 1.62 µs and the release settle until
+1.70 µs. The search picks band 22 and the trim sets ICP to 22 (from 24). The first DIV edge after
+the release comes 0.76 ns ahead of REF, so VCTRL falls to 0.115 V in the first cycle. The phase
+error stays within 20 ps from 1.82 µs, and LOCK rises at 2.73 µs, after the lock detector's
+256-cycle qualification (lock_us_n7 = 2.726).
+
+The trace is written only when `cold_start` is given a path as `trace`. It holds one row per REF
+half edge, taken 1 ps after the edge once the outputs have been passed to the plant. The recording
+only reads the logic's signals and the plant's state.
+
+| Key | Meaning |
+|---|---|
+| t | REF half edge, s |
+| rst_n | reset released |
+| state | STATUS[3:0], or null while another register is addressed |
+| ldo_en, band, icp, nsel, pre_en, pre_sel, cp_en, lock, cal_fail | the logic's outputs, null with an unknown bit |
+| vctrl | VCTRL, V |
+| freq_hz | ring frequency, 0 while the ring stands still, Hz |
+
+tests/test_coldstart.py runs the logic testbench's nominal set (tests/cases/logic/nominal.json) at
+N = 7 with and without the trace and requires the same history. It checks that the rows at rising
+edges carry the REF cycle's own VCTRL and LOCK, that PRE_EN and CP_EN change only on falling edges
+and the codes only on rising ones, that CP_EN rises half a cycle after the state reaches LOOP, and
+that the ring ends at 2N·f_ref to within 0.01%. The phase spans are checked against a made-up trace
+with known boundaries, and a trace with a missing key, times that do not rise, an unknown state or
+no release must raise.
+
 ## Random jitter
 
 After the cold starts the model bench estimates the random jitter at each ratio's lock point
