@@ -1,5 +1,5 @@
+import argparse
 import json
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -16,7 +16,7 @@ def worst_ratio(record):
     return max(ratios, key=lambda ratio: ratios[ratio]["rj_s"])
 
 
-def main(record_path, output):
+def main(record_path, output, run=None):
     record = json.loads(Path(record_path).read_text())
     ratio = worst_ratio(record)
     entry = record["ratios"][ratio]
@@ -31,7 +31,8 @@ def main(record_path, output):
     axis.set_ylim(max(-190, 10 * np.log10(total).min() - 40), 10 * np.log10(total).max() + 10)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel(f"L(f) at {entry['f_out_hz'] / 1e9:.3f} GHz (dBc/Hz)")
-    axis.set_title(f"output phase noise by source, {record['corner']}, N = {ratio}, model estimate", fontsize=9)
+    title = f"output phase noise by source, {record['corner']}, N = {ratio}, model estimate"
+    axis.set_title(f"{title}\n{run}" if run else title, fontsize=9)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=6.5, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
@@ -39,6 +40,9 @@ def main(record_path, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_noise.py NOISE_JSON OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", help="noise.json of a model bench run")
+    parser.add_argument("output")
+    parser.add_argument("--run", help="the run that made the record, for the title")
+    arguments = parser.parse_args()
+    main(arguments.record, arguments.output, arguments.run)

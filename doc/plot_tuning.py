@@ -1,5 +1,5 @@
+import argparse
 import re
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -33,7 +33,7 @@ def band_table(text):
     return corner, levels, bands
 
 
-def main(logs, output):
+def main(logs, output, run=None):
     figure, axes = plt.subplots(1, len(logs), sharey=True, figsize=(2.4 * len(logs), 3.6), dpi=70)
     for axis, log in zip(axes, logs):
         corner, levels, bands = band_table(Path(log).read_text())
@@ -43,12 +43,16 @@ def main(logs, output):
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("VCTRL (V)")
     axes[0].set_ylabel("ring frequency (GHz)")
-    figure.suptitle("ring bands, schematic (ring bench)", fontsize=9)
+    title = "ring bands, schematic (ring bench)"
+    figure.suptitle(f"{title}, {run}" if run else title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: plot_tuning.py RING_LOG... OUTPUT.png")
-    main(sys.argv[1:-1], sys.argv[-1])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("logs", nargs="+", help="ring bench logs, one a corner")
+    parser.add_argument("output")
+    parser.add_argument("--run", help="the run that made the logs, for the title")
+    arguments = parser.parse_args()
+    main(arguments.logs, arguments.output, arguments.run)
