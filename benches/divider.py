@@ -24,6 +24,12 @@ SEARCH_FLOOR = 0.05
 SEARCH_CEILING = 50.0
 RESOLUTION = 0.02
 
+# the bottom lies at 0.07 GHz or below, 40 times under the 3.0 GHz of its row, and its runs are the
+# longest, so it is searched to 15% and the floor is tried from 10 times above it. The f_min printed
+# is still a frequency that divides.
+LOW_RESOLUTION = 0.15
+LOW_NEAR = 10.0
+
 # input cycles per range run, and the longest time step, a share of the input period up to 10 ps
 # the run goes on for a cycle after the window, so that an output edge late in the window is
 # complete and counts as a full swing
@@ -50,9 +56,12 @@ VCTRL_LIMITS = (0.15, 0.50)
 TUNE_RUN = 0.9e-9
 TUNE_START = 0.2e-9
 
-# quadrature run, settling and measuring window
+# quadrature run, settling and measuring window, and the longest time step
+# against a 1 ps step, 2 ps moved each seed's worst error by under 0.01 degree at tt, and the ring
+# runs 0.1% faster
 QUAD_SETTLE = 0.5e-9
 QUAD_WINDOW = 1.5e-9
+QUAD_STEP = 2e-12
 OUTPUTS = ("cki", "ckq", "ckib", "ckqb")
 PHASES = ("I", "IB", "Q", "QB")
 
@@ -208,8 +217,13 @@ def divides(settings, ghz, info=None, folder=None, light=False):
 
 
 def divider_range(settings, folder=None, light=False, start=QUAD_INPUT_GHZ, floor=SEARCH_FLOOR,
-                  ceiling=SEARCH_CEILING, resolution=RESOLUTION, near=2.0):
-    """lowest and highest input that divides, each with a flag that is set where it is only a bound"""
+                  ceiling=SEARCH_CEILING, resolution=RESOLUTION, near=2.0, low_resolution=None,
+                  low_near=None):
+    """lowest and highest input that divides, each with a flag that is set where it is only a bound
+
+    The bottom is searched with low_resolution and low_near where they are given, and otherwise
+    as the top.
+    """
     info = {}
     found = {}
 
@@ -222,7 +236,7 @@ def divider_range(settings, folder=None, light=False, start=QUAD_INPUT_GHZ, floo
     if not passes(start):
         raise MeasurementError(f"the divider fails at {start:g} GHz, where the search starts")
     high, high_bound = measure.range_edge(passes, start, ceiling, resolution, near)
-    low, low_bound = measure.range_edge(passes, start, floor, resolution, near)
+    low, low_bound = measure.range_edge(passes, start, floor, low_resolution or resolution, low_near or near)
     return {"low": low, "low_bound": low_bound, "high": high, "high_bound": high_bound,
             "runs": len(found), **info}
 
@@ -422,7 +436,7 @@ def quadrature_deck(settings, seed, band, vctrl):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {QUAD_SETTLE + QUAD_WINDOW:.4e} uic
+tran 1p {QUAD_SETTLE + QUAD_WINDOW:.4e} 0 {QUAD_STEP:.4e} uic
 let ck = v(ckp) - v(ckn)
 wrdata quadrature_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
 echo DONE
@@ -474,7 +488,7 @@ def main():
     settings = ngspice.corner()
     started = ngspice.cpu_seconds()
 
-    found = divider_range(settings)
+    found = divider_range(settings, low_resolution=LOW_RESOLUTION, low_near=LOW_NEAR)
     range_cpu = ngspice.cpu_seconds() - started
     for end, name, limit in (("low", "f_min_ghz", "floor"), ("high", "f_max_ghz", "ceiling")):
         if not found[f"{end}_bound"]:
@@ -487,8 +501,8 @@ def main():
         else:
             print(f"{name} not measured: the divider still divides at the search {limit} of "
                   f"{found[end]:.4g} GHz, which is a bound")
-    print(f"range search: {found['runs']} runs, edges to within {RESOLUTION:.0%}, "
-          f"{range_cpu:.0f} s of CPU")
+    print(f"range search: {found['runs']} runs, top to within {RESOLUTION:.0%}, bottom to within "
+          f"{LOW_RESOLUTION:.0%}, {range_cpu:.0f} s of CPU")
     print(f"div2_ring_rail_ua = {found['iring'] * 1e6:.1f}")
     print(f"outputs_vdd_ua = {found['ivdd'] * 1e6:.1f}")
 

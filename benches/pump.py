@@ -29,6 +29,11 @@ WINDOW = 3
 PERIODIC = 0.1
 LOAD_BAND = 16
 
+# longest step of the ripple and enable runs
+# at 2 ps both stopped with a time step too small at the REF edge at 7 ns, so a run that stops at
+# 1.5 ps is repeated at 1 ps
+LOCK_STEPS = ("1.5p", "1p")
+
 # start-up and enable run
 RAMP = 1e-9
 START_STOP = 15e-9
@@ -50,9 +55,23 @@ KVCO_HALF = 0.025
 KVCO_BANDS = (1, 6, 11, 16, 21, 26, 31)
 KVCO_RUN = 2.0e-9
 KVCO_SETTLE = 0.6e-9
+# the gain is a difference of two runs, and a 2 ps step moved it by 0.02% at tt
+KVCO_STEP = "2p"
 CARRIER_LOW = 3.0e9
 CARRIER_HIGH = 4.0e9
 PHASE_LOAD_FF = 2.0
+
+
+def run_stepped(deck, name):
+    """run a deck with LOCK_STEP as its longest step, again at 1 ps where it stops on a step too small"""
+    for step in LOCK_STEPS:
+        try:
+            return ngspice.run(deck.replace("LOCK_STEP", step), name)
+        except ngspice.SimulationError as error:
+            log = ngspice.workdir() / f"{name}.log"
+            if step == LOCK_STEPS[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+            print(f"{name}: {error}, time step too small, run again at a {LOCK_STEPS[-1]}s step", file=sys.stderr)
 
 
 def netlist():
@@ -196,14 +215,14 @@ def ripple_run(settings):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop:.6e} 0 1p",
+        f"tran 1p {stop:.6e} 0 LOCK_STEP",
         "wrdata ripple.txt v(vctrl) v(up) v(dn) v(ref)",
         "echo DONE",
         ".endc",
         ".end",
         "",
     ]
-    ngspice.run("\n".join(lines), "pump_ripple")
+    run_stepped("\n".join(lines), "pump_ripple")
     table = ngspice.read_table(ngspice.workdir() / "ripple.txt")
     start = FIRST_EDGE + (PERIODS - WINDOW) * period - period / 4
     return table, start
@@ -240,14 +259,14 @@ def enable_run(settings):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop:.6e} 0 1p",
+        f"tran 1p {stop:.6e} 0 LOCK_STEP",
         "wrdata enable.txt v(vctrl) v(xf.c1n) v(up) v(dn) v(ref) v(div) v(cp_en)",
         "echo DONE",
         ".endc",
         ".end",
         "",
     ]
-    ngspice.run("\n".join(lines), "pump_enable")
+    run_stepped("\n".join(lines), "pump_enable")
     return ngspice.read_table(ngspice.workdir() / "enable.txt"), enable, stop
 
 
@@ -297,7 +316,7 @@ def ring_run(settings, vctrl, name):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {KVCO_RUN:.4e} 0 1p uic",
+        f"tran 1p {KVCO_RUN:.4e} 0 {KVCO_STEP} uic",
         f"wrdata {name}.txt {probes}",
         "echo DONE",
         ".endc",

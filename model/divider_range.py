@@ -7,10 +7,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # the pulse clock's edges take a sixth of the period at the top of the range
 EDGE_SHARE = 1 / 6
 
-# cheap search of the model bench, which tries its floor as soon as it is within a factor of 4
+# cheap search of the model bench, which tries its ceiling as soon as it is within a factor of 4
+# and its floor straight after the start, since the floor divides at every corner
 CHEAP_FLOOR_GHZ = 0.25
 CHEAP_RESOLUTION = 0.05
 CHEAP_NEAR = 4.0
+CHEAP_LOW_NEAR = 16.0
 
 
 class RangeError(ValueError):
@@ -84,7 +86,7 @@ def divider_range(settings, folder):
     folder.mkdir(parents=True, exist_ok=True)
     taus = divider.time_constants(settings, folder)
     found = divider.divider_range(settings, folder, light=True, floor=CHEAP_FLOOR_GHZ,
-                                  resolution=CHEAP_RESOLUTION, near=CHEAP_NEAR)
+                                  resolution=CHEAP_RESOLUTION, near=CHEAP_NEAR, low_near=CHEAP_LOW_NEAR)
     low, high = predicted_range(taus["tau_sample_rise"], taus["tau_sample_fall"], taus["tau_hold_loop"])
     error, low_error, high_error = range_error(low / 1e9, high / 1e9, found["low"], found["high"],
                                                found["low_bound"], found["high_bound"])

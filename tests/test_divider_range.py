@@ -91,3 +91,59 @@ def test_divider_range_fails_outside_signoff(monkeypatch, tmp_path):
     settings = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0, "vbg": 0.45}
     with pytest.raises(SimulationError, match="not set"):
         prediction.divider_range(settings, tmp_path)
+
+
+# divider bench search
+def stand_in(low, high, tried):
+    def divides(settings, ghz, info=None, folder=None, light=False):
+        tried.append(ghz)
+        if info is not None:
+            info.update(iring=1e-4, ivdd=1e-4)
+        return low <= ghz <= high
+    return divides
+
+
+def test_bench_search_ends_keep_their_own_resolution(monkeypatch):
+    import divider
+    tried = []
+    monkeypatch.setattr(divider, "divides", stand_in(0.0692, 11.84, tried))
+    found = divider.divider_range({}, low_resolution=0.15, low_near=10.0)
+    assert not found["low_bound"] and not found["high_bound"]
+    assert 0.0692 <= found["low"] <= 0.0692 * 1.15
+    assert found["low"] > 0.0692 * 1.02
+    assert 11.84 / 1.02 <= found["high"] <= 11.84
+    assert found["runs"] == len(set(tried))
+
+
+def test_bench_search_tries_the_floor_from_ten_times_above(monkeypatch):
+    import divider
+    tried = []
+    monkeypatch.setattr(divider, "divides", stand_in(0.01, 11.84, tried))
+    found = divider.divider_range({}, low_resolution=0.15, low_near=10.0)
+    assert (found["low"], found["low_bound"]) == (0.05, True)
+    assert [ghz for ghz in tried if ghz < 4.0] == [pytest.approx(0.4472, rel=1e-3), 0.05]
+
+    tried.clear()
+    found = divider.divider_range({})
+    assert (found["low"], found["low_bound"]) == (0.05, True)
+    assert len([ghz for ghz in tried if ghz < 4.0]) == 4
+
+
+def test_bench_search_refuses_a_failing_start(monkeypatch):
+    import divider
+    monkeypatch.setattr(divider, "divides", stand_in(5.0, 11.84, []))
+    with pytest.raises(divider.MeasurementError, match="where the search starts"):
+        divider.divider_range({}, low_resolution=0.15, low_near=10.0)
+
+
+def test_cheap_search_tries_its_floor_after_the_start(monkeypatch, tmp_path):
+    import divider
+    tried = []
+    monkeypatch.setattr(divider, "divides", stand_in(0.05, 11.84, tried))
+    monkeypatch.setattr(divider, "time_constants", lambda settings, folder: {
+        "tau_sample_rise": 8.4e-12, "tau_sample_fall": 10.75e-12, "tau_hold_loop": 62e-9})
+    result = prediction.divider_range({}, tmp_path)
+    assert [ghz for ghz in tried if ghz < 4.0] == [0.25]
+    assert result["bench_low_bound"] and result["bench_low_ghz"] == 0.25
+    assert 11.84 / 1.05 <= result["bench_high_ghz"] <= 11.84
+    assert result["err_pct"] == pytest.approx(100 * abs(result["predicted_high_ghz"] / result["bench_high_ghz"] - 1))

@@ -113,8 +113,8 @@ was run again with 5 ps.
 The model bench runs a cheap version of the same search at its own corner
 (`divider_range(settings, folder)` in model/divider_range.py), to stay within 60 s of ngspice CPU.
 It uses the divider bench's search code with divn replaced by the copy of its clock load on I,
-searches down to 0.25 GHz rather than 0.05 GHz, tries that floor as soon as the search is within a
-factor of 4 of it, and stops at 5% rather than 2%. Its low end is therefore a bound at every corner,
+searches down to 0.25 GHz rather than 0.05 GHz, tries that floor straight after the 4.0 GHz start,
+and stops at 5% rather than 2%. Its low end is therefore a bound at every corner,
 and its figure (div_range_err_pct) judges the top of the range and any predicted bottom above
 0.25 GHz. The function was run at each corner outside signoff, with a corner header of the same
 form and the same cell netlists:
@@ -177,7 +177,7 @@ benches/divider.py runs at one corner through signoff and prints:
 
 | Figure | Meaning |
 |---|---|
-| f_min_ghz, f_max_ghz | lowest and highest input frequency that divides, searched from 4.0 GHz down to 0.05 GHz and up to 50 GHz, to within 2%; where the divider still divides at the floor, f_min_ghz is the floor, an upper bound, with a line saying so, and f_max_ghz is not printed where it divides at the ceiling |
+| f_min_ghz, f_max_ghz | lowest and highest input frequency that divides, searched from 4.0 GHz down to 0.05 GHz and up to 50 GHz, the top to within 2% and the bottom to within 15%; where the divider still divides at the floor, f_min_ghz is the floor, an upper bound, with a line saying so, and f_max_ghz is not printed where it divides at the ceiling |
 | range search | runs, resolution and CPU seconds of the range search, for information |
 | quad_err_deg | largest departure from 90 degrees of the four phase steps between the buffered outputs, one line for each of the seeds 1 to 20 |
 | quad_err_worst_deg, iq_skew_sigma_ps | worst of the 20 seeds and the spread of the CKI to CKQ skew, for information |
@@ -203,10 +203,13 @@ that way is run again with the step halved, down to 1 ps, as every run below 0.5
 was. A run costs about 5 s of CPU above 0.5 GHz and about 40 s at 50 MHz.
 
 The search starts at 4.0 GHz and bisects in log frequency towards 50 GHz and towards 0.05 GHz, until
-the last frequency that divides and the first that fails differ by at most 2%. The figure is the
-last frequency that divides. A search limit is simulated once the search has come within a factor
-of 2 of it without a failure. If the divider divides there, the limit is a bound and not a
-measurement. At the floor the lowest frequency lies below the bound, and the divider_low row is a
+the last frequency that divides and the first that fails differ by at most 2% at the top and 15%
+at the bottom. The figure is the last frequency that divides, so f_min_ghz can only read high and
+f_max_ghz only low. The ceiling is simulated once the search has come within a factor of 2 of it
+without a failure, and the floor once it has come within a factor of 10. If the divider divides
+there, the limit is a bound and not a measurement. The bottom is searched more coarsely because
+it lies at 0.07 GHz or below at every corner, 40 times under its row's 3.0 GHz, and its runs are
+the longest of the bench. At the floor the lowest frequency lies below the bound, and the divider_low row is a
 maximum, so the bench prints the floor as f_min_ghz after a line that calls it an upper bound. At
 the ceiling the bench prints only that line, and the divider_high row has no value at that corner.
 
@@ -214,7 +217,7 @@ For quadrature, the transistor ring drives div2. The bench finds the band neares
 of 0.325 V by a binary search (with lumped capacitors standing in for the phase loads, which reads
 about 0.3% fast), then sets VCTRL within 0.15 to 0.50 V by secant steps on the full circuit to within
 10 MHz. It fails if the ring cannot come within 1% of 4.0 GHz. Each seed then runs the whole circuit
-for 2.0 ns with `.param mm=1`, so every device of the ring, div2, divn and the output stage carries
+for 2.0 ns at a step of at most 2 ps with `.param mm=1`, so every device of the ring, div2, divn and the output stage carries
 its offset. The signoff header already sets a seed, and ngspice keeps the first one that it reads, so
 the bench writes a copy of the header with the seed replaced (doc/failures/divider-seed.md).
 

@@ -179,8 +179,8 @@ ring runs at the corner.
    drift.
 3. The locked run: bias, detector, pump and filter, with REF and DIV from 25 ps edges through
    500 Ω, aligned and at 250 MHz, and the ring's three stages on VCTRL as its load. The filter is
-   preset to VPRE_MID for the first 0.5 ns, then six reference periods are simulated at a 1 ps
-   step. The last three whole periods give the amplitude A1 of the 250 MHz component of VCTRL,
+   preset to VPRE_MID for the first 0.5 ns, then six reference periods are simulated at a step of
+   at most 1.5 ps. The last three whole periods give the amplitude A1 of the 250 MHz component of VCTRL,
    after the drift between their first and last period means is removed. The run fails if the last
    two periods differ by more than 10% rms, or if any reference edge in the window does not give
    one pulse on each side.
@@ -191,9 +191,11 @@ ring runs at the corner.
    run ends 1.5 periods later. enable_sign_ok is 1 when the filter's C1 node rises by more than
    0.05 mV over that time, which is the sign of UP. enable_c1_move_mv and enable_vctrl_move_mv
    are the moves of C1 and VCTRL. CP_EN starts high only because the operating point with the pump
-   disabled does not converge at ss_cold (doc/failures/pump-enable-operating-point.md).
+   disabled does not converge at ss_cold (doc/failures/pump-enable-operating-point.md). The run
+   has the locked run's step. Either run is repeated at a 1 ps step where ngspice stops with a
+   time step too small, as both did at 2 ps on the REF edge at 7 ns.
 5. Two ring runs with seven bands (1, 6, 11, 16, 21, 26, 31), each ring with its divide-by-two and
-   load, at the mean locked VCTRL ± 25 mV. The gain used is the largest of the sampled bands that
+   load, at the mean locked VCTRL ± 25 mV, each 2 ns at a step of at most 2 ps. The gain used is the largest of the sampled bands that
    lie inside 3.0 to 4.0 GHz at that level and of the gain interpolated in frequency at 3.0 and
    4.0 GHz. Where the bands fall short of a carrier, the nearest band stands in and a note is
    printed.

@@ -1,0 +1,166 @@
+# CI CPU time over its aim
+
+## Symptom
+`make test` aims at 200 CPU minutes and 30 minutes on eight cores (design review R13). In the CI
+run of 10fffe6 it took 13,544 s (226 minutes) of user CPU and 51 minutes. The row ci-cpu-aim stands
+in signoff/pending.
+
+## Where the CPU goes
+Every bench with corners runs at five corners. The planted faults run the model bench (lpf_c2_decimal)
+and the ring bench (ring_band_bit3) at every corner once more, and the logic bench once. The CPU
+for each corner is that printed in the CI run of 10fffe6 (README).
+
+| Bench | CPU a corner | Runs in CI | CPU in CI |
+|---|---|---|---|
+| loop | 906 to 997 s | 5 | about 4,760 s |
+| model | 400 to 508 s | 5, and 5 for the fault | about 4,540 s |
+| divider | 313 to 481 s | 5 | about 1,990 s |
+| pump | 205 to 248 s | 5 | about 1,130 s |
+| ring | 99 to 146 s | 5, and 5 for the fault | about 1,230 s |
+| logic | 60 s | 1, and 1 for the fault | about 120 s |
+
+Within a bench, the CPU at tt splits as below. These shares come from single runs of
+`signoff sim signoff/aucqua.toml BENCH --corner tt` on commit ce0f9fa (schematic), taken from the
+CPU that each bench prints for its parts, or from the run times of its decks.
+
+| Bench | Part | Share |
+|---|---|---|
+| divider | range search (17 runs, 7 of them below 0.09 GHz) | 63% |
+| divider | quadrature, 20 seeds of 2.0 ns at a 1 ps step | 27% |
+| divider | ring tuning, time constants, buffer | 10% |
+| pump | locked ripple run, 25 ns at a 1 ps step | 37% |
+| pump | two ring gain runs, 2 ns at a 1 ps step | 28% |
+| pump | enable run, 13 ns at a 1 ps step | 23% |
+| pump | start-up and operating point | 12% |
+| model | ring staircases (coarse and dense) | 39% |
+| model | ring noise (kicked runs and device noise at three lock points) | 15% |
+| model | cold starts through the logic and the Python model | 9% |
+| model | divider range, cheap search | 8% |
+| model | presets | 7% |
+| model | supply paths | 6% |
+| model | pump sweep, edge noise, dividers, detector, regulator | 16% |
+
+The machine was shared with other runs during every measurement here, at a load of 9 to 12 on
+eight cores, and a bench took about twice the CPU that CI printed for it (divider at tt 1,183 s,
+model at tt 924 s, pump at tt 428 s). Only the ratios carry over to CI. Where a change touches one
+deck, that deck was run again alone, before and after, from the same run folder, which gives the
+steadier figure.
+
+## Attempts
+Each attempt keeps what a bench measures and every gate. The figures that rows judge were compared
+against the unchanged bench at the same corner, on the schematic. The before runs are commit
+ce0f9fa and the after runs its working tree of 2026-12-21 with the change, each made with
+`signoff sim signoff/aucqua.toml BENCH --corner CORNER`.
+
+### 1. Divider range search, coarser at the bottom (kept)
+The bottom of the range lies at 0.07 GHz or below at every corner in the runs of doc/divider.md,
+40 times under the 3.0 GHz of divider_low, and its runs are the longest of the bench (about 40 s of CI CPU at 0.05 GHz). The
+search now stops at the bottom once the last frequency that divides and the first that fails
+differ by 15% (2% before), and tries the 0.05 GHz floor once it is within a factor of 10 of it
+(2 before). The top keeps 2% and the factor of 2. The printed f_min_ghz is still a frequency that
+divides, so it can only read high, which is the safe side of a maximum. Changed files:
+benches/divider.py (LOW_RESOLUTION, LOW_NEAR), tests/test_divider_range.py, doc/divider.md.
+
+| Corner | Runs | Range CPU | f_min_ghz | f_max_ghz |
+|---|---|---|---|---|
+| tt, before | 17 | 740 s | 0.06922 | 11.84 |
+| tt, after | 14 | 443 s | 0.0754 | 11.84 |
+| ss_cold, before | 12 | 284 s | 0.05 (floor, bound) | 11.16 |
+| ss_cold, after | 10 | 217 s | 0.05 (floor, bound) | 11.16 |
+
+The tolerance is +15% on f_min_ghz where the divider fails at the floor (tt only, in the runs of doc/divider.md) and
+none at the floor or on f_max_ghz. The after runs include attempt 2.
+
+### 2. Divider quadrature seeds at a 2 ps step (kept)
+The 20 seed runs had a longest step of 1 ps. At 2 ps (QUAD_STEP in benches/divider.py), the 20 seed
+decks of the tt run took 198 s against 316 s, run one after the other from the same folder.
+
+| Corner | quad_err_worst_deg | largest change of one seed | iq_skew_sigma_ps | duty cycles (%) |
+|---|---|---|---|---|
+| tt, before | 1.913 | | 0.813 | 53.5, 53.4, 53.5, 53.5 |
+| tt, after | 1.911 | 0.010 deg | 0.811 | 53.5, 53.4, 53.5, 53.6 |
+| ss_cold, before | 2.187 | | 0.929 | 53.9, 53.8, 53.9, 54.0 |
+| ss_cold, after | 2.185 | 0.008 deg | 0.927 | 53.9, 53.8, 53.9, 54.0 |
+
+The tolerance is 0.02 degrees on quad_err_deg. The ring runs 0.1% faster at 2 ps (quad_output_ghz
+1.9961 to 1.9978 GHz at tt), which no row judges. The ring is still tuned at 1 ps, so the band and
+VCTRL do not move. With attempts 1 and 2 the divider bench took 715 s against 1,183 s at tt and
+406 s against 682 s at ss_cold, 40% less at both.
+
+### 3. Pump ring gain runs at a 2 ps step (kept)
+The two ring runs that give the gain at the carriers had a longest step of 1 ps. At 2 ps
+(KVCO_STEP in benches/pump.py) the two decks took 80 s against 144 s at tt. The gain is the
+difference of two runs, and the 0.1% shift of the ring frequency at 2 ps cancels in it.
+
+| Corner | kvco_used_ghz_per_v | spur_dbc |
+|---|---|---|
+| tt, before | 2.1091 | -60.782 |
+| tt, after | 2.1096 | -60.780 |
+
+The tolerance is 0.05 dB on spur_dbc.
+
+### 4. Pump locked and enable runs at 1.5 ps (kept)
+At 2 ps the locked ripple run and the enable run both stopped with a time step too small at 7 ns,
+on the falling REF edge, and at 5 ps the ripple run finished but moved spur_dbc by 0.89 dB
+(-59.90 dBc, with a 43.4 ps reset pulse against 41.8 ps), which is too far. At 1.5 ps (LOCK_STEPS
+in benches/pump.py) both runs finish at tt, and a run that stops with a time step too small is
+repeated at 1 ps, so a corner where 1.5 ps fails costs the part before the stop and reads as before.
+Changed files: benches/pump.py, tests/test_pump_bench.py, doc/pump.md.
+
+| Deck at tt | CPU, 1 ps | CPU, 1.5 ps | Figures, 1 ps | Figures, 1.5 ps |
+|---|---|---|---|---|
+| locked ripple | 172 s | 120 s | ripple 0.2167 mV, spur -60.78 dBc, reset 41.78 ps | ripple 0.2155 mV, spur -60.83 dBc, reset 41.87 ps |
+| enable | 99 s | 61 s | enable_sign_ok 1, C1 +3.758 mV, VCTRL +20.03 mV | enable_sign_ok 1, C1 +3.757 mV, VCTRL +20.02 mV |
+
+The tolerance is 0.1 dB on spur_dbc, and enable_sign_ok unchanged.
+
+With attempts 3 and 4 the whole pump bench took 322 s against 428 s at tt and 316 s against 427 s
+at ss_cold, 25% less, and no run had to be repeated at 1 ps.
+
+| Corner | spur_dbc | kvco_used_ghz_per_v | reset_pulse_ps | enable_sign_ok | enable_c1_move_mv |
+|---|---|---|---|---|---|
+| tt, before | -60.78 | 2.109 | 41.78 | 1 | 3.757 |
+| tt, after | -60.83 | 2.110 | 41.87 | 1 | 3.757 |
+| ss_cold, before | -62.69 | 1.854 | 49.95 | 1 | 2.572 |
+| ss_cold, after | -62.63 | 1.852 | 50.01 | 1 | 2.572 |
+
+### 5. Model ring staircases at a 4 ps step (not kept)
+The coarse staircase of the model bench (32 bands at three levels, 2 ps step) was run again at a
+4 ps step from the tt run folder. It took 57 s against 97 s, but the 96 frequencies moved by
++0.22% on average and by up to 0.73% at 5.2 GHz. A shift of 0.2% is about 8 MHz at 4 GHz, close to
+the 10 MHz reading error that once made the local Kvco noisy (doc/failures/model-ring-staircase.md),
+and it grows with frequency, so the step was not changed without a whole model run at every
+corner, which was not made. The dense staircase and the ring bench's own
+staircase run the same ring at the same step and were not tried. The KLU solver on the same
+deck took 100 s against 97 s and moved the frequencies by up to 0.11%, so it was not kept either.
+
+### 6. Model presets and kicked ring runs at longer steps (not kept)
+The preset run (460 ns at a longest step of 50 ps, 59 s at tt) stopped with a time step too small
+at 1.3 ns, at the end of the supply ramp, with 100 ps and with 200 ps. The kicked ring run at
+N = 7 (a step of 1/200 of the ring period, 32 s) took 19 s at 1/100 of the period, but the impulse
+sensitivity at the bias points moved by 13% rms, so the random jitter would move with it.
+
+### 7. Model cheap divider search tries its floor first (kept)
+The model bench's cheap search (model/divider_range.py) tried its 0.25 GHz floor only after a run
+at 1.0 GHz, and the floor divides at every corner. It now tries the floor straight after the
+4.0 GHz start (CHEAP_LOW_NEAR = 16), which gives the same bound and drops the 1.0 GHz run. Run
+alone with the tt corner header of the model run, the search took 8 runs and 60 s against 9 runs
+and 74 s, and div_range_err_pct stays 21.53. Where the floor fails, the search runs the same frequencies in
+another order, with the floor added where the edge lies above 1.0 GHz, and the figure does not
+change. This change needs the low_near argument of
+attempt 1. Changed files: model/divider_range.py, tests/test_divider_range.py, doc/divider.md.
+
+## Outcome
+Attempts 1 to 4 and 7 are kept. Scaled by the CPU that CI printed for each bench, they should save
+about 245 s on the divider's range search (125 s at tt, where the bottom is found, and 30 s at each
+corner that divides at the floor), 250 s on its seeds, about 280 s on the pump (the 25% of tt and ss_cold taken
+at every corner) and 30 s on the model bench, which runs ten times. That is about 800 s, or 13 CPU minutes,
+which would bring `make test` from 226 to about 213 CPU minutes. This is an estimate from runs at
+two corners on a loaded machine, and no CI run has been made with the changes. The 200-minute aim
+is therefore still not met, and the flow bench and its fault, which are not in these figures, will
+add to it. The wall time was not measured, since it depends on how the loop bench's five corners
+share the machine.
+
+The loop and model benches hold 70% of the CPU, and their largest parts are ring transients whose
+frequency moves with the time step (attempts 5 and 6). The loop bench was not tried, and the ring
+bench was not run. The row ci-cpu-aim stays in signoff/pending.
