@@ -4,7 +4,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot
+.PHONY: all cells test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot flow flow-search layout-plot
 .DELETE_ON_ERROR:
 
 all: cells
@@ -79,3 +79,17 @@ noise-plot:
 rejection-plot:
 	$(PYTHON) doc/plot_rejection.py $(wildcard $(NOMINAL_RUN)/spec/model/*/supply_paths.json) \
 	  --run "model bench of $(NOMINAL_RUN), every corner, schematic"
+
+# the control logic's OpenROAD flow, as its bench runs it in CI
+flow:
+	signoff sim signoff/aucqua.toml flow --out build/flow/sim
+
+# shortest cnt period that the flow meets at both corners, outside CI
+FLOW_SEARCH_ROUNDS ?= 2
+flow-search:
+	$(PYTHON) benches/flow_search.py --out build/flow/search --periods 140 150 160 --rounds $(FLOW_SEARCH_ROUNDS)
+
+# routed logic from a run of the flow bench
+FLOW_RUN ?= $(NOMINAL_RUN)/spec/flow/tt
+layout-plot:
+	$(PYTHON_EXE) doc/plot_layout.py $(FLOW_RUN) doc/plots/logic_layout.png

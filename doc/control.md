@@ -191,6 +191,8 @@ the phase settles within the first window, LOCK rises 256 cycles after LOOP is e
 
 The cnt clock reaches about 2.3 GHz in a normal search and nearly 3 GHz when a search at a fast
 corner probes the top band, so the flow must meet a cnt period of 333 ps at its slow corner. The
+routed block meets 150 ps at both corners and misses 140 ps by 10 ps at the slow one, and the SDC
+sets 160 ps (doc/flow.md). The
 count is kept in a Johnson code, which has only an inverter between its flip-flops and changes one
 bit per edge. It is sampled into the ref_clk domain by two flip-flops, and the ref_clk domain adds
 the steps between successive samples to a 12-bit count. The code wraps every 16 cnt edges, so the
@@ -199,8 +201,9 @@ count is correct while cnt stays below 16 edges per REF cycle (4 GHz).
 The three clocks are asynchronous to each other. Every path from cnt into the ref_clk domain ends
 at the Johnson synchroniser (cnt_sync1), and every path from div ends at the Gray sample
 (div_sample). Each bus must reach its first flip-flop with less skew than one source period, so
-the flow constrains them by clock with set_max_delay -datapath_only, 333 ps from cnt and 4 ns from
-div. No path runs from ref_clk into the other two domains. The cnt and div counters leave reset on the second edge of their own clock after rst_n
+the flow constrains them by clock with a data-path-only bound, 333 ps from cnt and 4 ns from div
+(set_max_delay -ignore_clock_latency with set_false_path -hold, as OpenSTA writes it). The cnt bound
+stays at 333 ps with the shorter cnt period of the SDC. No path runs from ref_clk into the other two domains. The cnt and div counters leave reset on the second edge of their own clock after rst_n
 rises, so they hold zero while the ring is stopped.
 
 ## Synthesis
