@@ -1,5 +1,7 @@
 import json
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -16,7 +18,7 @@ RATIO = 7
 ICP_CODE = 24
 PHASE_STEP = 70e-12
 VPRE_MID = 0.325
-SETTLE_CYCLES = 20
+SETTLE_CYCLES = 45
 WINDOW_CYCLES = 20
 FILTER_NODE = "xip.xlpf.c1n"
 LEVELS = ["ring", "div2", "divn", "outputs", "aucqua"]
@@ -29,7 +31,27 @@ RING_RUN = 6e-9
 # pump enable
 EARLIEST_ENABLE = 3e-9
 START_NUDGES = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
-ENABLE_EDGE = 50e-12
+
+# control logic through d_cosim
+HARNESS = ngspice.ROOT / "benches" / "loop_ctrl.sv"
+CTRL_SOURCE = ngspice.ROOT / "rtl" / "ctrl.sv"
+EARLIEST_SWITCH = 0.5e-9
+SWITCH_MARGIN = 100e-12
+INPUT_DELAY = 1e-12
+COSIM_DELAY = 1e-12
+ENABLE_EDGE = 30e-12
+PWL_EDGE = 50e-12
+RELEASE_TOLERANCE = 0.5e-12
+RELEASE_LINE = re.compile(r"loop_ctrl released at ([-+0-9.eE]+) ps: band (\d+) icp (\d+) nsel (\d+) "
+                          r"pre_sel (\d+) ldo_en (\d+) pre_en (\d+) state (\d+)")
+
+# power-up of the static blocks
+STATIC_RAMP = 1e-9
+STATIC_SLOW_RAMP = 5e-9
+STATIC_STEP = 50e-12
+STATIC_RUN = 250e-9
+STATIC_WINDOW = 20e-9
+STATIC_STILL = 0.5e-3
 
 # nets named as inside aucqua
 RING_NETS = ("ckp", "ckn", "i", "ib", "q", "qb", "divr", "divrb")
@@ -102,7 +124,7 @@ def choose_band(settings, target):
 
 
 def control_levels(settings, band, icp, ratio):
-    """static control bits, as the logic will hold them during lock"""
+    """static control bits, as the logic holds them in LOOP"""
     controls = {"ldo_en": 1, "pre_en": 0, "pre_sel1": 0, "pre_sel0": 1}
     for index, bit in zip(range(4, -1, -1), ngspice.bits(band, 5)):
         controls[f"band{index}"] = bit
@@ -174,18 +196,26 @@ def ring_start(settings, band, vctrl, ratio):
 
 
 def static_point(settings, vctrl, icp, load_ohm):
-    """operating point of bias, regulator, detector, pump and filter, the ring as a resistor"""
+    """bias, regulator, detector, pump and filter powered up from zero, the ring as a resistor
+
+    With vctrl None the preset is on (PRE_EN high, VPRE_MID) and sets VCTRL, otherwise VCTRL is forced.
+    Returns the held start nodes and VCTRL at the end of the run.
+    """
     controls = control_levels(settings, 0, icp, 7)
-    lines = ["static blocks at their operating point", ngspice.preamble(),
-             "Vdd vdd 0 {vdd}",
+    controls["pre_en"] = settings["vdd"] if vctrl is None else 0
+    nodes = BIAS_NETS + HELD_NODES + ("vctrl",)
+    vectors = " ".join(f"v({name})" for name in nodes)
+    lines = ["static blocks powered up", ngspice.preamble(),
              "Vbg vbgsrc 0 {vbg}",
              "Rbg vbgsrc vbg {2k*rscale}",
              "Vref ref 0 0",
              "Vdiv div 0 0",
-             "Vcpen cp_en 0 0",
-             f"Vctrl vctrl 0 {vctrl:.5f}"]
+             "Vcpen cp_en 0 0"]
+    if vctrl is not None:
+        lines.append(f"Vctrl vctrl 0 {vctrl:.5f}")
+    # high control bits follow the supply ramp
     for name in ("ldo_en", "pre_en", "pre_sel1", "pre_sel0") + tuple(f"icp{index}" for index in range(6)):
-        lines.append(f"V{name} {name} 0 {controls[name]:.4f}")
+        lines.append(f"V{name} {name} {'vdd' if controls[name] else '0'} 0")
     lines += ["xbias vdd 0 vbg ldo_en icp5 icp4 icp3 icp2 icp1 icp0 pre_sel1 pre_sel0 ibl vbp vbn vpre bias",
               "xldo vdd 0 vbg ldo_en ibl vring ldo",
               f"Rring vring 0 {load_ohm:.6g}",
@@ -193,22 +223,77 @@ def static_point(settings, vctrl, icp, load_ohm):
               "xcp vdd 0 up upb dn dnb vbp vbn cp_en vctrl cp",
               "xlpf 0 vctrl vpre pre_en lpf"]
     lines += [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in BIAS_NETS]
-    lines += [".options rshunt=1e12",
-              ".control", "set num_threads=1", "op", "print all", "echo DONE", ".endc", ".end", ""]
-    log = ngspice.run("\n".join(lines), "static_point")
-    state = node_values(ngspice.measures(log).items())
-    start = {}
-    for name, value in state.items():
-        if name in BIAS_NETS or name in HELD_NODES:
-            start[f"xip.{name}"] = value
-    missing = [name for name in BIAS_NETS + HELD_NODES if f"xip.{name}" not in start]
-    if missing:
-        raise SimulationError(f"the operating point lacks {', '.join(missing)}")
-    return start
+
+    # A bare operating point of these blocks fails at ss_cold for some ring loads (trouble with
+    # node vbg), so the supply ramps up from zero and the filter charges through its own presets.
+    # The VBG filter (4.7 Mohm) starts at VBG, because from zero it would take microseconds.
+    for ramp in (STATIC_RAMP, STATIC_SLOW_RAMP):
+        supply = f"Vdd vdd 0 PWL(0 0 {ramp:.4e} {{vdd}})"
+        deck = lines[:2] + [supply] + lines[2:] + [
+            ".ic v(xldo.vbgf)={vbg}",
+            ".options rshunt=1e12",
+            ".control", "set num_threads=1", f"save {vectors}",
+            f"tran {STATIC_STEP:.3g} {STATIC_RUN:.4e} 0 {STATIC_STEP:.3g} uic",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata static_point.txt {vectors}",
+            "echo DONE", ".endc", ".end", ""]
+        try:
+            ngspice.run("\n".join(deck), "static_point")
+            break
+        except SimulationError as error:
+            # the bias start-up kick can let go with too small a step on a fast ramp, and a slower
+            # ramp passes (doc/failures/model-presets-operating-point.md)
+            log = (ngspice.workdir() / "static_point.log").read_text().lower()
+            if ramp == STATIC_SLOW_RAMP or "timestep too small" not in log:
+                raise
+            print(f"static_point: {error}, run again with a {STATIC_SLOW_RAMP * 1e9:g} ns supply ramp")
+    values = settled_values(ngspice.read_table(ngspice.workdir() / "static_point.txt"), nodes)
+    return {name if name == "vctrl" else f"xip.{name}": value for name, value in values.items()}
 
 
-def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title):
-    """the whole IP from the start state, the pump enabled at enable (no enable when None)"""
+def settled_values(table, nodes, window=STATIC_WINDOW, still=STATIC_STILL):
+    """last value of each node, which must move by no more than still over the last window"""
+    time = table.get("time")
+    if time is None or time.size < 2 or time[-1] - time[0] < window:
+        raise MeasurementError(f"the power-up is shorter than the {window * 1e9:g} ns settling window")
+    last = time >= time[-1] - window
+    values = {}
+    for name in nodes:
+        if f"v({name})" not in table:
+            raise MeasurementError(f"the power-up lacks v({name})")
+        value = table[f"v({name})"]
+        if not np.all(np.isfinite(value[last])) or np.ptp(value[last]) > still:
+            raise MeasurementError(f"{name} moved by {np.ptp(value[last]) * 1e3:.3f} mV over the last "
+                                   f"{window * 1e9:g} ns of the power-up")
+        values[name] = float(value[-1])
+    return values
+
+
+def compile_logic(name, band, icp, ratio, settle, switch):
+    """the control logic and its harness for d_cosim, compiled in the run folder"""
+    folder = ngspice.workdir()
+    output = f"{name}.vvp"
+    values = {"BAND": band, "ICP": icp, "NSEL": ratio - 6, "PRESET_SETTLE": settle}
+    command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", output]
+    for key, value in values.items():
+        command += ["-P", f"loop_ctrl.{key}={int(value)}"]
+    command += ["-P", f"loop_ctrl.SWITCH_PS={switch * 1e12:.3f}", str(HARNESS), str(CTRL_SOURCE)]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"iverilog did not run: {error}") from error
+    (folder / f"{name}_iverilog.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / output).is_file():
+        raise SimulationError(f"iverilog failed on the loop logic: {(result.stdout + result.stderr).strip()}")
+    return output
+
+
+def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None):
+    """the whole IP from the start state
+
+    With logic (a compiled harness) PRE_EN and CP_EN come from the control logic and enable is not
+    used. Without it PRE_EN is low and CP_EN rises at enable (never when None).
+    """
     vdd = settings["vdd"]
     device = ngspice.pass_device(open(ngspice.environment("SIGNOFF_NETLIST")).read())
     pass_current = f"@n.xip.xldo.{device}[ids]"
@@ -218,18 +303,19 @@ def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title)
     else:
         reference = (f"PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3g} {REF_EDGE:.3g} {period / 2 - REF_EDGE:.6e} "
                      f"{period:.6e})")
-    if enable is None:
-        cp_enable = "0"
-    else:
-        cp_enable = f"PWL(0 0 {enable:.6e} 0 {enable + ENABLE_EDGE:.6e} {{vdd}})"
     lines = [title, ngspice.preamble(LEVELS),
              "Vdd vdd 0 {vdd}",
              "Vbg vbgsrc 0 {vbg}",
              "Rbg vbgsrc vbg {2k*rscale}",
              f"Vref refsrc 0 {reference}",
-             "Rref refsrc ref 100",
-             f"Vcpen cpen 0 {cp_enable}"]
-    for name, value in control_levels(settings, band, icp, ratio).items():
+             "Rref refsrc ref 100"]
+    controls = control_levels(settings, band, icp, ratio)
+    if logic is None:
+        rise = "0" if enable is None else f"PWL(0 0 {enable:.6e} 0 {enable + PWL_EDGE:.6e} {{vdd}})"
+        lines.append(f"Vcpen cpen 0 {rise}")
+    else:
+        del controls["pre_en"]
+    for name, value in controls.items():
         lines.append(f"V{name} {name} 0 {value:.4f}")
     lines += ["xip vdd 0 vbg ref ldo_en band4 band3 band2 band1 band0",
               "+ icp5 icp4 icp3 icp2 icp1 icp0 nsel1 nsel0 pre_en pre_sel1 pre_sel0 cpen",
@@ -237,23 +323,39 @@ def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title)
     for name in OUTPUT_PORTS:
         lines.append(f"Cstub_{name} {name} 0 {{20f*cscale}}")
 
+    if logic is not None:
+        lines += logic_lines(vdd, logic)
+
     # the operating point is solved with every start node held, then released at time zero
     pairs = [f"v({name})={value:.6g}" for name, value in sorted(start.items())]
     for first in range(0, len(pairs), 6):
         lines.append(".ic " + " ".join(pairs[first:first + 6]))
-    vectors = f"v(ref) v(div) v(vctrl) v({FILTER_NODE}) v(xip.vring) i(vdd) {pass_current}"
+    vectors = (f"v(ref) v(div) v(vctrl) v({FILTER_NODE}) v(xip.vring) i(vdd) {pass_current} "
+               "v(pre_en) v(cpen) v(xip.up) v(xip.dn) v(xip.xpfd.rst)")
     lines += [".options method=trap rshunt=1e12",
               ".control", "set num_threads=1",
-              f"save {vectors} v(xip.up) v(xip.dn) v(xip.xpfd.rst)",
+              f"save {vectors}",
               f"tran {TMAX:.3g} {stop:.6e} 0 {TMAX:.3g}",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {title}.txt {vectors} v(xip.up) v(xip.dn) v(xip.xpfd.rst)",
+              f"wrdata {title}.txt {vectors}",
               "echo DONE", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, title):
-    ngspice.run(loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title), title)
+def logic_lines(vdd, logic):
+    """REF, DIV and CNT into the logic, its PRE_EN and CP_EN out, every delay set"""
+    return ["alogic_in [ref div cnt] [ref_d div_d cnt_d] logic_in",
+            f".model logic_in adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+            f"rise_delay={INPUT_DELAY:.3g} fall_delay={INPUT_DELAY:.3g})",
+            "alogic [ref_d div_d cnt_d] [pre_en_d cp_en_d] logic",
+            f'.model logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay={COSIM_DELAY:.3g}',
+            "alogic_out [pre_en_d cp_en_d] [pre_en cpen] logic_out",
+            f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 "
+            f"t_rise={ENABLE_EDGE:.3g} t_fall={ENABLE_EDGE:.3g})"]
+
+
+def run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None):
+    ngspice.run(loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic), title)
     return ngspice.read_table(ngspice.workdir() / f"{title}.txt")
 
 
@@ -275,8 +377,55 @@ def place_reference(div_edges, phase_step, earliest):
     return ref_delay, enable, first_ref
 
 
-def transistor_loop(settings, band, icp, vctrl, ratio, phase_step):
-    """closed loop of the whole IP from presets at pump code icp and divide ratio N
+def switch_point(ref_delay, earliest, margin=SWITCH_MARGIN):
+    """first time at or after earliest at which REF is low, margin away from its edges"""
+    period = 1 / F_REF
+    rise = ref_delay + REF_EDGE / 2
+    if earliest <= rise - margin:
+        return earliest
+    for cycle in range(int((earliest - rise) / period) + 2):
+        low_start = rise + cycle * period + period / 2 + margin
+        low_end = rise + (cycle + 1) * period - margin
+        if low_end >= earliest:
+            return max(low_start, earliest)
+    raise MeasurementError("no low REF phase found after the lead-in")
+
+
+def settle_cycles(ref_delay, switch, enable):
+    """PRESET_SETTLE that makes the logic enter LOOP on the last rising REF edge before enable"""
+    period = 1 / F_REF
+    rises = ref_delay + REF_EDGE / 2 + period * np.arange(int(enable / period) + 2)
+    count = int(np.count_nonzero((rises > switch) & (rises < enable)))
+    if count < 1:
+        raise MeasurementError(f"no rising REF edge between the clock switch at {switch * 1e9:.3f} ns "
+                               f"and the enable at {enable * 1e9:.3f} ns")
+    return count
+
+
+def release_report(log, expected, enable, slack):
+    """the logic's release line: state, codes and time, checked against the bench's own
+
+    expected: band, icp, nsel, pre_sel, ldo_en, pre_en and state as the logic must hold them in LOOP;
+    the release must come within slack after the chosen falling REF edge enable.
+    """
+    lines = RELEASE_LINE.findall(log)
+    if len(lines) != 1:
+        raise MeasurementError(f"{len(lines)} release lines from the logic, one expected")
+    fields = lines[0]
+    when = float(fields[0]) * 1e-12
+    names = ("band", "icp", "nsel", "pre_sel", "ldo_en", "pre_en", "state")
+    held = dict(zip(names, map(int, fields[1:])))
+    wrong = [f"{name} {held[name]} for {expected[name]}" for name in names if held[name] != expected[name]]
+    if wrong:
+        raise MeasurementError(f"the logic released with {', '.join(wrong)}")
+    if not 0 <= when - enable <= slack:
+        raise MeasurementError(f"the logic released at {when * 1e9:.4f} ns, {(when - enable) * 1e12:.2f} ps "
+                               f"from the chosen REF edge, outside 0 to {slack * 1e12:.2f} ps")
+    return held, when
+
+
+def transistor_loop(settings, band, icp, ratio, phase_step):
+    """closed loop of the whole IP from the preset at pump code icp and divide ratio N
 
     Returns the figures and one entry per REF cycle after the enable. phase_step is DIV minus REF
     at the first REF edge, positive when DIV lags.
@@ -284,32 +433,53 @@ def transistor_loop(settings, band, icp, vctrl, ratio, phase_step):
     vdd = settings["vdd"]
     period = 1 / F_REF
 
-    ring_state, ring_current, ring_frequency = ring_start(settings, band, vctrl, ratio)
+    # the preset sets VCTRL, and the ring's load at VPRE_MID stands in for its load there
+    _, load_current, _ = ring_start(settings, band, VPRE_MID, ratio)
+    preset = static_point(settings, None, icp, VRING / load_current)
+    vpre = preset["vctrl"]
+    ring_state, ring_current, ring_frequency = ring_start(settings, band, vpre, ratio)
     start = dict(ring_state)
-    start.update(static_point(settings, vctrl, icp, VRING / ring_current))
+    start.update(preset)
 
     # the probe starts exactly as the closed loop, so its DIV edges are the loop's until the enable
+    probe_logic = compile_logic("loop_ctrl_probe", band, icp, ratio, 1000, EARLIEST_SWITCH)
     probe_stop = EARLIEST_ENABLE + period / 2 + phase_step + 1.2 * period
     for nudge in START_NUDGES:
-        start["vctrl"] = start[FILTER_NODE] = vctrl + nudge
+        start["vctrl"] = start[FILTER_NODE] = vpre + nudge
         try:
-            probe = run_loop(settings, band, icp, ratio, start, None, None, probe_stop, "loop_probe")
+            probe = run_loop(settings, band, icp, ratio, start, None, None, probe_stop, "loop_probe", probe_logic)
             break
         except SimulationError as error:
             # the operating point under .ic fails at a few start values, and 1 mV away it converges
             # (doc/failures/loop-probe-operating-point.md)
-            print(f"probe from VCTRL {vctrl + nudge:.4f} V failed ({error}), moving the start")
+            print(f"probe from VCTRL {vpre + nudge:.4f} V failed ({error}), moving the start")
     else:
-        raise SimulationError(f"no probe converged from VCTRL {vctrl:.4f} V within {max(START_NUDGES) * 1e3:g} mV")
+        raise SimulationError(f"no probe converged from VCTRL {vpre:.4f} V within {max(START_NUDGES) * 1e3:g} mV")
     probe_edges = waveform.crossings(probe["time"], probe["v(div)"], vdd / 2)
     if probe_edges.size < 2:
         raise MeasurementError("the probe gave fewer than two DIV edges")
     ref_delay, enable, first_ref = place_reference(probe_edges, phase_step, EARLIEST_ENABLE)
+    switch = switch_point(ref_delay, EARLIEST_SWITCH)
+    settle = settle_cycles(ref_delay, switch, enable)
+    logic = compile_logic("loop_ctrl", band, icp, ratio, settle, switch)
 
     stop = first_ref + (SETTLE_CYCLES + WINDOW_CYCLES - 0.5) * period
-    data = run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, "loop")
+    data = run_loop(settings, band, icp, ratio, start, ref_delay, None, stop, "loop", logic)
+    log = (ngspice.workdir() / "loop.log").read_text()
 
+    # the release on the chosen edge and the logic's codes
+    expected = {"band": band, "icp": max(icp, 8), "nsel": ratio - 6, "pre_sel": 1, "ldo_en": 1, "pre_en": 0,
+                "state": 11}
     t = data["time"]
+    ref_falls = waveform.crossings(t, data["v(ref)"], vdd / 2, "fall")
+    release_report(log, expected, loop_measure.chosen_edge(ref_falls, enable), INPUT_DELAY + TMAX + RELEASE_TOLERANCE)
+    nominal = INPUT_DELAY + COSIM_DELAY + ENABLE_EDGE / 2
+    window = (nominal - RELEASE_TOLERANCE, nominal + TMAX + RELEASE_TOLERANCE)
+    enable_lag = loop_measure.release_lag(ref_falls, waveform.crossings(t, data["v(cpen)"], vdd / 2),
+                                          enable, *window)
+    preset_lag = loop_measure.release_lag(ref_falls, waveform.crossings(t, data["v(pre_en)"], vdd / 2, "fall"),
+                                          enable, *window)
+
     ref = waveform.crossings(t, data["v(ref)"], vdd / 2)
     div = waveform.crossings(t, data["v(div)"], vdd / 2)
     ref_closed = ref[ref > enable]
@@ -334,6 +504,11 @@ def transistor_loop(settings, band, icp, vctrl, ratio, phase_step):
         "loop_final_offset_ps": offsets[-1] * 1e12,
         "loop_initial_offset_ps": offsets[0] * 1e12,
         "loop_initial_miss_ps": (offsets[0] - phase_step) * 1e12,
+        "loop_enable_lag_ps": enable_lag * 1e12,
+        "loop_preset_lag_ps": preset_lag * 1e12,
+        "loop_preset_settle": settle,
+        "loop_vpre_v": vpre,
+        "loop_start_error_mhz": (2 * ratio / (probe_edges[-1] - probe_edges[-2]) - 2 * ratio * F_REF) / 1e6,
     }
     cycles = {
         "ref_edges_s": times,
@@ -341,8 +516,9 @@ def transistor_loop(settings, band, icp, vctrl, ratio, phase_step):
         "vctrl_v": np.interp(times, t, data["v(vctrl)"]),
         "c1_v": np.interp(times, t, data[f"v({FILTER_NODE})"]),
     }
-    return {"figures": figures, "cycles": cycles, "enable_s": enable,
+    return {"figures": figures, "cycles": cycles, "enable_s": enable, "switch_s": switch,
             "ring_start_ghz": ring_frequency / 1e9, "ring_current_ma": ring_current * 1e3,
+            "load_current_ma": load_current * 1e3,
             "ring_closed_start_hz": 2 * ratio / (probe_edges[-1] - probe_edges[-2]),
             "vctrl_start_v": start["vctrl"]}
 
@@ -354,19 +530,14 @@ def main():
 
     band, vlock, kvco = choose_band(settings, target)
     print(f"loop_band = {band}")
-    print(f"loop_vctrl_preset_v = {vlock:.4f}")
+    print(f"loop_vctrl_lock_v = {vlock:.4f}")
 
-    # the ring sweep leaves out the dividers' load and the buffers, so one start run corrects VCTRL
-    _, _, frequency = ring_start(settings, band, vlock, RATIO)
-    vlock -= (frequency - target) / kvco
-    print(f"loop_vctrl_start_v = {vlock:.4f}")
-
-    result = transistor_loop(settings, band, ICP_CODE, vlock, RATIO, PHASE_STEP)
-    print(f"ring at the start {result['ring_start_ghz']:.4f} GHz for {target / 1e9:.4f} GHz, "
+    result = transistor_loop(settings, band, ICP_CODE, RATIO, PHASE_STEP)
+    print(f"ring at the preset {result['ring_start_ghz']:.4f} GHz for {target / 1e9:.4f} GHz, "
           f"pump enabled at {result['enable_s'] * 1e9:.3f} ns")
     for name, value in result["figures"].items():
         print(f"{name} = {value:.6g}")
-    record = dict(result["figures"], enable_s=result["enable_s"], band=band, vctrl_start_v=vlock,
+    record = dict(result["figures"], enable_s=result["enable_s"], band=band, vctrl_start_v=result["vctrl_start_v"],
                   cycles={name: list(map(float, values)) for name, values in result["cycles"].items()})
     (ngspice.workdir() / "loop_figures.json").write_text(json.dumps(record, indent=1))
     print(f"cpu time: {ngspice.cpu_seconds() - began:.0f} s")

@@ -45,24 +45,20 @@ def model_offsets(params, band, icp, phase_s, cycles, frequency):
     return np.array(errors, dtype=float)
 
 
-def start_point(settings, entry):
-    """band, code and starting VCTRL of the transistor loop, from the model's cold start"""
-    target = 2 * RATIO * loop.F_REF
-    if not entry.get("lock") or "vctrl" not in entry:
+def start_point(entry):
+    """band and pump code of the transistor loop, from the model's cold start"""
+    if not entry.get("lock") or "band" not in entry or "icp" not in entry:
         raise ValueError(f"the model's cold start at N = {RATIO} did not lock, so the loop has no codes")
-    band, icp = entry["band"], entry["icp"]
-
-    # the model's VCTRL is for the ring on an ideal rail, so one start run corrects it
-    vctrl = entry["vctrl"]
-    _, _, frequency = loop.ring_start(settings, band, vctrl, RATIO)
-    return band, icp, vctrl - (frequency - target) / entry["kvco"]
+    return entry["band"], entry["icp"]
 
 
 def run(settings, params, entry):
     began = ngspice.cpu_seconds()
-    band, icp, vctrl = start_point(settings, entry)
-    print(f"transistor loop at N = {RATIO}: band {band}, code {icp}, VCTRL from {vctrl:.4f} V")
-    result = loop.transistor_loop(settings, band, icp, vctrl, RATIO, loop.PHASE_STEP)
+    band, icp = start_point(entry)
+    print(f"transistor loop at N = {RATIO}: band {band}, code {icp}, from the preset")
+    result = loop.transistor_loop(settings, band, icp, RATIO, loop.PHASE_STEP)
+    print(f"VCTRL from {result['vctrl_start_v']:.4f} V, ring at {result['ring_closed_start_hz'] / 1e9:.5f} GHz "
+          f"for {2 * RATIO * loop.F_REF / 1e9:.5f} GHz")
     for name, value in result["figures"].items():
         print(f"{name} = {value:.6g}")
 

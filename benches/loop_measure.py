@@ -74,3 +74,30 @@ def mean_power(time, voltage, current, start, stop):
     grid = np.linspace(start, stop, 20001)
     power = np.interp(grid, time, np.asarray(voltage) * np.asarray(current))
     return float(np.trapezoid(power, grid) / (stop - start))
+
+
+def chosen_edge(edges, chosen, tolerance=10e-12):
+    """the edge of a run nearest a time the bench chose, which must lie within tolerance of it"""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasurementError("no edges to match the chosen time")
+    nearest = float(edges[np.argmin(np.abs(edges - chosen))])
+    if abs(nearest - chosen) > tolerance:
+        raise MeasurementError(f"no edge within {tolerance * 1e12:g} ps of the chosen {chosen * 1e9:.4f} ns")
+    return nearest
+
+
+def release_lag(ref_falls, control_edges, chosen, low, high):
+    """delay from the falling REF edge at the chosen time to the one edge of a control line, in [low, high]
+
+    ref_falls: falling REF crossings of the run; control_edges: the crossings of CP_EN rising or
+    PRE_EN falling, exactly one of them expected
+    """
+    control_edges = np.asarray(control_edges, dtype=float)
+    if control_edges.size != 1:
+        raise MeasurementError(f"{control_edges.size} control edges, exactly one expected")
+    lag = float(control_edges[0] - chosen_edge(ref_falls, chosen))
+    if not low <= lag <= high:
+        raise MeasurementError(f"the control edge came {lag * 1e12:.2f} ps after the chosen REF edge, "
+                               f"outside {low * 1e12:.2f} to {high * 1e12:.2f} ps")
+    return lag

@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -41,3 +44,106 @@ def test_reference_placement_keeps_the_sign_of_the_step():
 def test_reference_placement_without_a_late_edge_fails():
     with pytest.raises(MeasurementError):
         loop.place_reference(np.array([1.1e-9, 5.1e-9]), 70e-12, 4e-9)
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "loop"
+LOOP_STATE = {"band": 22, "icp": 22, "nsel": 1, "pre_sel": 1, "ldo_en": 1, "pre_en": 0, "state": 11}
+
+
+def test_switch_waits_for_a_low_reference():
+    period = 1 / loop.F_REF
+    # REF first rises at 1.01 ns, so 0.5 ns is in its low phase
+    assert loop.switch_point(1e-9, 0.5e-9) == pytest.approx(0.5e-9)
+    # REF high from 0.41 to 2.41 ns, so the switch moves past its fall
+    switch = loop.switch_point(0.4e-9, 0.5e-9)
+    assert switch == pytest.approx(0.4e-9 + loop.REF_EDGE / 2 + period / 2 + loop.SWITCH_MARGIN)
+
+
+def test_settle_cycles_count_the_rising_edges_before_the_enable():
+    period = 1 / loop.F_REF
+    rise = 1.3e-9 + loop.REF_EDGE / 2
+    enable = rise + 2 * period + period / 2
+    assert loop.settle_cycles(1.3e-9, 0.5e-9, enable) == 3
+    assert loop.settle_cycles(1.3e-9, rise + 0.1e-9, enable) == 2
+    with pytest.raises(MeasurementError):
+        loop.settle_cycles(1.3e-9, rise + 2 * period + 0.1e-9, enable)
+
+
+def test_release_report_reads_the_logic():
+    log = (CASES / "release.log").read_text()
+    held, when = loop.release_report(log, LOOP_STATE, 3.3155e-9, 3e-12)
+    assert held == LOOP_STATE
+    assert when == pytest.approx(3.317384e-9)
+
+
+def test_release_report_wrong_code_or_edge_fails():
+    log = (CASES / "release.log").read_text()
+    with pytest.raises(MeasurementError):
+        loop.release_report(log, dict(LOOP_STATE, band=21), 3.3155e-9, 3e-12)
+    with pytest.raises(MeasurementError):
+        loop.release_report(log, LOOP_STATE, 3.3155e-9 - 4e-9, 3e-12)
+    with pytest.raises(MeasurementError):
+        loop.release_report(log, LOOP_STATE, 3.3155e-9 + 4e-9, 3e-12)
+
+
+def test_release_report_missing_or_garbled_line_fails():
+    log = (CASES / "release.log").read_text()
+    with pytest.raises(MeasurementError):
+        loop.release_report(log.replace("released", "held"), LOOP_STATE, 3.3155e-9, 3e-12)
+    with pytest.raises(MeasurementError):
+        loop.release_report(log.replace("icp 22", "icp x"), LOOP_STATE, 3.3155e-9, 3e-12)
+    with pytest.raises(MeasurementError):
+        loop.release_report(log + log, LOOP_STATE, 3.3155e-9, 3e-12)
+
+
+def harness_log(tmp_path, settle, switch_ps):
+    command = ["iverilog", "-g2012", "-s", "loop_ctrl_tb", "-o", str(tmp_path / "tb.vvp")]
+    command += [f"-Ploop_ctrl_tb.PRESET_SETTLE={settle}", f"-Ploop_ctrl_tb.SWITCH_PS={switch_ps}",
+                str(CASES / "loop_ctrl_tb.sv"), str(loop.HARNESS), str(loop.CTRL_SOURCE)]
+    subprocess.run(command, check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True).stdout
+
+
+def test_harness_releases_after_preset_settle_rising_edges(tmp_path):
+    # REF rises at 1.2, 5.2 and 9.2 ns after the switch, so LOOP starts at 9.2 and CP_EN rises at 11.2
+    log = harness_log(tmp_path, 3, 700.0)
+    held, when = loop.release_report(log, LOOP_STATE, 11.2e-9, 0.01e-12)
+    assert "switched to REF at 700.000 ps" in log
+    assert "pre_en 0 cp_en 1 at the end" in log
+
+
+def test_harness_switch_waits_out_a_high_reference(tmp_path):
+    # REF is high at 2 ns, so the switch waits for 3.2 ns and the rises counted are 5.2, 9.2 and 13.2
+    log = harness_log(tmp_path, 3, 2000.0)
+    loop.release_report(log, LOOP_STATE, 15.2e-9, 0.01e-12)
+    assert "switched to REF at 3200.000 ps" in log
+
+
+def power_up(vctrl_drift=0.0):
+    time = np.linspace(0, 250e-9, 5001)
+    return {"time": time, "v(vpre)": 0.325 - 0.325 * np.exp(-time / 20e-9),
+            "v(vctrl)": 0.325 - 0.325 * np.exp(-time / 20e-9) + vctrl_drift * time / 250e-9}
+
+
+def test_settled_values_are_the_last_points():
+    values = loop.settled_values(power_up(), ("vpre", "vctrl"))
+    assert values["vpre"] == pytest.approx(0.325 * (1 - np.exp(-12.5)), rel=1e-9)
+    assert values["vctrl"] == pytest.approx(values["vpre"])
+
+
+def test_a_node_still_moving_fails():
+    # 7 mV over 250 ns is 0.56 mV over the last 20 ns
+    with pytest.raises(MeasurementError):
+        loop.settled_values(power_up(7e-3), ("vpre", "vctrl"))
+    assert loop.settled_values(power_up(5e-3), ("vctrl",))["vctrl"] > 0.325
+    rising = {"time": np.linspace(0, 100e-9, 11), "v(vpre)": 0.325 * (1 - np.exp(-np.linspace(0, 5, 11)))}
+    with pytest.raises(MeasurementError):
+        loop.settled_values(rising, ("vpre",))
+
+
+def test_a_missing_or_short_power_up_fails():
+    with pytest.raises(MeasurementError):
+        loop.settled_values(power_up(), ("vpre", "vring"))
+    short = {name: values[:20] for name, values in power_up().items()}
+    with pytest.raises(MeasurementError):
+        loop.settled_values(short, ("vpre",))

@@ -48,3 +48,15 @@ def test_too_short_or_garbled_responses_fail():
         loop_compare.step_response(np.zeros((20, 2)))
     with pytest.raises(ValueError):
         step_error_pct(np.full(40, np.nan), loop_compare.step_response(decay(70e-12, 3.0)))
+
+
+def test_start_point_takes_the_codes_of_the_cold_start():
+    assert loop_compare.start_point({"lock": True, "band": 22, "icp": 22, "vctrl": 0.332}) == (22, 22)
+    assert loop_compare.start_point({"lock": True, "band": 27, "icp": 24}) == (27, 24)
+
+
+def test_start_point_without_a_lock_or_codes_fails():
+    with pytest.raises(ValueError):
+        loop_compare.start_point({"lock": False, "band": 22, "icp": 22})
+    with pytest.raises(ValueError):
+        loop_compare.start_point({"lock": True, "band": 22})

@@ -93,3 +93,39 @@ def test_missing_and_garbled_inputs_fail():
         loop_measure.correction_sign_ok([0.0, 1e-12, 0.0], [1e-3])
     with pytest.raises(MeasurementError):
         loop_measure.mean_power(np.linspace(0, 1e-9, 5), np.ones(5), np.ones(5), 0, 2e-9)
+
+
+def test_release_lag_from_the_chosen_falling_edge():
+    falls = edges(5, start=3e-9)
+    lag = loop_measure.release_lag(falls, [7e-9 + 18e-12], 7e-9 + 0.3e-12, 17e-12, 19.5e-12)
+    assert lag == pytest.approx(18e-12, abs=1e-16)
+
+
+def test_release_one_edge_late_or_early_fails():
+    falls = edges(5, start=3e-9)
+    with pytest.raises(MeasurementError):
+        loop_measure.release_lag(falls, [11e-9 + 18e-12], 7e-9, 17e-12, 19.5e-12)
+    with pytest.raises(MeasurementError):
+        loop_measure.release_lag(falls, [3e-9 + 18e-12], 7e-9, 17e-12, 19.5e-12)
+    with pytest.raises(MeasurementError):
+        loop_measure.release_lag(falls, [7e-9 + 25e-12], 7e-9, 17e-12, 19.5e-12)
+
+
+def test_release_without_one_control_edge_fails():
+    falls = edges(5, start=3e-9)
+    with pytest.raises(MeasurementError):
+        loop_measure.release_lag(falls, [], 7e-9, 17e-12, 19.5e-12)
+    with pytest.raises(MeasurementError):
+        loop_measure.release_lag(falls, [7.018e-9, 11.018e-9], 7e-9, 17e-12, 19.5e-12)
+
+
+def test_release_without_the_chosen_ref_edge_fails():
+    with pytest.raises(MeasurementError):
+        loop_measure.release_lag(edges(5, start=3e-9), [9.018e-9], 9e-9, 17e-12, 19.5e-12)
+    with pytest.raises(MeasurementError):
+        loop_measure.release_lag([], [7.018e-9], 7e-9, 17e-12, 19.5e-12)
+
+
+def test_chosen_edge_picks_the_nearest():
+    assert loop_measure.chosen_edge([1e-9, 5.0004e-9, 9e-9], 5e-9) == pytest.approx(5.0004e-9)
+    assert loop_measure.chosen_edge([5.0004e-9, 1e-9], 5e-9) == pytest.approx(5.0004e-9)

@@ -2,62 +2,123 @@
 
 The closed loop in transistors (benches/loop.py) simulates the whole IP, spice/aucqua.spice, with
 every analog block in transistors: bias, regulator, ring, divide-by-two, divn, output buffers,
-detector, pump and filter. The loop bench of the sign-off configuration runs it through
-benches/model_bench.py --loop, after the model's cold start at N = 7, with the band and pump code
-that the logic chose there, and then compares the model's step response with it (doc/model.md).
-benches/loop.py run on its own chooses the band by its own search and uses code 24. The bench feeds VDD, VBG through 2 kohm and REF through 100 ohm with 20 ps edges, loads each
-clock output with a 20 fF stub, and sets the control bits from the sources that the logic will
-later replace. It runs at every corner that signoff gives it.
+detector, pump and filter. The control logic, rtl/ctrl.sv unchanged, runs beside it in Icarus
+Verilog through ngspice's d_cosim and drives PRE_EN and CP_EN. The loop bench of the sign-off
+configuration runs it through benches/model_bench.py --loop, after the model's cold start at
+N = 7, with the band and pump code that the logic chose there, and then compares the model's step
+response with it (doc/model.md). benches/loop.py run on its own chooses the band by its own
+search and uses code 24. The bench feeds VDD, VBG through 2 kohm and REF through 100 ohm with
+20 ps edges, and loads each clock output with a 20 fF stub. BAND, ICP, NSEL, LDO_EN and PRE_SEL
+come from DC sources, and the bench checks that the logic holds the same codes. It runs at every
+corner that signoff gives it.
 
-The loop is not powered up from zero. It starts from presets, with every block near its operating
-point and the ring and dividers already running, and the pump is enabled a few nanoseconds later
-with DIV placed a chosen step behind REF. The first phase error is therefore set by the bench and
-not by the dividers' start-up state.
+The loop is not powered up from zero. It starts from the preset, as the sequencer leaves it at the
+end of RELEASE_SETTLE: PRE_EN high, VCTRL and the filter's C1 node at VPRE (VPRE_MID), every block
+at its operating point and the ring and dividers already running. The logic then releases the loop
+on a falling REF edge chosen so that DIV lags REF by a set step at the first REF edge. The loop
+therefore corrects that phase step together with the frequency error of the chosen band at
+VPRE_MID, which the band search keeps near half a band step or below.
 
 ```
  VDD (corner) ---------------------------+
  VBG 0.45 V --- 2 kohm -----------------+|
  REF PULSE, 20 ps edges --- 100 ohm ---+||        +--> CKI, CKIB, CKQ, CKQB, CNT, DIV
- CP_EN PWL, 50 ps edge ---------------+|||        |    each with a 20 fF stub
- BAND, ICP, NSEL, LDO_EN, PRE_SEL ---+||||        |
- PRE_EN low                         [ xip  aucqua  ]--> VCTRL
-                                     .ic on the ring and divider nodes, the bias outputs,
-                                     VRING, the pass gate and C1
+ BAND, ICP, NSEL, LDO_EN, PRE_SEL ----+|||        |    each with a 20 fF stub
+                                      ||||        |
+ ctrl (d_cosim) -- PRE_EN, CP_EN ----+||||        |
+     ^                               [ xip  aucqua  ]--> VCTRL
+     +---- REF, DIV, CNT ------------ .ic on the ring and divider nodes, the bias outputs,
+                                      VRING, the pass gate, VBGF, VCTRL and C1
 ```
+
+## Control logic in the loop
+
+benches/loop_ctrl.sv is the top-level module that d_cosim loads. It instantiates ctrl and drives
+its reset and register port. Its inputs are REF, DIV and CNT of the IP, and its outputs are ctrl's
+pre_en and cp_en. The bench compiles it with rtl/ctrl.sv in the run folder
+(`iverilog -g2012 -s loop_ctrl`), with the run's band, pump code, nsel, PRESET_SETTLE and clock
+switch time passed as parameters (`-P`).
+
+| Element | Input | Output | Setting |
+|---|---|---|---|
+| adc_bridge | REF, DIV and CNT at the IP's pins | ref_in, div_in, cnt_in | threshold VDD/2 both ways, rise and fall delay 1 ps |
+| d_cosim, ivlng | ref_in, div_in, cnt_in | pre_en, cp_en | output delay 1 ps |
+| dac_bridge | pre_en, cp_en | PRE_EN, CP_EN | 0 and VDD, 30 ps rise and fall, unknown as 0 |
+
+Every delay is set, because the XSPICE bridges and d_cosim default to 1 ns. The adc_bridge sees a
+crossing at the first time point past the threshold, so an edge reaches the logic 1 ps after that
+point, at most one time step (2 ps) after the crossing. A release on a REF falling crossing
+therefore reaches the mid-point of CP_EN 17 to 19 ps later (1 ps, 1 ps, half the 30 ps ramp and up
+to one step).
+
+Between reset and RELEASE_SETTLE the sequencer spends two synchroniser cycles, one cycle in OFF and
+100 cycles in POWER, which would take 400 ns of REF. POWER_WAIT cannot shorten the first POWER
+wait, because the OFF to POWER edge loads the timer before any write can land. The harness
+therefore clocks ctrl from its own clock of 2 ps period for the first 0.21 ns. This is legal only
+because the RTL has no delays, and it makes no timing statement. On that clock it releases rst_n
+after two cycles, writes PRESET_SETTLE and then CONTROL (manual mode, the manual band and pump code,
+nsel) during POWER, and runs until STATUS reads RELEASE_SETTLE and pre_en has risen on the falling
+edge. At the switch time, the first time at or after 0.5 ns at which REF is low and at least
+100 ps from its edges, ref_clk moves from that clock to REF while both are low.
+
+PRESET_SETTLE is the number of rising REF edges between the switch and the chosen enable. The
+last of them ends RELEASE_SETTLE, and on the following falling edge, the enable, ctrl raises
+cp_en and drops pre_en. The probe uses the same harness with PRESET_SETTLE at 1000 and REF held
+low, so the logic stays in RELEASE_SETTLE with PRE_EN high and the probe matches the closed loop
+up to the enable.
+
+The bench fails unless all of these hold in the closed-loop run:
+
+- CP_EN rises exactly once, and PRE_EN falls exactly once, each 16.5 to 19.5 ps after the REF
+  falling crossing nearest the chosen enable (17 ps plus one time step, with 0.5 ps for the
+  interpolation of the crossings), and that crossing lies within 10 ps of the time the bench chose.
+- the harness prints exactly one release line, 0 to 3.5 ps after that REF crossing, and in it ctrl
+  holds the state LOOP (11), the band and pump code of the DC sources (a code below 8 as 8), nsel
+  of the ratio, pre_sel 1 (VPRE_MID), ldo_en 1 and pre_en 0.
+- the harness reports no error (a lead-in that ends after the switch time, or pre_en not high in
+  RELEASE_SETTLE), which the bench's log check catches.
+
+CNT drives ctrl's count domain through its bridge, although no lock check falls within the run.
+It costs nothing measurable: at tt the probe took 131.8 s of CPU with the logic and 132.7 s with
+the former sources, run side by side, with the same number of time points.
 
 ## Procedure
 
 1. Band choice. The ring with its divide-by-two load runs at VPRE_MID (0.325 V) for a binary search
    over BAND, the same search that the sequencer will make, and keeps the nearer of the two bands
    that bracket 3.5 GHz (N = 7). Two more runs at VPRE_MID ± 50 mV give the local Kvco and the
-   VCTRL that gives 3.5 GHz.
-2. VCTRL correction. The ring, divide-by-two, divn and output buffers run for 6 ns on an ideal
-   0.55 V rail at that VCTRL, from `.ic` on CKP and CKN with `uic`. The ring frequency over the
-   last DIV period corrects VCTRL through the Kvco of step 1, because the band sweep leaves out the
-   load of divn and the buffers.
-3. Start state. The same ring run at the corrected VCTRL gives the voltage of every node of the
-   ring and dividers at its last time point, and the mean VRING current over its last DIV period.
-   An operating point of bias, regulator, detector (EN low), pump (CP_EN low) and filter, with the
-   ring replaced by a resistor that draws that current at 0.55 V and VCTRL forced, gives IBL, VBP,
-   VBN, VPRE, VRING, the regulator's pass gate and the filter's C1 node.
-4. Probe. The whole IP runs with `.ic` on every start node, REF low and CP_EN low, for about 10 ns.
-   The `.ic` values hold the nodes while ngspice solves the operating point and are released at
-   time zero, so the devices' internal nodes agree with their terminals (with `uic` they do not,
-   see doc/failures/loop-operating-point.md). Of the static blocks only IBL, VBP, VBN, VPRE,
-   VRING, the regulator's pass gate and C1 are held. Their other nodes are left to the operating
-   point, because holding two nodes joined by a switch that is on makes the matrix singular
-   (doc/failures/loop-held-nodes.md).
-   Where the operating point under the held nodes fails, the probe is repeated with VCTRL and C1
-   moved together by 1 mV and then 2 mV each way (doc/failures/loop-probe-operating-point.md).
-5. Closed loop. The same deck, now with REF running and CP_EN rising with a 50 ps edge. The detector
-   is held in reset and the pump steers into its dump node until the enable, so DIV's edges up to
-   the enable are exactly those of the probe. REF is placed so that its first rising edge after the
-   enable is PHASE_STEP (70 ps) ahead of a DIV edge of the probe, and CP_EN rises at the mid-supply
-   crossing of the falling REF edge half a period before, no earlier than 3 ns. The run then lasts
-   40 reference cycles, 20 to settle and 20 for the lock window.
+   VCTRL that would give 3.5 GHz, which is only printed (loop_vctrl_lock_v). In the loop bench the
+   band and code come from the model's cold start instead.
+2. Ring load. The ring, divide-by-two, divn and output buffers run for 6 ns on an ideal 0.55 V rail
+   at VPRE_MID, from `.ic` on CKP and CKN with `uic`. The mean VRING current over the last DIV
+   period sets the resistor that stands in for the ring in step 3.
+3. Preset. Bias, regulator, detector (EN low), pump (CP_EN low) and filter, with PRE_EN high, PRE_SEL
+   at VPRE_MID and the ring as that resistor, power up from zero: VDD ramps up in 1 ns with `uic`,
+   the high control bits follow it, and the run lasts 250 ns, so the filter charges to VPRE through
+   its own presets. VBGF, the regulator's VBG filter node on 4.7 Mohm, starts at VBG by `.ic`,
+   because from zero it would charge over microseconds. Where ngspice reports a time step too
+   small, the run is repeated with a 5 ns ramp. Each held node must move by less than 0.5 mV over
+   the last 20 ns. The run gives IBL, VBP, VBN, VPRE, VRING, the pass gate, VBGF, VCTRL and C1
+   (doc/failures/loop-static-point-power-up.md).
+4. Start state. The ring run of step 2 is repeated at the VCTRL of step 3 and gives the voltage of
+   every node of the ring and dividers at its last time point.
+5. Probe. The whole IP runs with `.ic` on every start node, REF low and the logic held in
+   RELEASE_SETTLE, for about 10 ns. The `.ic` values hold the nodes while ngspice solves the
+   operating point and are released at time zero, so the devices' internal nodes agree with their
+   terminals (with `uic` they do not, see doc/failures/loop-operating-point.md). PRE_EN is low in
+   that operating point, because the bridge starts at 0, so VCTRL, C1 and VPRE are not joined by a
+   switch that is on (doc/failures/loop-held-nodes.md), and PRE_EN rises at 0.23 ns. Where the
+   operating point under the held nodes fails, the probe is repeated with VCTRL and C1 moved
+   together by 1 mV and then 2 mV each way (doc/failures/loop-probe-operating-point.md).
+6. Closed loop. The same deck with REF running. REF is placed so that its first rising edge after
+   the enable is PHASE_STEP (70 ps) ahead of a DIV edge of the probe, and the enable is the falling
+   REF edge half a period before, no earlier than 3 ns. PRESET_SETTLE is set so that the logic
+   releases the loop on that edge. The detector is held in reset and the pump steers into its dump
+   node until the enable, so DIV's edges up to the enable are exactly those of the probe. The run
+   then lasts 55 reference cycles, 35 to settle and 20 for the lock window.
 
 All edge times are mid-supply crossings. Because the regulator starts at its loaded operating
-point, VRING stays within 0.3 mV of its mean over the lock window from time zero (runs below).
+point, VRING stays close to its mean over the lock window from time zero.
 
 | Figure | Definition |
 |---|---|
@@ -70,87 +131,98 @@ point, VRING stays within 0.3 mV of its mean over the lock window from time zero
 | loop_initial_offset_ps | DIV minus REF at the first REF edge after the enable (positive when DIV lags) |
 | loop_initial_miss_ps | loop_initial_offset_ps minus PHASE_STEP |
 | loop_final_offset_ps | DIV minus REF at the last REF edge |
+| loop_enable_lag_ps | CP_EN's rising crossing minus the chosen REF falling crossing |
+| loop_preset_lag_ps | PRE_EN's falling crossing minus the chosen REF falling crossing |
+| loop_preset_settle | PRESET_SETTLE written to the logic |
+| loop_vpre_v | VCTRL at the end of the preset power-up, the loop's start |
+| loop_start_error_mhz | ring frequency over the last DIV period of the probe minus 3.5 GHz |
 
-The bench also prints the band (loop_band), the VCTRL of the band sweep (loop_vctrl_preset_v), the
-corrected start VCTRL (loop_vctrl_start_v) and its own CPU time. It writes loop_figures.json with
+The bench also prints the band (loop_band) and its own CPU time. It writes loop_figures.json with
 the figures and one entry per REF cycle, which doc/plot_lock.py reads.
 
 ## Calling the loop from another bench
 
-`transistor_loop(settings, band, icp, vctrl, ratio, phase_step)` runs steps 3 to 5 for a given
-band, pump code, start VCTRL, divide ratio N (6 to 8) and phase step in seconds (positive when DIV
-lags REF). `settings` is the corner from `ngspice.corner()`. It makes no VCTRL correction of its
-own, so the caller passes the VCTRL at which it wants the loop to start. It returns a dictionary.
+`transistor_loop(settings, band, icp, ratio, phase_step)` runs steps 2 to 6 for a given band, pump
+code, divide ratio N (6 to 8) and phase step in seconds (positive when DIV lags REF). `settings`
+is the corner from `ngspice.corner()`. The loop always starts from the preset. It returns a
+dictionary.
 
 | Key | Contents |
 |---|---|
-| figures | the figures of the table above, in ps, mW and V as named |
+| figures | the figures of the table above, in ps, mW, V and MHz as named |
 | cycles | per REF cycle after the enable: ref_edges_s, offsets_s (DIV minus REF), vctrl_v and c1_v at each REF edge |
-| enable_s | time at which CP_EN starts to rise, the start of the closed loop |
-| ring_start_ghz | ring frequency on the start run |
-| ring_current_ma | mean VRING current on the start run |
+| enable_s | the chosen REF falling crossing on which the logic releases the loop |
+| switch_s | time at which the logic's clock moves to REF |
+| ring_start_ghz | ring frequency on the start run at the preset |
+| ring_current_ma, load_current_ma | mean VRING current on the start run at the preset and at VPRE_MID |
 | ring_closed_start_hz | ring frequency over the last DIV period of the probe, before the enable |
-| vctrl_start_v | the start VCTRL that was used, which can differ from the one passed by 1 or 2 mV |
+| vctrl_start_v | the start VCTRL that was used, which can differ from the preset by 1 or 2 mV |
 
-## Results of benches/loop.py alone
+`static_point(settings, vctrl, icp, load_ohm)` and `loop_deck(..., enable, stop, title, logic=None)`
+keep their former use for benches/supply_check.py: with a VCTRL given, the static point forces it
+with PRE_EN low, and without a compiled harness the deck holds PRE_EN low and raises CP_EN by a
+50 ps PWL edge at enable.
 
-`signoff sim signoff/aucqua.toml loop --corner NAME` with the loop bench still pointing at
-benches/loop.py, one corner at a time before the bench was moved into the model bench's script,
-schematic netlists, N = 7 (3.5 GHz ring, 1.75 GHz outputs), pump code 24, phase step 70 ps. The CPU time is the bench's
-own, with other simulations sharing the 8 cores.
+## Results
 
-| Corner | Band | lock_err_ps | count_err | sign_ok | Initial offset | Miss | Final offset | power_mw | Pass device | VRING | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 22 | 2.33 | 0 | 1 | 70.04 ps | +0.04 ps | -3.86 ps | 2.20 | 0.35 mW | 0.551 V | 1060 s |
-| ss_hot | 27 | 4.82 | 0 | 1 | 70.04 ps | +0.04 ps | -6.98 ps | 1.77 | 0.21 mW | 0.553 V | 850 s |
-| ss_cold | 27 | 0.32 | 0 | 1 | 70.00 ps | +0.00 ps | -6.19 ps | 1.69 | 0.21 mW | 0.551 V | 980 s |
-| ff_hot | 12 | 2.96 | 0 | 1 | 69.99 ps | -0.01 ps | -1.82 ps | 3.07 | 0.57 mW | 0.552 V | 946 s |
-| ff_cold | 12 | 1.58 | 0 | 1 | 69.98 ps | -0.02 ps | -0.94 ps | 2.90 | 0.55 mW | 0.551 V | 1054 s |
+Loop bench, `signoff sim signoff/aucqua.toml loop --corner NAME --out build/cosim/NAME` on the
+working tree of 2026-12-21 (commit ce0f9fa with the changes described here), schematic netlists,
+N = 7, phase step 70 ps, band and code from the model's cold start through the logic. The machine
+was shared with other simulations (load average 7 to 14 on 8 cores), so the CPU times are about
+1.8 times those of a quieter machine: the probe, 10 ns of the whole IP, took 132 s here, where an
+earlier run of the same length took 72 s.
 
-The pump was enabled at 3.23 to 3.29 ns, and at 5.22 ns at ff_hot, where the DIV edge of the
-probe that an enable at 3 ns would have needed came slightly too early. Power is 1.7 to 3.1 mW
-against a budget of 6.8 mW, because the ring draws about 2 mA rather than the 5 mA that the plan
-allowed.
+| Corner | Settling cycles | Band, code | Start error | lock_err_ps | count_err | sign_ok | Initial offset | Final offset | power_mw | VRING | step_err_pct | Loop CPU | Bench CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 25 | 22, 22 | -17.9 MHz | 2.30 | 0 | 1 | 70.63 ps | -3.04 ps | 2.18 | 0.552 V | 10.46 | 1990 s | 2338 s |
+| ss_hot | 25 | 27, 27 | -55.1 MHz | 20.34 | 0 | 1 | 70.45 ps | -1.08 ps | 1.81 | 0.553 V | 9.28 | 1896 s | 2236 s |
+| ss_hot | 35 | 27, 27 | -55.1 MHz | 8.80 | 0 | 1 | 70.45 ps | -4.09 ps | 1.80 | 0.553 V | 8.55 | 2243 s | 2581 s |
+| ss_cold, cwire 0.3f | 25 | 27, 24 | -72.0 MHz | 26.91 | 0 | 1 | 70.48 ps | 1.09 ps | 1.70 | 0.552 V | 12.16 | 1968 s | 2324 s |
 
-At ff_cold the detector held UP and DN below 10 uV and RST at VDD until the enable. The first REF
-edge after it raised UP for 102 ps and DN for the 31 ps reset pulse, and VCTRL rose by up to
-30 mV, the right way for a lagging DIV. The earlier failure at this corner is described in
-doc/failures/loop-ff-cold-enable.md.
+The start error is the ring's frequency at the preset, over the last DIV period of the probe,
+minus 3.5 GHz. Loop CPU is that of the transistor part (preset, probe, closed loop and model
+comparison), bench CPU the whole bench's with the model part. In every run the logic released the
+loop on the chosen edge: CP_EN rose and PRE_EN fell 17.99 ps after the REF falling crossing, with
+PRESET_SETTLE 1, and the logic held the band and code of the sources. The pass device took
+0.35 mW at tt and 0.21 mW at ss_hot.
 
-## Results in the loop bench
+With 20 settling cycles, as before the preset start, a first tt run (static point still an
+operating point) gave lock_err_ps 4.91 and step_err_pct 10.94. The frequency error of the preset
+adds a slow tail to the phase step, which decays with the filter's zero (R·C1 = 45 ns, about
+eleven REF cycles). At ss_hot the band at VPRE_MID runs 55 MHz (1.6%) slow, DIV then drifts by
+63 ps a cycle, and the offset peaks at 139 ps on the third cycle after the release. Moving the
+20-cycle lock window within the same waveforms gives the spread below (ps), so the bench settles
+for 35 cycles.
 
-The loop bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
-10fffe6, schematic netlists, N = 7, phase step 70 ps, with the band and code from the model's cold
-start through the logic. The start holds VBGF, the node of the ldo's VBG filter, beside the other
-held nodes (doc/failures/loop-probe-vbg-filter.md).
+| Settling cycles | 10 | 15 | 20 | 25 | 30 | 35 |
+|---|---|---|---|---|---|---|
+| tt | 19.0 | 9.21 | 4.43 | 2.30 | | |
+| ss_hot | 78.7 | 49.9 | 31.6 | 20.3 | 13.2 | 8.80 |
+| ss_cold, cwire 0.3f | 104 | 64.9 | 41.5 | 26.9 | | |
 
-| Corner | Band, code | lock_err_ps | count_err | sign_ok | Initial offset | Final offset | power_mw | Pass device | VRING | step_err_pct | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 22, 22 | 2.52 | 0 | 1 | 70.06 ps | -3.84 ps | 2.17 | 0.35 mW | 0.551 V | 13.26 | 1023 s |
-| ss_hot | 27, 27 | 3.87 | 0 | 1 | 70.03 ps | -7.06 ps | 1.80 | 0.21 mW | 0.553 V | 17.20 | 966 s |
-| ss_cold | 27, 24 | 1.03 | 0 | 1 | 69.99 ps | -6.35 ps | 1.69 | 0.21 mW | 0.551 V | 14.88 | 1035 s |
-| ff_hot | 12, 25 | 2.67 | 0 | 1 | 69.98 ps | -1.85 ps | 3.08 | 0.57 mW | 0.552 V | 12.53 | 962 s |
-| ff_cold | 12, 22 | 1.70 | 0 | 1 | 69.94 ps | -0.91 ps | 2.87 | 0.55 mW | 0.551 V | 12.89 | 1045 s |
+The ss_hot row up to 25 cycles is the same in both ss_hot runs. At ss_cold with the doubled wire
+load the preset ran 72 MHz slow, and the spread falls by about 1.55 times for every five cycles,
+so 35 cycles would leave about 11 ps there (an estimate, not run, doc/wireload.md). The tt and
+doubled-load ss_cold runs were made with 25 cycles before the ss_hot result was known, and were
+not repeated with 35. ff_hot, ff_cold and ss_cold at the nominal wire load were not run.
 
-The CPU time is the whole loop bench's, the model part included. The earlier CI run of commit
-3385243, before the VBG filter, gave 0.89 to 4.25 ps and 8.8 to 16.7%.
+The model's step response from the same start (the ring's frequency and the first offset of the
+probe, VCTRL and C1 equal, as the preset leaves them) follows the transistors within 8.6 to 12.2%.
+doc/plots/lock_transient_tt.png shows the tt run with 25 settling cycles above: VCTRL, PRE_EN and
+CP_EN as the logic drove them, and DIV minus REF with the model's offsets.
+
+## Before the logic and the preset
+
+The CI run of commit 10fffe6 started the loop at the VCTRL of lock (about 0.33 to 0.36 V) with
+PRE_EN held low and CP_EN from a PWL source, 20 settling cycles, and gave lock_err_ps of 1.03 to
+3.87 (tt 2.52), count_err 0, sign_ok 1, step_err_pct 12.5 to 17.2, 2.17 mW at tt and 906 to 997 s
+of bench CPU a corner.
 
 ## Run time
 
-A power-up from zero with the pump released at 16 ns took 1677 to 1792 s a corner. The start from
-presets takes 850 to 1060 s. In the tt run the band choice took 42 s, the two start runs and the
-operating point 26 s, the probe (10 ns) 72 s and the closed loop (163 ns) 922 s.
-
-Shorter settling was judged from the five runs above by moving the 20-cycle lock window earlier
-within the same waveforms. The bench keeps 20 settling cycles, because the loop's undershoot after
-the first correction (-7 to -26 ps at the seventh to tenth cycle) decays slowly through the
-filter's zero.
-
-| Settling cycles | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| 10 | 7.07 | 11.36 | 0.80 | 19.60 | 8.70 |
-| 12 | 5.95 | 9.90 | 0.70 | 14.99 | 6.70 |
-| 15 | 4.26 | 7.64 | 0.52 | 8.84 | 4.05 |
-| 20 | 2.33 | 4.82 | 0.32 | 2.96 | 1.58 |
-
-The table gives lock_err_ps in ps. A larger time step than 2 ps was not tried.
+The closed loop costs about 23 s of CPU a reference cycle in CI (922 s for 40 cycles at tt in the
+run of 10fffe6), so the 15 added settling cycles add about 350 s. The power-up of the static blocks
+takes about 30 s against a few seconds for the former operating point (32 s at tt on the shared
+machine). The logic adds nothing measurable. The loop bench is therefore expected at about
+1300 to 1400 s a corner in CI, above the aim of 1100 s and within the 30 minutes that the bench
+may take. A larger time step than 2 ps was not tried.

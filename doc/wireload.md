@@ -61,11 +61,34 @@ divn has no row. At 0.3f its ratio error was 0 and it divided from 0.5 to 10 GHz
 at 0.3f too and for the same reasons: model_cases at ss_cold and the stretch row
 divider_prediction at ff_hot.
 
-At 0.3f the loop bench stopped at ss_cold before its transistor run, in its static point (the
-operating point of bias, regulator, detector, pump and filter that starts the loop), with "trouble
-with node vbg". The doubled load moved the ring's bands, so the start VCTRL was 0.362 V where it is
-0.334 V at 0.15f. Rerun by hand from that run's deck, the operating point converged with the start
-VCTRL of 0.15f, and with the deck's own VCTRL once `.options itl1=500` was added. The circuit is
-the same in both, so this is the fragile operating point of the bias cell at ss_cold that the
-model's preset deck met too (doc/failures/model-presets-operating-point.md). The static point has
-not been changed yet, and the case stands in signoff/pending (wireload-loop-static-point, doc/failures/wireload-loop-static-point.md).
+At 0.3f the loop bench of 28129a0 stopped at ss_cold before its transistor run, in its static
+point (the operating point of bias, regulator, detector, pump and filter that starts the loop),
+with "trouble with node vbg". The doubled load moved the ring's bands, so the start VCTRL was
+0.362 V where it is 0.334 V at 0.15f, and rerun by hand the operating point converged at 0.334 V,
+or at 0.362 V with `.options itl1=500` (doc/failures/wireload-loop-static-point.md). The loop now
+starts from the preset, with VCTRL at VPRE, and the same bare operating point with PRE_EN high
+still failed at ss_cold with the load of band 28 while it converged with those of bands 26 and 27.
+The static point is therefore no longer an operating point. Its supply ramps up from zero with
+`uic` and the filter charges through the presets for 250 ns, the same fix as in the model's preset
+deck (doc/failures/loop-static-point-power-up.md).
+
+With that change the loop bench ran through at ss_cold with the doubled load
+(`signoff sim signoff/aucqua.toml loop --corner ss_cold -D wireload=spice/wire_doubled.spice --out build/cosim/ss_cold_wire2`,
+working tree of 2026-12-21, schematic, 25 settling cycles). The power-up with the 1 ns ramp
+stopped with a time step too small, and the 5 ns ramp passed, with VPRE, VCTRL and C1 at 0.3244 V,
+VRING at 0.5523 V and every held node within 0.5 mV over the last 20 ns. The probe and the closed
+loop ran, and the logic released the loop on the chosen edge with band 27 and code 24. The ring
+ran 72 MHz (2.1%) slow at the preset, and DIV lagged by up to 190 ps on the fifth cycle.
+
+| Figure | Value |
+|---|---|
+| lock_err_ps | 26.9 (fails the 10 ps rows) |
+| count_err | 0 |
+| sign_ok | 1 |
+| power_mw | 1.70 |
+| step_err_pct | 12.2 |
+
+The lock error is the tail of that frequency error. Within the same waveform the spread falls by
+about 1.55 times for every five more settling cycles (41.5 ps with 20 cycles), so the 35 cycles
+that the bench now settles would give about 11 ps, an estimate that was not run. The static point
+itself no longer fails at this crossing.

@@ -14,6 +14,6 @@ VCTRL. This is the bias cell's operating point at ss_cold with little Newton mar
 model's preset deck met too (doc/failures/model-presets-operating-point.md).
 
 ## Fix
-Not made. The static point in benches/loop.py should not rest on a bare `op` at ss_cold, for example
-by a power-up from zero as the preset deck now does, and the change must then run through CI. Listed
-in signoff/pending (wireload-loop-static-point).
+The static point is now a power-up from zero with PRE_EN high, as the model's preset deck does
+(doc/failures/loop-static-point-power-up.md). With it the loop bench at ss_cold with the doubled
+wire load reaches its closed-loop run (build/cosim/ss_cold_wire2, doc/wireload.md).
