@@ -4,7 +4,8 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot flow flow-search layout-plot
+.PHONY: all cells test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot flow flow-search layout-plot \
+  release area datasheet-table coldstart-plot tuning-plot
 .DELETE_ON_ERROR:
 
 all: cells
@@ -58,9 +59,9 @@ build/synth/ctrl.v: rtl/ctrl.sv rtl/synth.tcl
 SWEEP_RUN = build/studies/model_ss_cold
 target-sweep: cells
 	-signoff sim signoff/aucqua.toml model --corner ss_cold --out $(SWEEP_RUN)
-	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --out build/target_sweep/a182_w16
-	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --window 64 --out build/target_sweep/a182_w64
-	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --trim-a 210 --out build/target_sweep/a210_w16
+	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --out build/target_sweep/a215_w16
+	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --window 64 --out build/target_sweep/a215_w64
+	$(PYTHON) benches/target_sweep.py $(SWEEP_RUN)/spec/model/ss_cold/params.json --trim-a 182 --out build/target_sweep/a182_w16
 
 # closed transistor loop at tt, with and without a 5 mV sine on VDD at the model's worst frequency, outside CI
 supply-check: cells
@@ -93,3 +94,25 @@ flow-search:
 FLOW_RUN ?= $(NOMINAL_RUN)/spec/flow/tt
 layout-plot:
 	$(PYTHON_EXE) doc/plot_layout.py $(FLOW_RUN) doc/plots/logic_layout.png
+
+# tuning curves and cold start from the runs of `make test`
+tuning-plot:
+	$(PYTHON) doc/plot_tuning.py $(foreach corner,tt ss_hot ss_cold ff_hot ff_cold,$(NOMINAL_RUN)/spec/ring/$(corner)/command.log) \
+	  doc/plots/ring_tuning.png --run "$(PLOT_RUN)"
+coldstart-plot:
+	$(PYTHON) doc/plot_coldstart.py $(NOMINAL_RUN)/spec/model/tt/params.json doc/plots/cold_start.png \
+	  --work build/coldstart --run "the model bench at tt of $(PLOT_RUN), schematic"
+PLOT_RUN ?= $(NOMINAL_RUN)
+
+# analog area estimate from the netlists
+area: cells
+	$(PYTHON) doc/area.py
+
+# performance table of doc/datasheet.md from a finished `make test` run
+DATASHEET_RUN ?= the run in $(NOMINAL_RUN)
+datasheet-table:
+	$(PYTHON) doc/datasheet_table.py $(NOMINAL_RUN)/spec/values.csv --run "$(DATASHEET_RUN)" --insert doc/datasheet.md
+
+# the release bars: nothing may stand open but rows shown out of reach
+release: cells synth
+	signoff run signoff/aucqua.toml --release

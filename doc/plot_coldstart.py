@@ -17,7 +17,7 @@ PHASES = {
     0: "POWER", 1: "POWER",
     2: "SEARCH", 3: "SEARCH", 4: "SEARCH",
     5: "TRIM", 6: "TRIM", 7: "TRIM", 8: "TRIM", 9: "TRIM",
-    10: "RELEASE", 11: "LOOP", 12: "FAIL",
+    10: "RELEASE", 11: "LOOP", 12: "FAIL", 13: "TRIM", 14: "TRIM",
 }
 KEYS = ("t", "rst_n", "state", "ldo_en", "band", "icp", "pre_en", "cp_en", "lock", "vctrl", "freq_hz")
 FLAGS = ("ldo_en", "pre_en", "cp_en", "lock")

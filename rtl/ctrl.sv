@@ -33,6 +33,8 @@ module ctrl (
   localparam logic [3:0] RELEASE_SETTLE = 4'd10;
   localparam logic [3:0] LOOP           = 4'd11;
   localparam logic [3:0] FAIL           = 4'd12;
+  localparam logic [3:0] TRIM_MID_SETTLE = 4'd13;
+  localparam logic [3:0] TRIM_MID_COUNT  = 4'd14;
 
   // register addresses
   localparam logic [3:0] ADDR_STATUS        = 4'h0;
@@ -63,6 +65,8 @@ module ctrl (
   localparam logic [1:0] VPRE_HI  = 2'd2;
 
   localparam int TRIM_WINDOW = 64;
+  localparam int TRIM_NEAR = 2;
+  localparam int CODE_CEILING = 50;
   localparam int DIVIDE_STEPS = 17;
 
   function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
@@ -198,7 +202,7 @@ module ctrl (
       manual_q        <= 1'b0;
       manual_band_q   <= 5'd16;
       manual_icp_q    <= 6'd24;
-      trim_a_q        <= 12'd182;
+      trim_a_q        <= 12'd215;
       search_window_q <= 7'd16;
       power_wait_q    <= 16'd100;
       search_settle_q <= 16'd4;
@@ -268,8 +272,9 @@ module ctrl (
   logic [10:0] log_count;
 
   logic [11:0] trim_lo;
+  logic [11:0] trim_mid;
   logic [11:0] trim_hi;
-  logic [12:0] trim_delta;
+  logic [13:0] trim_delta;
   logic [16:0] quotient;
   logic [10:0] remainder;
   logic [10:0] divisor;
@@ -333,13 +338,33 @@ module ctrl (
   assign search_failed = (picked_band == 5'd0 && picked_count > search_target)
                          || (picked_band == 5'd31 && picked_count < search_target);
 
-  // trim checks
-  logic [12:0] measured_delta;
+  // trim chord
+  // The loop locks where the band meets the target, which the VPRE_MID count places above or below
+  // VPRE_MID. Away from VPRE_MID the chord of that half of the preset span is taken, doubled to the
+  // scale of the whole span, because the whole chord misses the bends of the slow cold bands.
+  logic [12:0] trim_target;
+  logic [12:0] lower_half;
+  logic [12:0] upper_half;
+  logic [13:0] whole_delta;
+  logic        lock_below;
+  logic        lock_above;
+  logic [13:0] measured_delta;
   logic        delta_legal;
   logic        code_legal;
 
-  assign measured_delta = {1'b0, window_count} - {1'b0, trim_lo};
-  assign delta_legal = !measured_delta[12] && measured_delta >= 13'd16 && measured_delta <= 13'd1023;
+  assign trim_target = {3'b000, ratio, 6'd0};
+  assign lower_half = {1'b0, trim_mid} - {1'b0, trim_lo};
+  assign upper_half = {1'b0, window_count} - {1'b0, trim_mid};
+  assign whole_delta = {2'b00, window_count} - {2'b00, trim_lo};
+  assign lock_below = {1'b0, trim_mid} > trim_target + 13'(TRIM_NEAR);
+  assign lock_above = {1'b0, trim_mid} + 13'(TRIM_NEAR) < trim_target;
+
+  always_comb
+    if (lock_below)      measured_delta = {lower_half, 1'b0};
+    else if (lock_above) measured_delta = {upper_half, 1'b0};
+    else                 measured_delta = whole_delta;
+
+  assign delta_legal = !measured_delta[13] && measured_delta >= 14'd16 && measured_delta <= 14'd1023;
   assign code_legal = quotient >= 17'd8 && quotient <= 17'd63;
 
   // sequence start
@@ -375,6 +400,7 @@ module ctrl (
       search_log   <= '0;
       log_length   <= '0;
       trim_lo      <= '0;
+      trim_mid     <= '0;
       trim_hi      <= '0;
       trim_delta   <= '0;
       quotient     <= '0;
@@ -468,6 +494,21 @@ module ctrl (
         TRIM_LO_COUNT:
           if (timer == 16'd0) begin
             trim_lo   <= window_count;
+            pre_sel_q <= VPRE_MID;
+            timer     <= wait_cycles(preset_settle_q);
+            state     <= TRIM_MID_SETTLE;
+          end
+
+        TRIM_MID_SETTLE:
+          if (timer == 16'd0) begin
+            window_start <= cnt_count;
+            timer        <= 16'(TRIM_WINDOW - 1);
+            state        <= TRIM_MID_COUNT;
+          end
+
+        TRIM_MID_COUNT:
+          if (timer == 16'd0) begin
+            trim_mid  <= window_count;
             pre_sel_q <= VPRE_HI;
             timer     <= wait_cycles(preset_settle_q);
             state     <= TRIM_HI_SETTLE;
@@ -486,7 +527,7 @@ module ctrl (
             trim_hi    <= window_count;
             trim_delta <= measured_delta;
             if (delta_legal) begin
-              quotient    <= {1'b0, trim_product, 1'b0} + {4'b0000, measured_delta};
+              quotient    <= {1'b0, trim_product, 1'b0} + {3'b000, measured_delta};
               divisor     <= {measured_delta[9:0], 1'b0};
               remainder   <= '0;
               divide_step <= 5'(DIVIDE_STEPS);
@@ -513,7 +554,8 @@ module ctrl (
             pre_sel_q <= VPRE_MID;
             timer     <= wait_cycles(preset_settle_q);
             if (code_legal) begin
-              icp_q <= quotient[5:0];
+              // the pump compresses above this code, so a larger one buys little current
+              icp_q <= (quotient > 17'(CODE_CEILING)) ? 6'(CODE_CEILING) : quotient[5:0];
               state <= RELEASE_SETTLE;
             end else begin
               cal_fail_q <= 1'b1;
@@ -617,7 +659,7 @@ module ctrl (
   // read port, combinational from reg_addr
   logic [15:0] log_entry;
   logic [15:0] delta_entry;
-  assign delta_entry = {{3{trim_delta[12]}}, trim_delta};
+  assign delta_entry = {{2{trim_delta[13]}}, trim_delta};
   assign log_entry = (log_index_q < log_length) ? search_log[log_index_q] : 16'd0;
 
   always_comb

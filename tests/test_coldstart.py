@@ -50,7 +50,7 @@ def test_garbled_traces_fail():
     with pytest.raises(ValueError):
         plot_coldstart.spans(trace)
     trace = synthetic()
-    trace[9]["state"] = 13
+    trace[9]["state"] = 15
     with pytest.raises(ValueError):
         plot_coldstart.spans(trace)
     with pytest.raises(ValueError):

@@ -32,8 +32,9 @@ other outputs on its rising edge.
 ## Sequence
 
 After reset the sequencer raises ldo_en and waits POWER_WAIT cycles. It then presets VCTRL to
-VPRE_MID, searches the band, trims the pump code at VPRE_LO and VPRE_HI, returns the preset to
-VPRE_MID and releases the loop. The state is readable in STATUS.
+VPRE_MID, searches the band, trims the pump code from counts at VPRE_LO, VPRE_MID and VPRE_HI,
+returns the preset to VPRE_MID and releases the loop. The state is readable in STATUS, and the
+table lists the states in the order in which they run.
 
 | Code | State | ldo_en | pre_en | pre_sel | cp_en | Duration in REF cycles |
 |---|---|---|---|---|---|---|
@@ -44,6 +45,8 @@ VPRE_MID and releases the loop. The state is readable in STATUS.
 | 4 | SEARCH_PICK | 1 | 1 | 1 | 0 | 1 |
 | 5 | TRIM_LO_SETTLE | 1 | 1 | 0 | 0 | PRESET_SETTLE |
 | 6 | TRIM_LO_COUNT | 1 | 1 | 0 | 0 | 64 |
+| 13 | TRIM_MID_SETTLE | 1 | 1 | 1 | 0 | PRESET_SETTLE |
+| 14 | TRIM_MID_COUNT | 1 | 1 | 1 | 0 | 64 |
 | 7 | TRIM_HI_SETTLE | 1 | 1 | 2 | 0 | PRESET_SETTLE |
 | 8 | TRIM_HI_COUNT | 1 | 1 | 2 | 0 | 64 |
 | 9 | TRIM_DIVIDE | 1 | 1 | 2 | 0 | 18 |
@@ -70,13 +73,28 @@ search in order (LOG_INDEX, LOG_DATA).
 
 ## Trim
 
-The trim counts cnt over 64 cycles at VPRE_LO (c_lo) and at VPRE_HI (c_hi), each after
-PRESET_SETTLE cycles, and takes Δ = c_hi − c_lo. The pump code is
+The trim counts cnt over 64 cycles at VPRE_LO, VPRE_MID and VPRE_HI, in that order and each after
+PRESET_SETTLE cycles, giving c_lo, c_mid and c_hi. The loop will lock where the chosen band meets
+the target, which can lie up to half a band step from VPRE_MID. The count at VPRE_MID is compared
+with the target 64·N to tell on which side of VPRE_MID that point lies, and the count difference Δ
+is taken over that half of the preset span, doubled to the scale of the whole span:
+
+| c_mid | Lock point | Δ |
+|---|---|---|
+| above 64·N + 2 | below VPRE_MID | 2·(c_mid − c_lo) |
+| below 64·N − 2 | above VPRE_MID | 2·(c_hi − c_mid) |
+| 64·N − 2 to 64·N + 2 | near VPRE_MID | c_hi − c_lo |
+
+A half chord follows the slope at the lock point where the tuning curve bends inside the preset
+span, as the bands do at ss_cold, while the whole chord can miss it. Within two counts of the
+target the whole chord is used, because the local slope at VPRE_MID lies between the two half
+chords (doc/failures/bandwidth-band-position.md). The pump code is
 
 ICP = round(A·N/Δ) = floor((2·A·N + Δ)/(2·Δ)),
 
-where A is TRIM_A (reset value 182). A restoring divider computes it in 17 steps. The code is
-written to icp only when it is legal.
+where A is TRIM_A (reset value 215). A restoring divider computes it in 17 steps. The code is
+written to icp only when it is legal (8 to 63), and a legal code above 50 is written as 50, because
+the pump compresses above that code and a larger one buys little current.
 
 ## Lock detection
 
@@ -104,8 +122,8 @@ CAL_FAIL is raised, and the sequencer stops in FAIL, in any of these cases:
 | Cause (STATUS[7:6]) | Condition |
 |---|---|
 | 1, search | the chosen band is 0 with a count above the target, or 31 with a count below it |
-| 2, trim difference | Δ < 16 or Δ > 1023 (a negative Δ included) |
-| 3, trim code | the rounded code is outside 8 to 63 |
+| 2, trim difference | the chosen Δ is below 16 or above 1023 (a negative Δ included) |
+| 3, trim code | the rounded code, before the ceiling at 50, is outside 8 to 63 |
 
 In FAIL, cp_en stays low, pre_en stays high with VPRE_MID, band holds the chosen band, and icp keeps
 its previous value, which is 24 after reset or the code of the last successful trim. LOCK is never
@@ -141,13 +159,13 @@ are unsigned numbers of cnt edges. Unused bits read 0.
 | 0x2 | SEARCH_COUNT | 11:0 | count of the chosen band | RO | 0 |
 | 0x3 | TRIM_LO | 11:0 | c_lo | RO | 0 |
 | 0x4 | TRIM_HI | 11:0 | c_hi | RO | 0 |
-| 0x5 | TRIM_DELTA | 15:0 | Δ = c_hi − c_lo, two's complement | RO | 0 |
+| 0x5 | TRIM_DELTA | 15:0 | the chosen Δ, 14-bit two's complement extended to 16 bits | RO | 0 |
 | 0x6 | CONTROL | 1:0 | nsel | RW | 1 |
 | | | 2 | restart, reads 0 | WO | 0 |
 | | | 3 | manual mode | RW | 0 |
 | | | 8:4 | manual band | RW | 16 |
 | | | 14:9 | manual icp | RW | 24 |
-| 0x7 | TRIM_A | 11:0 | trim constant A | RW | 182 |
+| 0x7 | TRIM_A | 11:0 | trim constant A | RW | 215 |
 | 0x8 | SEARCH_WINDOW | 6:0 | W_s, writes other than 16, 32 and 64 are ignored | RW | 16 |
 | 0x9 | POWER_WAIT | 15:0 | regulator wait in cycles | RW | 100 |
 | 0xA | SEARCH_SETTLE | 15:0 | wait after a band change | RW | 4 |
@@ -159,12 +177,13 @@ are unsigned numbers of cnt edges. Unused bits read 0.
 | 0xF | LOCK_DIFF | 7:0 | d | RO | 0 |
 
 The reset value of CONTROL reads 0x3101. A search makes at most seven counts, and LOG_DATA reads 0
-for an index at or beyond the number of entries.
+for an index at or beyond the number of entries. The count at VPRE_MID (c_mid) is not readable,
+since no address is free.
 
 ## Cold start time
 
 Cycles are counted from the first rising edge of REF after the release of rst_n. At N = 7 with the
-reset values the sequencer enters LOOP on cycle 425, and cp_en rises half a cycle later.
+reset values the sequencer enters LOOP on cycle 509, and cp_en rises half a cycle later.
 
 | Step | REF cycles |
 |---|---|
@@ -172,14 +191,14 @@ reset values the sequencer enters LOOP on cycle 425, and cp_en rises half a cycl
 | regulator wait | 100 |
 | band search, five counts | 116 |
 | choice of band | 1 |
-| trim, two presets and two counts | 168 |
+| trim, three presets and three counts | 252 |
 | division | 18 |
 | preset back to VPRE_MID | 20 |
-| total to LOOP | 425 |
+| total to LOOP | 509 |
 
 A band search that ends at either end of the range adds 20 cycles. When d holds from the release and
-the phase settles within the first window, LOCK rises 256 cycles after LOOP is entered, on cycle 681
-(2.72 us). Otherwise it rises at the first 64-cycle check after the phase has settled.
+the phase settles within the first window, LOCK rises 256 cycles after LOOP is entered, on cycle 765
+(3.06 us). Otherwise it rises at the first 64-cycle check after the phase has settled.
 
 ## Clock domains and timing
 
@@ -212,5 +231,5 @@ rises, so they hold zero while the ring is stopped.
 library files, dont_use list, tie cells and ABC script that the flow's synthesis takes at its WC
 corner (RVT, SS). The ABC mapping leaves out the multi-output full adder, which it cannot use. The
 target fails on any latch or combinational loop (read_slang turns an incomplete always_comb into a
-loop), on any warning in the log and on a failed Icarus compile, and prints the cell count. The log, statistics and netlist are kept in build/synth/. With the present source it
-gives 3991 cells and 554 um2, of which 38% is flip-flops.
+loop), on any warning in the log and on a failed Icarus compile, and prints the cell count. The log, statistics and netlist are kept in build/synth/. The source with the three-count trim
+(working tree of 2026-12-21) gives 4418 cells and 604 um2, 35% of the area in flip-flops.

@@ -113,10 +113,10 @@ manual mode are specified in doc/control.md.
 ## Start-up
 
 After rst_n is released the control block raises ldo_en, waits for the regulator, presets VCTRL to
-VPRE_MID, searches the band by counting CNT against REF, trims the pump code from two counts at
-VPRE_LO and VPRE_HI, returns the preset to VPRE_MID and releases the loop on a falling REF edge.
-LOCK is raised once the DIV count has held against REF for 256 cycles and the CNT count over them is
-within one of 256·N. With the reset values at N = 7 the steps take the following times.
+VPRE_MID, searches the band by counting CNT against REF, trims the pump code from three counts at
+VPRE_LO, VPRE_MID and VPRE_HI, returns the preset to VPRE_MID and releases the loop on a falling REF
+edge. LOCK is raised once the DIV count has held against REF for 256 cycles and the CNT count over
+them is within one of 256·N. With the reset values at N = 7 the steps take the following times.
 
 | Step | REF cycles | Time |
 |---|---|---|
@@ -124,11 +124,11 @@ within one of 256·N. With the reset values at N = 7 the steps take the followin
 | regulator wait (POWER_WAIT) | 100 | 400 ns |
 | band search, five counts | 116 | 464 ns |
 | choice of band | 1 | 4 ns |
-| trim, two presets and two counts | 168 | 672 ns |
+| trim, three presets and three counts | 252 | 1008 ns |
 | division | 18 | 72 ns |
 | preset back to VPRE_MID | 20 | 80 ns |
-| loop released (LOOP) | 425 | 1.70 us |
-| LOCK at the earliest | 681 | 2.72 us |
+| loop released (LOOP) | 509 | 2.04 us |
+| LOCK at the earliest | 765 | 3.06 us |
 
 A band search that ends at band 0 or 31 adds 20 cycles (80 ns). The regulator needs far less than
 its wait, since VRING is within 3% of its final value 8.7 ns after EN at ss_cold when powered up from
@@ -136,8 +136,12 @@ zero with the ring running (regulator study, schematic, outside CI, doc/regulato
 
 The model bench's cold starts through the RTL lock within 2.73 to 3.06 us at every corner and
 ratio, with a pump code of 21 to 26 (model with the RTL, the CI run of 10fffe6, doc/model.md). Lock
-is taken there as the later of LOCK rising and the phase error staying within 20 ps. The lock time
-of the transistor loop with the logic through d_cosim is from the loop bench; see doc/loop.md.
+is taken there as the later of LOCK rising and the phase error staying within 20 ps. The logic of
+that run trimmed from two counts with A = 182. The present trim takes 84 cycles (0.34 us) more, and
+the model bench with it gave lock times of up to 3.40 us at the five corners (model with the RTL, a
+clone of ce0f9fa with the change applied, outside CI, doc/failures/bandwidth-band-position.md). The
+lock time of the transistor loop with the logic through d_cosim is from the loop bench; see
+doc/loop.md.
 
 ## Performance
 
@@ -235,7 +239,7 @@ The capacitors dominate. The regulator's 50 pF on VRING takes 5000 um2 drawn and
 74% of the analog total, and the filter's C1 (7.6 pF) and C2 (380 fF) take 950 um2 drawn and
 1425 um2 placed, another 14%. Every transistor together takes 31 um2 drawn. The regulator's VBG
 filter resistor (4.7 Mohm) is the largest resistor, at 188 um2 drawn. Synthesis alone maps ctrl to
-3991 cells of 554 um2 (doc/control.md), and its placed and routed area is from the flow bench; see
+4418 cells of 604 um2 (doc/control.md), and its placed and routed area is from the flow bench; see
 doc/flow.md.
 
 | Assumption | Value | Basis |

@@ -283,7 +283,9 @@ the target at their starts; the same waveforms compared from the matched start g
 
 From the model bench of the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of
 commit 10fffe6, one run a corner, with every parameter measured on the schematic netlists at that
-corner. Bandwidth and margin are those of the sampled loop at each lock point.
+corner. Bandwidth and margin are those of the sampled loop at each lock point. The logic of that
+commit trimmed from two counts, at VPRE_LO and VPRE_HI, with A = 182, so the codes, bandwidths and
+lock times of these tables are those of the earlier trim.
 
 | Corner | Bands N = 6, 7, 8 | Codes | Locked VCTRL (V) | lock_us | bw_mhz | pm_deg |
 |---|---|---|---|---|---|---|
@@ -330,6 +332,17 @@ The loop bench of the same run compares the model with the transistor loop at N 
 The two responses part mostly after the first undershoot, where the transistor loop settles to a
 static offset of -0.9 to -7.1 ps (pump mismatch and leakage) along a slower tail than the model's.
 
+The present logic trims from three counts and takes the chord of the half preset span on the side
+where the loop will lock, with A = 215 and a code ceiling of 50 (doc/control.md). It was run on a
+clone of commit ce0f9fa with the change applied but without the ceiling, which no code of those runs
+reached, with the model bench at every corner (`signoff sim signoff/aucqua.toml model --corner
+NAME`, model fed by blocks measured on the schematic). No corner had a failed case (model_cases 0),
+the cold starts gave bandwidths of 14.53 to 20.02 MHz, lock_us was at most 3.40 us, and the codes
+ranged from 20 to 38. `python3 benches/target_sweep.py PARAMS --trim-a 215` on the params.json of
+that ss_cold run gives 12.98 to 18.69 MHz over its 27 targets, none outside 12 to 25 MHz. The extra
+count adds 84 cycles (0.34 us) to every cold start. The figures of each corner are in
+doc/failures/bandwidth-band-position.md.
+
 ## Cold-start plot
 
 doc/plots/cold_start.png shows one cold start of the model with the control logic at N = 7, from
@@ -342,7 +355,8 @@ doc/plot_coldstart.py runs the cold start itself with the model bench's settings
 jitter, at most 2000 cycles after the release) from the params.json of a model bench run, so its
 run is the bench's cold_n7 case with a trace added. The plot in the repository was drawn from the
 model bench at tt, run with `signoff sim signoff/aucqua.toml model --corner tt` on the working tree
-of 2026-12-21 at commit ce0f9fa, with every parameter measured on the schematic netlists:
+of 2026-12-21 at commit ce0f9fa, with every parameter measured on the schematic netlists. That
+logic trimmed from two counts, so its trim is 84 cycles shorter than the present one:
 
 ```
 python3 doc/plot_coldstart.py RUN/spec/model/tt/params.json doc/plots/cold_start.png \

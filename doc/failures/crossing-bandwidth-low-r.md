@@ -48,16 +48,69 @@ bandwidths at this crossing are therefore about 10% high, and the three cold sta
 ## Attempts
 One operating point, with NMPU doubled to 32 fins and nothing else changed, raised UP at code 47 to
 259 uA (0.71 of code × I_u) and at code 24 to 173 uA (0.93). DN did not move, because the replica's
-RPU (4 fins) was not scaled with it. The mend needs NMPU, the dump switch NMPD and RPU scaled
-together, and then the pump bench at every corner for the spur and the enable step, so it was not
-made here.
+RPU (4 fins) was not scaled with it.
 
 A full resize of the pump and its bias diodes then removed the eleven failed cases at this crossing
 (bandwidth 18.72, 19.31 and 19.21 MHz), but it broke the loop bench's operating points at ss_cold
 and ff_cold in CI and was taken back (doc/failures/pump-code-linearity.md, Attempt).
 
+Two resizes of the steering switches alone followed, with the bias cell left as it is. Both were
+run on clones of commit ce0f9fa with cells/cp.sch changed (the design column is a run of that
+commit as it is), and each was checked with the model bench
+at this crossing, the pump bench, and the start of the loop bench at N = 7 (band choice, start run,
+static point and probe, benches/loop.py's functions run from a small driver with a corner header of
+the usual form) at ss_cold (band 27, code 24) and ff_cold (band 12, code 22). The currents below are
+operating points of the model bench's pump deck at this crossing with UP or DN on at VCTRL =
+0.325 V.
+
+| Run | Design | A: switches twice | B: UP switches four times, DN twice |
+|---|---|---|---|
+| Devices (fins) | MPU, MPD 16, RPU 4, MNU, MND 16, RNU 4 | MPU, MPD 32, RPU 8 | MPU, MPD 64, RPU 16, MNU, MND 32, RNU 8 |
+| UP and DN at code 24 | 152 and 153 uA (0.81) | 173 and 174 uA (0.92) | 180 and 180 uA (0.96) |
+| UP and DN at code 47 | 192 and 213 uA (0.52, 0.58) | 259 and 261 uA (0.71) | 297 and 306 uA (0.81, 0.83) |
+| model_cases at this crossing | 11 | 3 | 0 |
+| Bandwidth, cold starts | 12.14 to 12.71 MHz | 14.44 to 14.92 MHz | 16.18 to 16.68 MHz |
+| Bandwidth, band-step sweep | 10.95 to 12.41 MHz | 13.06 to 14.71 MHz | 14.88 to 16.44 MHz |
+| Bandwidth, window phase (13 to 20 MHz) | 9.97 to 12.71 MHz | 11.83 to 14.92 MHz | 13.44 to 16.68 MHz |
+| Pump bench, ss_hot | met (doc/pump.md) | no figures (operating point) | met, spur -62.2 dBc, mismatch 1.35% |
+| Pump bench, ff_cold | met (doc/pump.md) | no figures (operating point) | met, spur -66.2 dBc, mismatch 0.26% |
+| Loop start, ss_cold, VCTRL 0.3328 V | static point fails, converges 1 mV away | converges | converges |
+| Loop start, ff_cold, VCTRL 0.3349 V | converges | converges | probe fails at every start |
+
+The model figures come from `signoff sim signoff/aucqua.toml model --corner ss_hot --at rscale=0.8
+--at cscale=0.9` (model fed by schematic blocks) and the pump figures from `signoff sim
+signoff/aucqua.toml pump --corner NAME` (schematic). Phase margins are 58.1 to 59.9 degrees with A and
+59.3 to 60.3 degrees with B, and lock times 2.73 to 3.04 us.
+
+A does not reach the window phase cases. Three of the eight phases pick band 23, which meets the
+target at VCTRL = 0.401 V with a local Kvco of 0.98 GHz/V, and give 11.83 MHz against the floor of
+13. It also stops the pump bench at ss_hot and at ff_cold in its first deck (pump_operating), where
+ngspice prints "singular matrix: check node n.xb1.nmibla#t" (n.xb2.nmibla#t at ff_cold) during
+dynamic gmin stepping, which the bench takes as a failure. The ss_hot deck with the design's cells
+completes its gmin stepping without the warning.
+
+B clears every case at this crossing and meets the pump bench at ss_hot and ff_cold with less spur
+and mismatch than the design (-57.4 dBc and 2.19% at ss_hot, -64.1 dBc and 0.36% at ff_cold).
+At tt, ss_cold and ff_hot its pump bench met every row as well (spur -72.4, -72.9 and -71.2 dBc,
+mismatch 0.86%, 0.50% and 0.64%, enable sign 1). At ff_cold the static point converges, but the
+probe's operating point fails at all five start values of the bench (0.3329 to 0.3369 V) and at
+0.310, 0.320 and 0.345 V, with "Timestep too small, trouble with node vbg" after gmin and source
+stepping fail, and it still fails with `.options itl1=500`. The design's cells converge with the same driver and header. This is the
+failure that ended the full resize, so the loop bench would stop at ff_cold with B as it did then.
+Note that the static point is fragile with the design's cells too: at ss_cold it fails at the
+driver's start of 0.3328 V with the same message and converges at 0.3318, 0.3338 and 0.3348 V or
+with itl1=500, as with the doubled wire load (doc/wireload.md). The probe of B at ff_cold fails over
+a span of 35 mV, which is more than that fragility.
+
+The three-count trim of doc/failures/bandwidth-band-position.md (attempt 4) does not help here on
+its own. Its cases rerun through the logic on the params.json of the design's run give 11 failures
+with its code ceiling of 50 (bandwidth 10.11 to 12.84 MHz) and 27 without it, since A = 215 asks
+for codes 54 to 63. On the params.json of B's run it gives no failure (13.89 to 17.30 MHz, every
+code 50).
+
 ## Fix
-Not made. The pump's steering switches must keep the source stacks in saturation up to the code
-that the trim can ask for at the low-gain end of the ring (47 here, with 1.5 times the unit current
-of ss_hot), or the ring's VCTRL share must not fall with R1 at the slow hot corner. The case is listed
-in signoff/pending (crossing-ss-hot-low-rc).
+Not made. The steering switches of B give the source stack the headroom that this crossing needs,
+but the probe of the loop bench cannot then find its operating point at ff_cold. A resize must come
+with operating points for the loop bench that do not rest on a DC solution of the whole IP, for
+example a power-up from zero as the model's preset deck does, or the ring's VCTRL share must not
+fall with R1 at the slow hot corner. The case is listed in signoff/pending (crossing-ss-hot-low-rc).

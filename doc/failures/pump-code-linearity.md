@@ -62,3 +62,14 @@ ff_hot (doc/failures/model-pfd-singular.md). The resize was taken back in commit
 loss at high codes stands as described above and the crossing's case stays listed. A resize must
 come with operating points for the loop bench that do not rest on the wider bias cell's DC solution,
 for example a power-up from zero as the model's preset deck now does.
+
+Two later resizes left the bias cell alone and changed only the steering switches and the
+replica's switches with them, on clones of commit ce0f9fa (doc/failures/crossing-bandwidth-low-r.md,
+runs A and B). With MPU and MPD at 32 fins and RPU at 8, code 47 gave 0.71 of 47 units on UP and DN
+at the crossing (ss devices, 125 C, rscale = 0.8), but the pump bench at ss_hot stopped in its
+operating point deck on a singular matrix during gmin stepping. With MPU and MPD at 64 fins, RPU at
+16, MNU and MND at 32 and RNU at 8, code 47 gave 0.81 on UP and 0.83 on DN, the pump bench met every row at all five corners, and the
+loop bench's static point converged at ss_cold and ff_cold. The probe's operating point at ff_cold
+failed at every start VCTRL, as it did with the full resize, so neither change was taken. Above
+about 0.8 of the code the source stack itself runs out of headroom at 0.665 V, so the switches
+alone cannot restore the full code at that crossing.
