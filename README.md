@@ -26,43 +26,49 @@ Frequency Synthesizer in 90-nm CMOS* (Section 2). Level-restoring buffers bring 
 ## Results
 
 Every figure below comes from the schematic netlists (transistors with junction areas and estimated
-wire loads) or from the loop model fed by block simulations of those netlists at the same corner,
-as the last column says. Each is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot,
-ff_cold), from the `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit
-10fffe6 (the same figures as the run of 28129a0). Random jitter is an estimate.
+wire loads), from the loop model fed by block simulations of those netlists at the same corner, from
+the RTL, or from the control logic's routed layout, as the last column says. Each is the worst over
+the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) of the `signoff run signoff/aucqua.toml` of
+`.ci/run` in a fresh clone of commit 10fffe6, unless the row names another run. Rows that the changes
+after 10fffe6 move (the loop, which now starts from the preset under the logic, the model with the
+three-count trim, the flow) name the single-bench runs that made them, and doc/datasheet.md holds
+the table of every row. Random jitter is an estimate.
 
 | Row of the specification | Limit | Worst figure | Bench, view |
 |---|---|---|---|
 | 1, ring range: lowest frequency | at most 3.0 GHz | 2.546 GHz (ff_hot) | ring, schematic |
 | 1, ring range: highest frequency | at least 4.0 GHz | 4.427 GHz (ss_hot) | ring, schematic |
 | 1, overlap of adjacent bands | at least 20% of a step | 245.7% (ss_hot) | ring, schematic |
-| 2, lock from cold start, N = 6, 7, 8 | at most 5 us | 3.06 us (ss_hot, N = 8) | model with the logic |
-| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.34 MHz (ss_cold, N = 8) to 18.05 MHz (ff_cold, N = 6) | model |
-| 3, phase margin after trim, every ratio | at least 45 degrees | 60.0 degrees (ff_cold, N = 8) | model |
+| 2, lock from cold start, N = 6, 7, 8 | at most 5 us | 3.40 us (ss_hot), three-count trim, doc/failures/bandwidth-band-position.md | model with the logic |
+| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.53 (ss_cold) to 20.02 MHz (ff_hot), three-count trim | model |
+| 3, phase margin after trim, every ratio | at least 45 degrees | 60.2 degrees (ff_hot), three-count trim | model |
 | 4, random jitter, 10 kHz to 100 MHz (stretch 3 ps) | at most 4 ps rms | 2.03 ps (ss_hot, N = 8), an estimate | model from ISF and `.noise` |
 | 5, reference spur | at most -35 dBc | -57.4 dBc (ss_hot) | pump, schematic |
 | 6, supply-induced jitter, 5 mV peak on VDD, worst of 1 to 100 MHz (stretch 6 ps) | at most 12 ps pk-pk | 1.18 ps (ss_hot, 100 MHz) | model fed by block benches |
 | 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.19 degrees (ss_cold) | divider, schematic |
 | divide-by-two, lowest input | at most 3.0 GHz | 0.069 GHz at tt; below the 0.05 GHz search floor at the other corners | divider, schematic |
 | divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
-| divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%), 5.8 and 16.8% at the slow corners | model against its own range search |
-| 8, power from VDD in lock | at most 20 mW at tt | 2.17 mW, of which 0.35 mW in the pass device | loop, schematic |
-| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 2.52 ps at tt, 1.03 to 3.87 ps over the corners (3.87 at ss_hot) | loop, schematic |
-| edge count in lock (lock_count) | 0 | 0 at every corner | loop, schematic |
-| correction of the right sign (lock_sign) | 1 | 1 at every corner | loop, schematic |
-| model against transistors on a 70 ps step (model_agreement) | at most 20% | 12.5 to 17.2% (17.2 at ss_hot) | loop, model and schematic |
+| divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%) | model against its own range search |
+| 8, power from VDD in lock | at most 20 mW at tt | 2.18 mW, of which 0.35 mW in the pass device (loop bench at tt, preset start) | loop, schematic |
+| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | see doc/loop.md: the loop now starts from the preset under the logic | loop, schematic |
+| edge count in lock (lock_count) | 0 | 0 in every run | loop, schematic |
+| correction of the right sign (lock_sign) | 1 | 1 in every run | loop, schematic |
+| model against transistors from the preset (model_agreement) | at most 20% | 8.6 to 12.2% | loop, model and schematic |
 | logic testbench (logic_bench, logic_calibration_fault, logic_reset) | 0 failures, CAL_FAIL raised, 0 unknown bits | 0, 1, 0 | logic, RTL |
+| routed logic (flow_route) | 0 violations | 0 | flow, layout |
+| setup and hold slack at the slow and fast corners, 5% derate | at least 0 | see doc/flow.md | flow, layout |
 
 The divider's lowest frequency is printed as the 0.05 GHz search floor where the divider still
 divides there. That figure is an upper bound, which the row's maximum can judge, and the bench says
-so in its log (doc/divider.md).
+so in its log (doc/divider.md). The range search at the bottom now stops at 15%, so tt reads about
+0.075 GHz.
 
 The project's own rows add the pump bench's enable case (the first correction after CP_EN rises,
 with DIV's first edge before REF's, has the sign of the phase error: 1 at every corner) and the
-model's cases (model_cases). Every cold start of the band-step sweep and of the count-window sweep
-locks with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, but at ss_cold one target a
-quarter step below a band's centre locks where the tuning curve is flat and gives 10.39 MHz, so
-model_cases is 1 there and stands in signoff/pending (doc/failures/bandwidth-band-position.md).
+model's cases (model_cases). With the three-count trim every cold start of the band-step sweep and
+of the count-window sweep locks with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, at
+every corner (model bench at the five corners on a clone of ce0f9fa with the trim,
+doc/failures/bandwidth-band-position.md).
 
 Random jitter is estimated from the ring's impulse sensitivity (charge kicks in one transient) and
 `.noise` of every block at bias points taken from transients, carried through the sampled loop at
@@ -75,60 +81,76 @@ on VDD (`make supply-check`, outside CI) moved CKI by 0.33 ps pk-pk at 100 MHz a
 0.28 ps, and by 0.58 ps at 12.5 MHz against the model's 0.17 ps, from a path inside the loop
 bandwidth that the model misses (doc/failures/supply-model-loop-band.md).
 
-Three planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
-lock detector's CNT check to 16 counts, and the logic bench catches it. tests/faults/lpf-c2-decimal.patch
-writes 3.8p for the filter's 380f, and the model bench shows the bandwidth at 7.9 to 10.7 MHz at
-every corner (one `signoff sim signoff/aucqua.toml model --corner NAME` a corner on a patched clone
-of 3385243). tests/faults/ring-band-bit3.patch enters the ring's bit-3 band capacitors at bit 4's
-value, and the ring bench shows the worst band overlap at -16 to -42% at every corner (a patched
-clone of 9b1156a, doc/failures/fault-ring-slow-band.md).
-In the CI run of 28129a0 the logic and ring faults were caught, but the C2 fault stopped the model
-bench at ss_hot in its preset deck instead of moving the row, and the deck now waits 300 ns for the
-filter before its first step (doc/failures/model-presets-operating-point.md).
+The closed transistor loop starts from the preset, as the IP does: the control logic (rtl/ctrl.sv,
+unchanged) runs inside ngspice through d_cosim under Icarus, in manual mode with the bench's band and
+pump code, holds PRE_EN high with VCTRL at VPRE_MID, and releases PRE_EN and CP_EN on a falling REF
+edge. The band chosen at VPRE_MID leaves the ring up to 72 MHz off, so the bench settles for 45 REF
+cycles before its 20-cycle lock window (doc/loop.md, doc/failures/loop-preset-settling.md).
 
-The flow rows and the layout fault stand in signoff/pending. The closed loop at tt, with the model's
-response from the same start, is in doc/plots/lock_transient_tt.png, the ring's bands at every
-corner in doc/plots/ring_tuning.png, the output's phase noise by source at tt in
-doc/plots/phase_noise_tt.png, and the regulator's rejection at every corner in
-doc/plots/regulator_rejection.png.
+Four planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
+lock detector's CNT check to 16 counts, and the logic bench catches it. tests/faults/lpf-c2-decimal.patch
+writes 3.8p for the filter's 380f, and the model bench shows the bandwidth at 7.7 to 10.7 MHz at
+every corner (CI run of 10fffe6). tests/faults/ring-band-bit3.patch enters the ring's bit-3 band
+capacitors at bit 4's value, and the ring bench shows the worst band overlap at -16 to -42% at every
+corner (CI run of 10fffe6). tests/faults/flow-crossing-unit.patch writes the cnt crossing bound of
+the SDC as 0.333, as if in ns, and the flow bench shows setup slack of -0.138 ns at the slow corner
+and -0.062 ns at the fast one (doc/flow.md).
+
+The control logic is placed and routed by the kit's stock OpenROAD flow (flow/, doc/flow.md) with
+the cnt clock at 160 ps, 10 ps above the shortest period met in a search. The analog blocks' area is
+estimated from their devices and passives at about 10,200 um2, three quarters of it the regulator's
+50 pF (doc/datasheet.md, `make area`).
+
+Plots, each naming its run: the ring's bands at every corner (doc/plots/ring_tuning.png), the closed
+loop at tt from the preset with PRE_EN and CP_EN from the logic (doc/plots/lock_transient_tt.png),
+a cold start through the logic at tt (doc/plots/cold_start.png), the output's phase noise by source
+at tt (doc/plots/phase_noise_tt.png), the regulator's rejection at every corner
+(doc/plots/regulator_rejection.png) and the routed logic (doc/plots/logic_layout.png).
 
 Each block's shortest bench was run once outside CI at four crossings of the corner ranges (slow
 and cold at the highest supply, fast and hot at the lowest, and slow or fast devices with the
 opposite passives, doc/crossings.md). Every specification row that they print is met there. With
 slow devices at 125 C and low R and C the ring's gain falls, the trim asks for pump code 47, the
 pump delivers about half of it, and eleven model cases fall under 12 MHz, which stands in
-signoff/pending (crossing-ss-hot-low-rc). With every bench run at every corner and the wire load
-doubled (doc/wireload.md), the ring's top frequency falls by 2% and every other row moves by a few
-percent or less, but the loop bench's starting operating point fails at ss_cold, which stands in
-signoff/pending too (wireload-loop-static-point).
+signoff/pending (crossing-ss-hot-low-rc) with three resizes recorded. With every bench run at every
+corner and the wire load doubled (doc/wireload.md), the ring's top frequency falls by 2% and every
+other row moves by a few percent or less.
 
 The control logic (rtl/ctrl.sv, doc/control.md) calibrates the loop itself: it waits for the
-regulator, searches the band with VCTRL preset to VPRE_MID, trims the pump code from two counts at
-VPRE_LO and VPRE_HI, releases the loop on a falling REF edge and flags LOCK and CAL_FAIL. The loop
-model (model/, doc/model.md) steps the ring, dividers, detector and pump edge by edge around the
-logic under Icarus, with its parameters measured at each corner by the model bench.
+regulator, searches the band with VCTRL preset to VPRE_MID, trims the pump code from counts at
+VPRE_LO, VPRE_MID and VPRE_HI, releases the loop on a falling REF edge and flags LOCK and CAL_FAIL.
+The loop model (model/, doc/model.md) steps the ring, dividers, detector and pump edge by edge
+around the logic under Icarus, with its parameters measured at each corner by the model bench.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification from the
 benches' printed figures. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints.
+`make release` runs `signoff run signoff/aucqua.toml --release`, where nothing may stand open
+except a row with three recorded attempts that the locked limits name as out of reach.
 
 ## Commands
 
-On a fresh machine with the tools installed (ngspice, xschem, Icarus Verilog, Yosys, signoff, the
-ASAP7 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`) and Python 3 with NumPy,
-SciPy, matplotlib, pytest and cocotb:
+On a fresh machine with the tools installed (ngspice with d_cosim, xschem, Icarus Verilog, Yosys,
+OpenROAD, KLayout's Python module, signoff, the ASAP7 kit under `PDK_ROOT` and
+OpenROAD-flow-scripts under `FLOW_HOME`) and Python 3 with NumPy, SciPy, matplotlib, pytest and
+cocotb:
 
 | Command | What it does |
 |---|---|
 | `make test` | netlists the cells, synthesises the logic, runs the measurement code's tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make release` | runs the sign-off with the release bars |
 | `make synth` | maps rtl/ctrl.sv to the ASAP7 cells with Yosys and fails on any latch or warning |
+| `make flow` | runs the flow bench through `signoff sim` (placement and routing of ctrl, then slack at each corner) |
+| `make flow-search` | runs the flow at several cnt periods and prints the shortest met (outside CI) |
 | `make loop` | runs the loop bench at tt through `signoff sim` (the model, then the closed loop in transistors and the comparison) and writes build/lock_transient.png |
 | `make target-sweep` | runs the model bench at ss_cold and three sweeps of the target across one band step (outside CI) |
 | `make supply-check` | runs the model's supply paths at tt and then the closed transistor loop twice, without and with a 5 mV sine on VDD at the model's worst frequency, and compares the CKI edges (outside CI) |
 | `make wireload` | runs every bench at every corner with the wire load doubled and prints the table of doc/wireload.md against a run at the nominal load (outside CI) |
-| `make noise-plot`, `make rejection-plot` | draw doc/plots/phase_noise_tt.png and doc/plots/regulator_rejection.png from the model bench of a `make test` run |
+| `make area` | prints the analog area estimate from the netlists |
+| `make datasheet-table` | writes the performance table of doc/datasheet.md from the values of a `make test` run |
+| `make noise-plot`, `make rejection-plot`, `make tuning-plot`, `make coldstart-plot`, `make layout-plot` | draw the plots in doc/plots from the runs of `make test` |
 | `python3 tb/run.py` | runs the logic testbench alone |
 
 `.ci/run` installs the Python packages and Debian tools that the project uses and runs `make test`,
@@ -145,9 +167,10 @@ and prints its CPU time and its wall time.
 | planted faults (logic bench once, model and ring benches at every corner) | about 2,700 s | |
 
 The CPU times are those that each bench printed in the CI run of commit 10fffe6, with eight
-benches sharing the machine's eight cores. In that run `make test` took 13,544 s (226 minutes) of user CPU and
-51 minutes, above the 200-minute aim, mostly because the divider's range search and
-the model's jitter, supply and range parts added about 40 CPU minutes.
+benches sharing the machine's eight cores. In that run `make test` took 13,544 s (226 minutes) of
+user CPU and 51 minutes, above the 200-minute aim. Since then the divider and pump benches were made
+cheaper (doc/failures/ci-cpu-aim.md), and the loop's longer settling from the preset, the flow
+(2,620 s of CPU on a loaded machine) and its fault were added.
 
 ## Repository
 
@@ -158,6 +181,7 @@ the model's jitter, supply and range parts added about 40 CPU minutes.
 | benches | bench scripts run by signoff, their measurement code, and the study configuration |
 | model | loop plant, sampled-loop analysis, block measurements and the logic's cosimulation |
 | rtl, tb | control logic, its synthesis script and its testbench |
+| flow | the control logic's flow configuration, constraints and run script for the kit's OpenROAD flow |
 | signoff | aucqua.toml, the locked limits copy, and the pending list |
 | doc | datasheet, block notes, design review, failure notes, plots |
 | tests | tests of the measurement code, with their cases and the planted faults |

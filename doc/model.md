@@ -348,27 +348,26 @@ doc/failures/bandwidth-band-position.md.
 doc/plots/cold_start.png shows one cold start of the model with the control logic at N = 7, from
 the release of rst_n to 50 REF cycles after LOCK rises. It plots VCTRL, the ring frequency with its
 target 2N·f_ref, the band and pump codes, and LDO_EN, PRE_EN, CP_EN and LOCK. The sequencer's
-phases are shaded from the state in STATUS: POWER (with OFF), SEARCH (states 2 to 4), TRIM (5 to 9),
+phases are shaded from the state in STATUS: POWER (with OFF), SEARCH (states 2 to 4), TRIM (5 to 9, 13 and 14),
 RELEASE and LOOP.
 
 doc/plot_coldstart.py runs the cold start itself with the model bench's settings (seed 1, no
 jitter, at most 2000 cycles after the release) from the params.json of a model bench run, so its
-run is the bench's cold_n7 case with a trace added. The plot in the repository was drawn from the
-model bench at tt, run with `signoff sim signoff/aucqua.toml model --corner tt` on the working tree
-of 2026-12-21 at commit ce0f9fa, with every parameter measured on the schematic netlists. That
-logic trimmed from two counts, so its trim is 84 cycles shorter than the present one:
+run is the bench's cold_n7 case with a trace added. The plot in the repository takes its parameters
+from the model bench at tt, run with `signoff sim signoff/aucqua.toml model --corner tt` on the
+working tree of 2026-12-21 at commit ce0f9fa (every parameter measured on the schematic netlists),
+and was drawn with the present logic and its three-count trim (`make coldstart-plot` draws it from
+a `make test` run):
 
 ```
 python3 doc/plot_coldstart.py RUN/spec/model/tt/params.json doc/plots/cold_start.png \
-  --run "the model bench at tt (schematic, signoff sim on the working tree of 2026-12-21 at ce0f9fa)"
+  --run "model bench at tt (schematic), tree of ce0f9fa"
 ```
 
-Its history matched the bench's cold_n7 record for record. From the release of rst_n, POWER lasts
-until 0.41 µs, the search until 0.88 µs, the trim until 1.62 µs and the release settle until
-1.70 µs. The search picks band 22 and the trim sets ICP to 22 (from 24). The first DIV edge after
-the release comes 0.76 ns ahead of REF, so VCTRL falls to 0.115 V in the first cycle. The phase
-error stays within 20 ps from 1.82 µs, and LOCK rises at 2.73 µs, after the lock detector's
-256-cycle qualification (lock_us_n7 = 2.726).
+The search picks band 22, the trim counts at VPRE_LO, VPRE_MID and VPRE_HI and sets ICP to 26, and
+LOCK rises 3.06 us after the release of rst_n, after the lock detector's 256-cycle qualification.
+With the earlier two-count trim the same parameters gave ICP 22 and LOCK at 2.73 us, the bench's
+lock_us_n7 of that run.
 
 The trace is written only when `cold_start` is given a path as `trace`. It holds one row per REF
 half edge, taken 1 ps after the edge once the outputs have been passed to the plant. The recording
