@@ -107,8 +107,48 @@ reg_rdata, and watches lock and cal_fail.
 
 The ratio is chosen by writing nsel in CONTROL (0x6), which restarts the calibration. The control
 block refuses nsel = 3. In manual mode (CONTROL bit 3) the band search and the trim are skipped and
-the band and pump code written in CONTROL are used. The register map, the failure causes and the
-manual mode are specified in doc/control.md.
+the band and pump code written in CONTROL are used. The failure causes and the manual mode are
+specified in doc/control.md.
+
+## Registers
+
+Writes take effect on the rising edge of ref_clk when reg_sel and reg_write are both high. Counts
+are unsigned numbers of cnt edges. Unused bits read 0.
+
+| Address | Name | Bits | Field | Access | Reset value |
+|---|---|---|---|---|---|
+| 0x0 | STATUS | 3:0 | state code | RO | 0 |
+| | | 4 | lock | RO | 0 |
+| | | 5 | cal_fail | RO | 0 |
+| | | 7:6 | failure cause | RO | 0 |
+| | | 12:8 | band | RO | 16 |
+| | | 13 | cp_en | RO | 0 |
+| 0x1 | CODES | 5:0 | icp | RO | 24 |
+| | | 10:8 | number of search log entries | RO | 0 |
+| 0x2 | SEARCH_COUNT | 11:0 | count of the chosen band | RO | 0 |
+| 0x3 | TRIM_LO | 11:0 | c_lo | RO | 0 |
+| 0x4 | TRIM_HI | 11:0 | c_hi | RO | 0 |
+| 0x5 | TRIM_DELTA | 15:0 | the chosen Δ, 14-bit two's complement extended to 16 bits | RO | 0 |
+| 0x6 | CONTROL | 1:0 | nsel | RW | 1 |
+| | | 2 | restart, reads 0 | WO | 0 |
+| | | 3 | manual mode | RW | 0 |
+| | | 8:4 | manual band | RW | 16 |
+| | | 14:9 | manual icp | RW | 24 |
+| 0x7 | TRIM_A | 11:0 | trim constant A | RW | 215 |
+| 0x8 | SEARCH_WINDOW | 6:0 | W_s, writes other than 16, 32 and 64 are ignored | RW | 16 |
+| 0x9 | POWER_WAIT | 15:0 | regulator wait in cycles | RW | 100 |
+| 0xA | SEARCH_SETTLE | 15:0 | wait after a band change | RW | 4 |
+| 0xB | PRESET_SETTLE | 15:0 | wait after a preset change | RW | 20 |
+| 0xC | LOG_INDEX | 2:0 | search log entry shown in LOG_DATA | RW | 0 |
+| 0xD | LOG_DATA | 15:11 | band of the entry | RO | 0 |
+| | | 10:0 | count of the entry, held at 2047 if larger | RO | 0 |
+| 0xE | LOCK_COUNT | 11:0 | count of the last 256-cycle lock check | RO | 0 |
+| 0xF | LOCK_DIFF | 7:0 | d | RO | 0 |
+
+The reset value of CONTROL reads 0x3101. A search makes at most seven counts, and LOG_DATA reads 0
+for an index at or beyond the number of entries. The count at VPRE_MID (c_mid) is not readable,
+since no address is free.
+
 
 ## Start-up
 
