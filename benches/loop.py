@@ -23,6 +23,9 @@ WINDOW_CYCLES = 20
 FILTER_NODE = "xip.xlpf.c1n"
 LEVELS = ["ring", "div2", "divn", "outputs", "aucqua"]
 TMAX = float(os.environ.get("LOOP_TMAX", "2e-12"))
+# at ff_hot the closed loop stopped with a time step too small on a CNT edge at 2 ps and ran on at
+# 1.5 ps (doc/failures/loop-cnt-edge-step.md), so a run that stops so is repeated at the finer step
+FINE_TMAX = 1.5e-12
 
 # start state of the ring and dividers
 VRING = 0.55
@@ -288,7 +291,7 @@ def compile_logic(name, band, icp, ratio, settle, switch):
     return output
 
 
-def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None):
+def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None, step=TMAX):
     """the whole IP from the start state
 
     With logic (a compiled harness) PRE_EN and CP_EN come from the control logic and enable is not
@@ -335,7 +338,7 @@ def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
     lines += [".options method=trap rshunt=1e12",
               ".control", "set num_threads=1",
               f"save {vectors}",
-              f"tran {TMAX:.3g} {stop:.6e} 0 {TMAX:.3g}",
+              f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {title}.txt {vectors}",
               "echo DONE", ".endc", ".end", ""]
@@ -355,8 +358,16 @@ def logic_lines(vdd, logic):
 
 
 def run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None):
-    ngspice.run(loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic), title)
-    return ngspice.read_table(ngspice.workdir() / f"{title}.txt")
+    for step in (TMAX, FINE_TMAX):
+        try:
+            ngspice.run(loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic, step),
+                        title)
+            return ngspice.read_table(ngspice.workdir() / f"{title}.txt")
+        except SimulationError as error:
+            log = ngspice.workdir() / f"{title}.log"
+            if step == FINE_TMAX or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+            print(f"{title}: {error}, time step too small, run again at a {FINE_TMAX:.3g} s step")
 
 
 def place_reference(div_edges, phase_step, earliest):

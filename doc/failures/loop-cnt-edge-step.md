@@ -1,0 +1,23 @@
+# Loop: time step too small on a CNT edge at ff_hot
+
+## Symptom
+In the CI run of 863198e the loop bench stopped at ff_hot in its closed-loop run, 2 ns after the
+release, with "Timestep too small; time = 7.16321e-09 ... trouble with node vnsel0#branch"
+(`signoff run signoff/aucqua.toml`, loop bench at ff_hot, schematic). The other four corners ran.
+
+## Cause
+The run's deck (loop.sp of that run folder) was rerun by hand to 7.17 ns with REF, DIV, CNT, the
+enables, UP, DN, NSEL0, NSEL1 and the currents of the NSEL sources saved. REF and DIV are quiet at
+7.163 ns, and CNT is rising through 0.348 V, just under the 0.3675 V threshold of the adc_bridge that
+feeds the logic. The branch currents of the ideal code sources NSEL0 and NSEL1 change sign at every
+time point (about 0.1 nA either way), the trapezoidal ringing of a source that drives only gate
+capacitance. At the bridge's event the step is cut, and at the short step the Newton solve on that
+ringing branch does not converge, so the step collapses. The same deck with `.options itl4=100`, with
+the gear method, and with 5 ps bridge delays stopped at the same point. With a 1.5 ps longest step it
+ran through to 9 ns.
+
+## Fix
+A closed-loop run that stops with a time step too small is repeated at a 1.5 ps longest step
+(benches/loop.py, FINE_TMAX), as the pump bench's runs are at 1 ps. The loop bench at ff_hot with
+this change is named in doc/loop.md. A series resistance on the code sources, as REF has, would
+damp the ringing at its source, but it was not tried.
