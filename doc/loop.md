@@ -115,7 +115,7 @@ the former sources, run side by side, with the same number of time points.
    REF edge half a period before, no earlier than 3 ns. PRESET_SETTLE is set so that the logic
    releases the loop on that edge. The detector is held in reset and the pump steers into its dump
    node until the enable, so DIV's edges up to the enable are exactly those of the probe. The run
-   then lasts 55 reference cycles, 35 to settle and 20 for the lock window.
+   then lasts 65 reference cycles, 45 to settle and 20 for the lock window.
 
 All edge times are mid-supply crossings. Because the regulator starts at its loaded operating
 point, VRING stays close to its mean over the lock window from time zero.
@@ -163,6 +163,23 @@ keep their former use for benches/supply_check.py: with a VCTRL given, the stati
 with PRE_EN low, and without a compiled harness the deck holds PRE_EN low and raises CP_EN by a
 50 ps PWL edge at enable.
 
+## Results in CI
+
+The `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 863198e (schematic
+netlists, 45 settling cycles, N = 7, phase step 70 ps):
+
+| Corner | lock_err_ps | count_err | sign_ok | power_mw | step_err_pct | Initial offset | Bench CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 0.285 | 0 | 1 | 2.22 | 9.15 | 70.63 ps | 3000 s |
+| ss_hot | 3.90 | 0 | 1 | 1.84 | 8.71 | 70.44 ps | 2879 s |
+| ss_cold | 0.911 | 0 | 1 | 1.73 | 6.81 | 70.37 ps | 3007 s |
+| ff_hot | stopped | | | | | | |
+| ff_cold | FFCOLD | | | | | | |
+
+At ff_hot the closed-loop run stopped with a time step too small on a CNT edge 2 ns after the
+release (doc/failures/loop-cnt-edge-step.md). The run is now repeated at a 1.5 ps longest step when
+that happens. FFHOT
+
 ## Results
 
 Loop bench, `signoff sim signoff/aucqua.toml loop --corner NAME --out build/cosim/NAME` on the
@@ -191,8 +208,9 @@ operating point) gave lock_err_ps 4.91 and step_err_pct 10.94. The frequency err
 adds a slow tail to the phase step, which decays with the filter's zero (R·C1 = 45 ns, about
 eleven REF cycles). At ss_hot the band at VPRE_MID runs 55 MHz (1.6%) slow, DIV then drifts by
 63 ps a cycle, and the offset peaks at 139 ps on the third cycle after the release. Moving the
-20-cycle lock window within the same waveforms gives the spread below (ps), so the bench settles
-for 35 cycles.
+20-cycle lock window within the same waveforms gives the spread below (ps). The bench first settled
+for 35 cycles, which left 8.80 ps at ss_hot, and now settles for 45, where the same rate predicts
+about a third of that.
 
 | Settling cycles | 10 | 15 | 20 | 25 | 30 | 35 |
 |---|---|---|---|---|---|---|
@@ -220,9 +238,12 @@ of bench CPU a corner.
 
 ## Run time
 
-The closed loop costs about 23 s of CPU a reference cycle in CI (922 s for 40 cycles at tt in the
-run of 10fffe6), so the 15 added settling cycles add about 350 s. The power-up of the static blocks
-takes about 30 s against a few seconds for the former operating point (32 s at tt on the shared
-machine). The logic adds nothing measurable. The loop bench is therefore expected at about
-1300 to 1400 s a corner in CI, above the aim of 1100 s and within the 30 minutes that the bench
-may take. A larger time step than 2 ps was not tried.
+In the CI run of 863198e the loop bench took 2879 to 3007 s of CPU a corner, with every bench of the
+run sharing the eight cores (the model bench, for comparison, took 703 to 832 s there against 400 to
+508 s in the run of 10fffe6). That is over the 30 minutes a corner within which the specification
+wants the closed loop in transistors, and the two-run scheme that would stand in is not built; the
+case stands in signoff/pending (loop-cpu). The tt run took 60 minutes of wall time, at the bench's
+former time-out, which is now 100 minutes. Of the added cost, 25 settling cycles are about 575 s at
+the 23 s a cycle of the run of 10fffe6, and the power-up of the static blocks about 30 s. The rest
+was not measured apart. The bridges' events on CNT, every 285 ps, each cut the time step and are a
+likely share. A larger time step than 2 ps was not tried.
