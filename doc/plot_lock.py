@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import ngspice  # noqa: E402
 
 
-def main(folder, output):
+def main(folder, output, run="loop bench"):
     data = ngspice.read_table(Path(folder) / "loop.txt")
     record = json.loads((Path(folder) / "loop_figures.json").read_text())
     enable = record["enable_s"]
@@ -38,12 +38,12 @@ def main(folder, output):
         axis.axvline(enable * 1e9, color="grey", lw=0.5, ls=":")
     bottom.set_ylabel("DIV - REF (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("closed loop at tt, schematic transistors, loop bench")
+    top.set_title(f"closed loop at tt from the preset, schematic transistors, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png [RUN]")
+    main(*sys.argv[1:])

@@ -226,7 +226,7 @@ not repeated with 35. ff_hot, ff_cold and ss_cold at the nominal wire load were 
 
 The model's step response from the same start (the ring's frequency and the first offset of the
 probe, VCTRL and C1 equal, as the preset leaves them) follows the transistors within 8.6 to 12.2%.
-doc/plots/lock_transient_tt.png shows the tt run with 25 settling cycles above: VCTRL, PRE_EN and
+doc/plots/lock_transient_tt.png shows the loop bench at tt of the CI run of 863198e, with 45 settling cycles: VCTRL, PRE_EN and
 CP_EN as the logic drove them, and DIV minus REF with the model's offsets.
 
 ## Before the logic and the preset
