@@ -303,15 +303,15 @@ The kit has no capacitor or resistor devices, so the densities are assumptions a
 | Plot | Content | Run | View |
 |---|---|---|---|
 | doc/plots/ring_tuning.png | the 32 bands against VCTRL at every corner | ring bench of the `signoff run` of commit 2820815 | schematic |
-| doc/plots/lock_transient_tt.png | the closed loop after a 70 ps step, with the model's response from the same start | loop bench at tt of the CI run of 3385243 | schematic and model |
-| doc/plots/cold_start.png | cold start at N = 7 through the control logic, with VCTRL, the ring frequency, the codes and the flags | model bench at tt, as named in the plot's title | model with the RTL |
+| doc/plots/lock_transient_tt.png | the closed loop from the preset, with PRE_EN and CP_EN from the logic and the model's response from the same start | loop bench at tt of the CI run of 863198e | schematic and model |
+| doc/plots/cold_start.png | cold start at N = 7 through the control logic, with VCTRL, the ring frequency, the codes and the flags | model bench at tt of the tree of ce0f9fa for the parameters, the present logic | model with the RTL |
 | doc/plots/phase_noise_tt.png | output phase noise by source at the worst ratio at tt | model bench at tt of the CI run of 10fffe6 | model, estimate |
-| doc/plots/regulator_rejection.png | rejection from VDD to VRING at every corner, ring as load | model bench of the CI run of 10fffe6 | schematic (AC) |
-| doc/plots/logic_layout.png | routed control logic | from the flow bench; see doc/flow.md | layout flow |
+| doc/plots/regulator_rejection.png | rejection from VDD to VRING at every corner, ring as load | model bench of the CI run of 28129a0 | schematic (AC) |
+| doc/plots/logic_layout.png | routed control logic | flow bench, `make flow` on the tree of eede3aa (doc/flow.md) | layout |
 
-The ring and lock plots come from runs of earlier commits. The ring's cells are the same in 2820815
-and 10fffe6, and the loop of 3385243 differs from 10fffe6 only in the regulator, which had no VBG
-filter yet.
+The ring plot comes from a run of an earlier commit, whose ring cells are the same as those of the
+present tree. `make tuning-plot`, `make noise-plot`, `make rejection-plot`, `make coldstart-plot` and
+`make layout-plot` redraw each from the runs of `make test`.
 
 ## Open items
 
@@ -319,13 +319,9 @@ These items stand in signoff/pending.
 
 | Item | State |
 |---|---|
-| flow rows (flow_route and the four slacks) | no CI run has the flow bench's figures yet (doc/flow.md) |
-| model_cases | at ss_cold one target of the band-step sweep locks on a flat part of the tuning curve and gives 10.4 MHz against 12 (doc/failures/bandwidth-band-position.md) |
-| fault-layout | no analog block is drawn on this kit, so there is no layout fault yet |
-| crossing-ss-hot-low-rc | at slow devices, 125 C and R and C at their low ends, the trim asks for code 47, the pump delivers about half of it, and eleven model cases fall under 12 MHz (doc/failures/crossing-bandwidth-low-r.md) |
-| wireload-loop-static-point | with the wire load doubled, the loop bench stops at ss_cold in its starting operating point (doc/wireload.md) |
-| ci-cpu-aim | `make test` took 226 CPU minutes and 51 minutes in the CI run of 10fffe6, over the aims of 200 CPU minutes and 30 minutes |
+| crossing-ss-hot-low-rc | at slow devices, 125 C and R and C at their low ends, the trim asks for code 47, the pump delivers about half of it, and eleven model cases fall under 12 MHz; three resizes were run (doc/failures/crossing-bandwidth-low-r.md) |
+| ci-cpu-aim | `make test` is over its aims of 200 CPU minutes and 30 minutes (doc/failures/ci-cpu-aim.md) |
+| loop-cpu | the closed transistor loop from the preset takes 48 to 50 CPU minutes a corner in CI, over the specification's 30, and the two-run scheme is not built (doc/loop.md) |
 
-Every row of the specification is met in the CI run of 10fffe6. The project's row model_cases is
-missed at ss_cold, and the stretch row divider_prediction is missed at three corners. No release is
-made while an item above stands.
+The stretch row divider_prediction is missed at tt, ff_hot and ff_cold. No release is made while an
+item above stands.
