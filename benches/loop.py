@@ -24,8 +24,11 @@ FILTER_NODE = "xip.xlpf.c1n"
 LEVELS = ["ring", "div2", "divn", "outputs", "aucqua"]
 TMAX = float(os.environ.get("LOOP_TMAX", "2e-12"))
 # at ff_hot the closed loop stopped with a time step too small on a CNT edge at 2 ps and ran on at
-# 1.5 ps (doc/failures/loop-cnt-edge-step.md), so a run that stops so is repeated at the finer step
+# 1.5 ps (doc/failures/loop-cnt-edge-step.md), and at ff_cold the Icarus shim stopped on a step that
+# ngspice took back after the release (doc/failures/loop-cosim-time-reversal.md), so a run that
+# stops either way is repeated at the finer step
 FINE_TMAX = 1.5e-12
+RETRIED = ("timestep too small", "time reversal")
 
 # start state of the ring and dividers
 VRING = 0.55
@@ -365,9 +368,9 @@ def run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, title, 
             return ngspice.read_table(ngspice.workdir() / f"{title}.txt")
         except SimulationError as error:
             log = ngspice.workdir() / f"{title}.log"
-            if step == FINE_TMAX or not log.is_file() or "timestep too small" not in log.read_text().lower():
+            if step == FINE_TMAX or not log.is_file() or not any(text in log.read_text().lower() for text in RETRIED):
                 raise
-            print(f"{title}: {error}, time step too small, run again at a {FINE_TMAX:.3g} s step")
+            print(f"{title}: {error}, run again at a {FINE_TMAX:.3g} s step")
 
 
 def place_reference(div_edges, phase_step, earliest):

@@ -1,0 +1,21 @@
+# Loop: the Icarus shim stops on a step taken back at the release
+
+## Symptom
+In the CI run of 863198e the loop bench stopped at ff_cold in its closed-loop run with "Error: time
+reversal (3.288975e-09->3.288501667e-09) in Icarus Shim VPI!" (`signoff run
+signoff/aucqua.toml`, loop bench at ff_cold, schematic). The harness had printed its release at
+3288.975 ps with the expected band, code and state.
+
+## Cause
+The error comes at the instant of the release. ctrl drops pre_en and raises cp_en on the REF
+falling edge, the dac_bridges start their 30 ps edges, the pump is enabled and the detector leaves
+reset, and ngspice rejects the time step that carried that event and backs up 0.47 ps. The shim had
+already advanced Icarus to the event's time, and it cannot take Icarus back, so it stops the run.
+The same deck rerun by hand with a 1.5 ps longest step (the run folder's loop.sp, to 6 ns) passed
+the release at 3289.225 ps and ran on.
+
+## Fix
+A closed-loop run that stops with "time reversal" is repeated at a 1.5 ps longest step, as one that
+stops with a time step too small is (benches/loop.py, RETRIED). This keeps the shim's limit and
+only moves the time points; the loop bench at ff_cold with the change is named in doc/loop.md. The
+Verilator form of d_cosim was not tried.
