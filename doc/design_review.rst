@@ -7,8 +7,8 @@ R11 to R15 from a reading of the plan against the first transistor loop.
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
 status in the current design. Runs are named by bench and corner, and the figures come from the
 `signoff run` of `.ci/run` on commit 3385243 (schematic, or the model fed by block simulations of
-the schematic) unless a row names another run, and every status that the CI run of commit 10fffe6
-changed names that run.
+the schematic) unless a row names another run, and every status that the CI runs of commits 10fffe6
+and 863198e changed names its run.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ changed names that run.
      - breaks calibration
      - Six-bit ICP, legal codes 8 to 63, I_u of 5 to 7.5 uA.
      - model bench, trim at every corner and ratio, codes within 10 to 50
-     - met: the trim sets codes 21 to 26 at every corner and ratio (model bench, CI run of 10fffe6); the
+     - met: the trim sets codes 21 to 31 at every corner and ratio (model bench, CI run of 863198e); the
        pump's current per unit falls at high codes, which at the crossing of ss devices with low R and
        C leaves eleven cases under 12 MHz (doc/failures/crossing-bandwidth-low-r.md, listed in
        signoff/pending as crossing-ss-hot-low-rc)
@@ -70,8 +70,8 @@ changed names that run.
      - misses rows 3 and 6
      - Lock confined to VPRE_MID +- 80 mV, local Kvco within +-15% of the chord there.
      - ring bench (chord ratio), model bench (bandwidth at the lock point), every corner
-     - open at ss_cold, where the local Kvco at the lock points of the band-step sweep is 0.88 to
-       2.63 GHz/V against a chord of 1.78; see R12
+     - open as drawn: at ss_cold the local Kvco at the lock points of the band-step sweep is 0.88 to
+       2.63 GHz/V against a chord of 1.78; the trim's half-span chord holds rows 3 and 6 (R12)
    * - R7
      - With every preset tap a multiple of I_u R_p, VPRE_MID moved from 0.24 to 0.48 V.
      - misses row 5
@@ -140,8 +140,11 @@ changed names that run.
      - breaks lock at ff_cold
      - The detector is held in reset while CP_EN is low, and CP_EN rises on a falling REF edge.
      - pump bench enable case with DIV first, every corner; loop bench, every corner
-     - met: enable_sign_ok is 1 at every corner (pump bench), and the loop locks at every corner
-       with a spread of 1.03 to 3.87 ps (loop bench, CI run of 10fffe6)
+     - met at three corners: enable_sign_ok is 1 at every corner (pump bench), and the loop, now
+       released by the logic from the preset, locks at tt, ss_hot and ss_cold with a spread of 0.29
+       to 3.90 ps (loop bench, CI run of 863198e); at ff_hot and ff_cold the run stopped in ngspice
+       before the lock window (doc/failures/loop-cnt-edge-step.md,
+       doc/failures/loop-cosim-time-reversal.md), and the reruns with the fix are named in doc/loop.md
    * - R12
      - The trim's chord differs from the local slope at the lock point, 0.60 to 1.42 of it at
        ss_cold, so a 16 MHz trim gives 9.6 MHz there.
@@ -149,19 +152,19 @@ changed names that run.
      - The model takes the slope of the chosen band's measured curve at the lock point; a lock point
        nearer the chord's centre or a straighter curve.
      - model bench, bandwidth and margin at every corner and ratio, and over a band step of targets
-     - open: row 3 is met at every corner and ratio at 250 MHz (14.34 to 18.05 MHz, 60.0 degrees or
-       more, CI run of 10fffe6), but one swept target at ss_cold gives 10.39 MHz; two attempts and one analysis in
-       doc/failures/bandwidth-band-position.md, listed in signoff/pending (model_cases)
+     - met: the trim now takes the chord of the half preset span on the side where the loop locks
+       (doc/failures/bandwidth-band-position.md, Attempt 4); model_cases is 0 at every corner and
+       row 3 holds at 14.53 to 20.02 MHz, 60.2 degrees or more (model bench, CI run of 863198e)
    * - R13
      - The first CI took 144 CPU minutes, and the model, logic, flow and faults would add about 90,
        more than two cores can run in 120 minutes.
      - breaks landing
      - Start the loop from presets, aim faults at short benches, print CPU times.
      - .ci/run (its CPU time), each bench's cpu time line, the README's table
-     - open: the loop bench takes 15 to 17 CPU minutes a corner with the model part, down from 28
-       to 30 for the transistor loop alone, but `make test` took 226 CPU minutes in the CI run of
-       10fffe6, above the 200-minute aim, after the divider's range search and the model's jitter,
-       supply and range parts were added (README)
+     - open: the loop bench now takes 2879 to 3007 CPU s a corner with 45 settling cycles from the
+       preset and the logic in the run (CI run of 863198e), over the 30 minutes a corner, and the
+       flow with its fault adds about 100 CPU minutes; listed in signoff/pending (ci-cpu-aim,
+       loop-cpu)
    * - R14
      - A loop held 0.3% off frequency changes its count difference once every 333 cycles, so a
        256-cycle rule raised LOCK.
@@ -176,5 +179,5 @@ changed names that run.
      - .ic on the ring's and dividers' state nodes too, and a probe run from the same start that
        places REF for the chosen step.
      - loop bench initial offset and its miss, every corner
-     - met: the initial offset is 69.94 to 70.06 ps for a 70 ps step at every corner (loop bench, CI run
-       of 10fffe6)
+     - met: the initial offset is 70.37 to 70.63 ps for a 70 ps step at tt, ss_hot and ss_cold (loop
+       bench, CI run of 863198e), and 69.94 to 70.06 ps at every corner in the CI run of 10fffe6
