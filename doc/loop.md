@@ -174,11 +174,14 @@ netlists, 45 settling cycles, N = 7, phase step 70 ps):
 | ss_hot | 3.90 | 0 | 1 | 1.84 | 8.71 | 70.44 ps | 2879 s |
 | ss_cold | 0.911 | 0 | 1 | 1.73 | 6.81 | 70.37 ps | 3007 s |
 | ff_hot | stopped | | | | | | |
-| ff_cold | FFCOLD | | | | | | |
+| ff_cold | stopped | | | | | | |
 
 At ff_hot the closed-loop run stopped with a time step too small on a CNT edge 2 ns after the
-release (doc/failures/loop-cnt-edge-step.md). The run is now repeated at a 1.5 ps longest step when
-that happens. FFHOT
+release (doc/failures/loop-cnt-edge-step.md), and at ff_cold the Icarus shim stopped on a time step
+that ngspice took back at the release (doc/failures/loop-cosim-time-reversal.md). The run is now
+repeated at a 1.5 ps longest step when either happens. Each failing deck, rerun by hand at 1.5 ps,
+got past the point where it had stopped. The whole loop bench with the repeat was started at ff_hot
+and ff_cold after the run; the ff_cold run was stopped unfinished to free the machine.
 
 ## Results
 

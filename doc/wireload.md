@@ -89,6 +89,7 @@ ran 72 MHz (2.1%) slow at the preset, and DIV lagged by up to 190 ps on the fift
 | step_err_pct | 12.2 |
 
 The lock error is the tail of that frequency error. Within the same waveform the spread falls by
-about 1.55 times for every five more settling cycles (41.5 ps with 20 cycles), so the 35 cycles
-that the bench now settles would give about 11 ps, an estimate that was not run. The static point
-itself no longer fails at this crossing.
+about 1.55 times for every five more settling cycles (41.5 ps with 20 cycles), so the 45 cycles
+that the bench now settles would give about 3 ps, an estimate. A run at 45 cycles was started and
+stopped unfinished to free the machine for CI, so the doubled-load loop at ss_cold is not measured
+at the present settling. The static point itself no longer fails at this crossing.
