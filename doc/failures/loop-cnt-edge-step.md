@@ -9,15 +9,16 @@ release, with "Timestep too small; time = 7.16321e-09 ... trouble with node vnse
 The run's deck (loop.sp of that run folder) was rerun by hand to 7.17 ns with REF, DIV, CNT, the
 enables, UP, DN, NSEL0, NSEL1 and the currents of the NSEL sources saved. REF and DIV are quiet at
 7.163 ns, and CNT is rising through 0.348 V, just under the 0.3675 V threshold of the adc_bridge that
-feeds the logic. The branch currents of the ideal code sources NSEL0 and NSEL1 change sign at every
-time point (about 0.1 nA either way), the trapezoidal ringing of a source that drives only gate
-capacitance. At the bridge's event the step is cut, and at the short step the Newton solve on that
-ringing branch does not converge, so the step collapses. The same deck with `.options itl4=100`, with
-the gear method, and with 5 ps bridge delays stopped at the same point. With a 1.5 ps longest step it
-ran through to 9 ns.
+feeds the logic, so the stop comes with the bridge's event on CNT. The branch currents of the ideal
+code sources NSEL0 and NSEL1 change sign at every time point (about 0.1 nA either way), the
+trapezoidal ringing of a source that drives only gate capacitance, and at the short step after the
+event the Newton solve does not converge and the step collapses. With a 100 ohm resistance in series
+with every code source the deck stopped at the same instant with the trouble on the dac_bridge's
+output branch instead, so the ringing sources are where it shows and not its cause. The same deck
+with `.options itl4=100`, with the gear method, and with 5 ps bridge delays stopped at the same
+point. With a 1.5 ps longest step it ran through to 9 ns.
 
 ## Fix
 A closed-loop run that stops with a time step too small is repeated at a 1.5 ps longest step
-(benches/loop.py, FINE_TMAX), as the pump bench's runs are at 1 ps. The loop bench at ff_hot with
-this change is named in doc/loop.md. A series resistance on the code sources, as REF has, would
-damp the ringing at its source, but it was not tried.
+(benches/loop.py, FINE_TMAX), as the pump bench's runs are at 1 ps. A whole loop bench at ff_hot with
+this change was started but had not finished when this was written (doc/loop.md).

@@ -17,5 +17,5 @@ the release at 3289.225 ps and ran on.
 ## Fix
 A closed-loop run that stops with "time reversal" is repeated at a 1.5 ps longest step, as one that
 stops with a time step too small is (benches/loop.py, RETRIED). This keeps the shim's limit and
-only moves the time points; the loop bench at ff_cold with the change is named in doc/loop.md. The
-Verilator form of d_cosim was not tried.
+only moves the time points. A whole loop bench at ff_cold with the change was started and stopped
+unfinished (doc/loop.md). The Verilator form of d_cosim was not tried.
