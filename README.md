@@ -29,46 +29,44 @@ Every figure below comes from the schematic netlists (transistors with junction 
 wire loads), from the loop model fed by block simulations of those netlists at the same corner, from
 the RTL, or from the control logic's routed layout, as the last column says. Each is the worst over
 the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) of the `signoff run signoff/aucqua.toml` of
-`.ci/run` in a fresh clone of commit 10fffe6, unless the row names another run. Rows that the changes
-after 10fffe6 move (the loop, which now starts from the preset under the logic, the model with the
-three-count trim, the flow) name the single-bench runs that made them, and doc/datasheet.md holds
-the table of every row. Random jitter is an estimate.
+`.ci/run` in a fresh clone of commit 863198e, unless the row names another run. In that run the loop
+bench stopped in ngspice at ff_hot and ff_cold before its lock window, so its rows hold three
+corners there; the reruns with the fix are named in doc/loop.md. Random jitter is an estimate.
 
 | Row of the specification | Limit | Worst figure | Bench, view |
 |---|---|---|---|
 | 1, ring range: lowest frequency | at most 3.0 GHz | 2.546 GHz (ff_hot) | ring, schematic |
 | 1, ring range: highest frequency | at least 4.0 GHz | 4.427 GHz (ss_hot) | ring, schematic |
 | 1, overlap of adjacent bands | at least 20% of a step | 245.7% (ss_hot) | ring, schematic |
-| 2, lock from cold start, N = 6, 7, 8 | at most 5 us | 3.40 us (ss_hot), three-count trim, doc/failures/bandwidth-band-position.md | model with the logic |
-| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.53 (ss_cold) to 20.02 MHz (ff_hot), three-count trim | model |
-| 3, phase margin after trim, every ratio | at least 45 degrees | 60.2 degrees (ff_hot), three-count trim | model |
-| 4, random jitter, 10 kHz to 100 MHz (stretch 3 ps) | at most 4 ps rms | 2.03 ps (ss_hot, N = 8), an estimate | model from ISF and `.noise` |
+| 2, lock from cold start, N = 6, 7, 8 | at most 5 us | 3.40 us (ss_hot) | model with the logic |
+| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.53 (ss_cold, N = 7) to 20.02 MHz (ff_hot, N = 6) | model |
+| 3, phase margin after trim, every ratio | at least 45 degrees | 60.15 degrees (ff_hot) | model |
+| 4, random jitter, 10 kHz to 100 MHz (stretch 3 ps) | at most 4 ps rms | 1.96 ps (ss_cold, N = 7), an estimate | model from ISF and `.noise` |
 | 5, reference spur | at most -35 dBc | -57.4 dBc (ss_hot) | pump, schematic |
-| 6, supply-induced jitter, 5 mV peak on VDD, worst of 1 to 100 MHz (stretch 6 ps) | at most 12 ps pk-pk | 1.18 ps (ss_hot, 100 MHz) | model fed by block benches |
+| 6, supply-induced jitter, 5 mV peak on VDD, worst of 1 to 100 MHz (stretch 6 ps) | at most 12 ps pk-pk | 1.20 ps (ss_hot) | model fed by block benches |
 | 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.19 degrees (ss_cold) | divider, schematic |
-| divide-by-two, lowest input | at most 3.0 GHz | 0.069 GHz at tt; below the 0.05 GHz search floor at the other corners | divider, schematic |
+| divide-by-two, lowest input | at most 3.0 GHz | 0.075 GHz at tt; below the 0.05 GHz search floor at the other corners | divider, schematic |
 | divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
 | divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%) | model against its own range search |
-| 8, power from VDD in lock | at most 20 mW at tt | 2.18 mW, of which 0.35 mW in the pass device (loop bench at tt, preset start) | loop, schematic |
-| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | see doc/loop.md: the loop now starts from the preset under the logic | loop, schematic |
-| edge count in lock (lock_count) | 0 | 0 in every run | loop, schematic |
-| correction of the right sign (lock_sign) | 1 | 1 in every run | loop, schematic |
-| model against transistors from the preset (model_agreement) | at most 20% | 8.6 to 12.2% | loop, model and schematic |
+| 8, power from VDD in lock | at most 20 mW at tt | 2.22 mW, of which 0.35 mW in the pass device | loop, schematic |
+| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 0.29 ps at tt, 3.90 ps at ss_hot, 0.91 ps at ss_cold; ff_hot and ff_cold stopped in ngspice (doc/loop.md) | loop, schematic |
+| edge count in lock (lock_count) | 0 | 0 at tt, ss_hot and ss_cold | loop, schematic |
+| correction of the right sign (lock_sign) | 1 | 1 at tt, ss_hot and ss_cold | loop, schematic |
+| model against transistors from the preset (model_agreement) | at most 20% | 6.8 to 9.2% | loop, model and schematic |
 | logic testbench (logic_bench, logic_calibration_fault, logic_reset) | 0 failures, CAL_FAIL raised, 0 unknown bits | 0, 1, 0 | logic, RTL |
 | routed logic (flow_route) | 0 violations | 0 | flow, layout |
-| setup and hold slack at the slow and fast corners, 5% derate | at least 0 | see doc/flow.md | flow, layout |
+| setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0139 ns (slow), 0.0947 ns (fast) | flow, layout |
+| hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0441 ns (slow), 0.0202 ns (fast) | flow, layout |
 
 The divider's lowest frequency is printed as the 0.05 GHz search floor where the divider still
 divides there. That figure is an upper bound, which the row's maximum can judge, and the bench says
-so in its log (doc/divider.md). The range search at the bottom now stops at 15%, so tt reads about
-0.075 GHz.
+so in its log (doc/divider.md). The range search at the bottom stops at 15%.
 
 The project's own rows add the pump bench's enable case (the first correction after CP_EN rises,
 with DIV's first edge before REF's, has the sign of the phase error: 1 at every corner) and the
 model's cases (model_cases). With the three-count trim every cold start of the band-step sweep and
 of the count-window sweep locks with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, at
-every corner (model bench at the five corners on a clone of ce0f9fa with the trim,
-doc/failures/bandwidth-band-position.md).
+every corner (model_cases 0, CI run of 863198e, doc/failures/bandwidth-band-position.md).
 
 Random jitter is estimated from the ring's impulse sensitivity (charge kicks in one transient) and
 `.noise` of every block at bias points taken from transients, carried through the sampled loop at
@@ -93,8 +91,8 @@ writes 3.8p for the filter's 380f, and the model bench shows the bandwidth at 7.
 every corner (CI run of 10fffe6). tests/faults/ring-band-bit3.patch enters the ring's bit-3 band
 capacitors at bit 4's value, and the ring bench shows the worst band overlap at -16 to -42% at every
 corner (CI run of 10fffe6). tests/faults/flow-crossing-unit.patch writes the cnt crossing bound of
-the SDC as 0.333, as if in ns, and the flow bench shows setup slack of -0.138 ns at the slow corner
-and -0.062 ns at the fast one (doc/flow.md).
+the SDC as 0.333, as if in ns, and the flow bench shows setup slack of -0.142 ns at the slow corner
+(CI run of 863198e; -0.138 ns there and -0.062 ns at the fast corner in a patched clone, doc/flow.md).
 
 The control logic is placed and routed by the kit's stock OpenROAD flow (flow/, doc/flow.md) with
 the cnt clock at 160 ps, 10 ps above the shortest period met in a search. The analog blocks' area is
@@ -158,19 +156,21 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring (with the next stage on div2) | 99 to 146 s | 5 |
-| divider (20 seeds and the range search) | 313 to 481 s | 5 |
-| pump | 205 to 248 s | 5 |
-| model (with the jitter, supply and range parts) | 400 to 508 s | 5 |
-| loop (model at N = 7, then the transistor loop) | 906 to 997 s | 5 |
-| logic | 60 s | none |
-| planted faults (logic bench once, model and ring benches at every corner) | about 2,700 s | |
+| ring (with the next stage on div2) | 154 to 212 s | 5 |
+| divider (20 seeds and the range search) | 458 to 727 s | 5 |
+| pump | 242 to 364 s | 5 |
+| model (with the jitter, supply and range parts) | 703 to 832 s | 5 |
+| loop (model at N = 7, then the transistor loop from the preset under the logic) | 2879 to 3007 s (three corners ran to the end) | 5 |
+| logic | 141 s | none |
+| flow (synthesis, placement, routing and the two timing sessions) | 2906 s | none |
 
-The CPU times are those that each bench printed in the CI run of commit 10fffe6, with eight
-benches sharing the machine's eight cores. In that run `make test` took 13,544 s (226 minutes) of
-user CPU and 51 minutes, above the 200-minute aim. Since then the divider and pump benches were made
-cheaper (doc/failures/ci-cpu-aim.md), and the loop's longer settling from the preset, the flow
-(2,620 s of CPU on a loaded machine) and its fault were added.
+The CPU times are those that each bench printed in the CI run of commit 863198e, with every bench
+sharing the machine's eight cores; the same benches printed 1.5 to 1.8 times less in the run of
+10fffe6, whose load was lighter. That run of `make test` took 33,009 s (550 minutes) of user CPU and
+about 123 minutes from start to end, over the 120 minutes that CI allows, with two loop bench runs
+outside CI sharing the machine for its first 47 minutes. The loop bench is over the 30 minutes a corner within which
+the specification wants the transistor loop (signoff/pending, loop-cpu), and the whole run is over
+the aims of 200 CPU minutes and 30 minutes (ci-cpu-aim, doc/failures/ci-cpu-aim.md).
 
 ## Repository
 
