@@ -181,7 +181,9 @@ release (doc/failures/loop-cnt-edge-step.md), and at ff_cold the Icarus shim sto
 that ngspice took back at the release (doc/failures/loop-cosim-time-reversal.md). The run is now
 repeated at a 1.5 ps longest step when either happens. Each failing deck, rerun by hand at 1.5 ps,
 got past the point where it had stopped. The whole loop bench with the repeat was started at ff_hot
-and ff_cold after the run; the ff_cold run was stopped unfinished to free the machine.
+and ff_cold after the run. The ff_cold run was stopped unfinished to free the machine. At ff_hot the
+repeat at 1.5 ps was stopped by benches/ngspice.py's own 3600 s limit on one ngspice run
+(build/coord/loop_ffhot, on a loaded machine), so the repeat as committed does not yet serve.
 
 ## Results
 
