@@ -402,7 +402,7 @@ def switch_point(ref_delay, earliest, margin=SWITCH_MARGIN):
         low_end = rise + (cycle + 1) * period - margin
         if low_end >= earliest:
             return max(low_start, earliest)
-    raise MeasurementError("no low REF phase found after the lead-in")
+    raise MeasurementError("no low REF phase found after the start-up clock")
 
 
 def settle_cycles(ref_delay, switch, enable):

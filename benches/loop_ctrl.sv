@@ -84,7 +84,7 @@ module loop_ctrl #(
     $display("loop_ctrl preset at %0.3f ps", $realtime);
 
     if ($realtime > SWITCH_PS)
-      $display("loop_ctrl error: lead-in over at %0.3f ps, after the switch time", $realtime);
+      $display("loop_ctrl error: start-up clock over at %0.3f ps, after the switch time", $realtime);
     #(SWITCH_PS - $realtime);
     wait (!ref_in);
     lead_in = 1'b0;

@@ -75,7 +75,7 @@ The bench fails unless all of these hold in the closed-loop run:
 - the harness prints exactly one release line, 0 to 3.5 ps after that REF crossing, and in it ctrl
   holds the state LOOP (11), the band and pump code of the DC sources (a code below 8 as 8), nsel
   of the ratio, pre_sel 1 (VPRE_MID), ldo_en 1 and pre_en 0.
-- the harness reports no error (a lead-in that ends after the switch time, or pre_en not high in
+- the harness reports no error (a start-up clock that ends after the switch time, or pre_en not high in
   RELEASE_SETTLE), which the bench's log check catches.
 
 CNT drives ctrl's count domain through its bridge, although no lock check falls within the run.
