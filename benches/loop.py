@@ -1,8 +1,6 @@
-import json
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 
@@ -20,7 +18,9 @@ PHASE_STEP = 70e-12
 VPRE_MID = 0.325
 SETTLE_CYCLES = 45
 WINDOW_CYCLES = 20
+LOCK_CYCLES = 10
 FILTER_NODE = "xip.xlpf.c1n"
+SETTLE_FILTER_NODE = "xlpf.c1n"
 LEVELS = ["ring", "div2", "divn", "outputs", "aucqua"]
 TMAX = float(os.environ.get("LOOP_TMAX", "2e-12"))
 # at ff_hot the closed loop stopped with a time step too small on a CNT edge at 2 ps and ran on at
@@ -29,6 +29,14 @@ TMAX = float(os.environ.get("LOOP_TMAX", "2e-12"))
 # stops either way is repeated at the finer step
 FINE_TMAX = 1.5e-12
 RETRIED = ("timestep too small", "time reversal")
+NO_OPERATING_POINT = "transient op failed"
+
+# behavioural ring and dividers of the settling run
+CURVE_STEP = 2.5e-3
+PHASE_CAP = 1e-12
+DIV_SHARPNESS = 50
+CNT_SHARPNESS = 7
+SETTLE_TMAX = 5e-12
 
 # start state of the ring and dividers
 VRING = 0.55
@@ -68,65 +76,6 @@ BIAS_NETS = ("ibl", "vbp", "vbn", "vpre", "vring")
 # which the probe's operating point fails at ff_cold. Other internal nodes are left to the operating
 # point, because holding two nodes joined by a switch that is on makes the matrix singular.
 HELD_NODES = ("xldo.gate", "xldo.vbgf", "xlpf.c1n")
-
-
-def ring_sweep(points, settings):
-    """frequency of the ring with its divide-by-two load at each (band, vctrl)"""
-    lines = ["ring band sweep", ngspice.preamble(["ring", "div2"]),
-             ".param vc=0.3 b4=0 b3=0 b2=0 b1=0 b0=0",
-             "Vring vring 0 0.55",
-             "Vc vc 0 {vc}"]
-    for index in range(5):
-        lines.append(f"Vb{index} b{index} 0 {{b{index}*vdd}}")
-    lines += ["xring vring 0 vc b4 b3 b2 b1 b0 ckp ckn ring",
-              "xdiv vring 0 ckp ckn i ib q qb div2",
-              ".ic v(ckp)=0.55 v(ckn)=0",
-              ".control", "set num_threads=1"]
-    for number, (band, vctrl) in enumerate(points):
-        for index, bit in zip(range(4, -1, -1), ngspice.bits(band, 5)):
-            lines.append(f"alterparam b{index}={bit}")
-        lines += [f"alterparam vc={vctrl}", "reset",
-                  "tran 2p 4n 0 2p uic",
-                  "meas tran ta when v(ckp)=0.275 rise=3",
-                  "meas tran tb when v(ckp)=0.275 rise=9",
-                  f'echo "sweep {number} $&ta $&tb"']
-    lines += ["echo DONE", ".endc", ".end", ""]
-    log = ngspice.run("\n".join(lines), "ring_sweep")
-    result = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0] == "sweep":
-            number, start, stop = int(fields[1]), float(fields[2]), float(fields[3])
-            if stop <= start:
-                raise SimulationError(f"ring sweep point {number} gave no period")
-            result[points[number]] = 6 / (stop - start)
-    if len(result) != len(points):
-        raise SimulationError(f"ring sweep gave {len(result)} of {len(points)} points")
-    return result
-
-
-def choose_band(settings, target):
-    """binary search over BAND at VPRE_MID, keeping the nearer of the bracketing bands"""
-    low, high = 0, 31
-    tried = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        tried.update(ring_sweep([(middle, VPRE_MID)], settings))
-        if tried[(middle, VPRE_MID)] < target:
-            low = middle
-        else:
-            high = middle
-    for band in (low, high):
-        if (band, VPRE_MID) not in tried:
-            tried.update(ring_sweep([(band, VPRE_MID)], settings))
-    band = min((low, high), key=lambda code: abs(tried[(code, VPRE_MID)] - target))
-    pair = ring_sweep([(band, VPRE_MID - 0.05), (band, VPRE_MID + 0.05)], settings)
-    f_low, f_high = pair[(band, VPRE_MID - 0.05)], pair[(band, VPRE_MID + 0.05)]
-    kvco = (f_high - f_low) / 0.1
-    if kvco <= 0:
-        raise SimulationError(f"band {band}: frequency does not rise with VCTRL")
-    vlock = VPRE_MID - 0.05 + (target - f_low) / kvco
-    return band, vlock, kvco
 
 
 def control_levels(settings, band, icp, ratio):
@@ -201,6 +150,16 @@ def ring_start(settings, band, vctrl, ratio):
     return start, current, frequency
 
 
+def core_lines(enable, load_ohm):
+    """bias, regulator, detector, pump and filter as aucqua wires them, the ring's rail load a resistor"""
+    return ["xbias vdd 0 vbg ldo_en icp5 icp4 icp3 icp2 icp1 icp0 pre_sel1 pre_sel0 ibl vbp vbn vpre bias",
+            "xldo vdd 0 vbg ldo_en ibl vring ldo",
+            f"Rring vring 0 {load_ohm:.6g}",
+            f"xpfd vdd 0 ref div {enable} up upb dn dnb pfd",
+            f"xcp vdd 0 up upb dn dnb vbp vbn {enable} vctrl cp",
+            "xlpf 0 vctrl vpre pre_en lpf"] + [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in BIAS_NETS]
+
+
 def static_point(settings, vctrl, icp, load_ohm):
     """bias, regulator, detector, pump and filter powered up from zero, the ring as a resistor
 
@@ -222,21 +181,17 @@ def static_point(settings, vctrl, icp, load_ohm):
     # high control bits follow the supply ramp
     for name in ("ldo_en", "pre_en", "pre_sel1", "pre_sel0") + tuple(f"icp{index}" for index in range(6)):
         lines.append(f"V{name} {name} {'vdd' if controls[name] else '0'} 0")
-    lines += ["xbias vdd 0 vbg ldo_en icp5 icp4 icp3 icp2 icp1 icp0 pre_sel1 pre_sel0 ibl vbp vbn vpre bias",
-              "xldo vdd 0 vbg ldo_en ibl vring ldo",
-              f"Rring vring 0 {load_ohm:.6g}",
-              "xpfd vdd 0 ref div cp_en up upb dn dnb pfd",
-              "xcp vdd 0 up upb dn dnb vbp vbn cp_en vctrl cp",
-              "xlpf 0 vctrl vpre pre_en lpf"]
-    lines += [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in BIAS_NETS]
+    lines += core_lines("cp_en", load_ohm)
 
     # A bare operating point of these blocks fails at ss_cold for some ring loads (trouble with
     # node vbg), so the supply ramps up from zero and the filter charges through its own presets.
-    # The VBG filter (4.7 Mohm) starts at VBG, because from zero it would take microseconds.
+    # The VBG filter (4.7 Mohm) starts at VBG, because from zero it would take microseconds, and
+    # with VCTRL forced C1 starts at VCTRL, because through R it would take over 250 ns to settle.
+    held = ".ic v(xldo.vbgf)={vbg}" + ("" if vctrl is None else f" v(xlpf.c1n)={vctrl:.5f}")
     for ramp in (STATIC_RAMP, STATIC_SLOW_RAMP):
         supply = f"Vdd vdd 0 PWL(0 0 {ramp:.4e} {{vdd}})"
         deck = lines[:2] + [supply] + lines[2:] + [
-            ".ic v(xldo.vbgf)={vbg}",
+            held,
             ".options rshunt=1e12",
             ".control", "set num_threads=1", f"save {vectors}",
             f"tran {STATIC_STEP:.3g} {STATIC_RUN:.4e} 0 {STATIC_STEP:.3g} uic",
@@ -294,6 +249,21 @@ def compile_logic(name, band, icp, ratio, settle, switch):
     return output
 
 
+def supply_lines(ref_delay):
+    """VDD, VBG through 2 kohm and REF through 100 ohm, REF held low when ref_delay is None"""
+    period = 1 / F_REF
+    if ref_delay is None:
+        reference = "0"
+    else:
+        reference = (f"PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3g} {REF_EDGE:.3g} {period / 2 - REF_EDGE:.6e} "
+                     f"{period:.6e})")
+    return ["Vdd vdd 0 {vdd}",
+            "Vbg vbgsrc 0 {vbg}",
+            "Rbg vbgsrc vbg {2k*rscale}",
+            f"Vref refsrc 0 {reference}",
+            "Rref refsrc ref 100"]
+
+
 def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None, step=TMAX):
     """the whole IP from the start state
 
@@ -303,18 +273,7 @@ def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
     vdd = settings["vdd"]
     device = ngspice.pass_device(open(ngspice.environment("SIGNOFF_NETLIST")).read())
     pass_current = f"@n.xip.xldo.{device}[ids]"
-    period = 1 / F_REF
-    if ref_delay is None:
-        reference = "0"
-    else:
-        reference = (f"PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3g} {REF_EDGE:.3g} {period / 2 - REF_EDGE:.6e} "
-                     f"{period:.6e})")
-    lines = [title, ngspice.preamble(LEVELS),
-             "Vdd vdd 0 {vdd}",
-             "Vbg vbgsrc 0 {vbg}",
-             "Rbg vbgsrc vbg {2k*rscale}",
-             f"Vref refsrc 0 {reference}",
-             "Rref refsrc ref 100"]
+    lines = [title, ngspice.preamble(LEVELS)] + supply_lines(ref_delay)
     controls = control_levels(settings, band, icp, ratio)
     if logic is None:
         rise = "0" if enable is None else f"PWL(0 0 {enable:.6e} 0 {enable + PWL_EDGE:.6e} {{vdd}})"
@@ -332,20 +291,25 @@ def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
     if logic is not None:
         lines += logic_lines(vdd, logic)
 
-    # the operating point is solved with every start node held, then released at time zero
-    pairs = [f"v({name})={value:.6g}" for name, value in sorted(start.items())]
-    for first in range(0, len(pairs), 6):
-        lines.append(".ic " + " ".join(pairs[first:first + 6]))
     vectors = (f"v(ref) v(div) v(vctrl) v({FILTER_NODE}) v(xip.vring) i(vdd) {pass_current} "
                "v(pre_en) v(cpen) v(xip.up) v(xip.dn) v(xip.xpfd.rst)")
-    lines += [".options method=trap rshunt=1e12",
-              ".control", "set num_threads=1",
-              f"save {vectors}",
-              f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {title}.txt {vectors}",
-              "echo DONE", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + run_lines(start, vectors, step, stop, title))
+
+
+def run_lines(start, vectors, step, stop, title):
+    """.ic on the start nodes and the transient that writes vectors to TITLE.txt
+
+    The operating point is solved with every start node held, then released at time zero.
+    """
+    pairs = [f"v({name})={value:.6g}" for name, value in sorted(start.items())]
+    lines = [".ic " + " ".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
+    return lines + [".options method=trap rshunt=1e12",
+                    ".control", "set num_threads=1",
+                    f"save {vectors}",
+                    f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",
+                    "set wr_singlescale", "set wr_vecnames",
+                    f"wrdata {title}.txt {vectors}",
+                    "echo DONE", ".endc", ".end", ""]
 
 
 def logic_lines(vdd, logic):
@@ -360,17 +324,42 @@ def logic_lines(vdd, logic):
             f"t_rise={ENABLE_EDGE:.3g} t_fall={ENABLE_EDGE:.3g})"]
 
 
-def run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None):
-    for step in (TMAX, FINE_TMAX):
+def run_retried(deck_at, title, steps):
+    """run the deck that deck_at(step) writes, again at the next step if ngspice stopped on a step
+
+    Returns the run's table and the step that served.
+    """
+    for step in steps:
         try:
-            ngspice.run(loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic, step),
-                        title)
-            return ngspice.read_table(ngspice.workdir() / f"{title}.txt")
+            ngspice.run(deck_at(step), title)
+            return ngspice.read_table(ngspice.workdir() / f"{title}.txt"), step
         except SimulationError as error:
             log = ngspice.workdir() / f"{title}.log"
-            if step == FINE_TMAX or not log.is_file() or not any(text in log.read_text().lower() for text in RETRIED):
+            text = log.read_text().lower() if log.is_file() else ""
+            # an operating point that fails does not depend on the step
+            if step == steps[-1] or NO_OPERATING_POINT in text or not any(cause in text for cause in RETRIED):
                 raise
-            print(f"{title}: {error}, run again at a {FINE_TMAX:.3g} s step")
+            print(f"{title}: {error}, run again at a {steps[steps.index(step) + 1]:.3g} s step")
+
+
+def run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None):
+    table, _ = run_retried(lambda step: loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
+                                                  logic, step), title, (TMAX, FINE_TMAX))
+    return table
+
+
+def nudged(probe, start, nodes, vctrl):
+    """the probe run from VCTRL, or from the nearest start within START_NUDGES whose operating point converges"""
+    for nudge in START_NUDGES:
+        for node in nodes:
+            start[node] = vctrl + nudge
+        try:
+            return probe()
+        except SimulationError as error:
+            # the operating point under .ic fails at a few start values, and 1 mV away it converges
+            # (doc/failures/loop-probe-operating-point.md)
+            print(f"probe from VCTRL {vctrl + nudge:.4f} V failed ({error}), moving the start")
+    raise SimulationError(f"no probe converged from VCTRL {vctrl:.4f} V within {max(START_NUDGES) * 1e3:g} mV")
 
 
 def place_reference(div_edges, phase_step, earliest):
@@ -438,91 +427,176 @@ def release_report(log, expected, enable, slack):
     return held, when
 
 
-def transistor_loop(settings, band, icp, ratio, phase_step):
-    """closed loop of the whole IP from the preset at pump code icp and divide ratio N
+def behavioural_lines(vdd, ratio, table, sensitivity):
+    """ring and dividers of the settling run: DIV's phase from the band's curve, DIV and CNT from it
 
-    Returns the figures and one entry per REF cycle after the enable. phase_step is DIV minus REF
-    at the first REF edge, positive when DIV lags.
+    table: VCTRL and ring frequency of the band, measured at the corner; sensitivity: relative
+    frequency change over relative change of VRING. The phase node integrates DIV's frequency less
+    F_REF, in cycles, so that it stays near zero over the run and ngspice's relative tolerance holds.
+    """
+    vctrl, frequency = (np.asarray(values, dtype=float) for values in table)
+    if vctrl.size < 2 or vctrl.shape != frequency.shape or np.any(np.diff(vctrl) <= 0) or np.any(frequency <= 0):
+        raise MeasurementError("the ring curve needs rising VCTRL points and positive frequencies")
+    pairs = [f"{v:.5f}, {f:.9g}" for v, f in zip(vctrl, frequency)]
+    rows = [", ".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
+    curve = "pwl(v(vctrl),\n+ " + ",\n+ ".join(rows) + ")"
+    phase = f"({F_REF:g}*time + v(phase))"
+    return [f"Bphase 0 phase I = {PHASE_CAP:g}*({curve}*(1 + {sensitivity:.6g}*(v(vring)/{VRING:g} - 1))"
+            f"/{2 * ratio} - {F_REF:g})",
+            f"Cphase phase 0 {PHASE_CAP:g}",
+            f"Bdiv div 0 V = {vdd / 2:.5f}*(1 + tanh({DIV_SHARPNESS}*sin({2 * np.pi:.12f}*{phase})))",
+            f"Bcnt cnt 0 V = {vdd / 2:.5f}*(1 + tanh({CNT_SHARPNESS}*sin({2 * np.pi * ratio:.12f}*{phase})))"]
+
+
+def settling_deck(settings, icp, ratio, start, ref_delay, stop, title, logic, ring, load_ohm, step=SETTLE_TMAX):
+    """the IP with the ring and dividers behavioural, PRE_EN and CP_EN from the logic
+
+    ring: (table, sensitivity) for behavioural_lines; start: node voltages, VCTRL and C1 among them.
+    """
+    vdd = settings["vdd"]
+    lines = [title, ngspice.preamble()] + supply_lines(ref_delay)
+    controls = control_levels(settings, 0, icp, ratio)
+    for name in ("ldo_en", "pre_sel1", "pre_sel0") + tuple(f"icp{index}" for index in range(6)):
+        lines.append(f"V{name} {name} 0 {controls[name]:.4f}")
+    lines += core_lines("cpen", load_ohm)
+    lines += [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in ("up", "upb", "dn", "dnb")]
+    lines += behavioural_lines(vdd, ratio, *ring)
+    lines += logic_lines(vdd, logic)
+
+    vectors = f"v(ref) v(div) v(phase) v(vctrl) v({SETTLE_FILTER_NODE}) v(vring) v(pre_en) v(cpen) v(up) v(dn)"
+    return "\n".join(lines + run_lines(dict(start, phase=0.0), vectors, step, stop, title))
+
+
+def div_phase_edges(data):
+    """DIV's rising edges of a settling run, where its phase crosses a whole cycle"""
+    return loop_measure.phase_edges(data["time"], F_REF * data["time"] + data["v(phase)"])
+
+
+def settling_run(settings, band, icp, ratio, phase_step, ring):
+    """from the preset to lock with behavioural ring and dividers, the logic releasing the loop
+
+    Returns the figures of the run, its cycles and the filter's C1 voltage in lock.
     """
     vdd = settings["vdd"]
     period = 1 / F_REF
 
-    # the preset sets VCTRL, and the ring's load at VPRE_MID stands in for its load there
+    # the ring's rail current at the preset sets the regulator's load
     _, load_current, _ = ring_start(settings, band, VPRE_MID, ratio)
-    preset = static_point(settings, None, icp, VRING / load_current)
+    load = VRING / load_current
+    preset = static_point(settings, None, icp, load)
+    start = {name.removeprefix("xip."): value for name, value in preset.items()}
     vpre = preset["vctrl"]
-    ring_state, ring_current, ring_frequency = ring_start(settings, band, vpre, ratio)
-    start = dict(ring_state)
-    start.update(preset)
 
-    # the probe starts exactly as the closed loop, so its DIV edges are the loop's until the enable
-    probe_logic = compile_logic("loop_ctrl_probe", band, icp, ratio, 1000, EARLIEST_SWITCH)
+    def run(ref_delay, stop, title, logic):
+        return run_retried(lambda step: settling_deck(settings, icp, ratio, start, ref_delay, stop, title, logic,
+                                                      ring, load, step), title, (SETTLE_TMAX, FINE_TMAX))
+
+    probe_logic = compile_logic("settle_ctrl_probe", band, icp, ratio, 1000, EARLIEST_SWITCH)
     probe_stop = EARLIEST_ENABLE + period / 2 + phase_step + 1.2 * period
-    for nudge in START_NUDGES:
-        start["vctrl"] = start[FILTER_NODE] = vpre + nudge
-        try:
-            probe = run_loop(settings, band, icp, ratio, start, None, None, probe_stop, "loop_probe", probe_logic)
-            break
-        except SimulationError as error:
-            # the operating point under .ic fails at a few start values, and 1 mV away it converges
-            # (doc/failures/loop-probe-operating-point.md)
-            print(f"probe from VCTRL {vpre + nudge:.4f} V failed ({error}), moving the start")
-    else:
-        raise SimulationError(f"no probe converged from VCTRL {vpre:.4f} V within {max(START_NUDGES) * 1e3:g} mV")
-    probe_edges = waveform.crossings(probe["time"], probe["v(div)"], vdd / 2)
+    probe, _ = nudged(lambda: run(None, probe_stop, "settle_probe", probe_logic), start,
+                      ("vctrl", SETTLE_FILTER_NODE), vpre)
+    probe_edges = div_phase_edges(probe)
     if probe_edges.size < 2:
-        raise MeasurementError("the probe gave fewer than two DIV edges")
+        raise MeasurementError("the settling probe gave fewer than two DIV edges")
     ref_delay, enable, first_ref = place_reference(probe_edges, phase_step, EARLIEST_ENABLE)
     switch = switch_point(ref_delay, EARLIEST_SWITCH)
     settle = settle_cycles(ref_delay, switch, enable)
-    logic = compile_logic("loop_ctrl", band, icp, ratio, settle, switch)
+    logic = compile_logic("settle_ctrl", band, icp, ratio, settle, switch)
 
     stop = first_ref + (SETTLE_CYCLES + WINDOW_CYCLES - 0.5) * period
-    data = run_loop(settings, band, icp, ratio, start, ref_delay, None, stop, "loop", logic)
-    log = (ngspice.workdir() / "loop.log").read_text()
+    data, step = run(ref_delay, stop, "settle", logic)
+    log = (ngspice.workdir() / "settle.log").read_text()
 
     # the release on the chosen edge and the logic's codes
     expected = {"band": band, "icp": max(icp, 8), "nsel": ratio - 6, "pre_sel": 1, "ldo_en": 1, "pre_en": 0,
                 "state": 11}
     t = data["time"]
     ref_falls = waveform.crossings(t, data["v(ref)"], vdd / 2, "fall")
-    release_report(log, expected, loop_measure.chosen_edge(ref_falls, enable), INPUT_DELAY + TMAX + RELEASE_TOLERANCE)
+    release_report(log, expected, loop_measure.chosen_edge(ref_falls, enable), INPUT_DELAY + step + RELEASE_TOLERANCE)
     nominal = INPUT_DELAY + COSIM_DELAY + ENABLE_EDGE / 2
-    window = (nominal - RELEASE_TOLERANCE, nominal + TMAX + RELEASE_TOLERANCE)
+    window = (nominal - RELEASE_TOLERANCE, nominal + step + RELEASE_TOLERANCE)
     enable_lag = loop_measure.release_lag(ref_falls, waveform.crossings(t, data["v(cpen)"], vdd / 2),
                                           enable, *window)
     preset_lag = loop_measure.release_lag(ref_falls, waveform.crossings(t, data["v(pre_en)"], vdd / 2, "fall"),
                                           enable, *window)
 
     ref = waveform.crossings(t, data["v(ref)"], vdd / 2)
+    div = div_phase_edges(data)
+    ref_closed = ref[ref > enable]
+    times, offsets = loop_measure.phase_offsets(ref_closed, div)
+    if times.size == 0 or abs(times[0] - first_ref) > period / 4:
+        raise MeasurementError("the first REF edge after the enable has no DIV edge within half a period")
+    last = (t > ref_closed[-2]) & (t <= ref_closed[-1])
+    figures = {
+        "lock_err_ps": loop_measure.lock_error_ps(ref_closed, div, WINDOW_CYCLES),
+        "settle_final_offset_ps": offsets[-1] * 1e12,
+        "settle_initial_offset_ps": offsets[0] * 1e12,
+        "settle_initial_miss_ps": (offsets[0] - phase_step) * 1e12,
+        "settle_enable_lag_ps": enable_lag * 1e12,
+        "settle_preset_lag_ps": preset_lag * 1e12,
+        "settle_preset_settle": settle,
+        "settle_vpre_v": vpre,
+        "settle_start_error_mhz": (2 * ratio / (probe_edges[-1] - probe_edges[-2]) - 2 * ratio * F_REF) / 1e6,
+        "settle_vring_v": float(np.mean(data["v(vring)"][last])),
+    }
+    cycles = {
+        "ref_edges_s": times,
+        "offsets_s": offsets,
+        "vctrl_v": np.interp(times, t, data["v(vctrl)"]),
+        "c1_v": np.interp(times, t, data[f"v({SETTLE_FILTER_NODE})"]),
+    }
+    return {"figures": figures, "cycles": cycles, "enable_s": enable, "switch_s": switch,
+            "offset_s": float(np.mean(offsets[-LOCK_CYCLES:])),
+            "c1_lock_v": float(np.mean(data[f"v({SETTLE_FILTER_NODE})"][last]))}
+
+
+def lock_run(settings, band, icp, ratio, phase_step, vlock):
+    """ten REF cycles of the whole IP in transistors, started in lock at vlock with a phase step
+
+    PRE_EN is low and CP_EN rises half a period before the first REF edge, which leads the DIV edge
+    by phase_step. Returns the figures of the run and its cycles.
+    """
+    vdd = settings["vdd"]
+    period = 1 / F_REF
+
+    ring_state, ring_current, ring_frequency = ring_start(settings, band, vlock, ratio)
+    start = dict(ring_state)
+    start.update(static_point(settings, vlock, icp, VRING / ring_current))
+
+    probe_stop = EARLIEST_ENABLE + period / 2 + phase_step + 1.2 * period
+    probe = nudged(lambda: run_loop(settings, band, icp, ratio, start, None, None, probe_stop, "lock_probe"), start,
+                   ("vctrl", FILTER_NODE), vlock)
+    probe_edges = waveform.crossings(probe["time"], probe["v(div)"], vdd / 2)
+    if probe_edges.size < 2:
+        raise MeasurementError("the lock probe gave fewer than two DIV edges")
+    ref_delay, enable, first_ref = place_reference(probe_edges, phase_step, EARLIEST_ENABLE)
+
+    stop = first_ref + (LOCK_CYCLES + 0.5) * period
+    data = run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, "lock")
+    t = data["time"]
+    ref = waveform.crossings(t, data["v(ref)"], vdd / 2)
     div = waveform.crossings(t, data["v(div)"], vdd / 2)
     ref_closed = ref[ref > enable]
     times, offsets = loop_measure.phase_offsets(ref_closed, div)
     if times.size == 0 or abs(times[0] - first_ref) > period / 4:
         raise MeasurementError("the first REF edge after the enable has no DIV edge within half a period")
+
     # the C1 node integrates the pump's charge, free of the ripple on C2
     integral = np.interp(np.concatenate(([enable], ref_closed[1:4])), t, data[f"v({FILTER_NODE})"])
-    window = (ref_closed[-WINDOW_CYCLES - 1], ref_closed[-1])
+    window = (ref_closed[-LOCK_CYCLES - 1], ref_closed[-1])
     inside = (t > window[0]) & (t < window[1])
     device = ngspice.pass_device(open(ngspice.environment("SIGNOFF_NETLIST")).read())
     pass_power = loop_measure.mean_power(t, vdd - data["v(xip.vring)"],
                                          np.abs(data[f"@n.xip.xldo.{device}[ids]"]), *window)
-
     figures = {
-        "lock_err_ps": loop_measure.lock_error_ps(ref_closed, div, WINDOW_CYCLES),
-        "count_err": loop_measure.count_error(ref_closed, div, 10),
+        "count_err": loop_measure.count_error(ref_closed, div, LOCK_CYCLES),
         "sign_ok": loop_measure.correction_sign_ok(offsets, np.diff(integral)),
         "power_mw": loop_measure.mean_power(t, np.full_like(t, vdd), -data["i(vdd)"], *window) * 1e3,
         "pass_share_mw": pass_power * 1e3,
-        "loop_vring_v": float(np.mean(data["v(xip.vring)"][inside])),
-        "loop_final_offset_ps": offsets[-1] * 1e12,
-        "loop_initial_offset_ps": offsets[0] * 1e12,
-        "loop_initial_miss_ps": (offsets[0] - phase_step) * 1e12,
-        "loop_enable_lag_ps": enable_lag * 1e12,
-        "loop_preset_lag_ps": preset_lag * 1e12,
-        "loop_preset_settle": settle,
-        "loop_vpre_v": vpre,
-        "loop_start_error_mhz": (2 * ratio / (probe_edges[-1] - probe_edges[-2]) - 2 * ratio * F_REF) / 1e6,
+        "lock_vring_v": float(np.mean(data["v(xip.vring)"][inside])),
+        "lock_initial_offset_ps": offsets[0] * 1e12,
+        "lock_final_offset_ps": offsets[-1] * 1e12,
+        "lock_start_error_mhz": (2 * ratio / (probe_edges[-1] - probe_edges[-2]) - 2 * ratio * F_REF) / 1e6,
     }
     cycles = {
         "ref_edges_s": times,
@@ -530,36 +604,6 @@ def transistor_loop(settings, band, icp, ratio, phase_step):
         "vctrl_v": np.interp(times, t, data["v(vctrl)"]),
         "c1_v": np.interp(times, t, data[f"v({FILTER_NODE})"]),
     }
-    return {"figures": figures, "cycles": cycles, "enable_s": enable, "switch_s": switch,
+    return {"figures": figures, "cycles": cycles, "enable_s": enable,
             "ring_start_ghz": ring_frequency / 1e9, "ring_current_ma": ring_current * 1e3,
-            "load_current_ma": load_current * 1e3,
-            "ring_closed_start_hz": 2 * ratio / (probe_edges[-1] - probe_edges[-2]),
-            "vctrl_start_v": start["vctrl"]}
-
-
-def main():
-    settings = ngspice.corner()
-    began = ngspice.cpu_seconds()
-    target = 2 * RATIO * F_REF
-
-    band, vlock, kvco = choose_band(settings, target)
-    print(f"loop_band = {band}")
-    print(f"loop_vctrl_lock_v = {vlock:.4f}")
-
-    result = transistor_loop(settings, band, ICP_CODE, RATIO, PHASE_STEP)
-    print(f"ring at the preset {result['ring_start_ghz']:.4f} GHz for {target / 1e9:.4f} GHz, "
-          f"pump enabled at {result['enable_s'] * 1e9:.3f} ns")
-    for name, value in result["figures"].items():
-        print(f"{name} = {value:.6g}")
-    record = dict(result["figures"], enable_s=result["enable_s"], band=band, vctrl_start_v=result["vctrl_start_v"],
-                  cycles={name: list(map(float, values)) for name, values in result["cycles"].items()})
-    (ngspice.workdir() / "loop_figures.json").write_text(json.dumps(record, indent=1))
-    print(f"cpu time: {ngspice.cpu_seconds() - began:.0f} s")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+            "ring_closed_start_hz": 2 * ratio / (probe_edges[-1] - probe_edges[-2])}

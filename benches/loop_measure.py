@@ -19,6 +19,18 @@ def phase_offsets(ref_edges, div_edges):
     return ref_edges[keep], offset[keep]
 
 
+def phase_edges(time, cycles):
+    """times at which a rising phase, in cycles, passes each whole cycle, linearly interpolated"""
+    time = np.asarray(time, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if time.shape != cycles.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time and phase must be equal 1-D arrays of two points or more")
+    if not np.all(np.isfinite(cycles)) or np.any(np.diff(cycles) < 0):
+        raise MeasurementError("the phase must be finite and never fall")
+    whole = np.arange(np.floor(cycles[0]) + 1, np.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles, time)
+
+
 def lock_error_ps(ref_edges, div_edges, cycles=20):
     """spread (max - min) of the DIV-to-REF offset over the last cycles REF edges, in ps"""
     ref_edges = np.asarray(ref_edges, dtype=float)

@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 import loop
+import loop_measure
+import waveform
 from waveform import MeasurementError
 
 
@@ -147,3 +149,80 @@ def test_a_missing_or_short_power_up_fails():
     short = {name: values[:20] for name, values in power_up().items()}
     with pytest.raises(MeasurementError):
         loop.settled_values(short, ("vpre",))
+
+
+def behavioural_run(tmp_path, vctrl, vring, sensitivity):
+    table = (np.arange(0.2, 0.5001, 0.025), 3.5e9 + 1e9 * (np.arange(0.2, 0.5001, 0.025) - 0.3))
+    deck = ["behavioural ring", f"Vvctrl vctrl 0 {vctrl}", f"Vvring vring 0 {vring}"]
+    deck += loop.behavioural_lines(0.7, 7, table, sensitivity)
+    deck += [".ic v(phase)=0", ".control", "tran 5p 100n 0 5p uic", "set wr_singlescale", "set wr_vecnames",
+             "wrdata out.txt v(phase) v(div) v(cnt)", ".endc", ".end", ""]
+    (tmp_path / "ring.sp").write_text("\n".join(deck))
+    subprocess.run(["ngspice", "-b", "ring.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+    data = np.loadtxt(tmp_path / "out.txt", skiprows=1)
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def test_behavioural_divider_runs_at_the_curve_over_twice_the_ratio(tmp_path):
+    t, phase, div, cnt = behavioural_run(tmp_path, 0.35, 0.55, 0.5)
+    div_edges = waveform.crossings(t, div, 0.35)
+    cnt_edges = waveform.crossings(t, cnt, 0.35)
+    assert 1 / np.mean(np.diff(div_edges)) == pytest.approx(3.55e9 / 14, rel=1e-4)
+    assert 1 / np.mean(np.diff(cnt_edges)) == pytest.approx(3.55e9 / 2, rel=1e-4)
+    assert loop_measure.phase_edges(t, loop.F_REF * t + phase) == pytest.approx(div_edges, abs=0.2e-12)
+
+
+def test_behavioural_ring_speeds_up_with_its_rail(tmp_path):
+    t, _, div, _ = behavioural_run(tmp_path, 0.3, 0.55 * 1.02, 0.5)
+    assert 1 / np.mean(np.diff(waveform.crossings(t, div, 0.35))) == pytest.approx(3.5e9 * 1.01 / 14, rel=1e-4)
+
+
+def test_behavioural_ring_needs_an_ordered_curve():
+    with pytest.raises(MeasurementError):
+        loop.behavioural_lines(0.7, 7, ([0.3, 0.2], [3.5e9, 3.4e9]), 0.5)
+    with pytest.raises(MeasurementError):
+        loop.behavioural_lines(0.7, 7, ([0.2, 0.3], [3.5e9, -1.0]), 0.5)
+    with pytest.raises(MeasurementError):
+        loop.behavioural_lines(0.7, 7, ([0.2], [3.5e9]), 0.5)
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """ngspice.run that writes the next log and fails while it names a cause; records the steps"""
+    steps = []
+    monkeypatch.setattr(loop.ngspice, "workdir", lambda: tmp_path)
+
+    def run(deck, title):
+        steps.append(float(deck))
+        text = logs[len(steps) - 1]
+        (tmp_path / f"{title}.log").write_text(text)
+        if text:
+            raise loop.SimulationError(f"{title}: ngspice exited with 1")
+        (tmp_path / f"{title}.txt").write_text("time v(div)\n0 0\n1e-9 0.7\n")
+
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    return steps
+
+
+def test_a_run_that_stops_on_a_step_is_repeated_finer(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN: Timestep too small; time = 7.1e-09", ""])
+    table, step = loop.run_retried(lambda step: str(step), "run", (2e-12, 1.5e-12))
+    assert steps == [2e-12, 1.5e-12] and step == 1.5e-12
+    assert table["v(div)"][-1] == 0.7
+
+
+def test_a_failed_operating_point_or_other_stop_is_not_repeated(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed, timestep too small", ""])
+    with pytest.raises(loop.SimulationError):
+        loop.run_retried(lambda step: str(step), "run", (2e-12, 1.5e-12))
+    assert steps == [2e-12]
+    steps = fake_runs(monkeypatch, tmp_path, ["singular matrix", ""])
+    with pytest.raises(loop.SimulationError):
+        loop.run_retried(lambda step: str(step), "run", (2e-12, 1.5e-12))
+    assert steps == [2e-12]
+
+
+def test_the_finest_step_is_not_repeated(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, tmp_path, ["time reversal", "time reversal"])
+    with pytest.raises(loop.SimulationError):
+        loop.run_retried(lambda step: str(step), "run", (2e-12, 1.5e-12))
+    assert steps == [2e-12, 1.5e-12]

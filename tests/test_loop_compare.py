@@ -43,9 +43,11 @@ def test_a_swapped_sign_fails():
 
 def test_too_short_or_garbled_responses_fail():
     with pytest.raises(ValueError):
-        loop_compare.step_response(decay(70e-12, 3.0)[:15])
+        loop_compare.step_response(decay(70e-12, 3.0)[:5])
     with pytest.raises(ValueError):
         loop_compare.step_response(np.zeros((20, 2)))
+    with pytest.raises(ValueError):
+        loop_compare.step_response(np.where(CYCLES > 30, np.nan, decay(70e-12, 3.0)))
     with pytest.raises(ValueError):
         step_error_pct(np.full(40, np.nan), loop_compare.step_response(decay(70e-12, 3.0)))
 
@@ -60,3 +62,20 @@ def test_start_point_without_a_lock_or_codes_fails():
         loop_compare.start_point({"lock": False, "band": 22, "icp": 22})
     with pytest.raises(ValueError):
         loop_compare.start_point({"lock": True, "band": 22})
+
+
+def test_eleven_edges_take_their_level_from_the_last_three():
+    edges = decay(70e-12, 2.0, final=-9e-12)[:11]
+    response = loop_compare.step_response(edges)
+    assert response.size == 11
+    assert response[0] == pytest.approx(70e-12 - np.mean(70e-12 * np.exp(-CYCLES[8:11] / 2.0)))
+    assert np.mean(response[-3:]) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_a_static_offset_alone_is_no_step_error_over_eleven_edges():
+    transistor = loop_compare.step_response(decay(70e-12, 2.0, final=-9e-12)[:11])
+    model = loop_compare.step_response(decay(70e-12, 2.0, final=2.5e-12)[:11])
+    assert step_error_pct(model, transistor) < 1e-6
+    slower = loop_compare.step_response(decay(70e-12, 4.0, final=2.5e-12)[:11])
+    assert step_error_pct(slower, transistor) > 20
+    assert step_error_pct(transistor, slower) > 20

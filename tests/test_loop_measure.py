@@ -129,3 +129,28 @@ def test_release_without_the_chosen_ref_edge_fails():
 def test_chosen_edge_picks_the_nearest():
     assert loop_measure.chosen_edge([1e-9, 5.0004e-9, 9e-9], 5e-9) == pytest.approx(5.0004e-9)
     assert loop_measure.chosen_edge([5.0004e-9, 1e-9], 5e-9) == pytest.approx(5.0004e-9)
+
+
+def test_phase_edges_fall_on_whole_cycles():
+    t = np.linspace(0, 20e-9, 2001)
+    edges = loop_measure.phase_edges(t, 250e6 * t + 0.25)
+    assert edges.size == 5
+    assert edges[0] == pytest.approx(3e-9)
+    assert np.diff(edges) == pytest.approx(np.full(4, 4e-9))
+
+
+def test_phase_edges_follow_a_phase_step():
+    t = np.linspace(0, 20e-9, 20001)
+    edges = loop_measure.phase_edges(t, 250e6 * t + np.where(t > 10e-9, 0.1, 0.0))
+    assert edges[1] - edges[0] == pytest.approx(4e-9)
+    assert edges[2] - edges[1] == pytest.approx(3.6e-9, rel=1e-3)
+
+
+def test_phase_edges_reject_a_falling_or_garbled_phase():
+    t = np.linspace(0, 20e-9, 201)
+    with pytest.raises(MeasurementError):
+        loop_measure.phase_edges(t, -250e6 * t)
+    with pytest.raises(MeasurementError):
+        loop_measure.phase_edges(t, np.where(t > 5e-9, np.nan, 250e6 * t))
+    with pytest.raises(MeasurementError):
+        loop_measure.phase_edges(t, 250e6 * t[:-1])

@@ -79,11 +79,16 @@ on VDD (`make supply-check`, outside CI) moved CKI by 0.33 ps pk-pk at 100 MHz a
 0.28 ps, and by 0.58 ps at 12.5 MHz against the model's 0.17 ps, from a path inside the loop
 bandwidth that the model misses (doc/failures/supply-model-loop-band.md).
 
-The closed transistor loop starts from the preset, as the IP does: the control logic (rtl/ctrl.sv,
-unchanged) runs inside ngspice through d_cosim under Icarus, in manual mode with the bench's band and
-pump code, holds PRE_EN high with VCTRL at VPRE_MID, and releases PRE_EN and CP_EN on a falling REF
-edge. The band chosen at VPRE_MID leaves the ring up to 72 MHz off, so the bench settles for 45 REF
-cycles before its 20-cycle lock window (doc/loop.md, doc/failures/loop-preset-settling.md).
+The closed loop is judged in two runs at each corner (doc/loop.md), because the whole IP in
+transistors from the preset took 48 to 50 CPU minutes a corner. The settling run starts from the
+preset, as the IP does: the control logic (rtl/ctrl.sv, unchanged) runs inside ngspice through
+d_cosim under Icarus, in manual mode with the bench's band and pump code, holds PRE_EN high with
+VCTRL at VPRE_MID, and releases PRE_EN and CP_EN on a falling REF edge. Bias, regulator, detector,
+pump and filter are transistors there, and the ring and dividers a phase integrator on the model's
+curve of the band, measured at the corner. It settles for 45 REF cycles before its 20-cycle lock
+window. The lock run then holds the whole IP in transistors for ten REF cycles, from the settling
+run's VCTRL in lock with a 70 ps phase step, and gives the edge count, the sign of the correction,
+the power and the step response that the model is compared with.
 
 Four planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
 lock detector's CNT check to 16 counts, and the logic bench catches it. tests/faults/lpf-c2-decimal.patch
@@ -142,7 +147,7 @@ cocotb:
 | `make synth` | maps rtl/ctrl.sv to the ASAP7 cells with Yosys and fails on any latch or warning |
 | `make flow` | runs the flow bench through `signoff sim` (placement and routing of ctrl, then slack at each corner) |
 | `make flow-search` | runs the flow at several cnt periods and prints the shortest met (outside CI) |
-| `make loop` | runs the loop bench at tt through `signoff sim` (the model, then the closed loop in transistors and the comparison) and writes build/lock_transient.png |
+| `make loop` | runs the loop bench at tt through `signoff sim` (the model, then the settling run, the lock run in transistors and the comparison) and writes build/lock_transient.png |
 | `make target-sweep` | runs the model bench at ss_cold and three sweeps of the target across one band step (outside CI) |
 | `make supply-check` | runs the model's supply paths at tt and then the closed transistor loop twice, without and with a 5 mV sine on VDD at the model's worst frequency, and compares the CKI edges (outside CI) |
 | `make wireload` | runs every bench at every corner with the wire load doubled and prints the table of doc/wireload.md against a run at the nominal load (outside CI) |

@@ -1,34 +1,57 @@
 # Closed loop
 
-The closed loop in transistors (benches/loop.py) simulates the whole IP, spice/aucqua.spice, with
-every analog block in transistors: bias, regulator, ring, divide-by-two, divn, output buffers,
-detector, pump and filter. The control logic, rtl/ctrl.sv unchanged, runs beside it in Icarus
-Verilog through ngspice's d_cosim and drives PRE_EN and CP_EN. The loop bench of the sign-off
-configuration runs it through benches/model_bench.py --loop, after the model's cold start at
-N = 7, with the band and pump code that the logic chose there, and then compares the model's step
-response with it (doc/model.md). benches/loop.py run on its own chooses the band by its own
-search and uses code 24. The bench feeds VDD, VBG through 2 kohm and REF through 100 ohm with
-20 ps edges, and loads each clock output with a 20 fF stub. BAND, ICP, NSEL, LDO_EN and PRE_SEL
-come from DC sources, and the bench checks that the logic holds the same codes. It runs at every
-corner that signoff gives it.
+The closed loop is judged in two runs at each corner, because the whole IP in transistors from the
+preset took 48 to 50 CPU minutes a corner (the CI run of 863198e, see Run time), over the 30 minutes
+within which the specification wants it. Both runs are made by benches/loop.py, called from
+benches/model_bench.py --loop after the model's cold start at N = 7, with the band and pump code
+that the logic chose there. benches/loop_compare.py then compares the model's step response with
+the second run (doc/model.md).
 
-The loop is not powered up from zero. It starts from the preset, as the sequencer leaves it at the
-end of RELEASE_SETTLE: PRE_EN high, VCTRL and the filter's C1 node at VPRE (VPRE_MID), every block
-at its operating point and the ring and dividers already running. The logic then releases the loop
-on a falling REF edge chosen so that DIV lags REF by a set step at the first REF edge. The loop
-therefore corrects that phase step together with the frequency error of the chosen band at
-VPRE_MID, which the band search keeps near half a band step or below.
+| Run | Ring and dividers | Other blocks | Logic | Start | Length | Figures |
+|---|---|---|---|---|---|---|
+| settling | behavioural, from the model's curve of the band at the corner | schematic transistors | ctrl in d_cosim, drives PRE_EN and CP_EN | the preset, DIV 70 ps behind REF | 65 REF cycles | lock_err_ps |
+| lock | schematic transistors | schematic transistors | none, PRE_EN low, CP_EN from a PWL edge | VCTRL and C1 of the settling run's lock, DIV 70 ps behind REF | 10 REF cycles | count_err, sign_ok, power_mw, step_err_pct |
+
+Both benches feed VDD, VBG through 2 kohm and REF through 100 ohm with 20 ps edges. BAND, ICP,
+NSEL, LDO_EN and PRE_SEL come from DC sources, and the settling run checks that the logic holds the
+same codes. They run at every corner that signoff gives them.
+
+## Settling run
+
+The settling run holds bias, regulator, detector, pump and filter in transistors, wired as in
+spice/aucqua.spice, with the ring's rail current drawn by a resistor on VRING. The ring, the
+divide-by-two, divn and the output buffers are replaced by a phase node:
+
+    C dθ/dt = C (f(VCTRL) (1 + S (VRING / 0.55 V - 1)) / 2N - F_REF)
+    DIV = VDD/2 (1 + tanh(50 sin 2π(F_REF t + θ)))
+    CNT = VDD/2 (1 + tanh(7 sin 2πN(F_REF t + θ)))
+
+f is the model's curve of the band, measured at the corner by the model's ring bench (PCHIP through
+the measured points, written as a pwl table at 2.5 mV steps), and S its rail sensitivity (relative
+frequency over relative rail change) from the same bench. θ is DIV's phase against REF's frequency,
+in cycles, so it stays near zero over the run and ngspice's relative tolerance holds on it; C is
+1 pF. DIV rises where F_REF t + θ passes a whole cycle, and its edges take about 28 ps. CNT runs at
+N times DIV, half the ring frequency, as the output buffer's CNT does. The run uses a 5 ps longest
+step: at 10 ps it stopped with a time step too small at 84 ns at tt. DIV's edges for the figures are
+the whole cycles of F_REF t + θ, which fall within 0.2 ps of DIV's mid-supply crossings
+(tests/test_loop_bench.py).
+
+The run starts from the preset, as the sequencer leaves it at the end of RELEASE_SETTLE: PRE_EN
+high, VCTRL and the filter's C1 node at VPRE (VPRE_MID), and every block at its operating point.
+The logic then releases the loop on a falling REF edge chosen so that DIV lags REF by 70 ps at the
+first REF edge. The loop therefore corrects that phase step together with the frequency error of
+the chosen band at VPRE_MID.
 
 ```
  VDD (corner) ---------------------------+
  VBG 0.45 V --- 2 kohm -----------------+|
- REF PULSE, 20 ps edges --- 100 ohm ---+||        +--> CKI, CKIB, CKQ, CKQB, CNT, DIV
- BAND, ICP, NSEL, LDO_EN, PRE_SEL ----+|||        |    each with a 20 fF stub
-                                      ||||        |
- ctrl (d_cosim) -- PRE_EN, CP_EN ----+||||        |
-     ^                               [ xip  aucqua  ]--> VCTRL
-     +---- REF, DIV, CNT ------------ .ic on the ring and divider nodes, the bias outputs,
-                                      VRING, the pass gate, VBGF, VCTRL and C1
+ REF PULSE, 20 ps edges --- 100 ohm ---+||
+ LDO_EN, ICP, PRE_SEL ----------------+|||
+                                      ||||
+ ctrl (d_cosim) -- PRE_EN, CP_EN ----+||||
+     ^                              [ bias ldo pfd cp lpf ]--> VCTRL, VRING
+     |                                    ^         |
+     +---- REF, DIV, CNT ---- DIV, CNT ---+-- θ <---+ f(VCTRL), VRING
 ```
 
 ## Control logic in the loop
@@ -47,8 +70,8 @@ switch time passed as parameters (`-P`).
 
 Every delay is set, because the XSPICE bridges and d_cosim default to 1 ns. The adc_bridge sees a
 crossing at the first time point past the threshold, so an edge reaches the logic 1 ps after that
-point, at most one time step (2 ps) after the crossing. A release on a REF falling crossing
-therefore reaches the mid-point of CP_EN 17 to 19 ps later (1 ps, 1 ps, half the 30 ps ramp and up
+point, at most one time step (5 ps) after the crossing. A release on a REF falling crossing
+therefore reaches the mid-point of CP_EN 17 to 22 ps later (1 ps, 1 ps, half the 30 ps ramp and up
 to one step).
 
 Between reset and RELEASE_SETTLE the sequencer spends two synchroniser cycles, one cycle in OFF and
@@ -64,35 +87,49 @@ edge. At the switch time, the first time at or after 0.5 ns at which REF is low 
 PRESET_SETTLE is the number of rising REF edges between the switch and the chosen enable. The
 last of them ends RELEASE_SETTLE, and on the following falling edge, the enable, ctrl raises
 cp_en and drops pre_en. The probe uses the same harness with PRESET_SETTLE at 1000 and REF held
-low, so the logic stays in RELEASE_SETTLE with PRE_EN high and the probe matches the closed loop
+low, so the logic stays in RELEASE_SETTLE with PRE_EN high and the probe matches the settling run
 up to the enable.
 
-The bench fails unless all of these hold in the closed-loop run:
+The bench fails unless all of these hold in the settling run:
 
-- CP_EN rises exactly once, and PRE_EN falls exactly once, each 16.5 to 19.5 ps after the REF
+- CP_EN rises exactly once, and PRE_EN falls exactly once, each 16.5 to 22.5 ps after the REF
   falling crossing nearest the chosen enable (17 ps plus one time step, with 0.5 ps for the
   interpolation of the crossings), and that crossing lies within 10 ps of the time the bench chose.
-- the harness prints exactly one release line, 0 to 3.5 ps after that REF crossing, and in it ctrl
+- the harness prints exactly one release line, 0 to 6.5 ps after that REF crossing, and in it ctrl
   holds the state LOOP (11), the band and pump code of the DC sources (a code below 8 as 8), nsel
   of the ratio, pre_sel 1 (VPRE_MID), ldo_en 1 and pre_en 0.
 - the harness reports no error (a start-up clock that ends after the switch time, or pre_en not high in
   RELEASE_SETTLE), which the bench's log check catches.
 
 CNT drives ctrl's count domain through its bridge, although no lock check falls within the run.
-It costs nothing measurable: at tt the probe took 131.8 s of CPU with the logic and 132.7 s with
-the former sources, run side by side, with the same number of time points.
+With CNT held low the settling probe took 11.9 s of CPU at tt, and 14.0 s with CNT running.
+
+## Lock run
+
+The lock run holds the whole IP, spice/aucqua.spice, in transistors: bias, regulator, ring,
+divide-by-two, divn, output buffers, detector, pump and filter. No logic acts during it: PRE_EN is
+held low, and CP_EN rises by a 50 ps PWL edge half a period before the first REF edge. It starts in
+lock, at the VCTRL of the settling run's lock (the mean of C1 over its last REF cycle), with C1 at
+the same voltage and DIV 70 ps behind REF at the first REF edge, and runs for ten REF cycles after
+it. Each loaded clock output has a 20 fF stub.
+
+```
+ VDD (corner) ---------------------------+
+ VBG 0.45 V --- 2 kohm -----------------+|
+ REF PULSE, 20 ps edges --- 100 ohm ---+||        +--> CKI, CKIB, CKQ, CKQB, CNT, DIV
+ BAND, ICP, NSEL, LDO_EN, PRE_SEL ----+|||        |    each with a 20 fF stub
+ PRE_EN low, CP_EN PWL --------------+||||        |
+                                     [ xip  aucqua  ]--> VCTRL
+                                      .ic on the ring and divider nodes, the bias outputs,
+                                      VRING, the pass gate, VBGF, VCTRL and C1
+```
 
 ## Procedure
 
-1. Band choice. The ring with its divide-by-two load runs at VPRE_MID (0.325 V) for a binary search
-   over BAND, the same search that the sequencer will make, and keeps the nearer of the two bands
-   that bracket 3.5 GHz (N = 7). Two more runs at VPRE_MID ± 50 mV give the local Kvco and the
-   VCTRL that would give 3.5 GHz, which is only printed (loop_vctrl_lock_v). In the loop bench the
-   band and code come from the model's cold start instead.
-2. Ring load. The ring, divide-by-two, divn and output buffers run for 6 ns on an ideal 0.55 V rail
+1. Ring load. The ring, divide-by-two, divn and output buffers run for 6 ns on an ideal 0.55 V rail
    at VPRE_MID, from `.ic` on CKP and CKN with `uic`. The mean VRING current over the last DIV
-   period sets the resistor that stands in for the ring in step 3.
-3. Preset. Bias, regulator, detector (EN low), pump (CP_EN low) and filter, with PRE_EN high, PRE_SEL
+   period sets the resistor that stands in for the ring in steps 2 and 3.
+2. Preset. Bias, regulator, detector (EN low), pump (CP_EN low) and filter, with PRE_EN high, PRE_SEL
    at VPRE_MID and the ring as that resistor, power up from zero: VDD ramps up in 1 ns with `uic`,
    the high control bits follow it, and the run lasts 250 ns, so the filter charges to VPRE through
    its own presets. VBGF, the regulator's VBG filter node on 4.7 Mohm, starts at VBG by `.ic`,
@@ -100,70 +137,123 @@ the former sources, run side by side, with the same number of time points.
    small, the run is repeated with a 5 ns ramp. Each held node must move by less than 0.5 mV over
    the last 20 ns. The run gives IBL, VBP, VBN, VPRE, VRING, the pass gate, VBGF, VCTRL and C1
    (doc/failures/loop-static-point-power-up.md).
-4. Start state. The ring run of step 2 is repeated at the VCTRL of step 3 and gives the voltage of
-   every node of the ring and dividers at its last time point.
-5. Probe. The whole IP runs with `.ic` on every start node, REF low and the logic held in
-   RELEASE_SETTLE, for about 10 ns. The `.ic` values hold the nodes while ngspice solves the
-   operating point and are released at time zero, so the devices' internal nodes agree with their
-   terminals (with `uic` they do not, see doc/failures/loop-operating-point.md). PRE_EN is low in
-   that operating point, because the bridge starts at 0, so VCTRL, C1 and VPRE are not joined by a
-   switch that is on (doc/failures/loop-held-nodes.md), and PRE_EN rises at 0.23 ns. Where the
-   operating point under the held nodes fails, the probe is repeated with VCTRL and C1 moved
-   together by 1 mV and then 2 mV each way (doc/failures/loop-probe-operating-point.md).
-6. Closed loop. The same deck with REF running. REF is placed so that its first rising edge after
+3. Settling probe. The settling deck runs with `.ic` on every start node, REF low and the logic held
+   in RELEASE_SETTLE, for about 10 ns. The `.ic` values hold the nodes while ngspice solves the
+   operating point and are released at time zero (doc/failures/loop-operating-point.md). PRE_EN is
+   low in that operating point, because the bridge starts at 0, so VCTRL, C1 and VPRE are not joined
+   by a switch that is on (doc/failures/loop-held-nodes.md), and PRE_EN rises at 0.23 ns. Where the
+   operating point under the held nodes fails, a probe is repeated with VCTRL and C1 moved together
+   by 1 mV and then 2 mV each way (doc/failures/loop-probe-operating-point.md).
+4. Settling run. The same deck with REF running. REF is placed so that its first rising edge after
    the enable is PHASE_STEP (70 ps) ahead of a DIV edge of the probe, and the enable is the falling
    REF edge half a period before, no earlier than 3 ns. PRESET_SETTLE is set so that the logic
    releases the loop on that edge. The detector is held in reset and the pump steers into its dump
    node until the enable, so DIV's edges up to the enable are exactly those of the probe. The run
    then lasts 65 reference cycles, 45 to settle and 20 for the lock window.
+5. Start state of the lock run. The ring run of step 1 is repeated at the settling run's VCTRL in
+   lock and gives the voltage of every node of the ring and dividers at its last time point, and its
+   rail current. Step 2 is repeated with VCTRL forced to that voltage, PRE_EN low and C1 started at
+   VCTRL.
+6. Lock probe. The whole IP runs from that start with REF low and CP_EN low for about 10 ns, moved by
+   1 or 2 mV as in step 3 where its operating point fails.
+7. Lock run. The same deck with REF placed as in step 4 and CP_EN rising at the enable, for ten REF
+   cycles after the first REF edge.
 
-All edge times are mid-supply crossings. Because the regulator starts at its loaded operating
-point, VRING stays close to its mean over the lock window from time zero.
+A run that stops with a time step too small, or with a time reversal in the Icarus shim, is repeated
+once at a 1.5 ps longest step (doc/failures/loop-cnt-edge-step.md,
+doc/failures/loop-cosim-time-reversal.md). REF's edges are mid-supply crossings, as are DIV's in the
+lock run.
 
-| Figure | Definition |
-|---|---|
-| lock_err_ps | spread (largest minus smallest) of the DIV-to-REF offset at the rising edges over the lock window |
-| count_err | absolute difference of DIV and REF rising edges over the last ten reference cycles, counted between mid-period points |
-| sign_ok | 1 when the filter's C1 node (the integral of the pump charge) moves from the enable to the third REF edge after the first one in the direction that cancels the initial offset, and the final offset is below half the initial one |
-| power_mw | mean VDD current times VDD over the lock window, every block included (the ring rail is drawn from VDD through the regulator) |
-| pass_share_mw | mean power in the regulator's pass device over the lock window |
-| loop_vring_v | mean VRING over the lock window |
-| loop_initial_offset_ps | DIV minus REF at the first REF edge after the enable (positive when DIV lags) |
-| loop_initial_miss_ps | loop_initial_offset_ps minus PHASE_STEP |
-| loop_final_offset_ps | DIV minus REF at the last REF edge |
-| loop_enable_lag_ps | CP_EN's rising crossing minus the chosen REF falling crossing |
-| loop_preset_lag_ps | PRE_EN's falling crossing minus the chosen REF falling crossing |
-| loop_preset_settle | PRESET_SETTLE written to the logic |
-| loop_vpre_v | VCTRL at the end of the preset power-up, the loop's start |
-| loop_start_error_mhz | ring frequency over the last DIV period of the probe minus 3.5 GHz |
+| Figure | Run | Definition |
+|---|---|---|
+| lock_err_ps | settling | spread (largest minus smallest) of the DIV-to-REF offset at the rising REF edges over the last 20 REF cycles |
+| count_err | lock | absolute difference of DIV and REF rising edges over the ten REF cycles, counted between mid-period points |
+| sign_ok | lock | 1 when the filter's C1 node (the integral of the pump charge) moves from the enable to the third REF edge after the first one in the direction that cancels the initial offset, and the final offset is below half the initial one |
+| power_mw | lock | mean VDD current times VDD over the ten REF cycles, every block included (the ring rail is drawn from VDD through the regulator) |
+| step_err_pct | lock | the model's step response against the lock run's, below |
+| pass_share_mw | lock | mean power in the regulator's pass device over the ten cycles |
+| lock_vring_v, settle_vring_v | lock, settling | mean VRING over the ten cycles, and over the settling run's last REF cycle |
+| settle_initial_offset_ps, lock_initial_offset_ps | settling, lock | DIV minus REF at the first REF edge after the enable (positive when DIV lags) |
+| settle_initial_miss_ps | settling | settle_initial_offset_ps minus PHASE_STEP |
+| settle_final_offset_ps, lock_final_offset_ps | settling, lock | DIV minus REF at the last REF edge |
+| settle_enable_lag_ps, settle_preset_lag_ps | settling | CP_EN's rising and PRE_EN's falling crossing minus the chosen REF falling crossing |
+| settle_preset_settle | settling | PRESET_SETTLE written to the logic |
+| settle_vpre_v | settling | VCTRL at the end of the preset power-up, the settling run's start |
+| settle_start_error_mhz, lock_start_error_mhz | settling, lock | ring frequency over the last DIV period of the probe minus 3.5 GHz |
 
-The bench also prints the band (loop_band) and its own CPU time. It writes loop_figures.json with
-the figures and one entry per REF cycle, which doc/plot_lock.py reads.
+The step response of the lock run is its DIV-to-REF offset at each of its eleven REF edges less
+the settling run's offset in lock (the mean over its last ten cycles), which holds the static offset
+of the detector and pump. The model starts from the lock run's ring frequency before the enable and
+its first offset, runs 40 cycles, and its response is its offset less the mean of its last ten.
+step_err_pct is the sum of the absolute differences of the two responses over the eleven edges, as
+a share of the sum of the lock run's (model/analysis.py).
+
+The bench also prints settle_cpu_s and loop_cpu_s. It writes loop_figures.json with the figures, one
+entry per REF cycle of each run (cycles and lock_cycles) and the model's offsets, which
+doc/plot_lock.py reads.
 
 ## Calling the loop from another bench
 
-`transistor_loop(settings, band, icp, ratio, phase_step)` runs steps 2 to 6 for a given band, pump
-code, divide ratio N (6 to 8) and phase step in seconds (positive when DIV lags REF). `settings`
-is the corner from `ngspice.corner()`. The loop always starts from the preset. It returns a
-dictionary.
+`settling_run(settings, band, icp, ratio, phase_step, ring)` runs steps 1 to 4, where ring is
+(table, sensitivity) as benches/loop_compare.py builds it from the model's parameters (`ring_table`).
+`lock_run(settings, band, icp, ratio, phase_step, vlock)` runs steps 5 to 7. `settings` is the corner
+from `ngspice.corner()`, and phase_step is in seconds, positive when DIV lags REF.
 
 | Key | Contents |
 |---|---|
-| figures | the figures of the table above, in ps, mW, V and MHz as named |
+| figures | the figures of the table above, of that run |
 | cycles | per REF cycle after the enable: ref_edges_s, offsets_s (DIV minus REF), vctrl_v and c1_v at each REF edge |
-| enable_s | the chosen REF falling crossing on which the logic releases the loop |
-| switch_s | time at which the logic's clock moves to REF |
-| ring_start_ghz | ring frequency on the start run at the preset |
-| ring_current_ma, load_current_ma | mean VRING current on the start run at the preset and at VPRE_MID |
-| ring_closed_start_hz | ring frequency over the last DIV period of the probe, before the enable |
-| vctrl_start_v | the start VCTRL that was used, which can differ from the preset by 1 or 2 mV |
+| enable_s | the chosen REF falling crossing (settling run), or the time at which CP_EN rises (lock run) |
+| switch_s | settling run: time at which the logic's clock moves to REF |
+| offset_s, c1_lock_v | settling run: the mean offset over the last ten cycles, and C1's mean over the last cycle |
+| ring_closed_start_hz | lock run: ring frequency over the last DIV period of the probe, before the enable |
+| ring_start_ghz, ring_current_ma | lock run: ring frequency and VRING current on the start run |
 
 `static_point(settings, vctrl, icp, load_ohm)` and `loop_deck(..., enable, stop, title, logic=None)`
-keep their former use for benches/supply_check.py: with a VCTRL given, the static point forces it
-with PRE_EN low, and without a compiled harness the deck holds PRE_EN low and raises CP_EN by a
-50 ps PWL edge at enable.
+serve benches/supply_check.py as well: with a VCTRL given, the static point forces it with PRE_EN
+low and C1 started at VCTRL, and without a compiled harness the deck holds PRE_EN low and raises
+CP_EN by a 50 ps PWL edge at enable.
 
-## Results in CI
+## Results
+
+Loop bench, `signoff sim signoff/aucqua.toml loop --corner NAME --out build/coord/two_NAME` on the
+working tree of 2026-12-21 (commit 2d0d759 with the two runs), schematic netlists, N = 7, phase
+step 70 ps, band and code from the model's cold start through the logic. The five corners ran side
+by side on the eight cores.
+
+| Corner | Band, code | Start error, settling / lock | lock_err_ps | count_err | sign_ok | power_mw | Pass device | VRING | VCTRL in lock | Bench CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 22, 26 | -10.3 / -7.1 MHz | 0.090 | 0 | 1 | 2.23 | 0.35 mW | 0.552 V | 0.331 V | 1256 s |
+| ss_hot | 27, 30 | -50.4 / -4.1 MHz | 3.36 | 0 | 1 | 1.84 | 0.21 mW | 0.553 V | 0.354 V | 1285 s |
+| ss_cold | 27, 28 | -10.6 / -2.9 MHz | 0.280 | 0 | 1 | 1.73 | 0.21 mW | 0.552 V | 0.331 V | 1526 s |
+| ff_hot | 12, 28 | 28.5 / -7.8 MHz | 0.036 | 0 | 1 | 3.14 | 0.57 mW | 0.554 V | 0.312 V | 1309 s |
+| ff_cold | 12, 26 | -7.3 / -9.1 MHz | 0.058 | 0 | 1 | 2.94 | 0.55 mW | 0.552 V | 0.330 V | 1451 s |
+
+In every settling run the logic released the loop on the chosen edge, with PRESET_SETTLE 1: CP_EN
+rose and PRE_EN fell 19.49 ps after the REF falling crossing, and the logic held the band and code
+of the sources. The first offsets were 70.39 to 70.72 ps in the settling runs and 69.94 to
+70.04 ps in the lock runs. The start error of the lock run is that of the transistor ring at the
+VCTRL where the behavioural ring locked, 0.08 to 0.26% slow, which the lock run corrects along with
+its phase step. The ss_cold bench repeated its power-up with the 5 ns ramp and moved its lock probe
+by 1 mV after the operating point failed, which accounts for its larger CPU time.
+
+In these runs step_err_pct took the transistors' response from the settling run's offset in lock,
+and gave 9.0 to 20.4% (20.38 at ss_hot). benches/loop_compare.py now takes each response from its
+own level (doc/failures/loop-step-reference.md). Recomputed with it from each run's
+loop_figures.json and params.json, step_err_pct is 9.01 (tt), 4.76 (ss_hot), 4.72 (ss_cold),
+10.83 (ff_hot) and 13.72% (ff_cold). The lock runs' levels over their last three edges are
+-9.59 ps at ss_hot and -9.36 ps at ss_cold, 4.9 and 4.5 ps below the settling runs' offsets in lock
+there.
+
+The same bench at ss_cold with the wire load doubled (`-D wireload=spice/wire_doubled.spice`,
+build/coord/two_ss_cold_wire2) is given in doc/wireload.md.
+
+## Earlier runs of the whole IP from the preset
+
+Until the two runs replaced it, the loop bench ran the whole IP in transistors from the preset, with
+the logic in d_cosim, for 65 REF cycles in one run. Its results are kept here as a record.
+
+### CI run of 863198e
 
 The `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 863198e (schematic
 netlists, 45 settling cycles, N = 7, phase step 70 ps):
@@ -185,7 +275,7 @@ and ff_cold after the run. The ff_cold run was stopped unfinished to free the ma
 repeat at 1.5 ps was stopped by benches/ngspice.py's own 3600 s limit on one ngspice run
 (build/coord/loop_ffhot, on a loaded machine), so the repeat as committed does not yet serve.
 
-## Results
+### Working runs of 2026-12-21
 
 Loop bench, `signoff sim signoff/aucqua.toml loop --corner NAME --out build/cosim/NAME` on the
 working tree of 2026-12-21 (commit ce0f9fa with the changes described here), schematic netlists,
@@ -234,7 +324,7 @@ probe, VCTRL and C1 equal, as the preset leaves them) follows the transistors wi
 doc/plots/lock_transient_tt.png shows the loop bench at tt of the CI run of 863198e, with 45 settling cycles: VCTRL, PRE_EN and
 CP_EN as the logic drove them, and DIV minus REF with the model's offsets.
 
-## Before the logic and the preset
+### Before the logic and the preset
 
 The CI run of commit 10fffe6 started the loop at the VCTRL of lock (about 0.33 to 0.36 V) with
 PRE_EN held low and CP_EN from a PWL source, 20 settling cycles, and gave lock_err_ps of 1.03 to
@@ -243,12 +333,12 @@ of bench CPU a corner.
 
 ## Run time
 
-In the CI run of 863198e the loop bench took 2879 to 3007 s of CPU a corner, with every bench of the
-run sharing the eight cores (the model bench, for comparison, took 703 to 832 s there against 400 to
-508 s in the run of 10fffe6). That is over the 30 minutes a corner within which the specification
-wants the closed loop in transistors, and the two-run scheme that would stand in is not built; the
-case stands in signoff/pending (loop-cpu). The tt run took 60 minutes of wall time, at the bench's
-former time-out, which is now 100 minutes. Of the added cost, 25 settling cycles are about 575 s at
-the 23 s a cycle of the run of 10fffe6, and the power-up of the static blocks about 30 s. The rest
-was not measured apart. The bridges' events on CNT, every 285 ps, each cut the time step and are a
-likely share. A larger time step than 2 ps was not tried.
+The settling run took 349 to 386 s of CPU a corner and the whole bench 1256 to 1526 s, the model's
+part (about 330 s) included, with five benches sharing the eight cores. That is within the 30
+minutes a corner of the specification. The settling run is about 54,000 time points at its 5 ps
+step, at about 7 ms a point for bias, regulator, detector, pump and filter. The lock run is about
+50 ns of the whole IP at 2 ps, with its probe 10 ns more.
+
+The whole IP from the preset took 2879 to 3007 s of CPU a corner in the CI run of 863198e: 65 REF
+cycles at a 2 ps step after a 250 ns power-up and a probe. At ff_hot, its repeat at 1.5 ps met
+benches/ngspice.py's 3600 s limit on one ngspice run (doc/failures/loop-cnt-edge-step.md).

@@ -90,6 +90,20 @@ ran 72 MHz (2.1%) slow at the preset, and DIV lagged by up to 190 ps on the fift
 
 The lock error is the tail of that frequency error. Within the same waveform the spread falls by
 about 1.55 times for every five more settling cycles (41.5 ps with 20 cycles), so the 45 cycles
-that the bench now settles would give about 3 ps, an estimate. A run at 45 cycles was started and
-stopped unfinished to free the machine for CI, so the doubled-load loop at ss_cold is not measured
-at the present settling. The static point itself no longer fails at this crossing.
+that the bench then settled would give about 3 ps, an estimate. The static point itself no longer
+fails at this crossing.
+
+The loop bench now makes the two runs of doc/loop.md. At ss_cold with the doubled load
+(`signoff sim signoff/aucqua.toml loop --corner ss_cold -D wireload=spice/wire_doubled.spice --out build/coord/two_ss_cold_wire2`,
+working tree of 2026-12-21, schematic, 45 settling cycles) the model chose band 27 and code 22, the
+behavioural ring ran 66 MHz slow at the preset, and the logic released the loop on the chosen edge.
+
+| Figure | Run | Value |
+|---|---|---|
+| lock_err_ps | settling | 6.01 |
+| count_err | lock | 0 |
+| sign_ok | lock | 1 |
+| power_mw | lock | 1.68 |
+| step_err_pct | lock and model | 6.75 |
+
+Every loop row is met there. The bench took 1239 s of CPU.

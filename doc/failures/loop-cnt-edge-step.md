@@ -22,3 +22,9 @@ point. With a 1.5 ps longest step it ran through to 9 ns.
 A closed-loop run that stops with a time step too small is repeated at a 1.5 ps longest step
 (benches/loop.py, FINE_TMAX), as the pump bench's runs are at 1 ps. A whole loop bench at ff_hot with
 this change was started but had not finished when this was written (doc/loop.md).
+
+The whole-IP run at 1.5 ps then met benches/ngspice.py's limit of 3600 s on one ngspice run. The
+loop bench was replaced by the specification's two runs (doc/loop.md): the settling run bridges CNT
+from a behavioural source, and the lock run of the whole IP has no bridges. At ff_hot both ran
+through at their first step, 5 ps and 2 ps (build/coord/two_ff_hot, working tree of 2026-12-21). The
+root of the step collapse at the CNT bridge event in the whole IP was not found.

@@ -19,3 +19,9 @@ A closed-loop run that stops with "time reversal" is repeated at a 1.5 ps longes
 stops with a time step too small is (benches/loop.py, RETRIED). This keeps the shim's limit and
 only moves the time points. A whole loop bench at ff_cold with the change was started and stopped
 unfinished (doc/loop.md). The Verilator form of d_cosim was not tried.
+
+The loop bench was then replaced by the specification's two runs (doc/loop.md). The logic now acts
+only in the settling run, with the ring and dividers behavioural and a 5 ps longest step, and at
+ff_cold it released the loop on the chosen edge without a time reversal (build/coord/two_ff_cold,
+working tree of 2026-12-21). The retry stays for a run that meets it, and whether the shim can stop
+this way in the settling run at another start was not studied.
