@@ -23,6 +23,8 @@ BENCH_VIEW = {
 ROW_VIEW = {
     "lock_time": "model with the RTL",
     "model_agreement": "model and schematic",
+    "lock_typical": "schematic, behavioural ring and dividers",
+    "lock_corners": "schematic, behavioural ring and dividers",
 }
 
 

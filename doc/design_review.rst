@@ -7,8 +7,8 @@ R11 to R15 from a reading of the plan against the first transistor loop.
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
 status in the current design. Runs are named by bench and corner, and the figures come from the
 `signoff run` of `.ci/run` on commit 3385243 (schematic, or the model fed by block simulations of
-the schematic) unless a row names another run, and every status that the CI runs of commits 10fffe6
-and 863198e changed names its run.
+the schematic) unless a row names another run, and every status that the CI runs of commits 10fffe6,
+863198e and 5d2a3c6 changed names its run.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +140,10 @@ and 863198e changed names its run.
      - breaks lock at ff_cold
      - The detector is held in reset while CP_EN is low, and CP_EN rises on a falling REF edge.
      - pump bench enable case with DIV first, every corner; loop bench, every corner
-     - met at three corners: enable_sign_ok is 1 at every corner (pump bench), and the loop, now
-       released by the logic from the preset, locks at tt, ss_hot and ss_cold with a spread of 0.29
-       to 3.90 ps (loop bench, CI run of 863198e); at ff_hot and ff_cold the run stopped in ngspice
-       before the lock window (doc/failures/loop-cnt-edge-step.md,
-       doc/failures/loop-cosim-time-reversal.md), and the reruns with the fix are named in doc/loop.md
+     - met: enable_sign_ok is 1 at every corner (pump bench), and the loop, released by the logic
+       from the preset, locks at every corner with a spread of 0.036 to 3.36 ps in the settling run
+       (behavioural ring and dividers), while the lock run of the whole IP in transistors counts 0
+       and corrects with the right sign at every corner (loop bench, CI run of 5d2a3c6)
    * - R12
      - The trim's chord differs from the local slope at the lock point, 0.60 to 1.42 of it at
        ss_cold, so a 16 MHz trim gives 9.6 MHz there.
@@ -161,10 +160,11 @@ and 863198e changed names its run.
      - breaks landing
      - Start the loop from presets, aim faults at short benches, print CPU times.
      - .ci/run (its CPU time), each bench's cpu time line, the README's table
-     - open: the loop bench now takes 2879 to 3007 CPU s a corner with 45 settling cycles from the
-       preset and the logic in the run (CI run of 863198e), over the 30 minutes a corner, and the
-       flow with its fault adds about 100 CPU minutes; listed in signoff/pending (ci-cpu-aim,
-       loop-cpu)
+     - open: `.ci/run` took 448 CPU minutes and 84 minutes on eight cores in the CI run of 5d2a3c6,
+       within CI's 120 minutes and over the aims of 200 CPU minutes and 30 minutes; the loop bench
+       makes the two runs of the specification in 1281 to 1412 CPU s a corner, the model bench 694 to
+       854 s a corner and 647 to 813 s at each corner of the C2 fault, and the flow 3347 s and 2947 s
+       for its fault; listed in signoff/pending (ci-cpu-aim)
    * - R14
      - A loop held 0.3% off frequency changes its count difference once every 333 cycles, so a
        256-cycle rule raised LOCK.
@@ -179,5 +179,5 @@ and 863198e changed names its run.
      - .ic on the ring's and dividers' state nodes too, and a probe run from the same start that
        places REF for the chosen step.
      - loop bench initial offset and its miss, every corner
-     - met: the initial offset is 70.37 to 70.63 ps for a 70 ps step at tt, ss_hot and ss_cold (loop
-       bench, CI run of 863198e), and 69.94 to 70.06 ps at every corner in the CI run of 10fffe6
+     - met: the initial offset for a 70 ps step is 70.39 to 70.72 ps in the settling run and 69.94 to
+       70.04 ps in the lock run at every corner (loop bench, CI run of 5d2a3c6)

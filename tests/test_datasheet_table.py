@@ -94,3 +94,9 @@ def test_insert_replaces_the_marked_block(tmp_path):
     assert text.endswith("<!-- datasheet_table end -->\n\nEnd.\n")
     sheet.write_text("# Demo\n\nno markers\n")
     assert run([CASES / "values.csv"], extra=["--insert", str(sheet)]) == 1
+
+
+def test_lock_rows_name_the_settling_run_view():
+    assert generator.view({"name": "lock_corners", "figure": "loop.lock_err_ps"}) == \
+        "schematic, behavioural ring and dividers"
+    assert generator.view({"name": "lock_count", "figure": "loop.count_err"}) == "schematic"

@@ -29,9 +29,8 @@ Every figure below comes from the schematic netlists (transistors with junction 
 wire loads), from the loop model fed by block simulations of those netlists at the same corner, from
 the RTL, or from the control logic's routed layout, as the last column says. Each is the worst over
 the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) of the `signoff run signoff/aucqua.toml` of
-`.ci/run` in a fresh clone of commit 863198e, unless the row names another run. In that run the loop
-bench stopped in ngspice at ff_hot and ff_cold before its lock window, so its rows hold three
-corners there; the reruns with the fix are named in doc/loop.md. Random jitter is an estimate.
+`.ci/run` in a fresh clone of commit 5d2a3c6, unless the row names another run. Random jitter is an
+estimate.
 
 | Row of the specification | Limit | Worst figure | Bench, view |
 |---|---|---|---|
@@ -48,11 +47,11 @@ corners there; the reruns with the fix are named in doc/loop.md. Random jitter i
 | divide-by-two, lowest input | at most 3.0 GHz | 0.075 GHz at tt; below the 0.05 GHz search floor at the other corners | divider, schematic |
 | divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
 | divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%) | model against its own range search |
-| 8, power from VDD in lock | at most 20 mW at tt | 2.22 mW, of which 0.35 mW in the pass device | loop, schematic |
-| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 0.29 ps at tt, 3.90 ps at ss_hot, 0.91 ps at ss_cold; ff_hot and ff_cold stopped in ngspice (doc/loop.md) | loop, schematic |
-| edge count in lock (lock_count) | 0 | 0 at tt, ss_hot and ss_cold | loop, schematic |
-| correction of the right sign (lock_sign) | 1 | 1 at tt, ss_hot and ss_cold | loop, schematic |
-| model against transistors from the preset (model_agreement) | at most 20% | 6.8 to 9.2% | loop, model and schematic |
+| 8, power from VDD in lock | at most 20 mW at tt | 2.23 mW, of which 0.35 mW in the pass device | loop (lock run), schematic |
+| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 0.090 ps at tt, 3.36 ps (ss_hot) | loop (settling run), schematic with behavioural ring and dividers |
+| edge count in lock (lock_count) | 0 | 0 at every corner | loop (lock run), schematic |
+| correction of the right sign (lock_sign) | 1 | 1 at every corner | loop (lock run), schematic |
+| model against transistors after a phase step (model_agreement) | at most 20% | 13.72% (ff_cold) | loop (lock run), model and schematic |
 | logic testbench (logic_bench, logic_calibration_fault, logic_reset) | 0 failures, CAL_FAIL raised, 0 unknown bits | 0, 1, 0 | logic, RTL |
 | routed logic (flow_route) | 0 violations | 0 | flow, layout |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0139 ns (slow), 0.0947 ns (fast) | flow, layout |
@@ -66,7 +65,7 @@ The project's own rows add the pump bench's enable case (the first correction af
 with DIV's first edge before REF's, has the sign of the phase error: 1 at every corner) and the
 model's cases (model_cases). With the three-count trim every cold start of the band-step sweep and
 of the count-window sweep locks with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, at
-every corner (model_cases 0, CI run of 863198e, doc/failures/bandwidth-band-position.md).
+every corner (model_cases 0, doc/failures/bandwidth-band-position.md).
 
 Random jitter is estimated from the ring's impulse sensitivity (charge kicks in one transient) and
 `.noise` of every block at bias points taken from transients, carried through the sampled loop at
@@ -92,20 +91,22 @@ the power and the step response that the model is compared with.
 
 Four planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
 lock detector's CNT check to 16 counts, and the logic bench catches it. tests/faults/lpf-c2-decimal.patch
-writes 3.8p for the filter's 380f, and the model bench shows the bandwidth at 7.7 to 10.7 MHz at
-every corner (CI run of 10fffe6). tests/faults/ring-band-bit3.patch enters the ring's bit-3 band
-capacitors at bit 4's value, and the ring bench shows the worst band overlap at -16 to -42% at every
-corner (CI run of 10fffe6). tests/faults/flow-crossing-unit.patch writes the cnt crossing bound of
-the SDC as 0.333, as if in ns, and the flow bench shows setup slack of -0.142 ns at the slow corner
-(CI run of 863198e; -0.138 ns there and -0.062 ns at the fast corner in a patched clone, doc/flow.md).
+writes 3.8p for the filter's 380f, and the model bench shows the bandwidth at 7.76 to 11.54 MHz at
+every corner and ratio. tests/faults/ring-band-bit3.patch enters the ring's bit-3 band capacitors
+at bit 4's value, and the ring bench shows the worst band overlap at -16.4 to -41.7% at every
+corner. tests/faults/flow-crossing-unit.patch writes the cnt crossing bound of the SDC as 0.333, as
+if in ns, and the flow bench shows setup slack of -0.142 ns at the slow corner. These figures are
+from the CI run of 5d2a3c6, in which the logic fault gave logic_bench 2. A patched clone run by hand
+gave -0.138 ns at the slow corner and -0.062 ns at the fast one (doc/flow.md).
 
 The control logic is placed and routed by the kit's stock OpenROAD flow (flow/, doc/flow.md) with
 the cnt clock at 160 ps, 10 ps above the shortest period met in a search. The analog blocks' area is
 estimated from their devices and passives at about 10,200 um2, three quarters of it the regulator's
 50 pF (doc/datasheet.md, `make area`).
 
-Plots, each naming its run: the ring's bands at every corner (doc/plots/ring_tuning.png), the closed
-loop at tt from the preset with PRE_EN and CP_EN from the logic (doc/plots/lock_transient_tt.png),
+Plots, each naming its run: the ring's bands at every corner (doc/plots/ring_tuning.png), the two
+loop runs at tt, from the preset with PRE_EN and CP_EN from the logic and then ten cycles in
+transistors (doc/plots/lock_transient_tt.png),
 a cold start through the logic at tt (doc/plots/cold_start.png), the output's phase noise by source
 at tt (doc/plots/phase_noise_tt.png), the regulator's rejection at every corner
 (doc/plots/regulator_rejection.png) and the routed logic (doc/plots/logic_layout.png).
@@ -161,21 +162,21 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring (with the next stage on div2) | 154 to 212 s | 5 |
-| divider (20 seeds and the range search) | 458 to 727 s | 5 |
-| pump | 242 to 364 s | 5 |
-| model (with the jitter, supply and range parts) | 703 to 832 s | 5 |
-| loop (model at N = 7, then the transistor loop from the preset under the logic) | 2879 to 3007 s (three corners ran to the end) | 5 |
-| logic | 141 s | none |
-| flow (synthesis, placement, routing and the two timing sessions) | 2906 s | none |
+| ring (with the next stage on div2) | 178 to 259 s | 5 |
+| divider (20 seeds and the range search) | 409 to 620 s | 5 |
+| pump | 274 to 289 s | 5 |
+| model (with the jitter, supply and range parts) | 694 to 854 s | 5 |
+| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1281 to 1412 s | 5 |
+| logic | 132 s | none |
+| flow (synthesis, placement, routing and the two timing sessions) | 3347 s | none |
 
-The CPU times are those that each bench printed in the CI run of commit 863198e, with every bench
-sharing the machine's eight cores; the same benches printed 1.5 to 1.8 times less in the run of
-10fffe6, whose load was lighter. That run of `make test` took 33,009 s (550 minutes) of user CPU and
-about 123 minutes from start to end, over the 120 minutes that CI allows, with two loop bench runs
-outside CI sharing the machine for its first 47 minutes. The loop bench is over the 30 minutes a corner within which
-the specification wants the transistor loop (signoff/pending, loop-cpu), and the whole run is over
-the aims of 200 CPU minutes and 30 minutes (ci-cpu-aim, doc/failures/ci-cpu-aim.md).
+The CPU times are those that each bench printed in the CI run of commit 5d2a3c6, with every bench
+sharing the machine's eight cores. That run of `.ci/run` took 26,857 s (448 minutes) of user CPU
+and 5058 s (84 minutes) from start to end, of which the sign-off's spec check took 2678 s and its
+faults 2315 s. The planted faults rerun the ring and model benches at every corner and the flow,
+and the C2 fault's five model runs are the longest part of the faults check. The whole run is
+over the aims of 200 CPU minutes and 30 minutes (signoff/pending, ci-cpu-aim,
+doc/failures/ci-cpu-aim.md) and within CI's 120 minutes.
 
 ## Repository
 

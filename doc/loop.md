@@ -216,35 +216,35 @@ CP_EN by a 50 ps PWL edge at enable.
 
 ## Results
 
-Loop bench, `signoff sim signoff/aucqua.toml loop --corner NAME --out build/coord/two_NAME` on the
-working tree of 2026-12-21 (commit 2d0d759 with the two runs), schematic netlists, N = 7, phase
-step 70 ps, band and code from the model's cold start through the logic. The five corners ran side
-by side on the eight cores.
+The `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 5d2a3c6, schematic
+netlists, N = 7, phase step 70 ps, band and code from the model's cold start through the logic:
 
-| Corner | Band, code | Start error, settling / lock | lock_err_ps | count_err | sign_ok | power_mw | Pass device | VRING | VCTRL in lock | Bench CPU |
+| Corner | Band, code | Start error, settling / lock | lock_err_ps | count_err | sign_ok | power_mw | Pass device | step_err_pct | VCTRL in lock | Bench CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 22, 26 | -10.3 / -7.1 MHz | 0.090 | 0 | 1 | 2.23 | 0.35 mW | 0.552 V | 0.331 V | 1256 s |
-| ss_hot | 27, 30 | -50.4 / -4.1 MHz | 3.36 | 0 | 1 | 1.84 | 0.21 mW | 0.553 V | 0.354 V | 1285 s |
-| ss_cold | 27, 28 | -10.6 / -2.9 MHz | 0.280 | 0 | 1 | 1.73 | 0.21 mW | 0.552 V | 0.331 V | 1526 s |
-| ff_hot | 12, 28 | 28.5 / -7.8 MHz | 0.036 | 0 | 1 | 3.14 | 0.57 mW | 0.554 V | 0.312 V | 1309 s |
-| ff_cold | 12, 26 | -7.3 / -9.1 MHz | 0.058 | 0 | 1 | 2.94 | 0.55 mW | 0.552 V | 0.330 V | 1451 s |
+| tt | 22, 26 | -10.3 / -7.1 MHz | 0.090 | 0 | 1 | 2.23 | 0.35 mW | 9.01 | 0.331 V | 1318 s |
+| ss_hot | 27, 30 | -50.4 / -4.1 MHz | 3.36 | 0 | 1 | 1.84 | 0.21 mW | 4.76 | 0.354 V | 1281 s |
+| ss_cold | 27, 28 | -10.6 / -2.9 MHz | 0.280 | 0 | 1 | 1.73 | 0.21 mW | 4.72 | 0.331 V | 1412 s |
+| ff_hot | 12, 28 | 28.5 / -7.8 MHz | 0.036 | 0 | 1 | 3.14 | 0.57 mW | 10.83 | 0.312 V | 1293 s |
+| ff_cold | 12, 26 | -7.3 / -9.1 MHz | 0.058 | 0 | 1 | 2.94 | 0.55 mW | 13.72 | 0.330 V | 1379 s |
 
+lock_err_ps is from the settling run (behavioural ring and dividers, the rest schematic), and
+count_err, sign_ok, power_mw and the transistors' side of step_err_pct from the lock run (schematic).
 In every settling run the logic released the loop on the chosen edge, with PRESET_SETTLE 1: CP_EN
 rose and PRE_EN fell 19.49 ps after the REF falling crossing, and the logic held the band and code
 of the sources. The first offsets were 70.39 to 70.72 ps in the settling runs and 69.94 to
 70.04 ps in the lock runs. The start error of the lock run is that of the transistor ring at the
 VCTRL where the behavioural ring locked, 0.08 to 0.26% slow, which the lock run corrects along with
-its phase step. The ss_cold bench repeated its power-up with the 5 ns ramp and moved its lock probe
-by 1 mV after the operating point failed, which accounts for its larger CPU time.
+its phase step. VRING sat at 0.552 to 0.554 V in both runs. The ss_cold bench repeated its power-up
+with the 5 ns ramp and moved its lock probe by 1 mV after the operating point failed, which accounts
+for its larger CPU time.
 
-In these runs step_err_pct took the transistors' response from the settling run's offset in lock,
-and gave 9.0 to 20.4% (20.38 at ss_hot). benches/loop_compare.py now takes each response from its
-own level (doc/failures/loop-step-reference.md). Recomputed with it from each run's
-loop_figures.json and params.json, step_err_pct is 9.01 (tt), 4.76 (ss_hot), 4.72 (ss_cold),
-10.83 (ff_hot) and 13.72% (ff_cold). The lock runs' levels over their last three edges are
--9.59 ps at ss_hot and -9.36 ps at ss_cold, 4.9 and 4.5 ps below the settling runs' offsets in lock
-there.
+The lock runs' levels over their last three edges were -0.60 (ff_cold) to -9.59 ps (ss_hot), and
+the model's -2.36 to 1.88 ps. At ss_hot and ss_cold the transistors' level lay 4.9 and 4.5 ps below
+the settling run's offset in lock, and the first version of the comparison, which took the
+transistors' response from that offset, gave 20.38% at ss_hot (doc/failures/loop-step-reference.md).
+doc/plots/lock_transient_tt.png shows both runs at tt of this CI run.
 
+The working runs of the same tree before the CI run (build/coord/two_CORNER) gave the same figures.
 The same bench at ss_cold with the wire load doubled (`-D wireload=spice/wire_doubled.spice`,
 build/coord/two_ss_cold_wire2) is given in doc/wireload.md.
 
@@ -333,10 +333,11 @@ of bench CPU a corner.
 
 ## Run time
 
-The settling run took 349 to 386 s of CPU a corner and the whole bench 1256 to 1526 s, the model's
-part (about 330 s) included, with five benches sharing the eight cores. That is within the 30
-minutes a corner of the specification. The settling run is about 54,000 time points at its 5 ps
-step, at about 7 ms a point for bias, regulator, detector, pump and filter. The lock run is about
+In the CI run of 5d2a3c6 the whole bench took 1281 to 1412 s of CPU a corner, the model's part
+(about 330 s) included, with every bench of the run sharing the eight cores, and the settling run
+372 to 398 s of it. That is within the 30 minutes a corner of the specification. The settling run
+is about 54,000 time points at its 5 ps step, at about 7 ms a point for bias, regulator, detector,
+pump and filter. The lock run is about
 50 ns of the whole IP at 2 ps, with its probe 10 ns more.
 
 The whole IP from the preset took 2879 to 3007 s of CPU a corner in the CI run of 863198e: 65 REF

@@ -266,18 +266,21 @@ by delaying the ring's start (R5). `make target-sweep` runs a finer sweep (nine 
 ratio) outside CI, with the trim constant and the search window as options.
 
 The loop bench (bench `loop`) is the same script with `--loop`. It measures the blocks with dense
-curves for N = 7 only, runs the cold start at N = 7, and then runs the closed loop in transistors
-(benches/loop.py, doc/loop.md) with the band and code that the logic chose, from VCTRL where the
-transistor ring runs at the target and with DIV 70 ps behind REF when the pump is enabled. The plant
-is then started from the same state: the same band, code and first offset, and the VCTRL at which
-its curve gives the frequency that the transistor ring had over the last DIV period of the probe.
-The start is matched in frequency and not in volts, because the transistor ring and the model's
-curve differ by about 0.03% at one VCTRL, and 1 MHz off the target moves DIV by 1.1 ps a cycle
-until the integrator has taken it out. step_err_pct compares the two responses over the 40 cycles
-of the transistor run. Started at the model's own VCTRL for the target instead, the first runs at
-tt and ss_hot gave 28.4% and 22.8%, while the transistor ring ran 2.1 MHz below and 0.9 MHz above
-the target at their starts; the same waveforms compared from the matched start give 11.5% and
-16.7%.
+curves for N = 7 only, runs the cold start at N = 7, and then runs the closed loop in two runs
+(benches/loop.py, doc/loop.md) with the band and code that the logic chose. The settling run takes
+the ring as the model's curve of that band at the corner, with the rail sensitivity, and the lock
+run holds the whole IP in transistors for ten REF cycles from the settling run's VCTRL in lock,
+with DIV 70 ps behind REF when the pump is enabled. The plant is then started from the lock run's
+state: the same band and code, and the VCTRL at which its curve gives the frequency that the
+transistor ring had over the last DIV period of the probe. The start is matched in frequency and not
+in volts, because the transistor ring runs 0.08 to 0.26% slower than the curve at the same VCTRL,
+and 1 MHz off the target moves DIV by 1.1 ps a cycle until the integrator has taken it out. Each
+response is the offset less its own level, the mean of its last three of the eleven REF edges, and
+the plant starts from its level plus the lock run's step, so that the two steps are equal although
+their static offsets differ by up to 10 ps (doc/failures/loop-step-reference.md). step_err_pct
+compares the two responses over the eleven edges. Started at the model's own VCTRL for the target
+instead, the first whole-IP runs at tt and ss_hot gave 28.4% and 22.8%, while the transistor ring
+ran 2.1 MHz below and 0.9 MHz above the target at their starts.
 
 ## Results
 

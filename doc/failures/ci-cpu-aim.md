@@ -150,8 +150,19 @@ another order, with the floor added where the edge lies above 1.0 GHz, and the f
 change. This change needs the low_near argument of
 attempt 1. Changed files: model/divider_range.py, tests/test_divider_range.py, doc/divider.md.
 
+### 8. Closed loop in two runs (kept)
+The loop bench of the CI run of 863198e ran the whole IP from the preset for 65 REF cycles at a
+2 ps step, 2879 to 3007 s a corner. It now makes the specification's two runs: a settling run with
+the ring and dividers behavioural at a 5 ps step (372 to 398 s), and ten REF cycles of the whole IP
+from lock (doc/loop.md). In the CI run of 5d2a3c6 the bench took 1281 to 1412 s a corner, the model's
+part included, and every loop row was met at every corner. `.ci/run` took 26,857 s of user CPU and
+5058 s, against 33,009 s and about 123 minutes for 863198e, whose loop had stopped early at two
+corners. Changed files: benches/loop.py, benches/loop_compare.py, benches/loop_measure.py.
+
 ## Outcome
-Attempts 1 to 4 and 7 are kept. Scaled by the CPU that CI printed for each bench, they should save
+Attempts 1 to 4, 7 and 8 are kept. In the CI run of 5d2a3c6 `.ci/run` took 448 CPU minutes and 84
+minutes on eight cores, within CI's 120 minutes and over both aims. Of the first seven attempts:
+attempts 1 to 4 and 7 are kept. Scaled by the CPU that CI printed for each bench, they should save
 about 245 s on the divider's range search (125 s at tt, where the bottom is found, and 30 s at each
 corner that divides at the floor), 250 s on its seeds, about 280 s on the pump (the 25% of tt and ss_cold taken
 at every corner) and 30 s on the model bench, which runs ten times. That is about 800 s, or 13 CPU minutes,
