@@ -12,7 +12,7 @@ the second run (doc/model.md).
 | settling | behavioural, from the model's curve of the band at the corner | schematic transistors | ctrl in d_cosim, drives PRE_EN and CP_EN | the preset, DIV 70 ps behind REF | 65 REF cycles | lock_err_ps |
 | lock | schematic transistors | schematic transistors | none, PRE_EN low, CP_EN from a PWL edge | VCTRL and C1 of the settling run's lock, DIV 70 ps behind REF | 10 REF cycles | count_err, sign_ok, power_mw, step_err_pct |
 
-Both benches feed VDD, VBG through 2 kohm and REF through 100 ohm with 20 ps edges. BAND, ICP,
+Both runs feed VDD, VBG through 2 kohm and REF through 100 ohm with 20 ps edges. BAND, ICP,
 NSEL, LDO_EN and PRE_SEL come from DC sources, and the settling run checks that the logic holds the
 same codes. They run at every corner that signoff gives them.
 
@@ -57,14 +57,14 @@ the chosen band at VPRE_MID.
 ## Control logic in the loop
 
 benches/loop_ctrl.sv is the top-level module that d_cosim loads. It instantiates ctrl and drives
-its reset and register port. Its inputs are REF, DIV and CNT of the IP, and its outputs are ctrl's
-pre_en and cp_en. The bench compiles it with rtl/ctrl.sv in the run folder
+its reset and register port. Its inputs are REF and the settling run's DIV and CNT, and its outputs
+are ctrl's pre_en and cp_en. The bench compiles it with rtl/ctrl.sv in the run folder
 (`iverilog -g2012 -s loop_ctrl`), with the run's band, pump code, nsel, PRESET_SETTLE and clock
 switch time passed as parameters (`-P`).
 
 | Element | Input | Output | Setting |
 |---|---|---|---|
-| adc_bridge | REF, DIV and CNT at the IP's pins | ref_in, div_in, cnt_in | threshold VDD/2 both ways, rise and fall delay 1 ps |
+| adc_bridge | REF, DIV and CNT | ref_in, div_in, cnt_in | threshold VDD/2 both ways, rise and fall delay 1 ps |
 | d_cosim, ivlng | ref_in, div_in, cnt_in | pre_en, cp_en | output delay 1 ps |
 | dac_bridge | pre_en, cp_en | PRE_EN, CP_EN | 0 and VDD, 30 ps rise and fall, unknown as 0 |
 
