@@ -12,7 +12,6 @@ from waveform import MeasurementError
 
 F_REF = 250e6
 REF_EDGE = 20e-12
-RATIO = 7
 ICP_CODE = 24
 PHASE_STEP = 70e-12
 VPRE_MID = 0.325
