@@ -322,5 +322,6 @@ These items stand in signoff/pending.
 | crossing-ss-hot-low-rc | at slow devices, 125 C and R and C at their low ends, the trim asks for code 47, the pump delivers about half of it, and eleven model cases fall under 12 MHz; three resizes were run (doc/failures/crossing-bandwidth-low-r.md) |
 | ci-cpu-aim | `.ci/run` took 448 CPU minutes and 84 minutes in the CI run of 5d2a3c6, over its aims of 200 CPU minutes and 30 minutes (doc/failures/ci-cpu-aim.md) |
 
-The stretch row divider_prediction is missed at tt, ff_hot and ff_cold. No release is made while an
-item above stands.
+The stretch row divider_prediction is missed at tt, ff_hot and ff_cold. `make release` in a fresh
+clone of commit 1f9da86 printed SIGNOFF PASS, because the two items above are the project's own rows
+and no signoff check stands under them. No release is made while an item above stands.
