@@ -52,7 +52,7 @@ the schematic) unless a row names another run, and every status that the CI runs
      - breaks calibration
      - Six-bit ICP, legal codes 8 to 63, I_u of 5 to 7.5 uA.
      - model bench, trim at every corner and ratio, codes within 10 to 50
-     - met: the trim sets codes 21 to 31 at every corner and ratio (model bench, CI run of 863198e); the
+     - met: the trim sets codes 21 to 31 at every corner and ratio (model bench, CI runs of 863198e and 5d2a3c6); the
        pump's current per unit falls at high codes, which at the crossing of ss devices with low R and
        C leaves eleven cases under 12 MHz (doc/failures/crossing-bandwidth-low-r.md, listed in
        signoff/pending as crossing-ss-hot-low-rc)
@@ -86,7 +86,7 @@ the schematic) unless a row names another run, and every status that the CI runs
        ring as load.
      - ring bench (rail sensitivity); model bench, every corner (rejection with the ring's
        incremental load, model_ldo_rejection_NMHZ_db, and sij_pp_ps); `make supply-check` at tt
-     - met: the model's supply-induced jitter is at most 1.18 ps (ss_hot, 100 MHz), 0.28 to 0.44 ps at the other corners (model bench, CI run of 10fffe6); the transistor check at tt
+     - met: the model's supply-induced jitter is at most 1.20 ps (ss_hot), 0.28 to 0.45 ps at the other corners (model bench, CI run of 5d2a3c6); the transistor check at tt (run outside CI on an earlier loop bench)
        agrees within 16% at 100 MHz but gives 0.58 ps against the model's 0.17 ps at 12.5 MHz, from a path
        that the model misses (doc/failures/supply-model-loop-band.md)
    * - R9
@@ -94,13 +94,13 @@ the schematic) unless a row names another run, and every status that the CI runs
      - harmless
      - Ring-rail loads counted at VDD.
      - loop bench (power from VDD, pass device share)
-     - met: 2.17 mW from VDD at tt, of which 0.35 mW in the pass device (loop bench, CI run of 10fffe6)
+     - met: 2.23 mW from VDD at tt, of which 0.35 mW in the pass device (loop bench, lock run, schematic, CI run of 5d2a3c6)
    * - R10
      - Quadrature error had no budget.
      - misses row 7
      - Loads 0.5 degrees, mismatch 2 degrees worst of 20 seeds, four fins or more, dummy loads.
      - divider bench, 20 seeds, every corner
-     - met: worst error over the four buffered phases and 20 seeds 2.19 degrees, at ss_cold (divider bench, CI run of 10fffe6)
+     - met: worst error over the four buffered phases and 20 seeds 2.19 degrees, at ss_cold (divider bench, CI run of 5d2a3c6)
        (divider bench); the CKQ to CKIB step has a skew sigma of 1.24 ps at ss_cold, over the 1.1 ps
        budget
    * - S1
@@ -132,8 +132,8 @@ the schematic) unless a row names another run, and every status that the CI runs
      - model bench, every corner (rj_share_regulator_VBG_pct)
      - met: with 100 nV/rtHz assumed on VBG the unfiltered regulator and VBG term gave about 3.2 to 3.4 ps, so
        the ldo gained an RC filter on VBG (4.7 Mohm, 100 fF, corner 0.34 MHz,
-       doc/failures/ldo-vbg-filter.md); the regulator and VBG term is now 0.71 to 1.04 ps of a total
-       of 1.59 to 2.03 ps (model bench, CI run of 10fffe6, estimate)
+       doc/failures/ldo-vbg-filter.md); the regulator and VBG term is now 16 to 31% of the variance
+       of a total of 1.48 to 1.96 ps (model bench, CI run of 5d2a3c6, estimate)
    * - R11
      - At ff_cold the ring's first DIV edge came before the first REF edge, so the idle detector held
        DN high for 3.9 of every 4 ns and the pump drained VCTRL from 335 to 52 mV when enabled.
