@@ -4,7 +4,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot flow flow-search layout-plot \
+.PHONY: all cells deps test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot flow flow-search layout-plot \
   release area datasheet-table coldstart-plot tuning-plot
 .DELETE_ON_ERROR:
 
@@ -20,14 +20,22 @@ build/cells/%.spice: cells/%.sch cells/sym/nmos_lvt.sym cells/sym/pmos_lvt.sym c
 clean:
 	rm -rf build
 
+# python packages of the benches, the model and the logic testbench
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cells synth
+test: deps cells synth
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
-loop: cells
+loop: deps cells
 	signoff sim signoff/aucqua.toml loop --corner tt
 	$(PYTHON) doc/plot_lock.py build/signoff/aucqua.sim.loop/spec/loop/tt build/lock_transient.png
 

@@ -140,13 +140,16 @@ the project's list, each with three or more recorded attempts.
 
 ## Commands
 
-On a fresh machine with the tools installed (ngspice with d_cosim, xschem, Icarus Verilog, Yosys,
-OpenROAD, KLayout's Python module, signoff, the ASAP7 kit under `PDK_ROOT` and
-OpenROAD-flow-scripts under `FLOW_HOME`) and Python 3 with NumPy, SciPy, matplotlib, pytest and
-cocotb:
+The Python packages of the benches, the model and the logic testbench (NumPy, SciPy, matplotlib,
+pytest and cocotb) are listed in requirements.txt. `make deps` installs them with pip for
+`$(PYTHON)`, and `make test` and `make loop` run it first, so either works as the first command on
+a fresh machine that has the tools: ngspice with d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD,
+KLayout's Python module, signoff, the ASAP7 kit under `PDK_ROOT` and OpenROAD-flow-scripts under
+`FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
+| `make deps` | installs the Python packages of requirements.txt |
 | `make test` | netlists the cells, synthesises the logic, runs the measurement code's tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make release` | runs the sign-off with the release bars |
 | `make synth` | maps rtl/ctrl.sv to the ASAP7 cells with Yosys and fails on any latch or warning |
@@ -161,7 +164,7 @@ cocotb:
 | `make noise-plot`, `make rejection-plot`, `make tuning-plot`, `make coldstart-plot`, `make layout-plot` | draw the plots in doc/plots from the runs of `make test` |
 | `python3 tb/run.py` | runs the logic testbench alone |
 
-`.ci/run` installs the Python packages and Debian tools that the project uses and runs `make test`,
+`.ci/run` installs the Debian tools that the project uses and runs `make test`, which installs the Python packages,
 and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
