@@ -33,6 +33,13 @@ set_false_path -hold -from [get_clocks cnt] -to [get_clocks ref_clk]
 set_max_delay -ignore_clock_latency $div_period -from [get_clocks div] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
 
+# The watchdog's single-bit flags cross between ref_clk and div through two flip-flops, so they
+# are held to one div period of data path. The watchdog flag also reaches reg_rdata[14] while REF is
+# stopped, where the ref_clk output delay comes on top of that bound.
+set_max_delay -ignore_clock_latency $div_period -from [get_clocks ref_clk] -to [get_clocks div]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div]
+set_max_delay -ignore_clock_latency [expr {$io_delay + $div_period}] -from [get_clocks div] -to [get_ports {reg_rdata[14]}]
+
 # rst_n is asserted asynchronously and released through two flip-flops in each domain, so its
 # paths get a bound of half a REF period and no removal check.
 set_input_delay 0 -clock ref_clk [get_ports rst_n]

@@ -1,7 +1,10 @@
 import json
+import math
 import os
 import sys
 from pathlib import Path
+
+from model.plant import Plant
 
 REPO = Path(__file__).resolve().parents[1]
 RTL = [REPO / "rtl" / "ctrl.sv"]
@@ -21,6 +24,34 @@ CONTROLS = ("ldo_en", "band", "icp", "nsel", "pre_en", "pre_sel", "cp_en")
 
 class CosimError(RuntimeError):
     pass
+
+
+class GatedPlant(Plant):
+    """A Plant whose REF can be stopped and started again.
+
+    A stopped REF edge still counts as a cycle of the plant's record, but it never sets UP, so the
+    detector holds DN from the next DIV edge as the hardware does.
+    """
+
+    def __init__(self, params, **options):
+        super().__init__(params, **options)
+        self.ref_gaps = []
+
+    def stop_ref(self, t):
+        self.ref_gaps.append([float(t), math.inf])
+
+    def start_ref(self, t):
+        if not self.ref_gaps or self.ref_gaps[-1][1] != math.inf:
+            raise CosimError("REF started again without a stop")
+        self.ref_gaps[-1][1] = float(t)
+
+    def ref_running(self, t):
+        return not any(start <= t < end for start, end in self.ref_gaps)
+
+    def _handle(self, kind, data):
+        if kind == "up" and not self.ref_running(self.t - self.params["pfd"]["ref_delay_s"]):
+            return
+        super()._handle(kind, data)
 
 
 def lock_time(history, t_release, window_s=SETTLE_WINDOW_S):
@@ -117,6 +148,9 @@ class Loop:
         self.pins = {"div": dut.div, "cnt": dut.cnt}
         self.after_edge = []
         self.trace = None
+        self.ref_stopped = False
+        self.ref_resume = False
+        self.ref_level = 0
 
     @property
     def t(self):
@@ -138,6 +172,7 @@ class Loop:
     def start(self, reg_addr=0):
         dut = self.dut
         dut.ref_clk.value = 0
+        self.ref_level = 0
         dut.rst_n.value = 0
         dut.div.value = 0
         dut.cnt.value = 0
@@ -178,7 +213,13 @@ class Loop:
 
         await self.at(t_edge)
         rising = self.half_index % 2 == 0
-        self.dut.ref_clk.value = 1 if rising else 0
+        level = 1 if rising else 0
+        if self.ref_stopped and self.ref_resume and level != self.ref_level:
+            self.ref_stopped = self.ref_resume = False
+            self.plant.start_ref(t_edge)
+        if not self.ref_stopped:
+            self.dut.ref_clk.value = level
+            self.ref_level = level
 
         await self.at(t_edge + 1e-12)
         self.sample()
@@ -217,6 +258,20 @@ class Loop:
         row.update({name: self.levels[name] for name in OUTPUTS if name != "reg_rdata"})
         row.update(vctrl=self.plant.vctrl, freq_hz=frequency)
         return row
+
+    def stop_ref(self):
+        """Hold ref_clk at its present level from now on, in the logic and in the plant."""
+        if not hasattr(self.plant, "stop_ref"):
+            raise CosimError("the plant cannot stop REF (use GatedPlant)")
+        self.ref_stopped = True
+        self.ref_resume = False
+        self.plant.stop_ref(self.t + self.half_period / 2)
+
+    def start_ref(self):
+        """Let REF run again from its next edge that changes ref_clk, on the old edge grid."""
+        if not self.ref_stopped:
+            raise CosimError("REF is not stopped")
+        self.ref_resume = True
 
     async def cycle(self, count=1):
         """Run to the REF rising edge `count` cycles on."""

@@ -178,6 +178,74 @@ module ctrl (
   assign cnt_step = cnt_next_position - cnt_position;
   assign div_count = gray_to_binary(div_sync2);
 
+  // reference watchdog
+  // REF toggles one flip-flop on each edge, the div domain samples both through two flip-flops and
+  // counts DIV edges while neither has moved. DIV edges line up with rising REF edges in lock,
+  // where a toggle of that edge can be sampled late and early in turn and look still for many
+  // cycles. The falling-edge toggle is then half a period clear of DIV.
+  // The flag rises 3 to 4 DIV periods after the last REF edge plus the limit, so 6 in LOOP is over
+  // 9 periods of a DIV that runs at f_ref and only slows once REF has stopped, and 15 elsewhere is
+  // over 18 periods of the fastest DIV of a search (550 MHz). Both exceed 8 REF periods.
+  logic       ref_rise_toggle;
+  logic       ref_fall_toggle;
+  logic [2:0] ref_rise_sync;
+  logic [2:0] ref_fall_sync;
+  logic [1:0] loop_sync;
+  logic [1:0] ref_ack_sync;
+  logic       ref_seen;
+  logic [3:0] watch_count;
+  logic [3:0] watch_limit;
+  logic       ref_lost_div;
+  logic [1:0] ref_lost_sync;
+  logic       ref_lost_ack;
+  logic       ref_returned;
+  logic       cp_en_q;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      ref_rise_toggle <= 1'b0;
+      ref_lost_sync   <= '0;
+      ref_lost_ack    <= 1'b0;
+    end else begin
+      ref_rise_toggle <= ~ref_rise_toggle;
+      ref_lost_sync   <= {ref_lost_sync[0], ref_lost_div};
+      ref_lost_ack    <= ref_lost_sync[1];
+    end
+
+  always_ff @(negedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) ref_fall_toggle <= 1'b0;
+    else            ref_fall_toggle <= ~ref_fall_toggle;
+
+  assign ref_returned = ref_lost_sync[1];
+  assign ref_seen = ref_rise_sync[2] != ref_rise_sync[1] || ref_fall_sync[2] != ref_fall_sync[1];
+  assign watch_limit = loop_sync[1] ? 4'd6 : 4'd15;
+
+  always_ff @(posedge div or negedge div_rst_n)
+    if (!div_rst_n) begin
+      ref_rise_sync <= '0;
+      ref_fall_sync <= '0;
+      loop_sync     <= '0;
+      ref_ack_sync  <= '0;
+      watch_count   <= '0;
+      ref_lost_div  <= 1'b0;
+    end else begin
+      ref_rise_sync <= {ref_rise_sync[1:0], ref_rise_toggle};
+      ref_fall_sync <= {ref_fall_sync[1:0], ref_fall_toggle};
+      loop_sync     <= {loop_sync[0], cp_en_q};
+      ref_ack_sync  <= {ref_ack_sync[0], ref_lost_ack};
+
+      if (ref_seen)
+        watch_count <= '0;
+      else if (watch_count != 4'd15)
+        watch_count <= watch_count + 4'd1;
+
+      // held until the ref domain has seen it, so a short return of REF is never missed
+      if (watch_count >= watch_limit)
+        ref_lost_div <= 1'b1;
+      else if (ref_ack_sync[1])
+        ref_lost_div <= 1'b0;
+    end
+
   // registers
   logic [1:0]  nsel_q;
   logic        manual_q;
@@ -374,7 +442,8 @@ module ctrl (
   logic [4:0] start_band;
   logic [5:0] start_icp;
 
-  assign start = (state == POWER && timer == 16'd0) || (restart && state != OFF && state != POWER);
+  assign start = (state == POWER && timer == 16'd0)
+                 || ((restart || ref_returned) && state != OFF && state != POWER);
   assign start_manual = restart ? reg_wdata[3] : manual_q;
   assign start_band = restart ? reg_wdata[8:4] : manual_band_q;
   assign start_icp = restart ? reg_wdata[14:9] : manual_icp_q;
@@ -584,7 +653,6 @@ module ctrl (
   logic preset_request;
   logic loop_request;
   logic pre_en_q;
-  logic cp_en_q;
 
   assign preset_request = state >= SEARCH_SETTLE && state != LOOP;
   assign loop_request = state == LOOP && !cal_fail_q;
@@ -615,7 +683,9 @@ module ctrl (
   logic [11:0] lock_count;
   logic [11:0] lock_error;
   logic        lock_q;
+  logic        lock_next;
   logic        lock_armed;
+  logic        lock_rst_n;
 
   assign count_difference = ref_count - div_count;
   assign window_total = cnt_count - snapshot[3];
@@ -631,12 +701,10 @@ module ctrl (
       steps_held      <= '0;
       snapshot        <= '0;
       lock_count      <= '0;
-      lock_q          <= 1'b0;
     end else begin
       ref_count       <= ref_count + 8'd1;
       last_difference <= count_difference;
       if (!lock_armed || count_difference != last_difference) begin
-        lock_q      <= 1'b0;
         step_count  <= '0;
         steps_held  <= '0;
         snapshot[0] <= cnt_count;
@@ -645,7 +713,6 @@ module ctrl (
         if (step_count == 6'd63) begin
           snapshot <= {snapshot[2:0], cnt_count};
           if (steps_held == 2'd3) begin
-            lock_q     <= count_in_range;
             lock_count <= window_total;
           end else begin
             steps_held <= steps_held + 2'd1;
@@ -654,7 +721,38 @@ module ctrl (
       end
     end
 
+  always_comb begin
+    lock_next = lock_q;
+    if (!lock_armed || count_difference != last_difference)
+      lock_next = 1'b0;
+    else if (step_count == 6'd63 && steps_held == 2'd3)
+      lock_next = count_in_range;
+  end
+
+  // The watchdog clears LOCK asynchronously because REF is not there to do it. Its clear is
+  // released only after the sequencer has left LOOP, when lock_next is already low.
+  assign lock_rst_n = ref_rst_n && !ref_lost_div;
+
+  always_ff @(posedge ref_clk or negedge lock_rst_n)
+    if (!lock_rst_n) lock_q <= 1'b0;
+    else             lock_q <= lock_next;
+
   assign lock = lock_q;
+
+  // sticky REF_LOST
+  // STATUS reads the watchdog flag directly as well, so REF_LOST shows while REF is stopped.
+  logic ref_lost_held;
+  logic ref_lost_clear;
+  logic ref_lost;
+
+  assign ref_lost_clear = reg_sel && reg_write && reg_addr == ADDR_STATUS && reg_wdata[14];
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)          ref_lost_held <= 1'b0;
+    else if (ref_returned)   ref_lost_held <= 1'b1;
+    else if (ref_lost_clear) ref_lost_held <= 1'b0;
+
+  assign ref_lost = ref_lost_held || ref_lost_div;
 
   // read port, combinational from reg_addr
   logic [15:0] log_entry;
@@ -664,7 +762,7 @@ module ctrl (
 
   always_comb
     case (reg_addr)
-      ADDR_STATUS:        reg_rdata = {2'b00, cp_en_q, band_q, fail_cause, cal_fail_q, lock_q, state};
+      ADDR_STATUS:        reg_rdata = {1'b0, ref_lost, cp_en_q, band_q, fail_cause, cal_fail_q, lock_q, state};
       ADDR_CODES:         reg_rdata = {5'd0, log_length, 2'b00, icp_q};
       ADDR_SEARCH_COUNT:  reg_rdata = {4'd0, search_count};
       ADDR_TRIM_LO:       reg_rdata = {4'd0, trim_lo};

@@ -12,6 +12,7 @@ from model.cosim import CosimError, build, simulate  # noqa: E402
 
 CASES_DIR = REPO / "tests" / "cases" / "logic"
 MAX_CYCLES = 2000
+REF_LOSS = {"stop_s": 1e-6, "fall_limit_s": 100e-9, "relock_s": 5e-6}
 
 CASES = [
     ("cold_n6", "cold_start", {"params": "nominal", "nsel": 0}),
@@ -25,6 +26,10 @@ CASES = [
     ("slip_minus", "slip", {"params": "nominal", "nsel": 1, "direction": -1}),
     ("jitter", "jitter_hold", {"params": "nominal", "nsel": 2, "jitter_rms_s": 1.5e-12, "hold_cycles": 2000}),
     ("ratio_change", "ratio_change", {"params": "nominal", "nsel": 0, "new_nsel": 2}),
+    ("ref_loss_low", "ref_loss", {"params": "nominal", "nsel": 1, "stop_level": 0, **REF_LOSS}),
+    ("ref_loss_high", "ref_loss", {"params": "nominal", "nsel": 0, "stop_level": 1, **REF_LOSS}),
+    ("ref_plus_200ppm", "ref_offset", {"params": "nominal", "nsel": 2, "ref_ppm": 200, "hold_cycles": 2000}),
+    ("ref_minus_200ppm", "ref_offset", {"params": "nominal", "nsel": 0, "ref_ppm": -200, "hold_cycles": 2000}),
     ("registers", "registers", {"params": "nominal", "nsel": 1}),
     ("reset_in_search", "reset_in_search", {"params": "nominal", "nsel": 1, "search_cycles": 45, "reset_cycles": 2}),
     ("reset_x", "reset_x", {"params": "nominal", "nsel": 1, "reset_cycles": 4, "after_cycles": 50}),

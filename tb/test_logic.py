@@ -4,13 +4,14 @@ import traceback
 import cocotb
 
 from model.cosim import (
-    ADDR_CODES, ADDR_CONTROL, ADDR_STATUS, OUTPUTS, Loop, load_config, lock_time, select_ratio,
-    write_result,
+    ADDR_CODES, ADDR_CONTROL, ADDR_STATUS, OUTPUTS, GatedPlant, Loop, load_config, lock_time,
+    select_ratio, write_result,
 )
-from model.plant import Plant, load_params
+from model.plant import load_params
 
 SETTLE_WINDOW_S = 20e-12
 SLIP_LIMIT_S = 1e-6
+REF_LOST_BIT = 14
 
 # register map of rtl/ctrl.sv
 ADDR_TRIM_A = 0x7
@@ -54,8 +55,9 @@ def case(function):
 
 
 def new_plant(config, jitter_rms_s=0.0):
-    return Plant(load_params(config["params_file"]), nsel=config["nsel"], seed=config["seed"],
-                 jitter_rms_s=jitter_rms_s)
+    params = load_params(config["params_file"])
+    params["f_ref_hz"] *= 1 + config.get("ref_ppm", 0) * 1e-6
+    return GatedPlant(params, nsel=config["nsel"], seed=config["seed"], jitter_rms_s=jitter_rms_s)
 
 
 async def started(dut, config, jitter_rms_s=0.0):
@@ -99,6 +101,11 @@ def picoseconds(error):
     return "none" if error is None else f"{error * 1e12:.1f} ps"
 
 
+async def ref_lost_bit(loop):
+    status, _ = await loop.peek(ADDR_STATUS)
+    return None if status is None else (status >> REF_LOST_BIT) & 1
+
+
 async def lock_and_check(loop, checks, limit, after=50):
     """Wait for LOCK, then check the flags, codes and final phase error of a cold start."""
     if not checks.check("lock rises", await run_until(loop, locked, limit) is not None,
@@ -117,6 +124,8 @@ async def lock_and_check(loop, checks, limit, after=50):
                  f"icp {levels['icp']}")
     error = last_phase_error(loop)
     checks.check("phase error", phase_inside(error), f"final phase error {picoseconds(error)}")
+    lost = await ref_lost_bit(loop)
+    checks.check("ref_lost clear", lost == 0, f"REF_LOST {lost}")
     figures, text = describe_lock(loop)
     checks.info.update(figures)
     checks.info.update(band=levels["band"], icp=levels["icp"], text=text)
@@ -203,6 +212,90 @@ async def jitter_hold(dut, config, checks):
     checks.check("lock never falls", drops == 0, f"LOCK low {drops} of {len(history)} cycles")
     checks.info["text"] = (f"{config['jitter_rms_s'] * 1e12:.1f} ps rms on DIV, "
                            f"{len(history)} cycles after LOCK")
+
+
+# reference stopped after lock and started again
+@case
+async def ref_loss(dut, config, checks):
+    loop = await started(dut, config)
+    if not checks.check("lock rises", await run_until(loop, locked, config["max_cycles"]) is not None,
+                        "no LOCK before REF stops"):
+        return
+    await loop.cycle(20)
+    if config["stop_level"] == 0:
+        await loop.half()
+    if not checks.check("lock held before the stop", locked(loop), "LOCK fell before the stop"):
+        return
+    t_last = loop.t
+    t_last_rising = t_last if loop.ref_high else t_last - loop.half_period
+
+    # REF held for stop_s
+    loop.stop_ref()
+    fell = None
+    rose_again = False
+    while loop.t < t_last + config["stop_s"]:
+        await loop.half()
+        if fell is None and loop.levels["lock"] == 0:
+            fell = loop.t
+        rose_again |= fell is not None and loop.levels["lock"] != 0
+    lost_stopped = await ref_lost_bit(loop)
+    delay = None if fell is None else fell - t_last_rising
+    checks.check("lock falls within 100 ns", delay is not None and delay <= config["fall_limit_s"],
+                 "LOCK never fell" if delay is None else f"LOCK low {delay * 1e9:.0f} ns after the last rising REF edge")
+    checks.check("lock stays low while REF is stopped", not rose_again, "LOCK rose again")
+    checks.check("ref_lost set while REF is stopped", lost_stopped == 1, f"REF_LOST {lost_stopped}")
+
+    # REF back on the old edge grid
+    loop.start_ref()
+    flags = {"cal_fail": 0, "pre_en": 0}
+
+    def watch(loop):
+        for name in flags:
+            flags[name] |= loop.levels[name] == 1
+    loop.after_edge.append(watch)
+    while loop.ref_stopped:
+        await loop.half()
+    t_back = loop.t
+    limit = int(config["relock_s"] / loop.plant.ref_period) + 2
+    relocked = await run_until(loop, locked, limit)
+    relock = None if relocked is None else loop.t - t_back
+    checks.check("lock again within 5 us", relock is not None and relock <= config["relock_s"],
+                 f"no LOCK {limit} cycles after REF returned" if relock is None
+                 else f"LOCK {relock * 1e6:.2f} us after REF returned")
+    checks.check("sequence restarts", flags["pre_en"] == 1, "pre_en never rose after REF returned")
+    checks.check("cal_fail stays low", flags["cal_fail"] == 0, "CAL_FAIL rose after REF returned")
+    await loop.cycle(20)
+    checks.check("lock held after the return", locked(loop), "LOCK fell after relocking")
+
+    # sticky flag, cleared by writing its bit
+    lost_back = await ref_lost_bit(loop)
+    checks.check("ref_lost held after the return", lost_back == 1, f"REF_LOST {lost_back}")
+    await loop.write(ADDR_STATUS, 1 << REF_LOST_BIT)
+    status = await loop.read(ADDR_STATUS)
+    cleared = None if status is None else (status >> REF_LOST_BIT) & 1
+    checks.check("ref_lost cleared by a write", cleared == 0, f"REF_LOST {cleared} after the write")
+
+    level = "high" if config["stop_level"] else "low"
+    checks.info["text"] = (f"ratio {6 + config['nsel']}, REF held {level} for {config['stop_s'] * 1e6:.1f} us, "
+                           + ("LOCK never fell" if delay is None else f"LOCK low after {delay * 1e9:.0f} ns")
+                           + (", no relock" if relock is None else f", LOCK again after {relock * 1e6:.2f} us"))
+
+
+# reference off by a few hundred ppm
+@case
+async def ref_offset(dut, config, checks):
+    loop = await started(dut, config)
+    if not await lock_and_check(loop, checks, config["max_cycles"]):
+        return
+    rose_at = len(loop.records)
+    await loop.cycle(config["hold_cycles"])
+    history = loop.history()[rose_at:]
+    drops = sum(1 for record in history if record["lock"] != 1)
+    checks.check("lock never falls", drops == 0, f"LOCK low {drops} of {len(history)} cycles")
+    lost = await ref_lost_bit(loop)
+    checks.check("ref_lost stays clear", lost == 0, f"REF_LOST {lost}")
+    checks.info["text"] = (f"REF {config['ref_ppm']:+d} ppm, ratio {6 + config['nsel']}, "
+                           + checks.info.get("text", "") + f", {len(history)} cycles held")
 
 
 # ratio change after lock

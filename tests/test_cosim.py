@@ -103,3 +103,49 @@ def test_unknown_bits():
     assert unknown_bits("0110") == 0
     assert unknown_bits("0X1Z") == 2
     assert unknown_bits("xzUW") == 4
+
+
+# plant with a stoppable REF
+def gated(**start):
+    from model.cosim import GatedPlant
+    from model.plant import load_params
+
+    params = load_params(Path(__file__).resolve().parent / "cases" / "logic" / "nominal.json")
+    return GatedPlant(params, nsel=1, start={"vctrl": 0.325, "band": 18, "icp": 31, **start})
+
+
+def test_running_ref_holds_vctrl():
+    plant = gated()
+    plant.advance(200e-9)
+    assert 0.2 < plant.vctrl < 0.45
+
+
+def test_stopped_ref_holds_dn():
+    plant = gated()
+    plant.advance(20e-9)
+    plant.stop_ref(22e-9)
+    plant.advance(200e-9)
+    assert plant.vctrl < 0.05
+    assert plant.dn and not plant.up
+
+
+def test_ref_started_again_pulls_up():
+    plant = gated()
+    plant.stop_ref(22e-9)
+    plant.advance(200e-9)
+    low = plant.vctrl
+    plant.start_ref(204e-9)
+    plant.advance(400e-9)
+    assert plant.vctrl > low + 0.05
+
+
+def test_start_without_stop_raises():
+    with pytest.raises(CosimError):
+        gated().start_ref(10e-9)
+
+
+def test_stopped_ref_no_dn_with_pump_off():
+    plant = gated(cp_en=0)
+    plant.stop_ref(2e-9)
+    plant.advance(100e-9)
+    assert not plant.dn
