@@ -461,12 +461,9 @@ module ctrl (
       fail_cause   <= CAUSE_NONE;
       low_band     <= 5'd0;
       high_band    <= 5'd31;
-      low_count    <= '0;
-      high_count   <= '0;
       low_counted  <= 1'b0;
       high_counted <= 1'b0;
       search_count <= '0;
-      search_log   <= '0;
       log_length   <= '0;
       trim_lo      <= '0;
       trim_mid     <= '0;
@@ -516,14 +513,10 @@ module ctrl (
           if (timer == 16'd0) begin
             low_band     <= next_low;
             high_band    <= next_high;
-            low_count    <= next_low_count;
-            high_count   <= next_high_count;
             low_counted  <= next_low_counted;
             high_counted <= next_high_counted;
-            if (log_length < 3'd7) begin
-              search_log[log_length] <= {band_q, log_count};
+            if (log_length < 3'd7)
               log_length <= log_length + 3'd1;
-            end
             timer <= wait_cycles(search_settle_q);
             if (band_gap > 5'd1) begin
               band_q <= mid_band;
@@ -641,6 +634,21 @@ module ctrl (
       endcase
     end
 
+  // search counts and log
+  // These are always written before they are read, so they go without a reset, which saves a tie
+  // cell on each flip-flop.
+  logic search_counted;
+
+  assign search_counted = !start && state == SEARCH_COUNT && timer == 16'd0;
+
+  always_ff @(posedge ref_clk)
+    if (search_counted) begin
+      low_count  <= next_low_count;
+      high_count <= next_high_count;
+      if (log_length < 3'd7)
+        search_log[log_length] <= {band_q, log_count};
+    end
+
   assign ldo_en   = ldo_en_q;
   assign band     = band_q;
   assign icp      = icp_q;
@@ -699,19 +707,16 @@ module ctrl (
       last_difference <= '0;
       step_count      <= '0;
       steps_held      <= '0;
-      snapshot        <= '0;
       lock_count      <= '0;
     end else begin
       ref_count       <= ref_count + 8'd1;
       last_difference <= count_difference;
       if (!lock_armed || count_difference != last_difference) begin
-        step_count  <= '0;
-        steps_held  <= '0;
-        snapshot[0] <= cnt_count;
+        step_count <= '0;
+        steps_held <= '0;
       end else begin
         step_count <= step_count + 6'd1;
         if (step_count == 6'd63) begin
-          snapshot <= {snapshot[2:0], cnt_count};
           if (steps_held == 2'd3) begin
             lock_count <= window_total;
           end else begin
@@ -720,6 +725,13 @@ module ctrl (
         end
       end
     end
+
+  // snapshots have no reset, as the search log
+  always_ff @(posedge ref_clk)
+    if (!lock_armed || count_difference != last_difference)
+      snapshot[0] <= cnt_count;
+    else if (step_count == 6'd63)
+      snapshot <= {snapshot[2:0], cnt_count};
 
   always_comb begin
     lock_next = lock_q;
