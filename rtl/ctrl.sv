@@ -452,7 +452,6 @@ module ctrl (
     if (!ref_rst_n) begin
       state        <= OFF;
       timer        <= '0;
-      window_start <= '0;
       ldo_en_q     <= 1'b0;
       band_q       <= 5'd16;
       icp_q        <= 6'd24;
@@ -466,13 +465,8 @@ module ctrl (
       search_count <= '0;
       log_length   <= '0;
       trim_lo      <= '0;
-      trim_mid     <= '0;
       trim_hi      <= '0;
       trim_delta   <= '0;
-      quotient     <= '0;
-      remainder    <= '0;
-      divisor      <= '0;
-      divide_step  <= '0;
     end else if (start) begin
       cal_fail_q <= 1'b0;
       fail_cause <= CAUSE_NONE;
@@ -504,9 +498,8 @@ module ctrl (
 
         SEARCH_SETTLE:
           if (timer == 16'd0) begin
-            window_start <= cnt_count;
-            timer        <= 16'(search_window_q) - 16'd1;
-            state        <= SEARCH_COUNT;
+            timer <= 16'(search_window_q) - 16'd1;
+            state <= SEARCH_COUNT;
           end
 
         SEARCH_COUNT:
@@ -548,9 +541,8 @@ module ctrl (
 
         TRIM_LO_SETTLE:
           if (timer == 16'd0) begin
-            window_start <= cnt_count;
-            timer        <= 16'(TRIM_WINDOW - 1);
-            state        <= TRIM_LO_COUNT;
+            timer <= 16'(TRIM_WINDOW - 1);
+            state <= TRIM_LO_COUNT;
           end
 
         TRIM_LO_COUNT:
@@ -563,14 +555,12 @@ module ctrl (
 
         TRIM_MID_SETTLE:
           if (timer == 16'd0) begin
-            window_start <= cnt_count;
-            timer        <= 16'(TRIM_WINDOW - 1);
-            state        <= TRIM_MID_COUNT;
+            timer <= 16'(TRIM_WINDOW - 1);
+            state <= TRIM_MID_COUNT;
           end
 
         TRIM_MID_COUNT:
           if (timer == 16'd0) begin
-            trim_mid  <= window_count;
             pre_sel_q <= VPRE_HI;
             timer     <= wait_cycles(preset_settle_q);
             state     <= TRIM_HI_SETTLE;
@@ -578,23 +568,17 @@ module ctrl (
 
         TRIM_HI_SETTLE:
           if (timer == 16'd0) begin
-            window_start <= cnt_count;
-            timer        <= 16'(TRIM_WINDOW - 1);
-            state        <= TRIM_HI_COUNT;
+            timer <= 16'(TRIM_WINDOW - 1);
+            state <= TRIM_HI_COUNT;
           end
 
-        // round(A N / delta) as floor((2 A N + delta) / (2 delta))
         TRIM_HI_COUNT:
           if (timer == 16'd0) begin
             trim_hi    <= window_count;
             trim_delta <= measured_delta;
-            if (delta_legal) begin
-              quotient    <= {1'b0, trim_product, 1'b0} + {3'b000, measured_delta};
-              divisor     <= {measured_delta[9:0], 1'b0};
-              remainder   <= '0;
-              divide_step <= 5'(DIVIDE_STEPS);
-              state       <= TRIM_DIVIDE;
-            end else begin
+            if (delta_legal)
+              state <= TRIM_DIVIDE;
+            else begin
               cal_fail_q <= 1'b1;
               fail_cause <= CAUSE_DELTA;
               pre_sel_q  <= VPRE_MID;
@@ -603,16 +587,7 @@ module ctrl (
           end
 
         TRIM_DIVIDE:
-          if (divide_step != 5'd0) begin
-            divide_step <= divide_step - 5'd1;
-            if (remainder_shifted >= {1'b0, divisor}) begin
-              remainder <= 11'(remainder_shifted - {1'b0, divisor});
-              quotient  <= {quotient[15:0], 1'b1};
-            end else begin
-              remainder <= remainder_shifted[10:0];
-              quotient  <= {quotient[15:0], 1'b0};
-            end
-          end else begin
+          if (divide_step == 5'd0) begin
             pre_sel_q <= VPRE_MID;
             timer     <= wait_cycles(preset_settle_q);
             if (code_legal) begin
@@ -634,7 +609,7 @@ module ctrl (
       endcase
     end
 
-  // search counts and log
+  // search counts and log, window start and trim arithmetic
   // These are always written before they are read, so they go without a reset, which saves a tie
   // cell on each flip-flop.
   logic search_counted;
@@ -648,6 +623,41 @@ module ctrl (
       if (log_length < 3'd7)
         search_log[log_length] <= {band_q, log_count};
     end
+
+  // round(A N / delta) as floor((2 A N + delta) / (2 delta))
+  always_ff @(posedge ref_clk)
+    if (!start)
+      case (state)
+        SEARCH_SETTLE, TRIM_LO_SETTLE, TRIM_MID_SETTLE, TRIM_HI_SETTLE:
+          if (timer == 16'd0)
+            window_start <= cnt_count;
+
+        TRIM_MID_COUNT:
+          if (timer == 16'd0)
+            trim_mid <= window_count;
+
+        TRIM_HI_COUNT:
+          if (timer == 16'd0) begin
+            quotient    <= {1'b0, trim_product, 1'b0} + {3'b000, measured_delta};
+            divisor     <= {measured_delta[9:0], 1'b0};
+            remainder   <= '0;
+            divide_step <= 5'(DIVIDE_STEPS);
+          end
+
+        TRIM_DIVIDE:
+          if (divide_step != 5'd0) begin
+            divide_step <= divide_step - 5'd1;
+            if (remainder_shifted >= {1'b0, divisor}) begin
+              remainder <= 11'(remainder_shifted - {1'b0, divisor});
+              quotient  <= {quotient[15:0], 1'b1};
+            end else begin
+              remainder <= remainder_shifted[10:0];
+              quotient  <= {quotient[15:0], 1'b0};
+            end
+          end
+
+        default: ;
+      endcase
 
   assign ldo_en   = ldo_en_q;
   assign band     = band_q;
