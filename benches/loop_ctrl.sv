@@ -22,7 +22,7 @@ module loop_ctrl #(
 
   logic        fast_clock = 1'b0;
   logic        lead_in = 1'b1;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        reg_sel = 1'b0;
   logic        reg_write = 1'b0;
   logic [3:0]  reg_addr = ADDR_STATUS;
@@ -67,6 +67,9 @@ module loop_ctrl #(
 
   initial begin
     // reset and synchroniser
+    // rst_n falls after time zero, because an initial low level is no edge and the div and cnt
+    // domains, which see no clock edge in reset, would stay unknown.
+    #(FAST_HALF_PS / 2) rst_n = 1'b0;
     repeat (2) fast_cycle();
     rst_n = 1'b1;
     repeat (3) fast_cycle();

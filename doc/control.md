@@ -5,7 +5,8 @@ enables the regulator, searches the ring band, trims the pump code from the ring
 loop and raises LOCK. It is synthesisable SystemVerilog clocked by REF (ref_clk, 250 MHz) with three
 clock domains: ref_clk, the DIV clock div and the count clock cnt. Every output except reg_rdata is
 a flip-flop in the ref_clk domain. pre_en and cp_en change on the falling edge of ref_clk, and the
-other outputs on its rising edge.
+other outputs on its rising edge. The one exception is the clear of lock by the reference watchdog,
+which acts while REF is stopped.
 
 ## Ports
 
@@ -51,8 +52,8 @@ table lists the states in the order in which they run.
 | 8 | TRIM_HI_COUNT | 1 | 1 | 2 | 0 | 64 |
 | 9 | TRIM_DIVIDE | 1 | 1 | 2 | 0 | 18 |
 | 10 | RELEASE_SETTLE | 1 | 1 | 1 | 0 | PRESET_SETTLE |
-| 11 | LOOP | 1 | 0 | 1 | 1 | until restart or reset |
-| 12 | FAIL | 1 | 1 | 1 | 0 | until restart or reset |
+| 11 | LOOP | 1 | 0 | 1 | 1 | until restart, loss of REF or reset |
+| 12 | FAIL | 1 | 1 | 1 | 0 | until restart, loss of REF or reset |
 
 pre_en and cp_en follow the state half a cycle later, on the falling edge. A wait register of 0
 gives one cycle. With the reset values the search takes 116 cycles, or 136 when the last bracket is
@@ -115,6 +116,54 @@ phase is still moving at the end of the first window locks 64 cycles later inste
 count of the last check is readable in LOCK_COUNT. The count check refuses a loop held 0.3% off
 frequency (a difference of 4.6 counts or more at N = 6).
 
+## Reference watchdog
+
+LOCK and the sequencer are clocked by REF, so they cannot react when REF stops. The detector then
+holds DN, VCTRL falls to its rail and the ring runs at the bottom of its band. A watchdog in the div
+domain, which keeps running, notices the loss, clears LOCK and sets REF_LOST (STATUS bit 14).
+
+REF toggles one flip-flop on its rising edge and another on its falling edge. Each toggle is
+sampled by DIV through two flip-flops, and a 4-bit counter counts DIV edges for as long as neither
+sample has changed. The falling-edge toggle is needed because DIV edges line up with rising REF
+edges in lock. A toggle of that edge can then be sampled late and early in turn, and look still for
+many cycles. When the count reaches its limit, the flag ref_lost_div is set on the next DIV edge.
+
+| cp_en (synchronised into div) | Limit | Flag after the last REF edge | Highest DIV at which a gap of 8 REF periods raises no flag |
+|---|---|---|---|
+| 1, LOOP | 6 | 9 to 10 DIV periods | 281 MHz |
+| 0, any other state | 15 | 18 to 19 DIV periods | 562 MHz |
+
+One more DIV period can be added when the first sampling flip-flop resolves late. The limits are
+sized so that no flag is raised while REF edges come less than 8 REF periods (32 ns) apart. In LOOP
+DIV runs at f_ref and only slows once REF has stopped, because the held DN lowers VCTRL within a
+few nanoseconds. Outside LOOP the fastest DIV is that of band 31 at ff_cold (6.56 GHz at the top
+of its range, doc/ring.md) divided by 2·6, which is 547 MHz. LOCK must fall within 100 ns of the
+last REF edge, so in LOOP 11 DIV periods must fit in 100 ns, which holds while DIV stays above
+110 MHz (a ring above 2·N·110 MHz at VCTRL = 0). The logic bench measures 48 ns at N = 6 and 7
+(`python3 tb/run.py` on commit 9bf4830, cases ref_loss_low and ref_loss_high, the typed-in nominal
+plant of tb/README.md, model). The slow corners were not simulated.
+
+The flag clears lock_q through its asynchronous reset, so LOCK falls without a REF edge and
+without a combinational gate after the flip-flop. REF_LOST reads the flag directly while REF is
+stopped. The flag stays set until the ref_clk domain has seen it through two flip-flops and
+answered with an acknowledge flip-flop, which the div domain samples in turn, so a short return of
+REF is never missed.
+
+### Relock
+
+When REF returns, the ref_clk domain sees the flag and restarts the sequence from the preset settle
+before the band search, as a restart write does, in every state from SEARCH_SETTLE onwards (FAIL
+included). The restart was chosen over waiting for the loop to pull in from the rail because
+VCTRL is then at 0 V, the counts of a calibration cut by the loss are wrong, and a REF that comes
+back after a long gap may meet a ring that has drifted with temperature. During OFF and POWER the
+sequence simply continues. The acknowledge reaches the div domain two or three REF cycles after the
+return, and the flag is then cleared. lock_q is already low by then, because the restart has left
+LOOP, so the release of its asynchronous reset cannot set it.
+
+REF_LOST is sticky. It is set from the flag as seen in the ref_clk domain and is cleared only by
+rst_n or by a write to STATUS with bit 14 set (the other bits of STATUS are read-only and ignore
+the write). In the same bench run the loop locks again 2.93 us after REF returns, at N = 6 and 7.
+
 ## Calibration failure
 
 CAL_FAIL is raised, and the sequencer stops in FAIL, in any of these cases:
@@ -127,7 +176,7 @@ CAL_FAIL is raised, and the sequencer stops in FAIL, in any of these cases:
 
 In FAIL, cp_en stays low, pre_en stays high with VPRE_MID, band holds the chosen band, and icp keeps
 its previous value, which is 24 after reset or the code of the last successful trim. LOCK is never
-evaluated, because cp_en is low.
+evaluated, because cp_en is low. A loss and return of REF restarts the sequence from FAIL.
 
 ## Restart and manual mode
 
@@ -145,6 +194,16 @@ the loop is released as above. The manual fields take effect at the end of POWER
 
 The register map is given in doc/datasheet.md (Registers). Writes take effect on the rising edge of
 ref_clk when reg_sel and reg_write are both high, and the read port is combinational from reg_addr.
+The watchdog adds one field.
+
+| Address | Name | Bit | Field | Access | Reset value |
+|---|---|---|---|---|---|
+| 0x0 | STATUS | 14 | REF_LOST, set on a loss of REF and held until cleared | RO, write 1 to clear | 0 |
+
+The search log, the two bracket counts of the search, the window start, c_mid, the divider's
+registers and the four lock snapshots have no reset, because each is written before it is read
+(LOG_DATA reads 0 beyond the number of entries). This leaves out 251 of the 582 tie cells that
+the asynchronous-reset flip-flops (DFFASRHQNx1, whose SETN is tied high) would need.
 
 ## Cold start time
 
@@ -170,8 +229,8 @@ the phase settles within the first window, LOCK rises 256 cycles after LOOP is e
 
 | Clock | Period to meet | Flip-flops |
 |---|---|---|
-| ref_clk, both edges | 4 ns | sequencer, registers, synchronisers, lock detector |
-| div | 4 ns | 8-bit binary counter with its Gray copy |
+| ref_clk, both edges | 4 ns | sequencer, registers, synchronisers, lock detector, REF toggles |
+| div | 4 ns | 8-bit binary counter with its Gray copy, watchdog and its synchronisers |
 | cnt | 333 ps | 8-bit Johnson counter and the reset synchroniser |
 
 The cnt clock reaches about 2.3 GHz in a normal search and nearly 3 GHz when a search at a fast
@@ -188,8 +247,15 @@ at the Johnson synchroniser (cnt_sync1), and every path from div ends at the Gra
 (div_sample). Each bus must reach its first flip-flop with less skew than one source period, so
 the flow constrains them by clock with a data-path-only bound, 333 ps from cnt and 4 ns from div
 (set_max_delay -ignore_clock_latency with set_false_path -hold, as OpenSTA writes it). The cnt bound
-stays at 333 ps with the shorter cnt period of the SDC. No path runs from ref_clk into the other two domains. The cnt and div counters leave reset on the second edge of their own clock after rst_n
-rises, so they hold zero while the ring is stopped.
+stays at 333 ps with the shorter cnt period of the SDC.
+
+The watchdog adds single-bit crossings in both directions between ref_clk and div: the two REF
+toggles, cp_en and the acknowledge into div, and the flag into ref_clk. Each ends at two flip-flops
+and is held to 4 ns of data path. The flag also reaches the asynchronous reset of lock_q, where the
+div to ref_clk bound applies to the recovery check, and reg_rdata[14], which is held to the 800 ps
+output delay plus 4 ns. No path runs from ref_clk into cnt. The cnt and div counters leave reset
+on the second edge of their own clock after rst_n rises, so they hold zero while the ring is
+stopped.
 
 ## Synthesis
 
@@ -197,5 +263,6 @@ rises, so they hold zero while the ring is stopped.
 library files, dont_use list, tie cells and ABC script that the flow's synthesis takes at its WC
 corner (RVT, SS). The ABC mapping leaves out the multi-output full adder, which it cannot use. The
 target fails on any latch or combinational loop (read_slang turns an incomplete always_comb into a
-loop), on any warning in the log and on a failed Icarus compile, and prints the cell count. The log, statistics and netlist are kept in build/synth/. The source with the three-count trim
-(working tree of 2026-12-21) gives 4418 cells and 604 um2, 35% of the area in flip-flops.
+loop), on any warning in the log and on a failed Icarus compile, and prints the cell count. The log, statistics and netlist are kept in build/synth/. The source of commit 9bf4830, with the
+reference watchdog and without reset on the registers listed above, gives 4258 cells and 585 um2,
+37% of the area in flip-flops (331 DFFASRHQNx1 and 251 DFFHQx4).

@@ -21,9 +21,10 @@ The flow's own `make lvs` fails as installed and is not run.
 | SLOW_LIB_FILES | $(WC_NLDM_LIB_FILES) | RVT, SS |
 | FAST_LIB_FILES | $(BC_NLDM_LIB_FILES) | RVT, FF |
 | ABC_CLOCK_PERIOD_IN_PS | 2000 | ABC would otherwise take the first period in the SDC, and 2 ns is the half REF period between the two ref_clk edges |
-| CORE_UTILIZATION | 45 % | |
+| CORE_UTILIZATION | 35 % | a sparser core leaves detailed routing fewer violations to repair (Run time) |
 | CORE_ASPECT_RATIO, CORE_MARGIN | 1, 1 um | |
-| PLACE_DENSITY | 0.60 | |
+| PLACE_DENSITY | 0.55 | |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one site between neighbouring cells, against the M1 spacing and short violations between them that detailed routing is slowest to clear |
 | SETUP_SLACK_MARGIN | 10 ps | |
 | HOLD_SLACK_MARGIN | 20 ps | leaves room for a later extraction and timing to differ from the flow's |
 | NUM_CORES | 4 | detailed routing takes three quarters of the CPU and runs on threads, and the flow with its fault is the longest chain of CI |
@@ -43,10 +44,19 @@ The SDC is in ps and fF.
 | div | div | 4000 ps | rising edge |
 | cnt | cnt | 160 ps | rising edge |
 
-The three clocks are asynchronous. The crossings into ref_clk follow doc/control.md. Each is held by
-`set_max_delay -ignore_clock_latency` (OpenSTA's form of a data-path-only bound) to 333 ps from cnt
-and to 4000 ps from div, and has `set_false_path -hold`. The cnt bound stays at 333 ps, the period of
-the fastest cnt in use, when the cnt clock is given a shorter period. rst_n is asserted
+The three clocks are asynchronous. The crossings follow doc/control.md. Each is held by
+`set_max_delay -ignore_clock_latency` (OpenSTA's form of a data-path-only bound) and has
+`set_false_path -hold`.
+
+| From | To | Bound | Paths |
+|---|---|---|---|
+| cnt | ref_clk | 333 ps | Johnson count into its synchroniser |
+| div | ref_clk | 4000 ps | Gray count into its sample, watchdog flag into its synchroniser and the recovery check of lock_q |
+| ref_clk | div | 4000 ps | REF toggles, cp_en and the acknowledge into the watchdog's synchronisers |
+| div | reg_rdata[14] | 4800 ps | watchdog flag read while REF is stopped, 4000 ps on top of the 800 ps output delay |
+
+The cnt bound stays at 333 ps, the period of the fastest cnt in use, when the cnt clock is given a
+shorter period. rst_n is asserted
 asynchronously and released through two flip-flops in each domain, so its paths are held to 2000 ps
 with no removal check.
 
@@ -109,46 +119,86 @@ The shortest period met is 150 ps, with the same slack in both runs, so the edge
 asynchronous-reset flip-flop (DFFASRHQNx1), 24 ps in the inverter and 30 ps of setup time, and the
 capture clock arrives 9 ps early. The reset synchroniser's recovery check into the counter comes
 next, with 38 ps of slack. The 160 ps period is less than half of the 333 ps that the loop needs.
+The search was made before the reference watchdog was added. The watchdog adds nothing to the cnt
+domain, and the results run below meets 160 ps with 12.5 ps of setup slack at the slow corner.
 
 ## Results
 
-The figures come from `make flow` (`signoff sim signoff/aucqua.toml flow --out build/flow/sim`,
-run folder build/flow/sim/spec/flow/tt) on the working tree of 21 December 2026 over commit 088ebc3,
-with rtl/ctrl.sv as committed there, from the routed and extracted layout (6_final.odb with
-6_final.spef), with cnt at 160 ps.
+The figures come from `signoff sim signoff/aucqua.toml flow --out build/flow/try2` (run folder
+build/flow/try2/spec/flow/tt) on commit 3e4c45f with flow/config.mk as committed after it, from the
+routed and extracted layout (6_final.odb with 6_final.spef), with cnt at 160 ps.
 
 | Figure | Value | Row |
 |---|---|---|
 | Detailed-route violations | 0 | flow_route, met |
-| Worst setup slack, slow | 0.0131 ns | flow_setup_slow, met |
-| Worst hold slack, slow | 0.0523 ns | flow_hold_slow, met |
-| Worst setup slack, fast | 0.0943 ns | flow_setup_fast, met |
-| Worst hold slack, fast | 0.0234 ns | flow_hold_fast, met |
-| Standard-cell area | 551.3 um2 | |
-| Standard cells | 4649 | |
-| Core area | 1088.6 um2 (die 1233.0 um2) | |
-| Utilisation | 50.6% | |
+| Worst setup slack, slow | 0.0125 ns | flow_setup_slow, met |
+| Worst hold slack, slow | 0.0511 ns | flow_hold_slow, met |
+| Worst setup slack, fast | 0.0940 ns | flow_setup_fast, met |
+| Worst hold slack, fast | 0.0216 ns | flow_hold_fast, met |
+| Standard-cell area | 572.7 um2 | |
+| Standard cells | 4732 | |
+| Core area | 1476.2 um2 | |
+| Utilisation | 38.8% | |
 | cnt period | 160 ps | |
-| Flow CPU time | 2620 s | |
-| Flow wall time | 2354 s | |
+| Flow CPU time | 1840 s | |
+| Flow wall time | 847 s | |
 
-The standard-cell count and area leave out the 5757 fill cells. They include 306 tap cells, 551 tie
-cells, 48 clock buffers and 343 repair buffers, of which 186 were placed by hold repair after clock
-tree synthesis. The endpoints that the hold repair names in its log are registers written from
-reg_wdata, whose minimum input delay of 0 ps meets a propagated clock. After routing, the worst hold
-path at the fast corner is the synchroniser step from cnt_sync1 to cnt_sync2 (23 ps), where the
-capture clock arrives 14 ps after the launch clock. Of the wall time, detailed routing takes 1219 s
-and global routing with its pin access 240 s. The machine was shared with other work during the run,
-which inflates the wall time. The CPU time counts every process of the flow, which runs on two
-threads. The bench is given 60 minutes in signoff/aucqua.toml.
+The standard-cell count and area leave out the fill and decap cells. They include 356 tap and end
+cells, 334 tie cells, 582 flip-flops and 197 hold buffers placed after clock tree synthesis. Yosys in
+the flow maps the logic to 3817 cells, fewer than `make synth` (4258), because the flow's own ABC
+script is used. The worst setup path at the slow corner is still one Johnson step (cnt group,
+12.5 ps), and the worst hold path at the fast corner is the synchroniser step of the DIV count from
+div_sync1 to div_sync2 (21.6 ps).
+`check_setup -verbose` on the routed block (SS Liberty, its SPEF) reports no unconstrained endpoint,
+loop or unclocked register.
+
+## Run time
+
+Detailed routing takes about three quarters of the flow's CPU time. Most of it is spent in its
+first optimization iterations, which repair the M1 and M2 spacing, short and end-of-line violations
+left by the initial route, and in a stubborn-tile iteration when a few M1 violations survive the
+others. Global routing runs the pin access of every cell again before it routes. Both grow with the
+number of cells and with their packing. Two changes were made, and no constraint or row was
+touched:
+
+- the 251 flip-flops that are written before they are read have no reset (doc/control.md,
+  Registers), so they are mapped to DFFHQx4 without the tie cell that every DFFASRHQNx1 needs for
+  its SETN pin, and the flow places 334 tie cells instead of 564;
+- the core is less dense (35% instead of 45%) and every cell is padded by one site.
+
+The runs before and after were made on this machine while it carried the simulations of other
+work (load average 7 to 9 on 8 cores), which inflates the CPU time of threaded steps, so the
+figures compare like with like but are not those of an idle machine.
+
+| Step | CPU before (s) | CPU after (s) |
+|---|---|---|
+| synthesis | 20 | 25 |
+| floorplan | 34 | 40 |
+| placement | 125 | 223 |
+| clock tree | 51 | 52 |
+| global route with pin access | 204 | 97 |
+| detailed route | 1836 | 1314 |
+| fill, report and GDS | 59 | 58 |
+| flow total (flow_cpu_s) | 2358 | 1840 |
+| flow wall time (flow_wall_s) | 1075 | 847 |
+
+Before is `signoff sim signoff/aucqua.toml flow --out build/flow/baseline` on commit d9c410a, the
+logic without the watchdog and the old settings (4887 cells). After is the results run above. The
+step times are the user and system times that each step's log reports. Detailed routing left 952
+violations after its first iteration before and 865 after, so the packing is not what sets that
+count. The saving came in the later iterations: before, five M1 violations survived to a
+stubborn-tile iteration of 505 s, and after, none were left after the third iteration. An
+intermediate run without the padding (35%, density 0.45, build/flow/try1, 4764 cells) took 1879 s
+of CPU and 800 s of wall, with 158 s in its stubborn-tile iteration. Placement takes longer in the
+sparser core. The flow still runs on four threads.
 
 ## Layout
 
 ![ctrl routed on asap7](plots/logic_layout.png)
 
-The routed block from the run above (build/flow/sim/spec/flow/tt, 6_final.gds), drawn by
+The routed block from the results run above (build/flow/try2/spec/flow/tt, 6_final.gds), drawn by
 doc/plot_layout.py with the platform's layer properties (asap7.lyp). Only M2 to M7 and the die
-outline are shown. `make layout-plot FLOW_RUN=build/flow/sim/spec/flow/tt` redraws it, and without
+outline are shown. `make layout-plot FLOW_RUN=build/flow/try2/spec/flow/tt` redraws it, and without
 FLOW_RUN it draws the flow bench's run of `make test`.
 
 ## Fault
@@ -172,4 +222,5 @@ its comment on the cnt period, which the final SDC adds).
 The worst setup slack at both corners is that of the crossing's path-delay group. The cnt group also
 falls, to -0.068 ns at the slow corner against 0.013 ns without the fault, in a placement that the
 flow made under the impossible bound. Which of its steps moved that path was not analysed. The flow
-itself finished without error, so the slip is caught by the slack rows of the measurement.
+itself finished without error, so the slip is caught by the slack rows of the measurement. The
+fault was not run again with the watchdog logic and the settings of the results run.

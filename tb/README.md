@@ -24,6 +24,11 @@ written by tests/cases/logic/generate.py, which must be rerun after any change t
 The ring is given from rail to rail because the first detector pulse after the loop release can
 move VCTRL by 0.2 V, and the plant refuses a VCTRL more than one grid step outside its data.
 
+The plant is a GatedPlant (model/cosim.py), whose REF can be stopped. A stopped REF edge sets no UP
+in the detector, so DN is held from the next DIV edge and VCTRL falls to the rail, while DIV and CNT
+keep running. The harness then holds ref_clk at its level and lets it run again from the first
+edge of the old grid that changes it.
+
 ## Cases
 
 Every run starts with rst_n low from its own time zero and releases it on the falling REF edge
@@ -32,13 +37,15 @@ after every REF edge.
 
 | Case | Run | Checks |
 |---|---|---|
-| cold_n6, cold_n7, cold_n8 | cold start at N = 6, 7, 8 | LOCK rises within 2,000 cycles and holds for 50 more, CAL_FAIL low, band 0 to 31, icp 8 to 63 and 10 to 50, final phase error within ±20 ps |
+| cold_n6, cold_n7, cold_n8 | cold start at N = 6, 7, 8 | LOCK rises within 2,000 cycles and holds for 50 more, CAL_FAIL low, band 0 to 31, icp 8 to 63 and 10 to 50, final phase error within ±20 ps, REF_LOST clear |
 | short_ring | short.json at N = 8 | CAL_FAIL rises, LOCK never rises, cp_en never high |
 | off_plus_0p3, off_minus_0p3 | ring held at 2·N·f_ref·(1 ± 0.003) at N = 6 from the loop release | LOCK never rises over 1,100 held cycles |
 | off_plus_3 | ring held at 2·N·f_ref·1.03 at N = 8 | as above |
 | slip_plus, slip_minus | one DIV cycle inserted or swallowed 20 cycles after LOCK, at N = 7 | LOCK falls within 1 us of the slip |
 | jitter | 1.5 ps rms on the DIV edges at N = 8 | LOCK never falls over 2,000 cycles after it rises |
 | ratio_change | N = 6 to lock, then nsel = 2 written to CONTROL | pre_en rises and LOCK drops, nsel and the plant follow, then the cold start checks at N = 8 |
+| ref_loss_low, ref_loss_high | N = 7 (REF held low) and N = 6 (REF held high): lock, REF stopped for 1 us 20 cycles later, then REF back on its old edge grid | LOCK low within 100 ns of the last rising REF edge and low for the rest of the stop, REF_LOST set during the stop, pre_en rises and LOCK rises within 5 us of the first REF edge back and holds for 20 cycles, CAL_FAIL low throughout, REF_LOST still set, then cleared by writing STATUS bit 14 |
+| ref_plus_200ppm, ref_minus_200ppm | REF at 250 MHz + 200 ppm (N = 8) and − 200 ppm (N = 6), in the plant and the logic | the cold start checks, then LOCK high for 2,000 more cycles and REF_LOST clear |
 | registers | N = 7 | STATUS, CODES and CONTROL match the outputs every 4 cycles up to LOCK and after the writes, every writable register reads back three values |
 | reset_in_search | rst_n pulled low between REF edges for two cycles during the second band count | cp_en, LOCK and CAL_FAIL low in reset, no unknown output bit during or after reset, LOCK rises again without CAL_FAIL |
 | reset_x | rst_n low from simulation time zero for four cycles, then 50 cycles | no output bit is X or Z, counted from half a REF period after time zero |
@@ -64,7 +71,11 @@ The last line is the CPU time of the bench. The script exits non-zero only when 
 run (no Icarus, a missing parameter file, a build error or a simulator that stops), and then it
 prints no figure.
 
-## Fault
+## Faults
 
 tests/faults/logic-lock-count.patch widens the lock detector's CNT check from ±1 to ±16 counts. A
 loop held 0.3% off frequency then raises LOCK, so off_plus_0p3 and off_minus_0p3 fail.
+
+tests/faults/logic-watchdog-units.patch writes the watchdog limits in cnt edges (48 in LOOP, 8 REF
+periods at N = 6) although the counter counts DIV edges. LOCK then falls 246 ns after REF stops, so
+ref_loss_low and ref_loss_high fail.
