@@ -183,9 +183,9 @@ module ctrl (
   // counts DIV edges while neither has moved. DIV edges line up with rising REF edges in lock,
   // where a toggle of that edge can be sampled late and early in turn and look still for many
   // cycles. The falling-edge toggle is then half a period clear of DIV.
-  // The flag rises 3 to 4 DIV periods after the last REF edge plus the limit, so 6 in LOOP is over
-  // 9 periods of a DIV that runs at f_ref and only slows once REF has stopped, and 15 elsewhere is
-  // over 18 periods of the fastest DIV of a search (550 MHz). Both exceed 8 REF periods.
+  // The flag rises the limit plus 3 to 4 DIV periods after the last REF edge. 6 in LOOP is then
+  // over 9 periods of a DIV that runs at f_ref and only slows once REF has stopped, and 15
+  // elsewhere over 18 periods of the fastest DIV of a search (547 MHz), both above 8 REF periods.
   logic       ref_rise_toggle;
   logic       ref_fall_toggle;
   logic [2:0] ref_rise_sync;
@@ -624,7 +624,6 @@ module ctrl (
         search_log[log_length] <= {band_q, log_count};
     end
 
-  // round(A N / delta) as floor((2 A N + delta) / (2 delta))
   always_ff @(posedge ref_clk)
     if (!start)
       case (state)
@@ -636,6 +635,7 @@ module ctrl (
           if (timer == 16'd0)
             trim_mid <= window_count;
 
+        // round(A N / delta) as floor((2 A N + delta) / (2 delta))
         TRIM_HI_COUNT:
           if (timer == 16'd0) begin
             quotient    <= {1'b0, trim_product, 1'b0} + {3'b000, measured_delta};
@@ -736,7 +736,7 @@ module ctrl (
       end
     end
 
-  // snapshots have no reset, as the search log
+  // snapshots, without reset like the search log
   always_ff @(posedge ref_clk)
     if (!lock_armed || count_difference != last_difference)
       snapshot[0] <= cnt_count;
