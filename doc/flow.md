@@ -21,10 +21,10 @@ The flow's own `make lvs` fails as installed and is not run.
 | SLOW_LIB_FILES | $(WC_NLDM_LIB_FILES) | RVT, SS |
 | FAST_LIB_FILES | $(BC_NLDM_LIB_FILES) | RVT, FF |
 | ABC_CLOCK_PERIOD_IN_PS | 2000 | ABC would otherwise take the first period in the SDC, and 2 ns is the half REF period between the two ref_clk edges |
-| CORE_UTILIZATION | 35 % | a sparser core leaves detailed routing fewer violations to repair (Run time) |
+| CORE_UTILIZATION | 45 % | |
 | CORE_ASPECT_RATIO, CORE_MARGIN | 1, 1 um | |
-| PLACE_DENSITY | 0.55 | |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one site between neighbouring cells, against the M1 spacing and short violations between them that detailed routing is slowest to clear |
+| PLACE_DENSITY | 0.65 | raised from 0.60 to make room for the padding |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one site between neighbouring cells, against the M1 violations between them that detailed routing is slowest to clear (Run time) |
 | SETUP_SLACK_MARGIN | 10 ps | |
 | HOLD_SLACK_MARGIN | 20 ps | leaves room for a later extraction and timing to differ from the flow's |
 | NUM_CORES | 4 | detailed routing takes three quarters of the CPU and runs on threads, and the flow with its fault is the longest chain of CI |
@@ -120,85 +120,85 @@ asynchronous-reset flip-flop (DFFASRHQNx1), 24 ps in the inverter and 30 ps of s
 capture clock arrives 9 ps early. The reset synchroniser's recovery check into the counter comes
 next, with 38 ps of slack. The 160 ps period is less than half of the 333 ps that the loop needs.
 The search was made before the reference watchdog was added. The watchdog adds nothing to the cnt
-domain, and the results run below meets 160 ps with 12.5 ps of setup slack at the slow corner.
+domain, and the results run below meets 160 ps with 12.7 ps of setup slack at the slow corner.
 
 ## Results
 
-The figures come from `signoff sim signoff/aucqua.toml flow --out build/flow/try2` (run folder
-build/flow/try2/spec/flow/tt) on commit 3e4c45f with flow/config.mk as committed after it, from the
-routed and extracted layout (6_final.odb with 6_final.spef), with cnt at 160 ps.
+The figures come from `signoff sim signoff/aucqua.toml flow --out build/flow/try3` (run folder
+build/flow/try3/spec/flow/tt) on the working tree over commit 7b848cd with the flow/config.mk of
+commit f972767, from the routed and extracted layout (6_final.odb with 6_final.spef), with cnt at
+160 ps. The RTL of that tree differs from the final one only in comments.
 
 | Figure | Value | Row |
 |---|---|---|
 | Detailed-route violations | 0 | flow_route, met |
-| Worst setup slack, slow | 0.0125 ns | flow_setup_slow, met |
-| Worst hold slack, slow | 0.0511 ns | flow_hold_slow, met |
-| Worst setup slack, fast | 0.0940 ns | flow_setup_fast, met |
-| Worst hold slack, fast | 0.0216 ns | flow_hold_fast, met |
-| Standard-cell area | 572.7 um2 | |
-| Standard cells | 4732 | |
-| Core area | 1476.2 um2 | |
-| Utilisation | 38.8% | |
+| Worst setup slack, slow | 0.0127 ns | flow_setup_slow, met |
+| Worst hold slack, slow | 0.0526 ns | flow_hold_slow, met |
+| Worst setup slack, fast | 0.0941 ns | flow_setup_fast, met |
+| Worst hold slack, fast | 0.0238 ns | flow_hold_fast, met |
+| Standard-cell area | 569.7 um2 | |
+| Standard cells | 4665 | |
+| Core area | 1146.3 um2 | |
+| Utilisation | 49.7% | |
 | cnt period | 160 ps | |
-| Flow CPU time | 1840 s | |
-| Flow wall time | 847 s | |
+| Flow CPU time | 1415 s | |
+| Flow wall time | 711 s | |
 
-The standard-cell count and area leave out the fill and decap cells. They include 356 tap and end
-cells, 334 tie cells, 582 flip-flops and 197 hold buffers placed after clock tree synthesis. Yosys in
+The standard-cell count and area leave out the fill and decap cells. They include 313 tap and end
+cells, 334 tie cells, 582 flip-flops and 186 hold buffers placed after clock tree synthesis. Yosys in
 the flow maps the logic to 3817 cells, fewer than `make synth` (4258), because the flow's own ABC
 script is used. The worst setup path at the slow corner is still one Johnson step (cnt group,
-12.5 ps), and the worst hold path at the fast corner is the synchroniser step of the DIV count from
-div_sync1 to div_sync2 (21.6 ps).
-`check_setup -verbose` on the routed block (SS Liberty, its SPEF) reports no unconstrained endpoint,
-loop or unclocked register.
+12.7 ps), and the worst hold path at the fast corner is the synchroniser step of the cnt count from
+cnt_sync1 to cnt_sync2 (23.8 ps). `check_setup -verbose` on the routed block (SS Liberty, its SPEF)
+reports no unconstrained endpoint, loop or unclocked register.
 
 ## Run time
 
 Detailed routing takes about three quarters of the flow's CPU time. Most of it is spent in its
 first optimization iterations, which repair the M1 and M2 spacing, short and end-of-line violations
 left by the initial route, and in a stubborn-tile iteration when a few M1 violations survive the
-others. Global routing runs the pin access of every cell again before it routes. Both grow with the
-number of cells and with their packing. Two changes were made, and no constraint or row was
-touched:
+others. Global routing runs the pin access of every cell before it routes. Both grow with the
+number of cells. Two changes were made, and no constraint or row was touched:
 
 - the 251 flip-flops that are written before they are read have no reset (doc/control.md,
   Registers), so they are mapped to DFFHQx4 without the tie cell that every DFFASRHQNx1 needs for
   its SETN pin, and the flow places 334 tie cells instead of 564;
-- the core is less dense (35% instead of 45%) and every cell is padded by one site.
+- every cell is padded by one site in global and detailed placement.
 
-The runs before and after were made on this machine while it carried the simulations of other
-work (load average 7 to 9 on 8 cores), which inflates the CPU time of threaded steps, so the
-figures compare like with like but are not those of an idle machine.
+The runs were made on this machine while it carried the simulations of other work (load average 6
+to 9 on 8 cores), which inflates the CPU time of the threaded steps. The figures compare runs made
+within two hours of each other, and none is that of an idle machine. The step times are the user and system times
+that each step's log reports.
 
 | Step | CPU before (s) | CPU after (s) |
 |---|---|---|
-| synthesis | 20 | 25 |
-| floorplan | 34 | 40 |
-| placement | 125 | 223 |
-| clock tree | 51 | 52 |
-| global route with pin access | 204 | 97 |
-| detailed route | 1836 | 1314 |
-| fill, report and GDS | 59 | 58 |
-| flow total (flow_cpu_s) | 2358 | 1840 |
-| flow wall time (flow_wall_s) | 1075 | 847 |
+| synthesis | 20 | 21 |
+| floorplan | 34 | 29 |
+| placement | 125 | 81 |
+| clock tree | 51 | 38 |
+| global route with pin access | 204 | 71 |
+| detailed route | 1836 | 1106 |
+| fill, report and GDS | 59 | 45 |
+| flow total (flow_cpu_s) | 2358 | 1415 |
+| flow wall time (flow_wall_s) | 1075 | 711 |
 
 Before is `signoff sim signoff/aucqua.toml flow --out build/flow/baseline` on commit d9c410a, the
-logic without the watchdog and the old settings (4887 cells). After is the results run above. The
-step times are the user and system times that each step's log reports. Detailed routing left 952
-violations after its first iteration before and 865 after, so the packing is not what sets that
-count. The saving came in the later iterations: before, five M1 violations survived to a
-stubborn-tile iteration of 505 s, and after, none were left after the third iteration. An
-intermediate run without the padding (35%, density 0.45, build/flow/try1, 4764 cells) took 1879 s
-of CPU and 800 s of wall, with 158 s in its stubborn-tile iteration. Placement takes longer in the
-sparser core. The flow still runs on four threads.
+logic without the watchdog and the old settings (4887 cells). After is the results run above. Its
+detailed route left 910 violations after the first iteration against 952 before, so that count is
+set by the cells themselves. The saving came in the later iterations. Before, five M1 violations
+survived to a stubborn-tile iteration of 505 s, and after, none were left after the third
+iteration. Two intermediate runs with a sparser core (35%) were slower: without padding
+(build/flow/try1, density 0.45, 4764 cells) 1879 s of CPU and 800 s of wall, with 158 s in its
+stubborn-tile iteration, and with padding (build/flow/try2, density 0.55, 4732 cells) 1840 s and
+847 s, mostly from longer placement. The flow still runs on four threads.
 
 ## Layout
 
 ![ctrl routed on asap7](plots/logic_layout.png)
 
-The routed block from the results run above (build/flow/try2/spec/flow/tt, 6_final.gds), drawn by
+The routed block from the results run above (build/flow/try3/spec/flow/tt, 6_final.gds), drawn by
 doc/plot_layout.py with the platform's layer properties (asap7.lyp). Only M2 to M7 and the die
-outline are shown. `make layout-plot FLOW_RUN=build/flow/try2/spec/flow/tt` redraws it, and without
+outline are shown. `make layout-plot FLOW_RUN=build/flow/try3/spec/flow/tt` redraws it, and without
 FLOW_RUN it draws the flow bench's run of `make test`.
 
 ## Fault
