@@ -167,8 +167,8 @@ number of cells. Two changes were made, and no constraint or row was touched:
 
 The runs were made on this machine while it carried the simulations of other work (load average 6
 to 9 on 8 cores), which inflates the CPU time of the threaded steps. The figures compare runs made
-within two hours of each other, and none is that of an idle machine. The step times are the user and system times
-that each step's log reports.
+within two hours of each other, and none is that of an idle machine. The step times are the user
+and system times that each step's log reports.
 
 | Step | CPU before (s) | CPU after (s) |
 |---|---|---|
@@ -187,10 +187,10 @@ logic without the watchdog and the old settings (4887 cells). After is the resul
 detailed route left 910 violations after the first iteration against 952 before, so that count is
 set by the cells themselves. The saving came in the later iterations. Before, five M1 violations
 survived to a stubborn-tile iteration of 505 s, and after, none were left after the third
-iteration. Two intermediate runs with a sparser core (35%) were slower: without padding
-(build/flow/try1, density 0.45, 4764 cells) 1879 s of CPU and 800 s of wall, with 158 s in its
-stubborn-tile iteration, and with padding (build/flow/try2, density 0.55, 4732 cells) 1840 s and
-847 s, mostly from longer placement. The flow still runs on four threads.
+iteration. Two intermediate runs with a sparser core (35%) were slower. Without padding
+(build/flow/try1, density 0.45, the logic of commit 7b65b3f, 4764 cells) the flow took 1879 s of
+CPU and 800 s of wall, with 158 s in its stubborn-tile iteration. With padding (build/flow/try2,
+density 0.55, commit 3e4c45f, 4732 cells) it took 1840 s and 847 s, mostly in a longer placement. The flow still runs on four threads.
 
 ## Layout
 
