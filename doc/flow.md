@@ -190,7 +190,13 @@ survived to a stubborn-tile iteration of 505 s, and after, none were left after 
 iteration. Two intermediate runs with a sparser core (35%) were slower. Without padding
 (build/flow/try1, density 0.45, the logic of commit 7b65b3f, 4764 cells) the flow took 1879 s of
 CPU and 800 s of wall, with 158 s in its stubborn-tile iteration. With padding (build/flow/try2,
-density 0.55, commit 3e4c45f, 4732 cells) it took 1840 s and 847 s, mostly in a longer placement. The flow still runs on four threads.
+density 0.55, commit 3e4c45f, 4732 cells) it took 1840 s and 847 s, mostly in a longer placement.
+The final logic with the old settings (the same signoff command in a copy of commit f972767 with
+the flow/config.mk of d9c410a, 4680 cells) took 2150 s of CPU and 897 s of wall, of which 234 s in
+global and 1636 s in detailed routing. The padding therefore accounts for most of the saving, and
+the tie cells for about a tenth of it. With a free site beside every cell, pin access no longer
+depends on the neighbours: it took 28 s in global routing and 31 s in detailed routing of the
+results run, against 192 s and 190 s in the run without padding (163 s and 146 s before). The flow still runs on four threads.
 
 ## Layout
 
