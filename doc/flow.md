@@ -24,7 +24,7 @@ The flow's own `make lvs` fails as installed and is not run.
 | CORE_UTILIZATION | 45 % | |
 | CORE_ASPECT_RATIO, CORE_MARGIN | 1, 1 um | |
 | PLACE_DENSITY | 0.65 | raised from 0.60 to make room for the padding |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one site between neighbouring cells, against the M1 violations between them that detailed routing is slowest to clear (Run time) |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one free site beside every cell, so that pin access and detailed routing no longer deal with the neighbours' pins (Run time) |
 | SETUP_SLACK_MARGIN | 10 ps | |
 | HOLD_SLACK_MARGIN | 20 ps | leaves room for a later extraction and timing to differ from the flow's |
 | NUM_CORES | 4 | detailed routing takes three quarters of the CPU and runs on threads, and the flow with its fault is the longest chain of CI |
