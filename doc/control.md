@@ -156,8 +156,8 @@ before the band search, as a restart write does, in every state from SEARCH_SETT
 included). The restart was chosen over waiting for the loop to pull in from the rail because
 VCTRL is then at 0 V, the counts of a calibration cut by the loss are wrong, and a REF that comes
 back after a long gap may meet a ring that has drifted with temperature. During OFF and POWER the
-sequence simply continues. The acknowledge reaches the div domain two or three REF cycles after the
-return, and the flag is then cleared. lock_q is already low by then, because the restart has left
+sequence simply continues. The acknowledge is set on the third REF edge after the return, and the
+flag is cleared two DIV edges later. lock_q is already low by then, because the restart has left
 LOOP, so the release of its asynchronous reset cannot set it.
 
 REF_LOST is sticky. It is set from the flag as seen in the ref_clk domain and is cleared only by
