@@ -551,4 +551,5 @@ if __name__ == "__main__":
         main()
     except (ngspice.SimulationError, MeasurementError, prediction.RangeError) as error:
         print(f"divider: {error}", file=sys.stderr)
+        print(f"cpu time: {ngspice.cpu_seconds():.0f} s")
         sys.exit(1)

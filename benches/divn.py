@@ -192,6 +192,7 @@ def main():
         error = measure.ratio_error(cases)
     except (ngspice.SimulationError, MeasurementError) as exc:
         print(f"divn bench failed: {exc}", file=sys.stderr)
+        print(f"cpu time: {ngspice.cpu_seconds() - start:.0f} s")
         return 1
     print(f"divn_ratio_error = {error:d}")
     for name, limit in (("divn_f_max_ghz", f_max), ("divn_f_min_ghz", f_min)):

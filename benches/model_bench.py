@@ -1,5 +1,8 @@
 import json
+import multiprocessing
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +34,9 @@ SWEEP_QUARTERS = (-2, -1, 0, 1, 2)
 PHASE_RATIO = 8
 PHASE_POINTS = 8
 PHASE_CORNERS = ("ss_hot", "ss_cold")
+
+# CI runs the five corners of this bench side by side on eight cores, so each takes two
+JOBS = 2
 
 
 class CaseError(RuntimeError):
@@ -91,12 +97,17 @@ def cold_start(params, ratio, folder, name):
     return cosim.cold_start(params, ratio - 6, folder / name, max_cycles=MAX_CYCLES)
 
 
-def ratios(params, folder, failures, ratios_run=RATIOS):
-    entries = {}
-    for ratio in ratios_run:
-        result = cold_start(params, ratio, folder, f"cold_n{ratio}")
-        entries[ratio] = judge(f"cold start N = {ratio}", result, params, ratio - 6, failures)
-    return entries
+def job_pool():
+    """worker processes, forked so that each part's own CPU count covers its simulations alone"""
+    # a forked process would print what is still buffered once more
+    sys.stdout.flush()
+    return ProcessPoolExecutor(JOBS, mp_context=multiprocessing.get_context("fork"))
+
+
+def ratios(params, folder, failures, pool, ratios_run=RATIOS):
+    runs = {ratio: pool.submit(cold_start, params, ratio, folder, f"cold_n{ratio}") for ratio in ratios_run}
+    return {ratio: judge(f"cold start N = {ratio}", runs[ratio].result(), params, ratio - 6, failures)
+            for ratio in ratios_run}
 
 
 def mid_frequencies(params):
@@ -105,7 +116,7 @@ def mid_frequencies(params):
     return {int(band): row[column] for band, row in params["ring"]["bands"].items() if row[column] is not None}
 
 
-def target_sweep(params, folder, failures):
+def target_sweep(params, folder, pool):
     """cold starts with the target moved across one band step (R2) to both ends of its band (R12)"""
     mid = mid_frequencies(params)
     target = 2 * SWEEP_RATIO * params["f_ref_hz"]
@@ -113,26 +124,38 @@ def target_sweep(params, folder, failures):
     if band + 1 not in mid:
         raise CaseError(f"band {band + 1} was not measured, so the band step is unknown")
     step = mid[band + 1] - mid[band]
-    entries = []
+    cases = []
     for quarter in SWEEP_QUARTERS:
         swept = dict(params, f_ref_hz=(mid[band] + quarter * step / 4) / (2 * SWEEP_RATIO))
-        result = cold_start(swept, SWEEP_RATIO, folder, f"sweep_{quarter + 2}")
-        entry = judge(f"target {quarter:+d}/4 step", result, swept, SWEEP_RATIO - 6, failures)
+        cases.append((quarter, swept, pool.submit(cold_start, swept, SWEEP_RATIO, folder, f"sweep_{quarter + 2}")))
+    return cases
+
+
+def sweep_entries(cases, failures):
+    entries = []
+    for quarter, swept, run in cases:
+        entry = judge(f"target {quarter:+d}/4 step", run.result(), swept, SWEEP_RATIO - 6, failures)
         entry["target_hz"] = 2 * SWEEP_RATIO * swept["f_ref_hz"]
         bandwidth_failures(entry, BANDWIDTH_MHZ, failures)
         entries.append(entry)
     return entries
 
 
-def window_phase(params, folder, failures):
+def window_phase(params, folder, pool):
     """trims with the count window moved over one CNT cycle, two ring cycles (R5)"""
     mid = mid_frequencies(params)
     period = 2 / mid[blocks_measure.search_band(mid, 2 * PHASE_RATIO * params["f_ref_hz"])]
-    entries = []
+    cases = []
     for point in range(PHASE_POINTS):
         ldo = dict(params["ldo"], start_s=params["ldo"]["start_s"] + point * period / PHASE_POINTS)
-        result = cold_start(dict(params, ldo=ldo), PHASE_RATIO, folder, f"phase_{point}")
-        entry = judge(f"window phase {point}/{PHASE_POINTS}", result, params, PHASE_RATIO - 6, failures)
+        cases.append((point, pool.submit(cold_start, dict(params, ldo=ldo), PHASE_RATIO, folder, f"phase_{point}")))
+    return cases
+
+
+def phase_entries(cases, params, failures):
+    entries = []
+    for point, run in cases:
+        entry = judge(f"window phase {point}/{PHASE_POINTS}", run.result(), params, PHASE_RATIO - 6, failures)
         bandwidth_failures(entry, TRIM_WINDOW_MHZ, failures)
         entries.append(entry)
     return entries
@@ -189,6 +212,19 @@ def show_divider(divider):
     print(f"div_range_err_pct = {divider['err_pct']:.4g}")
 
 
+def random_jitter(settings, params, locked, folder):
+    return model_jitter.random_jitter(settings, params, locked, folder, model_jitter.noise_measurements())
+
+
+def divider_prediction(settings, folder):
+    # the range prediction feeds a stretch row only, so its failure leaves that row unmeasured and
+    # the gated rows standing
+    try:
+        return divider_range(settings, folder), None
+    except (SimulationError, ValueError) as error:
+        return None, str(error)
+
+
 def model_bench(settings, folder, ratios_run=RATIOS, cases=True):
     params = blocks.measure(settings, ratios_run)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
@@ -198,8 +234,16 @@ def model_bench(settings, folder, ratios_run=RATIOS, cases=True):
     split = ", ".join(f"{name} {seconds:.0f} s" for name, seconds in params["cpu_s"].items())
     print(f"ngspice cpu by part: {split}")
 
+    pool = job_pool()
+    try:
+        return run_cases(settings, folder, params, pool, ratios_run, cases)
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+
+def run_cases(settings, folder, params, pool, ratios_run, cases):
     failures = []
-    entries = ratios(params, folder, failures, ratios_run)
+    entries = ratios(params, folder, failures, pool, ratios_run)
     print("cold starts through the logic:")
     for entry in entries.values():
         show_case(entry)
@@ -221,34 +265,44 @@ def model_bench(settings, folder, ratios_run=RATIOS, cases=True):
     if not cases:
         return params, entries
 
+    # the parts run side by side, longest first. ngspice.run rewrites .spiceinit in its folder before
+    # every run, so only the noise part simulates in the run folder and the others in their own
     locked = {ratio: entry for ratio, entry in entries.items() if "vctrl" in entry}
     for ratio in sorted(set(entries) - set(locked)):
         failures.append(f"N = {ratio}: no lock point, so no jitter estimate")
     if locked:
-        results, rings, shared, edges = model_jitter.random_jitter(settings, params, locked, folder,
-                                                                   model_jitter.noise_measurements())
+        points = {ratio: (entry["band"], entry["vctrl"]) for ratio, entry in locked.items()}
+        rails, spent = blocks.timed(blocks.lock_rail_sensitivity, settings, params, points, folder / "rail")
+        print(f"rail sensitivity at the lock points: {spent:.0f} s of ngspice cpu")
+        for ratio, value in rails.items():
+            locked[ratio]["rail_sensitivity"] = value
+            print(f"model_ring_rail_sensitivity_n{ratio} = {value:.4g}")
+        noise_run = pool.submit(random_jitter, settings, params, locked, folder)
+        supply_run = pool.submit(model_jitter.supply_jitter, settings, params, locked, folder)
+    divider_run = pool.submit(divider_prediction, settings, folder)
+    sweep = target_sweep(params, folder, pool)
+    phase = window_phase(params, folder, pool) if settings["corner"] in PHASE_CORNERS else None
+
+    if locked:
+        results, rings, shared, edges = noise_run.result()
         print("random jitter, an estimate from the ring's impulse sensitivity and .noise of each block:")
         model_jitter.show_sources(rings, shared, edges)
         model_jitter.show_jitter(results)
         print("supply-induced jitter, 5 mV peak on VDD from 1 to 100 MHz, model:")
-        model_jitter.show_supply(*model_jitter.supply_jitter(settings, params, locked, folder))
+        model_jitter.show_supply(*supply_run.result())
 
-    # the range prediction feeds a stretch row only, so its failure leaves that row unmeasured and
-    # the gated rows above standing
-    try:
-        divider = divider_range(settings, folder)
-    except (SimulationError, ValueError) as error:
+    divider, error = divider_run.result()
+    if divider is None:
         print(f"divider range prediction not measured: {error}")
-        divider = None
-    if divider is not None:
+    else:
         show_divider(divider)
 
     print("target swept across one band step:")
-    for entry in target_sweep(params, folder, failures):
+    for entry in sweep_entries(sweep, failures):
         show_case(entry)
-    if settings["corner"] in PHASE_CORNERS:
+    if phase is not None:
         print(f"count window phase swept at N = {PHASE_RATIO}:")
-        for entry in window_phase(params, folder, failures):
+        for entry in phase_entries(phase, params, failures):
             show_case(entry)
 
     for failure in failures:
@@ -260,6 +314,7 @@ def model_bench(settings, folder, ratios_run=RATIOS, cases=True):
 def main(arguments):
     loop = "--loop" in arguments
     began = ngspice.cpu_seconds()
+    started = time.monotonic()
     try:
         settings = corner()
         folder = workdir()
@@ -272,9 +327,11 @@ def main(arguments):
             params, entries = model_bench(settings, folder)
     except (SimulationError, ValueError, cosim.CosimError, CaseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-    print(f"cpu time: {ngspice.cpu_seconds() - began:.0f} s")
-    return 0
+        code = 1
+    else:
+        code = 0
+    print(f"cpu time: {ngspice.cpu_seconds() - began:.0f} s, wall time: {time.monotonic() - started:.0f} s")
+    return code
 
 
 if __name__ == "__main__":

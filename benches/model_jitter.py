@@ -16,7 +16,8 @@ def lock_point(params, entry, ratio):
     f_ring = float(ring_curve(params, entry["band"])(entry["vctrl"]))
     return {"ratio": ratio, "band": entry["band"], "vctrl": entry["vctrl"], "icp": entry["icp"],
             "f_ring_hz": f_ring, "kvco_hz_per_v": figures["kvco_hz_per_v"], "icp_a": figures["icp_a"],
-            "bw_hz": figures["bw_hz"]}, transfer
+            "bw_hz": figures["bw_hz"],
+            "rail_sensitivity": entry.get("rail_sensitivity", params["ring"]["rail_sensitivity"])}, transfer
 
 
 def sources(settings, params, lock, ring, shared, edges):
@@ -27,8 +28,8 @@ def sources(settings, params, lock, ring, shared, edges):
     rail = shared["rail"]
     return {
         "ring": (noise.ring_source(ring["white_s2"], ring["flicker_s3"]), noise.IN_LOOP),
-        "regulator and VBG": (noise.rail_source(rail["freq_hz"], rail["total_v2hz"],
-                                                params["ring"]["rail_sensitivity"], params["ldo"]["final_v"]),
+        "regulator and VBG": (noise.rail_source(rail["freq_hz"], rail["total_v2hz"], lock["rail_sensitivity"],
+                                                params["ldo"]["final_v"]),
                               noise.IN_LOOP),
         "filter resistor": (noise.resistor_source(filt["r_ohm"], filt["c1_f"], filt["c2_f"], settings["temp"],
                                                   lock["kvco_hz_per_v"], lock["f_ring_hz"]), noise.IN_LOOP),
@@ -129,6 +130,8 @@ def supply_jitter(settings, params, entries, folder):
     for ratio, entry in entries.items():
         lock = {"band": entry["band"], "vctrl": entry["vctrl"], "icp": entry["icp"],
                 "f_ring_hz": 2 * ratio * params["f_ref_hz"]}
+        if "rail_sensitivity" in entry:
+            lock["rail_sensitivity"] = entry["rail_sensitivity"]
         transfer, _ = analysis.lock_point_loop(params, entry["band"], entry["vctrl"], entry["icp"], ratio - 6)
         results[ratio] = supply.supply_jitter(params, paths, lock, transfer)
         (folder / f"supply_jitter_n{ratio}.json").write_text(json.dumps(results[ratio], indent=1) + "\n")

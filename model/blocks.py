@@ -1,5 +1,7 @@
+import multiprocessing
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,7 @@ import ngspice  # noqa: E402
 import ring  # noqa: E402
 import ring_measure  # noqa: E402
 from model import blocks_measure as measurements  # noqa: E402
+from model.plant import ring_curve  # noqa: E402
 from waveform import MeasurementError, crossings  # noqa: E402
 
 F_REF = 250e6
@@ -37,6 +40,9 @@ STEP_RING_RETRY = "1p"
 SLOW_MARGIN = 0.85
 # below the grid's inner span the ring slows far more than between the presets
 RAIL_MARGIN = 0.3
+# a rail point at a lock point holds four periods, because a 1% step moves the ring by only about
+# 0.3% and a window of one period read the sensitivity about 5% apart from run to run
+RAIL_PERIODS = 4
 
 # pump sweep
 PUMP_CODES = (8, ICP_CODE, 63)
@@ -133,8 +139,9 @@ def ring_stage_load(name, band, settings):
 
 
 # ring
-def ring_staircase(settings, points, dwells, name, step=STEP_RING):
+def ring_staircase(settings, points, dwells, name, step=STEP_RING, folder=None):
     """one transient through every (band, vctrl, vring) point with the divide-by-two as load"""
+    folder = Path(folder) if folder else ngspice.workdir()
     starts = ring.START + np.concatenate([[0.0], np.cumsum(dwells[:-1])])
     stop = starts[-1] + dwells[-1]
     bands = [point[0] for point in points]
@@ -158,15 +165,15 @@ def ring_staircase(settings, points, dwells, name, step=STEP_RING):
         "",
     ])
     try:
-        ngspice.run(text, name)
+        ngspice.run(text, name, folder)
     except ngspice.SimulationError as error:
         # at ff_cold with high R the 2 ps step collapsed at a band edge while the ring ran on
-        log = (ngspice.workdir() / f"{name}.log").read_text().lower()
+        log = (folder / f"{name}.log").read_text().lower()
         if step == STEP_RING_RETRY or "timestep too small" not in log:
             raise
         print(f"{name}: {error}, time step too small, run again at a {STEP_RING_RETRY}s step")
-        return ring_staircase(settings, points, dwells, name, STEP_RING_RETRY)
-    table = ngspice.read_table(ngspice.workdir() / f"{name}.txt")
+        return ring_staircase(settings, points, dwells, name, STEP_RING_RETRY, folder)
+    table = ngspice.read_table(folder / f"{name}.txt")
     windows = (starts + ring.SETTLE, starts + dwells)
     frequency = ring_measure.window_frequencies(table["time"], table["v(ckp)"], table["v(ckn)"], *windows)
     current = -ring_measure.window_means(table["time"], table["i(vr)"] + table["i(vrd)"], *windows)
@@ -181,19 +188,36 @@ def snake(bands, levels):
     return points
 
 
-def ring_curves(settings, ratios=RATIOS):
+def coarse_curves(settings, ratios=RATIOS):
+    """every band at the preset levels, with the bands that the search picks and the loop point"""
     scale = ring.scale_run(settings)
-
-    # every band at the preset levels
     coarse = snake(range(measurements.BANDS), COARSE)
     dwells = np.array([ring.dwell(band, scale) for band, _, _ in coarse])
     table, windows, frequency, current = ring_staircase(settings, coarse, dwells, "model_ring_coarse")
     found = {(band, round(level, 4)): value for (band, level, _), value in zip(coarse, frequency)}
     mid = {band: found[(band, VPRE_MID)] for band in range(measurements.BANDS)}
-
-    # bands of the search at each ratio, dense
     chosen = {ratio: measurements.search_band(mid, 2 * ratio * F_REF) for ratio in sorted(set(ratios) | {LOOP_RATIO})}
-    dense = measurements.with_neighbours(chosen.values())
+
+    # loop point: current and the edge that feeds the dividers
+    index = coarse.index((chosen[LOOP_RATIO], VPRE_MID, VRING))
+    start, stop = windows[0][index], windows[1][index]
+    rise = measurements.transition_time(table["time"], table["v(ckp)"], 0.1 * VRING, 0.9 * VRING,
+                                        start - ring.SETTLE / 2, stop, "rise")
+    return {
+        "points": coarse,
+        "frequency": frequency,
+        "found": found,
+        "chosen": chosen,
+        "dense": measurements.with_neighbours(chosen.values()),
+        "current": float(current[index]),
+        "edge": rise / 0.8,
+    }
+
+
+def dense_curves(settings, coarse):
+    """the bands of the search and their neighbours on the whole grid, with the rail sensitivity of
+    the band that the search picks at LOOP_RATIO"""
+    dense, found = coarse["dense"], coarse["found"]
 
     # the first point after a band switch reads about 10 MHz off, so each band of the dense run
     # starts with a point that is thrown away, and its preset levels are taken again here
@@ -204,7 +228,7 @@ def ring_curves(settings, ratios=RATIOS):
         kept.append(False)
         fine += [(band, level, VRING) for level in levels]
         kept += [True] * len(levels)
-    loop_band = chosen[LOOP_RATIO]
+    loop_band = coarse["chosen"][LOOP_RATIO]
     rail = [(loop_band, VPRE_MID, VRING), (loop_band, VPRE_MID, VRING),
             (loop_band, VPRE_MID, VRING * (1 + RAIL_STEP)), (loop_band, VPRE_MID, VRING * (1 - RAIL_STEP))]
     fine += rail
@@ -216,29 +240,55 @@ def ring_curves(settings, ratios=RATIOS):
 
     dense_points = [point for point, keep in zip(fine[:-len(rail)], kept) if keep]
     dense_values = [value for value, keep in zip(fine_frequency[:-len(rail)], kept) if keep]
-    nominal = [point for point in coarse if point[0] not in dense] + dense_points
-    values = [value for point, value in zip(coarse, frequency) if point[0] not in dense] + dense_values
-    bands = measurements.curves([(band, level) for band, level, _ in nominal], values, GRID)
+    nominal = [point for point in coarse["points"] if point[0] not in dense] + dense_points
+    values = [value for point, value in zip(coarse["points"], coarse["frequency"]) if point[0] not in dense]
+    bands = measurements.curves([(band, level) for band, level, _ in nominal], values + dense_values, GRID)
     sensitivity = ring_measure.rail_sensitivity(fine_frequency[-3], fine_frequency[-2], fine_frequency[-1],
                                                 VRING, VRING * (1 + RAIL_STEP), VRING * (1 - RAIL_STEP))
+    return {"bands": bands, "rail_sensitivity": sensitivity}
 
-    # loop point: current and the edge that feeds the dividers
-    index = coarse.index((loop_band, VPRE_MID, VRING))
-    start, stop = windows[0][index], windows[1][index]
-    rise = measurements.transition_time(table["time"], table["v(ckp)"], 0.1 * VRING, 0.9 * VRING,
-                                        start - ring.SETTLE / 2, stop, "rise")
-    return {
-        "bands": bands,
-        "rail_sensitivity": sensitivity,
-        "chosen": chosen,
-        "dense": dense,
-        "current": float(current[index]),
-        "edge": rise / 0.8,
-    }
+
+# rail sensitivity at the lock points
+def rail_plan(locks):
+    """staircase points for each (band, vctrl) of locks: one thrown away, the nominal rail and the
+    rail RAIL_STEP above and below it, with the index of each nominal point"""
+    points, nominal = [], []
+    for band, vctrl in locks:
+        points.append((band, vctrl, VRING))
+        nominal.append(len(points))
+        points += [(band, vctrl, VRING), (band, vctrl, VRING * (1 + RAIL_STEP)),
+                   (band, vctrl, VRING * (1 - RAIL_STEP))]
+    return points, nominal
+
+
+def rail_sensitivities(points, frequency, nominal):
+    """rail sensitivity at each nominal point of rail_plan, from the two points after it"""
+    if len(frequency) != len(points):
+        raise MeasurementError(f"{len(frequency)} frequencies for {len(points)} rail points")
+    result = []
+    for index in nominal:
+        if not 0 <= index <= len(points) - 3:
+            raise MeasurementError(f"no rail points after index {index}")
+        middle, up, down = points[index:index + 3]
+        if not (middle[:2] == up[:2] == down[:2] and up[2] > middle[2] > down[2]):
+            raise MeasurementError(f"the points after index {index} are not its rail points")
+        result.append(ring_measure.rail_sensitivity(*frequency[index:index + 3], middle[2], up[2], down[2]))
+    return result
+
+
+def lock_rail_sensitivity(settings, params, locks, folder):
+    """the ring's rail sensitivity at each lock point {key: (band, vctrl)}, from one staircase"""
+    keys = list(locks)
+    points, nominal = rail_plan([locks[key] for key in keys])
+    frequency = [float(ring_curve(params, band)(vctrl)) for band, vctrl, _ in points]
+    dwells = np.array([ring.SETTLE + RAIL_PERIODS / (SLOW_MARGIN * value) for value in frequency])
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    _, _, measured, _ = ring_staircase(settings, points, dwells, "lock_rail", folder=folder)
+    return dict(zip(keys, rail_sensitivities(points, measured, nominal)))
 
 
 # pump
-def pump_currents(settings):
+def pump_currents(settings, folder):
     vdd = settings["vdd"]
     lines = supplies(settings) + [f"VEN CP_EN 0 {vdd:g}", f"VHI HI 0 {vdd:g}", "VSW SWEEP 0 0.3"]
     for code in PUMP_CODES:
@@ -260,9 +310,9 @@ def pump_currents(settings):
                  f"dc VSW {PUMP_START:g} {vdd - 1e-4:g} {PUMP_STEP:g}",
                  f"wrdata model_pump_high.txt {probes} {vpre}"],
                 [".options rshunt=1e12", ".options itl2=200"])
-    ngspice.run(text, "model_pump")
-    low_leg = ngspice.read_table(ngspice.workdir() / "model_pump_low.txt")
-    high_leg = ngspice.read_table(ngspice.workdir() / "model_pump_high.txt")
+    ngspice.run(text, "model_pump", folder)
+    low_leg = ngspice.read_table(folder / "model_pump_low.txt")
+    high_leg = ngspice.read_table(folder / "model_pump_high.txt")
     table = {name: np.concatenate([low_leg[name][:0:-1], high_leg[name]]) for name in high_leg}
     sweep = table["v-sweep"]
     span = (INNER[0] - 1e-6, INNER[-1] + 1e-6)
@@ -290,7 +340,7 @@ def pump_currents(settings):
 
 
 # detector
-def detector(settings):
+def detector(settings, folder):
     vdd = settings["vdd"]
     period = 1 / F_REF
     clock = f"PULSE(0 {vdd:g} {PFD_FIRST:.4e} {PFD_EDGE:.3e} {PFD_EDGE:.3e} {period / 2 - PFD_EDGE:.4e} {period:.4e})"
@@ -310,8 +360,8 @@ def detector(settings):
     text = deck(f"detector at {settings['corner']}", lines,
                 [f"tran 1p {stop + RUN_TAIL:.6e} 0 5p", "wrdata model_pfd.txt v(ref) v(div) v(up) v(dn)"],
                 [".options rshunt=1e12"])
-    ngspice.run(text, "model_pfd")
-    table = ngspice.read_table(ngspice.workdir() / "model_pfd.txt")
+    ngspice.run(text, "model_pfd", folder)
+    table = ngspice.read_table(folder / "model_pfd.txt")
     time = table["time"]
     level = vdd / 2
     # the first cycle starts from the preset state and is left out
@@ -334,7 +384,7 @@ def detector(settings):
 
 
 # presets
-def presets(settings, vpre, band):
+def presets(settings, vpre, band, folder):
     vdd = settings["vdd"]
     first = PRESET_STEP
     second = PRESET_STEP + PRESET_HOLD
@@ -357,17 +407,17 @@ def presets(settings, vpre, band):
                      "wrdata model_presets.txt v(vctrl) v(xf.c1n) v(vpreb)"],
                     [".options rshunt=1e12"])
         try:
-            ngspice.run(text, "model_presets")
+            ngspice.run(text, "model_presets", folder)
             break
         except ngspice.SimulationError as error:
             # the step collapsed as the start-up kick let go at ss_cold with VDD at 0.735 V, and a
             # slower ramp passes it; the failure comes within a few nanoseconds, so the retry is cheap
-            log = (ngspice.workdir() / "model_presets.log").read_text().lower()
+            log = (folder / "model_presets.log").read_text().lower()
             if ramp == PRESET_SLOW_RAMP or "timestep too small" not in log:
                 raise
             print(f"model_presets: {error}, time step too small, "
                   f"run again with a {PRESET_SLOW_RAMP * 1e9:g} ns supply ramp")
-    table = ngspice.read_table(ngspice.workdir() / "model_presets.txt")
+    table = ngspice.read_table(folder / "model_presets.txt")
     time = table["time"]
     moments = (first + CONTROL_EDGE / 2, second + CONTROL_EDGE / 2)
     targets = (vpre[0], vpre[2], vpre[0])
@@ -385,7 +435,7 @@ def presets(settings, vpre, band):
 
 
 # dividers
-def dividers(settings, edge):
+def dividers(settings, edge, folder):
     """ring edge to CNT and DIV at N = 7, the ring stood in by sources with its own edge"""
     vdd = settings["vdd"]
     ratio = LOOP_RATIO
@@ -414,8 +464,8 @@ def dividers(settings, edge):
                       f"tran 1p {stop + RUN_TAIL:.6e} 0 2p uic",
                       "wrdata model_dividers.txt v(ckp) v(i) v(cnt) v(div)",
                       "echo DONE", ".endc", ".end", ""])
-    ngspice.run(text, "model_dividers")
-    table = ngspice.read_table(ngspice.workdir() / "model_dividers.txt")
+    ngspice.run(text, "model_dividers", folder)
+    table = ngspice.read_table(folder / "model_dividers.txt")
     time = table["time"]
     settle = DIVIDER_SETTLE
     rises = crossings(time, table["v(ckp)"], VRING / 2, "rise")
@@ -439,7 +489,7 @@ def dividers(settings, edge):
 
 
 # regulator start
-def regulator(settings, current):
+def regulator(settings, current, folder):
     vdd = settings["vdd"]
     load = VRING / current
     enable = f"PWL(0 0 {LDO_EN_AT:.4e} 0 {LDO_EN_AT + CONTROL_EDGE:.4e} {vdd:g})"
@@ -458,15 +508,15 @@ def regulator(settings, current):
                     [f"tran {step} {LDO_STOP + RUN_TAIL:.6e} 0 {most} uic", "wrdata model_ldo.txt v(vring)"],
                     [GMIN])
         try:
-            ngspice.run(text, "model_ldo")
+            ngspice.run(text, "model_ldo", folder)
             break
         except ngspice.SimulationError as error:
             # at ff_cold with high R the step collapsed as LDO_EN rose, and a 2 ps step passes it
-            log = (ngspice.workdir() / "model_ldo.log").read_text().lower()
+            log = (folder / "model_ldo.log").read_text().lower()
             if most == "2p" or "timestep too small" not in log:
                 raise
             print(f"model_ldo: {error}, time step too small, run again at a 2 ps step")
-    table = ngspice.read_table(ngspice.workdir() / "model_ldo.txt")
+    table = ngspice.read_table(folder / "model_ldo.txt")
     time, vring = table["time"], table["v(vring)"]
     final = measurements.settled_value(time, vring, LDO_STOP - LDO_FINAL, LDO_STOP, 2e-3)
     if abs(final - VRING) > 0.03 * VRING:
@@ -490,22 +540,40 @@ def filter_values(settings):
     return measurements.filter_values(netlist_text(), params)
 
 
+def timed(function, *arguments):
+    """result of function with the CPU of the simulations that it ran"""
+    began = child_cpu()
+    result = function(*arguments)
+    return result, child_cpu() - began
+
+
 def measure(settings, ratios=RATIOS):
-    """plant parameters at the corner of settings, with the figures to print and the CPU split"""
+    """plant parameters at the corner of settings, with the figures to print and the CPU split
+
+    The other blocks run in a second process beside the ring staircases, in their own folder
+    (blocks), because ngspice.run rewrites .spiceinit in its folder before every run.
+    """
     cpu = {}
-
-    def timed(name, function, *arguments):
-        began = child_cpu()
-        result = function(*arguments)
-        cpu[name] = child_cpu() - began
-        return result
-
-    curves = timed("ring", ring_curves, settings, ratios)
-    pump = timed("pump", pump_currents, settings)
-    pfd = timed("pfd", detector, settings)
-    preset = timed("presets", presets, settings, pump["vpre"], curves["chosen"][LOOP_RATIO])
-    divider = timed("dividers", dividers, settings, curves["edge"])
-    ldo = timed("ldo", regulator, settings, curves["current"])
+    beside = ngspice.workdir() / "blocks"
+    beside.mkdir(exist_ok=True)
+    # a forked process would print what is still buffered once more
+    sys.stdout.flush()
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
+        pump_run = pool.submit(timed, pump_currents, settings, beside)
+        pfd_run = pool.submit(timed, detector, settings, beside)
+        coarse, coarse_cpu = timed(coarse_curves, settings, ratios)
+        pump, cpu["pump"] = pump_run.result()
+        preset_run = pool.submit(timed, presets, settings, pump["vpre"], coarse["chosen"][LOOP_RATIO], beside)
+        divider_run = pool.submit(timed, dividers, settings, coarse["edge"], beside)
+        ldo_run = pool.submit(timed, regulator, settings, coarse["current"], beside)
+        dense, dense_cpu = timed(dense_curves, settings, coarse)
+        curves = dict(coarse, **dense)
+        cpu["ring"] = coarse_cpu + dense_cpu
+        pfd, cpu["pfd"] = pfd_run.result()
+        preset, cpu["presets"] = preset_run.result()
+        divider, cpu["dividers"] = divider_run.result()
+        ldo, cpu["ldo"] = ldo_run.result()
+    cpu = {name: cpu[name] for name in ("ring", "pump", "pfd", "presets", "dividers", "ldo")}
     lpf = filter_values(settings)
 
     grid = pump["vctrl_v"]

@@ -54,8 +54,13 @@ def control_source(volt_density, kvco_hz_per_v, f_ring_hz):
 
 
 def rail_source(freq_hz, volt_density, rail_sensitivity, vring_v):
-    """a voltage density on VRING, through the ring's rail sensitivity (fractional frequency per fractional rail)"""
+    """a voltage density on VRING, through the ring's rail sensitivity (fractional frequency per fractional rail)
+
+    The sensitivity carries its sign, which a density does not see.
+    """
     density = _density(freq_hz, volt_density, "rail noise")
+    if isinstance(rail_sensitivity, (int, float, np.floating, np.integer)) and not isinstance(rail_sensitivity, bool):
+        rail_sensitivity = abs(rail_sensitivity)
     gain = _number("rail_sensitivity", rail_sensitivity) / _number("vring_v", vring_v)
     return lambda f: density(f) * (gain / (2 * math.pi * f)) ** 2
 

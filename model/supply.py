@@ -127,9 +127,12 @@ def _lock(lock):
     missing = [key for key in ("band", "vctrl", "icp", "f_ring_hz") if key not in lock]
     if missing:
         raise SupplyError(f"lock lacks {', '.join(missing)}")
-    return {"band": _number(lock["band"], "lock band"), "vctrl": _number(lock["vctrl"], "lock vctrl"),
-            "icp": _number(lock["icp"], "lock icp", positive=True),
-            "f_ring_hz": _number(lock["f_ring_hz"], "lock f_ring_hz", positive=True)}
+    checked = {"band": _number(lock["band"], "lock band"), "vctrl": _number(lock["vctrl"], "lock vctrl"),
+               "icp": _number(lock["icp"], "lock icp", positive=True),
+               "f_ring_hz": _number(lock["f_ring_hz"], "lock f_ring_hz", positive=True)}
+    if "rail_sensitivity" in lock:
+        checked["rail_sensitivity"] = _number(lock["rail_sensitivity"], "lock rail_sensitivity")
+    return checked
 
 
 def _paths(paths):
@@ -164,14 +167,18 @@ def supply_jitter(params, paths, lock, closed_loop):
 
     Every path has a known phase (the rejection's own, and 0 or 180 degrees for the quasi-static
     delays), so the paths add as phasors. The sum of their magnitudes is given beside it. Phases
-    are those of the edge delay against a ripple of cos(2 pi f t) on VDD.
+    are those of the edge delay against a ripple of cos(2 pi f t) on VDD. The ring's rail
+    sensitivity is the lock point's own where lock holds one, and otherwise that of params.
     """
     if not callable(closed_loop):
         raise SupplyError("closed_loop must be a function of frequency")
     lock = _lock(lock)
     checked = _paths(paths)
     try:
-        sensitivity = _number(params["ring"]["rail_sensitivity"], "ring rail_sensitivity")
+        if "rail_sensitivity" in lock:
+            sensitivity = lock["rail_sensitivity"]
+        else:
+            sensitivity = _number(params["ring"]["rail_sensitivity"], "ring rail_sensitivity")
         reset = _number(params["pfd"]["reset_s"], "pfd reset_s", positive=True)
         up_curve, _ = pump_curves(params, int(round(lock["icp"])))
         up_unit = up_curve(lock["vctrl"])
@@ -209,6 +216,7 @@ def supply_jitter(params, paths, lock, closed_loop):
     magnitude_hz, magnitude_worst = worst(frequencies, magnitude_pp)
     phase = np.degrees(np.unwrap(np.angle(total)))
     result = {"sij_pp_ps": sij, "worst_hz": worst_hz, "phase_deg": float(phase[index]), "sum": "phasor",
+              "rail_sensitivity": sensitivity,
               "magnitude_sum_pp_ps": magnitude_worst, "magnitude_worst_hz": magnitude_hz,
               "mismatch_a_per_v_unit": mismatch_unit,
               "curve": {"freq_hz": [float(f) for f in frequencies], "total_pp_ps": [float(v) for v in total_pp],

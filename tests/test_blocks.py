@@ -12,6 +12,7 @@ from model.blocks_measure import (curves, edge_delays, filter_values, first_orde
                                   settling_time, slowest, spice_value, spread_pct, steady_mean,
                                   time_constant, transition_time, trigger_delays, unit_currents,
                                   with_neighbours)
+from model import blocks  # noqa: E402
 from waveform import MeasurementError, crossings  # noqa: E402
 
 TIME = np.arange(0.0, 200e-9, 10e-12)
@@ -304,3 +305,30 @@ def test_unit_currents_at_the_rails():
         unit_currents(sweep, current, 24, (0.15, 0.5))
     with pytest.raises(MeasurementError):
         unit_currents(sweep, np.ones(29), 24, (0.8, 0.9))
+
+
+# rail points at the lock points
+def ring_frequencies(points, sensitivity):
+    """a ring of 3 GHz plus 0.1 GHz a band and 1 GHz/V, moved by its band's rail sensitivity"""
+    return np.array([(3e9 + 0.1e9 * band + 1e9 * vctrl) * (1 + sensitivity[band] * (vring / blocks.VRING - 1))
+                     for band, vctrl, vring in points])
+
+
+@pytest.mark.parametrize("locks", [[(26, 0.31), (27, 0.34), (28, 0.33)], [(28, 0.33), (27, 0.34), (26, 0.31)]])
+def test_each_lock_point_reads_its_own_rail_sensitivity_with_its_sign(locks):
+    sensitivity = {26: 0.3, 27: -0.72, 28: 0.41}
+    points, nominal = blocks.rail_plan(locks)
+    assert len(points) == 4 * len(locks)
+    # a point that is thrown away after every band switch, then the nominal rail, above and below
+    for index, (band, vctrl) in zip(nominal, locks):
+        assert points[index - 1] == points[index] == (band, vctrl, blocks.VRING)
+    result = blocks.rail_sensitivities(points, ring_frequencies(points, sensitivity), nominal)
+    assert result == pytest.approx([sensitivity[band] for band, _ in locks], rel=1e-9)
+
+
+def test_rail_points_out_of_place_are_refused():
+    points, nominal = blocks.rail_plan([(26, 0.31), (27, 0.34)])
+    frequency = ring_frequencies(points, {26: 0.3, 27: 0.3})
+    for moved in (nominal[1] + 1, nominal[1] - 1):
+        with pytest.raises(MeasurementError):
+            blocks.rail_sensitivities(points, frequency, [nominal[0], moved])

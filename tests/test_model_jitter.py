@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -43,3 +44,26 @@ def test_the_worst_ratio_sets_sij_in_either_order(order, capsys):
 def test_a_ratio_without_a_lock_point_fails():
     with pytest.raises(ValueError):
         model_jitter.lock_point({}, {"band": 22, "icp": 24}, 7)
+
+
+def noise_inputs(sensitivity):
+    params = {"ring": {"rail_sensitivity": 0.3},
+              "filter": {"r_ohm": 5e3, "c1_f": 8e-12, "c2_f": 400e-15}, "ldo": {"final_v": 0.55},
+              "f_ref_hz": 250e6}
+    shared = {"rail": {"freq_hz": [1e4, 1e9], "total_v2hz": [1e-16, 1e-16]},
+              "pump": {"average_freq_hz": [1e4, 1e9], "average_a2hz": [1e-24, 1e-24]}}
+    edges = {name: {"sigma_s": 10e-15, "rate_hz": 250e6} for name in ("detector", "divn", "div2", "buffer")}
+    lock = {"ratio": 7, "band": 27, "kvco_hz_per_v": 2e9, "f_ring_hz": 3.5e9, "icp_a": 100e-6,
+            "rail_sensitivity": sensitivity}
+    ring = {"white_s2": 1e-30, "flicker_s3": 1e-25}
+    return params, lock, ring, shared, edges
+
+
+def test_rail_noise_takes_the_lock_point_sensitivity_whatever_its_sign():
+    settings = {"temp": 25.0}
+    rail = [model_jitter.sources(settings, *noise_inputs(value))["regulator and VBG"][0](1e6)
+            for value in (-0.6, 0.6, 0.2)]
+    # 1e-16 V^2/Hz through (0.6 / 0.55 / 2 pi 1 MHz)^2
+    assert rail[0] == pytest.approx(1e-16 * (0.6 / 0.55 / (2 * math.pi * 1e6)) ** 2, rel=1e-9)
+    assert rail[1] == pytest.approx(rail[0], rel=1e-12)
+    assert rail[2] == pytest.approx(rail[0] / 9, rel=1e-9)

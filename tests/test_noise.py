@@ -86,6 +86,14 @@ def test_rail_noise_through_the_rail_sensitivity():
     assert source(1e6) == pytest.approx(1e-14 * (0.4 / 0.55 / (2 * math.pi * 1e6)) ** 2)
 
 
+def test_a_ring_that_slows_with_its_rail_has_the_same_rail_noise():
+    slower = noise.rail_source([1e3, 1e9], [1e-14, 1e-14], -0.72, 0.55)
+    assert slower(1e6) == pytest.approx(1e-14 * (0.72 / 0.55 / (2 * math.pi * 1e6)) ** 2)
+    for garbled in (0.0, float("nan"), "0.4", True):
+        with pytest.raises(ValueError):
+            noise.rail_source([1e3, 1e9], [1e-14, 1e-14], garbled, 0.55)
+
+
 def test_shares_add_to_one_and_name_the_larger_source():
     sources = {"small": (noise.edge_source(10e-15, 4e9), noise.AT_OUTPUT),
                "large": (noise.edge_source(30e-15, 4e9), noise.AT_OUTPUT)}

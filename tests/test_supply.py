@@ -88,6 +88,37 @@ def test_a_buffer_delay_rising_with_vdd_cancels_the_early_ring_edges():
     assert result["sum"] == "phasor"
 
 
+def test_a_negative_rail_sensitivity_turns_the_ring_path_over():
+    # a ring that slows as VRING rises, as at ff devices, -40 C and high R and C, has the same
+    # ring term, but adds to the buffer change that cancelled the positive one
+    ring_peak = SENSITIVITY / 0.55 * 10 ** (-1.5) / (2 * math.pi * NATURAL_HZ)
+    positive = supply.supply_jitter(params(), paths(cki=ring_peak), LOCK, second_order())
+    negative = supply.supply_jitter(params(sensitivity=-SENSITIVITY), paths(cki=ring_peak), LOCK, second_order())
+    assert at(negative, "ring_pp_ps", NATURAL_HZ) == pytest.approx(2 * ring_peak * 5e-3 * 1e12, rel=1e-3)
+    assert at(negative, "ring_pp_ps", NATURAL_HZ) == pytest.approx(at(positive, "ring_pp_ps", NATURAL_HZ), rel=1e-9)
+    assert at(positive, "total_pp_ps", NATURAL_HZ) < 1e-3 * at(positive, "ring_pp_ps", NATURAL_HZ)
+    assert at(negative, "total_pp_ps", NATURAL_HZ) == pytest.approx(2 * at(negative, "ring_pp_ps", NATURAL_HZ),
+                                                                    rel=1e-6)
+    assert negative["rail_sensitivity"] == -SENSITIVITY
+
+
+@pytest.mark.parametrize("own", [-0.72, 0.72])
+def test_the_lock_point_takes_its_own_rail_sensitivity_and_sign(own):
+    ring_peak = 0.72 / 0.55 * 10 ** (-1.5) / (2 * math.pi * NATURAL_HZ)
+    result = supply.supply_jitter(params(), paths(cki=ring_peak), dict(LOCK, rail_sensitivity=own), second_order())
+    assert result["rail_sensitivity"] == own
+    assert at(result, "ring_pp_ps", NATURAL_HZ) == pytest.approx(2 * ring_peak * 5e-3 * 1e12, rel=1e-3)
+    # the buffer change cancels the ring that speeds up with its rail and doubles the one that slows
+    expected = 0.0 if own > 0 else 4 * ring_peak * 5e-3 * 1e12
+    assert at(result, "total_pp_ps", NATURAL_HZ) == pytest.approx(expected, abs=1e-3 * ring_peak * 1e12)
+
+
+def test_a_garbled_lock_rail_sensitivity_raises():
+    for value in ("fast", float("nan"), None, True):
+        with pytest.raises(SupplyError):
+            supply.supply_jitter(params(), paths(), dict(LOCK, rail_sensitivity=value), second_order())
+
+
 def test_buffers_on_both_paths_leave_one_minus_h():
     result = supply.supply_jitter(params(sensitivity=0.0), paths(cki=20e-12, div=20e-12), LOCK, second_order())
     assert at(result, "buffers_pp_ps", NATURAL_HZ) == pytest.approx(2 * 5e-3 * 20e-12 * 1e12, rel=1e-3)

@@ -163,7 +163,7 @@ curve whose length differs from its grid, or a band key outside 0 to 31. Other k
 | f_ref_hz | Hz | reference frequency |
 | ring.vctrl_v | V | rising grid of the band curves |
 | ring.bands | Hz | one list per band code (as a string), null where not measured |
-| ring.rail_sensitivity | | (df/f)/(dV/V) of VRING, information only |
+| ring.rail_sensitivity | | (df/f)/(dV/V) of VRING in the band that the search picks at N = 7, at VPRE_MID |
 | pump.vctrl_v | V | rising grid of the pump curves |
 | pump.up_unit_a | A | UP current into VCTRL per unit of ICP |
 | pump.dn_unit_a | A | DN current out of VCTRL per unit of ICP, positive |
@@ -258,6 +258,14 @@ measured curve at the locked VCTRL and the pump current at the trimmed code.
 | sij_pp_ps | peak-to-peak jitter for a 5 mV peak sine on VDD at its worst frequency from 1 to 100 MHz, worst ratio |
 | div_range_err_pct | the divide-by-two's range from its time constants against the search, worse end |
 | case_failures | cases that fail: no lock, a locked VCTRL outside 0.20 to 0.45 V, a code outside 10 to 50, and in the sweeps a bandwidth outside 12 to 25 MHz (13 to 20 MHz in the window sweep) or a margin under 45 degrees |
+
+The bench keeps two simulations running at once. While the ring staircases run, a second process
+measures the pump, the detector, the presets, the dividers and the regulator in the blocks folder
+of the run. After the block measurements, the cold starts, the random jitter, the supply paths,
+the range prediction and the sweeps are shared between two worker processes, longest first. Every
+ngspice run rewrites .spiceinit in its folder, so no two parts simulate in the same folder. Each
+part counts the CPU of its own simulations in its own process, and the bench's last line gives its
+CPU time (its own and that of every process it waited for) and its wall time.
 
 Two sweeps follow the three cold starts. The target is moved across one band step at N = 7, in
 quarter steps about the centre of the band that the search picks at 250 MHz, by moving f_ref
@@ -413,7 +421,8 @@ small-signal load, the buffers' and detector's delay change and the pump's misma
 volt of VDD. `supply_jitter` adds them with the ring's rail sensitivity and the sampled loop's
 closed-loop transfer H(f) at each lock point, as phasors, for a 5 mV peak sine swept from 1 to
 100 MHz, and the bench prints sij_pp_ps_nN, the worst frequency, and sij_pp_ps, the worst ratio
-(doc/supply.md). The rejection at 1, 10, 30 and 100 MHz is printed for information
+(doc/supply.md). The rail sensitivity is measured at each lock point before both estimates
+(model_ring_rail_sensitivity_nN), and the random jitter's rail source takes the same value. The rejection at 1, 10, 30 and 100 MHz is printed for information
 (model_ldo_rejection_NMHZ_db).
 
 ## Divide-by-two range

@@ -15,7 +15,7 @@ loop's closed-loop timing transfer from the detector's input to the output.
 
 | Path | Output timing phasor | Measured quantity |
 |---|---|---|
-| ring | −(S / V_RING) R v / (j2πf) (1 − H) | S, the ring's rail sensitivity (%/%), from the model's ring staircase |
+| ring | −(S / V_RING) R v / (j2πf) (1 − H) | S, the ring's rail sensitivity (%/%) at the lock point |
 | buffers | (b_CKI − H b_DIV) v + (r_CKI − H r_DIV) R v | delay of CKI and DIV per volt of VDD (b) and of VRING (r) |
 | detector | H d v | change of REF-to-UP less DIV-to-DN per volt of VDD (d) |
 | pump | −H t_rst p v / I_UP | change of UP less DN current per volt of VDD (p), at the lock VCTRL |
@@ -31,6 +31,19 @@ quasi-static, so each has the sign of its measured slope. The paths are therefor
 phasors, and the result is twice the magnitude of the sum (peak-to-peak). The sum of the paths'
 magnitudes is printed beside it as a bound. The sweep has 41 points, log spaced from 1 to 100 MHz,
 with 2, 5, 20, 30 and 50 MHz added, and row 6 takes its worst point.
+
+S carries its sign. A ring whose frequency falls as VRING rises has a negative S, and its path
+then turns by 180 degrees against the others. At fast devices, −40 C and high R and C the ring
+bench reads −0.59 to −0.72 %/% (doc/crossings.md), and there the ring path adds to the buffers'
+path, which it partly cancels at the nominal corners.
+
+S is measured at each ratio's own lock point, the band and VCTRL of its cold start, because it
+changes from band to band as well as from corner to corner. One ring staircase (lock_rail in the
+rail folder of the run) holds each lock point for a point that is thrown away after the band
+switch, then at VRING and at VRING ±1%, for at least four ring periods each.
+S is the frequency change between the two rail points over the nominal frequency, divided by 2%.
+Where the lock point carries no S of its own, `supply_jitter` takes ring.rail_sensitivity from
+the parameters.
 
 ## Block measurements
 
@@ -75,6 +88,7 @@ does not span the sweep, or an H that is not finite.
 | phase_deg | phase of the sum there, against a ripple of cos(2πft) |
 | ring, buffers, detector, pump | each path's peak-to-peak at worst_hz, ps |
 | magnitude_sum_pp_ps, magnitude_worst_hz | worst of the sum of the paths' magnitudes, and where |
+| rail_sensitivity | S that was used |
 | curve | the sweep, with the sum's peak-to-peak and phase and each path's peak-to-peak |
 
 ## Results

@@ -159,6 +159,66 @@ part included, and every loop row was met at every corner. `.ci/run` took 26,857
 5058 s, against 33,009 s and about 123 minutes for 863198e, whose loop had stopped early at two
 corners. Changed files: benches/loop.py, benches/loop_compare.py, benches/loop_measure.py.
 
+### 9. Jitter, supply and range parts in a bench of their own (not possible)
+The C2 fault (lpf_c2_decimal, fails = "spec:bandwidth") reruns the bench that prints model.bw_mhz at
+every corner, so the random-jitter, supply and range parts of the model bench run again although
+the fault is judged on the bandwidth alone. A row names its figure as BENCH.NAME (`signoff help
+spec`). The locked limits (signoff/aucqua.limits.toml) hold random_jitter and its stretch on
+model.rj_ps, supply_jitter and its stretch on model.sij_pp_ps and divider_prediction on
+model.div_range_err_pct, beside bandwidth on model.bw_mhz and phase_margin on model.pm_deg. A bench
+of another name would print its figures under that name, which no locked row reads, and two benches
+can't both be named model. The split can't be made without changing locked figure names, so it was
+not made. The parts now run side by side within the bench instead (attempt 10).
+
+### 10. Model bench in two processes (kept)
+The model bench keeps two simulations running at once, each ngspice run on one thread. While the
+ring staircases run, a second process measures the pump, detector, presets, dividers and
+regulator, which need the coarse staircase at most. After the block measurements, the three cold
+starts, and then the random jitter, supply paths, range prediction and the sweeps' cold starts, go
+to two worker processes, longest first. Each part that simulates has its own folder, because every
+ngspice run rewrites .spiceinit in its folder. The bench's own CPU count takes in every process it
+waited for, and it now prints its wall time beside it. JOBS = 2 in benches/model_bench.py, because
+CI runs the five corners of a bench side by side on eight cores, and the C2 fault's five reruns
+then fill the machine without crowding it. Changed files: benches/model_bench.py, model/blocks.py,
+doc/model.md.
+
+Each pair of runs is `signoff sim signoff/aucqua.toml model --corner CORNER` (schematic), before in a
+copy of commit d9c410a and after in the working tree of this attempt with attempt 12, one bench at a
+time. The machine was shared with other runs, and the load is the one-minute average of `uptime` at
+the start and end of each run.
+
+| Corner | Run | Load | Wall | CPU (time) | Block measurements, wall |
+|---|---|---|---|---|---|
+| tt | before | 0.8, 9.5 | 510 s | 507 s | 268 s |
+| tt | after | 5.6, 7.0 | 322 s | 521 s | 197 s |
+| ss_hot | before | 6.9, 8.3 | 614 s | 599 s | 273 s |
+| ss_hot | after | 7.6, 10.0 | 346 s | 528 s | 190 s |
+
+Every printed figure is equal before and after at both corners, except those that take the rail
+sensitivity at the lock points of attempt 12 (rj_ps and its shares, sij_pp_ps), so the tolerance
+on every other figure is zero. The wall time falls by 37% at tt and 44% at ss_hot, where the count
+window sweep adds eight cold starts. The CPU stays within the spread of a loaded machine, and the
+lock-point staircase of attempt 12 adds about 10 s to it. The C2 fault's five reruns are the
+longest part of CI's faults check (README), so the model's wall time is what that check waits for.
+
+### 12. Rail sensitivity at the lock points (adds CPU)
+The supply and noise estimates now take the ring's rail sensitivity at each ratio's own lock
+point, from one short staircase after the cold starts (doc/supply.md,
+doc/failures/noise-negative-rail-sensitivity.md). It holds twelve points of at least four ring
+periods and took 21 s of ngspice CPU at ff_cold with rscale = 1.2 and cscale = 1.1 at a load of
+about 8, and about 20 s of wall time at tt and ss_hot, where it runs alone between the cold starts
+and the parts of attempt 10. The runs are those of attempt 10.
+
+| Corner | S of the loop band | S at the lock points, N = 6, 7, 8 | rj_ps before, after | sij_pp_ps before, after |
+|---|---|---|---|---|
+| tt | 0.2476 | 0.2534, 0.2488, 0.2279 | 1.633, 1.639 | 0.2848, 0.2860 |
+| ss_hot | 0.2511 | 0.2945, 0.2775, 0.2794 | 1.954, 1.996 | 1.197, 1.322 |
+
+The loop band's value comes from a window of about one ring period at VPRE_MID. At ss_hot the N = 7
+lock point lies in the same band (27) at 0.359 V and reads 0.278, 11% more, and sij_pp_ps rises by
+10% there. Both rows stay far inside their
+limits (4 ps and 12 ps).
+
 ## Outcome
 Attempts 1 to 4, 7 and 8 are kept. In the CI run of 5d2a3c6 `.ci/run` took 448 CPU minutes and 84
 minutes on eight cores, within CI's 120 minutes and over both aims. Of the first seven attempts:
