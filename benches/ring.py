@@ -1,6 +1,4 @@
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -233,7 +231,7 @@ def figures(points, frequency, current):
 
 
 def main():
-    began = time.process_time()
+    began = ngspice.cpu_seconds()
     settings = ngspice.corner()
     try:
         scale = scale_run(settings)
@@ -242,6 +240,7 @@ def main():
         result, table = figures(points, frequency, current)
     except (ngspice.SimulationError, MeasurementError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
+        print(f"cpu time: {ngspice.cpu_seconds() - began:.0f} s")
         return 1
 
     print(f"band table at {settings['corner']}, GHz at VCTRL {ENDS[0]:g}, {ENDS[1]:g}, {ENDS[2]:g} V")
@@ -253,9 +252,7 @@ def main():
         print(f"  {target:.1f} GHz from {where}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = time.process_time() - began + children.ru_utime + children.ru_stime
-    print(f"cpu time: {spent:.0f} s")
+    print(f"cpu time: {ngspice.cpu_seconds() - began:.0f} s")
     return 0
 
 

@@ -178,14 +178,15 @@ starts, and then the random jitter, supply paths, range prediction and the sweep
 to two worker processes, longest first. Each part that simulates has its own folder, because every
 ngspice run rewrites .spiceinit in its folder. The bench's own CPU count takes in every process it
 waited for, and it now prints its wall time beside it. JOBS = 2 in benches/model_bench.py, because
-CI runs the five corners of a bench side by side on eight cores, and the C2 fault's five reruns
-then fill the machine without crowding it. Changed files: benches/model_bench.py, model/blocks.py,
+CI runs the five corners of a bench side by side on eight cores, so the C2 fault's five reruns
+take about the whole machine. Changed files: benches/model_bench.py, model/blocks.py,
 doc/model.md.
 
 Each pair of runs is `signoff sim signoff/aucqua.toml model --corner CORNER` (schematic), before in a
 copy of commit d9c410a and after in the working tree of this attempt with attempt 12, one bench at a
 time. The machine was shared with other runs, and the load is the one-minute average of `uptime` at
-the start and end of each run.
+the start and end of each run. Wall and CPU (user and system) are those of `/usr/bin/time` around
+`signoff sim`.
 
 | Corner | Run | Load | Wall | CPU (time) | Block measurements, wall |
 |---|---|---|---|---|---|
@@ -198,40 +199,71 @@ Every printed figure is equal before and after at both corners, except those tha
 sensitivity at the lock points of attempt 12 (rj_ps and its shares, sij_pp_ps), so the tolerance
 on every other figure is zero. The wall time falls by 37% at tt and 44% at ss_hot, where the count
 window sweep adds eight cold starts. The CPU stays within the spread of a loaded machine, and the
-lock-point staircase of attempt 12 adds about 10 s to it. The C2 fault's five reruns are the
+lock-point staircase of attempt 12 adds about 20 s to it. The C2 fault's five reruns are the
 longest part of CI's faults check (README), so the model's wall time is what that check waits for.
+
+### 11. Ring bench in two halves side by side (not kept)
+The ring bench is one staircase through every band, and the ring fault (ring_band_bit3) reruns it
+at every corner. Bands 0 to 15 and 16 to 31 were run as two transients side by side, the upper half
+in a second process and folder, each from its own start. `signoff sim signoff/aucqua.toml ring
+--corner tt` (schematic) took 206 s of wall time and 202 s of CPU in a copy of commit d9c410a
+(load 8.5 to 7.8), and 102 s and 160 s with the halves (load 5.9 to 7.8).
+
+Bands 0 to 15 read exactly as before, but every band from 16 to 31 read 0.15 to 0.3% faster, 5 to
+12 MHz (band 16 at 0.15 V 2.675 GHz against 2.667 GHz, band 31 at 0.50 V 5.317 against 5.304 GHz).
+f_high_ghz moved from 5.304 to 5.317 GHz and span_steps of bands 15 and 16 by 7%, while
+f_low_ghz, overlap_pct and rail_sensitivity did not move. The offset is the same along the whole
+upper half, so it comes from where the upper bands stand in the run (after 16 bands of history or
+from a fresh start), not from settling after the start. Which of the two readings is nearer a ring
+that has run for a long time was not traced. The split was not kept, because it shifts the upper
+bands by 0.2% one way, which attempt 5 did not accept for the model's staircases either.
 
 ### 12. Rail sensitivity at the lock points (adds CPU)
 The supply and noise estimates now take the ring's rail sensitivity at each ratio's own lock
 point, from one short staircase after the cold starts (doc/supply.md,
 doc/failures/noise-negative-rail-sensitivity.md). It holds twelve points of at least four ring
 periods and took 21 s of ngspice CPU at ff_cold with rscale = 1.2 and cscale = 1.1 at a load of
-about 8, and about 20 s of wall time at tt and ss_hot, where it runs alone between the cold starts
-and the parts of attempt 10. The runs are those of attempt 10.
+about 8, and about 20 s of wall time at tt and ss_hot, where it runs alone between the cold
+starts and the parts of attempt 10. The runs at tt and ss_hot are those of attempt 10, and those at
+ff_cold with rscale = 1.2 and cscale = 1.1 (crossing X4) were made in the same way with `--at
+rscale=1.2 --at cscale=1.1`.
 
 | Corner | S of the loop band | S at the lock points, N = 6, 7, 8 | rj_ps before, after | sij_pp_ps before, after |
 |---|---|---|---|---|
 | tt | 0.2476 | 0.2534, 0.2488, 0.2279 | 1.633, 1.639 | 0.2848, 0.2860 |
 | ss_hot | 0.2511 | 0.2945, 0.2775, 0.2794 | 1.954, 1.996 | 1.197, 1.322 |
+| X4 | −0.6797 | −0.6528, −0.6468, −0.7468 | none (bench failed), 3.524 | none, 1.067 |
 
 The loop band's value comes from a window of about one ring period at VPRE_MID. At ss_hot the N = 7
 lock point lies in the same band (27) at 0.359 V and reads 0.278, 11% more, and sij_pp_ps rises by
-10% there. Both rows stay far inside their
-limits (4 ps and 12 ps).
+10% there. Both rows stay far inside their limits (4 ps and 12 ps). At X4 the bench before the
+change stopped at the negative value (doc/failures/noise-negative-rail-sensitivity.md).
+
+## Bench CPU in the CI log
+signoff prints a run's figures but not the rest of a bench's output, so `.ci/run` now lists, after
+`make test` and whatever its result, the CPU line of every run under build/signoff (its
+command.log), before its own CPU and wall time. Every bench prints such a line when it finishes,
+and the ring, divider, divn, model and loop benches also when they fail. A run without one is
+listed as "none printed".
+
+| Bench | Line |
+|---|---|
+| ring, divider, divn, pump, logic | cpu time: N s |
+| model, loop (benches/model_bench.py) | cpu time: N s, wall time: M s |
+| flow | flow_cpu_s = N, the flow run alone |
 
 ## Outcome
-Attempts 1 to 4, 7 and 8 are kept. In the CI run of 5d2a3c6 `.ci/run` took 448 CPU minutes and 84
-minutes on eight cores, within CI's 120 minutes and over both aims. Of the first seven attempts:
-attempts 1 to 4 and 7 are kept. Scaled by the CPU that CI printed for each bench, they should save
-about 245 s on the divider's range search (125 s at tt, where the bottom is found, and 30 s at each
-corner that divides at the floor), 250 s on its seeds, about 280 s on the pump (the 25% of tt and ss_cold taken
-at every corner) and 30 s on the model bench, which runs ten times. That is about 800 s, or 13 CPU minutes,
-which would bring `make test` from 226 to about 213 CPU minutes. This is an estimate from runs at
-two corners on a loaded machine, and no CI run has been made with the changes. The 200-minute aim
-is therefore still not met, and the flow bench and its fault, which are not in these figures, will
-add to it. The wall time was not measured, since it depends on how the loop bench's five corners
-share the machine.
+Attempts 1 to 4, 7 and 8 were kept before the CI run of 5d2a3c6, in which `.ci/run` took 448 CPU
+minutes and 84 minutes on eight cores, within CI's 120 minutes and over both aims. Scaled by the
+CPU that CI printed for each bench, attempts 1 to 4 and 7 should save about 245 s on the divider's
+range search (125 s at tt, where the bottom is found, and 30 s at each corner that divides at the
+floor), 250 s on its seeds, about 280 s on the pump (the 25% of tt and ss_cold taken at every
+corner) and 30 s on the model bench, which runs ten times. That is about 800 s, or 13 CPU minutes.
+This is an estimate from runs at two corners on a loaded machine.
 
-The loop and model benches hold 70% of the CPU, and their largest parts are ring transients whose
-frequency moves with the time step (attempts 5 and 6). The loop bench was not tried, and the ring
-bench was not run. The row ci-cpu-aim stays in signoff/pending.
+Attempt 10 cuts the model bench's wall time by 37 to 44%, at each of its ten runs in CI, and
+leaves its CPU within the spread of a loaded machine. Attempt 12 adds about 20 s of CPU to each of
+them on that machine. The loop bench's block measurements run in two processes as well, since
+they are the model bench's, but the loop bench was not run. Attempt 9 can't be made under the
+locked figure names, and attempt 11 was not kept. No CI run has been made with attempts 10 and 12,
+so their effect on `.ci/run` is not measured. The row ci-cpu-aim stays in signoff/pending.
