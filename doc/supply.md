@@ -77,8 +77,8 @@ VCTRL, and divn's delay change with VRING.
 ## Use in the model bench
 
 `supply_jitter(params, paths, lock, closed_loop)` takes the block parameters, the paths of
-`supply_paths`, the lock point (`band`, `vctrl`, `icp`, `f_ring_hz`) and a function that returns H(f)
-for a frequency in Hz. It raises SupplyError on a missing or garbled input, a rejection curve that
+`supply_paths`, the lock point (`band`, `vctrl`, `icp`, `f_ring_hz`, and `rail_sensitivity` where it
+was measured there) and a function that returns H(f) for a frequency in Hz. It raises SupplyError on a missing or garbled input, a rejection curve that
 does not span the sweep, or an H that is not finite.
 
 | Key | Contents |
@@ -106,6 +106,22 @@ commit 10fffe6, at the lock points of the cold starts (model fed by schematic bl
 
 Row 6 (at most 12 ps) and its stretch (6 ps) are met at every corner. The rejection curves of that
 run are drawn in doc/plots/regulator_rejection.png (`make rejection-plot`).
+
+### Rail sensitivity at the lock points
+
+`signoff sim signoff/aucqua.toml model --corner CORNER` (schematic), with the model bench of commit
+d3a32da run from its working tree, one run a corner. X4 is ff_cold with `--at rscale=1.2 --at
+cscale=1.1` (doc/crossings.md). S of the loop band is model_ring_rail_sensitivity, read in the
+dense staircase at VPRE_MID, which the loop bench's behavioural ring takes.
+
+| Corner | S of the loop band | S at the lock points, N = 6, 7, 8 | sij_pp_ps at N = 6, 7, 8 | Worst frequency |
+|---|---|---|---|---|
+| tt | 0.2476 | 0.2534, 0.2488, 0.2279 | 0.2860, 0.2854, 0.2742 | 100 MHz |
+| ss_hot | 0.2511 | 0.2945, 0.2775, 0.2794 | 1.322, 1.273, 1.278 | 100 MHz |
+| X4 | −0.6797 | −0.6528, −0.6468, −0.7468 | 0.870, 0.874, 1.067 | 40 to 45 MHz |
+
+At X4 the worst frequency lies at 40 to 45 MHz rather than at the top of the sweep. Row 6 is met
+at all three (at most 12 ps, stretch 6 ps).
 
 ### Development runs
 
