@@ -41,7 +41,7 @@ SLOW_MARGIN = 0.85
 # below the grid's inner span the ring slows far more than between the presets
 RAIL_MARGIN = 0.3
 # a rail point at a lock point holds four periods, because a 1% step moves the ring by only about
-# 0.3% and a window of one period read the sensitivity about 5% apart from run to run
+# 0.3%, and windows of one period read the sensitivity 5% apart when the points before them moved
 RAIL_PERIODS = 4
 
 # pump sweep

@@ -32,7 +32,7 @@ least accurate near the top of the band.
 | Source | Timing density at its point of entry |
 |---|---|
 | ring | a/f² + b/f³ from the ring's impulse sensitivity (below) |
-| regulator and VBG | S_V(f)·(s_rail/VRING)²/(2πf)², with s_rail the ring's rail sensitivity (fractional frequency over fractional rail) in the lock band, of either sign |
+| regulator and VBG | S_V(f)·(s_rail/VRING)²/(2πf)², with s_rail the ring's rail sensitivity (fractional frequency over fractional rail) at the lock point, of either sign |
 | filter resistor | 4kTR·(C1/(C1+C2))²/(1 + (2πfτ_p)²) on VCTRL, times (Kvco/f_ring)²/(2πf)², with τ_p = R·C1·C2/(C1+C2) |
 | pump | S_I,avg(f)/(I_cp·f_ref)², S_I,avg the pump's output density averaged over the REF cycle |
 | reference | 2·10^(L/10)/(2πf_ref)² for a stated floor L = −150 dBc/Hz |
