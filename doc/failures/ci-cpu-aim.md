@@ -194,10 +194,15 @@ the start and end of each run. Wall and CPU (user and system) are those of `/usr
 | tt | after | 5.6, 7.0 | 322 s | 521 s | 197 s |
 | ss_hot | before | 6.9, 8.3 | 614 s | 599 s | 273 s |
 | ss_hot | after | 7.6, 10.0 | 346 s | 528 s | 190 s |
+| tt, loop bench | before | 5.0, 6.3 | 1111 s | 1064 s | 243 s |
+| tt, loop bench | after | 5.9, 6.6 | 825 s | 849 s | 124 s |
 
 Every printed figure is equal before and after at both corners, except those that take the rail
 sensitivity at the lock points of attempt 12 (rj_ps and its shares, sij_pp_ps), so the tolerance
-on every other figure is zero. The wall time falls by 37% at tt and 44% at ss_hot, where the count
+on every other figure is zero. The loop bench (`signoff sim signoff/aucqua.toml loop --corner tt`)
+measures its blocks through the same code, and every figure it printed is equal before and after.
+Its transistor runs are unchanged, and their CPU moved with the load (loop_cpu_s 808 s before,
+653 s after). The wall time falls by 37% at tt and 44% at ss_hot, where the count
 window sweep adds eight cold starts. The CPU stays within the spread of a loaded machine, and the
 lock-point staircase of attempt 12 adds about 20 s to it. The C2 fault's five reruns are the
 longest part of CI's faults check (README), so the model's wall time is what that check waits for.
@@ -263,7 +268,7 @@ This is an estimate from runs at two corners on a loaded machine.
 
 Attempt 10 cuts the model bench's wall time by 37 to 44%, at each of its ten runs in CI, and
 leaves its CPU within the spread of a loaded machine. Attempt 12 adds about 20 s of CPU to each of
-them on that machine. The loop bench's block measurements run in two processes as well, since
-they are the model bench's, but the loop bench was not run. Attempt 9 can't be made under the
+them on that machine. The loop bench's block measurements run in two processes as well, which cut
+its block part from 243 s to 124 s of wall time at tt. Attempt 9 can't be made under the
 locked figure names, and attempt 11 was not kept. No CI run has been made with attempts 10 and 12,
 so their effect on `.ci/run` is not measured. The row ci-cpu-aim stays in signoff/pending.
