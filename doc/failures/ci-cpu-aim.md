@@ -202,7 +202,7 @@ sensitivity at the lock points of attempt 12 (rj_ps and its shares, sij_pp_ps), 
 on every other figure is zero. The loop bench (`signoff sim signoff/aucqua.toml loop --corner tt`)
 measures its blocks through the same code, and every figure it printed is equal before and after.
 Its transistor runs are unchanged, and their CPU moved with the load (loop_cpu_s 808 s before,
-653 s after). With tests/faults/lpf-c2-decimal.patch applied to a copy of commit 79d68dd and
+653 s after). With tests/faults/lpf-c2-decimal.patch applied to a copy of commit 993d2eb and
 `make cells` run there, the model bench at tt finished in 374 s of wall time and missed the
 bandwidth row at all three ratios (9.638 to 10.05 MHz), so the C2 fault is still caught. The wall time falls by 37% at tt and 44% at ss_hot, where the count
 window sweep adds eight cold starts. The CPU stays within the spread of a loaded machine, and the
