@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all cells deps test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot flow flow-search layout-plot \
-  release area datasheet-table coldstart-plot tuning-plot
+  release area datasheet-table coldstart-plot tuning-plot startup startup-deck startup-slow
 .DELETE_ON_ERROR:
 
 all: cells
@@ -38,6 +38,21 @@ test: deps cells synth
 loop: deps cells
 	signoff sim signoff/aucqua.toml loop --corner tt
 	$(PYTHON) doc/plot_lock.py build/signoff/aucqua.sim.loop/spec/loop/tt build/lock_transient.png
+
+# start-up bench at one corner, and the 100 us ramp with EN high outside CI
+STARTUP_CORNER ?= tt
+startup: cells
+	signoff sim signoff/aucqua.toml startup --corner $(STARTUP_CORNER) --out build/startup/$(STARTUP_CORNER)
+
+STARTUP_SLOW_CORNERS ?= ss_cold ff_hot
+startup-slow: cells
+	@for corner in $(STARTUP_SLOW_CORNERS); do \
+	  signoff sim benches/studies.toml startup_slow --corner $$corner --out build/studies/startup_slow_$$corner || exit 1; done
+
+# both start-up decks list every net of bias and ldo, so they are written again after a net changes
+startup-deck: cells
+	$(PYTHON) benches/startup_deck.py --out benches/startup.sp
+	$(PYTHON) benches/startup_deck.py --slow --out benches/startup_slow.sp
 
 regulator: cells
 	signoff sim benches/studies.toml regulator --corner ss_hot --out build/studies/regulator_ss_hot
