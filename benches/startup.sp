@@ -83,22 +83,20 @@ bias and regulator start-up in the power-up order, with the ring as its measured
 
 .if (stage == 0)
 
-* ring and divide-by-two on a falling staircase rail, VCTRL preset to VPRE_MID
-Vddm vddm 0 {vdd}
-Vbgm vbgm 0 {vbg}
+* ring and divide-by-two on a falling staircase rail, VCTRL at VPRE_MID
+Vddm vddm 0 pwl(0 0 1n {vdd})
+Vbgm vbgm 0 pwl(0 0 1n {vbg})
 Vlom lom 0 0
 Xbiasm vddm 0 vbgm vddm lom vddm vddm lom lom lom lom vddm iblm vbpm vbnm vprem bias
 Rblm iblm 0 {50k*rscale}
-Xlpfm 0 vctrlm vprem vddm lpf
-Xringm vringm 0 vctrlm vddm lom vddm lom lom ckpm cknm ring
+Xringm vringm 0 vprem vddm lom vddm lom lom ckpm cknm ring
 Xdivm vringm 0 ckpm cknm im ibm qm qbm div2
-Vringm vringm 0 pwl(0 0.6 12n 0.6 12.05n 0.55 16n 0.55 16.05n 0.5 20n 0.5 20.05n 0.45 24n 0.45
+Vringm vringm 0 pwl(0 0 1n 0.6 12n 0.6 12.05n 0.55 16n 0.55 16.05n 0.5 20n 0.5 20.05n 0.45 24n 0.45
 + 24.05n 0.4 28n 0.4 28.05n 0.35 32n 0.35 32.05n 0.3 36n 0.3 36.05n 0.25 40n 0.25 40.05n 0.2)
 Vkickm kickm 0 pwl(0 0 2n 0 2.01n 0.5)
 Ckickm kickm ckpm 1f
 Cvbpm vbpm vddm {5f*cscale}
 Cvbnm vbnm 0 {5f*cscale}
-Cw_vctrlm vctrlm 0 {cwire*cscale}
 Cw_ckpm ckpm 0 {cwire*cscale}
 Cw_cknm cknm 0 {cwire*cscale}
 Cload_im im 0 {1.5f*cscale}
@@ -241,9 +239,10 @@ Bring vring 0 I=pwl(v(vring), 0, 0, 0.2, {-ring_i9}, 0.25, {-ring_i8}, 0.3, {-ri
 .control
 set num_threads=1
 
-* ring current at each rail level
+* ring current at each rail level, from zero because the operating point of the running ring
+* and the bias fails at ff_cold
 save i(vringm)
-tran 5p 44n 0 5p
+tran 5p 44n 0 5p uic
 meas tran ring_i1 avg i(vringm) from=9n to=12n
 meas tran ring_i2 avg i(vringm) from=13n to=16n
 meas tran ring_i3 avg i(vringm) from=17n to=20n
@@ -273,9 +272,7 @@ reset
 save all
 tran 1n 1.02u 0 2n
 let steady_vring = v(vring)[0]
-let steady_ibl = i(vibl)[0]
 set steady_vring = $&steady_vring
-set steady_ibl = $&steady_ibl
 meas tran c_vring_dip min v(vring) from=30n to=1.02u
 let last = length(time) - 1
 let join0 = v(vbg)[last]
@@ -434,9 +431,12 @@ reset
 save v(vring) i(vibl)
 tran 1p 470n 0 20p
 let reference = 20n
+let final_to = time[length(time) - 1]
+let final_from = final_to - 20n
+meas tran ibl_final avg i(vibl) from=$&final_from to=$&final_to
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(i(vibl) / $steady_ibl - 1) * after + 1 - after
+let ibl_error = abs(i(vibl) / ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -615,9 +615,12 @@ reset
 save v(vring) i(vibl) v(en)
 tran 1p 470n 0 20p
 let reference = 20n
+let final_to = time[length(time) - 1]
+let final_from = final_to - 20n
+meas tran ibl_final avg i(vibl) from=$&final_from to=$&final_to
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(i(vibl) / $steady_ibl - 1) * after + 1 - after
+let ibl_error = abs(i(vibl) / ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -795,9 +798,12 @@ reset
 save v(vring) i(vibl)
 tran 1p 450n 0 20p
 let reference = 0
+let final_to = time[length(time) - 1]
+let final_from = final_to - 20n
+meas tran ibl_final avg i(vibl) from=$&final_from to=$&final_to
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(i(vibl) / $steady_ibl - 1) * after + 1 - after
+let ibl_error = abs(i(vibl) / ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1

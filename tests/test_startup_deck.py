@@ -26,7 +26,6 @@ def settle_run(tmp_path, vring, ibl, vectors="v(vring) i(vibl)"):
         f"save {vectors}",
         "tran 1n 470n 0 1n",
         f"set steady_vring = {STEADY_VRING}",
-        f"set steady_ibl = {STEADY_IBL}",
         startup_deck.SETTLE.format(case="a", reference="20n"),
         ".endc",
         ".end", ""])

@@ -1,0 +1,30 @@
+# Start-up: VRING slow after a 1 us supply ramp with LDO_EN high
+
+## Symptom
+Case b of the start-up bench (VDD and VBG ramped over 1 us with LDO_EN high) missed the
+startup_ramp row at every corner. VRING was still outside 1% of its steady value at the end of the
+450 ns window, at 0.463 V (tt), 0.434 V (ss_hot), 0.417 V (ss_cold) and 0.508 V (ff_hot) against
+0.551 to 0.553 V (`signoff sim signoff/aucqua.toml startup --corner NAME`, commit a718d5a).
+
+## Cause
+The bench was rerun at tt with case b alone, VBG, VBGF and the pass gate saved and the window
+stretched to 3 us (a copy of benches/startup.sp at a718d5a).
+
+- At the end of the ramp VBGF lay 186 mV below VBG. 300 ns later it was at 0.350 V and VRING at
+  0.431 V.
+- IBL was within 1% of its steady value when the ramp ended. VRING came within 1% only 1.77 us
+  after the ramp, and then stayed there (0.5509 V at 3 us).
+
+While LDO_EN is high the switches M10 and M11 are open, so VBGF follows the ramping VBG only
+through R3 and C4 (about 0.47 us at tt, 0.62 us at the ss corners). A ramp of 0.45 V in 1 us leaves
+VBGF behind by nearly the ramp rate times that time constant, about 0.2 V, and the lag then needs
+close to four time constants to fall under 1% of VBG. The regulator follows VBGF faithfully, so
+VRING is slow. In the logic's order (case a) LDO_EN is low during the ramp and the switches hold
+VBGF on VBG, and at a 100 us ramp the lag is about 2 mV, within the 1% band.
+
+## Fix
+Not mended yet. Opening the switches only once VBG has stopped moving needs a sense of that
+moment in the cell, either a comparator of VBG against VBGF with an offset held under about 8 mV,
+or a hold on the switches derived from the supply. Shortening R3·C4 would weaken the filter that
+keeps the bandgap's noise off VRING (ldo-vbg-filter.md), so it is not an option. The row stands in
+signoff/pending with 450 ns (the window) at every corner, and 1.77 us measured at tt.

@@ -1,0 +1,74 @@
+# Start-up
+
+The IP powers up in the order of its logic. The supply ramps over 1 to 100 us with the logic in
+reset, and LDO_EN stays low until the sequencer leaves OFF. While LDO_EN is low the bias holds its
+beta multiplier off (MOFF1, MOFF2) and the regulator holds its pass gate at VDD (M8), so VRING stays
+near zero, and the switches M10 and M11 keep the filtered reference VBGF on VBG. When LDO_EN rises
+the beta multiplier starts through its start-up branch and kick (doc/failures/bias-slow-start.md),
+IBL reaches the regulator's tail, and the regulator charges VRING to 0.55 V. VRING and IBL must
+settle within the POWER wait of 100 REF cycles (400 ns) at every corner. Two further cases are held
+to the same time: a supply ramp with LDO_EN already high, and a dip of VDD to 0.5 V for 1 us while
+enabled.
+
+## Testbench
+
+The start-up bench is the plain ngspice deck benches/startup.sp, run by signoff as the `startup`
+bench. It is written by benches/startup_deck.py (`make startup-deck`), because each join between
+a coarse and a fine stage carries every net of the fixture by `.ic`, and the deck must list them.
+tests/test_startup_deck.py fails when the committed deck no longer matches the netlists.
+
+| Part | Setting |
+|---|---|
+| bias | ICP 24, PRE_SEL at VPRE_MID, EN on LDO_EN, pump mirror gates loaded by 5 fF each |
+| ldo | EN on LDO_EN, IBL from the bias through a 0 V source that measures it |
+| VBG | ideal source through 2 kohm |
+| LDO_EN | ideal source through 500 ohm, 50 ps edge |
+| load on VRING | ring and divide-by-two as their measured current against VRING |
+
+The ring in transistors would cost too much here. A hand deck of bias, ldo, filter and ring at a
+3 ps longest step took 546 s of CPU for 300 ns at tt, about half an hour for each microsecond. So
+the deck first runs the ring and the divide-by-two (spice/ring.spice, spice/div2.spice, each phase
+loaded by 1.5 fF) at the corner, with VCTRL on the bias's VPRE_MID, on a rail that falls from 0.6
+to 0.2 V in steps of 50 mV held for 4 ns. The mean current over the last 3 ns of each step becomes
+a table of current against VRING, which a behavioural source draws from VRING in every later
+stage. Below 0.2 V the ring stops, and the table falls linearly to zero.
+
+Each case runs in stages of its own. A quiet stretch runs at a longest step of 2 ns, and every edge
+and the settling after it at 20 ps, because longer steps across an edge stop ngspice
+(doc/failures/startup-vbg-timestep.md). A fine stage starts from the state at the end of the coarse
+stage before it, by `.ic` on every net of the fixture.
+
+| Case | Coarse stage (2 ns) | Fine stage (20 ps, 470 ns) | Time measured from |
+|---|---|---|---|
+| a, EN after the ramp | VDD and VBG ramp from zero over 1 us, LDO_EN low, run to 1.05 us | LDO_EN rises at 20 ns | the start of the LDO_EN edge |
+| b, ramp with EN high | VDD, VBG and LDO_EN ramp from zero over 1 us | supplies held | the end of the ramp |
+| c, dip while enabled | from the operating point, VDD and LDO_EN fall to 0.5 V over 10 ns at 20 ns, run to 1.02 us | VDD rises back over 10 ns at 10 ns | the end of the rise |
+
+The steady values are VRING and the IBL current at the operating point with LDO_EN high and VDD at
+the corner's value, which is the start of case c. A case's time runs from its reference until VRING
+and IBL last leave 1% of their steady values. A waveform still outside the band at the end of the
+window reads the whole window, 450 ns. The bench prints the time (`a_time_ns`, `b_time_ns`,
+`c_time_ns`), the final VRING of each case (`a_vring`, `b_vring`, `c_vring`), the ring's current at
+0.55 V (`ring_ma`), the highest VRING during the ramp of case a (`a_vring_before`) and the lowest
+during the dip (`c_vring_dip`). ngspice's `rusage` prints each stage's analysis time and the deck's
+total in the log.
+
+| Row | Figure | Limit |
+|---|---|---|
+| startup_enable | startup.a_time_ns | at most 400 ns |
+| startup_ramp | startup.b_time_ns | at most 400 ns |
+| startup_dip | startup.c_time_ns | at most 400 ns |
+
+## Results
+
+RESULTS
+
+## 100 us ramp
+
+SLOW
+
+## Running
+
+`make startup STARTUP_CORNER=NAME` runs the bench at one corner, and `make startup-slow` runs the
+100 us ramp at ss_cold and ff_hot (STARTUP_SLOW_CORNERS) outside CI, from benches/studies.toml.
+After a net of bias or ldo is added or renamed, `make startup-deck` writes both decks again.
