@@ -80,6 +80,8 @@ bias and regulator start-up in the power-up order, with the ring as its measured
 .param join72=0
 .param join73=0
 .param join74=0
+.param join75=0
+.param join76=0
 
 .if (stage == 0)
 
@@ -143,6 +145,12 @@ Vlo lo 0 0
 Xbias vdd 0 vbg en lo vdd vdd lo lo lo lo vdd iblb vbp vbn vpre bias
 Vibl iblb ibl 0
 Xldo vdd 0 vbg en ibl vring ldo
+
+* IBL as 0.1 V a microampere through 1 ns of low-pass, because the current read through Vibl jumps
+* by up to 8% at single time points at ff_cold
+Hibl iblsense 0 Vibl 1e5
+Ribl iblsense iblf 1k
+Cibl iblf 0 1p
 Cvbp vbp vdd {5f*cscale}
 Cvbn vbn 0 {5f*cscale}
 Cw_vbg vbg 0 {cwire*cscale}
@@ -165,73 +173,75 @@ Bring vring 0 I=pwl(v(vring), 0, 0, 0.2, {-ring_i9}, 0.25, {-ring_i8}, 0.3, {-ri
 .ic v(vbn)={join5}
 .ic v(vpre)={join6}
 .ic v(vring)={join7}
-.ic v(xbias.enb)={join8}
-.ic v(xbias.icb0)={join9}
-.ic v(xbias.icb1)={join10}
-.ic v(xbias.icb2)={join11}
-.ic v(xbias.icb3)={join12}
-.ic v(xbias.icb4)={join13}
-.ic v(xbias.icb5)={join14}
-.ic v(xbias.kg)={join15}
-.ic v(xbias.kx)={join16}
-.ic v(xbias.lo)={join17}
-.ic v(xbias.mid)={join18}
-.ic v(xbias.rs)={join19}
-.ic v(xbias.s0b)={join20}
-.ic v(xbias.s1b)={join21}
-.ic v(xbias.slo)={join22}
-.ic v(xbias.slob)={join23}
-.ic v(xbias.smid)={join24}
-.ic v(xbias.smidb)={join25}
-.ic v(xbias.su)={join26}
-.ic v(xbias.t)={join27}
-.ic v(xbias.vgn)={join28}
-.ic v(xbias.vgp)={join29}
-.ic v(xbias.vnu)={join30}
-.ic v(xbias.vpu)={join31}
-.ic v(xbias.vsel)={join32}
-.ic v(xbias.f_dn)={join33}
-.ic v(xbias.f_dp)={join34}
-.ic v(xbias.f_tn)={join35}
-.ic v(xbias.f_tp)={join36}
-.ic v(xbias.ftp_m)={join37}
-.ic v(xbias.kd)={join38}
-.ic v(xbias.kick_m)={join39}
-.ic v(xbias.kt)={join40}
-.ic v(xbias.lo1)={join41}
-.ic v(xbias.mcn_m)={join42}
-.ic v(xbias.mdn_m)={join43}
-.ic v(xbias.mdp_m)={join44}
-.ic v(xbias.mdu_m)={join45}
-.ic v(xbias.mi1)={join46}
-.ic v(xbias.mibl_m)={join47}
-.ic v(xbias.mnu_m)={join48}
-.ic v(xbias.ms_m)={join49}
-.ic v(xbias.mw0_m)={join50}
-.ic v(xbias.mw1_m)={join51}
-.ic v(xbias.mw2_m)={join52}
-.ic v(xbias.mw3_m)={join53}
-.ic v(xbias.mw4_m)={join54}
-.ic v(xbias.mw5_m)={join55}
-.ic v(xbias.oa)={join56}
-.ic v(xbias.rx_top)={join57}
-.ic v(xbias.su1)={join58}
-.ic v(xbias.su2)={join59}
-.ic v(xbias.su3)={join60}
-.ic v(xbias.ta)={join61}
-.ic v(xbias.w0)={join62}
-.ic v(xbias.w1)={join63}
-.ic v(xbias.w2)={join64}
-.ic v(xbias.w3)={join65}
-.ic v(xbias.w4)={join66}
-.ic v(xbias.w5)={join67}
-.ic v(xldo.d1)={join68}
-.ic v(xldo.enb)={join69}
-.ic v(xldo.fb)={join70}
-.ic v(xldo.gate)={join71}
-.ic v(xldo.sw)={join72}
-.ic v(xldo.tail)={join73}
-.ic v(xldo.vbgf)={join74}
+.ic v(iblsense)={join8}
+.ic v(iblf)={join9}
+.ic v(xbias.enb)={join10}
+.ic v(xbias.icb0)={join11}
+.ic v(xbias.icb1)={join12}
+.ic v(xbias.icb2)={join13}
+.ic v(xbias.icb3)={join14}
+.ic v(xbias.icb4)={join15}
+.ic v(xbias.icb5)={join16}
+.ic v(xbias.kg)={join17}
+.ic v(xbias.kx)={join18}
+.ic v(xbias.lo)={join19}
+.ic v(xbias.mid)={join20}
+.ic v(xbias.rs)={join21}
+.ic v(xbias.s0b)={join22}
+.ic v(xbias.s1b)={join23}
+.ic v(xbias.slo)={join24}
+.ic v(xbias.slob)={join25}
+.ic v(xbias.smid)={join26}
+.ic v(xbias.smidb)={join27}
+.ic v(xbias.su)={join28}
+.ic v(xbias.t)={join29}
+.ic v(xbias.vgn)={join30}
+.ic v(xbias.vgp)={join31}
+.ic v(xbias.vnu)={join32}
+.ic v(xbias.vpu)={join33}
+.ic v(xbias.vsel)={join34}
+.ic v(xbias.f_dn)={join35}
+.ic v(xbias.f_dp)={join36}
+.ic v(xbias.f_tn)={join37}
+.ic v(xbias.f_tp)={join38}
+.ic v(xbias.ftp_m)={join39}
+.ic v(xbias.kd)={join40}
+.ic v(xbias.kick_m)={join41}
+.ic v(xbias.kt)={join42}
+.ic v(xbias.lo1)={join43}
+.ic v(xbias.mcn_m)={join44}
+.ic v(xbias.mdn_m)={join45}
+.ic v(xbias.mdp_m)={join46}
+.ic v(xbias.mdu_m)={join47}
+.ic v(xbias.mi1)={join48}
+.ic v(xbias.mibl_m)={join49}
+.ic v(xbias.mnu_m)={join50}
+.ic v(xbias.ms_m)={join51}
+.ic v(xbias.mw0_m)={join52}
+.ic v(xbias.mw1_m)={join53}
+.ic v(xbias.mw2_m)={join54}
+.ic v(xbias.mw3_m)={join55}
+.ic v(xbias.mw4_m)={join56}
+.ic v(xbias.mw5_m)={join57}
+.ic v(xbias.oa)={join58}
+.ic v(xbias.rx_top)={join59}
+.ic v(xbias.su1)={join60}
+.ic v(xbias.su2)={join61}
+.ic v(xbias.su3)={join62}
+.ic v(xbias.ta)={join63}
+.ic v(xbias.w0)={join64}
+.ic v(xbias.w1)={join65}
+.ic v(xbias.w2)={join66}
+.ic v(xbias.w3)={join67}
+.ic v(xbias.w4)={join68}
+.ic v(xbias.w5)={join69}
+.ic v(xldo.d1)={join70}
+.ic v(xldo.enb)={join71}
+.ic v(xldo.fb)={join72}
+.ic v(xldo.gate)={join73}
+.ic v(xldo.sw)={join74}
+.ic v(xldo.tail)={join75}
+.ic v(xldo.vbgf)={join76}
 .endif
 
 .endif
@@ -291,152 +301,156 @@ let join6 = v(vpre)[last]
 alterparam join6 = $&join6
 let join7 = v(vring)[last]
 alterparam join7 = $&join7
-let join8 = v(xbias.enb)[last]
+let join8 = v(iblsense)[last]
 alterparam join8 = $&join8
-let join9 = v(xbias.icb0)[last]
+let join9 = v(iblf)[last]
 alterparam join9 = $&join9
-let join10 = v(xbias.icb1)[last]
+let join10 = v(xbias.enb)[last]
 alterparam join10 = $&join10
-let join11 = v(xbias.icb2)[last]
+let join11 = v(xbias.icb0)[last]
 alterparam join11 = $&join11
-let join12 = v(xbias.icb3)[last]
+let join12 = v(xbias.icb1)[last]
 alterparam join12 = $&join12
-let join13 = v(xbias.icb4)[last]
+let join13 = v(xbias.icb2)[last]
 alterparam join13 = $&join13
-let join14 = v(xbias.icb5)[last]
+let join14 = v(xbias.icb3)[last]
 alterparam join14 = $&join14
-let join15 = v(xbias.kg)[last]
+let join15 = v(xbias.icb4)[last]
 alterparam join15 = $&join15
-let join16 = v(xbias.kx)[last]
+let join16 = v(xbias.icb5)[last]
 alterparam join16 = $&join16
-let join17 = v(xbias.lo)[last]
+let join17 = v(xbias.kg)[last]
 alterparam join17 = $&join17
-let join18 = v(xbias.mid)[last]
+let join18 = v(xbias.kx)[last]
 alterparam join18 = $&join18
-let join19 = v(xbias.rs)[last]
+let join19 = v(xbias.lo)[last]
 alterparam join19 = $&join19
-let join20 = v(xbias.s0b)[last]
+let join20 = v(xbias.mid)[last]
 alterparam join20 = $&join20
-let join21 = v(xbias.s1b)[last]
+let join21 = v(xbias.rs)[last]
 alterparam join21 = $&join21
-let join22 = v(xbias.slo)[last]
+let join22 = v(xbias.s0b)[last]
 alterparam join22 = $&join22
-let join23 = v(xbias.slob)[last]
+let join23 = v(xbias.s1b)[last]
 alterparam join23 = $&join23
-let join24 = v(xbias.smid)[last]
+let join24 = v(xbias.slo)[last]
 alterparam join24 = $&join24
-let join25 = v(xbias.smidb)[last]
+let join25 = v(xbias.slob)[last]
 alterparam join25 = $&join25
-let join26 = v(xbias.su)[last]
+let join26 = v(xbias.smid)[last]
 alterparam join26 = $&join26
-let join27 = v(xbias.t)[last]
+let join27 = v(xbias.smidb)[last]
 alterparam join27 = $&join27
-let join28 = v(xbias.vgn)[last]
+let join28 = v(xbias.su)[last]
 alterparam join28 = $&join28
-let join29 = v(xbias.vgp)[last]
+let join29 = v(xbias.t)[last]
 alterparam join29 = $&join29
-let join30 = v(xbias.vnu)[last]
+let join30 = v(xbias.vgn)[last]
 alterparam join30 = $&join30
-let join31 = v(xbias.vpu)[last]
+let join31 = v(xbias.vgp)[last]
 alterparam join31 = $&join31
-let join32 = v(xbias.vsel)[last]
+let join32 = v(xbias.vnu)[last]
 alterparam join32 = $&join32
-let join33 = v(xbias.f_dn)[last]
+let join33 = v(xbias.vpu)[last]
 alterparam join33 = $&join33
-let join34 = v(xbias.f_dp)[last]
+let join34 = v(xbias.vsel)[last]
 alterparam join34 = $&join34
-let join35 = v(xbias.f_tn)[last]
+let join35 = v(xbias.f_dn)[last]
 alterparam join35 = $&join35
-let join36 = v(xbias.f_tp)[last]
+let join36 = v(xbias.f_dp)[last]
 alterparam join36 = $&join36
-let join37 = v(xbias.ftp_m)[last]
+let join37 = v(xbias.f_tn)[last]
 alterparam join37 = $&join37
-let join38 = v(xbias.kd)[last]
+let join38 = v(xbias.f_tp)[last]
 alterparam join38 = $&join38
-let join39 = v(xbias.kick_m)[last]
+let join39 = v(xbias.ftp_m)[last]
 alterparam join39 = $&join39
-let join40 = v(xbias.kt)[last]
+let join40 = v(xbias.kd)[last]
 alterparam join40 = $&join40
-let join41 = v(xbias.lo1)[last]
+let join41 = v(xbias.kick_m)[last]
 alterparam join41 = $&join41
-let join42 = v(xbias.mcn_m)[last]
+let join42 = v(xbias.kt)[last]
 alterparam join42 = $&join42
-let join43 = v(xbias.mdn_m)[last]
+let join43 = v(xbias.lo1)[last]
 alterparam join43 = $&join43
-let join44 = v(xbias.mdp_m)[last]
+let join44 = v(xbias.mcn_m)[last]
 alterparam join44 = $&join44
-let join45 = v(xbias.mdu_m)[last]
+let join45 = v(xbias.mdn_m)[last]
 alterparam join45 = $&join45
-let join46 = v(xbias.mi1)[last]
+let join46 = v(xbias.mdp_m)[last]
 alterparam join46 = $&join46
-let join47 = v(xbias.mibl_m)[last]
+let join47 = v(xbias.mdu_m)[last]
 alterparam join47 = $&join47
-let join48 = v(xbias.mnu_m)[last]
+let join48 = v(xbias.mi1)[last]
 alterparam join48 = $&join48
-let join49 = v(xbias.ms_m)[last]
+let join49 = v(xbias.mibl_m)[last]
 alterparam join49 = $&join49
-let join50 = v(xbias.mw0_m)[last]
+let join50 = v(xbias.mnu_m)[last]
 alterparam join50 = $&join50
-let join51 = v(xbias.mw1_m)[last]
+let join51 = v(xbias.ms_m)[last]
 alterparam join51 = $&join51
-let join52 = v(xbias.mw2_m)[last]
+let join52 = v(xbias.mw0_m)[last]
 alterparam join52 = $&join52
-let join53 = v(xbias.mw3_m)[last]
+let join53 = v(xbias.mw1_m)[last]
 alterparam join53 = $&join53
-let join54 = v(xbias.mw4_m)[last]
+let join54 = v(xbias.mw2_m)[last]
 alterparam join54 = $&join54
-let join55 = v(xbias.mw5_m)[last]
+let join55 = v(xbias.mw3_m)[last]
 alterparam join55 = $&join55
-let join56 = v(xbias.oa)[last]
+let join56 = v(xbias.mw4_m)[last]
 alterparam join56 = $&join56
-let join57 = v(xbias.rx_top)[last]
+let join57 = v(xbias.mw5_m)[last]
 alterparam join57 = $&join57
-let join58 = v(xbias.su1)[last]
+let join58 = v(xbias.oa)[last]
 alterparam join58 = $&join58
-let join59 = v(xbias.su2)[last]
+let join59 = v(xbias.rx_top)[last]
 alterparam join59 = $&join59
-let join60 = v(xbias.su3)[last]
+let join60 = v(xbias.su1)[last]
 alterparam join60 = $&join60
-let join61 = v(xbias.ta)[last]
+let join61 = v(xbias.su2)[last]
 alterparam join61 = $&join61
-let join62 = v(xbias.w0)[last]
+let join62 = v(xbias.su3)[last]
 alterparam join62 = $&join62
-let join63 = v(xbias.w1)[last]
+let join63 = v(xbias.ta)[last]
 alterparam join63 = $&join63
-let join64 = v(xbias.w2)[last]
+let join64 = v(xbias.w0)[last]
 alterparam join64 = $&join64
-let join65 = v(xbias.w3)[last]
+let join65 = v(xbias.w1)[last]
 alterparam join65 = $&join65
-let join66 = v(xbias.w4)[last]
+let join66 = v(xbias.w2)[last]
 alterparam join66 = $&join66
-let join67 = v(xbias.w5)[last]
+let join67 = v(xbias.w3)[last]
 alterparam join67 = $&join67
-let join68 = v(xldo.d1)[last]
+let join68 = v(xbias.w4)[last]
 alterparam join68 = $&join68
-let join69 = v(xldo.enb)[last]
+let join69 = v(xbias.w5)[last]
 alterparam join69 = $&join69
-let join70 = v(xldo.fb)[last]
+let join70 = v(xldo.d1)[last]
 alterparam join70 = $&join70
-let join71 = v(xldo.gate)[last]
+let join71 = v(xldo.enb)[last]
 alterparam join71 = $&join71
-let join72 = v(xldo.sw)[last]
+let join72 = v(xldo.fb)[last]
 alterparam join72 = $&join72
-let join73 = v(xldo.tail)[last]
+let join73 = v(xldo.gate)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.vbgf)[last]
+let join74 = v(xldo.sw)[last]
 alterparam join74 = $&join74
+let join75 = v(xldo.tail)[last]
+alterparam join75 = $&join75
+let join76 = v(xldo.vbgf)[last]
+alterparam join76 = $&join76
 delete all
 alterparam stage = 6
 reset
-save v(vring) i(vibl)
+save v(vring) v(iblf)
 tran 1p 470n 0 20p
 let reference = 20n
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n
-meas tran ibl_final avg i(vibl) from=$&final_from to=$&final_to
+meas tran ibl_final avg v(iblf) from=$&final_from to=$&final_to
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(i(vibl) / ibl_final - 1) * after + 1 - after
+let ibl_error = abs(v(iblf) / ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -445,7 +459,8 @@ let vring_error[length(time) - 1] = 0
 let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
-let c_time_ns = 1e9 * ((vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference)
+let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
+let c_time_ns = 1e9 * (settle + abs(settle)) / 2
 let c_vring = v(vring)[length(time) - 1]
 echo c_time_ns = $&c_time_ns
 echo c_vring = $&c_vring
@@ -475,152 +490,156 @@ let join6 = v(vpre)[last]
 alterparam join6 = $&join6
 let join7 = v(vring)[last]
 alterparam join7 = $&join7
-let join8 = v(xbias.enb)[last]
+let join8 = v(iblsense)[last]
 alterparam join8 = $&join8
-let join9 = v(xbias.icb0)[last]
+let join9 = v(iblf)[last]
 alterparam join9 = $&join9
-let join10 = v(xbias.icb1)[last]
+let join10 = v(xbias.enb)[last]
 alterparam join10 = $&join10
-let join11 = v(xbias.icb2)[last]
+let join11 = v(xbias.icb0)[last]
 alterparam join11 = $&join11
-let join12 = v(xbias.icb3)[last]
+let join12 = v(xbias.icb1)[last]
 alterparam join12 = $&join12
-let join13 = v(xbias.icb4)[last]
+let join13 = v(xbias.icb2)[last]
 alterparam join13 = $&join13
-let join14 = v(xbias.icb5)[last]
+let join14 = v(xbias.icb3)[last]
 alterparam join14 = $&join14
-let join15 = v(xbias.kg)[last]
+let join15 = v(xbias.icb4)[last]
 alterparam join15 = $&join15
-let join16 = v(xbias.kx)[last]
+let join16 = v(xbias.icb5)[last]
 alterparam join16 = $&join16
-let join17 = v(xbias.lo)[last]
+let join17 = v(xbias.kg)[last]
 alterparam join17 = $&join17
-let join18 = v(xbias.mid)[last]
+let join18 = v(xbias.kx)[last]
 alterparam join18 = $&join18
-let join19 = v(xbias.rs)[last]
+let join19 = v(xbias.lo)[last]
 alterparam join19 = $&join19
-let join20 = v(xbias.s0b)[last]
+let join20 = v(xbias.mid)[last]
 alterparam join20 = $&join20
-let join21 = v(xbias.s1b)[last]
+let join21 = v(xbias.rs)[last]
 alterparam join21 = $&join21
-let join22 = v(xbias.slo)[last]
+let join22 = v(xbias.s0b)[last]
 alterparam join22 = $&join22
-let join23 = v(xbias.slob)[last]
+let join23 = v(xbias.s1b)[last]
 alterparam join23 = $&join23
-let join24 = v(xbias.smid)[last]
+let join24 = v(xbias.slo)[last]
 alterparam join24 = $&join24
-let join25 = v(xbias.smidb)[last]
+let join25 = v(xbias.slob)[last]
 alterparam join25 = $&join25
-let join26 = v(xbias.su)[last]
+let join26 = v(xbias.smid)[last]
 alterparam join26 = $&join26
-let join27 = v(xbias.t)[last]
+let join27 = v(xbias.smidb)[last]
 alterparam join27 = $&join27
-let join28 = v(xbias.vgn)[last]
+let join28 = v(xbias.su)[last]
 alterparam join28 = $&join28
-let join29 = v(xbias.vgp)[last]
+let join29 = v(xbias.t)[last]
 alterparam join29 = $&join29
-let join30 = v(xbias.vnu)[last]
+let join30 = v(xbias.vgn)[last]
 alterparam join30 = $&join30
-let join31 = v(xbias.vpu)[last]
+let join31 = v(xbias.vgp)[last]
 alterparam join31 = $&join31
-let join32 = v(xbias.vsel)[last]
+let join32 = v(xbias.vnu)[last]
 alterparam join32 = $&join32
-let join33 = v(xbias.f_dn)[last]
+let join33 = v(xbias.vpu)[last]
 alterparam join33 = $&join33
-let join34 = v(xbias.f_dp)[last]
+let join34 = v(xbias.vsel)[last]
 alterparam join34 = $&join34
-let join35 = v(xbias.f_tn)[last]
+let join35 = v(xbias.f_dn)[last]
 alterparam join35 = $&join35
-let join36 = v(xbias.f_tp)[last]
+let join36 = v(xbias.f_dp)[last]
 alterparam join36 = $&join36
-let join37 = v(xbias.ftp_m)[last]
+let join37 = v(xbias.f_tn)[last]
 alterparam join37 = $&join37
-let join38 = v(xbias.kd)[last]
+let join38 = v(xbias.f_tp)[last]
 alterparam join38 = $&join38
-let join39 = v(xbias.kick_m)[last]
+let join39 = v(xbias.ftp_m)[last]
 alterparam join39 = $&join39
-let join40 = v(xbias.kt)[last]
+let join40 = v(xbias.kd)[last]
 alterparam join40 = $&join40
-let join41 = v(xbias.lo1)[last]
+let join41 = v(xbias.kick_m)[last]
 alterparam join41 = $&join41
-let join42 = v(xbias.mcn_m)[last]
+let join42 = v(xbias.kt)[last]
 alterparam join42 = $&join42
-let join43 = v(xbias.mdn_m)[last]
+let join43 = v(xbias.lo1)[last]
 alterparam join43 = $&join43
-let join44 = v(xbias.mdp_m)[last]
+let join44 = v(xbias.mcn_m)[last]
 alterparam join44 = $&join44
-let join45 = v(xbias.mdu_m)[last]
+let join45 = v(xbias.mdn_m)[last]
 alterparam join45 = $&join45
-let join46 = v(xbias.mi1)[last]
+let join46 = v(xbias.mdp_m)[last]
 alterparam join46 = $&join46
-let join47 = v(xbias.mibl_m)[last]
+let join47 = v(xbias.mdu_m)[last]
 alterparam join47 = $&join47
-let join48 = v(xbias.mnu_m)[last]
+let join48 = v(xbias.mi1)[last]
 alterparam join48 = $&join48
-let join49 = v(xbias.ms_m)[last]
+let join49 = v(xbias.mibl_m)[last]
 alterparam join49 = $&join49
-let join50 = v(xbias.mw0_m)[last]
+let join50 = v(xbias.mnu_m)[last]
 alterparam join50 = $&join50
-let join51 = v(xbias.mw1_m)[last]
+let join51 = v(xbias.ms_m)[last]
 alterparam join51 = $&join51
-let join52 = v(xbias.mw2_m)[last]
+let join52 = v(xbias.mw0_m)[last]
 alterparam join52 = $&join52
-let join53 = v(xbias.mw3_m)[last]
+let join53 = v(xbias.mw1_m)[last]
 alterparam join53 = $&join53
-let join54 = v(xbias.mw4_m)[last]
+let join54 = v(xbias.mw2_m)[last]
 alterparam join54 = $&join54
-let join55 = v(xbias.mw5_m)[last]
+let join55 = v(xbias.mw3_m)[last]
 alterparam join55 = $&join55
-let join56 = v(xbias.oa)[last]
+let join56 = v(xbias.mw4_m)[last]
 alterparam join56 = $&join56
-let join57 = v(xbias.rx_top)[last]
+let join57 = v(xbias.mw5_m)[last]
 alterparam join57 = $&join57
-let join58 = v(xbias.su1)[last]
+let join58 = v(xbias.oa)[last]
 alterparam join58 = $&join58
-let join59 = v(xbias.su2)[last]
+let join59 = v(xbias.rx_top)[last]
 alterparam join59 = $&join59
-let join60 = v(xbias.su3)[last]
+let join60 = v(xbias.su1)[last]
 alterparam join60 = $&join60
-let join61 = v(xbias.ta)[last]
+let join61 = v(xbias.su2)[last]
 alterparam join61 = $&join61
-let join62 = v(xbias.w0)[last]
+let join62 = v(xbias.su3)[last]
 alterparam join62 = $&join62
-let join63 = v(xbias.w1)[last]
+let join63 = v(xbias.ta)[last]
 alterparam join63 = $&join63
-let join64 = v(xbias.w2)[last]
+let join64 = v(xbias.w0)[last]
 alterparam join64 = $&join64
-let join65 = v(xbias.w3)[last]
+let join65 = v(xbias.w1)[last]
 alterparam join65 = $&join65
-let join66 = v(xbias.w4)[last]
+let join66 = v(xbias.w2)[last]
 alterparam join66 = $&join66
-let join67 = v(xbias.w5)[last]
+let join67 = v(xbias.w3)[last]
 alterparam join67 = $&join67
-let join68 = v(xldo.d1)[last]
+let join68 = v(xbias.w4)[last]
 alterparam join68 = $&join68
-let join69 = v(xldo.enb)[last]
+let join69 = v(xbias.w5)[last]
 alterparam join69 = $&join69
-let join70 = v(xldo.fb)[last]
+let join70 = v(xldo.d1)[last]
 alterparam join70 = $&join70
-let join71 = v(xldo.gate)[last]
+let join71 = v(xldo.enb)[last]
 alterparam join71 = $&join71
-let join72 = v(xldo.sw)[last]
+let join72 = v(xldo.fb)[last]
 alterparam join72 = $&join72
-let join73 = v(xldo.tail)[last]
+let join73 = v(xldo.gate)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.vbgf)[last]
+let join74 = v(xldo.sw)[last]
 alterparam join74 = $&join74
+let join75 = v(xldo.tail)[last]
+alterparam join75 = $&join75
+let join76 = v(xldo.vbgf)[last]
+alterparam join76 = $&join76
 delete all
 alterparam stage = 2
 reset
-save v(vring) i(vibl) v(en)
+save v(vring) v(iblf) v(en)
 tran 1p 470n 0 20p
 let reference = 20n
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n
-meas tran ibl_final avg i(vibl) from=$&final_from to=$&final_to
+meas tran ibl_final avg v(iblf) from=$&final_from to=$&final_to
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(i(vibl) / ibl_final - 1) * after + 1 - after
+let ibl_error = abs(v(iblf) / ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -629,7 +648,8 @@ let vring_error[length(time) - 1] = 0
 let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
-let a_time_ns = 1e9 * ((vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference)
+let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
+let a_time_ns = 1e9 * (settle + abs(settle)) / 2
 let a_vring = v(vring)[length(time) - 1]
 echo a_time_ns = $&a_time_ns
 echo a_vring = $&a_vring
@@ -658,152 +678,156 @@ let join6 = v(vpre)[last]
 alterparam join6 = $&join6
 let join7 = v(vring)[last]
 alterparam join7 = $&join7
-let join8 = v(xbias.enb)[last]
+let join8 = v(iblsense)[last]
 alterparam join8 = $&join8
-let join9 = v(xbias.icb0)[last]
+let join9 = v(iblf)[last]
 alterparam join9 = $&join9
-let join10 = v(xbias.icb1)[last]
+let join10 = v(xbias.enb)[last]
 alterparam join10 = $&join10
-let join11 = v(xbias.icb2)[last]
+let join11 = v(xbias.icb0)[last]
 alterparam join11 = $&join11
-let join12 = v(xbias.icb3)[last]
+let join12 = v(xbias.icb1)[last]
 alterparam join12 = $&join12
-let join13 = v(xbias.icb4)[last]
+let join13 = v(xbias.icb2)[last]
 alterparam join13 = $&join13
-let join14 = v(xbias.icb5)[last]
+let join14 = v(xbias.icb3)[last]
 alterparam join14 = $&join14
-let join15 = v(xbias.kg)[last]
+let join15 = v(xbias.icb4)[last]
 alterparam join15 = $&join15
-let join16 = v(xbias.kx)[last]
+let join16 = v(xbias.icb5)[last]
 alterparam join16 = $&join16
-let join17 = v(xbias.lo)[last]
+let join17 = v(xbias.kg)[last]
 alterparam join17 = $&join17
-let join18 = v(xbias.mid)[last]
+let join18 = v(xbias.kx)[last]
 alterparam join18 = $&join18
-let join19 = v(xbias.rs)[last]
+let join19 = v(xbias.lo)[last]
 alterparam join19 = $&join19
-let join20 = v(xbias.s0b)[last]
+let join20 = v(xbias.mid)[last]
 alterparam join20 = $&join20
-let join21 = v(xbias.s1b)[last]
+let join21 = v(xbias.rs)[last]
 alterparam join21 = $&join21
-let join22 = v(xbias.slo)[last]
+let join22 = v(xbias.s0b)[last]
 alterparam join22 = $&join22
-let join23 = v(xbias.slob)[last]
+let join23 = v(xbias.s1b)[last]
 alterparam join23 = $&join23
-let join24 = v(xbias.smid)[last]
+let join24 = v(xbias.slo)[last]
 alterparam join24 = $&join24
-let join25 = v(xbias.smidb)[last]
+let join25 = v(xbias.slob)[last]
 alterparam join25 = $&join25
-let join26 = v(xbias.su)[last]
+let join26 = v(xbias.smid)[last]
 alterparam join26 = $&join26
-let join27 = v(xbias.t)[last]
+let join27 = v(xbias.smidb)[last]
 alterparam join27 = $&join27
-let join28 = v(xbias.vgn)[last]
+let join28 = v(xbias.su)[last]
 alterparam join28 = $&join28
-let join29 = v(xbias.vgp)[last]
+let join29 = v(xbias.t)[last]
 alterparam join29 = $&join29
-let join30 = v(xbias.vnu)[last]
+let join30 = v(xbias.vgn)[last]
 alterparam join30 = $&join30
-let join31 = v(xbias.vpu)[last]
+let join31 = v(xbias.vgp)[last]
 alterparam join31 = $&join31
-let join32 = v(xbias.vsel)[last]
+let join32 = v(xbias.vnu)[last]
 alterparam join32 = $&join32
-let join33 = v(xbias.f_dn)[last]
+let join33 = v(xbias.vpu)[last]
 alterparam join33 = $&join33
-let join34 = v(xbias.f_dp)[last]
+let join34 = v(xbias.vsel)[last]
 alterparam join34 = $&join34
-let join35 = v(xbias.f_tn)[last]
+let join35 = v(xbias.f_dn)[last]
 alterparam join35 = $&join35
-let join36 = v(xbias.f_tp)[last]
+let join36 = v(xbias.f_dp)[last]
 alterparam join36 = $&join36
-let join37 = v(xbias.ftp_m)[last]
+let join37 = v(xbias.f_tn)[last]
 alterparam join37 = $&join37
-let join38 = v(xbias.kd)[last]
+let join38 = v(xbias.f_tp)[last]
 alterparam join38 = $&join38
-let join39 = v(xbias.kick_m)[last]
+let join39 = v(xbias.ftp_m)[last]
 alterparam join39 = $&join39
-let join40 = v(xbias.kt)[last]
+let join40 = v(xbias.kd)[last]
 alterparam join40 = $&join40
-let join41 = v(xbias.lo1)[last]
+let join41 = v(xbias.kick_m)[last]
 alterparam join41 = $&join41
-let join42 = v(xbias.mcn_m)[last]
+let join42 = v(xbias.kt)[last]
 alterparam join42 = $&join42
-let join43 = v(xbias.mdn_m)[last]
+let join43 = v(xbias.lo1)[last]
 alterparam join43 = $&join43
-let join44 = v(xbias.mdp_m)[last]
+let join44 = v(xbias.mcn_m)[last]
 alterparam join44 = $&join44
-let join45 = v(xbias.mdu_m)[last]
+let join45 = v(xbias.mdn_m)[last]
 alterparam join45 = $&join45
-let join46 = v(xbias.mi1)[last]
+let join46 = v(xbias.mdp_m)[last]
 alterparam join46 = $&join46
-let join47 = v(xbias.mibl_m)[last]
+let join47 = v(xbias.mdu_m)[last]
 alterparam join47 = $&join47
-let join48 = v(xbias.mnu_m)[last]
+let join48 = v(xbias.mi1)[last]
 alterparam join48 = $&join48
-let join49 = v(xbias.ms_m)[last]
+let join49 = v(xbias.mibl_m)[last]
 alterparam join49 = $&join49
-let join50 = v(xbias.mw0_m)[last]
+let join50 = v(xbias.mnu_m)[last]
 alterparam join50 = $&join50
-let join51 = v(xbias.mw1_m)[last]
+let join51 = v(xbias.ms_m)[last]
 alterparam join51 = $&join51
-let join52 = v(xbias.mw2_m)[last]
+let join52 = v(xbias.mw0_m)[last]
 alterparam join52 = $&join52
-let join53 = v(xbias.mw3_m)[last]
+let join53 = v(xbias.mw1_m)[last]
 alterparam join53 = $&join53
-let join54 = v(xbias.mw4_m)[last]
+let join54 = v(xbias.mw2_m)[last]
 alterparam join54 = $&join54
-let join55 = v(xbias.mw5_m)[last]
+let join55 = v(xbias.mw3_m)[last]
 alterparam join55 = $&join55
-let join56 = v(xbias.oa)[last]
+let join56 = v(xbias.mw4_m)[last]
 alterparam join56 = $&join56
-let join57 = v(xbias.rx_top)[last]
+let join57 = v(xbias.mw5_m)[last]
 alterparam join57 = $&join57
-let join58 = v(xbias.su1)[last]
+let join58 = v(xbias.oa)[last]
 alterparam join58 = $&join58
-let join59 = v(xbias.su2)[last]
+let join59 = v(xbias.rx_top)[last]
 alterparam join59 = $&join59
-let join60 = v(xbias.su3)[last]
+let join60 = v(xbias.su1)[last]
 alterparam join60 = $&join60
-let join61 = v(xbias.ta)[last]
+let join61 = v(xbias.su2)[last]
 alterparam join61 = $&join61
-let join62 = v(xbias.w0)[last]
+let join62 = v(xbias.su3)[last]
 alterparam join62 = $&join62
-let join63 = v(xbias.w1)[last]
+let join63 = v(xbias.ta)[last]
 alterparam join63 = $&join63
-let join64 = v(xbias.w2)[last]
+let join64 = v(xbias.w0)[last]
 alterparam join64 = $&join64
-let join65 = v(xbias.w3)[last]
+let join65 = v(xbias.w1)[last]
 alterparam join65 = $&join65
-let join66 = v(xbias.w4)[last]
+let join66 = v(xbias.w2)[last]
 alterparam join66 = $&join66
-let join67 = v(xbias.w5)[last]
+let join67 = v(xbias.w3)[last]
 alterparam join67 = $&join67
-let join68 = v(xldo.d1)[last]
+let join68 = v(xbias.w4)[last]
 alterparam join68 = $&join68
-let join69 = v(xldo.enb)[last]
+let join69 = v(xbias.w5)[last]
 alterparam join69 = $&join69
-let join70 = v(xldo.fb)[last]
+let join70 = v(xldo.d1)[last]
 alterparam join70 = $&join70
-let join71 = v(xldo.gate)[last]
+let join71 = v(xldo.enb)[last]
 alterparam join71 = $&join71
-let join72 = v(xldo.sw)[last]
+let join72 = v(xldo.fb)[last]
 alterparam join72 = $&join72
-let join73 = v(xldo.tail)[last]
+let join73 = v(xldo.gate)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.vbgf)[last]
+let join74 = v(xldo.sw)[last]
 alterparam join74 = $&join74
+let join75 = v(xldo.tail)[last]
+alterparam join75 = $&join75
+let join76 = v(xldo.vbgf)[last]
+alterparam join76 = $&join76
 delete all
 alterparam stage = 4
 reset
-save v(vring) i(vibl)
+save v(vring) v(iblf)
 tran 1p 450n 0 20p
 let reference = 0
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n
-meas tran ibl_final avg i(vibl) from=$&final_from to=$&final_to
+meas tran ibl_final avg v(iblf) from=$&final_from to=$&final_to
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(i(vibl) / ibl_final - 1) * after + 1 - after
+let ibl_error = abs(v(iblf) / ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -812,7 +836,8 @@ let vring_error[length(time) - 1] = 0
 let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
-let b_time_ns = 1e9 * ((vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference)
+let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
+let b_time_ns = 1e9 * (settle + abs(settle)) / 2
 let b_vring = v(vring)[length(time) - 1]
 echo b_time_ns = $&b_time_ns
 echo b_vring = $&b_vring

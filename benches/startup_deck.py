@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "cells"))
 
 from wireload import local_nets  # noqa: E402
 
-TOP_NETS = ["vbg", "en", "ibl", "iblb", "vbp", "vbn", "vpre", "vring"]
+TOP_NETS = ["vbg", "en", "ibl", "iblb", "vbp", "vbn", "vpre", "vring", "iblsense", "iblf"]
 INSTANCES = [("xbias", "bias"), ("xldo", "ldo")]
 
 # a longest step of 20 ps keeps every Newton trial of the enable and the supply edges finite
@@ -94,6 +94,12 @@ Vlo lo 0 0
 Xbias vdd 0 vbg en lo vdd vdd lo lo lo lo vdd iblb vbp vbn vpre bias
 Vibl iblb ibl 0
 Xldo vdd 0 vbg en ibl vring ldo
+
+* IBL as 0.1 V a microampere through 1 ns of low-pass, because the current read through Vibl jumps
+* by up to 8% at single time points at ff_cold
+Hibl iblsense 0 Vibl 1e5
+Ribl iblsense iblf 1k
+Cibl iblf 0 1p
 Cvbp vbp vdd {{5f*cscale}}
 Cvbn vbn 0 {{5f*cscale}}
 Cw_vbg vbg 0 {{cwire*cscale}}
@@ -153,7 +159,7 @@ meas tran c_vring_dip min v(vring) from=30n to=1.02u
 delete all
 alterparam stage = 6
 reset
-save v(vring) i(vibl)
+save v(vring) v(iblf)
 tran 1p {stop_c} 0 {fine}
 {settle_c}
 rusage time
@@ -169,7 +175,7 @@ meas tran a_vring_before max v(vring) from=0 to=1.05u
 delete all
 alterparam stage = 2
 reset
-save v(vring) i(vibl) v(en)
+save v(vring) v(iblf) v(en)
 tran 1p {stop_a} 0 {fine}
 {settle_a}
 rusage time
@@ -184,7 +190,7 @@ tran 1n 1u 0 {coarse}
 delete all
 alterparam stage = 4
 reset
-save v(vring) i(vibl)
+save v(vring) v(iblf)
 tran 1p {stop_b} 0 {fine}
 {settle_b}
 """
@@ -194,7 +200,7 @@ SLOW = """\
 delete all
 alterparam stage = 5
 reset
-save v(vring) i(vibl)
+save v(vring) v(iblf)
 tran 1n 10n 0 {coarse}
 let steady_vring = v(vring)[0]
 set steady_vring = $&steady_vring
@@ -207,7 +213,7 @@ tran 10n 100u 0 {slow}
 delete all
 alterparam stage = 4
 reset
-save v(vring) i(vibl)
+save v(vring) v(iblf)
 tran 1p {stop_b} 0 {fine}
 {settle_s}
 """
@@ -216,10 +222,10 @@ SETTLE = """\
 let reference = {reference}
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n
-meas tran ibl_final avg i(vibl) from=$&final_from to=$&final_to
+meas tran ibl_final avg v(iblf) from=$&final_from to=$&final_to
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(i(vibl) / ibl_final - 1) * after + 1 - after
+let ibl_error = abs(v(iblf) / ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -228,7 +234,8 @@ let vring_error[length(time) - 1] = 0
 let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
-let {case}_time_ns = 1e9 * ((vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference)
+let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
+let {case}_time_ns = 1e9 * (settle + abs(settle)) / 2
 let {case}_vring = v(vring)[length(time) - 1]
 echo {case}_time_ns = $&{case}_time_ns
 echo {case}_vring = $&{case}_vring"""

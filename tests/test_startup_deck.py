@@ -11,17 +11,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import startup_deck  # noqa: E402
 
 STEADY_VRING = 0.55
-STEADY_IBL = 6e-6
+# IBL reaches the measure as 0.1 V a microampere
+STEADY_IBL = 0.6
 
 
-def settle_run(tmp_path, vring, ibl, vectors="v(vring) i(vibl)"):
+def settle_run(tmp_path, vring, ibl, vectors="v(vring) v(iblf)"):
     """the bench's settling measure on two made-up waveforms, with EN taken at 20 ns"""
     deck = "\n".join([
         "settling measure",
         f"Vvring vring 0 pwl({vring})",
-        f"Iibl 0 n pwl({ibl})",
-        "Vibl n 0 0",
-        "Rn n 0 1k",
+        f"Viblf iblf 0 pwl({ibl})",
         ".control",
         f"save {vectors}",
         "tran 1n 470n 0 1n",
