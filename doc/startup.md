@@ -61,11 +61,41 @@ total in the log.
 
 ## Results
 
-RESULTS
+The table comes from `signoff sim signoff/aucqua.toml startup --corner NAME` on the schematic
+(build/cells) at commit f1bd766, one corner at a time. Deck time is ngspice's total elapsed time
+for the whole deck, on a machine that ran other simulations on every core.
+
+| Corner | a (ns) | b (ns) | c (ns) | VRING a (V) | VRING b (V) | VRING c (V) | Ring at 0.55 V (mA) | Lowest VRING in the dip (V) | Deck time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.8 | 450 | 1.7 | 0.5514 | 0.4632 | 0.5518 | 2.29 | 0.484 | 366 |
+| ss_hot | 11.8 | 450 | 3.4 | 0.5531 | 0.4341 | 0.5535 | 1.87 | 0.480 | 347 |
+| ss_cold | 13.1 | 450 | 1.6 | 0.5509 | 0.4174 | 0.5514 | 1.83 | 0.487 | 344 |
+| ff_hot | 8.8 | 450 | 1.8 | 0.5526 | 0.5080 | 0.5529 | 3.07 | 0.479 | 324 |
+| ff_cold | 8.5 | 450 | 1.3 | 0.5508 | 0.5030 | 0.5512 | 2.97 | 0.486 | 389 |
+
+Case a meets the POWER wait at every corner with a wide margin. VRING stays below 39 mV during the
+ramp with LDO_EN low (38 mV at ff_hot, from the pass device's leakage at 125 C). In case c VRING
+follows the 0.5 V supply down to 0.48 V and is back within 1% by the end of the supply's rise.
+
+Case b misses at every corner. With LDO_EN high during the ramp the switches that hold VBGF on VBG
+are open, so VBGF trails the ramp by about 0.19 V through R3 and C4, and VRING needs 1.77 us after
+the ramp at tt to come within 1% (doc/failures/startup-ramp-vbg-filter.md). The row stands in
+signoff/pending.
 
 ## 100 us ramp
 
-SLOW
+The same fixture runs a 100 us ramp of VDD, VBG and LDO_EN together, coarsely at a 2 ns longest
+step, and is then joined to 450 ns at 20 ps with the supplies held (benches/startup_slow.sp, also
+written by benches/startup_deck.py). At this ramp rate VBGF trails VBG by about 2 mV, so case b's
+problem does not arise.
+
+| Corner | Time after the ramp (ns) | VRING at the end (V) | Deck time (s) |
+|---|---|---|---|
+| ss_cold | 0 | 0.5492 | 268 |
+| ff_hot | FFHOT_SLOW_T | FFHOT_SLOW_V | FFHOT_SLOW_S |
+
+Both from `make startup-slow` (`signoff sim benches/studies.toml startup_slow --corner NAME`) at
+commit f1bd766, on the schematic. The 100 us ramp ran at the 2 ns step without a stop.
 
 ## Running
 

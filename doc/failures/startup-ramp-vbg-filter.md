@@ -3,8 +3,9 @@
 ## Symptom
 Case b of the start-up bench (VDD and VBG ramped over 1 us with LDO_EN high) missed the
 startup_ramp row at every corner. VRING was still outside 1% of its steady value at the end of the
-450 ns window, at 0.463 V (tt), 0.434 V (ss_hot), 0.417 V (ss_cold) and 0.508 V (ff_hot) against
-0.551 to 0.553 V (`signoff sim signoff/aucqua.toml startup --corner NAME`, commit a718d5a).
+450 ns window, at 0.463 V (tt), 0.434 V (ss_hot), 0.417 V (ss_cold), 0.508 V (ff_hot) and
+0.503 V (ff_cold) against 0.551 to 0.554 V (`signoff sim signoff/aucqua.toml startup --corner
+NAME`, commit f1bd766).
 
 ## Cause
 The bench was rerun at tt with case b alone, VBG, VBGF and the pass gate saved and the window
