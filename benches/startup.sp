@@ -1,5 +1,5 @@
 bias and regulator start-up in the power-up order, with the ring as its measured current
-* written by benches/startup_deck.py from the bias and ldo netlists; edit that script, not this deck
+* written by benches/startup_deck.py from the bias and ldo netlists, so edit that script and not this deck
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/div2.spice
 
@@ -460,7 +460,7 @@ let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
 let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
-let c_time_ns = 1e9 * (settle + abs(settle)) / 2
+let c_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
 let c_vring = v(vring)[length(time) - 1]
 echo c_time_ns = $&c_time_ns
 echo c_vring = $&c_vring
@@ -649,7 +649,7 @@ let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
 let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
-let a_time_ns = 1e9 * (settle + abs(settle)) / 2
+let a_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
 let a_vring = v(vring)[length(time) - 1]
 echo a_time_ns = $&a_time_ns
 echo a_vring = $&a_vring
@@ -837,7 +837,7 @@ let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
 let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
-let b_time_ns = 1e9 * (settle + abs(settle)) / 2
+let b_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
 let b_vring = v(vring)[length(time) - 1]
 echo b_time_ns = $&b_time_ns
 echo b_vring = $&b_vring

@@ -1,8 +1,3 @@
-"""Writes benches/startup.sp from the bias and regulator netlists (make startup-deck).
-
-Every net of the start-up fixture is carried from a coarse run into the finely stepped run that
-follows it by `.ic`, so the deck lists them all and must be written again when a net is renamed.
-"""
 import argparse
 import sys
 from pathlib import Path
@@ -12,11 +7,13 @@ sys.path.insert(0, str(ROOT / "cells"))
 
 from wireload import local_nets  # noqa: E402
 
+# each fine stage starts from the coarse one before it by .ic on every net of the fixture, so the
+# decks list every net of bias and ldo and must be written again when one is added or renamed
 TOP_NETS = ["vbg", "en", "ibl", "iblb", "vbp", "vbn", "vpre", "vring", "iblsense", "iblf"]
 INSTANCES = [("xbias", "bias"), ("xldo", "ldo")]
 
-# a longest step of 20 ps keeps every Newton trial of the enable and the supply edges finite
-# (doc/failures/startup-vbg-timestep.md); the quiet stretches run at 2 ns
+# steps longer than 20 ps across the enable or a supply edge can stop ngspice with a NaN solution
+# (doc/failures/startup-vbg-timestep.md), so only the quiet stretches run at 2 ns
 FINE = "20p"
 COARSE = "2n"
 SLOW_STEP = "2n"
@@ -24,7 +21,7 @@ WINDOW = 450e-9
 
 TEMPLATE = """\
 {title}, with the ring as its measured current
-* written by benches/startup_deck.py from the bias and ldo netlists; edit that script, not this deck
+* written by benches/startup_deck.py from the bias and ldo netlists, so edit that script and not this deck
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/div2.spice
 
@@ -235,7 +232,7 @@ let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
 let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
-let {case}_time_ns = 1e9 * (settle + abs(settle)) / 2
+let {case}_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
 let {case}_vring = v(vring)[length(time) - 1]
 echo {case}_time_ns = $&{case}_time_ns
 echo {case}_vring = $&{case}_vring"""

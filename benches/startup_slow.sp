@@ -1,5 +1,5 @@
 bias and regulator start-up from a 100 us supply ramp, with the ring as its measured current
-* written by benches/startup_deck.py from the bias and ldo netlists; edit that script, not this deck
+* written by benches/startup_deck.py from the bias and ldo netlists, so edit that script and not this deck
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/div2.spice
 
@@ -464,7 +464,7 @@ let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
 let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
-let slow_time_ns = 1e9 * (settle + abs(settle)) / 2
+let slow_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
 let slow_vring = v(vring)[length(time) - 1]
 echo slow_time_ns = $&slow_time_ns
 echo slow_vring = $&slow_vring
