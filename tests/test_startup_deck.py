@@ -84,3 +84,9 @@ def test_committed_decks_are_current():
     assert len(names) > 60
     assert (ROOT / "benches" / "startup.sp").read_text() == startup_deck.deck(names)
     assert (ROOT / "benches" / "startup_slow.sp").read_text() == startup_deck.deck(names, slow=True)
+
+
+def test_ibl_held_to_its_own_final_value(tmp_path):
+    time, _ = settle_run(tmp_path, decay(STEADY_VRING, 0.05, "20n", "70n"),
+                         decay(0.62, 0.05, "20n", "320n"))
+    assert time == pytest.approx(240, abs=2)

@@ -20,13 +20,14 @@ tests/test_startup_deck.py fails when the committed deck no longer matches the n
 | Part | Setting |
 |---|---|
 | bias | ICP 24, PRE_SEL at VPRE_MID, EN on LDO_EN, pump mirror gates loaded by 5 fF each |
-| ldo | EN on LDO_EN, IBL from the bias through a 0 V source that measures it |
+| ldo | EN on LDO_EN, IBL from the bias through a 0 V source (Vibl) that measures it |
 | VBG | ideal source through 2 kohm |
 | LDO_EN | ideal source through 500 ohm, 50 ps edge |
 | load on VRING | ring and divide-by-two as their measured current against VRING |
 
 The ring in transistors would cost too much here. A hand deck of bias, ldo, filter and ring at a
-3 ps longest step took 546 s of CPU for 300 ns at tt, about half an hour for each microsecond. So
+3 ps longest step took 546 s of CPU for 300 ns at tt (working tree of d9c410a), about half an
+hour for each microsecond. So
 the deck first runs the ring and the divide-by-two (spice/ring.spice, spice/div2.spice, each phase
 loaded by 1.5 fF) at the corner, with VCTRL on the bias's VPRE_MID, on a rail that falls from 0.6
 to 0.2 V in steps of 50 mV held for 4 ns. The mean current over the last 3 ns of each step becomes
@@ -44,9 +45,11 @@ stage before it, by `.ic` on every net of the fixture.
 | b, ramp with EN high | VDD, VBG and LDO_EN ramp from zero over 1 us | supplies held | the end of the ramp |
 | c, dip while enabled | from the operating point, VDD and LDO_EN fall to 0.5 V over 10 ns at 20 ns, run to 1.02 us | VDD rises back over 10 ns at 10 ns | the end of the rise |
 
-The steady values are VRING and the IBL current at the operating point with LDO_EN high and VDD at
-the corner's value, which is the start of case c. A case's time runs from its reference until VRING
-and IBL last leave 1% of their steady values. A waveform still outside the band at the end of the
+VRING is held to its value at the operating point with LDO_EN high and VDD at the corner's value,
+which is the start of case c. IBL is read as 0.1 V a microampere through a 1 ns low-pass, because
+the current that ngspice reports through Vibl jumps at single time points
+(doc/failures/startup-ibl-current-ff-cold.md), and is held to the mean of its last 20 ns. A case's
+time runs from its reference until VRING and IBL last leave 1% of these values. A waveform still outside the band at the end of the
 window reads the whole window, 450 ns. The bench prints the time (`a_time_ns`, `b_time_ns`,
 `c_time_ns`), the final VRING of each case (`a_vring`, `b_vring`, `c_vring`), the ring's current at
 0.55 V (`ring_ma`), the highest VRING during the ramp of case a (`a_vring_before`) and the lowest
