@@ -95,10 +95,11 @@ problem does not arise.
 | Corner | Time after the ramp (ns) | VRING at the end (V) | Deck time (s) |
 |---|---|---|---|
 | ss_cold | 0 | 0.5492 | 268 |
-| ff_hot | FFHOT_SLOW_T | FFHOT_SLOW_V | FFHOT_SLOW_S |
+| ff_hot | 0 | 0.5519 | 245 |
 
 Both from `make startup-slow` (`signoff sim benches/studies.toml startup_slow --corner NAME`) at
-commit f1bd766, on the schematic. The 100 us ramp ran at the 2 ns step without a stop.
+commit f1bd766, on the schematic. VRING and IBL were within 1% when the ramp ended, and the 100 us
+ramp ran at the 2 ns step without a stop.
 
 ## Running
 
