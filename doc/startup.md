@@ -89,8 +89,8 @@ signoff/pending.
 
 The same fixture runs a 100 us ramp of VDD, VBG and LDO_EN together, coarsely at a 2 ns longest
 step, and is then joined to 450 ns at 20 ps with the supplies held (benches/startup_slow.sp, also
-written by benches/startup_deck.py). At this ramp rate VBGF trails VBG by about 2 mV, so case b's
-problem does not arise.
+written by benches/startup_deck.py). At this ramp rate VBGF trails VBG by the ramp rate times
+R3·C4, about 2 mV, so case b's problem does not arise.
 
 | Corner | Time after the ramp (ns) | VRING at the end (V) | Deck time (s) |
 |---|---|---|---|
