@@ -66,7 +66,8 @@ total in the log.
 
 The table comes from `signoff sim signoff/aucqua.toml startup --corner NAME` on the schematic
 (build/cells) at commit f1bd766, one corner at a time. Deck time is ngspice's total elapsed time
-for the whole deck, on a machine that ran other simulations on every core.
+for the whole deck, on a machine that ran other simulations on every core. The same command at tt
+on commit 774c435, which only rounds the times to the picosecond, gave the same figures.
 
 | Corner | a (ns) | b (ns) | c (ns) | VRING a (V) | VRING b (V) | VRING c (V) | Ring at 0.55 V (mA) | Lowest VRING in the dip (V) | Deck time (s) |
 |---|---|---|---|---|---|---|---|---|---|
