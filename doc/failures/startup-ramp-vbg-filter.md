@@ -23,9 +23,22 @@ close to four time constants to fall under 1% of VBG. The regulator follows VBGF
 VRING is slow. In the logic's order (case a) LDO_EN is low during the ramp and the switches hold
 VBGF on VBG, and at a 100 us ramp the lag is about 2 mV, within the 1% band.
 
-## Fix
-Not mended yet. Opening the switches only once VBG has stopped moving needs a sense of that
-moment in the cell, either a comparator of VBG against VBGF with an offset held under about 8 mV,
-or a hold on the switches derived from the supply. Shortening R3·C4 would weaken the filter that
-keeps the bandgap's noise off VRING (ldo-vbg-filter.md), so it is not an option. The row stands in
-signoff/pending with 450 ns (the window) at every corner, and 1.77 us measured at tt.
+## Attempt 1
+The switches' gates were moved from LDO_EN and its complement to a copy of LDO_EN delayed by
+10 Mohm and 100 fF (about 1 us) and an inverter, in a copy of the ldo netlist only, and case b was
+rerun at tt and ff_hot (copies of benches/startup.sp at 774c435, with VBGF and the delayed enable
+joined too). With LDO_EN tied to the ramping supply, the delayed copy crosses the inverter's
+threshold near twice its time constant, after the 1 us ramp has ended. VBGF was within 0.16 mV
+(tt) and 0.54 mV (ff_hot) of VBG at the end of the ramp, and b_time_ns read 0 at both corners.
+
+It was not taken into cells/ldo.sch. The delay only covers ramps up to about twice its time
+constant. A 10 us ramp would leave VBGF about 21 mV behind, still 9 mV after 400 ns, which is
+outside the 1% band. In case a the switches would open about 0.7 us after LDO_EN, inside the
+band search, and the new high-impedance node on the switch gates may couple supply ripple into
+VBGF. The regulator's rejection and the loop benches were not rerun with it.
+
+## Status
+The row stands in signoff/pending with 450 ns (the window) at every corner, and 1.77 us measured
+at tt. A mend needs the switches held until VBG has stopped moving, for every ramp from 1 to
+100 us. Shortening R3·C4 would weaken the filter that keeps the bandgap's noise off VRING
+(ldo-vbg-filter.md), so it is not an option.
