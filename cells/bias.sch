@@ -284,12 +284,12 @@ C {lab_pin.sym} 1680 1100 0 0 {name=l170 lab=VPU}
 C {lab_pin.sym} 1720 1130 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 1720 1100 0 0 {name=l172 lab=VDD}
 T {matches MW0A} 1740 1140 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2020 1100 0 0 {name=MWS0 l=20n nfin=2}
+C {sym/pmos_lvt.sym} 2020 1100 0 0 {name=MWS0 l=40n nfin=2}
 C {lab_pin.sym} 2040 1070 0 0 {name=l173 lab=VBN}
 C {lab_pin.sym} 2000 1100 0 0 {name=l174 lab=ICB0}
 C {lab_pin.sym} 2040 1130 0 0 {name=l175 lab=w0}
 C {lab_pin.sym} 2040 1100 0 0 {name=l176 lab=VDD}
-T {bit switch} 2060 1140 0 0 0.15 0.15 {}
+T {bit switch, 40n for leakage} 2060 1140 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 2340 1100 0 0 {name=PIC1 l=20n nfin=1}
 C {lab_pin.sym} 2360 1070 0 0 {name=l177 lab=ICB1}
 C {lab_pin.sym} 2320 1100 0 0 {name=l178 lab=ICP1}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 720 1300 0 0 {name=l190 lab=VPU}
 C {lab_pin.sym} 760 1330 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 760 1300 0 0 {name=l192 lab=VDD}
 T {matches MW1A} 780 1340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1060 1300 0 0 {name=MWS1 l=20n nfin=4}
+C {sym/pmos_lvt.sym} 1060 1300 0 0 {name=MWS1 l=40n nfin=4}
 C {lab_pin.sym} 1080 1270 0 0 {name=l193 lab=VBN}
 C {lab_pin.sym} 1040 1300 0 0 {name=l194 lab=ICB1}
 C {lab_pin.sym} 1080 1330 0 0 {name=l195 lab=w1}
@@ -344,7 +344,7 @@ C {lab_pin.sym} 2320 1300 0 0 {name=l210 lab=VPU}
 C {lab_pin.sym} 2360 1330 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 2360 1300 0 0 {name=l212 lab=VDD}
 T {matches MW2A} 2380 1340 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 100 1500 0 0 {name=MWS2 l=20n nfin=8}
+C {sym/pmos_lvt.sym} 100 1500 0 0 {name=MWS2 l=40n nfin=8}
 C {lab_pin.sym} 120 1470 0 0 {name=l213 lab=VBN}
 C {lab_pin.sym} 80 1500 0 0 {name=l214 lab=ICB2}
 C {lab_pin.sym} 120 1530 0 0 {name=l215 lab=w2}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 1360 1500 0 0 {name=l230 lab=VPU}
 C {lab_pin.sym} 1400 1530 0 0 {name=l231 lab=VDD}
 C {lab_pin.sym} 1400 1500 0 0 {name=l232 lab=VDD}
 T {matches MW3A} 1420 1540 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1700 1500 0 0 {name=MWS3 l=20n nfin=16}
+C {sym/pmos_lvt.sym} 1700 1500 0 0 {name=MWS3 l=40n nfin=16}
 C {lab_pin.sym} 1720 1470 0 0 {name=l233 lab=VBN}
 C {lab_pin.sym} 1680 1500 0 0 {name=l234 lab=ICB3}
 C {lab_pin.sym} 1720 1530 0 0 {name=l235 lab=w3}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 400 1700 0 0 {name=l250 lab=VPU}
 C {lab_pin.sym} 440 1730 0 0 {name=l251 lab=VDD}
 C {lab_pin.sym} 440 1700 0 0 {name=l252 lab=VDD}
 T {matches MW4A} 460 1740 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 740 1700 0 0 {name=MWS4 l=20n nfin=32}
+C {sym/pmos_lvt.sym} 740 1700 0 0 {name=MWS4 l=40n nfin=32}
 C {lab_pin.sym} 760 1670 0 0 {name=l253 lab=VBN}
 C {lab_pin.sym} 720 1700 0 0 {name=l254 lab=ICB4}
 C {lab_pin.sym} 760 1730 0 0 {name=l255 lab=w4}
@@ -434,48 +434,96 @@ C {lab_pin.sym} 2000 1700 0 0 {name=l270 lab=VPU}
 C {lab_pin.sym} 2040 1730 0 0 {name=l271 lab=VDD}
 C {lab_pin.sym} 2040 1700 0 0 {name=l272 lab=VDD}
 T {matches MW5A} 2060 1740 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 2340 1700 0 0 {name=MWS5 l=20n nfin=64}
+C {sym/pmos_lvt.sym} 2340 1700 0 0 {name=MWS5 l=40n nfin=64}
 C {lab_pin.sym} 2360 1670 0 0 {name=l273 lab=VBN}
 C {lab_pin.sym} 2320 1700 0 0 {name=l274 lab=ICB5}
 C {lab_pin.sym} 2360 1730 0 0 {name=l275 lab=w5}
 C {lab_pin.sym} 2360 1700 0 0 {name=l276 lab=VDD}
 T {bit switch} 2380 1740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 1900 0 0 {name=MDNA l=40n nfin=24}
+C {sym/nmos_lvt.sym} 100 1900 0 0 {name=MDNA l=40n nfin=96}
 C {lab_pin.sym} 120 1870 0 0 {name=l277 lab=VBN}
 C {lab_pin.sym} 80 1900 0 0 {name=l278 lab=VBN}
 C {lab_pin.sym} 120 1930 0 0 {name=l279 lab=mdn_m}
 C {lab_pin.sym} 120 1900 0 0 {name=l280 lab=VSS}
-T {24 fins, a quarter of the pump sink} 140 1940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 1900 0 0 {name=MDNB l=40n nfin=24}
+T {96 fins, under 1.3 uA a fin at code 63 on the slow hot corner} 140 1940 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 420 1900 0 0 {name=MDNB l=40n nfin=96}
 C {lab_pin.sym} 440 1870 0 0 {name=l281 lab=mdn_m}
 C {lab_pin.sym} 400 1900 0 0 {name=l282 lab=VBN}
 C {lab_pin.sym} 440 1930 0 0 {name=l283 lab=VSS}
 C {lab_pin.sym} 440 1900 0 0 {name=l284 lab=VSS}
 T {matches MDNA} 460 1940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 1900 0 0 {name=MCNA l=40n nfin=24}
+C {sym/nmos_lvt.sym} 740 1900 0 0 {name=MCNA l=40n nfin=96}
 C {lab_pin.sym} 760 1870 0 0 {name=l285 lab=VBP}
 C {lab_pin.sym} 720 1900 0 0 {name=l286 lab=VBN}
 C {lab_pin.sym} 760 1930 0 0 {name=l287 lab=mcn_m}
 C {lab_pin.sym} 760 1900 0 0 {name=l288 lab=VSS}
 T {copies the reference to the pmos diode} 780 1940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 1900 0 0 {name=MCNB l=40n nfin=24}
+C {sym/nmos_lvt.sym} 1060 1900 0 0 {name=MCNB l=40n nfin=96}
 C {lab_pin.sym} 1080 1870 0 0 {name=l289 lab=mcn_m}
 C {lab_pin.sym} 1040 1900 0 0 {name=l290 lab=VBN}
 C {lab_pin.sym} 1080 1930 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 1080 1900 0 0 {name=l292 lab=VSS}
 T {matches MCNA} 1100 1940 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1380 1900 0 0 {name=MDPA l=40n nfin=32}
+C {sym/pmos_lvt.sym} 1380 1900 0 0 {name=MDPA l=40n nfin=64}
 C {lab_pin.sym} 1400 1870 0 0 {name=l293 lab=VBP}
 C {lab_pin.sym} 1360 1900 0 0 {name=l294 lab=VBP}
 C {lab_pin.sym} 1400 1930 0 0 {name=l295 lab=mdp_m}
 C {lab_pin.sym} 1400 1900 0 0 {name=l296 lab=VDD}
-T {32 fins, a quarter of the pump source} 1420 1940 0 0 0.15 0.15 {}
-C {sym/pmos_lvt.sym} 1700 1900 0 0 {name=MDPB l=40n nfin=32}
+T {64 fins, a sixth of the pump source} 1420 1940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1700 1900 0 0 {name=MDPB l=40n nfin=64}
 C {lab_pin.sym} 1720 1870 0 0 {name=l297 lab=mdp_m}
 C {lab_pin.sym} 1680 1900 0 0 {name=l298 lab=VBP}
 C {lab_pin.sym} 1720 1930 0 0 {name=l299 lab=VDD}
 C {lab_pin.sym} 1720 1900 0 0 {name=l300 lab=VDD}
 T {matches MDPA} 1740 1940 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 100 4100 0 0 {name=MWD0 l=40n nfin=2}
+C {lab_pin.sym} 120 4070 0 0 {name=l1001 lab=dmp}
+C {lab_pin.sym} 80 4100 0 0 {name=l1002 lab=ICP0}
+C {lab_pin.sym} 120 4130 0 0 {name=l1003 lab=w0}
+C {lab_pin.sym} 120 4100 0 0 {name=l1004 lab=VDD}
+T {steers the weight into the dump while the bit is low} 140 4140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 420 4100 0 0 {name=MWD1 l=40n nfin=4}
+C {lab_pin.sym} 440 4070 0 0 {name=l1005 lab=dmp}
+C {lab_pin.sym} 400 4100 0 0 {name=l1006 lab=ICP1}
+C {lab_pin.sym} 440 4130 0 0 {name=l1007 lab=w1}
+C {lab_pin.sym} 440 4100 0 0 {name=l1008 lab=VDD}
+T {matches MWD0} 460 4140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 740 4100 0 0 {name=MWD2 l=40n nfin=8}
+C {lab_pin.sym} 760 4070 0 0 {name=l1009 lab=dmp}
+C {lab_pin.sym} 720 4100 0 0 {name=l1010 lab=ICP2}
+C {lab_pin.sym} 760 4130 0 0 {name=l1011 lab=w2}
+C {lab_pin.sym} 760 4100 0 0 {name=l1012 lab=VDD}
+T {matches MWD0} 780 4140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1060 4100 0 0 {name=MWD3 l=40n nfin=16}
+C {lab_pin.sym} 1080 4070 0 0 {name=l1013 lab=dmp}
+C {lab_pin.sym} 1040 4100 0 0 {name=l1014 lab=ICP3}
+C {lab_pin.sym} 1080 4130 0 0 {name=l1015 lab=w3}
+C {lab_pin.sym} 1080 4100 0 0 {name=l1016 lab=VDD}
+T {matches MWD0} 1100 4140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1380 4100 0 0 {name=MWD4 l=40n nfin=32}
+C {lab_pin.sym} 1400 4070 0 0 {name=l1017 lab=dmp}
+C {lab_pin.sym} 1360 4100 0 0 {name=l1018 lab=ICP4}
+C {lab_pin.sym} 1400 4130 0 0 {name=l1019 lab=w4}
+C {lab_pin.sym} 1400 4100 0 0 {name=l1020 lab=VDD}
+T {matches MWD0} 1420 4140 0 0 0.15 0.15 {}
+C {sym/pmos_lvt.sym} 1700 4100 0 0 {name=MWD5 l=40n nfin=64}
+C {lab_pin.sym} 1720 4070 0 0 {name=l1021 lab=dmp}
+C {lab_pin.sym} 1680 4100 0 0 {name=l1022 lab=ICP5}
+C {lab_pin.sym} 1720 4130 0 0 {name=l1023 lab=w5}
+C {lab_pin.sym} 1720 4100 0 0 {name=l1024 lab=VDD}
+T {matches MWD0} 1740 4140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2020 4100 0 0 {name=MDDA l=40n nfin=96}
+C {lab_pin.sym} 2040 4070 0 0 {name=l1025 lab=dmp}
+C {lab_pin.sym} 2000 4100 0 0 {name=l1026 lab=dmp}
+C {lab_pin.sym} 2040 4130 0 0 {name=l1027 lab=mdd_m}
+C {lab_pin.sym} 2040 4100 0 0 {name=l1028 lab=VSS}
+T {dump diode, holds an idle weight near VBN} 2060 4140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 2340 4100 0 0 {name=MDDB l=40n nfin=96}
+C {lab_pin.sym} 2360 4070 0 0 {name=l1029 lab=mdd_m}
+C {lab_pin.sym} 2320 4100 0 0 {name=l1030 lab=dmp}
+C {lab_pin.sym} 2360 4130 0 0 {name=l1031 lab=VSS}
+C {lab_pin.sym} 2360 4100 0 0 {name=l1032 lab=VSS}
+T {matches MDDA} 2380 4140 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 2020 1900 0 0 {name=PIS1 l=20n nfin=1}
 C {lab_pin.sym} 2040 1870 0 0 {name=l301 lab=S1B}
 C {lab_pin.sym} 2000 1900 0 0 {name=l302 lab=PRE_SEL1}
