@@ -19,6 +19,12 @@ SWEEP_LOW = 0.15
 SWEEP_HIGH = 0.50
 SWEEP_STEP = 0.025
 
+# current per unit at both ends of the code range
+SPREAD_CODES = (8, 63)
+SPREAD_LOW = 0.20
+SPREAD_HIGH = 0.45
+SPREAD_START = 0.325
+
 # locked ripple run
 EDGE = 25e-12
 CLOCK_OHMS = 500
@@ -82,8 +88,8 @@ def netlist():
     return ngspice.preamble(levels=["div2", "ring"])
 
 
-def bias_instance(name, select, vdd, supply="VDD", ramp=None):
-    """one bias block at code CODE and preset select, its IBL into a copy of the regulator's input diode
+def bias_instance(name, select, vdd, supply="VDD", ramp=None, code=CODE, rising=False):
+    """one bias block at code and preset select, its IBL into a copy of the regulator's input diode
 
     With ramp set, EN and every control bit rise with the supply over ramp seconds.
     """
@@ -91,7 +97,9 @@ def bias_instance(name, select, vdd, supply="VDD", ramp=None):
         return f"PWL(0 0 {ramp:.4e} {value:g})" if ramp else f"{value:g}"
 
     lines = [f"VE{name} EN{name} 0 {level(vdd)}"]
-    for bit, value in ngspice.bit_levels(CODE, 6, vdd).items():
+    levels = ngspice.bit_levels(code, 6, vdd).items()
+    # the model's pump sweep met a singular matrix at ss_cold with the bits written from the top down
+    for bit, value in sorted(levels) if rising else levels:
         lines.append(f"VI{name}{bit} ICP{bit}{name} 0 {level(value)}")
     for bit, value in ngspice.bit_levels(select, 2, vdd).items():
         lines.append(f"VS{name}{bit} SEL{bit}{name} 0 {level(value)}")
@@ -184,6 +192,47 @@ def operating_run(settings):
         "iu": float(np.median(table["i(vlb1)"])),
         "bias_power": float(np.median(-table["i(vddb)"])) * vdd,
     }
+
+
+def code_run(settings):
+    """up and down currents at the lowest and highest codes over the control range"""
+    vdd = settings["vdd"]
+    lines = [f"* pump currents by code at {settings['corner']}", netlist(), ".options rshunt=1e12", ".options itl2=200"]
+    lines += supplies(settings)
+    lines += [f"VEN CP_EN 0 {vdd:g}", f"VHI HI 0 {vdd:g}", f"VSW SWEEP 0 {SPREAD_START:g}"]
+    for code in SPREAD_CODES:
+        name = f"C{code}"
+        lines += bias_instance(name, PRE_MID, vdd, code=code, rising=True)
+        lines += [f"VMU{code} SWEEP VCU{code} 0",
+                  f"VMD{code} SWEEP VCD{code} 0",
+                  f"XU{code} VDD 0 HI 0 0 HI VBP{name} VBN{name} CP_EN VCU{code} cp",
+                  f"XD{code} VDD 0 0 HI HI 0 VBP{name} VBN{name} CP_EN VCD{code} cp"]
+    probes = " ".join(f"i(vmu{code}) i(vmd{code})" for code in SPREAD_CODES)
+    # two legs from the middle, as the model's pump sweep does
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc VSW {SPREAD_START:g} {SPREAD_LOW - SWEEP_STEP / 2:g} {-SWEEP_STEP:g}",
+        f"wrdata codes_low.txt {probes}",
+        f"dc VSW {SPREAD_START:g} {SPREAD_HIGH + SWEEP_STEP / 2:g} {SWEEP_STEP:g}",
+        f"wrdata codes_high.txt {probes}",
+        "echo DONE",
+        ".endc",
+        ".end",
+        "",
+    ]
+    ngspice.run("\n".join(lines), "pump_codes")
+    low_leg = ngspice.read_table(ngspice.workdir() / "codes_low.txt")
+    high_leg = ngspice.read_table(ngspice.workdir() / "codes_high.txt")
+    table = {name: np.concatenate([low_leg[name][:0:-1], high_leg[name]]) for name in high_leg}
+    low, high = SPREAD_CODES
+    sides = {"UP": (-table[f"i(vmu{low})"], -table[f"i(vmu{high})"]),
+             "DN": (table[f"i(vmd{low})"], table[f"i(vmd{high})"])}
+    for side, (first, second) in sides.items():
+        if np.any(first <= 0) or np.any(second <= 0):
+            raise MeasurementError(f"a {side} current has the wrong sign: check the steering")
+    return table["v-sweep"], sides
 
 
 def ripple_run(settings):
@@ -335,6 +384,9 @@ def ring_run(settings, vctrl, name):
 def main():
     settings = ngspice.corner()
     operating = operating_run(settings)
+    spread_grid, sides = code_run(settings)
+    low_code, high_code = SPREAD_CODES
+    spread_side, spread = measure.worst_unit_spread(spread_grid, sides, low_code, high_code, SPREAD_LOW, SPREAD_HIGH)
     vpre_lo, vpre_mid, vpre_hi = operating["vpre"]
 
     started = start_run(settings, vpre_mid)
@@ -388,6 +440,7 @@ def main():
         "kvco_used_ghz_per_v": gain / 1e9,
         "up_dn_mismatch_pct": mismatch,
         "icp_ua": icp * 1e6,
+        "iu_spread_pct": spread,
         "reset_pulse_ps": max(widths) * 1e12,
         "iu_ua": operating["iu"] * 1e6,
         "vpre_lo": vpre_lo,
@@ -405,6 +458,8 @@ def main():
               f"level, short of {CARRIER_LOW / 1e9:.1f} to {CARRIER_HIGH / 1e9:.1f} GHz; the nearest bands stand in")
     print(f"  gain at the carriers: largest of the bands inside and of the gain interpolated at "
           f"{CARRIER_LOW / 1e9:.1f} and {CARRIER_HIGH / 1e9:.1f} GHz")
+    print(f"  current per unit, code {high_code} against {low_code}, worst on {spread_side} "
+          f"from {SPREAD_LOW:g} to {SPREAD_HIGH:g} V")
     print(f"  ripple at the reference: {ripple * 1e3:.3f} mV, period difference {100 * drift:.1f}%")
     print(f"  start-up: IBL within {100 * SETTLE:g}% of {operating['iu'] * 1e6:.3f} uA from the start of a "
           f"{RAMP * 1e9:g} ns supply ramp; VCTRL moves {enable_step * 1e3:+.3f} mV on CP_EN at {ENABLE * 1e9:g} ns")

@@ -84,6 +84,42 @@ def worst_mismatch_pct(vctrl, up, down, low, high):
     return float(np.max(100.0 * np.abs(up[inside] - down[inside]) / mean))
 
 
+def unit_spread_pct(vctrl, low_current, high_current, low_code, high_code, low, high):
+    """largest difference of the current per unit of code at two codes, over their mean, in percent,
+    for control levels from low to high"""
+    vctrl = np.asarray(vctrl, dtype=float)
+    low_current = np.abs(np.asarray(low_current, dtype=float))
+    high_current = np.abs(np.asarray(high_current, dtype=float))
+    if not (vctrl.shape == low_current.shape == high_current.shape) or vctrl.ndim != 1:
+        raise MeasurementError("control and both currents must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(low_current)) and np.all(np.isfinite(high_current))):
+        raise MeasurementError("currents hold values that are not finite")
+    if not 0 < low_code < high_code:
+        raise MeasurementError(f"codes {low_code} and {high_code} must be positive and rising")
+    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    if not np.any(inside):
+        raise MeasurementError(f"no point from {low:g} to {high:g} V")
+    if vctrl[inside].min() > low + 1e-6 or vctrl[inside].max() < high - 1e-6:
+        raise MeasurementError(f"the sweep does not reach both ends of {low:g} to {high:g} V")
+    first = low_current[inside] / low_code
+    second = high_current[inside] / high_code
+    mean = 0.5 * (first + second)
+    if np.any(first <= 0) or np.any(second <= 0):
+        raise MeasurementError("a pump current is zero")
+    return float(np.max(100.0 * np.abs(first - second) / mean))
+
+
+def worst_unit_spread(vctrl, sides, low_code, high_code, low, high):
+    """(name, percent) of the side with the largest per-unit spread; sides maps a name to its
+    currents at the low and the high code"""
+    if not sides:
+        raise MeasurementError("no pump side to measure")
+    spreads = {name: unit_spread_pct(vctrl, first, second, low_code, high_code, low, high)
+               for name, (first, second) in sides.items()}
+    name = max(spreads, key=spreads.get)
+    return name, spreads[name]
+
+
 def pulse_widths(time, value, level, start=None, stop=None):
     """width of each high pulse (rising to the next falling crossing) that starts inside the window"""
     time, value = series(time, value)

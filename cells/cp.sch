@@ -266,10 +266,10 @@ C {lab_pin.sym} 400 1100 0 0 {name=l166 lab=a_dp}
 C {lab_pin.sym} 440 1130 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 440 1100 0 0 {name=l168 lab=VSS}
 T {matches ANL1} 460 1140 0 0 0.15 0.15 {}
-C {capa.sym} 740 1100 0 0 {name=CX value="\{400f*cscale\}" m=1}
+C {capa.sym} 740 1100 0 0 {name=CX value="\{1600f*cscale\}" m=1}
 C {lab_pin.sym} 740 1070 0 0 {name=l169 lab=VNX}
 C {lab_pin.sym} 740 1130 0 0 {name=l170 lab=VSS}
-T {dominant pole of the replica loop} 760 1140 0 0 0.15 0.15 {}
+T {1.6 pF, the replica loop oscillated near 350 MHz with 400 fF and the wider replica} 760 1140 0 0 0.15 0.15 {}
 C {sym/nmos_lvt.sym} 1060 1100 0 0 {name=BTNA l=40n nfin=16}
 C {lab_pin.sym} 1080 1070 0 0 {name=l171 lab=b_tn}
 C {lab_pin.sym} 1040 1100 0 0 {name=l172 lab=VBN}
@@ -514,7 +514,7 @@ C {lab_pin.sym} 1040 2100 0 0 {name=l1110 lab=c_sp}
 C {lab_pin.sym} 1080 2130 0 0 {name=l1111 lab=VSS}
 C {lab_pin.sym} 1080 2100 0 0 {name=l1112 lab=VSS}
 T {matches CNL1} 1100 2140 0 0 0.15 0.15 {}
-C {capa.sym} 1380 2100 0 0 {name=CY value="\{400f*cscale\}" m=1}
+C {capa.sym} 1380 2100 0 0 {name=CY value="\{1600f*cscale\}" m=1}
 C {lab_pin.sym} 1380 2070 0 0 {name=l1113 lab=VPX}
 C {lab_pin.sym} 1380 2130 0 0 {name=l1114 lab=VSS}
-T {dominant pole of the up trim loop} 1400 2140 0 0 0.15 0.15 {}
+T {dominant pole of the up trim loop, as CX} 1400 2140 0 0 0.15 0.15 {}

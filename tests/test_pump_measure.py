@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from pump_measure import (enable_step, first_correction, harmonic_amplitude, kvco, largest_gain, needed_bands, period_difference,
-                          pulse_widths, ring_frequency, settling_time, spur_dbc, window, worst_mismatch_pct)
+                          pulse_widths, ring_frequency, settling_time, spur_dbc, unit_spread_pct, window, worst_mismatch_pct,
+                          worst_unit_spread)
 from waveform import MeasurementError
 
 F_REF = 250e6
@@ -288,3 +289,57 @@ def test_first_correction_rejects_bad_arguments_and_windows():
     garbled[5] = np.nan
     with pytest.raises(MeasurementError):
         first_correction(time, garbled, 6.9e-9, 11e-9, +1, 0.05e-3)
+
+
+# current per unit of code
+SPREAD_GRID = np.array([0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50])
+
+
+def test_unit_spread_known_answer_inside_the_range_only():
+    unit = 5e-6
+    low = 8 * unit * np.ones_like(SPREAD_GRID)
+    high = 63 * unit * np.array([0.5, 1.0, 1.0, 0.98, 1.0, 1.0, 1.03, 0.5])
+    assert unit_spread_pct(SPREAD_GRID, low, high, 8, 63, 0.20, 0.45) == pytest.approx(100 * 0.03 / 1.015, rel=1e-9)
+    assert unit_spread_pct(SPREAD_GRID, -low, -high, 8, 63, 0.20, 0.45) == pytest.approx(100 * 0.03 / 1.015, rel=1e-9)
+
+
+def test_unit_spread_catches_a_factor_of_two_and_a_swapped_code():
+    low = 8 * 5e-6 * np.ones_like(SPREAD_GRID)
+    high = 63 * 5e-6 * np.ones_like(SPREAD_GRID)
+    assert unit_spread_pct(SPREAD_GRID, low, high, 8, 63, 0.20, 0.45) == pytest.approx(0.0, abs=1e-9)
+    assert unit_spread_pct(SPREAD_GRID, low, high / 2, 8, 63, 0.20, 0.45) == pytest.approx(100 * 0.5 / 0.75, rel=1e-9)
+    assert unit_spread_pct(SPREAD_GRID, high, low, 8, 63, 0.20, 0.45) > 100
+    with pytest.raises(MeasurementError, match="rising"):
+        unit_spread_pct(SPREAD_GRID, low, high, 63, 8, 0.20, 0.45)
+
+
+def test_worst_unit_spread_picks_the_worse_side_in_both_orders():
+    low = 8 * 5e-6 * np.ones_like(SPREAD_GRID)
+    high = 63 * 5e-6 * np.ones_like(SPREAD_GRID)
+    sides = {"UP": (low, high * 0.96), "DN": (low, high * 0.98)}
+    name, spread = worst_unit_spread(SPREAD_GRID, sides, 8, 63, 0.20, 0.45)
+    assert name == "UP" and spread == pytest.approx(100 * 0.04 / 0.98, rel=1e-9)
+    sides = {"UP": (low, high * 0.98), "DN": (low, high * 0.96)}
+    name, spread = worst_unit_spread(SPREAD_GRID, sides, 8, 63, 0.20, 0.45)
+    assert name == "DN" and spread == pytest.approx(100 * 0.04 / 0.98, rel=1e-9)
+
+
+def test_unit_spread_rejects_missing_and_garbled_input():
+    low = 8 * 5e-6 * np.ones_like(SPREAD_GRID)
+    high = 63 * 5e-6 * np.ones_like(SPREAD_GRID)
+    with pytest.raises(MeasurementError, match="no pump side"):
+        worst_unit_spread(SPREAD_GRID, {}, 8, 63, 0.20, 0.45)
+    with pytest.raises(MeasurementError, match="equal"):
+        unit_spread_pct(SPREAD_GRID, low[:-1], high, 8, 63, 0.20, 0.45)
+    broken = high.copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        unit_spread_pct(SPREAD_GRID, low, broken, 8, 63, 0.20, 0.45)
+    with pytest.raises(MeasurementError, match="both ends"):
+        unit_spread_pct(SPREAD_GRID[:5], low[:5], high[:5], 8, 63, 0.20, 0.45)
+    with pytest.raises(MeasurementError, match="no point"):
+        unit_spread_pct(SPREAD_GRID, low, high, 8, 63, 0.60, 0.70)
+    broken = high.copy()
+    broken[2] = 0.0
+    with pytest.raises(MeasurementError, match="zero"):
+        unit_spread_pct(SPREAD_GRID, low, broken, 8, 63, 0.20, 0.45)
