@@ -122,12 +122,12 @@ C {lab_pin.sym} 400 500 0 0 {name=l70 lab=VBN}
 C {lab_pin.sym} 440 530 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 440 500 0 0 {name=l72 lab=VSS}
 T {matches MNSA} 460 540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 500 0 0 {name=MNI l=20n nfin=128}
+C {sym/nmos_lvt.sym} 740 500 0 0 {name=MNI l=40n nfin=128}
 C {lab_pin.sym} 760 470 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 720 500 0 0 {name=l74 lab=VNX}
 C {lab_pin.sym} 760 530 0 0 {name=l75 lab=mns_m}
 C {lab_pin.sym} 760 500 0 0 {name=l76 lab=VSS}
-T {feeds the sink stack midpoint, set by the replica loop, scaled with the sink} 780 540 0 0 0.15 0.15 {}
+T {feeds the sink stack midpoint, set by the replica loop, 40n so it leaks little with VCTRL at ground} 780 540 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 1060 500 0 0 {name=MPU l=20n nfin=128}
 C {lab_pin.sym} 1080 470 0 0 {name=l77 lab=VCTRL}
 C {lab_pin.sym} 1040 500 0 0 {name=l78 lab=SUB}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 1360 700 0 0 {name=l114 lab=VBN}
 C {lab_pin.sym} 1400 730 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 1400 700 0 0 {name=l116 lab=VSS}
 T {matches RNSA} 1420 740 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1700 700 0 0 {name=RNI l=20n nfin=32}
+C {sym/nmos_lvt.sym} 1700 700 0 0 {name=RNI l=40n nfin=32}
 C {lab_pin.sym} 1720 670 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 1680 700 0 0 {name=l118 lab=VNX}
 C {lab_pin.sym} 1720 730 0 0 {name=l119 lab=rns_m}
@@ -249,18 +249,18 @@ C {lab_pin.sym} 2040 930 0 0 {name=l155 lab=a_tp}
 C {lab_pin.sym} 2040 900 0 0 {name=l156 lab=VDD}
 T {input pair} 2060 940 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 2340 900 0 0 {name=AP2 l=40n nfin=4}
-C {lab_pin.sym} 2360 870 0 0 {name=l157 lab=a_sp}
+C {lab_pin.sym} 2360 870 0 0 {name=l157 lab=VNX}
 C {lab_pin.sym} 2320 900 0 0 {name=l158 lab=RR}
 C {lab_pin.sym} 2360 930 0 0 {name=l159 lab=a_tp}
 C {lab_pin.sym} 2360 900 0 0 {name=l160 lab=VDD}
 T {matches AP1} 2380 940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 1100 0 0 {name=ANL1 l=40n nfin=2}
+C {sym/nmos_lvt.sym} 100 1100 0 0 {name=ANL1 l=40n nfin=16}
 C {lab_pin.sym} 120 1070 0 0 {name=l161 lab=a_dp}
 C {lab_pin.sym} 80 1100 0 0 {name=l162 lab=a_dp}
 C {lab_pin.sym} 120 1130 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 120 1100 0 0 {name=l164 lab=VSS}
-T {mirror load} 140 1140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 1100 0 0 {name=ANL2 l=40n nfin=2}
+T {16 fins, low enough for the pmos pair to keep gain with VCTRL near ground} 140 1140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 420 1100 0 0 {name=ANL2 l=40n nfin=16}
 C {lab_pin.sym} 440 1070 0 0 {name=l165 lab=VNX}
 C {lab_pin.sym} 400 1100 0 0 {name=l166 lab=a_dp}
 C {lab_pin.sym} 440 1130 0 0 {name=l167 lab=VSS}
@@ -351,25 +351,13 @@ C {lab_pin.sym} 120 1470 0 0 {name=l1001 lab=a_sn}
 C {lab_pin.sym} 80 1500 0 0 {name=l1002 lab=a_sn}
 C {lab_pin.sym} 120 1530 0 0 {name=l1003 lab=VDD}
 C {lab_pin.sym} 120 1500 0 0 {name=l1004 lab=VDD}
-T {turns the rr side of the nmos pair, so vnx can swing below a_tn} 140 1540 0 0 0.15 0.15 {}
+T {folds the rr side of the nmos pair, so vnx can swing below a_tn} 140 1540 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 420 1500 0 0 {name=APL4 l=40n nfin=2}
 C {lab_pin.sym} 440 1470 0 0 {name=l1005 lab=a_dp}
 C {lab_pin.sym} 400 1500 0 0 {name=l1006 lab=a_sn}
 C {lab_pin.sym} 440 1530 0 0 {name=l1007 lab=VDD}
 C {lab_pin.sym} 440 1500 0 0 {name=l1008 lab=VDD}
 T {matches APL3} 460 1540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 1500 0 0 {name=ANL3 l=40n nfin=2}
-C {lab_pin.sym} 760 1470 0 0 {name=l1009 lab=a_sp}
-C {lab_pin.sym} 720 1500 0 0 {name=l1010 lab=a_sp}
-C {lab_pin.sym} 760 1530 0 0 {name=l1011 lab=VSS}
-C {lab_pin.sym} 760 1500 0 0 {name=l1012 lab=VSS}
-T {turns the rr side of the pmos pair, so vnx can swing above a_tp} 780 1540 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 1500 0 0 {name=ANL4 l=40n nfin=2}
-C {lab_pin.sym} 1080 1470 0 0 {name=l1013 lab=a_dn}
-C {lab_pin.sym} 1040 1500 0 0 {name=l1014 lab=a_sp}
-C {lab_pin.sym} 1080 1530 0 0 {name=l1015 lab=VSS}
-C {lab_pin.sym} 1080 1500 0 0 {name=l1016 lab=VSS}
-T {matches ANL3} 1100 1540 0 0 0.15 0.15 {}
 C {sym/nmos_lvt.sym} 1380 1500 0 0 {name=MPX l=20n nfin=32}
 C {lab_pin.sym} 1400 1470 0 0 {name=l1017 lab=mps_m}
 C {lab_pin.sym} 1360 1500 0 0 {name=l1018 lab=VPX}
@@ -461,7 +449,7 @@ C {lab_pin.sym} 760 1930 0 0 {name=l1075 lab=c_tp}
 C {lab_pin.sym} 760 1900 0 0 {name=l1076 lab=VDD}
 T {input pair} 780 1940 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 1060 1900 0 0 {name=CP2 l=40n nfin=4}
-C {lab_pin.sym} 1080 1870 0 0 {name=l1077 lab=c_sp}
+C {lab_pin.sym} 1080 1870 0 0 {name=l1077 lab=VPX}
 C {lab_pin.sym} 1040 1900 0 0 {name=l1078 lab=VCTRL}
 C {lab_pin.sym} 1080 1930 0 0 {name=l1079 lab=c_tp}
 C {lab_pin.sym} 1080 1900 0 0 {name=l1080 lab=VDD}
@@ -490,30 +478,18 @@ C {lab_pin.sym} 2320 1900 0 0 {name=l1094 lab=c_sn}
 C {lab_pin.sym} 2360 1930 0 0 {name=l1095 lab=VDD}
 C {lab_pin.sym} 2360 1900 0 0 {name=l1096 lab=VDD}
 T {matches CPL1} 2380 1940 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 100 2100 0 0 {name=CNL1 l=40n nfin=2}
+C {sym/nmos_lvt.sym} 100 2100 0 0 {name=CNL1 l=40n nfin=16}
 C {lab_pin.sym} 120 2070 0 0 {name=l1097 lab=c_dp}
 C {lab_pin.sym} 80 2100 0 0 {name=l1098 lab=c_dp}
 C {lab_pin.sym} 120 2130 0 0 {name=l1099 lab=VSS}
 C {lab_pin.sym} 120 2100 0 0 {name=l1100 lab=VSS}
-T {mirror load} 140 2140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 420 2100 0 0 {name=CNL2 l=40n nfin=2}
+T {as ANL1} 140 2140 0 0 0.15 0.15 {}
+C {sym/nmos_lvt.sym} 420 2100 0 0 {name=CNL2 l=40n nfin=16}
 C {lab_pin.sym} 440 2070 0 0 {name=l1101 lab=VPX}
 C {lab_pin.sym} 400 2100 0 0 {name=l1102 lab=c_dp}
 C {lab_pin.sym} 440 2130 0 0 {name=l1103 lab=VSS}
 C {lab_pin.sym} 440 2100 0 0 {name=l1104 lab=VSS}
 T {matches CNL1} 460 2140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 740 2100 0 0 {name=CNL3 l=40n nfin=2}
-C {lab_pin.sym} 760 2070 0 0 {name=l1105 lab=c_sp}
-C {lab_pin.sym} 720 2100 0 0 {name=l1106 lab=c_sp}
-C {lab_pin.sym} 760 2130 0 0 {name=l1107 lab=VSS}
-C {lab_pin.sym} 760 2100 0 0 {name=l1108 lab=VSS}
-T {matches CNL1} 780 2140 0 0 0.15 0.15 {}
-C {sym/nmos_lvt.sym} 1060 2100 0 0 {name=CNL4 l=40n nfin=2}
-C {lab_pin.sym} 1080 2070 0 0 {name=l1109 lab=c_dn}
-C {lab_pin.sym} 1040 2100 0 0 {name=l1110 lab=c_sp}
-C {lab_pin.sym} 1080 2130 0 0 {name=l1111 lab=VSS}
-C {lab_pin.sym} 1080 2100 0 0 {name=l1112 lab=VSS}
-T {matches CNL1} 1100 2140 0 0 0.15 0.15 {}
 C {capa.sym} 1380 2100 0 0 {name=CY value="\{1600f*cscale\}" m=1}
 C {lab_pin.sym} 1380 2070 0 0 {name=l1113 lab=VPX}
 C {lab_pin.sym} 1380 2130 0 0 {name=l1114 lab=VSS}
