@@ -52,10 +52,14 @@ transmission gate per level, decoded from PRE_SEL, feeds a follower with NMOS an
 and charges the filter.
 
 The pump reference is built at a quarter scale. Six binary-weighted copies of the unit (2 to 64
-fins, each a two-device stack with a series switch) sum code × I_u/4 into the stacked NMOS diode
-that sets VBN. A copy of that diode feeds the stacked PMOS diode that sets VBP. The pump's source
-is four times the PMOS diode. Its sink is deliberately larger (136 fins against 24) and is trimmed
-down by the replica loop.
+fins, each a two-device stack) sum code × I_u/4 into the stacked NMOS diode that sets VBN (MDNA and
+MDNB, 96 fins). Each copy has two 40 nm switches. The one on VBN is on while its bit is high, and
+the one on the dump diode (MDDA and MDDB) is on while its bit is low, so every copy conducts at all
+codes. An idle copy with only a blocking switch leaked into VBN through that switch, which is off
+with the whole supply across it at 125 C and added 3% to code 8 at ff_hot against nothing at code
+63. Note that the bias therefore draws the full 63 units of the reference at every code. A copy of
+the NMOS diode feeds the stacked PMOS diode that sets VBP (MDPA and MDPB, 64 fins), which gives the
+pump's sources and the amplifier tails their gate level.
 
 ## Detector (cells/pfd.sch)
 
@@ -113,18 +117,43 @@ lengthened the reset pulse by 0.2 ps at ff_cold and 0.5 ps at ss_hot.
 | CP_EN | in | low steers both currents into the dump node |
 | VCTRL | inout | filter node |
 
-The UP source (two stacked devices of 128 fins at VBP) and the DN sink (two stacked devices of 136
+The UP source (two stacked devices of 384 fins at VBP) and the DN sink (two stacked devices of 544
 fins at VBN) run all the time. PMOS switches steer the UP current to VCTRL or to the dump node, and
 NMOS switches do the same for DN, so the sources never leave saturation and no charge is shared at
 an edge. A follower (amplifier B) holds the dump node at VCTRL.
 
 A stack of two devices is used for each mirror because a single ASAP7 device changes its current by
-about 13% from 0.15 to 0.50 V of drain voltage, even at long channel. To hold UP and DN within a few
-percent over the whole control range, a quarter-scale replica of one on-path (RPS, RPU, RNU, RNS)
-is compared with VCTRL by amplifier A, which drives MNI. MNI feeds current from VDD into the
-midpoint of the sink stack, taking it from the DN path, so the sink is deliberately oversized.
-Both amplifiers have NMOS and PMOS input pairs with summed outputs, since VCTRL spans 0.15 to
-0.50 V on a 0.665 V supply. Their tails are fractions of the pump reference.
+about 13% from 0.15 to 0.50 V of drain voltage, even at long channel. A mirror alone still cannot
+hold Icp = code × I_u from code 8 to code 63. The reference diode sits at a drain voltage equal to
+its gate voltage, which rises with the code, while the pump works at a drain voltage set by VCTRL.
+With the source stack at its headroom limit (0.665 V, VCTRL = 0.45 V, 492 uA at code 63 with
+rscale = 0.8) the mirrors lost half of the code (doc/failures/pump-code-linearity.md). Both sides
+are therefore trimmed at the actual VCTRL.
+
+The UP source is 1.5 times too large for code × I_u at VBP. A reference branch (RQSA, RQSB, RQU), a
+quarter-scale copy of the UP path, drives node RU, and RCNA and RCNB, a copy of the bias diode at
+VBN, sink code × I_u/4 from it. Amplifier C compares RU with VCTRL and drives VPX, which sets the
+bleed devices MPX, RPX and RQX on the midpoints of the UP source and of both replicas. The loop
+bleeds off the surplus until the reference branch carries exactly the copied current with its
+output at VCTRL, and the UP source, four times the branch, then delivers code × I_u at the
+operating VCTRL, in saturation or not. At code 63 with rscale = 0.8 at ss_hot the source still
+has about 24% to spare at VCTRL = 0.45 V.
+
+The DN side keeps its replica loop. A quarter-scale replica of one on-path (RPS, RPU, RNU, RNS),
+whose source is bled by RPX like the UP source, is compared with VCTRL by amplifier A, which drives
+MNI. MNI feeds current from VDD into the midpoint of the sink stack, taking it from the DN path, so
+the sink is deliberately oversized (1.4 times) and DN follows UP.
+
+Amplifiers A and C have NMOS and PMOS input pairs, since VCTRL spans 0.15 to 0.50 V on a 0.665 V
+supply. The tails are a sixth of the pump reference. In amplifier B the output side of each pair
+drives the output directly, so the output cannot leave the band between the two tail nodes. VPX
+must go below that band at VCTRL = 0.45 V and ff_hot, so in A and C the output side of the NMOS pair
+is folded through a PMOS mirror (APL3 and APL4, CPL3 and CPL4) into the PMOS pair's load. The PMOS
+pair still drives the output directly, because with diodes on both of its drains it has no
+headroom with VCTRL near ground, and DN then reversed there. Its loads (ANL1 and ANL2, CNL1 and
+CNL2) have 16 fins for the same reason. CX and CY (1.6 pF × cscale) set the dominant poles of the
+two loops (doc/failures/pump-replica-oscillation.md). The switches are wide (MPU 128 fins, MNU 64)
+so that they drop about 60 to 70 mV at code 63 on the low supply.
 
 The sources, the replica loop and the dump buffer run whenever the bias is enabled, and CP_EN acts
 on the steering alone. A NAND of UP and CP_EN drives the UP switch MPU, and its inverse drives the
@@ -163,28 +192,32 @@ current of eight units.
 
 ## Pump bench
 
-The bench runs an operating-point sweep, a start-up run, a locked run, an enable run and two short
+The bench runs two operating-point sweeps, a start-up run, a locked run, an enable run and two short
 ring runs at the corner.
 
 1. An operating-point sweep with three bias blocks (one per preset, IBL into a copy of the
    regulator's 2-fin input diode, VBG through 2 kΩ) and two pumps with VCTRL forced from 0.15 to
    0.50 V, one with UP on alone and one with DN on alone. It gives I_u, the presets, the bias power
    and the worst UP to DN mismatch.
-2. The start-up run: the supply ramps from 0 to VDD in 1 ns, and EN and the control bits of one
+2. A second operating-point sweep with bias blocks at codes 8 and 63 (preset VPRE_MID), each with
+   an UP-only and a DN-only pump, and VCTRL swept from 0.325 V down to 0.20 V and up to 0.45 V in
+   25 mV steps. iu_spread_pct is the largest difference of the current per unit of code between
+   the two codes, UP or DN, as a share of their mean.
+3. The start-up run: the supply ramps from 0 to VDD in 1 ns, and EN and the control bits of one
    bias block rise with it. The bias feeds a detector, a pump and the filter, with REF and DIV held
    low through 500 Ω. VCTRL starts at VPRE_MID with the preset off, and CP_EN rises with a 50 ps
    edge at 12 ns. bias_start_ns is the time from the start of the ramp until IBL last leaves 2% of
    I_u from the sweep. cp_enable_step_mv is the largest departure of VCTRL, within 2.5 ns of the
    enable, from a straight line fitted over the 2 ns before it, which removes the filter's leakage
    drift.
-3. The locked run: bias, detector, pump and filter, with REF and DIV from 25 ps edges through
+4. The locked run: bias, detector, pump and filter, with REF and DIV from 25 ps edges through
    500 Ω, aligned and at 250 MHz, and the ring's three stages on VCTRL as its load. The filter is
    preset to VPRE_MID for the first 0.5 ns, then six reference periods are simulated at a step of
    at most 1.5 ps. The last three whole periods give the amplitude A1 of the 250 MHz component of VCTRL,
    after the drift between their first and last period means is removed. The run fails if the last
    two periods differ by more than 10% rms, or if any reference edge in the window does not give
    one pulse on each side.
-4. The enable run: bias, detector, pump, filter and the held ring as in the locked run, with DIV
+5. The enable run: bias, detector, pump, filter and the held ring as in the locked run, with DIV
    starting at 1.3 ns and REF at 5 ns, both at 250 MHz, so that DIV lags REF by 300 ps and its
    first edge comes a whole period before the first REF edge. CP_EN falls with PRE_EN at 0.5 ns,
    before any clock edge, and rises with a 50 ps edge at the first falling edge of REF (7 ns). The
@@ -194,7 +227,7 @@ ring runs at the corner.
    disabled does not converge at ss_cold (doc/failures/pump-enable-operating-point.md). The run
    has the locked run's step. Either run is repeated at a 1 ps step where ngspice stops with a
    time step too small, as both did at 2 ps on the REF edge at 7 ns.
-5. Two ring runs with seven bands (1, 6, 11, 16, 21, 26, 31), each ring with its divide-by-two and
+6. Two ring runs with seven bands (1, 6, 11, 16, 21, 26, 31), each ring with its divide-by-two and
    load, at the mean locked VCTRL ± 25 mV, each 2 ns at a step of at most 2 ps. The gain used is the largest of the sampled bands that
    lie inside 3.0 to 4.0 GHz at that level and of the gain interpolated in frequency at 3.0 and
    4.0 GHz. Where the bands fall short of a carrier, the nearest band stands in and a note is
@@ -212,40 +245,51 @@ which a closed loop would cancel with about 2 ps of offset.
 ## Results
 
 Schematic figures from the pump bench, `signoff sim signoff/aucqua.toml pump --corner NAME`, at
-code 24, one corner at a time. The limit of the specification for spur_dbc is -35 dBc at every
-corner, and enable_sign_ok must be 1 at every corner. The CPU times were taken while other
+code 24, one corner at a time, on commit f4b4a00. The run at ss_hot also runs the bench with R and
+C at their low ends, which is the last column. The limit of the specification for spur_dbc is
+-35 dBc at every corner, and enable_sign_ok must be 1 at every corner. The project's limit for
+iu_spread_pct is 5% at every corner and at that crossing. The CPU times were taken while other
 simulations shared the machine.
 
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| spur_dbc (dBc) | -60.78 | -57.37 | -62.69 | -60.13 | -64.11 |
-| kvco_used_ghz_per_v (GHz/V) | 2.109 | 1.971 | 1.854 | 2.028 | 2.122 |
-| up_dn_mismatch_pct (%) | 0.5952 | 2.192 | 0.651 | 2.031 | 0.3608 |
-| icp_ua (uA) | 140 | 116.9 | 117.1 | 177.8 | 171.9 |
-| reset_pulse_ps (ps) | 41.78 | 58.8 | 49.95 | 36.29 | 30.94 |
-| iu_ua (uA) | 5.975 | 5.197 | 5.106 | 7.305 | 7.245 |
-| vpre_lo (V) | 0.2051 | 0.2098 | 0.2041 | 0.2082 | 0.2037 |
-| vpre_mid (V) | 0.3249 | 0.3246 | 0.3244 | 0.326 | 0.3251 |
-| vpre_hi (V) | 0.4456 | 0.4416 | 0.4446 | 0.4464 | 0.4471 |
-| bias_power_mw (mW) | 0.1245 | 0.1039 | 0.08866 | 0.1745 | 0.1603 |
-| bias_start_ns (ns) | 5.004 | 5.666 | 6.712 | 3.37 | 4.455 |
-| cp_enable_step_mv (mV) | 0.006877 | 0.0794 | 0.01146 | 0.101 | 0.1895 |
-| enable_sign_ok | 1 | 1 | 1 | 1 | 1 |
-| enable_c1_move_mv (mV) | 3.757 | 2.563 | 2.572 | 5.797 | 5.612 |
-| enable_vctrl_move_mv (mV) | 20.03 | 21.77 | 21.76 | 17.35 | 16.75 |
-| bench CPU time (s) | 226 | 244 | 204 | 287 | 228 |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, rscale 0.8, cscale 0.9 |
+|---|---|---|---|---|---|---|
+| spur_dbc (dBc) | -52.14 | -68.82 | -55.01 | -52.19 | -45.91 | -71.28 |
+| kvco_used_ghz_per_v (GHz/V) | 2.099 | 1.971 | 1.817 | 2.029 | 2.075 | 1.134 |
+| up_dn_mismatch_pct (%) | 0.4534 | 2.09 | 0.1919 | 1.371 | 0.1618 | 3.403 |
+| icp_ua (uA) | 145.1 | 127.2 | 123.3 | 179.3 | 175.3 | 191.1 |
+| iu_spread_pct (%) | 1.983 | 2.806 | 1.624 | 2.864 | 1.572 | 2.932 |
+| reset_pulse_ps (ps) | 41.77 | 58.75 | 49.91 | 36.26 | 30.98 | 55.9 |
+| iu_ua (uA) | 5.975 | 5.197 | 5.106 | 7.305 | 7.245 | 7.807 |
+| vpre_lo (V) | 0.2051 | 0.2098 | 0.2041 | 0.2082 | 0.2037 | 0.2144 |
+| vpre_mid (V) | 0.3249 | 0.3246 | 0.3244 | 0.326 | 0.3251 | 0.3244 |
+| vpre_hi (V) | 0.4456 | 0.4416 | 0.4446 | 0.4464 | 0.4471 | 0.4379 |
+| bias_power_mw (mW) | 0.166 | 0.1381 | 0.1223 | 0.2271 | 0.2129 | 0.1966 |
+| bias_start_ns (ns) | 4.969 | 5.641 | 6.676 | 3.33 | 4.416 | 3.603 |
+| cp_enable_step_mv (mV) | 0.01041 | 0.1852 | 0.03544 | 0.03319 | 0.008231 | 0.02259 |
+| enable_sign_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| enable_c1_move_mv (mV) | 2.265 | 1.813 | 1.611 | 3.548 | 3.131 | 4.546 |
+| enable_vctrl_move_mv (mV) | 11.87 | 15.38 | 13.43 | 10.52 | 9.21 | 13.85 |
+| bench CPU time (s) | 235 | 228 | 236 | 240 | 224 | 225 |
 
-I_u is the IBL output into the regulator's input diode. The pump current is 2.5% below
-24 × I_u at tt because the binary weights and the pump mirrors work at other drain voltages than
-the unit source. At ss_hot the UP source runs out of headroom near VCTRL = 0.50 V (Icp falls to
-about 86 uA there), but the replica loop keeps DN equal to it. The bias draws 0.175 mW at ff_hot,
-above its budget of 0.15 mW, most of it in the preset follower.
+I_u is the IBL output into the regulator's input diode. Icp is 0.6% to 2.3% above 24 × I_u, because
+the copies and the reference diode in the pump work at other drain voltages than the unit source.
+The largest spread is at the crossing, where UP at code 63 is still 0.98 of its per-unit value at
+code 8 with VCTRL = 0.45 V. Above 0.45 V the UP source runs out of headroom at that corner (7.59 uA
+per unit at code 63 against 8.27 uA at code 8 at 0.50 V, model bench's pump sweep), and
+up_dn_mismatch_pct, which is taken from 0.15 to 0.50 V, reads 3.4% there. The bias draws 0.227 mW
+at ff_hot, above its budget of 0.15 mW. The preset follower takes most of it, and the steered
+copies add the full 63 units of the reference at every code.
 
-The start-up was also checked in a hand deck of bias, pump and filter (REF and DIV idle, VCTRL held
-at VPRE_MID) from a 1 ns supply ramp. With EN rising with VDD or already high, IBL, VBP, VBN and
-VPRE settle within 2% in 3.3 ns (ff_hot) to 6.8 ns (ss_cold). With EN rising 5 ns after the ramp
-at ss_cold they settle within 6.3 ns of EN. With EN low the IBL leakage is 14 nA and the supply
-current 0.9 uA at ff_hot.
+The spur is 8 to 18 dB higher than before the up trim loop at tt, ss_cold, ff_hot and ff_cold, and
+11 dB lower at ss_hot. The 128-fin and 64-fin switches that the code-63 headroom needs inject more
+charge at each edge, and in a rerun of the locked deck at tt the dump node moved by about 35 mV
+during each pulse. The largest spur, -45.9 dBc at ff_cold, is 10.9 dB inside the limit.
+
+The start-up was also checked, with the cells before the up trim loop, in a hand deck of bias, pump
+and filter (REF and DIV idle, VCTRL held at VPRE_MID) from a 1 ns supply ramp. With EN rising with
+VDD or already high, IBL, VBP, VBN and VPRE settle within 2% in 3.3 ns (ff_hot) to 6.8 ns
+(ss_cold). With EN rising 5 ns after the ramp at ss_cold they settle within 6.3 ns of EN. With EN
+low the IBL leakage is 14 nA and the supply current 0.9 uA at ff_hot.
 
 ## Detector edge jitter
 

@@ -108,9 +108,39 @@ with its code ceiling of 50 (bandwidth 10.11 to 12.84 MHz) and 27 without it, si
 for codes 54 to 63. On the params.json of B's run it gives no failure (13.89 to 17.30 MHz, every
 code 50).
 
+## Attempt 4: the up source trimmed at VCTRL
+The mirrors were kept, and both pump currents are now trimmed at the operating VCTRL
+(doc/pump.md). The UP source is 1.5 times too large and is bled down by amplifier C until a
+quarter-scale reference branch carries a copy of the bias diode's current with its output at
+VCTRL. The DN sink follows UP through the replica loop as before. The bias copies are steered into a
+dump diode while their bit is low, so that their switches do not leak into VBN at 125 C. The bias
+diodes, the sources, the replicas and the switches were widened with them (NMOS diode 96 fins,
+PMOS diode 64, UP source 384, DN sink 544, MPU 128, MNU 64).
+
+The pump bench now prints iu_spread_pct, the largest difference of the current per unit of code
+between codes 8 and 63 over VCTRL 0.20 to 0.45 V, UP or DN. At this crossing it is 3.42%, and UP
+gives 499 uA at code 63 and VCTRL = 0.45 V with about a quarter of the source bled off
+(`signoff sim signoff/aucqua.toml pump --corner ss_hot`, which also runs this crossing for the row
+pump_iu_spread_crossing, commit f4b4a00, schematic). The pump bench met every row at all five
+corners (doc/pump.md).
+
+The model bench at this crossing (`signoff sim signoff/aucqua.toml model --corner ss_hot --at
+rscale=0.8 --at cscale=0.9`, commit f4b4a00, model fed by schematic blocks) now fails on the other
+side. Every trim stops at the code ceiling of 50, the cold starts give 21.08 to 21.82 MHz with
+59.8 to 60.0 degrees of margin and lock within 3.33 us, and the band-step sweep gives 19.86 to
+21.35 MHz. Five of the eight window phases lock in band 24 at VCTRL = 0.272 V, where the local
+Kvco is 1.15 GHz/V, and give 21.08 MHz against the window sweep's ceiling of 20 MHz, so
+model_cases is 5. The three phases in band 23 (VCTRL = 0.401 V, 0.98 GHz/V) give 18.60 MHz.
+
+Code 50 with the 7.96 uA unit, R = 4.72 kΩ and that Kvco gives Icp·R·Kvco/(2π·2N) = 21.5 MHz at
+N = 8, so the model reads the pump as the bench does. The trim takes its gain from the counts
+between VPRE_LO and VPRE_HI (504 and 535 counts in band 24), which average the ring's slope over
+0.20 to 0.45 V. At this crossing the slope at 0.272 V is well above that average, so the trim asks
+for more code than the lock point needs, and the ceiling at 50 limits it. With the pump short of
+its code, as in run B, that error was hidden.
+
 ## Fix
-Not made. The steering switches of B give the source stack the headroom that this crossing needs,
-but the probe of the loop bench cannot then find its operating point at ff_cold. A resize must come
-with operating points for the loop bench that do not rest on a DC solution of the whole IP, for
-example a power-up from zero as the model's preset deck does, or the ring's VCTRL share must not
-fall with R1 at the slow hot corner. The case is listed in signoff/pending (crossing-ss-hot-low-rc).
+The pump part is made (commit f4b4a00). The crossing itself stays open, because the trim's gain
+estimate, not the pump, now sets the bandwidth at this corner. A trim that measures the gain near
+the lock point, or a ring whose slope varies less over the preset range at the slow hot corner, is
+needed. The case is listed in signoff/pending under the row model_cases_crossing.

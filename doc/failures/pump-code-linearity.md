@@ -33,13 +33,21 @@ headroom to spare (NS at 0.165 V), but the replica loop trims it to the UP curre
 the loss (the NMNI feed takes 373 uA from the sink stack at code 63).
 
 ## Fix
-Not made in this release. The UP steering switch and the source stack must keep their
-headroom at 63 units, or the legal code range must end where the per-unit current is still within
-a few percent of code 8. The model bench stores the per-unit curves of all three codes in
-params.json (pump.by_code), and the plant takes the current at the trimmed code by linear
-interpolation in the code between them, so the model's loop gain follows the loss. The trim sets
-codes 21 to 27 at every corner and ratio (doc/model.md), where the per-unit current is within 5%
-of code 24's, and the spread is printed as model_iu_spread_pct.
+The pump currents are now trimmed at the operating VCTRL (commit f4b4a00, doc/pump.md). The UP
+source is oversized and bled down by a loop that holds a quarter-scale reference branch at VCTRL
+with a copy of the bias diode's current, and DN follows UP through the replica loop. The bias
+copies are steered into a dump diode while idle, so that their switches do not leak into VBN. The
+pump bench prints the per-unit spread of codes 8 and 63 over VCTRL 0.20 to 0.45 V as
+iu_spread_pct, with a limit of 5% (`signoff sim signoff/aucqua.toml pump --corner NAME`,
+schematic):
+
+| Corner | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, rscale 0.8, cscale 0.9 |
+|---|---|---|---|---|---|---|
+| iu_spread_pct | 1.98 | 2.81 | 1.62 | 2.86 | 1.57 | 2.93 |
+
+The model bench's model_iu_spread_pct covers 0.15 to 0.50 V and reads 8.5 at the crossing, because
+the UP source at code 63 runs out of headroom above 0.45 V (7.59 uA per unit at 0.50 V against
+8.27 uA at code 8).
 
 ## Attempt
 The source stack, the switches, the reference diodes and the replica were resized together so
