@@ -55,7 +55,7 @@ The pump reference is built at a quarter scale. Six binary-weighted copies of th
 fins, each a two-device stack) sum code × I_u/4 into the stacked NMOS diode that sets VBN (MDNA and
 MDNB, 96 fins). Each copy has two 40 nm switches. The one on VBN is on while its bit is high, and
 the one on the dump diode (MDDA and MDDB) is on while its bit is low, so every copy conducts at all
-codes. An idle copy with only a blocking switch leaked into VBN through that switch, which is off
+codes. In a hand deck of bias and pump, an idle copy with only a blocking switch leaked into VBN through that switch, which is off
 with the whole supply across it at 125 C and added 3% to code 8 at ff_hot against nothing at code
 63. Note that the bias therefore draws the full 63 units of the reference at every code. A copy of
 the NMOS diode feeds the stacked PMOS diode that sets VBP (MDPA and MDPB, 64 fins), which gives the

@@ -118,10 +118,12 @@ diodes, the sources, the replicas and the switches were widened with them (NMOS 
 PMOS diode 64, UP source 384, DN sink 544, MPU 128, MNU 64).
 
 The pump bench now prints iu_spread_pct, the largest difference of the current per unit of code
-between codes 8 and 63 over VCTRL 0.20 to 0.45 V, UP or DN. At this crossing it is 3.42%, and UP
-gives 499 uA at code 63 and VCTRL = 0.45 V with about a quarter of the source bled off
+between codes 8 and 63 over VCTRL 0.20 to 0.45 V, UP or DN. At this crossing it is 2.93%
 (`signoff sim signoff/aucqua.toml pump --corner ss_hot`, which also runs this crossing for the row
-pump_iu_spread_crossing, commit f4b4a00, schematic). The pump bench met every row at all five
+pump_iu_spread_crossing, commit f4b4a00, schematic). The model bench's pump sweep there gives
+8.06 uA per unit at code 63 and VCTRL = 0.45 V against 8.21 uA at code 8, and a hand operating
+point of bias and pump at that point showed about a quarter of the UP source bled off, so the
+source still has room. The pump bench met every row at all five
 corners (doc/pump.md).
 
 The model bench at this crossing (`signoff sim signoff/aucqua.toml model --corner ss_hot --at

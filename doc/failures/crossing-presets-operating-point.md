@@ -36,3 +36,12 @@ there with it (doc/crossings.md). The same deck then failed at ss_cold with the 
 under the doubled wire load, with the option and the `.nodeset` together
 (doc/failures/model-presets-operating-point.md), so the preset deck no longer solves an operating
 point at all. It powers up from zero with `uic`, and the option was left out.
+
+## A third cold crossing
+The deck that powers up from zero stops at ss_cold with R and C at their low ends (`signoff sim
+signoff/aucqua.toml model --corner ss_cold` runs that point for the row model_cases_crossing,
+whose own corner is ss_hot). ngspice prints "Timestep too small; time = 4.54042e-09 ... trouble
+with node vbg" during the 5 ns supply ramp. The same deck with the bias and pump cells from before
+the up trim loop stops at the same time with the same message, so the pump change did not cause
+it. It is the deck's time step on the supply ramp that design review R16 describes, and no row is
+judged at that point.
