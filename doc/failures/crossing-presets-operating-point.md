@@ -43,5 +43,9 @@ signoff/aucqua.toml model --corner ss_cold` runs that point for the row model_ca
 whose own corner is ss_hot). ngspice prints "Timestep too small; time = 4.54042e-09 ... trouble
 with node vbg" during the 5 ns supply ramp. The same deck with the bias and pump cells from before
 the up trim loop stops at the same time with the same message, so the pump change did not cause
-it. It is the deck's time step on the supply ramp that design review R16 describes, and no row is
-judged at that point.
+it. The deck was rerun to 4.53 ns with the bias and pump nodes saved. T rises through VBG at
+4.51 ns while VDD is at 0.60 V, and the kick gate KG falls from 0.597 V to 0.499 V in the last
+20 ps, so the stop comes as the unit loop's start-up kick lets go, as on the fast ramp of
+doc/failures/model-presets-operating-point.md. The pump nodes are still moving slowly there (VPX
+and VNX at 1 mV). The deck already falls back from a 1 ns to a 5 ns ramp on this
+message, and the 5 ns run is the one that stops. No row is judged at that point.
