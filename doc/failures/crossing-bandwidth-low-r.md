@@ -134,6 +134,12 @@ side. Every trim stops at the code ceiling of 50, the cold starts give 21.08 to 
 Kvco is 1.15 GHz/V, and give 21.08 MHz against the window sweep's ceiling of 20 MHz, so
 model_cases is 5. The three phases in band 23 (VCTRL = 0.401 V, 0.98 GHz/V) give 18.60 MHz.
 
+At tt, ss_cold and ff_cold the same change met every gated row of the model bench
+(`signoff sim signoff/aucqua.toml model --corner NAME`, commit f4b4a00) with model_cases 0. The
+cold starts gave 18.43 to 19.12 MHz, 15.18 to 17.36 MHz and 17.62 to 19.61 MHz, with at least
+61.4, 61.4 and 60.2 degrees of margin and lock within 3.32, 3.32 and 3.06 us. The model bench was
+not run at ss_hot and ff_hot.
+
 Code 50 with the 7.96 uA unit, R = 4.72 kΩ and that Kvco gives Icp·R·Kvco/(2π·2N) = 21.5 MHz at
 N = 8, so the model reads the pump as the bench does. The trim takes its gain from the counts
 between VPRE_LO and VPRE_HI (504 and 535 counts in band 24), which average the ring's slope over
