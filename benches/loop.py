@@ -43,7 +43,6 @@ RING_RUN = 6e-9
 
 # pump enable
 EARLIEST_ENABLE = 3e-9
-START_NUDGES = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
 
 # control logic through d_cosim
 HARNESS = ngspice.ROOT / "benches" / "loop_ctrl.sv"
@@ -68,13 +67,15 @@ STATIC_STILL = 0.5e-3
 
 # nets named as inside aucqua
 RING_NETS = ("ckp", "ckn", "i", "ib", "q", "qb", "divr", "divrb")
+RING_BLOCKS = ("xring.", "xdiv2.", "xdivn.", "xout.")
 OUTPUT_PORTS = ("cki", "ckib", "ckq", "ckqb", "cnt", "div")
 BIAS_NETS = ("ibl", "vbp", "vbn", "vpre", "vring")
+CORE_NETS = BIAS_NETS + ("up", "upb", "dn", "dnb")
+CORE_BLOCKS = ("xbias.", "xldo.", "xpfd.", "xcp.", "xlpf.")
+CORE_PORTS = ("vbg", "vctrl")
 
-# the regulator's pass gate sets the loaded rail, and the VBG filter node hangs on 4.7 Mohm, without
-# which the probe's operating point fails at ff_cold. Other internal nodes are left to the operating
-# point, because holding two nodes joined by a switch that is on makes the matrix singular.
-HELD_NODES = ("xldo.gate", "xldo.vbgf", "xlpf.c1n")
+# slow nodes that must be at rest at the end of the power-up
+SLOW_NODES = ("xldo.gate", "xldo.vbgf", "xlpf.c1n")
 
 
 def control_levels(settings, band, icp, ratio):
@@ -140,13 +141,7 @@ def ring_start(settings, band, vctrl, ratio):
     if ring_edges.size < 3 or current <= 0:
         raise MeasurementError("the ring did not run on the start run")
     frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
-    start = {}
-    for name, value in state.items():
-        if name in OUTPUT_PORTS:
-            start[name] = value
-        elif name in RING_NETS or name.startswith(("xring.", "xdiv2.", "xdivn.", "xout.")):
-            start[f"xip.{name}"] = value
-    return start, current, frequency
+    return block_state(state, RING_NETS, RING_BLOCKS, OUTPUT_PORTS, "xip."), current, frequency
 
 
 def core_lines(enable, load_ohm):
@@ -163,12 +158,10 @@ def static_point(settings, vctrl, icp, load_ohm):
     """bias, regulator, detector, pump and filter powered up from zero, the ring as a resistor
 
     With vctrl None the preset is on (PRE_EN high, VPRE_MID) and sets VCTRL, otherwise VCTRL is forced.
-    Returns the held start nodes and VCTRL at the end of the run.
+    Returns every node voltage at the end of the run, named as in aucqua.
     """
     controls = control_levels(settings, 0, icp, 7)
     controls["pre_en"] = settings["vdd"] if vctrl is None else 0
-    nodes = BIAS_NETS + HELD_NODES + ("vctrl",)
-    vectors = " ".join(f"v({name})" for name in nodes)
     lines = ["static blocks powered up", ngspice.preamble(),
              "Vbg vbgsrc 0 {vbg}",
              "Rbg vbgsrc vbg {2k*rscale}",
@@ -187,15 +180,17 @@ def static_point(settings, vctrl, icp, load_ohm):
     # The VBG filter (4.7 Mohm) starts at VBG, because from zero it would take microseconds, and
     # with VCTRL forced C1 starts at VCTRL, because through R it would take over 250 ns to settle.
     held = ".ic v(xldo.vbgf)={vbg}" + ("" if vctrl is None else f" v(xlpf.c1n)={vctrl:.5f}")
+    # every node is kept, but only over the settling window and a little before it
+    kept = STATIC_RUN - 1.5 * STATIC_WINDOW
     for ramp in (STATIC_RAMP, STATIC_SLOW_RAMP):
         supply = f"Vdd vdd 0 PWL(0 0 {ramp:.4e} {{vdd}})"
         deck = lines[:2] + [supply] + lines[2:] + [
             held,
             ".options rshunt=1e12",
-            ".control", "set num_threads=1", f"save {vectors}",
-            f"tran {STATIC_STEP:.3g} {STATIC_RUN:.4e} 0 {STATIC_STEP:.3g} uic",
+            ".control", "set num_threads=1", "save all",
+            f"tran {STATIC_STEP:.3g} {STATIC_RUN:.4e} {kept:.4e} {STATIC_STEP:.3g} uic",
             "set wr_singlescale", "set wr_vecnames",
-            f"wrdata static_point.txt {vectors}",
+            "wrdata static_point.txt all",
             "echo DONE", ".endc", ".end", ""]
         try:
             ngspice.run("\n".join(deck), "static_point")
@@ -207,8 +202,35 @@ def static_point(settings, vctrl, icp, load_ohm):
             if ramp == STATIC_SLOW_RAMP or "timestep too small" not in log:
                 raise
             print(f"static_point: {error}, run again with a {STATIC_SLOW_RAMP * 1e9:g} ns supply ramp")
-    values = settled_values(ngspice.read_table(ngspice.workdir() / "static_point.txt"), nodes)
-    return {name if name == "vctrl" else f"xip.{name}": value for name, value in values.items()}
+    return power_up_state(ngspice.read_table(ngspice.workdir() / "static_point.txt"))
+
+
+def power_up_state(table, nodes=BIAS_NETS + SLOW_NODES + ("vctrl",)):
+    """every node voltage at the last point of a run written with save all, where nodes must be at rest"""
+    # wrdata names the vectors of save all without v()
+    settled_values({name if name == "time" else f"v({name})": column for name, column in table.items()}, nodes)
+    return node_values((name, column[-1]) for name, column in table.items())
+
+
+def block_state(state, nets, blocks, ports, prefix):
+    """the start nodes of some blocks from a run's last state, renamed for the deck that starts from it
+
+    nets and blocks (subcircuit prefixes) are named as inside aucqua and take prefix, ports keep their
+    name. Every net must be in the state and each block must have at least one node in it.
+    """
+    start = {}
+    for name in nets + ports:
+        if name not in state:
+            raise MeasurementError(f"the start state lacks {name}")
+        start[name if name in ports else prefix + name] = state[name]
+    if not all(np.isfinite(value) for value in state.values()):
+        raise MeasurementError("the start state holds a voltage that is not finite")
+    for block in blocks:
+        inside = {prefix + name: value for name, value in state.items() if name.startswith(block)}
+        if not inside:
+            raise MeasurementError(f"the start state holds no node of {block.rstrip('.')}")
+        start.update(inside)
+    return start
 
 
 def settled_values(table, nodes, window=STATIC_WINDOW, still=STATIC_STILL):
@@ -298,7 +320,7 @@ def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
 def run_lines(start, vectors, step, stop, title):
     """.ic on the start nodes and the transient that writes vectors to TITLE.txt
 
-    The operating point is solved with every start node held, then released at time zero.
+    ngspice holds every start node while it solves the operating point and releases them at time zero.
     """
     pairs = [f"v({name})={value:.6g}" for name, value in sorted(start.items())]
     lines = [".ic " + " ".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
@@ -345,20 +367,6 @@ def run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, title, 
     table, _ = run_retried(lambda step: loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
                                                   logic, step), title, (TMAX, FINE_TMAX))
     return table
-
-
-def nudged(probe, start, nodes, vctrl):
-    """the probe run from VCTRL, or from the nearest start within START_NUDGES whose operating point converges"""
-    for nudge in START_NUDGES:
-        for node in nodes:
-            start[node] = vctrl + nudge
-        try:
-            return probe()
-        except SimulationError as error:
-            # the operating point under .ic fails at a few start values, and 1 mV away it converges
-            # (doc/failures/loop-probe-operating-point.md)
-            print(f"probe from VCTRL {vctrl + nudge:.4f} V failed ({error}), moving the start")
-    raise SimulationError(f"no probe converged from VCTRL {vctrl:.4f} V within {max(START_NUDGES) * 1e3:g} mV")
 
 
 def place_reference(div_edges, phase_step, earliest):
@@ -483,7 +491,7 @@ def settling_run(settings, band, icp, ratio, phase_step, ring):
     _, load_current, _ = ring_start(settings, band, VPRE_MID, ratio)
     load = VRING / load_current
     preset = static_point(settings, None, icp, load)
-    start = {name.removeprefix("xip."): value for name, value in preset.items()}
+    start = block_state(preset, CORE_NETS, CORE_BLOCKS, CORE_PORTS, "")
     vpre = preset["vctrl"]
 
     def run(ref_delay, stop, title, logic):
@@ -492,8 +500,7 @@ def settling_run(settings, band, icp, ratio, phase_step, ring):
 
     probe_logic = compile_logic("settle_ctrl_probe", band, icp, ratio, 1000, EARLIEST_SWITCH)
     probe_stop = EARLIEST_ENABLE + period / 2 + phase_step + 1.2 * period
-    probe, _ = nudged(lambda: run(None, probe_stop, "settle_probe", probe_logic), start,
-                      ("vctrl", SETTLE_FILTER_NODE), vpre)
+    probe, _ = run(None, probe_stop, "settle_probe", probe_logic)
     probe_edges = div_phase_edges(probe)
     if probe_edges.size < 2:
         raise MeasurementError("the settling probe gave fewer than two DIV edges")
@@ -559,12 +566,11 @@ def lock_run(settings, band, icp, ratio, phase_step, vlock):
     period = 1 / F_REF
 
     ring_state, ring_current, ring_frequency = ring_start(settings, band, vlock, ratio)
-    start = dict(ring_state)
-    start.update(static_point(settings, vlock, icp, VRING / ring_current))
+    static = static_point(settings, vlock, icp, VRING / ring_current)
+    start = dict(ring_state, **block_state(static, CORE_NETS, CORE_BLOCKS, CORE_PORTS, "xip."))
 
     probe_stop = EARLIEST_ENABLE + period / 2 + phase_step + 1.2 * period
-    probe = nudged(lambda: run_loop(settings, band, icp, ratio, start, None, None, probe_stop, "lock_probe"), start,
-                   ("vctrl", FILTER_NODE), vlock)
+    probe = run_loop(settings, band, icp, ratio, start, None, None, probe_stop, "lock_probe")
     probe_edges = waveform.crossings(probe["time"], probe["v(div)"], vdd / 2)
     if probe_edges.size < 2:
         raise MeasurementError("the lock probe gave fewer than two DIV edges")

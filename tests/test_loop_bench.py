@@ -151,6 +151,59 @@ def test_a_missing_or_short_power_up_fails():
         loop.settled_values(short, ("vpre",))
 
 
+def saved_power_up(vring_drift=0.0):
+    """the last 30 ns of a power-up as wrdata writes save all: bare names, branches and device nodes"""
+    time = np.linspace(220e-9, 250e-9, 301)
+    levels = {"vbg": 0.449, "vctrl": 0.331, "ibl": 0.336, "vbp": 0.367, "vbn": 0.344, "vpre": 0.325,
+              "vring": 0.552, "up": 0.0, "upb": 0.7, "dn": 0.0, "dnb": 0.7, "xldo.gate": 0.21,
+              "xldo.vbgf": 0.45, "xlpf.c1n": 0.331, "xbias.mid": 0.324, "xpfd.rst": 0.7, "xcp.ps": 0.56,
+              "vdd": 0.7, "vdd#branch": -2.5e-3, "n.xldo.nm9#di": 0.552}
+    table = {name: np.full_like(time, level) for name, level in levels.items()}
+    table["vring"] = table["vring"] + vring_drift * (time - time[0]) / 30e-9
+    return dict(time=time, **table)
+
+
+def test_power_up_state_is_the_last_point_of_every_node():
+    state = loop.power_up_state(saved_power_up())
+    assert state["xldo.gate"] == pytest.approx(0.21) and state["vring"] == pytest.approx(0.552)
+    assert "vdd#branch" not in state and "n.xldo.nm9#di" not in state and "time" not in state
+
+
+def test_power_up_state_with_a_moving_or_missing_node_fails():
+    # 0.6 mV over 30 ns is 0.4 mV over the last 20 ns, 0.9 mV is 0.6 mV
+    assert loop.power_up_state(saved_power_up(0.6e-3))["vring"] == pytest.approx(0.5526)
+    with pytest.raises(MeasurementError):
+        loop.power_up_state(saved_power_up(0.9e-3))
+    table = saved_power_up()
+    del table["xldo.vbgf"]
+    with pytest.raises(MeasurementError):
+        loop.power_up_state(table)
+
+
+def test_block_state_renames_nets_and_blocks_into_the_ip():
+    state = loop.power_up_state(saved_power_up())
+    start = loop.block_state(state, loop.CORE_NETS, loop.CORE_BLOCKS[1:4], loop.CORE_PORTS, "xip.")
+    assert start["xip.vring"] == pytest.approx(0.552) and start["xip.xldo.gate"] == pytest.approx(0.21)
+    assert start["xip.xcp.ps"] == pytest.approx(0.56) and start["xip.upb"] == pytest.approx(0.7)
+    assert start["vctrl"] == pytest.approx(0.331) and start["vbg"] == pytest.approx(0.449)
+    assert "xip.vdd" not in start and "vdd" not in start and "xip.xbias.mid" not in start
+    assert len(start) == len(loop.CORE_NETS) + len(loop.CORE_PORTS) + 4
+    same = loop.block_state(state, loop.CORE_NETS, loop.CORE_BLOCKS, loop.CORE_PORTS, "")
+    assert same["xbias.mid"] == pytest.approx(0.324) and same["vring"] == pytest.approx(0.552)
+
+
+def test_block_state_without_a_net_or_block_or_with_nan_fails():
+    state = loop.power_up_state(saved_power_up())
+    with pytest.raises(MeasurementError):
+        loop.block_state({name: value for name, value in state.items() if name != "dnb"},
+                         loop.CORE_NETS, loop.CORE_BLOCKS, loop.CORE_PORTS, "xip.")
+    with pytest.raises(MeasurementError):
+        loop.block_state(state, loop.CORE_NETS, loop.CORE_BLOCKS + ("xring.",), loop.CORE_PORTS, "xip.")
+    with pytest.raises(MeasurementError):
+        loop.block_state(dict(state, **{"xcp.ps": float("nan")}), loop.CORE_NETS, loop.CORE_BLOCKS,
+                         loop.CORE_PORTS, "xip.")
+
+
 def behavioural_run(tmp_path, vctrl, vring, sensitivity):
     table = (np.arange(0.2, 0.5001, 0.025), 3.5e9 + 1e9 * (np.arange(0.2, 0.5001, 0.025) - 0.3))
     deck = ["behavioural ring", f"Vvctrl vctrl 0 {vctrl}", f"Vvring vring 0 {vring}"]
