@@ -10,7 +10,7 @@ the second run (doc/model.md).
 | Run | Ring and dividers | Other blocks | Logic | Start | Length | Figures |
 |---|---|---|---|---|---|---|
 | settling | behavioural, from the model's curve of the band at the corner | schematic transistors | ctrl in d_cosim, drives PRE_EN and CP_EN | the preset, DIV 70 ps behind REF | 65 REF cycles | lock_err_ps |
-| lock | schematic transistors | schematic transistors | none, PRE_EN low, CP_EN from a PWL edge | VCTRL and C1 of the settling run's lock, DIV 70 ps behind REF | 10 REF cycles | count_err, sign_ok, power_mw, step_err_pct |
+| lock | schematic transistors | schematic transistors | none, PRE_EN low, CP_EN from a PWL edge | every node from block runs at the settling run's lock VCTRL, DIV 70 ps behind REF | 10 REF cycles | count_err, sign_ok, power_mw, step_err_pct |
 
 Both runs feed VDD, VBG through 2 kohm and REF through 100 ohm with 20 ps edges. BAND, ICP,
 NSEL, LDO_EN and PRE_SEL come from DC sources, and the settling run checks that the logic holds the
@@ -37,7 +37,7 @@ the whole cycles of F_REF t + θ, which fall within 0.2 ps of DIV's mid-supply c
 (tests/test_loop_bench.py).
 
 The run starts from the preset, as the sequencer leaves it at the end of RELEASE_SETTLE: PRE_EN
-high, VCTRL and the filter's C1 node at VPRE (VPRE_MID), and every block at its operating point.
+high, VCTRL and the filter's C1 node at VPRE (VPRE_MID), and every block as its power-up left it.
 The logic then releases the loop on a falling REF edge chosen so that DIV lags REF by 70 ps at the
 first REF edge. The loop therefore corrects that phase step together with the frequency error of
 the chosen band at VPRE_MID.
@@ -113,6 +113,14 @@ lock, at the VCTRL of the settling run's lock (the mean of C1 over its last REF 
 the same voltage and DIV 70 ps behind REF at the first REF edge, and runs for ten REF cycles after
 it. Each loaded clock output has a 20 fF stub.
 
+No DC solution of the IP is made. Every node of the IP is given by `.ic` from two block runs at the
+lock VCTRL, both transients from a known start: the ring, dividers and output buffers from a free
+run on an ideal rail, and bias, regulator, detector, pump and filter from a power-up with the ring
+as a resistor. ngspice holds every node with an `.ic` while it solves its operating point, so that
+solution holds only the devices' internal nodes and the sources' currents, and releases them at
+time zero. `uic` cannot serve, because the internal drain nodes of the BSIM-CMG devices then start
+at zero and kick the regulator's pass gate (doc/failures/loop-uic-start.md).
+
 ```
  VDD (corner) ---------------------------+
  VBG 0.45 V --- 2 kohm -----------------+|
@@ -120,8 +128,7 @@ it. Each loaded clock output has a 20 fF stub.
  BAND, ICP, NSEL, LDO_EN, PRE_SEL ----+|||        |    each with a 20 fF stub
  PRE_EN low, CP_EN PWL --------------+||||        |
                                      [ xip  aucqua  ]--> VCTRL
-                                      .ic on the ring and divider nodes, the bias outputs,
-                                      VRING, the pass gate, VBGF, VCTRL and C1
+                                      .ic on every node of the IP
 ```
 
 ## Procedure
@@ -134,16 +141,13 @@ it. Each loaded clock output has a 20 fF stub.
    the high control bits follow it, and the run lasts 250 ns, so the filter charges to VPRE through
    its own presets. VBGF, the regulator's VBG filter node on 4.7 Mohm, starts at VBG by `.ic`,
    because from zero it would charge over microseconds. Where ngspice reports a time step too
-   small, the run is repeated with a 5 ns ramp. Each held node must move by less than 0.5 mV over
-   the last 20 ns. The run gives IBL, VBP, VBN, VPRE, VRING, the pass gate, VBGF, VCTRL and C1
-   (doc/failures/loop-static-point-power-up.md).
-3. Settling probe. The settling deck runs with `.ic` on every start node, REF low and the logic held
-   in RELEASE_SETTLE, for about 10 ns. The `.ic` values hold the nodes while ngspice solves the
-   operating point and are released at time zero (doc/failures/loop-operating-point.md). PRE_EN is
-   low in that operating point, because the bridge starts at 0, so VCTRL, C1 and VPRE are not joined
-   by a switch that is on (doc/failures/loop-held-nodes.md), and PRE_EN rises at 0.23 ns. Where the
-   operating point under the held nodes fails, a probe is repeated with VCTRL and C1 moved together
-   by 1 mV and then 2 mV each way (doc/failures/loop-probe-operating-point.md).
+   small, the run is repeated with a 5 ns ramp. IBL, VBP, VBN, VPRE, VRING, the pass gate, VBGF,
+   VCTRL and C1 must each move by less than 0.5 mV over the last 20 ns
+   (doc/failures/loop-static-point-power-up.md). Every node is saved over the last 30 ns, and the
+   run gives the voltage of every node of these blocks, and VBG, at its last time point.
+3. Settling probe. The settling deck runs with `.ic` on every node of step 2 and on the phase node,
+   REF low and the logic held in RELEASE_SETTLE, for about 10 ns. PRE_EN is low in the operating
+   point, because the bridge starts at 0, and rises at 0.23 ns.
 4. Settling run. The same deck with REF running. REF is placed so that its first rising edge after
    the enable is PHASE_STEP (70 ps) ahead of a DIV edge of the probe, and the enable is the falling
    REF edge half a period before, no earlier than 3 ns. PRESET_SETTLE is set so that the logic
@@ -151,18 +155,20 @@ it. Each loaded clock output has a 20 fF stub.
    node until the enable, so DIV's edges up to the enable are exactly those of the probe. The run
    then lasts 65 reference cycles, 45 to settle and 20 for the lock window.
 5. Start state of the lock run. The ring run of step 1 is repeated at the settling run's VCTRL in
-   lock and gives the voltage of every node of the ring and dividers at its last time point, and its
-   rail current. Step 2 is repeated with VCTRL forced to that voltage, PRE_EN low and C1 started at
-   VCTRL.
-6. Lock probe. The whole IP runs from that start with REF low and CP_EN low for about 10 ns, moved by
-   1 or 2 mV as in step 3 where its operating point fails.
+   lock and gives the voltage of every node of the ring, dividers and output buffers at its last
+   time point, and its rail current. Step 2 is repeated with that current's resistor, VCTRL forced
+   to the lock voltage, PRE_EN low and C1 started at VCTRL, and gives every node of the other
+   blocks.
+6. Lock probe. The whole IP runs from `.ic` on every node of step 5 with REF low and CP_EN low for
+   about 10 ns.
 7. Lock run. The same deck with REF placed as in step 4 and CP_EN rising at the enable, for ten REF
    cycles after the first REF edge.
 
 A run that stops with a time step too small, or with a time reversal in the Icarus shim, is repeated
 once at a 1.5 ps longest step (doc/failures/loop-cnt-edge-step.md,
-doc/failures/loop-cosim-time-reversal.md). REF's edges are mid-supply crossings, as are DIV's in the
-lock run.
+doc/failures/loop-cosim-time-reversal.md). A run whose operating point fails is not repeated, because
+the step does not bear on it, and the bench fails. REF's edges are mid-supply crossings, as are DIV's
+in the lock run.
 
 | Figure | Run | Definition |
 |---|---|---|
@@ -209,12 +215,42 @@ from `ngspice.corner()`, and phase_step is in seconds, positive when DIV lags RE
 | ring_closed_start_hz | lock run: ring frequency over the last DIV period of the probe, before the enable |
 | ring_start_ghz, ring_current_ma | lock run: ring frequency and VRING current on the start run |
 
-`static_point(settings, vctrl, icp, load_ohm)` and `loop_deck(..., enable, stop, title, logic=None)`
-serve benches/supply_check.py as well: with a VCTRL given, the static point forces it with PRE_EN
-low and C1 started at VCTRL, and without a compiled harness the deck holds PRE_EN low and raises
-CP_EN by a 50 ps PWL edge at enable.
+`static_point(settings, vctrl, icp, load_ohm)` returns every node voltage at the end of the power-up,
+named as inside aucqua. With a VCTRL given it forces it with PRE_EN low and C1 started at VCTRL.
+`ring_start(settings, band, vctrl, ratio)` returns the ring's start nodes already named for the whole
+IP, with its rail current and frequency. `block_state(state, nets, blocks, ports, prefix)` takes the
+nets, the nodes of the blocks (subcircuit prefixes such as `xldo.`) and the ports from such a state,
+gives the nets and block nodes the prefix (`xip.` for the whole IP), and fails when a net or a whole
+block is missing or a value is not finite. `loop_deck(..., enable, stop, title, logic=None)` puts
+`.ic` on every node of its start. Without a compiled harness it holds PRE_EN low and raises CP_EN by
+a 50 ps PWL edge at enable.
 
 ## Results
+
+Loop bench, `signoff sim signoff/aucqua.toml loop --corner NAME --out build/sims/loop_NAME` on the
+working tree of commit 0279cf8 (the start from `.ic` on every node), schematic netlists, N = 7,
+phase step 70 ps, band and code from the model's cold start through the logic. The corners were run
+one after another on a machine shared with other simulations.
+
+| Corner | Band, code | Start error, settling / lock | lock_err_ps | count_err | sign_ok | power_mw | Pass device | step_err_pct | VCTRL in lock | Loop CPU | Bench CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 22, 26 | -10.3 / -7.1 MHz | 0.090 | 0 | 1 | 2.23 | 0.35 mW | 9.01 | 0.331 V | 684 s | 914 s |
+| ss_cold | 27, 28 | -10.6 / -4.6 MHz | 0.280 | 0 | 1 | 1.73 | 0.21 mW | 5.00 | 0.331 V | 652 s | 908 s |
+| ff_cold | 12, 26 | -7.3 / -9.1 MHz | 0.058 | 0 | 1 | 2.94 | 0.55 mW | 13.72 | 0.330 V | 649 s | 871 s |
+
+Loop CPU is that of the two runs with their block runs and the model comparison, and bench CPU the
+whole bench's with the model's part. At tt and ff_cold every figure agrees with the CI run of
+5d2a3c6 below to the digits given, so holding every node at the start changed neither run. At
+ss_cold the lock run now starts at the settling run's lock VCTRL of 0.3313 V, where the CI run's
+probe failed its operating point and was moved by 1 mV. The lock run's start error is therefore
+-4.6 MHz against -2.9 MHz, and step_err_pct 5.00 against 4.72. The first offsets of the lock runs
+were 69.94 to 70.04 ps. No operating point failed and no transient was repeated. At ss_cold both
+power-ups stopped with a time step too small on the 1 ns ramp and passed on the 5 ns ramp, as
+before. The same bench at ff_cold on the tree of commit d9c410a, whose lock run started from the
+held bias nodes and the operating point of the rest, gave the same figures with 730 s of loop CPU
+and 933 s for the bench (build/sims/base_ff_cold).
+
+### CI run of 5d2a3c6
 
 The `signoff run signoff/aucqua.toml` of `.ci/run` in a fresh clone of commit 5d2a3c6, schematic
 netlists, N = 7, phase step 70 ps, band and code from the model's cold start through the logic:
@@ -332,6 +368,11 @@ PRE_EN held low and CP_EN from a PWL source, 20 settling cycles, and gave lock_e
 of bench CPU a corner.
 
 ## Run time
+
+In the runs of the Results table the whole bench took 871 to 914 s of CPU a corner, of which the
+settling run with its block runs took 245 to 268 s and the lock run with its block runs and the
+model comparison 381 to 421 s. The static point now saves every node, but only over its last
+30 ns. Run alone for the lock run's start at ff_cold, ss_hot and ss_cold, it took 15 to 22 s.
 
 In the CI run of 5d2a3c6 the whole bench took 1281 to 1412 s of CPU a corner, the model's part
 (about 330 s) included, with every bench of the run sharing the eight cores, and the settling run

@@ -18,3 +18,9 @@ normal range in the failing deck.
 The bench moves the start VCTRL and the C1 node together by 1 mV and then 2 mV each way when the
 probe fails, and uses the start that converged for the closed loop as well, which starts from the
 same `.ic`. The start VCTRL that was used is in loop_figures.json.
+
+The nudge was later removed. Both probes now start with `.ic` on every node of the IP, taken from
+the block runs, so the operating point has only the devices' internal nodes left to solve
+(doc/failures/loop-uic-start.md). The lock run at ff_cold then started from the settling run's lock
+VCTRL of 0.3299 V without a nudge (`signoff sim signoff/aucqua.toml loop --corner ff_cold`, commit
+0279cf8).

@@ -20,6 +20,7 @@ With the filter, VBGF hangs on R3 (4.7 Mohm) and the off switches, and the opera
 many held nodes does not find it unless it is held too.
 
 ## Fix
-The loop bench holds VBGF at the start too (HELD_NODES in benches/loop.py, from the static point).
+The loop bench holds VBGF at the start too, from the static point. It now holds every node of the
+IP (doc/failures/loop-uic-start.md).
 The pump of that commit, which failed even with VBGF held, was taken back
 (doc/failures/pump-code-linearity.md, Attempt).
