@@ -58,8 +58,7 @@ RELEASE_LINE = re.compile(r"loop_ctrl released at ([-+0-9.eE]+) ps: band (\d+) i
                           r"pre_sel (\d+) ldo_en (\d+) pre_en (\d+) state (\d+)")
 
 # power-up of the static blocks
-STATIC_RAMP = 1e-9
-STATIC_SLOW_RAMP = 5e-9
+STATIC_RAMPS = (1e-9, 5e-9, 20e-9)
 STATIC_STEP = 50e-12
 STATIC_RUN = 250e-9
 STATIC_WINDOW = 20e-9
@@ -182,7 +181,7 @@ def static_point(settings, vctrl, icp, load_ohm):
     held = ".ic v(xldo.vbgf)={vbg}" + ("" if vctrl is None else f" v(xlpf.c1n)={vctrl:.5f}")
     # every node is kept, but only over the settling window and a little before it
     kept = STATIC_RUN - 1.5 * STATIC_WINDOW
-    for ramp in (STATIC_RAMP, STATIC_SLOW_RAMP):
+    for ramp in STATIC_RAMPS:
         supply = f"Vdd vdd 0 PWL(0 0 {ramp:.4e} {{vdd}})"
         deck = lines[:2] + [supply] + lines[2:] + [
             held,
@@ -197,11 +196,12 @@ def static_point(settings, vctrl, icp, load_ohm):
             break
         except SimulationError as error:
             # the bias start-up kick can let go with too small a step on a fast ramp, and a slower
-            # ramp passes (doc/failures/model-presets-operating-point.md)
+            # ramp passes (doc/failures/model-presets-operating-point.md, loop-static-point-ramp.md)
             log = (ngspice.workdir() / "static_point.log").read_text().lower()
-            if ramp == STATIC_SLOW_RAMP or "timestep too small" not in log:
+            if ramp == STATIC_RAMPS[-1] or "timestep too small" not in log:
                 raise
-            print(f"static_point: {error}, run again with a {STATIC_SLOW_RAMP * 1e9:g} ns supply ramp")
+            slower = STATIC_RAMPS[STATIC_RAMPS.index(ramp) + 1]
+            print(f"static_point: {error}, run again with a {slower * 1e9:g} ns supply ramp")
     return power_up_state(ngspice.read_table(ngspice.workdir() / "static_point.txt"))
 
 
