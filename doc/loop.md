@@ -141,7 +141,8 @@ at zero and kick the regulator's pass gate (doc/failures/loop-uic-start.md).
    the high control bits follow it, and the run lasts 250 ns, so the filter charges to VPRE through
    its own presets. VBGF, the regulator's VBG filter node on 4.7 Mohm, starts at VBG by `.ic`,
    because from zero it would charge over microseconds. Where ngspice reports a time step too
-   small, the run is repeated with a 5 ns ramp. IBL, VBP, VBN, VPRE, VRING, the pass gate, VBGF,
+   small, the run is repeated with a 5 ns ramp, and then with a 20 ns ramp
+   (doc/failures/loop-static-point-ramp.md). IBL, VBP, VBN, VPRE, VRING, the pass gate, VBGF,
    VCTRL and C1 must each move by less than 0.5 mV over the last 20 ns
    (doc/failures/loop-static-point-power-up.md). Every node is saved over the last 30 ns, and the
    run gives the voltage of every node of these blocks, and VBG, at its last time point.
@@ -228,18 +229,21 @@ a 50 ps PWL edge at enable.
 ## Results
 
 Loop bench, `signoff sim signoff/aucqua.toml loop --corner NAME --out build/sims/loop_NAME` on the
-working tree of commit 0279cf8 (the start from `.ic` on every node), schematic netlists, N = 7,
-phase step 70 ps, band and code from the model's cold start through the logic. The corners were run
-one after another on a machine shared with other simulations.
+working tree of commit 0279cf8 (the start from `.ic` on every node), and of commit 53a8283 (the
+20 ns ramp added) at ff_hot, schematic netlists, N = 7, phase step 70 ps, band and code from the
+model's cold start through the logic. The corners were run one after another on a machine shared
+with other simulations.
 
 | Corner | Band, code | Start error, settling / lock | lock_err_ps | count_err | sign_ok | power_mw | Pass device | step_err_pct | VCTRL in lock | Loop CPU | Bench CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 22, 26 | -10.3 / -7.1 MHz | 0.090 | 0 | 1 | 2.23 | 0.35 mW | 9.01 | 0.331 V | 684 s | 914 s |
+| ss_hot | 27, 30 | -50.4 / -4.1 MHz | 3.36 | 0 | 1 | 1.84 | 0.21 mW | 4.76 | 0.354 V | 689 s | 965 s |
 | ss_cold | 27, 28 | -10.6 / -4.6 MHz | 0.280 | 0 | 1 | 1.73 | 0.21 mW | 5.00 | 0.331 V | 652 s | 908 s |
+| ff_hot | 12, 28 | 28.5 / -7.8 MHz | 0.036 | 0 | 1 | 3.14 | 0.57 mW | 10.83 | 0.312 V | 690 s | 878 s |
 | ff_cold | 12, 26 | -7.3 / -9.1 MHz | 0.058 | 0 | 1 | 2.94 | 0.55 mW | 13.72 | 0.330 V | 649 s | 871 s |
 
 Loop CPU is that of the two runs with their block runs and the model comparison, and bench CPU the
-whole bench's with the model's part. At tt and ff_cold every figure agrees with the CI run of
+whole bench's with the model's part. At tt, ss_hot, ff_hot and ff_cold every figure agrees with the CI run of
 5d2a3c6 below to the digits given, so holding every node at the start changed neither run. At
 ss_cold the lock run now starts at the settling run's lock VCTRL of 0.3313 V, where the CI run's
 probe failed its operating point and was moved by 1 mV. The lock run's start error is therefore
@@ -369,10 +373,12 @@ of bench CPU a corner.
 
 ## Run time
 
-In the runs of the Results table the whole bench took 871 to 914 s of CPU a corner, of which the
-settling run with its block runs took 245 to 268 s and the lock run with its block runs and the
-model comparison 381 to 421 s. The static point now saves every node, but only over its last
-30 ns. Run alone for the lock run's start at ff_cold, ss_hot and ss_cold, it took 15 to 22 s.
+In the runs of the Results table the whole bench took 871 to 965 s of CPU a corner, of which the
+settling run with its block runs took 245 to 291 s and the lock run with its block runs and the
+model comparison 381 to 421 s. On the same machine the bench of commit d9c410a, whose lock probe
+solved the operating point of the free nodes, took 933 s at ff_cold against 871 s. The static point
+now saves every node, but only over its last 30 ns. Run alone for the lock run's start at ff_cold,
+ss_hot and ss_cold, it took 15 to 22 s.
 
 In the CI run of 5d2a3c6 the whole bench took 1281 to 1412 s of CPU a corner, the model's part
 (about 330 s) included, with every bench of the run sharing the eight cores, and the settling run

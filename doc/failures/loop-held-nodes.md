@@ -19,3 +19,9 @@ Of the static blocks only IBL, VBP, VBN, VPRE, VRING, the regulator's pass gate 
 C1 node are held. They are the nodes that the ring's load or the preset moves. The other bias,
 regulator, detector and pump nodes are left to the operating point, which already solves them
 with their real loads in the whole deck. The ring's and dividers' nodes are still all held.
+
+The bench now holds every node of the IP, each from the last point of one block run, so that the
+operating point solves only the devices' internal nodes (doc/failures/loop-uic-start.md). VSEL and
+MID then come from the same transient state and agree with the gate between them. The singular
+matrix did not return: the loop bench at ss_hot passed both probes and both runs (`signoff sim
+signoff/aucqua.toml loop --corner ss_hot`, commit 0279cf8, build/sims/loop_ss_hot).
