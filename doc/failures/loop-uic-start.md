@@ -27,3 +27,7 @@ the branch currents of the sources. The same deck at ff_cold started with VRING 
 within 0.3 mV of it over the first 3 ns, and VCTRL and C1 at 0.3300 V. The operating point
 converged in the same way at ss_hot (band 27, code 30, 0.354 V) and at ss_cold (band 27, code 28,
 at 0.331 V and at 0.3328 V, where the earlier static point had failed).
+With the pump and bias cells of the pump resize (branch pump at 49d2ee0, merged in a scratch
+worktree) the lock probe's operating point converged at ff_cold with band 12, code 22 and 0.3349 V,
+the start at which an earlier resize's probe failed at every nudge
+(doc/failures/crossing-bandwidth-low-r.md), and at ss_cold with 0.3328 V.
