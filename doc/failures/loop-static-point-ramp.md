@@ -26,7 +26,7 @@ With it, the lock run alone at ff_cold on the merged tree ran through from band 
 0.3299 V, the codes and lock VCTRL of the loop bench on this tree, because the merged tree's model
 gave none (benches/loop.py's lock_run from a small driver with the corner's header, schematic). It
 gave count_err 0, sign_ok 1, 3.27 mW, a first offset of 69.94 ps, a last offset of 4.62 ps and a
-start error of -8.0 MHz. With the pump branch at f4b4a00 the model bench passes, and the whole
+start error of -8.0 MHz. With the pump branch at f4b4a00 the model's part passes at ff_cold, and the whole
 loop bench at ff_cold on the merged tree took the 20 ns ramp for the lock run's static point and ran
 through (`signoff sim signoff/aucqua.toml loop --corner ff_cold`, build/sims/merge3_ff_cold of that
 worktree). In the loop bench runs of doc/loop.md the 5 ns ramp sufficed wherever the 1 ns ramp
