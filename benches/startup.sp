@@ -82,6 +82,10 @@ bias and regulator start-up in the power-up order, with the ring as its measured
 .param join74=0
 .param join75=0
 .param join76=0
+.param join77=0
+.param join78=0
+.param join79=0
+.param join80=0
 
 .if (stage == 0)
 
@@ -239,9 +243,13 @@ Bring vring 0 I=pwl(v(vring), 0, 0, 0.2, {-ring_i9}, 0.25, {-ring_i8}, 0.3, {-ri
 .ic v(xldo.enb)={join71}
 .ic v(xldo.fb)={join72}
 .ic v(xldo.gate)={join73}
-.ic v(xldo.sw)={join74}
-.ic v(xldo.tail)={join75}
-.ic v(xldo.vbgf)={join76}
+.ic v(xldo.hold)={join74}
+.ic v(xldo.holdb)={join75}
+.ic v(xldo.slew)={join76}
+.ic v(xldo.stack)={join77}
+.ic v(xldo.sw)={join78}
+.ic v(xldo.tail)={join79}
+.ic v(xldo.vbgf)={join80}
 .endif
 
 .endif
@@ -433,12 +441,20 @@ let join72 = v(xldo.fb)[last]
 alterparam join72 = $&join72
 let join73 = v(xldo.gate)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.sw)[last]
+let join74 = v(xldo.hold)[last]
 alterparam join74 = $&join74
-let join75 = v(xldo.tail)[last]
+let join75 = v(xldo.holdb)[last]
 alterparam join75 = $&join75
-let join76 = v(xldo.vbgf)[last]
+let join76 = v(xldo.slew)[last]
 alterparam join76 = $&join76
+let join77 = v(xldo.stack)[last]
+alterparam join77 = $&join77
+let join78 = v(xldo.sw)[last]
+alterparam join78 = $&join78
+let join79 = v(xldo.tail)[last]
+alterparam join79 = $&join79
+let join80 = v(xldo.vbgf)[last]
+alterparam join80 = $&join80
 delete all
 alterparam stage = 6
 reset
@@ -622,12 +638,20 @@ let join72 = v(xldo.fb)[last]
 alterparam join72 = $&join72
 let join73 = v(xldo.gate)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.sw)[last]
+let join74 = v(xldo.hold)[last]
 alterparam join74 = $&join74
-let join75 = v(xldo.tail)[last]
+let join75 = v(xldo.holdb)[last]
 alterparam join75 = $&join75
-let join76 = v(xldo.vbgf)[last]
+let join76 = v(xldo.slew)[last]
 alterparam join76 = $&join76
+let join77 = v(xldo.stack)[last]
+alterparam join77 = $&join77
+let join78 = v(xldo.sw)[last]
+alterparam join78 = $&join78
+let join79 = v(xldo.tail)[last]
+alterparam join79 = $&join79
+let join80 = v(xldo.vbgf)[last]
+alterparam join80 = $&join80
 delete all
 alterparam stage = 2
 reset
@@ -810,12 +834,20 @@ let join72 = v(xldo.fb)[last]
 alterparam join72 = $&join72
 let join73 = v(xldo.gate)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.sw)[last]
+let join74 = v(xldo.hold)[last]
 alterparam join74 = $&join74
-let join75 = v(xldo.tail)[last]
+let join75 = v(xldo.holdb)[last]
 alterparam join75 = $&join75
-let join76 = v(xldo.vbgf)[last]
+let join76 = v(xldo.slew)[last]
 alterparam join76 = $&join76
+let join77 = v(xldo.stack)[last]
+alterparam join77 = $&join77
+let join78 = v(xldo.sw)[last]
+alterparam join78 = $&join78
+let join79 = v(xldo.tail)[last]
+alterparam join79 = $&join79
+let join80 = v(xldo.vbgf)[last]
+alterparam join80 = $&join80
 delete all
 alterparam stage = 4
 reset

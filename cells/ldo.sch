@@ -88,13 +88,13 @@ C {lab_pin.sym} 200 730 0 0 {name=l50 lab=VSS}
 T {small, so it charges through the 2 kohm vbg source within 2 ns of power-up} 160 750 0 0 0.2 0.2 {}
 C {sym/pmos_lvt.sym} 400 700 0 0 {name=M10 l=20n nfin=16}
 C {lab_pin.sym} 420 670 0 0 {name=l51 lab=VBGF}
-C {lab_pin.sym} 380 700 0 0 {name=l52 lab=EN}
+C {lab_pin.sym} 380 700 0 0 {name=l52 lab=HOLDB}
 C {lab_pin.sym} 420 730 0 0 {name=l53 lab=VBG}
 C {lab_pin.sym} 420 700 0 0 {name=l54 lab=VBG}
-T {bypasses r3 while en is low so vbgf starts at vbg, 16 fins for ss_cold, body on vbg to keep vdd off vbgf} 360 750 0 0 0.2 0.2 {}
+T {bypasses r3 while hold is high so vbgf follows vbg, 16 fins for ss_cold, body on vbg to keep vdd off vbgf} 360 750 0 0 0.2 0.2 {}
 C {sym/nmos_lvt.sym} 600 700 0 0 {name=M11 l=20n nfin=16}
 C {lab_pin.sym} 620 670 0 0 {name=l55 lab=VBGF}
-C {lab_pin.sym} 580 700 0 0 {name=l56 lab=ENB}
+C {lab_pin.sym} 580 700 0 0 {name=l56 lab=HOLD}
 C {lab_pin.sym} 620 730 0 0 {name=l57 lab=VBG}
 C {lab_pin.sym} 620 700 0 0 {name=l58 lab=VSS}
 T {charges vbgf from zero, equal to m10 so their charge at turn-off cancels} 560 750 0 0 0.2 0.2 {}
@@ -110,6 +110,50 @@ C {lab_pin.sym} -20 900 0 0 {name=l64 lab=EN}
 C {lab_pin.sym} 20 930 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l66 lab=VSS}
 T {minimum size, logic level only} -40 950 0 0 0.2 0.2 {}
+C {capa.sym} 200 900 0 0 {name=C5 value="\{1p*cscale\}" m=1}
+C {lab_pin.sym} 200 870 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 200 930 0 0 {name=l68 lab=SLEW}
+T {supply slew sense, large against the gates on slew} 160 950 0 0 0.2 0.2 {}
+C {res.sym} 400 900 0 0 {name=R4 value="\{20Meg*rscale\}" m=1}
+C {lab_pin.sym} 400 870 0 0 {name=l69 lab=SLEW}
+C {lab_pin.sym} 400 930 0 0 {name=l70 lab=VSS}
+T {leaker, 20 us with c5 so the hold outlasts the filter lag of any ramp shorter than about 35 us, and scales with r3 c4 over rscale and cscale} 360 950 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 600 900 0 0 {name=M14 l=20n nfin=1}
+C {lab_pin.sym} 620 870 0 0 {name=l71 lab=STACK}
+C {lab_pin.sym} 580 900 0 0 {name=l72 lab=ENB}
+C {lab_pin.sym} 620 930 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 620 900 0 0 {name=l74 lab=VDD}
+T {hold nor, pull-up} 560 950 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 800 900 0 0 {name=M15 l=20n nfin=1}
+C {lab_pin.sym} 820 870 0 0 {name=l75 lab=HOLDB}
+C {lab_pin.sym} 780 900 0 0 {name=l76 lab=SLEW}
+C {lab_pin.sym} 820 930 0 0 {name=l77 lab=STACK}
+C {lab_pin.sym} 820 900 0 0 {name=l78 lab=VDD}
+T {hold nor, pull-up} 760 950 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 0 1100 0 0 {name=M16 l=20n nfin=1}
+C {lab_pin.sym} 20 1070 0 0 {name=l79 lab=HOLDB}
+C {lab_pin.sym} -20 1100 0 0 {name=l80 lab=ENB}
+C {lab_pin.sym} 20 1130 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 20 1100 0 0 {name=l82 lab=VSS}
+T {hold while disabled} -40 1150 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 200 1100 0 0 {name=M17 l=20n nfin=2}
+C {lab_pin.sym} 220 1070 0 0 {name=l83 lab=HOLDB}
+C {lab_pin.sym} 180 1100 0 0 {name=l84 lab=SLEW}
+C {lab_pin.sym} 220 1130 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 220 1100 0 0 {name=l86 lab=VSS}
+T {hold while the supply moves, twice the pull-up stack so slew trips low} 160 1150 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 400 1100 0 0 {name=M18 l=20n nfin=1}
+C {lab_pin.sym} 420 1070 0 0 {name=l87 lab=HOLD}
+C {lab_pin.sym} 380 1100 0 0 {name=l88 lab=HOLDB}
+C {lab_pin.sym} 420 1130 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 420 1100 0 0 {name=l90 lab=VDD}
+T {hold complement for m11} 360 1150 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 600 1100 0 0 {name=M19 l=20n nfin=1}
+C {lab_pin.sym} 620 1070 0 0 {name=l91 lab=HOLD}
+C {lab_pin.sym} 580 1100 0 0 {name=l92 lab=HOLDB}
+C {lab_pin.sym} 620 1130 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 620 1100 0 0 {name=l94 lab=VSS}
+T {hold complement for m11} 560 1150 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=VBG}
