@@ -656,7 +656,7 @@ delete all
 alterparam stage = 2
 reset
 save v(vring) v(iblf) v(en)
-tran 1p 470n 0 20p
+tran 1p 470n 0 10p
 let reference = 20n
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n

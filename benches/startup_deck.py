@@ -15,6 +15,9 @@ INSTANCES = [("xbias", "bias"), ("xldo", "ldo")]
 # steps longer than 20 ps across the enable or a supply edge can stop ngspice with a NaN solution
 # (doc/failures/startup-vbg-timestep.md), so only the quiet stretches run at 2 ns
 FINE = "20p"
+# 20 ps across the enable still stopped at ff_cold once the ldo gained its slew detector
+# (doc/failures/startup-enable-step-ff-cold.md)
+ENABLE = "10p"
 COARSE = "2n"
 SLOW_STEP = "2n"
 WINDOW = 450e-9
@@ -173,7 +176,7 @@ delete all
 alterparam stage = 2
 reset
 save v(vring) v(iblf) v(en)
-tran 1p {stop_a} 0 {fine}
+tran 1p {stop_a} 0 {enable}
 {settle_a}
 rusage time
 
@@ -258,7 +261,7 @@ def deck(names, slow=False):
         for index, name in enumerate(names))
     ring_alter = "\n".join(f"alterparam ring_i{index} = $&ring_i{index}" for index in range(1, 10))
     stop = f"{(WINDOW + 20e-9) * 1e9:g}n"
-    steps = dict(fine=FINE, coarse=COARSE, slow=SLOW_STEP, join_alter=join_alter, stop_a=stop,
+    steps = dict(fine=FINE, enable=ENABLE, coarse=COARSE, slow=SLOW_STEP, join_alter=join_alter, stop_a=stop,
                  stop_b=f"{WINDOW * 1e9:g}n", stop_c=stop,
                  settle_a=SETTLE.format(case="a", reference="20n"),
                  settle_b=SETTLE.format(case="b", reference="0"),
