@@ -28,14 +28,75 @@ VBG reaches the input device M5 through a low-pass filter, R3 and C4, whose corn
 0.34 MHz, far below the PLL bandwidth of 12 to 25 MHz. The loop removes what the filter passes below
 its bandwidth, and above it the filter has cut both the bandgap's noise and R3's own by about 29 dB
 at 10 MHz. C4 is small because it must charge through the bandgap's source resistance (2 kohm in the
-benches) between power-up and EN. While EN is low the switches M10 and M11 short R3, so VBGF follows
-VBG within about 2 ns of the supply. When EN rises they open together, and their charge at turn-off
-moves VBGF by 1 mV or less (+1.0 mV at ff_hot, -0.6 mV at ss_cold in the model's regulator start
-deck), which decays with R3·C4, about 0.5 us. M10's body is tied to VBG,
+benches) between power-up and EN. While HOLD is asserted the switches M10 and M11 short R3, so VBGF
+follows VBG within about 2 ns of the supply. HOLD is asserted while EN is low and for a while after
+any fast rise of the supply (below). When it falls the switches open together, and their charge at
+turn-off moves VBGF by 1 mV or less (+1.0 mV at ff_hot, -0.6 mV at ss_cold in the model's regulator
+start deck with the earlier cell, whose switches opened at EN), which decays with R3·C4, about
+0.5 us. M10's body is tied to VBG,
 because a body on VDD couples the supply's ripple into the high-impedance VBGF. The overlap
 capacitance of M5 to the pass gate still couples some ripple in, which costs up to 13 dB of
 rejection from 1 to 10 MHz at the slow and cold corners, down to 39.4 dB at 10 MHz at ss_hot in an
 AC run with EN on VDD (doc/failures/ldo-vbg-filter.md).
+
+### Filter bypass after a supply change
+
+A supply that ramps with EN already high would leave VBGF behind VBG by the ramp rate times R3·C4,
+about 0.2 V at the end of a 1 us ramp, and VRING would need close to two microseconds to follow
+(doc/failures/startup-ramp-vbg-filter.md). A slew detector therefore keeps the bypass closed while
+the supply moves. C5 couples every change of VDD onto SLEW, and R4 drains it with a time constant of
+20 us. The NOR of SLEW and ENB (M14 to M17) gives HOLDB for M10, and M18 and M19 give HOLD for M11.
+The NOR's pull-down on SLEW is twice its pull-up stack, so with the supply at its full value HOLD
+falls when SLEW drops below 0.28 to 0.31 V over the corners.
+
+A ramp shorter than R4·C5 leaves SLEW close to VDD, and the bypass stays closed until SLEW has
+decayed to the trip point, 12 to 23 us after the end of a 1 us ramp. For a slower ramp SLEW settles
+at VDD·R4·C5 over the ramp time, so the bypass opens before the end of ramps longer than about 30 us
+(ff) to 50 us (ss). There the filter lag is at most the ramp rate times R3·C4 (under 6 mV) and is
+back within the 1% band of VBG (4.5 mV) 400 ns after the ramp. R4 and C5 follow rscale and cscale as
+R3 and C4 do, so the hold lengthens at the corners where the filter is slower. In steady state SLEW
+sits at ground and sees only the supply ripple, which is far below the trip point, so the filter and
+its switches work as they did before the detector. A short dip of the supply does not assert HOLD,
+because the fall drives SLEW below ground by as much as the rise brings it back. The start-up bench
+holds VBG through its dip, so the filter has nothing to follow there.
+
+| Ramp of VDD, VBG and EN | Corner | SLEW at the end of the ramp | Bypass opens, from the end of the ramp | VBG − VBGF 400 ns after the ramp |
+|---|---|---|---|---|
+| 1 us | tt | 0.683 V | +16.7 us | 0.00 mV |
+| 1 us | ss_hot | 0.652 V | +22.7 us | 0.00 mV |
+| 1 us | ss_cold | 0.652 V | +20.7 us | 0.00 mV |
+| 1 us | ff_hot | 0.710 V | +12.9 us | 0.00 mV |
+| 1 us | ff_cold | 0.710 V | +11.9 us | 0.00 mV |
+| 10 us | tt | 0.551 V | +12.4 us | 0.00 mV |
+| 10 us | ss_hot | 0.553 V | +18.4 us | 0.00 mV |
+| 10 us | ss_cold | 0.553 V | +16.4 us | 0.00 mV |
+| 10 us | ff_hot | 0.530 V | +8.7 us | 0.00 mV |
+| 10 us | ff_cold | 0.530 V | +7.7 us | 0.00 mV |
+| 30 us | tt | 0.363 V | +4.0 us | 0.00 mV |
+| 30 us | ss_hot | 0.397 V | +9.6 us | 0.00 mV |
+| 30 us | ss_cold | 0.397 V | +7.6 us | 0.00 mV |
+| 30 us | ff_hot | 0.309 V | +1.0 us | 0.00 mV |
+| 30 us | ff_cold | 0.309 V | -0.5 us | 1.33 mV |
+| 50 us | tt | 0.257 V | -12.3 us | 1.92 mV |
+| 50 us | ss_hot | 0.298 V | +2.1 us | 0.00 mV |
+| 50 us | ss_cold | 0.298 V | +0.0 us | 0.41 mV |
+| 50 us | ff_hot | 0.205 V | -19.5 us | 1.05 mV |
+| 50 us | ff_cold | 0.205 V | -22.5 us | 1.06 mV |
+| 60 us | ss_hot | 0.262 V | -5.9 us | 0.28 mV |
+| 60 us | ss_cold | 0.262 V | -13.3 us | 2.55 mV |
+
+The table comes from a hand deck of the ldo alone (IBL from a 6 uA source, 275 ohm load, VBG
+through 2 kohm, VDD, VBG and EN ramped together from zero) on the cells of commit 06b82a6, with a
+longest step of 5 ns. The 1% band of VRING allows 4.5 mV on VBGF, and an entry of 0.00 mV means
+that the bypass was still closed 400 ns after the ramp.
+
+Note that a deck started under `uic` with the supply at its full value applies a step of the
+supply at time zero. SLEW then starts at VDD and the bypass stays closed for 12 to 23 us (SLEW at
+0.696 V and HOLDB at ground 100 ns into such a hand deck at tt). The regulator study, the loop bench
+and the model's transient decks start this way, so they run with VBGF on VBG through the switches.
+A deck that must see the filter in steady state sets `.ic v(xldo.slew)=0` beside its `.ic` on
+VBGF. Decks that start from an operating point (the AC and noise runs) have SLEW at ground (17 uV
+at tt).
 
 The divider sets VRING = VBG (1 + R1/R2) = 0.45 V x 110/90 = 0.55 V. R1 and R2 are the same
 resistor type, so the ratio holds while rscale moves both by 20%.
@@ -56,9 +117,15 @@ resistor type, so the ratio holds while rscale moves both by 20%.
 | C3 | 5 fF x cscale | supply feedforward from VDD into FB |
 | R3 | 4.7 Mohm x rscale | VBG filter, corner 0.34 MHz with C4, large so that its own noise above the PLL bandwidth stays under that of the divider's R1 |
 | C4 | 100 fF x cscale | charges through the 2 kohm VBG source within 2 ns of power-up |
-| M10 | PMOS, 16 fins, l = 20 nm, body on VBG | shorts R3 while EN is low, sized for ss_cold |
+| M10 | PMOS, 16 fins, l = 20 nm, body on VBG | shorts R3 while HOLD is asserted, sized for ss_cold |
 | M11 | NMOS, 16 fins, l = 20 nm | charges VBGF from zero, equal to M10 so that their turn-off charges cancel |
-| M12, M13 | PMOS and NMOS, 1 fin, l = 20 nm | EN complement for M11 |
+| M12, M13 | PMOS and NMOS, 1 fin, l = 20 nm | EN complement for the hold gate |
+| C5 | 1 pF x cscale | supply slew sense, large against the gate capacitance on SLEW |
+| R4 | 20 Mohm x rscale | drains SLEW in 20 us, so the hold outlasts the filter lag of ramps up to about 45 us |
+| M14, M15 | PMOS, 1 fin, l = 20 nm | pull-up stack of the hold NOR |
+| M16 | NMOS, 1 fin, l = 20 nm | asserts HOLD while EN is low |
+| M17 | NMOS, 2 fins, l = 20 nm | asserts HOLD while SLEW is high, twice the pull-up so the trip point is low |
+| M18, M19 | PMOS and NMOS, 1 fin, l = 20 nm | HOLD from HOLDB for M11 |
 
 The decoupling is 50 pF. The ring and the divide-by-two draw a nearly constant current (six edges a
 cycle), so 50 pF holds their ripple on VRING to a fraction of a millivolt, and with the ring's

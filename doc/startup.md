@@ -3,8 +3,9 @@
 The IP powers up in the order of its logic. The supply ramps over 1 to 100 us with the logic in
 reset, and LDO_EN stays low until the sequencer leaves OFF. While LDO_EN is low the bias holds its
 beta multiplier off (MOFF1, MOFF2) and the regulator holds its pass gate at VDD (M8), so VRING stays
-near zero, and the switches M10 and M11 keep the filtered reference VBGF on VBG. When LDO_EN rises
-the beta multiplier starts through its start-up branch and kick (doc/failures/bias-slow-start.md),
+near zero, and the switches M10 and M11 keep the filtered reference VBGF on VBG. The regulator's
+slew detector keeps the switches closed after LDO_EN too, until the supply has been still for some
+microseconds (doc/regulator.md). When LDO_EN rises the beta multiplier starts through its start-up branch and kick (doc/failures/bias-slow-start.md),
 IBL reaches the regulator's tail, and the regulator charges VRING to 0.55 V. VRING and IBL must
 settle within the POWER wait of 100 REF cycles (400 ns) at every corner. Two further cases are held
 to the same time: a supply ramp with LDO_EN already high, and a dip of VDD to 0.5 V for 1 us while
@@ -36,12 +37,13 @@ stage. Below 0.2 V the ring stops, and the table falls linearly to zero.
 
 Each case runs in stages of its own. A quiet stretch runs at a longest step of 2 ns, and every edge
 and the settling after it at 20 ps, because longer steps across an edge stop ngspice
-(doc/failures/startup-vbg-timestep.md). A fine stage starts from the state at the end of the coarse
+(doc/failures/startup-vbg-timestep.md). The stage with the LDO_EN edge runs at 10 ps, because
+20 ps stopped there at ff_cold (doc/failures/startup-enable-step-ff-cold.md). A fine stage starts from the state at the end of the coarse
 stage before it, by `.ic` on every net of the fixture.
 
-| Case | Coarse stage (2 ns) | Fine stage (20 ps, 470 ns) | Time measured from |
+| Case | Coarse stage (2 ns) | Fine stage (20 ps, 470 ns, 450 ns in case b) | Time measured from |
 |---|---|---|---|
-| a, EN after the ramp | VDD and VBG ramp from zero over 1 us, LDO_EN low, run to 1.05 us | LDO_EN rises at 20 ns | the start of the LDO_EN edge |
+| a, EN after the ramp | VDD and VBG ramp from zero over 1 us, LDO_EN low, run to 1.05 us | LDO_EN rises at 20 ns, at 10 ps | the start of the LDO_EN edge |
 | b, ramp with EN high | VDD, VBG and LDO_EN ramp from zero over 1 us | supplies held | the end of the ramp |
 | c, dip while enabled | from the operating point, VDD and LDO_EN fall to 0.5 V over 10 ns at 20 ns, run to 1.02 us | VDD rises back over 10 ns at 10 ns | the end of the rise |
 
@@ -65,26 +67,33 @@ total in the log.
 ## Results
 
 The table comes from `signoff sim signoff/aucqua.toml startup --corner NAME` on the schematic
-(build/cells) at commit f1bd766, one corner at a time. Deck time is ngspice's total elapsed time
-for the whole deck, on a machine that ran other simulations on every core. The same command at tt
-on commit 774c435, which only rounds the times to the picosecond, gave the same figures.
+(build/cells) at commit 6062209, one corner at a time. Deck time is ngspice's total elapsed time
+for the whole deck, on a machine that ran other simulations on other cores.
 
 | Corner | a (ns) | b (ns) | c (ns) | VRING a (V) | VRING b (V) | VRING c (V) | Ring at 0.55 V (mA) | Lowest VRING in the dip (V) | Deck time (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 11.8 | 450 | 1.7 | 0.5514 | 0.4632 | 0.5518 | 2.29 | 0.484 | 366 |
-| ss_hot | 11.8 | 450 | 3.4 | 0.5531 | 0.4341 | 0.5535 | 1.87 | 0.480 | 347 |
-| ss_cold | 13.1 | 450 | 1.6 | 0.5509 | 0.4174 | 0.5514 | 1.83 | 0.487 | 344 |
-| ff_hot | 8.8 | 450 | 1.8 | 0.5526 | 0.5080 | 0.5529 | 3.07 | 0.479 | 324 |
-| ff_cold | 8.5 | 450 | 1.3 | 0.5508 | 0.5030 | 0.5512 | 2.97 | 0.486 | 389 |
+| tt | 11.8 | 0 | 1.7 | 0.5514 | 0.5514 | 0.5518 | 2.29 | 0.484 | 302 |
+| ss_hot | 11.7 | 0 | 3.4 | 0.5530 | 0.5530 | 0.5535 | 1.87 | 0.480 | 353 |
+| ss_cold | 13.1 | 0 | 1.6 | 0.5510 | 0.5510 | 0.5514 | 1.83 | 0.487 | 286 |
+| ff_hot | 8.9 | 0 | 1.8 | 0.5525 | 0.5525 | 0.5529 | 3.07 | 0.479 | 281 |
+| ff_cold | 8.5 | 0 | 1.3 | 0.5508 | 0.5508 | 0.5512 | 2.97 | 0.486 | 298 |
 
-Case a meets the POWER wait at every corner with a wide margin. VRING stays below 39 mV during the
-ramp with LDO_EN low (38 mV at ff_hot, from the pass device's leakage at 125 C). In case c VRING
-follows the 0.5 V supply down to 0.48 V and is back within 1% by the end of the supply's rise.
+Every case meets the POWER wait at every corner with a wide margin. VRING stays below 39 mV during
+the ramp with LDO_EN low (38 mV at ff_hot, from the pass device's leakage at 125 C). In case b the
+bypass of the VBG filter stays closed through the ramp and the whole window, so VBGF follows VBG
+and VRING is within 1% when the ramp ends. In case c VRING follows the 0.5 V supply down to 0.48 V
+and is back within 1% by the end of the supply's rise.
 
-Case b misses at every corner. With LDO_EN high during the ramp the switches that hold VBGF on VBG
-are open, so VBGF trails the ramp by about 0.19 V through R3 and C4, and VRING needs 1.77 us after
-the ramp at tt to come within 1% (doc/failures/startup-ramp-vbg-filter.md). The row stands in
-signoff/pending.
+With the earlier cell, whose bypass opened when LDO_EN rose, case b read the whole window at every
+corner, and VRING needed 1.77 us after the ramp at tt (doc/failures/startup-ramp-vbg-filter.md).
+
+### 10 us ramp
+
+A copy of the run deck with case b's ramp of VDD, VBG and LDO_EN stretched to 10 us (coarse at
+2 ns, then the same fine stage) was run at tt and ss_cold on the cells of commit 06b82a6. Both gave
+b_time_ns 0, with VRING at 0.5514 V (tt) and 0.5510 V (ss_cold) at the end of the window. SLEW was
+at 0.551 and 0.553 V when the ramp ended, and at ss_cold VBGF lay 4.2 uV below VBG. This ramp is
+not a row.
 
 ## 100 us ramp
 

@@ -37,8 +37,31 @@ outside the 1% band. In case a the switches would open about 0.7 us after LDO_EN
 band search, and the new high-impedance node on the switch gates may couple supply ripple into
 VBGF. The regulator's rejection and the loop benches were not rerun with it.
 
+## Attempt 2
+A supply slew detector was added to cells/ldo.sch (commit 06b82a6). C5 (1 pF) couples VDD onto a
+node SLEW, which R4 (20 Mohm) drains in 20 us. The NOR of SLEW and ENB drives the switches' gates
+(HOLDB on M10, and its complement HOLD on M11), so the bypass stays closed while EN is low and
+while SLEW is above the NOR's trip point. A ramp of 1 us leaves SLEW near VDD, and the bypass opens
+12 to 23 us after the ramp, long after VBG has settled. A slow ramp leaves SLEW at VDD·R4·C5 over
+the ramp time, and the bypass opens before the end of ramps longer than about 30 us (ff) to 50 us
+(ss), where the filter lag is already within the 1% band 400 ns after the ramp. In steady state SLEW rests at ground, so the
+filter, its corner and the switches' gates are as they were.
+
+Case b held at every corner, with b_time_ns 0 (`signoff sim signoff/aucqua.toml startup --corner
+NAME`, doc/startup.md gives the table). The first runs at commit 06b82a6 met all three rows at
+tt, ss_hot, ss_cold and ff_hot, but stopped at the enable of case a at ff_cold
+(startup-enable-step-ff-cold.md). With the enable stage at 10 ps (commit 6062209) the bench held
+at ff_cold too. A copy of the deck with a 10 us ramp of VDD, VBG and EN in case b gave b_time_ns 0
+at tt and ss_cold, with SLEW at 0.551 and 0.553 V at the end of the ramp and VBGF within 4.2 uV of
+VBG at ss_cold. Hand decks of the ldo alone over ramps of 1 to 60 us (doc/regulator.md) left VBGF
+at most 2.6 mV from VBG 400 ns after the ramp (60 us at ss_cold), against 4.5 mV for the 1% band.
+
 ## Status
-The row stands in signoff/pending with 450 ns (the window) at every corner, and 1.77 us measured
-at tt. A mend needs the switches held until VBG has stopped moving, for every ramp from 1 to
-100 us. Shortening R3·C4 would weaken the filter that keeps the bandgap's noise off VRING
-(ldo-vbg-filter.md), so it is not an option.
+The row holds at every corner and has left signoff/pending. In the logic's order after a fast
+ramp the bypass now opens 12 to 23 us after the ramp instead of at LDO_EN. Its turn-off charge moves
+VBGF by about 1 mV, which falls after the band search and the lock (3.3 us) when LDO_EN follows the
+ramp closely. For ramps of roughly 30 to 50 us, where SLEW ends a little above the trip point, it
+can fall inside them. The bypass closes only on a supply rise that is fast against R4·C5, and a
+short dip does not close it. The dip case of the bench holds VBG, so it does not need the bypass,
+but a bandgap that sags with the supply in a dip of about 1 us would leave VBGF behind on the
+recovery.
