@@ -100,16 +100,19 @@ not a row.
 The same fixture runs a 100 us ramp of VDD, VBG and LDO_EN together, coarsely at a 2 ns longest
 step, and is then joined to 450 ns at 20 ps with the supplies held (benches/startup_slow.sp, also
 written by benches/startup_deck.py). At this ramp rate VBGF trails VBG by the ramp rate times
-R3·C4, about 2 mV, so case b's problem does not arise.
+R3·C4, about 2 mV, so the filter's bypass is not needed. The slew detector holds SLEW near VDD·R4·C5
+over the ramp time, about 0.17 V at ss_cold, which is below its trip point, so the bypass opens
+during the ramp.
 
-| Corner | Time after the ramp (ns) | VRING at the end (V) | Deck time (s) |
-|---|---|---|---|
-| ss_cold | 0 | 0.5492 | 268 |
-| ff_hot | 0 | 0.5519 | 245 |
+| Corner | Cells | Time after the ramp (ns) | VRING at the end (V) | Deck time (s) |
+|---|---|---|---|---|
+| ss_cold | with the slew detector, commit 5dda35d | 0 | 0.5492 | 212 |
+| ss_cold | before the detector, commit f1bd766 | 0 | 0.5492 | 268 |
+| ff_hot | before the detector, commit f1bd766 | 0 | 0.5519 | 245 |
 
-Both from `make startup-slow` (`signoff sim benches/studies.toml startup_slow --corner NAME`) at
-commit f1bd766, on the schematic. VRING and IBL were within 1% when the ramp ended, and the 100 us
-ramp ran at the 2 ns step without a stop.
+Each row is `signoff sim benches/studies.toml startup_slow --corner NAME` (`make startup-slow`), on
+the schematic. VRING and IBL were within 1% when the ramp ended, and the 100 us ramp ran at the
+2 ns step without a stop. The ff_hot run was not repeated with the detector.
 
 ## Running
 
