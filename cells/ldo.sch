@@ -117,7 +117,7 @@ T {supply slew sense, large against the gates on slew} 160 950 0 0 0.2 0.2 {}
 C {res.sym} 400 900 0 0 {name=R4 value="\{20Meg*rscale\}" m=1}
 C {lab_pin.sym} 400 870 0 0 {name=l69 lab=SLEW}
 C {lab_pin.sym} 400 930 0 0 {name=l70 lab=VSS}
-T {leaker, 20 us with c5 so the hold outlasts the filter lag of any ramp shorter than about 35 us, and scales with r3 c4 over rscale and cscale} 360 950 0 0 0.2 0.2 {}
+T {leaker, 20 us with c5 so the hold covers ramps up to 30 to 50 us, tracks r3 c4 over rscale and cscale} 360 950 0 0 0.2 0.2 {}
 C {sym/pmos_lvt.sym} 600 900 0 0 {name=M14 l=20n nfin=1}
 C {lab_pin.sym} 620 870 0 0 {name=l71 lab=STACK}
 C {lab_pin.sym} 580 900 0 0 {name=l72 lab=ENB}
