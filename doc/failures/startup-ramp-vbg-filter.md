@@ -40,12 +40,13 @@ VBGF. The regulator's rejection and the loop benches were not rerun with it.
 ## Attempt 2
 A supply slew detector was added to cells/ldo.sch (commit 06b82a6). C5 (1 pF) couples VDD onto a
 node SLEW, which R4 (20 Mohm) drains in 20 us. The NOR of SLEW and ENB drives the switches' gates
-(HOLDB on M10, and its complement HOLD on M11), so the bypass stays closed while EN is low and
-while SLEW is above the NOR's trip point. A ramp of 1 us leaves SLEW near VDD, and the bypass opens
-12 to 23 us after the ramp, long after VBG has settled. A slow ramp leaves SLEW at VDD·R4·C5 over
-the ramp time, and the bypass opens before the end of ramps longer than about 30 us (ff) to 50 us
-(ss), where the filter lag is already within the 1% band 400 ns after the ramp. In steady state SLEW rests at ground, so the
-filter, its corner and the switches' gates are as they were.
+(HOLDB on M10, and its complement HOLD on M11), so the bypass stays closed while EN is low and while
+SLEW is above the NOR's trip point. A ramp of 1 us leaves SLEW near VDD, and the bypass opens 12 to
+23 us after the ramp, long after VBG has settled. A slow ramp leaves SLEW at VDD·R4·C5 over the ramp
+time, and the bypass opens before the end of ramps longer than about 30 us (ff) to 50 us (ss), where
+the filter lag is already within the 1% band 400 ns after the ramp. In steady state SLEW rests at
+ground, so the filter and its corner are unchanged, and the switches' gates sit at the levels they
+had with EN high (VDD on M10, ground on M11).
 
 Case b held at every corner, with b_time_ns 0 (`signoff sim signoff/aucqua.toml startup --corner
 NAME`, doc/startup.md gives the table). The first runs at commit 06b82a6 met all three rows at
