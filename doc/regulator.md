@@ -236,6 +236,20 @@ to 7 and 8.5 dB, and there the copy with its control inputs on VDD is the lower 
 The ripple on VRING is close to opposite in phase to VDD at low frequency, because the supply
 feedforward through C3 slightly overcorrects the pass device's output conductance there.
 
+The slew detector puts M10's gate on VDD through the hold NOR in both copies, where the quiet copy
+used to hold it on its quiet EN. The same AC rejection with and without the detector:
+
+| Corner | Cells | 1 MHz | 10 MHz | 30 MHz | 100 MHz | Lower copy |
+|---|---|---|---|---|---|---|
+| ss_hot | without the detector, commit 34aa013 | 51.2 dB | 44.6 dB | 35.5 dB | 21.3 dB | quiet |
+| ss_hot | with the detector, commit 06b82a6 | 52.8 dB | 45.1 dB | 35.7 dB | 21.4 dB | logic |
+| tt | with the detector, commit 06b82a6 | 54.3 dB | 55.7 dB | 63.9 dB | 35.6 dB | logic |
+
+Each row is `supply_paths()` in `signoff sim signoff/aucqua.toml model --corner NAME` on the
+schematic, with each commit's cells. At ss_hot, over the 46 frequencies from 1 to 100 MHz, the
+quiet copy rose by 0.1 to 4.3 dB with the detector and the copy with its control inputs on VDD
+moved by less than 0.02 dB, so the lower of the two rose by 0.1 to 1.6 dB and is now that copy.
+
 The closed transistor loop of the supply check (doc/supply.md), whose control inputs come from
 quiet sources, gave 34.4 dB at 100 MHz at tt, where the quiet copy of the AC deck gives 34.4 dB.
 
