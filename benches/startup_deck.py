@@ -15,8 +15,8 @@ INSTANCES = [("xbias", "bias"), ("xldo", "ldo")]
 # steps longer than 20 ps across the enable or a supply edge can stop ngspice with a NaN solution
 # (doc/failures/startup-vbg-timestep.md), so only the quiet stretches run at 2 ns
 FINE = "20p"
-# 20 ps across the enable still stopped at ff_cold once the ldo gained its slew detector
-# (doc/failures/startup-enable-step-ff-cold.md)
+# the enable runs at 10 ps, because 20 ps stopped there at ff_cold once the ldo had its slew
+# detector (doc/failures/startup-enable-step-ff-cold.md)
 ENABLE = "10p"
 COARSE = "2n"
 SLOW_STEP = "2n"
@@ -261,8 +261,8 @@ def deck(names, slow=False):
         for index, name in enumerate(names))
     ring_alter = "\n".join(f"alterparam ring_i{index} = $&ring_i{index}" for index in range(1, 10))
     stop = f"{(WINDOW + 20e-9) * 1e9:g}n"
-    steps = dict(fine=FINE, enable=ENABLE, coarse=COARSE, slow=SLOW_STEP, join_alter=join_alter, stop_a=stop,
-                 stop_b=f"{WINDOW * 1e9:g}n", stop_c=stop,
+    steps = dict(fine=FINE, enable=ENABLE, coarse=COARSE, slow=SLOW_STEP, join_alter=join_alter,
+                 stop_a=stop, stop_b=f"{WINDOW * 1e9:g}n", stop_c=stop,
                  settle_a=SETTLE.format(case="a", reference="20n"),
                  settle_b=SETTLE.format(case="b", reference="0"),
                  settle_c=SETTLE.format(case="c", reference="20n"),
