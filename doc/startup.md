@@ -5,11 +5,11 @@ reset, and LDO_EN stays low until the sequencer leaves OFF. While LDO_EN is low 
 beta multiplier off (MOFF1, MOFF2) and the regulator holds its pass gate at VDD (M8), so VRING stays
 near zero, and the switches M10 and M11 keep the filtered reference VBGF on VBG. The regulator's
 slew detector keeps the switches closed after LDO_EN too, until the supply has been still for some
-microseconds (doc/regulator.md). When LDO_EN rises the beta multiplier starts through its start-up branch and kick (doc/failures/bias-slow-start.md),
-IBL reaches the regulator's tail, and the regulator charges VRING to 0.55 V. VRING and IBL must
-settle within the POWER wait of 100 REF cycles (400 ns) at every corner. Two further cases are held
-to the same time: a supply ramp with LDO_EN already high, and a dip of VDD to 0.5 V for 1 us while
-enabled.
+microseconds (doc/regulator.md). When LDO_EN rises the beta multiplier starts through its start-up
+branch and kick (doc/failures/bias-slow-start.md), IBL reaches the regulator's tail, and the
+regulator charges VRING to 0.55 V. VRING and IBL must settle within the POWER wait of 100 REF cycles
+(400 ns) at every corner. Two further cases are held to the same time: a supply ramp with LDO_EN
+already high, and a dip of VDD to 0.5 V for 1 us while enabled.
 
 ## Testbench
 
@@ -37,9 +37,9 @@ stage. Below 0.2 V the ring stops, and the table falls linearly to zero.
 
 Each case runs in stages of its own. A quiet stretch runs at a longest step of 2 ns, and every edge
 and the settling after it at 20 ps, because longer steps across an edge stop ngspice
-(doc/failures/startup-vbg-timestep.md). The stage with the LDO_EN edge runs at 10 ps, because
-20 ps stopped there at ff_cold (doc/failures/startup-enable-step-ff-cold.md). A fine stage starts from the state at the end of the coarse
-stage before it, by `.ic` on every net of the fixture.
+(doc/failures/startup-vbg-timestep.md). The stage with the LDO_EN edge runs at 10 ps, because 20 ps
+stopped there at ff_cold (doc/failures/startup-enable-step-ff-cold.md). A fine stage starts from the
+state at the end of the coarse stage before it, by `.ic` on every net of the fixture.
 
 | Case | Coarse stage (2 ns) | Fine stage (20 ps, 470 ns, 450 ns in case b) | Time measured from |
 |---|---|---|---|
