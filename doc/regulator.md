@@ -85,14 +85,14 @@ holds VBG through its dip, so the filter has nothing to follow there.
 | 60 us | ss_hot | 0.262 V | -5.9 us | 0.28 mV |
 | 60 us | ss_cold | 0.262 V | -13.3 us | 2.55 mV |
 
-R4 and C5 take most of the detector's area. `make area` (doc/area.py) puts the placed ldo at
-9240 um2, against 7890 um2 before the detector, and R4 alone at about 800 um2 drawn. A longer C5
-with a shorter R4 would save about a third of that at the same time constant.
-
 The table comes from a hand deck of the ldo alone (IBL from a 6 uA source, 275 ohm load, VBG
 through 2 kohm, VDD, VBG and EN ramped together from zero) on the cells of commit 06b82a6, with a
 longest step of 5 ns. The 1% band of VRING allows 4.5 mV on VBGF, and an entry of 0.00 mV means
 that the bypass was still closed 400 ns after the ramp.
+
+R4 and C5 take most of the detector's area. `make area` (doc/area.py) puts the placed ldo at
+9240 um2, against 7890 um2 before the detector, and R4 alone at about 800 um2 drawn. A larger C5
+with a smaller R4 would save about a third of that at the same time constant.
 
 Note that a deck started under `uic` with the supply at its full value applies a step of the
 supply at time zero. SLEW then starts at VDD and the bypass stays closed for 12 to 23 us (SLEW at
