@@ -247,12 +247,17 @@ used to hold it on its quiet EN. The same AC rejection with and without the dete
 |---|---|---|---|---|---|---|
 | ss_hot | without the detector, commit 34aa013 | 51.2 dB | 44.6 dB | 35.5 dB | 21.3 dB | quiet |
 | ss_hot | with the detector, commit 06b82a6 | 52.8 dB | 45.1 dB | 35.7 dB | 21.4 dB | logic |
+| tt | without the detector, commit 34aa013 | 54.3 dB | 55.7 dB | 52.5 dB | 34.4 dB | logic, quiet above 20 MHz |
 | tt | with the detector, commit 06b82a6 | 54.3 dB | 55.7 dB | 63.9 dB | 35.6 dB | logic |
 
 Each row is `supply_paths()` in `signoff sim signoff/aucqua.toml model --corner NAME` on the
 schematic, with each commit's cells. At ss_hot, over the 46 frequencies from 1 to 100 MHz, the
 quiet copy rose by 0.1 to 4.3 dB with the detector and the copy with its control inputs on VDD
 moved by less than 0.02 dB, so the lower of the two rose by 0.1 to 1.6 dB and is now that copy.
+At tt the lower copy lost at most 0.001 dB and gained up to 11.6 dB near 30 MHz. The other figures
+of the model bench did not move at either corner (bandwidth 17.66 and 17.31 MHz, rj_ps 1.639 and
+1.996, lock_us 3.318 and 3.398, no failed case), except sij_pp_ps, which fell from 0.286 to
+0.274 ps at tt and from 1.322 to 1.314 ps at ss_hot.
 
 The closed transistor loop of the supply check (doc/supply.md), whose control inputs come from
 quiet sources, gave 34.4 dB at 100 MHz at tt, where the quiet copy of the AC deck gives 34.4 dB.
