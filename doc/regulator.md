@@ -247,7 +247,7 @@ used to hold it on its quiet EN. The same AC rejection with and without the dete
 |---|---|---|---|---|---|---|
 | ss_hot | without the detector, commit 34aa013 | 51.2 dB | 44.6 dB | 35.5 dB | 21.3 dB | quiet |
 | ss_hot | with the detector, commit 06b82a6 | 52.8 dB | 45.1 dB | 35.7 dB | 21.4 dB | logic |
-| tt | without the detector, commit 34aa013 | 54.3 dB | 55.7 dB | 52.5 dB | 34.4 dB | logic, quiet above 20 MHz |
+| tt | without the detector, commit 34aa013 | 54.3 dB | 55.7 dB | 52.5 dB | 34.4 dB | logic, quiet from 18 MHz |
 | tt | with the detector, commit 06b82a6 | 54.3 dB | 55.7 dB | 63.9 dB | 35.6 dB | logic |
 
 Each row is `supply_paths()` in `signoff sim signoff/aucqua.toml model --corner NAME` on the
