@@ -284,9 +284,10 @@ from a quiet source as in the study.
 | ss_cold | AC with the measured load (10.6 mS, 0.48 pF, 1.83 mA) | 50.5 dB | 48.0 dB | 41.1 dB | 28.5 dB |
 | tt | the bench with a 100 ns window and no 1 MHz tone | | 50.0 dB | 48.4 dB | 34.1 dB |
 
-The study was not rerun with the slew detector. It starts under `uic`, so without an `.ic` on SLEW
-it would measure with the bypass closed. The two agree within 0.4 dB at every tone. With a 5 mA, 30 ohm load (the plan's budget, not the
-ring as built) hand AC decks give only 22 to 23 dB at ss_hot from 1 to 30 MHz.
+The two agree within 0.4 dB at every tone. With a 5 mA, 30 ohm load (the plan's budget, not the
+ring as built) hand AC decks give only 22 to 23 dB at ss_hot from 1 to 30 MHz. The study was not
+rerun with the slew detector. It starts under `uic`, so without an `.ic` on SLEW it would measure
+with the bypass closed.
 
 ## Operating point with the ring
 
