@@ -342,10 +342,10 @@ C {lab_pin.sym} 2000 1300 0 0 {name=l216 lab=b_dp}
 C {lab_pin.sym} 2040 1330 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 2040 1300 0 0 {name=l218 lab=VSS}
 T {matches BNL1} 2060 1340 0 0 0.15 0.15 {}
-C {capa.sym} 2340 1300 0 0 {name=CD value="\{40f*cscale\}" m=1}
+C {capa.sym} 2340 1300 0 0 {name=CD value="\{1000f*cscale\}" m=1}
 C {lab_pin.sym} 2340 1270 0 0 {name=l219 lab=DUMP}
 C {lab_pin.sym} 2340 1330 0 0 {name=l220 lab=VSS}
-T {holds the dump node during a swap} 2360 1340 0 0 0.15 0.15 {}
+T {1 pF, because DUMP takes the whole current of one side while the other pulses alone and the sink follows it} 2360 1340 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 100 1500 0 0 {name=APL3 l=40n nfin=2}
 C {lab_pin.sym} 120 1470 0 0 {name=l1001 lab=a_sn}
 C {lab_pin.sym} 80 1500 0 0 {name=l1002 lab=a_sn}

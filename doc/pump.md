@@ -120,7 +120,11 @@ lengthened the reset pulse by 0.2 ps at ff_cold and 0.5 ps at ss_hot.
 The UP source (two stacked devices of 384 fins at VBP) and the DN sink (two stacked devices of 544
 fins at VBN) run all the time. PMOS switches steer the UP current to VCTRL or to the dump node, and
 NMOS switches do the same for DN, so the sources never leave saturation and no charge is shared at
-an edge. A follower (amplifier B) holds the dump node at VCTRL.
+an edge. A follower (amplifier B) holds the dump node at VCTRL between pulses. While one side
+pulses alone, the other side's whole current flows into the dump node, which B cannot supply, so CD
+(1 pF × cscale) holds the node instead. With 40 fF the node, and with it the idle side's source or
+sink drain, moved by up to 0.2 V in a 150 ps pulse, and the reset pulse of the other side then
+shared that drain's charge with VCTRL (doc/failures/pump-pulse-charge.md).
 
 A stack of two devices is used for each mirror because a single ASAP7 device changes its current by
 about 13% from 0.15 to 0.50 V of drain voltage, even at long channel. A mirror alone still cannot
