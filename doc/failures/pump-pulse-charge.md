@@ -9,7 +9,7 @@ pump current from a DC sweep, so the pump delivered less charge in a short pulse
 current predicts. The DC rows of the pump bench were met at every corner.
 
 ## Cause
-A hand deck of bias and pump at ff_cold (FF models, -40 C, 0.735 V) with code 26 and VCTRL held at
+A hand deck of bias and pump at ff_cold (FF models, -40 C, 0.735 V, rscale and cscale at 1) with code 26 and VCTRL held at
 0.331 V by a source, the lock point of the loop bench at that corner, drove UP and DN with ideal
 10 ps edges. It saved PS, NS, DUMP, VPX, VNX, RU, RR, the stack midpoints and the current into
 VCTRL. The DC current with UP on was 152.5 uA. Each case below is one pulse every 3 ns, and the
@@ -45,3 +45,26 @@ a 150 ps error, and the charge rose to 95 to 97% of the ideal for errors of 50 t
 its load, which lowers its own output pole and leaves the follower a single dominant pole.
 
 ## Runs
+With the fix the loop bench met every locked row at both cold corners (`signoff sim
+signoff/aucqua.toml loop --corner NAME --out build/sims/loop_NAME`, commit 1341efb, schematic).
+
+| Figure | ff_cold | ss_cold |
+|---|---|---|
+| step_err_pct (%), before | 24.46 | 16.18 |
+| step_err_pct (%) | 7.825 | 3.323 |
+| lock_err_ps (ps) | 0.672 | 0.234 |
+| count_err | 0 | 0 |
+| sign_ok | 1 | 1 |
+
+The pump bench was rerun at ff_cold and at ss_hot, which also runs the crossing (`signoff sim
+signoff/aucqua.toml pump --corner NAME --out build/sims/pump_NAME`, commit 1341efb, schematic).
+Every row was met, and the DC figures did not change. The spur moved from -45.91 to -46.15 dBc at
+ff_cold, from -68.82 to -58.26 dBc at ss_hot and from -71.28 to -56.67 dBc at the crossing. The pump
+bench was not rerun at tt, ss_cold and ff_hot, and the loop bench was not rerun at tt, ss_hot and
+ff_hot.
+
+| Figure | ff_cold | ss_hot | ss_hot, rscale 0.8, cscale 0.9 |
+|---|---|---|---|
+| iu_spread_pct (%) | 1.572 | 2.806 | 2.932 |
+| spur_dbc (dBc) | -46.15 | -58.26 | -56.67 |
+| enable_sign_ok | 1 | 1 | 1 |
