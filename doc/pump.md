@@ -248,33 +248,32 @@ which a closed loop would cancel with about 2 ps of offset.
 
 ## Results
 
-Schematic figures from the pump bench, `signoff sim signoff/aucqua.toml pump --corner NAME`, at
-code 24, one corner at a time. The columns ss_hot, ff_cold and the last one were run on commit
-1341efb, with CD at 1 pF, and tt, ss_cold and ff_hot on commit f4b4a00, with CD at 40 fF. The run
-at ss_hot also runs the bench with R and C at their low ends, which is the last column. The limit of the specification for spur_dbc is
+Schematic figures from the pump bench, `signoff sim signoff/aucqua.toml pump --corner NAME`, at code
+24, one corner at a time, on the cells of commit 1341efb. The run at ss_hot also runs the bench with
+R and C at their low ends, which is the last column. The limit of the specification for spur_dbc is
 -35 dBc at every corner, and enable_sign_ok must be 1 at every corner. The project's limit for
 iu_spread_pct is 5% at every corner and at that crossing. The CPU times were taken while other
 simulations shared the machine.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, rscale 0.8, cscale 0.9 |
 |---|---|---|---|---|---|---|
-| spur_dbc (dBc) | -52.14 | -58.26 | -55.01 | -52.19 | -46.15 | -56.67 |
-| kvco_used_ghz_per_v (GHz/V) | 2.099 | 1.972 | 1.817 | 2.029 | 2.077 | 1.134 |
+| spur_dbc (dBc) | -50.93 | -58.26 | -53.92 | -49.5 | -46.15 | -56.67 |
+| kvco_used_ghz_per_v (GHz/V) | 2.095 | 1.972 | 1.815 | 2.031 | 2.077 | 1.134 |
 | up_dn_mismatch_pct (%) | 0.4534 | 2.09 | 0.1919 | 1.371 | 0.1618 | 3.403 |
 | icp_ua (uA) | 145.1 | 127.2 | 123.3 | 179.3 | 175.3 | 191.1 |
 | iu_spread_pct (%) | 1.983 | 2.806 | 1.624 | 2.864 | 1.572 | 2.932 |
-| reset_pulse_ps (ps) | 41.77 | 58.76 | 49.91 | 36.26 | 30.98 | 55.91 |
+| reset_pulse_ps (ps) | 41.77 | 58.76 | 49.92 | 36.27 | 30.98 | 55.91 |
 | iu_ua (uA) | 5.975 | 5.197 | 5.106 | 7.305 | 7.245 | 7.807 |
 | vpre_lo (V) | 0.2051 | 0.2098 | 0.2041 | 0.2082 | 0.2037 | 0.2144 |
 | vpre_mid (V) | 0.3249 | 0.3246 | 0.3244 | 0.326 | 0.3251 | 0.3244 |
 | vpre_hi (V) | 0.4456 | 0.4416 | 0.4446 | 0.4464 | 0.4471 | 0.4379 |
 | bias_power_mw (mW) | 0.166 | 0.1381 | 0.1223 | 0.2271 | 0.2129 | 0.1966 |
-| bias_start_ns (ns) | 4.969 | 5.64 | 6.676 | 3.33 | 4.416 | 3.602 |
-| cp_enable_step_mv (mV) | 0.01041 | 0.2114 | 0.03544 | 0.03319 | 0.01085 | 0.02538 |
+| bias_start_ns (ns) | 4.968 | 5.64 | 6.676 | 3.329 | 4.416 | 3.602 |
+| cp_enable_step_mv (mV) | 0.009414 | 0.2114 | 0.03251 | 0.03748 | 0.01085 | 0.02538 |
 | enable_sign_ok | 1 | 1 | 1 | 1 | 1 | 1 |
-| enable_c1_move_mv (mV) | 2.265 | 2.868 | 1.611 | 3.548 | 5.703 | 6.411 |
-| enable_vctrl_move_mv (mV) | 11.87 | 25.02 | 13.43 | 10.52 | 17.51 | 19.97 |
-| bench CPU time (s) | 235 | 218 | 236 | 240 | 234 | 219 |
+| enable_c1_move_mv (mV) | 3.949 | 2.868 | 2.786 | 5.822 | 5.703 | 6.411 |
+| enable_vctrl_move_mv (mV) | 21.6 | 25.02 | 24.11 | 17.94 | 17.51 | 19.97 |
+| bench CPU time (s) | 231 | 218 | 247 | 226 | 234 | 219 |
 
 I_u is the IBL output into the regulator's input diode. Icp is 0.6% to 2.3% above 24 × I_u, because
 the copies and the reference diode in the pump work at other drain voltages than the unit source.
@@ -285,12 +284,11 @@ up_dn_mismatch_pct, which is taken from 0.15 to 0.50 V, reads 3.4% there. The bi
 at ff_hot, above its budget of 0.15 mW. The preset follower takes most of it, and the steered
 copies add the full 63 units of the reference at every code.
 
-The spur is 8 to 18 dB higher than before the up trim loop at tt, ss_cold, ff_hot and ff_cold. The
-128-fin and 64-fin switches that the code-63 headroom needs inject more charge at each edge. With
-CD at 40 fF the dump node moved by about 35 mV during each pulse in a rerun of the locked deck at
-tt. Raising CD to 1 pF moved the spur by -0.2 dB at ff_cold and by +10.6 dB at ss_hot and +14.6 dB
-at the crossing, where it was lowest. The largest spur, -46.15 dBc at ff_cold, is 11.2 dB inside
-the limit.
+The 128-fin and 64-fin switches that the code-63 headroom needs inject more charge at each edge than
+the smaller switches before the up trim loop. Raising CD from 40 fF to 1 pF changed the spur by -0.2
+to +2.7 dB at tt, ss_cold, ff_hot and ff_cold, and by +10.6 dB at ss_hot and +14.6 dB at the
+crossing, where it had been lowest. The largest spur, -46.15 dBc at ff_cold, is 11.2 dB inside the
+limit.
 
 The start-up was also checked, with the cells before the up trim loop, in a hand deck of bias, pump
 and filter (REF and DIV idle, VCTRL held at VPRE_MID) from a 1 ns supply ramp. With EN rising with

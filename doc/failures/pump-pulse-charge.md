@@ -9,11 +9,11 @@ pump current from a DC sweep, so the pump delivered less charge in a short pulse
 current predicts. The DC rows of the pump bench were met at every corner.
 
 ## Cause
-A hand deck of bias and pump at ff_cold (FF models, -40 C, 0.735 V, rscale and cscale at 1) with code 26 and VCTRL held at
-0.331 V by a source, the lock point of the loop bench at that corner, drove UP and DN with ideal
-10 ps edges. It saved PS, NS, DUMP, VPX, VNX, RU, RR, the stack midpoints and the current into
-VCTRL. The DC current with UP on was 152.5 uA. Each case below is one pulse every 3 ns, and the
-charge is integrated over 2.8 ns after the pulse.
+A hand deck of bias and pump at ff_cold (FF models, -40 C, 0.735 V, rscale and cscale at 1) with
+code 26 and VCTRL held at 0.331 V by a source, the lock point of the loop bench at that corner,
+drove UP and DN with ideal 10 ps edges. It saved PS, NS, DUMP, VPX, VNX, RU, RR, the stack midpoints
+and the current into VCTRL. The DC current with UP on was 152.5 uA. Each case below is one pulse
+every 3 ns, and the charge is integrated over 2.8 ns after the pulse.
 
 The detector gives every UP pulse a DN pulse at its end for the reset time, so the deck was run with
 UP lasting the error plus 31 ps and DN for the last 31 ps (the reset pulse at ff_cold).
@@ -25,28 +25,29 @@ UP lasting the error plus 31 ps and DN for the last 31 ps (the reset pulse at ff
 | 100 | 15.25 | 9.59 | 14.69 | 0.185 | 0.193 |
 | 150 | 22.88 | 12.21 | 21.75 | 0.126 | 0.128 |
 
-With 40 fF on DUMP the pump delivered 53 to 79% of the ideal charge, and the share fell as the
-error grew. With UP alone for the same widths it delivered 93 to 95%. VPX, VNX and the UP source's
-midpoint moved by less than 0.7 mV, 0.7 mV and 3 mV in every pulse, so neither trim loop was
-disturbed.
+With 40 fF on DUMP the pump delivered 53 to 79% of the ideal charge, and the share fell as the error
+grew. With UP alone for 50 to 150 ps it delivered 93 to 95%. VPX, VNX and the UP source's midpoint
+moved by less than 0.7 mV, 0.7 mV and 3 mV in every pulse, so neither trim loop was disturbed.
 
 While UP is steered to VCTRL, the DN current still flows from DUMP, and amplifier B, whose tails
-carry a sixth of the pump reference (about 8 uA here), cannot supply it. DUMP fell by up to 0.2 V in a 150 ps pulse, and
-the sink's drain NS, which MND ties to DUMP, fell with it. When the reset turned MNU on, NS was up
-to 0.2 V below VCTRL, and the large drain capacitance of the 544-fin sink and its switches took a
-charge from VCTRL that grew with the error. In a run with DN pulses alone, DUMP and PS rose to 0.50 V
-in a 100 ps pulse, so an UP reset pulse after a long DN pulse loses charge in the same way. The
-resize widened the sink, the source and both switches, which raised the capacitance on NS and PS.
+carry a sixth of the pump reference (about 8 uA here), cannot supply it. DUMP fell by up to 0.2 V in
+a 150 ps pulse, and the sink's drain NS, which MND ties to DUMP, fell with it. When the reset turned
+MNU on, NS was up to 0.2 V below VCTRL, and the large drain capacitance of the 544-fin sink and its
+switches took a charge from VCTRL that grew with the error. In a run with DN pulses alone, DUMP and
+PS rose to 0.50 V in a 100 ps pulse, so an UP reset pulse after a long DN pulse loses charge in the
+same way. The resize widened the sink, the source and both switches, which raised the capacitance on
+NS and PS.
 
 ## Fix
 CD on DUMP was raised from 40 fF to 1 pF (× cscale). DUMP then stayed within 33 mV of VCTRL for
 a 150 ps error, and the charge rose to 95 to 97% of the ideal for errors of 50 to 150 ps. The
-30 ps case is limited by the switch edges and did not change. Amplifier B sees the capacitor as
-its load, which lowers its own output pole and leaves the follower a single dominant pole.
+30 ps case did not change, and UP alone lost the same share there, so that loss does not come from
+the dump node. B is a single-stage follower, so the larger load only lowers its output pole. The
+locked runs of the pump bench, which fail on a ripple that is not periodic, passed.
 
 ## Runs
 With the fix the loop bench met every locked row at both cold corners (`signoff sim
-signoff/aucqua.toml loop --corner NAME --out build/sims/loop_NAME`, commit 1341efb, schematic).
+signoff/aucqua.toml loop --corner NAME --out build/sims/loop_NAME`, cells of commit 1341efb, schematic).
 
 | Figure | ff_cold | ss_cold |
 |---|---|---|
@@ -56,12 +57,12 @@ signoff/aucqua.toml loop --corner NAME --out build/sims/loop_NAME`, commit 1341e
 | count_err | 0 | 0 |
 | sign_ok | 1 | 1 |
 
-The pump bench was rerun at ff_cold and at ss_hot, which also runs the crossing (`signoff sim
-signoff/aucqua.toml pump --corner NAME --out build/sims/pump_NAME`, commit 1341efb, schematic).
-Every row was met, and the DC figures did not change. The spur moved from -45.91 to -46.15 dBc at
-ff_cold, from -68.82 to -58.26 dBc at ss_hot and from -71.28 to -56.67 dBc at the crossing. The pump
-bench was not rerun at tt, ss_cold and ff_hot, and the loop bench was not rerun at tt, ss_hot and
-ff_hot.
+The pump bench was rerun at every corner (`signoff sim signoff/aucqua.toml pump --corner NAME --out
+build/sims/pump_NAME`, cells of commit 1341efb, schematic), and every row was met with the DC
+figures unchanged (doc/pump.md). The spur moved from -45.91 to -46.15 dBc at ff_cold, from -68.82 to
+-58.26 dBc at ss_hot and from -71.28 to -56.67 dBc at the crossing, and rose by 1.1 to 2.7 dB at tt,
+ss_cold and ff_hot. The cause of the higher spur at ss_hot was not examined. The loop bench was not
+rerun at tt, ss_hot and ff_hot.
 
 | Figure | ff_cold | ss_hot | ss_hot, rscale 0.8, cscale 0.9 |
 |---|---|---|---|
