@@ -86,6 +86,8 @@ bias and regulator start-up in the power-up order, with the ring as its measured
 .param join78=0
 .param join79=0
 .param join80=0
+.param join81=0
+.param join82=0
 
 .if (stage == 0)
 
@@ -204,52 +206,54 @@ Bring vring 0 I=pwl(v(vring), 0, 0, 0.2, {-ring_i9}, 0.25, {-ring_i8}, 0.3, {-ri
 .ic v(xbias.vnu)={join32}
 .ic v(xbias.vpu)={join33}
 .ic v(xbias.vsel)={join34}
-.ic v(xbias.f_dn)={join35}
-.ic v(xbias.f_dp)={join36}
-.ic v(xbias.f_tn)={join37}
-.ic v(xbias.f_tp)={join38}
-.ic v(xbias.ftp_m)={join39}
-.ic v(xbias.kd)={join40}
-.ic v(xbias.kick_m)={join41}
-.ic v(xbias.kt)={join42}
-.ic v(xbias.lo1)={join43}
-.ic v(xbias.mcn_m)={join44}
-.ic v(xbias.mdn_m)={join45}
-.ic v(xbias.mdp_m)={join46}
-.ic v(xbias.mdu_m)={join47}
-.ic v(xbias.mi1)={join48}
-.ic v(xbias.mibl_m)={join49}
-.ic v(xbias.mnu_m)={join50}
-.ic v(xbias.ms_m)={join51}
-.ic v(xbias.mw0_m)={join52}
-.ic v(xbias.mw1_m)={join53}
-.ic v(xbias.mw2_m)={join54}
-.ic v(xbias.mw3_m)={join55}
-.ic v(xbias.mw4_m)={join56}
-.ic v(xbias.mw5_m)={join57}
-.ic v(xbias.oa)={join58}
-.ic v(xbias.rx_top)={join59}
-.ic v(xbias.su1)={join60}
-.ic v(xbias.su2)={join61}
-.ic v(xbias.su3)={join62}
-.ic v(xbias.ta)={join63}
-.ic v(xbias.w0)={join64}
-.ic v(xbias.w1)={join65}
-.ic v(xbias.w2)={join66}
-.ic v(xbias.w3)={join67}
-.ic v(xbias.w4)={join68}
-.ic v(xbias.w5)={join69}
-.ic v(xldo.d1)={join70}
-.ic v(xldo.enb)={join71}
-.ic v(xldo.fb)={join72}
-.ic v(xldo.gate)={join73}
-.ic v(xldo.hold)={join74}
-.ic v(xldo.holdb)={join75}
-.ic v(xldo.slew)={join76}
-.ic v(xldo.stack)={join77}
-.ic v(xldo.sw)={join78}
-.ic v(xldo.tail)={join79}
-.ic v(xldo.vbgf)={join80}
+.ic v(xbias.dmp)={join35}
+.ic v(xbias.f_dn)={join36}
+.ic v(xbias.f_dp)={join37}
+.ic v(xbias.f_tn)={join38}
+.ic v(xbias.f_tp)={join39}
+.ic v(xbias.ftp_m)={join40}
+.ic v(xbias.kd)={join41}
+.ic v(xbias.kick_m)={join42}
+.ic v(xbias.kt)={join43}
+.ic v(xbias.lo1)={join44}
+.ic v(xbias.mcn_m)={join45}
+.ic v(xbias.mdd_m)={join46}
+.ic v(xbias.mdn_m)={join47}
+.ic v(xbias.mdp_m)={join48}
+.ic v(xbias.mdu_m)={join49}
+.ic v(xbias.mi1)={join50}
+.ic v(xbias.mibl_m)={join51}
+.ic v(xbias.mnu_m)={join52}
+.ic v(xbias.ms_m)={join53}
+.ic v(xbias.mw0_m)={join54}
+.ic v(xbias.mw1_m)={join55}
+.ic v(xbias.mw2_m)={join56}
+.ic v(xbias.mw3_m)={join57}
+.ic v(xbias.mw4_m)={join58}
+.ic v(xbias.mw5_m)={join59}
+.ic v(xbias.oa)={join60}
+.ic v(xbias.rx_top)={join61}
+.ic v(xbias.su1)={join62}
+.ic v(xbias.su2)={join63}
+.ic v(xbias.su3)={join64}
+.ic v(xbias.ta)={join65}
+.ic v(xbias.w0)={join66}
+.ic v(xbias.w1)={join67}
+.ic v(xbias.w2)={join68}
+.ic v(xbias.w3)={join69}
+.ic v(xbias.w4)={join70}
+.ic v(xbias.w5)={join71}
+.ic v(xldo.d1)={join72}
+.ic v(xldo.enb)={join73}
+.ic v(xldo.fb)={join74}
+.ic v(xldo.gate)={join75}
+.ic v(xldo.hold)={join76}
+.ic v(xldo.holdb)={join77}
+.ic v(xldo.slew)={join78}
+.ic v(xldo.stack)={join79}
+.ic v(xldo.sw)={join80}
+.ic v(xldo.tail)={join81}
+.ic v(xldo.vbgf)={join82}
 .endif
 
 .endif
@@ -363,98 +367,102 @@ let join33 = v(xbias.vpu)[last]
 alterparam join33 = $&join33
 let join34 = v(xbias.vsel)[last]
 alterparam join34 = $&join34
-let join35 = v(xbias.f_dn)[last]
+let join35 = v(xbias.dmp)[last]
 alterparam join35 = $&join35
-let join36 = v(xbias.f_dp)[last]
+let join36 = v(xbias.f_dn)[last]
 alterparam join36 = $&join36
-let join37 = v(xbias.f_tn)[last]
+let join37 = v(xbias.f_dp)[last]
 alterparam join37 = $&join37
-let join38 = v(xbias.f_tp)[last]
+let join38 = v(xbias.f_tn)[last]
 alterparam join38 = $&join38
-let join39 = v(xbias.ftp_m)[last]
+let join39 = v(xbias.f_tp)[last]
 alterparam join39 = $&join39
-let join40 = v(xbias.kd)[last]
+let join40 = v(xbias.ftp_m)[last]
 alterparam join40 = $&join40
-let join41 = v(xbias.kick_m)[last]
+let join41 = v(xbias.kd)[last]
 alterparam join41 = $&join41
-let join42 = v(xbias.kt)[last]
+let join42 = v(xbias.kick_m)[last]
 alterparam join42 = $&join42
-let join43 = v(xbias.lo1)[last]
+let join43 = v(xbias.kt)[last]
 alterparam join43 = $&join43
-let join44 = v(xbias.mcn_m)[last]
+let join44 = v(xbias.lo1)[last]
 alterparam join44 = $&join44
-let join45 = v(xbias.mdn_m)[last]
+let join45 = v(xbias.mcn_m)[last]
 alterparam join45 = $&join45
-let join46 = v(xbias.mdp_m)[last]
+let join46 = v(xbias.mdd_m)[last]
 alterparam join46 = $&join46
-let join47 = v(xbias.mdu_m)[last]
+let join47 = v(xbias.mdn_m)[last]
 alterparam join47 = $&join47
-let join48 = v(xbias.mi1)[last]
+let join48 = v(xbias.mdp_m)[last]
 alterparam join48 = $&join48
-let join49 = v(xbias.mibl_m)[last]
+let join49 = v(xbias.mdu_m)[last]
 alterparam join49 = $&join49
-let join50 = v(xbias.mnu_m)[last]
+let join50 = v(xbias.mi1)[last]
 alterparam join50 = $&join50
-let join51 = v(xbias.ms_m)[last]
+let join51 = v(xbias.mibl_m)[last]
 alterparam join51 = $&join51
-let join52 = v(xbias.mw0_m)[last]
+let join52 = v(xbias.mnu_m)[last]
 alterparam join52 = $&join52
-let join53 = v(xbias.mw1_m)[last]
+let join53 = v(xbias.ms_m)[last]
 alterparam join53 = $&join53
-let join54 = v(xbias.mw2_m)[last]
+let join54 = v(xbias.mw0_m)[last]
 alterparam join54 = $&join54
-let join55 = v(xbias.mw3_m)[last]
+let join55 = v(xbias.mw1_m)[last]
 alterparam join55 = $&join55
-let join56 = v(xbias.mw4_m)[last]
+let join56 = v(xbias.mw2_m)[last]
 alterparam join56 = $&join56
-let join57 = v(xbias.mw5_m)[last]
+let join57 = v(xbias.mw3_m)[last]
 alterparam join57 = $&join57
-let join58 = v(xbias.oa)[last]
+let join58 = v(xbias.mw4_m)[last]
 alterparam join58 = $&join58
-let join59 = v(xbias.rx_top)[last]
+let join59 = v(xbias.mw5_m)[last]
 alterparam join59 = $&join59
-let join60 = v(xbias.su1)[last]
+let join60 = v(xbias.oa)[last]
 alterparam join60 = $&join60
-let join61 = v(xbias.su2)[last]
+let join61 = v(xbias.rx_top)[last]
 alterparam join61 = $&join61
-let join62 = v(xbias.su3)[last]
+let join62 = v(xbias.su1)[last]
 alterparam join62 = $&join62
-let join63 = v(xbias.ta)[last]
+let join63 = v(xbias.su2)[last]
 alterparam join63 = $&join63
-let join64 = v(xbias.w0)[last]
+let join64 = v(xbias.su3)[last]
 alterparam join64 = $&join64
-let join65 = v(xbias.w1)[last]
+let join65 = v(xbias.ta)[last]
 alterparam join65 = $&join65
-let join66 = v(xbias.w2)[last]
+let join66 = v(xbias.w0)[last]
 alterparam join66 = $&join66
-let join67 = v(xbias.w3)[last]
+let join67 = v(xbias.w1)[last]
 alterparam join67 = $&join67
-let join68 = v(xbias.w4)[last]
+let join68 = v(xbias.w2)[last]
 alterparam join68 = $&join68
-let join69 = v(xbias.w5)[last]
+let join69 = v(xbias.w3)[last]
 alterparam join69 = $&join69
-let join70 = v(xldo.d1)[last]
+let join70 = v(xbias.w4)[last]
 alterparam join70 = $&join70
-let join71 = v(xldo.enb)[last]
+let join71 = v(xbias.w5)[last]
 alterparam join71 = $&join71
-let join72 = v(xldo.fb)[last]
+let join72 = v(xldo.d1)[last]
 alterparam join72 = $&join72
-let join73 = v(xldo.gate)[last]
+let join73 = v(xldo.enb)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.hold)[last]
+let join74 = v(xldo.fb)[last]
 alterparam join74 = $&join74
-let join75 = v(xldo.holdb)[last]
+let join75 = v(xldo.gate)[last]
 alterparam join75 = $&join75
-let join76 = v(xldo.slew)[last]
+let join76 = v(xldo.hold)[last]
 alterparam join76 = $&join76
-let join77 = v(xldo.stack)[last]
+let join77 = v(xldo.holdb)[last]
 alterparam join77 = $&join77
-let join78 = v(xldo.sw)[last]
+let join78 = v(xldo.slew)[last]
 alterparam join78 = $&join78
-let join79 = v(xldo.tail)[last]
+let join79 = v(xldo.stack)[last]
 alterparam join79 = $&join79
-let join80 = v(xldo.vbgf)[last]
+let join80 = v(xldo.sw)[last]
 alterparam join80 = $&join80
+let join81 = v(xldo.tail)[last]
+alterparam join81 = $&join81
+let join82 = v(xldo.vbgf)[last]
+alterparam join82 = $&join82
 delete all
 alterparam stage = 6
 reset
@@ -560,98 +568,102 @@ let join33 = v(xbias.vpu)[last]
 alterparam join33 = $&join33
 let join34 = v(xbias.vsel)[last]
 alterparam join34 = $&join34
-let join35 = v(xbias.f_dn)[last]
+let join35 = v(xbias.dmp)[last]
 alterparam join35 = $&join35
-let join36 = v(xbias.f_dp)[last]
+let join36 = v(xbias.f_dn)[last]
 alterparam join36 = $&join36
-let join37 = v(xbias.f_tn)[last]
+let join37 = v(xbias.f_dp)[last]
 alterparam join37 = $&join37
-let join38 = v(xbias.f_tp)[last]
+let join38 = v(xbias.f_tn)[last]
 alterparam join38 = $&join38
-let join39 = v(xbias.ftp_m)[last]
+let join39 = v(xbias.f_tp)[last]
 alterparam join39 = $&join39
-let join40 = v(xbias.kd)[last]
+let join40 = v(xbias.ftp_m)[last]
 alterparam join40 = $&join40
-let join41 = v(xbias.kick_m)[last]
+let join41 = v(xbias.kd)[last]
 alterparam join41 = $&join41
-let join42 = v(xbias.kt)[last]
+let join42 = v(xbias.kick_m)[last]
 alterparam join42 = $&join42
-let join43 = v(xbias.lo1)[last]
+let join43 = v(xbias.kt)[last]
 alterparam join43 = $&join43
-let join44 = v(xbias.mcn_m)[last]
+let join44 = v(xbias.lo1)[last]
 alterparam join44 = $&join44
-let join45 = v(xbias.mdn_m)[last]
+let join45 = v(xbias.mcn_m)[last]
 alterparam join45 = $&join45
-let join46 = v(xbias.mdp_m)[last]
+let join46 = v(xbias.mdd_m)[last]
 alterparam join46 = $&join46
-let join47 = v(xbias.mdu_m)[last]
+let join47 = v(xbias.mdn_m)[last]
 alterparam join47 = $&join47
-let join48 = v(xbias.mi1)[last]
+let join48 = v(xbias.mdp_m)[last]
 alterparam join48 = $&join48
-let join49 = v(xbias.mibl_m)[last]
+let join49 = v(xbias.mdu_m)[last]
 alterparam join49 = $&join49
-let join50 = v(xbias.mnu_m)[last]
+let join50 = v(xbias.mi1)[last]
 alterparam join50 = $&join50
-let join51 = v(xbias.ms_m)[last]
+let join51 = v(xbias.mibl_m)[last]
 alterparam join51 = $&join51
-let join52 = v(xbias.mw0_m)[last]
+let join52 = v(xbias.mnu_m)[last]
 alterparam join52 = $&join52
-let join53 = v(xbias.mw1_m)[last]
+let join53 = v(xbias.ms_m)[last]
 alterparam join53 = $&join53
-let join54 = v(xbias.mw2_m)[last]
+let join54 = v(xbias.mw0_m)[last]
 alterparam join54 = $&join54
-let join55 = v(xbias.mw3_m)[last]
+let join55 = v(xbias.mw1_m)[last]
 alterparam join55 = $&join55
-let join56 = v(xbias.mw4_m)[last]
+let join56 = v(xbias.mw2_m)[last]
 alterparam join56 = $&join56
-let join57 = v(xbias.mw5_m)[last]
+let join57 = v(xbias.mw3_m)[last]
 alterparam join57 = $&join57
-let join58 = v(xbias.oa)[last]
+let join58 = v(xbias.mw4_m)[last]
 alterparam join58 = $&join58
-let join59 = v(xbias.rx_top)[last]
+let join59 = v(xbias.mw5_m)[last]
 alterparam join59 = $&join59
-let join60 = v(xbias.su1)[last]
+let join60 = v(xbias.oa)[last]
 alterparam join60 = $&join60
-let join61 = v(xbias.su2)[last]
+let join61 = v(xbias.rx_top)[last]
 alterparam join61 = $&join61
-let join62 = v(xbias.su3)[last]
+let join62 = v(xbias.su1)[last]
 alterparam join62 = $&join62
-let join63 = v(xbias.ta)[last]
+let join63 = v(xbias.su2)[last]
 alterparam join63 = $&join63
-let join64 = v(xbias.w0)[last]
+let join64 = v(xbias.su3)[last]
 alterparam join64 = $&join64
-let join65 = v(xbias.w1)[last]
+let join65 = v(xbias.ta)[last]
 alterparam join65 = $&join65
-let join66 = v(xbias.w2)[last]
+let join66 = v(xbias.w0)[last]
 alterparam join66 = $&join66
-let join67 = v(xbias.w3)[last]
+let join67 = v(xbias.w1)[last]
 alterparam join67 = $&join67
-let join68 = v(xbias.w4)[last]
+let join68 = v(xbias.w2)[last]
 alterparam join68 = $&join68
-let join69 = v(xbias.w5)[last]
+let join69 = v(xbias.w3)[last]
 alterparam join69 = $&join69
-let join70 = v(xldo.d1)[last]
+let join70 = v(xbias.w4)[last]
 alterparam join70 = $&join70
-let join71 = v(xldo.enb)[last]
+let join71 = v(xbias.w5)[last]
 alterparam join71 = $&join71
-let join72 = v(xldo.fb)[last]
+let join72 = v(xldo.d1)[last]
 alterparam join72 = $&join72
-let join73 = v(xldo.gate)[last]
+let join73 = v(xldo.enb)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.hold)[last]
+let join74 = v(xldo.fb)[last]
 alterparam join74 = $&join74
-let join75 = v(xldo.holdb)[last]
+let join75 = v(xldo.gate)[last]
 alterparam join75 = $&join75
-let join76 = v(xldo.slew)[last]
+let join76 = v(xldo.hold)[last]
 alterparam join76 = $&join76
-let join77 = v(xldo.stack)[last]
+let join77 = v(xldo.holdb)[last]
 alterparam join77 = $&join77
-let join78 = v(xldo.sw)[last]
+let join78 = v(xldo.slew)[last]
 alterparam join78 = $&join78
-let join79 = v(xldo.tail)[last]
+let join79 = v(xldo.stack)[last]
 alterparam join79 = $&join79
-let join80 = v(xldo.vbgf)[last]
+let join80 = v(xldo.sw)[last]
 alterparam join80 = $&join80
+let join81 = v(xldo.tail)[last]
+alterparam join81 = $&join81
+let join82 = v(xldo.vbgf)[last]
+alterparam join82 = $&join82
 delete all
 alterparam stage = 2
 reset
@@ -756,98 +768,102 @@ let join33 = v(xbias.vpu)[last]
 alterparam join33 = $&join33
 let join34 = v(xbias.vsel)[last]
 alterparam join34 = $&join34
-let join35 = v(xbias.f_dn)[last]
+let join35 = v(xbias.dmp)[last]
 alterparam join35 = $&join35
-let join36 = v(xbias.f_dp)[last]
+let join36 = v(xbias.f_dn)[last]
 alterparam join36 = $&join36
-let join37 = v(xbias.f_tn)[last]
+let join37 = v(xbias.f_dp)[last]
 alterparam join37 = $&join37
-let join38 = v(xbias.f_tp)[last]
+let join38 = v(xbias.f_tn)[last]
 alterparam join38 = $&join38
-let join39 = v(xbias.ftp_m)[last]
+let join39 = v(xbias.f_tp)[last]
 alterparam join39 = $&join39
-let join40 = v(xbias.kd)[last]
+let join40 = v(xbias.ftp_m)[last]
 alterparam join40 = $&join40
-let join41 = v(xbias.kick_m)[last]
+let join41 = v(xbias.kd)[last]
 alterparam join41 = $&join41
-let join42 = v(xbias.kt)[last]
+let join42 = v(xbias.kick_m)[last]
 alterparam join42 = $&join42
-let join43 = v(xbias.lo1)[last]
+let join43 = v(xbias.kt)[last]
 alterparam join43 = $&join43
-let join44 = v(xbias.mcn_m)[last]
+let join44 = v(xbias.lo1)[last]
 alterparam join44 = $&join44
-let join45 = v(xbias.mdn_m)[last]
+let join45 = v(xbias.mcn_m)[last]
 alterparam join45 = $&join45
-let join46 = v(xbias.mdp_m)[last]
+let join46 = v(xbias.mdd_m)[last]
 alterparam join46 = $&join46
-let join47 = v(xbias.mdu_m)[last]
+let join47 = v(xbias.mdn_m)[last]
 alterparam join47 = $&join47
-let join48 = v(xbias.mi1)[last]
+let join48 = v(xbias.mdp_m)[last]
 alterparam join48 = $&join48
-let join49 = v(xbias.mibl_m)[last]
+let join49 = v(xbias.mdu_m)[last]
 alterparam join49 = $&join49
-let join50 = v(xbias.mnu_m)[last]
+let join50 = v(xbias.mi1)[last]
 alterparam join50 = $&join50
-let join51 = v(xbias.ms_m)[last]
+let join51 = v(xbias.mibl_m)[last]
 alterparam join51 = $&join51
-let join52 = v(xbias.mw0_m)[last]
+let join52 = v(xbias.mnu_m)[last]
 alterparam join52 = $&join52
-let join53 = v(xbias.mw1_m)[last]
+let join53 = v(xbias.ms_m)[last]
 alterparam join53 = $&join53
-let join54 = v(xbias.mw2_m)[last]
+let join54 = v(xbias.mw0_m)[last]
 alterparam join54 = $&join54
-let join55 = v(xbias.mw3_m)[last]
+let join55 = v(xbias.mw1_m)[last]
 alterparam join55 = $&join55
-let join56 = v(xbias.mw4_m)[last]
+let join56 = v(xbias.mw2_m)[last]
 alterparam join56 = $&join56
-let join57 = v(xbias.mw5_m)[last]
+let join57 = v(xbias.mw3_m)[last]
 alterparam join57 = $&join57
-let join58 = v(xbias.oa)[last]
+let join58 = v(xbias.mw4_m)[last]
 alterparam join58 = $&join58
-let join59 = v(xbias.rx_top)[last]
+let join59 = v(xbias.mw5_m)[last]
 alterparam join59 = $&join59
-let join60 = v(xbias.su1)[last]
+let join60 = v(xbias.oa)[last]
 alterparam join60 = $&join60
-let join61 = v(xbias.su2)[last]
+let join61 = v(xbias.rx_top)[last]
 alterparam join61 = $&join61
-let join62 = v(xbias.su3)[last]
+let join62 = v(xbias.su1)[last]
 alterparam join62 = $&join62
-let join63 = v(xbias.ta)[last]
+let join63 = v(xbias.su2)[last]
 alterparam join63 = $&join63
-let join64 = v(xbias.w0)[last]
+let join64 = v(xbias.su3)[last]
 alterparam join64 = $&join64
-let join65 = v(xbias.w1)[last]
+let join65 = v(xbias.ta)[last]
 alterparam join65 = $&join65
-let join66 = v(xbias.w2)[last]
+let join66 = v(xbias.w0)[last]
 alterparam join66 = $&join66
-let join67 = v(xbias.w3)[last]
+let join67 = v(xbias.w1)[last]
 alterparam join67 = $&join67
-let join68 = v(xbias.w4)[last]
+let join68 = v(xbias.w2)[last]
 alterparam join68 = $&join68
-let join69 = v(xbias.w5)[last]
+let join69 = v(xbias.w3)[last]
 alterparam join69 = $&join69
-let join70 = v(xldo.d1)[last]
+let join70 = v(xbias.w4)[last]
 alterparam join70 = $&join70
-let join71 = v(xldo.enb)[last]
+let join71 = v(xbias.w5)[last]
 alterparam join71 = $&join71
-let join72 = v(xldo.fb)[last]
+let join72 = v(xldo.d1)[last]
 alterparam join72 = $&join72
-let join73 = v(xldo.gate)[last]
+let join73 = v(xldo.enb)[last]
 alterparam join73 = $&join73
-let join74 = v(xldo.hold)[last]
+let join74 = v(xldo.fb)[last]
 alterparam join74 = $&join74
-let join75 = v(xldo.holdb)[last]
+let join75 = v(xldo.gate)[last]
 alterparam join75 = $&join75
-let join76 = v(xldo.slew)[last]
+let join76 = v(xldo.hold)[last]
 alterparam join76 = $&join76
-let join77 = v(xldo.stack)[last]
+let join77 = v(xldo.holdb)[last]
 alterparam join77 = $&join77
-let join78 = v(xldo.sw)[last]
+let join78 = v(xldo.slew)[last]
 alterparam join78 = $&join78
-let join79 = v(xldo.tail)[last]
+let join79 = v(xldo.stack)[last]
 alterparam join79 = $&join79
-let join80 = v(xldo.vbgf)[last]
+let join80 = v(xldo.sw)[last]
 alterparam join80 = $&join80
+let join81 = v(xldo.tail)[last]
+alterparam join81 = $&join81
+let join82 = v(xldo.vbgf)[last]
+alterparam join82 = $&join82
 delete all
 alterparam stage = 4
 reset
