@@ -36,7 +36,7 @@ def cold_start(job):
 def main():
     parser = argparse.ArgumentParser(description="cold starts with the target moved across one band step")
     parser.add_argument("params", help="params.json written by the model bench at one corner")
-    parser.add_argument("--trim-a", type=int, default=215)
+    parser.add_argument("--trim-a", type=int, default=196)
     parser.add_argument("--window", type=int, default=16, choices=(16, 32, 64))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/target_sweep")

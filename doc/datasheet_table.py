@@ -19,6 +19,7 @@ BENCH_VIEW = {
     "model": "model",
     "logic": "RTL",
     "flow": "layout flow",
+    "startup": "schematic",
 }
 ROW_VIEW = {
     "lock_time": "model with the RTL",

@@ -270,7 +270,7 @@ module ctrl (
       manual_q        <= 1'b0;
       manual_band_q   <= 5'd16;
       manual_icp_q    <= 6'd24;
-      trim_a_q        <= 12'd215;
+      trim_a_q        <= 12'd196;
       search_window_q <= 7'd16;
       power_wait_q    <= 16'd100;
       search_settle_q <= 16'd4;

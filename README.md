@@ -123,8 +123,17 @@ other row moves by a few percent or less.
 The control logic (rtl/ctrl.sv, doc/control.md) calibrates the loop itself: it waits for the
 regulator, searches the band with VCTRL preset to VPRE_MID, trims the pump code from counts at
 VPRE_LO, VPRE_MID and VPRE_HI, releases the loop on a falling REF edge and flags LOCK and CAL_FAIL.
-The loop model (model/, doc/model.md) steps the ring, dividers, detector and pump edge by edge
-around the logic under Icarus, with its parameters measured at each corner by the model bench.
+A watchdog clocked by DIV clears LOCK and sets REF_LOST (STATUS bit 14) when REF stops, and the
+sequence restarts from the preset settle when REF returns. The loop model (model/, doc/model.md)
+steps the ring, dividers, detector and pump edge by edge around the logic under Icarus, with its
+parameters measured at each corner by the model bench.
+
+The bias and regulator are started in the product's order by the startup bench at every corner
+(doc/startup.md): LDO_EN raised after a 1 us supply ramp, a 1 us ramp with LDO_EN high, and a 1 us
+dip of VDD to 0.5 V. The ring is the regulator's load there as its current against VRING, measured
+in transistors at that corner in the same deck. A supply slew detector in the regulator holds the
+bypass of its VBG filter after a fast supply change, so VRING does not wait on the filter's 0.47 us
+time constant. The 100 us ramp runs outside CI (`make startup-slow`).
 
 ## Sign-off
 
@@ -159,6 +168,9 @@ KLayout's Python module, signoff, the ASAP7 kit under `PDK_ROOT` and OpenROAD-fl
 | `make target-sweep` | runs the model bench at ss_cold and three sweeps of the target across one band step (outside CI) |
 | `make supply-check` | runs the model's supply paths at tt and then the closed transistor loop twice, without and with a 5 mV sine on VDD at the model's worst frequency, and compares the CKI edges (outside CI) |
 | `make wireload` | runs every bench at every corner with the wire load doubled and prints the table of doc/wireload.md against a run at the nominal load (outside CI) |
+| `make startup` | runs the startup bench at one corner (STARTUP_CORNER, tt by default) |
+| `make startup-slow` | runs the 100 us supply ramp with LDO_EN high, the ring as its measured current (outside CI) |
+| `make startup-deck` | writes benches/startup.sp and benches/startup_slow.sp from the bias and regulator netlists |
 | `make area` | prints the analog area estimate from the netlists |
 | `make datasheet-table` | writes the performance table of doc/datasheet.md from the values of a `make test` run |
 | `make noise-plot`, `make rejection-plot`, `make tuning-plot`, `make coldstart-plot`, `make layout-plot` | draw the plots in doc/plots from the runs of `make test` |

@@ -93,9 +93,9 @@ chords (doc/failures/bandwidth-band-position.md). The pump code is
 
 ICP = round(A·N/Δ) = floor((2·A·N + Δ)/(2·Δ)),
 
-where A is TRIM_A (reset value 215). A restoring divider computes it in 17 steps. The code is
-written to icp only when it is legal (8 to 63), and a legal code above 50 is written as 50, because
-the pump compresses above that code and a larger one buys little current.
+where A is TRIM_A (reset value 196, set for a pump that delivers its code, doc/failures/trim-constant-full-pump.md). A restoring divider computes it in 17 steps. The code is
+written to icp only when it is legal (8 to 63), and a legal code above 50 is written as 50, the
+top of the range over which the model's cases check the trim.
 
 ## Lock detection
 

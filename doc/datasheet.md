@@ -123,6 +123,7 @@ are unsigned numbers of cnt edges. Unused bits read 0.
 | | | 7:6 | failure cause | RO | 0 |
 | | | 12:8 | band | RO | 16 |
 | | | 13 | cp_en | RO | 0 |
+| | | 14 | REF_LOST, set when REF stops and held until cleared | RO, write 1 to clear | 0 |
 | 0x1 | CODES | 5:0 | icp | RO | 24 |
 | | | 10:8 | number of search log entries | RO | 0 |
 | 0x2 | SEARCH_COUNT | 11:0 | count of the chosen band | RO | 0 |
@@ -134,7 +135,7 @@ are unsigned numbers of cnt edges. Unused bits read 0.
 | | | 3 | manual mode | RW | 0 |
 | | | 8:4 | manual band | RW | 16 |
 | | | 14:9 | manual icp | RW | 24 |
-| 0x7 | TRIM_A | 11:0 | trim constant A | RW | 215 |
+| 0x7 | TRIM_A | 11:0 | trim constant A | RW | 196 |
 | 0x8 | SEARCH_WINDOW | 6:0 | W_s, writes other than 16, 32 and 64 are ignored | RW | 16 |
 | 0x9 | POWER_WAIT | 15:0 | regulator wait in cycles | RW | 100 |
 | 0xA | SEARCH_SETTLE | 15:0 | wait after a band change | RW | 4 |
@@ -169,6 +170,17 @@ them is within one of 256·N. With the reset values at N = 7 the steps take the 
 | preset back to VPRE_MID | 20 | 80 ns |
 | loop released (LOOP) | 509 | 2.04 us |
 | LOCK at the earliest | 765 | 3.06 us |
+
+If REF stops, a watchdog clocked by DIV clears LOCK and sets REF_LOST within 9 to 10 DIV periods of
+the last REF edge in LOOP, and the sequence restarts from the preset settle when REF returns
+(doc/control.md). In the logic bench LOCK fell 48 ns after the last REF edge and rose again 2.93 us
+after REF returned (RTL, `python3 tb/run.py` on the logic of commit 9bf4830).
+
+The bias and regulator start in the product's order at every corner: with the supply ramped over
+1 us and LDO_EN raised after it, with LDO_EN high through the ramp, and after a 1 us dip of VDD to
+0.5 V. A supply slew detector in the regulator holds the bypass of its VBG filter for 12 to 23 us
+after a fast supply change, so VRING does not wait on the filter (doc/startup.md,
+doc/regulator.md).
 
 A band search that ends at band 0 or 31 adds 20 cycles (80 ns). The regulator needs far less than
 its wait, since VRING is within 3% of its final value 8.7 ns after EN at ss_cold when powered up from
