@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. The findings R1 to R10
 came from the first review, S1 to S3 from a second reading of the plan and the specification, and
-R11 to R15 from a reading of the plan against the first transistor loop.
+R11 to R15 from a reading of the plan against the first transistor loop, and R16 to R18 from a
+reading of the landed design outside its five corners.
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
 status in the current design. Runs are named by bench and corner, and the figures come from the
 `signoff run` of `.ci/run` on commit 3385243 (schematic, or the model fed by block simulations of
@@ -54,8 +55,8 @@ the schematic) unless a row names another run, and every status that the CI runs
      - model bench, trim at every corner and ratio, codes within 10 to 50
      - met: the trim sets codes 21 to 31 at every corner and ratio (model bench, CI runs of 863198e and 5d2a3c6); the
        pump's current per unit falls at high codes, which at the crossing of ss devices with low R and
-       C leaves eleven cases under 12 MHz (doc/failures/crossing-bandwidth-low-r.md, listed in
-       signoff/pending as crossing-ss-hot-low-rc)
+       C left eleven cases under 12 MHz until the pump was resized (R18); TRIM_A is 196 since then
+       (doc/failures/trim-constant-full-pump.md)
    * - R5
      - Counting DIV over 125 cycles gave a difference of 6.25 counts, so f_c landed anywhere from
        12.1 to 23.5 MHz.
@@ -160,11 +161,10 @@ the schematic) unless a row names another run, and every status that the CI runs
      - breaks landing
      - Start the loop from presets, aim faults at short benches, print CPU times.
      - .ci/run (its CPU time), each bench's cpu time line, the README's table
-     - open: `.ci/run` took 448 CPU minutes and 84 minutes on eight cores in the CI run of 5d2a3c6,
-       within CI's 120 minutes and over the aims of 200 CPU minutes and 30 minutes; the loop bench
-       makes the two runs of the specification in 1281 to 1412 CPU s a corner, the model bench 694 to
-       854 s a corner and 647 to 813 s at each corner of the C2 fault, and the flow 3347 s and 2947 s
-       for its fault; listed in signoff/pending (ci-cpu-aim)
+     - open: the spec check of `.ci/run` on a fresh clone of 6747e0a took 2852 s, with the machine
+       shared with model and loop runs for its last part, over the aims of 30 and 40 minutes; the
+       model bench now runs its parts in two processes and the flow takes 1744 CPU s (CI run of
+       6747e0a); listed in signoff/pending (ci-cpu-aim)
    * - R14
      - A loop held 0.3% off frequency changes its count difference once every 333 cycles, so a
        256-cycle rule raised LOCK.
@@ -181,3 +181,44 @@ the schematic) unless a row names another run, and every status that the CI runs
      - loop bench initial offset and its miss, every corner
      - met: the initial offset for a 70 ps step is 70.39 to 70.72 ps in the settling run and 69.94 to
        70.04 ps in the lock run at every corner (loop bench, CI run of 5d2a3c6)
+   * - R16
+     - No bench started the IP in its own power-up order, and a deck of that order stopped at the
+       enable with "Timestep too small ... trouble with node vbg" at four corners.
+     - costs verification
+     - A start-up bench in the product's order at every corner, with coarse ramps joined by ``.ic``
+       on every node to finely stepped edges; the stop is a NaN from one Newton trial across a
+       fast edge at a long step, mended by a 20 ps longest step across edges
+       (doc/failures/startup-vbg-timestep.md). A 1 us ramp with LDO_EN high left VBGF behind
+       VBG through the filter, mended by a supply slew detector that holds the filter's bypass
+       (doc/failures/startup-ramp-vbg-filter.md).
+     - startup bench, every corner (startup_enable, startup_ramp, startup_dip)
+     - met: from LDO_EN 8.5 to 13.1 ns, after the ramp with LDO_EN high 0 ns, after the dip 1.4 to
+       3.4 ns, at every corner (startup bench, CI run of 6747e0a); the 100 us ramp within 1% at its end
+       at ss_cold (make startup-slow on 5dda35d)
+   * - R17
+     - LOCK is a flip-flop of the REF domain, so when REF stops nothing clears it, and the outputs
+       run at the bottom of the band with LOCK high.
+     - breaks loss-of-lock detection
+     - A watchdog in the DIV domain counts DIV edges while neither REF toggle has moved, clears
+       LOCK through its asynchronous reset and sets REF_LOST (STATUS bit 14); the sequence
+       restarts from the preset settle when REF returns (doc/control.md).
+     - logic bench cases ref_loss_low, ref_loss_high and REF at 200 ppm on both sides; the
+       planted fault logic-watchdog-units
+     - met: LOCK low 48 ns after the last REF edge, LOCK again 2.93 us after REF returns, no
+       CAL_FAIL, LOCK held 2,000 cycles at 200 ppm on both sides (logic bench on 9bf4830, and
+       failures 0 in the CI run of 6747e0a)
+   * - R18
+     - At ss devices, 125 C and 0.665 V with R and C at their low ends the trim asked for code 47,
+       the pump delivered 0.52 of it, and eleven model cases fell under 12 MHz.
+     - misses row 3
+     - The UP source is trimmed by a servo to a copy of the bias diode at VCTRL, DN follows
+       through the replica loop, idle weights are steered into a dump diode, and the dump node
+       carries 1 pF so that a lone pulse keeps its charge (doc/pump.md,
+       doc/failures/pump-pulse-charge.md); the lock run starts from ``.ic`` on every node of the
+       block runs, so no DC solution of the whole IP can stop it (doc/loop.md).
+     - pump bench per-unit spread at every corner and at the crossing (pump_iu_spread,
+       pump_iu_spread_crossing), model cases at the crossing (model_cases_crossing)
+     - open: the per-unit spread is 1.57 to 2.93% at every corner and at the crossing, and the loop
+       meets its rows at every corner with model agreement 3.13 to 6.09% (CI run of 6747e0a); at the
+       crossing the trim stops at code 50 and the window phases lock at 21.08 to 21.82 MHz, so
+       model_cases_crossing stands in signoff/pending

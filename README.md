@@ -53,6 +53,11 @@ estimate.
 | correction of the right sign (lock_sign) | 1 | 1 at every corner | loop (lock run), schematic |
 | model against transistors after a phase step (model_agreement) | at most 20% | 13.72% (ff_cold) | loop (lock run), model and schematic |
 | logic testbench (logic_bench, logic_calibration_fault, logic_reset) | 0 failures, CAL_FAIL raised, 0 unknown bits | 0, 1, 0 | logic, RTL |
+| start-up after a 1 us supply ramp, LDO_EN raised after it (startup_enable) | at most 400 ns | 13.1 ns (ss_cold), CI run of 6747e0a | startup, schematic with the ring as its measured current |
+| start-up from a 1 us supply ramp with LDO_EN high (startup_ramp) | at most 400 ns | 0 ns at every corner, CI run of 6747e0a | startup, schematic with the ring as its measured current |
+| recovery after a 1 us dip of VDD to 0.5 V (startup_dip) | at most 400 ns | 3.43 ns (ss_hot), CI run of 6747e0a | startup, schematic with the ring as its measured current |
+| pump current per unit, code 63 against code 8, VCTRL 0.20 to 0.45 V (pump_iu_spread, and at ss_hot with low R and C) | at most 5% | 2.86% (ff_hot), 2.93% at the crossing, CI run of 6747e0a | pump, schematic |
+| model cases at ss_hot with low R and C (model_cases_crossing) | 0 | not measured in the CI run of 6747e0a (signoff/pending) | model |
 | routed logic (flow_route) | 0 violations | 0 | flow, layout |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0139 ns (slow), 0.0947 ns (fast) | flow, layout |
 | hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0441 ns (slow), 0.0202 ns (fast) | flow, layout |
@@ -63,9 +68,14 @@ so in its log (doc/divider.md). The range search at the bottom stops at 15%.
 
 The project's own rows add the pump bench's enable case (the first correction after CP_EN rises,
 with DIV's first edge before REF's, has the sign of the phase error: 1 at every corner) and the
-model's cases (model_cases). With the three-count trim every cold start of the band-step sweep and
-of the count-window sweep locks with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, at
-every corner (model_cases 0, doc/failures/bandwidth-band-position.md).
+model's cases (model_cases). Every cold start of the band-step sweep and of the count-window sweep
+must lock with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, and at the slow corners the
+count window's phases must give 13 to 20 MHz. In the CI run of 6747e0a the window phases at ss_hot
+gave 20.23 to 21.45 MHz (model_cases 8), because TRIM_A had been set for a pump that lost a quarter
+of its current at high codes. TRIM_A is now 196, and the model bench with it gave model_cases 0 at
+ss_hot and ss_cold (runs of the working tree, doc/failures/trim-constant-full-pump.md). The
+resized pump met the loop's rows at every corner in that CI run (model agreement 3.13 to 6.09%,
+power 2.47 mW at tt).
 
 Random jitter is estimated from the ring's impulse sensitivity (charge kicks in one transient) and
 `.noise` of every block at bias points taken from transients, carried through the sampled loop at
@@ -114,9 +124,12 @@ at tt (doc/plots/phase_noise_tt.png), the regulator's rejection at every corner
 Each block's shortest bench was run once outside CI at four crossings of the corner ranges (slow
 and cold at the highest supply, fast and hot at the lowest, and slow or fast devices with the
 opposite passives, doc/crossings.md). Every specification row that they print is met there. With
-slow devices at 125 C and low R and C the ring's gain falls, the trim asks for pump code 47, the
-pump delivers about half of it, and eleven model cases fall under 12 MHz, which stands in
-signoff/pending (crossing-ss-hot-low-rc) with three resizes recorded. With every bench run at every
+slow devices at 125 C and low R and C the ring's gain falls and the trim asks for a high pump code.
+The pump now delivers its code there (spread 2.93%), and that crossing is kept as two rows of
+signoff/aucqua.toml (pump_iu_spread_crossing, met, and model_cases_crossing, which stands in
+signoff/pending because the code stops at its ceiling of 50 and the window phases lock above
+20 MHz). With fast devices at -40 C and high R and C the trim asks for code 9, under the cases'
+window (crossing-ff-cold-high-rc in signoff/pending). With every bench run at every
 corner and the wire load doubled (doc/wireload.md), the ring's top frequency falls by 2% and every
 other row moves by a few percent or less.
 
@@ -143,9 +156,8 @@ benches' printed figures. Its last line is the verdict, and only `SIGNOFF PASS` 
 `make release` runs `signoff run signoff/aucqua.toml --release`, where nothing may stand open
 except a row with three recorded attempts that the locked limits name as out of reach. In a fresh
 clone of commit 1f9da86 with an empty HOME it printed SIGNOFF PASS (spec 28 of 28, faults 4 of 4,
-5403 s). The two rows of signoff/pending (crossing-ss-hot-low-rc and ci-cpu-aim) are the project's
-own, with no signoff check under their keys, so the release bars do not see them. They stay open in
-the project's list, each with three or more recorded attempts.
+5403 s). The present tree is not signed off: signoff/pending lists model_cases_crossing, the
+project rows crossing-ff-cold-high-rc and ci-cpu-aim, and each with its reason.
 
 ## Commands
 

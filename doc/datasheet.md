@@ -331,9 +331,8 @@ These items stand in signoff/pending.
 
 | Item | State |
 |---|---|
-| crossing-ss-hot-low-rc | at slow devices, 125 C and R and C at their low ends, the trim asks for code 47, the pump delivers about half of it, and eleven model cases fall under 12 MHz; three resizes were run (doc/failures/crossing-bandwidth-low-r.md) |
-| ci-cpu-aim | `.ci/run` took 448 CPU minutes and 84 minutes in the CI run of 5d2a3c6, over its aims of 200 CPU minutes and 30 minutes (doc/failures/ci-cpu-aim.md) |
+| aucqua:spec:model_cases_crossing | at ss devices, 125 C and R and C at their low ends the pump delivers its code, but the trim stops at the code ceiling of 50 and the window phases lock at 21.08 to 21.82 MHz, above that sweep's 20 MHz; the bench also stopped on a singular-matrix warning in its supply rejection there (doc/failures/crossing-bandwidth-low-r.md, doc/failures/crossing-supply-rejection-singular.md) |
+| crossing-ff-cold-high-rc | at ff devices, -40 C and R and C at their high ends the trim asks for code 9, under the model cases' window of 10 to 50 (doc/failures/crossing-fast-cold-high-rc-trim-code.md) |
+| ci-cpu-aim | the spec check of `.ci/run` on a fresh clone of 6747e0a took 2852 s on a machine that was shared for part of the run, over the aims of 30 and 40 minutes (doc/failures/ci-cpu-aim.md) |
 
-The stretch row divider_prediction is missed at tt, ff_hot and ff_cold. `make release` in a fresh
-clone of commit 1f9da86 printed SIGNOFF PASS, because the two items above are the project's own rows
-and no signoff check stands under them. No release is made while an item above stands.
+The stretch row divider_prediction is missed at tt, ff_hot and ff_cold. No release is made while an item above stands.
