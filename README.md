@@ -193,21 +193,23 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring (with the next stage on div2) | 178 to 259 s | 5 |
-| divider (20 seeds and the range search) | 409 to 620 s | 5 |
-| pump | 274 to 289 s | 5 |
-| model (with the jitter, supply and range parts) | 694 to 854 s | 5 |
-| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1281 to 1412 s | 5 |
-| logic | 132 s | none |
-| flow (synthesis, placement, routing and the two timing sessions) | 3347 s | none |
+| ring (with the next stage on div2) | 172 to 230 s | 5 |
+| divider (20 seeds and the range search) | 352 to 550 s | 5 |
+| pump (with the per-unit sweep) | 283 to 315 s | 5, and the crossing |
+| model (two processes, with the jitter, supply and range parts) | 720 to 830 s (600 to 655 s wall) | 5, and the crossing |
+| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1194 to 1358 s | 5 |
+| startup (three cases, elapsed time of the deck) | 515 to 616 s | 5 |
+| logic | 175 s | none |
+| flow (synthesis, placement, routing and the two timing sessions) | 1744 s | none |
 
-The CPU times are those that each bench printed in the CI run of commit 5d2a3c6, with every bench
-sharing the machine's eight cores. That run of `.ci/run` took 26,857 s (448 minutes) of user CPU
-and 5058 s (84 minutes) from start to end, of which the sign-off's spec check took 2678 s and its
-faults 2315 s. The planted faults rerun the ring and model benches at every corner and the flow,
-and the C2 fault's five model runs are the longest part of the faults check. The whole run is
-over the aims of 200 CPU minutes and 30 minutes (signoff/pending, ci-cpu-aim,
-doc/failures/ci-cpu-aim.md) and within CI's 120 minutes.
+The CPU times are those that each bench printed in `.ci/run` on a fresh clone of commit 6747e0a,
+with an empty HOME. The machine ran nothing else for the first 38 minutes of that run, which hold
+the whole of the ring, divider, pump, model, loop, logic and flow benches; after that, four model
+runs and a loop run of the working tree shared it with the startup bench and the faults. The
+benches share the eight cores with each other, so these figures are higher than on a machine that
+runs one bench at a time. The spec check took 2852 s. The whole run is over the aims of 30 and 40
+minutes (signoff/pending, ci-cpu-aim, doc/failures/ci-cpu-aim.md) and its time is printed by
+`.ci/run` at its end, with each bench's CPU line.
 
 ## Repository
 
