@@ -73,7 +73,7 @@ must lock with VCTRL inside 0.20 to 0.45 V and a code inside 10 to 50, and at th
 count window's phases must give 13 to 20 MHz. In the CI run of 6747e0a the window phases at ss_hot
 gave 20.23 to 21.45 MHz (model_cases 8), because TRIM_A had been set for a pump that lost a quarter
 of its current at high codes. TRIM_A is now 196, and the model bench with it gave model_cases 0 at
-ss_hot and ss_cold (runs of the working tree, doc/failures/trim-constant-full-pump.md). The
+every corner (runs of the working tree, doc/failures/trim-constant-full-pump.md). The
 resized pump met the loop's rows at every corner in that CI run (model agreement 3.13 to 6.09%,
 power 2.47 mW at tt).
 

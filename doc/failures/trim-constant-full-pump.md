@@ -23,7 +23,11 @@ value, schematic blocks, on a loaded machine):
 |---|---|---|---|
 | ss_hot | 27, 26, 27 | 18.23 to 18.96 MHz | 0 |
 | ss_cold | 19, 19, 26 | 13.84 to 16.21 MHz | 0 |
+| tt | 24, 24, 24 | 17.10 to 17.73 MHz | 0 |
+| ff_hot | 27, 26, 28 | 18.70 to 19.39 MHz | 0 |
+| ff_cold | 19, 23, 23 | 16.06 to 18.14 MHz | 0 |
 
 At ss_hot with R and C at their low ends the codes stay at the ceiling of 50 (model_cases_crossing,
 signoff/pending). The logic bench passes with the new value (failures 0, cal_fail_flagged 1,
-reset_x 0, `python3 tb/run.py` on the same tree).
+reset_x 0, `python3 tb/run.py` on the same tree). The loop bench and the planted faults were not
+run again with the new value.
