@@ -13,6 +13,7 @@ from waveform import MeasurementError
 F_REF = 250e6
 REF_EDGE = 20e-12
 ICP_CODE = 24
+DDET_TRIM_ZERO = 64
 PHASE_STEP = 70e-12
 VPRE_MID = 0.325
 SETTLE_CYCLES = 45
@@ -285,6 +286,14 @@ def supply_lines(ref_delay):
             "Rref refsrc ref 100"]
 
 
+def detector_lines(vdd):
+    """duty detector enabled on the first output with its trim at zero, adjuster codes at 0"""
+    levels = {"ddet_en": vdd, "sel1": 0.0, "sel0": 0.0, "chop": 0.0, "zero": 0.0}
+    for bit, level in ngspice.bit_levels(DDET_TRIM_ZERO, 7, vdd).items():
+        levels[f"trim{bit}"] = level
+    return [f"V{name} {name} 0 {level:.4f}" for name, level in levels.items()]
+
+
 def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None, step=TMAX):
     """the whole IP from the start state
 
@@ -303,9 +312,12 @@ def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
         del controls["pre_en"]
     for name, value in controls.items():
         lines.append(f"V{name} {name} 0 {value:.4f}")
+    lines += detector_lines(vdd)
     lines += ["xip vdd 0 vbg ref ldo_en band4 band3 band2 band1 band0",
               "+ icp5 icp4 icp3 icp2 icp1 icp0 nsel1 nsel0 pre_en pre_sel1 pre_sel0 cpen",
-              "+ cki ckib ckq ckqb div cnt vctrl aucqua"]
+              "+ " + " ".join(["0"] * 24),
+              "+ ddet_en sel1 sel0 chop zero " + " ".join(f"trim{bit}" for bit in range(6, -1, -1)),
+              "+ cki ckib ckq ckqb div cnt vctrl dcc_cmp aucqua"]
     for name in OUTPUT_PORTS:
         lines.append(f"Cstub_{name} {name} 0 {{20f*cscale}}")
 
