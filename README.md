@@ -16,11 +16,12 @@ Frequency Synthesizer in 90-nm CMOS* (Section 2). Level-restoring buffers bring 
 ```
  VDD 0.7 V (shared)                                     VRING 0.55 V (regulated)
  VBG --> ldo ------------------------------------------> ring --CKP,CKN--> div2 --I,IB,Q,QB--> outputs --> CKI CKIB CKQ CKQB
-          ^ IBL                                         ^VCTRL ^BAND      |  I                           CNT (count clock)
- bias ----+- VBP,VBN (ICP) --> cp --> lpf R,C1,C2 ------+                 v
-   +---- VPRE (PRE_SEL) ----------------> lpf presets                   divn /6 /7 /8 --> outputs --> DIV
- REF -------------------------------> pfd <-------------------------------------------------------- DIV
-                                       +- UP,UPB,DN,DNB --> cp
+          ^ IBL                                         ^VCTRL ^BAND      |  I                 ^ DCC codes     | CNT (count clock)
+ bias ----+- VBP,VBN (ICP) --> cp --> lpf R,C1,C2 ------+                 v                                 v
+   +---- VPRE (PRE_SEL) ----------------> lpf presets                   divn /6 /7 /8 --> outputs --> DIV  ddet: RC on each output and on VDD/2,
+ REF -------------------------------> pfd <-------------------------------------------------------- DIV    SEL mux, comparator with TRIM and CHOP
+  |                                    +- UP,UPB,DN,DNB --> cp                                              |
+  +-------------------------------------------------------------------------------------------------------> + --> DCC_CMP
 ```
 
 ## Results

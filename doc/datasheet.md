@@ -73,10 +73,17 @@ The analog macro is the subckt aucqua of spice/aucqua.spice.
 | PRE_EN | input | connects VCTRL and the filter's C1 node to VPRE |
 | PRE_SEL1, PRE_SEL0 | input | VPRE level, 0 VPRE_LO (0.20 V), 1 VPRE_MID (0.325 V), 2 and 3 VPRE_HI (0.45 V) |
 | CP_EN | input | enables the pump and releases the detector from reset |
+| DCCI5 to DCCI0, DCCIB5 to DCCIB0, DCCQ5 to DCCQ0, DCCQB5 to DCCQB0 | input | duty-cycle adjuster code of each clock output, unsigned, 0 leaves the buffer as it is and each step shortens the high time (doc/dcc.md) |
+| DDET_EN | input | enables the duty detector; low turns its static current off and holds DCC_CMP low |
+| SEL1, SEL0 | input | output that the duty detector compares: 0 CKI, 1 CKIB, 2 CKQ, 3 CKQB |
+| CHOP | input | swaps the comparator's inputs and output |
+| ZERO | input | puts both comparator inputs on the VDD/2 reference, for the offset trim |
+| TRIM6 to TRIM0 | input | comparator offset trim, offset binary, code 64 at zero (doc/dcc.md) |
 | CKI, CKIB, CKQ, CKQB | output | quadrature clocks at f_ring / 2 |
 | CNT | output | count clock for the control block, a copy of CKI |
 | DIV | output | divided clock, f_REF in lock |
 | VCTRL | output | control voltage, for observation only |
+| DCC_CMP | output | duty detector decision on each REF rising edge, high when the selected output's duty is above 50% |
 
 The control block ctrl (rtl/ctrl.sv) drives every control input of the macro and is the user's
 interface. Its ports are listed in doc/control.md, and it connects to the macro as follows.
