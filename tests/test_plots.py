@@ -41,3 +41,27 @@ def test_noise_plot_takes_the_worst_ratio_in_either_order():
         plot_noise.worst_ratio({"ratios": {}})
     with pytest.raises(ValueError):
         plot_noise.worst_ratio({})
+
+
+def sweep_log(corner="ss_hot", count=64):
+    duties = " ".join(f"{55.0 - 0.1 * code:.2f}" for code in range(count))
+    return f"dcc_step_ps = 0.5\ndcc sweep at {corner}, duty % at codes 0 to 63: {duties}\n"
+
+
+def test_dcc_sweep_reads_every_code():
+    import plot_dcc
+    corner, duties = plot_dcc.sweep(sweep_log())
+    assert corner == "ss_hot"
+    assert len(duties) == 64
+    assert duties[0] == pytest.approx(55.0)
+    assert duties[63] == pytest.approx(48.7)
+
+
+def test_dcc_sweep_short_missing_or_doubled_fails():
+    import plot_dcc
+    with pytest.raises(ValueError):
+        plot_dcc.sweep(sweep_log(count=63))
+    with pytest.raises(ValueError):
+        plot_dcc.sweep("dcc_step_ps = 0.5\n")
+    with pytest.raises(ValueError):
+        plot_dcc.sweep(sweep_log() + sweep_log("tt"))

@@ -186,7 +186,7 @@ KLayout's Python module, signoff, the ASAP7 kit under `PDK_ROOT` and OpenROAD-fl
 | `make startup-deck` | writes benches/startup.sp and benches/startup_slow.sp from the bias and regulator netlists |
 | `make area` | prints the analog area estimate from the netlists |
 | `make datasheet-table` | writes the performance table of doc/datasheet.md from the values of a `make test` run |
-| `make noise-plot`, `make rejection-plot`, `make tuning-plot`, `make coldstart-plot`, `make layout-plot` | draw the plots in doc/plots from the runs of `make test` |
+| `make noise-plot`, `make rejection-plot`, `make tuning-plot`, `make dcc-plot`, `make coldstart-plot`, `make layout-plot` | draw the plots in doc/plots from the runs of `make test` |
 | `python3 tb/run.py` | runs the logic testbench alone |
 
 `.ci/run` installs the Debian tools that the project uses and runs `make test`, which installs the Python packages,
