@@ -65,6 +65,19 @@ QUAD_STEP = 2e-12
 OUTPUTS = ("cki", "ckq", "ckib", "ckqb")
 PHASES = ("I", "IB", "Q", "QB")
 
+# duty-cycle adjuster: the code sweep on one buffer, and per seed the full path at two more codes
+# in one run, the code stepping between two windows. A window of 1.6 output periods always holds
+# one whole pulse, and the code settles in far less than the gap, since it only moves varactors.
+CODES = 64
+SWEEP_STEP = 0.5e-12
+SWEEP_STOP = 1.6e-9
+STEP_CODES = (32, 63)
+STEP_WINDOW = 0.8e-9
+STEP_GAP = 0.1e-9
+STEP_EDGE = 20e-12
+OUTPUT_PERIOD = 0.5e-9
+RESIDUAL_PS = 0.5
+
 
 def supplies(settings):
     return "\n".join([
@@ -75,17 +88,18 @@ def supplies(settings):
     ])
 
 
-def loads(light=False):
+def loads(light=False, codes=None):
     """the loads that div2 drives in the loop, with divn on its own copy of the rail
 
     A light load puts the divn clock load copy on I in place of divn, and holds the divided
-    inputs of the DIV buffer still.
+    inputs of the DIV buffer still. codes are the nets of the four duty-cycle codes, all 0 when
+    None.
     """
     if light:
         lines = ["XCI VRING 0 I ckload", "VDR DIVR 0 0", "VDRB DIVRB 0 {vring}"]
     else:
         lines = ["XN VRINGN 0 I 0 0 DIVR DIVRB divn"]
-    lines.append("XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV outputs")
+    lines.append(f"XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV {codes or ngspice.code_nets()} outputs")
     lines += [f"CL{name} {name} 0 {LOAD_FF:g}f" for name in ("CKI", "CKIB", "CKQ", "CKQB")]
     lines += [f"CL{name} {name} 0 {LOGIC_LOAD_FF:g}f" for name in ("CNT", "DIV")]
     return "\n".join(lines)
@@ -439,6 +453,7 @@ set wr_vecnames
 tran 1p {QUAD_SETTLE + QUAD_WINDOW:.4e} 0 {QUAD_STEP:.4e} uic
 let ck = v(ckp) - v(ckn)
 wrdata quadrature_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
+meas tran ivdd avg i(vd) from={QUAD_SETTLE:.4e} to={QUAD_SETTLE + QUAD_WINDOW:.4e}
 echo DONE
 .endc
 .end
@@ -446,14 +461,17 @@ echo DONE
 
 
 def quadrature(settings, band, vctrl):
-    """phase steps CKI to CKQ to CKIB to CKQB and back, and duty cycles, for every seed"""
+    """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles, output periods and VDD
+    currents, for every seed"""
     steps = []
     duties = []
     periods = []
+    currents = []
     level = settings["vdd"] / 2
     margin = 0.25 * settings["vdd"]
     for seed in SEEDS:
-        ngspice.run(quadrature_deck(settings, seed, band, vctrl), f"quadrature_seed{seed}")
+        log = ngspice.run(quadrature_deck(settings, seed, band, vctrl), f"quadrature_seed{seed}")
+        currents.append(-measured(log, "ivdd"))
         table = ngspice.read_table(ngspice.workdir() / f"quadrature_seed{seed}.txt")
         keep = table["time"] >= QUAD_SETTLE
         moments = table["time"][keep]
@@ -481,7 +499,125 @@ def quadrature(settings, band, vctrl):
         print(f"seed {seed}: steps " + " ".join(f"{step:.2f}" for step in steps[-1])
               + " deg, duty " + " ".join(f"{duty:.1f}" for duty in seed_duties)
               + f" % at {1e-9 / period:.4f} GHz", file=sys.stderr)
-    return np.array(steps), np.array(duties), 1 / np.mean(periods)
+    return np.array(steps), np.array(duties), np.array(periods), np.array(currents)
+
+
+# duty-cycle adjuster
+def code_sweep_deck(settings):
+    """one lvlup_dcc without mismatch, every code in turn, as the buffer delay run drives lvlup
+
+    Each run starts from zero with uic: the operating point before a run passed through a
+    singular matrix at the varactors' internal nodes at ss_hot, which the log check refuses, and
+    the buffer settles within its first input cycle.
+    """
+    vdd = settings["vdd"]
+    half = vdd / 2
+    control = []
+    for code in range(CODES):
+        for bit, level in ngspice.bit_levels(code, ngspice.DCC_BITS, vdd).items():
+            control.append(f"alter vd{bit} dc = {level:g}")
+        control += [
+            f"tran {SWEEP_STEP:.4e} {SWEEP_STOP:.4e} 0 {SWEEP_STEP:.4e} uic",
+            f"meas tran high{code} TRIG v(out) VAL={half:g} RISE=2 TARG v(out) VAL={half:g} FALL=2",
+            f"meas tran period{code} TRIG v(out) VAL={half:g} RISE=2 TARG v(out) VAL={half:g} RISE=3",
+            f"meas tran ivdd{code} avg i(vd) from={SWEEP_STOP - 2 * OUTPUT_PERIOD:.4e} to={SWEEP_STOP:.4e}",
+        ]
+    sources = "\n".join(f"VD{bit} D{bit} 0 0" for bit in range(ngspice.DCC_BITS - 1, -1, -1))
+    return f"""* duty-cycle code sweep
+{ngspice.preamble()}
+{supplies(settings)}
+{sources}
+VP SP 0 PULSE(0 {{vring}} 100p 25p 25p 225p {OUTPUT_PERIOD:.4e})
+VN SN 0 PULSE({{vring}} 0 100p 25p 25p 225p {OUTPUT_PERIOD:.4e})
+RP SP IN {SOURCE_OHMS:g}
+RN SN INB {SOURCE_OHMS:g}
+XB VRING VDD 0 IN INB D5 D4 D3 D2 D1 D0 OUT lvlup_dcc
+CL OUT 0 {LOAD_FF:g}f
+.control
+{chr(10).join(control)}
+echo DONE
+.endc
+.end
+"""
+
+
+def code_sweep(settings):
+    """high time, duty cycle and VDD current of one buffer at every code"""
+    log = ngspice.run(code_sweep_deck(settings), "code_sweep")
+    highs = np.array([measured(log, f"high{code}") for code in range(CODES)])
+    periods = np.array([measured(log, f"period{code}") for code in range(CODES)])
+    currents = np.array([-measured(log, f"ivdd{code}") for code in range(CODES)])
+    if np.any(np.abs(periods / OUTPUT_PERIOD - 1) > 0.01):
+        raise MeasurementError("the buffer does not follow its 2 GHz input at every code")
+    return highs, 100 * highs / periods, currents
+
+
+def step_nets(first, second):
+    """code nets of the four outputs, all at first and then all at second"""
+    nets = []
+    for before, after in zip(ngspice.bits(first, ngspice.DCC_BITS), ngspice.bits(second, ngspice.DCC_BITS)):
+        nets.append({(0, 0): "0", (1, 1): "VDD", (0, 1): "DCCUP", (1, 0): "DCCDOWN"}[(before, after)])
+    return " ".join(nets * len(ngspice.DCC_OUTPUTS))
+
+
+def step_times():
+    first = (QUAD_SETTLE, QUAD_SETTLE + STEP_WINDOW)
+    second = (first[1] + STEP_GAP, first[1] + STEP_GAP + STEP_WINDOW)
+    return first, second
+
+
+def code_step_deck(settings, seed, band, vctrl):
+    preamble = seeded_preamble(seed, ["ring", "div2", "divn", "outputs"]) + "\n.param mm=1"
+    first, second = step_times()
+    vdd = settings["vdd"]
+    up = f"PWL(0 0 {first[1]:.4e} 0 {first[1] + STEP_EDGE:.4e} {vdd:g})"
+    down = f"PWL(0 {vdd:g} {first[1]:.4e} {vdd:g} {first[1] + STEP_EDGE:.4e} 0)"
+    phase_loads = loads(codes=step_nets(*STEP_CODES))
+    return f"""* duty cycle at codes {STEP_CODES[0]} and {STEP_CODES[1]} with mismatch seed {seed}
+{circuit(settings, preamble, ring_clock(settings, band, vctrl), phase_loads)}
+VUP DCCUP 0 {up}
+VDOWN DCCDOWN 0 {down}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {second[1]:.4e} 0 {QUAD_STEP:.4e} uic
+let ck = v(ckp) - v(ckn)
+wrdata codes_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
+meas tran ivdd_first avg i(vd) from={first[0]:.4e} to={first[0] + OUTPUT_PERIOD:.4e}
+meas tran ivdd_second avg i(vd) from={second[0]:.4e} to={second[0] + OUTPUT_PERIOD:.4e}
+echo DONE
+.endc
+.end
+"""
+
+
+def code_steps(settings, band, vctrl):
+    """duty cycle of each output at STEP_CODES and the VDD current at each, for every seed"""
+    level = settings["vdd"] / 2
+    margin = 0.25 * settings["vdd"]
+    windows = step_times()
+    duties = []
+    currents = []
+    for seed in SEEDS:
+        log = ngspice.run(code_step_deck(settings, seed, band, vctrl), f"codes_seed{seed}")
+        currents.append([-measured(log, "ivdd_first"), -measured(log, "ivdd_second")])
+        table = ngspice.read_table(ngspice.workdir() / f"codes_seed{seed}.txt")
+        keep = table["time"] >= QUAD_SETTLE
+        clock = crossings(table["time"][keep], table["ck"][keep], 0.0, "rise")
+        if clock.size < 4:
+            raise MeasurementError(f"seed {seed}: {clock.size} clock edges in the code runs")
+        period = 2 * np.mean(np.diff(clock))
+        seed_duties = []
+        for name in OUTPUTS:
+            value = table[f"v({name})"]
+            rises = measure.full_swing_edges(table["time"], value, level, margin)
+            falls = measure.falling_edges(table["time"], value, level, margin)
+            try:
+                seed_duties.append([measure.window_duty(rises, falls, period, *window) for window in windows])
+            except MeasurementError as error:
+                raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
+        duties.append(seed_duties)
+    return np.array(duties), np.array(currents)
 
 
 def main():
@@ -533,7 +669,8 @@ def main():
     band, vctrl, ghz = tune_ring(settings, QUAD_INPUT_GHZ)
     print(f"quad_ring_band = {band}")
     print(f"quad_ring_vctrl_v = {vctrl:.4f}")
-    steps, duties, output_hz = quadrature(settings, band, vctrl)
+    steps, duties, periods, quadrature_currents = quadrature(settings, band, vctrl)
+    output_hz = 1 / np.mean(periods)
     print(f"quad_output_ghz = {output_hz / 1e9:.4f}")
     errors = []
     for seed_steps in steps:
@@ -543,7 +680,44 @@ def main():
     print(f"iq_skew_sigma_ps = {measure.skew_sigma_ps(steps[:, 0], output_hz):.3f}")
     for name, column in zip(OUTPUTS, duties.T):
         print(f"duty_{name}_pct = {measure.farthest_from(column, 50.0)[0]:.1f}")
+
+    adjuster(settings, band, vctrl, buffer, duties, periods, quadrature_currents)
     print(f"cpu time: {ngspice.cpu_seconds() - started:.0f} s")
+
+
+def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_currents):
+    """code sweep on one buffer, then each seed's outputs at the step codes against code 0"""
+    started = ngspice.cpu_seconds()
+    highs, sweep_duties, sweep_currents = code_sweep(settings)
+    step, span, sweep_monotonic = measure.code_sweep_figures(highs * 1e12)
+    print("code sweep duty % by code: " + " ".join(f"{duty:.3f}" for duty in sweep_duties), file=sys.stderr)
+    print(f"dcc_step_ps = {step:.3f}")
+    print(f"dcc_range_ps = {span:.2f}")
+    print(f"dcc_code0_duty_pct = {sweep_duties[0]:.2f}")
+    print(f"dcc_code63_duty_pct = {sweep_duties[-1]:.2f}")
+    print(f"dcc_buffer_vdd_ua = {sweep_currents[-1] * 1e6:.1f}")
+    print(f"dcc_buffer_added_ua = {(sweep_currents[-1] + buffer['buffer_vdd']) * 1e6:.1f}")
+    sweep_cpu = ngspice.cpu_seconds() - started
+
+    duties, currents = code_steps(settings, band, vctrl)
+    for seed, first, later in zip(SEEDS, first_duties, duties):
+        print(f"seed {seed}: duty at codes 0 " + " ".join(str(code) for code in STEP_CODES) + ": "
+              + ", ".join(f"{name.upper()} {a:.2f} {b:.2f} {c:.2f}"
+                          for name, a, (b, c) in zip(OUTPUTS, first, later)), file=sys.stderr)
+    rows = np.concatenate([first_duties.reshape(-1, 1), duties.reshape(-1, len(STEP_CODES))], axis=1)
+    entry_periods = np.repeat(periods, len(OUTPUTS))
+    need, need_at = measure.adjuster_need(rows[:, 0], entry_periods, RESIDUAL_PS)
+    shift, shift_at = measure.adjuster_range(rows[:, 0], rows[:, -1], entry_periods)
+    for name, index in (("need", need_at), ("range", shift_at)):
+        seed, output = divmod(index, len(OUTPUTS))
+        print(f"dcc {name} set by seed {SEEDS[seed]}, {OUTPUTS[output].upper()}")
+    print(f"dcc_need_ps = {need:.2f}")
+    print(f"dcc_range_min_ps = {shift:.2f}")
+    print(f"dcc_range_margin_ps = {shift - need:.2f}")
+    print(f"dcc_monotonic = {int(sweep_monotonic and measure.falls_with_code(rows))}")
+    print(f"dcc_added_ua = {np.mean(currents[:, -1] - first_currents) * 1e6:.1f}")
+    print(f"dcc cpu: code sweep {sweep_cpu:.0f} s, seed runs at codes "
+          f"{STEP_CODES[0]} and {STEP_CODES[1]} {ngspice.cpu_seconds() - started - sweep_cpu:.0f} s")
 
 
 if __name__ == "__main__":

@@ -209,3 +209,81 @@ def range_edge(passes, good, limit, resolution, near=2.0):
     if bad == limit and not limit_tried and passes(limit):
         return float(limit), True
     return float(good), False
+
+
+# duty-cycle adjuster
+def high_times(rises, falls, start, stop):
+    """time from each rising edge to the next falling edge, for pulses wholly inside [start, stop]"""
+    if not stop > start:
+        raise MeasurementError("the window must have stop after start")
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise MeasurementError("an edge time is not finite")
+    highs = []
+    for rise in rises[(rises >= start) & (rises <= stop)]:
+        after = falls[falls > rise]
+        if after.size and after[0] <= stop:
+            highs.append(after[0] - rise)
+    if not highs:
+        raise MeasurementError(f"no whole pulse between {start:.4e} and {stop:.4e} s")
+    return np.array(highs)
+
+
+def window_duty(rises, falls, period, start, stop):
+    """mean high time of the pulses inside [start, stop] in percent of period"""
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    return 100.0 * float(np.mean(high_times(rises, falls, start, stop))) / period
+
+
+def code_sweep_figures(highs):
+    """largest step between adjacent codes, range from the first code to the last, and 1 when
+    the high time never grows with the code, from high times in code order"""
+    highs = np.asarray(highs, dtype=float)
+    if highs.ndim != 1 or highs.size < 2:
+        raise MeasurementError("a code sweep needs two codes or more")
+    if not np.all(np.isfinite(highs)):
+        raise MeasurementError("a high time is not finite")
+    steps = highs[:-1] - highs[1:]
+    return float(np.max(np.abs(steps))), float(highs[0] - highs[-1]), int(np.all(steps >= 0))
+
+
+def falls_with_code(duties):
+    """1 when every row of duties, in rising code order, never grows from one code to the next"""
+    duties = np.asarray(duties, dtype=float)
+    if duties.ndim != 2 or duties.shape[1] < 2 or duties.shape[0] == 0:
+        raise MeasurementError("duties need one row per output and two codes or more")
+    if not np.all(np.isfinite(duties)):
+        raise MeasurementError("a duty cycle is not finite")
+    return int(np.all(np.diff(duties, axis=1) <= 0))
+
+
+def excess_ps(duty, period):
+    """high time beyond half the period, in ps, from a duty cycle in percent and a period in s"""
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    if not np.isfinite(duty):
+        raise MeasurementError("a duty cycle is not finite")
+    return (float(duty) - 50.0) / 100.0 * period * 1e12
+
+
+def adjuster_need(first_duties, periods, residual_ps=0.5):
+    """largest high-time excess at the first code over every entry, plus the detector's residual,
+    and the index of that entry"""
+    if len(first_duties) != len(periods):
+        raise MeasurementError(f"{len(first_duties)} duty cycles for {len(periods)} periods")
+    excess = [excess_ps(duty, period) for duty, period in zip(first_duties, periods)]
+    value, index = worst(excess)
+    return value + residual_ps, index
+
+
+def adjuster_range(first_duties, last_duties, periods):
+    """smallest high-time shift in ps from the first code to the last over every entry, and its
+    index"""
+    if not len(first_duties) == len(last_duties) == len(periods):
+        raise MeasurementError("the first and last codes need one duty cycle and period each")
+    shifts = [excess_ps(first, period) - excess_ps(last, period)
+              for first, last, period in zip(first_duties, last_duties, periods)]
+    value, index = worst([-shift for shift in shifts])
+    return -value, index

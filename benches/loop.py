@@ -113,7 +113,7 @@ def ring_start(settings, band, vctrl, ratio):
     lines += ["xring vring 0 vctrl band4 band3 band2 band1 band0 ckp ckn ring",
               "xdiv2 vring 0 ckp ckn i ib q qb div2",
               "xdivn vring 0 i nsel1 nsel0 divr divrb divn",
-              "xout vring vdd 0 i ib q qb divr divrb cki ckib ckq ckqb cnt div outputs"]
+              f"xout vring vdd 0 i ib q qb divr divrb cki ckib ckq ckqb cnt div {ngspice.code_nets()} outputs"]
     lines += [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in RING_NETS]
     lines += [f"Cstub_{net} {net} 0 {{20f*cscale}}" for net in OUTPUT_PORTS]
     lines += [f".ic v(ckp)={VRING:g} v(ckn)=0",

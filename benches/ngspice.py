@@ -71,6 +71,17 @@ def bit_levels(value, width, high):
     return {bit: high * level for bit, level in zip(range(width - 1, -1, -1), bits(value, width))}
 
 
+DCC_OUTPUTS = ("I", "IB", "Q", "QB")
+DCC_BITS = 6
+
+
+def code_nets(codes=(0, 0, 0, 0), low="0", high="VDD"):
+    """the duty-cycle code ports of subckt outputs, CKI CKIB CKQ CKQB in turn, each MSB first"""
+    if len(codes) != len(DCC_OUTPUTS):
+        raise SimulationError(f"{len(codes)} duty-cycle codes for {len(DCC_OUTPUTS)} outputs")
+    return " ".join(high if bit else low for code in codes for bit in bits(code, DCC_BITS))
+
+
 def pass_device(netlist):
     """instance name of the regulator's pass device, the PMOS between VDD and VRING in subckt ldo"""
     inside = False

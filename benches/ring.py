@@ -69,7 +69,7 @@ def next_stage(vdd):
     # half again the CPU.
     lines = [
         f"VD VDD 0 {vdd:g}",
-        "XO VRD VDD 0 I IB Q QB 0 VRD CKI CKIB CKQ CKQB CNT DIV outputs",
+        f"XO VRD VDD 0 I IB Q QB 0 VRD CKI CKIB CKQ CKQB CNT DIV {ngspice.code_nets()} outputs",
         "XCKLOADI VRD 0 I ckload",
     ]
     lines += [f"CS{name} {name} 0 {{{STUB_FF:g}f*cscale}}" for name in ("CKI", "CKIB", "CKQ", "CKQB")]

@@ -451,7 +451,7 @@ def dividers(settings, edge, folder):
              f"VN1 NSEL1 0 {vdd if nsel & 2 else 0:g}", f"VN0 NSEL0 0 {vdd if nsel & 1 else 0:g}",
              "XD2 VRING 0 CKP CKN I IB Q QB div2",
              "XDN VRING 0 I NSEL1 NSEL0 DIVR DIVRB divn",
-             "XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV outputs"]
+             f"XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV {ngspice.code_nets()} outputs"]
     for node in ("CKP", "CKN", "I", "IB", "Q", "QB", "DIVR", "DIVRB"):
         lines.append(f"Cw_{node} {node} 0 {{cwire*cscale}}")
     for node in ("CKI", "CKIB", "CKQ", "CKQB", "CNT", "DIV"):

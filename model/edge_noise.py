@@ -423,7 +423,7 @@ def divider_circuit(settings):
              f"VN1 NSEL1 0 {vdd if nsel & 2 else 0:g}", f"VN0 NSEL0 0 {vdd if nsel & 1 else 0:g}",
              "XD2 VRING 0 CKP CKN I IB Q QB div2",
              "XDN VRING 0 I NSEL1 NSEL0 DIVR DIVRB divn",
-             "XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV outputs"]
+             f"XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV {ngspice.code_nets()} outputs"]
     lines += [f"Cw_{node} {node} 0 {{cwire*cscale}}" for node in ("CKP", "CKN", "I", "IB", "Q", "QB", "DIVR", "DIVRB")]
     lines += [f"Cstub_{node} {node} 0 {{{STUB_FF}f*cscale}}" for node in ("CKI", "CKIB", "CKQ", "CKQB")]
     lines += [f"Cload_{node} {node} 0 {LOGIC_LOAD_FF}f" for node in ("CNT", "DIV")]

@@ -403,7 +403,7 @@ def buffer_delays(settings, period, edge, folder):
              "XD2 VRING 0 CKP CKN I IB Q QB div2",
              "* clock input of divn on I",
              "XCKLOADI VRING 0 I ckload",
-             "XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV outputs"]
+             f"XO VRING VDD 0 I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV {ngspice.code_nets()} outputs"]
     lines += [f"Cw_{node} {node} 0 {{cwire*cscale}}" for node in ("CKP", "CKN", "I", "IB", "Q", "QB", "DIVR", "DIVRB")]
     lines += [f"Cstub_{node} {node} 0 {{{STUB_FF}f*cscale}}" for node in ("CKI", "CKIB", "CKQ", "CKQB", "CNT", "DIV")]
     lines.append(f".ic v(I)={VRING:g} v(IB)=0 v(Q)=0 v(QB)={VRING:g}")

@@ -7,12 +7,14 @@ Nmn VSS CK VSS VSS nmos_lvt l=20n nfin=6 asej={6*7.29e-16} adej={6*7.29e-16} pse
 .ends
 
 .subckt outputs VRING VDD VSS I IB Q QB DIVR DIVRB CKI CKIB CKQ CKQB CNT DIV
++ DCCI5 DCCI4 DCCI3 DCCI2 DCCI1 DCCI0 DCCIB5 DCCIB4 DCCIB3 DCCIB2 DCCIB1 DCCIB0
++ DCCQ5 DCCQ4 DCCQ3 DCCQ2 DCCQ1 DCCQ0 DCCQB5 DCCQB4 DCCQB3 DCCQB2 DCCQB1 DCCQB0
 
-* quadrature phases
-XCKI VRING VDD VSS I IB CKI lvlup
-XCKIB VRING VDD VSS IB I CKIB lvlup
-XCKQ VRING VDD VSS Q QB CKQ lvlup
-XCKQB VRING VDD VSS QB Q CKQB lvlup
+* quadrature phases, each with its own duty-cycle code
+XCKI VRING VDD VSS I IB DCCI5 DCCI4 DCCI3 DCCI2 DCCI1 DCCI0 CKI lvlup_dcc
+XCKIB VRING VDD VSS IB I DCCIB5 DCCIB4 DCCIB3 DCCIB2 DCCIB1 DCCIB0 CKIB lvlup_dcc
+XCKQ VRING VDD VSS Q QB DCCQ5 DCCQ4 DCCQ3 DCCQ2 DCCQ1 DCCQ0 CKQ lvlup_dcc
+XCKQB VRING VDD VSS QB Q DCCQB5 DCCQB4 DCCQB3 DCCQB2 DCCQB1 DCCQB0 CKQB lvlup_dcc
 
 * count clock and divided clock
 XCNT VRING VDD VSS I IB CNT lvlup

@@ -292,3 +292,115 @@ def test_range_edge_tries_the_limit_once_when_it_comes_near():
     assert divider.tried.count(0.05) == 1
     with pytest.raises(MeasurementError, match="near"):
         range_edge(divider, 4.0, 0.05, 0.02, near=1.0)
+
+
+# duty-cycle adjuster
+from divider_measure import (adjuster_need, adjuster_range, code_sweep_figures,  # noqa: E402
+                             excess_ps, falls_with_code, high_times, window_duty)
+
+
+def test_high_times_of_a_known_pulse_train():
+    value = square(TIME, 500e-12, delay=100e-12, high=0.7, duty=0.54)
+    rises = full_swing_edges(TIME, value, 0.35, 0.1)
+    falls = falling_edges(TIME, value, 0.35, 0.1)
+    highs = high_times(rises, falls, 0.5e-9, 2.0e-9)
+    assert highs.size == 3
+    assert highs == pytest.approx(np.full(3, 270e-12), abs=0.5e-12)
+    assert window_duty(rises, falls, 500e-12, 0.5e-9, 2.0e-9) == pytest.approx(54.0, abs=0.1)
+
+
+def test_high_times_keep_only_whole_pulses():
+    rises = np.array([100e-12, 600e-12, 1100e-12])
+    falls = np.array([360e-12, 860e-12, 1360e-12])
+    assert high_times(rises, falls, 0.0, 1.2e-9) == pytest.approx([260e-12, 260e-12])
+    assert high_times(rises, falls, 500e-12, 1.4e-9) == pytest.approx([260e-12, 260e-12])
+
+
+def test_high_times_refuse_an_empty_or_garbled_window():
+    rises = np.array([100e-12, 600e-12])
+    falls = np.array([360e-12, 860e-12])
+    with pytest.raises(MeasurementError, match="no whole pulse"):
+        high_times(rises, falls, 650e-12, 800e-12)
+    with pytest.raises(MeasurementError, match="stop after start"):
+        high_times(rises, falls, 1e-9, 1e-9)
+    with pytest.raises(MeasurementError, match="not finite"):
+        high_times(np.array([np.nan]), falls, 0.0, 1e-9)
+    with pytest.raises(MeasurementError, match="period"):
+        window_duty(rises, falls, 0.0, 0.0, 1e-9)
+
+
+def test_code_sweep_figures_of_a_linear_sweep():
+    highs = 270.0 - 0.4 * np.arange(64)
+    step, span, monotonic = code_sweep_figures(highs)
+    assert step == pytest.approx(0.4)
+    assert span == pytest.approx(25.2)
+    assert monotonic == 1
+
+
+def test_code_sweep_figures_catch_a_rise_and_a_large_step():
+    highs = 270.0 - 0.4 * np.arange(64)
+    highs[32] += 1.0
+    step, span, monotonic = code_sweep_figures(highs)
+    assert step == pytest.approx(1.4)
+    assert monotonic == 0
+    # a sweep that lengthens the high time has a negative range
+    assert code_sweep_figures(highs[::-1])[1] == pytest.approx(-25.2)
+
+
+def test_code_sweep_figures_refuse_short_or_garbled_input():
+    with pytest.raises(MeasurementError):
+        code_sweep_figures([270.0])
+    with pytest.raises(MeasurementError, match="not finite"):
+        code_sweep_figures([270.0, np.nan, 260.0])
+
+
+def test_falls_with_code_judges_every_row():
+    assert falls_with_code([[54.0, 52.0, 49.0], [53.0, 51.5, 48.5]]) == 1
+    assert falls_with_code([[54.0, 52.0, 49.0], [53.0, 53.5, 48.5]]) == 0
+    with pytest.raises(MeasurementError):
+        falls_with_code([54.0, 52.0])
+    with pytest.raises(MeasurementError, match="not finite"):
+        falls_with_code([[54.0, np.nan]])
+
+
+def test_excess_is_the_high_time_beyond_half_the_period():
+    assert excess_ps(54.0, 500e-12) == pytest.approx(20.0)
+    assert excess_ps(49.0, 500e-12) == pytest.approx(-5.0)
+    with pytest.raises(MeasurementError):
+        excess_ps(54.0, -500e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_need_is_the_worst_excess_plus_the_residual_in_either_order(order):
+    duties = [53.0, 55.0, 54.0]
+    periods = [500e-12, 500e-12, 500e-12]
+    if order:
+        duties.reverse()
+    need, index = adjuster_need(duties, periods)
+    assert need == pytest.approx(25.5)
+    assert duties[index] == 55.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_range_is_the_smallest_shift_in_either_order(order):
+    first = [54.0, 55.0, 53.0]
+    last = [48.0, 48.0, 49.5]
+    periods = [500e-12] * 3
+    if order:
+        first, last = first[::-1], last[::-1]
+    shift, index = adjuster_range(first, last, periods)
+    assert shift == pytest.approx(17.5)
+    assert first[index] == 53.0
+    # a code that lengthens the high time gives a negative shift, not its size
+    assert adjuster_range([50.0], [52.0], [500e-12])[0] == pytest.approx(-10.0)
+
+
+def test_need_and_range_refuse_missing_entries():
+    with pytest.raises(MeasurementError):
+        adjuster_need([54.0, 53.0], [500e-12])
+    with pytest.raises(MeasurementError):
+        adjuster_need([], [])
+    with pytest.raises(MeasurementError):
+        adjuster_range([54.0], [48.0, 47.0], [500e-12])
+    with pytest.raises(MeasurementError, match="not finite"):
+        adjuster_range([np.nan], [48.0], [500e-12])

@@ -88,3 +88,20 @@ def test_bit_levels_keyed_by_bit_number():
     assert ngspice.bit_levels(1, 2, 0.7) == {1: 0.0, 0: 0.7}
     with pytest.raises(ngspice.SimulationError):
         ngspice.bit_levels(8, 3, 0.7)
+
+
+def test_code_nets_put_each_code_msb_first_in_output_order():
+    nets = ngspice.code_nets((1, 32, 63, 0), low="0", high="VDD").split()
+    assert len(nets) == 24
+    assert nets[:6] == ["0"] * 5 + ["VDD"]
+    assert nets[6:12] == ["VDD"] + ["0"] * 5
+    assert nets[12:18] == ["VDD"] * 6
+    assert nets[18:] == ["0"] * 6
+    assert ngspice.code_nets() == " ".join(["0"] * 24)
+
+
+def test_code_nets_refuse_a_wrong_count_or_width():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.code_nets((0, 0, 0))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.code_nets((64, 0, 0, 0))

@@ -143,7 +143,7 @@ def test_bench_circuit_next_stage(monkeypatch):
     bands = {bit: "0" for bit in range(5)}
     loaded = ring.bench_circuit(bands, "0.15", "0.55", 0.665).splitlines()
     assert "VD VDD 0 0.665" in loaded
-    assert "XO VRD VDD 0 I IB Q QB 0 VRD CKI CKIB CKQ CKQB CNT DIV outputs" in loaded
+    assert "XO VRD VDD 0 I IB Q QB 0 VRD CKI CKIB CKQ CKQB CNT DIV " + " ".join(["0"] * 24) + " outputs" in loaded
     assert "XCKLOADI VRD 0 I ckload" in loaded
     assert any(line.endswith("outputs.spice") for line in loaded)
     assert not any(line.startswith("CLI ") for line in loaded)
