@@ -1,8 +1,9 @@
 # Divide-by-two and output buffers
 
 The quadrature divide-by-two (div2) halves the ring's 3.0 to 4.0 GHz into I, IB, Q and QB on the
-0.55 V ring rail. Six level-restoring buffers (lvlup) in the output stage (outputs) bring the phases,
-the count clock and the divided clock to the 0.7 V rail. Every figure on this page comes from the
+0.55 V ring rail. Six level-restoring buffers in the output stage (outputs) bring the phases,
+the count clock and the divided clock to the 0.7 V rail. The four phase outputs use lvlup_dcc, which
+adds a duty-cycle code (doc/dcc.md), and CNT and DIV the plain lvlup. Every figure on this page comes from the
 schematic netlists (build/cells/*.spice with spice/div2.spice, spice/divn.spice, spice/outputs.spice
 and, for the quadrature run, spice/ring.spice).
 
@@ -150,22 +151,25 @@ The divider bench takes these (lvlup_rise_ps, lvlup_fall_ps, lvlup_vdd_ua) from 
 pulse input with 25 ps edges from 0 to 0.55 V, through 200 ohm, into 20 fF. The falling
 edge passes through both sides of the switch and is the slower one. Every quadrature figure uses
 rising edges only, so the difference shows as a duty cycle of about 53% on each output and not as
-quadrature error.
+quadrature error. lvlup_dcc keeps lvlup's input switch but takes the fall from a pull-down timed by A,
+delayed by the code (doc/dcc.md).
 
 ## Output stage
 
 spice/outputs.spice holds the six buffers and the dummy loads that make the four phases see equal
 loads.
 
-| Buffer | IN | INB | Output |
-|---|---|---|---|
-| XCKI | I | IB | CKI |
-| XCKIB | IB | I | CKIB |
-| XCKQ | Q | QB | CKQ |
-| XCKQB | QB | Q | CKQB |
-| XCNT | I | IB | CNT |
-| XDIV | DIVR | DIVRB | DIV |
-| XCNTQ (dummy) | Q | QB | local CNTQ |
+| Buffer | Cell | IN | INB | Code | Output |
+|---|---|---|---|---|---|
+| XCKI | lvlup_dcc | I | IB | DCCI5 to DCCI0 | CKI |
+| XCKIB | lvlup_dcc | IB | I | DCCIB5 to DCCIB0 | CKIB |
+| XCKQ | lvlup_dcc | Q | QB | DCCQ5 to DCCQ0 | CKQ |
+| XCKQB | lvlup_dcc | QB | Q | DCCQB5 to DCCQB0 | CKQB |
+| XCNT | lvlup | I | IB | | CNT |
+| XDIV | lvlup | DIVR | DIVRB | | DIV |
+| XCNTQ (dummy) | lvlup | Q | QB | | local CNTQ |
+
+The code ports follow DIV in the subcircuit's port list, in the order of the table, each MSB first.
 
 The divn clock input on I is copied onto IB, Q and QB by `ckload`, a gate load of 6 PMOS and 6 NMOS
 fins, equal to the two tspc_dff_nand clock pins of divn. The count buffer on I and IB is copied onto
@@ -187,6 +191,12 @@ benches/divider.py runs at one corner through signoff and prints:
 | predicted_f_min_ghz, predicted_f_max_ghz | the range predicted from the time constants, for information |
 | f_min_err_pct, f_max_err_pct, range_err_pct | the error of each end and the larger of the two, as defined under Range, for information |
 | lvlup_rise_ps, lvlup_fall_ps, lvlup_vdd_ua | the buffer delays and current above, for information |
+| dcc_step_ps, dcc_range_ps, dcc_code0_duty_pct, dcc_code63_duty_pct | largest change of the high time between adjacent codes, the change from code 0 to 63, and the duty cycle at both ends, from the code sweep on one buffer |
+| dcc_buffer_vdd_ua, dcc_buffer_added_ua | VDD current of that buffer at code 63, and its excess over lvlup_vdd_ua |
+| dcc_need_ps | worst high-time excess over 50% at code 0 over the 20 seeds and four outputs, plus 0.5 ps for the detector's residual |
+| dcc_range_min_ps, dcc_range_margin_ps | smallest high-time change from code 0 to 63 over the same entries, and that less dcc_need_ps |
+| dcc_monotonic | 1 when the duty cycle never rises with the code over the sweep and at codes 0, 32 and 63 at every seed |
+| dcc_added_ua | VDD current of the output stage at code 63 less that at code 0, mean over the seeds |
 | div2_ring_rail_ua, outputs_vdd_ua | div2 current from VRING (divn has its own copy of the rail) and output stage current from VDD, at 4.0 GHz input from the pulse clock |
 | quad_ring_band, quad_ring_vctrl_v, quad_output_ghz | the ring setting found for the quadrature run and its output frequency |
 | cpu time | CPU seconds of the bench and its simulations, the last line |
@@ -229,6 +239,18 @@ next edge of the following output, in degrees of the output period (twice the me
 the window). The four steps add up to 360 degrees, so a skew on one output shows with opposite signs
 in the two steps on either side of it. The duty cycle of an output is the time from each rising
 crossing to the next falling crossing, as a share of that cycle, averaged over the window.
+
+The adjuster is measured in two parts. The code sweep drives one lvlup_dcc without mismatch as the
+buffer delay run drives lvlup (a differential 2.0 GHz pulse with 25 ps edges through 200 ohm, into
+20 fF) and runs all 64 codes in one ngspice process, each code a transient of 1.6 ns that starts
+from zero (doc/failures/dcc-sweep-singular-matrix.md) with the high time taken from the second pulse.
+At each seed a second full-path run (ring, div2, divn and the output stage, `.param mm=1`) holds
+all four codes at 32 for 0.8 ns after the 0.5 ns settling time, steps them to 63 with a 20 ps edge,
+and holds them for 0.8 ns more after a 0.1 ns gap. A window of 1.6 output periods always holds one
+whole pulse, and each output's duty cycle there is its mean high time over the output period of the
+run. Code 0 comes from the quadrature run, which now also measures the VDD current. The second run
+costs about 12 s of CPU a seed, about 250 s a corner, above the 150 s first aimed at; a shorter
+window could miss a whole pulse, and the settling time is the ring's.
 
 The bench stops with an error when an output has fewer than two rising edges in the window, when its
 edges are out of order, when a cycle holds other than one falling edge, or when an interval between
