@@ -68,3 +68,44 @@ large as an LSB (doc/failures/dcc-switched-capacitor-steps.md). The varactors ha
 The delay of G grows with its load a little less than linearly, so the step shrinks from code 63
 towards code 0, by a ratio of about 1.7 at ss_hot and ff_cold. The weights themselves are exact
 multiples, so every code step has the same sign.
+
+## Rising edge and restoring
+
+OUT rises 30 ps after IN crosses mid-rail at tt (lvlup: 23 ps) and 40 ps at ss_hot (28 ps), because
+M5 is 12 fins rather than 20. The rising path is M1 (24 fins) and M5 (12 fins), and its delay moves
+by at most 0.5 ps from code 0 to 63 at any corner. Codes 0 and 63 at every corner with VDD at 0.665
+and 0.735 V gave full swings (OUT within 10 mV of VSS and VDD), so the buffer restores 0.55 V to VDD
+across the supply range. These runs used one buffer on the sweep's drive, outside signoff
+(build/dcc decks on the netlist of commit 59cf5f4).
+
+## Budget and measured figures
+
+The plan asks for a range of at least each corner's need (the worst code-0 excess over 50% at 2 GHz
+over 20 seeds and four outputs, plus 0.5 ps), a step of at most 0.6 ps at every corner, a duty cycle
+that never rises with the code, and at most 60 uA more than lvlup from VDD at 2 GHz at tt at code 63.
+Since lvlup_dcc's code-0 duty cycle is lower than lvlup's (53.8% at the worst seed at ss_hot against
+54.9%), its need is lower than the plan's estimate of about 28 ps at ss_hot.
+
+One buffer without mismatch, 2.0 GHz differential pulse with 25 ps edges through 200 ohm, 20 fF,
+all 64 codes (schematic netlist of cells/lvlup_dcc.sch at commit 59cf5f4, run by the same deck as the
+divider bench's code sweep from build/dcc outside signoff; the ss_hot row was repeated by the bench
+itself with the same figures):
+
+| Corner | Duty at code 0 (%) | Duty at code 63 (%) | Range (ps) | Largest step (ps) | Smallest step (ps) | VDD at code 63 (uA) | lvlup (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 53.53 | 48.34 | 25.9 | 0.485 | 0.313 | 66.7 | 52.3 |
+| ss_hot | 53.04 | 47.28 | 28.8 | 0.545 | 0.322 | 61.5 | 47.8 |
+| ss_cold | 53.71 | 47.96 | 28.8 | 0.520 | 0.388 | 59.9 | 47.2 |
+| ff_hot | 53.11 | 48.71 | 22.0 | 0.415 | 0.230 | 77.1 | 60.1 |
+| ff_cold | 53.61 | 49.00 | 23.1 | 0.437 | 0.267 | 74.8 | 58.9 |
+
+Every step is positive at every corner, and the added current at code 63 is 14 uA at tt against the
+60 uA allowed. At code 0 every varactor switches with G, and the buffer draws 108 uA at tt, 56 uA
+more than lvlup. The lvlup column is lvlup_vdd_ua of the divider bench runs on the same drive.
+
+The divider bench, `signoff sim signoff/aucqua.toml divider --corner CORNER`, schematic, 20 seeds
+with the full path (ring, div2, divn, output stage):
+
+| Corner | Commit | Need (ps) | Smallest range (ps) | Margin (ps) | Step (ps) | Monotonic | Added at code 63 against code 0, four outputs (uA) | Worst code-0 duty (%) | Worst quadrature error (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 59cf5f4 | 19.68 | 28.65 | 8.97 | 0.545 | 1 | -118.5 | 53.8 | 1.657 |
