@@ -57,7 +57,7 @@ fall now starts from A and the rise from AB.
 ## Choice of trim
 
 Legs in parallel with M6 gated by AB, or with the restoring load M3 gated by A, were tried first on
-one buffer at ss_hot. With 12 fins fully on they shortened the high time by 7.3 and 12.3 ps, against
+one buffer at ss_hot. With 12 fins fully on they shortened the high time by 7.2 and 16.2 ps, against
 about 28 ps needed, and the M3 legs moved the rising edge by 4 ps. Both wait for AB, which rises
 through M3 alone and stalls while OUT falls, and legs on M3 fight M1 on the next rising edge. A
 pull-down timed by A and by OUT's own state reaches the range without touching the rising edge

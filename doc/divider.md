@@ -260,10 +260,22 @@ from wrapping into a plausible phase. At tt and ss_cold the steps of every seed 
 
 ## Results
 
+With lvlup_dcc on the four phase outputs, all codes at 0 for the quadrature run, the bench gave
+(`signoff sim signoff/aucqua.toml divider --corner NAME`, schematic):
+
+| Corner | Commit | worst quadrature error (deg) | I-Q skew sigma (ps) | worst code-0 duty CKI, CKQ, CKIB, CKQB (%) | dcc need, smallest range, margin (ps) | dcc step (ps) | dcc monotonic | outputs from VDD at 4 GHz input, code 0 (uA) | bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 59cf5f4 | 1.657 | 1.022 | 53.5, 53.4, 53.8, 53.5 | 19.68, 28.65, 8.97 | 0.545 | 1 | 449 | 961 |
+
+The code-0 duty cycle is lower than with lvlup (54.9% at the worst seed at ss_hot), and the
+quadrature error is within the limit. The I-Q skew sigma grew from 0.82 to 1.02 ps at ss_hot,
+because the rising edge now passes a 12-fin M5 rather than a 20-fin one. The other corners were not
+run with lvlup_dcc, and the table below still holds lvlup's figures for them.
+
 The figures below come from `signoff sim signoff/aucqua.toml divider --corner NAME` on the
-schematic, one run for each corner, with the ring netlist of the same tree. The quadrature limit is
-the specification's 3 degrees at the worst seed, and the range limits are at most 3.0 GHz for f_min
-and at least 4.0 GHz for f_max.
+schematic with lvlup on every output, one run for each corner, with the ring netlist of the same
+tree. The quadrature limit is the specification's 3 degrees at the worst seed, and the range limits
+are at most 3.0 GHz for f_min and at least 4.0 GHz for f_max.
 
 | Corner | worst quadrature error (deg) | worst seed and step | duty cycle CKI, CKQ, CKIB, CKQB (%) | output (GHz) | bench CPU (s) |
 |---|---|---|---|---|---|
@@ -306,8 +318,9 @@ with a skew sigma of 0.69 ps. With ss devices at -40 C, VDD = 0.735 V and fast p
 C 0.9), the worst error was 1.41 degrees with a skew sigma of 0.89 ps. Their range figures came from
 the earlier search and are not repeated here.
 
-The bench takes 5 to 9 minutes of CPU at one corner (323 s at ss_cold, 402 s at ss_hot, 423 s at
+With lvlup the bench took 5 to 9 minutes of CPU at one corner (323 s at ss_cold, 402 s at ss_hot, 423 s at
 ff_hot, 426 s at ff_cold and 534 s at tt), on a machine shared with other runs. The range search
 takes 150 to 318 s of it, most of that in the runs below
 0.2 GHz, and the 20 seeds, each 2.0 ns of the ring, div2, divn and the output stage at a 1 ps step,
-take most of the rest.
+take most of the rest. The adjuster's code sweep adds about 160 s and its seed runs about 230 s
+(961 s in all at ss_hot).

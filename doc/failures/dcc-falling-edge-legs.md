@@ -5,14 +5,14 @@ lvlup's falling edge at ss_hot comes 48.1 ps after IN crosses mid-rail and its r
 both into 20 fF from the buffer delay drive. The adjuster must shorten the high time by about 28 ps
 at ss_hot. Single-buffer runs of the candidate trims (build/dcc decks, one buffer, no mismatch) gave:
 
-| Trim, fully on | Fall (ps) | Rise (ps) | High-time shift (ps) |
+| Trim, code off and fully on | Fall (ps) | Rise (ps) | High-time shift (ps) |
 |---|---|---|---|
-| 12 fins of pull-down in parallel with M6, gated by AB through a code switch | 41.8 | 30.0 | 7.3 |
-| 12 fins of pull-up in parallel with M3, gated by A through a code switch | 42.4 | 35.0 | 12.3 |
-| 12 fins of pull-down gated by BAL (A inverted) through a code switch | 36.4 | 32.0 | 12.2 |
-| M6 at 28 fins and M3 at 8 fins, 16 more fins of pull-down legs | 36.6 | 34.5 | 14.4 |
+| 12 fins of pull-down in parallel with M6, gated by AB through a code switch | 49.1 to 41.8 | 30.1 to 30.0 | 7.2 |
+| 12 fins of pull-up in parallel with M3, gated by A through a code switch | 54.7 to 42.4 | 31.1 to 35.0 | 16.2 |
+| 12 fins of pull-down gated by BAL (A inverted) through a code switch | 48.6 to 36.4 | 29.9 to 32.0 | 14.3 |
+| M6 at 28 fins and M3 at 8 fins, 16 fins of AB-gated legs on, against lvlup | 48.1 to 36.6 | 28.4 to 34.5 | 17.6 |
 
-None reaches 28 ps, the M3 legs move the rising edge by 4 ps, and the BAL legs by 2 ps.
+None reaches 28 ps, and all but the first move the rising edge, by 2 to 6 ps.
 
 ## Cause
 A rerun with A, AB, BAL and OUT saved showed where the time goes. After INB rises, A falls within
