@@ -109,3 +109,11 @@ with the full path (ring, div2, divn, output stage):
 | Corner | Commit | Need (ps) | Smallest range (ps) | Margin (ps) | Step (ps) | Monotonic | Added at code 63 against code 0, four outputs (uA) | Worst code-0 duty (%) | Worst quadrature error (deg) |
 |---|---|---|---|---|---|---|---|---|---|
 | ss_hot | 59cf5f4 | 19.68 | 28.65 | 8.97 | 0.545 | 1 | -118.5 | 53.8 | 1.657 |
+| ff_cold | 046f6c1 | 21.51 | 22.71 | 1.20 | 0.437 | 1 | -232.9 | 54.2 | 1.781 |
+
+Every row is met at both corners. ff_cold has the least margin: its code-0 duty cycle is higher
+than lvlup's there (54.2% against 52.8% at the worst seed), because the untrimmed fall through the
+4-fin M6 is slow when the varactors hold G back, while its fastest fall comes only 5 ps before the
+rise. The range is still larger than the need at every seed. The added current is negative because
+code 63 takes every varactor off G, so the output stage draws less than at code 0. The seed runs
+cost 230 to 254 s of CPU a corner and the code sweep 163 s.
