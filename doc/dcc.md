@@ -110,10 +110,12 @@ with the full path (ring, div2, divn, output stage):
 |---|---|---|---|---|---|---|---|---|---|
 | ss_hot | 59cf5f4 | 19.68 | 28.65 | 8.97 | 0.545 | 1 | -118.5 | 53.8 | 1.657 |
 | ff_cold | 046f6c1 | 21.51 | 22.71 | 1.20 | 0.437 | 1 | -232.9 | 54.2 | 1.781 |
+| tt | f1b6bb1 | 21.41 | 25.62 | 4.20 | 0.485 | 1 | -166.5 | 54.2 | 1.805 |
 
-Every row is met at both corners. ff_cold has the least margin: its code-0 duty cycle is higher
+Every row is met at the three corners run. ss_cold and ff_hot were not run through the bench; their
+single-buffer sweeps above give steps of at most 0.52 ps with every step positive. ff_cold has the least margin: its code-0 duty cycle is higher
 than lvlup's there (54.2% against 52.8% at the worst seed), because the untrimmed fall through the
 4-fin M6 is slow when the varactors hold G back, while its fastest fall comes only 5 ps before the
 rise. The range is still larger than the need at every seed. The added current is negative because
 code 63 takes every varactor off G, so the output stage draws less than at code 0. The seed runs
-cost 230 to 254 s of CPU a corner and the code sweep 163 s.
+cost 210 to 254 s of CPU a corner and the code sweep 136 to 163 s.
