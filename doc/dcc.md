@@ -110,7 +110,7 @@ with the full path (ring, div2, divn, output stage):
 |---|---|---|---|---|---|---|---|---|---|
 | ss_hot | 59cf5f4 | 19.68 | 28.65 | 8.97 | 0.545 | 1 | -118.5 | 53.8 | 1.657 |
 | ff_cold | 046f6c1 | 21.51 | 22.71 | 1.20 | 0.437 | 1 | -232.9 | 54.2 | 1.781 |
-| tt | f1b6bb1 | 21.41 | 25.62 | 4.20 | 0.485 | 1 | -166.5 | 54.2 | 1.805 |
+| tt | 147b1ed | 21.41 | 25.62 | 4.20 | 0.485 | 1 | -166.5 | 54.2 | 1.805 |
 
 Every row is met at the three corners run. ss_cold and ff_hot were not run through the bench; their
 single-buffer sweeps above give steps of at most 0.52 ps with every step positive. ff_cold has the least margin: its code-0 duty cycle is higher

@@ -267,7 +267,7 @@ With lvlup_dcc on the four phase outputs, all codes at 0 for the quadrature run,
 |---|---|---|---|---|---|---|---|---|---|
 | ss_hot | 59cf5f4 | 1.657 | 1.022 | 53.5, 53.4, 53.8, 53.5 | 19.68, 28.65, 8.97 | 0.545 | 1 | 449 | 961 |
 | ff_cold | 046f6c1 | 1.781 | 1.003 | 54.0, 53.9, 54.2, 53.9 | 21.51, 22.71, 1.20 | 0.437 | 1 | 614 | 1130 |
-| tt | f1b6bb1 | 1.805 | 1.009 | 53.9, 53.8, 54.2, 53.9 | 21.41, 25.62, 4.20 | 0.485 | 1 | 504 | 1203 |
+| tt | 147b1ed | 1.805 | 1.009 | 53.9, 53.8, 54.2, 53.9 | 21.41, 25.62, 4.20 | 0.485 | 1 | 504 | 1203 |
 
 The code-0 duty cycle is lower than with lvlup at ss_hot (54.9% at the worst seed) and higher at
 tt (53.6%) and ff_cold (52.8%), and the quadrature error is within the limit at all three. The I-Q
