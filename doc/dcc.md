@@ -83,8 +83,9 @@ across the supply range. These runs used one buffer on the sweep's drive, outsid
 The plan asks for a range of at least each corner's need (the worst code-0 excess over 50% at 2 GHz
 over 20 seeds and four outputs, plus 0.5 ps), a step of at most 0.6 ps at every corner, a duty cycle
 that never rises with the code, and at most 60 uA more than lvlup from VDD at 2 GHz at tt at code 63.
-Since lvlup_dcc's code-0 duty cycle is lower than lvlup's (53.8% at the worst seed at ss_hot against
-54.9%), its need is lower than the plan's estimate of about 28 ps at ss_hot.
+The need is lvlup_dcc's own. Its code-0 duty cycle is lower than lvlup's at ss_hot (53.8% at the
+worst seed against 54.9%) and higher at ff_cold (54.2% against 52.8%), so its need is 19.7 ps at
+ss_hot and 21.5 ps at ff_cold, against the plan's estimates of about 28 and 16 ps for lvlup.
 
 One buffer without mismatch, 2.0 GHz differential pulse with 25 ps edges through 200 ohm, 20 fF,
 all 64 codes (schematic netlist of cells/lvlup_dcc.sch at commit 59cf5f4, run by the same deck as the
@@ -101,7 +102,8 @@ itself with the same figures):
 
 Every step is positive at every corner, and the added current at code 63 is 14 uA at tt against the
 60 uA allowed. At code 0 every varactor switches with G, and the buffer draws 108 uA at tt, 56 uA
-more than lvlup. The lvlup column is lvlup_vdd_ua of the divider bench runs on the same drive.
+more than lvlup. The lvlup column is the divider bench's lvlup_vdd_ua on the same drive, from the
+runs below at tt, ss_hot and ff_cold and from a run of the main tree for ss_cold and ff_hot.
 
 The divider bench, `signoff sim signoff/aucqua.toml divider --corner CORNER`, schematic, 20 seeds
 with the full path (ring, div2, divn, output stage):
@@ -112,10 +114,14 @@ with the full path (ring, div2, divn, output stage):
 | ff_cold | 046f6c1 | 21.51 | 22.71 | 1.20 | 0.437 | 1 | -232.9 | 54.2 | 1.781 |
 | tt | 147b1ed | 21.41 | 25.62 | 4.20 | 0.485 | 1 | -166.5 | 54.2 | 1.805 |
 
-Every row is met at the three corners run. ss_cold and ff_hot were not run through the bench; their
-single-buffer sweeps above give steps of at most 0.52 ps with every step positive. ff_cold has the least margin: its code-0 duty cycle is higher
-than lvlup's there (54.2% against 52.8% at the worst seed), because the untrimmed fall through the
-4-fin M6 is slow when the varactors hold G back, while its fastest fall comes only 5 ps before the
-rise. The range is still larger than the need at every seed. The added current is negative because
-code 63 takes every varactor off G, so the output stage draws less than at code 0. The seed runs
-cost 210 to 254 s of CPU a corner and the code sweep 136 to 163 s.
+Every row is met at the three corners run. ss_cold and ff_hot were not run through the bench, and
+their single-buffer sweeps above give steps of at most 0.52 ps, every one positive. ff_cold has the
+least margin. Its code-0 duty cycle is higher than lvlup's there, because the untrimmed fall through
+the 4-fin M6 is slow while the varactors hold G back, and its fastest fall comes only 5 ps before the
+rise. The added current is negative because code 63 takes every varactor off G, so the output stage
+draws less than at code 0. The seed runs cost 210 to 254 s of CPU a corner and the code sweep 136 to
+163 s.
+
+The rising edge is 7 ps later than lvlup's at tt, and the I-Q skew sigma of the quadrature run grew
+from 0.81 to 1.01 ps there. The supply-jitter and random-jitter figures also take the buffers from
+spice/outputs.spice and were not run again with lvlup_dcc.
