@@ -113,13 +113,14 @@ with the full path (ring, div2, divn, output stage):
 | ss_hot | 59cf5f4 | 19.68 | 28.65 | 8.97 | 0.545 | 1 | -118.5 | 53.8 | 1.657 |
 | ff_cold | 046f6c1 | 21.51 | 22.71 | 1.20 | 0.437 | 1 | -232.9 | 54.2 | 1.781 |
 | tt | 147b1ed | 21.41 | 25.62 | 4.20 | 0.485 | 1 | -166.5 | 54.2 | 1.805 |
+| ss_cold | f1b6bb1 | 22.45 | 28.25 | 5.80 | 0.520 | 1 | -111.3 | 54.3 | 2.093 |
 
-Every row is met at the three corners run. ss_cold and ff_hot were not run through the bench, and
-their single-buffer sweeps above give steps of at most 0.52 ps, every one positive. ff_cold has the
+Every row is met at the four corners run. ff_hot was not run through the bench, and its
+single-buffer sweep above gives steps of at most 0.42 ps, every one positive. ff_cold has the
 least margin. Its code-0 duty cycle is higher than lvlup's there, because the untrimmed fall through
 the 4-fin M6 is slow while the varactors hold G back, and its fastest fall comes only 5 ps before the
 rise. The added current is negative because code 63 takes every varactor off G, so the output stage
-draws less than at code 0. The seed runs cost 210 to 254 s of CPU a corner and the code sweep 136 to
+draws less than at code 0. The seed runs cost 194 to 254 s of CPU a corner and the code sweep 122 to
 163 s.
 
 The rising edge is 7 ps later than lvlup's at tt, and the I-Q skew sigma of the quadrature run grew

@@ -268,11 +268,12 @@ With lvlup_dcc on the four phase outputs, all codes at 0 for the quadrature run,
 | ss_hot | 59cf5f4 | 1.657 | 1.022 | 53.5, 53.4, 53.8, 53.5 | 19.68, 28.65, 8.97 | 0.545 | 1 | 449 | 961 |
 | ff_cold | 046f6c1 | 1.781 | 1.003 | 54.0, 53.9, 54.2, 53.9 | 21.51, 22.71, 1.20 | 0.437 | 1 | 614 | 1130 |
 | tt | 147b1ed | 1.805 | 1.009 | 53.9, 53.8, 54.2, 53.9 | 21.41, 25.62, 4.20 | 0.485 | 1 | 504 | 1203 |
+| ss_cold | f1b6bb1 | 2.093 | 1.157 | 54.1, 54.0, 54.3, 54.0 | 22.45, 28.25, 5.80 | 0.520 | 1 | 405 | 708 |
 
 The code-0 duty cycle is lower than with lvlup at ss_hot (54.9% at the worst seed) and higher at
-tt (53.6%) and ff_cold (52.8%), and the quadrature error is within the limit at all three. The I-Q
-skew sigma grew from 0.81 to 1.01 ps at tt, from 0.82 to 1.02 ps at ss_hot and from 0.83 to 1.00 ps
-at ff_cold, because the rising edge now passes a
+tt (53.6%), ss_cold (54.0%) and ff_cold (52.8%), and the quadrature error is within the limit at
+all four. The I-Q skew sigma grew from 0.81 to 1.01 ps at tt, from 0.82 to 1.02 ps at ss_hot, from
+0.93 to 1.16 ps at ss_cold and from 0.83 to 1.00 ps at ff_cold, because the rising edge now passes a
 12-fin M5 rather than a 20-fin one. The output stage draws more at code 0 than with lvlup (449
 against 268 uA at ss_hot), since every varactor then switches with G. The corners not listed were
 not run with lvlup_dcc, and the table below still holds lvlup's figures for them.
@@ -328,4 +329,4 @@ ff_hot, 426 s at ff_cold and 534 s at tt), on a machine shared with other runs. 
 takes 150 to 318 s of it, most of that in the runs below
 0.2 GHz, and the 20 seeds, each 2.0 ns of the ring, div2, divn and the output stage at a 1 ps step,
 take most of the rest. The adjuster's code sweep adds about 160 s and its seed runs about 230 s
-(961 s in all at ss_hot, 1130 s at ff_cold and 1203 s at tt).
+(708 s in all at ss_cold, 961 s at ss_hot, 1130 s at ff_cold and 1203 s at tt).
