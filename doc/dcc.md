@@ -115,8 +115,10 @@ with the full path (ring, div2, divn, output stage):
 | tt | 147b1ed | 21.41 | 25.62 | 4.20 | 0.485 | 1 | -166.5 | 54.2 | 1.805 |
 | ss_cold | f1b6bb1 | 22.45 | 28.25 | 5.80 | 0.520 | 1 | -111.3 | 54.3 | 2.093 |
 
-Every row is met at the four corners run. ff_hot was not run through the bench, and its
-single-buffer sweep above gives steps of at most 0.42 ps, every one positive. ff_cold has the
+Every row is met at the four corners run. At ff_hot the bench (commit 85724ff) was stopped during
+its seed runs at codes 32 and 63, so the range margin and the added current there are not known. Its
+quadrature run gave a worst error of 1.567 degrees (I-Q skew sigma 0.880 ps), and its code sweep a
+step of 0.415 ps over a range of 22.01 ps, the same as the single-buffer sweep above. ff_cold has the
 least margin. Its code-0 duty cycle is higher than lvlup's there, because the untrimmed fall through
 the 4-fin M6 is slow while the varactors hold G back, and its fastest fall comes only 5 ps before the
 rise. The added current is negative because code 63 takes every varactor off G, so the output stage
