@@ -1,8 +1,9 @@
 # Divide-by-two and output buffers
 
 The quadrature divide-by-two (div2) halves the ring's 3.0 to 4.0 GHz into I, IB, Q and QB on the
-0.55 V ring rail. Six level-restoring buffers (lvlup) in the output stage (outputs) bring the phases,
-the count clock and the divided clock to the 0.7 V rail. Every figure on this page comes from the
+0.55 V ring rail. Six level-restoring buffers in the output stage (outputs) bring the phases,
+the count clock and the divided clock to the 0.7 V rail. The four phase outputs use lvlup_dcc, which
+adds a duty-cycle code (doc/dcc.md), and CNT and DIV the plain lvlup. Every figure on this page comes from the
 schematic netlists (build/cells/*.spice with spice/div2.spice, spice/divn.spice, spice/outputs.spice
 and, for the quadrature run, spice/ring.spice).
 
@@ -150,22 +151,25 @@ The divider bench takes these (lvlup_rise_ps, lvlup_fall_ps, lvlup_vdd_ua) from 
 pulse input with 25 ps edges from 0 to 0.55 V, through 200 ohm, into 20 fF. The falling
 edge passes through both sides of the switch and is the slower one. Every quadrature figure uses
 rising edges only, so the difference shows as a duty cycle of about 53% on each output and not as
-quadrature error.
+quadrature error. lvlup_dcc keeps lvlup's input switch but takes the fall from a pull-down timed by A,
+delayed by the code (doc/dcc.md).
 
 ## Output stage
 
 spice/outputs.spice holds the six buffers and the dummy loads that make the four phases see equal
 loads.
 
-| Buffer | IN | INB | Output |
-|---|---|---|---|
-| XCKI | I | IB | CKI |
-| XCKIB | IB | I | CKIB |
-| XCKQ | Q | QB | CKQ |
-| XCKQB | QB | Q | CKQB |
-| XCNT | I | IB | CNT |
-| XDIV | DIVR | DIVRB | DIV |
-| XCNTQ (dummy) | Q | QB | local CNTQ |
+| Buffer | Cell | IN | INB | Code | Output |
+|---|---|---|---|---|---|
+| XCKI | lvlup_dcc | I | IB | DCCI5 to DCCI0 | CKI |
+| XCKIB | lvlup_dcc | IB | I | DCCIB5 to DCCIB0 | CKIB |
+| XCKQ | lvlup_dcc | Q | QB | DCCQ5 to DCCQ0 | CKQ |
+| XCKQB | lvlup_dcc | QB | Q | DCCQB5 to DCCQB0 | CKQB |
+| XCNT | lvlup | I | IB | | CNT |
+| XDIV | lvlup | DIVR | DIVRB | | DIV |
+| XCNTQ (dummy) | lvlup | Q | QB | | local CNTQ |
+
+The code ports follow DIV in the subcircuit's port list, in the order of the table, each MSB first.
 
 The divn clock input on I is copied onto IB, Q and QB by `ckload`, a gate load of 6 PMOS and 6 NMOS
 fins, equal to the two tspc_dff_nand clock pins of divn. The count buffer on I and IB is copied onto
@@ -187,6 +191,12 @@ benches/divider.py runs at one corner through signoff and prints:
 | predicted_f_min_ghz, predicted_f_max_ghz | the range predicted from the time constants, for information |
 | f_min_err_pct, f_max_err_pct, range_err_pct | the error of each end and the larger of the two, as defined under Range, for information |
 | lvlup_rise_ps, lvlup_fall_ps, lvlup_vdd_ua | the buffer delays and current above, for information |
+| dcc_step_ps, dcc_range_ps, dcc_code0_duty_pct, dcc_code63_duty_pct | largest change of the high time between adjacent codes, the change from code 0 to 63, and the duty cycle at both ends, from the code sweep on one buffer |
+| dcc_buffer_vdd_ua, dcc_buffer_added_ua | VDD current of that buffer at code 63, and its excess over lvlup_vdd_ua |
+| dcc_need_ps | worst high-time excess over 50% at code 0 over the 20 seeds and four outputs, plus 0.5 ps for the detector's residual |
+| dcc_range_min_ps, dcc_range_margin_ps | smallest high-time change from code 0 to 63 over the same entries, and that less dcc_need_ps |
+| dcc_monotonic | 1 when the duty cycle never rises with the code over the sweep and at codes 0, 32 and 63 at every seed |
+| dcc_added_ua | VDD current of the output stage at code 63 less that at code 0, mean over the seeds |
 | div2_ring_rail_ua, outputs_vdd_ua | div2 current from VRING (divn has its own copy of the rail) and output stage current from VDD, at 4.0 GHz input from the pulse clock |
 | quad_ring_band, quad_ring_vctrl_v, quad_output_ghz | the ring setting found for the quadrature run and its output frequency |
 | cpu time | CPU seconds of the bench and its simulations, the last line |
@@ -230,6 +240,18 @@ the window). The four steps add up to 360 degrees, so a skew on one output shows
 in the two steps on either side of it. The duty cycle of an output is the time from each rising
 crossing to the next falling crossing, as a share of that cycle, averaged over the window.
 
+The adjuster is measured in two parts. The code sweep drives one lvlup_dcc without mismatch as the
+buffer delay run drives lvlup (a differential 2.0 GHz pulse with 25 ps edges through 200 ohm, into
+20 fF) and runs all 64 codes in one ngspice process, each code a transient of 1.6 ns that starts
+from zero (doc/failures/dcc-sweep-singular-matrix.md) with the high time taken from the second pulse.
+At each seed a second full-path run (ring, div2, divn and the output stage, `.param mm=1`) holds
+all four codes at 32 for 0.8 ns after the 0.5 ns settling time, steps them to 63 with a 20 ps edge,
+and holds them for 0.8 ns more after a 0.1 ns gap. A window of 1.6 output periods always holds one
+whole pulse, and each output's duty cycle there is its mean high time over the output period of the
+run. Code 0 comes from the quadrature run, which now also measures the VDD current. The second run
+costs about 12 s of CPU a seed, about 250 s a corner, above the 150 s first aimed at; a shorter
+window could miss a whole pulse, and the settling time is the ring's.
+
 The bench stops with an error when an output has fewer than two rising edges in the window, when its
 edges are out of order, when a cycle holds other than one falling edge, or when an interval between
 rising edges departs from the output period by more than 25%. The last check keeps a missing edge
@@ -238,10 +260,28 @@ from wrapping into a plausible phase. At tt and ss_cold the steps of every seed 
 
 ## Results
 
+With lvlup_dcc on the four phase outputs, all codes at 0 for the quadrature run, the bench gave
+(`signoff sim signoff/aucqua.toml divider --corner NAME`, schematic):
+
+| Corner | Commit | worst quadrature error (deg) | I-Q skew sigma (ps) | worst code-0 duty CKI, CKQ, CKIB, CKQB (%) | dcc need, smallest range, margin (ps) | dcc step (ps) | dcc monotonic | outputs from VDD at 4 GHz input, code 0 (uA) | bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 59cf5f4 | 1.657 | 1.022 | 53.5, 53.4, 53.8, 53.5 | 19.68, 28.65, 8.97 | 0.545 | 1 | 449 | 961 |
+| ff_cold | 046f6c1 | 1.781 | 1.003 | 54.0, 53.9, 54.2, 53.9 | 21.51, 22.71, 1.20 | 0.437 | 1 | 614 | 1130 |
+| tt | 147b1ed | 1.805 | 1.009 | 53.9, 53.8, 54.2, 53.9 | 21.41, 25.62, 4.20 | 0.485 | 1 | 504 | 1203 |
+| ss_cold | f1b6bb1 | 2.093 | 1.157 | 54.1, 54.0, 54.3, 54.0 | 22.45, 28.25, 5.80 | 0.520 | 1 | 405 | 708 |
+
+The code-0 duty cycle is lower than with lvlup at ss_hot (54.9% at the worst seed) and higher at
+tt (53.6%), ss_cold (54.0%) and ff_cold (52.8%), and the quadrature error is within the limit at
+all four. The I-Q skew sigma grew from 0.81 to 1.01 ps at tt, from 0.82 to 1.02 ps at ss_hot, from
+0.93 to 1.16 ps at ss_cold and from 0.83 to 1.00 ps at ff_cold, because the rising edge now passes a
+12-fin M5 rather than a 20-fin one. The output stage draws more at code 0 than with lvlup (449
+against 268 uA at ss_hot), since every varactor then switches with G. The corners not listed were
+not run with lvlup_dcc, and the table below still holds lvlup's figures for them.
+
 The figures below come from `signoff sim signoff/aucqua.toml divider --corner NAME` on the
-schematic, one run for each corner, with the ring netlist of the same tree. The quadrature limit is
-the specification's 3 degrees at the worst seed, and the range limits are at most 3.0 GHz for f_min
-and at least 4.0 GHz for f_max.
+schematic with lvlup on every output, one run for each corner, with the ring netlist of the same
+tree. The quadrature limit is the specification's 3 degrees at the worst seed, and the range limits
+are at most 3.0 GHz for f_min and at least 4.0 GHz for f_max.
 
 | Corner | worst quadrature error (deg) | worst seed and step | duty cycle CKI, CKQ, CKIB, CKQB (%) | output (GHz) | bench CPU (s) |
 |---|---|---|---|---|---|
@@ -284,8 +324,9 @@ with a skew sigma of 0.69 ps. With ss devices at -40 C, VDD = 0.735 V and fast p
 C 0.9), the worst error was 1.41 degrees with a skew sigma of 0.89 ps. Their range figures came from
 the earlier search and are not repeated here.
 
-The bench takes 5 to 9 minutes of CPU at one corner (323 s at ss_cold, 402 s at ss_hot, 423 s at
+With lvlup the bench took 5 to 9 minutes of CPU at one corner (323 s at ss_cold, 402 s at ss_hot, 423 s at
 ff_hot, 426 s at ff_cold and 534 s at tt), on a machine shared with other runs. The range search
 takes 150 to 318 s of it, most of that in the runs below
 0.2 GHz, and the 20 seeds, each 2.0 ns of the ring, div2, divn and the output stage at a 1 ps step,
-take most of the rest.
+take most of the rest. The adjuster's code sweep adds about 160 s and its seed runs about 230 s
+(708 s in all at ss_cold, 961 s at ss_hot, 1130 s at ff_cold and 1203 s at tt).
