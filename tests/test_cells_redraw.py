@@ -155,3 +155,12 @@ def test_garbled_input_fails():
         parse(".subckt x A B\nQ1 A B\n.ends\n")
     with pytest.raises(NetlistError):
         parse(".subckt x A B\n.ends\n")
+
+
+def test_lvlup_dcc_schematic_is_its_generator_output():
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parent.parent
+    written = subprocess.run([sys.executable, str(root / "cells" / "draw_lvlup_dcc.py")],
+                             capture_output=True, text=True, check=True).stdout
+    assert written == (root / "cells" / "lvlup_dcc.sch").read_text()
