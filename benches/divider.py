@@ -690,7 +690,8 @@ def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_current
     started = ngspice.cpu_seconds()
     highs, sweep_duties, sweep_currents = code_sweep(settings)
     step, span, sweep_monotonic = measure.code_sweep_figures(highs * 1e12)
-    print("code sweep duty % by code: " + " ".join(f"{duty:.3f}" for duty in sweep_duties), file=sys.stderr)
+    print(f"dcc sweep at {settings['corner']}, duty % at codes 0 to 63: "
+          + " ".join(f"{duty:.3f}" for duty in sweep_duties))
     print(f"dcc_step_ps = {step:.3f}")
     print(f"dcc_range_ps = {span:.2f}")
     print(f"dcc_code0_duty_pct = {sweep_duties[0]:.2f}")
