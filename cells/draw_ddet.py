@@ -126,11 +126,11 @@ mos("p", "MR3", 1900, 60, "VDD", "CLK", "xp", 2)
 mos("p", "MR4", 2000, 60, "VDD", "CLK", "dn", 2)
 mos("n", "ML3", 1620, 220, "xn", "xp", "dp", 4, "cross-coupled, regenerates")
 mos("n", "ML4", 1780, 220, "xp", "xn", "dn", 4)
-mos("n", "MIP", 1560, 400, "dp", "inp", "tail", 8, "8 fins, 5 mV sigma")
-mos("n", "MIN", 1840, 400, "dn", "inn", "tail", 8, "ncms 0.33-0.39 V, nmos at ss")
-mos("n", "MAP", 1440, 400, "dp", "vtrim", "tail", 1, "one eighth of mip, trim gain")
-mos("n", "MAN", 1960, 400, "dn", "vmid", "tail", 1)
-mos("n", "MT", 1700, 560, "tail", "CLK", "VSS", 8, "tail, off with clk low")
+mos("n", "MIP", 1560, 400, "dp", "inp", "tail", 16, "16 fins, 3.5 mV sigma")
+mos("n", "MIN", 1840, 400, "dn", "inn", "tail", 16, "ncms 0.33-0.39 V, nmos at ss")
+mos("n", "MAP", 1440, 400, "dp", "vtrim", "tail", 8, "half of mip, 22 mV range")
+mos("n", "MAN", 1960, 400, "dn", "vmid", "tail", 8)
+mos("n", "MT", 1700, 560, "tail", "CLK", "VSS", 24, "tail, off with clk low")
 
 # decision latch, output chop and enable
 inverter("XBN", 2200, 60, "xn", "xnb", note="equal loads whatever the held state")
@@ -148,29 +148,27 @@ nand2("XK", 1400, 800, "REF", "EN", "clkb", note="clk only with en")
 inverter("XKI", 1700, 800, "clkb", "CLK", nfin=4)
 inverter("XE", 1900, 800, "EN", "ENB")
 
-# trim: r-2r ladder on inverted bits, halved toward vddt/2
+# trim: two r-2r ladders, one on the bits and one on their complements, each gate of the trim pair on one
 mos("p", "MH", 1000, 2100, "VDD", "ENB", "VDDT", 4, "trim rail, off with en low")
-bits = [f"TRIM{index}" for index in range(7)]
-for index, bit in enumerate(bits):
+for index in range(7):
     x = 1200 + 220 * index
-    inverter(f"XT{index}", x, 2100, bit, f"tb{index}", rail="VDDT")
-    res(f"RL{index}", x + 120, 2420, f"tb{index}", f"l{index}", "500k",
-        "2r leg" if index == 0 else None)
-    if index < 6:
-        res(f"RS{index}", x + 180, 2560, f"l{index}", f"l{index + 1}", "250k",
-            "r" if index == 0 else None)
-res("RT", 1100, 2560, "VDDT", "l0", "500k", "termination to the rail, code 64 at vddt/2")
-ladder_out = "l6"
-res("RH1", 2800, 2420, "VDDT", ladder_out, "500k", "halves the dac swing")
-res("RH2", 2800, 2560, ladder_out, "VSS", "500k")
-res("RM1", 2950, 2420, "VDDT", "vmid", "500k", "aux pair's fixed side")
-res("RM2", 2950, 2560, "vmid", "VSS", "500k")
-
-# the ladder's output is the net vtrim
-for device in devices:
-    for pin, net in device["pins"].items():
-        if net == ladder_out:
-            device["pins"][pin] = "vtrim"
+    inverter(f"XT{index}", x, 2100, f"TRIM{index}", f"tb{index}", rail="VDDT",
+             note="ladder a takes the complement" if index == 0 else None)
+    inverter(f"XU{index}", x, 2400, f"tb{index}", f"tc{index}", rail="VDDT")
+for ladder, rail, term, out in (("A", 2700, "VDDT", "vtrim"), ("B", 3000, "VSS", "vmid")):
+    source = "tb" if ladder == "A" else "tc"
+    res(f"R{ladder}T", 1100, rail + 140, term, f"{ladder.lower()}0", "500k",
+        "termination, code 64 balances the ladders" if ladder == "A" else "termination")
+    for position in range(11):
+        x = 1200 + 160 * position
+        node = out if position == 10 else f"{ladder.lower()}{position}"
+        drive = f"{source}{position}" if position < 7 else ("VDDT" if position < 10 else "VSS")
+        res(f"R{ladder}L{position}", x, rail, drive, node, "500k",
+            ("2r legs, bits 0-6 at 1/2048 to 1/32, fixed 7/16 above" if position == 0 else None)
+            if ladder == "A" else None)
+        if position < 10:
+            following = out if position == 9 else f"{ladder.lower()}{position + 1}"
+            res(f"R{ladder}S{position}", x + 80, rail + 140, node, following, "250k")
 
 PORT_PLACES = {
     "VDD": (-400, -100), "VSS": (-400, -60), "REF": (1300, 1000), "SEL1": (-300, 1820),
