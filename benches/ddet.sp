@@ -155,9 +155,9 @@ let e0 = abs(error0)
 let e1 = abs(error1)
 let e2 = abs(error2)
 let e3 = abs(error3)
-let e01 = (e0 > e1) * e0 + (e0 <= e1) * e1
-let e23 = (e2 > e3) * e2 + (e2 <= e3) * e3
-let worst = (e01 > e23) * e01 + (e01 <= e23) * e23 + abs(leak) / supply * 100
+let e01 = (e0 gt e1) * e0 + (e0 le e1) * e1
+let e23 = (e2 gt e3) * e2 + (e2 le e3) * e3
+let worst = (e01 gt e23) * e01 + (e01 le e23) * e23 + abs(leak) / supply * 100
 
 * off: en low
 alter ven dc = 0
@@ -182,8 +182,8 @@ let clock0_mv = clock0 * 1e3
 let clock1_mv = clock1 * 1e3
 let clock2_mv = clock2 * 1e3
 let clock3_mv = clock3 * 1e3
-let zero_ok = (cmp_zero48 > half) * (cmp_zero80 < half)
-let off_low = cmp_off < 0.05 * supply
+let zero_ok = (cmp_zero48 gt half) * (cmp_zero80 lt half)
+let off_low = cmp_off lt 0.05 * supply
 echo "offset_mv = $&offset_mv"
 echo "offset_chop_mv = $&offset_chop_mv"
 echo "code48_mv = $&code48_mv"

@@ -117,6 +117,9 @@ mos("n", "MC3", 1120, 360, "sig", "CHOP", "inn", 4)
 mos("n", "MC4", 1120, 640, "refs", "CHOP", "inp", 4)
 inverter("XC", 1000, 860, "CHOP", "CHOPB")
 
+cap("CIP", 1240, 260, "inp", "VSS", "20f", "takes up the kickback")
+cap("CIN", 1240, 560, "inn", "VSS", "20f")
+
 # comparator: strongarm latch, nmos inputs
 mos("p", "MR1", 1400, 60, "VDD", "CLK", "dp", 2, "reset")
 mos("p", "MR2", 1500, 60, "VDD", "CLK", "xn", 2)
@@ -157,18 +160,20 @@ for index in range(7):
     inverter(f"XU{index}", x, 2400, f"tb{index}", f"tc{index}", rail="VDDT")
 for ladder, rail, term, out in (("A", 2700, "VDDT", "vtrim"), ("B", 3000, "VSS", "vmid")):
     source = "tb" if ladder == "A" else "tc"
-    res(f"R{ladder}T", 1100, rail + 140, term, f"{ladder.lower()}0", "500k",
+    res(f"R{ladder}T", 1100, rail + 140, term, f"{ladder.lower()}0", "125k",
         "termination, code 64 balances the ladders" if ladder == "A" else "termination")
     for position in range(11):
         x = 1200 + 160 * position
         node = out if position == 10 else f"{ladder.lower()}{position}"
         drive = f"{source}{position}" if position < 7 else ("VDDT" if position < 10 else "VSS")
-        res(f"R{ladder}L{position}", x, rail, drive, node, "500k",
+        res(f"R{ladder}L{position}", x, rail, drive, node, "125k",
             ("2r legs, bits 0-6 at 1/2048 to 1/32, fixed 7/16 above" if position == 0 else None)
             if ladder == "A" else None)
         if position < 10:
             following = out if position == 9 else f"{ladder.lower()}{position + 1}"
-            res(f"R{ladder}S{position}", x + 80, rail + 140, node, following, "250k")
+            res(f"R{ladder}S{position}", x + 80, rail + 140, node, following, "62.5k")
+    cap(f"C{ladder}", 3000, rail + 60, out, "VSS", "100f",
+        "holds the trim gate against kickback, 6 ns with the ladder" if ladder == "A" else None)
 
 PORT_PLACES = {
     "VDD": (-400, -100), "VSS": (-400, -60), "REF": (1300, 1000), "SEL1": (-300, 1820),

@@ -1,0 +1,21 @@
+# ddet: transient stops at a REF edge with "timestep too small"
+
+## Failure
+Runs of the ddet bench stopped with `Timestep too small ... trouble with node` naming a filter
+node or a clock pin (cki, xd.fi1, xd.fi2), always 45 to 85 ps after a rising edge of REF, while the
+comparator evaluated. It happened with the 1-fin trim pair at tt (1.521 us, and 5.17 ns without
+`chgtol`), and with the 8-fin trim pair on the 500 k ladders at ss_cold (69.17 ns, then 5.18 ns).
+Neither `itl4=100`, `method=gear`, `gmin=1e-10` nor `rshunt=1e10` removed it.
+
+## Cause
+The ss_cold run was repeated to 5.184 ns with every node written out. During the evaluation the
+two trim gates, vtrim and vmid, fell from 0.31 V to 0.17 V: they were held only by the ladders'
+250 k output resistance and a 0.15 fF wire load, so the kickback of the 8-fin trim pair moved them
+by 140 mV and dragged the ladders' inner nodes with it. Nodes of a fraction of a femtofarad behind
+hundreds of kilohms, kicked by a regenerating latch, leave the solver no step that converges.
+
+## Fix
+A 100 fF capacitor holds each trim gate, and the ladders went to 125 k and 62.5 k, so the gates
+settle in 6 ns after a code change and move by a few mV in a decision. The deck keeps
+`chgtol=1e-17` and `itl4=100`, and runs the clock phase at code 48 so that the latch is never
+near balance while the clocks run.
