@@ -117,9 +117,6 @@ mos("n", "MC3", 1120, 360, "sig", "CHOP", "inn", 4)
 mos("n", "MC4", 1120, 640, "refs", "CHOP", "inp", 4)
 inverter("XC", 1000, 860, "CHOP", "CHOPB")
 
-cap("CIP", 1240, 260, "inp", "VSS", "20f", "takes up the kickback")
-cap("CIN", 1240, 560, "inn", "VSS", "20f")
-
 # comparator: strongarm latch, nmos inputs
 mos("p", "MR1", 1400, 60, "VDD", "CLK", "dp", 2, "reset")
 mos("p", "MR2", 1500, 60, "VDD", "CLK", "xn", 2)
