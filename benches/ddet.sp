@@ -6,11 +6,11 @@ ddet duty detector: comparator offset, trim step and threshold against 2 GHz clo
 .param tref=1.1n tsel1=600n tsel2=660n tsel3=720n tdc=780n pulses={tdc/period}
 .param rate=40e3 tau={90.3n*rscale*cscale} tturn={tdc+1000n}
 .param w1={tdc+400n+tau} w2={tdc+550n+tau} w3={tdc+700n+tau} w3end={tdc+850n+tau}
-.param w4={tturn+300n+tau} w4end={tturn+450n+tau} z2={w4end+12n} tend={w4end+24n}
+.param w4={tturn+300n+tau} w4end={tturn+450n+tau} z2={w4end+12n} toff={w4end+24n} tend={w4end+54n}
 .param edge=20p
 
 Vdd VDD 0 {vdd}
-Ven EN 0 {vdd}
+Ven EN 0 PWL(0 {vdd} {toff} {vdd} {toff+edge} 0)
 Vref REF 0 PULSE(0 {vdd} {tref} {edge} {edge} {2n-edge} 4n)
 
 * one lvlup output each: clock, then dc with the ramp on cki, through the driver into 20 fF
@@ -59,6 +59,7 @@ Rw3end nw3end 0 {w3end*1e9}
 Rw4 nw4 0 {w4*1e9}
 Rw4end nw4end 0 {w4end*1e9}
 Rz2 nz2 0 {z2*1e9}
+Rtoff ntoff 0 {toff*1e9}
 Rtend ntend 0 {tend*1e9}
 
 .ic v(xd.fi1)={duty*vdd} v(xd.fi2)={duty*vdd} v(xd.fib1)={duty*vdd} v(xd.fib2)={duty*vdd}
@@ -75,6 +76,7 @@ let w3end = @rw3end[resistance] * 1e-9
 let w4 = @rw4[resistance] * 1e-9
 let w4end = @rw4end[resistance] * 1e-9
 let z2 = @rz2[resistance] * 1e-9
+let toff = @rtoff[resistance] * 1e-9
 let tend = @rtend[resistance] * 1e-9
 tran 10p $&tend 0 20p
 
@@ -129,6 +131,12 @@ let from = w1
 let to = w3end
 meas tran idd avg i(vdd) from=$&from to=$&to
 
+* en low for the last 30 ns, REF still running
+let from = toff + 15n
+meas tran idd_off avg i(vdd) from=$&from to=$&tend
+meas tran cmp_off find v(cmp) at=$&tend
+let off = -idd_off
+
 * threshold in duty: chopped mean against what each output delivers at 50%
 let threshold = (code64 + code64chop) / 2
 let error0 = (threshold - clock0) / supply * 100
@@ -159,14 +167,6 @@ let e01 = (e0 gt e1) * e0 + (e0 le e1) * e1
 let e23 = (e2 gt e3) * e2 + (e2 le e3) * e3
 let worst = (e01 gt e23) * e01 + (e01 le e23) * e23 + abs(leak) / supply * 100
 
-* off: en low
-alter ven dc = 0
-op
-let current = -i(vdd)
-let level = v(cmp)
-setplot tran1
-let off = op2.current
-let cmp_off = op2.level
 
 let on_ua = -idd * 1e6
 let off_ua = off * 1e6

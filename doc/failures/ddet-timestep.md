@@ -19,3 +19,12 @@ A 100 fF capacitor holds each trim gate, and the ladders went to 125 k and 62.5 
 settle in 6 ns after a code change and move by a few mV in a decision. The deck keeps
 `chgtol=1e-17` and `itl4=100`, and runs the clock phase at code 48 so that the latch is never
 near balance while the clocks run.
+
+## Still open at ss_cold
+With the capacitors in, ss_cold ran past the clock phase but stopped at 1.649 us, and again at
+1.521 us, each time in a ramp window where the filter voltage crosses the comparator's threshold,
+about 70 ps after the REF edge. There the latch starts its evaluation almost exactly balanced, and
+at ss_cold it regenerates slowly. 20 fF on inp and inn did not remove it (the 1.521 us stop) and
+shrank the trim step to 0.21 mV at tt, so they were taken out again. The other corners complete.
+Runs: `signoff sim signoff/aucqua.toml ddet --corner ss_cold --out build/sims/ddet_ss_cold` on
+commits 6cd3f23 with the ladder capacitors in the working tree, and 1175f67.
