@@ -11,9 +11,10 @@ cells/ddet.sch, written by cells/draw_ddet.py (edit the script and run it again,
 Each of CKI, CKIB, CKQ and CKQB has its own two-pole RC filter: 73 k into 1 pF, then 100 k into
 100 fF. The first capacitor is large enough to be a MOS plate to VSS, which costs a fifth of the
 area of the same capacitance in metal, so the resistors stay small. The Elmore time constant is
-90.3 ns nominal and 65 to 119 ns over rscale and cscale. The second pole, 9 ns, takes the 1.2 mV of
-2 GHz ripple on the first capacitor down to about 10 uV, so the phase of REF against the outputs
-does not matter. kT/C on the 100 fF node is 0.2 mV rms, which is random from decision to decision
+90.3 ns nominal and 65 to 119 ns over rscale and cscale. The second pole, 10 ns, takes the 1.2 mV
+of 2 GHz ripple on the first capacitor down to about 10 uV by calculation, so the phase of REF
+against the outputs does not matter. The bench's ripple figure, taken between REF edges, is
+larger (50 to 190 uV) because it includes the recovery from the latch's kickback. kT/C on the 100 fF node is 0.2 mV rms, which is random from decision to decision
 and is averaged by the logic's vote.
 
 The reference is a divider of two 400 k resistors from VDD, switched at both ends by 16-fin
@@ -99,8 +100,9 @@ low, and falls through a window at code 64 with CHOP high. In each window the di
 refs is read 2 ns before CMP changes, which is the threshold at that code and CHOP state. Last,
 ZERO goes high at code 48 (CMP must be high) and at code 80 (CMP must be low).
 
-Two operating points follow: one with CKI at VDD/2 and the other outputs at 55.5% of VDD, for the
-leakage of the off switches into the selected filter, and one with EN low, for the current off.
+EN is low for the last 30 ns, with REF still running, for the current off. An operating point
+follows with CKI at VDD/2 and the other outputs at 55.5% of VDD, for the leakage of the off
+switches into the selected filter.
 
 | Figure | Meaning |
 |---|---|
