@@ -25,6 +25,7 @@ With the capacitors in, ss_cold ran past the clock phase but stopped at 1.649 us
 1.521 us, each time in a ramp window where the filter voltage crosses the comparator's threshold,
 about 70 ps after the REF edge. There the latch starts its evaluation almost exactly balanced, and
 at ss_cold it regenerates slowly. 20 fF on inp and inn did not remove it (the 1.521 us stop) and
-shrank the trim step to 0.21 mV at tt, so they were taken out again. The other corners complete.
+shrank the trim step to 0.21 mV at tt, so they were taken out again. The KLU solver (`option klu`) did not reach the first operating point at ss_cold. The other
+corners complete.
 Runs: `signoff sim signoff/aucqua.toml ddet --corner ss_cold --out build/sims/ddet_ss_cold` on
 commits 6cd3f23 with the ladder capacitors in the working tree, and 1175f67.
