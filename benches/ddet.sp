@@ -134,7 +134,8 @@ meas tran idd avg i(vdd) from=$&from to=$&to
 * en low for the last 30 ns, REF still running
 let from = toff + 15n
 meas tran idd_off avg i(vdd) from=$&from to=$&tend
-meas tran cmp_off find v(cmp) at=$&tend
+let last = tend - 1n
+meas tran cmp_off find v(cmp) at=$&last
 let off = -idd_off
 
 * threshold in duty: chopped mean against what each output delivers at 50%
