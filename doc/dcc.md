@@ -127,15 +127,15 @@ pair through its gain of one half, rounded up for the latch.
 
 All figures come from the schematic with nominal devices (no mismatch), each from
 `signoff sim signoff/aucqua.toml ddet --corner CORNER --out build/sims/ddet_CORNER` on branch ddet.
-The tt run used commit bcf4cd6, whose deck took the current with EN low from an operating point;
-the other runs used commit 9c2a230, which takes it in the transient.
+The tt run used commit 7a794cc and the other runs commit 9c2a230, whose deck differs only in
+reading CMP with EN low at the last time point instead of 1 ns before it.
 
 | Figure | Plan | tt | ss_hot | ff_cold | ff_hot | ss_cold |
 |---|---|---|---|---|---|---|
 | offset_mv, CHOP low | | -0.17 | -0.15 | -0.13 | -0.09 | not run to the end |
 | offset_chop_mv, CHOP high | | 0.36 | 0.35 | 0.32 | 0.50 | |
 | trim_step_mv | about 0.3 | 0.41 | 0.38 | 0.43 | 0.45 | |
-| trim_margin_mv | at least 0 | 11.9 | 10.0 | 13.3 | 14.8 | |
+| trim_margin_mv | at least 0 | 12.0 | 10.0 | 13.3 | 14.8 | |
 | sig minus refs at 50%, CKI / CKIB / CKQ / CKQB (uV) | | 59 / 14 / 14 / 9 | 91 / 37 / 37 / 32 | 39 / 4 / 4 / -5 | 58 / 13 / 14 / 4 | |
 | ripple_uv between REF edges | | 77 | 54 | 146 | 185 | |
 | leak_uv, others at 55.5% | | -0.29 | -0.44 | -0.15 | -0.41 | |
@@ -160,6 +160,10 @@ the fast corners and has not been run.
 
 At ss_cold the transient stops where the ramp crosses the comparator's threshold
 (doc/failures/ddet-timestep.md), so no figure was measured there.
+
+The planted fault tests/faults/ddet-divider-unequal.patch (403k against 400k in the divider)
+gave threshold_err_pct = 0.206% at tt on a patched copy of 7a794cc, so the threshold row catches
+it.
 
 The area estimate (`python3 doc/area.py --top ddet build/cells/ddet.spice`) is 1630 um2 placed,
 of which 850 um2 are the capacitors and 230 um2 the resistors.
