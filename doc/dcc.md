@@ -138,10 +138,10 @@ reading CMP with EN low at the last time point instead of 1 ns before it.
 | trim_margin_mv | at least 0 | 12.0 | 10.0 | 13.3 | 14.8 | |
 | sig minus refs at 50%, CKI / CKIB / CKQ / CKQB (uV) | | 59 / 14 / 14 / 9 | 91 / 37 / 37 / 32 | 39 / 4 / 4 / -5 | 58 / 13 / 14 / 4 | |
 | ripple_uv between REF edges | | 77 | 54 | 146 | 185 | |
-| leak_uv, others at 55.5% | | -0.29 | -0.44 | -0.15 | -0.41 | |
+| leak_uv, others at 55.5% | | -0.24 | -0.44 | -0.15 | -0.41 | |
 | threshold_err_pct | at most 0.1 | 0.012 | 0.010 | 0.013 | 0.027 | |
 | ddet_vdd_ua, REF running | at most 20 at tt | 17.3 | 14.1 | 22.4 | 23.1 | |
-| ddet_off_ua, EN low | | 0.011 | 0.29 | 0.014 | 0.56 | |
+| ddet_off_ua, EN low | | 0.012 | 0.29 | 0.014 | 0.56 | |
 | zero_ok, cmp_off_low | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | |
 
 The threshold sits within 0.03% of duty of 50% at the four corners that ran, against the plan's
