@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. The findings R1 to R10
 came from the first review, S1 to S3 from a second reading of the plan and the specification, and
-R11 to R15 from a reading of the plan against the first transistor loop, and R16 to R18 from a
-reading of the landed design outside its five corners.
+R11 to R15 from a reading of the plan against the first transistor loop, R16 to R18 from a
+reading of the landed design outside its five corners, and D1 to D5 from a reading of the plan's
+duty-cycle corrector.
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
 status in the current design. Runs are named by bench and corner, and the figures come from the
 `signoff run` of `.ci/run` on commit 3385243 (schematic, or the model fed by block simulations of
@@ -222,3 +223,60 @@ the schematic) unless a row names another run, and every status that the CI runs
        meets its rows at every corner with model agreement 3.13 to 6.09% (CI run of 6747e0a); at the
        crossing the trim stops at code 50 and the window phases lock at 21.08 to 21.82 MHz, so
        model_cases_crossing stands in signoff/pending
+   * - D1
+     - A signed code in a stage after lvlup needs about 40 ps of delay against 30, and binary
+       strength legs move the edge as t0 n0 / (n0 + n), so range, step and delay cannot be met
+       together.
+     - breaks the corrector
+     - An unsigned code that only shortens the high time, inside the output buffer: a pull-down
+       timed by A and by OUT's own state, whose gate G is loaded by six binary PMOS varactors
+       switched off by the code (cells/lvlup_dcc.sch, doc/dcc.md); strength legs beside M6 or M3
+       reached 7 to 16 ps at ss_hot and switched capacitors gave a 1.42 ps step
+       (doc/failures/dcc-falling-edge-legs.md, dcc-switched-capacitor-steps.md).
+     - divider bench, every corner: the 64-code sweep on one buffer (dcc_step, dcc_monotonic) and
+       each seed at codes 0, 32 and 63 (dcc_range)
+     - DCC_D1_STATUS
+   * - D2
+     - With 8-fin inputs the comparator's offset is about 10 mV at the worst of 20 seeds, and
+       chopping across two searches then leaves alternating decisions that never move a code in
+       tracking, with a search at full scale unflagged.
+     - breaks tracking
+     - An offset trim on the comparator in steps of about 0.4 mV, nulled with ZERO on the
+       reference; CHOP swaps the inputs and the output, so it cancels only the trim's residual
+       (cells/ddet.sch, doc/dcc.md).
+     - ddet bench, every corner (ddet_trim_range, ddet_threshold); the tracking case and DCC_FAIL
+       at full scale belong to the calibration logic, which is not built yet (signoff/pending,
+       dcc-tracking)
+     - DCC_D2_STATUS
+   * - D3
+     - Added linearly, the duty budget's systematic terms (quantisation, tracking drift, ripple at
+       the sampling instant, the driver resistance of a shared mux) reach 0.70% against 0.5%.
+     - misses the duty goal
+     - A filter on each output ahead of the mux (tau about 90 ns), a step of at most 0.6 ps,
+       searches that end on the pair of codes whose decisions differ, systematic terms added
+       linearly, a project row of 1.0% with 0.5% as its goal.
+     - ddet bench threshold error with ripple, leakage, mux and driver resistance, every corner;
+       the duty error at the calibrated codes belongs to the calibration logic, which is not built
+       yet (signoff/pending, dcc-duty-error)
+     - DCC_D3_STATUS
+   * - D4
+     - A slow, weak adjuster stage adds 0.8 ps to supply jitter and 0.8 to 1.5 ps of I-Q skew
+       sigma, taking row 7 to 2.5 or 3.2 degrees.
+     - costs row 7 margin
+     - The adjuster acts on the falling edge only, and the rising path stays M1 (24 fins) and M5
+       (12 fins), whose delay moves by at most 0.5 ps over the code; the outputs level carries
+       lvlup_dcc, so the supply-jitter and random-jitter estimates and the quadrature run take its
+       own figures.
+     - divider bench quadrature at code 0, model bench supply and random jitter, every corner;
+       quadrature at the calibrated codes belongs to the calibration logic (signoff/pending,
+       dcc-quadrature-calibrated)
+     - DCC_D4_STATUS
+   * - D5
+     - A 100 us supply ramp with the transistor ring and a duty calibration of 10,000 REF cycles in
+       transistors at 20 seeds and five corners do not fit in CI.
+     - breaks landing
+     - The short start-up cases in CI with the 100 us ramp as a make target; the duty figures come
+       from short runs at a few codes, and the calibration is to run through the logic on those
+       figures.
+     - each bench's CPU line in the CI log
+     - DCC_D5_STATUS

@@ -4,9 +4,10 @@ Each of the four clock outputs (CKI, CKIB, CKQ, CKQB) leaves its own adjuster, l
 6-bit code shortens the output's high time, and one detector, ddet, compares the duty of a selected
 output with 50% once per REF cycle. The logic that sets and tracks the codes from the detector's
 decisions is not built yet (signoff/pending, dcc-duty-error and dcc-tracking), so the codes and the
-detector's controls are pins of the macro, at 0 and with the detector off after reset.
+detector's controls are pins of the macro that ctrl does not drive yet.
 
 ## Adjuster (lvlup_dcc)
+
 lvlup_dcc is the level-restoring buffer of the four clock outputs (CKI, CKIB, CKQ, CKQB) with a
 6-bit code that shortens the high time of OUT. CNT and DIV keep the plain lvlup. The input switch
 (M1 to M4) is lvlup's, so IN and INB carry exactly lvlup's load and div2 stays balanced, and OUT
