@@ -10,6 +10,9 @@ C {iopin.sym} 60 -100 0 1 {name=p3 lab=VSS}
 C {ipin.sym} 440 -160 0 0 {name=p4 lab=IN}
 C {ipin.sym} 240 -160 0 0 {name=p5 lab=INB}
 C {opin.sym} 800 -230 0 0 {name=p6 lab=OUT}
+C {lab_pin.sym} 300 -250 0 1 {name=l1 lab=A}
+C {lab_pin.sym} 500 -230 0 0 {name=l2 lab=AB}
+C {lab_pin.sym} 140 -230 0 1 {name=l3 lab=BAL}
 N 60 -360 760 -360 {lab=VDD}
 N 60 -100 760 -100 {lab=VSS}
 C {sym/pmos_lvt.sym} 160 -300 2 0 {name=M7 l=20n nfin=20}

@@ -22,6 +22,10 @@ N 60 0 2180 0 {}
 N 60 300 2180 300 {}
 C {lab_pin.sym} 60 0 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 300 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 -250 0 1 {name=l3 sig_type=std_logic lab=A}
+C {lab_pin.sym} 500 -230 0 0 {name=l4 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 340 -40 0 0 {name=l5 sig_type=std_logic lab=G}
+C {lab_pin.sym} 120 -20 0 1 {name=l6 sig_type=std_logic lab=OBD}
 C {sym/pmos_lvt.sym} 280 -300 2 1 {name=M4 l=20n nfin=6}
 C {sym/nmos_lvt.sym} 280 -160 0 0 {name=M2 l=20n nfin=24}
 C {sym/pmos_lvt.sym} 480 -300 2 1 {name=M3 l=20n nfin=6}
@@ -95,10 +99,10 @@ N 340 190 340 210 {}
 N 340 190 340 -40 {}
 N 220 270 220 300 {}
 N 340 270 340 300 {}
-C {lab_pin.sym} 220 60 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 140 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 240 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 240 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 60 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 140 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 240 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 240 0 0 {name=l10 sig_type=std_logic lab=VSS}
 N 160 -80 160 240 {}
 N 160 140 180 140 {}
 N 160 240 180 240 {}
@@ -113,8 +117,8 @@ C {sym/pmos_lvt.sym} 500 60 2 1 {name=M12 l=20n nfin=2}
 C {sym/nmos_lvt.sym} 500 240 0 0 {name=M13 l=20n nfin=2}
 N 520 30 520 0 {}
 N 520 270 520 300 {}
-C {lab_pin.sym} 520 60 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 240 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 60 0 0 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 240 0 0 {name=l12 sig_type=std_logic lab=VSS}
 N 520 90 520 210 {}
 N 460 60 460 240 {}
 N 460 60 480 60 {}
@@ -123,8 +127,8 @@ C {sym/pmos_lvt.sym} 620 60 2 1 {name=M14 l=20n nfin=2}
 C {sym/nmos_lvt.sym} 620 240 0 0 {name=M15 l=20n nfin=2}
 N 640 30 640 0 {}
 N 640 270 640 300 {}
-C {lab_pin.sym} 640 60 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 640 240 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 60 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 240 0 0 {name=l14 sig_type=std_logic lab=VSS}
 N 640 90 640 210 {}
 N 580 60 580 240 {}
 N 580 60 600 60 {}
@@ -133,8 +137,8 @@ C {sym/pmos_lvt.sym} 740 60 2 1 {name=M16 l=20n nfin=2}
 C {sym/nmos_lvt.sym} 740 240 0 0 {name=M17 l=20n nfin=2}
 N 760 30 760 0 {}
 N 760 270 760 300 {}
-C {lab_pin.sym} 760 60 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 760 240 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 60 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 240 0 0 {name=l16 sig_type=std_logic lab=VSS}
 N 760 90 760 210 {}
 N 700 60 700 240 {}
 N 700 60 720 60 {}
@@ -149,8 +153,8 @@ C {sym/pmos_lvt.sym} 900 60 2 1 {name=M18 l=20n nfin=32}
 C {sym/nmos_lvt.sym} 900 240 0 0 {name=M19 l=20n nfin=4}
 N 920 30 920 0 {}
 N 920 270 920 300 {}
-C {lab_pin.sym} 920 60 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 240 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 60 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 240 0 0 {name=l18 sig_type=std_logic lab=VSS}
 N 920 90 920 210 {}
 N 860 60 860 240 {}
 N 860 60 880 60 {}
@@ -163,14 +167,14 @@ N 1040 120 1040 180 {}
 N 1040 180 1020 180 {}
 N 920 200 1040 200 {}
 N 1040 200 1040 180 {}
-C {lab_pin.sym} 1020 150 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 150 0 0 {name=l19 sig_type=std_logic lab=VDD}
 T {64 fins at 200n} 960 220 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 1120 60 2 1 {name=M20 l=20n nfin=16}
 C {sym/nmos_lvt.sym} 1120 240 0 0 {name=M21 l=20n nfin=2}
 N 1140 30 1140 0 {}
 N 1140 270 1140 300 {}
-C {lab_pin.sym} 1140 60 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1140 240 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 60 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 240 0 0 {name=l21 sig_type=std_logic lab=VSS}
 N 1140 90 1140 210 {}
 N 1080 60 1080 240 {}
 N 1080 60 1100 60 {}
@@ -183,14 +187,14 @@ N 1260 120 1260 180 {}
 N 1260 180 1240 180 {}
 N 1140 200 1260 200 {}
 N 1260 200 1260 180 {}
-C {lab_pin.sym} 1240 150 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 150 0 0 {name=l22 sig_type=std_logic lab=VDD}
 T {32 fins at 200n} 1180 220 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 1340 60 2 1 {name=M22 l=20n nfin=8}
 C {sym/nmos_lvt.sym} 1340 240 0 0 {name=M23 l=20n nfin=1}
 N 1360 30 1360 0 {}
 N 1360 270 1360 300 {}
-C {lab_pin.sym} 1360 60 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1360 240 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 60 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 240 0 0 {name=l24 sig_type=std_logic lab=VSS}
 N 1360 90 1360 210 {}
 N 1300 60 1300 240 {}
 N 1300 60 1320 60 {}
@@ -203,14 +207,14 @@ N 1480 120 1480 180 {}
 N 1480 180 1460 180 {}
 N 1360 200 1480 200 {}
 N 1480 200 1480 180 {}
-C {lab_pin.sym} 1460 150 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1460 150 0 0 {name=l25 sig_type=std_logic lab=VDD}
 T {16 fins at 200n} 1400 220 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 1560 60 2 1 {name=M24 l=20n nfin=4}
 C {sym/nmos_lvt.sym} 1560 240 0 0 {name=M25 l=20n nfin=1}
 N 1580 30 1580 0 {}
 N 1580 270 1580 300 {}
-C {lab_pin.sym} 1580 60 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 240 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 60 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 240 0 0 {name=l27 sig_type=std_logic lab=VSS}
 N 1580 90 1580 210 {}
 N 1520 60 1520 240 {}
 N 1520 60 1540 60 {}
@@ -223,14 +227,14 @@ N 1700 120 1700 180 {}
 N 1700 180 1680 180 {}
 N 1580 200 1700 200 {}
 N 1700 200 1700 180 {}
-C {lab_pin.sym} 1680 150 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 150 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {8 fins at 200n} 1620 220 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 1780 60 2 1 {name=M26 l=20n nfin=2}
 C {sym/nmos_lvt.sym} 1780 240 0 0 {name=M27 l=20n nfin=1}
 N 1800 30 1800 0 {}
 N 1800 270 1800 300 {}
-C {lab_pin.sym} 1800 60 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1800 240 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 60 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 240 0 0 {name=l30 sig_type=std_logic lab=VSS}
 N 1800 90 1800 210 {}
 N 1740 60 1740 240 {}
 N 1740 60 1760 60 {}
@@ -243,14 +247,14 @@ N 1920 120 1920 180 {}
 N 1920 180 1900 180 {}
 N 1800 200 1920 200 {}
 N 1920 200 1920 180 {}
-C {lab_pin.sym} 1900 150 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1900 150 0 0 {name=l31 sig_type=std_logic lab=VDD}
 T {4 fins at 200n} 1840 220 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 2000 60 2 1 {name=M28 l=20n nfin=1}
 C {sym/nmos_lvt.sym} 2000 240 0 0 {name=M29 l=20n nfin=1}
 N 2020 30 2020 0 {}
 N 2020 270 2020 300 {}
-C {lab_pin.sym} 2020 60 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 240 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 60 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 240 0 0 {name=l33 sig_type=std_logic lab=VSS}
 N 2020 90 2020 210 {}
 N 1960 60 1960 240 {}
 N 1960 60 1980 60 {}
@@ -263,7 +267,7 @@ N 2140 120 2140 180 {}
 N 2140 180 2120 180 {}
 N 2020 200 2140 200 {}
 N 2140 200 2140 180 {}
-C {lab_pin.sym} 2120 150 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 150 0 0 {name=l34 sig_type=std_logic lab=VDD}
 T {2 fins at 200n} 2060 220 0 0 0.15 0.15 {}
 T {varactor weights 1:2:4:8:16:32; a code bit at 1 takes its varactor off G (channel held off), which advances the fall} 900 330 0 0 0.15 0.15 {}
 T {inverter pullups scale with the weight, so every varactor charges through the same resistance per fin} 900 350 0 0 0.15 0.15 {}
