@@ -20,6 +20,7 @@ BENCH_VIEW = {
     "logic": "RTL",
     "flow": "layout flow",
     "startup": "schematic",
+    "ddet": "schematic",
 }
 ROW_VIEW = {
     "lock_time": "model with the RTL",

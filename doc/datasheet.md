@@ -16,6 +16,9 @@ synthesised with the ASAP7 cells and placed and routed by the kit's OpenROAD flo
 
 - outputs of 1.5, 1.75 and 2.0 GHz from a 250 MHz reference, in four phases (CKI, CKQ, CKIB, CKQB)
 - quadrature error within 3 degrees at 2.0 GHz without trim
+- a duty-cycle adjuster on each clock output (6-bit code, 22 to 29 ps of high time at 2.0 GHz) and a
+  duty detector with a trimmed, chopped comparator, for a duty-cycle calibration that is not built
+  into the control block yet
 - three-stage pseudo-differential ring of 3.0 to 4.0 GHz with 32 capacitor bands
 - ring rail regulator with 35 dB or more of rejection from 1 to 30 MHz at every corner
 - automatic band search and pump-current trim, so the loop bandwidth stays within 12 to 25 MHz at
@@ -32,7 +35,8 @@ synthesised with the ASAP7 cells and placed and routed by the kit's OpenROAD flo
 | ring | ring | three ring_stage cells, 3.0 to 4.0 GHz | doc/ring.md |
 | divide-by-two | div2 | two cross-coupled dynamic latches, four quadrature phases | doc/divider.md |
 | programmable divider | divn | TSPC divider of 6, 7 or 8 on the in-phase output | doc/divn.md |
-| output buffers | outputs | level-restoring buffers from VRING to VDD | doc/divider.md |
+| output buffers | outputs | level-restoring buffers from VRING to VDD, lvlup_dcc with a duty-cycle adjuster on CKI, CKIB, CKQ and CKQB, lvlup on CNT and DIV | doc/divider.md, doc/dcc.md |
+| duty detector | ddet | RC filter on each clock output and on a VDD/2 divider, 4:1 mux, StrongARM comparator on REF with an offset trim and chopping | doc/dcc.md |
 | detector | pfd | TSPC phase-frequency detector with reset | doc/pump.md |
 | pump | cp | current-steering charge pump | doc/pump.md |
 | filter | lpf | passive second-order filter with preset switches | doc/pump.md |
@@ -73,7 +77,7 @@ The analog macro is the subckt aucqua of spice/aucqua.spice.
 | PRE_EN | input | connects VCTRL and the filter's C1 node to VPRE |
 | PRE_SEL1, PRE_SEL0 | input | VPRE level, 0 VPRE_LO (0.20 V), 1 VPRE_MID (0.325 V), 2 and 3 VPRE_HI (0.45 V) |
 | CP_EN | input | enables the pump and releases the detector from reset |
-| DCCI5 to DCCI0, DCCIB5 to DCCIB0, DCCQ5 to DCCQ0, DCCQB5 to DCCQB0 | input | duty-cycle adjuster code of each clock output, unsigned, 0 leaves the buffer as it is and each step shortens the high time (doc/dcc.md) |
+| DCCI5 to DCCI0, DCCIB5 to DCCIB0, DCCQ5 to DCCQ0, DCCQB5 to DCCQB0 | input | duty-cycle adjuster code of each clock output, unsigned; code 0 gives the longest high time and each step shortens it by 0.23 to 0.55 ps (doc/dcc.md) |
 | DDET_EN | input | enables the duty detector; low turns its static current off and holds DCC_CMP low |
 | SEL1, SEL0 | input | output that the duty detector compares: 0 CKI, 1 CKIB, 2 CKQ, 3 CKQB |
 | CHOP | input | swaps the comparator's inputs and output |
