@@ -1,4 +1,4 @@
-ddet duty detector: comparator offset, trim step and threshold against 2 GHz clocks of known duty
+ddet duty detector: comparator offset, trim step and threshold against 2 GHz clocks of known duty, and the corrector's added power
 
 * clocks, then a slow ramp on CKI
 .param duty=0.5 period=500p rise=25p fall=35p rdrv=1.5k cload=20f
@@ -8,6 +8,11 @@ ddet duty detector: comparator offset, trim step and threshold against 2 GHz clo
 .param w1={tdc+400n+tau} w2={tdc+550n+tau} w3={tdc+700n+tau} w3end={tdc+850n+tau}
 .param w4={tturn+300n+tau} w4end={tturn+450n+tau} z2={w4end+12n} toff={w4end+24n} tend={w4end+54n}
 .param edge=20p
+
+* the power run at the end swaps this testbench for the buffers by alterparam and reset,
+* so neither transient carries the other's devices
+.param power=0
+.if (power == 0)
 
 Vdd VDD 0 {vdd}
 Ven EN 0 PWL(0 {vdd} {toff} {vdd} {toff+edge} 0)
@@ -65,10 +70,48 @@ Rtend ntend 0 {tend*1e9}
 .ic v(xd.fi1)={duty*vdd} v(xd.fi2)={duty*vdd} v(xd.fib1)={duty*vdd} v(xd.fib2)={duty*vdd}
 .ic v(xd.fq1)={duty*vdd} v(xd.fq2)={duty*vdd} v(xd.fqb1)={duty*vdd} v(xd.fqb2)={duty*vdd}
 
+.else
+
+* added power: four lvlup against four lvlup_dcc at code 0, 2.0 GHz quadrature from the ring rail
+.param vring=0.55 rsource=200
+Vring VRING 0 {vring}
+Vplain VDDP 0 {vdd}
+Vdcc VDDC 0 {vdd}
+Vp0 p0 0 PULSE(0 {vring} 100p 25p 25p 225p 500p)
+Vp1 p1 0 PULSE(0 {vring} 225p 25p 25p 225p 500p)
+Vp2 p2 0 PULSE(0 {vring} 350p 25p 25p 225p 500p)
+Vp3 p3 0 PULSE(0 {vring} 475p 25p 25p 225p 500p)
+Rp0 p0 PI {rsource}
+Rp1 p1 PQ {rsource}
+Rp2 p2 PIB {rsource}
+Rp3 p3 PQB {rsource}
+Rc0 p0 CI {rsource}
+Rc1 p1 CQ {rsource}
+Rc2 p2 CIB {rsource}
+Rc3 p3 CQB {rsource}
+Xpi VRING VDDP 0 PI PIB OPI lvlup
+Xpib VRING VDDP 0 PIB PI OPIB lvlup
+Xpq VRING VDDP 0 PQ PQB OPQ lvlup
+Xpqb VRING VDDP 0 PQB PQ OPQB lvlup
+Xci VRING VDDC 0 CI CIB 0 0 0 0 0 0 OCI lvlup_dcc
+Xcib VRING VDDC 0 CIB CI 0 0 0 0 0 0 OCIB lvlup_dcc
+Xcq VRING VDDC 0 CQ CQB 0 0 0 0 0 0 OCQ lvlup_dcc
+Xcqb VRING VDDC 0 CQB CQ 0 0 0 0 0 0 OCQB lvlup_dcc
+Copi OPI 0 20f
+Copib OPIB 0 20f
+Copq OPQ 0 20f
+Copqb OPQB 0 20f
+Coci OCI 0 20f
+Cocib OCIB 0 20f
+Cocq OCQ 0 20f
+Cocqb OCQB 0 20f
+.endif
+
 .control
 set num_threads=1
-* tiny charges on the latch nodes stall the step without this
-option chgtol=1e-17 itl4=100
+* tiny charges on the latch nodes stall the step without chgtol, and at ss_cold a step
+* of 8 ps through a slow near-balanced decision ends in a timestep too small without trtol=1
+option chgtol=1e-17 itl4=100 trtol=1
 let w1 = @rw1[resistance] * 1e-9
 let w2 = @rw2[resistance] * 1e-9
 let w3 = @rw3[resistance] * 1e-9
@@ -202,5 +245,15 @@ echo "zero_ok = $&zero_ok"
 echo "cmp_off_low = $&off_low"
 echo "ddet_vdd_ua = $&on_ua"
 echo "ddet_off_ua = $&off_ua"
+
+* corrector power, then the detector's own from the ramp
+alterparam power=1
+reset
+tran 1p 2.6n 0 1p
+meas tran iplain avg i(vplain) from=0.6n to=2.6n
+meas tran idcc avg i(vdcc) from=0.6n to=2.6n
+let supply = v(vddc)[0]
+let added_mw = ((iplain - idcc) * supply + tran1.on_ua * 1e-6 * supply) * 1e3
+echo "dcc_added_mw = $&added_mw"
 .endc
 .end

@@ -259,6 +259,24 @@ nulled code. ASAP7 carries no mismatch models and a deck is one sample, so the w
 nominal offset plus three times 4.5 mV: 3.5 mV of the 16-fin pair and 2.5 mV of the 8-fin trim
 pair through its gain of one half, rounded up for the latch.
 
+### Added power
+
+The deck ends with a second transient, selected by `alterparam power=1` and `reset`, in which
+four lvlup and four lvlup_dcc at code 0 (every varactor switches, the largest current) are driven
+by 2.0 GHz quadrature clocks of 0.55 V with 25 ps edges through 200 ohm, each into 20 fF, from
+their own VDD sources. dcc_added_mw is the difference of the two groups' VDD power over four
+periods plus the detector's VDD power with EN high and REF running (ddet_vdd_ua times VDD). The
+row dcc_power holds it to 0.3 mW at tt.
+
+| Corner | dcc_added_mw | Four lvlup (uA) | Four lvlup_dcc at code 0 (uA) |
+|---|---|---|---|
+| ss_cold | 0.118 | 189 | 353 |
+
+The ss_cold figure comes from the schematic, `signoff sim signoff/aucqua.toml ddet --corner
+ss_cold --out build/sims/ddet_ss_cold_a` on the working tree of branch ddet2 over 2ea1e5e, in a run
+that the leakage operating point voided (doc/failures/ddet-timestep.md). The currents come from
+the same power transient run alone at ss_cold. The tt run has not been made.
+
 ### Results
 
 All figures come from the schematic with nominal devices (no mismatch), each from

@@ -29,3 +29,25 @@ shrank the trim step to 0.21 mV at tt, so they were taken out again. The KLU sol
 corners complete.
 Runs: `signoff sim signoff/aucqua.toml ddet --corner ss_cold --out build/sims/ddet_ss_cold` on
 commits 6cd3f23 with the ladder capacitors in the working tree, and 1175f67.
+
+## Cause at ss_cold
+The run was repeated with the latch's nodes saved and stopped at 1.5252 us, 75 ps after a REF
+edge, with sig minus refs at +29 uV (threshold at code 64). The precharge was complete (dp, dn, xn
+and xp within 0.1 mV of VDD at the edge), and the tail sat at 0.207 V, charged through the input
+pair while the tail device was off. At ss_cold the integrating nodes dp and dn reached the tail
+(0.01 V) while xn and xp were still both near mid-rail and only 3 to 11 mV apart, so the latch then
+regenerated from its balanced point with both outputs falling at 11 V/ns. The solver had grown its
+step to 7.7 ps there, 85 mV per step, and the next step did not converge at any size. Decisions
+with 130 uV or more of input had split xn and xp by 10 mV or more at the same moment and ran
+through at steps of 12 ps.
+
+## Fix at ss_cold
+The deck sets `trtol=1` (from 7), which shortens the steps only where the truncation error
+limits them, that is through the latch's evaluations. With it the ss_cold transient ran to the
+end (2.43 us), but the operating point for the leakage that follows it failed with a timestep too
+small at node cki, so the run is still void and both ss_cold rows stay pending. That operating
+point has not been examined. The run took about 13.5 CPU minutes at ss_cold. A second run that
+also raised the transient's largest step from 20 to 50 ps gave the same figures and saved no
+time, so it was not kept. Neither tt nor ff_hot has been run again with `trtol=1`.
+Runs: `signoff sim signoff/aucqua.toml ddet --corner ss_cold --out build/sims/ddet_ss_cold_a`
+(and `_b` for the 50 ps step) on the working tree of branch ddet2 over 2ea1e5e.
