@@ -235,7 +235,9 @@ the schematic) unless a row names another run, and every status that the CI runs
        (doc/failures/dcc-falling-edge-legs.md, dcc-switched-capacitor-steps.md).
      - divider bench, every corner: the 64-code sweep on one buffer (dcc_step, dcc_monotonic) and
        each seed at codes 0, 32 and 63 (dcc_range)
-     - DCC_D1_STATUS
+     - met: range 22.56 to 28.65 ps against needs of 19.68 to 22.45 ps, margin 1.16 ps at
+       ff_cold at the least, largest step 0.415 to 0.545 ps, monotonic at every corner (divider
+       bench on the tree with the corrector, commits b476669 to 2c6f199)
    * - D2
      - With 8-fin inputs the comparator's offset is about 10 mV at the worst of 20 seeds, and
        chopping across two searches then leaves alternating decisions that never move a code in
@@ -247,7 +249,9 @@ the schematic) unless a row names another run, and every status that the CI runs
      - ddet bench, every corner (ddet_trim_range, ddet_threshold); the tracking case and DCC_FAIL
        at full scale belong to the calibration logic, which is not built yet (signoff/pending,
        dcc-tracking)
-     - DCC_D2_STATUS
+     - open: trim step 0.38 to 0.45 mV and margin 10.0 to 14.8 mV over a worst offset taken as
+       nominal plus three sigma at four corners (ddet bench, branch commits 7a794cc and 9c2a230); at
+       ss_cold the run is voided by its last operating point (signoff/pending); tracking not built
    * - D3
      - Added linearly, the duty budget's systematic terms (quantisation, tracking drift, ripple at
        the sampling instant, the driver resistance of a shared mux) reach 0.70% against 0.5%.
@@ -258,7 +262,9 @@ the schematic) unless a row names another run, and every status that the CI runs
      - ddet bench threshold error with ripple, leakage, mux and driver resistance, every corner;
        the duty error at the calibrated codes belongs to the calibration logic, which is not built
        yet (signoff/pending, dcc-duty-error)
-     - DCC_D3_STATUS
+     - open: the threshold is 0.010 to 0.027% of duty from 50% at four corners (ddet bench, same
+       runs), ss_cold pending; the duty error at the calibrated codes is not built
+       (dcc-duty-error)
    * - D4
      - A slow, weak adjuster stage adds 0.8 ps to supply jitter and 0.8 to 1.5 ps of I-Q skew
        sigma, taking row 7 to 2.5 or 3.2 degrees.
@@ -270,7 +276,10 @@ the schematic) unless a row names another run, and every status that the CI runs
      - divider bench quadrature at code 0, model bench supply and random jitter, every corner;
        quadrature at the calibrated codes belongs to the calibration logic (signoff/pending,
        dcc-quadrature-calibrated)
-     - DCC_D4_STATUS
+     - met at code 0: row 7 is 1.567 to 2.093 degrees with I-Q skew sigma 0.88 to 1.16 ps
+       (divider bench, same runs, against 1.655 to 2.187 degrees with lvlup); supply-induced jitter
+       1.81 ps and random jitter 2.00 ps, an estimate, at ss_hot (model bench on 2c6f199); the
+       calibrated codes are not built
    * - D5
      - A 100 us supply ramp with the transistor ring and a duty calibration of 10,000 REF cycles in
        transistors at 20 seeds and five corners do not fit in CI.
@@ -279,4 +288,6 @@ the schematic) unless a row names another run, and every status that the CI runs
        from short runs at a few codes, and the calibration is to run through the logic on those
        figures.
      - each bench's CPU line in the CI log
-     - DCC_D5_STATUS
+     - open: the divider bench took 805 to 1035 CPU s a corner with the code sweep and the seed
+       runs, and the ddet deck about 8.5 to 13.5 CPU minutes; the CI time stands in signoff/pending
+       (ci-cpu-aim)

@@ -59,6 +59,13 @@ estimate.
 | recovery after a 1 us dip of VDD to 0.5 V (startup_dip) | at most 400 ns | 3.43 ns (ss_hot), CI run of 6747e0a | startup, schematic with the ring as its measured current |
 | pump current per unit, code 63 against code 8, VCTRL 0.20 to 0.45 V (pump_iu_spread, and at ss_hot with low R and C) | at most 5% | 2.86% (ff_hot), 2.93% at the crossing, CI run of 6747e0a | pump, schematic |
 | model cases at ss_hot with low R and C (model_cases_crossing) | 0 | not measured in the CI run of 6747e0a (signoff/pending) | model |
+| duty adjuster range over the need at 2.0 GHz, 20 seeds (dcc_range) | at least 0 ps | 1.16 ps (ff_cold; need 21.51 ps, smallest range 22.67 ps) | divider, schematic, runs of the tree with the corrector |
+| duty adjuster's largest step (dcc_step) | at most 0.6 ps | 0.545 ps (ss_hot) | divider, schematic, runs of the tree with the corrector |
+| duty falls with the code at every code and seed (dcc_monotonic) | 1 | 1 at every corner | divider, schematic, runs of the tree with the corrector |
+| duty detector threshold after trim and chopping (ddet_threshold) | at most 0.1% of duty | 0.027% (ff_hot); not measured at ss_cold (signoff/pending) | ddet, schematic, runs on branch commits 7a794cc and 9c2a230 |
+| detector trim range over the worst offset (ddet_trim_range) | at least 0 mV | 10.0 mV (ss_hot); ss_cold in signoff/pending | ddet, schematic, same runs |
+| detector current at tt (ddet_current) | at most 20 uA | 17.3 uA | ddet, schematic, run of 7a794cc |
+| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.118 mW at ss_cold in a run voided by its last operating point; tt not run before CI | ddet, schematic |
 | routed logic (flow_route) | 0 violations | 0 | flow, layout |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0139 ns (slow), 0.0947 ns (fast) | flow, layout |
 | hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0441 ns (slow), 0.0202 ns (fast) | flow, layout |
@@ -119,7 +126,8 @@ Plots, each naming its run: the ring's bands at every corner (doc/plots/ring_tun
 loop runs at tt, from the preset with PRE_EN and CP_EN from the logic and then ten cycles in
 transistors (doc/plots/lock_transient_tt.png),
 a cold start through the logic at tt (doc/plots/cold_start.png), the output's phase noise by source
-at tt (doc/plots/phase_noise_tt.png), the regulator's rejection at every corner
+at tt (doc/plots/phase_noise_tt.png), the duty against the adjuster code at every corner
+(doc/plots/dcc_duty_code.png), the regulator's rejection at every corner
 (doc/plots/regulator_rejection.png) and the routed logic (doc/plots/logic_layout.png).
 
 Each block's shortest bench was run once outside CI at four crossings of the corner ranges (slow
@@ -133,6 +141,18 @@ signoff/pending because the code stops at its ceiling of 50 and the window phase
 window (crossing-ff-cold-high-rc in signoff/pending). With every bench run at every
 corner and the wire load doubled (doc/wireload.md), the ring's top frequency falls by 2% and every
 other row moves by a few percent or less.
+
+Each clock output leaves a duty-cycle adjuster, lvlup_dcc (doc/dcc.md), whose 6-bit code shortens
+its high time by 22 to 29 ps at 2.0 GHz in steps of at most 0.545 ps. At code 0 the outputs run at
+52.7 to 54.3% duty over the 20 seeds, and the range covers each corner's worst seed with 1.16 to
+8.97 ps to spare (divider bench at every corner, doc/plots/dcc_duty_code.png). The duty detector,
+ddet, filters each output and a VDD/2 tap, and a StrongARM comparator clocked by REF with an offset
+trim and chopping decides within 0.03% of duty of 50% at the four corners where its bench ran to
+the end. The codes and the detector's controls are pins of the macro for now; the calibration and
+tracking logic, and the duty error at the codes it picks, are not built yet (signoff/pending). With
+the detector enabled and the codes at 0, the loop bench at tt gave 2.59 mW in lock (run of the tree
+with the corrector, commit 34c7a6a), and the model bench at ss_hot gave 1.81 ps of supply-induced
+jitter and 2.00 ps of random jitter (an estimate) with lvlup_dcc in the output paths (commit 2c6f199).
 
 The control logic (rtl/ctrl.sv, doc/control.md) calibrates the loop itself: it waits for the
 regulator, searches the band with VCTRL preset to VPRE_MID, trims the pump code from counts at

@@ -271,7 +271,7 @@ Further figures, which no row judges:
 | supply-induced jitter | 5 mV peak on VDD, worst of 1 to 100 MHz | 0.28 (tt) to 1.18 ps pk-pk (ss_hot, 100 MHz) | CI run of 10fffe6, model fed by block benches |
 | supply rejection to VRING | 1 to 30 MHz, ring as load | 35.5 dB or more (ss_hot, 30 MHz) | CI run of 10fffe6, schematic (AC) |
 | supply rejection to VRING | 100 MHz, ring as load | 21.3 dB or more (ss_hot) | CI run of 10fffe6, schematic (AC) |
-| duty cycle | buffered outputs, 20 mismatch seeds | 52.7 to 54.9% | divider bench, schematic (doc/divider.md) |
+| duty cycle | buffered outputs at adjuster code 0, 20 mismatch seeds | 52.7 to 54.3% | divider bench on the tree with the corrector, schematic (doc/dcc.md) |
 | power from VDD | in lock, every corner | 1.73 (ss_cold) to 3.14 mW (ff_hot), 0.21 to 0.57 mW in the pass device | CI run of 5d2a3c6, loop bench (lock run), schematic |
 | VRING | in lock, every corner | 0.552 to 0.554 V | CI run of 5d2a3c6, loop bench (lock run), schematic |
 

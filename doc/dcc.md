@@ -114,19 +114,18 @@ more than lvlup. The lvlup column is the divider bench's lvlup_vdd_ua on the sam
 runs below at tt, ss_hot and ff_cold and from a run of the main tree for ss_cold and ff_hot.
 
 The divider bench, `signoff sim signoff/aucqua.toml divider --corner CORNER`, schematic, 20 seeds
-with the full path (ring, div2, divn, output stage):
+with the full path (ring, div2, divn, output stage), on the tree with the whole corrector (ff_hot on
+commit b476669, tt on 34c7a6a, the other corners on 2c6f199, whose cells differ only in net names):
 
-| Corner | Commit | Need (ps) | Smallest range (ps) | Margin (ps) | Step (ps) | Monotonic | Added at code 63 against code 0, four outputs (uA) | Worst code-0 duty (%) | Worst quadrature error (deg) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 59cf5f4 | 19.68 | 28.65 | 8.97 | 0.545 | 1 | -118.5 | 53.8 | 1.657 |
-| ff_cold | 046f6c1 | 21.51 | 22.71 | 1.20 | 0.437 | 1 | -232.9 | 54.2 | 1.781 |
-| tt | 147b1ed | 21.41 | 25.62 | 4.20 | 0.485 | 1 | -166.5 | 54.2 | 1.805 |
-| ss_cold | f1b6bb1 | 22.45 | 28.25 | 5.80 | 0.520 | 1 | -111.3 | 54.3 | 2.093 |
+| Corner | Need (ps) | Smallest range (ps) | Margin (ps) | Step (ps) | Monotonic | Code-0 duty over seeds and outputs (%) | Worst quadrature error (deg) | I-Q skew sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 21.41 | 25.62 | 4.20 | 0.485 | 1 | 53.1 to 54.2 | 1.805 | 1.009 |
+| ss_hot | 19.68 | 28.65 | 8.97 | 0.545 | 1 | 52.7 to 53.8 | 1.657 | 1.022 |
+| ss_cold | 22.45 | 28.25 | 5.80 | 0.520 | 1 | 53.2 to 54.3 | 2.093 | 1.160 |
+| ff_hot | 20.07 | 22.56 | 2.49 | 0.415 | 1 | 52.9 to 53.9 | 1.567 | 0.880 |
+| ff_cold | 21.51 | 22.67 | 1.16 | 0.437 | 1 | 53.2 to 54.2 | 1.778 | 1.004 |
 
-Every row is met at the four corners run. At ff_hot the bench (commit 85724ff) was stopped during
-its seed runs at codes 32 and 63, so the range margin and the added current there are not known. Its
-quadrature run gave a worst error of 1.567 degrees (I-Q skew sigma 0.880 ps), and its code sweep a
-step of 0.415 ps over a range of 22.01 ps, the same as the single-buffer sweep above. ff_cold has the
+Every row is met at every corner. ff_cold has the
 least margin. Its code-0 duty cycle is higher than lvlup's there, because the untrimmed fall through
 the 4-fin M6 is slow while the varactors hold G back, and its fastest fall comes only 5 ps before the
 rise. The added current is negative because code 63 takes every varactor off G, so the output stage
@@ -134,8 +133,11 @@ draws less than at code 0. The seed runs cost 194 to 254 s of CPU a corner and t
 163 s.
 
 The rising edge is 7 ps later than lvlup's at tt, and the I-Q skew sigma of the quadrature run grew
-from 0.81 to 1.01 ps there. The supply-jitter and random-jitter figures also take the buffers from
-spice/outputs.spice and were not run again with lvlup_dcc.
+from 0.81 to 1.01 ps there. The supply-jitter and random-jitter estimates take the buffers from
+spice/outputs.spice, so they carry lvlup_dcc at code 0, whose rising path moves by at most 0.5 ps
+over the code. The model bench at ss_hot (commit 2c6f199) gave 1.81 ps pk-pk of supply-induced
+jitter, against 1.36 ps with lvlup in the CI run of 6747e0a, and 2.00 ps of random jitter, an
+estimate. The other corners were not run before CI.
 
 ## Duty detector (ddet)
 
