@@ -315,7 +315,7 @@ def loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
     lines += detector_lines(vdd)
     lines += ["xip vdd 0 vbg ref ldo_en band4 band3 band2 band1 band0",
               "+ icp5 icp4 icp3 icp2 icp1 icp0 nsel1 nsel0 pre_en pre_sel1 pre_sel0 cpen",
-              "+ " + " ".join(["0"] * 24),
+              "+ " + ngspice.code_nets(),
               "+ ddet_en sel1 sel0 chop zero " + " ".join(f"trim{bit}" for bit in range(6, -1, -1)),
               "+ cki ckib ckq ckqb div cnt vctrl dcc_cmp aucqua"]
     for name in OUTPUT_PORTS:
