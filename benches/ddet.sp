@@ -79,8 +79,9 @@ Vplain VDDP 0 {vdd}
 Vdcc VDDC 0 {vdd}
 Vp0 p0 0 PULSE(0 {vring} 100p 25p 25p 225p 500p)
 Vp1 p1 0 PULSE(0 {vring} 225p 25p 25p 225p 500p)
-Vp2 p2 0 PULSE(0 {vring} 350p 25p 25p 225p 500p)
-Vp3 p3 0 PULSE(0 {vring} 475p 25p 25p 225p 500p)
+* pib and pqb start high, so no buffer sees both inputs low in the operating point
+Vp2 p2 0 PULSE({vring} 0 100p 25p 25p 225p 500p)
+Vp3 p3 0 PULSE({vring} 0 225p 25p 25p 225p 500p)
 Rp0 p0 PI {rsource}
 Rp1 p1 PQ {rsource}
 Rp2 p2 PIB {rsource}
@@ -111,7 +112,8 @@ Cocqb OCQB 0 20f
 set num_threads=1
 * tiny charges on the latch nodes stall the step without chgtol, and at ss_cold a step
 * of 8 ps through a slow near-balanced decision ends in a timestep too small without trtol=1
-option chgtol=1e-17 itl4=100 trtol=1
+* the leakage op at ss_cold runs out of the default 100 newton iterations, hence itl1
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500
 let w1 = @rw1[resistance] * 1e-9
 let w2 = @rw2[resistance] * 1e-9
 let w3 = @rw3[resistance] * 1e-9

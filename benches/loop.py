@@ -336,7 +336,8 @@ def run_lines(start, vectors, step, stop, title):
     """
     pairs = [f"v({name})={value:.6g}" for name, value in sorted(start.items())]
     lines = [".ic " + " ".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
-    return lines + [".options method=trap rshunt=1e12",
+    # the detector's leakage-held nodes take the cold operating point past 100 newton steps
+    return lines + [".options method=trap rshunt=1e12 itl1=500",
                     ".control", "set num_threads=1",
                     f"save {vectors}",
                     f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",

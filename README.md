@@ -62,10 +62,10 @@ estimate.
 | duty adjuster range over the need at 2.0 GHz, 20 seeds (dcc_range) | at least 0 ps | 1.16 ps (ff_cold; need 21.51 ps, smallest range 22.67 ps) | divider, schematic, runs of the tree with the corrector |
 | duty adjuster's largest step (dcc_step) | at most 0.6 ps | 0.545 ps (ss_hot) | divider, schematic, runs of the tree with the corrector |
 | duty falls with the code at every code and seed (dcc_monotonic) | 1 | 1 at every corner | divider, schematic, runs of the tree with the corrector |
-| duty detector threshold after trim and chopping (ddet_threshold) | at most 0.1% of duty | 0.027% (ff_hot); not measured at ss_cold (signoff/pending) | ddet, schematic, runs on branch commits 7a794cc and 9c2a230 |
-| detector trim range over the worst offset (ddet_trim_range) | at least 0 mV | 10.0 mV (ss_hot); ss_cold in signoff/pending | ddet, schematic, same runs |
-| detector current at tt (ddet_current) | at most 20 uA | 17.3 uA | ddet, schematic, run of 7a794cc |
-| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.118 mW at ss_cold in a run voided by its last operating point; tt not run before CI | ddet, schematic |
+| duty detector threshold after trim and chopping (ddet_threshold) | at most 0.1% of duty | 0.027% (ff_hot, f6fe7b1); 0.019% at ss_cold | ddet, schematic, runs listed in doc/dcc.md |
+| detector trim range over the worst offset (ddet_trim_range) | at least 0 mV | 7.7 mV (ss_cold) | ddet, schematic, same runs |
+| detector current at tt (ddet_current) | at most 20 uA | 17.3 uA | ddet, schematic, run of f6fe7b1 |
+| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.168 mW | ddet, schematic, run of f6fe7b1 |
 | routed logic (flow_route) | 0 violations | 0 | flow, layout |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0139 ns (slow), 0.0947 ns (fast) | flow, layout |
 | hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0441 ns (slow), 0.0202 ns (fast) | flow, layout |
@@ -214,23 +214,23 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring (with the next stage on div2) | 172 to 230 s | 5 |
-| divider (20 seeds and the range search) | 352 to 550 s | 5 |
-| pump (with the per-unit sweep) | 283 to 315 s | 5, and the crossing |
-| model (two processes, with the jitter, supply and range parts) | 720 to 830 s (600 to 655 s wall) | 5, and the crossing |
-| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1194 to 1358 s | 5 |
-| startup (three cases, elapsed time of the deck) | 515 to 616 s | 5 |
-| logic | 175 s | none |
-| flow (synthesis, placement, routing and the two timing sessions) | 1744 s | none |
+| ring (with the next stage on div2) | 264 to 366 s | 5 |
+| divider (20 seeds, the range search and the duty code sweep) | 957 to 1404 s | 5 |
+| pump (with the per-unit sweep) | 207 to 227 s | 5, and the crossing |
+| model (two processes, with the jitter, supply and range parts) | 626 to 801 s (509 to 618 s wall) | 5, and the crossing |
+| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1355 to 1488 s | 4 of 5 (see below) |
+| logic | 170 s | none |
+| flow (synthesis, placement, routing and the two timing sessions) | 1616 s | none |
 
-The CPU times are those that each bench printed in `.ci/run` on a fresh clone of commit 6747e0a,
-with an empty HOME. The machine ran nothing else for the first 38 minutes of that run, which hold
-the whole of the ring, divider, pump, model, loop, logic and flow benches; after that, four model
-runs and a loop run of the working tree shared it with the startup bench and the faults. The
-benches share the eight cores with each other, so these figures are higher than on a machine that
-runs one bench at a time. The spec check took 2852 s. The whole run is over the aims of 30 and 40
-minutes (signoff/pending, ci-cpu-aim, doc/failures/ci-cpu-aim.md) and its time is printed by
-`.ci/run` at its end, with each bench's CPU line.
+The CPU times are those that each bench printed in the CI run of commit 57dc927, on the CI machine,
+whose other load is not known. That run took 6267 s in all and failed. Its faults check failed on
+ddet_divider_unequal, because ddet_threshold was pending at ss_cold and so could not show the
+fault. Its spec check also failed, and the loop bench at ss_cold stopped after 765 s on an operating
+point that did not converge (doc/failures/ddet-cold-operating-point.md), so its figure is left out
+above. The startup and ddet benches are decks run by signoff, which print no CPU line. Run alone on
+a shared machine, a ddet run takes 8.5 to 13.5 CPU minutes a corner. The whole run is over the aims
+of 30 and 40 minutes (signoff/pending, ci-cpu-aim, doc/failures/ci-cpu-aim.md), and `.ci/run`
+prints its time at its end, with each bench's CPU line.
 
 ## Repository
 

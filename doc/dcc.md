@@ -278,7 +278,8 @@ row dcc_power holds it to 0.3 mW at tt.
 The ss_cold figure comes from the schematic, `signoff sim signoff/aucqua.toml ddet --corner
 ss_cold --out build/sims/ddet_ss_cold_a` on the working tree of branch ddet2 over 2ea1e5e, in a run
 that the leakage operating point voided (doc/failures/ddet-timestep.md). The currents come from
-the same power transient run alone at ss_cold. The tt run has not been made.
+the same power transient run alone at ss_cold. dcc_added_mw at every corner is in the results
+table above.
 
 ### Results
 
@@ -315,8 +316,22 @@ ladders and the divider draw more through resistors 20% low on a 0.735 V supply;
 at tt, where the power budget is stated. Doubling the ladders' resistors would save about 3 uA at
 the fast corners and has not been run.
 
-At ss_cold the transient stops where the ramp crosses the comparator's threshold
-(doc/failures/ddet-timestep.md), so no figure was measured there.
+The deck was changed after those runs (`trtol=1`, `itl1=500` and the power run's start,
+doc/failures/ddet-timestep.md and doc/failures/ddet-cold-operating-point.md), and ran again. The
+ss_cold and ff_cold columns below come from the working tree over 57dc927 with the deck as
+committed, the ss_hot column from the deck of 57dc927 (whose converged points are the same), and
+the tt and ff_hot columns from f6fe7b1 (`trtol=1`, before `itl1`), all from the schematic with
+`signoff sim signoff/aucqua.toml ddet --corner CORNER`.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| offset_mv, CHOP low | | | -0.15 | -0.03 | -0.13 | |
+| offset_chop_mv, CHOP high | | | 0.34 | 0.31 | 0.32 | |
+| trim_step_mv | | | 0.38 | 0.34 | 0.43 | |
+| trim_margin_mv | at least 0 | 12.0 | 10.0 | 7.7 | 13.3 | 14.8 |
+| threshold_err_pct | at most 0.1 | 0.012 | 0.010 | 0.019 | 0.014 | 0.027 |
+| ddet_vdd_ua | at most 20 at tt | 17.3 | 14.1 | 13.8 | 22.4 | 23.2 |
+| dcc_added_mw | at most 0.3 at tt | 0.168 | 0.129 | 0.118 | 0.237 | 0.229 |
 
 The planted fault tests/faults/ddet-divider-unequal.patch (403k against 400k in the divider)
 gave threshold_err_pct = 0.206% at tt on a patched copy of 7a794cc, so the threshold row catches

@@ -274,3 +274,11 @@ them on that machine. The loop bench's block measurements run in two processes a
 its block part from 243 s to 124 s of wall time at tt. Attempt 9 can't be made under the
 locked figure names, and attempt 11 was not kept. No CI run has been made with attempts 10 and 12,
 so their effect on `.ci/run` is not measured. The row ci-cpu-aim stays in signoff/pending.
+
+## CI run of 57dc927
+With the duty-cycle corrector (the divider bench's code sweep, the ddet deck at five corners and
+the ddet_divider_unequal fault) the CI run of 57dc927 took 6267 s and 34,933 s of user CPU on the
+CI machine. Its faults check took 2719 s of that, because each fault reruns its row at every corner
+of the row (the ddet deck five times, the model bench five times, the ring bench five times and the
+flow once). No change to the run's length has been made since. The row ci-cpu-aim stays in
+signoff/pending.

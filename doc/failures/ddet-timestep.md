@@ -51,3 +51,8 @@ also raised the transient's largest step from 20 to 50 ps gave the same figures 
 time, so it was not kept. Neither tt nor ff_hot has been run again with `trtol=1`.
 Runs: `signoff sim signoff/aucqua.toml ddet --corner ss_cold --out build/sims/ddet_ss_cold_a`
 (and `_b` for the 50 ps step) on the working tree of branch ddet2 over 2ea1e5e.
+
+## Leakage operating point at ss_cold
+The operating point that stopped the ss_cold run needed more than the default 100 Newton
+iterations. Its cause and fix (`itl1=500`) are in doc/failures/ddet-cold-operating-point.md, and
+with them the ss_cold run gives every figure (threshold 0.019%, trim margin 7.7 mV).
