@@ -67,16 +67,16 @@ synth_platform = $(shell printf 'include $$(PLATFORM_DIR)/config.mk\nprint:\n\t@
 synth: build/synth/ctrl.v
 	@grep -E '^ +[0-9]+ +[0-9.]+ cells$$' build/synth/stat.txt | awk '{print "ctrl cells: " $$1 ", area " $$2 " um2"}'
 
-build/synth/ctrl.v: rtl/ctrl.sv rtl/synth.tcl
+build/synth/ctrl.v: rtl/dcc.sv rtl/ctrl.sv rtl/synth.tcl
 	@test -f $(SYNTH_PLATFORM)/config.mk || { echo "no asap7 platform under FLOW_HOME ($(FLOW_HOME))"; exit 1; }
 	@mkdir -p build/synth
 	SYNTH_LIBS="$(call synth_platform,LIB_FILES)" SYNTH_DONT_USE="$(call synth_platform,DONT_USE_CELLS)" \
 	  SYNTH_TIEHI="$(call synth_platform,TIEHI_CELL_AND_PORT)" SYNTH_TIELO="$(call synth_platform,TIELO_CELL_AND_PORT)" \
 	  SYNTH_DRIVER="$(call synth_platform,ABC_DRIVER_CELL)" SYNTH_LOAD="$(call synth_platform,ABC_LOAD_IN_FF)" \
-	  SYNTH_SOURCE=rtl/ctrl.sv SYNTH_DIR=build/synth TMPDIR=/tmp \
+	  SYNTH_SOURCE="rtl/dcc.sv rtl/ctrl.sv" SYNTH_DIR=build/synth TMPDIR=/tmp \
 	  yosys -c rtl/synth.tcl > build/synth/yosys.log 2>&1 || { tail -20 build/synth/yosys.log; exit 1; }
 	@! grep -n -E '^(ABC: )?Warning|: warning:' build/synth/yosys.log || { echo "warnings in build/synth/yosys.log"; exit 1; }
-	@iverilog -g2012 -o build/synth/ctrl.vvp rtl/ctrl.sv
+	@iverilog -g2012 -o build/synth/ctrl.vvp rtl/dcc.sv rtl/ctrl.sv
 
 # trim against the target's place in its band at ss_cold, outside CI (doc/failures/bandwidth-band-position.md)
 SWEEP_RUN = build/studies/model_ss_cold

@@ -47,7 +47,7 @@ EARLIEST_ENABLE = 3e-9
 
 # control logic through d_cosim
 HARNESS = ngspice.ROOT / "benches" / "loop_ctrl.sv"
-CTRL_SOURCE = ngspice.ROOT / "rtl" / "ctrl.sv"
+LOGIC_SOURCES = (ngspice.ROOT / "rtl" / "dcc.sv", ngspice.ROOT / "rtl" / "ctrl.sv")
 EARLIEST_SWITCH = 0.5e-9
 SWITCH_MARGIN = 100e-12
 INPUT_DELAY = 1e-12
@@ -260,7 +260,8 @@ def compile_logic(name, band, icp, ratio, settle, switch):
     command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", output]
     for key, value in values.items():
         command += ["-P", f"loop_ctrl.{key}={int(value)}"]
-    command += ["-P", f"loop_ctrl.SWITCH_PS={switch * 1e12:.3f}", str(HARNESS), str(CTRL_SOURCE)]
+    command += ["-P", f"loop_ctrl.SWITCH_PS={switch * 1e12:.3f}", str(HARNESS)]
+    command += [str(source) for source in LOGIC_SOURCES]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
     except (OSError, subprocess.TimeoutExpired) as error:

@@ -14,9 +14,9 @@ module loop_ctrl #(
   output logic cp_en
 );
 
-  localparam logic [3:0] ADDR_STATUS        = 4'h0;
-  localparam logic [3:0] ADDR_CONTROL       = 4'h6;
-  localparam logic [3:0] ADDR_PRESET_SETTLE = 4'hB;
+  localparam logic [4:0] ADDR_STATUS        = 5'h00;
+  localparam logic [4:0] ADDR_CONTROL       = 5'h06;
+  localparam logic [4:0] ADDR_PRESET_SETTLE = 5'h0B;
   localparam logic [3:0] RELEASE_SETTLE     = 4'd10;
   localparam real        FAST_HALF_PS       = 1.0;
 
@@ -25,7 +25,7 @@ module loop_ctrl #(
   logic        rst_n = 1'b1;
   logic        reg_sel = 1'b0;
   logic        reg_write = 1'b0;
-  logic [3:0]  reg_addr = ADDR_STATUS;
+  logic [4:0]  reg_addr = ADDR_STATUS;
   logic [15:0] reg_wdata = '0;
   logic [15:0] reg_rdata;
   logic        ldo_en;
@@ -46,7 +46,9 @@ module loop_ctrl #(
     .ref_clk(ref_clk), .rst_n(rst_n), .div(div_in), .cnt(cnt_in),
     .reg_sel(reg_sel), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata), .ldo_en(ldo_en), .band(band), .icp(icp), .nsel(nsel),
-    .pre_en(pre_en), .pre_sel(pre_sel), .cp_en(cp_en), .lock(lock), .cal_fail(cal_fail)
+    .pre_en(pre_en), .pre_sel(pre_sel), .cp_en(cp_en), .lock(lock), .cal_fail(cal_fail),
+    .dcc_cmp(1'b0), .ddet_en(), .sel(), .chop(), .zero(), .trim(),
+    .dcc_i(), .dcc_ib(), .dcc_q(), .dcc_qb(), .dcc_done(), .dcc_fail()
   );
 
   task automatic fast_cycle();
@@ -54,7 +56,7 @@ module loop_ctrl #(
     #(FAST_HALF_PS) fast_clock = 1'b0;
   endtask
 
-  task automatic write(input logic [3:0] address, input logic [15:0] data);
+  task automatic write(input logic [4:0] address, input logic [15:0] data);
     reg_sel = 1'b1;
     reg_write = 1'b1;
     reg_addr = address;

@@ -5,7 +5,7 @@ export DESIGN_NAME      = ctrl
 export DESIGN_NICKNAME  = ctrl
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(abspath $(FLOW_DIR)/../rtl/ctrl.sv)
+export VERILOG_FILES      = $(abspath $(FLOW_DIR)/../rtl/dcc.sv) $(abspath $(FLOW_DIR)/../rtl/ctrl.sv)
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # abc aims at the half REF period that the two ref_clk edges leave, not at the cnt clock

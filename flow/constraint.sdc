@@ -25,6 +25,11 @@ set_input_delay -min 0 -clock ref_clk $data_inputs
 set_output_delay -max $io_delay -clock ref_clk [all_outputs]
 set_output_delay -min 0 -clock ref_clk [all_outputs]
 
+# The detector's CMP settles a few hundred ps after the rising REF edge of its decision, and the
+# logic samples it on the falling edge.
+set_input_delay -max $io_delay -clock ref_clk [get_ports dcc_cmp]
+set_input_delay -min 0 -clock ref_clk [get_ports dcc_cmp]
+
 # The three clocks are asynchronous, so each crossing into ref_clk is held to one source period
 # of data path (the bus skew bound of the Gray and Johnson samples) and has no hold check.
 # cnt_crossing stays at the 333 ps of the fastest cnt in use when cnt_period is set shorter.

@@ -7,7 +7,7 @@ from pathlib import Path
 from model.plant import Plant
 
 REPO = Path(__file__).resolve().parents[1]
-RTL = [REPO / "rtl" / "ctrl.sv"]
+RTL = [REPO / "rtl" / "dcc.sv", REPO / "rtl" / "ctrl.sv"]
 TIMESCALE = ("1ps", "1fs")
 STEPS_PER_SECOND = 10**15
 SETTLE_WINDOW_S = 20e-12
@@ -18,6 +18,8 @@ SINGLE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_T
 OUTPUTS = {
     "reg_rdata": 16, "ldo_en": 1, "band": 5, "icp": 6, "nsel": 2,
     "pre_en": 1, "pre_sel": 2, "cp_en": 1, "lock": 1, "cal_fail": 1,
+    "ddet_en": 1, "sel": 2, "chop": 1, "zero": 1, "trim": 7,
+    "dcc_i": 6, "dcc_ib": 6, "dcc_q": 6, "dcc_qb": 6, "dcc_done": 1, "dcc_fail": 1,
 }
 CONTROLS = ("ldo_en", "band", "icp", "nsel", "pre_en", "pre_sel", "cp_en")
 
@@ -180,6 +182,7 @@ class Loop:
         dut.reg_write.value = 0
         dut.reg_addr.value = reg_addr
         dut.reg_wdata.value = 0
+        dut.dcc_cmp.value = 0
         self.rst_n = 0
 
     def sample(self):
@@ -247,7 +250,7 @@ class Loop:
         address = str(self.dut.reg_addr.value)
         status = self.levels["reg_rdata"]
         state = None
-        if status is not None and address == f"{ADDR_STATUS:04b}":
+        if status is not None and address == f"{ADDR_STATUS:05b}":
             state = status & 0xF
         try:
             frequency = self.plant.frequency_hz
@@ -403,8 +406,8 @@ def summary(loop):
     }
 
 
-def build(workdir):
-    """Compile rtl/ctrl.sv into workdir/sim_build and return the runner."""
+def build(workdir, toplevel="ctrl"):
+    """Compile the logic with `toplevel` as its top into workdir/sim_build and return the runner."""
     from cocotb_tools.runner import get_runner
 
     for source in RTL:
@@ -417,7 +420,7 @@ def build(workdir):
     try:
         runner.build(
             sources=RTL,
-            hdl_toplevel="ctrl",
+            hdl_toplevel=toplevel,
             build_dir=workdir / "sim_build",
             timescale=TIMESCALE,
             always=True,
@@ -441,7 +444,7 @@ def plain(value):
     raise TypeError(f"{type(value).__name__} cannot go into the cosimulation config")
 
 
-def simulate(runner, workdir, test_module, testcase, config, seed=1, name=None):
+def simulate(runner, workdir, test_module, testcase, config, seed=1, name=None, toplevel="ctrl"):
     """Run one cocotb test with `config` as its input and return the JSON that it writes."""
     from cocotb_tools.check_results import get_results
 
@@ -460,7 +463,7 @@ def simulate(runner, workdir, test_module, testcase, config, seed=1, name=None):
     try:
         runner.test(
             test_module=test_module,
-            hdl_toplevel="ctrl",
+            hdl_toplevel=toplevel,
             test_filter=rf"(^|\.){testcase}$",
             build_dir=workdir / "sim_build",
             test_dir=run_dir,

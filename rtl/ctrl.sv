@@ -5,7 +5,7 @@ module ctrl (
   input  logic        cnt,
   input  logic        reg_sel,
   input  logic        reg_write,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
   output logic        ldo_en,
@@ -16,7 +16,19 @@ module ctrl (
   output logic [1:0]  pre_sel,
   output logic        cp_en,
   output logic        lock,
-  output logic        cal_fail
+  output logic        cal_fail,
+  input  logic        dcc_cmp,
+  output logic        ddet_en,
+  output logic [1:0]  sel,
+  output logic        chop,
+  output logic        zero,
+  output logic [6:0]  trim,
+  output logic [5:0]  dcc_i,
+  output logic [5:0]  dcc_ib,
+  output logic [5:0]  dcc_q,
+  output logic [5:0]  dcc_qb,
+  output logic        dcc_done,
+  output logic        dcc_fail
 );
 
   // sequencer states, readable in STATUS
@@ -37,22 +49,22 @@ module ctrl (
   localparam logic [3:0] TRIM_MID_COUNT  = 4'd14;
 
   // register addresses
-  localparam logic [3:0] ADDR_STATUS        = 4'h0;
-  localparam logic [3:0] ADDR_CODES         = 4'h1;
-  localparam logic [3:0] ADDR_SEARCH_COUNT  = 4'h2;
-  localparam logic [3:0] ADDR_TRIM_LO       = 4'h3;
-  localparam logic [3:0] ADDR_TRIM_HI       = 4'h4;
-  localparam logic [3:0] ADDR_TRIM_DELTA    = 4'h5;
-  localparam logic [3:0] ADDR_CONTROL       = 4'h6;
-  localparam logic [3:0] ADDR_TRIM_A        = 4'h7;
-  localparam logic [3:0] ADDR_SEARCH_WINDOW = 4'h8;
-  localparam logic [3:0] ADDR_POWER_WAIT    = 4'h9;
-  localparam logic [3:0] ADDR_SEARCH_SETTLE = 4'hA;
-  localparam logic [3:0] ADDR_PRESET_SETTLE = 4'hB;
-  localparam logic [3:0] ADDR_LOG_INDEX     = 4'hC;
-  localparam logic [3:0] ADDR_LOG_DATA      = 4'hD;
-  localparam logic [3:0] ADDR_LOCK_COUNT    = 4'hE;
-  localparam logic [3:0] ADDR_LOCK_DIFF     = 4'hF;
+  localparam logic [4:0] ADDR_STATUS        = 5'h00;
+  localparam logic [4:0] ADDR_CODES         = 5'h01;
+  localparam logic [4:0] ADDR_SEARCH_COUNT  = 5'h02;
+  localparam logic [4:0] ADDR_TRIM_LO       = 5'h03;
+  localparam logic [4:0] ADDR_TRIM_HI       = 5'h04;
+  localparam logic [4:0] ADDR_TRIM_DELTA    = 5'h05;
+  localparam logic [4:0] ADDR_CONTROL       = 5'h06;
+  localparam logic [4:0] ADDR_TRIM_A        = 5'h07;
+  localparam logic [4:0] ADDR_SEARCH_WINDOW = 5'h08;
+  localparam logic [4:0] ADDR_POWER_WAIT    = 5'h09;
+  localparam logic [4:0] ADDR_SEARCH_SETTLE = 5'h0A;
+  localparam logic [4:0] ADDR_PRESET_SETTLE = 5'h0B;
+  localparam logic [4:0] ADDR_LOG_INDEX     = 5'h0C;
+  localparam logic [4:0] ADDR_LOG_DATA      = 5'h0D;
+  localparam logic [4:0] ADDR_LOCK_COUNT    = 5'h0E;
+  localparam logic [4:0] ADDR_LOCK_DIFF     = 5'h0F;
 
   // failure causes
   localparam logic [1:0] CAUSE_NONE   = 2'd0;
@@ -782,6 +794,11 @@ module ctrl (
   assign delta_entry = {{2{trim_delta[13]}}, trim_delta};
   assign log_entry = (log_index_q < log_length) ? search_log[log_index_q] : 16'd0;
 
+  logic [15:0] dcc_rdata;
+  logic        dcc_addressed;
+
+  assign dcc_addressed = reg_addr[4:3] == 2'b10;
+
   always_comb
     case (reg_addr)
       ADDR_STATUS:        reg_rdata = {1'b0, ref_lost, cp_en_q, band_q, fail_cause, cal_fail_q, lock_q, state};
@@ -800,6 +817,22 @@ module ctrl (
       ADDR_LOG_DATA:      reg_rdata = log_entry;
       ADDR_LOCK_COUNT:    reg_rdata = {4'd0, lock_count};
       ADDR_LOCK_DIFF:     reg_rdata = {8'd0, count_difference};
+      default:            reg_rdata = dcc_addressed ? dcc_rdata : 16'd0;
     endcase
+
+  // duty-cycle calibration, registers from 0x10
+  // LOCK falls asynchronously only while REF is stopped, so the dcc flip-flops never see it move
+  // close to an edge.
+  logic dcc_write;
+
+  assign dcc_write = reg_sel && reg_write && dcc_addressed;
+
+  dcc duty (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .lock(lock_q), .cmp(dcc_cmp),
+    .reg_write(dcc_write), .reg_addr(reg_addr[2:0]), .reg_wdata(reg_wdata), .reg_rdata(dcc_rdata),
+    .ddet_en(ddet_en), .sel(sel), .chop(chop), .zero(zero), .trim(trim),
+    .code_i(dcc_i), .code_ib(dcc_ib), .code_q(dcc_q), .code_qb(dcc_qb),
+    .done(dcc_done), .fail(dcc_fail)
+  );
 
 endmodule

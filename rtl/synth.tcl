@@ -10,7 +10,7 @@ foreach cell $::env(SYNTH_DONT_USE) {
 }
 
 read_liberty -overwrite -setattr liberty_cell -lib {*}$::env(SYNTH_LIBS)
-read_slang --top ctrl $::env(SYNTH_SOURCE)
+read_slang --top ctrl {*}$::env(SYNTH_SOURCE)
 
 synth -top ctrl -flatten -noabc
 

@@ -101,7 +101,8 @@ def test_release_report_missing_or_garbled_line_fails():
 def harness_log(tmp_path, settle, switch_ps):
     command = ["iverilog", "-g2012", "-s", "loop_ctrl_tb", "-o", str(tmp_path / "tb.vvp")]
     command += [f"-Ploop_ctrl_tb.PRESET_SETTLE={settle}", f"-Ploop_ctrl_tb.SWITCH_PS={switch_ps}",
-                str(CASES / "loop_ctrl_tb.sv"), str(loop.HARNESS), str(loop.CTRL_SOURCE)]
+                str(CASES / "loop_ctrl_tb.sv"), str(loop.HARNESS)]
+    command += [str(source) for source in loop.LOGIC_SOURCES]
     subprocess.run(command, check=True, capture_output=True, text=True)
     return subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True).stdout
 
