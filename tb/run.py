@@ -33,6 +33,21 @@ CASES = [
     ("registers", "registers", {"params": "nominal", "nsel": 1}),
     ("reset_in_search", "reset_in_search", {"params": "nominal", "nsel": 1, "search_cycles": 45, "reset_cycles": 2}),
     ("reset_x", "reset_x", {"params": "nominal", "nsel": 1, "reset_cycles": 4, "after_cycles": 50}),
+    ("dcc_through_ctrl", "dcc_through_ctrl", {"params": "nominal", "nsel": 1, "new_nsel": 2,
+                                               "figures": "dcc_typical", "dcc_cycles": 12000}),
+]
+
+# the duty-cycle calibration on its own module, the loop being no part of it
+DRIFT = {"drift_cycles": 6000, "cycles_per_step": 1000, "lag_cycles": 1000, "lag_steps": 2}
+DCC_CASES = [
+    ("dcc_typical", "dcc_calibrate", {"figures": "dcc_typical", "restart_cycles": 300, "after_cycles": 600}),
+    ("dcc_slow_drift", "dcc_calibrate", {"figures": "dcc_slow", "duty_drift_pct": 0.1, "offset_drift_mv": 0.6,
+                                         **DRIFT}),
+    ("dcc_beyond_range", "dcc_full_scale", {"figures": "dcc_beyond"}),
+    ("dcc_reset", "dcc_reset", {"figures": "dcc_typical", "search_cycles": 500, "reset_cycles": 2,
+                                "after_cycles": 20}),
+    ("dcc_ref_lost", "dcc_ref_lost", {"figures": "dcc_typical", "search_cycles": 500, "stop_ns": 1000,
+                                      "relock_cycles": 20, "after_cycles": 20}),
 ]
 
 
@@ -53,33 +68,40 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", REPO / "build" / "logic")).resolve() / "cosim"
 
     chosen = sys.argv[1:]
-    unknown = set(chosen) - {name for name, _, _ in CASES}
+    unknown = set(chosen) - {name for name, _, _ in CASES + DCC_CASES}
     if unknown:
         fail(f"unknown case {', '.join(sorted(unknown))}")
 
     configs = []
-    for name, test, settings in CASES:
-        if chosen and name not in chosen:
-            continue
-        params = CASES_DIR / f"{settings['params']}.json"
-        if not params.is_file():
-            fail(f"missing parameter file {params}")
-        config = {key: value for key, value in settings.items() if key != "params"}
-        config.update(params_file=str(params), seed=1, max_cycles=MAX_CYCLES)
-        configs.append((name, test, config))
+    for top, module, cases in (("ctrl", "tb.test_logic", CASES), ("dcc", "tb.test_dcc", DCC_CASES)):
+        for name, test, settings in cases:
+            if chosen and name not in chosen:
+                continue
+            config = {key: value for key, value in settings.items() if key not in ("params", "figures")}
+            for key, entry in (("params", "params_file"), ("figures", "figures_file")):
+                if key in settings:
+                    path = CASES_DIR / f"{settings[key]}.json"
+                    if not path.is_file():
+                        fail(f"missing parameter file {path}")
+                    config[entry] = str(path)
+            config.update(seed=1, max_cycles=MAX_CYCLES)
+            configs.append((top, module, name, test, config))
 
-    try:
-        runner = build(workdir)
-    except CosimError as error:
-        fail(str(error))
+    runners = {}
+    for top in sorted({top for top, *_ in configs}):
+        try:
+            runners[top] = build(workdir / top, toplevel=top)
+        except CosimError as error:
+            fail(str(error))
 
     failures = 0
     lines = []
     cal_fail_flagged = None
     reset_x = None
-    for name, test, config in configs:
+    for top, module, name, test, config in configs:
         try:
-            result = simulate(runner, workdir, "tb.test_logic", test, config, seed=config["seed"], name=name)
+            result = simulate(runners[top], workdir / top, module, test, config, seed=config["seed"], name=name,
+                              toplevel=top)
         except CosimError as error:
             fail(f"case {name}: {error}")
 

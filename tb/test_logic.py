@@ -7,6 +7,8 @@ from model.cosim import (
     ADDR_CODES, ADDR_CONTROL, ADDR_STATUS, OUTPUTS, GatedPlant, Loop, load_config, lock_time,
     select_ratio, write_result,
 )
+from model.duty_detector import OUTPUTS as DCC_OUTPUTS
+from model.duty_detector import DutyDetector
 from model.plant import load_params
 
 SETTLE_WINDOW_S = 20e-12
@@ -20,6 +22,12 @@ ADDR_POWER_WAIT = 0x9
 ADDR_SEARCH_SETTLE = 0xA
 ADDR_PRESET_SETTLE = 0xB
 ADDR_LOG_INDEX = 0xC
+ADDR_DCC_CONTROL = 0x10
+ADDR_DCC_MANUAL_I = 0x11
+ADDR_DCC_MANUAL_Q = 0x12
+ADDR_DCC_CODES_I = 0x13
+ADDR_DCC_CODES_Q = 0x14
+ADDR_DCC_STATUS = 0x15
 
 
 class Checks:
@@ -333,6 +341,9 @@ READ_BACK = [
     (ADDR_SEARCH_SETTLE, 0xFFFF, [0xC35A, 0x3CA5, 0x0004]),
     (ADDR_PRESET_SETTLE, 0xFFFF, [0x9669, 0x6996, 0x0014]),
     (ADDR_LOG_INDEX, 0x0007, [5, 2, 0]),
+    (ADDR_DCC_CONTROL, 0x0007, [0x0005, 0x0002, 0x0001]),
+    (ADDR_DCC_MANUAL_I, 0x3F3F, [0x2A15, 0x152A, 0x0000]),
+    (ADDR_DCC_MANUAL_Q, 0x3F3F, [0x3C03, 0x033C, 0x0000]),
 ]
 
 
@@ -452,3 +463,77 @@ async def reset_x(dut, config, checks):
     checks.info["reset_x"] = count
     checks.info["text"] = (f"{count} of {sum(OUTPUTS.values())} output bits unknown "
                            f"({at_start} before the first REF edge)")
+
+
+# duty-cycle calibration through ctrl
+DCC_PORTS = dict(zip(DCC_OUTPUTS, ("dcc_i", "dcc_ib", "dcc_q", "dcc_qb")))
+
+
+class DetectorLink:
+    """Answers on dcc_cmp after each rising REF edge, from the controls held through that edge."""
+
+    def __init__(self, detector):
+        self.detector = detector
+        self.held = None
+
+    def __call__(self, loop):
+        if not loop.ref_high or loop.ref_stopped:
+            return
+        held = self.held
+        if held is not None and None not in held.values():
+            self.detector.step({output: held[port] for output, port in DCC_PORTS.items()}, held["ddet_en"])
+            loop.dut.dcc_cmp.value = self.detector.decide(held["sel"], held["chop"], held["zero"], held["trim"])
+        self.held = {name: loop.levels[name] for name in (*DCC_PORTS.values(), "ddet_en", "sel", "chop", "zero", "trim")}
+
+
+def dcc_codes(loop):
+    return {output: loop.levels[port] for output, port in DCC_PORTS.items()}
+
+
+@case
+async def dcc_through_ctrl(dut, config, checks):
+    loop = await started(dut, config)
+    detector = DutyDetector(config["figures_file"], seed=config["seed"])
+    loop.after_edge.append(DetectorLink(detector))
+    if not checks.check("lock rises", await run_until(loop, locked, config["max_cycles"]) is not None,
+                        "no LOCK"):
+        return
+    lock_at = len(loop.records)
+    finished = await run_until(loop, lambda loop: loop.levels["dcc_done"] == 1, config["dcc_cycles"])
+    if not checks.check("dcc_done rises", finished is not None, f"no DCC_DONE within {config['dcc_cycles']} cycles"):
+        return
+    await loop.cycle(2)
+    codes = dcc_codes(loop)
+    errors = {output: codes[output] - detector.crossing(output) for output in DCC_OUTPUTS}
+    checks.check("codes within one step", all(abs(error) <= 1.0 for error in errors.values()),
+                 ", ".join(f"{output} {error:+.2f}" for output, error in errors.items()))
+    checks.check("dcc_fail low", loop.levels["dcc_fail"] == 0, f"DCC_FAIL {loop.levels['dcc_fail']}")
+    checks.check("lock held through the calibration",
+                 all(record["lock"] == 1 for record in loop.records[lock_at:]), "LOCK fell")
+
+    # registers against outputs
+    words = [(await loop.peek(address))[0] for address in (ADDR_DCC_CODES_I, ADDR_DCC_CODES_Q, ADDR_DCC_STATUS)]
+    if None in words:
+        checks.check("dcc registers match outputs", False, "unknown read")
+    else:
+        read = {"cki": words[0] & 0x3F, "ckib": words[0] >> 8 & 0x3F, "ckq": words[1] & 0x3F,
+                "ckqb": words[1] >> 8 & 0x3F}
+        status = {"trim": words[2] & 0x7F, "dcc_done": words[2] >> 7 & 1, "dcc_fail": words[2] >> 8 & 1}
+        wrong = [f"{name} reads {value}" for name, value in read.items() if codes[name] != value]
+        wrong += [f"{name} reads {value}" for name, value in status.items() if loop.levels[name] != value]
+        checks.check("dcc registers match outputs", not wrong, "; ".join(wrong))
+
+    # ratio change keeps the codes
+    enabled = []
+    loop.after_edge.append(lambda loop: enabled.append(loop.levels["ddet_en"]))
+    await loop.write(ADDR_CONTROL, config["new_nsel"])
+    dropped = await run_until(loop, lambda loop: loop.levels["lock"] == 0, 20)
+    checks.check("lock drops at the ratio change", dropped is not None, "LOCK stayed high")
+    relocked = await run_until(loop, locked, config["max_cycles"])
+    checks.check("lock again", relocked is not None, f"no LOCK at ratio {6 + config['new_nsel']}")
+    await loop.cycle(100)
+    checks.check("codes kept", dcc_codes(loop) == codes, f"{codes} before, {dcc_codes(loop)} after")
+    checks.check("dcc_done kept", loop.levels["dcc_done"] == 1, f"DCC_DONE {loop.levels['dcc_done']}")
+    checks.check("no new calibration", not any(enabled), f"ddet_en high {sum(enabled)} half cycles")
+    checks.info["text"] = (f"DCC_DONE {finished} cycles after LOCK, codes {list(codes.values())}, "
+                           f"kept through ratio {6 + config['nsel']} to {6 + config['new_nsel']}")
