@@ -246,12 +246,15 @@ the schematic) unless a row names another run, and every status that the CI runs
      - An offset trim on the comparator in steps of about 0.4 mV, nulled with ZERO on the
        reference; CHOP swaps the inputs and the output, so it cancels only the trim's residual
        (cells/ddet.sch, doc/dcc.md).
-     - ddet bench, every corner (ddet_trim_range, ddet_threshold); the tracking case and DCC_FAIL
-       at full scale belong to the calibration logic, which is not built yet (signoff/pending,
-       dcc-tracking)
+     - ddet bench, every corner (ddet_trim_range, ddet_threshold); logic bench cases dcc_typical
+       and dcc_slow_drift (null with offsets of -4.4 and +11.8 mV, then the two chopped searches),
+       dcc_slow_drift (tracking through a duty drift of 0.1% per 4 us and a comparator drift of
+       0.6 mV per 4 us, re-nulled between outputs) and dcc_beyond_range (DCC_FAIL at full scale)
      - open: trim step 0.38 to 0.45 mV and margin 10.0 to 14.8 mV over a worst offset taken as
        nominal plus three sigma at four corners (ddet bench, branch commits 7a794cc and 9c2a230); at
-       ss_cold the run is voided by its last operating point (signoff/pending); tracking not built
+       ss_cold the run is voided by its last operating point (signoff/pending); the logic part is
+       built and its cases pass on typed-in detector figures (`python3 tb/run.py` on commit
+       7c9848b, RTL with the detector model)
    * - D3
      - Added linearly, the duty budget's systematic terms (quantisation, tracking drift, ripple at
        the sampling instant, the driver resistance of a shared mux) reach 0.70% against 0.5%.
@@ -260,11 +263,15 @@ the schematic) unless a row names another run, and every status that the CI runs
        searches that end on the pair of codes whose decisions differ, systematic terms added
        linearly, a project row of 1.0% with 0.5% as its goal.
      - ddet bench threshold error with ripple, leakage, mux and driver resistance, every corner;
-       the duty error at the calibrated codes belongs to the calibration logic, which is not built
-       yet (signoff/pending, dcc-duty-error)
+       logic bench cases dcc_typical and dcc_slow_drift (each code within one step of its
+       crossing after the 160-cycle waits and the pair-ending searches); the duty error at the
+       calibrated codes belongs to the divider bench's run at the picked codes (signoff/pending,
+       dcc-duty-error)
      - open: the threshold is 0.010 to 0.027% of duty from 50% at four corners (ddet bench, same
-       runs), ss_cold pending; the duty error at the calibrated codes is not built
-       (dcc-duty-error)
+       runs), ss_cold pending; the calibration logic is built and its codes lie 0.13 to 0.74
+       steps from the crossing on typed-in figures (`python3 tb/run.py` on commit 7c9848b, RTL
+       with the detector model); the divider bench's transistor run at the picked codes is not
+       built (dcc-duty-error)
    * - D4
      - A slow, weak adjuster stage adds 0.8 ps to supply jitter and 0.8 to 1.5 ps of I-Q skew
        sigma, taking row 7 to 2.5 or 3.2 degrees.
@@ -279,15 +286,19 @@ the schematic) unless a row names another run, and every status that the CI runs
      - met at code 0: row 7 is 1.567 to 2.093 degrees with I-Q skew sigma 0.88 to 1.16 ps
        (divider bench, same runs, against 1.655 to 2.187 degrees with lvlup); supply-induced jitter
        1.81 ps and random jitter 2.00 ps, an estimate, at ss_hot (model bench on 2c6f199); the
-       calibrated codes are not built
+       logic picks the calibrated codes, but the divider bench's quadrature run at them is not
+       built
    * - D5
      - A 100 us supply ramp with the transistor ring and a duty calibration of 10,000 REF cycles in
        transistors at 20 seeds and five corners do not fit in CI.
      - breaks landing
      - The short start-up cases in CI with the 100 us ramp as a make target; the duty figures come
-       from short runs at a few codes, and the calibration is to run through the logic on those
-       figures.
+       from short runs at a few codes, and the calibration runs through the logic on those
+       figures, on the dcc module alone except for one case through ctrl.
      - each bench's CPU line in the CI log
      - open: the divider bench took 805 to 1035 CPU s a corner with the code sweep and the seed
        runs, and the ddet deck about 8.5 to 13.5 CPU minutes; the CI time stands in signoff/pending
-       (ci-cpu-aim)
+       (ci-cpu-aim); the logic part of the calibration is built and runs in the logic bench
+       (158 CPU s for the whole logic bench against 110 s before, `python3 tb/run.py` on
+       commits 7c9848b and 57dc927); the divider bench's transistor run of each seed at the
+       picked codes is not built

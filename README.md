@@ -116,6 +116,8 @@ corner. tests/faults/flow-crossing-unit.patch writes the cnt crossing bound of t
 if in ns, and the flow bench shows setup slack of -0.142 ns at the slow corner. These figures are
 from the CI run of 5d2a3c6, in which the logic fault gave logic_bench 2. A patched clone run by hand
 gave -0.138 ns at the slow corner and -0.062 ns at the fast one (doc/flow.md).
+tests/faults/dcc-mean-rounding.patch drops the rounding of the mean of the two chopped searches, and
+the logic bench's calibration cases fail (tb/README.md).
 
 The control logic is placed and routed by the kit's stock OpenROAD flow (flow/, doc/flow.md) with
 the cnt clock at 160 ps, 10 ps above the shortest period met in a search. The analog blocks' area is
@@ -148,8 +150,10 @@ its high time by 22 to 29 ps at 2.0 GHz in steps of at most 0.545 ps. At code 0 
 8.97 ps to spare (divider bench at every corner, doc/plots/dcc_duty_code.png). The duty detector,
 ddet, filters each output and a VDD/2 tap, and a StrongARM comparator clocked by REF with an offset
 trim and chopping decides within 0.03% of duty of 50% at the four corners where its bench ran to
-the end. The codes and the detector's controls are pins of the macro for now; the calibration and
-tracking logic, and the duty error at the codes it picks, are not built yet (signoff/pending). With
+the end. After LOCK the control logic nulls the comparator and sets each code from two chopped
+binary searches in 9,219 REF cycles, and can then track the codes (rtl/dcc.sv, doc/control.md). The
+logic bench checks it on typed-in detector figures, and the duty error at the codes it picks, which
+needs the divider bench's run at those codes, is not measured yet (signoff/pending). With
 the detector enabled and the codes at 0, the loop bench at tt gave 2.59 mW in lock (run of the tree
 with the corrector, commit 34c7a6a), and the model bench at ss_hot gave 1.81 ps of supply-induced
 jitter and 2.00 ps of random jitter (an estimate) with lvlup_dcc in the output paths (commit 2c6f199).

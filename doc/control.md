@@ -2,7 +2,8 @@
 
 The control block ctrl (rtl/ctrl.sv) brings the loop up from reset and watches it in lock. It
 enables the regulator, searches the ring band, trims the pump code from the ring gain, releases the
-loop and raises LOCK. It is synthesisable SystemVerilog clocked by REF (ref_clk, 250 MHz) with three
+loop and raises LOCK. After LOCK its duty-cycle calibration (rtl/dcc.sv, instance duty) sets the
+adjuster code of each clock output from the duty detector's decisions and can then track them. It is synthesisable SystemVerilog clocked by REF (ref_clk, 250 MHz) with three
 clock domains: ref_clk, the DIV clock div and the count clock cnt. Every output except reg_rdata is
 a flip-flop in the ref_clk domain. pre_en and cp_en change on the falling edge of ref_clk, and the
 other outputs on its rising edge. The one exception is the clear of lock by the reference watchdog,
@@ -17,7 +18,7 @@ which acts while REF is stopped.
 | div | in | 1 | DIV from the divider, f_ref in lock |
 | cnt | in | 1 | count clock, f_ring/2, up to about 3 GHz |
 | reg_sel, reg_write | in | 1 | register strobe and write enable, sampled on the rising edge of ref_clk |
-| reg_addr | in | 4 | register address |
+| reg_addr | in | 5 | register address, 0x00 to 0x0F for the loop, 0x10 to 0x15 for the duty-cycle calibration |
 | reg_wdata | in | 16 | write data |
 | reg_rdata | out | 16 | read data, combinational from reg_addr (reg_sel is not needed for a read) |
 | ldo_en | out | 1 | regulator and bias enable |
@@ -29,6 +30,15 @@ which acts while REF is stopped.
 | cp_en | out | 1 | pump enable, which also releases the detector from reset |
 | lock | out | 1 | lock flag |
 | cal_fail | out | 1 | calibration failure flag |
+| dcc_cmp | in | 1 | decision of the duty detector (ddet CMP), sampled on the falling edge of ref_clk |
+| ddet_en | out | 1 | duty detector enable |
+| sel | out | 2 | output compared by the detector, 0 CKI, 1 CKIB, 2 CKQ, 3 CKQB |
+| chop | out | 1 | detector chopping |
+| zero | out | 1 | both detector inputs on the reference |
+| trim | out | 7 | detector offset trim, offset binary, 64 adds no trim |
+| dcc_i, dcc_ib, dcc_q, dcc_qb | out | 6 each | adjuster codes of CKI, CKIB, CKQ and CKQB |
+| dcc_done | out | 1 | duty-cycle calibration done |
+| dcc_fail | out | 1 | a duty-cycle search ended at full scale |
 
 ## Sequence
 
@@ -190,6 +200,114 @@ In manual mode (CONTROL bit 3) the search and the trim are skipped. band and icp
 values (a manual icp below 8 gives 8), VCTRL is preset to VPRE_MID for PRESET_SETTLE cycles, and
 the loop is released as above. The manual fields take effect at the end of POWER or at a restart.
 
+## Duty-cycle calibration
+
+The module dcc (rtl/dcc.sv) sets the adjuster code of each clock output from the decisions of the
+duty detector ddet (doc/dcc.md). It runs in the ref_clk domain from the synchronised reset and
+starts once LOCK is high. Calibration is enabled after reset (DCC_CONTROL bit 0) and tracking is
+off (bit 1). ddet_en is high only while the module calibrates or tracks.
+
+### Decisions
+
+The detector decides on each rising edge of REF and its output settles a few hundred picoseconds
+later, so dcc samples dcc_cmp on the falling edge, half a period clear of both edges. Every wait
+below is counted from the edge on which the controls change, and the first decision of a window is
+taken on the edge at the end of the wait, so no window holds a decision made while a control moved.
+
+A window takes 15 decisions. For an output, a majority of high decisions means that its duty is
+above 50%, and the code must rise (a shorter high time). For the trim, with ZERO high, a majority
+of high decisions with CHOP low means that the comparator's threshold is below zero and the trim
+must rise. CMP keeps its sense under CHOP while the threshold changes sign, so with CHOP high a
+majority of low decisions raises the trim.
+
+### Calibration
+
+The calibration nulls the comparator first and then sets the four outputs in the order CKI, CKIB,
+CKQ, CKQB.
+
+1. Null. ZERO goes high and ddet_en rises. After 400 cycles, which cover the 1.3 us that the
+   detector's reference takes to settle, a binary search of the 7-bit trim runs with CHOP low,
+   then a second with CHOP high. Each probe of the trim waits 16 cycles, since the trim ladders
+   settle in 6 ns. The trim is the rounded mean of the two results.
+2. Outputs. ZERO falls and sel selects the output. A binary search of its 6-bit code runs with
+   CHOP low, then a second with CHOP high, each probe waiting 160 cycles (five time constants of
+   the slow detector filter) before its window. The adjuster under search carries the probe's
+   code, and the others keep their stored codes. Each search ends on the pair of codes whose
+   decisions differ, the higher code of the pair with a duty below 50%, and its result is the
+   lower code of the pair. The stored code is the rounded mean of the two results, so a residual
+   threshold that moves the two searches in opposite directions cancels.
+3. DCC_DONE rises when the fourth code is stored. With tracking enabled, tracking starts at once.
+
+A binary search keeps a bit when its decision says the code must rise, so a search whose every
+decision says so ends at the top code (63, or 127 for the trim) with its last decision unchanged.
+A search whose every decision says the opposite takes one more window at code 0, and it too has
+ended at full scale when that decision has not changed. Either raises DCC_FAIL and sets the
+output's bit in the failure mask (DCC_STATUS). The full-scale code is still stored, as the nearest
+that the adjuster reaches, and the calibration goes on with the next output.
+
+| Step | REF cycles |
+|---|---|
+| start after LOCK | 1 |
+| detector enable and first trim window | 400 + 15 |
+| rest of the two trim searches, 13 probes of 16 + 15 | 403 |
+| each output, two searches of 6 probes of 160 + 15 | 2,100 |
+| four outputs | 8,400 |
+| total from LOCK to DCC_DONE | 9,219 (36.9 us) |
+
+A search that ends at code 0 adds one probe, 175 cycles for an output and 31 for the trim. The
+logic bench measures DCC_DONE 9,219 cycles after LOCK on the typed-in figures of tb/README.md
+(`python3 tb/run.py`, case dcc_typical, RTL with the detector model).
+
+### Tracking
+
+Tracking runs while DCC_CONTROL bit 1 is set, LOCK is high and no calibration is pending. It visits
+the outputs in turn. Before each output it nulls the comparator again: ZERO high, 16 decisions with
+CHOP low and 16 with CHOP high, each after a wait of 16 cycles. Of the 32 decisions, 24 or more for
+a higher trim move the trim up one step, and 8 or fewer move it down. The output then gets the same
+two windows, and its code moves by one step on the same counts. Between 9 and 23 votes nothing
+moves.
+
+| Step | REF cycles |
+|---|---|
+| null, two windows of 16 + 16 | 64 |
+| output, two windows of 16 + 16 | 64 |
+| round of four outputs | 512 (2.05 us) |
+
+The waits after a select change are short because the filters sit ahead of the mux, and in
+tracking every filter and the reference lie within about a step of VDD/2, so the switched node
+hardly moves. A moved code has the other three outputs' 384 cycles to settle before its next
+window, more than its filter's 160. One step of 0.4 to 0.55 ps every 2.05 us follows a drift of
+0.1% of duty (0.5 ps at 2 GHz) per 4 us with a margin of about two. At a code whose duty lies
+within a step of 50% the window can be unbalanced either way when the detector's noise is small,
+so a tracked code may alternate between the two codes of its pair, which is the calibration's
+own one-step quantisation.
+
+### Stops, restarts and reset
+
+The calibration or tracking stops, and ddet_en falls, when LOCK falls, when manual mode is set,
+when its enable is cleared, or when a recalibration is written. Stopping writes nothing. The
+adjuster under search returns to its stored code on the next edge, and the codes stored before the
+stop stay. A ratio change or a restart of the sequencer drops LOCK and so stops the module, but the
+codes stay, since the duty error is a fixed time. After the next LOCK a calibration that had not
+finished starts again from the null, and a finished one is not repeated. Tracking resumes if it is
+enabled.
+
+When REF stops, the dcc flip-flops stop with it, and the adjuster under search holds its probe code
+while REF is away. The watchdog clears LOCK while REF is stopped, so on the first edge back the
+module sees LOCK low, stops and returns the stored code. LOCK falls asynchronously only then, when
+no REF edge is near.
+
+rst_n returns every register of the module to its reset value: codes 0, trim 64, DCC_DONE and
+DCC_FAIL low, calibration enabled, tracking and manual mode off.
+
+### Manual codes
+
+With DCC_CONTROL bit 2 set, the stored codes follow DCC_MANUAL_I and DCC_MANUAL_Q on every cycle and
+neither calibration nor tracking runs. When the bit is cleared the codes keep the manual values. A
+calibration then runs after LOCK if DCC_DONE is low and calibration is enabled, and tracking starts
+from the manual codes if calibration is disabled and tracking is enabled. Writing DCC_CONTROL with
+bit 3 set clears DCC_DONE and so starts a new calibration.
+
 ## Registers
 
 The register map is given in doc/datasheet.md (Registers). Writes take effect on the rising edge of
@@ -229,7 +347,7 @@ the phase settles within the first window, LOCK rises 256 cycles after LOOP is e
 
 | Clock | Period to meet | Flip-flops |
 |---|---|---|
-| ref_clk, both edges | 4 ns | sequencer, registers, synchronisers, lock detector, REF toggles |
+| ref_clk, both edges | 4 ns | sequencer, registers, synchronisers, lock detector, REF toggles, duty-cycle calibration and its dcc_cmp sample |
 | div | 4 ns | 8-bit binary counter with its Gray copy, watchdog and its synchronisers |
 | cnt | 333 ps | 8-bit Johnson counter and the reset synchroniser |
 
@@ -265,4 +383,6 @@ corner (RVT, SS). The ABC mapping leaves out the multi-output full adder, which 
 target fails on any latch or combinational loop (read_slang turns an incomplete always_comb into a
 loop), on any warning in the log and on a failed Icarus compile, and prints the cell count. The log, statistics and netlist are kept in build/synth/. The source of commit 9bf4830, with the
 reference watchdog and without reset on the registers listed above, gives 4258 cells and 585 um2,
-37% of the area in flip-flops (331 DFFASRHQNx1 and 251 DFFHQx4).
+37% of the area in flip-flops (331 DFFASRHQNx1 and 251 DFFHQx4). With the duty-cycle calibration
+(`make synth` on commit 569556b) it gives 5335 cells and 718 um2, with 445
+DFFASRHQNx1 and 251 DFFHQx4.

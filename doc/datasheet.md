@@ -17,13 +17,13 @@ synthesised with the ASAP7 cells and placed and routed by the kit's OpenROAD flo
 - outputs of 1.5, 1.75 and 2.0 GHz from a 250 MHz reference, in four phases (CKI, CKQ, CKIB, CKQB)
 - quadrature error within 3 degrees at 2.0 GHz without trim
 - a duty-cycle adjuster on each clock output (6-bit code, 22 to 29 ps of high time at 2.0 GHz) and a
-  duty detector with a trimmed, chopped comparator, for a duty-cycle calibration that is not built
-  into the control block yet
+  duty detector with a trimmed, chopped comparator, with a calibration after lock in the control
+  block and an optional tracking mode
 - three-stage pseudo-differential ring of 3.0 to 4.0 GHz with 32 capacitor bands
 - ring rail regulator with 35 dB or more of rejection from 1 to 30 MHz at every corner
 - automatic band search and pump-current trim, so the loop bandwidth stays within 12 to 25 MHz at
   every corner and ratio
-- lock and calibration-failure flags, and a 16-register control interface
+- lock, calibration-failure and duty-cycle flags, and a control interface of 22 registers
 - 2.17 mW from VDD in lock at the typical corner
 
 ## Description
@@ -104,9 +104,16 @@ interface. Its ports are listed in doc/control.md, and it connects to the macro 
 | pre_en | PRE_EN |
 | pre_sel[1:0] | PRE_SEL1, PRE_SEL0 |
 | cp_en | CP_EN |
+| dcc_cmp | DCC_CMP |
+| ddet_en | DDET_EN |
+| sel[1:0] | SEL1, SEL0 |
+| chop | CHOP |
+| zero | ZERO |
+| trim[6:0] | TRIM6 to TRIM0 |
+| dcc_i[5:0], dcc_ib[5:0], dcc_q[5:0], dcc_qb[5:0] | DCCI5 to DCCI0, DCCIB5 to DCCIB0, DCCQ5 to DCCQ0, DCCQB5 to DCCQB0 |
 
 The user drives rst_n and the register strobe (reg_sel, reg_write, reg_addr, reg_wdata), reads
-reg_rdata, and watches lock and cal_fail.
+reg_rdata, and watches lock, cal_fail, dcc_done and dcc_fail.
 
 ## Modes
 
@@ -121,10 +128,22 @@ block refuses nsel = 3. In manual mode (CONTROL bit 3) the band search and the t
 the band and pump code written in CONTROL are used. The failure causes and the manual mode are
 specified in doc/control.md.
 
+The duty-cycle calibration has three modes, set in DCC_CONTROL (0x10).
+
+| Mode | DCC_CONTROL | Behaviour |
+|---|---|---|
+| calibration (reset value) | bit 0 set, bits 1 and 2 clear | after the first LOCK, one calibration of the four codes in 9,219 REF cycles (36.9 us), then DCC_DONE; the codes then stay |
+| calibration and tracking | bits 0 and 1 set | as above, then one step at most per output every 512 REF cycles while LOCK is high |
+| manual | bit 2 set | the codes are those of DCC_MANUAL_I and DCC_MANUAL_Q, and the detector is off |
+
+A ratio change or a restart keeps the codes, and a calibration is repeated only when DCC_CONTROL
+bit 3 is written. The calibration and tracking are specified in doc/control.md.
+
 ## Registers
 
-Writes take effect on the rising edge of ref_clk when reg_sel and reg_write are both high. Counts
-are unsigned numbers of cnt edges. Unused bits read 0.
+Writes take effect on the rising edge of ref_clk when reg_sel and reg_write are both high. reg_addr
+has 5 bits. Counts are unsigned numbers of cnt edges. Unused bits and addresses 0x16 to 0x1F
+read 0.
 
 | Address | Name | Bits | Field | Access | Reset value |
 |---|---|---|---|---|---|
@@ -156,10 +175,29 @@ are unsigned numbers of cnt edges. Unused bits read 0.
 | | | 10:0 | count of the entry, held at 2047 if larger | RO | 0 |
 | 0xE | LOCK_COUNT | 11:0 | count of the last 256-cycle lock check | RO | 0 |
 | 0xF | LOCK_DIFF | 7:0 | d | RO | 0 |
+| 0x10 | DCC_CONTROL | 0 | calibration enable | RW | 1 |
+| | | 1 | tracking enable | RW | 0 |
+| | | 2 | manual codes | RW | 0 |
+| | | 3 | recalibrate, clears DCC_DONE, reads 0 | WO | 0 |
+| 0x11 | DCC_MANUAL_I | 5:0 | manual code of CKI | RW | 0 |
+| | | 13:8 | manual code of CKIB | RW | 0 |
+| 0x12 | DCC_MANUAL_Q | 5:0 | manual code of CKQ | RW | 0 |
+| | | 13:8 | manual code of CKQB | RW | 0 |
+| 0x13 | DCC_CODES_I | 5:0 | stored code of CKI | RO | 0 |
+| | | 13:8 | stored code of CKIB | RO | 0 |
+| 0x14 | DCC_CODES_Q | 5:0 | stored code of CKQ | RO | 0 |
+| | | 13:8 | stored code of CKQB | RO | 0 |
+| 0x15 | DCC_STATUS | 6:0 | comparator trim | RO | 64 |
+| | | 7 | DCC_DONE | RO | 0 |
+| | | 8 | DCC_FAIL | RO | 0 |
+| | | 13:9 | failure mask, one bit each for the trim, CKI, CKIB, CKQ and CKQB | RO | 0 |
+| | | 14 | calibrating | RO | 0 |
+| | | 15 | tracking | RO | 0 |
 
 The reset value of CONTROL reads 0x3101. A search makes at most seven counts, and LOG_DATA reads 0
-for an index at or beyond the number of entries. The count at VPRE_MID (c_mid) is not readable,
-since no address is free.
+for an index at or beyond the number of entries. The count at VPRE_MID (c_mid) is not readable.
+The stored codes differ from the adjuster's code only for the output under search, which carries
+the probe's code.
 
 
 ## Start-up

@@ -1,10 +1,12 @@
 # Logic testbench
 
 The logic testbench runs rtl/ctrl.sv under Icarus with cocotb and closes its loops around the loop
-plant (model/plant.py). The harness in model/cosim.py drives ref_clk with the plant's REF edges,
+plant (model/plant.py). The duty-cycle calibration cases run the dcc module (rtl/dcc.sv) on its own
+against the detector model (model/duty_detector.py), and one case runs it through ctrl. The harness in model/cosim.py drives ref_clk with the plant's REF edges,
 applies the plant's DIV and CNT edges at their own times, reads the outputs 1 ps after every REF
 edge and passes them back to the plant as its controls. Each case is its own simulation, built
-once under `build/logic/cosim` (or `$SIGNOFF_DIR/cosim` under signoff). The bench has no corners.
+once for each top under `build/logic/cosim/ctrl` and `build/logic/cosim/dcc` (or under
+`$SIGNOFF_DIR/cosim` under signoff). The bench has no corners.
 
 ```
 python3 tb/run.py            # every case
@@ -20,6 +22,22 @@ written by tests/cases/logic/generate.py, which must be rerun after any change t
 |---|---|
 | nominal.json | 32 bands from about 2.1 to 5.5 GHz over VCTRL 0 to 0.7 V, 1.3 to 1.7 GHz/V at VPRE_MID in the bands chosen at N = 6 to 8, 6 uA pump units, the loop deck's filter |
 | short.json | nominal.json with every band scaled so that band 31 at 0.7 V is 1.25% below 4.0 GHz (2·8·f_ref) |
+
+The detector figures are typed-in stand-ins as well, written by tests/cases/logic/generate_dcc.py,
+which must be rerun after any change to it. Each gives, for every output, the code-0 duty, the step
+at codes 0 and 63 (linear in between) and an offset of its mean in microvolts, and for the
+comparator its offset, trim step and 0.2 mV rms of noise a decision. The filters have a time
+constant of 91 ns and the reference one of 260 ns, at VDD = 0.7 V and 2.0 GHz.
+
+| File | Contents |
+|---|---|
+| dcc_typical.json | code-0 duties of 53.17 to 53.89%, steps of 0.305 to 0.49 ps, comparator offset -4.38 mV with 0.41 mV trim steps |
+| dcc_slow.json | code-0 duties of 52.71 to 53.80%, steps of 0.322 to 0.545 ps, comparator offset +11.80 mV with 0.38 mV trim steps |
+| dcc_beyond.json | dcc_typical.json with CKQB at 58.40% at code 0, above 50% at code 63 |
+
+The offsets leave a trim residual near half a code step, so at least one output of each of the
+first two files has chopped searches that differ by one code, which the rounding of their mean
+must resolve.
 
 The ring is given from rail to rail because the first detector pulse after the loop release can
 move VCTRL by 0.2 V, and the plant refuses a VCTRL more than one grid step outside its data.
@@ -49,12 +67,30 @@ after every REF edge.
 | registers | N = 7 | STATUS, CODES and CONTROL match the outputs every 4 cycles up to LOCK and after the writes, every writable register reads back three values |
 | reset_in_search | rst_n pulled low between REF edges for two cycles during the second band count | cp_en, LOCK and CAL_FAIL low in reset, no unknown output bit during or after reset, LOCK rises again without CAL_FAIL |
 | reset_x | rst_n low from simulation time zero for four cycles, then 50 cycles | no output bit is X or Z, counted from half a REF period after time zero |
+| dcc_through_ctrl | N = 7 with dcc_typical.json, the detector model answering on dcc_cmp, then nsel = 2 written to CONTROL | LOCK, then DCC_DONE within 12,000 cycles with LOCK held, each code within one step of its crossing, DCC_FAIL low, DCC_CODES_I, DCC_CODES_Q and DCC_STATUS matching the outputs; after the ratio change LOCK drops and rises again, the codes and DCC_DONE stay, and ddet_en stays low |
+
+The registers case also reads back DCC_CONTROL, DCC_MANUAL_I and DCC_MANUAL_Q.
+
+The dcc cases drive the dcc module's REF from a clock of 250 MHz and its LOCK input by hand. After
+each rising REF edge the model advances every filter by one period with the codes held through that
+edge, decides with the held SEL, CHOP, ZERO and TRIM, and sets CMP 300 ps after the edge. Each case
+uses the calibration's real 160-cycle waits and 15-decision windows. A code is within one step when
+it lies within one code of the fractional code at which its output's mean meets VDD/2.
+
+| Case | Run | Checks |
+|---|---|---|
+| dcc_typical | dcc_typical.json, LOCK high from reset, then LOCK low for 300 cycles and high for 600 | DCC_DONE within 12,000 cycles, each code within one step, the trim within one step of its null, DCC_FAIL low, ddet_en low after DCC_DONE, DCC_CODES_I, DCC_CODES_Q and DCC_STATUS matching the outputs; after the restart the codes and DCC_DONE stay and ddet_en stays low |
+| dcc_slow_drift | dcc_slow.json with tracking enabled, then 6,000 cycles in which CKI's duty rises by 0.1% and the comparator's offset by 0.6 mV every 1,000 cycles | the calibration checks of dcc_typical with ddet_en high; every code within two steps at every 50th cycle after the first 1,000, and within one step with the trim within one step of its null at the end |
+| dcc_beyond_range | dcc_beyond.json | DCC_DONE, DCC_FAIL high with only CKQB's bit in the failure mask, CKQB at code 63, the other codes within one step |
+| dcc_reset | dcc_typical.json, rst_n low between edges for two cycles 500 cycles into CKIB's search | every output at its reset value before the next edge, DCC_CONTROL back to calibration only, no unknown output bit, the null starts again within 20 cycles with the codes, DCC_DONE and DCC_FAIL at 0 |
+| dcc_ref_lost | dcc_typical.json, REF held high for 1 us 500 cycles into CKIB's search, LOCK pulled low 40 ns after the stop as the watchdog does, LOCK high again 20 cycles after REF returns | 20 cycles after the return every code is the stored one (CKIB back to 0, CKI at its calibrated code), DCC_DONE and ddet_en low; the null starts again within 20 cycles of LOCK with the codes held |
 
 Lock time is the later of LOCK rising for good and the phase error (DIV edge minus REF edge)
 settling within ±20 ps for good, from the release of rst_n. It is printed for information.
 
 The writable registers are CONTROL (nsel, manual, manual band and code), TRIM_A, SEARCH_WINDOW
-(16, 32 or 64 only), POWER_WAIT, SEARCH_SETTLE, PRESET_SETTLE and LOG_INDEX.
+(16, 32 or 64 only), POWER_WAIT, SEARCH_SETTLE, PRESET_SETTLE, LOG_INDEX, DCC_CONTROL (bits 2 to 0),
+DCC_MANUAL_I and DCC_MANUAL_Q.
 
 ## Output
 
@@ -75,6 +111,10 @@ prints no figure.
 
 tests/faults/logic-lock-count.patch widens the lock detector's CNT check from ±1 to ±16 counts. A
 loop held 0.3% off frequency then raises LOCK, so off_plus_0p3 and off_minus_0p3 fail.
+
+tests/faults/dcc-mean-rounding.patch takes the mean of the two chopped searches without its rounding.
+Where the two searches differ by one code the lower is kept, so in dcc_typical, dcc_slow_drift and
+dcc_beyond_range codes land 1.18 to 1.46 steps below their crossings and the cases fail.
 
 tests/faults/logic-watchdog-units.patch writes the watchdog limits in cnt edges (48 in LOOP, 8 REF
 periods at N = 6) although the counter counts DIV edges. LOCK then falls 246 ns after REF stops, so
