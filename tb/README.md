@@ -113,8 +113,10 @@ tests/faults/logic-lock-count.patch widens the lock detector's CNT check from ±
 loop held 0.3% off frequency then raises LOCK, so off_plus_0p3 and off_minus_0p3 fail.
 
 tests/faults/dcc-mean-rounding.patch takes the mean of the two chopped searches without its rounding.
-Where the two searches differ by one code the lower is kept, so in dcc_typical, dcc_slow_drift and
-dcc_beyond_range codes land 1.18 to 1.46 steps below their crossings and the cases fail.
+Where the two searches differ by one code the lower is kept, so in dcc_through_ctrl, dcc_typical,
+dcc_slow_drift and dcc_beyond_range codes land 1.18 to 1.46 steps below their crossings and the four
+cases fail (failures = 4 from `python3 tb/run.py` on an archive of commit 7c9848b with the patch
+applied, against 0 without it).
 
 tests/faults/logic-watchdog-units.patch writes the watchdog limits in cnt edges (48 in LOOP, 8 REF
 periods at N = 6) although the counter counts DIV edges. LOCK then falls 246 ns after REF stops, so
