@@ -256,7 +256,7 @@ that the adjuster reaches, and the calibration goes on with the next output.
 
 A search that ends at code 0 adds one probe, 175 cycles for an output and 31 for the trim. The
 logic bench measures DCC_DONE 9,219 cycles after LOCK on the typed-in figures of tb/README.md
-(`python3 tb/run.py`, case dcc_typical, RTL with the detector model).
+(`python3 tb/run.py` on commit 7c9848b, case dcc_typical, RTL with the detector model).
 
 ### Tracking
 
@@ -371,7 +371,8 @@ The watchdog adds single-bit crossings in both directions between ref_clk and di
 toggles, cp_en and the acknowledge into div, and the flag into ref_clk. Each ends at two flip-flops
 and is held to 4 ns of data path. The flag also reaches the asynchronous reset of lock_q, where the
 div to ref_clk bound applies to the recovery check, and reg_rdata[14], which is held to the 800 ps
-output delay plus 4 ns. No path runs from ref_clk into cnt. The cnt and div counters leave reset
+output delay plus 4 ns. No path runs from ref_clk into cnt. The SDC gives dcc_cmp the input delay of the other inputs, 800 ps
+after the rising edge of ref_clk, and its flip-flop captures it on the falling edge. The cnt and div counters leave reset
 on the second edge of their own clock after rst_n rises, so they hold zero while the ring is
 stopped.
 
