@@ -152,6 +152,31 @@ script is used. The worst setup path at the slow corner is still one Johnson ste
 cnt_sync1 to cnt_sync2 (23.8 ps). `check_setup -verbose` on the routed block (SS Liberty, its SPEF)
 reports no unconstrained endpoint, loop or unclocked register.
 
+### With the duty-cycle calibration
+
+The control block with the duty-cycle calibration (rtl/dcc.sv) and the dcc_cmp input constraint
+was run by `signoff sim signoff/aucqua.toml flow --out build/flow/sim` on commit 7c9848b, from the
+routed and extracted layout, with cnt at 160 ps.
+
+| Figure | Value | Row |
+|---|---|---|
+| Detailed-route violations | 0 | flow_route, met |
+| Worst setup slack, slow | 0.0108 ns | flow_setup_slow, met |
+| Worst hold slack, slow | 0.0508 ns | flow_hold_slow, met |
+| Worst setup slack, fast | 0.0934 ns | flow_setup_fast, met |
+| Worst hold slack, fast | 0.0222 ns | flow_hold_fast, met |
+| Standard-cell area | 704.2 um2 | |
+| Standard cells | 5844 | |
+| Core area | 1418.6 um2 | |
+| Utilisation | 49.6% | |
+| Flow CPU time | 1673 s | |
+| Flow wall time | 762 s | |
+
+The worst setup path at the slow corner is still a Johnson step of the cnt group (10.8 ps), and
+the worst hold path at the fast corner a step of the DIV count's synchroniser in the ref_clk domain
+(22.2 ps). The ref_clk group, which holds the calibration, has 724 ps of setup slack at the slow
+corner.
+
 ## Run time
 
 Detailed routing takes about three quarters of the flow's CPU time. Most of it is spent in its
