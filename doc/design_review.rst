@@ -250,9 +250,8 @@ the schematic) unless a row names another run, and every status that the CI runs
        and dcc_slow_drift (null with offsets of -4.4 and +11.8 mV, then the two chopped searches),
        dcc_slow_drift (tracking through a duty drift of 0.1% per 4 us and a comparator drift of
        0.6 mV per 4 us, re-nulled between outputs) and dcc_beyond_range (DCC_FAIL at full scale)
-     - open: trim step 0.38 to 0.45 mV and margin 10.0 to 14.8 mV over a worst offset taken as
-       nominal plus three sigma at four corners (ddet bench, branch commits 7a794cc and 9c2a230); at
-       ss_cold the run is voided by its last operating point (signoff/pending); the logic part is
+     - open: trim step 0.34 to 0.45 mV and margin 7.7 to 14.8 mV over a worst offset taken as
+       nominal plus three sigma at every corner (ddet bench, runs listed in doc/dcc.md); the logic part is
        built and its cases pass on typed-in detector figures (`python3 tb/run.py` on commit
        7c9848b, RTL with the detector model)
    * - D3
@@ -267,8 +266,8 @@ the schematic) unless a row names another run, and every status that the CI runs
        crossing after the 160-cycle waits and the pair-ending searches); the duty error at the
        calibrated codes belongs to the divider bench's run at the picked codes (signoff/pending,
        dcc-duty-error)
-     - open: the threshold is 0.010 to 0.027% of duty from 50% at four corners (ddet bench, same
-       runs), ss_cold pending; the calibration logic is built and its codes lie 0.13 to 0.74
+     - open: the threshold is 0.010 to 0.027% of duty from 50% at every corner (ddet bench, same
+       runs); the calibration logic is built and its codes lie 0.13 to 0.74
        steps from the crossing on typed-in figures (`python3 tb/run.py` on commit 7c9848b, RTL
        with the detector model); the divider bench's transistor run at the picked codes is not
        built (dcc-duty-error)
