@@ -3,11 +3,12 @@
 The control block ctrl (rtl/ctrl.sv) brings the loop up from reset and watches it in lock. It
 enables the regulator, searches the ring band, trims the pump code from the ring gain, releases the
 loop and raises LOCK. After LOCK its duty-cycle calibration (rtl/dcc.sv, instance duty) sets the
-adjuster code of each clock output from the duty detector's decisions and can then track them. It is synthesisable SystemVerilog clocked by REF (ref_clk, 250 MHz) with three
-clock domains: ref_clk, the DIV clock div and the count clock cnt. Every output except reg_rdata is
-a flip-flop in the ref_clk domain. pre_en and cp_en change on the falling edge of ref_clk, and the
-other outputs on its rising edge. The one exception is the clear of lock by the reference watchdog,
-which acts while REF is stopped.
+adjuster code of each clock output from the duty detector's decisions and can then track them. It is
+synthesisable SystemVerilog clocked by REF (ref_clk, 250 MHz) with three clock domains: ref_clk, the
+DIV clock div and the count clock cnt. Every output except reg_rdata is a flip-flop in the ref_clk
+domain. pre_en and cp_en change on the falling edge of ref_clk, and the other outputs on its rising
+edge. The one exception is the clear of lock by the reference watchdog, which acts while REF is
+stopped.
 
 ## Ports
 
