@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -10,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import divider_measure as measure  # noqa: E402
 import ngspice  # noqa: E402
 from model import divider_range as prediction  # noqa: E402
+from model.cosim import CosimError, build, simulate  # noqa: E402
+from model.duty_detector import DetectorError, load_figures  # noqa: E402
 from waveform import MeasurementError, crossings, frequency  # noqa: E402
 
 VRING = 0.55
@@ -77,6 +80,28 @@ STEP_GAP = 0.1e-9
 STEP_EDGE = 20e-12
 OUTPUT_PERIOD = 0.5e-9
 RESIDUAL_PS = 0.5
+
+# detector at each corner, from the ddet bench on nominal devices (doc/dcc.md, ddet results): the
+# comparator's offset at trim code 64 with CHOP low and its trim step in mV, and sig minus refs at
+# 50% duty on CKI, CKIB, CKQ and CKQB in uV. tt is the run of 7a794cc, ff_hot of 9c2a230, and
+# ss_hot, ss_cold and ff_cold of the deck of 57dc927. The ss_cold run's table lists no sig minus
+# refs, so ss_cold takes those of ss_hot.
+DETECTOR = {
+    "tt": (-0.17, 0.41, (59, 14, 14, 9)),
+    "ss_hot": (-0.15, 0.38, (91, 37, 37, 32)),
+    "ss_cold": (-0.03, 0.34, (91, 37, 37, 32)),
+    "ff_hot": (-0.09, 0.45, (58, 13, 14, 4)),
+    "ff_cold": (-0.13, 0.43, (39, 4, 4, -5)),
+}
+DETECTOR_OUTPUTS = ("cki", "ckib", "ckq", "ckqb")
+
+# a deck is one sample without mismatch, so each seed adds an offset drawn from this sigma, with a
+# generator seeded by the mismatch seed; the detector is not run on transistors at the seed
+OFFSET_SIGMA_MV = 4.5
+NOISE_MV = 0.2
+FILTER_TAU = 91e-9
+REFERENCE_TAU = 260e-9
+REF_PERIOD = 4e-9
 
 
 def supplies(settings):
@@ -443,21 +468,52 @@ def seeded_preamble(seed, levels):
     return preamble.replace(ngspice.environment("SIGNOFF_HEADER"), str(path), 1)
 
 
-def quadrature_deck(settings, seed, band, vctrl):
+def quadrature_deck(settings, seed, band, vctrl, codes=(0, 0, 0, 0), name="quadrature"):
+    """codes are those of CKI, CKIB, CKQ and CKQB"""
     preamble = seeded_preamble(seed, ["ring", "div2", "divn", "outputs"]) + "\n.param mm=1"
-    return f"""* quadrature with mismatch seed {seed}
-{circuit(settings, preamble, ring_clock(settings, band, vctrl))}
+    at = "" if not any(codes) else " at codes " + " ".join(str(code) for code in codes)
+    return f"""* quadrature with mismatch seed {seed}{at}
+{circuit(settings, preamble, ring_clock(settings, band, vctrl), loads(codes=ngspice.code_nets(codes)))}
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p {QUAD_SETTLE + QUAD_WINDOW:.4e} 0 {QUAD_STEP:.4e} uic
 let ck = v(ckp) - v(ckn)
-wrdata quadrature_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
+wrdata {name}_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
 meas tran ivdd avg i(vd) from={QUAD_SETTLE:.4e} to={QUAD_SETTLE + QUAD_WINDOW:.4e}
 echo DONE
 .endc
 .end
 """
+
+
+def quadrature_figures(settings, seed, table):
+    """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles and output period of one
+    quadrature run, after its settling"""
+    level = settings["vdd"] / 2
+    margin = 0.25 * settings["vdd"]
+    keep = table["time"] >= QUAD_SETTLE
+    moments = table["time"][keep]
+    clock = crossings(moments, table["ck"][keep], 0.0, "rise")
+    if clock.size < 4:
+        raise MeasurementError(f"seed {seed}: {clock.size} clock edges in the window")
+    period = 2 * np.mean(np.diff(clock))
+    rises = []
+    duties = []
+    for name in OUTPUTS:
+        value = table[f"v({name})"][keep]
+        rise = measure.full_swing_edges(moments, value, level, margin)
+        fall = measure.falling_edges(moments, value, level, margin)
+        try:
+            duties.append(measure.duty_cycle(rise, fall))
+        except MeasurementError as error:
+            raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
+        rises.append(rise)
+    try:
+        steps = measure.phase_steps(rises, period)
+    except MeasurementError as error:
+        raise MeasurementError(f"seed {seed}: {error}") from error
+    return steps, duties, period
 
 
 def quadrature(settings, band, vctrl):
@@ -467,33 +523,12 @@ def quadrature(settings, band, vctrl):
     duties = []
     periods = []
     currents = []
-    level = settings["vdd"] / 2
-    margin = 0.25 * settings["vdd"]
     for seed in SEEDS:
         log = ngspice.run(quadrature_deck(settings, seed, band, vctrl), f"quadrature_seed{seed}")
         currents.append(-measured(log, "ivdd"))
         table = ngspice.read_table(ngspice.workdir() / f"quadrature_seed{seed}.txt")
-        keep = table["time"] >= QUAD_SETTLE
-        moments = table["time"][keep]
-        clock = crossings(moments, table["ck"][keep], 0.0, "rise")
-        if clock.size < 4:
-            raise MeasurementError(f"seed {seed}: {clock.size} clock edges in the window")
-        period = 2 * np.mean(np.diff(clock))
-        rises = []
-        seed_duties = []
-        for name in OUTPUTS:
-            value = table[f"v({name})"][keep]
-            rise = measure.full_swing_edges(moments, value, level, margin)
-            fall = measure.falling_edges(moments, value, level, margin)
-            try:
-                seed_duties.append(measure.duty_cycle(rise, fall))
-            except MeasurementError as error:
-                raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
-            rises.append(rise)
-        try:
-            steps.append(measure.phase_steps(rises, period))
-        except MeasurementError as error:
-            raise MeasurementError(f"seed {seed}: {error}") from error
+        seed_steps, seed_duties, period = quadrature_figures(settings, seed, table)
+        steps.append(seed_steps)
         duties.append(seed_duties)
         periods.append(period)
         print(f"seed {seed}: steps " + " ".join(f"{step:.2f}" for step in steps[-1])
@@ -681,7 +716,8 @@ def main():
     for name, column in zip(OUTPUTS, duties.T):
         print(f"duty_{name}_pct = {measure.farthest_from(column, 50.0)[0]:.1f}")
 
-    adjuster(settings, band, vctrl, buffer, duties, periods, quadrature_currents)
+    step_duties = adjuster(settings, band, vctrl, buffer, duties, periods, quadrature_currents)
+    calibration(settings, band, vctrl, duties, step_duties, periods)
     print(f"cpu time: {ngspice.cpu_seconds() - started:.0f} s")
 
 
@@ -719,12 +755,89 @@ def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_current
     print(f"dcc_added_ua = {np.mean(currents[:, -1] - first_currents) * 1e6:.1f}")
     print(f"dcc cpu: code sweep {sweep_cpu:.0f} s, seed runs at codes "
           f"{STEP_CODES[0]} and {STEP_CODES[1]} {ngspice.cpu_seconds() - started - sweep_cpu:.0f} s")
+    return duties
+
+
+# calibration
+def detector(settings):
+    """the corner's detector figures for the model, without the drawn offset"""
+    if settings["corner"] not in DETECTOR:
+        raise MeasurementError(f"no detector figures for corner {settings['corner']}")
+    offset, step, signal = DETECTOR[settings["corner"]]
+    return {"offset_mv": offset, "trim_step_mv": step, "noise_mv": NOISE_MV,
+            "signal_uv": dict(zip(DETECTOR_OUTPUTS, signal)), "vdd_v": settings["vdd"],
+            "tau_s": FILTER_TAU, "ref_tau_s": REFERENCE_TAU, "ref_period_s": REF_PERIOD}
+
+
+def logic_codes(settings, runner, folder, seed, duties, period):
+    """codes and trim that the logic picks on the detector model with one seed's duty cycles
+
+    The model's comparator has the corner's nominal figures plus an offset drawn for the seed.
+    """
+    draw = float(np.random.default_rng(seed).normal(0.0, OFFSET_SIGMA_MV))
+    figures = measure.detector_figures(duties, (0, *STEP_CODES), period, detector(settings), draw)
+    figures["note"] = (f"divider bench, seed {seed}: the duty cycles of this seed's transistor runs, "
+                       f"the ddet bench's nominal comparator at {settings['corner']} plus a drawn "
+                       f"offset of {draw:+.3f} mV")
+    load_figures(figures)
+    path = folder / f"figures_seed{seed}.json"
+    path.write_text(json.dumps(figures, indent=1) + "\n")
+    result = simulate(runner, folder, "tb.test_dcc", "dcc_codes", {"figures_file": str(path), "seed": seed},
+                      seed=seed, name=f"seed{seed}", toplevel="dcc")
+    try:
+        codes, trim = measure.calibrated_codes(result, DETECTOR_OUTPUTS)
+    except MeasurementError as error:
+        raise MeasurementError(f"seed {seed}: {error}") from error
+    return codes, trim, figures["comparator"]["offset_mv"]
+
+
+def calibration(settings, band, vctrl, first_duties, step_duties, periods):
+    """the logic's calibration of each seed on its measured duty cycles, then a run of each seed
+    at the codes it picked, for the duty error and the quadrature there"""
+    started = ngspice.cpu_seconds()
+    folder = ngspice.workdir() / "calibration"
+    runner = build(folder, toplevel="dcc")
+    picked = []
+    for index, seed in enumerate(SEEDS):
+        duties = {name: [first_duties[index][column], *step_duties[index][column]]
+                  for column, name in enumerate(OUTPUTS)}
+        picked.append(logic_codes(settings, runner, folder, seed, duties, periods[index]))
+    logic_cpu = ngspice.cpu_seconds() - started
+
+    steps = []
+    duties = []
+    for index, (seed, (codes, trim, offset)) in enumerate(zip(SEEDS, picked)):
+        ordered = tuple(codes[name] for name in DETECTOR_OUTPUTS)
+        ngspice.run(quadrature_deck(settings, seed, band, vctrl, ordered, "calibrated"), f"calibrated_seed{seed}")
+        table = ngspice.read_table(ngspice.workdir() / f"calibrated_seed{seed}.txt")
+        seed_steps, seed_duties, _ = quadrature_figures(settings, seed, table)
+        steps.append(seed_steps)
+        duties.append(seed_duties)
+        before = dict(zip(OUTPUTS, first_duties[index]))
+        after = dict(zip(OUTPUTS, seed_duties))
+        print(f"dcc calibrated at {settings['corner']}, seed {seed}: offset {offset:+.2f} mV, trim {trim}, "
+              f"codes " + " ".join(str(codes[name]) for name in DETECTOR_OUTPUTS)
+              + ", duty % at code 0 " + " ".join(f"{before[name]:.3f}" for name in DETECTOR_OUTPUTS)
+              + ", at the codes " + " ".join(f"{after[name]:.3f}" for name in DETECTOR_OUTPUTS)
+              + f", quadrature error {measure.worst_quadrature_error(seed_steps)[0]:.3f} deg")
+    duties = np.array(duties)
+    error, at = measure.duty_error(duties)
+    seed, output = divmod(at, len(OUTPUTS))
+    print(f"duty error set by seed {SEEDS[seed]}, {OUTPUTS[output].upper()} at {duties[seed, output]:.3f} %")
+    print(f"duty_err_pct = {error:.3f}")
+    quadrature_errors = [measure.worst_quadrature_error(seed_steps)[0] for seed_steps in steps]
+    worst, at = measure.worst(quadrature_errors)
+    print(f"quadrature error at the codes set by seed {SEEDS[at]}")
+    print(f"quad_cal_err_deg = {worst:.3f}")
+    print(f"dcc calibration cpu: logic {logic_cpu:.0f} s, seed runs at the picked codes "
+          f"{ngspice.cpu_seconds() - started - logic_cpu:.0f} s")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, MeasurementError, prediction.RangeError) as error:
+    except (ngspice.SimulationError, MeasurementError, prediction.RangeError, CosimError,
+            DetectorError) as error:
         print(f"divider: {error}", file=sys.stderr)
         print(f"cpu time: {ngspice.cpu_seconds():.0f} s")
         sys.exit(1)

@@ -287,3 +287,96 @@ def adjuster_range(first_duties, last_duties, periods):
               for first, last, period in zip(first_duties, last_duties, periods)]
     value, index = worst([-shift for shift in shifts])
     return -value, index
+
+
+# calibration at the picked codes
+def end_steps_ps(duties, codes, period, count=64):
+    """steps in ps at the two ends of a code range whose step grows linearly with the code, from
+    duty cycles in percent at three codes, the first of them 0
+
+    The step from code k to k + 1 is taken as first + (last - first) k / (count - 2), as the
+    detector model of the logic bench takes it, so the two steps fit the three duties exactly.
+    """
+    duties = np.asarray(duties, dtype=float)
+    codes = [int(code) for code in codes]
+    if duties.shape != (3,) or len(codes) != 3:
+        raise MeasurementError("the steps need a duty cycle at each of three codes")
+    if not np.all(np.isfinite(duties)):
+        raise MeasurementError("a duty cycle is not finite")
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    if not 0 == codes[0] < codes[1] < codes[2] < count:
+        raise MeasurementError(f"codes {codes} are not 0 and two rising codes below {count}")
+    span = count - 2
+    rows = []
+    for low, high in zip(codes[:-1], codes[1:]):
+        steps = np.arange(low, high) / span
+        rows.append([np.sum(1 - steps), np.sum(steps)])
+    drops = -np.diff(duties) / 100.0 * period * 1e12
+    first, last = np.linalg.solve(np.array(rows), drops)
+    if not (first > 0 and last > 0):
+        raise MeasurementError(f"the duty cycle does not fall at every code (end steps {first:.3f} "
+                               f"and {last:.3f} ps)")
+    return float(first), float(last)
+
+
+def detector_figures(duties, codes, period, detector, offset_draw_mv):
+    """figures of the logic bench's detector model for one seed
+
+    duties holds each output's duty cycles in percent at codes, and detector the corner's
+    comparator figures (offset_mv, trim_step_mv, noise_mv), each output's sig minus refs at 50%
+    in signal_uv, and vdd_v, tau_s, ref_tau_s and ref_period_s. The comparator's offset is the
+    corner's plus offset_draw_mv.
+    """
+    if not np.isfinite(offset_draw_mv):
+        raise MeasurementError("the drawn offset is not finite")
+    try:
+        signal = {name: float(detector["signal_uv"][name]) for name in duties}
+        comparator = {name: float(detector[name]) for name in ("offset_mv", "trim_step_mv", "noise_mv")}
+        constants = {name: float(detector[name]) for name in ("vdd_v", "tau_s", "ref_tau_s", "ref_period_s")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"detector figure missing or garbled: {error}") from None
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    outputs = {}
+    for name, values in duties.items():
+        first, last = end_steps_ps(values, codes, period)
+        outputs[name] = {"duty0_pct": float(values[0]), "step_first_ps": first, "step_last_ps": last,
+                         "offset_uv": signal[name]}
+    comparator["offset_mv"] += float(offset_draw_mv)
+    return {**constants, "f_out_hz": 1.0 / period, "outputs": outputs, "comparator": comparator}
+
+
+def calibrated_codes(result, outputs, bits=6, trim_bits=7):
+    """codes of outputs and the trim from the result of the logic's calibration, refusing a run
+    that failed, a failed check or a code out of range"""
+    if not isinstance(result, dict):
+        raise MeasurementError("the calibration wrote no result")
+    if result.get("error"):
+        raise MeasurementError(f"the calibration stopped: {result['error']}")
+    checks = result.get("checks")
+    if not checks:
+        raise MeasurementError("the calibration recorded no checks")
+    failed = [f"{check.get('name')} ({check.get('detail')})" for check in checks if not check.get("ok")]
+    if failed:
+        raise MeasurementError("the calibration failed " + "; ".join(failed))
+    info = result.get("info") or {}
+    found = info.get("codes")
+    if not isinstance(found, dict):
+        raise MeasurementError("the calibration recorded no codes")
+    codes = {}
+    for name in outputs:
+        code = found.get(name)
+        if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < 1 << bits:
+            raise MeasurementError(f"the code of {name} is {code!r}, not one of 0 to {(1 << bits) - 1}")
+        codes[name] = code
+    trim = info.get("trim")
+    if not isinstance(trim, int) or isinstance(trim, bool) or not 0 <= trim < 1 << trim_bits:
+        raise MeasurementError(f"the trim is {trim!r}, not one of 0 to {(1 << trim_bits) - 1}")
+    return codes, trim
+
+
+def duty_error(duties):
+    """largest distance in percent of any duty cycle from 50%, and its index in the flattened array"""
+    duties = np.asarray(duties, dtype=float)
+    return worst(np.abs(duties.ravel() - 50.0))

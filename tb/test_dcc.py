@@ -224,6 +224,18 @@ async def restart(dut, bench, checks, config):
     return f", codes kept through LOCK low for {config['restart_cycles']} cycles"
 
 
+# calibration alone, its codes read back by the divider bench
+@case
+async def dcc_codes(dut, config, checks):
+    bench, cycles = await calibrated(dut, config, checks)
+    if cycles is None:
+        return
+    await bench.cycle(2)
+    checks.check("dcc_fail low", bench.levels["fail"] == 0, f"DCC_FAIL {bench.levels['fail']}")
+    checks.info["codes"] = bench.codes()
+    checks.info["trim"] = bench.levels["trim"]
+
+
 # an output beyond the adjuster's range
 @case
 async def dcc_full_scale(dut, config, checks):
