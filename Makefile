@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all cells deps test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot flow flow-search layout-plot \
-  release area datasheet-table coldstart-plot tuning-plot dcc-plot startup startup-deck startup-slow
+  release area datasheet-table coldstart-plot tuning-plot dcc-plot dcc-calibrated-plot startup startup-deck startup-slow
 .DELETE_ON_ERROR:
 
 all: cells
@@ -125,6 +125,11 @@ tuning-plot:
 dcc-plot:
 	$(PYTHON) doc/plot_dcc.py $(foreach corner,tt ss_hot ss_cold ff_hot ff_cold,$(NOMINAL_RUN)/spec/divider/$(corner)/command.log) \
 	  doc/plots/dcc_duty_code.png --run "$(PLOT_RUN)"
+# one divider run folder a corner, each from signoff sim ... divider --corner CORNER --out
+DCC_RUNS ?= build/sims
+dcc-calibrated-plot:
+	$(PYTHON) doc/plot_dcc_calibrated.py $(foreach corner,tt ss_hot ss_cold ff_hot ff_cold,$(DCC_RUNS)/divider_$(corner)/spec/divider/$(corner)/command.log) \
+	  doc/plots/dcc_calibrated.png --run "$(PLOT_RUN)"
 coldstart-plot:
 	$(PYTHON) doc/plot_coldstart.py $(NOMINAL_RUN)/spec/model/tt/params.json doc/plots/cold_start.png \
 	  --work build/coldstart --run "the model bench at tt of $(PLOT_RUN), schematic"

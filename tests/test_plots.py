@@ -65,3 +65,33 @@ def test_dcc_sweep_short_missing_or_doubled_fails():
         plot_dcc.sweep("dcc_step_ps = 0.5\n")
     with pytest.raises(ValueError):
         plot_dcc.sweep(sweep_log() + sweep_log("tt"))
+
+
+def calibrated_log(corner="tt", seeds=range(1, 21), after="50.102"):
+    return "".join(
+        f"dcc calibrated at {corner}, seed {seed}: offset -1.25 mV, trim 61, codes 31 27 34 30, "
+        f"duty % at code 0 53.500 53.200 53.900 53.300, at the codes {after} 49.950 49.700 50.010, "
+        f"quadrature error 1.234 deg\n" for seed in seeds) + "duty_err_pct = 0.300\n"
+
+
+def test_dcc_calibrated_reads_before_and_after_in_output_order():
+    import plot_dcc_calibrated
+    corner, seeds, before, after = plot_dcc_calibrated.calibrated(calibrated_log("ff_cold"))
+    assert corner == "ff_cold"
+    assert seeds == list(range(1, 21))
+    assert before[0] == pytest.approx([53.5, 53.2, 53.9, 53.3])
+    assert after[19] == pytest.approx([50.102, 49.95, 49.7, 50.01])
+
+
+def test_dcc_calibrated_missing_doubled_or_garbled_fails():
+    import plot_dcc_calibrated
+    with pytest.raises(ValueError):
+        plot_dcc_calibrated.calibrated(calibrated_log(seeds=range(1, 20)))
+    with pytest.raises(ValueError):
+        plot_dcc_calibrated.calibrated(calibrated_log() + calibrated_log(seeds=[3]))
+    with pytest.raises(ValueError):
+        plot_dcc_calibrated.calibrated(calibrated_log(after="50.1x"))
+    with pytest.raises(ValueError):
+        plot_dcc_calibrated.calibrated(calibrated_log(seeds=range(1, 11)) + calibrated_log("ss_hot", range(11, 21)))
+    with pytest.raises(ValueError):
+        plot_dcc_calibrated.calibrated("duty_err_pct = 0.3\n")
