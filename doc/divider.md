@@ -197,6 +197,10 @@ benches/divider.py runs at one corner through signoff and prints:
 | dcc_range_min_ps, dcc_range_margin_ps | smallest high-time change from code 0 to 63 over the same entries, and that less dcc_need_ps |
 | dcc_monotonic | 1 when the duty cycle never rises with the code over the sweep and at codes 0, 32 and 63 at every seed |
 | dcc_added_ua | VDD current of the output stage at code 63 less that at code 0, mean over the seeds |
+| dcc calibrated at ... | one line a seed: the model comparator's offset, the trim and the four codes that the logic picks, each output's duty cycle at code 0 and at its code, and the quadrature error there, for information |
+| duty_err_pct | largest distance from 50% of the duty cycle of any output at the calibrated codes over the 20 seeds, with a line naming the seed and output |
+| quad_cal_err_deg | worst quadrature error of the 20 seeds at the calibrated codes, with a line naming the seed |
+| dcc calibration cpu | CPU seconds of the logic's calibrations and of the seed runs at the picked codes, for information |
 | div2_ring_rail_ua, outputs_vdd_ua | div2 current from VRING (divn has its own copy of the rail) and output stage current from VDD, at 4.0 GHz input from the pulse clock |
 | quad_ring_band, quad_ring_vctrl_v, quad_output_ghz | the ring setting found for the quadrature run and its output frequency |
 | cpu time | CPU seconds of the bench and its simulations, the last line |
@@ -251,6 +255,19 @@ whole pulse, and each output's duty cycle there is its mean high time over the o
 run. Code 0 comes from the quadrature run, which now also measures the VDD current. The second run
 costs about 12 s of CPU a seed, about 250 s a corner, above the 150 s first aimed at; a shorter
 window could miss a whole pulse, and the settling time is the ring's.
+
+The duty cycle after calibration comes last. At each seed the duty cycles of each output at codes 0,
+32 and 63 give the detector model of the logic bench (model/duty_detector.py) its code-0 duty and the
+steps at both ends of the code range, which fit the three duties exactly, at the seed's output
+period. The model's comparator is not simulated at the seed. It takes the ddet bench's nominal
+figures for the corner (offset and trim step, and each output's sig minus refs at 50%, from the
+table in doc/dcc.md, with ss_hot's sig minus refs at ss_cold, where the table has none), plus an
+offset drawn from a Gaussian of 4.5 mV sigma by a generator seeded with the mismatch seed. The dcc
+module is built once under Icarus and run once a seed through cocotb, with the case dcc_codes of
+tb/test_dcc.py, which calibrates from LOCK and records the four codes and the trim. The run fails
+unless DCC_DONE rises within 12,000 cycles with DCC_FAIL low. Each seed then runs the full path
+once more, as the quadrature run does, with each output at its own code, and its duty cycles and
+quadrature error are measured in the same way.
 
 The bench stops with an error when an output has fewer than two rising edges in the window, when its
 edges are out of order, when a cycle holds other than one falling edge, or when an interval between

@@ -85,6 +85,10 @@ it lies within one code of the fractional code at which its output's mean meets 
 | dcc_reset | dcc_typical.json, rst_n low between edges for two cycles 500 cycles into CKIB's search | every output at its reset value before the next edge, DCC_CONTROL back to calibration only, no unknown output bit, the null starts again within 20 cycles with the codes, DCC_DONE and DCC_FAIL at 0 |
 | dcc_ref_lost | dcc_typical.json, REF held high for 1 us 500 cycles into CKIB's search, LOCK pulled low 40 ns after the stop as the watchdog does, LOCK high again 20 cycles after REF returns | 20 cycles after the return every code is the stored one (CKIB back to 0, CKI at its calibrated code), DCC_DONE and ddet_en low; the null starts again within 20 cycles of LOCK with the codes held |
 
+The case dcc_codes is no part of the logic bench. It calibrates from LOCK on the figures it is given
+and records the codes and the trim, failing unless DCC_DONE rises within 12,000 cycles with
+DCC_FAIL low, and the divider bench runs it at each seed on that seed's measured duty cycles.
+
 Lock time is the later of LOCK rising for good and the phase error (DIV edge minus REF edge)
 settling within ±20 ps for good, from the release of rst_n. It is printed for information.
 
