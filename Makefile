@@ -127,9 +127,10 @@ dcc-plot:
 	  doc/plots/dcc_duty_code.png --run "$(PLOT_RUN)"
 # one divider run folder a corner, each from signoff sim ... divider --corner CORNER --out
 DCC_RUNS ?= build/sims
+DCC_PLOT_RUN ?= divider bench, runs in $(DCC_RUNS)
 dcc-calibrated-plot:
 	$(PYTHON) doc/plot_dcc_calibrated.py $(foreach corner,tt ss_hot ss_cold ff_hot ff_cold,$(DCC_RUNS)/divider_$(corner)/spec/divider/$(corner)/command.log) \
-	  doc/plots/dcc_calibrated.png --run "$(PLOT_RUN)"
+	  doc/plots/dcc_calibrated.png --run "$(DCC_PLOT_RUN)"
 coldstart-plot:
 	$(PYTHON) doc/plot_coldstart.py $(NOMINAL_RUN)/spec/model/tt/params.json doc/plots/cold_start.png \
 	  --work build/coldstart --run "the model bench at tt of $(PLOT_RUN), schematic"

@@ -264,14 +264,15 @@ the schematic) unless a row names another run, and every status that the CI runs
        linearly, a project row of 1.0% with 0.5% as its goal.
      - ddet bench threshold error with ripple, leakage, mux and driver resistance, every corner;
        logic bench cases dcc_typical and dcc_slow_drift (each code within one step of its
-       crossing after the 160-cycle waits and the pair-ending searches); the duty error at the
-       calibrated codes belongs to the divider bench's run at the picked codes (signoff/pending,
-       dcc-duty-error)
-     - open: the threshold is 0.010 to 0.027% of duty from 50% at four corners (ddet bench, same
-       runs), ss_cold pending; the calibration logic is built and its codes lie 0.13 to 0.74
-       steps from the crossing on typed-in figures (`python3 tb/run.py` on commit 7c9848b, RTL
-       with the detector model); the divider bench's transistor run at the picked codes is not
-       built (dcc-duty-error)
+       crossing after the 160-cycle waits and the pair-ending searches); divider bench rows
+       duty_err and duty_err_goal at the codes that the logic picks, every corner
+     - met on the schematic: the duty error at the calibrated codes is 0.074 to 0.153% over the five
+       corners, against 1.0% and the goal of 0.5% (divider bench at 20 seeds, the codes from the
+       logic on the detector model with each seed's measured duty cycles and the ddet bench's
+       nominal comparator plus a drawn offset, not a transistor detector at the seed;
+       `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced and 1c83f99,
+       doc/dcc.md); the edge-shape term is not in the model; the threshold is 0.010 to 0.027%
+       of duty from 50% at the ddet bench's corners
    * - D4
      - A slow, weak adjuster stage adds 0.8 ps to supply jitter and 0.8 to 1.5 ps of I-Q skew
        sigma, taking row 7 to 2.5 or 3.2 degrees.
@@ -280,14 +281,13 @@ the schematic) unless a row names another run, and every status that the CI runs
        (12 fins), whose delay moves by at most 0.5 ps over the code; the outputs level carries
        lvlup_dcc, so the supply-jitter and random-jitter estimates and the quadrature run take its
        own figures.
-     - divider bench quadrature at code 0, model bench supply and random jitter, every corner;
-       quadrature at the calibrated codes belongs to the calibration logic (signoff/pending,
-       dcc-quadrature-calibrated)
+     - divider bench quadrature at code 0 and at the calibrated codes (quad_cal), model bench
+       supply and random jitter, every corner
      - met at code 0: row 7 is 1.567 to 2.093 degrees with I-Q skew sigma 0.88 to 1.16 ps
        (divider bench, same runs, against 1.655 to 2.187 degrees with lvlup); supply-induced jitter
-       1.81 ps and random jitter 2.00 ps, an estimate, at ss_hot (model bench on 2c6f199); the
-       logic picks the calibrated codes, but the divider bench's quadrature run at them is not
-       built
+       1.81 ps and random jitter 2.00 ps, an estimate, at ss_hot (model bench on 2c6f199); at
+       the calibrated codes the quadrature error is 1.576 to 2.104 degrees, within 0.02 degrees of
+       code 0 at each corner (divider bench, runs of D3)
    * - D5
      - A 100 us supply ramp with the transistor ring and a duty calibration of 10,000 REF cycles in
        transistors at 20 seeds and five corners do not fit in CI.
@@ -300,5 +300,6 @@ the schematic) unless a row names another run, and every status that the CI runs
        runs, and the ddet deck about 8.5 to 13.5 CPU minutes; the CI time stands in signoff/pending
        (ci-cpu-aim); the logic part of the calibration is built and runs in the logic bench
        (158 CPU s for the whole logic bench against 110 s before, `python3 tb/run.py` on
-       commits 7c9848b and 57dc927); the divider bench's transistor run of each seed at the
-       picked codes is not built
+       commits 7c9848b and 57dc927); the divider bench now runs the logic's calibration of each
+       seed and one transistor run of each seed at the picked codes, 256 to 317 s of CPU a
+       corner for that part and 1006 to 1612 s for the whole bench (runs of D3)

@@ -53,12 +53,15 @@ def main(logs, output, run=None):
                           label=corner if column == 0 else None)
     top.set_ylabel("duty at code 0 (%)")
     bottom.set_ylabel("duty at the codes (%)")
-    for limit in (49.0, 51.0):
+    # the goal of 0.5% either side, so that the spread stays visible
+    for limit in (49.5, 50.5):
         bottom.axhline(limit, color="grey", lw=0.6, ls="--")
     bottom.axhline(50.0, color="grey", lw=0.6)
+    bottom.set_ylim(49.4, 50.6)
     bottom.set_xlabel("mismatch seed")
-    top.legend(fontsize=7, ncol=5)
-    title = "duty of CKI, CKIB, CKQ and CKQB before and after calibration, schematic (divider bench)"
+    bottom.set_xticks(range(1, SEEDS + 1, 2))
+    top.legend(fontsize=6, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.04), frameon=False)
+    title = "duty of the four outputs before and after calibration, schematic"
     top.set_title(f"{title}\n{run}" if run else title, fontsize=8)
     figure.tight_layout()
     figure.savefig(output)

@@ -4,8 +4,8 @@ Each of the four clock outputs (CKI, CKIB, CKQ, CKQB) leaves its own adjuster, l
 6-bit code shortens the output's high time, and one detector, ddet, compares the duty of a selected
 output with 50% once per REF cycle. After LOCK the control logic (rtl/dcc.sv inside ctrl) nulls the
 detector's comparator and sets each code from the detector's decisions, and it can then track the
-codes. The duty error at the codes it picks is not measured yet, because the divider bench does not
-run the seeds at those codes (signoff/pending, dcc-duty-error).
+codes. The divider bench measures the duty error and the quadrature error at the codes that the
+logic picks, at 20 mismatch seeds and every corner (Duty error after calibration, below).
 
 ## Adjuster (lvlup_dcc)
 
@@ -378,6 +378,54 @@ fractional code at which the output's mean meets VDD/2, from `python3 tb/run.py`
 
 Every code lies within one step of its crossing, which is the check. In dcc_slow_drift the duty of
 CKI then rises by 0.6% over 24 us while the comparator's offset drifts by 3.6 mV, and with tracking
-the worst distance of any code from its crossing after the first 4 us is 0.84 steps. The
-transistor run of each seed at the picked codes, which gives the duty error of the specification
-row, is not built.
+the worst distance of any code from its crossing after the first 4 us is 0.84 steps.
+
+## Duty error after calibration
+
+The divider bench judges the duty error at the buffered outputs on transistors, at the codes that
+the logic picks. At each of its 20 mismatch seeds it already runs the full path (ring, div2, divn and
+the output stage) at code 0 and at codes 32 and 63. From those duty cycles and the seed's output
+period it writes the figures of the detector model, runs the dcc module's calibration under cocotb
+on them (case dcc_codes of tb/test_dcc.py), and runs the seed once more on transistors with each
+output at its own code. duty_err_pct is the largest distance from 50% of any output's duty cycle
+there over the 20 seeds, and quad_cal_err_deg the worst quadrature error, measured as the
+quadrature run at code 0 measures it (doc/divider.md).
+
+The detector in that loop is the model, not a transistor run at the seed. Its comparator has the
+ddet bench's nominal figures for the corner (the Results tables above: offset at trim code 64 with
+CHOP low, trim step, and sig minus refs at 50% on each output, with ss_hot's sig minus refs at
+ss_cold, whose table has none), plus an offset drawn for each seed from a Gaussian of 4.5 mV sigma
+by a generator seeded with the mismatch seed, and 0.2 mV rms of noise a decision. The model sets
+each output's filtered mean to VDD times its duty cycle, so the edge-shape error of lvlup_dcc's real
+edges on the filter (0.15% in the plan's budget) is not in these figures. Between codes 0, 32 and 63
+it takes the step to grow linearly with the code, fitted exactly to the three measured duty cycles.
+
+| Row | Figure | Limit |
+|---|---|---|
+| duty_err | divider.duty_err_pct | at most 1.0% at every corner |
+| duty_err_goal (stretch) | divider.duty_err_pct | at most 0.5% |
+| quad_cal | divider.quad_cal_err_deg | at most 3 degrees at every corner |
+
+The figures below come from the schematic, each from `signoff sim signoff/aucqua.toml divider
+--corner CORNER --out build/sims/divider_CORNER`, on commit 2d98ced for tt and ss_cold and on
+1c83f99 for the other corners, whose bench, logic and cells are those of 2d98ced. Duty cycles span
+the 20 seeds and four outputs, and the offset is the model comparator's, nominal plus draw.
+
+| Corner | Duty at code 0 (%) | Duty at the codes (%) | duty_err_pct | Set by | Codes | Trim | Offset (mV) | Quadrature at code 0 (deg) | quad_cal_err_deg | Set by | CPU, logic and seed runs (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 53.12 to 54.15 | 49.894 to 50.038 | 0.106 | seed 7, CKIB | 41 to 52 | 41 to 83 | -7.99 to +9.01 | 1.806 | 1.814 | seed 8 | 111, 176 |
+| ss_hot | 52.71 to 53.82 | 49.926 to 50.071 | 0.074 | seed 6, CKI | 33 to 44 | 40 to 85 | -7.97 to +9.03 | 1.657 | 1.672 | seed 3 | 103, 153 |
+| ss_cold | 53.22 to 54.33 | 49.896 to 50.078 | 0.104 | seed 4, CKIB | 37 to 49 | 37 to 87 | -7.85 to +9.15 | 2.093 | 2.104 | seed 8 | 126, 191 |
+| ff_hot | 52.87 to 53.90 | 49.898 to 50.033 | 0.102 | seed 15, CKQ | 43 to 55 | 43 to 81 | -7.91 to +9.09 | 1.567 | 1.576 | seed 8 | 109, 179 |
+| ff_cold | 53.20 to 54.17 | 49.847 to 49.990 | 0.153 | seed 9, CKIB | 46 to 58 | 42 to 82 | -7.95 to +9.05 | 1.778 | 1.779 | seed 9 | 105, 173 |
+
+Every row is met at every corner, and the goal of 0.5% as well. The duty error is 0.074 to 0.153%,
+under two of the corner's largest code steps (0.415 to 0.545 ps, 0.083 to 0.109% of duty at 2.0 GHz). At ff_cold every output
+ends below 50% (49.85 to 49.99%), where the other corners spread on both sides, and that bias has
+not been traced. Nor has the error been split into its parts (the search's rounding, the trim's
+residual, and the model's steps between the three measured codes). The quadrature error at the
+codes lies within 0.02 degrees of that at code 0 at each corner, as expected where the adjuster moves the
+falling edge and the phase steps are taken between rising edges. The new part of the bench costs the CPU in the last column, the logic's 20
+calibrations and the 20 transistor runs at the picked codes. The plot doc/plots/dcc_calibrated.png
+(`make dcc-calibrated-plot`, doc/plot_dcc_calibrated.py, from the five run folders) shows each
+output's duty cycle before and after calibration over the seeds at every corner.
