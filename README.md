@@ -153,11 +153,13 @@ its high time by 22 to 29 ps at 2.0 GHz in steps of at most 0.545 ps. At code 0 
 8.97 ps to spare (divider bench at every corner, doc/plots/dcc_duty_code.png). The duty detector,
 ddet, filters each output and a VDD/2 tap, and a StrongARM comparator clocked by REF with an offset
 trim and chopping decides within 0.03% of duty of 50% at every corner (ddet bench, doc/dcc.md).
-After LOCK the control logic nulls the comparator and sets each code from two chopped
-binary searches in 9,219 REF cycles, and can then track the codes (rtl/dcc.sv, doc/control.md). The
-logic bench checks it on typed-in detector figures, and the duty error at the codes it picks, which
-needs the divider bench's run at those codes, is not measured yet (signoff/pending). With
-the detector enabled and the codes at 0, the loop bench at tt gave 2.59 mW in lock (run of the tree
+After LOCK the control logic nulls the comparator and sets each code from two chopped binary
+searches in 9,219 REF cycles, and can then track the codes (rtl/dcc.sv, doc/control.md). The logic
+bench checks it on typed-in detector figures. The divider bench runs the same logic at each seed on
+that seed's measured duty cycles and the ddet bench's comparator figures with a drawn offset, then
+simulates the outputs at the codes it picked: the duty error is 0.074 to 0.153% and the quadrature
+error 1.576 to 2.104 degrees over the corners (schematic, doc/dcc.md, doc/plots/dcc_calibrated.png).
+With the detector enabled and the codes at 0, the loop bench at tt gave 2.59 mW in lock (run of the tree
 with the corrector, commit 34c7a6a), and the model bench at ss_hot gave 1.81 ps of supply-induced
 jitter and 2.00 ps of random jitter (an estimate) with lvlup_dcc in the output paths (commit 2c6f199).
 
