@@ -223,23 +223,24 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring (with the next stage on div2) | 264 to 366 s | 5 |
-| divider (20 seeds, the range search and the duty code sweep) | 957 to 1404 s | 5 |
-| pump (with the per-unit sweep) | 207 to 227 s | 5, and the crossing |
-| model (two processes, with the jitter, supply and range parts) | 626 to 801 s (509 to 618 s wall) | 5, and the crossing |
-| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1355 to 1488 s | 4 of 5 (see below) |
-| logic | 170 s | none |
-| flow (synthesis, placement, routing and the two timing sessions) | 1616 s | none |
+| ring (with the next stage on div2) | 235 to 334 s | 5 |
+| divider (20 seeds, the range search, the duty code sweep and the calibration at each seed) | 1361 to 1838 s | 5 |
+| pump (with the per-unit sweep) | 239 to 259 s | 5, and the crossing |
+| model (two processes, with the jitter, supply and range parts) | 704 to 832 s (448 to 619 s wall) | 5, and the crossing |
+| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1368 to 1564 s | 5 |
+| logic | 210 s | none |
+| flow (synthesis, placement, routing and the two timing sessions) | 1916 s | none |
 
-The CPU times are those that each bench printed in the CI run of commit 57dc927, on the CI machine,
-whose other load is not known. That run took 6267 s in all and failed. Its faults check failed on
-ddet_divider_unequal, because ddet_threshold was pending at ss_cold and so could not show the
-fault. Its spec check also failed, and the loop bench at ss_cold stopped after 765 s on an operating
-point that did not converge (doc/failures/ddet-cold-operating-point.md), so its figure is left out
-above. The startup and ddet benches are decks run by signoff, which print no CPU line. Run alone on
-a shared machine, a ddet run takes 8.5 to 13.5 CPU minutes a corner. The whole run is over the aims
-of 30 and 40 minutes (signoff/pending, ci-cpu-aim, doc/failures/ci-cpu-aim.md), and `.ci/run`
-prints its time at its end, with each bench's CPU line.
+The CPU times are those that each bench printed in `.ci/run` on a fresh clone of commit 88c0816,
+with an empty HOME, on a machine that ran nothing else. That run took 7650 s and 42,142 s of user
+CPU. Its spec check took 4005 s and passed but for the pending model_cases_crossing. Its faults
+check took 3602 s and failed, because the ddet_divider_unequal fault reran the ddet deck at five
+corners one after another and passed the fault's 60-minute time-out
+(doc/failures/fault-ddet-timeout.md); the configuration now doubles the time-outs. The startup and
+ddet benches are decks run by signoff, which print no CPU line; run alone, a ddet run takes 8.5 to
+13.5 CPU minutes a corner. The whole run is over the aims of 30 and 40 minutes (signoff/pending,
+ci-cpu-aim, doc/failures/ci-cpu-aim.md), and `.ci/run` prints its time at its end, with each
+bench's CPU line.
 
 ## Repository
 

@@ -282,3 +282,10 @@ CI machine. Its faults check took 2719 s of that, because each fault reruns its 
 of the row (the ddet deck five times, the model bench five times, the ring bench five times and the
 flow once). No change to the run's length has been made since. The row ci-cpu-aim stays in
 signoff/pending.
+
+## CI run of 88c0816
+On a fresh clone of 88c0816 with an empty HOME, on a machine that ran nothing else, `.ci/run`
+took 7650 s and 42,142 s of user CPU. The spec check took 4005 s; the faults check took 3602 s and
+stopped on the ddet fault's time-out (doc/failures/fault-ddet-timeout.md). The divider bench grew
+to 1361 to 1838 CPU s a corner with the calibration at each seed, and the faults run the ddet deck
+at five corners in series. The row ci-cpu-aim stays in signoff/pending.
