@@ -83,9 +83,9 @@ RESIDUAL_PS = 0.5
 
 # detector at each corner, from the ddet bench on nominal devices (doc/dcc.md, ddet results): the
 # comparator's offset at trim code 64 with CHOP low and its trim step in mV, and sig minus refs at
-# 50% duty on CKI, CKIB, CKQ and CKQB in uV. tt is the run of 7a794cc, ff_hot of 9c2a230, and
-# ss_hot, ss_cold and ff_cold of the deck of 57dc927. The ss_cold run's table lists no sig minus
-# refs, so ss_cold takes those of ss_hot.
+# 50% duty on CKI, CKIB, CKQ and CKQB in uV. tt is the run of 7a794cc, ff_hot of 9c2a230, ss_hot
+# of the deck of 57dc927, and ss_cold and ff_cold of that deck with itl1 and the power run's start
+# fixed. ss_cold takes the sig minus refs of ss_hot, which are the larger.
 DETECTOR = {
     "tt": (-0.17, 0.41, (59, 14, 14, 9)),
     "ss_hot": (-0.15, 0.38, (91, 37, 37, 32)),
