@@ -270,7 +270,8 @@ the schematic) unless a row names another run, and every status that the CI runs
        logic on the detector model with each seed's measured duty cycles and the ddet bench's
        nominal comparator plus a drawn offset, not a transistor detector at the seed;
        `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced and 1c83f99,
-       doc/dcc.md); the edge-shape term is not in the model; the threshold is 0.010 to 0.027%
+       doc/dcc.md, and the same figures in `.ci/run` of 88c0816); the edge-shape term is not in
+       the model; the threshold is 0.010 to 0.027%
        of duty from 50% at every corner (ddet bench)
    * - D4
      - A slow, weak adjuster stage adds 0.8 ps to supply jitter and 0.8 to 1.5 ps of I-Q skew
@@ -295,10 +296,9 @@ the schematic) unless a row names another run, and every status that the CI runs
        from short runs at a few codes, and the calibration runs through the logic on those
        figures, on the dcc module alone except for one case through ctrl.
      - each bench's CPU line in the CI log
-     - open: the divider bench took 805 to 1035 CPU s a corner with the code sweep and the seed
-       runs, and the ddet deck about 8.5 to 13.5 CPU minutes; the CI time stands in signoff/pending
-       (ci-cpu-aim); the logic part of the calibration is built and runs in the logic bench
-       (158 CPU s for the whole logic bench against 110 s before, `python3 tb/run.py` on
-       commits 7c9848b and 57dc927); the divider bench now runs the logic's calibration of each
-       seed and one transistor run of each seed at the picked codes, 256 to 317 s of CPU a
-       corner for that part and 1006 to 1612 s for the whole bench (runs of D3)
+     - open: the divider bench runs the logic's calibration of each seed and one transistor run
+       of each seed at the picked codes, 256 to 317 s of CPU a corner for that part (runs of D3);
+       in `.ci/run` on a fresh clone of 88c0816, on an otherwise idle machine, the divider bench
+       took 1361 to 1838 CPU s a corner and the logic bench 210 s, and the whole run 7650 s, over
+       the 40-minute aim (signoff/pending, ci-cpu-aim); that run failed only on the ddet fault's
+       time-out (doc/failures/fault-ddet-timeout.md)

@@ -46,8 +46,8 @@ estimate.
 | 6, supply-induced jitter, 5 mV peak on VDD, worst of 1 to 100 MHz (stretch 6 ps) | at most 12 ps pk-pk | 1.20 ps (ss_hot) | model fed by block benches |
 | 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.19 degrees (ss_cold) | divider, schematic |
 | duty at code 0, four outputs, 20 seeds (duty_cki_pct and the like, before calibration) | for information | 52.71 to 54.33% (ss_hot to ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold) |
-| duty error at the calibrated codes, four outputs, 20 seeds (duty_err; goal 0.5%, duty_err_goal) | at most 1.0% | 0.153% (ff_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold), the codes from the logic on the detector model |
-| quadrature error at the calibrated codes, worst of 20 seeds (quad_cal) | at most 3 degrees | 2.104 degrees (ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold), the codes from the logic on the detector model |
+| duty error at the calibrated codes, four outputs, 20 seeds (duty_err; goal 0.5%, duty_err_goal) | at most 1.0% | 0.153% (ff_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold), the codes from the logic on the detector model; the same figure in `.ci/run` of 88c0816 |
+| quadrature error at the calibrated codes, worst of 20 seeds (quad_cal) | at most 3 degrees | 2.104 degrees (ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold), the codes from the logic on the detector model; the same figure in `.ci/run` of 88c0816 |
 | divide-by-two, lowest input | at most 3.0 GHz | 0.075 GHz at tt; below the 0.05 GHz search floor at the other corners | divider, schematic |
 | divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
 | divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%) | model against its own range search |
