@@ -466,15 +466,206 @@ alterparam join82 = $&join82
 delete all
 alterparam stage = 6
 reset
+save all
+tran 1p 100n 0 20p
+set edge_plot = $curplot
+let last = length(time) - 1
+let join0 = v(vbg)[last]
+alterparam join0 = $&join0
+let join1 = v(en)[last]
+alterparam join1 = $&join1
+let join2 = v(ibl)[last]
+alterparam join2 = $&join2
+let join3 = v(iblb)[last]
+alterparam join3 = $&join3
+let join4 = v(vbp)[last]
+alterparam join4 = $&join4
+let join5 = v(vbn)[last]
+alterparam join5 = $&join5
+let join6 = v(vpre)[last]
+alterparam join6 = $&join6
+let join7 = v(vring)[last]
+alterparam join7 = $&join7
+let join8 = v(iblsense)[last]
+alterparam join8 = $&join8
+let join9 = v(iblf)[last]
+alterparam join9 = $&join9
+let join10 = v(xbias.enb)[last]
+alterparam join10 = $&join10
+let join11 = v(xbias.icb0)[last]
+alterparam join11 = $&join11
+let join12 = v(xbias.icb1)[last]
+alterparam join12 = $&join12
+let join13 = v(xbias.icb2)[last]
+alterparam join13 = $&join13
+let join14 = v(xbias.icb3)[last]
+alterparam join14 = $&join14
+let join15 = v(xbias.icb4)[last]
+alterparam join15 = $&join15
+let join16 = v(xbias.icb5)[last]
+alterparam join16 = $&join16
+let join17 = v(xbias.kg)[last]
+alterparam join17 = $&join17
+let join18 = v(xbias.kx)[last]
+alterparam join18 = $&join18
+let join19 = v(xbias.lo)[last]
+alterparam join19 = $&join19
+let join20 = v(xbias.mid)[last]
+alterparam join20 = $&join20
+let join21 = v(xbias.rs)[last]
+alterparam join21 = $&join21
+let join22 = v(xbias.s0b)[last]
+alterparam join22 = $&join22
+let join23 = v(xbias.s1b)[last]
+alterparam join23 = $&join23
+let join24 = v(xbias.slo)[last]
+alterparam join24 = $&join24
+let join25 = v(xbias.slob)[last]
+alterparam join25 = $&join25
+let join26 = v(xbias.smid)[last]
+alterparam join26 = $&join26
+let join27 = v(xbias.smidb)[last]
+alterparam join27 = $&join27
+let join28 = v(xbias.su)[last]
+alterparam join28 = $&join28
+let join29 = v(xbias.t)[last]
+alterparam join29 = $&join29
+let join30 = v(xbias.vgn)[last]
+alterparam join30 = $&join30
+let join31 = v(xbias.vgp)[last]
+alterparam join31 = $&join31
+let join32 = v(xbias.vnu)[last]
+alterparam join32 = $&join32
+let join33 = v(xbias.vpu)[last]
+alterparam join33 = $&join33
+let join34 = v(xbias.vsel)[last]
+alterparam join34 = $&join34
+let join35 = v(xbias.dmp)[last]
+alterparam join35 = $&join35
+let join36 = v(xbias.f_dn)[last]
+alterparam join36 = $&join36
+let join37 = v(xbias.f_dp)[last]
+alterparam join37 = $&join37
+let join38 = v(xbias.f_tn)[last]
+alterparam join38 = $&join38
+let join39 = v(xbias.f_tp)[last]
+alterparam join39 = $&join39
+let join40 = v(xbias.ftp_m)[last]
+alterparam join40 = $&join40
+let join41 = v(xbias.kd)[last]
+alterparam join41 = $&join41
+let join42 = v(xbias.kick_m)[last]
+alterparam join42 = $&join42
+let join43 = v(xbias.kt)[last]
+alterparam join43 = $&join43
+let join44 = v(xbias.lo1)[last]
+alterparam join44 = $&join44
+let join45 = v(xbias.mcn_m)[last]
+alterparam join45 = $&join45
+let join46 = v(xbias.mdd_m)[last]
+alterparam join46 = $&join46
+let join47 = v(xbias.mdn_m)[last]
+alterparam join47 = $&join47
+let join48 = v(xbias.mdp_m)[last]
+alterparam join48 = $&join48
+let join49 = v(xbias.mdu_m)[last]
+alterparam join49 = $&join49
+let join50 = v(xbias.mi1)[last]
+alterparam join50 = $&join50
+let join51 = v(xbias.mibl_m)[last]
+alterparam join51 = $&join51
+let join52 = v(xbias.mnu_m)[last]
+alterparam join52 = $&join52
+let join53 = v(xbias.ms_m)[last]
+alterparam join53 = $&join53
+let join54 = v(xbias.mw0_m)[last]
+alterparam join54 = $&join54
+let join55 = v(xbias.mw1_m)[last]
+alterparam join55 = $&join55
+let join56 = v(xbias.mw2_m)[last]
+alterparam join56 = $&join56
+let join57 = v(xbias.mw3_m)[last]
+alterparam join57 = $&join57
+let join58 = v(xbias.mw4_m)[last]
+alterparam join58 = $&join58
+let join59 = v(xbias.mw5_m)[last]
+alterparam join59 = $&join59
+let join60 = v(xbias.oa)[last]
+alterparam join60 = $&join60
+let join61 = v(xbias.rx_top)[last]
+alterparam join61 = $&join61
+let join62 = v(xbias.su1)[last]
+alterparam join62 = $&join62
+let join63 = v(xbias.su2)[last]
+alterparam join63 = $&join63
+let join64 = v(xbias.su3)[last]
+alterparam join64 = $&join64
+let join65 = v(xbias.ta)[last]
+alterparam join65 = $&join65
+let join66 = v(xbias.w0)[last]
+alterparam join66 = $&join66
+let join67 = v(xbias.w1)[last]
+alterparam join67 = $&join67
+let join68 = v(xbias.w2)[last]
+alterparam join68 = $&join68
+let join69 = v(xbias.w3)[last]
+alterparam join69 = $&join69
+let join70 = v(xbias.w4)[last]
+alterparam join70 = $&join70
+let join71 = v(xbias.w5)[last]
+alterparam join71 = $&join71
+let join72 = v(xldo.d1)[last]
+alterparam join72 = $&join72
+let join73 = v(xldo.enb)[last]
+alterparam join73 = $&join73
+let join74 = v(xldo.fb)[last]
+alterparam join74 = $&join74
+let join75 = v(xldo.gate)[last]
+alterparam join75 = $&join75
+let join76 = v(xldo.hold)[last]
+alterparam join76 = $&join76
+let join77 = v(xldo.holdb)[last]
+alterparam join77 = $&join77
+let join78 = v(xldo.slew)[last]
+alterparam join78 = $&join78
+let join79 = v(xldo.stack)[last]
+alterparam join79 = $&join79
+let join80 = v(xldo.sw)[last]
+alterparam join80 = $&join80
+let join81 = v(xldo.tail)[last]
+alterparam join81 = $&join81
+let join82 = v(xldo.vbgf)[last]
+alterparam join82 = $&join82
+delete all
+alterparam stage = 4
+reset
 save v(vring) v(iblf)
-tran 1p 470n 0 20p
-let reference = 20n
+tran 1n 370n 0 2n
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n
 meas tran ibl_final avg v(iblf) from=$&final_from to=$&final_to
+set ibl_final = $&ibl_final
+let vring_error = abs(v(vring) / $steady_vring - 1)
+let ibl_error = abs(v(iblf) / ibl_final - 1)
+let vring_error[0] = 1
+let vring_error[1] = 1
+let ibl_error[0] = 1
+let ibl_error[1] = 1
+let vring_error[length(time) - 1] = 0
+let ibl_error[length(time) - 1] = 0
+meas tran vring_tail when vring_error=0.01 cross=last
+meas tran ibl_tail when ibl_error=0.01 cross=last
+let tail_in = (vring_tail + ibl_tail + abs(vring_tail - ibl_tail)) / 2
+let tail_late = tail_in ge time[2]
+set tail_in = $&tail_in
+set tail_late = $&tail_late
+let c_vring = v(vring)[length(time) - 1]
+set c_vring = $&c_vring
+setplot $edge_plot
+let reference = 20n
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(v(iblf) / ibl_final - 1) * after + 1 - after
+let ibl_error = abs(v(iblf) / $ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -483,11 +674,12 @@ let vring_error[length(time) - 1] = 0
 let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
-let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
+let edge_in = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2
+let edge_end = time[length(time) - 1]
+let settle = $tail_late * (edge_end + $tail_in) + (1 - $tail_late) * edge_in - reference
 let c_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
-let c_vring = v(vring)[length(time) - 1]
 echo c_time_ns = $&c_time_ns
-echo c_vring = $&c_vring
+echo c_vring = $c_vring
 rusage time
 
 * case a: supply ramp with EN low, then EN
@@ -667,15 +859,206 @@ alterparam join82 = $&join82
 delete all
 alterparam stage = 2
 reset
-save v(vring) v(iblf) v(en)
-tran 1p 470n 0 10p
-let reference = 20n
+save all
+tran 1p 100n 0 10p
+set edge_plot = $curplot
+let last = length(time) - 1
+let join0 = v(vbg)[last]
+alterparam join0 = $&join0
+let join1 = v(en)[last]
+alterparam join1 = $&join1
+let join2 = v(ibl)[last]
+alterparam join2 = $&join2
+let join3 = v(iblb)[last]
+alterparam join3 = $&join3
+let join4 = v(vbp)[last]
+alterparam join4 = $&join4
+let join5 = v(vbn)[last]
+alterparam join5 = $&join5
+let join6 = v(vpre)[last]
+alterparam join6 = $&join6
+let join7 = v(vring)[last]
+alterparam join7 = $&join7
+let join8 = v(iblsense)[last]
+alterparam join8 = $&join8
+let join9 = v(iblf)[last]
+alterparam join9 = $&join9
+let join10 = v(xbias.enb)[last]
+alterparam join10 = $&join10
+let join11 = v(xbias.icb0)[last]
+alterparam join11 = $&join11
+let join12 = v(xbias.icb1)[last]
+alterparam join12 = $&join12
+let join13 = v(xbias.icb2)[last]
+alterparam join13 = $&join13
+let join14 = v(xbias.icb3)[last]
+alterparam join14 = $&join14
+let join15 = v(xbias.icb4)[last]
+alterparam join15 = $&join15
+let join16 = v(xbias.icb5)[last]
+alterparam join16 = $&join16
+let join17 = v(xbias.kg)[last]
+alterparam join17 = $&join17
+let join18 = v(xbias.kx)[last]
+alterparam join18 = $&join18
+let join19 = v(xbias.lo)[last]
+alterparam join19 = $&join19
+let join20 = v(xbias.mid)[last]
+alterparam join20 = $&join20
+let join21 = v(xbias.rs)[last]
+alterparam join21 = $&join21
+let join22 = v(xbias.s0b)[last]
+alterparam join22 = $&join22
+let join23 = v(xbias.s1b)[last]
+alterparam join23 = $&join23
+let join24 = v(xbias.slo)[last]
+alterparam join24 = $&join24
+let join25 = v(xbias.slob)[last]
+alterparam join25 = $&join25
+let join26 = v(xbias.smid)[last]
+alterparam join26 = $&join26
+let join27 = v(xbias.smidb)[last]
+alterparam join27 = $&join27
+let join28 = v(xbias.su)[last]
+alterparam join28 = $&join28
+let join29 = v(xbias.t)[last]
+alterparam join29 = $&join29
+let join30 = v(xbias.vgn)[last]
+alterparam join30 = $&join30
+let join31 = v(xbias.vgp)[last]
+alterparam join31 = $&join31
+let join32 = v(xbias.vnu)[last]
+alterparam join32 = $&join32
+let join33 = v(xbias.vpu)[last]
+alterparam join33 = $&join33
+let join34 = v(xbias.vsel)[last]
+alterparam join34 = $&join34
+let join35 = v(xbias.dmp)[last]
+alterparam join35 = $&join35
+let join36 = v(xbias.f_dn)[last]
+alterparam join36 = $&join36
+let join37 = v(xbias.f_dp)[last]
+alterparam join37 = $&join37
+let join38 = v(xbias.f_tn)[last]
+alterparam join38 = $&join38
+let join39 = v(xbias.f_tp)[last]
+alterparam join39 = $&join39
+let join40 = v(xbias.ftp_m)[last]
+alterparam join40 = $&join40
+let join41 = v(xbias.kd)[last]
+alterparam join41 = $&join41
+let join42 = v(xbias.kick_m)[last]
+alterparam join42 = $&join42
+let join43 = v(xbias.kt)[last]
+alterparam join43 = $&join43
+let join44 = v(xbias.lo1)[last]
+alterparam join44 = $&join44
+let join45 = v(xbias.mcn_m)[last]
+alterparam join45 = $&join45
+let join46 = v(xbias.mdd_m)[last]
+alterparam join46 = $&join46
+let join47 = v(xbias.mdn_m)[last]
+alterparam join47 = $&join47
+let join48 = v(xbias.mdp_m)[last]
+alterparam join48 = $&join48
+let join49 = v(xbias.mdu_m)[last]
+alterparam join49 = $&join49
+let join50 = v(xbias.mi1)[last]
+alterparam join50 = $&join50
+let join51 = v(xbias.mibl_m)[last]
+alterparam join51 = $&join51
+let join52 = v(xbias.mnu_m)[last]
+alterparam join52 = $&join52
+let join53 = v(xbias.ms_m)[last]
+alterparam join53 = $&join53
+let join54 = v(xbias.mw0_m)[last]
+alterparam join54 = $&join54
+let join55 = v(xbias.mw1_m)[last]
+alterparam join55 = $&join55
+let join56 = v(xbias.mw2_m)[last]
+alterparam join56 = $&join56
+let join57 = v(xbias.mw3_m)[last]
+alterparam join57 = $&join57
+let join58 = v(xbias.mw4_m)[last]
+alterparam join58 = $&join58
+let join59 = v(xbias.mw5_m)[last]
+alterparam join59 = $&join59
+let join60 = v(xbias.oa)[last]
+alterparam join60 = $&join60
+let join61 = v(xbias.rx_top)[last]
+alterparam join61 = $&join61
+let join62 = v(xbias.su1)[last]
+alterparam join62 = $&join62
+let join63 = v(xbias.su2)[last]
+alterparam join63 = $&join63
+let join64 = v(xbias.su3)[last]
+alterparam join64 = $&join64
+let join65 = v(xbias.ta)[last]
+alterparam join65 = $&join65
+let join66 = v(xbias.w0)[last]
+alterparam join66 = $&join66
+let join67 = v(xbias.w1)[last]
+alterparam join67 = $&join67
+let join68 = v(xbias.w2)[last]
+alterparam join68 = $&join68
+let join69 = v(xbias.w3)[last]
+alterparam join69 = $&join69
+let join70 = v(xbias.w4)[last]
+alterparam join70 = $&join70
+let join71 = v(xbias.w5)[last]
+alterparam join71 = $&join71
+let join72 = v(xldo.d1)[last]
+alterparam join72 = $&join72
+let join73 = v(xldo.enb)[last]
+alterparam join73 = $&join73
+let join74 = v(xldo.fb)[last]
+alterparam join74 = $&join74
+let join75 = v(xldo.gate)[last]
+alterparam join75 = $&join75
+let join76 = v(xldo.hold)[last]
+alterparam join76 = $&join76
+let join77 = v(xldo.holdb)[last]
+alterparam join77 = $&join77
+let join78 = v(xldo.slew)[last]
+alterparam join78 = $&join78
+let join79 = v(xldo.stack)[last]
+alterparam join79 = $&join79
+let join80 = v(xldo.sw)[last]
+alterparam join80 = $&join80
+let join81 = v(xldo.tail)[last]
+alterparam join81 = $&join81
+let join82 = v(xldo.vbgf)[last]
+alterparam join82 = $&join82
+delete all
+alterparam stage = 4
+reset
+save v(vring) v(iblf)
+tran 1n 370n 0 2n
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n
 meas tran ibl_final avg v(iblf) from=$&final_from to=$&final_to
+set ibl_final = $&ibl_final
+let vring_error = abs(v(vring) / $steady_vring - 1)
+let ibl_error = abs(v(iblf) / ibl_final - 1)
+let vring_error[0] = 1
+let vring_error[1] = 1
+let ibl_error[0] = 1
+let ibl_error[1] = 1
+let vring_error[length(time) - 1] = 0
+let ibl_error[length(time) - 1] = 0
+meas tran vring_tail when vring_error=0.01 cross=last
+meas tran ibl_tail when ibl_error=0.01 cross=last
+let tail_in = (vring_tail + ibl_tail + abs(vring_tail - ibl_tail)) / 2
+let tail_late = tail_in ge time[2]
+set tail_in = $&tail_in
+set tail_late = $&tail_late
+let a_vring = v(vring)[length(time) - 1]
+set a_vring = $&a_vring
+setplot $edge_plot
+let reference = 20n
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(v(iblf) / ibl_final - 1) * after + 1 - after
+let ibl_error = abs(v(iblf) / $ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -684,11 +1067,12 @@ let vring_error[length(time) - 1] = 0
 let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
-let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
+let edge_in = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2
+let edge_end = time[length(time) - 1]
+let settle = $tail_late * (edge_end + $tail_in) + (1 - $tail_late) * edge_in - reference
 let a_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
-let a_vring = v(vring)[length(time) - 1]
 echo a_time_ns = $&a_time_ns
-echo a_vring = $&a_vring
+echo a_vring = $a_vring
 rusage time
 
 * case b: supply ramp with EN high
@@ -867,15 +1251,206 @@ alterparam join82 = $&join82
 delete all
 alterparam stage = 4
 reset
+save all
+tran 1p 80n 0 20p
+set edge_plot = $curplot
+let last = length(time) - 1
+let join0 = v(vbg)[last]
+alterparam join0 = $&join0
+let join1 = v(en)[last]
+alterparam join1 = $&join1
+let join2 = v(ibl)[last]
+alterparam join2 = $&join2
+let join3 = v(iblb)[last]
+alterparam join3 = $&join3
+let join4 = v(vbp)[last]
+alterparam join4 = $&join4
+let join5 = v(vbn)[last]
+alterparam join5 = $&join5
+let join6 = v(vpre)[last]
+alterparam join6 = $&join6
+let join7 = v(vring)[last]
+alterparam join7 = $&join7
+let join8 = v(iblsense)[last]
+alterparam join8 = $&join8
+let join9 = v(iblf)[last]
+alterparam join9 = $&join9
+let join10 = v(xbias.enb)[last]
+alterparam join10 = $&join10
+let join11 = v(xbias.icb0)[last]
+alterparam join11 = $&join11
+let join12 = v(xbias.icb1)[last]
+alterparam join12 = $&join12
+let join13 = v(xbias.icb2)[last]
+alterparam join13 = $&join13
+let join14 = v(xbias.icb3)[last]
+alterparam join14 = $&join14
+let join15 = v(xbias.icb4)[last]
+alterparam join15 = $&join15
+let join16 = v(xbias.icb5)[last]
+alterparam join16 = $&join16
+let join17 = v(xbias.kg)[last]
+alterparam join17 = $&join17
+let join18 = v(xbias.kx)[last]
+alterparam join18 = $&join18
+let join19 = v(xbias.lo)[last]
+alterparam join19 = $&join19
+let join20 = v(xbias.mid)[last]
+alterparam join20 = $&join20
+let join21 = v(xbias.rs)[last]
+alterparam join21 = $&join21
+let join22 = v(xbias.s0b)[last]
+alterparam join22 = $&join22
+let join23 = v(xbias.s1b)[last]
+alterparam join23 = $&join23
+let join24 = v(xbias.slo)[last]
+alterparam join24 = $&join24
+let join25 = v(xbias.slob)[last]
+alterparam join25 = $&join25
+let join26 = v(xbias.smid)[last]
+alterparam join26 = $&join26
+let join27 = v(xbias.smidb)[last]
+alterparam join27 = $&join27
+let join28 = v(xbias.su)[last]
+alterparam join28 = $&join28
+let join29 = v(xbias.t)[last]
+alterparam join29 = $&join29
+let join30 = v(xbias.vgn)[last]
+alterparam join30 = $&join30
+let join31 = v(xbias.vgp)[last]
+alterparam join31 = $&join31
+let join32 = v(xbias.vnu)[last]
+alterparam join32 = $&join32
+let join33 = v(xbias.vpu)[last]
+alterparam join33 = $&join33
+let join34 = v(xbias.vsel)[last]
+alterparam join34 = $&join34
+let join35 = v(xbias.dmp)[last]
+alterparam join35 = $&join35
+let join36 = v(xbias.f_dn)[last]
+alterparam join36 = $&join36
+let join37 = v(xbias.f_dp)[last]
+alterparam join37 = $&join37
+let join38 = v(xbias.f_tn)[last]
+alterparam join38 = $&join38
+let join39 = v(xbias.f_tp)[last]
+alterparam join39 = $&join39
+let join40 = v(xbias.ftp_m)[last]
+alterparam join40 = $&join40
+let join41 = v(xbias.kd)[last]
+alterparam join41 = $&join41
+let join42 = v(xbias.kick_m)[last]
+alterparam join42 = $&join42
+let join43 = v(xbias.kt)[last]
+alterparam join43 = $&join43
+let join44 = v(xbias.lo1)[last]
+alterparam join44 = $&join44
+let join45 = v(xbias.mcn_m)[last]
+alterparam join45 = $&join45
+let join46 = v(xbias.mdd_m)[last]
+alterparam join46 = $&join46
+let join47 = v(xbias.mdn_m)[last]
+alterparam join47 = $&join47
+let join48 = v(xbias.mdp_m)[last]
+alterparam join48 = $&join48
+let join49 = v(xbias.mdu_m)[last]
+alterparam join49 = $&join49
+let join50 = v(xbias.mi1)[last]
+alterparam join50 = $&join50
+let join51 = v(xbias.mibl_m)[last]
+alterparam join51 = $&join51
+let join52 = v(xbias.mnu_m)[last]
+alterparam join52 = $&join52
+let join53 = v(xbias.ms_m)[last]
+alterparam join53 = $&join53
+let join54 = v(xbias.mw0_m)[last]
+alterparam join54 = $&join54
+let join55 = v(xbias.mw1_m)[last]
+alterparam join55 = $&join55
+let join56 = v(xbias.mw2_m)[last]
+alterparam join56 = $&join56
+let join57 = v(xbias.mw3_m)[last]
+alterparam join57 = $&join57
+let join58 = v(xbias.mw4_m)[last]
+alterparam join58 = $&join58
+let join59 = v(xbias.mw5_m)[last]
+alterparam join59 = $&join59
+let join60 = v(xbias.oa)[last]
+alterparam join60 = $&join60
+let join61 = v(xbias.rx_top)[last]
+alterparam join61 = $&join61
+let join62 = v(xbias.su1)[last]
+alterparam join62 = $&join62
+let join63 = v(xbias.su2)[last]
+alterparam join63 = $&join63
+let join64 = v(xbias.su3)[last]
+alterparam join64 = $&join64
+let join65 = v(xbias.ta)[last]
+alterparam join65 = $&join65
+let join66 = v(xbias.w0)[last]
+alterparam join66 = $&join66
+let join67 = v(xbias.w1)[last]
+alterparam join67 = $&join67
+let join68 = v(xbias.w2)[last]
+alterparam join68 = $&join68
+let join69 = v(xbias.w3)[last]
+alterparam join69 = $&join69
+let join70 = v(xbias.w4)[last]
+alterparam join70 = $&join70
+let join71 = v(xbias.w5)[last]
+alterparam join71 = $&join71
+let join72 = v(xldo.d1)[last]
+alterparam join72 = $&join72
+let join73 = v(xldo.enb)[last]
+alterparam join73 = $&join73
+let join74 = v(xldo.fb)[last]
+alterparam join74 = $&join74
+let join75 = v(xldo.gate)[last]
+alterparam join75 = $&join75
+let join76 = v(xldo.hold)[last]
+alterparam join76 = $&join76
+let join77 = v(xldo.holdb)[last]
+alterparam join77 = $&join77
+let join78 = v(xldo.slew)[last]
+alterparam join78 = $&join78
+let join79 = v(xldo.stack)[last]
+alterparam join79 = $&join79
+let join80 = v(xldo.sw)[last]
+alterparam join80 = $&join80
+let join81 = v(xldo.tail)[last]
+alterparam join81 = $&join81
+let join82 = v(xldo.vbgf)[last]
+alterparam join82 = $&join82
+delete all
+alterparam stage = 4
+reset
 save v(vring) v(iblf)
-tran 1p 450n 0 20p
-let reference = 0
+tran 1n 370n 0 2n
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n
 meas tran ibl_final avg v(iblf) from=$&final_from to=$&final_to
+set ibl_final = $&ibl_final
+let vring_error = abs(v(vring) / $steady_vring - 1)
+let ibl_error = abs(v(iblf) / ibl_final - 1)
+let vring_error[0] = 1
+let vring_error[1] = 1
+let ibl_error[0] = 1
+let ibl_error[1] = 1
+let vring_error[length(time) - 1] = 0
+let ibl_error[length(time) - 1] = 0
+meas tran vring_tail when vring_error=0.01 cross=last
+meas tran ibl_tail when ibl_error=0.01 cross=last
+let tail_in = (vring_tail + ibl_tail + abs(vring_tail - ibl_tail)) / 2
+let tail_late = tail_in ge time[2]
+set tail_in = $&tail_in
+set tail_late = $&tail_late
+let b_vring = v(vring)[length(time) - 1]
+set b_vring = $&b_vring
+setplot $edge_plot
+let reference = 0
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(v(iblf) / ibl_final - 1) * after + 1 - after
+let ibl_error = abs(v(iblf) / $ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -884,11 +1459,12 @@ let vring_error[length(time) - 1] = 0
 let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
-let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
+let edge_in = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2
+let edge_end = time[length(time) - 1]
+let settle = $tail_late * (edge_end + $tail_in) + (1 - $tail_late) * edge_in - reference
 let b_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
-let b_vring = v(vring)[length(time) - 1]
 echo b_time_ns = $&b_time_ns
-echo b_vring = $&b_vring
+echo b_vring = $b_vring
 rusage
 .endc
 .end

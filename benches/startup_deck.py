@@ -21,6 +21,9 @@ ENABLE = "10p"
 COARSE = "2n"
 SLOW_STEP = "2n"
 WINDOW = 450e-9
+# the fine stage ends 80 ns after the reference, six times the longest settling at any corner, and
+# the window's remaining 370 ns runs on at 2 ns with the supplies held, where nothing switches
+EDGE_SPAN = 80e-9
 
 TEMPLATE = """\
 {title}, with the ring as its measured current
@@ -159,8 +162,9 @@ meas tran c_vring_dip min v(vring) from=30n to=1.02u
 delete all
 alterparam stage = 6
 reset
-save v(vring) v(iblf)
-tran 1p {stop_c} 0 {fine}
+save all
+tran 1p {edge_c} 0 {fine}
+{tail}
 {settle_c}
 rusage time
 
@@ -175,8 +179,9 @@ meas tran a_vring_before max v(vring) from=0 to=1.05u
 delete all
 alterparam stage = 2
 reset
-save v(vring) v(iblf) v(en)
-tran 1p {stop_a} 0 {enable}
+save all
+tran 1p {edge_a} 0 {enable}
+{tail}
 {settle_a}
 rusage time
 
@@ -190,8 +195,9 @@ tran 1n 1u 0 {coarse}
 delete all
 alterparam stage = 4
 reset
-save v(vring) v(iblf)
-tran 1p {stop_b} 0 {fine}
+save all
+tran 1p {edge_b} 0 {fine}
+{tail}
 {settle_b}
 """
 
@@ -213,19 +219,51 @@ tran 10n 100u 0 {slow}
 delete all
 alterparam stage = 4
 reset
-save v(vring) v(iblf)
-tran 1p {stop_b} 0 {fine}
+save all
+tran 1p {edge_b} 0 {fine}
+{tail}
 {settle_s}
 """
 
+# the rest of the window from the state at the end of the fine stage, with the supplies held
+TAIL = """\
+set edge_plot = $curplot
+{join_alter}
+delete all
+alterparam stage = 4
+reset
+save v(vring) v(iblf)
+tran 1n {tail} 0 {coarse}"""
+
+# settling over the tail's plot and then the fine stage's, with IBL held to the tail's last 20 ns.
+# The tail's first two points are forced out of the band, so a last crossing after its third point
+# means the waveform left the band in the tail, and the fine stage's own crossing counts otherwise.
 SETTLE = """\
-let reference = {reference}
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n
 meas tran ibl_final avg v(iblf) from=$&final_from to=$&final_to
+set ibl_final = $&ibl_final
+let vring_error = abs(v(vring) / $steady_vring - 1)
+let ibl_error = abs(v(iblf) / ibl_final - 1)
+let vring_error[0] = 1
+let vring_error[1] = 1
+let ibl_error[0] = 1
+let ibl_error[1] = 1
+let vring_error[length(time) - 1] = 0
+let ibl_error[length(time) - 1] = 0
+meas tran vring_tail when vring_error=0.01 cross=last
+meas tran ibl_tail when ibl_error=0.01 cross=last
+let tail_in = (vring_tail + ibl_tail + abs(vring_tail - ibl_tail)) / 2
+let tail_late = tail_in ge time[2]
+set tail_in = $&tail_in
+set tail_late = $&tail_late
+let {case}_vring = v(vring)[length(time) - 1]
+set {case}_vring = $&{case}_vring
+setplot $edge_plot
+let reference = {reference}
 let after = time gt reference
 let vring_error = abs(v(vring) / $steady_vring - 1) * after + 1 - after
-let ibl_error = abs(v(iblf) / ibl_final - 1) * after + 1 - after
+let ibl_error = abs(v(iblf) / $ibl_final - 1) * after + 1 - after
 let vring_error[0] = 1
 let vring_error[1] = 1
 let ibl_error[0] = 1
@@ -234,11 +272,12 @@ let vring_error[length(time) - 1] = 0
 let ibl_error[length(time) - 1] = 0
 meas tran vring_in when vring_error=0.01 cross=last
 meas tran ibl_in when ibl_error=0.01 cross=last
-let settle = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2 - reference
+let edge_in = (vring_in + ibl_in + abs(vring_in - ibl_in)) / 2
+let edge_end = time[length(time) - 1]
+let settle = $tail_late * (edge_end + $tail_in) + (1 - $tail_late) * edge_in - reference
 let {case}_time_ns = floor(1e12 * (settle + abs(settle)) / 2 + 0.5) / 1e3
-let {case}_vring = v(vring)[length(time) - 1]
 echo {case}_time_ns = $&{case}_time_ns
-echo {case}_vring = $&{case}_vring"""
+echo {case}_vring = ${case}_vring"""
 
 
 def nets():
@@ -253,6 +292,10 @@ def nets():
     return names
 
 
+def nanoseconds(seconds):
+    return f"{seconds * 1e9:g}n"
+
+
 def deck(names, slow=False):
     join_params = "\n".join(f".param join{index}=0" for index in range(len(names)))
     join_ic = "\n".join(f".ic v({name})={{join{index}}}" for index, name in enumerate(names))
@@ -260,9 +303,10 @@ def deck(names, slow=False):
         f"let join{index} = v({name})[last]\nalterparam join{index} = $&join{index}"
         for index, name in enumerate(names))
     ring_alter = "\n".join(f"alterparam ring_i{index} = $&ring_i{index}" for index in range(1, 10))
-    stop = f"{(WINDOW + 20e-9) * 1e9:g}n"
-    steps = dict(fine=FINE, enable=ENABLE, coarse=COARSE, slow=SLOW_STEP, join_alter=join_alter,
-                 stop_a=stop, stop_b=f"{WINDOW * 1e9:g}n", stop_c=stop,
+    tail = TAIL.format(join_alter=join_alter, tail=nanoseconds(WINDOW - EDGE_SPAN), coarse=COARSE)
+    steps = dict(fine=FINE, enable=ENABLE, coarse=COARSE, slow=SLOW_STEP, join_alter=join_alter, tail=tail,
+                 edge_a=nanoseconds(20e-9 + EDGE_SPAN), edge_b=nanoseconds(EDGE_SPAN),
+                 edge_c=nanoseconds(20e-9 + EDGE_SPAN),
                  settle_a=SETTLE.format(case="a", reference="20n"),
                  settle_b=SETTLE.format(case="b", reference="0"),
                  settle_c=SETTLE.format(case="c", reference="20n"),

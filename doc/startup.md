@@ -38,25 +38,29 @@ stage. Below 0.2 V the ring stops, and the table falls linearly to zero.
 Each case runs in stages of its own. A quiet stretch runs at a longest step of 2 ns, and every edge
 and the settling after it at 20 ps, because longer steps across an edge stop ngspice
 (doc/failures/startup-vbg-timestep.md). The stage with the LDO_EN edge runs at 10 ps, because 20 ps
-stopped there at ff_cold (doc/failures/startup-enable-step-ff-cold.md). A fine stage starts from the
-state at the end of the coarse stage before it, by `.ic` on every net of the fixture.
+stopped there at ff_cold (doc/failures/startup-enable-step-ff-cold.md). The fine stage ends 80 ns
+after the case's reference, six times the longest settling at any corner (13.1 ns), and a tail
+stage with the supplies held runs the rest of the window at 2 ns. A fine stage starts from the
+state at the end of the coarse stage before it, and the tail from the state at the end of the fine
+stage, each by `.ic` on every net of the fixture.
 
-| Case | Coarse stage (2 ns) | Fine stage (20 ps, 470 ns, 450 ns in case b) | Time measured from |
-|---|---|---|---|
-| a, EN after the ramp | VDD and VBG ramp from zero over 1 us, LDO_EN low, run to 1.05 us | LDO_EN rises at 20 ns, at 10 ps | the start of the LDO_EN edge |
-| b, ramp with EN high | VDD, VBG and LDO_EN ramp from zero over 1 us | supplies held | the end of the ramp |
-| c, dip while enabled | from the operating point, VDD and LDO_EN fall to 0.5 V over 10 ns at 20 ns, run to 1.02 us | VDD rises back over 10 ns at 10 ns | the end of the rise |
+| Case | Coarse stage (2 ns) | Fine stage (20 ps) | Tail (2 ns) | Time measured from |
+|---|---|---|---|---|
+| a, EN after the ramp | VDD and VBG ramp from zero over 1 us, LDO_EN low, run to 1.05 us | LDO_EN rises at 20 ns, at 10 ps, run to 100 ns | 370 ns | the start of the LDO_EN edge |
+| b, ramp with EN high | VDD, VBG and LDO_EN ramp from zero over 1 us | supplies held, run to 80 ns | 370 ns | the end of the ramp |
+| c, dip while enabled | from the operating point, VDD and LDO_EN fall to 0.5 V over 10 ns at 20 ns, run to 1.02 us | VDD rises back over 10 ns at 10 ns, run to 100 ns | 370 ns | the end of the rise |
 
 VRING is held to its value at the operating point with LDO_EN high and VDD at the corner's value,
 which is the start of case c. IBL is read as 0.1 V a microampere through a 1 ns low-pass, because
 the current that ngspice reports through Vibl jumps at single time points
-(doc/failures/startup-ibl-current-ff-cold.md), and is held to the mean of its last 20 ns. A case's
-time runs from its reference until VRING and IBL last leave 1% of these values. A waveform still outside the band at the end of the
-window reads the whole window, 450 ns. The bench prints the time (`a_time_ns`, `b_time_ns`,
+(doc/failures/startup-ibl-current-ff-cold.md), and is held to the mean of the tail's last 20 ns. A
+case's time runs from its reference until VRING and IBL last leave 1% of these values, in the tail
+or, where they stay within 1% through the whole tail, in the fine stage. A waveform still outside
+the band at the end of the window reads the whole window, 450 ns. The bench prints the time (`a_time_ns`, `b_time_ns`,
 `c_time_ns`), the final VRING of each case (`a_vring`, `b_vring`, `c_vring`), the ring's current at
 0.55 V (`ring_ma`), the highest VRING during the ramp of case a (`a_vring_before`) and the lowest
-during the dip (`c_vring_dip`). ngspice's `rusage` prints each stage's analysis time and the deck's
-total in the log.
+during the dip (`c_vring_dip`). ngspice's `rusage` prints the analysis time of the ring's run and
+of each case's tail, and the deck's total, in the log.
 
 | Row | Figure | Limit |
 |---|---|---|
