@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from model.plant import Plant
+from model.plant import Plant, curve_fits, load_params
 
 REPO = Path(__file__).resolve().parents[1]
 RTL = [REPO / "rtl" / "dcc.sv", REPO / "rtl" / "ctrl.sv"]
@@ -513,10 +513,13 @@ def cold_start(params, nsel, workdir, registers=None, max_cycles=2000, after_loc
     """
     if isinstance(params, (str, Path)):
         params_entry = {"params_file": str(Path(params).resolve())}
+        fits = curve_fits(load_params(params))
     else:
         params_entry = {"params": params}
+        fits = curve_fits(params)
     config = {
         **params_entry,
+        "fits": fits,
         "nsel": int(nsel),
         "registers": [[int(a), int(d)] for a, d in (registers or [])],
         "max_cycles": int(max_cycles),

@@ -1,10 +1,11 @@
 import cocotb
 
 from model.cosim import Loop, load_config, read_counts, select_ratio, summary, write_result
-from model.plant import Plant, load_params
+from model.plant import Plant, add_fits, load_params
 
 
 def plant_of(config):
+    add_fits(config.get("fits", []))
     if "params_file" in config:
         params = load_params(config["params_file"])
     else:

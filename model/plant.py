@@ -5,11 +5,15 @@ import json
 import math
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 
 class PlantError(ValueError):
     pass
+
+
+# pchip fits by their points. A cold start passes every fit of its parameters in its config, because
+# loading scipy in the logic simulator's own Python takes about four seconds of CPU for each run.
+FITS = {}
 
 
 REQUIRED = {
@@ -113,23 +117,33 @@ def load_params(path):
     return check_params(params)
 
 
+def fit(xs, ys):
+    """pchip coefficients of each interval, highest power first, and the slopes at both ends"""
+    key = (tuple(xs), tuple(ys))
+    if key not in FITS:
+        from scipy.interpolate import PchipInterpolator
+
+        spline = PchipInterpolator(np.array(xs), np.array(ys))
+        derivative = spline.derivative()
+        FITS[key] = {"coefficients": [[float(c) for c in spline.c[:, i]] for i in range(len(xs) - 1)],
+                     "slopes": [float(derivative(xs[0])), float(derivative(xs[-1]))]}
+    return FITS[key]
+
+
 class Curve:
     def __init__(self, x, y, name):
-        points = [(a, b) for a, b in zip(x, y) if b is not None]
+        points = [(float(a), float(b)) for a, b in zip(x, y) if b is not None]
         if len(points) < 2:
             raise PlantError(f"{name} has fewer than two measured points")
-        xs = np.array([p[0] for p in points])
-        ys = np.array([p[1] for p in points])
-        spline = PchipInterpolator(xs, ys)
         self.name = name
-        self.x = [float(v) for v in xs]
-        self.coefficients = [tuple(float(c) for c in spline.c[:, i]) for i in range(len(xs) - 1)]
+        self.x = [a for a, _ in points]
+        self.y = [b for _, b in points]
+        table = fit(self.x, self.y)
+        self.coefficients = [tuple(row) for row in table["coefficients"]]
         self.low = self.x[0] - (self.x[1] - self.x[0])
         self.high = self.x[-1] + (self.x[-1] - self.x[-2])
-        derivative = spline.derivative()
-        self.y_first, self.y_last = float(ys[0]), float(ys[-1])
-        self.slope_first = float(derivative(xs[0]))
-        self.slope_last = float(derivative(xs[-1]))
+        self.y_first, self.y_last = self.y[0], self.y[-1]
+        self.slope_first, self.slope_last = table["slopes"]
 
     def _check(self, v):
         if not self.low <= v <= self.high:
@@ -205,6 +219,31 @@ def pump_curves(params, code=None):
     up, dn = unit_currents(pump, code)
     return (Curve(pump["vctrl_v"], up, "pump up current"),
             Curve(pump["vctrl_v"], dn, "pump down current"))
+
+
+def curve_fits(params):
+    """[x, y, fit] of every ring band and pump code that a Plant of params can use"""
+    checked = check_params(params)
+    curves = [ring_curve(checked, band) for band in checked["ring"]["bands"]]
+    for code in (None,) + tuple(range(CONTROL_RANGE["icp"] + 1)):
+        curves += pump_curves(checked, code)
+    unique = {(tuple(curve.x), tuple(curve.y)): curve for curve in curves}
+    return [[list(x), list(y), fit(list(x), list(y))] for x, y in unique]
+
+
+def add_fits(entries):
+    for entry in entries:
+        try:
+            x, y, table = entry
+            key = (tuple(float(a) for a in x), tuple(float(b) for b in y))
+            rows = [[float(c) for c in row] for row in table["coefficients"]]
+            slopes = [float(value) for value in table["slopes"]]
+        except (KeyError, TypeError, ValueError):
+            raise PlantError(f"garbled curve fit {entry!r:.80}") from None
+        if len(key[0]) != len(key[1]) or len(rows) != len(key[0]) - 1 or any(len(row) != 4 for row in rows) \
+                or len(slopes) != 2:
+            raise PlantError(f"curve fit of {len(key[0])} points does not match its table")
+        FITS[key] = {"coefficients": rows, "slopes": slopes}
 
 
 class Plant:

@@ -11,7 +11,8 @@ from scipy.integrate import solve_ivp
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.analysis import lock_point_figures, lock_vctrl, sampled_step, step_error_pct  # noqa: E402
-from model.plant import Plant, PlantError, load_params  # noqa: E402
+from model import plant as plant_module  # noqa: E402
+from model.plant import Curve, Plant, PlantError, add_fits, curve_fits, load_params  # noqa: E402
 
 # typed-in stand-in values, see tests/cases/model/README.md
 TT = Path(__file__).resolve().parent / "cases" / "model" / "tt.json"
@@ -385,3 +386,49 @@ def test_pump_by_code_garbled_fails(params):
     pump["by_code"]["x"] = pump["by_code"].pop("63")
     with pytest.raises(PlantError):
         unit_currents(pump, 40)
+
+
+# curve fits passed to the logic simulation
+def test_fit_of_a_line_is_the_line():
+    curve = Curve([0.1, 0.2, 0.3, 0.4], [1.2, 1.4, 1.6, 1.8], "line")
+    assert curve(0.25) == pytest.approx(1.5, rel=1e-12)
+    assert curve.slope(0.35) == pytest.approx(2.0, rel=1e-12)
+    assert curve.slope_first == pytest.approx(2.0, rel=1e-12)
+    assert curve(0.45) == pytest.approx(1.9, rel=1e-12)
+
+
+def test_passed_fits_equal_fresh_fits(params, monkeypatch):
+    monkeypatch.setattr(plant_module, "FITS", {})
+    entries = curve_fits(params)
+    bands = len(params["ring"]["bands"])
+    assert bands + 2 <= len(entries) <= bands + 2 * 65
+    passed = [(x, y, dict(table)) for x, y, table in json.loads(json.dumps(entries))]
+    monkeypatch.setattr(plant_module, "FITS", {})
+    fresh = {(tuple(x), tuple(y)): Curve(x, y, "fresh") for x, y, _ in passed}
+    monkeypatch.setattr(plant_module, "FITS", {})
+    add_fits(passed)
+    for (x, y), curve in fresh.items():
+        reused = Curve(x, y, "passed")
+        assert reused.coefficients == curve.coefficients
+        assert (reused.slope_first, reused.slope_last) == (curve.slope_first, curve.slope_last)
+
+
+def test_passed_fit_is_the_one_used(monkeypatch):
+    monkeypatch.setattr(plant_module, "FITS", {})
+    add_fits([[[0.0, 1.0], [1.0, 2.0], {"coefficients": [[0.0, 0.0, 5.0, 1.0]], "slopes": [5.0, 5.0]}]])
+    curve = Curve([0.0, 1.0], [1.0, 2.0], "planted")
+    assert curve(0.5) == pytest.approx(3.5)
+    assert curve.slope(0.5) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("entry", [
+    [[0.0, 1.0], [1.0, 2.0]],
+    [[0.0, 1.0], [1.0, 2.0], {"coefficients": [[0.0, 0.0, 1.0]], "slopes": [1.0, 1.0]}],
+    [[0.0, 1.0, 2.0], [1.0, 2.0], {"coefficients": [[0.0, 0.0, 1.0, 1.0]], "slopes": [1.0, 1.0]}],
+    [[0.0, 1.0], [1.0, 2.0], {"coefficients": [[0.0, 0.0, 1.0, 1.0]]}],
+    [[0.0, "x"], [1.0, 2.0], {"coefficients": [[0.0, 0.0, 1.0, 1.0]], "slopes": [1.0, 1.0]}],
+])
+def test_garbled_fit_fails(entry, monkeypatch):
+    monkeypatch.setattr(plant_module, "FITS", {})
+    with pytest.raises(PlantError):
+        add_fits([entry])
