@@ -267,6 +267,12 @@ ngspice run rewrites .spiceinit in its folder, so no two parts simulate in the s
 part counts the CPU of its own simulations in its own process, and the bench's last line gives its
 CPU time (its own and that of every process it waited for) and its wall time.
 
+Each cold start passes the PCHIP fit of every ring band and pump code to the logic simulation in
+its config (model.plant.curve_fits), and the plant there takes its curves from these fits. The
+simulator's own Python then never loads SciPy, which took about 4 s of CPU for each cold start, and
+the fits are those that SciPy gives in the bench's process, so the cold starts are the same to the
+last digit.
+
 Two sweeps follow the three cold starts. The target is moved across one band step at N = 7, in
 quarter steps about the centre of the band that the search picks at 250 MHz, by moving f_ref
 (R2, R12). At ss_hot and ss_cold the count window is moved over one CNT cycle at N = 8, in eighths,

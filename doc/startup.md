@@ -82,6 +82,13 @@ for the whole deck, on a machine that ran other simulations on other cores.
 | ff_hot | 8.9 | 0 | 1.8 | 0.5525 | 0.5525 | 0.5529 | 3.07 | 0.479 | 281 |
 | ff_cold | 8.5 | 0 | 1.3 | 0.5508 | 0.5508 | 0.5512 | 2.97 | 0.486 | 298 |
 
+The deck times in the table are those of the deck whose fine stages ran through the whole window.
+With the tail, `signoff sim signoff/aucqua.toml startup --corner NAME` at commit 2710549 took 135 s
+of deck time at tt and at ss_hot, on a machine that ran other simulations, against 284 s at tt for
+the deck of commit 4d68360 on the same machine. Every figure of the table was the same at both
+corners (doc/failures/ci-cpu-aim.md, attempt 13). The other three corners were not run with the
+tail.
+
 Every case meets the POWER wait at every corner with a wide margin. VRING stays below 39 mV during
 the ramp with LDO_EN low (38 mV at ff_hot, from the pass device's leakage at 125 C). In case b the
 bypass of the VBG filter stays closed through the ramp and the whole window, so VBGF follows VBG
@@ -102,11 +109,11 @@ not a row.
 ## 100 us ramp
 
 The same fixture runs a 100 us ramp of VDD, VBG and LDO_EN together, coarsely at a 2 ns longest
-step, and is then joined to 450 ns at 20 ps with the supplies held (benches/startup_slow.sp, also
-written by benches/startup_deck.py). At this ramp rate VBGF trails VBG by the ramp rate times
-R3·C4, about 2 mV, so the filter's bypass is not needed. The slew detector holds SLEW near VDD·R4·C5
-over the ramp time, about 0.17 V at ss_cold, which is below its trip point, so the bypass opens
-during the ramp.
+step, and is then joined to 80 ns at 20 ps and the 370 ns tail at 2 ns with the supplies held
+(benches/startup_slow.sp, also written by benches/startup_deck.py). At this ramp rate VBGF trails
+VBG by the ramp rate times R3·C4, about 2 mV, so the filter's bypass is not needed. The slew
+detector holds SLEW near VDD·R4·C5 over the ramp time, about 0.17 V at ss_cold, which is below its
+trip point, so the bypass opens during the ramp.
 
 | Corner | Cells | Time after the ramp (ns) | VRING at the end (V) | Deck time (s) |
 |---|---|---|---|---|
@@ -116,7 +123,8 @@ during the ramp.
 
 Each row is `signoff sim benches/studies.toml startup_slow --corner NAME` (`make startup-slow`), on
 the schematic. VRING and IBL were within 1% when the ramp ended, and the 100 us ramp ran at the
-2 ns step without a stop. The ff_hot run was not repeated with the detector.
+2 ns step without a stop. The ff_hot run was not repeated with the detector. The rows were run
+with the fine stage through the whole window, before the tail.
 
 ## Running
 

@@ -246,6 +246,84 @@ lock point lies in the same band (27) at 0.359 V and reads 0.278, 11% more, and 
 10% there. Both rows stay far inside their limits (4 ps and 12 ps). At X4 the bench before the
 change stopped at the negative value (doc/failures/noise-negative-rail-sensitivity.md).
 
+### 13. Start-up fine stages end 80 ns after the reference (kept)
+Each case of the startup deck ran its fine stage, at 20 ps (10 ps across the enable), through the
+whole window of 450 ns after its reference, and that stage took about 75 s of the deck's 284 s at
+tt. Every case settles within 13.1 ns at every corner (doc/startup.md). The fine stage now ends
+80 ns after the reference, six times that, and a tail stage with the supplies held runs the other
+370 ns at 2 ns from the state at its end, joined by `.ic` on every net as the coarse and fine stages
+are. The window, the 1% band and the reading are unchanged. The settling time is taken from the
+tail where VRING or IBL leaves the band there, and from the fine stage otherwise, with IBL held to
+the mean of the tail's last 20 ns, so a late excursion still reads in full and no figure becomes a
+bound. benches/startup_deck.py (EDGE_SPAN, TAIL, SETTLE) writes both decks, and
+tests/test_startup_deck.py checks the reading with each waveform in either stage, an excursion in
+the tail, and the waveform that never settles. The 100 us ramp deck (benches/startup_slow.sp) takes
+the same tail.
+
+The before runs are commit 4d68360 on this machine and the CI run of 88c0816, the after runs commit
+2710549, each `signoff sim signoff/aucqua.toml startup --corner CORNER --out DIR` on the schematic.
+CPU is the user time of `/usr/bin/time` around `signoff sim`, and deck time is ngspice's total
+elapsed time in the run log. The load is the one-minute average of `uptime` at the start and end.
+
+| Corner | Run | Load | CPU | Deck time | Ring run | Cases a, b, c |
+|---|---|---|---|---|---|---|
+| tt | before, 4d68360 | 0.0, 1.0 | 285 s | 284 s | 41 s | 74, 80, 83 s |
+| tt | after, 2710549 | 3.3, 5.1 | 136 s | 135 s | 60 s | about 25 s each |
+| ss_hot | before, CI run of 88c0816 | CI | | 346 s | 54 s | 96, 75, 114 s |
+| ss_hot | after, 2710549 | 5.8, 6.6 | 136 s | 135 s | | |
+
+| Corner | Run | a_time_ns | b_time_ns | c_time_ns | VRING a, b, c (V) | ring_ma | c_vring_dip (V) |
+|---|---|---|---|---|---|---|---|
+| tt | before | 11.771 | 0 | 1.773 | 0.551399, 0.551399, 0.551824 | 2.2902 | 0.48366 |
+| tt | after | 11.771 | 0 | 1.773 | 0.551399, 0.551399, 0.551824 | 2.2902 | 0.48366 |
+| ss_hot | before | 11.737 | 0 | 3.434 | 0.553, 0.553, 0.553488 | 1.8719 | 0.47984 |
+| ss_hot | after | 11.737 | 0 | 3.434 | 0.553, 0.553, 0.553488 | 1.8719 | 0.47984 |
+
+Every figure is equal before and after at both corners, and IBL's final value moves in its seventh
+digit. The deck's CPU falls by 52% at tt, and its time at ss_hot from 346 s in CI to 135 s on a
+loaded machine. The ring's current run (44 ns at 5 ps) is now about a third of the deck and was not
+changed. No planted fault reads a startup row. The 100 us ramp deck was not run with the tail.
+
+### 14. Cold starts without SciPy in the logic simulation (kept)
+Each cold start of the model bench runs the logic in Icarus with cocotb, and the plant in the
+simulator's own Python loaded SciPy for its PCHIP curves. That import took about 4 s of CPU in
+the simulator, against about 1.1 s for the cold start itself, and the bench makes 8 cold starts at
+tt, ff_hot and ff_cold and 16 at ss_hot and ss_cold. The bench now fits every ring band and pump
+code once in its own process (model.plant.curve_fits) and passes the fits in each cold start's
+config, and the plant looks its curves up there before it fits them itself. Changed files:
+model/plant.py, model/cosim.py, model/cosim_test.py, tests/test_plant.py, doc/model.md.
+
+The three cold starts of the tt parameters of the CI run of 88c0816 (N = 6, 7, 8), run one after
+the other in one process from commit 4d68360 and then from commit bae93e1, took 8.3, 7.0 and 6.2 s
+of CPU before and 2.9, 4.0 and 3.2 s after, and wrote the same result files to the byte.
+
+| Corner | Run | Load | CPU | Wall | ngspice CPU of the parts | Rest |
+|---|---|---|---|---|---|---|
+| tt | before, CI run of 88c0816 | CI | 713 s | 575 s | 654 s | 59 s |
+| tt | after, bae93e1 | 6.4, 7.6 | 774 s | 535 s | 749 s | 25 s |
+| ss_hot | before, CI run of 88c0816 | CI | 744 s | 604 s | 635 s | 109 s |
+| ss_hot | after, bae93e1 | 3.5, 5.3 | 655 s | 388 s | 607 s | 48 s |
+
+The rest is the bench's CPU less the ngspice CPU that it prints for its parts, which is mostly the
+cold starts. The tt run is `signoff sim signoff/aucqua.toml model --corner tt`, which ran the
+crossing at tt beside it, so that its ngspice parts read 14% above CI. The ss_hot run is
+`python3 benches/model_bench.py` with the corner settings that signoff gives ss_hot
+(SIGNOFF_CORNER, VDD, TEMP, RSCALE, CSCALE, VBG, HEADER, NETLIST and DIR), because `signoff sim
+--corner ss_hot` runs the crossing beside it as well. Every figure that both runs printed is equal
+to the CI run's at both corners, so the tolerance is zero. The saving is about 33 s at tt and 60 s
+at ss_hot, 5 to 8% of the bench, and the bench stays over its aim of 450 s.
+
+With tests/faults/lpf-c2-decimal.patch applied to a copy of commit bae93e1 and `make cells` run
+there, the model bench at tt (run as at ss_hot, with the copy's C2 of 3.8 pF in the netlist)
+printed bw_mhz of 9.691, 9.924 and 9.93 at N = 6, 7 and 8, under the bandwidth row's 12 MHz, and 10
+case failures, so the C2 fault is still caught. It took 573 s of CPU and 334 s of wall time.
+
+### 15. Ring staircase deck saving four vectors (not kept)
+The ring staircase decks keep every node of the ring and divider in memory for the whole run. A
+12 ns copy of the tt coarse staircase with `save v(ckp) v(ckn) i(vr) i(vrd)` wrote the same table
+to the byte and took 15.6 s of CPU against 14.5 s without it, so the device models and not the
+stored vectors set its time.
+
 ## Bench CPU in the CI log
 signoff prints a run's figures but not the rest of a bench's output, so `.ci/run` now lists, after
 `make test` and whatever its result, the CPU line of every run under build/signoff (its
