@@ -235,9 +235,8 @@ reset
 save v(vring) v(iblf)
 tran 1n {tail} 0 {coarse}"""
 
-# settling over the tail's plot and then the fine stage's, with IBL held to the tail's last 20 ns.
-# The tail's first two points are forced out of the band, so a last crossing after its third point
-# means the waveform left the band in the tail, and the fine stage's own crossing counts otherwise.
+# the tail's first two points are forced out of the band, so a last crossing after its third point
+# means that VRING or IBL left the band in the tail, and otherwise the fine stage's crossing counts
 SETTLE = """\
 let final_to = time[length(time) - 1]
 let final_from = final_to - 20n

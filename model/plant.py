@@ -11,8 +11,8 @@ class PlantError(ValueError):
     pass
 
 
-# pchip fits by their points. A cold start passes every fit of its parameters in its config, because
-# loading scipy in the logic simulator's own Python takes about four seconds of CPU for each run.
+# pchip fits by their points, which a cold start passes in its config because loading scipy in the
+# logic simulator's own Python takes about 4 s of CPU a run
 FITS = {}
 
 
