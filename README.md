@@ -238,12 +238,12 @@ check took 3602 s and failed, because the ddet_divider_unequal fault reran the d
 corners one after another and passed the fault's 60-minute time-out
 (doc/failures/fault-ddet-timeout.md); the configuration now doubles the time-outs. The startup and
 ddet benches are decks run by signoff, which print no CPU line; run alone, a ddet run takes 8.5 to
-13.5 CPU minutes a corner. Since that run the startup deck ends its fine stages 80 ns after each case's
-reference (135 s of deck time at tt against 284 s), and the model bench's cold starts no longer load
-SciPy in the logic simulation, which saves 5 to 8% of its CPU (doc/failures/ci-cpu-aim.md, attempts
-13 and 14). No CI run has been made with either. The whole run is over the aims of 30 and 40 minutes (signoff/pending,
-ci-cpu-aim, doc/failures/ci-cpu-aim.md), and `.ci/run` prints its time at its end, with each
-bench's CPU line.
+13.5 CPU minutes a corner. Since that run the startup deck ends its fine stages 80 ns after each
+case's reference (135 s of deck time at tt against 284 s), and the model bench's cold starts no
+longer load SciPy in the logic simulation, which saves 5 to 8% of its CPU
+(doc/failures/ci-cpu-aim.md, attempts 13 and 14). No CI run has been made with either. The whole run
+is over the aims of 30 and 40 minutes (signoff/pending, ci-cpu-aim, doc/failures/ci-cpu-aim.md), and
+`.ci/run` prints its time at its end, with each bench's CPU line.
 
 ## Repository
 

@@ -56,11 +56,11 @@ the current that ngspice reports through Vibl jumps at single time points
 (doc/failures/startup-ibl-current-ff-cold.md), and is held to the mean of the tail's last 20 ns. A
 case's time runs from its reference until VRING and IBL last leave 1% of these values, in the tail
 or, where they stay within 1% through the whole tail, in the fine stage. A waveform still outside
-the band at the end of the window reads the whole window, 450 ns. The bench prints the time (`a_time_ns`, `b_time_ns`,
-`c_time_ns`), the final VRING of each case (`a_vring`, `b_vring`, `c_vring`), the ring's current at
-0.55 V (`ring_ma`), the highest VRING during the ramp of case a (`a_vring_before`) and the lowest
-during the dip (`c_vring_dip`). ngspice's `rusage` prints the analysis time of the ring's run and
-of each case's tail, and the deck's total, in the log.
+the band at the end of the window reads the whole window, 450 ns. The bench prints the time
+(`a_time_ns`, `b_time_ns`, `c_time_ns`), the final VRING of each case (`a_vring`, `b_vring`,
+`c_vring`), the ring's current at 0.55 V (`ring_ma`), the highest VRING during the ramp of case a
+(`a_vring_before`) and the lowest during the dip (`c_vring_dip`). ngspice's `rusage` prints the
+analysis time of the ring's run and of each case's tail, and the deck's total, in the log.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -117,14 +117,15 @@ trip point, so the bypass opens during the ramp.
 
 | Corner | Cells | Time after the ramp (ns) | VRING at the end (V) | Deck time (s) |
 |---|---|---|---|---|
+| ss_cold | with the slew detector and the tail, commit 2710549 | 0 | 0.5492 | 171 |
 | ss_cold | with the slew detector, commit 5dda35d | 0 | 0.5492 | 212 |
 | ss_cold | before the detector, commit f1bd766 | 0 | 0.5492 | 268 |
 | ff_hot | before the detector, commit f1bd766 | 0 | 0.5519 | 245 |
 
 Each row is `signoff sim benches/studies.toml startup_slow --corner NAME` (`make startup-slow`), on
 the schematic. VRING and IBL were within 1% when the ramp ended, and the 100 us ramp ran at the
-2 ns step without a stop. The ff_hot run was not repeated with the detector. The rows were run
-with the fine stage through the whole window, before the tail.
+2 ns step without a stop. The ff_hot run was not repeated with the detector. The rows but the first
+were run with the fine stage through the whole window, before the tail.
 
 ## Running
 

@@ -248,8 +248,8 @@ change stopped at the negative value (doc/failures/noise-negative-rail-sensitivi
 
 ### 13. Start-up fine stages end 80 ns after the reference (kept)
 Each case of the startup deck ran its fine stage, at 20 ps (10 ps across the enable), through the
-whole window of 450 ns after its reference, and that stage took about 75 s of the deck's 284 s at
-tt. Every case settles within 13.1 ns at every corner (doc/startup.md). The fine stage now ends
+whole window of 450 ns after its reference, and each fine stage took about 75 s of the deck's 284 s
+at tt. Every case settles within 13.1 ns at every corner (doc/startup.md). The fine stage now ends
 80 ns after the reference, six times that, and a tail stage with the supplies held runs the other
 370 ns at 2 ns from the state at its end, joined by `.ic` on every net as the coarse and fine stages
 are. The window, the 1% band and the reading are unchanged. The settling time is taken from the
@@ -260,17 +260,19 @@ tests/test_startup_deck.py checks the reading with each waveform in either stage
 the tail, and the waveform that never settles. The 100 us ramp deck (benches/startup_slow.sp) takes
 the same tail.
 
-The before runs are commit 4d68360 on this machine and the CI run of 88c0816, the after runs commit
-2710549, each `signoff sim signoff/aucqua.toml startup --corner CORNER --out DIR` on the schematic.
-CPU is the user time of `/usr/bin/time` around `signoff sim`, and deck time is ngspice's total
-elapsed time in the run log. The load is the one-minute average of `uptime` at the start and end.
+The before runs are commit 4d68360 on the working machine and the CI run of 88c0816, the after runs
+commit 2710549, each `signoff sim signoff/aucqua.toml startup --corner CORNER --out DIR` on the
+schematic. CPU is the user time of `/usr/bin/time` around `signoff sim`, and deck time is ngspice's
+total elapsed time in the run log. The load is the one-minute average of `uptime` at the start and
+end.
 
 | Corner | Run | Load | CPU | Deck time | Ring run | Cases a, b, c |
 |---|---|---|---|---|---|---|
 | tt | before, 4d68360 | 0.0, 1.0 | 285 s | 284 s | 41 s | 74, 80, 83 s |
 | tt | after, 2710549 | 3.3, 5.1 | 136 s | 135 s | 60 s | about 25 s each |
 | ss_hot | before, CI run of 88c0816 | CI | | 346 s | 54 s | 96, 75, 114 s |
-| ss_hot | after, 2710549 | 5.8, 6.6 | 136 s | 135 s | | |
+| ss_hot | before, 4d68360 | 6.2, 6.4 | 313 s | 312 s | 44 s | 93, 79, 91 s |
+| ss_hot | after, 2710549 | 5.8, 6.6 | 136 s | 135 s | 61 s | about 25 s each |
 
 | Corner | Run | a_time_ns | b_time_ns | c_time_ns | VRING a, b, c (V) | ring_ma | c_vring_dip (V) |
 |---|---|---|---|---|---|---|---|
@@ -280,9 +282,11 @@ elapsed time in the run log. The load is the one-minute average of `uptime` at t
 | ss_hot | after | 11.737 | 0 | 3.434 | 0.553, 0.553, 0.553488 | 1.8719 | 0.47984 |
 
 Every figure is equal before and after at both corners, and IBL's final value moves in its seventh
-digit. The deck's CPU falls by 52% at tt, and its time at ss_hot from 346 s in CI to 135 s on a
-loaded machine. The ring's current run (44 ns at 5 ps) is now about a third of the deck and was not
-changed. No planted fault reads a startup row. The 100 us ramp deck was not run with the tail.
+digit. The deck's CPU falls by 52% at tt and by 57% at ss_hot, where the runs before and after met
+about the same load. The ring's current run (44 ns at 5 ps) is now about a third of the deck and was
+not changed. No planted fault reads a startup row. The 100 us ramp deck with the tail (`signoff sim
+benches/studies.toml startup_slow --corner ss_cold`, commit 2710549) read slow_time_ns 0 and VRING
+0.5492 V as before, in 171 s of deck time against 212 s at commit 5dda35d.
 
 ### 14. Cold starts without SciPy in the logic simulation (kept)
 Each cold start of the model bench runs the logic in Icarus with cocotb, and the plant in the
@@ -305,9 +309,9 @@ of CPU before and 2.9, 4.0 and 3.2 s after, and wrote the same result files to t
 | ss_hot | after, bae93e1 | 3.5, 5.3 | 655 s | 388 s | 607 s | 48 s |
 
 The rest is the bench's CPU less the ngspice CPU that it prints for its parts, which is mostly the
-cold starts. The tt run is `signoff sim signoff/aucqua.toml model --corner tt`, which ran the
-crossing at tt beside it, so that its ngspice parts read 14% above CI. The ss_hot run is
-`python3 benches/model_bench.py` with the corner settings that signoff gives ss_hot
+cold starts. The tt run is `signoff sim signoff/aucqua.toml model --corner tt`, which also ran the
+crossing (R and C low) at tt beside it, so that its ngspice parts read 14% above CI. The ss_hot run
+is `python3 benches/model_bench.py` with the corner settings that signoff gives ss_hot
 (SIGNOFF_CORNER, VDD, TEMP, RSCALE, CSCALE, VBG, HEADER, NETLIST and DIR), because `signoff sim
 --corner ss_hot` runs the crossing beside it as well. Every figure that both runs printed is equal
 to the CI run's at both corners, so the tolerance is zero. The saving is about 33 s at tt and 60 s
