@@ -357,6 +357,10 @@ its block part from 243 s to 124 s of wall time at tt. Attempt 9 can't be made u
 locked figure names, and attempt 11 was not kept. No CI run has been made with attempts 10 and 12,
 so their effect on `.ci/run` is not measured. The row ci-cpu-aim stays in signoff/pending.
 
+Attempt 13 halves the startup deck's CPU at tt and ss_hot with every figure unchanged, which meets
+its aim of 200 s. Attempt 14 saves 5 to 8% of the model bench's CPU with every figure unchanged, and
+the model bench stays over its aim of 450 s a corner. Neither has been through a CI run.
+
 ## CI run of 57dc927
 With the duty-cycle corrector (the divider bench's code sweep, the ddet deck at five corners and
 the ddet_divider_unequal fault) the CI run of 57dc927 took 6267 s and 34,933 s of user CPU on the
