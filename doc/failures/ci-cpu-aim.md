@@ -315,7 +315,7 @@ is `python3 benches/model_bench.py` with the corner settings that signoff gives 
 (SIGNOFF_CORNER, VDD, TEMP, RSCALE, CSCALE, VBG, HEADER, NETLIST and DIR), because `signoff sim
 --corner ss_hot` runs the crossing beside it as well. Every figure that both runs printed is equal
 to the CI run's at both corners, so the tolerance is zero. The saving is about 33 s at tt and 60 s
-at ss_hot, 5 to 8% of the bench, and the bench stays over its aim of 450 s.
+at ss_hot, 5 to 8% of the bench.
 
 With tests/faults/lpf-c2-decimal.patch applied to a copy of commit bae93e1 and `make cells` run
 there, the model bench at tt (run as at ss_hot, with the copy's C2 of 3.8 pF in the netlist)
@@ -357,9 +357,10 @@ its block part from 243 s to 124 s of wall time at tt. Attempt 9 can't be made u
 locked figure names, and attempt 11 was not kept. No CI run has been made with attempts 10 and 12,
 so their effect on `.ci/run` is not measured. The row ci-cpu-aim stays in signoff/pending.
 
-Attempt 13 halves the startup deck's CPU at tt and ss_hot with every figure unchanged, which meets
-its aim of 200 s. Attempt 14 saves 5 to 8% of the model bench's CPU with every figure unchanged, and
-the model bench stays over its aim of 450 s a corner. Neither has been through a CI run.
+Attempt 13 halves the startup deck's CPU at tt and ss_hot, to 136 s a corner, with every figure
+unchanged. Attempt 14 saves 5 to 8% of the model bench's CPU with every figure unchanged, and the
+model bench still took 655 to 774 s a corner on the loaded machine. Neither has been through a CI
+run.
 
 ## CI run of 57dc927
 With the duty-cycle corrector (the divider bench's code sweep, the ddet deck at five corners and
