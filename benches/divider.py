@@ -23,15 +23,16 @@ PHASE_LOAD_FF = 3.5
 SEEDS = range(1, 21)
 
 # range search in GHz, bisected in log frequency until the edge is known to within 2%
-SEARCH_FLOOR = 0.05
+SEARCH_FLOOR = 0.25
 SEARCH_CEILING = 50.0
 RESOLUTION = 0.02
 
-# the bottom lies at 0.07 GHz or below, 40 times under the 3.0 GHz of its row, and its runs are the
-# longest, so it is searched to 15% and the floor is tried from 10 times above it. The f_min printed
-# is still a frequency that divides.
+# the bottom lies at 0.08 GHz or below, and a run near it took 200 to 300 s, so the floor sits at
+# 0.25 GHz, 12 times under the 3.0 GHz of its row, and is tried straight after the start. Where it
+# divides there, f_min is the floor and an upper bound. Where it fails, the bottom is searched to
+# 15%, and f_min is still a frequency that divides.
 LOW_RESOLUTION = 0.15
-LOW_NEAR = 10.0
+LOW_NEAR = 16.0
 
 # input cycles per range run, and the longest time step, a share of the input period up to 10 ps
 # the run goes on for a cycle after the window, so that an output edge late in the window is
@@ -68,11 +69,13 @@ QUAD_STEP = 2e-12
 OUTPUTS = ("cki", "ckq", "ckib", "ckqb")
 PHASES = ("I", "IB", "Q", "QB")
 
-# duty-cycle adjuster: the code sweep on one buffer, and per seed the full path at two more codes
-# in one run, the code stepping between two windows. A window of 1.6 output periods always holds
-# one whole pulse, and the code settles in far less than the gap, since it only moves varactors.
+# duty-cycle adjuster: the code sweep on one buffer, and per seed the full path in the quadrature
+# run, the code stepping from 0 to each step code after the quadrature window. A window of 1.6
+# output periods always holds one whole pulse, and the code settles in far less than the gap,
+# since it only moves varactors. Against a 0.5 ps step, the sweep's 1 ps step moved each code's
+# high time by at most 0.01 ps at tt.
 CODES = 64
-SWEEP_STEP = 0.5e-12
+SWEEP_STEP = 1e-12
 SWEEP_STOP = 1.6e-9
 STEP_CODES = (32, 63)
 STEP_WINDOW = 0.8e-9
@@ -487,12 +490,14 @@ echo DONE
 """
 
 
-def quadrature_figures(settings, seed, table):
+def quadrature_figures(settings, seed, table, stop=None):
     """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles and output period of one
-    quadrature run, after its settling"""
+    quadrature run, after its settling and up to stop where given"""
     level = settings["vdd"] / 2
     margin = 0.25 * settings["vdd"]
     keep = table["time"] >= QUAD_SETTLE
+    if stop is not None:
+        keep &= table["time"] <= stop
     moments = table["time"][keep]
     clock = crossings(moments, table["ck"][keep], 0.0, "rise")
     if clock.size < 4:
@@ -514,27 +519,6 @@ def quadrature_figures(settings, seed, table):
     except MeasurementError as error:
         raise MeasurementError(f"seed {seed}: {error}") from error
     return steps, duties, period
-
-
-def quadrature(settings, band, vctrl):
-    """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles, output periods and VDD
-    currents, for every seed"""
-    steps = []
-    duties = []
-    periods = []
-    currents = []
-    for seed in SEEDS:
-        log = ngspice.run(quadrature_deck(settings, seed, band, vctrl), f"quadrature_seed{seed}")
-        currents.append(-measured(log, "ivdd"))
-        table = ngspice.read_table(ngspice.workdir() / f"quadrature_seed{seed}.txt")
-        seed_steps, seed_duties, period = quadrature_figures(settings, seed, table)
-        steps.append(seed_steps)
-        duties.append(seed_duties)
-        periods.append(period)
-        print(f"seed {seed}: steps " + " ".join(f"{step:.2f}" for step in steps[-1])
-              + " deg, duty " + " ".join(f"{duty:.1f}" for duty in seed_duties)
-              + f" % at {1e-9 / period:.4f} GHz", file=sys.stderr)
-    return np.array(steps), np.array(duties), np.array(periods), np.array(currents)
 
 
 # duty-cycle adjuster
@@ -587,72 +571,100 @@ def code_sweep(settings):
     return highs, 100 * highs / periods, currents
 
 
-def step_nets(first, second):
-    """code nets of the four outputs, all at first and then all at second"""
+def step_nets(codes):
+    """code nets of the four outputs, each bit on a net that follows it through codes in turn"""
     nets = []
-    for before, after in zip(ngspice.bits(first, ngspice.DCC_BITS), ngspice.bits(second, ngspice.DCC_BITS)):
-        nets.append({(0, 0): "0", (1, 1): "VDD", (0, 1): "DCCUP", (1, 0): "DCCDOWN"}[(before, after)])
+    for levels in zip(*(ngspice.bits(code, ngspice.DCC_BITS) for code in codes)):
+        nets.append("0" if not any(levels) else "VDD" if all(levels) else "DCC" + "".join(map(str, levels)))
     return " ".join(nets * len(ngspice.DCC_OUTPUTS))
 
 
 def step_times():
-    first = (QUAD_SETTLE, QUAD_SETTLE + STEP_WINDOW)
-    second = (first[1] + STEP_GAP, first[1] + STEP_GAP + STEP_WINDOW)
-    return first, second
+    """the code 0 window and the window at each of STEP_CODES"""
+    windows = [(QUAD_SETTLE, QUAD_SETTLE + QUAD_WINDOW)]
+    for _ in STEP_CODES:
+        start = windows[-1][1] + STEP_GAP
+        windows.append((start, start + STEP_WINDOW))
+    return windows
 
 
-def code_step_deck(settings, seed, band, vctrl):
-    preamble = seeded_preamble(seed, ["ring", "div2", "divn", "outputs"]) + "\n.param mm=1"
-    first, second = step_times()
+def step_sources(settings, codes, windows):
+    """a PWL source on each bit net of step_nets, stepping where each window ends"""
     vdd = settings["vdd"]
-    up = f"PWL(0 0 {first[1]:.4e} 0 {first[1] + STEP_EDGE:.4e} {vdd:g})"
-    down = f"PWL(0 {vdd:g} {first[1]:.4e} {vdd:g} {first[1] + STEP_EDGE:.4e} 0)"
-    phase_loads = loads(codes=step_nets(*STEP_CODES))
-    return f"""* duty cycle at codes {STEP_CODES[0]} and {STEP_CODES[1]} with mismatch seed {seed}
-{circuit(settings, preamble, ring_clock(settings, band, vctrl), phase_loads)}
-VUP DCCUP 0 {up}
-VDOWN DCCDOWN 0 {down}
+    sources = []
+    for net in sorted(set(step_nets(codes).split()) - {"0", "VDD"}):
+        levels = [int(level) for level in net[3:]]
+        points = [f"0 {levels[0] * vdd:g}"]
+        for (_, end), before, after in zip(windows, levels, levels[1:]):
+            points.append(f"{end:.4e} {before * vdd:g} {end + STEP_EDGE:.4e} {after * vdd:g}")
+        sources.append(f"V{net} {net} 0 PWL({' '.join(points)})")
+    return "\n".join(sources)
+
+
+def seed_deck(settings, seed, band, vctrl):
+    """quadrature at code 0, then the code stepping to each of STEP_CODES in one run"""
+    preamble = seeded_preamble(seed, ["ring", "div2", "divn", "outputs"]) + "\n.param mm=1"
+    codes = (0, *STEP_CODES)
+    windows = step_times()
+    currents = [f"meas tran ivdd avg i(vd) from={windows[0][0]:.4e} to={windows[0][1]:.4e}"]
+    currents += [f"meas tran ivdd_code{code} avg i(vd) from={start:.4e} to={start + OUTPUT_PERIOD:.4e}"
+                 for code, (start, _) in zip(STEP_CODES, windows[1:])]
+    return f"""* quadrature and duty cycle at codes {' '.join(map(str, codes))} with mismatch seed {seed}
+{circuit(settings, preamble, ring_clock(settings, band, vctrl), loads(codes=step_nets(codes)))}
+{step_sources(settings, codes, windows)}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {second[1]:.4e} 0 {QUAD_STEP:.4e} uic
+tran 1p {windows[-1][1]:.4e} 0 {QUAD_STEP:.4e} uic
 let ck = v(ckp) - v(ckn)
-wrdata codes_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
-meas tran ivdd_first avg i(vd) from={first[0]:.4e} to={first[0] + OUTPUT_PERIOD:.4e}
-meas tran ivdd_second avg i(vd) from={second[0]:.4e} to={second[0] + OUTPUT_PERIOD:.4e}
+wrdata seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
+{chr(10).join(currents)}
 echo DONE
 .endc
 .end
 """
 
 
-def code_steps(settings, band, vctrl):
-    """duty cycle of each output at STEP_CODES and the VDD current at each, for every seed"""
+def seed_runs(settings, band, vctrl):
+    """for every seed, the phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles, output
+    period and VDD current at code 0, and the duty cycles and VDD currents at STEP_CODES"""
     level = settings["vdd"] / 2
     margin = 0.25 * settings["vdd"]
     windows = step_times()
+    steps = []
     duties = []
+    periods = []
     currents = []
+    step_duties = []
+    step_currents = []
     for seed in SEEDS:
-        log = ngspice.run(code_step_deck(settings, seed, band, vctrl), f"codes_seed{seed}")
-        currents.append([-measured(log, "ivdd_first"), -measured(log, "ivdd_second")])
-        table = ngspice.read_table(ngspice.workdir() / f"codes_seed{seed}.txt")
+        log = ngspice.run(seed_deck(settings, seed, band, vctrl), f"seed{seed}")
+        table = ngspice.read_table(ngspice.workdir() / f"seed{seed}.txt")
+        seed_steps, seed_duties, period = quadrature_figures(settings, seed, table, windows[0][1])
+        steps.append(seed_steps)
+        duties.append(seed_duties)
+        periods.append(period)
+        currents.append(-measured(log, "ivdd"))
+        print(f"seed {seed}: steps " + " ".join(f"{step:.2f}" for step in seed_steps)
+              + " deg, duty " + " ".join(f"{duty:.1f}" for duty in seed_duties)
+              + f" % at {1e-9 / period:.4f} GHz", file=sys.stderr)
+
         keep = table["time"] >= QUAD_SETTLE
         clock = crossings(table["time"][keep], table["ck"][keep], 0.0, "rise")
-        if clock.size < 4:
-            raise MeasurementError(f"seed {seed}: {clock.size} clock edges in the code runs")
-        period = 2 * np.mean(np.diff(clock))
-        seed_duties = []
+        whole = 2 * np.mean(np.diff(clock))
+        at_codes = []
         for name in OUTPUTS:
             value = table[f"v({name})"]
             rises = measure.full_swing_edges(table["time"], value, level, margin)
             falls = measure.falling_edges(table["time"], value, level, margin)
             try:
-                seed_duties.append([measure.window_duty(rises, falls, period, *window) for window in windows])
+                at_codes.append([measure.window_duty(rises, falls, whole, *window) for window in windows[1:]])
             except MeasurementError as error:
                 raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
-        duties.append(seed_duties)
-    return np.array(duties), np.array(currents)
+        step_duties.append(at_codes)
+        step_currents.append([-measured(log, f"ivdd_code{code}") for code in STEP_CODES])
+    return (np.array(steps), np.array(duties), np.array(periods), np.array(currents),
+            np.array(step_duties), np.array(step_currents))
 
 
 def main():
@@ -704,7 +716,9 @@ def main():
     band, vctrl, ghz = tune_ring(settings, QUAD_INPUT_GHZ)
     print(f"quad_ring_band = {band}")
     print(f"quad_ring_vctrl_v = {vctrl:.4f}")
-    steps, duties, periods, quadrature_currents = quadrature(settings, band, vctrl)
+    seeds_started = ngspice.cpu_seconds()
+    steps, duties, periods, quadrature_currents, step_duties, step_currents = seed_runs(settings, band, vctrl)
+    seeds_cpu = ngspice.cpu_seconds() - seeds_started
     output_hz = 1 / np.mean(periods)
     print(f"quad_output_ghz = {output_hz / 1e9:.4f}")
     errors = []
@@ -716,12 +730,14 @@ def main():
     for name, column in zip(OUTPUTS, duties.T):
         print(f"duty_{name}_pct = {measure.farthest_from(column, 50.0)[0]:.1f}")
 
-    step_duties = adjuster(settings, band, vctrl, buffer, duties, periods, quadrature_currents)
+    print(f"seed runs at codes 0 " + " ".join(str(code) for code in STEP_CODES) + f": {seeds_cpu:.0f} s of CPU")
+
+    adjuster(settings, buffer, duties, periods, quadrature_currents, step_duties, step_currents)
     calibration(settings, band, vctrl, duties, step_duties, periods)
     print(f"cpu time: {ngspice.cpu_seconds() - started:.0f} s")
 
 
-def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_currents):
+def adjuster(settings, buffer, first_duties, periods, first_currents, duties, currents):
     """code sweep on one buffer, then each seed's outputs at the step codes against code 0"""
     started = ngspice.cpu_seconds()
     highs, sweep_duties, sweep_currents = code_sweep(settings)
@@ -736,7 +752,6 @@ def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_current
     print(f"dcc_buffer_added_ua = {(sweep_currents[-1] + buffer['buffer_vdd']) * 1e6:.1f}")
     sweep_cpu = ngspice.cpu_seconds() - started
 
-    duties, currents = code_steps(settings, band, vctrl)
     for seed, first, later in zip(SEEDS, first_duties, duties):
         print(f"seed {seed}: duty at codes 0 " + " ".join(str(code) for code in STEP_CODES) + ": "
               + ", ".join(f"{name.upper()} {a:.2f} {b:.2f} {c:.2f}"
@@ -753,9 +768,7 @@ def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_current
     print(f"dcc_range_margin_ps = {shift - need:.2f}")
     print(f"dcc_monotonic = {int(sweep_monotonic and measure.falls_with_code(rows))}")
     print(f"dcc_added_ua = {np.mean(currents[:, -1] - first_currents) * 1e6:.1f}")
-    print(f"dcc cpu: code sweep {sweep_cpu:.0f} s, seed runs at codes "
-          f"{STEP_CODES[0]} and {STEP_CODES[1]} {ngspice.cpu_seconds() - started - sweep_cpu:.0f} s")
-    return duties
+    print(f"dcc cpu: code sweep {sweep_cpu:.0f} s")
 
 
 # calibration
@@ -769,8 +782,8 @@ def detector(settings):
             "tau_s": FILTER_TAU, "ref_tau_s": REFERENCE_TAU, "ref_period_s": REF_PERIOD}
 
 
-def logic_codes(settings, runner, folder, seed, duties, period):
-    """codes and trim that the logic picks on the detector model with one seed's duty cycles
+def seed_figures(settings, folder, seed, duties, period):
+    """detector figures for the logic with one seed's duty cycles, written to a file
 
     The model's comparator has the corner's nominal figures plus an offset drawn for the seed.
     """
@@ -782,13 +795,7 @@ def logic_codes(settings, runner, folder, seed, duties, period):
     load_figures(figures)
     path = folder / f"figures_seed{seed}.json"
     path.write_text(json.dumps(figures, indent=1) + "\n")
-    result = simulate(runner, folder, "tb.test_dcc", "dcc_codes", {"figures_file": str(path), "seed": seed},
-                      seed=seed, name=f"seed{seed}", toplevel="dcc")
-    try:
-        codes, trim = measure.calibrated_codes(result, DETECTOR_OUTPUTS)
-    except MeasurementError as error:
-        raise MeasurementError(f"seed {seed}: {error}") from error
-    return codes, trim, figures["comparator"]["offset_mv"]
+    return path, figures["comparator"]["offset_mv"]
 
 
 def calibration(settings, band, vctrl, first_duties, step_duties, periods):
@@ -797,11 +804,20 @@ def calibration(settings, band, vctrl, first_duties, step_duties, periods):
     started = ngspice.cpu_seconds()
     folder = ngspice.workdir() / "calibration"
     runner = build(folder, toplevel="dcc")
-    picked = []
+    runs = []
+    offsets = []
     for index, seed in enumerate(SEEDS):
         duties = {name: [first_duties[index][column], *step_duties[index][column]]
                   for column, name in enumerate(OUTPUTS)}
-        picked.append(logic_codes(settings, runner, folder, seed, duties, periods[index]))
+        path, offset = seed_figures(settings, folder, seed, duties, periods[index])
+        runs.append({"figures_file": str(path), "seed": seed})
+        offsets.append(offset)
+
+    # every seed in one simulation, since starting the simulator took most of a seed's time
+    result = simulate(runner, folder, "tb.test_dcc", "dcc_codes_seeds", {"runs": runs}, seed=SEEDS[0],
+                      name="seeds", toplevel="dcc")
+    picked = [(codes, trim, offset) for (codes, trim), offset
+              in zip(measure.calibrated_runs(result, SEEDS, DETECTOR_OUTPUTS), offsets)]
     logic_cpu = ngspice.cpu_seconds() - started
 
     steps = []

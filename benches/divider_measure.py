@@ -376,6 +376,28 @@ def calibrated_codes(result, outputs, bits=6, trim_bits=7):
     return codes, trim
 
 
+def calibrated_runs(result, seeds, outputs, bits=6, trim_bits=7):
+    """codes and trim of each seed from one simulation of the logic over several seeds, in the
+    order of seeds, refusing a failed run, a missing, extra or reordered seed and a bad code"""
+    if not isinstance(result, dict):
+        raise MeasurementError("the calibration wrote no result")
+    if result.get("error"):
+        raise MeasurementError(f"the calibration stopped: {result['error']}")
+    runs = (result.get("info") or {}).get("runs")
+    if not isinstance(runs, list):
+        raise MeasurementError("the calibration recorded no seed runs")
+    found = [run.get("seed") if isinstance(run, dict) else None for run in runs]
+    if found != list(seeds):
+        raise MeasurementError(f"the calibration ran seeds {found}, not {list(seeds)}")
+    picked = []
+    for seed, run in zip(seeds, runs):
+        try:
+            picked.append(calibrated_codes(run, outputs, bits, trim_bits))
+        except MeasurementError as error:
+            raise MeasurementError(f"seed {seed}: {error}") from error
+    return picked
+
+
 def duty_error(duties):
     """largest distance in percent of any duty cycle from 50%, and its index in the flattened array"""
     duties = np.asarray(duties, dtype=float)

@@ -1,5 +1,5 @@
 from model.duty_detector import OUTPUTS, DutyDetector
-from tb.test_logic import case
+from tb.test_logic import Checks, case
 
 HALF_PS = 2000
 CMP_DELAY_PS = 300
@@ -225,15 +225,36 @@ async def restart(dut, bench, checks, config):
 
 
 # calibration alone, its codes read back by the divider bench
-@case
-async def dcc_codes(dut, config, checks):
+async def calibrated_codes(dut, config, checks):
     bench, cycles = await calibrated(dut, config, checks)
     if cycles is None:
-        return
+        return bench
     await bench.cycle(2)
     checks.check("dcc_fail low", bench.levels["fail"] == 0, f"DCC_FAIL {bench.levels['fail']}")
     checks.info["codes"] = bench.codes()
     checks.info["trim"] = bench.levels["trim"]
+    return bench
+
+
+@case
+async def dcc_codes(dut, config, checks):
+    await calibrated_codes(dut, config, checks)
+
+
+# several seeds in one simulation, each from reset
+@case
+async def dcc_codes_seeds(dut, config, checks):
+    from cocotb.triggers import Timer
+
+    checks.info["runs"] = []
+    for run in config["runs"]:
+        seed_checks = Checks(run)
+        bench = await calibrated_codes(dut, run, seed_checks)
+        checks.info["runs"].append({"seed": run["seed"], "checks": seed_checks.items, "info": seed_checks.info})
+        bench.stop_ref()
+        await Timer(4 * HALF_PS, unit="ps")
+    checks.check("every seed run", len(checks.info["runs"]) == len(config["runs"]),
+                 f"{len(checks.info['runs'])} of {len(config['runs'])}")
 
 
 # an output beyond the adjuster's range

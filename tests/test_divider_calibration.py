@@ -3,7 +3,7 @@ import copy
 import numpy as np
 import pytest
 
-from divider_measure import calibrated_codes, detector_figures, duty_error, end_steps_ps
+from divider_measure import calibrated_codes, calibrated_runs, detector_figures, duty_error, end_steps_ps
 from model.duty_detector import DutyDetector
 from waveform import MeasurementError
 
@@ -134,6 +134,44 @@ def test_calibrated_codes_refuse_a_failed_or_garbled_run():
             calibrated_codes(garbled, OUTPUTS)
     with pytest.raises(MeasurementError):
         calibrated_codes(None, OUTPUTS)
+
+
+def seed_runs(seeds):
+    runs = []
+    for index, seed in enumerate(seeds):
+        run = copy.deepcopy(RESULT)
+        run["info"]["codes"]["cki"] = 31 + index
+        runs.append({"seed": seed, **run})
+    return {"checks": [{"name": "every seed run", "ok": True, "detail": ""}], "info": {"runs": runs},
+            "error": None}
+
+
+def test_calibrated_runs_keep_each_seed_in_order():
+    picked = calibrated_runs(seed_runs([1, 2, 3]), [1, 2, 3], OUTPUTS)
+    assert [codes["cki"] for codes, _ in picked] == [31, 32, 33]
+    assert [trim for _, trim in picked] == [60, 60, 60]
+
+
+def test_calibrated_runs_refuse_a_missing_extra_or_reordered_seed():
+    for seeds in ([1, 2], [1, 2, 3, 4], [2, 1, 3], [1, 1, 3]):
+        with pytest.raises(MeasurementError, match="ran seeds"):
+            calibrated_runs(seed_runs(seeds), [1, 2, 3], OUTPUTS)
+
+
+def test_calibrated_runs_refuse_a_failed_or_garbled_seed():
+    failed = seed_runs([1, 2, 3])
+    failed["info"]["runs"][1]["checks"][0] = {"name": "dcc_done rises", "ok": False, "detail": "no DCC_DONE"}
+    with pytest.raises(MeasurementError, match="seed 2: .*no DCC_DONE"):
+        calibrated_runs(failed, [1, 2, 3], OUTPUTS)
+    garbled = seed_runs([1, 2, 3])
+    garbled["info"]["runs"][2]["info"]["codes"]["ckqb"] = 64
+    with pytest.raises(MeasurementError, match="seed 3: .*ckqb"):
+        calibrated_runs(garbled, [1, 2, 3], OUTPUTS)
+    with pytest.raises(MeasurementError, match="stopped"):
+        calibrated_runs(dict(seed_runs([1]), error="KeyError: 'runs'"), [1], OUTPUTS)
+    for broken in (None, {"info": {}}, {"info": {"runs": "1 2 3"}}):
+        with pytest.raises(MeasurementError):
+            calibrated_runs(broken, [1, 2, 3], OUTPUTS)
 
 
 # duty error

@@ -106,27 +106,37 @@ def stand_in(low, high, tried):
 def test_bench_search_ends_keep_their_own_resolution(monkeypatch):
     import divider
     tried = []
-    monkeypatch.setattr(divider, "divides", stand_in(0.0692, 11.84, tried))
-    found = divider.divider_range({}, low_resolution=0.15, low_near=10.0)
+    monkeypatch.setattr(divider, "divides", stand_in(0.6, 11.84, tried))
+    found = divider.divider_range({}, low_resolution=divider.LOW_RESOLUTION, low_near=divider.LOW_NEAR)
     assert not found["low_bound"] and not found["high_bound"]
-    assert 0.0692 <= found["low"] <= 0.0692 * 1.15
-    assert found["low"] > 0.0692 * 1.02
+    assert 0.6 <= found["low"] <= 0.6 * 1.15
+    assert found["low"] > 0.6 * 1.02
     assert 11.84 / 1.02 <= found["high"] <= 11.84
     assert found["runs"] == len(set(tried))
 
 
-def test_bench_search_tries_the_floor_from_ten_times_above(monkeypatch):
+def test_bench_search_tries_the_floor_straight_after_the_start(monkeypatch):
     import divider
     tried = []
-    monkeypatch.setattr(divider, "divides", stand_in(0.01, 11.84, tried))
-    found = divider.divider_range({}, low_resolution=0.15, low_near=10.0)
-    assert (found["low"], found["low_bound"]) == (0.05, True)
-    assert [ghz for ghz in tried if ghz < 4.0] == [pytest.approx(0.4472, rel=1e-3), 0.05]
+    monkeypatch.setattr(divider, "divides", stand_in(0.0692, 11.84, tried))
+    found = divider.divider_range({}, low_resolution=divider.LOW_RESOLUTION, low_near=divider.LOW_NEAR)
+    assert (found["low"], found["low_bound"]) == (0.25, True)
+    assert [ghz for ghz in tried if ghz < 4.0] == [0.25]
 
     tried.clear()
     found = divider.divider_range({})
-    assert (found["low"], found["low_bound"]) == (0.05, True)
-    assert len([ghz for ghz in tried if ghz < 4.0]) == 4
+    assert (found["low"], found["low_bound"]) == (0.25, True)
+    assert [ghz for ghz in tried if ghz < 4.0] == [1.0, 0.5, 0.25]
+
+
+def test_bench_search_reads_high_where_the_floor_fails(monkeypatch):
+    import divider
+    tried = []
+    monkeypatch.setattr(divider, "divides", stand_in(1.3, 11.84, tried))
+    found = divider.divider_range({}, low_resolution=divider.LOW_RESOLUTION, low_near=divider.LOW_NEAR)
+    assert [ghz for ghz in tried if ghz < 4.0][0] == 0.25
+    assert not found["low_bound"]
+    assert 1.3 <= found["low"] <= 1.3 * 1.15
 
 
 def test_bench_search_refuses_a_failing_start(monkeypatch):
