@@ -27,7 +27,7 @@ SEARCH_FLOOR = 0.25
 SEARCH_CEILING = 50.0
 RESOLUTION = 0.02
 
-# the bottom lies at 0.08 GHz or below, and a run near it took 200 to 300 s, so the floor sits at
+# the bottom lies at 0.08 GHz or below, and a run near it took up to 270 s, so the floor sits at
 # 0.25 GHz, 12 times under the 3.0 GHz of its row, and is tried straight after the start. Where it
 # divides there, f_min is the floor and an upper bound. Where it fails, the bottom is searched to
 # 15%, and f_min is still a frequency that divides.
@@ -69,11 +69,10 @@ QUAD_STEP = 2e-12
 OUTPUTS = ("cki", "ckq", "ckib", "ckqb")
 PHASES = ("I", "IB", "Q", "QB")
 
-# duty-cycle adjuster: the code sweep on one buffer, and per seed the full path in the quadrature
-# run, the code stepping from 0 to each step code after the quadrature window. A window of 1.6
-# output periods always holds one whole pulse, and the code settles in far less than the gap,
-# since it only moves varactors. Against a 0.5 ps step, the sweep's 1 ps step moved each code's
-# high time by at most 0.01 ps at tt.
+# duty-cycle adjuster: the code sweep on one buffer, and per seed the full path at two more codes
+# in one run, the code stepping between two windows. A window of 1.6 output periods always holds
+# one whole pulse, and the code settles in far less than the gap, since it only moves varactors.
+# Against a 0.5 ps step, the sweep's 1 ps step moved each code's high time by at most 0.01 ps at tt.
 CODES = 64
 SWEEP_STEP = 1e-12
 SWEEP_STOP = 1.6e-9
@@ -490,14 +489,12 @@ echo DONE
 """
 
 
-def quadrature_figures(settings, seed, table, stop=None):
+def quadrature_figures(settings, seed, table):
     """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles and output period of one
-    quadrature run, after its settling and up to stop where given"""
+    quadrature run, after its settling"""
     level = settings["vdd"] / 2
     margin = 0.25 * settings["vdd"]
     keep = table["time"] >= QUAD_SETTLE
-    if stop is not None:
-        keep &= table["time"] <= stop
     moments = table["time"][keep]
     clock = crossings(moments, table["ck"][keep], 0.0, "rise")
     if clock.size < 4:
@@ -519,6 +516,27 @@ def quadrature_figures(settings, seed, table, stop=None):
     except MeasurementError as error:
         raise MeasurementError(f"seed {seed}: {error}") from error
     return steps, duties, period
+
+
+def quadrature(settings, band, vctrl):
+    """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles, output periods and VDD
+    currents, for every seed"""
+    steps = []
+    duties = []
+    periods = []
+    currents = []
+    for seed in SEEDS:
+        log = ngspice.run(quadrature_deck(settings, seed, band, vctrl), f"quadrature_seed{seed}")
+        currents.append(-measured(log, "ivdd"))
+        table = ngspice.read_table(ngspice.workdir() / f"quadrature_seed{seed}.txt")
+        seed_steps, seed_duties, period = quadrature_figures(settings, seed, table)
+        steps.append(seed_steps)
+        duties.append(seed_duties)
+        periods.append(period)
+        print(f"seed {seed}: steps " + " ".join(f"{step:.2f}" for step in steps[-1])
+              + " deg, duty " + " ".join(f"{duty:.1f}" for duty in seed_duties)
+              + f" % at {1e-9 / period:.4f} GHz", file=sys.stderr)
+    return np.array(steps), np.array(duties), np.array(periods), np.array(currents)
 
 
 # duty-cycle adjuster
@@ -571,100 +589,72 @@ def code_sweep(settings):
     return highs, 100 * highs / periods, currents
 
 
-def step_nets(codes):
-    """code nets of the four outputs, each bit on a net that follows it through codes in turn"""
+def step_nets(first, second):
+    """code nets of the four outputs, all at first and then all at second"""
     nets = []
-    for levels in zip(*(ngspice.bits(code, ngspice.DCC_BITS) for code in codes)):
-        nets.append("0" if not any(levels) else "VDD" if all(levels) else "DCC" + "".join(map(str, levels)))
+    for before, after in zip(ngspice.bits(first, ngspice.DCC_BITS), ngspice.bits(second, ngspice.DCC_BITS)):
+        nets.append({(0, 0): "0", (1, 1): "VDD", (0, 1): "DCCUP", (1, 0): "DCCDOWN"}[(before, after)])
     return " ".join(nets * len(ngspice.DCC_OUTPUTS))
 
 
 def step_times():
-    """the code 0 window and the window at each of STEP_CODES"""
-    windows = [(QUAD_SETTLE, QUAD_SETTLE + QUAD_WINDOW)]
-    for _ in STEP_CODES:
-        start = windows[-1][1] + STEP_GAP
-        windows.append((start, start + STEP_WINDOW))
-    return windows
+    first = (QUAD_SETTLE, QUAD_SETTLE + STEP_WINDOW)
+    second = (first[1] + STEP_GAP, first[1] + STEP_GAP + STEP_WINDOW)
+    return first, second
 
 
-def step_sources(settings, codes, windows):
-    """a PWL source on each bit net of step_nets, stepping where each window ends"""
-    vdd = settings["vdd"]
-    sources = []
-    for net in sorted(set(step_nets(codes).split()) - {"0", "VDD"}):
-        levels = [int(level) for level in net[3:]]
-        points = [f"0 {levels[0] * vdd:g}"]
-        for (_, end), before, after in zip(windows, levels, levels[1:]):
-            points.append(f"{end:.4e} {before * vdd:g} {end + STEP_EDGE:.4e} {after * vdd:g}")
-        sources.append(f"V{net} {net} 0 PWL({' '.join(points)})")
-    return "\n".join(sources)
-
-
-def seed_deck(settings, seed, band, vctrl):
-    """quadrature at code 0, then the code stepping to each of STEP_CODES in one run"""
+def code_step_deck(settings, seed, band, vctrl):
     preamble = seeded_preamble(seed, ["ring", "div2", "divn", "outputs"]) + "\n.param mm=1"
-    codes = (0, *STEP_CODES)
-    windows = step_times()
-    currents = [f"meas tran ivdd avg i(vd) from={windows[0][0]:.4e} to={windows[0][1]:.4e}"]
-    currents += [f"meas tran ivdd_code{code} avg i(vd) from={start:.4e} to={start + OUTPUT_PERIOD:.4e}"
-                 for code, (start, _) in zip(STEP_CODES, windows[1:])]
-    return f"""* quadrature and duty cycle at codes {' '.join(map(str, codes))} with mismatch seed {seed}
-{circuit(settings, preamble, ring_clock(settings, band, vctrl), loads(codes=step_nets(codes)))}
-{step_sources(settings, codes, windows)}
+    first, second = step_times()
+    vdd = settings["vdd"]
+    up = f"PWL(0 0 {first[1]:.4e} 0 {first[1] + STEP_EDGE:.4e} {vdd:g})"
+    down = f"PWL(0 {vdd:g} {first[1]:.4e} {vdd:g} {first[1] + STEP_EDGE:.4e} 0)"
+    phase_loads = loads(codes=step_nets(*STEP_CODES))
+    return f"""* duty cycle at codes {STEP_CODES[0]} and {STEP_CODES[1]} with mismatch seed {seed}
+{circuit(settings, preamble, ring_clock(settings, band, vctrl), phase_loads)}
+VUP DCCUP 0 {up}
+VDOWN DCCDOWN 0 {down}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {windows[-1][1]:.4e} 0 {QUAD_STEP:.4e} uic
+tran 1p {second[1]:.4e} 0 {QUAD_STEP:.4e} uic
 let ck = v(ckp) - v(ckn)
-wrdata seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
-{chr(10).join(currents)}
+wrdata codes_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
+meas tran ivdd_first avg i(vd) from={first[0]:.4e} to={first[0] + OUTPUT_PERIOD:.4e}
+meas tran ivdd_second avg i(vd) from={second[0]:.4e} to={second[0] + OUTPUT_PERIOD:.4e}
 echo DONE
 .endc
 .end
 """
 
 
-def seed_runs(settings, band, vctrl):
-    """for every seed, the phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles, output
-    period and VDD current at code 0, and the duty cycles and VDD currents at STEP_CODES"""
+def code_steps(settings, band, vctrl):
+    """duty cycle of each output at STEP_CODES and the VDD current at each, for every seed"""
     level = settings["vdd"] / 2
     margin = 0.25 * settings["vdd"]
     windows = step_times()
-    steps = []
     duties = []
-    periods = []
     currents = []
-    step_duties = []
-    step_currents = []
     for seed in SEEDS:
-        log = ngspice.run(seed_deck(settings, seed, band, vctrl), f"seed{seed}")
-        table = ngspice.read_table(ngspice.workdir() / f"seed{seed}.txt")
-        seed_steps, seed_duties, period = quadrature_figures(settings, seed, table, windows[0][1])
-        steps.append(seed_steps)
-        duties.append(seed_duties)
-        periods.append(period)
-        currents.append(-measured(log, "ivdd"))
-        print(f"seed {seed}: steps " + " ".join(f"{step:.2f}" for step in seed_steps)
-              + " deg, duty " + " ".join(f"{duty:.1f}" for duty in seed_duties)
-              + f" % at {1e-9 / period:.4f} GHz", file=sys.stderr)
-
+        log = ngspice.run(code_step_deck(settings, seed, band, vctrl), f"codes_seed{seed}")
+        currents.append([-measured(log, "ivdd_first"), -measured(log, "ivdd_second")])
+        table = ngspice.read_table(ngspice.workdir() / f"codes_seed{seed}.txt")
         keep = table["time"] >= QUAD_SETTLE
         clock = crossings(table["time"][keep], table["ck"][keep], 0.0, "rise")
-        whole = 2 * np.mean(np.diff(clock))
-        at_codes = []
+        if clock.size < 4:
+            raise MeasurementError(f"seed {seed}: {clock.size} clock edges in the code runs")
+        period = 2 * np.mean(np.diff(clock))
+        seed_duties = []
         for name in OUTPUTS:
             value = table[f"v({name})"]
             rises = measure.full_swing_edges(table["time"], value, level, margin)
             falls = measure.falling_edges(table["time"], value, level, margin)
             try:
-                at_codes.append([measure.window_duty(rises, falls, whole, *window) for window in windows[1:]])
+                seed_duties.append([measure.window_duty(rises, falls, period, *window) for window in windows])
             except MeasurementError as error:
                 raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
-        step_duties.append(at_codes)
-        step_currents.append([-measured(log, f"ivdd_code{code}") for code in STEP_CODES])
-    return (np.array(steps), np.array(duties), np.array(periods), np.array(currents),
-            np.array(step_duties), np.array(step_currents))
+        duties.append(seed_duties)
+    return np.array(duties), np.array(currents)
 
 
 def main():
@@ -716,9 +706,7 @@ def main():
     band, vctrl, ghz = tune_ring(settings, QUAD_INPUT_GHZ)
     print(f"quad_ring_band = {band}")
     print(f"quad_ring_vctrl_v = {vctrl:.4f}")
-    seeds_started = ngspice.cpu_seconds()
-    steps, duties, periods, quadrature_currents, step_duties, step_currents = seed_runs(settings, band, vctrl)
-    seeds_cpu = ngspice.cpu_seconds() - seeds_started
+    steps, duties, periods, quadrature_currents = quadrature(settings, band, vctrl)
     output_hz = 1 / np.mean(periods)
     print(f"quad_output_ghz = {output_hz / 1e9:.4f}")
     errors = []
@@ -730,14 +718,12 @@ def main():
     for name, column in zip(OUTPUTS, duties.T):
         print(f"duty_{name}_pct = {measure.farthest_from(column, 50.0)[0]:.1f}")
 
-    print(f"seed runs at codes 0 " + " ".join(str(code) for code in STEP_CODES) + f": {seeds_cpu:.0f} s of CPU")
-
-    adjuster(settings, buffer, duties, periods, quadrature_currents, step_duties, step_currents)
+    step_duties = adjuster(settings, band, vctrl, buffer, duties, periods, quadrature_currents)
     calibration(settings, band, vctrl, duties, step_duties, periods)
     print(f"cpu time: {ngspice.cpu_seconds() - started:.0f} s")
 
 
-def adjuster(settings, buffer, first_duties, periods, first_currents, duties, currents):
+def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_currents):
     """code sweep on one buffer, then each seed's outputs at the step codes against code 0"""
     started = ngspice.cpu_seconds()
     highs, sweep_duties, sweep_currents = code_sweep(settings)
@@ -752,6 +738,7 @@ def adjuster(settings, buffer, first_duties, periods, first_currents, duties, cu
     print(f"dcc_buffer_added_ua = {(sweep_currents[-1] + buffer['buffer_vdd']) * 1e6:.1f}")
     sweep_cpu = ngspice.cpu_seconds() - started
 
+    duties, currents = code_steps(settings, band, vctrl)
     for seed, first, later in zip(SEEDS, first_duties, duties):
         print(f"seed {seed}: duty at codes 0 " + " ".join(str(code) for code in STEP_CODES) + ": "
               + ", ".join(f"{name.upper()} {a:.2f} {b:.2f} {c:.2f}"
@@ -768,7 +755,9 @@ def adjuster(settings, buffer, first_duties, periods, first_currents, duties, cu
     print(f"dcc_range_margin_ps = {shift - need:.2f}")
     print(f"dcc_monotonic = {int(sweep_monotonic and measure.falls_with_code(rows))}")
     print(f"dcc_added_ua = {np.mean(currents[:, -1] - first_currents) * 1e6:.1f}")
-    print(f"dcc cpu: code sweep {sweep_cpu:.0f} s")
+    print(f"dcc cpu: code sweep {sweep_cpu:.0f} s, seed runs at codes "
+          f"{STEP_CODES[0]} and {STEP_CODES[1]} {ngspice.cpu_seconds() - started - sweep_cpu:.0f} s")
+    return duties
 
 
 # calibration
