@@ -48,7 +48,7 @@ estimate.
 | duty at code 0, four outputs, 20 seeds (duty_cki_pct and the like, before calibration) | for information | 52.71 to 54.33% (ss_hot to ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold) |
 | duty error at the calibrated codes, four outputs, 20 seeds (duty_err; goal 0.5%, duty_err_goal) | at most 1.0% | 0.153% (ff_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold), the codes from the logic on the detector model; the same figure in `.ci/run` of 88c0816 |
 | quadrature error at the calibrated codes, worst of 20 seeds (quad_cal) | at most 3 degrees | 2.104 degrees (ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold), the codes from the logic on the detector model; the same figure in `.ci/run` of 88c0816 |
-| divide-by-two, lowest input | at most 3.0 GHz | 0.075 GHz at tt; below the 0.05 GHz search floor at the other corners | divider, schematic |
+| divide-by-two, lowest input | at most 3.0 GHz | below the 0.25 GHz search floor at tt, ss_cold and ff_cold, printed as 0.25 GHz, an upper bound (0.075 GHz at tt in the search down to 0.05 GHz of 88c0816) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on ccfaae1 |
 | divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
 | divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%) | model against its own range search |
 | 8, power from VDD in lock | at most 20 mW at tt | 2.23 mW, of which 0.35 mW in the pass device | loop (lock run), schematic |
@@ -73,9 +73,10 @@ estimate.
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0139 ns (slow), 0.0947 ns (fast) | flow, layout |
 | hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0441 ns (slow), 0.0202 ns (fast) | flow, layout |
 
-The divider's lowest frequency is printed as the 0.05 GHz search floor where the divider still
-divides there. That figure is an upper bound, which the row's maximum can judge, and the bench says
-so in its log (doc/divider.md). The range search at the bottom stops at 15%.
+The divider's lowest frequency is printed as the 0.25 GHz search floor where the divider still
+divides there, as it did at every corner run. That figure is an upper bound, which the row's maximum
+can judge, and the bench says so in its log (doc/divider.md). Where the floor fails, the search at
+the bottom stops at 15%.
 
 The project's own rows add the pump bench's enable case (the first correction after CP_EN rises,
 with DIV's first edge before REF's, has the sign of the phase error: 1 at every corner) and the
@@ -238,7 +239,9 @@ check took 3602 s and failed, because the ddet_divider_unequal fault reran the d
 corners one after another and passed the fault's 60-minute time-out
 (doc/failures/fault-ddet-timeout.md); the configuration now doubles the time-outs. The startup and
 ddet benches are decks run by signoff, which print no CPU line; run alone, a ddet run takes 8.5 to
-13.5 CPU minutes a corner. The whole run is over the aims of 30 and 40 minutes (signoff/pending,
+13.5 CPU minutes a corner. Since then the divider bench has dropped to 859 to 909 s a corner at
+tt, ss_cold and ff_cold, in runs of commit ccfaae1 on a shared machine (doc/failures/ci-cpu-aim.md,
+attempt 13). The whole run is over the aims of 30 and 40 minutes (signoff/pending,
 ci-cpu-aim, doc/failures/ci-cpu-aim.md), and `.ci/run` prints its time at its end, with each
 bench's CPU line.
 

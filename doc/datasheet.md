@@ -294,8 +294,10 @@ The lock rows come from the loop bench's settling run, with the ring and divider
 every other block in transistors, and the power, count, sign and model rows from its lock run of the
 whole IP in transistors (doc/loop.md). The flow rows are from the flow bench (doc/flow.md).
 
-The divide-by-two's lowest input is 0.075 GHz at tt, and at the other corners it still divides at
-the 0.05 GHz floor of the search, which is then printed as an upper bound (doc/divider.md). The
+The divider_low figure in the table, 0.0754 GHz at tt, comes from a search down to 0.05 GHz, at
+which the divider still divided at the other corners. The search now stops at a 0.25 GHz floor,
+where the divider divides at every corner run, and prints the floor as an upper bound
+(doc/divider.md), so a table made from a later run shows 0.25 GHz there. The
 divider_prediction row is a stretch row and gates nothing.
 
 Further figures, which no row judges:

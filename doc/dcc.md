@@ -109,6 +109,10 @@ itself with the same figures):
 | ff_hot | 53.11 | 48.71 | 22.0 | 0.415 | 0.230 | 77.1 | 60.1 |
 | ff_cold | 53.61 | 49.00 | 23.1 | 0.437 | 0.267 | 74.8 | 58.9 |
 
+The divider bench now runs the sweep at a step of at most 1 ps rather than 0.5 ps. At commit
+ccfaae1 it printed a largest step of 0.486 ps at tt, 0.524 ps at ss_cold and 0.434 ps at ff_cold
+(doc/failures/ci-cpu-aim.md, attempt 13).
+
 Every step is positive at every corner, and the added current at code 63 is 14 uA at tt against the
 60 uA allowed. At code 0 every varactor switches with G, and the buffer draws 108 uA at tt, 56 uA
 more than lvlup. The lvlup column is the divider bench's lvlup_vdd_ua on the same drive, from the
@@ -386,8 +390,9 @@ The divider bench judges the duty error at the buffered outputs on transistors, 
 the logic picks. At each of its 20 mismatch seeds it already runs the full path (ring, div2, divn and
 the output stage) at code 0 and at codes 32 and 63. From those duty cycles and the seed's output
 period it writes the figures of the detector model, runs the dcc module's calibration under cocotb
-on them (case dcc_codes of tb/test_dcc.py), and runs the seed once more on transistors with each
-output at its own code. duty_err_pct is the largest distance from 50% of any output's duty cycle
+on them, and runs the seed once more on transistors with each output at its own code. One cocotb
+simulation calibrates all 20 seeds in turn, resetting the module before each (case dcc_codes_seeds
+of tb/test_dcc.py). duty_err_pct is the largest distance from 50% of any output's duty cycle
 there over the 20 seeds, and quad_cal_err_deg the worst quadrature error, measured as the
 quadrature run at code 0 measures it (doc/divider.md).
 

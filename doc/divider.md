@@ -99,7 +99,9 @@ bench use the same formula.
 | ff_cold | divides at 0.05 GHz | 0.0022 GHz | 13.07 GHz | 17.54 GHz | not known | 34.2% | 34.2% | 12, 247 s |
 
 These come from `signoff sim signoff/aucqua.toml divider --corner NAME` on the schematic, one run
-for each corner. The top of the range is predicted within 20% at tt, ss_hot and ss_cold, and 34 to
+for each corner, with the search going down to 0.05 GHz. With today's floor of 0.25 GHz the bench
+prints f_min_ghz as that bound at tt, ss_cold and ff_cold (commit ccfaae1), and the f_min error is
+not known there. The top of the range is predicted within 20% at tt, ss_hot and ss_cold, and 34 to
 42% high at the ff corners, which was not analysed further. The bottom is not predicted by
 the time constants. At tt the prediction is a factor of 6 low, because the droop speeds itself up
 through the other latch and the held output fails after about a sixth of the time that a fixed
@@ -114,8 +116,8 @@ was run again with 5 ps.
 The model bench runs a cheap version of the same search at its own corner
 (`divider_range(settings, folder)` in model/divider_range.py), to stay within 60 s of ngspice CPU.
 It uses the divider bench's search code with divn replaced by the copy of its clock load on I,
-searches down to 0.25 GHz rather than 0.05 GHz, tries that floor straight after the 4.0 GHz start,
-and stops at 5% rather than 2%. Its low end is therefore a bound at every corner,
+searches down to the same 0.25 GHz floor, tries it straight after the 4.0 GHz start as the bench
+does, and stops at 5% rather than 2% at the top. Its low end is therefore a bound at every corner,
 and its figure (div_range_err_pct) judges the top of the range and any predicted bottom above
 0.25 GHz. The function was run at each corner outside signoff, with a corner header of the same
 form and the same cell netlists:
@@ -181,7 +183,7 @@ benches/divider.py runs at one corner through signoff and prints:
 
 | Figure | Meaning |
 |---|---|
-| f_min_ghz, f_max_ghz | lowest and highest input frequency that divides, searched from 4.0 GHz down to 0.05 GHz and up to 50 GHz, the top to within 2% and the bottom to within 15%; where the divider still divides at the floor, f_min_ghz is the floor, an upper bound, with a line saying so, and f_max_ghz is not printed where it divides at the ceiling |
+| f_min_ghz, f_max_ghz | lowest and highest input frequency that divides, searched from 4.0 GHz down to 0.25 GHz and up to 50 GHz, the top to within 2% and the bottom to within 15%. Where the divider still divides at the floor, f_min_ghz is the floor, an upper bound, with a line saying so. f_max_ghz is not printed where it divides at the ceiling |
 | range search | runs, resolution and CPU seconds of the range search, for information |
 | quad_err_deg | largest departure from 90 degrees of the four phase steps between the buffered outputs, one line for each of the seeds 1 to 20 |
 | quad_err_worst_deg, iq_skew_sigma_ps | worst of the 20 seeds and the spread of the CKI to CKQ skew, for information |
@@ -200,7 +202,7 @@ benches/divider.py runs at one corner through signoff and prints:
 | dcc calibrated at ... | one line a seed: the model comparator's offset, the trim and the four codes that the logic picks, each output's duty cycle at code 0 and at its code, and the quadrature error there, for information |
 | duty_err_pct | largest distance from 50% of the duty cycle of any output at the calibrated codes over the 20 seeds, with a line naming the seed and output |
 | quad_cal_err_deg | worst quadrature error of the 20 seeds at the calibrated codes, with a line naming the seed |
-| dcc calibration cpu | CPU seconds of the logic's calibrations and of the seed runs at the picked codes, for information |
+| dcc calibration cpu | CPU seconds of the logic's calibration of the 20 seeds and of the seed runs at the picked codes, for information |
 | div2_ring_rail_ua, outputs_vdd_ua | div2 current from VRING (divn has its own copy of the rail) and output stage current from VDD, at 4.0 GHz input from the pulse clock |
 | quad_ring_band, quad_ring_vctrl_v, quad_output_ghz | the ring setting found for the quadrature run and its output frequency |
 | cpu time | CPU seconds of the bench and its simulations, the last line |
@@ -216,16 +218,23 @@ latch flips after a longer step (doc/failures/divider-range-step.md). A run that
 that way is run again with the step halved, down to 1 ps, as every run below 0.5 GHz at ff_cold
 was. A run costs about 5 s of CPU above 0.5 GHz and about 40 s at 50 MHz.
 
-The search starts at 4.0 GHz and bisects in log frequency towards 50 GHz and towards 0.05 GHz, until
+The search starts at 4.0 GHz and bisects in log frequency towards 50 GHz and towards 0.25 GHz, until
 the last frequency that divides and the first that fails differ by at most 2% at the top and 15%
 at the bottom. The figure is the last frequency that divides, so f_min_ghz can only read high and
 f_max_ghz only low. The ceiling is simulated once the search has come within a factor of 2 of it
-without a failure, and the floor once it has come within a factor of 10. If the divider divides
-there, the limit is a bound and not a measurement. The bottom is searched more coarsely because
-it lies at 0.07 GHz or below at every corner, 40 times under its row's 3.0 GHz, and its runs are
-the longest of the bench. At the floor the lowest frequency lies below the bound, and the divider_low row is a
-maximum, so the bench prints the floor as f_min_ghz after a line that calls it an upper bound. At
-the ceiling the bench prints only that line, and the divider_high row has no value at that corner.
+without a failure, and the floor straight after the start. If the divider divides there, the limit
+is a bound and not a measurement. At the floor the lowest frequency lies below the bound, and the
+divider_low row is a maximum, so the bench prints the floor as f_min_ghz after a line that calls it
+an upper bound. At the ceiling the bench prints only that line, and the divider_high row has no
+value at that corner.
+
+The floor sits at 0.25 GHz, 12 times under the 3.0 GHz of divider_low. With the earlier floor of
+0.05 GHz the bottom lay at 0.075 GHz at tt and below 0.05 GHz at the other corners (the table under
+Range), and the runs near it took up to 270 s of CPU each, more than half of the bench at tt. The
+divider divided at 0.25 GHz at tt, ss_cold and ff_cold at commit ccfaae1, and at ss_hot and ff_hot
+it divided down to 0.05 GHz in the runs of that table. f_min_ghz is then the 0.25 GHz bound, and
+the bottom is searched only where the floor fails. f_min_err_pct is then known only where the
+prediction lies above 0.25 GHz, as in the model bench.
 
 For quadrature, the transistor ring drives div2. The bench finds the band nearest 4.0 GHz at a VCTRL
 of 0.325 V by a binary search (with lumped capacitors standing in for the phase loads, which reads
@@ -248,13 +257,17 @@ The adjuster is measured in two parts. The code sweep drives one lvlup_dcc witho
 buffer delay run drives lvlup (a differential 2.0 GHz pulse with 25 ps edges through 200 ohm, into
 20 fF) and runs all 64 codes in one ngspice process, each code a transient of 1.6 ns that starts
 from zero (doc/failures/dcc-sweep-singular-matrix.md) with the high time taken from the second pulse.
-At each seed a second full-path run (ring, div2, divn and the output stage, `.param mm=1`) holds
+Its step is at most 1 ps, which moved each code's high time at tt by at most 0.01 ps against a
+0.5 ps step. At each seed a second full-path run (ring, div2, divn and the output stage, `.param mm=1`) holds
 all four codes at 32 for 0.8 ns after the 0.5 ns settling time, steps them to 63 with a 20 ps edge,
 and holds them for 0.8 ns more after a 0.1 ns gap. A window of 1.6 output periods always holds one
 whole pulse, and each output's duty cycle there is its mean high time over the output period of the
 run. Code 0 comes from the quadrature run, which now also measures the VDD current. The second run
-costs about 12 s of CPU a seed, about 250 s a corner, above the 150 s first aimed at; a shorter
-window could miss a whole pulse, and the settling time is the ring's.
+costs about 12 s of CPU a seed, about 250 s a corner, above the 150 s first aimed at. A shorter
+window could miss a whole pulse, and the settling time is the ring's. The second run can't simply
+go on from the end of the quadrature run, because the duty cycles at codes 32 and 63 then come
+from later in the run than the calibrated run's window, which moved the codes that the logic picks
+(doc/failures/ci-cpu-aim.md, attempt 13).
 
 The duty cycle after calibration comes last. At each seed the duty cycles of each output at codes 0,
 32 and 63 give the detector model of the logic bench (model/duty_detector.py) its code-0 duty and the
@@ -263,9 +276,12 @@ period. The model's comparator is not simulated at the seed. It takes the ddet b
 figures for the corner (offset and trim step, and each output's sig minus refs at 50%, from the
 table in doc/dcc.md, with ss_hot's sig minus refs at ss_cold, where the table has none), plus an
 offset drawn from a Gaussian of 4.5 mV sigma by a generator seeded with the mismatch seed. The dcc
-module is built once under Icarus and run once a seed through cocotb, with the case dcc_codes of
-tb/test_dcc.py, which calibrates from LOCK and records the four codes and the trim. The run fails
-unless DCC_DONE rises within 12,000 cycles with DCC_FAIL low. Each seed then runs the full path
+module is built once under Icarus and run once for all 20 seeds through cocotb, with the case
+dcc_codes_seeds of tb/test_dcc.py. It resets the module before each seed, calibrates from LOCK and
+records each seed's four codes and trim, as the case dcc_codes does for one seed. Starting the
+simulator took most of a seed's time, about 8 s a seed against 1.6 s in one simulation. The bench
+fails unless DCC_DONE rises within 12,000 cycles with DCC_FAIL low at every seed, and unless the
+simulation reports every seed in order. Each seed then runs the full path
 once more, as the quadrature run does, with each output at its own code, and its duty cycles and
 quadrature error are measured in the same way.
 

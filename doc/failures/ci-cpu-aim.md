@@ -246,6 +246,77 @@ lock point lies in the same band (27) at 0.359 V and reads 0.278, 11% more, and 
 10% there. Both rows stay far inside their limits (4 ps and 12 ps). At X4 the bench before the
 change stopped at the negative value (doc/failures/noise-negative-rail-sensitivity.md).
 
+### 13. Divider floor at 0.25 GHz, one logic simulation, code sweep at 1 ps (kept)
+In the CI run of 88c0816 the divider bench took 1361 to 1838 CPU s a corner. At tt the file times
+of its run folder show about 650 s for the bottom of the range search, of which the runs at 0.05,
+0.066 and 0.086 GHz took about 540 s, and the bench printed 160 s for the logic's calibration of
+the 20 seeds. Three changes were kept.
+
+The search floor is 0.25 GHz, 12 times under the 3.0 GHz of divider_low, and the bench tries it
+straight after the 4.0 GHz start (LOW_NEAR = 16), as the model bench's cheap search does (attempt
+7). The divider divides there at every corner that was run, so f_min_ghz is the floor, printed
+after a line that calls it an upper bound. It can only read high, which is the safe side of a
+maximum. Where the floor fails, the bottom is searched to 15% as before. f_min_err_pct is not known
+where the prediction lies under the floor, which at tt drops it from range_err_pct. No row judges
+either figure.
+
+The logic calibrates all 20 seeds in one cocotb simulation (case dcc_codes_seeds of
+tb/test_dcc.py), which resets the dcc module before each seed. Starting the simulator took about
+7 of the 8 s that each seed took alone. On the detector figures that the CI run of 88c0816 wrote
+at tt, ss_cold and ff_cold, the one simulation picked the same four codes and trim at all 20 seeds
+of each corner as that run's 20 simulations, in 31 to 34 s of CPU.
+
+The code sweep runs at a step of at most 1 ps (SWEEP_STEP), against 0.5 ps. The tt sweep deck of
+the CI run, run again with the longer step in a folder of its own, took 77 s against the 139 s
+that CI printed. It moved each code's high time by at most 0.01 ps, and every step between codes
+stayed negative.
+
+One change was not kept. At commit 4ca35b8 each seed's code-step run went on from the end of its
+quadrature run, with the codes stepping from 0 to 32 at 2.0 ns and to 63 at 2.9 ns, in one run of
+3.8 ns in place of runs of 2.0 and 2.2 ns. The code-0 figures were equal, but the duty cycles at
+codes 32 and 63 moved by -0.04 to +0.04%, and the logic picked one code more or less on one output
+at 12 of the 20 seeds at tt, 11 at ss_cold and 10 at ff_cold. duty_err_pct moved from 0.106 to
+0.111% at tt, from 0.104 to 0.089% at ss_cold and from 0.153 to 0.151% at ff_cold. The later
+windows see the outputs after a longer settling (the duty cycle of CKIB falls by about 0.03%
+between the first and second cycle of the quadrature window), while the calibrated run still
+measures from 0.5 to 2.0 ns. The one run drops only the second run's 0.5 ns of settling, a tenth
+of the simulated time. At tt the 20 runs took 472 s of CPU, and the two runs of each seed took
+about 450 s of wall time in the after run below, so no saving showed on the loaded machine. The
+change was undone at commit ccfaae1.
+
+Each run is `signoff sim signoff/aucqua.toml divider --corner CORNER --out DIR` on the schematic.
+The before runs are those of the CI run of 88c0816, whose divider bench differs from that of
+ccfaae1 only in the changes above. The after runs are of commit ccfaae1, two at a time on a
+machine shared with other runs, at a load of 2.5 to 6.4 on eight cores. CPU is the bench's own
+line and the parts are those it prints.
+
+| Corner | Run | Bench CPU | Range search | Code sweep | Logic | Seed runs at the picked codes |
+|---|---|---|---|---|---|---|
+| tt | before | 1838 s | 14 runs, 766 s | 139 s | 160 s | 233 s |
+| tt | after | 909 s | 9 runs, 149 s | 71 s | 36 s | 171 s |
+| ss_cold | before | 1361 s | 10 runs, 273 s | 160 s | 144 s | 250 s |
+| ss_cold | after | 859 s | 9 runs, 131 s | 73 s | 33 s | 195 s |
+| ff_cold | before | 1546 s | 10 runs, 422 s | 157 s | 168 s | 247 s |
+| ff_cold | after | 893 s | 9 runs, 159 s | 69 s | 31 s | 184 s |
+
+| Corner | Run | f_min_ghz | f_max_ghz | quad_err_deg | dcc_range_margin_ps | dcc_step_ps | dcc_monotonic | duty_err_pct | quad_cal_err_deg |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 0.0754 | 11.84 | 1.806 | 4.20 | 0.485 | 1 | 0.106 | 1.814 |
+| tt | after | 0.25 (floor, bound) | 11.84 | 1.806 | 4.20 | 0.486 | 1 | 0.106 | 1.814 |
+| ss_cold | before | 0.05 (floor, bound) | 11.16 | 2.093 | 5.80 | 0.520 | 1 | 0.104 | 2.104 |
+| ss_cold | after | 0.25 (floor, bound) | 11.16 | 2.093 | 5.80 | 0.524 | 1 | 0.104 | 2.104 |
+| ff_cold | before | 0.05 (floor, bound) | 13.07 | 1.778 | 1.16 | 0.437 | 1 | 0.153 | 1.779 |
+| ff_cold | after | 0.25 (floor, bound) | 13.07 | 1.778 | 1.16 | 0.434 | 1 | 0.153 | 1.779 |
+
+Every figure but f_min_ghz and dcc_step_ps is equal before and after, and so are the codes that
+the logic picked at every seed. dcc_step_ps moved by -0.003 to +0.004 ps, under 1% of the figure and of either
+sign, against a margin of 0.076 ps or more to the 0.6 ps limit at these corners. ss_hot, where
+the step is largest (0.545 ps in the CI run), was not run. No planted fault fails a row of the
+divider bench, so no fault was run. The tests are `python3 -m pytest -q tests` and the dcc cases
+of `python3 tb/run.py`, which pass. The bench still takes more than the 700 s a corner aimed at.
+The seed runs (quadrature, code steps and the calibrated codes, about 620 s at tt) are now two
+thirds of it, and no shorter form of them was found that keeps their windows.
+
 ## Bench CPU in the CI log
 signoff prints a run's figures but not the rest of a bench's output, so `.ci/run` now lists, after
 `make test` and whatever its result, the CPU line of every run under build/signoff (its
@@ -274,6 +345,10 @@ them on that machine. The loop bench's block measurements run in two processes a
 its block part from 243 s to 124 s of wall time at tt. Attempt 9 can't be made under the
 locked figure names, and attempt 11 was not kept. No CI run has been made with attempts 10 and 12,
 so their effect on `.ci/run` is not measured. The row ci-cpu-aim stays in signoff/pending.
+
+Attempt 13 brings the divider bench to 859 to 909 s a corner at tt, ss_cold and ff_cold, against
+1361 to 1838 s in the CI run of 88c0816, with every judged figure but f_min_ghz and dcc_step_ps
+unchanged. That is still over the bench's aim of 700 s. No CI run has been made with it.
 
 ## CI run of 57dc927
 With the duty-cycle corrector (the divider bench's code sweep, the ddet deck at five corners and
