@@ -23,15 +23,16 @@ PHASE_LOAD_FF = 3.5
 SEEDS = range(1, 21)
 
 # range search in GHz, bisected in log frequency until the edge is known to within 2%
-SEARCH_FLOOR = 0.05
+SEARCH_FLOOR = 0.25
 SEARCH_CEILING = 50.0
 RESOLUTION = 0.02
 
-# the bottom lies at 0.07 GHz or below, 40 times under the 3.0 GHz of its row, and its runs are the
-# longest, so it is searched to 15% and the floor is tried from 10 times above it. The f_min printed
-# is still a frequency that divides.
+# the bottom lies at 0.08 GHz or below, and a run near it took up to 270 s, so the floor sits at
+# 0.25 GHz, 12 times under the 3.0 GHz of its row, and is tried straight after the start. Where it
+# divides there, f_min is the floor and an upper bound. Where it fails, the bottom is searched to
+# 15%, and f_min is still a frequency that divides.
 LOW_RESOLUTION = 0.15
-LOW_NEAR = 10.0
+LOW_NEAR = 16.0
 
 # input cycles per range run, and the longest time step, a share of the input period up to 10 ps
 # the run goes on for a cycle after the window, so that an output edge late in the window is
@@ -71,8 +72,9 @@ PHASES = ("I", "IB", "Q", "QB")
 # duty-cycle adjuster: the code sweep on one buffer, and per seed the full path at two more codes
 # in one run, the code stepping between two windows. A window of 1.6 output periods always holds
 # one whole pulse, and the code settles in far less than the gap, since it only moves varactors.
+# Against a 0.5 ps step, the sweep's 1 ps step moved each code's high time by at most 0.01 ps at tt.
 CODES = 64
-SWEEP_STEP = 0.5e-12
+SWEEP_STEP = 1e-12
 SWEEP_STOP = 1.6e-9
 STEP_CODES = (32, 63)
 STEP_WINDOW = 0.8e-9
@@ -769,8 +771,8 @@ def detector(settings):
             "tau_s": FILTER_TAU, "ref_tau_s": REFERENCE_TAU, "ref_period_s": REF_PERIOD}
 
 
-def logic_codes(settings, runner, folder, seed, duties, period):
-    """codes and trim that the logic picks on the detector model with one seed's duty cycles
+def seed_figures(settings, folder, seed, duties, period):
+    """detector figures for the logic with one seed's duty cycles, written to a file
 
     The model's comparator has the corner's nominal figures plus an offset drawn for the seed.
     """
@@ -782,13 +784,7 @@ def logic_codes(settings, runner, folder, seed, duties, period):
     load_figures(figures)
     path = folder / f"figures_seed{seed}.json"
     path.write_text(json.dumps(figures, indent=1) + "\n")
-    result = simulate(runner, folder, "tb.test_dcc", "dcc_codes", {"figures_file": str(path), "seed": seed},
-                      seed=seed, name=f"seed{seed}", toplevel="dcc")
-    try:
-        codes, trim = measure.calibrated_codes(result, DETECTOR_OUTPUTS)
-    except MeasurementError as error:
-        raise MeasurementError(f"seed {seed}: {error}") from error
-    return codes, trim, figures["comparator"]["offset_mv"]
+    return path, figures["comparator"]["offset_mv"]
 
 
 def calibration(settings, band, vctrl, first_duties, step_duties, periods):
@@ -797,11 +793,20 @@ def calibration(settings, band, vctrl, first_duties, step_duties, periods):
     started = ngspice.cpu_seconds()
     folder = ngspice.workdir() / "calibration"
     runner = build(folder, toplevel="dcc")
-    picked = []
+    runs = []
+    offsets = []
     for index, seed in enumerate(SEEDS):
         duties = {name: [first_duties[index][column], *step_duties[index][column]]
                   for column, name in enumerate(OUTPUTS)}
-        picked.append(logic_codes(settings, runner, folder, seed, duties, periods[index]))
+        path, offset = seed_figures(settings, folder, seed, duties, periods[index])
+        runs.append({"figures_file": str(path), "seed": seed})
+        offsets.append(offset)
+
+    # every seed in one simulation, since starting the simulator took most of a seed's time
+    result = simulate(runner, folder, "tb.test_dcc", "dcc_codes_seeds", {"runs": runs}, seed=SEEDS[0],
+                      name="seeds", toplevel="dcc")
+    picked = [(codes, trim, offset) for (codes, trim), offset
+              in zip(measure.calibrated_runs(result, SEEDS, DETECTOR_OUTPUTS), offsets)]
     logic_cpu = ngspice.cpu_seconds() - started
 
     steps = []
