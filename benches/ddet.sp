@@ -1,74 +1,168 @@
 ddet duty detector: comparator offset, trim step and threshold against 2 GHz clocks of known duty, and the corrector's added power
 
-* clocks, then a slow ramp on CKI
-.param duty=0.5 period=500p rise=25p fall=35p rdrv=1.5k cload=20f
+* clocks, then a slow ramp on CKI, each part its own transient
+.param duty=0.5 period=500p rise=30p fall=30p rdrv=1.5k cload=20f shift=50p
 .param width={duty*period-(rise+fall)/2}
-.param tref=1.1n tsel1=600n tsel2=660n tsel3=720n tdc=780n pulses={tdc/period}
-.param rate=40e3 tau={90.3n*rscale*cscale} tturn={tdc+1000n}
-.param w1={tdc+400n+tau} w2={tdc+550n+tau} w3={tdc+700n+tau} w3end={tdc+850n+tau}
+.param settle=60n tsel1={settle+shift} tsel2={tsel1+60n} tsel3={tsel2+60n} tclocks={tsel3+60n}
+.param tref=1.1n edge=20p
+.param rate=40e3 tau={90.3n*rscale*cscale} tfirst={80.3n*rscale*cscale} tturn=1000n
+.param w1={400n+tau} w2={550n+tau} w3={700n+tau} w3end={850n+tau}
 .param w4={tturn+300n+tau} w4end={tturn+450n+tau} z2={w4end+12n} toff={w4end+24n} tend={w4end+54n}
-.param edge=20p
+.param lead=12n t1={4n*floor((w1-lead)/4n)} t2={4n*floor((w4-lead)/4n)}
+.param low={vdd/2-25m} high={vdd/2+15m}
+.param scale={vdd/(rscale*cscale)}
 
-* the power run at the end swaps this testbench for the buffers by alterparam and reset,
-* so neither transient carries the other's devices
-.param power=0
-.if (power == 0)
+* part 0 a short run for the kickback, 1 the clocks, 2 the rising ramp, 3 the falling ramp with zero
+* and en low, 4 the power run; the control section swaps them by alterparam and reset, so no
+* transient carries another's devices
+.param part=0
+.param kickclocks=0 kickramp=0 kickref=0 tapdc={vdd/2}
+
+.if (part == 0)
+
+* every input at vdd/2 and REF running, as on the clocks at code 48
+Vdd VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vref REF 0 PULSE(0 {vdd} {tref} {edge} {edge} {2n-edge} 4n)
+Vdi di 0 {vdd/2}
+Rdi di CKI {rdrv}
+Cli CKI 0 {cload}
+Vdib dib 0 {vdd/2}
+Rdib dib CKIB {rdrv}
+Clib CKIB 0 {cload}
+Vdq dq 0 {vdd/2}
+Rdq dq CKQ {rdrv}
+Clq CKQ 0 {cload}
+Vdqb dqb 0 {vdd/2}
+Rdqb dqb CKQB {rdrv}
+Clqb CKQB 0 {cload}
+Vsel1 SEL1 0 0
+Vsel0 SEL0 0 0
+Vt6 TRIM6 0 0
+Vt5 TRIM5 0 {vdd}
+Vt4 TRIM4 0 {vdd}
+Vchop CHOP 0 0
+Vzero ZERO 0 0
+
+.elseif (part == 1)
 
 Vdd VDD 0 {vdd}
-Ven EN 0 PWL(0 {vdd} {toff} {vdd} {toff+edge} 0)
-Vref REF 0 PULSE(0 {vdd} {tref} {edge} {edge} {2n-edge} 4n)
+Ven EN 0 {vdd}
+Vref REF 0 PULSE(0 {vdd} {tref+shift} {edge} {edge} {2n-edge} 4n)
 
-* one lvlup output each: clock, then dc with the ramp on cki, through the driver into 20 fF
-Vpi pi 0 PULSE(0 {vdd} 0 {rise} {fall} {width} {period} {pulses})
-Vri ri pi PWL(0 0 {tdc} 0 {tdc+edge} {vdd/2-25m} {tturn} {vdd/2+15m} {tend} {vdd/2+15m-rate*(tend-tturn)})
+* one lvlup output each through the driver into 20 fF, periodic from the start
+Vpi pi 0 PULSE(0 {vdd} {shift} {rise} {fall} {width} {period})
+Rdi pi CKI {rdrv}
+Cli CKI 0 {cload}
+Vpib pib 0 PULSE({vdd} 0 {shift} {fall} {rise} {width} {period})
+Rdib pib CKIB {rdrv}
+Clib CKIB 0 {cload}
+Vpq pq 0 PULSE(0 {vdd} {shift+period/4} {rise} {fall} {width} {period})
+Rdq pq CKQ {rdrv}
+Clq CKQ 0 {cload}
+Vpqb pqb 0 PULSE({vdd} 0 {shift+period/4} {fall} {rise} {width} {period})
+Rdqb pqb CKQB {rdrv}
+Clqb CKQB 0 {cload}
+
+* select each output in turn, trim at code 48, which keeps the latch decisive
+Vsel1 SEL1 0 PWL(0 0 {tsel2} 0 {tsel2+edge} {vdd})
+Vsel0 SEL0 0 PWL(0 0 {tsel1} 0 {tsel1+edge} {vdd} {tsel2} {vdd} {tsel2+edge} 0 {tsel3} 0 {tsel3+edge} {vdd})
+Vt6 TRIM6 0 0
+Vt5 TRIM5 0 {vdd}
+Vt4 TRIM4 0 {vdd}
+Vchop CHOP 0 0
+Vzero ZERO 0 0
+
+Rsel1 nsel1 0 {tsel1*1e9}
+Rsel2 nsel2 0 {tsel2*1e9}
+Rsel3 nsel3 0 {tsel3*1e9}
+
+* the filters start on their periodic ripple at t = 0, the linear network's steady state at 2 GHz
+* from benches/ddet_ripple.py; starting them on the mean leaves up to 0.4 mV to settle over 81 ns
+.ic v(cki)={vdd*(duty-0.488043)} v(ckib)={vdd*(duty+0.488043)}
+.ic v(ckq)={vdd*(duty-0.357081)} v(ckqb)={vdd*(duty+0.357081)}
+.ic v(xd.fi1)={duty*vdd-2.07236e-4*scale} v(xd.fib1)={duty*vdd+2.07236e-4*scale}
+.ic v(xd.fq1)={duty*vdd+5.79536e-4*scale} v(xd.fqb1)={duty*vdd-5.79536e-4*scale}
+.ic v(xd.fi2)={duty*vdd+4.597e-6*scale/(rscale*cscale)+kickclocks}
+.ic v(xd.fib2)={duty*vdd-4.597e-6*scale/(rscale*cscale)}
+.ic v(xd.fq2)={duty*vdd+2.141e-6*scale/(rscale*cscale)} v(xd.fqb2)={duty*vdd-2.141e-6*scale/(rscale*cscale)}
+
+* the selected filter's second node and the reference's start where the latch's kickback holds
+* them just before a REF edge; from the operating point the kickback would take their charge
+* from the 1 pF nodes, which recover over 200 ns on the reference side
+.ic v(xd.tap)={tapdc} v(xd.fr2)={tapdc+kickref}
+
+.elseif (part == 2)
+
+* the ramp rises through codes 48, 64 and 80, on the ramp's own time from t1 on
+Vdd VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vref REF 0 PULSE(0 {vdd} {tref} {edge} {edge} {2n-edge} 4n)
+Vri ri 0 PWL(0 {low+rate*t1} {w3end-t1} {low+rate*w3end})
 Vdi di ri 0
 Rdi di CKI {rdrv}
 Cli CKI 0 {cload}
-Vpib pib 0 PULSE(0 {vdd} {period/2} {rise} {fall} {width} {period} {pulses})
-Vrib rib pib PWL(0 0 {tdc} 0 {tdc+edge} {vdd/2})
-Vdib dib rib 0
+Vdib dib 0 {vdd/2}
 Rdib dib CKIB {rdrv}
 Clib CKIB 0 {cload}
-Vpq pq 0 PULSE(0 {vdd} {period/4} {rise} {fall} {width} {period} {pulses})
-Vrq rq pq PWL(0 0 {tdc} 0 {tdc+edge} {vdd/2})
-Vdq dq rq 0
+Vdq dq 0 {vdd/2}
 Rdq dq CKQ {rdrv}
 Clq CKQ 0 {cload}
-Vpqb pqb 0 PULSE(0 {vdd} {3*period/4} {rise} {fall} {width} {period} {pulses})
-Vrqb rqb pqb PWL(0 0 {tdc} 0 {tdc+edge} {vdd/2})
-Vdqb dqb rqb 0
+Vdqb dqb 0 {vdd/2}
 Rdqb dqb CKQB {rdrv}
 Clqb CKQB 0 {cload}
+Vsel1 SEL1 0 0
+Vsel0 SEL0 0 0
+Vt6 TRIM6 0 PWL(0 0 {w2-t1} 0 {w2-t1+edge} {vdd})
+Vt5 TRIM5 0 PWL(0 {vdd} {w2-t1} {vdd} {w2-t1+edge} 0)
+Vt4 TRIM4 0 PWL(0 {vdd} {w2-t1} {vdd} {w2-t1+edge} 0 {w3-t1} 0 {w3-t1+edge} {vdd})
+Vchop CHOP 0 0
+Vzero ZERO 0 0
 
-* select each output in turn while the clocks run
-Vsel1 SEL1 0 PWL(0 0 {tsel2} 0 {tsel2+edge} {vdd} {tdc} {vdd} {tdc+edge} 0)
-Vsel0 SEL0 0 PWL(0 0 {tsel1} 0 {tsel1+edge} {vdd} {tsel2} {vdd} {tsel2+edge} 0 {tsel3} 0 {tsel3+edge} {vdd} {tdc} {vdd} {tdc+edge} 0)
+Rw1 nw1 0 {(w1-t1)*1e9}
+Rw2 nw2 0 {(w2-t1)*1e9}
+Rw3 nw3 0 {(w3-t1)*1e9}
+Rw3end nw3end 0 {(w3end-t1)*1e9}
 
-* code 48 under the clocks, which keeps the latch decisive, and on the way up, then 64 and 80,
-* 64 chopped on the way down, then 48 and 80 with zero
-Vt6 TRIM6 0 PWL(0 0 {w2} 0 {w2+edge} {vdd} {w4end} {vdd} {w4end+edge} 0 {z2} 0 {z2+edge} {vdd})
-Vt5 TRIM5 0 PWL(0 {vdd} {w2} {vdd} {w2+edge} 0 {w4end} 0 {w4end+edge} {vdd} {z2} {vdd} {z2+edge} 0)
-Vt4 TRIM4 0 PWL(0 {vdd} {w2} {vdd} {w2+edge} 0 {w3} 0 {w3+edge} {vdd} {w4} {vdd} {w4+edge} 0 {w4end} 0 {w4end+edge} {vdd})
-Vchop CHOP 0 PWL(0 0 {w4} 0 {w4+edge} {vdd} {w4end} {vdd} {w4end+edge} 0)
-Vzero ZERO 0 PWL(0 0 {w4end} 0 {w4end+edge} {vdd})
+* the filter starts on the ramp, lagging it by its two time constants, with the kickback as above
+.ic v(xd.fi1)={low+rate*(t1-tfirst)} v(xd.fi2)={low+rate*(t1-tau)+kickramp}
+.ic v(xd.tap)={tapdc} v(xd.fr2)={tapdc+kickref}
 
-Xd VDD 0 CKI CKIB CKQ CKQB REF SEL1 SEL0 CHOP ZERO TRIM6 TRIM5 TRIM4 0 0 0 0 EN CMP ddet
-Ccmp CMP 0 1f
-Bdiff diff 0 V = v(xd.sig) - v(xd.refs)
+.elseif (part == 3)
 
-* window times read back as resistances, in ns
-Rw1 nw1 0 {w1*1e9}
-Rw2 nw2 0 {w2*1e9}
-Rw3 nw3 0 {w3*1e9}
-Rw3end nw3end 0 {w3end*1e9}
-Rw4 nw4 0 {w4*1e9}
-Rw4end nw4end 0 {w4end*1e9}
-Rz2 nz2 0 {z2*1e9}
-Rtoff ntoff 0 {toff*1e9}
-Rtend ntend 0 {tend*1e9}
+* the ramp falls through code 64 chopped, then zero at codes 48 and 80, then en low
+Vdd VDD 0 {vdd}
+Ven EN 0 PWL(0 {vdd} {toff-t2} {vdd} {toff-t2+edge} 0)
+Vref REF 0 PULSE(0 {vdd} {tref} {edge} {edge} {2n-edge} 4n)
+Vri ri 0 PWL(0 {high-rate*(t2-tturn)} {tend-t2} {high-rate*(tend-tturn)})
+Vdi di ri 0
+Rdi di CKI {rdrv}
+Cli CKI 0 {cload}
+Vdib dib 0 {vdd/2}
+Rdib dib CKIB {rdrv}
+Clib CKIB 0 {cload}
+Vdq dq 0 {vdd/2}
+Rdq dq CKQ {rdrv}
+Clq CKQ 0 {cload}
+Vdqb dqb 0 {vdd/2}
+Rdqb dqb CKQB {rdrv}
+Clqb CKQB 0 {cload}
+Vsel1 SEL1 0 0
+Vsel0 SEL0 0 0
+Vt6 TRIM6 0 PWL(0 {vdd} {w4end-t2} {vdd} {w4end-t2+edge} 0 {z2-t2} 0 {z2-t2+edge} {vdd})
+Vt5 TRIM5 0 PWL(0 0 {w4end-t2} 0 {w4end-t2+edge} {vdd} {z2-t2} {vdd} {z2-t2+edge} 0)
+Vt4 TRIM4 0 PWL(0 {vdd} {w4-t2} {vdd} {w4-t2+edge} 0 {w4end-t2} 0 {w4end-t2+edge} {vdd})
+Vchop CHOP 0 PWL(0 0 {w4-t2} 0 {w4-t2+edge} {vdd} {w4end-t2} {vdd} {w4end-t2+edge} 0)
+Vzero ZERO 0 PWL(0 0 {w4end-t2} 0 {w4end-t2+edge} {vdd})
 
-.ic v(xd.fi1)={duty*vdd} v(xd.fi2)={duty*vdd} v(xd.fib1)={duty*vdd} v(xd.fib2)={duty*vdd}
-.ic v(xd.fq1)={duty*vdd} v(xd.fq2)={duty*vdd} v(xd.fqb1)={duty*vdd} v(xd.fqb2)={duty*vdd}
+Rw4 nw4 0 {(w4-t2)*1e9}
+Rw4end nw4end 0 {(w4end-t2)*1e9}
+Rz2 nz2 0 {(z2-t2)*1e9}
+Rtoff ntoff 0 {(toff-t2)*1e9}
+Rtend ntend 0 {(tend-t2)*1e9}
+
+.ic v(xd.fi1)={high-rate*(t2-tturn-tfirst)} v(xd.fi2)={high-rate*(t2-tturn-tau)+kickramp}
+.ic v(xd.tap)={tapdc} v(xd.fr2)={tapdc+kickref}
 
 .else
 
@@ -108,61 +202,136 @@ Cocq OCQ 0 20f
 Cocqb OCQB 0 20f
 .endif
 
+.if (part < 4)
+Xd VDD 0 CKI CKIB CKQ CKQB REF SEL1 SEL0 CHOP ZERO TRIM6 TRIM5 TRIM4 0 0 0 0 EN CMP ddet
+Ccmp CMP 0 1f
+Bdiff diff 0 V = v(xd.sig) - v(xd.refs)
+.endif
+
 .control
 set num_threads=1
 * tiny charges on the latch nodes stall the step without chgtol, and at ss_cold a step
 * of 8 ps through a slow near-balanced decision ends in a timestep too small without trtol=1
 * the leakage op at ss_cold runs out of the default 100 newton iterations, hence itl1
 option chgtol=1e-17 itl4=100 trtol=1 itl1=500
-let w1 = @rw1[resistance] * 1e-9
-let w2 = @rw2[resistance] * 1e-9
-let w3 = @rw3[resistance] * 1e-9
-let w3end = @rw3end[resistance] * 1e-9
-let w4 = @rw4[resistance] * 1e-9
-let w4end = @rw4end[resistance] * 1e-9
-let z2 = @rz2[resistance] * 1e-9
-let toff = @rtoff[resistance] * 1e-9
-let tend = @rtend[resistance] * 1e-9
-tran 10p $&tend 0 20p
+
+* kickback of the REF edges on the second filter nodes, 1.1 and 1.15 ns before an edge
+tran 10p 40n 0 20p
+meas tran fi2ramp find v(xd.fi2) at=36n
+meas tran fi2clocks find v(xd.fi2) at=35.95n
+meas tran fi2mean avg v(xd.fi2) from=34n to=38n
+meas tran fr2ramp find v(xd.fr2) at=36n
+meas tran fr2mean avg v(xd.fr2) from=34n to=38n
+let kickramp = fi2ramp - fi2mean
+let kickclocks = fi2clocks - fi2mean
+let kickref = fr2ramp - fr2mean
+let tapdc = v(xd.tap)[0]
+alterparam kickramp = $&kickramp
+alterparam kickclocks = $&kickclocks
+alterparam kickref = $&kickref
+alterparam tapdc = $&tapdc
+
+alterparam part=1
+reset
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500
+let stop = @rsel3[resistance] * 1e-9 + 60n
+tran 10p $&stop 0 20p
+let tsel1 = @rsel1[resistance] * 1e-9
+let tsel2 = @rsel2[resistance] * 1e-9
+let tsel3 = @rsel3[resistance] * 1e-9
+let tclocks = tsel3 + 60n
 
 let supply = v(vdd)[0]
 let half = supply / 2
 
 * sig minus refs just before the last four REF edges while each output is selected
-meas tran s0a find v(diff) at=585.09n
-meas tran s0b find v(diff) at=589.09n
-meas tran s0c find v(diff) at=593.09n
-meas tran s0d find v(diff) at=597.09n
-meas tran s1a find v(diff) at=645.09n
-meas tran s1b find v(diff) at=649.09n
-meas tran s1c find v(diff) at=653.09n
-meas tran s1d find v(diff) at=657.09n
-meas tran s2a find v(diff) at=705.09n
-meas tran s2b find v(diff) at=709.09n
-meas tran s2c find v(diff) at=713.09n
-meas tran s2d find v(diff) at=717.09n
-meas tran s3a find v(diff) at=765.09n
-meas tran s3b find v(diff) at=769.09n
-meas tran s3c find v(diff) at=773.09n
-meas tran s3d find v(diff) at=777.09n
-let clock0 = (s0a + s0b + s0c + s0d) / 4
-let clock1 = (s1a + s1b + s1c + s1d) / 4
-let clock2 = (s2a + s2b + s2c + s2d) / 4
-let clock3 = (s3a + s3b + s3c + s3d) / 4
-meas tran ripple pp v(xd.sig) from=596.0n to=597.0n
+let at = tsel1 - 14.91n
+meas tran s0a find v(diff) at=$&at
+let at = at + 4n
+meas tran s0b find v(diff) at=$&at
+let at = at + 4n
+meas tran s0c find v(diff) at=$&at
+let at = at + 4n
+meas tran s0d find v(diff) at=$&at
+let at = tsel2 - 14.91n
+meas tran s1a find v(diff) at=$&at
+let at = at + 4n
+meas tran s1b find v(diff) at=$&at
+let at = at + 4n
+meas tran s1c find v(diff) at=$&at
+let at = at + 4n
+meas tran s1d find v(diff) at=$&at
+let at = tsel3 - 14.91n
+meas tran s2a find v(diff) at=$&at
+let at = at + 4n
+meas tran s2b find v(diff) at=$&at
+let at = at + 4n
+meas tran s2c find v(diff) at=$&at
+let at = at + 4n
+meas tran s2d find v(diff) at=$&at
+let at = tclocks - 14.91n
+meas tran s3a find v(diff) at=$&at
+let at = at + 4n
+meas tran s3b find v(diff) at=$&at
+let at = at + 4n
+meas tran s3c find v(diff) at=$&at
+let at = at + 4n
+meas tran s3d find v(diff) at=$&at
+let from = tsel1 - 4n
+let to = tsel1 - 3n
+meas tran ripple pp v(xd.sig) from=$&from to=$&to
+
+alterparam part=2
+reset
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500
+let stop = @rw3end[resistance] * 1e-9
+tran 10p $&stop 0 50p
+let half = tran2.half
+let w1 = @rw1[resistance] * 1e-9
+let w2 = @rw2[resistance] * 1e-9
+let w3 = @rw3[resistance] * 1e-9
+let w3end = @rw3end[resistance] * 1e-9
 
 * flips on the ramp, each sampled 2 ns before CMP moves, between the deciding REF edge and the one before
 meas tran flip1 when v(cmp)=$&half rise=1 from=$&w1 to=$&w2
 meas tran flip2 when v(cmp)=$&half rise=1 from=$&w2 to=$&w3
 meas tran flip3 when v(cmp)=$&half rise=1 from=$&w3 to=$&w3end
-meas tran flip4 when v(cmp)=$&half fall=1 from=$&w4 to=$&w4end
 let at1 = flip1 - 2n
 let at2 = flip2 - 2n
 let at3 = flip3 - 2n
-let at4 = flip4 - 2n
 meas tran code48 find v(diff) at=$&at1
 meas tran code64 find v(diff) at=$&at2
 meas tran code80 find v(diff) at=$&at3
+
+* supply current with REF running, on the ramp
+meas tran idd avg i(vdd) from=$&w1 to=$&w3end
+
+* leakage through the off selects into the selected filter, others at 55.5%
+let start = v(ri)[0]
+let move = half - start
+alter vdi dc = $&move
+let high = 0.555 * tran2.supply
+alter vdib dc = $&high
+alter vdq dc = $&high
+alter vdqb dc = $&high
+op
+let drop = v(cki) - v(xd.sig) - (v(xd.tap) - v(xd.refs))
+set drop = "$&drop"
+
+alterparam part=3
+reset
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500
+let stop = @rtend[resistance] * 1e-9
+tran 10p $&stop 0 50p
+let half = tran2.half
+let w4 = @rw4[resistance] * 1e-9
+let w4end = @rw4end[resistance] * 1e-9
+let z2 = @rz2[resistance] * 1e-9
+let toff = @rtoff[resistance] * 1e-9
+let tend = @rtend[resistance] * 1e-9
+
+meas tran flip4 when v(cmp)=$&half fall=1 from=$&w4 to=$&w4end
+let at4 = flip4 - 2n
 meas tran code64chop find v(diff) at=$&at4
 
 * zero: both inputs on the reference, code 48 must read high and code 80 low
@@ -171,16 +340,20 @@ let zero2 = z2 + 10n
 meas tran cmp_zero48 find v(cmp) at=$&zero1
 meas tran cmp_zero80 find v(cmp) at=$&zero2
 
-* supply current with REF running, on the ramp
-let from = w1
-let to = w3end
-meas tran idd avg i(vdd) from=$&from to=$&to
-
 * en low for the last 30 ns, REF still running
 let from = toff + 15n
 meas tran idd_off avg i(vdd) from=$&from to=$&tend
 let last = tend - 1n
 meas tran cmp_off find v(cmp) at=$&last
+
+let supply = tran2.supply
+let clock0 = (tran2.s0a + tran2.s0b + tran2.s0c + tran2.s0d) / 4
+let clock1 = (tran2.s1a + tran2.s1b + tran2.s1c + tran2.s1d) / 4
+let clock2 = (tran2.s2a + tran2.s2b + tran2.s2c + tran2.s2d) / 4
+let clock3 = (tran2.s3a + tran2.s3b + tran2.s3c + tran2.s3d) / 4
+let code48 = tran3.code48
+let code64 = tran3.code64
+let code80 = tran3.code80
 let off = -idd_off
 
 * threshold in duty: chopped mean against what each output delivers at 50%
@@ -195,34 +368,27 @@ let step = (code80 - code48) / 32
 let sigma = 4.5e-3
 let margin = 63 * step - (abs(code64) + 3 * sigma)
 
-* leakage through the off selects into the selected filter, others at 55.5%
-alter vdi dc = $&half
-let high = 0.555 * supply
-alter vdib dc = $&high
-alter vdq dc = $&high
-alter vdqb dc = $&high
-op
-let drop = v(cki) - v(xd.sig) - (v(xd.tap) - v(xd.refs))
-setplot tran1
-let leak = op1.drop
+let leak = $drop
+
+* both judged figures are void without the kickback of the first run
+let kicked = 0 * (tran1.kickramp + tran1.kickclocks + tran1.kickref)
 let e0 = abs(error0)
 let e1 = abs(error1)
 let e2 = abs(error2)
 let e3 = abs(error3)
 let e01 = (e0 gt e1) * e0 + (e0 le e1) * e1
 let e23 = (e2 gt e3) * e2 + (e2 le e3) * e3
-let worst = (e01 gt e23) * e01 + (e01 le e23) * e23 + abs(leak) / supply * 100
+let worst = (e01 gt e23) * e01 + (e01 le e23) * e23 + abs(leak) / supply * 100 + kicked
 
-
-let on_ua = -idd * 1e6
+let on_ua = -tran3.idd * 1e6
 let off_ua = off * 1e6
 let offset_mv = code64 * 1e3
 let offset_chop_mv = code64chop * 1e3
 let step_mv = step * 1e3
-let margin_mv = margin * 1e3
+let margin_mv = margin * 1e3 + kicked
 let code48_mv = code48 * 1e3
 let code80_mv = code80 * 1e3
-let ripple_uv = ripple * 1e6
+let ripple_uv = tran2.ripple * 1e6
 let leak_uv = leak * 1e6
 let clock0_mv = clock0 * 1e3
 let clock1_mv = clock1 * 1e3
@@ -249,13 +415,14 @@ echo "ddet_vdd_ua = $&on_ua"
 echo "ddet_off_ua = $&off_ua"
 
 * corrector power, then the detector's own from the ramp
-alterparam power=1
+alterparam part=4
 reset
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500
 tran 1p 2.6n 0 1p
 meas tran iplain avg i(vplain) from=0.6n to=2.6n
 meas tran idcc avg i(vdcc) from=0.6n to=2.6n
 let supply = v(vddc)[0]
-let added_mw = ((iplain - idcc) * supply + tran1.on_ua * 1e-6 * supply) * 1e3
+let added_mw = ((iplain - idcc) * supply + tran4.on_ua * 1e-6 * supply) * 1e3
 echo "dcc_added_mw = $&added_mw"
 .endc
 .end
