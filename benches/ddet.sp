@@ -89,7 +89,7 @@ Rsel3 nsel3 0 {tsel3*1e9}
 
 * the selected filter's second node and the reference's start where the latch's kickback holds
 * them just before a REF edge; from the operating point the kickback would take their charge
-* from the 1 pF nodes, which recover over 200 ns on the reference side
+* from the 1 pF nodes, which recover over about 230 ns on the reference side
 .ic v(xd.tap)={tapdc} v(xd.fr2)={tapdc+kickref}
 
 .elseif (part == 2)

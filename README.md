@@ -65,10 +65,10 @@ estimate.
 | duty adjuster range over the need at 2.0 GHz, 20 seeds (dcc_range) | at least 0 ps | 1.16 ps (ff_cold; need 21.51 ps, smallest range 22.67 ps) | divider, schematic, runs of the tree with the corrector |
 | duty adjuster's largest step (dcc_step) | at most 0.6 ps | 0.545 ps (ss_hot) | divider, schematic, runs of the tree with the corrector |
 | duty falls with the code at every code and seed (dcc_monotonic) | 1 | 1 at every corner | divider, schematic, runs of the tree with the corrector |
-| duty detector threshold after trim and chopping (ddet_threshold) | at most 0.1% of duty | 0.027% (ff_hot, f6fe7b1); 0.019% at ss_cold | ddet, schematic, runs listed in doc/dcc.md |
-| detector trim range over the worst offset (ddet_trim_range) | at least 0 mV | 7.7 mV (ss_cold) | ddet, schematic, same runs |
-| detector current at tt (ddet_current) | at most 20 uA | 17.3 uA | ddet, schematic, run of f6fe7b1 |
-| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.168 mW | ddet, schematic, run of f6fe7b1 |
+| duty detector threshold after trim and chopping (ddet_threshold) | at most 0.1% of duty | 0.027% (ff_hot, f6fe7b1); 0.025% at ff_hot and 0.010% at ss_cold with the bench of ac2c82d | ddet, schematic, runs listed in doc/dcc.md |
+| detector trim range over the worst offset (ddet_trim_range) | at least 0 mV | 7.7 mV (ss_cold), also with the bench of ac2c82d | ddet, schematic, same runs |
+| detector current at tt (ddet_current) | at most 20 uA | 17.3 uA | ddet, schematic, runs of f6fe7b1 and ac2c82d |
+| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.168 mW | ddet, schematic, runs of f6fe7b1 and ac2c82d |
 | routed logic (flow_route) | 0 violations | 0 | flow, layout |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0139 ns (slow), 0.0947 ns (fast) | flow, layout |
 | hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0441 ns (slow), 0.0202 ns (fast) | flow, layout |
@@ -237,8 +237,10 @@ CPU. Its spec check took 4005 s and passed but for the pending model_cases_cross
 check took 3602 s and failed, because the ddet_divider_unequal fault reran the ddet deck at five
 corners one after another and passed the fault's 60-minute time-out
 (doc/failures/fault-ddet-timeout.md); the configuration now doubles the time-outs. The startup and
-ddet benches are decks run by signoff, which print no CPU line; run alone, a ddet run takes 8.5 to
-13.5 CPU minutes a corner. The whole run is over the aims of 30 and 40 minutes (signoff/pending,
+ddet benches are decks run by signoff, which print no CPU line. The ddet deck of that run took
+16 to 18 minutes a corner in CI. In four transients (commit ac2c82d, doc/dcc.md) it took 224 s of
+CPU at tt against 810 s for the deck of 88c0816, both run alone with `signoff sim` on a shared
+machine, and 211 to 252 s at the other corners. The whole run is over the aims of 30 and 40 minutes (signoff/pending,
 ci-cpu-aim, doc/failures/ci-cpu-aim.md), and `.ci/run` prints its time at its end, with each
 bench's CPU line.
 

@@ -224,25 +224,55 @@ the comparator's threshold is below zero, so the code must rise.
 
 ### Bench
 
-The ddet bench (benches/ddet.sp) runs the schematic at each corner in one transient of 2.4 us.
+The ddet bench (benches/ddet.sp) runs the schematic at each corner in four transients and an
+operating point. Each transient starts from its own operating point, and the deck swaps their
+sources by alterparam and reset, so no transient carries another's devices.
 
-For the first 780 ns each input is a PULSE of exactly 50% duty at 2.0 GHz (25 ps rise, 35 ps
-fall) through 1.5 k into 20 fF, with the four phases 90 degrees apart. The 1.5 k is about twice
-the mid-swing on-resistance of lvlup's 12-fin pull-down at tt (0.77 k), to cover the slow corners.
-The filters start from VDD/2 and settle for 600 ns, five time constants at the slow end, with CKI
-selected. CKIB, CKQ and CKQB are then selected for 60 ns each. The difference sig minus refs is
-sampled 10 ps before each of the last four REF edges of each selection. The trim is at code 48
-throughout, which keeps the latch far from balance.
+| Part | Length | Inputs | Figures |
+|---|---|---|---|
+| kickback | 40 ns | every input at VDD/2, code 48 | the offsets that the later parts start from |
+| clocks | 240 ns | 2.0 GHz clocks, each output selected in turn, code 48 | sig minus refs at 50% on each output, ripple |
+| rising ramp | 464 ns at tt | CKI rising at 40 mV/us, codes 48, 64 and 80 | threshold at each code with CHOP low, current |
+| leakage | operating point | CKI at VDD/2, the other outputs at 55.5% | leakage of the off selects |
+| falling ramp | 218 ns at tt | CKI falling at 40 mV/us, code 64 with CHOP high, then ZERO, then EN low | threshold with CHOP high, ZERO and EN checks, current off |
+| power | 2.6 ns | buffers only | added power |
 
-Then every input goes to VDD/2 and CKI ramps at 40 mV/us while REF clocks the comparator, 0.16 mV
-of filter voltage per decision. The ramp rises through windows at codes 48, 64 and 80 with CHOP
-low, and falls through a window at code 64 with CHOP high. In each window the difference sig minus
-refs is read 2 ns before CMP changes, which is the threshold at that code and CHOP state. Last,
-ZERO goes high at code 48 (CMP must be high) and at code 80 (CMP must be low).
+In the clock part each input is a PULSE of exactly 50% duty at 2.0 GHz (30 ps edges) through 1.5 k
+into 20 fF, with the four phases 90 degrees apart. The 1.5 k is about twice the mid-swing
+on-resistance of lvlup's 12-fin pull-down at tt (0.77 k), to cover the slow corners. CKI is selected
+for 60 ns, then CKIB, CKQ and CKQB for 60 ns each. The difference sig minus refs is sampled 10 ps
+before each of the last four REF edges of each selection. The trim is at code 48 throughout, which
+keeps the latch far from balance.
 
-EN is low for the last 30 ns, with REF still running, for the current off. An operating point
-follows with CKI at VDD/2 and the other outputs at 55.5% of VDD, for the leakage of the off
-switches into the selected filter.
+The clock part does not wait for the filters to settle. Each filter starts on its periodic 2 GHz
+ripple at t = 0, the steady state of its linear network as benches/ddet_ripple.py computes it,
+and the driver nodes start where that steady state puts them. The selected filter's second node
+and the reference's second node start where the latch's kickback holds them just before a REF edge,
+about 1.1 mV above their mean at tt, which the kickback part measures on the same circuit. Without
+these starts the kickback takes its charge from the 1 pF nodes, and the reference's 1 pF node
+recovers with a time constant of about 230 ns, so that sig minus refs on CKI reads 35 uV high after
+200 ns and still 8 uV high after 600 ns. With them it lies within about 5 uV of its final value
+from the first REF cycle. The selections of CKIB, CKQ and CKQB keep their 60 ns, so their samples
+still drift by about 10 uV within a selection, as the kickback reaches the newly selected filter.
+
+In the ramp parts every input is at VDD/2 and CKI ramps at 40 mV/us while REF clocks the comparator,
+0.16 mV of filter voltage per decision. The ramp starts 25 mV below VDD/2, rises for 1 us and then
+falls, and the windows lie where the filtered ramp crosses -9 to -3 mV (code 48), -3 to 3 mV
+(code 64) and 3 to 9 mV (code 80) on the way up and 3 to -3 mV (code 64, CHOP high) on the way down.
+Only the windows are simulated. Each ramp part begins at the last REF edge 12 ns or more before its
+first window, on the ramp's own time, so that REF keeps its phase to the ramp. The selected filter
+starts on the ramp with the lag of its two time constants (80.3 ns and 10 ns times rscale and cscale
+at its two nodes), with the kickback offsets as above. In each window the difference sig minus refs
+is read 2 ns before CMP changes, which is the threshold at that code and CHOP state. After the
+falling window ZERO goes high at code 48 (CMP must be high) and at code 80 (CMP must be low), and EN
+is low for the last 30 ns, with REF still running, for the current off. The leakage operating point
+follows the rising ramp with CKI at VDD/2 and the other outputs at 55.5% of VDD.
+
+The ramp's resolution is one decision, 0.16 mV, so each threshold reads up to 0.16 mV past the
+true one, high on the rising ramp and low on the falling one. The threshold_err_pct figure takes
+the mean of one reading of each kind, and carries up to half a decision, about 0.011% of duty, either
+way. Where a change to the bench moves the ramp by a few tens of microvolts at a window, a decision
+can move to the next REF edge and the figure by that much.
 
 | Figure | Meaning |
 |---|---|
@@ -334,9 +364,43 @@ the tt and ff_hot columns from f6fe7b1 (`trtol=1`, before `itl1`), all from the 
 | ddet_vdd_ua | at most 20 at tt | 17.3 | 14.1 | 13.8 | 22.4 | 23.2 |
 | dcc_added_mw | at most 0.3 at tt | 0.168 | 0.129 | 0.118 | 0.237 | 0.229 |
 
+The bench in its present four transients (commit ac2c82d) ran at every corner, each with
+`signoff sim signoff/aucqua.toml ddet --corner CORNER --out build/sims/new2_CORNER`, on the
+schematic. The before rows are the CI run of 88c0816, whose deck was the single transient of the
+tables above. Offsets and codes are in mV, the samples at 50% (CKI / CKIB / CKQ / CKQB) in uV.
+
+| Corner | Run | offset_mv | offset_chop_mv | code48_mv | code80_mv | trim_step_mv | trim_margin_mv | samples at 50% | leak_uv | threshold_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | -0.180 | 0.359 | -6.595 | 6.466 | 0.4082 | 12.03 | 57 / 13 / 13 / 8 | -0.24 | 0.0117 |
+| tt | after | -0.173 | 0.361 | -6.594 | 6.460 | 0.4079 | 12.03 | 61 / 26 / 25 / 17 | -0.20 | 0.0111 |
+| ss_hot | before | -0.147 | 0.345 | -6.029 | 5.985 | 0.3755 | 10.01 | 90 / 36 / 37 / 33 | -0.44 | 0.0100 |
+| ss_hot | after | -0.184 | 0.417 | -6.116 | 5.955 | 0.3772 | 10.08 | 88 / 41 / 41 / 37 | -0.42 | 0.0120 |
+| ss_cold | before | -0.033 | 0.309 | -5.453 | 5.350 | 0.3376 | 7.73 | 55 / 14 / 14 / 10 | -0.09 | 0.0193 |
+| ss_cold | after | -0.055 | 0.226 | -5.515 | 5.298 | 0.3379 | 7.73 | 54 / 28 / 27 / 21 | -0.11 | 0.0098 |
+| ff_hot | before | -0.096 | 0.498 | -7.216 | 7.206 | 0.4507 | 14.80 | 57 / 12 / 13 / 4 | -0.41 | 0.0269 |
+| ff_hot | after | -0.100 | 0.483 | -7.176 | 7.172 | 0.4484 | 14.65 | 64 / 21 / 23 / 10 | -0.43 | 0.0247 |
+| ff_cold | before | -0.132 | 0.320 | -6.892 | 6.801 | 0.4279 | 13.33 | 38 / 2 / 3 / -6 | -0.15 | 0.0137 |
+| ff_cold | after | -0.124 | 0.312 | -6.866 | 6.833 | 0.4281 | 13.35 | 51 / 23 / 22 / 7 | -0.20 | 0.0119 |
+
+ripple_uv, ddet_vdd_ua, ddet_off_ua and dcc_added_mw moved by less than 1.5% at every corner
+(tt: 76.9 uV, 17.29 uA, 0.011 uA, 0.1687 mW), and zero_ok and cmp_off_low stayed 1.
+
+Every decision on the ramps falls on the same REF edge as before, except the chopped one at
+ss_cold, which falls one edge later. By calculation the single transient's ramp still carried 30 to
+100 uV of its start and of its turn at the windows, decaying with the slow pole of 58 to 107 ns,
+where each ramp part now starts on the steady ramp. The readings therefore moved by up to 87 uV on
+the same edges, and by 83 uV at ss_cold with CHOP high, within the decision of 0.16 mV. That last
+move halves threshold_err_pct at ss_cold, and at ss_hot the figure rose by a fifth. The samples of
+CKIB, CKQ and CKQB read 4 to 21 uV higher. The reference's 1 pF node starts about 10 uV below its
+final value after the kickback start and recovers over 230 ns, which lifts sig minus refs, where the
+single transient had let it recover for 600 ns. Those samples stay below CKI's, which is within a
+few microvolts of settled, so the worst output still reads further from the threshold than settled
+outputs would.
+
 The planted fault tests/faults/ddet-divider-unequal.patch (403k against 400k in the divider)
-gave threshold_err_pct = 0.206% at tt on a patched copy of 7a794cc, so the threshold row catches
-it.
+gave threshold_err_pct = 0.206% at tt on a patched copy of 7a794cc, and 0.205% at tt on a patched
+copy of ac2c82d after `make cells` (every output read -1.25 to -1.29 mV at 50%), so the threshold
+row catches it.
 
 The area estimate (`python3 doc/area.py --top ddet build/cells/ddet.spice`) is 1630 um2 placed,
 of which 850 um2 are the capacitors and 230 um2 the resistors.

@@ -246,6 +246,58 @@ lock point lies in the same band (27) at 0.359 V and reads 0.278, 11% more, and 
 10% there. Both rows stay far inside their limits (4 ps and 12 ps). At X4 the bench before the
 change stopped at the negative value (doc/failures/noise-negative-rail-sensitivity.md).
 
+### 13. ddet deck in four transients (kept)
+The ddet deck was one transient of 2.4 us: 780 ns of four 2 GHz clocks, of which 600 ns only let
+the filters settle with CKI selected, then 1.6 us of ramp on CKI at 40 mV/us, of which 600 ns lie
+in the four windows where decisions are read. In the tt run of 4d68360 (the deck of 88c0816) the
+bench took 810 s, and its clock part alone, the CI run's tt deck stopped at 780 ns, took 436 s at
+202,115 time points, about eight after each of the 16 source corners of a 500 ps period. The ramp
+part took the rest.
+
+The deck (commit ac2c82d, doc/dcc.md) now runs a 40 ns kickback run, 240 ns of clocks, and the
+ramp's rising and falling windows as two transients of their own, each from an operating point
+with the filters on the ramp. Three changes make the short clock part read as the long one did.
+
+- The filters start on their periodic 2 GHz ripple (.ic from benches/ddet_ripple.py) instead of the
+  mean, which left up to 0.4 mV to settle with the 81 ns pole.
+- The latch's kickback holds the second filter node and the reference's second node about 1.1 mV
+  above their mean just before a REF edge. From an operating point that charge comes from the 1 pF
+  nodes, and the reference's recovers with a time constant of about 230 ns. The kickback run
+  measures the offset on the same circuit, and the later transients start from it. In a diagnostic
+  deck at tt (outside signoff, at trtol=7) sig minus refs on CKI read 35 uV over its final value
+  after 200 ns and 8 uV after 600 ns without this start, and stayed within about 5 uV with it.
+- The clocks have equal 30 ps edges instead of 25 and 35 ps, which makes each falling edge coincide
+  with the complementary output's rising edge and halves the source corners. The filters are
+  linear, so the delivered mean is exactly the duty either way. A 100 ns clock run took 58 s against
+  69 s with the old edges.
+
+The ramp parts keep the ramp's rate, windows and REF phase, and run at a longest step of 50 ps
+instead of 20 ps, which in two otherwise equal runs at tt gave the same decisions and readings
+within 2 uV and cut the ramp parts by a fifth to a quarter. The clock part keeps trtol=1: at
+trtol=7 it ran 30 to 40% faster, but one run stopped
+with a time step too small at node cki 40 ps after a REF edge, as in doc/failures/ddet-timestep.md.
+
+Each run is `signoff sim signoff/aucqua.toml ddet --corner CORNER` under `/usr/bin/time`, alone on
+the shared machine (one-minute load 1 to 8). The before figures are the CI run of 88c0816, whose
+deck is that of 4d68360, and its CPU at tt the run of 4d68360 here.
+
+| Corner | CPU before | CPU after | threshold_err_pct | trim_margin_mv | ddet_vdd_ua | dcc_added_mw |
+|---|---|---|---|---|---|---|
+| tt | 810 s (CI wall 1007 s) | 224 s | 0.0117, 0.0111 | 12.03, 12.03 | 17.29, 17.29 | 0.1687, 0.1687 |
+| ss_cold | CI wall 1080 s | 252 s | 0.0193, 0.0098 | 7.73, 7.73 | 13.78, 13.78 | 0.1183, 0.1183 |
+| ff_hot | CI wall 1000 s | 226 s | 0.0269, 0.0247 | 14.80, 14.65 | 23.15, 23.16 | 0.2287, 0.2287 |
+| ss_hot | CI wall 987 s | 211 s | 0.0100, 0.0120 | 10.01, 10.08 | 14.14, 14.14 | 0.1292, 0.1292 |
+| ff_cold | CI wall 1064 s | 243 s | 0.0137, 0.0119 | 13.33, 13.35 | 22.41, 22.41 | 0.2375, 0.2375 |
+| tt, fault ddet_divider_unequal | | 220 s | 0.205 (missed, as it must be) | 11.91 | | |
+
+The CPU falls by 72% at tt. Scaled by the ratio of CI's wall time to this machine's CPU at tt
+(1.24), a corner should take 260 to 310 s in CI, and the fault's five serial corners about 25
+minutes. Every decision on the ramps falls on the same REF edge as before except the chopped one at
+ss_cold, one edge later, and each reading moves within the ramp's decision of 0.16 mV. That edge
+halves threshold_err_pct at ss_cold, which carries up to half a decision (about 0.011% of duty)
+either way (doc/dcc.md, Results), and at ss_hot the figure rose by a fifth. Changed files: benches/ddet.sp,
+benches/ddet_ripple.py, tests/test_ddet_ripple.py, doc/dcc.md, README.md.
+
 ## Bench CPU in the CI log
 signoff prints a run's figures but not the rest of a bench's output, so `.ci/run` now lists, after
 `make test` and whatever its result, the CPU line of every run under build/signoff (its
@@ -288,4 +340,6 @@ On a fresh clone of 88c0816 with an empty HOME, on a machine that ran nothing el
 took 7650 s and 42,142 s of user CPU. The spec check took 4005 s; the faults check took 3602 s and
 stopped on the ddet fault's time-out (doc/failures/fault-ddet-timeout.md). The divider bench grew
 to 1361 to 1838 CPU s a corner with the calibration at each seed, and the faults run the ddet deck
-at five corners in series. The row ci-cpu-aim stays in signoff/pending.
+at five corners in series. The row ci-cpu-aim stays in signoff/pending. Attempt 13 cuts the ddet deck by about 70% of
+its CPU at every corner, which also shortens the ddet fault's five serial corners; no CI
+run has been made with it.

@@ -48,7 +48,8 @@ end (2.43 us), but the operating point for the leakage that follows it failed wi
 small at node cki, so the run is still void and both ss_cold rows stay pending. That operating
 point has not been examined. The run took about 13.5 CPU minutes at ss_cold. A second run that
 also raised the transient's largest step from 20 to 50 ps gave the same figures and saved no
-time, so it was not kept. Neither tt nor ff_hot has been run again with `trtol=1`.
+time, so it was not kept. The ramp parts of the deck of ac2c82d, each a transient of its own,
+run at 50 ps (doc/failures/ci-cpu-aim.md, attempt 13). Neither tt nor ff_hot has been run again with `trtol=1`.
 Runs: `signoff sim signoff/aucqua.toml ddet --corner ss_cold --out build/sims/ddet_ss_cold_a`
 (and `_b` for the 50 ps step) on the working tree of branch ddet2 over 2ea1e5e.
 

@@ -16,3 +16,6 @@ patched copy at tt the threshold error was 0.206% against the row's 0.1%.
 signoff/aucqua.toml sets `patience = 2`, which doubles every time-out of the sign-off, so the fault
 has 120 minutes. This lengthens CI by the fault's last corners; the CI time stays in
 signoff/pending (ci-cpu-aim). No CI run has been made with the change yet.
+The ddet deck of ac2c82d runs in four transients and took 211 to 252 s of CPU a corner at the
+five corners, the fault at tt included (doc/failures/ci-cpu-aim.md, attempt 13), so the five
+corners should take about 25 minutes. No CI run has measured them.
