@@ -250,19 +250,19 @@ and the driver nodes start where that steady state puts them. The selected filte
 and the reference's second node start where the latch's kickback holds them just before a REF edge,
 about 1.1 mV above their mean at tt, which the kickback part measures on the same circuit. Without
 these starts the kickback takes its charge from the 1 pF nodes, and the reference's 1 pF node
-recovers with a time constant of about 230 ns, so that sig minus refs on CKI reads 35 uV high after
-200 ns and still 8 uV high after 600 ns. With them it lies within about 5 uV of its final value
-from the first REF cycle. The selections of CKIB, CKQ and CKQB keep their 60 ns, so their samples
+recovers with a time constant of about 230 ns. In diagnostic runs at tt, sig minus refs on CKI read
+35 uV high after 200 ns and still 8 uV high after 600 ns without these starts, and with them it lay
+within about 5 uV of its final value from the first REF cycle. The selections of CKIB, CKQ and CKQB keep their 60 ns, so their samples
 still drift by about 10 uV within a selection, as the kickback reaches the newly selected filter.
 
 In the ramp parts every input is at VDD/2 and CKI ramps at 40 mV/us while REF clocks the comparator,
 0.16 mV of filter voltage per decision. The ramp starts 25 mV below VDD/2, rises for 1 us and then
 falls, and the windows lie where the filtered ramp crosses -9 to -3 mV (code 48), -3 to 3 mV
 (code 64) and 3 to 9 mV (code 80) on the way up and 3 to -3 mV (code 64, CHOP high) on the way down.
-Only the windows are simulated. Each ramp part begins at the last REF edge 12 ns or more before its
-first window, on the ramp's own time, so that REF keeps its phase to the ramp. The selected filter
-starts on the ramp with the lag of its two time constants (80.3 ns and 10 ns times rscale and cscale
-at its two nodes), with the kickback offsets as above. In each window the difference sig minus refs
+Only the windows are simulated. Each ramp part begins 12 to 16 ns before its first window, at a
+multiple of the REF period on the ramp's own time, so that REF keeps its phase to the ramp. The
+selected filter starts on the ramp, lagging it by 80.3 ns at its first node and 90.3 ns at its
+second (times rscale and cscale), with the kickback offsets as above. In each window the difference sig minus refs
 is read 2 ns before CMP changes, which is the threshold at that code and CHOP state. After the
 falling window ZERO goes high at code 48 (CMP must be high) and at code 80 (CMP must be low), and EN
 is low for the last 30 ns, with REF still running, for the current off. The leakage operating point

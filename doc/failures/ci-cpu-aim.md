@@ -247,9 +247,9 @@ lock point lies in the same band (27) at 0.359 V and reads 0.278, 11% more, and 
 change stopped at the negative value (doc/failures/noise-negative-rail-sensitivity.md).
 
 ### 13. ddet deck in four transients (kept)
-The ddet deck was one transient of 2.4 us: 780 ns of four 2 GHz clocks, of which 600 ns only let
-the filters settle with CKI selected, then 1.6 us of ramp on CKI at 40 mV/us, of which 600 ns lie
-in the four windows where decisions are read. In the tt run of 4d68360 (the deck of 88c0816) the
+The ddet deck was one transient of 2.4 us. Its first 780 ns ran four 2 GHz clocks, of which 600 ns
+only let the filters settle with CKI selected, and the following 1.6 us ramped CKI at 40 mV/us, of
+which 600 ns lie in the four windows where decisions are read. In the tt run of 4d68360 (the deck of 88c0816) the
 bench took 810 s, and its clock part alone, the CI run's tt deck stopped at 780 ns, took 436 s at
 202,115 time points, about eight after each of the 16 source corners of a 500 ps period. The ramp
 part took the rest.
@@ -274,8 +274,7 @@ with the filters on the ramp. Three changes make the short clock part read as th
 The ramp parts keep the ramp's rate, windows and REF phase, and run at a longest step of 50 ps
 instead of 20 ps, which in two otherwise equal runs at tt gave the same decisions and readings
 within 2 uV and cut the ramp parts by a fifth to a quarter. The clock part keeps trtol=1: at
-trtol=7 it ran 30 to 40% faster, but one run stopped
-with a time step too small at node cki 40 ps after a REF edge, as in doc/failures/ddet-timestep.md.
+trtol=7 it ran 30 to 40% faster, but one run stopped with a time step too small at node cki 40 ps after a REF edge, as in doc/failures/ddet-timestep.md.
 
 Each run is `signoff sim signoff/aucqua.toml ddet --corner CORNER` under `/usr/bin/time`, alone on
 the shared machine (one-minute load 1 to 8). The before figures are the CI run of 88c0816, whose
