@@ -22,12 +22,15 @@ LOCK_CYCLES = 10
 FILTER_NODE = "xip.xlpf.c1n"
 SETTLE_FILTER_NODE = "xlpf.c1n"
 LEVELS = ["ring", "div2", "divn", "outputs", "aucqua"]
-TMAX = float(os.environ.get("LOOP_TMAX", "2e-12"))
+# the ring runs 0.11% faster at 3 ps than at 2 ps, which the lock probe measures at the same step
+# and the model's start takes over (doc/loop.md)
+TMAX = float(os.environ.get("LOOP_TMAX", "3e-12"))
 # at ff_hot the closed loop stopped with a time step too small on a CNT edge at 2 ps and ran on at
 # 1.5 ps (doc/failures/loop-cnt-edge-step.md), and at ff_cold the Icarus shim stopped on a step that
 # ngspice took back after the release (doc/failures/loop-cosim-time-reversal.md), so a run that
-# stops either way is repeated at the finer step
+# stops either way is repeated at the finer steps
 FINE_TMAX = 1.5e-12
+LOCK_STEPS = (TMAX, 2e-12, FINE_TMAX)
 RETRIED = ("timestep too small", "time reversal")
 NO_OPERATING_POINT = "transient op failed"
 
@@ -36,7 +39,7 @@ CURVE_STEP = 2.5e-3
 PHASE_CAP = 1e-12
 DIV_SHARPNESS = 50
 CNT_SHARPNESS = 7
-SETTLE_TMAX = 5e-12
+SETTLE_STEPS = (5e-12, FINE_TMAX)
 
 # start state of the ring and dividers
 VRING = 0.55
@@ -369,18 +372,52 @@ def run_retried(deck_at, title, steps):
             ngspice.run(deck_at(step), title)
             return ngspice.read_table(ngspice.workdir() / f"{title}.txt"), step
         except SimulationError as error:
-            log = ngspice.workdir() / f"{title}.log"
-            text = log.read_text().lower() if log.is_file() else ""
-            # an operating point that fails does not depend on the step
-            if step == steps[-1] or NO_OPERATING_POINT in text or not any(cause in text for cause in RETRIED):
+            if step == steps[-1] or not stopped_on_step(title):
                 raise
             print(f"{title}: {error}, run again at a {steps[steps.index(step) + 1]:.3g} s step")
 
 
 def run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, title, logic=None):
     table, _ = run_retried(lambda step: loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title,
-                                                  logic, step), title, (TMAX, FINE_TMAX))
+                                                  logic, step), title, LOCK_STEPS)
     return table
+
+
+def stopped_on_step(title):
+    """whether the run's log names a cause that a finer step can cure"""
+    log = ngspice.workdir() / f"{title}.log"
+    text = log.read_text().lower() if log.is_file() else ""
+    # an operating point that fails does not depend on the step
+    return NO_OPERATING_POINT not in text and any(cause in text for cause in RETRIED)
+
+
+def probe_and_lock(settings, band, icp, ratio, start, phase_step):
+    """the lock probe and the lock run at the same step, both again at the next step if either stops on one
+
+    REF is placed on the probe's DIV edges, which move with the step, so the two runs never mix steps.
+    Returns the probe's DIV edges, REF's delay, the enable, the first REF edge and the lock run's table.
+    """
+    period = 1 / F_REF
+    vdd = settings["vdd"]
+    probe_stop = EARLIEST_ENABLE + period / 2 + phase_step + 1.2 * period
+    for step in LOCK_STEPS:
+        title = "lock_probe"
+        try:
+            ngspice.run(loop_deck(settings, band, icp, ratio, start, None, None, probe_stop, title, step=step), title)
+            probe = ngspice.read_table(ngspice.workdir() / f"{title}.txt")
+            probe_edges = waveform.crossings(probe["time"], probe["v(div)"], vdd / 2)
+            if probe_edges.size < 2:
+                raise MeasurementError("the lock probe gave fewer than two DIV edges")
+            ref_delay, enable, first_ref = place_reference(probe_edges, phase_step, EARLIEST_ENABLE)
+            title = "lock"
+            stop = first_ref + (LOCK_CYCLES + 0.5) * period
+            ngspice.run(loop_deck(settings, band, icp, ratio, start, ref_delay, enable, stop, title, step=step), title)
+            return probe_edges, ref_delay, enable, first_ref, ngspice.read_table(ngspice.workdir() / f"{title}.txt")
+        except SimulationError as error:
+            if step == LOCK_STEPS[-1] or not stopped_on_step(title):
+                raise
+            finer = LOCK_STEPS[LOCK_STEPS.index(step) + 1]
+            print(f"{title}: {error}, probe and lock run again at a {finer:.3g} s step")
 
 
 def place_reference(div_edges, phase_step, earliest):
@@ -469,7 +506,7 @@ def behavioural_lines(vdd, ratio, table, sensitivity):
             f"Bcnt cnt 0 V = {vdd / 2:.5f}*(1 + tanh({CNT_SHARPNESS}*sin({2 * np.pi * ratio:.12f}*{phase})))"]
 
 
-def settling_deck(settings, icp, ratio, start, ref_delay, stop, title, logic, ring, load_ohm, step=SETTLE_TMAX):
+def settling_deck(settings, icp, ratio, start, ref_delay, stop, title, logic, ring, load_ohm, step=SETTLE_STEPS[0]):
     """the IP with the ring and dividers behavioural, PRE_EN and CP_EN from the logic
 
     ring: (table, sensitivity) for behavioural_lines; start: node voltages, VCTRL and C1 among them.
@@ -510,7 +547,7 @@ def settling_run(settings, band, icp, ratio, phase_step, ring):
 
     def run(ref_delay, stop, title, logic):
         return run_retried(lambda step: settling_deck(settings, icp, ratio, start, ref_delay, stop, title, logic,
-                                                      ring, load, step), title, (SETTLE_TMAX, FINE_TMAX))
+                                                      ring, load, step), title, SETTLE_STEPS)
 
     probe_logic = compile_logic("settle_ctrl_probe", band, icp, ratio, 1000, EARLIEST_SWITCH)
     probe_stop = EARLIEST_ENABLE + period / 2 + phase_step + 1.2 * period
@@ -583,15 +620,7 @@ def lock_run(settings, band, icp, ratio, phase_step, vlock):
     static = static_point(settings, vlock, icp, VRING / ring_current)
     start = dict(ring_state, **block_state(static, CORE_NETS, CORE_BLOCKS, CORE_PORTS, "xip."))
 
-    probe_stop = EARLIEST_ENABLE + period / 2 + phase_step + 1.2 * period
-    probe = run_loop(settings, band, icp, ratio, start, None, None, probe_stop, "lock_probe")
-    probe_edges = waveform.crossings(probe["time"], probe["v(div)"], vdd / 2)
-    if probe_edges.size < 2:
-        raise MeasurementError("the lock probe gave fewer than two DIV edges")
-    ref_delay, enable, first_ref = place_reference(probe_edges, phase_step, EARLIEST_ENABLE)
-
-    stop = first_ref + (LOCK_CYCLES + 0.5) * period
-    data = run_loop(settings, band, icp, ratio, start, ref_delay, enable, stop, "lock")
+    probe_edges, ref_delay, enable, first_ref, data = probe_and_lock(settings, band, icp, ratio, start, phase_step)
     t = data["time"]
     ref = waveform.crossings(t, data["v(ref)"], vdd / 2)
     div = waveform.crossings(t, data["v(div)"], vdd / 2)
