@@ -280,3 +280,49 @@ def test_the_finest_step_is_not_repeated(monkeypatch, tmp_path):
     with pytest.raises(loop.SimulationError):
         loop.run_retried(lambda step: str(step), "run", (2e-12, 1.5e-12))
     assert steps == [2e-12, 1.5e-12]
+
+
+def fake_pairs(monkeypatch, tmp_path, logs):
+    """lock probe and lock run decks named by title and step; a run fails while its log names a cause"""
+    decks = []
+    monkeypatch.setattr(loop.ngspice, "workdir", lambda: tmp_path)
+    monkeypatch.setattr(loop, "loop_deck", lambda *arguments, step: f"{arguments[8]} {step:g}")
+
+    def run(deck, title):
+        decks.append(deck)
+        text = logs[len(decks) - 1]
+        (tmp_path / f"{title}.log").write_text(text)
+        if text:
+            raise loop.SimulationError(f"{title}: ngspice exited with 1")
+        # DIV crosses mid-supply rising at 1.5, 5.5 and 9.5 ns
+        time = np.arange(0, 10.01, 0.2) * 1e-9
+        div = np.where((time % 4e-9 > 1.55e-9) & (time % 4e-9 < 3.55e-9), 0.7, 0.0)
+        rows = "\n".join(f"{t:.6e} {v:g}" for t, v in zip(time, div))
+        (tmp_path / f"{title}.txt").write_text("time v(div)\n" + rows + "\n")
+
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    return decks
+
+
+def test_a_lock_run_that_stops_on_a_step_takes_a_new_probe_at_the_finer_step(monkeypatch, tmp_path):
+    decks = fake_pairs(monkeypatch, tmp_path, ["", "doAnalyses: TRAN: Timestep too small", "", ""])
+    edges, _, enable, first_ref, _ = loop.probe_and_lock({"vdd": 0.7}, 22, 24, 7, {}, 70e-12)
+    assert decks == ["lock_probe 3e-12", "lock 3e-12", "lock_probe 2e-12", "lock 2e-12"]
+    assert first_ref == pytest.approx(edges[1] - 70e-12) and enable == pytest.approx(first_ref - 2e-9)
+
+
+def test_a_probe_that_stops_on_a_step_is_repeated_before_any_lock_run(monkeypatch, tmp_path):
+    decks = fake_pairs(monkeypatch, tmp_path, ["time reversal", "", ""])
+    loop.probe_and_lock({"vdd": 0.7}, 22, 24, 7, {}, 70e-12)
+    assert decks == ["lock_probe 3e-12", "lock_probe 2e-12", "lock 2e-12"]
+
+
+def test_a_lock_run_without_an_operating_point_or_at_the_finest_step_is_not_repeated(monkeypatch, tmp_path):
+    decks = fake_pairs(monkeypatch, tmp_path, ["", "Error: Transient op failed, timestep too small"])
+    with pytest.raises(loop.SimulationError):
+        loop.probe_and_lock({"vdd": 0.7}, 22, 24, 7, {}, 70e-12)
+    assert decks == ["lock_probe 3e-12", "lock 3e-12"]
+    decks = fake_pairs(monkeypatch, tmp_path, ["", "time reversal"] * 3)
+    with pytest.raises(loop.SimulationError):
+        loop.probe_and_lock({"vdd": 0.7}, 22, 24, 7, {}, 70e-12)
+    assert decks[-1] == "lock 1.5e-12" and len(decks) == 6

@@ -134,7 +134,7 @@ at zero and kick the regulator's pass gate (doc/failures/loop-uic-start.md).
 ## Procedure
 
 1. Ring load. The ring, divide-by-two, divn and output buffers run for 6 ns on an ideal 0.55 V rail
-   at VPRE_MID, from `.ic` on CKP and CKN with `uic`. The mean VRING current over the last DIV
+   at VPRE_MID, from `.ic` on CKP and CKN with `uic`, at the lock run's 3 ps longest step. The mean VRING current over the last DIV
    period sets the resistor that stands in for the ring in steps 2 and 3.
 2. Preset. Bias, regulator, detector (EN low), pump (CP_EN low) and filter, with PRE_EN high, PRE_SEL
    at VPRE_MID and the ring as that resistor, power up from zero: VDD ramps up in 1 ns with `uic`,
@@ -165,10 +165,13 @@ at zero and kick the regulator's pass gate (doc/failures/loop-uic-start.md).
 7. Lock run. The same deck with REF placed as in step 4 and CP_EN rising at the enable, for ten REF
    cycles after the first REF edge.
 
-A run that stops with a time step too small, or with a time reversal in the Icarus shim, is repeated
-once at a 1.5 ps longest step (doc/failures/loop-cnt-edge-step.md,
-doc/failures/loop-cosim-time-reversal.md). A run whose operating point fails is not repeated, because
-the step does not bear on it, and the bench fails. REF's edges are mid-supply crossings, as are DIV's
+The settling probe and the settling run take a longest step of 5 ps, and the lock probe and the
+lock run 3 ps. A settling run that stops with a time step too small, or with a time reversal in the
+Icarus shim, is repeated once at a 1.5 ps longest step (doc/failures/loop-cnt-edge-step.md,
+doc/failures/loop-cosim-time-reversal.md). Where the lock probe or the lock run stops in that way,
+both run again at 2 ps, and then at 1.5 ps, because DIV's edges move with the step and REF must be
+placed on edges of the step that the lock run takes. A run whose operating point fails is not
+repeated, because the step does not bear on it, and the bench fails. REF's edges are mid-supply crossings, as are DIV's
 in the lock run.
 
 | Figure | Run | Definition |
