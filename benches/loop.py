@@ -44,6 +44,9 @@ SETTLE_STEPS = (5e-12, FINE_TMAX)
 # start state of the ring and dividers
 VRING = 0.55
 RING_RUN = 6e-9
+# The lock probe's operating point under the held nodes failed at ss_cold from a ring run at 3 ps,
+# and passes from this 2 ps run, so the start state keeps its step.
+RING_STEP = 2e-12
 
 # pump enable
 EARLIEST_ENABLE = 3e-9
@@ -123,7 +126,7 @@ def ring_start(settings, band, vctrl, ratio):
     lines += [f".ic v(ckp)={VRING:g} v(ckn)=0",
               ".options method=trap",
               ".control", "set num_threads=1",
-              f"tran {TMAX:.3g} {RING_RUN:.4e} 0 {TMAX:.3g} uic",
+              f"tran {RING_STEP:.3g} {RING_RUN:.4e} 0 {RING_STEP:.3g} uic",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata ring_start_all.txt all",
               "wrdata ring_start.txt v(ckp) v(div) i(vring)",

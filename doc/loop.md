@@ -134,7 +134,7 @@ at zero and kick the regulator's pass gate (doc/failures/loop-uic-start.md).
 ## Procedure
 
 1. Ring load. The ring, divide-by-two, divn and output buffers run for 6 ns on an ideal 0.55 V rail
-   at VPRE_MID, from `.ic` on CKP and CKN with `uic`, at the lock run's 3 ps longest step. The mean VRING current over the last DIV
+   at VPRE_MID, from `.ic` on CKP and CKN with `uic`, at a 2 ps longest step. The mean VRING current over the last DIV
    period sets the resistor that stands in for the ring in steps 2 and 3.
 2. Preset. Bias, regulator, detector (EN low), pump (CP_EN low) and filter, with PRE_EN high, PRE_SEL
    at VPRE_MID and the ring as that resistor, power up from zero: VDD ramps up in 1 ns with `uic`,
