@@ -240,7 +240,9 @@ corners one after another and passed the fault's 60-minute time-out
 ddet benches are decks run by signoff, which print no CPU line; run alone, a ddet run takes 8.5 to
 13.5 CPU minutes a corner. The whole run is over the aims of 30 and 40 minutes (signoff/pending,
 ci-cpu-aim, doc/failures/ci-cpu-aim.md), and `.ci/run` prints its time at its end, with each
-bench's CPU line.
+bench's CPU line. Since that run the loop bench's lock probe and lock run take a 3 ps step, which
+cut their part from 749 to 880 s to 468 to 601 s of CPU a corner in runs on a shared machine. No
+CI run has been made with it (doc/loop.md).
 
 ## Repository
 

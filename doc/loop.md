@@ -113,6 +113,11 @@ lock, at the VCTRL of the settling run's lock (the mean of C1 over its last REF 
 the same voltage and DIV 70 ps behind REF at the first REF edge, and runs for ten REF cycles after
 it. Each loaded clock output has a 20 fF stub.
 
+The lock probe and the lock run take a longest step of 3 ps. The transistor ring runs 0.11% faster
+at 3 ps than at 2 ps (3.9 MHz at tt), so the lock run's start error moves by 3 to 4 MHz against a
+run at 2 ps. The model is started from the frequency that the probe measures at the same step, so
+step_err_pct compares the two loops from one start (doc/failures/ci-cpu-aim.md).
+
 No DC solution of the IP is made. Every node of the IP is given by `.ic` from two block runs at the
 lock VCTRL, both transients from a known start: the ring, dividers and output buffers from a free
 run on an ideal rail, and bias, regulator, detector, pump and filter from a power-up with the ring
@@ -206,7 +211,9 @@ doc/plot_lock.py reads.
 
 `settling_run(settings, band, icp, ratio, phase_step, ring)` runs steps 1 to 4, where ring is
 (table, sensitivity) as benches/loop_compare.py builds it from the model's parameters (`ring_table`).
-`lock_run(settings, band, icp, ratio, phase_step, vlock)` runs steps 5 to 7. `settings` is the corner
+`lock_run(settings, band, icp, ratio, phase_step, vlock)` runs steps 5 to 7, and
+`probe_and_lock(settings, band, icp, ratio, start, phase_step)` steps 6 and 7 from a start state,
+both at each step of LOCK_STEPS in turn until both run through. `settings` is the corner
 from `ngspice.corner()`, and phase_step is in seconds, positive when DIV lags REF.
 
 | Key | Contents |
@@ -256,6 +263,36 @@ power-ups stopped with a time step too small on the 1 ns ramp and passed on the 
 before. The same bench at ff_cold on the tree of commit d9c410a, whose lock run started from the
 held bias nodes and the operating point of the rest, gave the same figures with 730 s of loop CPU
 and 933 s for the bench (build/sims/base_ff_cold).
+
+### Lock run at 3 ps
+
+benches/loop.py's lock_run at commit 772a05d, from a small driver with each corner's header, and
+with the cells, model parameters, band, code and lock VCTRL of the CI run of 88c0816, schematic
+netlists, N = 7, phase step 70 ps. The settling run and the ring's start run are unchanged from that
+CI run, so the settling run's figures are those of that run. The whole bench at tt is given below the table.
+
+| Corner | Band, code | VCTRL in lock | Start error | count_err | sign_ok | power_mw | Pass device | step_err_pct | First offset | Last offset |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 22, 24 | 0.3307 V | -4.62 MHz | 0 | 1 | 2.588 | 0.35 mW | 4.80 | 70.07 ps | 0.90 ps |
+| ss_hot | 27, 27 | 0.3539 V | -0.87 MHz | 0 | 1 | 2.128 | 0.21 mW | 7.31 | 69.98 ps | -5.48 ps |
+| ss_cold | 27, 25 | 0.3323 V | -1.20 MHz | 0 | 1 | 1.990 | 0.21 mW | 6.76 | 69.88 ps | -3.13 ps |
+| ff_cold | 12, 23 | 0.3304 V | -6.37 MHz | 0 | 1 | 3.394 | 0.55 mW | 8.24 | 70.00 ps | 3.80 ps |
+| ff_hot | 12, 25 | 0.3123 V | -6.22 MHz | 0 | 1 | 3.629 | 0.57 mW | 5.30 | 69.94 ps | 1.90 ps |
+
+In the CI run of 88c0816 at 2 ps the same corners gave the same count_err, sign_ok and power_mw
+(to 0.04%), start errors of -8.55, -4.17, -5.54, -10.54 and -9.64 MHz and step_err_pct of 3.32,
+6.07, 3.09, 5.19 and 5.11. The lock run corrects the smaller frequency error of the faster ring
+together with its phase step, and its response ends 1.6 to 4.2 ps lower. The lock runs took 468 to
+601 s of CPU with their block runs and the comparison, against 749 to 880 s in the CI run.
+
+The whole bench at tt (`signoff sim signoff/aucqua.toml loop --corner tt --out build/sims/loop_tt`,
+commit 772a05d, schematic) printed the settling run's figures of the CI run to every digit
+(lock_err_ps 0.0930 ps) and the lock run's figures of the table. It took 953 s of CPU and 879 s of
+wall time, against 1490 s of CPU in the CI run. The machine was less loaded than CI's, since the
+unchanged settling run took 263 s against 370 s there. A whole bench at tt with the ring's start run
+at 3 ps as well took 1227 s on a busier machine, with 370 s for its settling run. Scaled by the
+lock run's share, the bench should take about 1230 s a corner in CI, over the 900 s that was aimed
+for.
 
 ### CI run of 5d2a3c6
 
@@ -388,7 +425,8 @@ In the CI run of 5d2a3c6 the whole bench took 1281 to 1412 s of CPU a corner, th
 372 to 398 s of it. That is within the 30 minutes a corner of the specification. The settling run
 is about 54,000 time points at its 5 ps step, at about 7 ms a point for bias, regulator, detector,
 pump and filter. The lock run is about
-50 ns of the whole IP at 2 ps, with its probe 10 ns more.
+50 ns of the whole IP, with its probe 10 ns more. At 2 ps they took about 24,000 and 4,900 time
+points at about 28 ms a point, and at 3 ps they take about 16,000 and 3,300.
 
 The whole IP from the preset took 2879 to 3007 s of CPU a corner in the CI run of 863198e: 65 REF
 cycles at a 2 ps step after a 250 ns power-up and a probe. At ff_hot, its repeat at 1.5 ps met

@@ -246,6 +246,79 @@ lock point lies in the same band (27) at 0.359 V and reads 0.278, 11% more, and 
 10% there. Both rows stay far inside their limits (4 ps and 12 ps). At X4 the bench before the
 change stopped at the negative value (doc/failures/noise-negative-rail-sensitivity.md).
 
+### 13. Loop lock run at a 3 ps step (kept)
+The lock probe and the lock run of the loop bench hold the whole IP in transistors, and they took
+every time point at their 2 ps longest step (23,939 points for 47.6 ns at tt in the CI run of
+88c0816). With the ring's start run, the static point and the comparison, they took 749 to 880 s of
+the 1368 to 1564 s that the bench took a corner in that run. Both now take 3 ps (TMAX in
+benches/loop.py). Where either stops on a step, both run again at 2 ps and then at 1.5 ps, so that
+REF is always placed on DIV edges of the step that the lock run takes. The ring's start run keeps
+its 2 ps step (doc/failures/loop-probe-ring-step.md). Changed files: benches/loop.py,
+tests/test_loop_bench.py, doc/loop.md.
+
+The lock probe deck of the CI run at tt, run again alone from a folder of its own at three steps,
+shows what the step costs and what it moves:
+
+| Longest step | Time points | CPU | Start error | VRING | VDD current |
+|---|---|---|---|---|---|
+| 2 ps | 4943 | 136.5 s | -8.53 MHz | 0.55139 V | 3.6872 mA |
+| 3 ps | 3298 | 96.6 s | -4.60 MHz | 0.55139 V | 3.6882 mA |
+| 4 ps | 2476 | 80.8 s | +0.91 MHz | 0.55139 V | 3.6890 mA |
+
+The ring's frequency rises with the square of the step, by 0.79 MHz per ps squared, within
+0.01 MHz at all three steps. At 2 ps it already reads 3.1 MHz above its value at a vanishing step,
+at 3 ps 7.1 MHz (0.2%) and at 4 ps 12.6 MHz. 4 ps was not taken, because it moves the ring by
+0.27% against 2 ps, more than attempt 5 accepted for the model's staircases.
+
+The after runs are benches/loop.py's lock_run from a small driver with each corner's header, the
+cells and model parameters of the CI run of 88c0816, and that run's band, code and lock VCTRL, at
+commit 772a05d. Because the settling run and the ring's start run are unchanged, these are the
+runs that the whole bench makes, which the whole bench at tt confirms below. Lock CPU is that of
+the ring's start run, the static point, the probe, the lock run and the comparison. The before
+figures are those of the CI run, with eight benches sharing the machine, and the after runs were
+made while other simulations kept a load of 6 to 9 on the eight cores.
+
+| Corner | count_err | sign_ok | power_mw | step_err_pct | Start error | First and last offset | Lock CPU |
+|---|---|---|---|---|---|---|---|
+| tt, before | 0 | 1 | 2.58805 | 3.323 | -8.55 MHz | 70.02, 4.32 ps | 845 s |
+| tt, after | 0 | 1 | 2.58831 | 4.799 | -4.62 MHz | 70.07, 0.90 ps | 555 s |
+| ss_hot, before | 0 | 1 | 2.12717 | 6.068 | -4.17 MHz | 69.99, -1.70 ps | 787 s |
+| ss_hot, after | 0 | 1 | 2.12761 | 7.305 | -0.87 MHz | 69.98, -5.48 ps | 468 s |
+| ss_cold, before | 0 | 1 | 1.98986 | 3.088 | -5.54 MHz | 70.00, 1.05 ps | 880 s |
+| ss_cold, after | 0 | 1 | 1.98969 | 6.764 | -1.20 MHz | 69.88, -3.13 ps | 601 s |
+| ff_cold, before | 0 | 1 | 3.39416 | 5.191 | -10.54 MHz | 69.95, 5.37 ps | 790 s |
+| ff_cold, after | 0 | 1 | 3.39403 | 8.244 | -6.37 MHz | 70.00, 3.80 ps | 535 s |
+| ff_hot, before | 0 | 1 | 3.62737 | 5.105 | -9.64 MHz | 69.96, 4.01 ps | 749 s |
+| ff_hot, after | 0 | 1 | 3.62853 | 5.301 | -6.22 MHz | 69.94, 1.90 ps | 480 s |
+
+count_err and sign_ok do not move, and power_mw moves by 0.04% at most. The start error moves by 3.3 to 4.3 MHz at
+every corner, which is the ring's shift at 3 ps. The lock run corrects that frequency error together
+with its 70 ps step, and 1 MHz moves DIV by about 1.1 ps a cycle, so the transistors' response
+ends 1.6 to 4.2 ps lower. The model starts from the frequency and first offset of the same run, so
+it compares like with like, and step_err_pct rises by 0.2 to 3.7 points, to at most 8.2% against
+the 20% of model_agreement. It reads higher, which is the side that the row judges. No loop row
+is gated by a planted fault, so no fault was run.
+
+The whole bench at tt (`signoff sim signoff/aucqua.toml loop --corner tt --out build/sims/loop_tt`,
+commit 772a05d) printed the CI run's settling figures to every digit and the lock figures of the
+table. It took 953 s of CPU against 1490 s, on a machine less loaded than CI's, since its unchanged
+settling run took 263 s against 370 s. An earlier whole bench at tt, with the ring's start run at
+3 ps as well, took 1227 s on a busier machine. The probe's 0.71 ratio of CPU at 3 ps, applied to
+the lock part of the CI run, gives about 1230 s a corner in CI, a saving of about 250 s a corner
+and 1250 s over the five corners. The bench stays over the 900 s that was aimed for. Its model
+part (about 275 s), settling run (about 370 s) and the ten REF cycles of the lock run are what
+remains, and each is fixed by what a row reads.
+
+### 14. Loop settling run at a 7.5 ps step (not kept)
+The settling run takes every time point at its 5 ps longest step (about 54,000). Its deck from the
+CI run of 88c0816 was run again alone from a folder of its own. At 10 ps it stopped with a time step
+too small at 20 ns at tt. At 7.5 ps it ran through with 36,400 points in 175 s at tt and 183 s at
+ss_hot, against 290 s of the CI run's wall time, and the lock VCTRL moved by 0.02 mV. But
+lock_err_ps read 0.049 against 0.093 ps at tt, better than at 5 ps, and 3.56 against 1.93 ps at
+ss_hot, where the offset still drifted by 0.2 ps a cycle at the end of the window. The offset in
+lock moved by 1.2 ps at tt. The detector and pump see DIV's 28 ps edges through four points at
+7.5 ps, and their charge near lock then depends on the step. The step stays at 5 ps.
+
 ## Bench CPU in the CI log
 signoff prints a run's figures but not the rest of a bench's output, so `.ci/run` now lists, after
 `make test` and whatever its result, the CPU line of every run under build/signoff (its
@@ -274,6 +347,9 @@ them on that machine. The loop bench's block measurements run in two processes a
 its block part from 243 s to 124 s of wall time at tt. Attempt 9 can't be made under the
 locked figure names, and attempt 11 was not kept. No CI run has been made with attempts 10 and 12,
 so their effect on `.ci/run` is not measured. The row ci-cpu-aim stays in signoff/pending.
+
+Attempt 13 cuts the loop bench's lock part by about a third at every corner, and attempt 14 was
+not kept. No CI run has been made with attempt 13.
 
 ## CI run of 57dc927
 With the duty-cycle corrector (the divider bench's code sweep, the ddet deck at five corners and
