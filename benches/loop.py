@@ -44,8 +44,8 @@ SETTLE_STEPS = (5e-12, FINE_TMAX)
 # start state of the ring and dividers
 VRING = 0.55
 RING_RUN = 6e-9
-# The lock probe's operating point under the held nodes failed at ss_cold from a ring run at 3 ps,
-# and passes from this 2 ps run, so the start state keeps its step.
+# the lock probe's operating point under the held nodes failed at ss_cold from a ring run at 3 ps
+# and converges from this 2 ps run, so the start state keeps its step (doc/failures/loop-probe-ring-step.md)
 RING_STEP = 2e-12
 
 # pump enable
