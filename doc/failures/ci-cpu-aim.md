@@ -254,10 +254,10 @@ the 1368 to 1564 s that the bench took a corner in that run. Both now take 3 ps 
 benches/loop.py). Where either stops on a step, both run again at 2 ps and then at 1.5 ps, so that
 REF is always placed on DIV edges of the step that the lock run takes. The ring's start run keeps
 its 2 ps step (doc/failures/loop-probe-ring-step.md). Changed files: benches/loop.py,
-tests/test_loop_bench.py, doc/loop.md.
+tests/test_loop_bench.py, doc/loop.md, doc/failures/loop-probe-ring-step.md, README.md.
 
-The lock probe deck of the CI run at tt, run again alone from a folder of its own at three steps,
-shows what the step costs and what it moves:
+The lock probe deck of the CI run at tt, run again alone from a folder of its own at three steps
+while the machine was nearly idle (load 1 to 2), shows what the step costs and what it moves:
 
 | Longest step | Time points | CPU | Start error | VRING | VDD current |
 |---|---|---|---|---|---|
