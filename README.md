@@ -244,7 +244,9 @@ case's reference (135 s of deck time at tt against 284 s), the model bench's col
 load SciPy in the logic simulation, which saves 5 to 8% of its CPU, the divider bench has dropped
 to 859 to 909 s a corner at tt, ss_cold and ff_cold (commit ccfaae1), and the ddet deck runs in four
 short transients, 211 to 252 s of CPU a corner (commit ac2c82d), each in runs with `signoff sim` on
-a shared machine (doc/failures/ci-cpu-aim.md, attempts 13, 14, 16 and 17).
+a shared machine (doc/failures/ci-cpu-aim.md, attempts 13, 14, 16 and 17). The loop bench's lock probe and lock run
+take a 3 ps step, which cut their part from 749 to 880 s to 468 to 601 s of CPU a corner
+(attempt 18, doc/loop.md).
 
 ## Repository
 
