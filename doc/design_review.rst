@@ -296,9 +296,8 @@ the schematic) unless a row names another run, and every status that the CI runs
        from short runs at a few codes, and the calibration runs through the logic on those
        figures, on the dcc module alone except for one case through ctrl.
      - each bench's CPU line in the CI log
-     - open: the divider bench runs the logic's calibration of each seed and one transistor run
-       of each seed at the picked codes, 256 to 317 s of CPU a corner for that part (runs of D3);
-       in `.ci/run` on a fresh clone of 88c0816, on an otherwise idle machine, the divider bench
-       took 1361 to 1838 CPU s a corner and the logic bench 210 s, and the whole run 7650 s, over
-       the 40-minute aim (signoff/pending, ci-cpu-aim); that run failed only on the ddet fault's
-       time-out (doc/failures/fault-ddet-timeout.md)
+     - open: the divider bench runs the logic's calibration of the 20 seeds in one simulation and
+       one transistor run of each seed at the picked codes; in `.ci/run` on a fresh clone of
+       f41936c, on an otherwise idle machine, the divider bench took 996 to 1091 CPU s a corner and
+       the logic bench 164 s, and the whole run passed in 4800 s, over the 40-minute aim
+       (signoff/pending, ci-cpu-aim)

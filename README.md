@@ -30,48 +30,48 @@ Every figure below comes from the schematic netlists (transistors with junction 
 wire loads), from the loop model fed by block simulations of those netlists at the same corner, from
 the RTL, or from the control logic's routed layout, as the last column says. Each is the worst over
 the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) of the `signoff run signoff/aucqua.toml` of
-`.ci/run` in a fresh clone of commit 5d2a3c6, unless the row names another run. Random jitter is an
+`.ci/run` in a fresh clone of commit f41936c, unless the row names another run. Random jitter is an
 estimate.
 
 | Row of the specification | Limit | Worst figure | Bench, view |
 |---|---|---|---|
 | 1, ring range: lowest frequency | at most 3.0 GHz | 2.546 GHz (ff_hot) | ring, schematic |
-| 1, ring range: highest frequency | at least 4.0 GHz | 4.427 GHz (ss_hot) | ring, schematic |
-| 1, overlap of adjacent bands | at least 20% of a step | 245.7% (ss_hot) | ring, schematic |
+| 1, ring range: highest frequency | at least 4.0 GHz | 4.428 GHz (ss_hot) | ring, schematic |
+| 1, overlap of adjacent bands | at least 20% of a step | 247.4% (ss_hot) | ring, schematic |
 | 2, lock from cold start, N = 6, 7, 8 | at most 5 us | 3.40 us (ss_hot) | model with the logic |
-| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.53 (ss_cold, N = 7) to 20.02 MHz (ff_hot, N = 6) | model |
-| 3, phase margin after trim, every ratio | at least 45 degrees | 60.15 degrees (ff_hot) | model |
-| 4, random jitter, 10 kHz to 100 MHz (stretch 3 ps) | at most 4 ps rms | 1.96 ps (ss_cold, N = 7), an estimate | model from ISF and `.noise` |
-| 5, reference spur | at most -35 dBc | -57.4 dBc (ss_hot) | pump, schematic |
-| 6, supply-induced jitter, 5 mV peak on VDD, worst of 1 to 100 MHz (stretch 6 ps) | at most 12 ps pk-pk | 1.20 ps (ss_hot) | model fed by block benches |
-| 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.19 degrees (ss_cold) | divider, schematic |
+| 3, bandwidth after trim, every ratio | 12 to 25 MHz | 14.82 (ss_cold) to 19.41 MHz (ff_hot) | model |
+| 3, phase margin after trim, every ratio | at least 45 degrees | 60.0 degrees (ff_cold) | model |
+| 4, random jitter, 10 kHz to 100 MHz (stretch 3 ps) | at most 4 ps rms | 2.00 ps (ss_hot), an estimate | model from ISF and `.noise` |
+| 5, reference spur | at most -35 dBc | -46.2 dBc (ff_cold) | pump, schematic |
+| 6, supply-induced jitter, 5 mV peak on VDD, worst of 1 to 100 MHz (stretch 6 ps) | at most 12 ps pk-pk | 1.81 ps (ss_hot) | model fed by block benches |
+| 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.09 degrees (ss_cold) | divider, schematic |
 | duty at code 0, four outputs, 20 seeds (duty_cki_pct and the like, before calibration) | for information | 52.71 to 54.33% (ss_hot to ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold) |
-| duty error at the calibrated codes, four outputs, 20 seeds (duty_err; goal 0.5%, duty_err_goal) | at most 1.0% | 0.153% (ff_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold), the codes from the logic on the detector model; the same figure in `.ci/run` of 88c0816 |
-| quadrature error at the calibrated codes, worst of 20 seeds (quad_cal) | at most 3 degrees | 2.104 degrees (ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold), the codes from the logic on the detector model; the same figure in `.ci/run` of 88c0816 |
-| divide-by-two, lowest input | at most 3.0 GHz | below the 0.25 GHz search floor at tt, ss_cold and ff_cold, printed as 0.25 GHz, an upper bound (0.075 GHz at tt in the search down to 0.05 GHz of 88c0816) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on ccfaae1 |
+| duty error at the calibrated codes, four outputs, 20 seeds (duty_err; goal 0.5%, duty_err_goal) | at most 1.0% | 0.153% (ff_cold) | divider, schematic, the codes from the logic on the detector model |
+| quadrature error at the calibrated codes, worst of 20 seeds (quad_cal) | at most 3 degrees | 2.104 degrees (ss_cold) | divider, schematic, the codes from the logic on the detector model |
+| divide-by-two, lowest input | at most 3.0 GHz | below the 0.25 GHz search floor at every corner, printed as 0.25 GHz, an upper bound (0.075 GHz at tt in the search down to 0.05 GHz of 88c0816) | divider, schematic |
 | divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
 | divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%) | model against its own range search |
-| 8, power from VDD in lock | at most 20 mW at tt | 2.23 mW, of which 0.35 mW in the pass device | loop (lock run), schematic |
-| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 0.090 ps at tt, 3.36 ps (ss_hot) | loop (settling run), schematic with behavioural ring and dividers |
+| 8, power from VDD in lock | at most 20 mW at tt | 2.59 mW, of which 0.35 mW in the pass device | loop (lock run), schematic |
+| lock at tt and at every corner (lock_typical, lock_corners) | spread at most 10 ps | 0.093 ps at tt, 1.93 ps (ss_hot) | loop (settling run), schematic with behavioural ring and dividers |
 | edge count in lock (lock_count) | 0 | 0 at every corner | loop (lock run), schematic |
 | correction of the right sign (lock_sign) | 1 | 1 at every corner | loop (lock run), schematic |
-| model against transistors after a phase step (model_agreement) | at most 20% | 13.72% (ff_cold) | loop (lock run), model and schematic |
+| model against transistors after a phase step (model_agreement) | at most 20% | 8.24% (ff_cold) | loop (lock run), model and schematic |
 | logic testbench (logic_bench, logic_calibration_fault, logic_reset) | 0 failures, CAL_FAIL raised, 0 unknown bits | 0, 1, 0 | logic, RTL |
-| start-up after a 1 us supply ramp, LDO_EN raised after it (startup_enable) | at most 400 ns | 13.1 ns (ss_cold), CI run of 6747e0a | startup, schematic with the ring as its measured current |
-| start-up from a 1 us supply ramp with LDO_EN high (startup_ramp) | at most 400 ns | 0 ns at every corner, CI run of 6747e0a | startup, schematic with the ring as its measured current |
-| recovery after a 1 us dip of VDD to 0.5 V (startup_dip) | at most 400 ns | 3.43 ns (ss_hot), CI run of 6747e0a | startup, schematic with the ring as its measured current |
-| pump current per unit, code 63 against code 8, VCTRL 0.20 to 0.45 V (pump_iu_spread, and at ss_hot with low R and C) | at most 5% | 2.86% (ff_hot), 2.93% at the crossing, CI run of 6747e0a | pump, schematic |
-| model cases at ss_hot with low R and C (model_cases_crossing) | 0 | not measured in the CI run of 6747e0a (signoff/pending) | model |
-| duty adjuster range over the need at 2.0 GHz, 20 seeds (dcc_range) | at least 0 ps | 1.16 ps (ff_cold; need 21.51 ps, smallest range 22.67 ps) | divider, schematic, runs of the tree with the corrector |
-| duty adjuster's largest step (dcc_step) | at most 0.6 ps | 0.545 ps (ss_hot) | divider, schematic, runs of the tree with the corrector |
-| duty falls with the code at every code and seed (dcc_monotonic) | 1 | 1 at every corner | divider, schematic, runs of the tree with the corrector |
-| duty detector threshold after trim and chopping (ddet_threshold) | at most 0.1% of duty | 0.027% (ff_hot, f6fe7b1); 0.025% at ff_hot and 0.010% at ss_cold with the bench of ac2c82d | ddet, schematic, runs listed in doc/dcc.md |
-| detector trim range over the worst offset (ddet_trim_range) | at least 0 mV | 7.7 mV (ss_cold), also with the bench of ac2c82d | ddet, schematic, same runs |
-| detector current at tt (ddet_current) | at most 20 uA | 17.3 uA | ddet, schematic, runs of f6fe7b1 and ac2c82d |
-| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.168 mW | ddet, schematic, runs of f6fe7b1 and ac2c82d |
+| start-up after a 1 us supply ramp, LDO_EN raised after it (startup_enable) | at most 400 ns | 13.1 ns (ss_cold) | startup, schematic with the ring as its measured current |
+| start-up from a 1 us supply ramp with LDO_EN high (startup_ramp) | at most 400 ns | 0 ns at every corner | startup, schematic with the ring as its measured current |
+| recovery after a 1 us dip of VDD to 0.5 V (startup_dip) | at most 400 ns | 3.43 ns (ss_hot) | startup, schematic with the ring as its measured current |
+| pump current per unit, code 63 against code 8, VCTRL 0.20 to 0.45 V (pump_iu_spread, and at ss_hot with low R and C) | at most 5% | 2.86% (ff_hot), 2.93% at the crossing | pump, schematic |
+| model cases at ss_hot with low R and C (model_cases_crossing) | 0 | 6 failed cases (signoff/pending) | model |
+| duty adjuster range over the need at 2.0 GHz, 20 seeds (dcc_range) | at least 0 ps | 1.16 ps (ff_cold; need 21.51 ps, smallest range 22.67 ps) | divider, schematic |
+| duty adjuster's largest step (dcc_step) | at most 0.6 ps | 0.544 ps (ss_hot) | divider, schematic |
+| duty falls with the code at every code and seed (dcc_monotonic) | 1 | 1 at every corner | divider, schematic |
+| duty detector threshold after trim and chopping (ddet_threshold) | at most 0.1% of duty | 0.025% (ff_hot) | ddet, schematic |
+| detector trim range over the worst offset (ddet_trim_range) | at least 0 mV | 7.7 mV (ss_cold) | ddet, schematic |
+| detector current at tt (ddet_current) | at most 20 uA | 17.3 uA | ddet, schematic |
+| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.169 mW | ddet, schematic |
 | routed logic (flow_route) | 0 violations | 0 | flow, layout |
-| setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0139 ns (slow), 0.0947 ns (fast) | flow, layout |
-| hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0441 ns (slow), 0.0202 ns (fast) | flow, layout |
+| setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0108 ns (slow), 0.0934 ns (fast) | flow, layout |
+| hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0508 ns (slow), 0.0222 ns (fast) | flow, layout |
 
 The divider's lowest frequency is printed as the 0.25 GHz search floor where the divider still
 divides there, as it did at every corner run. That figure is an upper bound, which the row's maximum
@@ -224,29 +224,25 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring (with the next stage on div2) | 235 to 334 s | 5 |
-| divider (20 seeds, the range search, the duty code sweep and the calibration at each seed) | 1361 to 1838 s | 5 |
-| pump (with the per-unit sweep) | 239 to 259 s | 5, and the crossing |
-| model (two processes, with the jitter, supply and range parts) | 704 to 832 s (448 to 619 s wall) | 5, and the crossing |
-| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1368 to 1564 s | 5 |
-| logic | 210 s | none |
-| flow (synthesis, placement, routing and the two timing sessions) | 1916 s | none |
+| ring (with the next stage on div2) | 255 to 360 s | 5 |
+| divider (20 seeds, the range search, the duty code sweep and the calibration of the seeds) | 996 to 1091 s | 5 |
+| pump (with the per-unit sweep) | 230 to 269 s | 5, and the crossing |
+| model (two processes, with the jitter, supply and range parts) | 630 to 789 s (499 to 599 s wall) | 5, and the crossing |
+| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1099 to 1312 s | 5 |
+| ddet (deck, four short transients and the power run) | 267 to 383 s wall | 5 |
+| startup (deck) | 159 to 174 s of deck time | 5 |
+| logic | 164 s | none |
+| flow (synthesis, placement, routing and the two timing sessions) | 1806 s | none |
 
-The CPU times are those that each bench printed in `.ci/run` on a fresh clone of commit 88c0816,
-with an empty HOME, on a machine that ran nothing else. That run took 7650 s and 42,142 s of user
-CPU. Its spec check took 4005 s and passed but for the pending model_cases_crossing. Its faults
-check took 3602 s and failed, because the ddet_divider_unequal fault reran the ddet deck at five
-corners one after another and passed the fault's 60-minute time-out
-(doc/failures/fault-ddet-timeout.md); the configuration now doubles the time-outs. The startup and
-ddet benches are decks run by signoff, which print no CPU line; the ddet deck of that run took
-16 to 18 minutes a corner. Since that run the startup deck ends its fine stages 80 ns after each
-case's reference (135 s of deck time at tt against 284 s), the model bench's cold starts no longer
-load SciPy in the logic simulation, which saves 5 to 8% of its CPU, the divider bench has dropped
-to 859 to 909 s a corner at tt, ss_cold and ff_cold (commit ccfaae1), and the ddet deck runs in four
-short transients, 211 to 252 s of CPU a corner (commit ac2c82d), each in runs with `signoff sim` on
-a shared machine (doc/failures/ci-cpu-aim.md, attempts 13, 14, 16 and 17). The loop bench's lock probe and lock run
-take a 3 ps step, which cut their part from 749 to 880 s to 468 to 601 s of CPU a corner
-(attempt 18, doc/loop.md).
+The CPU times are those that each bench printed in `.ci/run` on a fresh clone of commit f41936c,
+with an empty HOME, on a machine that ran nothing else. The ddet and startup benches are decks run
+by signoff, which print no CPU line, so their figures are the run folder's wall time and ngspice's
+elapsed time. That run passed in 4800 s and 30,360 s of user CPU. Its spec check took 3075 s and
+passed but for the pending model_cases_crossing, and its faults check took 1680 s and caught all
+seven faults. The run of 88c0816 before these benches were shortened took 7650 s
+(doc/failures/ci-cpu-aim.md, attempts 13 to 19). The whole run is still over the aims of 30 and 40
+minutes (signoff/pending, ci-cpu-aim), and `.ci/run` prints its time at its end, with each bench's
+CPU line.
 
 ## Repository
 

@@ -216,7 +216,8 @@ the window, so that an edge late in the window is complete (doc/failures/divider
 The time step is at most 1/250 of the period and at most 10 ps, because ngspice stops where a held
 latch flips after a longer step (doc/failures/divider-range-step.md). A run that still stops in
 that way is run again with the step halved, down to 1 ps, as every run below 0.5 GHz at ff_cold
-was. A run costs about 5 s of CPU above 0.5 GHz and about 40 s at 50 MHz.
+was. A run costs about 5 s of CPU above 0.5 GHz, and the run at the 0.25 GHz floor took 26 to 58 s of
+wall time at tt, ss_cold and ff_cold in the CI run of f41936c.
 
 The search starts at 4.0 GHz and bisects in log frequency towards 50 GHz and towards 0.25 GHz, until
 the last frequency that divides and the first that fails differ by at most 2% at the top and 15%

@@ -197,9 +197,10 @@ in the lock run.
 | settle_start_error_mhz, lock_start_error_mhz | settling, lock | ring frequency over the last DIV period of the probe minus 3.5 GHz |
 
 The step response of the lock run is its DIV-to-REF offset at each of its eleven REF edges less
-the settling run's offset in lock (the mean over its last ten cycles), which holds the static offset
-of the detector and pump. The model starts from the lock run's ring frequency before the enable and
-its first offset, runs 40 cycles, and its response is its offset less the mean of its last ten.
+its own level, the mean over its last three edges (LEVEL_CYCLES in benches/loop_compare.py), which
+holds the static offset of the detector and pump. The model starts from the lock run's ring frequency before the enable,
+with the lock run's first step above the model's own level, runs as many cycles as the lock run, and
+its response is its offset less the mean of its last three.
 step_err_pct is the sum of the absolute differences of the two responses over the eleven edges, as
 a share of the sum of the lock run's (model/analysis.py).
 

@@ -580,3 +580,23 @@ to 1361 to 1838 CPU s a corner with the calibration at each seed, and the faults
 at five corners in series. The row ci-cpu-aim stays in signoff/pending. Attempt 17 cuts the ddet deck by about 70% of
 its CPU at every corner, which also shortens the ddet fault's five serial corners; no CI
 run has been made with it.
+
+## CI run of f41936c
+On a fresh clone of f41936c, with attempts 13, 14 and 16 to 18 and an empty HOME, on a machine that
+ran nothing else, `.ci/run` passed in 4800 s and 30,360 s of user CPU, against 7650 s and 42,142 s
+for 88c0816. The spec check took 3075 s against 4005 s, and the faults check took 1680 s and caught
+all seven faults. The CPU that each bench printed is in the README.
+
+| Bench | CPU a corner, 88c0816 | CPU a corner, f41936c |
+|---|---|---|
+| divider | 1361 to 1838 s | 996 to 1091 s |
+| loop | 1368 to 1564 s | 1099 to 1312 s |
+| model | 704 to 832 s | 630 to 789 s |
+| ddet (wall time of the run) | 987 to 1080 s | 267 to 383 s |
+| startup (ngspice's elapsed time) | 316 to 379 s | 159 to 174 s |
+
+The runs in CI read higher than the same benches run alone, because eight runs share the eight
+cores and the model and loop benches each run a second process. The faults check now ends on the
+lpf_c2_decimal fault's five model runs, at 295 to 367 s of wall time each, two at a time. The whole
+run is still twice the 40-minute aim, and the row ci-cpu-aim stays in signoff/pending.
+
