@@ -1,4 +1,5 @@
 ddet duty detector: comparator offset, trim step and threshold against 2 GHz clocks of known duty, and the corrector's added power
+.include $ROOT/spice/ddet.spice
 
 * clocks, then a slow ramp on CKI, each part its own transient
 .param duty=0.5 period=500p rise=30p fall=30p rdrv=1.5k cload=20f shift=50p

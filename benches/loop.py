@@ -21,7 +21,7 @@ WINDOW_CYCLES = 20
 LOCK_CYCLES = 10
 FILTER_NODE = "xip.xlpf.c1n"
 SETTLE_FILTER_NODE = "xlpf.c1n"
-LEVELS = ["ring", "div2", "divn", "outputs", "aucqua"]
+LEVELS = ["ring", "div2", "divn", "outputs", "ddet", "aucqua"]
 # the ring runs 0.11% faster at 3 ps than at 2 ps, which the lock probe measures at the same step
 # and the model's start takes over (doc/loop.md)
 TMAX = float(os.environ.get("LOOP_TMAX", "3e-12"))

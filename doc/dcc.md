@@ -147,8 +147,9 @@ estimate. The other corners were not run before CI.
 ## Duty detector (ddet)
 
 ddet tells the logic, once per REF cycle, whether the mean voltage of one clock output is above or
-below VDD/2, which is whether its duty is above or below 50%. It is a leaf schematic,
-cells/ddet.sch, written by cells/draw_ddet.py (edit the script and run it again, then `make cells`).
+below VDD/2, which is whether its duty is above or below 50%. It is a hand-written level,
+spice/ddet.spice, over five leaf schematics (ddet_filter, ddet_reference, ddet_select, ddet_cmp and
+ddet_trim), each written by its cells/draw_ddet_*.py (edit the script and run it again, then `make cells`).
 
 ### Design
 
