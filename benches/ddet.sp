@@ -14,8 +14,8 @@ ddet duty detector: comparator offset, trim step and threshold against 2 GHz clo
 .param scale={vdd/(rscale*cscale)}
 
 * part 0 a short run for the kickback, 1 the clocks, 2 the rising ramp, 3 the falling ramp with zero
-* and en low, 4 the power run; the control section swaps them by alterparam and reset, so no
-* transient carries another's devices
+* and en low, 4 the power run, 5 the divider's halves unequal; the control section swaps them by
+* alterparam and reset, so no transient carries another's devices
 .param part=0
 .param kickclocks=0 kickramp=0 kickref=0 tapdc={vdd/2}
 
@@ -164,6 +164,25 @@ Rtend ntend 0 {(tend-t2)*1e9}
 
 .ic v(xd.fi1)={high-rate*(t2-tturn-tfirst)} v(xd.fi2)={high-rate*(t2-tturn-tau)+kickramp}
 .ic v(xd.tap)={tapdc} v(xd.fr2)={tapdc+kickref}
+
+.elseif (part == 5)
+
+* every input at vdd/2 and REF low, so refs sits on the reference filter with the latch at rest
+Vdd VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vref REF 0 0
+Vdi CKI 0 {vdd/2}
+Vdib CKIB 0 {vdd/2}
+Vdq CKQ 0 {vdd/2}
+Vdqb CKQB 0 {vdd/2}
+Vsel1 SEL1 0 0
+Vsel0 SEL0 0 0
+Vt6 TRIM6 0 0
+Vt5 TRIM5 0 {vdd}
+Vt4 TRIM4 0 {vdd}
+Vchop CHOP 0 0
+Vzero ZERO 0 0
+Xd VDD 0 CKI CKIB CKQ CKQB REF SEL1 SEL0 CHOP ZERO TRIM6 TRIM5 TRIM4 0 0 0 0 EN CMP ddet
 
 .else
 
@@ -425,5 +444,43 @@ meas tran idcc avg i(vdcc) from=0.6n to=2.6n
 let supply = v(vddc)[0]
 let added_mw = ((iplain - idcc) * supply + tran4.on_ua * 1e-6 * supply) * 1e3
 echo "dcc_added_mw = $&added_mw"
+
+* divider halves unequal by 3 sigma, each chop state against equal halves; refs moves the threshold
+* by as much as it moves, so its shift is the threshold's
+* each dc is a plot of its own, so the figures cross between them as variables
+let sigma = 0.0071
+let unequal = 3 * sigma
+set divider_sigma = "$&sigma"
+set divider_mismatch = "$&unequal"
+set supply = "$&tran2.supply"
+alterparam part=5
+alterparam divider_mismatch=0
+reset
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500 itl2=500
+dc vchop 0 $supply $supply
+let equal_low = v(xd.refs)[0]
+let equal_high = v(xd.refs)[1]
+set equal_low = "$&equal_low"
+set equal_high = "$&equal_high"
+alterparam divider_mismatch = $divider_mismatch
+reset
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500 itl2=500
+dc vchop 0 $supply $supply
+let shift_low = (v(xd.refs)[0] - $equal_low) / $supply * 100
+let shift_high = (v(xd.refs)[1] - $equal_high) / $supply * 100
+let shift_mean = abs(shift_low + shift_high) / 2
+let sigma_pct = $divider_sigma * 100
+
+* void unless the mismatch reached the divider, at least half of the quarter that one state shows
+let larger = (abs(shift_low) gt abs(shift_high)) * abs(shift_low) + (abs(shift_low) le abs(shift_high)) * abs(shift_high)
+let reached = larger gt $divider_mismatch * 100 / 8
+echo "divider_sigma_pct = $&sigma_pct"
+echo "divider_shift_low_pct = $&shift_low"
+echo "divider_shift_high_pct = $&shift_high"
+if reached
+  echo "divider_shift_mean_pct = $&shift_mean"
+else
+  echo "divider case void: the halves' mismatch did not reach refs"
+end
 .endc
 .end

@@ -175,7 +175,7 @@ C {lab_pin.sym} 1020 830 0 0 {name=l110 lab=ENB}
 C {lab_pin.sym} 980 860 0 1 {name=l111 lab=EN}
 C {lab_pin.sym} 1020 890 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 1020 860 0 0 {name=l113 lab=VSS}
-T {4 fins, settles the 20 fF input} 130 238 0 0 0.15 0.15 {}
+T {4 fins, as the select switches} 130 238 0 0 0.15 0.15 {}
 T {minimum 2 fins} 130 998 0 0 0.15 0.15 {}
 T {reset, 2 fins} 530 98 0 0 0.15 0.15 {}
 T {4 fins, regenerates} 750 98 0 0 0.15 0.15 {}

@@ -104,70 +104,70 @@ C {lab_pin.sym} 1540 400 0 0 {name=l57 lab=VDD}
 C {sym/nmos_lvt.sym} 1520 500 0 0 {name=XU6N l=20n nfin=2}
 C {lab_pin.sym} 1540 530 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 1540 500 0 0 {name=l59 lab=VSS}
-C {res.sym} 100 840 0 0 {name=RAT value="\{125k*rscale\}" m=1}
-C {lab_pin.sym} 100 810 0 0 {name=l60 lab=VDDT}
+C {res.sym} 120 760 3 0 {name=RAT value="\{125k*rscale\}" m=1}
+C {lab_pin.sym} 90 760 0 0 {name=l60 lab=VDDT}
 C {res.sym} 200 700 0 0 {name=RAL0 value="\{125k*rscale\}" m=1}
-C {res.sym} 280 840 0 0 {name=RAS0 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 280 760 3 0 {name=RAS0 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 360 700 0 0 {name=RAL1 value="\{125k*rscale\}" m=1}
-C {res.sym} 440 840 0 0 {name=RAS1 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 440 760 3 0 {name=RAS1 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 520 700 0 0 {name=RAL2 value="\{125k*rscale\}" m=1}
-C {res.sym} 600 840 0 0 {name=RAS2 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 600 760 3 0 {name=RAS2 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 680 700 0 0 {name=RAL3 value="\{125k*rscale\}" m=1}
-C {res.sym} 760 840 0 0 {name=RAS3 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 760 760 3 0 {name=RAS3 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 840 700 0 0 {name=RAL4 value="\{125k*rscale\}" m=1}
-C {res.sym} 920 840 0 0 {name=RAS4 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 920 760 3 0 {name=RAS4 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1000 700 0 0 {name=RAL5 value="\{125k*rscale\}" m=1}
-C {res.sym} 1080 840 0 0 {name=RAS5 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1080 760 3 0 {name=RAS5 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1160 700 0 0 {name=RAL6 value="\{125k*rscale\}" m=1}
-C {res.sym} 1240 840 0 0 {name=RAS6 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1240 760 3 0 {name=RAS6 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1320 700 0 0 {name=RAL7 value="\{125k*rscale\}" m=1}
 C {lab_pin.sym} 1320 670 0 0 {name=l61 lab=VDDT}
-C {res.sym} 1400 840 0 0 {name=RAS7 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1400 760 3 0 {name=RAS7 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1480 700 0 0 {name=RAL8 value="\{125k*rscale\}" m=1}
 C {lab_pin.sym} 1480 670 0 0 {name=l62 lab=VDDT}
-C {res.sym} 1560 840 0 0 {name=RAS8 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1560 760 3 0 {name=RAS8 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1640 700 0 0 {name=RAL9 value="\{125k*rscale\}" m=1}
 C {lab_pin.sym} 1640 670 0 0 {name=l63 lab=VDDT}
-C {res.sym} 1720 840 0 0 {name=RAS9 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1720 760 3 0 {name=RAS9 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1800 700 0 0 {name=RAL10 value="\{125k*rscale\}" m=1}
 C {lab_pin.sym} 1800 670 0 0 {name=l64 lab=VSS}
 C {capa.sym} 2000 760 0 0 {name=CA value="\{100f*cscale\}" m=1}
 C {lab_pin.sym} 2000 790 0 0 {name=l65 lab=VSS}
-C {res.sym} 100 1140 0 0 {name=RBT value="\{125k*rscale\}" m=1}
-C {lab_pin.sym} 100 1110 0 0 {name=l66 lab=VSS}
+C {res.sym} 120 1060 3 0 {name=RBT value="\{125k*rscale\}" m=1}
+C {lab_pin.sym} 90 1060 0 0 {name=l66 lab=VSS}
 C {res.sym} 200 1000 0 0 {name=RBL0 value="\{125k*rscale\}" m=1}
-C {res.sym} 280 1140 0 0 {name=RBS0 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 280 1060 3 0 {name=RBS0 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 360 1000 0 0 {name=RBL1 value="\{125k*rscale\}" m=1}
-C {res.sym} 440 1140 0 0 {name=RBS1 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 440 1060 3 0 {name=RBS1 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 520 1000 0 0 {name=RBL2 value="\{125k*rscale\}" m=1}
-C {res.sym} 600 1140 0 0 {name=RBS2 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 600 1060 3 0 {name=RBS2 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 680 1000 0 0 {name=RBL3 value="\{125k*rscale\}" m=1}
-C {res.sym} 760 1140 0 0 {name=RBS3 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 760 1060 3 0 {name=RBS3 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 840 1000 0 0 {name=RBL4 value="\{125k*rscale\}" m=1}
-C {res.sym} 920 1140 0 0 {name=RBS4 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 920 1060 3 0 {name=RBS4 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1000 1000 0 0 {name=RBL5 value="\{125k*rscale\}" m=1}
-C {res.sym} 1080 1140 0 0 {name=RBS5 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1080 1060 3 0 {name=RBS5 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1160 1000 0 0 {name=RBL6 value="\{125k*rscale\}" m=1}
-C {res.sym} 1240 1140 0 0 {name=RBS6 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1240 1060 3 0 {name=RBS6 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1320 1000 0 0 {name=RBL7 value="\{125k*rscale\}" m=1}
 C {lab_pin.sym} 1320 970 0 0 {name=l67 lab=VDDT}
-C {res.sym} 1400 1140 0 0 {name=RBS7 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1400 1060 3 0 {name=RBS7 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1480 1000 0 0 {name=RBL8 value="\{125k*rscale\}" m=1}
 C {lab_pin.sym} 1480 970 0 0 {name=l68 lab=VDDT}
-C {res.sym} 1560 1140 0 0 {name=RBS8 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1560 1060 3 0 {name=RBS8 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1640 1000 0 0 {name=RBL9 value="\{125k*rscale\}" m=1}
 C {lab_pin.sym} 1640 970 0 0 {name=l69 lab=VDDT}
-C {res.sym} 1720 1140 0 0 {name=RBS9 value="\{62.5k*rscale\}" m=1}
+C {res.sym} 1720 1060 3 0 {name=RBS9 value="\{62.5k*rscale\}" m=1}
 C {res.sym} 1800 1000 0 0 {name=RBL10 value="\{125k*rscale\}" m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l70 lab=VSS}
 C {capa.sym} 2000 1060 0 0 {name=CB value="\{100f*cscale\}" m=1}
 C {lab_pin.sym} 2000 1090 0 0 {name=l71 lab=VSS}
 T {trim rail, off with en low} 30 138 0 0 0.15 0.15 {}
 T {minimum 2 fins, static} 230 238 0 0 0.15 0.15 {}
-T {termination, code 64 balances the ladders} 115 875 0 0 0.15 0.15 {}
+T {termination, code 64 balances the ladders} 135 795 0 0 0.15 0.15 {}
 T {2r legs, bits 0-6 at 1/2048 to 1/32, fixed 7/16 above} 215 735 0 0 0.15 0.15 {}
 T {holds the trim gate against kickback, 6 ns with the ladder} 2015 795 0 0 0.15 0.15 {}
-T {termination} 115 1175 0 0 0.15 0.15 {}
+T {termination} 135 1095 0 0 0.15 0.15 {}
 T {generated by cells/draw_ddet_trim.py} -100 -60 0 0 0.2 0.2 {}
 N 220 130 235 130 {lab=tb0}
 N 235 130 235 405 {lab=tb0}
@@ -240,22 +240,22 @@ N 1500 500 1485 500 {lab=tb6}
 N 1485 500 1485 405 {lab=tb6}
 N 1160 670 1160 405 {lab=tb6}
 N 1160 405 1555 405 {lab=tb6}
-N 1720 1170 1735 1170 {lab=VMID}
-N 1735 1170 1735 1035 {lab=VMID}
+N 1750 1060 1765 1060 {lab=VMID}
+N 1765 1060 1765 1035 {lab=VMID}
 N 1800 1030 1800 1035 {lab=VMID}
 N 2000 1030 2015 1030 {lab=VMID}
 N 2015 1030 2015 1035 {lab=VMID}
 N 2100 1000 2085 1000 {lab=VMID}
 N 2085 1000 2085 1035 {lab=VMID}
-N 1735 1035 2085 1035 {lab=VMID}
-N 1720 870 1735 870 {lab=VTRIM}
-N 1735 870 1735 735 {lab=VTRIM}
+N 1765 1035 2085 1035 {lab=VMID}
+N 1750 760 1765 760 {lab=VTRIM}
+N 1765 760 1765 735 {lab=VTRIM}
 N 1800 730 1800 735 {lab=VTRIM}
 N 2000 730 2015 730 {lab=VTRIM}
 N 2015 730 2015 735 {lab=VTRIM}
 N 2100 700 2085 700 {lab=VTRIM}
 N 2085 700 2085 735 {lab=VTRIM}
-N 1735 735 2085 735 {lab=VTRIM}
+N 1765 735 2085 735 {lab=VTRIM}
 N 180 100 165 100 {lab=TRIM0}
 N 165 100 165 105 {lab=TRIM0}
 N 180 200 165 200 {lab=TRIM0}
@@ -305,126 +305,126 @@ N 1485 200 1485 105 {lab=TRIM6}
 N 1400 0 1415 0 {lab=TRIM6}
 N 1415 0 1415 105 {lab=TRIM6}
 N 1415 105 1485 105 {lab=TRIM6}
-N 100 870 115 870 {lab=a0}
-N 115 870 115 815 {lab=a0}
-N 200 730 200 815 {lab=a0}
-N 280 810 295 810 {lab=a0}
-N 295 810 295 815 {lab=a0}
-N 115 815 295 815 {lab=a0}
-N 280 870 305 870 {lab=a1}
-N 305 870 305 815 {lab=a1}
-N 360 730 360 815 {lab=a1}
-N 440 810 455 810 {lab=a1}
-N 455 810 455 815 {lab=a1}
-N 305 815 455 815 {lab=a1}
-N 440 870 465 870 {lab=a2}
-N 465 870 465 815 {lab=a2}
-N 520 730 520 815 {lab=a2}
-N 600 810 615 810 {lab=a2}
-N 615 810 615 815 {lab=a2}
-N 465 815 615 815 {lab=a2}
-N 600 870 625 870 {lab=a3}
-N 625 870 625 815 {lab=a3}
-N 680 730 680 815 {lab=a3}
-N 760 810 775 810 {lab=a3}
-N 775 810 775 815 {lab=a3}
-N 625 815 775 815 {lab=a3}
-N 760 870 785 870 {lab=a4}
-N 785 870 785 815 {lab=a4}
-N 840 730 840 815 {lab=a4}
-N 920 810 935 810 {lab=a4}
-N 935 810 935 815 {lab=a4}
-N 785 815 935 815 {lab=a4}
-N 920 870 945 870 {lab=a5}
-N 945 870 945 815 {lab=a5}
-N 1000 730 1000 815 {lab=a5}
-N 1080 810 1095 810 {lab=a5}
-N 1095 810 1095 815 {lab=a5}
-N 945 815 1095 815 {lab=a5}
-N 1080 870 1105 870 {lab=a6}
-N 1105 870 1105 815 {lab=a6}
-N 1160 730 1160 815 {lab=a6}
-N 1240 810 1255 810 {lab=a6}
-N 1255 810 1255 815 {lab=a6}
-N 1105 815 1255 815 {lab=a6}
-N 1240 870 1265 870 {lab=a7}
-N 1265 870 1265 815 {lab=a7}
-N 1320 730 1320 815 {lab=a7}
-N 1400 810 1415 810 {lab=a7}
-N 1415 810 1415 815 {lab=a7}
-N 1265 815 1415 815 {lab=a7}
-N 1400 870 1425 870 {lab=a8}
-N 1425 870 1425 815 {lab=a8}
-N 1480 730 1480 815 {lab=a8}
-N 1560 810 1575 810 {lab=a8}
-N 1575 810 1575 815 {lab=a8}
-N 1425 815 1575 815 {lab=a8}
-N 1560 870 1585 870 {lab=a9}
-N 1585 870 1585 815 {lab=a9}
-N 1640 730 1640 815 {lab=a9}
-N 1720 810 1745 810 {lab=a9}
-N 1745 810 1745 815 {lab=a9}
-N 1585 815 1745 815 {lab=a9}
-N 100 1170 115 1170 {lab=b0}
-N 115 1170 115 1115 {lab=b0}
-N 200 1030 200 1115 {lab=b0}
-N 280 1110 295 1110 {lab=b0}
-N 295 1110 295 1115 {lab=b0}
-N 115 1115 295 1115 {lab=b0}
-N 280 1170 305 1170 {lab=b1}
-N 305 1170 305 1115 {lab=b1}
-N 360 1030 360 1115 {lab=b1}
-N 440 1110 455 1110 {lab=b1}
-N 455 1110 455 1115 {lab=b1}
-N 305 1115 455 1115 {lab=b1}
-N 440 1170 465 1170 {lab=b2}
-N 465 1170 465 1115 {lab=b2}
-N 520 1030 520 1115 {lab=b2}
-N 600 1110 615 1110 {lab=b2}
-N 615 1110 615 1115 {lab=b2}
-N 465 1115 615 1115 {lab=b2}
-N 600 1170 625 1170 {lab=b3}
-N 625 1170 625 1115 {lab=b3}
-N 680 1030 680 1115 {lab=b3}
-N 760 1110 775 1110 {lab=b3}
-N 775 1110 775 1115 {lab=b3}
-N 625 1115 775 1115 {lab=b3}
-N 760 1170 785 1170 {lab=b4}
-N 785 1170 785 1115 {lab=b4}
-N 840 1030 840 1115 {lab=b4}
-N 920 1110 935 1110 {lab=b4}
-N 935 1110 935 1115 {lab=b4}
-N 785 1115 935 1115 {lab=b4}
-N 920 1170 945 1170 {lab=b5}
-N 945 1170 945 1115 {lab=b5}
-N 1000 1030 1000 1115 {lab=b5}
-N 1080 1110 1095 1110 {lab=b5}
-N 1095 1110 1095 1115 {lab=b5}
-N 945 1115 1095 1115 {lab=b5}
-N 1080 1170 1105 1170 {lab=b6}
-N 1105 1170 1105 1115 {lab=b6}
-N 1160 1030 1160 1115 {lab=b6}
-N 1240 1110 1255 1110 {lab=b6}
-N 1255 1110 1255 1115 {lab=b6}
-N 1105 1115 1255 1115 {lab=b6}
-N 1240 1170 1265 1170 {lab=b7}
-N 1265 1170 1265 1115 {lab=b7}
-N 1320 1030 1320 1115 {lab=b7}
-N 1400 1110 1415 1110 {lab=b7}
-N 1415 1110 1415 1115 {lab=b7}
-N 1265 1115 1415 1115 {lab=b7}
-N 1400 1170 1425 1170 {lab=b8}
-N 1425 1170 1425 1115 {lab=b8}
-N 1480 1030 1480 1115 {lab=b8}
-N 1560 1110 1575 1110 {lab=b8}
-N 1575 1110 1575 1115 {lab=b8}
-N 1425 1115 1575 1115 {lab=b8}
-N 1560 1170 1585 1170 {lab=b9}
-N 1585 1170 1585 1115 {lab=b9}
-N 1640 1030 1640 1115 {lab=b9}
-N 1720 1110 1745 1110 {lab=b9}
-N 1745 1110 1745 1115 {lab=b9}
-N 1585 1115 1745 1115 {lab=b9}
+N 150 760 165 760 {lab=a0}
+N 165 760 165 765 {lab=a0}
+N 200 730 200 765 {lab=a0}
+N 250 760 235 760 {lab=a0}
+N 235 760 235 765 {lab=a0}
+N 165 765 235 765 {lab=a0}
+N 310 760 325 760 {lab=a1}
+N 325 760 325 765 {lab=a1}
+N 360 730 360 765 {lab=a1}
+N 410 760 395 760 {lab=a1}
+N 395 760 395 765 {lab=a1}
+N 325 765 395 765 {lab=a1}
+N 470 760 485 760 {lab=a2}
+N 485 760 485 765 {lab=a2}
+N 520 730 520 765 {lab=a2}
+N 570 760 555 760 {lab=a2}
+N 555 760 555 765 {lab=a2}
+N 485 765 555 765 {lab=a2}
+N 630 760 645 760 {lab=a3}
+N 645 760 645 765 {lab=a3}
+N 680 730 680 765 {lab=a3}
+N 730 760 715 760 {lab=a3}
+N 715 760 715 765 {lab=a3}
+N 645 765 715 765 {lab=a3}
+N 790 760 805 760 {lab=a4}
+N 805 760 805 765 {lab=a4}
+N 840 730 840 765 {lab=a4}
+N 890 760 875 760 {lab=a4}
+N 875 760 875 765 {lab=a4}
+N 805 765 875 765 {lab=a4}
+N 950 760 965 760 {lab=a5}
+N 965 760 965 765 {lab=a5}
+N 1000 730 1000 765 {lab=a5}
+N 1050 760 1035 760 {lab=a5}
+N 1035 760 1035 765 {lab=a5}
+N 965 765 1035 765 {lab=a5}
+N 1110 760 1125 760 {lab=a6}
+N 1125 760 1125 765 {lab=a6}
+N 1160 730 1160 765 {lab=a6}
+N 1210 760 1195 760 {lab=a6}
+N 1195 760 1195 765 {lab=a6}
+N 1125 765 1195 765 {lab=a6}
+N 1270 760 1285 760 {lab=a7}
+N 1285 760 1285 765 {lab=a7}
+N 1320 730 1320 765 {lab=a7}
+N 1370 760 1355 760 {lab=a7}
+N 1355 760 1355 765 {lab=a7}
+N 1285 765 1355 765 {lab=a7}
+N 1430 760 1445 760 {lab=a8}
+N 1445 760 1445 765 {lab=a8}
+N 1480 730 1480 765 {lab=a8}
+N 1530 760 1515 760 {lab=a8}
+N 1515 760 1515 765 {lab=a8}
+N 1445 765 1515 765 {lab=a8}
+N 1590 760 1605 760 {lab=a9}
+N 1605 760 1605 765 {lab=a9}
+N 1640 730 1640 765 {lab=a9}
+N 1690 760 1675 760 {lab=a9}
+N 1675 760 1675 765 {lab=a9}
+N 1605 765 1675 765 {lab=a9}
+N 150 1060 165 1060 {lab=b0}
+N 165 1060 165 1065 {lab=b0}
+N 200 1030 200 1065 {lab=b0}
+N 250 1060 235 1060 {lab=b0}
+N 235 1060 235 1065 {lab=b0}
+N 165 1065 235 1065 {lab=b0}
+N 310 1060 325 1060 {lab=b1}
+N 325 1060 325 1065 {lab=b1}
+N 360 1030 360 1065 {lab=b1}
+N 410 1060 395 1060 {lab=b1}
+N 395 1060 395 1065 {lab=b1}
+N 325 1065 395 1065 {lab=b1}
+N 470 1060 485 1060 {lab=b2}
+N 485 1060 485 1065 {lab=b2}
+N 520 1030 520 1065 {lab=b2}
+N 570 1060 555 1060 {lab=b2}
+N 555 1060 555 1065 {lab=b2}
+N 485 1065 555 1065 {lab=b2}
+N 630 1060 645 1060 {lab=b3}
+N 645 1060 645 1065 {lab=b3}
+N 680 1030 680 1065 {lab=b3}
+N 730 1060 715 1060 {lab=b3}
+N 715 1060 715 1065 {lab=b3}
+N 645 1065 715 1065 {lab=b3}
+N 790 1060 805 1060 {lab=b4}
+N 805 1060 805 1065 {lab=b4}
+N 840 1030 840 1065 {lab=b4}
+N 890 1060 875 1060 {lab=b4}
+N 875 1060 875 1065 {lab=b4}
+N 805 1065 875 1065 {lab=b4}
+N 950 1060 965 1060 {lab=b5}
+N 965 1060 965 1065 {lab=b5}
+N 1000 1030 1000 1065 {lab=b5}
+N 1050 1060 1035 1060 {lab=b5}
+N 1035 1060 1035 1065 {lab=b5}
+N 965 1065 1035 1065 {lab=b5}
+N 1110 1060 1125 1060 {lab=b6}
+N 1125 1060 1125 1065 {lab=b6}
+N 1160 1030 1160 1065 {lab=b6}
+N 1210 1060 1195 1060 {lab=b6}
+N 1195 1060 1195 1065 {lab=b6}
+N 1125 1065 1195 1065 {lab=b6}
+N 1270 1060 1285 1060 {lab=b7}
+N 1285 1060 1285 1065 {lab=b7}
+N 1320 1030 1320 1065 {lab=b7}
+N 1370 1060 1355 1060 {lab=b7}
+N 1355 1060 1355 1065 {lab=b7}
+N 1285 1065 1355 1065 {lab=b7}
+N 1430 1060 1445 1060 {lab=b8}
+N 1445 1060 1445 1065 {lab=b8}
+N 1480 1030 1480 1065 {lab=b8}
+N 1530 1060 1515 1060 {lab=b8}
+N 1515 1060 1515 1065 {lab=b8}
+N 1445 1065 1515 1065 {lab=b8}
+N 1590 1060 1605 1060 {lab=b9}
+N 1605 1060 1605 1065 {lab=b9}
+N 1640 1030 1640 1065 {lab=b9}
+N 1690 1060 1675 1060 {lab=b9}
+N 1675 1060 1675 1065 {lab=b9}
+N 1605 1065 1675 1065 {lab=b9}
 N 220 430 220 475 {lab=tc0}
 N 220 470 235 470 {lab=tc0}
 N 235 470 235 475 {lab=tc0}

@@ -12,7 +12,7 @@ NAMED = {"inp", "inn", "dp", "dn", "xp", "xn", "q", "qb", "xo", "tail"}
 sheet = Sheet("draw_ddet_cmp.py", PORTS, LABELLED, NAMED)
 
 # chopper
-sheet.mos("n", "MC1", 100, 200, "SIG", "CHOPB", "inp", 4, "4 fins, settles the 20 fF input")
+sheet.mos("n", "MC1", 100, 200, "SIG", "CHOPB", "inp", 4, "4 fins, as the select switches")
 sheet.mos("n", "MC2", 100, 500, "REFS", "CHOPB", "inn", 4)
 sheet.mos("n", "MC3", 220, 360, "SIG", "CHOP", "inn", 4)
 sheet.mos("n", "MC4", 220, 640, "REFS", "CHOP", "inp", 4)

@@ -20,8 +20,9 @@ for index in range(7):
 # r-2r ladders, one on each gate of the trim pair
 for ladder, rail, term, out in (("A", 700, "VDDT", "VTRIM"), ("B", 1000, "VSS", "VMID")):
     source = "tb" if ladder == "A" else "tc"
-    sheet.res(f"R{ladder}T", 100, rail + 140, term, f"{ladder.lower()}0", "125k",
-              "termination, code 64 balances the ladders" if ladder == "A" else "termination")
+    sheet.res(f"R{ladder}T", 120, rail + 60, term, f"{ladder.lower()}0", "125k",
+              "termination, code 64 balances the ladders" if ladder == "A" else "termination",
+              turned=True)
     for position in range(11):
         x = 200 + 160 * position
         node = out if position == 10 else f"{ladder.lower()}{position}"
@@ -31,7 +32,7 @@ for ladder, rail, term, out in (("A", 700, "VDDT", "VTRIM"), ("B", 1000, "VSS", 
                   if ladder == "A" else None)
         if position < 10:
             following = out if position == 9 else f"{ladder.lower()}{position + 1}"
-            sheet.res(f"R{ladder}S{position}", x + 80, rail + 140, node, following, "62.5k")
+            sheet.res(f"R{ladder}S{position}", x + 80, rail + 60, node, following, "62.5k", turned=True)
     sheet.cap(f"C{ladder}", 2000, rail + 60, out, "VSS", "100f",
               "holds the trim gate against kickback, 6 ns with the ladder" if ladder == "A" else None)
 

@@ -4,6 +4,8 @@ from pathlib import Path
 
 MOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 TWO_PINS = {"p": (0, -30), "m": (0, 30)}
+# xschem's rotation 3 turns a two-pin symbol so that p faces left
+TURNED_PINS = {"p": (-30, 0), "m": (30, 0)}
 RAILS = {"VDD", "VSS"}
 
 
@@ -31,8 +33,8 @@ class Sheet:
         if note:
             self.notes.append((note, x + 30, y + 38))
 
-    def res(self, name, x, y, p, m, value, note=None):
-        self.devices.append(dict(sym="res.sym", name=name, x=x, y=y, pins=dict(p=p, m=m),
+    def res(self, name, x, y, p, m, value, note=None, turned=False):
+        self.devices.append(dict(sym="res.sym", name=name, x=x, y=y, pins=dict(p=p, m=m), turned=turned,
                                  attrs=f'value="\\{{{value}*rscale\\}}" m=1'))
         if note:
             self.notes.append((note, x + 15, y + 35))
@@ -69,10 +71,10 @@ class Sheet:
     def pin_points(self):
         points = []
         for device in self.devices:
-            offsets = MOS_PINS if "mos" in device["sym"] else TWO_PINS
             for pin, net in device["pins"].items():
-                dx, dy = offsets[pin]
-                points.append((device["x"] + dx, device["y"] + dy, net, pin))
+                dx, dy = offsets(device)[pin]
+                role = {"p": "west", "m": "east"}[pin] if device.get("turned") else pin
+                points.append((device["x"] + dx, device["y"] + dy, net, role))
         return points
 
     def route(self):
@@ -102,11 +104,11 @@ class Sheet:
         label = 0
         named = set()
         for device in self.devices:
-            lines.append(f"C {{{device['sym']}}} {device['x']} {device['y']} 0 0 "
+            rotation = 3 if device.get("turned") else 0
+            lines.append(f"C {{{device['sym']}}} {device['x']} {device['y']} {rotation} 0 "
                          f"{{name={device['name']} {device['attrs']}}}")
-            offsets = MOS_PINS if "mos" in device["sym"] else TWO_PINS
             for pin, net in device["pins"].items():
-                dx, dy = offsets[pin]
+                dx, dy = offsets(device)[pin]
                 if net in self.labelled or (net in self.named and net not in named):
                     named.add(net)
                     label += 1
@@ -134,6 +136,12 @@ class Sheet:
             else:
                 devices[device["name"]] = [device["pins"][pin] for pin in ("p", "m")]
         return devices
+
+
+def offsets(device):
+    if "mos" in device["sym"]:
+        return MOS_PINS
+    return TURNED_PINS if device.get("turned") else TWO_PINS
 
 
 def wiring(net, pins, fixed, segments):
@@ -184,7 +192,7 @@ def horizontal(pins, level):
         choices = []
         if (pin in ("d", "p") and level < y) or (pin in ("s", "m") and level > y):
             choices.append((x, [((x, y), (x, level))]))
-        first = -1 if pin in ("g", "opin") else 1
+        first = -1 if pin in ("g", "opin", "west") else 1
         for side in (first, -first):
             for stub in (15, 25, 35, 45, 55, 65):
                 end = x + side * stub

@@ -28,7 +28,7 @@ PLACEMENT = 1.5
 
 RAILS = {"VSS", "VDD", "VRING"}
 MODELS = {"nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt", "nmos_slvt", "pmos_slvt", "nmos_sram", "pmos_sram"}
-SCALES = {"cscale": 1.0, "rscale": 1.0}
+SCALES = {"cscale": 1.0, "rscale": 1.0, "divider_mismatch": 0.0}
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"(?<![A-Za-z_])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
 
@@ -75,7 +75,7 @@ class Tally:
 
 
 def value(text, where):
-    """a SPICE number or a {expression} of numbers and the corner scales"""
+    """a SPICE number or a {expression} of numbers, the corner scales and the nominal divider mismatch"""
     expression = text.strip()
     if expression.startswith("{") and expression.endswith("}"):
         expression = expression[1:-1]

@@ -7,7 +7,7 @@ xfq VSS CKQ fq1 fq2 ddet_filter
 xfqb VSS CKQB fqb1 fqb2 ddet_filter
 
 * reference and select
-xreference VDD VSS EN ENB tap fr2 ddet_reference
+xreference VDD VSS EN ENB CHOP tap fr2 ddet_reference
 xselect VDD VSS fi2 fib2 fq2 fqb2 fr2 SEL1 SEL0 ZERO sig refs ddet_select
 
 * comparator and its trim

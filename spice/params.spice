@@ -1,1 +1,2 @@
 .param mm=0
+.param divider_mismatch=0

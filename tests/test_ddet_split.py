@@ -172,8 +172,38 @@ def wire_loads(ports, devices):
     return {net: counts.get(net, 0) for net in inner}
 
 
+MOS = ("l=20n nfin={fins} asej={{ {fins} *7.29e-16 }} adej={{ {fins} *7.29e-16 }} psej={{ {fins} *54e-9 }} "
+       "pdej={{ {fins} *54e-9 }} delvtrand={{mm*agauss(0,0.01,1)/sqrt( {fins} )}}")
+UNSWAPPED = """RD1 net44 tap {400k*rscale} m=1
+RD2 tap net45 {400k*rscale} m=1
+"""
+SWAPPED = f"""RD1 end1 tap {{400k*(1+divider_mismatch/2)*rscale}} m=1
+RD2 end2 tap {{400k*(1-divider_mismatch/2)*rscale}} m=1
+NMUP1 net44 CHOP end1 VDD pmos_lvt {MOS.format(fins=16)}
+NMDOWN1 end1 CHOP net45 VSS nmos_lvt {MOS.format(fins=12)}
+NMUP2 net44 chopr end2 VDD pmos_lvt {MOS.format(fins=16)}
+NMDOWN2 end2 chopr net45 VSS nmos_lvt {MOS.format(fins=12)}
+NXRP VDD CHOP chopr VDD pmos_lvt {MOS.format(fins=2)}
+NXRN chopr CHOP VSS VSS nmos_lvt {MOS.format(fins=2)}
+Cw_end1 end1 VSS {{cwire*cscale}}
+Cw_end2 end2 VSS {{cwire*cscale}}
+Cw_chopr chopr VSS {{cwire*cscale}}
+"""
+
+
+def before_split():
+    return (CASES / "ddet_netlist.spice").read_text()
+
+
+def with_swap(text):
+    """the flat netlist before the split with the divider's chop swap added, as the leaves now draw it"""
+    if UNSWAPPED not in text:
+        raise NetlistError("the divider's lines are not as before the split")
+    return text.replace(UNSWAPPED, SWAPPED)
+
+
 def reference():
-    return flatten(subcircuits((CASES / "ddet_netlist.spice").read_text()), "ddet")
+    return flatten(subcircuits(with_swap(before_split())), "ddet")
 
 
 def hierarchy():
@@ -185,21 +215,27 @@ def hierarchy():
     return flatten(subcircuits(text), "ddet")
 
 
-def test_split_keeps_every_device_and_net():
+def test_leaves_are_the_flat_cell_with_the_swap():
     old, new = reference(), hierarchy()
-    assert len(old[1]) == len(new[1]) == 268
+    assert len(old[1]) == len(new[1]) == 268 + 9
     assert compare(old, new) is not None
 
 
+def test_the_swap_is_the_only_change():
+    unswapped = flatten(subcircuits(before_split()), "ddet")
+    assert compare(unswapped, hierarchy()) is None
+    assert compare(unswapped, flatten(subcircuits(before_split()), "ddet")) is not None
+
+
 def test_every_inner_net_has_one_wire_load():
-    for ports, devices in (reference(), hierarchy()):
+    for ports, devices in (flatten(subcircuits(before_split()), "ddet"), reference(), hierarchy()):
         counts = wire_loads(ports, devices)
-        assert len(counts) == 85
+        assert len(counts) in (85, 85 + 3)
         assert set(counts.values()) == {1}
 
 
 def test_renaming_is_the_same_circuit():
-    text = (CASES / "ddet_netlist.spice").read_text()
+    text = with_swap(before_split())
     renamed = re.sub(r"\bnet7\b", "clock_bar", re.sub(r"\bNMIP\b", "Ninput_plus", text))
     assert renamed != text
     assert compare(reference(), flatten(subcircuits(renamed), "ddet")) is not None
@@ -208,21 +244,22 @@ def test_renaming_is_the_same_circuit():
 @pytest.mark.parametrize("old, new", [
     ("NMIP dp inp tail", "NMIP dp inn tail"),
     ("NMIN dn inn tail VSS nmos_lvt l=20n nfin=16", "NMIN dn inn tail VSS nmos_lvt l=20n nfin=12"),
-    ("RD2 tap net45 {400k*rscale}", "RD2 tap net45 {403k*rscale}"),
+    ("RD2 end2 tap {400k*(1-divider_mismatch/2)*rscale}", "RD2 end2 tap {400k*(1+divider_mismatch/2)*rscale}"),
     ("NMDN net45 EN VSS VSS", "NMDN net45 EN VSS VDD"),
+    ("NMUP2 net44 chopr end2", "NMUP2 net44 CHOP end2"),
     ("Cw_sig sig VSS {cwire*cscale}\n", ""),
     ("Cw_xo xo VSS {cwire*cscale}", "Cw_xo xp VSS {cwire*cscale}"),
     ("delvtrand={mm*agauss(0,0.01,1)/sqrt( 24 )}", "delvtrand={mm*agauss(0,0.02,1)/sqrt( 24 )}"),
 ])
 def test_a_change_is_caught(old, new):
-    text = (CASES / "ddet_netlist.spice").read_text()
+    text = with_swap(before_split())
     changed = text.replace(old, new, 1)
     assert changed != text
     assert compare(reference(), flatten(subcircuits(changed), "ddet")) is None
 
 
 def test_swapped_ports_are_caught():
-    text = (CASES / "ddet_netlist.spice").read_text()
+    text = with_swap(before_split())
     swapped = text.replace("CKQ CKQB REF", "CKQB CKQ REF", 1)
     assert compare(reference(), flatten(subcircuits(swapped), "ddet")) is None
 

@@ -162,10 +162,22 @@ against the outputs does not matter. The bench's ripple figure, taken between RE
 larger (50 to 190 uV) because it includes the recovery from the latch's kickback. kT/C on the 100 fF node is 0.2 mV rms, which is random from decision to decision
 and is averaged by the logic's vote.
 
-The reference is a divider of two 400 k resistors from VDD, switched at both ends by 16-fin
-devices (MDP on ENB, MDN on EN) so that EN low leaves no path. Its tap is the first pole of the
-reference filter (200 k Thevenin into 1 pF), followed by the same 100 k and 100 fF as the clocks.
+The reference is a divider of two 400 k resistors, RD1 and RD2, from VDD, switched at both ends by
+16-fin devices (MDP on ENB, MDN on EN) so that EN low leaves no path. Its tap is the first pole of
+the reference filter (200 k Thevenin into 1 pF), followed by the same 100 k and 100 fF as the clocks.
 The reference takes about 1.3 us (five time constants at ss) to settle after EN rises.
+
+CHOP also swaps the divider's halves. With CHOP low RD1 is the upper half and RD2 the lower, and
+with CHOP high the reverse, so a difference between them moves the reference by equal amounts in
+opposite directions and cancels in the mean of the two chopped searches, as the comparator's
+offset does. The outer end of each half goes to the top or the bottom of the divider through a
+pair of switches driven as an inverter, from CHOP for RD1 and from CHOPB for RD2, and the reference
+has a 2-fin CHOP inverter of its own. The switches are 16-fin PMOS (MUP1, MUP2) and 12-fin NMOS
+(MDOWN1, MDOWN2), about 440 ohm each at tt, 0.11% of a half, and their threshold mismatch
+(2.5 and 2.9 mV sigma) gives about 3 ohm of sigma, under 0.001% of duty. A PMOS is always in the
+upper half and an NMOS in the lower, so their difference does not cancel, and the fin counts match
+them on resistance. The difference between MDP and MDN (about 440 and 320 ohm) stays as before,
+0.05 mV (0.008% of duty) at tt, and the bench's threshold includes it.
 
 A 4:1 select of 4-fin NMOS switches, decoded from SEL1, SEL0 and ZERO, puts one filtered output
 on the net sig, after the filters, so that it switches settled nodes and carries no current. ZERO
@@ -193,6 +205,58 @@ symmetric about code 64, with the smallest step in the middle.
 With EN low the latch's clock is held low, the divider, the ladders and the reference are off,
 and CMP is low.
 
+### Leaves
+
+spice/ddet.spice instances the leaves below, all generated schematics. Each script places its
+devices and routes the wires with cells/drawing.py, and tests/test_ddet_drawing.py checks that the
+committed sheet is the script's output and that xschem's netlist joins what the script meant.
+
+| Leaf | Ports | Contents |
+|---|---|---|
+| ddet_filter | VSS IN MID OUT | one output's two-pole filter, instanced four times (xfi, xfib, xfq, xfqb) |
+| ddet_reference | VDD VSS EN ENB CHOP TAP OUT | the divider with MDP, MDN and the swap, its CHOP inverter and the reference filter |
+| ddet_select | VDD VSS FI FIB FQ FQB FR SEL1 SEL0 ZERO SIG REFS | the 4:1 and zero select, the refs switch and dummies, and the decode |
+| ddet_cmp | VDD VSS SIG REFS REF CHOP EN VTRIM VMID ENB CMP | chopper and CHOP inverter, latch with trim pair, decision latch, output select, XO, clock gate and EN inverter |
+| ddet_trim | VDD VSS ENB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTRIM VMID | MH, the trim inverters, both R-2R ladders and their hold capacitors |
+
+The nets between leaves are nets of the level (fi1 and fi2 of each filter, with fib, fq and fqb,
+tap, fr2, sig, refs, ENB, vtrim and vmid), so benches reach them as before (xd.fi2, xd.fr2,
+xd.sig). cells/wireload.py gives every inner net of a leaf one wire-load capacitor, and the level
+carries one of its own (Cw_fi1 and the like) on each of its 15 nets, so every net of the detector
+has exactly one, as in the single sheet.
+
+tests/test_ddet_split.py flattens the level and its leaves and matches the result against the
+netlist of the single sheet before the split (tests/cases/ddet_netlist.spice) with the swap's
+devices added, by colour refinement of the graph of devices and nets. Every device must map to one
+of the same model, size, value and parameters on the same nets, drain and source interchangeable,
+and the wire-load capacitors count as devices, so a missing, doubled or moved wire load fails like
+any other. Before the swap the two netlists matched exactly (268 devices, of which 85 wire loads,
+at commit d71a443).
+
+### Devices
+
+| Leaf | Devices | Size | Reason |
+|---|---|---|---|
+| ddet_filter | Rfirst, Cfirst | 73 k, 1 pF | first pole, a MOS plate to VSS keeps R small |
+| ddet_filter | Rsecond, Csecond | 100 k, 100 fF | second pole, 10 ns, ripple at the sample under 0.01% |
+| ddet_reference | MDP, MDN | 16 fins | about 440 and 320 ohm against 400 k, no path with EN low |
+| ddet_reference | RD1, RD2 | 400 k | 0.9 uA, 200 k Thevenin for the first pole |
+| ddet_reference | MUP1, MUP2; MDOWN1, MDOWN2 | 16 fins; 12 fins | the swap, 440 ohm each and 3 ohm sigma against 400 k |
+| ddet_reference | Ctap; Rfilter, Cfilter | 1 pF; 100 k, 100 fF | reference filter, as the clocks' |
+| ddet_select | MS0 to MS3, MSZ, MSR, MSD0 to MSD3 | 4 fins | switch settled nodes, no DC; MSR and the off dummies load refs as sig |
+| ddet_select | XS0, XS1, XD0 to XD3 | 2 fins | static decode |
+| ddet_cmp | MC1 to MC4 | 4 fins | chopper, as the select switches |
+| ddet_cmp | MIP, MIN | 16 fins | input pair, about 3.5 mV sigma |
+| ddet_cmp | MAP, MAN | 8 fins | trim pair, half the input pair's gain, 22 mV range |
+| ddet_cmp | MT | 24 fins | tail, off with CLK low |
+| ddet_cmp | ML1 to ML4, MR1 to MR4 | 4 fins, 2 fins | cross-coupled pairs, reset |
+| ddet_cmp | XBN, XBP, XLA, XLB, MX1 to MX4, XO, XK, XE | 2 fins | equal loads on the latch, set-reset latch, output select, gates |
+| ddet_cmp | XKI | 4 fins | drives the 24-fin tail |
+| ddet_trim | MH | 4 fins | trim rail, off with EN low |
+| ddet_trim | XT0 to XT6, XU0 to XU6 | 2 fins | static bit drivers |
+| ddet_trim | RAT, RAL, RAS, RBT, RBL, RBS | 125 k, 62.5 k | R-2R, bits 0 to 6 at 1/2048 to 1/32 of VDDT, 7/16 fixed above |
+| ddet_trim | CA, CB | 100 fF | hold the trim gates against kickback, 6 ns with the ladder |
+
 ### Ports
 
 | Port | Direction | Description |
@@ -201,7 +265,7 @@ and CMP is low.
 | CKI, CKIB, CKQ, CKQB | input | lvlup outputs, rail to rail at 2.0 GHz, each into its own filter |
 | REF | input | 250 MHz reference, the comparator decides on its rising edge |
 | SEL1, SEL0 | input | output select, see below |
-| CHOP | input | high swaps the comparator's inputs and its output |
+| CHOP | input | high swaps the comparator's inputs, its output and the divider's halves |
 | ZERO | input | high puts the reference on both comparator inputs |
 | TRIM6 to TRIM0 | input | offset trim code, offset binary, 64 is no trim |
 | EN | input | high enables; low leaves no static current and holds CMP low |
@@ -241,6 +305,7 @@ sources by alterparam and reset, so no transient carries another's devices.
 | leakage | operating point | CKI at VDD/2, the other outputs at 55.5% | leakage of the off selects |
 | falling ramp | 218 ns at tt | CKI falling at 40 mV/us, code 64 with CHOP high, then ZERO, then EN low | threshold with CHOP high, ZERO and EN checks, current off |
 | power | 2.6 ns | buffers only | added power |
+| divider | two DC sweeps of CHOP | every input at VDD/2, REF low, halves equal then 2.13% apart | the reference's shift in each CHOP state and its mean |
 
 In the clock part each input is a PULSE of exactly 50% duty at 2.0 GHz (30 ps edges) through 1.5 k
 into 20 fF, with the four phases 90 degrees apart. The 1.5 k is about twice the mid-swing
@@ -291,12 +356,35 @@ can move to the next REF edge and the figure by that much.
 | leak_uv | drop of the selected path less that of the reference path, others at 55.5% |
 | zero_ok, cmp_off_low | 1 when ZERO and EN behave |
 | ddet_vdd_ua, ddet_off_ua | current from VDD with REF running, and with EN low |
+| divider_shift_low_pct, divider_shift_high_pct | shift of refs, over VDD, by halves 2.13% apart, CHOP low and high |
+| divider_shift_mean_pct | magnitude of the mean of the two, the row ddet_divider_chop |
 
 The mean of the two chopped thresholds does not depend on the code, because the trim moves them
 by equal amounts in opposite directions, so the thresholds at code 64 stand for those at the
 nulled code. ASAP7 carries no mismatch models and a deck is one sample, so the worst offset is the
 nominal offset plus three times 4.5 mV: 3.5 mV of the 16-fin pair and 2.5 mV of the 8-fin trim
 pair through its gain of one half, rounded up for the latch.
+
+### Divider mismatch
+
+Each half of the divider is 800 squares of a 0.1 um wide resistor at 500 ohm per square (the area
+estimate's figures), 80 um long and 8 um2 in area. ASAP7 has no resistor model and no matching
+data, so a Pelgrom coefficient of 2%·um, usual for unsilicided polysilicon, is assumed. The sigma
+of the difference between the halves is then 2%·um over the square root of 8 um2, 0.71%. A
+difference of 1% between the halves moves the tap by a quarter of it, 0.25% of duty, so three sigma
+(2.13%) would move the threshold by 0.53% of duty in one CHOP state, five times the threshold row's
+limit. The swap makes the two states move by equal amounts in opposite directions, and the
+calibration's summed votes of both states take their mean.
+
+The divider part of the bench sets the parameter divider_mismatch (spice/params.spice, 0 unless a
+bench sets it), which makes RD1 larger and RD2 smaller by half of it each. With REF low the latch
+rests and refs sits on the reference filter, so the shift of refs is the shift of the threshold.
+Two DC sweeps of CHOP, one with equal halves and one with the halves 2.13% apart, give the shift in
+each state. The row ddet_divider_chop holds the magnitude of their mean to 0.05% of duty. The
+budget's random term for what remains after trim and chopping is 0.1%, and this term shares it with
+the comparator's residual, which keeps 0.087% in a root sum of squares. The part is void, and prints
+no mean, unless one state shows at least half of the expected shift, so a mismatch that does not
+reach the divider cannot pass. The two sweeps take about 3 s of the bench's time.
 
 ### Added power
 
