@@ -177,7 +177,8 @@ has a 2-fin CHOP inverter of its own. The switches are 16-fin PMOS (MUP1, MUP2) 
 (2.5 and 2.9 mV sigma) gives about 3 ohm of sigma, under 0.001% of duty. A PMOS is always in the
 upper half and an NMOS in the lower, so their difference does not cancel, and the fin counts match
 them on resistance. The difference between MDP and MDN (about 440 and 320 ohm) stays as before,
-0.05 mV (0.008% of duty) at tt, and the bench's threshold includes it.
+0.05 mV (0.008% of duty) in a short deck of ddet_reference at tt, and the bench's threshold
+includes it.
 
 A 4:1 select of 4-fin NMOS switches, decoded from SEL1, SEL0 and ZERO, puts one filtered output
 on the net sig, after the filters, so that it switches settled nodes and carries no current. ZERO
@@ -241,16 +242,20 @@ at commit d71a443).
 | ddet_filter | Rsecond, Csecond | 100 k, 100 fF | second pole, 10 ns, ripple at the sample under 0.01% |
 | ddet_reference | MDP, MDN | 16 fins | about 440 and 320 ohm against 400 k, no path with EN low |
 | ddet_reference | RD1, RD2 | 400 k | 0.9 uA, 200 k Thevenin for the first pole |
-| ddet_reference | MUP1, MUP2; MDOWN1, MDOWN2 | 16 fins; 12 fins | the swap, 440 ohm each and 3 ohm sigma against 400 k |
-| ddet_reference | Ctap; Rfilter, Cfilter | 1 pF; 100 k, 100 fF | reference filter, as the clocks' |
-| ddet_select | MS0 to MS3, MSZ, MSR, MSD0 to MSD3 | 4 fins | switch settled nodes, no DC; MSR and the off dummies load refs as sig |
+| ddet_reference | MUP1, MUP2 | 16 fins | the swap's upper switches, 440 ohm and 3 ohm sigma against 400 k |
+| ddet_reference | MDOWN1, MDOWN2 | 12 fins | the swap's lower switches, 440 ohm as the upper ones |
+| ddet_reference | XCP, XCN | 2 fins | CHOPB for the swap, static between searches |
+| ddet_reference | Ctap, Rfilter, Cfilter | 1 pF, 100 k, 100 fF | reference filter, as the clocks' |
+| ddet_select | MS0 to MS3, MSZ | 4 fins | switch settled nodes and carry no DC |
+| ddet_select | MSR, MSD0 to MSD3 | 4 fins | the always-on switch and off dummies load refs as the select loads sig |
 | ddet_select | XS0, XS1, XD0 to XD3 | 2 fins | static decode |
 | ddet_cmp | MC1 to MC4 | 4 fins | chopper, as the select switches |
 | ddet_cmp | MIP, MIN | 16 fins | input pair, about 3.5 mV sigma |
 | ddet_cmp | MAP, MAN | 8 fins | trim pair, half the input pair's gain, 22 mV range |
 | ddet_cmp | MT | 24 fins | tail, off with CLK low |
-| ddet_cmp | ML1 to ML4, MR1 to MR4 | 4 fins, 2 fins | cross-coupled pairs, reset |
-| ddet_cmp | XBN, XBP, XLA, XLB, MX1 to MX4, XO, XK, XE | 2 fins | equal loads on the latch, set-reset latch, output select, gates |
+| ddet_cmp | ML1 to ML4 | 4 fins | cross-coupled pairs, regenerate |
+| ddet_cmp | MR1 to MR4 | 2 fins | reset |
+| ddet_cmp | XC, XBN, XBP, XLA, XLB, MX1 to MX4, XO, XK, XE | 2 fins | equal loads on the latch, set-reset latch, output select, gates |
 | ddet_cmp | XKI | 4 fins | drives the 24-fin tail |
 | ddet_trim | MH | 4 fins | trim rail, off with EN low |
 | ddet_trim | XT0 to XT6, XU0 to XU6 | 2 fins | static bit drivers |
@@ -293,8 +298,8 @@ the comparator's threshold is below zero, so the code must rise.
 
 ### Bench
 
-The ddet bench (benches/ddet.sp) runs the schematic at each corner in four transients and an
-operating point. Each transient starts from its own operating point, and the deck swaps their
+The ddet bench (benches/ddet.sp) runs the schematic at each corner in four transients, an
+operating point and two DC sweeps. Each transient starts from its own operating point, and the deck swaps their
 sources by alterparam and reset, so no transient carries another's devices.
 
 | Part | Length | Inputs | Figures |
@@ -388,7 +393,7 @@ reach the divider cannot pass. The two sweeps take about 3 s of the bench's time
 
 ### Added power
 
-The deck ends with a second transient, selected by `alterparam power=1` and `reset`, in which
+The power run is a transient of its own, selected by `alterparam part=4` and `reset`, in which
 four lvlup and four lvlup_dcc at code 0 (every varactor switches, the largest current) are driven
 by 2.0 GHz quadrature clocks of 0.55 V with 25 ps edges through 200 ohm, each into 20 fF, from
 their own VDD sources. dcc_added_mw is the difference of the two groups' VDD power over four
@@ -490,13 +495,44 @@ single transient had let it recover for 600 ns. Those samples stay below CKI's, 
 few microvolts of settled, so the worst output still reads further from the threshold than settled
 outputs would.
 
-The planted fault tests/faults/ddet-divider-unequal.patch (403k against 400k in the divider)
-gave threshold_err_pct = 0.206% at tt on a patched copy of 7a794cc, and 0.205% at tt on a patched
-copy of ac2c82d after `make cells` (every output read -1.25 to -1.29 mV at 50%), so the threshold
-row catches it.
+The split into leaves and the divider's swap ran with `signoff sim signoff/aucqua.toml ddet
+--corner CORNER` on the schematic: the single sheet at 5d2fb3b, the leaves at d71a443 and the swap
+at d4f957c (the ss_cold run on the working tree that became d4f957c, with the same netlists and
+deck). Offsets and codes are in mV.
 
-The area estimate (`python3 doc/area.py --top ddet build/cells/ddet.spice`) is 1630 um2 placed,
-of which 850 um2 are the capacitors and 230 um2 the resistors.
+| Corner | Tree | offset_mv | offset_chop_mv | code48_mv | code80_mv | trim_margin_mv | threshold_err_pct | ddet_vdd_ua | dcc_added_mw | divider_shift_mean_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | single sheet | -0.173 | | -6.594 | 6.460 | 12.028 | 0.01109 | 17.288 | 0.16874 | |
+| tt | leaves | -0.173 | 0.361 | -6.594 | 6.461 | 12.031 | 0.01110 | 17.288 | 0.16874 | |
+| tt | swap | -0.170 | 0.377 | -6.592 | 6.462 | 12.029 | 0.01203 | 17.292 | 0.16874 | 0.00003 |
+| ss_cold | swap | -0.051 | 0.242 | -5.512 | 5.303 | 7.740 | 0.01061 | 13.775 | 0.11828 | 0.00005 |
+
+The leaves give the single sheet's figures to within 3 uV, the difference that a new order of the
+same devices makes in the solver. With the swap, the chopped threshold at tt reads 16 uV higher. The
+CHOP edge of the falling ramp now also switches the divider's halves, and the switching kicks the
+reference's filter. In a short deck of ddet_reference alone at tt (ngspice -b on the netlist of
+d4f957c), against the same run without the edge, a CHOP edge moved the reference filter's output by
+-15 uV 70 ns later (when the falling window decides), -8 uV at 200 ns and -4 uV at 390 ns. At that
+decay it is about 1 uV after the 160 REF cycles (640 ns) that the calibration waits after a code
+change, and 15 uV is 0.002% of duty. The halves 2.13% apart moved the threshold by -0.5313% and
++0.5314% of duty at tt (-0.5314% and +0.5315% at ss_cold), and the mean by 0.00003% and 0.00005%,
+against 0.05%.
+
+The planted fault tests/faults/ddet-divider-swap.patch drives the swap's switches from EN and ENB
+instead of CHOP and CHOPB, so the halves are never exchanged. On a patched copy of d4f957c after
+`make cells`, the ddet bench at tt read divider_shift_low_pct = -0.5314 and divider_shift_high_pct
+= -0.5314, so divider_shift_mean_pct = 0.531% and the row ddet_divider_chop missed, as it must; the
+other rows were met (threshold_err_pct 0.0111%). Before the swap, the fault
+tests/faults/ddet-divider-unequal.patch (403k against 400k) gave threshold_err_pct = 0.205% at tt;
+the swap cancels it, so it was replaced.
+
+The bench took 139 s of CPU at tt on the leaves (d71a443) and 155 s with the swap (d4f957c), run
+one after the other on a shared machine, and 165 s on the patched copy. The DC sweeps take about
+3 s of that, and the rest of the difference was not broken down. Runs under a heavier load took
+174 s at tt and 175 s at ss_cold.
+
+The area estimate (`python3 doc/area.py --top ddet`) is 1629 um2 placed, of which 850 um2 are the
+capacitors and 234 um2 the resistors. The swap's 60 fins add about 0.2 um2 of devices.
 
 ## Calibration
 
