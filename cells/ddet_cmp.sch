@@ -11,8 +11,8 @@ C {ipin.sym} -100 470 0 0 {name=p4 lab=REFS}
 C {ipin.sym} 300 760 0 0 {name=p5 lab=REF}
 C {ipin.sym} -100 860 0 0 {name=p6 lab=CHOP}
 C {ipin.sym} 300 1060 0 0 {name=p7 lab=EN}
-C {ipin.sym} 380 440 0 0 {name=p8 lab=VTRIM}
-C {ipin.sym} 1180 440 0 0 {name=p9 lab=VMID}
+C {ipin.sym} 440 400 0 0 {name=p8 lab=VTRIM}
+C {ipin.sym} 1140 460 0 0 {name=p9 lab=VMID}
 C {opin.sym} 1300 840 0 0 {name=p10 lab=ENB}
 C {opin.sym} 2400 160 0 0 {name=p11 lab=CMP}
 C {sym/nmos_lvt.sym} 100 200 0 0 {name=MC1 l=20n nfin=4}
@@ -69,15 +69,15 @@ C {sym/nmos_lvt.sym} 720 160 0 0 {name=ML3 l=20n nfin=4}
 C {lab_pin.sym} 740 160 0 0 {name=l39 lab=VSS}
 C {sym/nmos_lvt.sym} 880 160 0 0 {name=ML4 l=20n nfin=4}
 C {lab_pin.sym} 900 160 0 0 {name=l40 lab=VSS}
-C {sym/nmos_lvt.sym} 660 400 0 0 {name=MIP l=20n nfin=16}
-C {lab_pin.sym} 680 430 0 0 {name=l41 lab=tail}
-C {lab_pin.sym} 680 400 0 0 {name=l42 lab=VSS}
-C {sym/nmos_lvt.sym} 940 400 0 0 {name=MIN l=20n nfin=16}
-C {lab_pin.sym} 960 400 0 0 {name=l43 lab=VSS}
-C {sym/nmos_lvt.sym} 540 400 0 0 {name=MAP l=20n nfin=8}
-C {lab_pin.sym} 560 400 0 0 {name=l44 lab=VSS}
-C {sym/nmos_lvt.sym} 1060 400 0 0 {name=MAN l=20n nfin=8}
-C {lab_pin.sym} 1080 400 0 0 {name=l45 lab=VSS}
+C {sym/nmos_lvt.sym} 720 400 0 0 {name=MIP l=20n nfin=16}
+C {lab_pin.sym} 740 430 0 0 {name=l41 lab=tail}
+C {lab_pin.sym} 740 400 0 0 {name=l42 lab=VSS}
+C {sym/nmos_lvt.sym} 880 400 0 0 {name=MIN l=20n nfin=16}
+C {lab_pin.sym} 900 400 0 0 {name=l43 lab=VSS}
+C {sym/nmos_lvt.sym} 580 400 0 0 {name=MAP l=20n nfin=8}
+C {lab_pin.sym} 600 400 0 0 {name=l44 lab=VSS}
+C {sym/nmos_lvt.sym} 1020 400 0 0 {name=MAN l=20n nfin=8}
+C {lab_pin.sym} 1040 400 0 0 {name=l45 lab=VSS}
 C {sym/nmos_lvt.sym} 800 560 0 0 {name=MT l=20n nfin=24}
 C {lab_pin.sym} 780 560 0 1 {name=l46 lab=CLK}
 C {lab_pin.sym} 820 590 0 0 {name=l47 lab=VSS}
@@ -180,9 +180,9 @@ T {minimum 2 fins} 130 998 0 0 0.15 0.15 {}
 T {reset, 2 fins} 530 98 0 0 0.15 0.15 {}
 T {4 fins, regenerates} 750 98 0 0 0.15 0.15 {}
 T {cross-coupled} 750 198 0 0 0.15 0.15 {}
-T {16 fins, 3.5 mV sigma} 690 438 0 0 0.15 0.15 {}
-T {ncms 0.33-0.39 V, nmos at ss} 970 438 0 0 0.15 0.15 {}
-T {half of MIP, 22 mV range} 570 438 0 0 0.15 0.15 {}
+T {16 fins, 3.5 mV sigma} 750 438 0 0 0.15 0.15 {}
+T {ncms 0.33-0.39 V, nmos at ss} 910 438 0 0 0.15 0.15 {}
+T {half of MIP, 22 mV range} 610 438 0 0 0.15 0.15 {}
 T {tail, off with clk low} 830 598 0 0 0.15 0.15 {}
 T {equal loads whatever the held state} 1330 198 0 0 0.15 0.15 {}
 T {holds the decision through reset} 1850 298 0 0 0.15 0.15 {}
@@ -258,12 +258,12 @@ N 765 760 765 795 {lab=clkb}
 N 780 860 765 860 {lab=clkb}
 N 765 860 765 795 {lab=clkb}
 N 520 795 765 795 {lab=clkb}
-N 680 430 680 435 {lab=tail}
-N 960 430 960 435 {lab=tail}
-N 560 430 560 435 {lab=tail}
-N 1080 430 1080 435 {lab=tail}
+N 740 430 740 435 {lab=tail}
+N 900 430 900 435 {lab=tail}
+N 600 430 600 435 {lab=tail}
+N 1040 430 1040 435 {lab=tail}
 N 820 530 820 435 {lab=tail}
-N 560 435 1080 435 {lab=tail}
+N 600 435 1040 435 {lab=tail}
 N 2120 170 2120 235 {lab=CMP}
 N 2120 230 2135 230 {lab=CMP}
 N 2135 230 2135 235 {lab=CMP}
@@ -274,18 +274,18 @@ N 2385 160 2385 235 {lab=CMP}
 N 2120 235 2385 235 {lab=CMP}
 N 1120 90 1120 375 {lab=dn}
 N 900 190 900 375 {lab=dn}
-N 960 370 975 370 {lab=dn}
-N 975 370 975 375 {lab=dn}
-N 1080 370 1095 370 {lab=dn}
-N 1095 370 1095 375 {lab=dn}
+N 900 370 915 370 {lab=dn}
+N 915 370 915 375 {lab=dn}
+N 1040 370 1055 370 {lab=dn}
+N 1055 370 1055 375 {lab=dn}
 N 900 375 1120 375 {lab=dn}
 N 520 90 520 375 {lab=dp}
 N 740 190 740 375 {lab=dp}
-N 680 370 695 370 {lab=dp}
-N 695 370 695 375 {lab=dp}
-N 560 370 575 370 {lab=dp}
-N 575 370 575 375 {lab=dp}
-N 520 375 740 375 {lab=dp}
+N 740 370 755 370 {lab=dp}
+N 755 370 755 375 {lab=dp}
+N 600 370 615 370 {lab=dp}
+N 615 370 615 375 {lab=dp}
+N 520 375 755 375 {lab=dp}
 N 1320 90 1320 135 {lab=xnb}
 N 1320 130 1335 130 {lab=xnb}
 N 1335 130 1335 135 {lab=xnb}
@@ -321,25 +321,21 @@ N -85 175 240 175 {lab=SIG}
 N 120 530 145 530 {lab=inn}
 N 145 530 145 405 {lab=inn}
 N 240 390 240 405 {lab=inn}
-N 920 400 905 400 {lab=inn}
-N 905 400 905 405 {lab=inn}
-N 145 405 905 405 {lab=inn}
+N 860 400 845 400 {lab=inn}
+N 845 400 845 405 {lab=inn}
+N 145 405 845 405 {lab=inn}
 N 120 230 120 415 {lab=inp}
 N 240 670 255 670 {lab=inp}
 N 255 670 255 415 {lab=inp}
-N 640 400 625 400 {lab=inp}
-N 625 400 625 415 {lab=inp}
-N 120 415 625 415 {lab=inp}
-N 1040 400 1025 400 {lab=VMID}
-N 1025 400 1025 445 {lab=VMID}
-N 1180 440 1195 440 {lab=VMID}
-N 1195 440 1195 445 {lab=VMID}
-N 1025 445 1195 445 {lab=VMID}
-N 520 400 505 400 {lab=VTRIM}
-N 505 400 505 445 {lab=VTRIM}
-N 380 440 395 440 {lab=VTRIM}
-N 395 440 395 445 {lab=VTRIM}
-N 395 445 505 445 {lab=VTRIM}
+N 700 400 685 400 {lab=inp}
+N 685 400 685 415 {lab=inp}
+N 120 415 685 415 {lab=inp}
+N 1000 400 985 400 {lab=VMID}
+N 985 400 985 465 {lab=VMID}
+N 1140 460 1155 460 {lab=VMID}
+N 1155 460 1155 465 {lab=VMID}
+N 985 465 1155 465 {lab=VMID}
+N 440 400 560 400 {lab=VTRIM}
 N 520 890 520 910 {lab=xk_x}
 N 1580 90 1580 110 {lab=xla_0}
 N 1840 90 1840 110 {lab=xlb_0}

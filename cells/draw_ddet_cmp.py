@@ -4,7 +4,7 @@ from drawing import Sheet, main
 
 PORTS = [("VDD", "iopin", -200, -100), ("VSS", "iopin", -200, -60), ("SIG", "ipin", -100, 170),
          ("REFS", "ipin", -100, 470), ("REF", "ipin", 300, 760), ("CHOP", "ipin", -100, 860),
-         ("EN", "ipin", 300, 1060), ("VTRIM", "ipin", 380, 440), ("VMID", "ipin", 1180, 440),
+         ("EN", "ipin", 300, 1060), ("VTRIM", "ipin", 440, 400), ("VMID", "ipin", 1140, 460),
          ("ENB", "opin", 1300, 840), ("CMP", "opin", 2400, 160)]
 LABELLED = {"EN", "ENB", "CHOP", "CHOPB", "CLK"}
 NAMED = {"inp", "inn", "dp", "dn", "xp", "xn", "q", "qb", "xo", "tail"}
@@ -27,10 +27,10 @@ sheet.mos("p", "MR3", 1000, 60, "VDD", "CLK", "xp", 2)
 sheet.mos("p", "MR4", 1100, 60, "VDD", "CLK", "dn", 2)
 sheet.mos("n", "ML3", 720, 160, "xn", "xp", "dp", 4, "cross-coupled")
 sheet.mos("n", "ML4", 880, 160, "xp", "xn", "dn", 4)
-sheet.mos("n", "MIP", 660, 400, "dp", "inp", "tail", 16, "16 fins, 3.5 mV sigma")
-sheet.mos("n", "MIN", 940, 400, "dn", "inn", "tail", 16, "ncms 0.33-0.39 V, nmos at ss")
-sheet.mos("n", "MAP", 540, 400, "dp", "VTRIM", "tail", 8, "half of MIP, 22 mV range")
-sheet.mos("n", "MAN", 1060, 400, "dn", "VMID", "tail", 8)
+sheet.mos("n", "MIP", 720, 400, "dp", "inp", "tail", 16, "16 fins, 3.5 mV sigma")
+sheet.mos("n", "MIN", 880, 400, "dn", "inn", "tail", 16, "ncms 0.33-0.39 V, nmos at ss")
+sheet.mos("n", "MAP", 580, 400, "dp", "VTRIM", "tail", 8, "half of MIP, 22 mV range")
+sheet.mos("n", "MAN", 1020, 400, "dn", "VMID", "tail", 8)
 sheet.mos("n", "MT", 800, 560, "tail", "CLK", "VSS", 24, "tail, off with clk low")
 
 # decision latch
