@@ -50,10 +50,11 @@ TRAN_OPTIONS = "option chgtol=1e-17 itl4=100"
 # in the ddet deck at ss_cold; such a run is repeated once with the tighter truncation error
 TIGHTER = " trtol=1"
 
-# the operating point of every probe takes a fifth of the time by source stepping alone, which
-# fails at ss_cold, so a seed whose first operating point fails that way steps gmin instead
-PROBE_OPTIONS = ".options noopiter gminsteps=0"
+# operating points by gmin stepping from the start; source stepping alone takes a fifth of the
+# time at tt but fails at ss_cold and at some codes at ff_cold, so it serves only where gmin
+# stepping meets a singular matrix, with this as its fallback
 ROBUST_OPTIONS = ".options noopiter"
+PROBE_OPTIONS = ".options noopiter gminsteps=0"
 TRAN_STEP = "10p"
 TRAN_LONGEST = "50p"
 
@@ -240,7 +241,7 @@ def probe_deck(settings, preamble, stages, title):
     source = f"Vsig sigsource 0 {supply / 2:g}\n{probe_reference(supply)}"
     return f"""* ddet comparator, {title}
 {circuit(settings, preamble, MIDDLE, 0, source)}
-{PROBE_OPTIONS}
+{ROBUST_OPTIONS}
 .control
 {TRAN_OPTIONS}
 {chr(10).join(stages)}
@@ -316,32 +317,17 @@ echo DONE
 def run(deck, name, folder=None):
     """simulate a deck, again with gmin stepping where source stepping failed, and with a tighter
     truncation error where the step collapsed"""
+    folder = Path(folder) if folder else ngspice.workdir()
     try:
         return ngspice.run(deck, name, folder)
     except ngspice.SimulationError as error:
         if PROBE_OPTIONS in deck:
             return run(deck.replace(PROBE_OPTIONS, ROBUST_OPTIONS), name + "_gmin", folder)
-        if "timestep too small" not in str(error).lower() or TIGHTER in deck:
+        log = folder / f"{name}.log"
+        text = (str(error) + (log.read_text() if log.is_file() else "")).lower()
+        if "timestep too small" not in text or TIGHTER in deck:
             raise
     return run(deck.replace(TRAN_OPTIONS, TRAN_OPTIONS + TIGHTER), name + "_tighter", folder)
-
-
-def operating_point_options(settings, preamble, folder):
-    """source stepping where it reaches the operating point of the comparator, else gmin stepping"""
-    deck = f"""* ddet comparator, operating point
-{circuit(settings, preamble, MIDDLE, 0, f"Vsig sigsource 0 {settings['vdd'] / 2:g}{chr(10)}Vref REF 0 0")}
-{PROBE_OPTIONS}
-.control
-op
-echo DONE
-.endc
-.end
-"""
-    try:
-        text = ngspice.run(deck, "operating_point", folder)
-    except ngspice.SimulationError:
-        return ROBUST_OPTIONS
-    return ROBUST_OPTIONS if "failed" in text.lower() else PROBE_OPTIONS
 
 
 def ramp_readings(text, decisions):
@@ -362,10 +348,6 @@ class Seed:
         self.folder = ngspice.workdir() / f"seed{seed}"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.preamble = seeded_preamble(seed, [])
-        self.options = operating_point_options(settings, self.preamble, self.folder)
-
-    def run(self, deck, name):
-        return run(deck.replace(PROBE_OPTIONS, self.options), name, self.folder)
 
     def fail(self, stage, error):
         return MeasurementError(f"seed {self.seed}, {stage}: {error}")
@@ -380,7 +362,7 @@ class Seed:
         for attempt in range(TRIES):
             control = bisection_control(supply, stage, code, chop, f"{centre:.6e}", half_range, probes)
             deck = probe_deck(self.settings, self.preamble, [control], f"bisection {stage}")
-            text = self.run(deck, f"{stage}_{attempt}")
+            text = run(deck, f"{stage}_{attempt}", self.folder)
             try:
                 return self.bisection(text, stage)
             except MeasurementError as error:
@@ -395,7 +377,7 @@ class Seed:
         for attempt in range(TRIES + 1):
             decisions, deck = ramp_deck(self.settings, self.preamble, code, chop, centre - margin,
                                         centre + margin, stage)
-            text = self.run(deck, f"{stage}_{attempt}")
+            text = run(deck, f"{stage}_{attempt}", self.folder)
             readings, cmp = ramp_readings(text, decisions)
             found = levels(cmp, self.settings["vdd"])
             try:
@@ -417,8 +399,8 @@ class Seed:
             search_control(supply, "low", 0),
             search_control(supply, "high", 1),
         ]
-        text = self.run(probe_deck(self.settings, self.preamble, stages, "thresholds at code 64 and the null "
-                                   "search"), "probes")
+        text = run(probe_deck(self.settings, self.preamble, stages, "thresholds at code 64 and the null "
+                              "search"), "probes", self.folder)
         try:
             low = self.bisection(text, "low")
         except MeasurementError as error:

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from ddet_seeds import (MIDDLE, circuit, decided_threshold, levels, probe_lines, ramp_readings,
+import ngspice
+import ddet_seeds
+from ddet_seeds import (MIDDLE, TRAN_OPTIONS, circuit, decided_threshold, levels, probe_lines, ramp_readings,
                         search_code, search_lines, trim_margin, worst_of)
 from waveform import MeasurementError
 
@@ -138,3 +140,27 @@ def test_circuit_sets_mismatch_chop_trim_and_source_impedance():
     assert "Rsig sigsource SIG 120000" in text
     assert "Csig SIG 0 1.1e-13" in text
     assert "Xcmp VDD 0 SIG REFS REF CHOP EN VTRIM VMID ENB CMP ddet_cmp" in text
+
+
+# repeated runs
+def test_a_collapsed_step_is_run_once_more_tighter_and_other_failures_stand(tmp_path, monkeypatch):
+    decks = []
+
+    def collapsing(deck, name, folder):
+        decks.append(deck)
+        if "trtol=1" not in deck:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node sig\n")
+            raise ngspice.SimulationError(f"{name}: ngspice exited with 1")
+        return "DONE"
+
+    monkeypatch.setattr(ngspice, "run", collapsing)
+    assert ddet_seeds.run(f"* deck\n{TRAN_OPTIONS}\n", "ramp", tmp_path) == "DONE"
+    assert len(decks) == 2 and "trtol=1" in decks[1]
+
+    def failing(deck, name, folder):
+        (folder / f"{name}.log").write_text("Error: no such vector\n")
+        raise ngspice.SimulationError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(ngspice, "run", failing)
+    with pytest.raises(ngspice.SimulationError):
+        ddet_seeds.run(f"* deck\n{TRAN_OPTIONS}\n", "ramp", tmp_path)
