@@ -5,7 +5,7 @@ from pathlib import Path
 
 OUTPUTS = ("cki", "ckib", "ckq", "ckqb")
 OUTPUT_FIGURES = ("duty0_pct", "step_first_ps", "step_last_ps")
-COMPARATOR_FIGURES = ("offset_mv", "trim_step_mv", "noise_mv")
+COMPARATOR_FIGURES = ("offset_mv", "offset_chop_mv", "trim_step_mv", "noise_mv")
 CODES = 64
 TRIM_MIDDLE = 64
 
@@ -58,9 +58,12 @@ class DutyDetector:
     """ddet and the four adjusters as seen by the logic, one decision per REF cycle.
 
     Each output's mean is VDD times its duty plus its own offset, through a first-order filter.
-    The reference filter charges to VDD/2 once EN rises. The comparator decides on sig against
-    refs with a threshold of offset + trim step x (TRIM - 64) and Gaussian noise, CHOP swapping
-    its inputs and its output, ZERO putting the reference on sig.
+    The duty here (duty0_pct, step_first_ps, step_last_ps) is the filter input's mean over VDD,
+    which the divider bench takes from each seed's waveform, and not the duty at mid-rail.
+    The reference filter charges to VDD/2 once EN rises. CMP is high when sig minus refs, with
+    Gaussian noise, lies above the threshold of the CHOP state: offset_mv + trim step x (TRIM - 64)
+    with CHOP low, offset_chop_mv - trim step x (TRIM - 64) with CHOP high. ZERO puts the
+    reference on sig.
     """
 
     def __init__(self, figures, seed=1):
@@ -69,6 +72,7 @@ class DutyDetector:
         self.period = self.figures["ref_period_s"]
         self.random = random.Random(seed)
         self.offset_v = self.figures["comparator"]["offset_mv"] * 1e-3
+        self.offset_chop_v = self.figures["comparator"]["offset_chop_mv"] * 1e-3
         self.trim_step_v = self.figures["comparator"]["trim_step_mv"] * 1e-3
         self.noise_v = self.figures["comparator"]["noise_mv"] * 1e-3
         self.duty_shift = {output: 0.0 for output in OUTPUTS}
@@ -108,8 +112,15 @@ class DutyDetector:
                 return code + (high - target) / (high - low)
         return None
 
-    def threshold(self, trim):
-        return self.offset_v + self.trim_step_v * (int(trim) - TRIM_MIDDLE)
+    def threshold(self, trim, chop=0):
+        """Threshold of sig minus refs at a trim code in one CHOP state, in volts."""
+        shift = self.trim_step_v * (int(trim) - TRIM_MIDDLE)
+        return self.offset_chop_v - shift if chop else self.offset_v + shift
+
+    def shift_core_offset(self, volts):
+        """Move the comparator's own offset, which CHOP cancels, by volts."""
+        self.offset_v += volts
+        self.offset_chop_v -= volts
 
     def step(self, codes, enabled):
         """Advance the filters by one REF period with the codes and EN of that period."""
@@ -128,8 +139,5 @@ class DutyDetector:
         if not self.enabled:
             return 0
         sig = self.reference if zero else self.filtered[OUTPUTS[int(select)]]
-        refs = self.reference
-        plus, minus = (refs, sig) if chop else (sig, refs)
         noise = self.random.gauss(0.0, self.noise_v) if self.noise_v > 0 else 0.0
-        core = plus - minus + noise > self.threshold(trim)
-        return int(core != bool(chop))
+        return int(sig - self.reference + noise > self.threshold(trim, chop))

@@ -821,8 +821,6 @@ module ctrl (
     endcase
 
   // duty-cycle calibration, registers from 0x10
-  // LOCK falls asynchronously only while REF is stopped, so the dcc flip-flops never see it move
-  // close to an edge.
   logic dcc_write;
 
   assign dcc_write = reg_sel && reg_write && dcc_addressed;

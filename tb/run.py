@@ -34,20 +34,30 @@ CASES = [
     ("reset_in_search", "reset_in_search", {"params": "nominal", "nsel": 1, "search_cycles": 45, "reset_cycles": 2}),
     ("reset_x", "reset_x", {"params": "nominal", "nsel": 1, "reset_cycles": 4, "after_cycles": 50}),
     ("dcc_through_ctrl", "dcc_through_ctrl", {"params": "nominal", "nsel": 1, "new_nsel": 2,
-                                               "figures": "dcc_typical", "dcc_cycles": 12000}),
+                                               "figures": "dcc_typical", "dcc_cycles": 16000}),
 ]
 
 # the duty-cycle calibration on its own module, the loop being no part of it
 DRIFT = {"drift_cycles": 6000, "cycles_per_step": 1000, "lag_cycles": 1000, "lag_steps": 2}
+ACCURACY = {"mean_steps": 0.15, "worst_steps": 0.6}
+IDLE = {"visits": 40, "round_cycles": 320, "max_moves": 2}
 DCC_CASES = [
     ("dcc_typical", "dcc_calibrate", {"figures": "dcc_typical", "restart_cycles": 300, "after_cycles": 600}),
     ("dcc_slow_drift", "dcc_calibrate", {"figures": "dcc_slow", "duty_drift_pct": 0.1, "offset_drift_mv": 0.6,
                                          **DRIFT}),
     ("dcc_beyond_range", "dcc_full_scale", {"figures": "dcc_beyond"}),
+    ("dcc_offset_sweep", "dcc_offset_sweep", {"figures": "dcc_typical", "offsets": 24, "offset_span_mv": 15.0,
+                                              "offset_seed": 11, **ACCURACY}),
+    ("dcc_coarse_trim", "dcc_offset_sweep", {"figures": "dcc_coarse", "offsets_mv": [-4.45, 2.6, 9.55], **ACCURACY}),
+    ("dcc_idle_2", "dcc_idle", {"figures": "dcc_idle_2", **IDLE}),
+    ("dcc_idle_5", "dcc_idle", {"figures": "dcc_idle_5", **IDLE}),
+    ("dcc_idle_8", "dcc_idle", {"figures": "dcc_idle_8", **IDLE}),
+    ("dcc_recalibrate", "dcc_recalibrate", {"figures": "dcc_typical", "tracking_cycles": 1000}),
     ("dcc_reset", "dcc_reset", {"figures": "dcc_typical", "search_cycles": 500, "reset_cycles": 2,
                                 "after_cycles": 20}),
-    ("dcc_ref_lost", "dcc_ref_lost", {"figures": "dcc_typical", "search_cycles": 500, "stop_ns": 1000,
-                                      "relock_cycles": 20, "after_cycles": 20}),
+    ("dcc_ref_lost", "dcc_ref_lost", {"figures": "dcc_typical", "clear_ps": 40000,
+                                      "phases_ps": [-2000, -300, 0, 300, 2000, 960000], "relock_cycles": 20,
+                                      "after_cycles": 20}),
 ]
 
 

@@ -1,10 +1,14 @@
+import json
+import random
+from pathlib import Path
+
 from model.duty_detector import OUTPUTS, DutyDetector
 from tb.test_logic import Checks, case
 
 HALF_PS = 2000
 CMP_DELAY_PS = 300
 RESET_DELAY_PS = 1000
-CALIBRATION_LIMIT = 12000
+CALIBRATION_LIMIT = 16000
 
 # register offsets of rtl/dcc.sv
 ADDR_CONTROL = 0
@@ -14,6 +18,10 @@ ADDR_STATUS = 5
 
 CAL_EN = 1
 TRACK_EN = 2
+RECALIBRATE = 8
+DEAD_BAND = 2
+DEAD_BAND_SHIFT = 4
+CONTROL_RESET = CAL_EN | TRACK_EN | DEAD_BAND << DEAD_BAND_SHIFT
 
 PORTS = {
     "ddet_en": 1, "sel": 2, "chop": 1, "zero": 1, "trim": 7,
@@ -37,6 +45,7 @@ class Bench:
         self.cycles = 0
         self.clock = None
         self.watch = []
+        self.dead_band = DEAD_BAND
 
     def sample(self):
         levels = {}
@@ -140,21 +149,31 @@ def describe(errors):
     return ", ".join(f"{output} {'none' if error is None else f'{error:+.2f}'}" for output, error in errors.items())
 
 
-def trim_error(bench):
-    """Threshold left by the trim on the outputs, in trim steps."""
+def trim_error(bench, trim=None):
+    """Half the difference of the two CHOP thresholds at the stored trim, in trim steps."""
     detector = bench.detector
-    return detector.threshold(bench.levels["trim"]) / detector.trim_step_v
+    trim = stored_trim(bench) if trim is None else trim
+    return (detector.threshold(trim, 0) - detector.threshold(trim, 1)) / 2 / detector.trim_step_v
+
+
+def stored_trim(bench):
+    """The null, which the trim output carries outside the output windows of tracking."""
+    levels = bench.levels
+    if levels["ddet_en"] == 1 and levels["zero"] == 0 and levels["done"] == 1:
+        return levels["trim"] - bench.dead_band
+    return levels["trim"]
 
 
 def done(bench):
     return bench.levels["done"] == 1
 
 
-async def calibrated(dut, config, checks, control=CAL_EN):
-    bench = Bench(dut, DutyDetector(config["figures_file"], seed=config["seed"]))
+async def calibrated(dut, config, checks, control=CONTROL_RESET, detector=None):
+    bench = Bench(dut, detector or DutyDetector(config["figures_file"], seed=config["seed"]))
+    bench.dead_band = control >> DEAD_BAND_SHIFT & 0xF
     bench.start()
     await bench.release()
-    if control != CAL_EN:
+    if control != CONTROL_RESET:
         await bench.write(ADDR_CONTROL, control)
     await bench.cycle(10)
     dut.lock.value = 1
@@ -174,7 +193,7 @@ async def check_registers(bench, checks):
     codes_i = await bench.read(ADDR_CODES_I)
     codes_q = await bench.read(ADDR_CODES_Q)
     status = await bench.read(ADDR_STATUS)
-    levels = bench.levels
+    levels = dict(bench.levels, trim=stored_trim(bench))
     read = None if None in (codes_i, codes_q, status) else {
         "code_i": codes_i & 0x3F, "code_ib": codes_i >> 8 & 0x3F,
         "code_q": codes_q & 0x3F, "code_qb": codes_q >> 8 & 0x3F,
@@ -185,42 +204,51 @@ async def check_registers(bench, checks):
     checks.check("registers match outputs", not mismatches, "; ".join(mismatches))
 
 
-# calibration from reset
+# calibration from reset, tracking on as after reset unless the case turns it off
 @case
 async def dcc_calibrate(dut, config, checks):
-    tracking = "drift_cycles" in config
-    bench, cycles = await calibrated(dut, config, checks, control=CAL_EN | TRACK_EN if tracking else CAL_EN)
+    tracking = config.get("tracking", True)
+    control = CONTROL_RESET if tracking else CONTROL_RESET & ~TRACK_EN
+    bench, cycles = await calibrated(dut, config, checks, control=control)
     if cycles is None:
         return
     await bench.cycle(2)
     errors = check_codes(bench, checks)
     trim = trim_error(bench)
-    checks.check("trim within one step", abs(trim) <= 1.0, f"threshold {trim:+.2f} trim steps")
+    checks.check("trim within one step", abs(trim) <= 1.0, f"CHOP thresholds {2 * trim:+.2f} trim steps apart")
     checks.check("dcc_fail low", bench.levels["fail"] == 0, f"DCC_FAIL {bench.levels['fail']}")
     checks.check("detector on only while tracking", bench.levels["ddet_en"] == int(tracking),
                  f"ddet_en {bench.levels['ddet_en']}")
     await check_registers(bench, checks)
-    text = f"DCC_DONE after {cycles} cycles, code minus crossing {describe(errors)}, trim {bench.levels['trim']}"
+    text = f"DCC_DONE after {cycles} cycles, code minus crossing {describe(errors)}, trim {stored_trim(bench)}"
     if "restart_cycles" in config:
         text += await restart(dut, bench, checks, config)
-    if tracking:
+    if "drift_cycles" in config:
         text += await tracked(bench, checks, config)
     checks.info["text"] = text
 
 
 async def restart(dut, bench, checks, config):
-    """LOCK low and high again, as at a restart or a ratio change, after the calibration."""
+    """LOCK low and high again, as at a restart or a ratio change, after the calibration.
+
+    A calibration starts only with DCC_DONE low, so DCC_DONE held high shows that none ran.
+    """
     before = bench.codes()
+    finished = []
     enabled = []
+    bench.watch.append(lambda bench: finished.append(bench.levels["done"]))
     bench.watch.append(lambda bench: enabled.append(bench.levels["ddet_en"]))
     dut.lock.value = 0
     await bench.cycle(config["restart_cycles"])
+    stopped = enabled[-1] == 0
     dut.lock.value = 1
     await bench.cycle(config["after_cycles"])
     after = bench.codes()
     checks.check("codes kept through a restart", after == before, f"{before} before, {after} after")
-    checks.check("dcc_done kept", bench.levels["done"] == 1, f"DCC_DONE {bench.levels['done']}")
-    checks.check("no new calibration", not any(enabled), f"ddet_en high {sum(enabled)} cycles")
+    checks.check("no new calibration", all(finished), f"DCC_DONE low {len(finished) - sum(finished)} cycles")
+    checks.check("detector off without LOCK", stopped, "ddet_en high with LOCK low")
+    checks.check("tracking again after LOCK", bench.levels["ddet_en"] == 1, "ddet_en low")
+    bench.watch.clear()
     return f", codes kept through LOCK low for {config['restart_cycles']} cycles"
 
 
@@ -282,7 +310,7 @@ async def drift(bench, checks, config):
     detector = bench.detector
     for index in range(config["drift_cycles"]):
         detector.duty_shift["cki"] += duty_step
-        detector.offset_v += offset_step
+        detector.shift_core_offset(offset_step)
         await bench.cycle()
         if index >= config["lag_cycles"] and index % 50 == 0:
             for output, error in code_errors(bench).items():
@@ -339,7 +367,7 @@ async def dcc_reset(dut, config, checks):
     checks.check("reset values", not wrong, str(wrong))
     await bench.cycle(config["reset_cycles"])
     control = await bench.read(ADDR_CONTROL)
-    checks.check("control register reset", control == CAL_EN, f"DCC_CONTROL {control}")
+    checks.check("control register reset", control == CONTROL_RESET, f"DCC_CONTROL {control}")
     dut.rst_n.value = 1
 
     restarted = await bench.run_until(nulling, config["after_cycles"])
@@ -351,7 +379,214 @@ async def dcc_reset(dut, config, checks):
                            f"null again {restarted} cycles after release")
 
 
-# REF lost during the search of an output
+# offsets of the comparator that CHOP cancels, each calibrated from reset
+# Each run also moves every crossing by a drawn fraction of a step, so that the codes sample the
+# whole step rather than four fixed places in it.
+def sweep_offsets(config):
+    if "offsets_mv" in config:
+        return [float(offset) for offset in config["offsets_mv"]]
+    draw = random.Random(config["offset_seed"])
+    span = config["offset_span_mv"]
+    return [round(draw.uniform(-span, span), 3) for _ in range(config["offsets"])]
+
+
+def move_crossings(detector, draw):
+    for output in OUTPUTS:
+        code = int(detector.crossing(output))
+        step = detector.duty(output, code) - detector.duty(output, code + 1)
+        detector.duty_shift[output] = draw.uniform(0.0, 1.0) * step
+
+
+@case
+async def dcc_offset_sweep(dut, config, checks):
+    from cocotb.triggers import Timer
+
+    figures = json.loads(Path(config["figures_file"]).read_text())
+    offsets = sweep_offsets(config)
+    draw = random.Random(config.get("offset_seed", 0) + 1)
+    errors = []
+    lost = []
+    for index, offset in enumerate(offsets):
+        figures["comparator"].update(offset_mv=offset, offset_chop_mv=-offset)
+        run_checks = Checks(config)
+        detector = DutyDetector(figures, seed=config["seed"] + index)
+        move_crossings(detector, draw)
+        bench, cycles = await calibrated(dut, config, run_checks, detector=detector)
+        if cycles is not None:
+            await bench.cycle(2)
+            if bench.levels["fail"] != 0:
+                lost.append(f"{offset:+.3f} mV: DCC_FAIL")
+            for output, error in code_errors(bench).items():
+                if error is None:
+                    lost.append(f"{offset:+.3f} mV: {output} out of range")
+                else:
+                    errors.append((error, offset, output))
+        else:
+            lost.append(f"{offset:+.3f} mV: no DCC_DONE")
+        bench.stop_ref()
+        await Timer(4 * HALF_PS, unit="ps")
+
+    checks.check("every offset calibrated", not lost, "; ".join(lost))
+    if not checks.check("codes measured", len(errors) == len(OUTPUTS) * len(offsets), f"{len(errors)} codes"):
+        return
+    mean = sum(error for error, _, _ in errors) / len(errors)
+    worst, worst_offset, worst_output = max(errors, key=lambda item: abs(item[0]))
+    mean_magnitude = sum(abs(error) for error, _, _ in errors) / len(errors)
+    over_half = sum(abs(error) > 0.5 for error, _, _ in errors)
+    checks.check(f"mean code error within {config['mean_steps']} step", abs(mean) <= config["mean_steps"],
+                 f"{mean:+.3f} steps")
+    checks.check(f"worst code error within {config['worst_steps']} step", abs(worst) <= config["worst_steps"],
+                 f"{worst:+.3f} steps at {worst_output.upper()}, {worst_offset:+.3f} mV")
+    checks.info.update(mean_steps=mean, worst_steps=worst, mean_magnitude_steps=mean_magnitude, over_half=over_half)
+    checks.info["text"] = (f"{len(offsets)} offsets from {min(offsets):+.2f} to {max(offsets):+.2f} mV, "
+                           f"{len(errors)} codes: mean error {mean:+.3f}, mean magnitude {mean_magnitude:.3f}, "
+                           f"worst {worst:+.3f} steps ({worst_output.upper()} at {worst_offset:+.3f} mV), "
+                           f"{over_half} over half a step")
+
+
+# tracking with nothing drifting
+def visit_counter(counts, moves):
+    last = {"window": None, "codes": None}
+
+    def watch(bench):
+        levels = bench.levels
+        window = levels["sel"] if levels["ddet_en"] == 1 and levels["zero"] == 0 else None
+        if window is not None and window != last["window"]:
+            counts[OUTPUTS[window]] += 1
+        last["window"] = window
+        codes = bench.codes()
+        if last["codes"] is not None:
+            for output in OUTPUTS:
+                if codes[output] != last["codes"][output]:
+                    moves[output] += 1
+        last["codes"] = codes
+
+    return watch
+
+
+@case
+async def dcc_idle(dut, config, checks):
+    bench, cycles = await calibrated(dut, config, checks)
+    if cycles is None:
+        return
+    start = bench.codes()
+    counts = {output: 0 for output in OUTPUTS}
+    moves = {output: 0 for output in OUTPUTS}
+    bench.watch.append(visit_counter(counts, moves))
+    limit = config["visits"] * config["round_cycles"] + config["round_cycles"]
+    visited = await bench.run_until(lambda bench: min(counts.values()) >= config["visits"], limit)
+    checks.check(f"{config['visits']} visits of every output", visited is not None, str(counts))
+    over = {output: count for output, count in moves.items() if count > config["max_moves"]}
+    checks.check(f"at most {config['max_moves']} moves an output", not over, str(over))
+    errors = check_codes(bench, checks, label="codes within one step at the end")
+    checks.info["moves"] = moves
+    checks.info["text"] = (f"codes {list(start.values())} after calibration, moves "
+                           + ", ".join(f"{output} {count}" for output, count in moves.items())
+                           + f" in {min(counts.values())} visits each, end {describe(errors)}")
+
+
+# the recalibration strobe written alone
+@case
+async def dcc_recalibrate(dut, config, checks):
+    bench, cycles = await calibrated(dut, config, checks)
+    if cycles is None:
+        return
+    await bench.cycle(config["tracking_cycles"])
+    texts = []
+    for label, control in (("tracking", CONTROL_RESET), ("calibration disabled", CONTROL_RESET & ~CAL_EN)):
+        if control != CONTROL_RESET:
+            await bench.write(ADDR_CONTROL, control)
+            await bench.cycle(config["tracking_cycles"])
+        await bench.write(ADDR_CONTROL, RECALIBRATE)
+        cleared = await bench.run_until(lambda bench: bench.levels["done"] == 0, 3)
+        checks.check(f"dcc_done cleared ({label})", cleared is not None, "DCC_DONE stayed high")
+        again = await bench.run_until(done, CALIBRATION_LIMIT)
+        if not checks.check(f"dcc_done returns ({label})", again is not None,
+                            f"no DCC_DONE within {CALIBRATION_LIMIT} cycles of the strobe"):
+            return
+        await bench.cycle(2)
+        read = await bench.read(ADDR_CONTROL)
+        expected = control | CAL_EN
+        checks.check(f"strobe sets only the enable ({label})", read == expected,
+                     f"DCC_CONTROL reads {read}, expected {expected}")
+        errors = check_codes(bench, checks, label=f"codes within one step ({label})")
+        texts.append(f"{label}: DCC_DONE {again} cycles after the strobe, {describe(errors)}")
+    checks.info["text"] = "; ".join(texts)
+
+
+# REF lost with its first edge back at several phases against the watchdog's clear of LOCK
+def store_edges(bench, lock_cycle):
+    """Cycles from LOCK to the edges that store CKI's code and the last code, found on a clean run."""
+    edges = {}
+
+    def watch(bench):
+        levels = bench.levels
+        if "cki" not in edges and levels["sel"] == 1 and levels["zero"] == 0:
+            edges["cki"] = bench.cycles - lock_cycle
+        if "last" not in edges and levels["done"] == 1:
+            edges["last"] = bench.cycles - lock_cycle
+
+    return edges, watch
+
+
+def stored_sane(bench):
+    """Each code at 0, its reset value, or within one step of its crossing."""
+    wrong = {}
+    for output, error in code_errors(bench).items():
+        code = bench.codes()[output]
+        if code != 0 and (error is None or abs(error) > 1.0):
+            wrong[output] = code
+    return wrong
+
+
+async def lose_ref(dut, config, checks, store, phase_ps):
+    from cocotb import start_soon
+    from cocotb.triggers import Timer
+
+    bench = Bench(dut, DutyDetector(config["figures_file"], seed=config["seed"]))
+    bench.start()
+    await bench.release()
+    await bench.cycle(10)
+    dut.lock.value = 1
+    await bench.cycle(store - 1)
+
+    # REF held high, LOCK cleared 40 ns later, the first edge back phase_ps after the clear
+    bench.stop_ref()
+
+    async def clear():
+        await Timer(config["clear_ps"], unit="ps")
+        dut.lock.value = 0
+
+    start_soon(clear())
+    back = config["clear_ps"] + phase_ps
+    await Timer(back - HALF_PS, unit="ps")
+    bench.start_ref()
+    await bench.cycle(config["relock_cycles"])
+    label = f"{phase_ps:+d} ps"
+    wrong = stored_sane(bench)
+    checks.check(f"no corrupted code ({label})", not wrong, str(wrong))
+    finished = bench.levels["done"] == 1
+    if finished:
+        checks.check(f"dcc_done only with every code ({label})", 0 not in bench.codes().values(), str(bench.codes()))
+    checks.check(f"detector off ({label})", bench.levels["ddet_en"] == 0, "ddet_en high without LOCK")
+    await check_registers(bench, checks)
+    before = bench.codes()
+
+    dut.lock.value = 1
+    restarted = await bench.run_until(lambda bench: bench.levels["ddet_en"] == 1, config["after_cycles"])
+    checks.check(f"detector on again ({label})", restarted is not None, "ddet_en low after LOCK")
+    checks.check(f"codes held as it starts ({label})", bench.codes() == before, f"{bench.codes()} after {before}")
+    if not finished:
+        again = await bench.run_until(done, CALIBRATION_LIMIT)
+        checks.check(f"dcc_done after the new calibration ({label})", again is not None, "no DCC_DONE")
+        await bench.cycle(2)
+        errors = code_errors(bench)
+        checks.check(f"codes within one step after it ({label})", within_one_step(errors), describe(errors))
+    bench.stop_ref()
+    await Timer(4 * HALF_PS, unit="ps")
+    return before, finished
+
+
 @case
 async def dcc_ref_lost(dut, config, checks):
     from cocotb.triggers import Timer
@@ -359,31 +594,20 @@ async def dcc_ref_lost(dut, config, checks):
     bench = Bench(dut, DutyDetector(config["figures_file"], seed=config["seed"]))
     bench.start()
     await bench.release()
+    await bench.cycle(10)
     dut.lock.value = 1
-    searching = await bench.run_until(searching_ckib, CALIBRATION_LIMIT)
-    if not checks.check("search of CKIB starts", searching is not None, "sel never reached 1"):
-        return
-    await bench.cycle(config["search_cycles"])
-    stored = await bench.read(ADDR_CODES_I), await bench.read(ADDR_CODES_Q)
-    trial = bench.levels["code_ib"]
-
-    # REF held high, LOCK cleared by the watchdog 40 ns later
+    edges, watch = store_edges(bench, bench.cycles)
+    bench.watch.append(watch)
+    await bench.run_until(done, CALIBRATION_LIMIT)
     bench.stop_ref()
-    await Timer(40, unit="ns")
-    dut.lock.value = 0
-    await Timer(int(config["stop_ns"]) - 40, unit="ns")
-    bench.start_ref()
-    await bench.cycle(config["relock_cycles"])
-    codes_back = bench.codes()
-    expected = {"cki": stored[0] & 0x3F, "ckib": stored[0] >> 8 & 0x3F,
-                "ckq": stored[1] & 0x3F, "ckqb": stored[1] >> 8 & 0x3F}
-    checks.check("stored codes back", codes_back == expected, f"{codes_back} against stored {expected}")
-    checks.check("calibrated CKI kept", expected["cki"] != 0, "CKI was not stored before the loss")
-    checks.check("dcc_done low", bench.levels["done"] == 0, f"DCC_DONE {bench.levels['done']}")
-    checks.check("detector off", bench.levels["ddet_en"] == 0, "ddet_en high without LOCK")
-    dut.lock.value = 1
-    restarted = await bench.run_until(nulling, config["after_cycles"])
-    checks.check("calibration starts again", restarted is not None, "no null of the comparator after LOCK")
-    checks.check("codes held while nulling", bench.codes() == expected, f"{bench.codes()}")
-    checks.info["text"] = (f"REF lost at CKIB trial code {trial}, CKIB back to {codes_back['ckib']}, "
-                           f"CKI kept at {codes_back['cki']}, null again {restarted} cycles after LOCK")
+    await Timer(4 * HALF_PS, unit="ps")
+    if not checks.check("clean run stores every code", set(edges) == {"cki", "last"}, str(edges)):
+        return
+
+    outcomes = []
+    for store in ("cki", "last"):
+        for phase in config["phases_ps"]:
+            codes, finished = await lose_ref(dut, config, checks, edges[store], int(phase))
+            stored = sum(code != 0 for code in codes.values())
+            outcomes.append(f"{store} {int(phase):+d} ps: {stored} stored{', done' if finished else ''}")
+    checks.info["text"] = f"store edges {edges}; " + "; ".join(outcomes)

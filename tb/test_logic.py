@@ -341,7 +341,7 @@ READ_BACK = [
     (ADDR_SEARCH_SETTLE, 0xFFFF, [0xC35A, 0x3CA5, 0x0004]),
     (ADDR_PRESET_SETTLE, 0xFFFF, [0x9669, 0x6996, 0x0014]),
     (ADDR_LOG_INDEX, 0x0007, [5, 2, 0]),
-    (ADDR_DCC_CONTROL, 0x0007, [0x0005, 0x0002, 0x0001]),
+    (ADDR_DCC_CONTROL, 0x00F7, [0x0055, 0x00A2, 0x0023]),
     (ADDR_DCC_MANUAL_I, 0x3F3F, [0x2A15, 0x152A, 0x0000]),
     (ADDR_DCC_MANUAL_Q, 0x3F3F, [0x3C03, 0x033C, 0x0000]),
 ]
@@ -523,9 +523,9 @@ async def dcc_through_ctrl(dut, config, checks):
         wrong += [f"{name} reads {value}" for name, value in status.items() if loop.levels[name] != value]
         checks.check("dcc registers match outputs", not wrong, "; ".join(wrong))
 
-    # ratio change keeps the codes
-    enabled = []
-    loop.after_edge.append(lambda loop: enabled.append(loop.levels["ddet_en"]))
+    # ratio change keeps the codes, and a new calibration would need DCC_DONE low
+    finished_levels = []
+    loop.after_edge.append(lambda loop: finished_levels.append(loop.levels["dcc_done"]))
     await loop.write(ADDR_CONTROL, config["new_nsel"])
     dropped = await run_until(loop, lambda loop: loop.levels["lock"] == 0, 20)
     checks.check("lock drops at the ratio change", dropped is not None, "LOCK stayed high")
@@ -533,7 +533,8 @@ async def dcc_through_ctrl(dut, config, checks):
     checks.check("lock again", relocked is not None, f"no LOCK at ratio {6 + config['new_nsel']}")
     await loop.cycle(100)
     checks.check("codes kept", dcc_codes(loop) == codes, f"{codes} before, {dcc_codes(loop)} after")
-    checks.check("dcc_done kept", loop.levels["dcc_done"] == 1, f"DCC_DONE {loop.levels['dcc_done']}")
-    checks.check("no new calibration", not any(enabled), f"ddet_en high {sum(enabled)} half cycles")
+    checks.check("no new calibration", all(finished_levels),
+                 f"DCC_DONE low {len(finished_levels) - sum(finished_levels)} half cycles")
+    checks.check("tracking again", loop.levels["ddet_en"] == 1, "ddet_en low after LOCK")
     checks.info["text"] = (f"DCC_DONE {finished} cycles after LOCK, codes {list(codes.values())}, "
                            f"kept through ratio {6 + config['nsel']} to {6 + config['new_nsel']}")

@@ -1,4 +1,5 @@
 import copy
+import importlib.util
 import json
 import math
 from pathlib import Path
@@ -10,11 +11,12 @@ from model.duty_detector import OUTPUTS, DetectorError, DutyDetector, load_figur
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
 
-def figures(duty0=50.0, offset_mv=0.0, noise_mv=0.0):
+def figures(duty0=50.0, offset_mv=0.0, noise_mv=0.0, offset_chop_mv=None):
+    chopped = -offset_mv if offset_chop_mv is None else offset_chop_mv
     return {
         "vdd_v": 0.7, "f_out_hz": 2.0e9, "tau_s": 91e-9, "ref_tau_s": 260e-9, "ref_period_s": 4e-9,
         "outputs": {output: {"duty0_pct": duty0, "step_first_ps": 0.3, "step_last_ps": 0.5} for output in OUTPUTS},
-        "comparator": {"offset_mv": offset_mv, "trim_step_mv": 0.4, "noise_mv": noise_mv},
+        "comparator": {"offset_mv": offset_mv, "offset_chop_mv": chopped, "trim_step_mv": 0.4, "noise_mv": noise_mv},
     }
 
 
@@ -42,6 +44,32 @@ def test_offset_changes_sign_under_chop():
     # ten trim steps down (4 mV) lower the threshold below the output in CHOP low
     assert detector.decide(0, chop=0, zero=0, trim=54) == 1
     assert detector.decide(0, chop=1, zero=0, trim=54) == 0
+
+
+def test_chop_high_threshold_is_its_own_figure():
+    # sig minus refs is +0.7 mV; CHOP low at 0.5 mV, CHOP high at 0.9 mV, neither the other's negative
+    detector = settled(DutyDetector(figures(duty0=50.1, offset_mv=0.5, offset_chop_mv=0.9)))
+    assert detector.threshold(64, chop=0) == pytest.approx(0.5e-3)
+    assert detector.threshold(64, chop=1) == pytest.approx(0.9e-3)
+    assert detector.decide(0, chop=0, zero=0, trim=64) == 1
+    assert detector.decide(0, chop=1, zero=0, trim=64) == 0
+    # a trim above 64 raises the CHOP-low threshold and lowers the CHOP-high one by 0.4 mV a code
+    assert detector.threshold(66, chop=0) == pytest.approx(1.3e-3)
+    assert detector.threshold(66, chop=1) == pytest.approx(0.1e-3)
+    assert detector.decide(0, chop=0, zero=0, trim=66) == 0
+    assert detector.decide(0, chop=1, zero=0, trim=66) == 1
+    # swapped figures swap the answers
+    swapped = settled(DutyDetector(figures(duty0=50.1, offset_mv=0.9, offset_chop_mv=0.5)))
+    assert swapped.decide(0, chop=0, zero=0, trim=64) == 0
+    assert swapped.decide(0, chop=1, zero=0, trim=64) == 1
+
+
+def test_core_offset_moves_the_two_thresholds_apart():
+    detector = DutyDetector(figures(offset_mv=1.0))
+    assert detector.threshold(64, chop=1) == pytest.approx(-1.0e-3)
+    detector.shift_core_offset(0.5e-3)
+    assert detector.threshold(64, chop=0) == pytest.approx(1.5e-3)
+    assert detector.threshold(64, chop=1) == pytest.approx(-1.5e-3)
 
 
 def test_zero_compares_the_reference_with_itself():
@@ -98,7 +126,8 @@ def test_noise_is_fixed_by_the_seed():
 
 
 def test_missing_or_garbled_figure_fails():
-    for path in (("comparator", "trim_step_mv"), ("outputs", "ckqb", "duty0_pct"), ("tau_s",)):
+    for path in (("comparator", "trim_step_mv"), ("comparator", "offset_chop_mv"), ("outputs", "ckqb", "duty0_pct"),
+                 ("tau_s",)):
         broken = copy.deepcopy(figures())
         table = broken
         for key in path[:-1]:
@@ -110,6 +139,11 @@ def test_missing_or_garbled_figure_fails():
     garbled["outputs"]["cki"]["step_last_ps"] = "half"
     with pytest.raises(DetectorError):
         DutyDetector(garbled)
+    for value in ("-4.4x", None, float("nan")):
+        garbled = figures()
+        garbled["comparator"]["offset_chop_mv"] = value
+        with pytest.raises(DetectorError, match="offset_chop_mv"):
+            DutyDetector(garbled)
     missing = figures()
     del missing["outputs"]["ckib"]
     with pytest.raises(DetectorError, match="ckib"):
@@ -126,9 +160,31 @@ def test_missing_file_fails(tmp_path):
         load_figures(tmp_path / "bad.json")
 
 
+FIGURE_FILES = ("dcc_typical", "dcc_slow", "dcc_beyond", "dcc_coarse", "dcc_idle_2", "dcc_idle_5", "dcc_idle_8")
+
+
 def test_committed_figures_load_and_say_they_are_generated():
-    for name in ("dcc_typical", "dcc_slow", "dcc_beyond"):
+    for name in FIGURE_FILES:
         data = json.loads((CASES / f"{name}.json").read_text())
         assert "generate_dcc.py" in data["generated_by"]
         DutyDetector(CASES / f"{name}.json")
     assert DutyDetector(CASES / "dcc_beyond.json").crossing("ckqb") is None
+
+
+def test_committed_figures_are_the_generator_output(tmp_path):
+    spec = importlib.util.spec_from_file_location("generate_dcc", CASES / "generate_dcc.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.main(tmp_path)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(f"{name}.json" for name in FIGURE_FILES)
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text()
+
+
+def test_idle_crossings_lie_at_their_fractions():
+    for tenths in (2, 5, 8):
+        detector = DutyDetector(CASES / f"dcc_idle_{tenths}.json")
+        for output in OUTPUTS:
+            crossing = detector.crossing(output)
+            assert crossing - math.floor(crossing) == pytest.approx(tenths / 10, abs=1e-3)
