@@ -331,6 +331,7 @@ module dcc (
                 trim_q    <= picked;
                 nulling   <= 1'b0;
                 target    <= '0;
+                timer     <= 9'(CODE_WAIT - 1);
                 found     <= '0;
                 probe_bit <= 7'h20;
                 bottom    <= 1'b0;

@@ -39,7 +39,7 @@ CASES = [
 
 # the duty-cycle calibration on its own module, the loop being no part of it
 DRIFT = {"drift_cycles": 6000, "cycles_per_step": 1000, "lag_cycles": 1000, "lag_steps": 2}
-ACCURACY = {"mean_steps": 0.15, "worst_steps": 0.6}
+ACCURACY = {"mean_steps": 0.15, "worst_steps": 0.6, "crossings": [4.0, 59.0]}
 IDLE = {"visits": 40, "round_cycles": 320, "max_moves": 2}
 DCC_CASES = [
     ("dcc_typical", "dcc_calibrate", {"figures": "dcc_typical", "restart_cycles": 300, "after_cycles": 600}),

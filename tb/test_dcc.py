@@ -380,8 +380,8 @@ async def dcc_reset(dut, config, checks):
 
 
 # offsets of the comparator that CHOP cancels, each calibrated from reset
-# Each run also moves every crossing by a drawn fraction of a step, so that the codes sample the
-# whole step rather than four fixed places in it.
+# Each run also moves every crossing to a drawn code, so that the codes sample every place in a
+# step and the searches take every path.
 def sweep_offsets(config):
     if "offsets_mv" in config:
         return [float(offset) for offset in config["offsets_mv"]]
@@ -390,11 +390,17 @@ def sweep_offsets(config):
     return [round(draw.uniform(-span, span), 3) for _ in range(config["offsets"])]
 
 
-def move_crossings(detector, draw):
+def duty_between(detector, output, place):
+    code = min(int(place), 62)
+    fraction = place - code
+    return detector.duty(output, code) * (1 - fraction) + detector.duty(output, code + 1) * fraction
+
+
+def move_crossings(detector, draw, low, high):
     for output in OUTPUTS:
-        code = int(detector.crossing(output))
-        step = detector.duty(output, code) - detector.duty(output, code + 1)
-        detector.duty_shift[output] = draw.uniform(0.0, 1.0) * step
+        target = draw.uniform(low, high)
+        detector.duty_shift[output] = (duty_between(detector, output, detector.crossing(output))
+                                       - duty_between(detector, output, target))
 
 
 @case
@@ -410,7 +416,7 @@ async def dcc_offset_sweep(dut, config, checks):
         figures["comparator"].update(offset_mv=offset, offset_chop_mv=-offset)
         run_checks = Checks(config)
         detector = DutyDetector(figures, seed=config["seed"] + index)
-        move_crossings(detector, draw)
+        move_crossings(detector, draw, *config["crossings"])
         bench, cycles = await calibrated(dut, config, run_checks, detector=detector)
         if cycles is not None:
             await bench.cycle(2)
