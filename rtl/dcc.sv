@@ -166,7 +166,7 @@ module dcc (
   // A search ends on a code that rose and the code above it that fell. Each count sums both CHOP
   // states, so the code whose count lies nearer half is kept and the trim's residual cancels. The
   // trim takes the search's own counts. An output measures its pair again with longer windows,
-  // because 15 votes a state leave about one code in a hundred more than 0.6 step off.
+  // because 15 votes a state saturate and leave the choice near half a step to a few votes.
   logic [5:0] low_votes;
   logic [5:0] high_votes;
   logic [6:0] pair_votes;

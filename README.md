@@ -120,8 +120,8 @@ corner. tests/faults/flow-crossing-unit.patch writes the cnt crossing bound of t
 if in ns, and the flow bench shows setup slack of -0.142 ns at the slow corner. These figures are
 from the CI run of 5d2a3c6, in which the logic fault gave logic_bench 2. A patched clone run by hand
 gave -0.138 ns at the slow corner and -0.062 ns at the fast one (doc/flow.md).
-tests/faults/dcc-mean-rounding.patch drops the rounding of the mean of the two chopped searches, and
-the logic bench's calibration cases fail (tb/README.md).
+tests/faults/dcc-pair-one-state.patch counts only the CHOP-high window at each output's final pair,
+and the logic bench's accuracy cases fail (tb/README.md).
 
 The control logic is placed and routed by the kit's stock OpenROAD flow (flow/, doc/flow.md) with
 the cnt clock at 160 ps, 10 ps above the shortest period met in a search. The analog blocks' area is

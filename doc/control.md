@@ -205,8 +205,10 @@ the loop is released as above. The manual fields take effect at the end of POWER
 
 The module dcc (rtl/dcc.sv) sets the adjuster code of each clock output from the decisions of the
 duty detector ddet (doc/dcc.md). It runs in the ref_clk domain from the synchronised reset and
-starts once LOCK is high. Calibration is enabled after reset (DCC_CONTROL bit 0) and tracking is
-off (bit 1). ddet_en is high only while the module calibrates or tracks.
+starts once LOCK is high, which it takes through two flip-flops of its own. Calibration
+(DCC_CONTROL bit 0) and tracking (bit 1) are both enabled after reset, so the module calibrates
+once after the first LOCK and then tracks, because the picked codes drift by 4 to 5 steps between
+-40 and 125 C. ddet_en is high only while the module calibrates or tracks.
 
 ### Decisions
 
@@ -215,11 +217,13 @@ later, so dcc samples dcc_cmp on the falling edge, half a period clear of both e
 below is counted from the edge on which the controls change, and the first decision of a window is
 taken on the edge at the end of the wait, so no window holds a decision made while a control moved.
 
-A window takes 15 decisions. For an output, a majority of high decisions means that its duty is
-above 50%, and the code must rise (a shorter high time). For the trim, with ZERO high, a majority
-of high decisions with CHOP low means that the comparator's threshold is below zero and the trim
-must rise. CMP keeps its sense under CHOP while the threshold changes sign, so with CHOP high a
-majority of low decisions raises the trim.
+A probe of the calibration takes a window of decisions with CHOP low and another with CHOP high,
+and adds their votes. For an output, a high decision in either state means that its duty is above
+50% and the code must rise (a shorter high time), because CMP keeps its sense under CHOP. The sum
+therefore compares the output with the mean of the two CHOP thresholds, which the trim does not
+move. A higher trim raises the CHOP-low threshold and lowers the CHOP-high one. With ZERO high, a
+high decision with CHOP low and a low decision with CHOP high both ask for a higher trim, so the
+null brings the two thresholds together.
 
 ### Calibration
 
@@ -227,61 +231,104 @@ The calibration nulls the comparator first and then sets the four outputs in the
 CKQ, CKQB.
 
 1. Null. ZERO goes high and ddet_en rises. After 400 cycles, which cover the 1.3 us that the
-   detector's reference takes to settle, a binary search of the 7-bit trim runs with CHOP low,
-   then a second with CHOP high. Each probe of the trim waits 16 cycles, since the trim ladders
-   settle in 6 ns. The trim is the rounded mean of the two results.
-2. Outputs. ZERO falls and sel selects the output. A binary search of its 6-bit code runs with
-   CHOP low, then a second with CHOP high, each probe waiting 160 cycles (five time constants of
-   the slow detector filter) before its window. The adjuster under search carries the probe's
-   code, and the others keep their stored codes. Each search ends on the pair of codes whose
-   decisions differ, the higher code of the pair with a duty below 50%, and its result is the
-   lower code of the pair. The stored code is the rounded mean of the two results, so a residual
-   threshold that moves the two searches in opposite directions cancels.
-3. DCC_DONE rises when the fourth code is stored. With tracking enabled, tracking starts at once.
+   detector's reference takes to settle, a binary search of the 7-bit trim runs. Each probe takes
+   15 decisions in each CHOP state, each window after a wait of 16 cycles, since the trim ladders
+   settle in 6 ns. A probe asks for a higher trim when more than 15 of its 30 votes do.
+2. Outputs. ZERO falls and sel selects the output. A binary search of its 6-bit code runs with the
+   same probes, each window after a wait of 160 cycles (five time constants of the slow detector
+   filter). The wait before the CHOP-high window is as long as the wait after a code change, so
+   that a settling transient at the CHOP change weighs the same in both states. The adjuster under
+   search carries the probe's code, and the others keep their stored codes.
+3. Final pair. A search ends on a code c whose probe said rise and on c + 1, whose probe said fall.
+   Both codes are measured again with 63 decisions in each CHOP state, and the code whose count of
+   126 lies nearer 63 is stored. The trim keeps the one of its own pair whose count of 30 lies
+   nearer 15, from the search's probes.
+4. DCC_DONE rises when the fourth code is stored. With tracking enabled, tracking starts at once.
 
-A binary search keeps a bit when its decision says the code must rise, so a search whose every
-decision says so ends at the top code (63, or 127 for the trim) with its last decision unchanged.
-A search whose every decision says the opposite takes one more window at code 0, and it too has
-ended at full scale when that decision has not changed. Either raises DCC_FAIL and sets the
-output's bit in the failure mask (DCC_STATUS). The full-scale code is still stored, as the nearest
-that the adjuster reaches, and the calibration goes on with the next output.
+The code is decided once, from both CHOP states together, so a residual of the trim moves the two
+halves of each count in opposite directions and cancels, and nothing is rounded twice. The final
+pair takes longer windows than the search because counts of 15 decisions a state saturate at the
+detector model's 0.2 mV rms of noise, which leaves the choice near half a step to a few votes.
+
+A binary search keeps a bit when its probe says the code must rise, so a search whose every probe
+says so ends at the top code (63, or 127 for the trim). A search whose every probe says the opposite
+takes one more probe at code 0, and it too has ended at full scale when that probe has not changed.
+Either raises DCC_FAIL and sets the output's bit in the failure mask (DCC_STATUS). The full-scale
+code is still stored, as the nearest that the adjuster reaches, no final pair is measured, and the
+calibration goes on with the next output.
 
 | Step | REF cycles |
 |---|---|
-| start after LOCK | 1 |
-| detector enable and first trim window | 400 + 15 |
-| rest of the two trim searches, 13 probes of 16 + 15 | 403 |
-| each output, two searches of 6 probes of 160 + 15 | 2,100 |
-| four outputs | 8,400 |
-| total from LOCK to DCC_DONE | 9,219 (36.9 us) |
+| LOCK through the synchroniser, and start | 3 |
+| detector enable and the first trim probe, 400 + 15 + 16 + 15 | 446 |
+| six more trim probes of 16 + 15 + 16 + 15 | 372 |
+| each output, six probes of 160 + 15 + 160 + 15 and two codes of 160 + 63 + 160 + 63 | 2,992 |
+| four outputs | 11,968 |
+| total from LOCK to DCC_DONE | 12,789 (51.2 us) |
 
-A search that ends at code 0 adds one probe, 175 cycles for an output and 31 for the trim. The
-logic bench measures DCC_DONE 9,219 cycles after LOCK on the typed-in figures of tb/README.md
-(`python3 tb/run.py` on commit 7c9848b, case dcc_typical, RTL with the detector model).
+A search that ends at code 0 adds one probe, 350 cycles for an output and 62 for the trim. The
+logic bench measures DCC_DONE 12,789 cycles after LOCK on the typed-in figures of tb/README.md.
+
+The logic bench (RTL with the detector model, `python3 tb/run.py` on commit 08acece) gives the
+accuracy below. A code error is the stored code less the fractional code at which the output's
+mean meets VDD/2. The sweep draws 24 offsets of the comparator (fixed seed), each cancelled by
+CHOP, and moves every crossing to a drawn code from 4 to 59 in each run.
+
+| Case | Codes | Mean error (steps) | Mean magnitude (steps) | Worst (steps) | Over half a step |
+|---|---|---|---|---|---|
+| dcc_offset_sweep, 0.41 mV trim step, offsets -14.55 to +14.47 mV | 96 | -0.057 | 0.238 | -0.545 | 6 |
+| dcc_coarse_trim, 1.0 mV trim step, offsets -4.45, +2.60 and +9.55 mV | 12 | +0.024 | 0.227 | +0.441 | 0 |
+| dcc_coarse_trim with chopping removed | 12 | +0.857 | 0.857 | +1.441 | 10 |
+
+The limits are a mean within 0.15 step and a worst within 0.6 step. The last row is a patched copy
+of commit 08acece in which CHOP is held low (`assign chop = 1'b0;`) and the null's votes are not
+inverted (the vote is inverted only in a tracking window), so both windows of every probe are
+taken with CHOP low. Its trim then nulls the CHOP-low threshold alone, and the 1.0 mV step leaves
+0.4 to 0.45 mV of it, 0.6 to 0.7 of an output's step. `python3 tb/run.py dcc_coarse_trim
+dcc_offset_sweep` in that copy failed both limits of dcc_coarse_trim and the worst of
+dcc_offset_sweep (-0.925 steps, 24 codes over half a step), failures = 3.
 
 ### Tracking
 
-Tracking runs while DCC_CONTROL bit 1 is set, LOCK is high and no calibration is pending. It visits
-the outputs in turn. Before each output it nulls the comparator again: ZERO high, 16 decisions with
-CHOP low and 16 with CHOP high, each after a wait of 16 cycles. Of the 32 decisions, 24 or more for
-a higher trim move the trim up one step, and 8 or fewer move it down. The output then gets the same
-two windows, and its code moves by one step on the same counts. Between 9 and 23 votes nothing
-moves.
+Tracking runs while DCC_CONTROL bit 1 is set, LOCK is high and no calibration is pending. A round
+nulls the comparator and then visits the four outputs in turn.
+
+The null takes 16 decisions with CHOP low and 16 with CHOP high on ZERO, each window after a wait
+of 16 cycles. Of the 32 votes, 24 or more for a higher trim move the trim up one step, and 8 or
+fewer move it down.
+
+For an output the trim is set the dead band (DCC_CONTROL bits 7:4, in trim steps) above its null,
+and the output gets two windows of 16 decisions, each after a wait of 16 cycles. With CHOP low the
+higher trim raises the threshold, so 9 or more high decisions say that the output's mean lies more
+than the dead band above it. With CHOP high the same trim lowers the threshold, so 9 or more low
+decisions say that the mean lies more than the dead band below it. The code moves one step up on
+the first alone, one step down on the second alone, and otherwise holds. A code within the dead
+band of its crossing therefore holds still instead of moving on every visit. The reset value of 2
+trim steps (about 0.8 mV) is about one code step at 2 GHz (0.1% of duty, 0.7 mV). A value of 0
+removes the band.
 
 | Step | REF cycles |
 |---|---|
 | null, two windows of 16 + 16 | 64 |
 | output, two windows of 16 + 16 | 64 |
-| round of four outputs | 512 (2.05 us) |
+| round of the null and four outputs | 320 (1.28 us) |
 
 The waits after a select change are short because the filters sit ahead of the mux, and in
-tracking every filter and the reference lie within about a step of VDD/2, so the switched node
-hardly moves. A moved code has the other three outputs' 384 cycles to settle before its next
-window, more than its filter's 160. One step of 0.4 to 0.55 ps every 2.05 us follows a drift of
-0.1% of duty (0.5 ps at 2 GHz) per 4 us with a margin of about two. At a code whose duty lies
-within a step of 50% the window can be unbalanced either way when the detector's noise is small,
-so a tracked code may alternate between the two codes of its pair, which is the calibration's
-own one-step quantisation.
+tracking every filter and the reference lie within a few steps of VDD/2, so the switched node
+hardly moves. A moved code has the other three outputs and the null, 256 cycles, to settle before
+its next window, more than its filter's 160. One step every 1.28 us follows a drift of 0.1% of duty
+(0.5 ps at 2 GHz) per 4 us with a margin of two to three. A tracked code lies within the dead band of
+its crossing when nothing drifts, and lags by up to the dead band and one round's drift while its
+duty drifts. Each test of a tracking window uses one CHOP state, so the null's residual (up to half
+a trim step, plus the 24-vote margin) moves both edges of the band the same way.
+
+On the same run the idle cases, with every crossing 0.2, 0.5 or 0.8 of a step above a code and 40
+visits of each output, moved no code. A copy of 08acece with a dead band of 0 after reset moved the
+four codes 12, 20, 14 and 12 times in dcc_idle_2, 36 to 39 times in dcc_idle_5 and 10 to 18 times
+in dcc_idle_8. In dcc_slow_drift CKI's duty rose by 0.6% over 24 us and its code followed from 35
+to 41, the worst code lay 1.63 steps from its crossing after the first 4 us, and CKI ended 0.99
+step below its crossing. That case's 0.38 mV trim step and 0.63 to 0.69 mV code
+steps make the reset dead band 1.1 to 1.2 steps wide, so its end lies close to its one-step check.
 
 ### Stops, restarts and reset
 
@@ -294,30 +341,46 @@ finished starts again from the null, and a finished one is not repeated. Trackin
 enabled.
 
 When REF stops, the dcc flip-flops stop with it, and the adjuster under search holds its probe code
-while REF is away. The watchdog clears LOCK while REF is stopped, so on the first edge back the
-module sees LOCK low, stops and returns the stored code. LOCK falls asynchronously only then, when
-no REF edge is near.
+while REF is away. The watchdog clears LOCK asynchronously while REF is stopped, and REF can return
+with its first edge close to that clear, so only the synchroniser's first flip-flop samples LOCK.
+The module sees LOCK low on the second edge after REF returns, stops and returns the stored code. A
+window that ends on the first edge back still stores its code, because its decisions were all
+taken before the stop.
 
 rst_n returns every register of the module to its reset value: codes 0, trim 64, DCC_DONE and
-DCC_FAIL low, calibration enabled, tracking and manual mode off.
+DCC_FAIL low, calibration and tracking enabled, a dead band of 2, manual mode off.
 
-### Manual codes
+### Manual codes and recalibration
 
 With DCC_CONTROL bit 2 set, the stored codes follow DCC_MANUAL_I and DCC_MANUAL_Q on every cycle and
 neither calibration nor tracking runs. When the bit is cleared the codes keep the manual values. A
 calibration then runs after LOCK if DCC_DONE is low and calibration is enabled, and tracking starts
-from the manual codes if calibration is disabled and tracking is enabled. Writing DCC_CONTROL with
-bit 3 set clears DCC_DONE and so starts a new calibration.
+from the manual codes if calibration is disabled and tracking is enabled.
+
+A write of DCC_CONTROL with bit 3 set is a recalibration strobe. It clears DCC_DONE and sets the
+calibration enable, and the rest of that write is ignored, so tracking, manual mode and the dead
+band keep their values. Writing 0x8 alone therefore starts a new calibration, after which DCC_DONE
+rises again.
 
 ## Registers
 
 The register map is given in doc/datasheet.md (Registers). Writes take effect on the rising edge of
 ref_clk when reg_sel and reg_write are both high, and the read port is combinational from reg_addr.
-The watchdog adds one field.
+The watchdog adds one field to STATUS, and the duty-cycle calibration's control register has the
+fields below.
 
-| Address | Name | Bit | Field | Access | Reset value |
+| Address | Name | Bits | Field | Access | Reset value |
 |---|---|---|---|---|---|
 | 0x0 | STATUS | 14 | REF_LOST, set on a loss of REF and held until cleared | RO, write 1 to clear | 0 |
+| 0x10 | DCC_CONTROL | 0 | calibration enable | RW | 1 |
+| | | 1 | tracking enable | RW | 1 |
+| | | 2 | manual codes | RW | 0 |
+| | | 3 | recalibrate, clears DCC_DONE and sets bit 0, the rest of the write ignored, reads 0 | WO | 0 |
+| | | 7:4 | tracking dead band in trim steps | RW | 2 |
+
+DCC_CONTROL reads 0x0023 after reset. DCC_STATUS bits 6:0 read the stored trim, which is the
+comparator's trim except in a tracking window on an output, where the trim carries the dead band
+above it.
 
 The search log, the two bracket counts of the search, the window start, c_mid, the divider's
 registers and the four lock snapshots have no reset, because each is written before it is read
@@ -372,7 +435,8 @@ The watchdog adds single-bit crossings in both directions between ref_clk and di
 toggles, cp_en and the acknowledge into div, and the flag into ref_clk. Each ends at two flip-flops
 and is held to 4 ns of data path. The flag also reaches the asynchronous reset of lock_q, where the
 div to ref_clk bound applies to the recovery check, and reg_rdata[14], which is held to the 800 ps
-output delay plus 4 ns. No path runs from ref_clk into cnt. The SDC gives dcc_cmp the input delay of the other inputs, 800 ps
+output delay plus 4 ns. LOCK reaches the duty-cycle calibration only through a two-flop
+synchroniser of its own in the ref_clk domain, because that clear can fall close to a REF edge. No path runs from ref_clk into cnt. The SDC gives dcc_cmp the input delay of the other inputs, 800 ps
 after the rising edge of ref_clk, and its flip-flop captures it on the falling edge. The cnt and div counters leave reset
 on the second edge of their own clock after rst_n rises, so they hold zero while the ring is
 stopped.
@@ -387,4 +451,6 @@ loop), on any warning in the log and on a failed Icarus compile, and prints the 
 reference watchdog and without reset on the registers listed above, gives 4258 cells and 585 um2,
 37% of the area in flip-flops (331 DFFASRHQNx1 and 251 DFFHQx4). With the duty-cycle calibration
 (`make synth` on commit 569556b) it gives 5335 cells and 718 um2, with 445
-DFFASRHQNx1 and 251 DFFHQx4.
+DFFASRHQNx1 and 251 DFFHQx4. With the final pair, the tracking dead band and the LOCK synchroniser
+(`make synth` on commit 08acece) it gives 5655 cells and 760 um2, with 472 DFFASRHQNx1 and 251
+DFFHQx4.

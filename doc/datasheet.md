@@ -132,12 +132,12 @@ The duty-cycle calibration has three modes, set in DCC_CONTROL (0x10).
 
 | Mode | DCC_CONTROL | Behaviour |
 |---|---|---|
-| calibration (reset value) | bit 0 set, bits 1 and 2 clear | after the first LOCK, one calibration of the four codes in 9,219 REF cycles (36.9 us), then DCC_DONE; the codes then stay |
-| calibration and tracking | bits 0 and 1 set | as above, then one step at most per output every 512 REF cycles while LOCK is high |
+| calibration and tracking (reset value) | bits 0 and 1 set, bit 2 clear | after the first LOCK, one calibration of the four codes in 12,789 REF cycles (51.2 us), then DCC_DONE, then one step at most per output every 320 REF cycles while LOCK is high, outside a dead band set by bits 7:4 |
+| calibration | bit 0 set, bits 1 and 2 clear | as above without tracking; the codes then stay |
 | manual | bit 2 set | the codes are those of DCC_MANUAL_I and DCC_MANUAL_Q, and the detector is off |
 
 A ratio change or a restart keeps the codes, and a calibration is repeated only when DCC_CONTROL
-bit 3 is written. The calibration and tracking are specified in doc/control.md.
+bit 3 is written, which also sets bit 0 and leaves the other fields as they are. The calibration and tracking are specified in doc/control.md.
 
 ## Registers
 
@@ -176,9 +176,10 @@ read 0.
 | 0xE | LOCK_COUNT | 11:0 | count of the last 256-cycle lock check | RO | 0 |
 | 0xF | LOCK_DIFF | 7:0 | d | RO | 0 |
 | 0x10 | DCC_CONTROL | 0 | calibration enable | RW | 1 |
-| | | 1 | tracking enable | RW | 0 |
+| | | 1 | tracking enable | RW | 1 |
 | | | 2 | manual codes | RW | 0 |
-| | | 3 | recalibrate, clears DCC_DONE, reads 0 | WO | 0 |
+| | | 3 | recalibrate, clears DCC_DONE and sets bit 0, the rest of the write ignored, reads 0 | WO | 0 |
+| | | 7:4 | tracking dead band in trim steps | RW | 2 |
 | 0x11 | DCC_MANUAL_I | 5:0 | manual code of CKI | RW | 0 |
 | | | 13:8 | manual code of CKIB | RW | 0 |
 | 0x12 | DCC_MANUAL_Q | 5:0 | manual code of CKQ | RW | 0 |

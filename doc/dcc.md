@@ -413,40 +413,41 @@ of which 850 um2 are the capacitors and 230 um2 the resistors.
 
 The calibration is logic in the control block (rtl/dcc.sv), specified with its timing in
 doc/control.md (Duty-cycle calibration). After LOCK it raises EN and ZERO, waits 400 REF cycles for
-the reference, and runs a binary search of the trim with CHOP low and another with CHOP high,
-15 decisions a probe by majority. The trim is the rounded mean of the two. Each output is then
-selected in turn, and a binary search of its code runs in each CHOP state, waiting 160 REF cycles
-after every code change before its 15 decisions. Each search ends on the pair of codes whose
-decisions differ, and the code is the rounded mean of the two searches. The trim leaves a residual
-of up to one trim step (0.4 mV, about 0.7 of a code step at 2 GHz), which moves the two chopped
-searches in opposite directions, so the mean cancels it to within the rounding. The whole
-calibration takes 9,219 REF cycles (36.9 us), after which DCC_DONE rises. A search that ends at full
-scale with its last decision unchanged raises DCC_FAIL.
+the reference, and runs a binary search of the trim whose every probe adds 15 decisions with CHOP
+low and 15 with CHOP high. Each output is then selected in turn and its code searched with the same
+probes, waiting 160 REF cycles before each window. A search ends on a pair of adjacent codes whose
+probes disagree. The two codes are measured again with 63 decisions in each CHOP state, and the
+code whose count lies nearer half is stored. The trim's residual moves the two CHOP states' votes in
+opposite directions, so it cancels in the count, and the code is rounded once. The whole
+calibration takes 12,789 REF cycles (51.2 us), after which DCC_DONE rises. A search that ends at full
+scale with its last probe unchanged raises DCC_FAIL.
 
-In tracking mode the logic nulls the comparator again before each output, with ZERO high and 16
-decisions in each CHOP state, and moves the trim by one step when 24 or more of the 32 decisions
-agree. It then takes 16 decisions in each CHOP state on the output and moves its code by one step on
-the same counts. A round of the four outputs takes 512 REF cycles, which follows a drift of 0.1% of
-duty per 4 us.
+Tracking is on after reset. Each round nulls the comparator again and then tests every output with
+the trim set a dead band (2 trim steps after reset) above its null, so that CHOP low asks whether the
+output's mean lies more than the band above the threshold and CHOP high whether it lies more than
+the band below it. The code moves one step only on one of the two, so a code within the band of its
+crossing holds still. A round of the four outputs takes 320 REF cycles, which follows a drift of
+0.1% of duty per 4 us.
 
 ### Logic bench figures
 
 The logic bench runs the calibration on the dcc module with a detector model (model/duty_detector.py):
 a first-order filter of 91 ns on each output, a duty per code from the code-0 duty and the step at
-each end of the range, a comparator offset with a trim step, and 0.2 mV rms of Gaussian noise on
-each decision from a fixed seed. The figures are typed in by tests/cases/logic/generate_dcc.py,
-shaped like the tt and ss_hot rows above but not measured. The table gives each code less the
-fractional code at which the output's mean meets VDD/2, from `python3 tb/run.py` on commit 7c9848b
-(RTL with the model).
+each end of the range, a threshold in each CHOP state with a trim step, and 0.2 mV rms of Gaussian
+noise on each decision from a fixed seed. The figures are typed in by
+tests/cases/logic/generate_dcc.py, shaped like the tt and ss_hot rows above but not measured. The
+table gives each code less the fractional code at which the output's mean meets VDD/2, from
+`python3 tb/run.py` on commit 08acece (RTL with the model).
 
 | Case | Comparator offset (mV) | Trim | CKI | CKIB | CKQ | CKQB |
 |---|---|---|---|---|---|---|
-| dcc_typical | -4.38 | 74 | -0.22 | +0.18 | -0.18 | +0.13 |
-| dcc_slow_drift, before the drift | +11.80 | 33 | -0.46 | -0.74 | -0.20 | -0.22 |
+| dcc_typical | -4.38 | 75 | -0.22 | +0.18 | -0.18 | +0.13 |
+| dcc_slow_drift, before the drift | +11.80 | 33 | -0.46 | +0.26 | -0.20 | -0.22 |
 
 Every code lies within one step of its crossing, which is the check. In dcc_slow_drift the duty of
 CKI then rises by 0.6% over 24 us while the comparator's offset drifts by 3.6 mV, and with tracking
-the worst distance of any code from its crossing after the first 4 us is 0.84 steps.
+the worst distance of any code from its crossing after the first 4 us is 1.63 steps. Over 24 drawn
+offsets and 96 codes (dcc_offset_sweep) the mean code error is -0.057 step and the worst -0.545.
 
 ## Duty error after calibration
 
