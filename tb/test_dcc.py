@@ -149,10 +149,10 @@ def describe(errors):
     return ", ".join(f"{output} {'none' if error is None else f'{error:+.2f}'}" for output, error in errors.items())
 
 
-def trim_error(bench, trim=None):
+def trim_error(bench):
     """Half the difference of the two CHOP thresholds at the stored trim, in trim steps."""
     detector = bench.detector
-    trim = stored_trim(bench) if trim is None else trim
+    trim = stored_trim(bench)
     return (detector.threshold(trim, 0) - detector.threshold(trim, 1)) / 2 / detector.trim_step_v
 
 
@@ -204,12 +204,10 @@ async def check_registers(bench, checks):
     checks.check("registers match outputs", not mismatches, "; ".join(mismatches))
 
 
-# calibration from reset, tracking on as after reset unless the case turns it off
+# calibration from reset with the reset values, so tracking follows
 @case
 async def dcc_calibrate(dut, config, checks):
-    tracking = config.get("tracking", True)
-    control = CONTROL_RESET if tracking else CONTROL_RESET & ~TRACK_EN
-    bench, cycles = await calibrated(dut, config, checks, control=control)
+    bench, cycles = await calibrated(dut, config, checks)
     if cycles is None:
         return
     await bench.cycle(2)
@@ -217,8 +215,7 @@ async def dcc_calibrate(dut, config, checks):
     trim = trim_error(bench)
     checks.check("trim within one step", abs(trim) <= 1.0, f"CHOP thresholds {2 * trim:+.2f} trim steps apart")
     checks.check("dcc_fail low", bench.levels["fail"] == 0, f"DCC_FAIL {bench.levels['fail']}")
-    checks.check("detector on only while tracking", bench.levels["ddet_en"] == int(tracking),
-                 f"ddet_en {bench.levels['ddet_en']}")
+    checks.check("detector on for tracking", bench.levels["ddet_en"] == 1, f"ddet_en {bench.levels['ddet_en']}")
     await check_registers(bench, checks)
     text = f"DCC_DONE after {cycles} cycles, code minus crossing {describe(errors)}, trim {stored_trim(bench)}"
     if "restart_cycles" in config:

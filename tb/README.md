@@ -83,7 +83,7 @@ one step when it lies within one code of the fractional code at which its output
 
 | Case | Run | Checks |
 |---|---|---|
-| dcc_typical | dcc_typical.json, reset values of DCC_CONTROL, LOCK high from reset, then LOCK low for 300 cycles and high for 600 | DCC_DONE within 16,000 cycles, each code within one step, the two CHOP thresholds within two trim steps of each other at the stored trim, DCC_FAIL low, ddet_en high for tracking, DCC_CODES_I, DCC_CODES_Q and DCC_STATUS matching the outputs; through the restart the codes stay, DCC_DONE stays high, ddet_en is low while LOCK is and high again after it |
+| dcc_typical | dcc_typical.json with the reset values, LOCK high from reset, then LOCK low for 300 cycles and high for 600 | DCC_DONE within 16,000 cycles, each code within one step, the two CHOP thresholds within two trim steps of each other at the stored trim, DCC_FAIL low, ddet_en high for tracking, DCC_CODES_I, DCC_CODES_Q and DCC_STATUS matching the outputs; through the restart the codes stay, DCC_DONE stays high, ddet_en is low while LOCK is and high again after it |
 | dcc_slow_drift | dcc_slow.json, then 6,000 cycles of tracking in which CKI's duty rises by 0.1% and the comparator's offset, which CHOP cancels, by 0.6 mV every 1,000 cycles | the calibration checks of dcc_typical; every code within two steps at every 50th cycle after the first 1,000, and within one step with the trim within one step of its null at the end |
 | dcc_beyond_range | dcc_beyond.json | DCC_DONE, DCC_FAIL high with only CKQB's bit in the failure mask, CKQB at code 63, the other codes within one step |
 | dcc_offset_sweep | dcc_typical.json with 24 offsets drawn from ±15 mV (seed 11), each cancelled by CHOP, and every crossing moved to a code drawn from 4 to 59, each run from reset | every run reaches DCC_DONE with DCC_FAIL low; over the 96 codes the mean code error within ±0.15 step and the worst within 0.6 step |
