@@ -323,9 +323,9 @@ duty drifts. Each test of a tracking window uses one CHOP state, so the null's r
 a trim step, plus the 24-vote margin) moves both edges of the band the same way.
 
 On the same run the idle cases, with every crossing 0.2, 0.5 or 0.8 of a step above a code and 40
-visits of each output, moved no code. A copy of 08acece with a dead band of 0 after reset moved the
-four codes 12, 20, 14 and 12 times in dcc_idle_2, 36 to 39 times in dcc_idle_5 and 10 to 18 times
-in dcc_idle_8. In dcc_slow_drift CKI's duty rose by 0.6% over 24 us and its code followed from 35
+visits of each output, moved no code. A copy of 08acece with DEAD_BAND_RESET set to 0 moved the four
+codes 12, 20, 14 and 12 times in dcc_idle_2, 36 to 39 times in dcc_idle_5 and 10 to 18 times in
+dcc_idle_8 (`python3 tb/run.py dcc_idle_2 dcc_idle_5 dcc_idle_8`, failures = 3). In dcc_slow_drift CKI's duty rose by 0.6% over 24 us and its code followed from 35
 to 41, the worst code lay 1.63 steps from its crossing after the first 4 us, and CKI ended 0.99
 step below its crossing. That case's 0.38 mV trim step and 0.63 to 0.69 mV code
 steps make the reset dead band 1.1 to 1.2 steps wide, so its end lies close to its one-step check.
@@ -453,4 +453,8 @@ reference watchdog and without reset on the registers listed above, gives 4258 c
 (`make synth` on commit 569556b) it gives 5335 cells and 718 um2, with 445
 DFFASRHQNx1 and 251 DFFHQx4. With the final pair, the tracking dead band and the LOCK synchroniser
 (`make synth` on commit 08acece) it gives 5655 cells and 760 um2, with 472 DFFASRHQNx1 and 251
-DFFHQx4.
+DFFHQx4. The flow bench routes that RTL (`signoff sim signoff/aucqua.toml flow`, extracted timing at
+the flow's slow and fast corners) with no route violation. Its worst setup slack is 12.3 ps at the
+slow corner (a Johnson step of the cnt group) and 94.1 ps at the fast one, its worst hold slack
+54.1 ps and 25.2 ps, and the ref_clk group, which holds the calibration, has 646 ps of setup slack
+at the slow corner.
