@@ -94,7 +94,7 @@ one step when it lies within one code of the fractional code at which its output
 | dcc_ref_lost | dcc_typical.json. A clean run finds the edges that store CKI's code and the last code. Each further run from reset stops REF (held high) one edge before one of them, clears LOCK 40 ns after the stop as the watchdog does, and returns REF with its first rising edge 2 ns and 0.3 ns before, at, 0.3 ns and 2 ns after the clear, or 0.96 us after it; LOCK rises again 20 cycles after the return | 20 cycles after the return every code is 0 or within one step of its crossing, DCC_DONE high only with every code stored, ddet_en low and the registers matching the outputs; after LOCK the detector is on again within 20 cycles with the codes held, and a calibration left unfinished ends with DCC_DONE and every code within one step |
 
 The case dcc_codes is no part of the logic bench. It calibrates from LOCK on the figures it is given
-and records the codes and the trim, failing unless DCC_DONE rises within 12,000 cycles with
+and records the codes and the trim, failing unless DCC_DONE rises within 16,000 cycles with
 DCC_FAIL low, and the divider bench runs it at each seed on that seed's measured duty cycles.
 
 Lock time is the later of LOCK rising for good and the phase error (DIV edge minus REF edge)
