@@ -41,7 +41,7 @@ module dcc (
   localparam int TRIM_WAIT      = 16;
   localparam int TRACK_WAIT     = 16;
   localparam int VOTES          = 15;
-  localparam int PAIR_VOTES     = 63;
+  localparam int PAIR_VOTES     = 127;
   localparam int TRACK_VOTES    = 16;
   localparam int TRACK_HIGH     = 24;
   localparam int TRACK_LOW      = 8;
@@ -111,8 +111,8 @@ module dcc (
   // sequencer
   logic [2:0]      state;
   logic [8:0]      timer;
-  logic [5:0]      taken;
-  logic [6:0]      votes;
+  logic [6:0]      taken;
+  logic [7:0]      votes;
   logic            nulling;
   logic [1:0]      target;
   logic            chop_q;
@@ -124,7 +124,7 @@ module dcc (
   logic [4:0]      first_votes;
   logic            pairing;
   logic            pair_upper;
-  logic [6:0]      lower_votes;
+  logic [7:0]      lower_votes;
   logic [6:0]      trim_q;
   logic [3:0][5:0] code_q_all;
   logic            done_q;
@@ -135,15 +135,15 @@ module dcc (
   // a higher trim, and in a tracking window with CHOP high it asks for a lower code.
   logic       tracking_window;
   logic       vote;
-  logic [6:0] votes_next;
+  logic [7:0] votes_next;
   logic       last_vote;
   logic       up;
 
   assign tracking_window = state == TRACK_DECIDE;
   assign vote = (chop_q && (nulling || tracking_window)) ? !cmp_sample : cmp_sample;
-  assign votes_next = votes + {6'd0, vote};
-  assign last_vote = taken == (pairing ? 6'(PAIR_VOTES - 1) : 6'(VOTES - 1));
-  assign up = votes_next > 7'(VOTES);
+  assign votes_next = votes + {7'd0, vote};
+  assign last_vote = taken == (pairing ? 7'(PAIR_VOTES - 1) : 7'(VOTES - 1));
+  assign up = votes_next > 8'(VOTES);
 
   // binary search step
   logic [6:0] trial;
@@ -171,7 +171,7 @@ module dcc (
   logic [5:0] high_votes;
   logic [6:0] pair_votes;
   logic [6:0] picked;
-  logic [7:0] pair_total;
+  logic [8:0] pair_total;
   logic [5:0] paired_code;
 
   assign low_votes = up ? votes_next[5:0] : kept_votes;
@@ -179,7 +179,7 @@ module dcc (
   assign pair_votes = {1'b0, low_votes} + {1'b0, high_votes};
   assign picked = (!search_failed && pair_votes > 7'(2 * VOTES)) ? result + 7'd1 : result;
   assign pair_total = {1'b0, lower_votes} + {1'b0, votes_next};
-  assign paired_code = (pair_total > 8'(2 * PAIR_VOTES)) ? found[5:0] : found[5:0] - 6'd1;
+  assign paired_code = (pair_total > 9'(2 * PAIR_VOTES)) ? found[5:0] : found[5:0] - 6'd1;
 
   // tracking windows
   // The null sums both windows. An output is tested with the trim a dead band above its null, so
@@ -196,11 +196,11 @@ module dcc (
   logic [7:0] band_sum;
   logic [6:0] trim_band;
 
-  assign track_last = taken == 6'(TRACK_VOTES - 1);
-  assign trim_up = votes_next >= 7'(TRACK_HIGH);
-  assign trim_down = votes_next <= 7'(TRACK_LOW);
-  assign code_up = first_votes >= 5'(TRACK_MAJORITY) && votes_next < 7'(TRACK_MAJORITY);
-  assign code_down = votes_next >= 7'(TRACK_MAJORITY) && first_votes < 5'(TRACK_MAJORITY);
+  assign track_last = taken == 7'(TRACK_VOTES - 1);
+  assign trim_up = votes_next >= 8'(TRACK_HIGH);
+  assign trim_down = votes_next <= 8'(TRACK_LOW);
+  assign code_up = first_votes >= 5'(TRACK_MAJORITY) && votes_next < 8'(TRACK_MAJORITY);
+  assign code_down = votes_next >= 8'(TRACK_MAJORITY) && first_votes < 5'(TRACK_MAJORITY);
   assign code_now = code_q_all[target];
   assign band_sum = {1'b0, trim_q} + {4'd0, dead_band_q};
   assign trim_band = band_sum[7] ? 7'h7F : band_sum[6:0];
@@ -300,7 +300,7 @@ module dcc (
 
           DECIDE:
             if (!last_vote) begin
-              taken <= taken + 6'd1;
+              taken <= taken + 7'd1;
               votes <= votes_next;
             end else if (!chop_q) begin
               votes  <= votes_next;
@@ -370,11 +370,11 @@ module dcc (
 
           TRACK_DECIDE:
             if (!track_last) begin
-              taken <= taken + 6'd1;
+              taken <= taken + 7'd1;
               votes <= votes_next;
             end else if (!chop_q) begin
               first_votes <= votes_next[4:0];
-              votes  <= nulling ? votes_next : 7'd0;
+              votes  <= nulling ? votes_next : 8'd0;
               chop_q <= 1'b1;
               timer  <= 9'(TRACK_WAIT - 1);
               state  <= TRACK_SETTLE;
