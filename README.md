@@ -155,7 +155,7 @@ its high time by 22 to 29 ps at 2.0 GHz in steps of at most 0.545 ps. At code 0 
 ddet, filters each output and a VDD/2 tap, and a StrongARM comparator clocked by REF with an offset
 trim and chopping decides within 0.03% of duty of 50% at every corner (ddet bench, doc/dcc.md).
 After LOCK the control logic nulls the comparator and sets each code from a binary search and a
-final pair of codes, each judged on both CHOP states' votes together, in 12,789 REF cycles, and then
+final pair of codes, each judged on both CHOP states' votes together, in 13,813 REF cycles, and then
 tracks the codes with a dead band (rtl/dcc.sv, doc/control.md). The logic
 bench checks it on typed-in detector figures. The divider bench runs the same logic at each seed on
 that seed's measured duty cycles and the ddet bench's comparator figures with a drawn offset, then

@@ -240,8 +240,8 @@ CKQ, CKQB.
    that a settling transient at the CHOP change weighs the same in both states. The adjuster under
    search carries the probe's code, and the others keep their stored codes.
 3. Final pair. A search ends on a code c whose probe said rise and on c + 1, whose probe said fall.
-   Both codes are measured again with 63 decisions in each CHOP state, and the code whose count of
-   126 lies nearer 63 is stored. The trim keeps the one of its own pair whose count of 30 lies
+   Both codes are measured again with 127 decisions in each CHOP state, and the code whose count of
+   254 lies nearer 127 is stored. The trim keeps the one of its own pair whose count of 30 lies
    nearer 15, from the search's probes.
 4. DCC_DONE rises when the fourth code is stored. With tracking enabled, tracking starts at once.
 
@@ -262,31 +262,31 @@ calibration goes on with the next output.
 | LOCK through the synchroniser, and start | 3 |
 | detector enable and the first trim probe, 400 + 15 + 16 + 15 | 446 |
 | six more trim probes of 16 + 15 + 16 + 15 | 372 |
-| each output, six probes of 160 + 15 + 160 + 15 and two codes of 160 + 63 + 160 + 63 | 2,992 |
-| four outputs | 11,968 |
-| total from LOCK to DCC_DONE | 12,789 (51.2 us) |
+| each output, six probes of 160 + 15 + 160 + 15 and two codes of 160 + 127 + 160 + 127 | 3,248 |
+| four outputs | 12,992 |
+| total from LOCK to DCC_DONE | 13,813 (55.3 us) |
 
 A search that ends at code 0 adds one probe, 350 cycles for an output and 62 for the trim. The
-logic bench measures DCC_DONE 12,789 cycles after LOCK on the typed-in figures of tb/README.md.
+logic bench measures DCC_DONE 13,813 cycles after LOCK on the typed-in figures of tb/README.md.
 
-The logic bench (RTL with the detector model, `python3 tb/run.py` on commit 08acece) gives the
+The logic bench (RTL with the detector model, `python3 tb/run.py` on commit bd31ccd) gives the
 accuracy below. A code error is the stored code less the fractional code at which the output's
 mean meets VDD/2. The sweep draws 24 offsets of the comparator (fixed seed), each cancelled by
 CHOP, and moves every crossing to a drawn code from 4 to 59 in each run.
 
 | Case | Codes | Mean error (steps) | Mean magnitude (steps) | Worst (steps) | Over half a step |
 |---|---|---|---|---|---|
-| dcc_offset_sweep, 0.41 mV trim step, offsets -14.55 to +14.47 mV | 96 | -0.057 | 0.238 | -0.545 | 6 |
+| dcc_offset_sweep, 0.41 mV trim step, offsets -14.55 to +14.47 mV | 96 | -0.026 | 0.236 | +0.516 | 3 |
 | dcc_coarse_trim, 1.0 mV trim step, offsets -4.45, +2.60 and +9.55 mV | 12 | +0.024 | 0.227 | +0.441 | 0 |
 | dcc_coarse_trim with chopping removed | 12 | +0.857 | 0.857 | +1.441 | 10 |
 
 The limits are a mean within 0.15 step and a worst within 0.6 step. The last row is a patched copy
-of commit 08acece in which CHOP is held low (`assign chop = 1'b0;`) and the null's votes are not
+of commit bd31ccd in which CHOP is held low (`assign chop = 1'b0;`) and the null's votes are not
 inverted (the vote is inverted only in a tracking window), so both windows of every probe are
 taken with CHOP low. Its trim then nulls the CHOP-low threshold alone, and the 1.0 mV step leaves
 0.4 to 0.45 mV of it, 0.6 to 0.7 of an output's step. `python3 tb/run.py dcc_coarse_trim
 dcc_offset_sweep` in that copy failed both limits of dcc_coarse_trim and the worst of
-dcc_offset_sweep (-0.925 steps, 24 codes over half a step), failures = 3.
+dcc_offset_sweep (-0.925 steps, 26 codes over half a step), failures = 3.
 
 ### Tracking
 
@@ -323,8 +323,8 @@ duty drifts. Each test of a tracking window uses one CHOP state, so the null's r
 a trim step, plus the 24-vote margin) moves both edges of the band the same way.
 
 On the same run the idle cases, with every crossing 0.2, 0.5 or 0.8 of a step above a code and 40
-visits of each output, moved no code. A copy of 08acece with DEAD_BAND_RESET set to 0 moved the four
-codes 12, 20, 14 and 12 times in dcc_idle_2, 36 to 39 times in dcc_idle_5 and 10 to 18 times in
+visits of each output, moved no code. A copy of bd31ccd with DEAD_BAND_RESET set to 0 moved the four
+codes 12 to 16 times in dcc_idle_2, 32 to 39 times in dcc_idle_5 and 14 to 16 times in
 dcc_idle_8 (`python3 tb/run.py dcc_idle_2 dcc_idle_5 dcc_idle_8`, failures = 3). In dcc_slow_drift CKI's duty rose by 0.6% over 24 us and its code followed from 35
 to 41, the worst code lay 1.63 steps from its crossing after the first 4 us, and CKI ended 0.99
 step below its crossing. That case's 0.38 mV trim step and 0.63 to 0.69 mV code
@@ -452,9 +452,9 @@ reference watchdog and without reset on the registers listed above, gives 4258 c
 37% of the area in flip-flops (331 DFFASRHQNx1 and 251 DFFHQx4). With the duty-cycle calibration
 (`make synth` on commit 569556b) it gives 5335 cells and 718 um2, with 445
 DFFASRHQNx1 and 251 DFFHQx4. With the final pair, the tracking dead band and the LOCK synchroniser
-(`make synth` on commit 08acece) it gives 5655 cells and 760 um2, with 472 DFFASRHQNx1 and 251
-DFFHQx4. The flow bench routes that RTL (`signoff sim signoff/aucqua.toml flow`, extracted timing at
-the flow's slow and fast corners) with no route violation. Its worst setup slack is 12.3 ps at the
-slow corner (a Johnson step of the cnt group) and 94.1 ps at the fast one, its worst hold slack
-54.1 ps and 25.2 ps, and the ref_clk group, which holds the calibration, has 646 ps of setup slack
-at the slow corner.
+(`make synth` on commit bd31ccd) it gives 5578 cells and 753 um2, with 475 DFFASRHQNx1 and 251
+DFFHQx4. The flow bench routes that RTL (`signoff sim signoff/aucqua.toml flow`, timing of the
+routed block at the flow's slow and fast corners) with no route violation. Its worst setup slack is
+12.6 ps at the slow corner (a Johnson step of the cnt group) and 94.3 ps at the fast one, its worst
+hold slack 51.3 ps and 21.9 ps, and the ref_clk group, which holds the calibration, has 600 ps of
+setup slack at the slow corner.

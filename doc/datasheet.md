@@ -132,7 +132,7 @@ The duty-cycle calibration has three modes, set in DCC_CONTROL (0x10).
 
 | Mode | DCC_CONTROL | Behaviour |
 |---|---|---|
-| calibration and tracking (reset value) | bits 0 and 1 set, bit 2 clear | after the first LOCK, one calibration of the four codes in 12,789 REF cycles (51.2 us), then DCC_DONE, then one step at most per output every 320 REF cycles while LOCK is high, outside a dead band set by bits 7:4 |
+| calibration and tracking (reset value) | bits 0 and 1 set, bit 2 clear | after the first LOCK, one calibration of the four codes in 13,813 REF cycles (55.3 us), then DCC_DONE, then one step at most per output every 320 REF cycles while LOCK is high, outside a dead band set by bits 7:4 |
 | calibration | bit 0 set, bits 1 and 2 clear | as above without tracking; the codes then stay |
 | manual | bit 2 set | the codes are those of DCC_MANUAL_I and DCC_MANUAL_Q, and the detector is off |
 

@@ -416,10 +416,10 @@ doc/control.md (Duty-cycle calibration). After LOCK it raises EN and ZERO, waits
 the reference, and runs a binary search of the trim whose every probe adds 15 decisions with CHOP
 low and 15 with CHOP high. Each output is then selected in turn and its code searched with the same
 probes, waiting 160 REF cycles before each window. A search ends on a pair of adjacent codes whose
-probes disagree. The two codes are measured again with 63 decisions in each CHOP state, and the
+probes disagree. The two codes are measured again with 127 decisions in each CHOP state, and the
 code whose count lies nearer half is stored. The trim's residual moves the two CHOP states' votes in
 opposite directions, so it cancels in the count, and the code is rounded once. The whole
-calibration takes 12,789 REF cycles (51.2 us), after which DCC_DONE rises. A search that ends at full
+calibration takes 13,813 REF cycles (55.3 us), after which DCC_DONE rises. A search that ends at full
 scale with its last probe unchanged raises DCC_FAIL.
 
 Tracking is on after reset. Each round nulls the comparator again and then tests every output with
@@ -437,7 +437,7 @@ each end of the range, a threshold in each CHOP state with a trim step, and 0.2 
 noise on each decision from a fixed seed. The figures are typed in by
 tests/cases/logic/generate_dcc.py, shaped like the tt and ss_hot rows above but not measured. The
 table gives each code less the fractional code at which the output's mean meets VDD/2, from
-`python3 tb/run.py` on commit 08acece (RTL with the model).
+`python3 tb/run.py` on commit bd31ccd (RTL with the model).
 
 | Case | Comparator offset (mV) | Trim | CKI | CKIB | CKQ | CKQB |
 |---|---|---|---|---|---|---|
@@ -447,7 +447,7 @@ table gives each code less the fractional code at which the output's mean meets 
 Every code lies within one step of its crossing, which is the check. In dcc_slow_drift the duty of
 CKI then rises by 0.6% over 24 us while the comparator's offset drifts by 3.6 mV, and with tracking
 the worst distance of any code from its crossing after the first 4 us is 1.63 steps. Over 24 drawn
-offsets and 96 codes (dcc_offset_sweep) the mean code error is -0.057 step and the worst -0.545.
+offsets and 96 codes (dcc_offset_sweep) the mean code error is -0.026 step and the worst +0.516.
 
 ## Duty error after calibration
 

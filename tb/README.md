@@ -78,7 +78,7 @@ The registers case also reads back DCC_CONTROL, DCC_MANUAL_I and DCC_MANUAL_Q.
 The dcc cases drive the dcc module's REF from a clock of 250 MHz and its LOCK input by hand. After
 each rising REF edge the model advances every filter by one period with the codes held through that
 edge, decides with the held SEL, CHOP, ZERO and TRIM, and sets CMP 300 ps after the edge. Each case
-uses the calibration's real 160-cycle waits and its windows of 15 and 63 decisions. A code is within
+uses the calibration's real 160-cycle waits and its windows of 15 and 127 decisions. A code is within
 one step when it lies within one code of the fractional code at which its output's mean meets VDD/2.
 
 | Case | Run | Checks |
@@ -127,9 +127,9 @@ loop held 0.3% off frequency then raises LOCK, so off_plus_0p3 and off_minus_0p3
 tests/faults/dcc-pair-one-state.patch restarts the count of each output's final pair when CHOP
 rises and compares the two codes' counts with half of one state's windows, so the pair is judged on
 its CHOP-high windows alone and the trim's residual no longer cancels. `python3 tb/run.py` in a
-worktree of commit 08acece with the patch applied gave failures = 3, against 0 without it:
-dcc_offset_sweep's worst code error was -0.863 step (18 codes over half a step) and
-dcc_coarse_trim's mean -0.476 step and worst -1.162 step.
+worktree of commit bd31ccd with the patch applied gave failures = 3, against 0 without it:
+dcc_offset_sweep's worst code error was -0.863 step (15 codes over half a step) and
+dcc_coarse_trim's mean -0.476 step and worst -1.249 step.
 
 tests/faults/logic-watchdog-units.patch writes the watchdog limits in cnt edges (48 in LOOP, 8 REF
 periods at N = 6) although the counter counts DIV edges. LOCK then falls 246 ns after REF stops, so
