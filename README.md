@@ -120,8 +120,8 @@ corner. tests/faults/flow-crossing-unit.patch writes the cnt crossing bound of t
 if in ns, and the flow bench shows setup slack of -0.142 ns at the slow corner. These figures are
 from the CI run of 5d2a3c6, in which the logic fault gave logic_bench 2. A patched clone run by hand
 gave -0.138 ns at the slow corner and -0.062 ns at the fast one (doc/flow.md).
-tests/faults/dcc-mean-rounding.patch drops the rounding of the mean of the two chopped searches, and
-the logic bench's calibration cases fail (tb/README.md).
+tests/faults/dcc-pair-one-state.patch counts only the CHOP-high window at each output's final pair,
+and the logic bench's accuracy cases fail (tb/README.md).
 
 The control logic is placed and routed by the kit's stock OpenROAD flow (flow/, doc/flow.md) with
 the cnt clock at 160 ps, 10 ps above the shortest period met in a search. The analog blocks' area is
@@ -154,8 +154,9 @@ its high time by 22 to 29 ps at 2.0 GHz in steps of at most 0.545 ps. At code 0 
 8.97 ps to spare (divider bench at every corner, doc/plots/dcc_duty_code.png). The duty detector,
 ddet, filters each output and a VDD/2 tap, and a StrongARM comparator clocked by REF with an offset
 trim and chopping decides within 0.03% of duty of 50% at every corner (ddet bench, doc/dcc.md).
-After LOCK the control logic nulls the comparator and sets each code from two chopped binary
-searches in 9,219 REF cycles, and can then track the codes (rtl/dcc.sv, doc/control.md). The logic
+After LOCK the control logic nulls the comparator and sets each code from a binary search and a
+final pair of codes, each judged on both CHOP states' votes together, in 13,813 REF cycles, and then
+tracks the codes with a dead band (rtl/dcc.sv, doc/control.md). The logic
 bench checks it on typed-in detector figures. The divider bench runs the same logic at each seed on
 that seed's measured duty cycles and the ddet bench's comparator figures with a drawn offset, then
 simulates the outputs at the codes it picked: the duty error is 0.074 to 0.153% and the quadrature
