@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ngspice  # noqa: E402
-from ddet_seeds import PROBE_EDGE, PROBE_OPTIONS, PROBE_READ, REF_EDGE, REF_PERIOD, ROBUST_OPTIONS, TRAN_LONGEST, \
-    TRAN_OPTIONS, TRAN_STEP, code_lines, levels, run, search_code, search_lines  # noqa: E402
+from ddet_seeds import PROBE_OPTIONS, PROBE_READ, REF_EDGE, REF_PERIOD, TRAN_OPTIONS, TRAN_STEP, levels, \
+    probe_deck, run, search_code, search_control, search_lines  # noqa: E402
 from divider_measure import falling_edges, full_swing_edges  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
@@ -191,57 +191,15 @@ def trim_sources(code, supply):
                      for bit, level in ngspice.bit_levels(code, 7, supply).items())
 
 
-def null_deck(settings):
-    """the logic's null search with ZERO high, one decision from the operating point a trial"""
-    supply = settings["vdd"]
-    stages = []
-    for chop, stage in enumerate(("low", "high")):
-        stages.append(f"""alter vchop dc = {supply * chop:g}
-set found = 0
-set bit = 64
-set index = 0
-while $index < 7
-  let trial = $found + $bit
-{code_lines(supply, "trial")}
-  tran {TRAN_STEP} {PROBE_EDGE + PROBE_READ + REF_EDGE:.4e} 0 {TRAN_LONGEST}
-  meas tran decision find v(CMP) at={PROBE_EDGE + PROBE_READ:.4e}
-  echo "search {stage} $index $&trial $&decision"
-  let vote = {"1 - (decision gt " if chop else "(decision gt "}{supply / 2:.6e})
-  if vote
-    set found = "$&trial"
-  end
-  destroy all
-  let next = $index + 1
-  set index = "$&next"
-  let next = $bit / 2
-  set bit = "$&next"
-end""")
-    inputs = "\n".join(f"V{name} {name} 0 {supply / 2:g}" for name in ("CKI", "CKIB", "CKQ", "CKQB"))
-    return f"""* ddet null search with ZERO high
-{ngspice.preamble(LEVELS)}
-Vdd VDD 0 {supply:g}
-Ven EN 0 {supply:g}
-Vzero ZERO 0 {supply:g}
-Vsel1 SEL1 0 0
-Vsel0 SEL0 0 0
-Vchop CHOP 0 0
-{trim_sources(64, supply)}
-{inputs}
-Vref REF 0 PULSE(0 {supply:g} {PROBE_EDGE:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} {REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})
-{detector()}
-{ROBUST_OPTIONS}
-.control
-{TRAN_OPTIONS}
-{chr(10).join(stages)}
-echo DONE
-.endc
-.end
-"""
-
-
 def null_trim(settings):
-    """the trim that the logic's null search sets on the nominal detector, and both searches"""
-    text = run(null_deck(settings), "null")
+    """the trim that the logic's null search sets on the nominal comparator, and both searches
+
+    Both inputs sit at VDD/2 as ZERO puts the reference on both. The whole detector's operating
+    point did not converge at ss_cold within 500 iterations, while the comparator's alone does.
+    """
+    stages = [search_control(settings["vdd"], stage, chop) for chop, stage in enumerate(("low", "high"))]
+    deck = probe_deck(settings, ngspice.preamble(LEVELS), stages, "nominal null search", mismatch=0)
+    text = run(deck, "null")
     found = []
     for chop, stage in enumerate(("low", "high")):
         trials, cmp = search_lines(text, stage)

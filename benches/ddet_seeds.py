@@ -20,9 +20,10 @@ REF_EDGE = 20e-12
 SOURCE_OHMS = 100e3
 SOURCE_FF = 100.0
 
-# a probe starts from the operating point, with the latch in reset, and reads the first decision
-PROBE_EDGE = 0.2e-9
-PROBE_READ = 0.6e-9
+# a probe starts from the operating point, with the latch in reset, and reads the first decision;
+# CMP settles 150 ps after the REF edge at ss_cold
+PROBE_EDGE = 0.1e-9
+PROBE_READ = 0.35e-9
 
 # bisections from the operating point, each range a half-width in mV about its centre
 FIRST_RANGE_MV = 32.0
@@ -36,9 +37,10 @@ LEAST_STEP_CODES = 8
 WIDER = 4.0
 TRIES = 2
 
-# a decision from the operating point reads about 50 uV off the threshold of a running comparator,
-# whose trim nodes and inputs carry the kickback of the decisions before, so the thresholds at the
-# null code come from a slow ramp with the comparator running
+# a decision from the operating point reads up to 0.16 mV off the threshold of a running
+# comparator, whose trim nodes and inputs carry the kickback of the decisions before, so the
+# thresholds at the null code come from a slow ramp with the comparator running; the decisions of
+# its lead-in are not read
 RAMP_MV = 0.15
 RAMP_MARGIN_MV = 0.3
 LEAD_CYCLES = 2
@@ -55,6 +57,7 @@ TIGHTER = " trtol=1"
 # stepping meets a singular matrix, with this as its fallback
 ROBUST_OPTIONS = ".options noopiter"
 PROBE_OPTIONS = ".options noopiter gminsteps=0"
+
 TRAN_STEP = "10p"
 TRAN_LONGEST = "50p"
 
@@ -135,12 +138,12 @@ def trim_sources(code, supply):
     return "\n".join(f"Vtrim{6 - index} TRIM{6 - index} 0 {supply * bit:g}" for index, bit in enumerate(bits))
 
 
-def circuit(settings, preamble, code, chop, source):
+def circuit(settings, preamble, code, chop, source, mismatch=1):
     supply = settings["vdd"]
     ohms = SOURCE_OHMS * settings["rscale"]
     farads = SOURCE_FF * 1e-15 * settings["cscale"]
     return f"""{preamble}
-.param mm=1
+.param mm={mismatch}
 Vdd VDD 0 {supply:g}
 Ven EN 0 {supply:g}
 Vchop CHOP 0 {supply * chop:g}
@@ -235,12 +238,12 @@ while $index < 7
 end"""
 
 
-def probe_deck(settings, preamble, stages, title):
+def probe_deck(settings, preamble, stages, title, mismatch=1):
     """probes from the operating point, each reading the first decision after REF rises"""
     supply = settings["vdd"]
     source = f"Vsig sigsource 0 {supply / 2:g}\n{probe_reference(supply)}"
     return f"""* ddet comparator, {title}
-{circuit(settings, preamble, MIDDLE, 0, source)}
+{circuit(settings, preamble, MIDDLE, 0, source, mismatch)}
 {ROBUST_OPTIONS}
 .control
 {TRAN_OPTIONS}
@@ -379,7 +382,8 @@ class Seed:
                                         centre + margin, stage)
             text = run(deck, f"{stage}_{attempt}", self.folder)
             readings, cmp = ramp_readings(text, decisions)
-            found = levels(cmp, self.settings["vdd"])
+            readings = readings[LEAD_CYCLES:]
+            found = levels(cmp[LEAD_CYCLES:], self.settings["vdd"])
             try:
                 return decided_threshold(readings, found)
             except MeasurementError as error:
