@@ -34,9 +34,11 @@ SEARCH_RUNS = 4
 FIRST_OHMS, FIRST_FARADS = 73e3, 1e-12
 SECOND_OHMS, SECOND_FARADS = 100e3, 100e-15
 
-# the whole detector: CKI and CKQ at the code above 50%, CKIB and CKQB at the code below; each
-# case is one output in one CHOP state for one REF period, switched 1.5 ns before its REF edge
-CASES = (("cki", 0), ("cki", 1), ("ckib", 0), ("ckib", 1))
+# the whole detector: CKI and CKQ at the code above 50%, CKIB and CKQB at the code below. Each
+# selected output has a run of its own, because sig carries charge from the output selected
+# before and took 10 ns to give it back (0.3 mV at first), where the logic waits 160 REF periods
+# after a select; CHOP moves 1.5 ns before the second REF edge
+SELECTED = ("cki", "ckib")
 SELECT = {"cki": (0, 0), "ckib": (0, 1), "ckq": (1, 0), "ckqb": (1, 1)}
 SHIFT = {"cki": 0.0, "ckq": PERIOD / 4, "ckib": PERIOD / 2, "ckqb": 3 * PERIOD / 4}
 FIRST_EDGE = 0.5e-9
@@ -207,9 +209,9 @@ def null_trim(settings):
     return (found[0] + found[1] + 1) >> 1, found
 
 
-def schedule():
-    """the REF edge of each case"""
-    return [(FIRST_EDGE + index * REF_PERIOD, case) for index, case in enumerate(CASES)]
+def schedule(name):
+    """the REF edge of each case of a run on one output, CHOP low and then high"""
+    return [(FIRST_EDGE + chop * REF_PERIOD, (name, chop)) for chop in (0, 1)]
 
 
 def step_source(name, node, values, supply):
@@ -221,20 +223,20 @@ def step_source(name, node, values, supply):
     return f"{name} {node} 0 PWL({' '.join(points)})"
 
 
-def detector_deck(settings, codes, trim, starts):
+def detector_deck(settings, codes, trim, starts, selected):
     """the whole detector on four lvlup_dcc, the filters started on their periodic state"""
     supply = settings["vdd"]
     code_of = {"cki": codes[0], "ckq": codes[0], "ckib": codes[1], "ckqb": codes[1]}
-    judged = schedule()
+    judged = schedule(selected)
     stop = judged[-1][0] + PROBE_READ + REF_EDGE
-    lines = [f"* ddet driven by four lvlup_dcc at codes {codes[0]} and {codes[1]}", ngspice.preamble(LEVELS),
+    lines = [f"* ddet driven by four lvlup_dcc at codes {codes[0]} and {codes[1]}, {selected.upper()} selected",
+             ngspice.preamble(LEVELS),
              f"VR VRING 0 {VRING:g}", f"Vdd VDD 0 {supply:g}", f"Ven EN 0 {supply:g}", "Vzero ZERO 0 0",
              trim_sources(trim, supply),
              f"Vref REF 0 PULSE(0 {supply:g} {FIRST_EDGE:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} "
              f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
-             step_source("Vsel1", "SEL1", [SELECT[name][0] for name, _ in CASES], supply),
-             step_source("Vsel0", "SEL0", [SELECT[name][1] for name, _ in CASES], supply),
-             step_source("Vchop", "CHOP", [chop for _, chop in CASES], supply)]
+             f"Vsel1 SEL1 0 {supply * SELECT[selected][0]:g}", f"Vsel0 SEL0 0 {supply * SELECT[selected][1]:g}",
+             step_source("Vchop", "CHOP", [chop for _, (_, chop) in judged], supply)]
 
     # quadrature clocks: I, Q and their complements, each buffer through its own resistors
     lines += clock_sources([DELAY, DELAY + PERIOD / 4])
@@ -291,22 +293,23 @@ def main():
         starts[name] = (entry["mean"] / 100 * supply,
                         filter_start(entry["time"], entry["value"], PERIOD, -SHIFT[name],
                                      settings["rscale"], settings["cscale"]))
-    deck, judged = detector_deck(settings, codes, trim, starts)
-    text = run(deck, "detector")
-    values = ngspice.measures(text)
     decisions, expected = [], []
-    for index, (edge, (name, chop)) in enumerate(judged):
-        keys = [f"decision{index}", f"difference{index}", f"reference{index}"]
-        missing = [key for key in keys if key not in values]
-        if missing:
-            raise MeasurementError(f"measures {', '.join(missing)} missing from the detector run")
-        decision = int(levels([values[keys[0]]], supply)[0])
-        wanted = 1 if name in ("cki", "ckq") else 0
-        decisions.append(decision)
-        expected.append(wanted)
-        print(f"{name.upper()} at code {codes[0 if wanted else 1]}, CHOP {'high' if chop else 'low'}, "
-              f"REF edge at {edge * 1e9:.1f} ns: sig minus refs {(values[keys[1]] - values[keys[2]]) * 1e3:+.3f} mV, "
-              f"CMP {decision} ({'right' if decision == wanted else 'wrong'})")
+    for selected in SELECTED:
+        deck, judged = detector_deck(settings, codes, trim, starts, selected)
+        values = ngspice.measures(run(deck, f"detector_{selected}"))
+        for index, (edge, (name, chop)) in enumerate(judged):
+            keys = [f"decision{index}", f"difference{index}", f"reference{index}"]
+            missing = [key for key in keys if key not in values]
+            if missing:
+                raise MeasurementError(f"measures {', '.join(missing)} missing from the run on {name.upper()}")
+            decision = int(levels([values[keys[0]]], supply)[0])
+            wanted = 1 if name in ("cki", "ckq") else 0
+            decisions.append(decision)
+            expected.append(wanted)
+            print(f"{name.upper()} at code {codes[0 if wanted else 1]}, CHOP {'high' if chop else 'low'}, "
+                  f"REF edge at {edge * 1e9:.1f} ns: sig minus refs "
+                  f"{(values[keys[1]] - values[keys[2]]) * 1e3:+.3f} mV, CMP {decision} "
+                  f"({'right' if decision == wanted else 'wrong'})")
     print(f"edge_decisions_wrong = {wrong_decisions(decisions, expected)}")
     print(f"ddet_edge cpu: code search {search_cpu:.0f} s, all {ngspice.cpu_seconds() - started:.0f} s")
 

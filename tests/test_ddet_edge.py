@@ -114,8 +114,7 @@ def test_wrong_decisions_counts_each_miss_and_refuses_missing_ones():
         wrong_decisions([], [])
 
 
-def test_schedule_selects_each_output_in_both_chop_states():
-    cases = [case for _, case in schedule()]
-    assert sorted(cases) == [("cki", 0), ("cki", 1), ("ckib", 0), ("ckib", 1)]
-    edges = [edge for edge, _ in schedule()]
-    assert np.diff(edges) == pytest.approx([4e-9] * (len(edges) - 1))
+def test_schedule_decides_on_one_output_in_both_chop_states():
+    assert [case for _, case in schedule("ckib")] == [("ckib", 0), ("ckib", 1)]
+    edges = [edge for edge, _ in schedule("cki")]
+    assert np.diff(edges) == pytest.approx([4e-9])
