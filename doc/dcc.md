@@ -534,6 +534,123 @@ one after the other on a shared machine, and 165 s on the patched copy. The DC s
 The area estimate (`python3 doc/area.py --top ddet`) is 1629 um2 placed, of which 850 um2 are the
 capacitors and 234 um2 the resistors. The swap's 60 fins add about 0.2 um2 of devices.
 
+
+### Comparator at mismatch seeds
+
+The ddet_seeds bench (benches/ddet_seeds.py) runs the comparator and its trim, ddet_cmp and
+ddet_trim, alone with mismatch on (`.param mm=1`) at the divider bench's 20 seeds, each seed set
+by replacing the seed of a copy of the corner's header. SIG and REFS are each driven through
+100 k into 100 fF (times rscale and cscale), as by the filters' second pole, with REFS at VDD/2,
+and REF runs at 250 MHz with 20 ps edges. Each seed takes four runs of one ngspice thread, and
+`--workers N` runs N seeds at once (1 in CI).
+
+| Step | Method | Result |
+|---|---|---|
+| thresholds at code 64 | bisection by single decisions from the operating point, 9 probes over +-32 mV with CHOP low, then 6 over +-2.5 mV about minus that threshold with CHOP high | offset_mv, offset_chop_mv |
+| null search | the logic's search with sig and refs both at VDD/2, one bit a decision from the MSB in each CHOP state, and the rounded mean of the two codes | null_trim |
+| trim step | bisection with CHOP low at the null code, or 8 codes from 64 where the null lies nearer | trim_step_mv, the chord from code 64 |
+| thresholds at the null code | a slow rise of sig at 0.15 mV a decision through +-0.3 mV about the residual at code 64, the comparator running, in each CHOP state | null_mv, null_chop_mv |
+| residual | mean of the two thresholds at the null code over VDD | residual_pct |
+
+A decision from the operating point reads up to 0.16 mV away from the threshold of the running
+comparator (tt, seeds 1 to 6), whose trim gates and inputs carry the kickback of the decisions
+before. That shifted the residual by up to 0.09 mV, so the thresholds at the null code come from
+the ramps, whose first two decisions settle and are not read. Each ramp threshold is the midpoint
+between the last decision low and the first high, within 0.075 mV, and it moved by 0.04 mV
+between the longest steps of 50 and 5 ps. A ramp whose decisions do not change is run again
+beside its window, a run whose step collapses is run again with `trtol=1`, and a decision
+that does not change sense with CHOP on a rising ramp fails the bench.
+
+`thresholds(settings, seeds, workers)` returns one dict for each seed, in the order of the seeds,
+so that another bench can take the figures of each seed:
+
+| Key | Meaning |
+|---|---|
+| seed | mismatch seed |
+| offset_mv, offset_chop_mv | sig minus refs at which CMP flips at code 64, CHOP low and CHOP high (mV) |
+| trim_step_mv | rise of the CHOP-low threshold per code above 64 (mV) |
+| null_trim, search_codes | the code that the null search sets, and the codes of its two searches |
+| null_mv, null_chop_mv | both thresholds at the null code (mV) |
+| residual_pct | mean of the two thresholds at the null code over VDD (%) |
+
+threshold_err_pct is the largest residual over the seeds, the residual alone. The ddet deck's
+systematic terms (the clock samples, leakage and the divider) are not added, because benches
+share no results, and the deck's own threshold_err_pct keeps its row, ddet_threshold_nominal.
+trim_margin_mv is the smallest over the seeds of 63 of the seed's steps less the larger of its
+two thresholds at code 64. offset_sigma_mv is the sample deviation of offset_mv over the seeds.
+
+The figures below come from the schematic, each from `signoff sim signoff/aucqua.toml ddet_seeds
+--corner CORNER --out build/sims/ddet_seeds_CORNER` on commit eb8981a (the leaves of d4f957c), one
+bench at a time on a shared machine. CPU is that of the whole command, and the repeated runs are
+those whose step collapsed.
+
+| Corner | Offset sigma (mV) | Largest offset (mV) | threshold_err_pct | trim_margin_mv | Smallest step (mV) | Runs repeated with trtol=1 | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.86 | +18.81 | 0.284 (seed 14) | 5.77 (seed 16) | 0.266 | 0 | 209 |
+| ss_hot | 5.94 | +19.19 | 0.303 (seed 14) | 2.24 (seed 16) | 0.258 | 0 | 141 |
+| ss_cold | 6.12 | +19.44 | 0.353 (seed 14) | 2.11 (seed 16) | 0.189 | 12 | 405 |
+| ff_hot | 5.82 | +18.69 | 0.211 (seed 14) | 5.97 (seed 16) | 0.314 | 1 | 149 |
+| ff_cold | 5.69 | +18.06 | 0.244 (seed 14) | 7.30 (seed 16) | 0.308 | 0 | 232 |
+
+The ddet_threshold row is missed at every corner, by two to three and a half times, and eight
+of the 20 seeds at tt lie over 0.1%. At code 64 the two thresholds of seed 14 are -2.31 and
+-1.95 mV at tt, where chopping should make them opposite. The mismatch of the chopper switches is
+not chopped (doc/failures/ddet-chopper-residual.md), and the row stands in signoff/pending. The
+offset sigma of 5.7 to 6.1 mV is above the 4.5 mV that the divider bench draws for its model.
+The trim reaches every seed, least at ss_cold, where seed 16 (+19.4 mV at code 64) keeps 2.1 mV
+of margin. The smallest steps are chords over eight codes about 64, shortened by the lost step at
+the carry from 63 to 64 (doc/failures/ddet-trim-carry.md).
+
+The bench takes 7 to 20 s of CPU a seed and 1,140 s over the five corners, which is more than
+the CI's allowance for the corrector's new benches. The operating points by gmin stepping take
+about half of each probe, and at ss_cold the runs repeated after a collapsed step add about a
+third.
+
+### Detector driven by lvlup_dcc
+
+The ddet_edge bench (benches/ddet_edge.py) drives the whole detector, filters and all, with
+nominal devices from four lvlup_dcc on 2.0 GHz quadrature clocks of 0.55 V with 25 ps edges,
+each true and complement input through its own 200 ohm, each output into 20 fF. It first finds,
+at the corner, the codes whose duty at mid-rail lies nearest 50.25% and 49.75%. Runs of one
+buffer for each code, from zero with `uic` for 1.2 ns, give the duty at mid-rail and the mean
+over VDD of the last whole period, first at codes 0, 21, 42 and 63, then at the codes on either
+side of each target found by interpolation, until the pair around each target is adjacent (at
+most four runs). The trim is set to the nominal null, found by the logic's null search on the
+comparator without mismatch with both inputs at VDD/2. The operating point of the whole detector
+did not converge at ss_cold in that search.
+
+CKI and CKQ then run at the code above 50%, CKIB and CKQB at the code below. One run selects
+CKI and another CKIB, and in each the detector decides once with CHOP low and once with CHOP
+high, CHOP moving 1.5 ns before the second REF edge. Each filter starts on its periodic state,
+from the Fourier series of the one-buffer waveform at the code and the phase of its output, and
+the reference at VDD/2, so each run is 5 ns long. A first version selected both outputs in one
+run, and there sig read 0.3 mV above the newly selected output, the charge of its own capacitance
+from the output before, which decays over 10 ns, where the logic waits 160 REF periods after a
+select. CMP must be high on CKI and low on CKIB in both CHOP states, and edge_decisions_wrong
+counts the decisions that are not. The row ddet_edge holds it to 0.
+
+The figures below come from the schematic, each from `signoff sim signoff/aucqua.toml ddet_edge
+--corner CORNER --out build/sims/ddet_edge_CORNER` on commit e662d5d, with lvlup_dcc as on that
+commit. Duty and mean are in percent at the code, and sig minus refs (mV) and CMP are read at each
+REF edge.
+
+| Corner | Code above 50%: duty, mean | Code below 50%: duty, mean | Trim | CKI, CHOP low | CKI, CHOP high | CKIB, CHOP low | CKIB, CHOP high | edge_decisions_wrong | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 42: 50.240, 49.427 | 47: 49.780, 48.989 | 64 | -4.00, 0 | -3.93, 0 | -7.08, 0 | -6.96, 0 | 2 | 41 |
+| ss_hot | 34: 50.247, 49.000 | 39: 49.758, 48.535 | 64 | -6.65, 0 | -6.55, 0 | -9.74, 0 | -9.60, 0 | 2 | 52 |
+| ss_cold | 39: 50.272, 49.335 | 44: 49.783, 48.882 | 64 | -4.42, 0 | -4.35, 0 | -7.44, 0 | -7.33, 0 | 2 | 55 |
+| ff_hot | 44: 50.218, 49.504 | 50: 49.725, 49.031 | 64 | -3.64, 0 | -3.55, 0 | -7.13, 0 | -6.99, 0 | 2 | 43 |
+| ff_cold | 47: 50.243, 49.673 | 53: 49.739, 49.190 | 64 | -2.40, 0 | -2.33, 0 | -5.96, 0 | -5.84, 0 | 2 | 75 |
+
+At every corner the mean of OUT lies 0.55 to 1.25% under its duty at mid-rail, so CKI at the
+code above 50% reads 2.4 to 6.6 mV under the reference and CMP is low in both CHOP states. These
+two decisions are wrong, and the two on CKIB are right. With CHOP low, sig minus refs agrees with
+(mean - 50%) times VDD within 12 uV, so the filters, the select and the periodic start add
+nothing of note, and 4 ns after CHOP moves it reads 0.07 to 0.14 mV higher. The row ddet_edge
+stands in signoff/pending until the adjuster's repair is merged (doc/failures/ddet-edge-mean.md).
+The bench takes 41 to 75 s of CPU a corner and 266 s over the five, of which the code search
+takes 4 to 7 s.
+
 ## Calibration
 
 The calibration is logic in the control block (rtl/dcc.sv), specified with its timing in
