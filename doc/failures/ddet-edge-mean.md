@@ -20,5 +20,8 @@ of note.
 
 ## Fix
 A repair of the adjuster's output stage, which gives both edges of OUT the same shape, is under
-way, so that its mean and its mid-rail duty agree within the budget's 0.15%. The row ddet_edge
-stands in signoff/pending until that change is merged and the bench passes.
+way, so that its mean and its mid-rail duty agree within the budget's 0.15%. On a trial merge of
+this branch (bf54928) with that repair (500eb91), outside the project, the bench at tt found codes
+35 and 43 with means equal to their duties (50.263% and 49.731%), read +1.85 and -1.89 mV, and
+made no wrong decision. The row ddet_edge stands in signoff/pending until the repair is merged
+and the bench passes at every corner.
