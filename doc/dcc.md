@@ -598,13 +598,12 @@ of the 20 seeds at tt lie over 0.1%. At code 64 the two thresholds of seed 14 ar
 not chopped (doc/failures/ddet-chopper-residual.md), and the row stands in signoff/pending. The
 offset sigma of 5.7 to 6.1 mV is above the 4.5 mV that the divider bench draws for its model.
 The trim reaches every seed, least at ss_cold, where seed 16 (+19.4 mV at code 64) keeps 2.1 mV
-of margin. The smallest steps are chords over eight codes about 64, shortened by the lost step at
-the carry from 63 to 64 (doc/failures/ddet-trim-carry.md).
+of margin. The smallest steps belong to seeds nulled within eight codes of 64, whose chords span the
+carry from 63 to 64, where the trim loses a step (doc/failures/ddet-trim-carry.md).
 
-The bench takes 7 to 20 s of CPU a seed and 1,140 s over the five corners, which is more than
-the CI's allowance for the corrector's new benches. The operating points by gmin stepping take
-about half of each probe, and at ss_cold the runs repeated after a collapsed step add about a
-third.
+The bench takes 7 to 20 s of CPU a seed and 1,140 s over the five corners, a large share of the
+CI's CPU. The operating points by gmin stepping take about half of each probe, and at ss_cold the
+runs repeated after a collapsed step add about a third, by the count of those runs.
 
 ### Detector driven by lvlup_dcc
 
