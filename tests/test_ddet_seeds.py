@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-import ngspice
 import ddet_seeds
+import ngspice
 from ddet_seeds import (MIDDLE, TRAN_OPTIONS, circuit, decided_threshold, levels, probe_lines, ramp_readings,
                         search_code, search_lines, trim_margin, worst_of)
 from waveform import MeasurementError
