@@ -490,8 +490,8 @@ echo DONE
 
 
 def quadrature_figures(settings, seed, table):
-    """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles and output period of one
-    quadrature run, after its settling"""
+    """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles, output period and the means
+    over VDD of one quadrature run, after its settling"""
     level = settings["vdd"] / 2
     margin = 0.25 * settings["vdd"]
     keep = table["time"] >= QUAD_SETTLE
@@ -502,12 +502,14 @@ def quadrature_figures(settings, seed, table):
     period = 2 * np.mean(np.diff(clock))
     rises = []
     duties = []
+    means = []
     for name in OUTPUTS:
         value = table[f"v({name})"][keep]
         rise = measure.full_swing_edges(moments, value, level, margin)
         fall = measure.falling_edges(moments, value, level, margin)
         try:
             duties.append(measure.duty_cycle(rise, fall))
+            means.append(measure.cycle_mean(moments, value, rise, settings["vdd"]))
         except MeasurementError as error:
             raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
         rises.append(rise)
@@ -515,28 +517,30 @@ def quadrature_figures(settings, seed, table):
         steps = measure.phase_steps(rises, period)
     except MeasurementError as error:
         raise MeasurementError(f"seed {seed}: {error}") from error
-    return steps, duties, period
+    return steps, duties, period, means
 
 
 def quadrature(settings, band, vctrl):
-    """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles, output periods and VDD
-    currents, for every seed"""
+    """phase steps CKI to CKQ to CKIB to CKQB and back, duty cycles, output periods, VDD
+    currents and means over VDD, for every seed"""
     steps = []
     duties = []
     periods = []
     currents = []
+    means = []
     for seed in SEEDS:
         log = ngspice.run(quadrature_deck(settings, seed, band, vctrl), f"quadrature_seed{seed}")
         currents.append(-measured(log, "ivdd"))
         table = ngspice.read_table(ngspice.workdir() / f"quadrature_seed{seed}.txt")
-        seed_steps, seed_duties, period = quadrature_figures(settings, seed, table)
+        seed_steps, seed_duties, period, seed_means = quadrature_figures(settings, seed, table)
         steps.append(seed_steps)
         duties.append(seed_duties)
         periods.append(period)
+        means.append(seed_means)
         print(f"seed {seed}: steps " + " ".join(f"{step:.2f}" for step in steps[-1])
               + " deg, duty " + " ".join(f"{duty:.1f}" for duty in seed_duties)
               + f" % at {1e-9 / period:.4f} GHz", file=sys.stderr)
-    return np.array(steps), np.array(duties), np.array(periods), np.array(currents)
+    return np.array(steps), np.array(duties), np.array(periods), np.array(currents), np.array(means)
 
 
 # duty-cycle adjuster
@@ -629,11 +633,13 @@ echo DONE
 
 
 def code_steps(settings, band, vctrl):
-    """duty cycle of each output at STEP_CODES and the VDD current at each, for every seed"""
+    """duty cycle and mean over VDD of each output at STEP_CODES and the VDD current at each, for
+    every seed"""
     level = settings["vdd"] / 2
     margin = 0.25 * settings["vdd"]
     windows = step_times()
     duties = []
+    means = []
     currents = []
     for seed in SEEDS:
         log = ngspice.run(code_step_deck(settings, seed, band, vctrl), f"codes_seed{seed}")
@@ -645,16 +651,20 @@ def code_steps(settings, band, vctrl):
             raise MeasurementError(f"seed {seed}: {clock.size} clock edges in the code runs")
         period = 2 * np.mean(np.diff(clock))
         seed_duties = []
+        seed_means = []
         for name in OUTPUTS:
             value = table[f"v({name})"]
             rises = measure.full_swing_edges(table["time"], value, level, margin)
             falls = measure.falling_edges(table["time"], value, level, margin)
             try:
                 seed_duties.append([measure.window_duty(rises, falls, period, *window) for window in windows])
+                seed_means.append([measure.cycle_mean(table["time"], value, rises, settings["vdd"], *window)
+                                   for window in windows])
             except MeasurementError as error:
                 raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
         duties.append(seed_duties)
-    return np.array(duties), np.array(currents)
+        means.append(seed_means)
+    return np.array(duties), np.array(currents), np.array(means)
 
 
 def main():
@@ -706,7 +716,7 @@ def main():
     band, vctrl, ghz = tune_ring(settings, QUAD_INPUT_GHZ)
     print(f"quad_ring_band = {band}")
     print(f"quad_ring_vctrl_v = {vctrl:.4f}")
-    steps, duties, periods, quadrature_currents = quadrature(settings, band, vctrl)
+    steps, duties, periods, quadrature_currents, means = quadrature(settings, band, vctrl)
     output_hz = 1 / np.mean(periods)
     print(f"quad_output_ghz = {output_hz / 1e9:.4f}")
     errors = []
@@ -718,8 +728,14 @@ def main():
     for name, column in zip(OUTPUTS, duties.T):
         print(f"duty_{name}_pct = {measure.farthest_from(column, 50.0)[0]:.1f}")
 
-    step_duties = adjuster(settings, band, vctrl, buffer, duties, periods, quadrature_currents)
-    calibration(settings, band, vctrl, duties, step_duties, periods)
+    step_duties, step_means = adjuster(settings, band, vctrl, buffer, duties, periods, quadrature_currents)
+    shape, at = measure.edge_shape(np.concatenate([means.reshape(-1, 1), step_means.reshape(-1, len(STEP_CODES))], axis=1),
+                                   np.concatenate([duties.reshape(-1, 1), step_duties.reshape(-1, len(STEP_CODES))], axis=1))
+    seed, output = divmod(at // (1 + len(STEP_CODES)), len(OUTPUTS))
+    code = (0, *STEP_CODES)[at % (1 + len(STEP_CODES))]
+    print(f"edge shape at codes 0 " + " ".join(str(code) for code in STEP_CODES)
+          + f": worst {shape:.3f} % at seed {SEEDS[seed]}, {OUTPUTS[output].upper()}, code {code}")
+    calibration(settings, band, vctrl, duties, means, step_means, periods)
     print(f"cpu time: {ngspice.cpu_seconds() - started:.0f} s")
 
 
@@ -738,7 +754,7 @@ def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_current
     print(f"dcc_buffer_added_ua = {(sweep_currents[-1] + buffer['buffer_vdd']) * 1e6:.1f}")
     sweep_cpu = ngspice.cpu_seconds() - started
 
-    duties, currents = code_steps(settings, band, vctrl)
+    duties, currents, means = code_steps(settings, band, vctrl)
     for seed, first, later in zip(SEEDS, first_duties, duties):
         print(f"seed {seed}: duty at codes 0 " + " ".join(str(code) for code in STEP_CODES) + ": "
               + ", ".join(f"{name.upper()} {a:.2f} {b:.2f} {c:.2f}"
@@ -757,7 +773,7 @@ def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_current
     print(f"dcc_added_ua = {np.mean(currents[:, -1] - first_currents) * 1e6:.1f}")
     print(f"dcc cpu: code sweep {sweep_cpu:.0f} s, seed runs at codes "
           f"{STEP_CODES[0]} and {STEP_CODES[1]} {ngspice.cpu_seconds() - started - sweep_cpu:.0f} s")
-    return duties
+    return duties, means
 
 
 # calibration
@@ -771,14 +787,14 @@ def detector(settings):
             "tau_s": FILTER_TAU, "ref_tau_s": REFERENCE_TAU, "ref_period_s": REF_PERIOD}
 
 
-def seed_figures(settings, folder, seed, duties, period):
-    """detector figures for the logic with one seed's duty cycles, written to a file
+def seed_figures(settings, folder, seed, means, period):
+    """detector figures for the logic with one seed's means over VDD, written to a file
 
     The model's comparator has the corner's nominal figures plus an offset drawn for the seed.
     """
     draw = float(np.random.default_rng(seed).normal(0.0, OFFSET_SIGMA_MV))
-    figures = measure.detector_figures(duties, (0, *STEP_CODES), period, detector(settings), draw)
-    figures["note"] = (f"divider bench, seed {seed}: the duty cycles of this seed's transistor runs, "
+    figures = measure.detector_figures(means, (0, *STEP_CODES), period, detector(settings), draw)
+    figures["note"] = (f"divider bench, seed {seed}: the means over VDD of this seed's transistor waveforms, "
                        f"the ddet bench's nominal comparator at {settings['corner']} plus a drawn "
                        f"offset of {draw:+.3f} mV")
     load_figures(figures)
@@ -787,18 +803,19 @@ def seed_figures(settings, folder, seed, duties, period):
     return path, figures["comparator"]["offset_mv"]
 
 
-def calibration(settings, band, vctrl, first_duties, step_duties, periods):
-    """the logic's calibration of each seed on its measured duty cycles, then a run of each seed
-    at the codes it picked, for the duty error and the quadrature there"""
+def calibration(settings, band, vctrl, first_duties, first_means, step_means, periods):
+    """the logic's calibration of each seed on the means over VDD of its own waveforms, which the
+    detector's filters settle to, then a run of each seed at the codes it picked, for the duty
+    error, the edge-shape term and the quadrature there"""
     started = ngspice.cpu_seconds()
     folder = ngspice.workdir() / "calibration"
     runner = build(folder, toplevel="dcc")
     runs = []
     offsets = []
     for index, seed in enumerate(SEEDS):
-        duties = {name: [first_duties[index][column], *step_duties[index][column]]
-                  for column, name in enumerate(OUTPUTS)}
-        path, offset = seed_figures(settings, folder, seed, duties, periods[index])
+        means = {name: [first_means[index][column], *step_means[index][column]]
+                 for column, name in enumerate(OUTPUTS)}
+        path, offset = seed_figures(settings, folder, seed, means, periods[index])
         runs.append({"figures_file": str(path), "seed": seed})
         offsets.append(offset)
 
@@ -811,25 +828,33 @@ def calibration(settings, band, vctrl, first_duties, step_duties, periods):
 
     steps = []
     duties = []
+    means = []
     for index, (seed, (codes, trim, offset)) in enumerate(zip(SEEDS, picked)):
         ordered = tuple(codes[name] for name in DETECTOR_OUTPUTS)
         ngspice.run(quadrature_deck(settings, seed, band, vctrl, ordered, "calibrated"), f"calibrated_seed{seed}")
         table = ngspice.read_table(ngspice.workdir() / f"calibrated_seed{seed}.txt")
-        seed_steps, seed_duties, _ = quadrature_figures(settings, seed, table)
+        seed_steps, seed_duties, _, seed_means = quadrature_figures(settings, seed, table)
         steps.append(seed_steps)
         duties.append(seed_duties)
+        means.append(seed_means)
         before = dict(zip(OUTPUTS, first_duties[index]))
         after = dict(zip(OUTPUTS, seed_duties))
         print(f"dcc calibrated at {settings['corner']}, seed {seed}: offset {offset:+.2f} mV, trim {trim}, "
               f"codes " + " ".join(str(codes[name]) for name in DETECTOR_OUTPUTS)
               + ", duty % at code 0 " + " ".join(f"{before[name]:.3f}" for name in DETECTOR_OUTPUTS)
               + ", at the codes " + " ".join(f"{after[name]:.3f}" for name in DETECTOR_OUTPUTS)
+              + ", mean over VDD " + " ".join(f"{dict(zip(OUTPUTS, seed_means))[name]:.3f}" for name in DETECTOR_OUTPUTS)
               + f", quadrature error {measure.worst_quadrature_error(seed_steps)[0]:.3f} deg")
     duties = np.array(duties)
     error, at = measure.duty_error(duties)
     seed, output = divmod(at, len(OUTPUTS))
     print(f"duty error set by seed {SEEDS[seed]}, {OUTPUTS[output].upper()} at {duties[seed, output]:.3f} %")
     print(f"duty_err_pct = {error:.3f}")
+    shape, at = measure.edge_shape(means, duties)
+    seed, output = divmod(at, len(OUTPUTS))
+    print(f"edge shape at the codes set by seed {SEEDS[seed]}, {OUTPUTS[output].upper()}: mean over VDD "
+          f"{np.ravel(means)[at]:.3f} %, duty at mid-rail {np.ravel(duties)[at]:.3f} %")
+    print(f"edge_shape_pct = {shape:.3f}")
     quadrature_errors = [measure.worst_quadrature_error(seed_steps)[0] for seed_steps in steps]
     worst, at = measure.worst(quadrature_errors)
     print(f"quadrature error at the codes set by seed {SEEDS[at]}")

@@ -323,10 +323,11 @@ def end_steps_ps(duties, codes, period, count=64):
 def detector_figures(duties, codes, period, detector, offset_draw_mv):
     """figures of the logic bench's detector model for one seed
 
-    duties holds each output's duty cycles in percent at codes, and detector the corner's
-    comparator figures (offset_mv, trim_step_mv, noise_mv), each output's sig minus refs at 50%
-    in signal_uv, and vdd_v, tau_s, ref_tau_s and ref_period_s. The comparator's offset is the
-    corner's plus offset_draw_mv.
+    duties holds each output's filtered mean over VDD in percent at codes, which the model takes
+    as its duty cycle, and detector the corner's comparator figures (offset_mv, trim_step_mv,
+    noise_mv), each output's sig minus refs at 50% in signal_uv, and vdd_v, tau_s, ref_tau_s and
+    ref_period_s. The comparator's offset is the corner's plus offset_draw_mv, and its CHOP-high
+    offset is minus that.
     """
     if not np.isfinite(offset_draw_mv):
         raise MeasurementError("the drawn offset is not finite")
@@ -344,6 +345,9 @@ def detector_figures(duties, codes, period, detector, offset_draw_mv):
         outputs[name] = {"duty0_pct": float(values[0]), "step_first_ps": first, "step_last_ps": last,
                          "offset_uv": signal[name]}
     comparator["offset_mv"] += float(offset_draw_mv)
+
+    # the nominal comparator's threshold with CHOP high is its CHOP-low offset mirrored
+    comparator["offset_chop_mv"] = -comparator["offset_mv"]
     return {**constants, "f_out_hz": 1.0 / period, "outputs": outputs, "comparator": comparator}
 
 
@@ -402,3 +406,40 @@ def duty_error(duties):
     """largest distance in percent of any duty cycle from 50%, and its index in the flattened array"""
     duties = np.asarray(duties, dtype=float)
     return worst(np.abs(duties.ravel() - 50.0))
+
+
+# filtered mean
+def cycle_mean(time, value, rises, vdd, start=None, stop=None):
+    """mean of value over VDD in percent, over the whole cycles from the first rising edge in
+    [start, stop] to the last one
+
+    The rising edges are those of the same waveform at mid-rail, so the span holds a whole number
+    of its cycles and the mean is what an RC filter settles to.
+    """
+    time, value = series(time, value)
+    if not vdd > 0:
+        raise MeasurementError("VDD must be positive")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    rises = np.asarray(rises, dtype=float)
+    if not np.all(np.isfinite(rises)):
+        raise MeasurementError("an edge time is not finite")
+    inside = rises[(rises >= max(start, time[0])) & (rises <= min(stop, time[-1]))]
+    if inside.size < 2:
+        raise MeasurementError(f"no whole cycle between {start:.4e} and {stop:.4e} s")
+    first, last = inside[0], inside[-1]
+    keep = (time > first) & (time < last)
+    moments = np.concatenate([[first], time[keep], [last]])
+    levels = np.interp(moments, time, value)
+    area = np.sum((levels[1:] + levels[:-1]) * np.diff(moments)) / 2
+    return 100.0 * float(area / (last - first)) / vdd
+
+
+def edge_shape(means, duties):
+    """largest distance in percent between each mean over VDD and the duty cycle at mid-rail of
+    the same waveform, and its index in the flattened arrays"""
+    means = np.asarray(means, dtype=float)
+    duties = np.asarray(duties, dtype=float)
+    if means.shape != duties.shape:
+        raise MeasurementError(f"{means.size} means for {duties.size} duty cycles")
+    return worst(np.abs(means - duties).ravel())

@@ -81,6 +81,14 @@ def test_detector_figures_subtract_a_negative_draw():
     assert detector_figures(duties, CODES, PERIOD, corner(), -2.0)["comparator"]["offset_mv"] == pytest.approx(-2.17)
 
 
+def test_chopped_offset_is_the_drawn_offset_mirrored():
+    duties = {name: model_duties(53.5, 0.3, 0.5) for name in OUTPUTS}
+    for draw, expected in ((1.5, -1.33), (-2.0, 2.17)):
+        comparator = detector_figures(duties, CODES, PERIOD, corner(), draw)["comparator"]
+        assert comparator["offset_chop_mv"] == pytest.approx(expected)
+        assert comparator["offset_chop_mv"] == pytest.approx(-comparator["offset_mv"])
+
+
 def test_detector_figures_refuse_missing_or_garbled_input():
     duties = {name: model_duties(53.5, 0.3, 0.5) for name in OUTPUTS}
     missing = corner()

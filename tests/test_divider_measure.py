@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from divider_measure import (divides_by_two, duty_cycle, falling_edges, farthest_from,
-                             full_swing_edges, phase_after, phase_steps, quadrature_error,
-                             range_edge, skew_sigma_ps, worst, worst_quadrature_error)
+from divider_measure import (cycle_mean, divides_by_two, duty_cycle, edge_shape, falling_edges,
+                             farthest_from, full_swing_edges, phase_after, phase_steps,
+                             quadrature_error, range_edge, skew_sigma_ps, worst,
+                             worst_quadrature_error)
 from waveform import MeasurementError
 
 
@@ -404,3 +405,75 @@ def test_need_and_range_refuse_missing_entries():
         adjuster_range([54.0], [48.0, 47.0], [500e-12])
     with pytest.raises(MeasurementError, match="not finite"):
         adjuster_range([np.nan], [48.0], [500e-12])
+
+
+# filtered mean
+def tailed(time, period, duty, tau, vdd=0.7):
+    """a pulse train that rises at once to 80% of VDD and then settles exponentially, and falls at once"""
+    phase = np.mod(time, period)
+    high = phase < duty * period
+    return np.where(high, vdd * (1 - 0.2 * np.exp(-phase / tau)), 0.0)
+
+
+def test_cycle_mean_of_straight_edges_is_the_duty():
+    value = square(TIME, PERIOD, delay=100e-12, high=0.7, duty=0.45)
+    rises = full_swing_edges(TIME, value, 0.35, 0.1)
+    assert cycle_mean(TIME, value, rises, 0.7) == pytest.approx(45.0, abs=0.01)
+    assert cycle_mean(TIME, value, rises, 0.35) == pytest.approx(90.0, abs=0.02)
+    assert cycle_mean(TIME, value, rises, 0.7, 1e-9, 2e-9) == pytest.approx(45.0, abs=0.01)
+
+
+def test_cycle_mean_sees_a_slow_tail():
+    # 0.2 VDD tau/period short of the duty cycle, with a tail much shorter than the pulse
+    tau = 10e-12
+    time = np.arange(0.0, 2e-9, 0.02e-12) + 0.01e-12
+    value = tailed(time, PERIOD, 0.5, tau)
+    rises = full_swing_edges(time, value, 0.35, 0.1)
+    assert cycle_mean(time, value, rises, 0.7) == pytest.approx(50.0 - 100 * 0.2 * tau / PERIOD, abs=0.01)
+
+
+def test_cycle_mean_takes_whole_cycles_only():
+    value = square(TIME, PERIOD, delay=100e-12, high=0.7, duty=0.3)
+    rises = full_swing_edges(TIME, value, 0.35, 0.1)
+    for stop in (1.2e-9, 1.4e-9, 1.6e-9):
+        assert cycle_mean(TIME, value, rises, 0.7, 0.3e-9, stop) == pytest.approx(30.0, abs=0.01)
+
+
+def test_cycle_mean_refuses_missing_or_garbled_input():
+    value = square(TIME, PERIOD, delay=100e-12, high=0.7)
+    rises = full_swing_edges(TIME, value, 0.35, 0.1)
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        cycle_mean(TIME, value, rises, 0.7, 0.2e-9, 0.7e-9)
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        cycle_mean(TIME, value, [], 0.7)
+    with pytest.raises(MeasurementError, match="VDD"):
+        cycle_mean(TIME, value, rises, 0.0)
+    with pytest.raises(MeasurementError, match="not finite"):
+        cycle_mean(TIME, np.where(TIME > 1e-9, np.nan, value), rises, 0.7)
+    with pytest.raises(MeasurementError, match="not finite"):
+        cycle_mean(TIME, value, np.append(rises, np.nan), 0.7)
+    with pytest.raises(MeasurementError, match="equal arrays"):
+        cycle_mean(TIME, value[:-1], rises, 0.7)
+
+
+def test_edge_shape_is_the_worst_distance_in_either_order():
+    means = np.array([[49.9, 50.3], [50.0, 49.7]])
+    duties = np.array([[50.0, 50.0], [50.05, 49.9]])
+    assert edge_shape(means, duties) == pytest.approx((0.3, 1))
+    assert edge_shape(means[::-1], duties[::-1]) == pytest.approx((0.3, 3))
+    assert edge_shape(duties, means) == pytest.approx((0.3, 1))
+
+
+def test_edge_shape_catches_a_factor_of_two():
+    means = np.array([50.2, 50.0])
+    assert edge_shape(means, [50.0, 50.0])[0] == pytest.approx(0.2)
+    assert edge_shape(2 * means / 2, [25.0, 25.0])[0] == pytest.approx(25.2)
+
+
+def test_edge_shape_refuses_missing_or_garbled_input():
+    with pytest.raises(MeasurementError, match="3 means for 4"):
+        edge_shape([50.0, 50.1, 49.9], [50.0, 50.0, 50.0, 50.0])
+    with pytest.raises(MeasurementError, match="no values"):
+        edge_shape([], [])
+    with pytest.raises(MeasurementError, match="not finite"):
+        edge_shape([50.0, np.nan], [50.0, 50.0])
