@@ -509,7 +509,7 @@ def quadrature_figures(settings, seed, table):
         fall = measure.falling_edges(moments, value, level, margin)
         try:
             duties.append(measure.duty_cycle(rise, fall))
-            means.append(measure.cycle_mean(moments, value, rise, settings["vdd"]))
+            means.append(measure.cycle_mean(moments, value, rise, settings["vdd"], falls=fall))
         except MeasurementError as error:
             raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
         rises.append(rise)
@@ -658,8 +658,8 @@ def code_steps(settings, band, vctrl):
             falls = measure.falling_edges(table["time"], value, level, margin)
             try:
                 seed_duties.append([measure.window_duty(rises, falls, period, *window) for window in windows])
-                seed_means.append([measure.cycle_mean(table["time"], value, rises, settings["vdd"], *window)
-                                   for window in windows])
+                seed_means.append([measure.cycle_mean(table["time"], value, rises, settings["vdd"], *window,
+                                                      falls=falls) for window in windows])
             except MeasurementError as error:
                 raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
         duties.append(seed_duties)

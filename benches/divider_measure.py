@@ -409,25 +409,29 @@ def duty_error(duties):
 
 
 # filtered mean
-def cycle_mean(time, value, rises, vdd, start=None, stop=None):
-    """mean of value over VDD in percent, over the whole cycles from the first rising edge in
-    [start, stop] to the last one
+def cycle_mean(time, value, rises, vdd, start=None, stop=None, falls=()):
+    """mean of value over VDD in percent, over the whole cycles between the first and the last
+    rising edge in [start, stop], or between falling edges where they span more
 
-    The rising edges are those of the same waveform at mid-rail, so the span holds a whole number
-    of its cycles and the mean is what an RC filter settles to.
+    The edges are those of the same waveform at mid-rail, so the span holds a whole number of its
+    cycles and the mean is what an RC filter settles to.
     """
     time, value = series(time, value)
     if not vdd > 0:
         raise MeasurementError("VDD must be positive")
-    start = time[0] if start is None else start
-    stop = time[-1] if stop is None else stop
-    rises = np.asarray(rises, dtype=float)
-    if not np.all(np.isfinite(rises)):
-        raise MeasurementError("an edge time is not finite")
-    inside = rises[(rises >= max(start, time[0])) & (rises <= min(stop, time[-1]))]
-    if inside.size < 2:
+    start = time[0] if start is None else max(start, time[0])
+    stop = time[-1] if stop is None else min(stop, time[-1])
+    spans = []
+    for edges in (rises, falls):
+        edges = np.asarray(edges, dtype=float)
+        if not np.all(np.isfinite(edges)):
+            raise MeasurementError("an edge time is not finite")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size >= 2:
+            spans.append((inside[-1] - inside[0], inside[0], inside[-1]))
+    if not spans:
         raise MeasurementError(f"no whole cycle between {start:.4e} and {stop:.4e} s")
-    first, last = inside[0], inside[-1]
+    _, first, last = max(spans)
     keep = (time > first) & (time < last)
     moments = np.concatenate([[first], time[keep], [last]])
     levels = np.interp(moments, time, value)

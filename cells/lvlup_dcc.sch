@@ -123,7 +123,7 @@ N 120 -20 800 -20 {}
 C {sym/pmos_lvt.sym} 200 60 2 1 {name=M9 l=20n nfin=64}
 C {sym/pmos_lvt.sym} 200 140 2 1 {name=M7 l=20n nfin=32}
 C {sym/nmos_lvt.sym} 200 240 0 0 {name=M8 l=20n nfin=4}
-C {sym/nmos_lvt.sym} 320 240 0 0 {name=M10 l=20n nfin=4}
+C {sym/nmos_lvt.sym} 320 240 0 0 {name=M10 l=20n nfin=8}
 N 220 30 220 0 {}
 N 220 90 220 110 {}
 N 220 170 220 210 {}
@@ -145,7 +145,7 @@ N 300 240 280 240 {}
 N 280 240 280 -20 {}
 T {64 fins, off once OBD rises, so G stays low through the rising edge} 40 330 0 0 0.15 0.15 {}
 T {32 fins, pulls G up as A falls, sized so that code 63 reaches 50% at ff_cold} 40 350 0 0 0.15 0.15 {}
-T {4 and 4 fins, hold G low} 40 370 0 0 0.15 0.15 {}
+T {4 and 8 fins, hold G low; M10 empties the varactors after the fall} 40 370 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 500 60 2 1 {name=M12 l=20n nfin=2}
 C {sym/nmos_lvt.sym} 500 240 0 0 {name=M13 l=20n nfin=2}
 N 520 30 520 0 {}
@@ -166,8 +166,8 @@ N 640 90 640 210 {}
 N 580 60 580 240 {}
 N 580 60 600 60 {}
 N 580 240 600 240 {}
-C {sym/pmos_lvt.sym} 740 60 2 1 {name=M16 l=20n nfin=2}
-C {sym/nmos_lvt.sym} 740 240 0 0 {name=M17 l=20n nfin=2}
+C {sym/pmos_lvt.sym} 740 60 2 1 {name=M16 l=20n nfin=8}
+C {sym/nmos_lvt.sym} 740 240 0 0 {name=M17 l=20n nfin=8}
 N 760 30 760 0 {}
 N 760 270 760 300 {}
 C {lab_pin.sym} 760 60 0 0 {name=l16 sig_type=std_logic lab=VDD}
@@ -181,7 +181,8 @@ N 520 150 580 150 {}
 N 640 150 700 150 {}
 N 760 130 800 130 {}
 N 800 130 800 -20 {}
-T {2 fins each, OBD follows OUT about three gate delays late} 460 330 0 0 0.15 0.15 {}
+T {2, 2 and 8 fins, OBD follows OUT about three gate delays late} 460 330 0 0 0.15 0.15 {}
+T {the last is strong, so that G is low again before the next rise at code 0} 460 350 0 0 0.15 0.15 {}
 C {sym/pmos_lvt.sym} 900 60 2 1 {name=M18 l=20n nfin=32}
 C {sym/nmos_lvt.sym} 900 240 0 0 {name=M19 l=20n nfin=4}
 N 920 30 920 0 {}

@@ -439,6 +439,16 @@ def test_cycle_mean_takes_whole_cycles_only():
         assert cycle_mean(TIME, value, rises, 0.7, 0.3e-9, stop) == pytest.approx(30.0, abs=0.01)
 
 
+def test_cycle_mean_takes_falling_edges_where_the_rises_hold_no_cycle():
+    value = square(TIME, PERIOD, delay=100e-12, high=0.7, duty=0.4)
+    rises = full_swing_edges(TIME, value, 0.35, 0.1)
+    falls = falling_edges(TIME, value, 0.35, 0.1)
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        cycle_mean(TIME, value, rises, 0.7, 0.2e-9, 0.9e-9)
+    assert cycle_mean(TIME, value, rises, 0.7, 0.2e-9, 0.9e-9, falls=falls) == pytest.approx(40.0, abs=0.01)
+    assert cycle_mean(TIME, value, falls, 0.7, 0.2e-9, 0.9e-9) == pytest.approx(40.0, abs=0.01)
+
+
 def test_cycle_mean_refuses_missing_or_garbled_input():
     value = square(TIME, PERIOD, delay=100e-12, high=0.7)
     rises = full_swing_edges(TIME, value, 0.35, 0.1)
@@ -452,6 +462,8 @@ def test_cycle_mean_refuses_missing_or_garbled_input():
         cycle_mean(TIME, np.where(TIME > 1e-9, np.nan, value), rises, 0.7)
     with pytest.raises(MeasurementError, match="not finite"):
         cycle_mean(TIME, value, np.append(rises, np.nan), 0.7)
+    with pytest.raises(MeasurementError, match="not finite"):
+        cycle_mean(TIME, value, rises, 0.7, falls=[np.nan])
     with pytest.raises(MeasurementError, match="equal arrays"):
         cycle_mean(TIME, value[:-1], rises, 0.7)
 
