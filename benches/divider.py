@@ -62,8 +62,10 @@ TUNE_START = 0.2e-9
 
 # quadrature run, settling and measuring window, and the longest time step
 # against a 1 ps step, 2 ps moved each seed's worst error by under 0.01 degree at tt, and the ring
-# runs 0.1% faster
-QUAD_SETTLE = 0.5e-9
+# runs 0.1% faster. div2's outputs took up to 0.65 ns to settle from the initial conditions at
+# ss_hot (seed 10), and a buffer that ignored a half-swing glitch before then left no whole pulse
+# in a window that started at 0.5 ns, so the window starts at 0.8 ns.
+QUAD_SETTLE = 0.8e-9
 QUAD_WINDOW = 1.5e-9
 QUAD_STEP = 2e-12
 OUTPUTS = ("cki", "ckq", "ckib", "ckqb")
