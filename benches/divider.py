@@ -845,8 +845,10 @@ def calibration(settings, band, vctrl, first_duties, first_means, step_means, pe
               f"codes " + " ".join(str(codes[name]) for name in DETECTOR_OUTPUTS)
               + ", duty % at code 0 " + " ".join(f"{before[name]:.3f}" for name in DETECTOR_OUTPUTS)
               + ", at the codes " + " ".join(f"{after[name]:.3f}" for name in DETECTOR_OUTPUTS)
-              + ", mean over VDD " + " ".join(f"{dict(zip(OUTPUTS, seed_means))[name]:.3f}" for name in DETECTOR_OUTPUTS)
               + f", quadrature error {measure.worst_quadrature_error(seed_steps)[0]:.3f} deg")
+        filtered = dict(zip(OUTPUTS, seed_means))
+        print(f"dcc mean over VDD at {settings['corner']}, seed {seed}, at the codes: "
+              + " ".join(f"{filtered[name]:.3f}" for name in DETECTOR_OUTPUTS))
     duties = np.array(duties)
     error, at = measure.duty_error(duties)
     seed, output = divmod(at, len(OUTPUTS))

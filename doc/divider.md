@@ -260,7 +260,7 @@ buffer delay run drives lvlup (a differential 2.0 GHz pulse with 25 ps edges thr
 from zero (doc/failures/dcc-sweep-singular-matrix.md) with the high time taken from the second pulse.
 Its step is at most 1 ps, which moved each code's high time at tt by at most 0.01 ps against a
 0.5 ps step. At each seed a second full-path run (ring, div2, divn and the output stage, `.param mm=1`) holds
-all four codes at 32 for 0.8 ns after the 0.5 ns settling time, steps them to 63 with a 20 ps edge,
+all four codes at 32 for 0.8 ns after the 0.8 ns settling time, steps them to 63 with a 20 ps edge,
 and holds them for 0.8 ns more after a 0.1 ns gap. A window of 1.6 output periods always holds one
 whole pulse, and each output's duty cycle there is its mean high time over the output period of the
 run. Code 0 comes from the quadrature run, which now also measures the VDD current. The second run
@@ -270,10 +270,11 @@ go on from the end of the quadrature run, because the duty cycles at codes 32 an
 from later in the run than the calibrated run's window, which moved the codes that the logic picks
 (doc/failures/ci-cpu-aim.md, attempt 16).
 
-The duty cycle after calibration comes last. At each seed the duty cycles of each output at codes 0,
-32 and 63 give the detector model of the logic bench (model/duty_detector.py) its code-0 duty and the
-steps at both ends of the code range, which fit the three duties exactly, at the seed's output
-period. The model's comparator is not simulated at the seed. It takes the ddet bench's nominal
+The duty cycle after calibration comes last. At each seed the mean over VDD of each output's own
+waveform at codes 0, 32 and 63, taken over whole cycles between edges of the same kind in the same
+windows, is what the detector's filter settles to. Those means give the detector model of the logic
+bench (model/duty_detector.py) its code-0 figure and the steps at both ends of the code range, which
+fit the three means exactly, at the seed's output period. The model's comparator is not simulated at the seed. It takes the ddet bench's nominal
 figures for the corner (offset and trim step, and each output's sig minus refs at 50%, from the
 table in doc/dcc.md, with ss_hot's sig minus refs at ss_cold, where the table has none), plus an
 offset drawn from a Gaussian of 4.5 mV sigma by a generator seeded with the mismatch seed. The dcc
@@ -284,13 +285,17 @@ simulator took most of a seed's time, about 8 s a seed against 1.6 s in one simu
 fails unless DCC_DONE rises within 12,000 cycles with DCC_FAIL low at every seed, and unless the
 simulation reports every seed in order. Each seed then runs the full path
 once more, as the quadrature run does, with each output at its own code, and its duty cycles and
-quadrature error are measured in the same way.
+quadrature error are measured in the same way. The bench prints edge_shape_pct there, the largest
+distance over seeds and outputs between an output's mean over VDD and its duty cycle at mid-rail.
 
 The bench stops with an error when an output has fewer than two rising edges in the window, when its
 edges are out of order, when a cycle holds other than one falling edge, or when an interval between
 rising edges departs from the output period by more than 25%. The last check keeps a missing edge
 from wrapping into a plausible phase. At tt and ss_cold the steps of every seed moved by at most
-0.05 degrees between windows starting at 0.3, 0.5 and 1.0 ns, so the outputs have settled by 0.5 ns.
+0.05 degrees between windows starting at 0.3, 0.5 and 1.0 ns. At ss_hot the outputs of div2 took
+up to 0.65 ns to settle from their initial conditions (seed 10), and a buffer that ignored a
+half-swing glitch on them left no whole pulse in a code window that started at 0.5 ns, so every
+seed run now settles for 0.8 ns.
 
 ## Results
 

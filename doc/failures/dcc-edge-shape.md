@@ -46,3 +46,23 @@ delays the rise by a few picoseconds so that code 63 still reaches under 50%. M7
 fins) drive G harder, since G no longer carries M11's 48 fins. The difference of mean and duty fell
 to -0.028 to +0.025% at every corner and code on the one-buffer deck, and stayed within 0.002% of
 that over six mismatch seeds at ss_hot.
+
+## The rise waited for G at code 0
+The first divider run of the new stage at ss_hot stopped at seed 5: CKIB had a rising-edge interval
+of 0.70 periods in the code-0 quadrature run. Its saved waveform showed the rise of the first cycle
+inside the window 150 ps late, after which the output ran normally. The one-buffer deck at ss_hot
+showed the same cause in steady state: OUT rose 52.9 ps after IN at code 0 and 47.3 ps at code 63.
+M36 is in the pull-up, so the rise waits for G to fall, and at code 0 G empties all six varactors
+through the 4-fin M10, which OBD (from a 2-fin inverter into M9's 64 fins) turns on late. The rise
+therefore moved with the code, and after the uic start the first cycles took longer than the
+bench's 0.5 ns of settling. With the last OBD inverter (M16, M17) and M10 at 8 fins, the rise lies
+within 0.3 ps of 47.0 ps from code 0 to 63 at ss_hot and within 0.5 ps at every corner, and the
+edge-shape figures did not move.
+
+## A code window without a whole pulse
+The next divider run at ss_hot stopped at seed 10: CKIB had no whole pulse in the first code window
+(0.5 to 1.3 ns). The rerun of that deck with the buffer's nodes saved showed div2's outputs still
+settling from their initial conditions until about 0.65 ns. A half-swing glitch on I and IB at
+0.56 ns pulled A only to 0.22 V and G to 0.27 V, which no longer reaches OUT through the NOR and
+its two inverters (the first lvlup_dcc passed such a glitch straight to OUT through M11), so CKIB
+stayed high from 0.46 to 0.85 ns. Every seed run of the bench now settles for 0.8 ns.
