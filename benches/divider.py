@@ -74,6 +74,8 @@ PHASES = ("I", "IB", "Q", "QB")
 # duty-cycle adjuster: the code sweep on one buffer, and per seed the full path at two more codes
 # in one run, the code stepping between two windows. A window of 1.6 output periods always holds
 # one whole pulse, and the code settles in far less than the gap, since it only moves varactors.
+# The run goes on for half a period after the second window, so that the cycle about a pulse at
+# its end, whose mean over VDD the detector sees, is whole.
 # Against a 0.5 ps step, the sweep's 1 ps step moved each code's high time by at most 0.01 ps at tt.
 CODES = 64
 SWEEP_STEP = 1e-12
@@ -511,7 +513,7 @@ def quadrature_figures(settings, seed, table):
         fall = measure.falling_edges(moments, value, level, margin)
         try:
             duties.append(measure.duty_cycle(rise, fall))
-            means.append(measure.cycle_mean(moments, value, rise, settings["vdd"], falls=fall))
+            means.append(measure.cycle_mean(moments, value, rise, fall, period, settings["vdd"]))
         except MeasurementError as error:
             raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
         rises.append(rise)
@@ -623,7 +625,7 @@ VDOWN DCCDOWN 0 {down}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {second[1]:.4e} 0 {QUAD_STEP:.4e} uic
+tran 1p {second[1] + OUTPUT_PERIOD / 2:.4e} 0 {QUAD_STEP:.4e} uic
 let ck = v(ckp) - v(ckn)
 wrdata codes_seed{seed}.txt ck v(cki) v(ckq) v(ckib) v(ckqb)
 meas tran ivdd_first avg i(vd) from={first[0]:.4e} to={first[0] + OUTPUT_PERIOD:.4e}
@@ -660,8 +662,8 @@ def code_steps(settings, band, vctrl):
             falls = measure.falling_edges(table["time"], value, level, margin)
             try:
                 seed_duties.append([measure.window_duty(rises, falls, period, *window) for window in windows])
-                seed_means.append([measure.cycle_mean(table["time"], value, rises, settings["vdd"], *window,
-                                                      falls=falls) for window in windows])
+                seed_means.append([measure.cycle_mean(table["time"], value, rises, falls, period, settings["vdd"],
+                                                      *window) for window in windows])
             except MeasurementError as error:
                 raise MeasurementError(f"seed {seed}, {name.upper()}: {error}") from error
         duties.append(seed_duties)

@@ -409,34 +409,45 @@ def duty_error(duties):
 
 
 # filtered mean
-def cycle_mean(time, value, rises, vdd, start=None, stop=None, falls=()):
-    """mean of value over VDD in percent, over the whole cycles between the first and the last
-    rising edge in [start, stop], or between falling edges where they span more
+def cycle_mean(time, value, rises, falls, period, vdd, start=None, stop=None):
+    """mean of value over VDD in percent, over one period about each pulse wholly inside
+    [start, stop]
 
-    The edges are those of the same waveform at mid-rail, so the span holds a whole number of its
-    cycles and the mean is what an RC filter settles to.
+    Each span holds its pulse and half the low time on either side, so it holds exactly one cycle
+    and, in steady state, its mean is what an RC filter settles to. A pulse whose span runs past
+    the waveform is left out. It takes the same pulses as
+    window_duty, so a code change before or after the window does not reach it. The period is
+    the run's output period, not the interval to the next edge, which moves while a code change
+    settles.
     """
     time, value = series(time, value)
     if not vdd > 0:
         raise MeasurementError("VDD must be positive")
-    start = time[0] if start is None else max(start, time[0])
-    stop = time[-1] if stop is None else min(stop, time[-1])
-    spans = []
-    for edges in (rises, falls):
-        edges = np.asarray(edges, dtype=float)
-        if not np.all(np.isfinite(edges)):
-            raise MeasurementError("an edge time is not finite")
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size >= 2:
-            spans.append((inside[-1] - inside[0], inside[0], inside[-1]))
-    if not spans:
-        raise MeasurementError(f"no whole cycle between {start:.4e} and {stop:.4e} s")
-    _, first, last = max(spans)
-    keep = (time > first) & (time < last)
-    moments = np.concatenate([[first], time[keep], [last]])
-    levels = np.interp(moments, time, value)
-    area = np.sum((levels[1:] + levels[:-1]) * np.diff(moments)) / 2
-    return 100.0 * float(area / (last - first)) / vdd
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    high_times(rises, falls, start, stop)
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    means = []
+    for rise in rises[(rises >= start) & (rises <= stop)]:
+        after = falls[falls > rise]
+        if not after.size or after[0] > stop:
+            continue
+        high = after[0] - rise
+        if high >= period:
+            raise MeasurementError(f"a pulse of {high:.4e} s is longer than the period")
+        first = rise - (period - high) / 2
+        if first < time[0] or first + period > time[-1]:
+            continue
+        keep = (time > first) & (time < first + period)
+        moments = np.concatenate([[first], time[keep], [first + period]])
+        levels = np.interp(moments, time, value)
+        means.append(np.sum((levels[1:] + levels[:-1]) * np.diff(moments)) / 2 / period)
+    if not means:
+        raise MeasurementError(f"every cycle about a pulse between {start:.4e} and {stop:.4e} s runs past the waveform")
+    return 100.0 * float(np.mean(means)) / vdd
 
 
 def edge_shape(means, duties):

@@ -415,12 +415,16 @@ def tailed(time, period, duty, tau, vdd=0.7):
     return np.where(high, vdd * (1 - 0.2 * np.exp(-phase / tau)), 0.0)
 
 
+def edges(time, value, level=0.35, margin=0.1):
+    return full_swing_edges(time, value, level, margin), falling_edges(time, value, level, margin)
+
+
 def test_cycle_mean_of_straight_edges_is_the_duty():
     value = square(TIME, PERIOD, delay=100e-12, high=0.7, duty=0.45)
-    rises = full_swing_edges(TIME, value, 0.35, 0.1)
-    assert cycle_mean(TIME, value, rises, 0.7) == pytest.approx(45.0, abs=0.01)
-    assert cycle_mean(TIME, value, rises, 0.35) == pytest.approx(90.0, abs=0.02)
-    assert cycle_mean(TIME, value, rises, 0.7, 1e-9, 2e-9) == pytest.approx(45.0, abs=0.01)
+    rises, falls = edges(TIME, value)
+    assert cycle_mean(TIME, value, rises, falls, PERIOD, 0.7, 0.3e-9, 3.7e-9) == pytest.approx(45.0, abs=0.01)
+    assert cycle_mean(TIME, value, rises, falls, PERIOD, 0.35, 0.3e-9, 3.7e-9) == pytest.approx(90.0, abs=0.02)
+    assert cycle_mean(TIME, value, rises, falls, PERIOD, 0.7, 1e-9, 2e-9) == pytest.approx(45.0, abs=0.01)
 
 
 def test_cycle_mean_sees_a_slow_tail():
@@ -428,44 +432,56 @@ def test_cycle_mean_sees_a_slow_tail():
     tau = 10e-12
     time = np.arange(0.0, 2e-9, 0.02e-12) + 0.01e-12
     value = tailed(time, PERIOD, 0.5, tau)
-    rises = full_swing_edges(time, value, 0.35, 0.1)
-    assert cycle_mean(time, value, rises, 0.7) == pytest.approx(50.0 - 100 * 0.2 * tau / PERIOD, abs=0.01)
+    rises, falls = edges(time, value)
+    assert cycle_mean(time, value, rises, falls, PERIOD, 0.7, 0.3e-9, 1.7e-9) == pytest.approx(
+        50.0 - 100 * 0.2 * tau / PERIOD, abs=0.01)
 
 
-def test_cycle_mean_takes_whole_cycles_only():
+def test_cycle_mean_catches_a_period_off_by_a_factor_of_two():
     value = square(TIME, PERIOD, delay=100e-12, high=0.7, duty=0.3)
-    rises = full_swing_edges(TIME, value, 0.35, 0.1)
-    for stop in (1.2e-9, 1.4e-9, 1.6e-9):
-        assert cycle_mean(TIME, value, rises, 0.7, 0.3e-9, stop) == pytest.approx(30.0, abs=0.01)
+    rises, falls = edges(TIME, value)
+    assert cycle_mean(TIME, value, rises, falls, PERIOD, 0.7, 0.5e-9, 1.2e-9) == pytest.approx(30.0, abs=0.01)
+    assert cycle_mean(TIME, value, rises, falls, 2 * PERIOD, 0.7, 0.5e-9, 1.2e-9) == pytest.approx(30.0, abs=0.01)
+    assert cycle_mean(TIME, value, rises, falls, PERIOD / 2, 0.7, 0.5e-9, 1.2e-9) == pytest.approx(60.0, abs=1.0)
 
 
-def test_cycle_mean_takes_falling_edges_where_the_rises_hold_no_cycle():
-    value = square(TIME, PERIOD, delay=100e-12, high=0.7, duty=0.4)
-    rises = full_swing_edges(TIME, value, 0.35, 0.1)
-    falls = falling_edges(TIME, value, 0.35, 0.1)
-    with pytest.raises(MeasurementError, match="no whole cycle"):
-        cycle_mean(TIME, value, rises, 0.7, 0.2e-9, 0.9e-9)
-    assert cycle_mean(TIME, value, rises, 0.7, 0.2e-9, 0.9e-9, falls=falls) == pytest.approx(40.0, abs=0.01)
-    assert cycle_mean(TIME, value, falls, 0.7, 0.2e-9, 0.9e-9) == pytest.approx(40.0, abs=0.01)
+def test_cycle_mean_takes_the_pulses_of_its_window_alone():
+    # the high time steps from 0.5 to 0.4 periods after the second pulse, and the interval
+    # between falls there is not a period
+    rises = np.arange(5) * PERIOD + 200e-12
+    highs = np.array([0.5, 0.5, 0.4, 0.4, 0.4]) * PERIOD
+    time = np.arange(0.0, 2.6e-9, 0.1e-12)
+    value = np.zeros_like(time)
+    for rise, high in zip(rises, highs):
+        value[(time >= rise) & (time < rise + high)] = 0.7
+    rises, falls = edges(time, value)
+    assert cycle_mean(time, value, rises, falls, PERIOD, 0.7, 0.15e-9, 0.99e-9) == pytest.approx(50.0, abs=0.05)
+    assert cycle_mean(time, value, rises, falls, PERIOD, 0.7, 1.15e-9, 1.99e-9) == pytest.approx(40.0, abs=0.05)
+    assert cycle_mean(time, value, rises, falls, PERIOD, 0.7, 0.65e-9, 1.0e-9) == pytest.approx(50.0, abs=0.05)
 
 
 def test_cycle_mean_refuses_missing_or_garbled_input():
     value = square(TIME, PERIOD, delay=100e-12, high=0.7)
-    rises = full_swing_edges(TIME, value, 0.35, 0.1)
-    with pytest.raises(MeasurementError, match="no whole cycle"):
-        cycle_mean(TIME, value, rises, 0.7, 0.2e-9, 0.7e-9)
-    with pytest.raises(MeasurementError, match="no whole cycle"):
-        cycle_mean(TIME, value, [], 0.7)
+    rises, falls = edges(TIME, value)
+    with pytest.raises(MeasurementError, match="no whole pulse"):
+        cycle_mean(TIME, value, rises, falls, PERIOD, 0.7, 0.2e-9, 0.3e-9)
+    with pytest.raises(MeasurementError, match="no whole pulse"):
+        cycle_mean(TIME, value, [], falls, PERIOD, 0.7, 0.2e-9, 2e-9)
+    with pytest.raises(MeasurementError, match="runs past"):
+        cycle_mean(TIME, value, rises, falls, PERIOD, 0.7, 0.05e-9, 0.5e-9)
+    assert cycle_mean(TIME, value, rises, falls, PERIOD, 0.7, 0.05e-9, 0.9e-9) == pytest.approx(50.0, abs=0.01)
+    with pytest.raises(MeasurementError, match="longer than the period"):
+        cycle_mean(TIME, value, rises, falls, PERIOD / 4, 0.7, 1e-9, 2e-9)
     with pytest.raises(MeasurementError, match="VDD"):
-        cycle_mean(TIME, value, rises, 0.0)
+        cycle_mean(TIME, value, rises, falls, PERIOD, 0.0, 1e-9, 2e-9)
+    with pytest.raises(MeasurementError, match="period"):
+        cycle_mean(TIME, value, rises, falls, -PERIOD, 0.7, 1e-9, 2e-9)
     with pytest.raises(MeasurementError, match="not finite"):
-        cycle_mean(TIME, np.where(TIME > 1e-9, np.nan, value), rises, 0.7)
+        cycle_mean(TIME, np.where(TIME > 1e-9, np.nan, value), rises, falls, PERIOD, 0.7, 1e-9, 2e-9)
     with pytest.raises(MeasurementError, match="not finite"):
-        cycle_mean(TIME, value, np.append(rises, np.nan), 0.7)
-    with pytest.raises(MeasurementError, match="not finite"):
-        cycle_mean(TIME, value, rises, 0.7, falls=[np.nan])
+        cycle_mean(TIME, value, np.append(rises, np.nan), falls, PERIOD, 0.7, 1e-9, 2e-9)
     with pytest.raises(MeasurementError, match="equal arrays"):
-        cycle_mean(TIME, value[:-1], rises, 0.7)
+        cycle_mean(TIME, value[:-1], rises, falls, PERIOD, 0.7, 1e-9, 2e-9)
 
 
 def test_edge_shape_is_the_worst_distance_in_either_order():
