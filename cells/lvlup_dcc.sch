@@ -305,6 +305,6 @@ C {lab_pin.sym} 2120 150 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {2 fins at 200n} 2060 220 0 0 0.15 0.15 {}
 T {varactor weights 1:2:4:8:16:32; a code bit at 1 takes its varactor off G (channel held off), which advances the fall} 900 330 0 0 0.15 0.15 {}
 T {inverter pullups scale with the weight, so every varactor charges through the same resistance per fin} 900 350 0 0 0.15 0.15 {}
-T {OUT rises 30 ps after IN crosses 0.275 V into 20 fF at tt, at every code} 40 420 0 0 0.2 0.2 {}
-T {code 0 to 63 moves the fall by 26 ps at tt, in steps of 0.31 to 0.49 ps} 40 450 0 0 0.2 0.2 {}
-T {67 uA from VDD at 2 GHz at code 63 and 108 uA at code 0, tt} 40 480 0 0 0.2 0.2 {}
+T {OUT rises 37 ps after IN crosses 0.275 V into 20 fF at tt, within 0.4 ps at every code} 40 420 0 0 0.2 0.2 {}
+T {code 0 to 63 moves the fall by 20 ps at tt and 22 ps at ss_hot, in steps of 0.29 to 0.38 ps at ss_hot} 40 450 0 0 0.2 0.2 {}
+T {90 uA from VDD at 2 GHz at code 63 and 133 uA at code 0, tt} 40 480 0 0 0.2 0.2 {}
