@@ -455,15 +455,9 @@ def trim_margin(result):
     return 63 * result["trim_step_mv"] - max(abs(result["offset_mv"]), abs(result["offset_chop_mv"]))
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=1,
-                        help="seeds simulated at once, each ngspice on one thread")
-    arguments = parser.parse_args()
-    settings = ngspice.corner()
-    started = ngspice.cpu_seconds()
-
-    results = thresholds(settings, SEEDS, arguments.workers)
+def report(results):
+    """each seed's thresholds, then the worst residual and trim margin over the seeds and the
+    offset's spread as figures"""
     for result in results:
         print(f"seed {result['seed']}: thresholds {result['offset_mv']:+.3f} and "
               f"{result['offset_chop_mv']:+.3f} mV at code 64, step {result['trim_step_mv']:.4f} mV, "
@@ -480,6 +474,18 @@ def main():
     print(f"trim_step_min_mv = {min(result['trim_step_mv'] for result in results):.4f}")
     print(f"threshold_err_pct = {residual:.4f}")
     print(f"trim_margin_mv = {-shortfall:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workers", type=int, default=1,
+                        help="seeds simulated at once, each ngspice on one thread")
+    arguments = parser.parse_args()
+    settings = ngspice.corner()
+    started = ngspice.cpu_seconds()
+
+    results = thresholds(settings, SEEDS, arguments.workers)
+    report(results)
     print(f"ddet_seeds cpu: {ngspice.cpu_seconds() - started:.0f} s")
 
 

@@ -87,23 +87,20 @@ STEP_EDGE = 20e-12
 OUTPUT_PERIOD = 0.5e-9
 RESIDUAL_PS = 0.5
 
-# detector at each corner, from the ddet bench on nominal devices (doc/dcc.md, ddet results): the
-# comparator's offset at trim code 64 with CHOP low and its trim step in mV, and sig minus refs at
-# 50% duty on CKI, CKIB, CKQ and CKQB in uV. tt is the run of 7a794cc, ff_hot of 9c2a230, ss_hot
-# of the deck of 57dc927, and ss_cold and ff_cold of that deck with itl1 and the power run's start
-# fixed. ss_cold takes the sig minus refs of ss_hot, which are the larger.
+# sig minus refs at 50% duty on CKI, CKIB, CKQ and CKQB in uV, from the ddet bench on nominal
+# devices (doc/dcc.md, ddet results): tt is the run of 7a794cc, ff_hot of 9c2a230, ss_hot of the deck
+# of 57dc927, and ss_cold and ff_cold of that deck with itl1 and the power run's start fixed. ss_cold
+# takes the sig minus refs of ss_hot, which are the larger. The comparator's own figures come from
+# each seed's run of the comparator and its trim (benches/ddet_seeds.py).
 DETECTOR = {
-    "tt": (-0.17, 0.41, (59, 14, 14, 9)),
-    "ss_hot": (-0.15, 0.38, (91, 37, 37, 32)),
-    "ss_cold": (-0.03, 0.34, (91, 37, 37, 32)),
-    "ff_hot": (-0.09, 0.45, (58, 13, 14, 4)),
-    "ff_cold": (-0.13, 0.43, (39, 4, 4, -5)),
+    "tt": (59, 14, 14, 9),
+    "ss_hot": (91, 37, 37, 32),
+    "ss_cold": (91, 37, 37, 32),
+    "ff_hot": (58, 13, 14, 4),
+    "ff_cold": (39, 4, 4, -5),
 }
 DETECTOR_OUTPUTS = ("cki", "ckib", "ckq", "ckqb")
-
-# a deck is one sample without mismatch, so each seed adds an offset drawn from this sigma, with a
-# generator seeded by the mismatch seed; the detector is not run on transistors at the seed
-OFFSET_SIGMA_MV = 4.5
+COMPARATOR_WORKERS = 2
 NOISE_MV = 0.2
 FILTER_TAU = 91e-9
 REFERENCE_TAU = 260e-9
@@ -782,25 +779,20 @@ def adjuster(settings, band, vctrl, buffer, first_duties, periods, first_current
 
 # calibration
 def detector(settings):
-    """the corner's detector figures for the model, without the drawn offset"""
+    """the corner's detector figures for the model, without the comparator's"""
     if settings["corner"] not in DETECTOR:
         raise MeasurementError(f"no detector figures for corner {settings['corner']}")
-    offset, step, signal = DETECTOR[settings["corner"]]
-    return {"offset_mv": offset, "trim_step_mv": step, "noise_mv": NOISE_MV,
-            "signal_uv": dict(zip(DETECTOR_OUTPUTS, signal)), "vdd_v": settings["vdd"],
-            "tau_s": FILTER_TAU, "ref_tau_s": REFERENCE_TAU, "ref_period_s": REF_PERIOD}
+    return {"noise_mv": NOISE_MV, "signal_uv": dict(zip(DETECTOR_OUTPUTS, DETECTOR[settings["corner"]])),
+            "vdd_v": settings["vdd"], "tau_s": FILTER_TAU, "ref_tau_s": REFERENCE_TAU,
+            "ref_period_s": REF_PERIOD}
 
 
-def seed_figures(settings, folder, seed, means, period):
-    """detector figures for the logic with one seed's means over VDD, written to a file
-
-    The model's comparator has the corner's nominal figures plus an offset drawn for the seed.
-    """
-    draw = float(np.random.default_rng(seed).normal(0.0, OFFSET_SIGMA_MV))
-    figures = measure.detector_figures(means, (0, *STEP_CODES), period, detector(settings), draw)
-    figures["note"] = (f"divider bench, seed {seed}: the means over VDD of this seed's transistor waveforms, "
-                       f"the ddet bench's nominal comparator at {settings['corner']} plus a drawn "
-                       f"offset of {draw:+.3f} mV")
+def seed_figures(settings, folder, seed, means, period, comparator):
+    """detector figures for the logic with one seed's means over VDD and its comparator's
+    thresholds, written to a file"""
+    figures = measure.detector_figures(means, (0, *STEP_CODES), period, detector(settings), comparator)
+    figures["note"] = (f"divider bench, seed {seed}: the means over VDD of this seed's transistor waveforms "
+                       f"and the CHOP thresholds of this seed's comparator at {settings['corner']}")
     load_figures(figures)
     path = folder / f"figures_seed{seed}.json"
     path.write_text(json.dumps(figures, indent=1) + "\n")
@@ -814,12 +806,20 @@ def calibration(settings, band, vctrl, first_duties, first_means, step_means, pe
     started = ngspice.cpu_seconds()
     folder = ngspice.workdir() / "calibration"
     runner = build(folder, toplevel="dcc")
+    # ddet_seeds takes its seeds and seeded header from this module, so it is imported here
+    import ddet_seeds
+
+    comparators = ddet_seeds.thresholds(settings, SEEDS, COMPARATOR_WORKERS)
+    ddet_seeds.report(comparators)
+    comparator_cpu = ngspice.cpu_seconds() - started
     runs = []
     offsets = []
     for index, seed in enumerate(SEEDS):
         means = {name: [first_means[index][column], *step_means[index][column]]
                  for column, name in enumerate(OUTPUTS)}
-        path, offset = seed_figures(settings, folder, seed, means, periods[index])
+        if comparators[index]["seed"] != seed:
+            raise MeasurementError(f"comparator figures of seed {comparators[index]['seed']} in the place of seed {seed}")
+        path, offset = seed_figures(settings, folder, seed, means, periods[index], comparators[index])
         runs.append({"figures_file": str(path), "seed": seed})
         offsets.append(offset)
 
@@ -828,7 +828,7 @@ def calibration(settings, band, vctrl, first_duties, first_means, step_means, pe
                       name="seeds", toplevel="dcc")
     picked = [(codes, trim, offset) for (codes, trim), offset
               in zip(measure.calibrated_runs(result, SEEDS, DETECTOR_OUTPUTS), offsets)]
-    logic_cpu = ngspice.cpu_seconds() - started
+    logic_cpu = ngspice.cpu_seconds() - started - comparator_cpu
 
     steps = []
     duties = []
@@ -865,8 +865,8 @@ def calibration(settings, band, vctrl, first_duties, first_means, step_means, pe
     worst, at = measure.worst(quadrature_errors)
     print(f"quadrature error at the codes set by seed {SEEDS[at]}")
     print(f"quad_cal_err_deg = {worst:.3f}")
-    print(f"dcc calibration cpu: logic {logic_cpu:.0f} s, seed runs at the picked codes "
-          f"{ngspice.cpu_seconds() - started - logic_cpu:.0f} s")
+    print(f"dcc calibration cpu: comparator seeds {comparator_cpu:.0f} s, logic {logic_cpu:.0f} s, seed runs at "
+          f"the picked codes {ngspice.cpu_seconds() - started - comparator_cpu - logic_cpu:.0f} s")
 
 
 if __name__ == "__main__":

@@ -320,23 +320,25 @@ def end_steps_ps(duties, codes, period, count=64):
     return float(first), float(last)
 
 
-def detector_figures(duties, codes, period, detector, offset_draw_mv):
+def detector_figures(duties, codes, period, detector, comparator):
     """figures of the logic bench's detector model for one seed
 
     duties holds each output's filtered mean over VDD in percent at codes, which the model takes
-    as its duty cycle, and detector the corner's comparator figures (offset_mv, trim_step_mv,
-    noise_mv), each output's sig minus refs at 50% in signal_uv, and vdd_v, tau_s, ref_tau_s and
-    ref_period_s. The comparator's offset is the corner's plus offset_draw_mv, and its CHOP-high
-    offset is minus that.
+    as its duty cycle, detector each output's sig minus refs at 50% in signal_uv, noise_mv, and
+    vdd_v, tau_s, ref_tau_s and ref_period_s, and comparator the seed's own thresholds of sig minus
+    refs at trim code 64 with CHOP low and high (offset_mv, offset_chop_mv) and its trim step.
     """
-    if not np.isfinite(offset_draw_mv):
-        raise MeasurementError("the drawn offset is not finite")
     try:
         signal = {name: float(detector["signal_uv"][name]) for name in duties}
-        comparator = {name: float(detector[name]) for name in ("offset_mv", "trim_step_mv", "noise_mv")}
         constants = {name: float(detector[name]) for name in ("vdd_v", "tau_s", "ref_tau_s", "ref_period_s")}
+        noise = float(detector["noise_mv"])
+        seed = {name: float(comparator[name]) for name in ("offset_mv", "offset_chop_mv", "trim_step_mv")}
     except (KeyError, TypeError, ValueError) as error:
         raise MeasurementError(f"detector figure missing or garbled: {error}") from None
+    if not all(np.isfinite(value) for value in seed.values()):
+        raise MeasurementError("a comparator figure is not finite")
+    if not seed["trim_step_mv"] > 0:
+        raise MeasurementError("the trim step must be positive")
     if not period > 0:
         raise MeasurementError("period must be positive")
     outputs = {}
@@ -344,11 +346,8 @@ def detector_figures(duties, codes, period, detector, offset_draw_mv):
         first, last = end_steps_ps(values, codes, period)
         outputs[name] = {"duty0_pct": float(values[0]), "step_first_ps": first, "step_last_ps": last,
                          "offset_uv": signal[name]}
-    comparator["offset_mv"] += float(offset_draw_mv)
-
-    # the nominal comparator's threshold with CHOP high is its CHOP-low offset mirrored
-    comparator["offset_chop_mv"] = -comparator["offset_mv"]
-    return {**constants, "f_out_hz": 1.0 / period, "outputs": outputs, "comparator": comparator}
+    return {**constants, "f_out_hz": 1.0 / period, "outputs": outputs,
+            "comparator": {**seed, "noise_mv": noise}}
 
 
 def calibrated_codes(result, outputs, bits=6, trim_bits=7):

@@ -16,15 +16,19 @@ def model_duties(duty0, first, last, period=PERIOD):
     """duty cycles in percent at CODES of the logic bench's detector model"""
     outputs = {name: {"duty0_pct": duty0, "step_first_ps": first, "step_last_ps": last} for name in OUTPUTS}
     figures = {"vdd_v": 0.7, "f_out_hz": 1 / period, "tau_s": 91e-9, "ref_tau_s": 260e-9, "ref_period_s": 4e-9,
-               "outputs": outputs, "comparator": {"offset_mv": 0.0, "trim_step_mv": 0.4, "noise_mv": 0.2}}
+               "outputs": outputs,
+               "comparator": {"offset_mv": 0.0, "offset_chop_mv": 0.0, "trim_step_mv": 0.4, "noise_mv": 0.2}}
     detector = DutyDetector(figures)
     return [100 * detector.duty("cki", code) for code in CODES]
 
 
 def corner():
-    return {"offset_mv": -0.17, "trim_step_mv": 0.41, "noise_mv": 0.2, "vdd_v": 0.7, "tau_s": 91e-9,
-            "ref_tau_s": 260e-9, "ref_period_s": 4e-9,
+    return {"noise_mv": 0.2, "vdd_v": 0.7, "tau_s": 91e-9, "ref_tau_s": 260e-9, "ref_period_s": 4e-9,
             "signal_uv": {"cki": 59, "ckib": 14, "ckq": 14, "ckqb": 9}}
+
+
+def seed(offset=1.33, chop=-0.95, step=0.41):
+    return {"seed": 7, "offset_mv": offset, "offset_chop_mv": chop, "trim_step_mv": step, "null_trim": 61}
 
 
 # end steps
@@ -65,9 +69,9 @@ def test_end_steps_refuse_a_rising_duty_or_garbled_input():
 # detector figures
 def test_detector_figures_reproduce_the_measured_duties():
     duties = {name: model_duties(53.0 + index / 10, 0.3 + index / 100, 0.5) for index, name in enumerate(OUTPUTS)}
-    figures = detector_figures(duties, CODES, PERIOD, corner(), 1.5)
-    assert figures["comparator"]["offset_mv"] == pytest.approx(1.33)
-    assert figures["comparator"]["trim_step_mv"] == pytest.approx(0.41)
+    figures = detector_figures(duties, CODES, PERIOD, corner(), seed())
+    assert figures["comparator"] == pytest.approx({"offset_mv": 1.33, "offset_chop_mv": -0.95,
+                                                   "trim_step_mv": 0.41, "noise_mv": 0.2})
     assert figures["f_out_hz"] == pytest.approx(2e9)
     assert figures["outputs"]["ckq"]["offset_uv"] == 14
     assert figures["outputs"]["cki"]["offset_uv"] == 59
@@ -76,17 +80,11 @@ def test_detector_figures_reproduce_the_measured_duties():
         assert [100 * detector.duty(name, code) for code in CODES] == pytest.approx(duties[name], abs=1e-9)
 
 
-def test_detector_figures_subtract_a_negative_draw():
+def test_each_chop_state_keeps_its_own_threshold():
     duties = {name: model_duties(53.5, 0.3, 0.5) for name in OUTPUTS}
-    assert detector_figures(duties, CODES, PERIOD, corner(), -2.0)["comparator"]["offset_mv"] == pytest.approx(-2.17)
-
-
-def test_chopped_offset_is_the_drawn_offset_mirrored():
-    duties = {name: model_duties(53.5, 0.3, 0.5) for name in OUTPUTS}
-    for draw, expected in ((1.5, -1.33), (-2.0, 2.17)):
-        comparator = detector_figures(duties, CODES, PERIOD, corner(), draw)["comparator"]
-        assert comparator["offset_chop_mv"] == pytest.approx(expected)
-        assert comparator["offset_chop_mv"] == pytest.approx(-comparator["offset_mv"])
+    for low, high in ((2.0, 0.5), (0.5, 2.0), (-1.2, -1.9)):
+        comparator = detector_figures(duties, CODES, PERIOD, corner(), seed(low, high))["comparator"]
+        assert (comparator["offset_mv"], comparator["offset_chop_mv"]) == pytest.approx((low, high))
 
 
 def test_detector_figures_refuse_missing_or_garbled_input():
@@ -94,15 +92,21 @@ def test_detector_figures_refuse_missing_or_garbled_input():
     missing = corner()
     del missing["signal_uv"]["ckqb"]
     with pytest.raises(MeasurementError, match="missing"):
-        detector_figures(duties, CODES, PERIOD, missing, 0.0)
-    garbled = corner()
+        detector_figures(duties, CODES, PERIOD, missing, seed())
+    unchopped = seed()
+    del unchopped["offset_chop_mv"]
+    with pytest.raises(MeasurementError, match="missing"):
+        detector_figures(duties, CODES, PERIOD, corner(), unchopped)
+    garbled = seed()
     garbled["trim_step_mv"] = "0.4l"
     with pytest.raises(MeasurementError):
-        detector_figures(duties, CODES, PERIOD, garbled, 0.0)
+        detector_figures(duties, CODES, PERIOD, corner(), garbled)
     with pytest.raises(MeasurementError):
-        detector_figures(duties, CODES, PERIOD, corner(), np.nan)
+        detector_figures(duties, CODES, PERIOD, corner(), seed(offset=np.nan))
     with pytest.raises(MeasurementError):
-        detector_figures(dict(duties, ckq=[53.5, 50.0]), CODES, PERIOD, corner(), 0.0)
+        detector_figures(duties, CODES, PERIOD, corner(), seed(step=0.0))
+    with pytest.raises(MeasurementError):
+        detector_figures(dict(duties, ckq=[53.5, 50.0]), CODES, PERIOD, corner(), seed())
 
 
 # codes read back
