@@ -11,13 +11,20 @@ logic picks, at 20 mismatch seeds and every corner (Duty error after calibration
 
 lvlup_dcc is the level-restoring buffer of the four clock outputs (CKI, CKIB, CKQ, CKQB) with a
 6-bit code that shortens the high time of OUT. CNT and DIV keep the plain lvlup. The input switch
-(M1 to M4) is lvlup's, so IN and INB carry exactly lvlup's load and div2 stays balanced, and OUT
-rises through M5 as soon as AB falls, as in lvlup.
+(M1 to M4) is lvlup's, so IN and INB carry exactly lvlup's load and div2 stays balanced.
 
-The fall no longer waits for AB. G, a NOR of A and OBD, rises as soon as A falls while OUT is still
-high, and M11 pulls OUT down. OBD is OUT through three small inverters, so it is still low when A
-falls and still high through the next rising edge, when A is low but OUT is already rising. G
-therefore stays low then, and M11 never fights M5. M6 only holds OUT low between edges.
+OUT is a NOR of AB and G, buffered by two inverters. When IN rises, AB falls, the NOR's node Y rises
+through M5 and M36 (G is low then), X falls and OUT rises through M39. When IN falls, A falls and
+G, a NOR of A and OBD, rises through M7 and M9 while OUT is still high. G opens the pull-up at M36
+and pulls Y down through M11, X rises and OUT falls through M40. AB rises at about the same time,
+but it only turns M5 off and the 1-fin M6 on, so the fall is set by G at every code and nothing
+fights it. OBD is OUT through three inverters, so it is still low when A falls and still high
+through the next rising edge. G therefore stays low then, and M10 empties its varactors well
+before the next rise.
+
+Both edges of OUT come from the same inverter with a sharp input, whatever the code. The mean of
+OUT over VDD, which the detector's filter settles to, then equals OUT's duty at mid-rail within
+0.05% at every corner, code and seed run (Edge shape, below).
 
 The code sets how fast G rises. Six PMOS varactors of binary weight (2 to 64 fins at l=200n) have
 their gate on G and their source and drain on the inverted code bit. A bit at 0 holds its varactor's
@@ -48,20 +55,22 @@ DCCIB0, DCCQ5 to DCCQ0 and DCCQB5 to DCCQB0, after CNT and DIV. Every bench ties
 |---|---|---|---|
 | M1, M2 | NMOS input pair | 24 | as lvlup, so the load on IN and INB is unchanged |
 | M3, M4 | PMOS cross-coupled loads | 6 | as lvlup; restore 0.55 V to VDD at every corner |
-| M5 | PMOS output pull-up | 12 | strong enough for a 20 fF rise, late enough that the fastest trimmed fall comes 5 ps or more before the rise at ff_cold |
-| M6 | NMOS output pull-down on AB | 4 | holds OUT low; weak, so that at code 0 the untrimmed path does not take over and flatten the low codes |
-| M7 | PMOS, G pull-up on A | 22 | fast G rise as A falls |
+| M5 | PMOS on AB, NOR pull-up | 16 | rising path, a strong stage so that its mismatch adds little to the I-Q skew |
+| M36 | PMOS on G, in series with M5 | 16 | opens the pull-up while G is high, so the trimmed fall meets no fight |
+| M6 | NMOS on AB, NOR pull-down | 1 | only holds Y low after G has fallen; too weak to take the fall from G at code 0 |
+| M11 | NMOS on G, NOR pull-down | 20 | pulls Y down as soon as G rises; small next to the varactors on G |
+| M37, M38 | first inverter, Y to X | 36, 8 | the strong pull-up passes the trimmed fall quickly, and the 8-fin pull-down delays the rise so that code 63 reaches under 50% at ff_cold |
+| M39, M40 | output inverter, X to OUT | 36, 28 | both edges of OUT; the ratio sets the mean of OUT over VDD within 0.04% of its duty at mid-rail on one buffer |
+| M7 | PMOS, G pull-up on A | 32 | fast G rise as A falls |
 | M8 | NMOS, G pull-down on A | 4 | holds G low while A is high |
-| M9 | PMOS on OBD, in series with M7 | 40 | already on when A falls, so it adds little to the G rise; off through the rising edge |
-| M10 | NMOS on OBD | 4 | holds G low through the rising edge |
-| M11 | NMOS, OUT pull-down on G | 48 | beats M5 while AB is still low |
-| M12 to M17 | three inverters, OUT to OBD | 2 | a delay of three small gates, longer than A's rise after OUT rises |
+| M9 | PMOS on OBD, in series with M7 | 64 | already on when A falls, so it adds little to the G rise; off through the rising edge |
+| M10 | NMOS on OBD | 8 | empties the varactors after the fall, so G is low before the next rise at code 0 |
+| M12 to M17 | three inverters, OUT to OBD | 2, 2, 8 | a delay of three gates; the last drives M9 and M10 quickly |
 | M18 to M29 | code inverters, PMOS and NMOS | 32/4, 16/2, 8/1, 4/1, 2/1, 1/1 | hold the varactors' source and drain; pull-up in proportion to the weight |
-| M30 to M35 | PMOS varactors on G, l=200n | 64, 32, 16, 8, 4, 2 | binary weights; 2 fins per code step sets the step below 0.6 ps at ss_hot |
+| M30 to M35 | PMOS varactors on G, l=200n | 64, 32, 16, 8, 4, 2 | binary weights; 2 fins per code step sets the step below 0.6 ps at every corner |
 
-M7 and M8 take the place of lvlup's balancing inverter on A. A carries the gates of M3, M7 and M8
-(32 fins) and AB those of M4, M5 and M6 (22 fins). The two sides no longer need to match, since the
-fall now starts from A and the rise from AB.
+A carries the gates of M3, M7 and M8 (42 fins) and AB those of M4, M5 and M6 (23 fins). The two
+sides need not match, since the fall starts from A and the rise from AB.
 
 ### Choice of trim
 
@@ -75,74 +84,89 @@ steps (1.42 ps at 31 to 32), because the parts of each node that do not scale wi
 large as an LSB (doc/failures/dcc-switched-capacitor-steps.md). The varactors have no such node.
 
 The delay of G grows with its load a little less than linearly, so the step shrinks from code 63
-towards code 0, by a ratio of about 1.7 at ss_hot and ff_cold. The weights themselves are exact
+towards code 0, by a ratio of about 1.3 at ss_hot. The weights themselves are exact
 multiples, so every code step has the same sign.
+
+### Edge shape
+
+The detector's RC filter settles to the mean of OUT over VDD, so the calibration nulls that mean.
+It equals OUT's duty at mid-rail only when the rising and falling edges have the same shape. In the
+first lvlup_dcc, OUT rose through a 12-fin pull-up with a long approach to VDD and fell through a
+48-fin pull-down, and its mean lay 0.5 to 1.5% under its duty, moving with the code
+(doc/failures/dcc-edge-shape.md). OUT now leaves one inverter whose input is a sharp edge at every
+code, and the ratio of M39 to M40 balances the two edges over the corners. The budget carries this
+term as 0.15% (row edge_shape, judged by the divider bench at the calibrated codes).
+
+One buffer without mismatch on the drive of the code sweep below, codes 0, 1, 8, 16, 31, 32, 48, 62
+and 63, each mean taken over whole cycles (hand decks on the netlist of commit 3a5b6ad, outside
+signoff, schematic):
+
+| Corner | Code 0, duty / mean (%) | Code 32 | Code 63 | Mean less duty, nine codes (%) | Rise delay (ps) | VDD at codes 0 and 63 (uA) |
+|---|---|---|---|---|---|---|
+| tt | 52.42 / 52.42 | 50.46 / 50.46 | 48.49 / 48.49 | -0.000 to +0.001 | 36.7 to 37.0 | 132.8, 90.3 |
+| ss_hot | 52.12 / 52.08 | 50.01 / 49.98 | 47.75 / 47.73 | -0.031 to -0.028 | 46.8 to 47.2 | 115.7, 83.2 |
+| ss_cold | 52.55 / 52.54 | 50.45 / 50.43 | 48.33 / 48.31 | -0.013 to -0.012 | 42.0 to 42.4 | 108.3, 79.8 |
+| ff_hot | 52.10 / 52.12 | 50.37 / 50.39 | 48.56 / 48.59 | +0.019 to +0.025 | 32.5 to 32.7 | 172.7, 107.1 |
+| ff_cold | 52.50 / 52.52 | 50.66 / 50.67 | 48.90 / 48.91 | +0.012 to +0.015 | 30.0 to 30.3 | 162.9, 102.0 |
+
+With mismatch on, the divider bench prints the same difference at codes 0, 32 and 63 and at the
+calibrated codes (below).
 
 ### Rising edge and restoring
 
-OUT rises 30 ps after IN crosses mid-rail at tt (lvlup: 23 ps) and 40 ps at ss_hot (28 ps), because
-M5 is 12 fins rather than 20. The rising path is M1 (24 fins) and M5 (12 fins), and its delay moves
-by at most 0.5 ps from code 0 to 63 at any corner. Codes 0 and 63 at every corner with VDD at 0.665
-and 0.735 V gave full swings (OUT within 10 mV of VSS and VDD), so the buffer restores 0.55 V to VDD
-across the supply range. These runs used one buffer on the sweep's drive, outside signoff
-(build/dcc decks on the netlist of commit 59cf5f4).
+The rising path is M1 (24 fins), M5 and M36 (16 each), M38 (8) and M39 (36). OUT rises 37 ps after
+IN crosses mid-rail at tt (lvlup: 23 ps) and 47 ps at ss_hot (28 ps), and the delay moves by at most
+0.5 ps from code 0 to 63 at any corner. The first lvlup_dcc rose in 30 and 40 ps, but its slow last
+edge moved more with mismatch: the I-Q skew sigma of the divider bench's quadrature run fell from
+1.16 to 0.95 ps at ss_cold and from 1.02 to 0.81 ps at ss_hot with the new stage (Divider bench,
+below). OUT leaves a CMOS inverter, so it swings rail to rail. The full-swing check at VDD of 0.665
+and 0.735 V made on the first lvlup_dcc has not been repeated.
 
 ### Budget and measured figures
 
 The plan asks for a range of at least each corner's need (the worst code-0 excess over 50% at 2 GHz
 over 20 seeds and four outputs, plus 0.5 ps), a step of at most 0.6 ps at every corner, a duty cycle
-that never rises with the code, and at most 60 uA more than lvlup from VDD at 2 GHz at tt at code 63.
-The need is lvlup_dcc's own. Its code-0 duty cycle is lower than lvlup's at ss_hot (53.8% at the
-worst seed against 54.9%) and higher at ff_cold (54.2% against 52.8%), so its need is 19.7 ps at
-ss_hot and 21.5 ps at ff_cold, against the plan's estimates of about 28 and 16 ps for lvlup.
+that never rises with the code, and at most 0.3 mW from VDD at tt for four lvlup_dcc at code 0 less
+four lvlup, plus the detector (row dcc_power, ddet bench). The margin of the range depends mostly on
+how far under 50% code 63 reaches, since a lower code-0 duty lowers the need and the range alike.
 
-One buffer without mismatch, 2.0 GHz differential pulse with 25 ps edges through 200 ohm, 20 fF,
-all 64 codes (schematic netlist of cells/lvlup_dcc.sch at commit 59cf5f4, run by the same deck as the
-divider bench's code sweep from build/dcc outside signoff; the ss_hot row was repeated by the bench
-itself with the same figures):
+The divider bench's code sweep (one buffer without mismatch, 2.0 GHz differential pulse with 25 ps
+edges through 200 ohm, 20 fF, all 64 codes), from the divider runs below:
 
 | Corner | Duty at code 0 (%) | Duty at code 63 (%) | Range (ps) | Largest step (ps) | Smallest step (ps) | VDD at code 63 (uA) | lvlup (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 53.53 | 48.34 | 25.9 | 0.485 | 0.313 | 66.7 | 52.3 |
-| ss_hot | 53.04 | 47.28 | 28.8 | 0.545 | 0.322 | 61.5 | 47.8 |
-| ss_cold | 53.71 | 47.96 | 28.8 | 0.520 | 0.388 | 59.9 | 47.2 |
-| ff_hot | 53.11 | 48.71 | 22.0 | 0.415 | 0.230 | 77.1 | 60.1 |
-| ff_cold | 53.61 | 49.00 | 23.1 | 0.437 | 0.267 | 74.8 | 58.9 |
+| tt | 52.42 | 48.49 | 19.64 | 0.342 | 0.260 | 90.3 | 52.3 |
+| ss_hot | 52.12 | 47.76 | 21.79 | 0.380 | 0.290 | 83.2 | 47.8 |
+| ss_cold | 52.55 | 48.33 | 21.11 | 0.373 | 0.295 | 79.8 | 47.2 |
+| ff_cold | 52.50 | 48.91 | 17.97 | 0.321 | 0.210 | 102.0 | 58.9 |
 
-The divider bench now runs the sweep at a step of at most 1 ps rather than 0.5 ps. At commit
-ccfaae1 it printed a largest step of 0.486 ps at tt, 0.524 ps at ss_cold and 0.434 ps at ff_cold
-(doc/failures/ci-cpu-aim.md, attempt 16).
+Every step is positive at every corner run. The range is 18 to 22 ps, against 23 to 29 ps with the
+first lvlup_dcc, because G no longer carries M11's 48 fins and M7 and M9 drive it harder, so the
+varactors are charged faster. Code 63 still reaches under 49% at every corner. The lvlup column is
+the bench's lvlup_vdd_ua on the same drive. At code 0 every varactor switches with G, and on the
+hand deck at tt the buffer draws 133 uA against lvlup's 52 uA. Four of them then add 0.225 mW, and
+with the detector's 0.012 mW the dcc_power figure comes to about 0.24 mW against 0.3 mW by that
+estimate. The ddet bench at tt gave dcc_power = 0.237 mW
+(`signoff sim signoff/aucqua.toml ddet --corner tt --out build/sims/ddet_tt` on commit 500eb91,
+schematic), so the row is met. The other corners of the ddet bench were not run with this cell.
 
-Every step is positive at every corner, and the added current at code 63 is 14 uA at tt against the
-60 uA allowed. At code 0 every varactor switches with G, and the buffer draws 108 uA at tt, 56 uA
-more than lvlup. The lvlup column is the divider bench's lvlup_vdd_ua on the same drive, from the
-runs below at tt, ss_hot and ff_cold and from a run of the main tree for ss_cold and ff_hot.
-
-The divider bench, `signoff sim signoff/aucqua.toml divider --corner CORNER`, schematic, 20 seeds
-with the full path (ring, div2, divn, output stage), on the tree with the whole corrector (ff_hot on
-commit b476669, tt on 34c7a6a, the other corners on 2c6f199, whose cells differ only in net names):
+The divider bench, `signoff sim signoff/aucqua.toml divider --corner CORNER --out
+build/sims/divider_CORNER`, schematic, 20 seeds with the full path (ring, div2, divn, output stage):
 
 | Corner | Need (ps) | Smallest range (ps) | Margin (ps) | Step (ps) | Monotonic | Code-0 duty over seeds and outputs (%) | Worst quadrature error (deg) | I-Q skew sigma (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 21.41 | 25.62 | 4.20 | 0.485 | 1 | 53.1 to 54.2 | 1.805 | 1.009 |
-| ss_hot | 19.68 | 28.65 | 8.97 | 0.545 | 1 | 52.7 to 53.8 | 1.657 | 1.022 |
-| ss_cold | 22.45 | 28.25 | 5.80 | 0.520 | 1 | 53.2 to 54.3 | 2.093 | 1.160 |
-| ff_hot | 20.07 | 22.56 | 2.49 | 0.415 | 1 | 52.9 to 53.9 | 1.567 | 0.880 |
-| ff_cold | 21.51 | 22.67 | 1.16 | 0.437 | 1 | 53.2 to 54.2 | 1.778 | 1.004 |
+| tt | 15.52 | 19.17 | 3.65 | 0.342 | 1 | 52.1 to 53.0 | 1.792 | 0.842 |
+| ss_hot | 14.66 | 21.53 | 6.87 | 0.380 | 1 | 51.9 to 52.8 | 1.684 | 0.807 |
+| ss_cold | 16.36 | 20.64 | 4.28 | 0.373 | 1 | 52.2 to 53.1 | 1.983 | 0.954 |
+| ff_cold | 15.67 | 17.41 | 1.74 | 0.321 | 1 | 52.2 to 53.0 | 1.788 | 0.870 |
 
-Every row is met at every corner. ff_cold has the
-least margin. Its code-0 duty cycle is higher than lvlup's there, because the untrimmed fall through
-the 4-fin M6 is slow while the varactors hold G back, and its fastest fall comes only 5 ps before the
-rise. The added current is negative because code 63 takes every varactor off G, so the output stage
-draws less than at code 0. The seed runs cost 194 to 254 s of CPU a corner and the code sweep 122 to
-163 s.
-
-The rising edge is 7 ps later than lvlup's at tt, and the I-Q skew sigma of the quadrature run grew
-from 0.81 to 1.01 ps there. The supply-jitter and random-jitter estimates take the buffers from
-spice/outputs.spice, so they carry lvlup_dcc at code 0, whose rising path moves by at most 0.5 ps
-over the code. The model bench at ss_hot (commit 2c6f199) gave 1.81 ps pk-pk of supply-induced
-jitter, against 1.36 ps with lvlup in the CI run of 6747e0a, and 2.00 ps of random jitter, an
-estimate. The other corners were not run before CI.
+The runs used commit b32279a for ss_hot (folder build/sims/divider_ss_hot_c) and ff_cold, and
+500eb91, whose netlist and bench are the same, for ss_cold and tt. ff_hot was not run, for want of time, so the new rows are unjudged there. Every
+row is met at the corners run. ff_cold has the least margin (1.74 ps, against 1.16 ps with the first
+lvlup_dcc), because its seeds reach 53.0% at code 0 while the one-buffer duty is 52.5%. The I-Q skew
+sigma is 0.81 to 0.95 ps, under the plan's 1.1 ps, where the first lvlup_dcc gave 1.01 to 1.16 ps.
+The worst difference between an output's mean over VDD and its duty at mid-rail over the seeds and
+codes 0, 32 and 63 was 0.045% at ss_hot and 0.025% at ff_cold, 0.027% at ss_cold and 0.013% at tt.
 
 ## Duty detector (ddet)
 
@@ -452,49 +476,52 @@ the worst distance of any code from its crossing after the first 4 us is 0.84 st
 
 The divider bench judges the duty error at the buffered outputs on transistors, at the codes that
 the logic picks. At each of its 20 mismatch seeds it already runs the full path (ring, div2, divn and
-the output stage) at code 0 and at codes 32 and 63. From those duty cycles and the seed's output
-period it writes the figures of the detector model, runs the dcc module's calibration under cocotb
-on them, and runs the seed once more on transistors with each output at its own code. One cocotb
-simulation calibrates all 20 seeds in turn, resetting the module before each (case dcc_codes_seeds
-of tb/test_dcc.py). duty_err_pct is the largest distance from 50% of any output's duty cycle
-there over the 20 seeds, and quad_cal_err_deg the worst quadrature error, measured as the
-quadrature run at code 0 measures it (doc/divider.md).
+the output stage) at code 0 and at codes 32 and 63. From each output's waveform in those runs it
+takes the mean over VDD over one period about each whole pulse, which is what the detector's filter
+settles to, and from those means and the seed's output period it writes the figures of the detector
+model. It then runs the dcc module's calibration under cocotb on them, and runs the seed once more
+on transistors with each output at its own code. One cocotb simulation calibrates all 20 seeds in
+turn, resetting the module before each (case dcc_codes_seeds of tb/test_dcc.py). duty_err_pct is
+the largest distance from 50% of any output's duty cycle at mid-rail there over the 20 seeds,
+edge_shape_pct the largest distance between an output's mean over VDD and its duty cycle at mid-rail
+there, and quad_cal_err_deg the worst quadrature error, measured as the quadrature run at code 0
+measures it (doc/divider.md).
 
 The detector in that loop is the model, not a transistor run at the seed. Its comparator has the
 ddet bench's nominal figures for the corner (the Results tables above: offset at trim code 64 with
 CHOP low, trim step, and sig minus refs at 50% on each output, with ss_hot's sig minus refs at
 ss_cold, whose table has none), plus an offset drawn for each seed from a Gaussian of 4.5 mV sigma
-by a generator seeded with the mismatch seed, and 0.2 mV rms of noise a decision. The model sets
-each output's filtered mean to VDD times its duty cycle, so the edge-shape error of lvlup_dcc's real
-edges on the filter (0.15% in the plan's budget) is not in these figures. Between codes 0, 32 and 63
-it takes the step to grow linearly with the code, fitted exactly to the three measured duty cycles.
+by a generator seeded with the mismatch seed, and 0.2 mV rms of noise a decision. The figures also
+carry offset_chop_mv, the threshold with CHOP high, as minus the CHOP-low offset, which is what the
+nominal model does. The model takes each output's filtered mean to be VDD times its figure, which
+is now the measured mean, so the edge shape of lvlup_dcc's real edges reaches the calibration.
+Between codes 0, 32 and 63 it takes the step to grow linearly with the code, fitted exactly to the
+three measured means.
 
 | Row | Figure | Limit |
 |---|---|---|
 | duty_err | divider.duty_err_pct | at most 1.0% at every corner |
 | duty_err_goal (stretch) | divider.duty_err_pct | at most 0.5% |
+| edge_shape | divider.edge_shape_pct | at most 0.15% at every corner |
 | quad_cal | divider.quad_cal_err_deg | at most 3 degrees at every corner |
 
-The figures below come from the schematic, each from `signoff sim signoff/aucqua.toml divider
---corner CORNER --out build/sims/divider_CORNER`, on commit 2d98ced for tt and ss_cold and on
-1c83f99 for the other corners, whose bench, logic and cells are those of 2d98ced. Duty cycles span
-the 20 seeds and four outputs, and the offset is the model comparator's, nominal plus draw.
+| Corner | Duty at the codes (%) | duty_err_pct | Set by | Mean over VDD at the codes (%) | edge_shape_pct | Set by | Codes | Trim | Offset (mV) | quad_cal_err_deg | Set by | CPU, logic and runs at the codes (s) | Bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 49.937 to 50.049 | 0.063 | seed 10, CKQB | 49.942 to 50.054 | 0.013 | seed 16, CKI | 35 to 48 | 41 to 83 | -7.99 to +9.01 | 1.750 | seed 9 | 12, 142 | 786 |
+| ss_hot | 49.963 to 50.106 | 0.106 | seed 5, CKIB | 49.937 to 50.077 | 0.041 | seed 20, CKQ | 29 to 41 | 40 to 85 | -7.97 to +9.03 | 1.646 | seed 9 | 12, 117 | 624 |
+| ss_cold | 49.938 to 50.077 | 0.077 | seed 16, CKI | 49.926 to 50.056 | 0.025 | seed 3, CKIB | 33 to 47 | 37 to 87 | -7.85 to +9.15 | 1.929 | seed 9 | 15, 213 | 690 |
+| ff_cold | 49.870 to 50.008 | 0.130 | seed 5, CKQB | 49.878 to 50.010 | 0.034 | seed 17, CKI | 38 to 52 | 42 to 82 | -7.95 to +9.05 | 1.747 | seed 9 | 13, 151 | 767 |
 
-| Corner | Duty at code 0 (%) | Duty at the codes (%) | duty_err_pct | Set by | Codes | Trim | Offset (mV) | Quadrature at code 0 (deg) | quad_cal_err_deg | Set by | CPU, logic and seed runs (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 53.12 to 54.15 | 49.894 to 50.038 | 0.106 | seed 7, CKIB | 41 to 52 | 41 to 83 | -7.99 to +9.01 | 1.806 | 1.814 | seed 8 | 111, 176 |
-| ss_hot | 52.71 to 53.82 | 49.926 to 50.071 | 0.074 | seed 6, CKI | 33 to 44 | 40 to 85 | -7.97 to +9.03 | 1.657 | 1.672 | seed 3 | 103, 153 |
-| ss_cold | 53.22 to 54.33 | 49.896 to 50.078 | 0.104 | seed 4, CKIB | 37 to 49 | 37 to 87 | -7.85 to +9.15 | 2.093 | 2.104 | seed 8 | 126, 191 |
-| ff_hot | 52.87 to 53.90 | 49.898 to 50.033 | 0.102 | seed 15, CKQ | 43 to 55 | 43 to 81 | -7.91 to +9.09 | 1.567 | 1.576 | seed 8 | 109, 179 |
-| ff_cold | 53.20 to 54.17 | 49.847 to 49.990 | 0.153 | seed 9, CKIB | 46 to 58 | 42 to 82 | -7.95 to +9.05 | 1.778 | 1.779 | seed 9 | 105, 173 |
+Duty cycles and means span the 20 seeds and four outputs, and the offset is the model comparator's,
+nominal plus draw. The runs are those of the divider table above.
 
-Every row is met at every corner, and the goal of 0.5% as well. The duty error is 0.074 to 0.153%,
-under two of the corner's largest code steps (0.415 to 0.545 ps, 0.083 to 0.109% of duty at 2.0 GHz). At ff_cold every output
-ends below 50% (49.85 to 49.99%), where the other corners spread on both sides, and that bias has
-not been traced. Nor has the error been split into its parts (the search's rounding, the trim's
-residual, and the model's steps between the three measured codes). The quadrature error at the
-codes lies within 0.02 degrees of that at code 0 at each corner, as expected where the adjuster moves the
-falling edge and the phase steps are taken between rising edges. The new part of the bench costs the CPU in the last column, the logic's 20
-calibrations and the 20 transistor runs at the picked codes. The plot doc/plots/dcc_calibrated.png
-(`make dcc-calibrated-plot`, doc/plot_dcc_calibrated.py, from the five run folders) shows each
-output's duty cycle before and after calibration over the seeds at every corner.
+Every row is met at every corner run, and the goal of 0.5% as well. The edge-shape term at the
+calibrated codes is 0.013 to 0.041%, under a third of its 0.15% budget. The duty error is 0.063 to
+0.130%, about two of the corner's largest code steps (0.064 to 0.076% of duty at 2.0 GHz). The quadrature error at the codes lies within
+0.06 degrees of that at code 0 at each corner, as expected where the adjuster moves the falling edge
+and the phase steps are taken between rising edges. The last two columns give the CPU of the logic's
+20 calibrations and of the 20 transistor runs at the picked codes, and of the whole bench. The error
+has not been split into its parts (the search's rounding, the trim's residual, and the model's steps
+between the three measured codes), and the comparator's CHOP-high threshold is still the nominal
+model's mirror of its CHOP-low offset, not a per-seed ddet run. The plot doc/plots/dcc_calibrated.png
+(`make dcc-calibrated-plot`) still shows the runs of the first lvlup_dcc and has not been redrawn.

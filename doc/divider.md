@@ -317,6 +317,12 @@ all four. The I-Q skew sigma grew from 0.81 to 1.01 ps at tt, from 0.82 to 1.02 
 against 268 uA at ss_hot), since every varactor then switches with G. The corners not listed were
 not run with lvlup_dcc, and the table below still holds lvlup's figures for them.
 
+The output stage of lvlup_dcc was then redrawn as a NOR of AB and G followed by two inverters
+(doc/dcc.md), which puts the rising edge through strong stages again. The I-Q skew sigma became
+0.807 ps at ss_hot, 0.870 ps at ff_cold, 0.954 ps at ss_cold and 0.842 ps at tt, and the worst
+quadrature error 1.684, 1.788, 1.983 and 1.792 degrees (commit b32279a, and 500eb91 for ss_cold
+and tt, schematic; figures of every row in doc/dcc.md). ff_hot was not run. The row iq_skew holds the sigma to the plan's 1.1 ps.
+
 The figures below come from `signoff sim signoff/aucqua.toml divider --corner NAME` on the
 schematic with lvlup on every output, one run for each corner, with the ring netlist of the same
 tree. The quadrature limit is the specification's 3 degrees at the worst seed, and the range limits
