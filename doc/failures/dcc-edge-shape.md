@@ -43,9 +43,10 @@ on G, and a 1-fin M6 on AB that only holds the node). Both edges of OUT are then
 balanced stage from a sharp input, whatever the code, and G alone sets the fall. The first inverter
 has a 36-fin pull-up, which passes the trimmed fall quickly, and an 8-fin pull-down, which
 delays the rise by a few picoseconds so that code 63 still reaches under 50%. M7 and M9 (32 and 64
-fins) drive G harder, since G no longer carries M11's 48 fins. The difference of mean and duty fell
-to -0.028 to +0.025% at every corner and code on the one-buffer deck, and stayed within 0.002% of
-that over six mismatch seeds at ss_hot.
+fins) drive G harder, since G no longer carries M11's 48 fins. With the sizes as committed (after the
+change below), the difference of mean and duty is -0.031 to +0.025% at every corner on the
+one-buffer deck, and the divider bench's edge_shape_pct over 20 mismatch seeds at the calibrated
+codes is 0.013 to 0.041% at tt, ss_hot, ss_cold and ff_cold (doc/dcc.md).
 
 ## The rise waited for G at code 0
 The first divider run of the new stage at ss_hot stopped at seed 5: CKIB had a rising-edge interval
