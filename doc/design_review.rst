@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. The findings R1 to R10
 came from the first review, S1 to S3 from a second reading of the plan and the specification, and
 R11 to R15 from a reading of the plan against the first transistor loop, R16 to R18 from a
-reading of the landed design outside its five corners, and D1 to D5 from a reading of the plan's
-duty-cycle corrector.
+reading of the landed design outside its five corners, D1 to D5 from a reading of the plan's
+duty-cycle corrector, and D6 to D14 from a reading of the landed corrector with short decks of its
+netlists. The rows D6 to D14 name their own runs.
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
 status in the current design. Runs are named by bench and corner, and the figures come from the
 `signoff run` of `.ci/run` on commit 3385243 (schematic, or the model fed by block simulations of
@@ -301,3 +302,94 @@ the schematic) unless a row names another run, and every status that the CI runs
        f41936c, on an otherwise idle machine, the divider bench took 996 to 1091 CPU s a corner and
        the logic bench 164 s, and the whole run passed in 4800 s, over the 40-minute aim
        (signoff/pending, ci-cpu-aim)
+   * - D6
+     - The detector's filters settle to OUT's mean, and lvlup_dcc rose through a 12-fin pull-up with
+       a long tail and fell through 48 fins in about 20 ps, so the mean lay 0.5 to 1.5% under the
+       duty at mid-rail (one buffer at ss_hot and code 36: 50.01% against 48.76%), and a detector
+       that nulls the mean would leave about 51.3%.
+     - misses the duty row
+     - OUT is driven by an inverter whose input comes through a second inverter from a NOR of AB
+       and G, so both edges come from one balanced stage whatever the code
+       (doc/failures/dcc-edge-shape.md); the divider bench calibrates on each seed's mean over VDD
+       from its own waveforms and prints the edge-shape term at the picked codes.
+     - divider bench edge_shape row (0.15%) at every corner and 20 seeds; ddet_edge bench, the
+       detector driven by lvlup_dcc at codes 0.25% above and below 50% in both CHOP states
+     - met on the schematic at the four corners run: edge_shape 0.013 to 0.041% and duty_err 0.063
+       to 0.130% (divider bench, `signoff sim signoff/aucqua.toml divider --corner CORNER` at tt,
+       ss_hot, ss_cold and ff_cold, doc/dcc.md); ddet_edge, which gave 2 wrong decisions at every
+       corner with the old cell, in the CI run of this change
+   * - D7
+     - The planted 403k against 400k moved the threshold by 0.205% of duty, and CHOP did not swap
+       the VDD/2 divider's halves, so their mismatch was never cancelled.
+     - costs the duty goal
+     - CHOP also exchanges the halves through four switches of about 440 ohm (ddet_reference), so
+       their mismatch cancels in the mean of the two CHOP states.
+     - ddet bench case with the halves 2.13% apart (three sigma of 0.71%, an assumed matching
+       coefficient), row ddet_divider_chop (mean at most 0.05%); fault ddet_divider_swap
+     - met: -0.5313% and +0.5314% in the two states and a mean of 0.00003% at tt, 0.00005% at
+       ss_cold; the fault (swap driven from EN) gave 0.531% (ddet bench on the schematic, doc/dcc.md)
+   * - D8
+     - The null kept a bit while the threshold was below zero, the CHOP-low search was never below
+       the CHOP-high one, and (a+b+1)>>1 returned its result: -0.25 step mean, -1.01 step worst.
+     - costs half a step
+     - Each probe sums 15 votes of each CHOP state; the search ends on a pair, both codes are
+       measured again with 127 votes a state, and the code whose summed count lies nearer half is
+       kept (doc/control.md).
+     - logic bench cases dcc_offset_sweep (24 offsets) and dcc_coarse_trim (1.0 mV trim step);
+       fault dcc_pair_one_state
+     - met on the RTL with the detector model: mean -0.026 and worst +0.516 step over 96 codes,
+       coarse trim mean +0.024 and worst +0.441; with chopping removed on a patched copy the worst
+       was 1.441 step (failures 3), and the fault gave failures 3 (`python3 tb/run.py` on bd31ccd)
+   * - D9
+     - With no drift, any crossing between 0.2 and 0.8 of a code flipped on every visit (40, 33, 28
+       and 35 moves in 20,480 cycles).
+     - adds a 244 kHz duty modulation
+     - Tracking sets the trim a dead band (DCC_CONTROL bits 7:4, 2 trim steps after reset) above
+       its null for up decisions and below it for down decisions.
+     - logic bench cases dcc_idle_2, dcc_idle_5 and dcc_idle_8, 40 visits per output; dcc_slow_drift
+     - met: no move on any output in the idle cases (12 to 39 moves with the band at 0), and the
+       drift case follows 0.1% per 4 us with a worst lag of 1.63 steps (logic bench on bd31ccd)
+   * - D10
+     - Writing 0x8 alone loaded the enable bit as 0, so DCC_DONE never returned.
+     - hangs software
+     - The recalibrate bit is a strobe that clears DCC_DONE and sets the enable.
+     - logic bench case that writes 0x8 after DCC_DONE
+     - met: DCC_DONE returned 13,810 cycles after the write, with tracking on and with calibration
+       disabled (logic bench on bd31ccd)
+   * - D11
+     - LOCK's asynchronous clear reached the calibration logic unsynchronised, so a code could be
+       stored with mixed bits.
+     - corrupts a code
+     - The calibration takes LOCK through a two-flop synchroniser of its own in the REF domain.
+     - logic bench REF-loss case with REF returning at six phases against LOCK's clear
+     - met in the RTL: no code corrupted and DCC_DONE high only with all four codes stored (a
+       zero-delay run, which cannot show metastability itself)
+   * - D12
+     - The divider bench drew a 4.5 mV comparator offset that the model cancelled exactly, and the
+       ddet deck ran without mismatch.
+     - the threshold row is nominal
+     - The divider bench runs the comparator and its trim at each of its 20 seeds with mismatch
+       on (benches/ddet_seeds.py) and feeds each seed's two CHOP thresholds and trim step to the
+       calibration. Those runs showed a residual of 0.21 to 0.35% from the chopper switches'
+       mismatch and a lost trim step at the carry into code 64; hold capacitors on the latch inputs
+       after the chopper and a trim rail whose drop does not follow the code mend both
+       (doc/failures/ddet-chopper-residual.md, ddet-trim-carry.md).
+     - rows ddet_threshold and ddet_trim_range on the divider bench's seeds, every corner
+     - met on the schematic after the repair: worst residual 0.006 to 0.011% of duty and trim
+       margin 3.0 to 5.8 mV over the corners, offset sigma 4.1 to 4.5 mV (the comparator at 20 seeds,
+       doc/dcc.md)
+   * - D13
+     - Tracking was off after reset, and the picked codes drift 4 to 5 steps between -40 and 125 C.
+     - costs the goal
+     - Tracking is on after calibration by default (DCC_CONTROL reads 0x0023 after reset).
+     - logic bench dcc_calibrate with the reset values; the codes of one corner run at the other
+     - open in part: tracking is on after reset; the duty error of the codes picked at ss_cold run
+       at ss_hot, and the reverse, has not been simulated (signoff/pending, dcc-drift-cold-hot)
+   * - D14
+     - The 12-fin rising pull-up gave an I-Q skew sigma of 1.16 ps at ss_cold against the plan's
+       1.1 ps, and the rising edge moved 0.019 ps per mV of VDD.
+     - costs row 7 margin
+     - The rise now comes from the balanced output inverter of D6.
+     - divider bench iq_skew row (1.1 ps) and quadrature; model bench supply jitter
+     - met at the four corners run: I-Q skew sigma 0.807 to 0.954 ps, quadrature 1.684 to 1.983
+       degrees (divider bench runs of D6); supply jitter in the CI run of this change
