@@ -39,144 +39,149 @@ C {lab_pin.sym} 120 930 0 0 {name=l15 lab=CHOPB}
 C {lab_pin.sym} 80 960 0 1 {name=l16 lab=CHOP}
 C {lab_pin.sym} 120 990 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 120 960 0 0 {name=l18 lab=VSS}
+C {capa.sym} 420 260 0 0 {name=CINP value="\{20f*cscale\}" m=1}
+C {lab_pin.sym} 420 290 0 0 {name=l19 lab=VSS}
+C {capa.sym} 420 560 0 0 {name=CINN value="\{20f*cscale\}" m=1}
+C {lab_pin.sym} 420 590 0 0 {name=l20 lab=VSS}
 C {sym/pmos_lvt.sym} 500 60 0 0 {name=MR1 l=20n nfin=2}
-C {lab_pin.sym} 520 30 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 480 60 0 1 {name=l20 lab=CLK}
-C {lab_pin.sym} 520 90 0 0 {name=l21 lab=dp}
-C {lab_pin.sym} 520 60 0 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 520 30 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 480 60 0 1 {name=l22 lab=CLK}
+C {lab_pin.sym} 520 90 0 0 {name=l23 lab=dp}
+C {lab_pin.sym} 520 60 0 0 {name=l24 lab=VDD}
 C {sym/pmos_lvt.sym} 600 60 0 0 {name=MR2 l=20n nfin=2}
-C {lab_pin.sym} 620 30 0 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 580 60 0 1 {name=l24 lab=CLK}
-C {lab_pin.sym} 620 90 0 0 {name=l25 lab=xn}
-C {lab_pin.sym} 620 60 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 620 30 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 580 60 0 1 {name=l26 lab=CLK}
+C {lab_pin.sym} 620 90 0 0 {name=l27 lab=xn}
+C {lab_pin.sym} 620 60 0 0 {name=l28 lab=VDD}
 C {sym/pmos_lvt.sym} 720 60 0 0 {name=ML1 l=20n nfin=4}
-C {lab_pin.sym} 740 30 0 0 {name=l27 lab=VDD}
-C {lab_pin.sym} 700 60 0 1 {name=l28 lab=xp}
-C {lab_pin.sym} 740 60 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 740 30 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 700 60 0 1 {name=l30 lab=xp}
+C {lab_pin.sym} 740 60 0 0 {name=l31 lab=VDD}
 C {sym/pmos_lvt.sym} 880 60 0 0 {name=ML2 l=20n nfin=4}
-C {lab_pin.sym} 900 30 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 900 60 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 900 30 0 0 {name=l32 lab=VDD}
+C {lab_pin.sym} 900 60 0 0 {name=l33 lab=VDD}
 C {sym/pmos_lvt.sym} 1000 60 0 0 {name=MR3 l=20n nfin=2}
-C {lab_pin.sym} 1020 30 0 0 {name=l32 lab=VDD}
-C {lab_pin.sym} 980 60 0 1 {name=l33 lab=CLK}
-C {lab_pin.sym} 1020 60 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 1020 30 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 980 60 0 1 {name=l35 lab=CLK}
+C {lab_pin.sym} 1020 60 0 0 {name=l36 lab=VDD}
 C {sym/pmos_lvt.sym} 1100 60 0 0 {name=MR4 l=20n nfin=2}
-C {lab_pin.sym} 1120 30 0 0 {name=l35 lab=VDD}
-C {lab_pin.sym} 1080 60 0 1 {name=l36 lab=CLK}
-C {lab_pin.sym} 1120 90 0 0 {name=l37 lab=dn}
-C {lab_pin.sym} 1120 60 0 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 1120 30 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 1080 60 0 1 {name=l38 lab=CLK}
+C {lab_pin.sym} 1120 90 0 0 {name=l39 lab=dn}
+C {lab_pin.sym} 1120 60 0 0 {name=l40 lab=VDD}
 C {sym/nmos_lvt.sym} 720 160 0 0 {name=ML3 l=20n nfin=4}
-C {lab_pin.sym} 740 160 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 740 160 0 0 {name=l41 lab=VSS}
 C {sym/nmos_lvt.sym} 880 160 0 0 {name=ML4 l=20n nfin=4}
-C {lab_pin.sym} 900 160 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 900 160 0 0 {name=l42 lab=VSS}
 C {sym/nmos_lvt.sym} 720 400 0 0 {name=MIP l=20n nfin=16}
-C {lab_pin.sym} 740 430 0 0 {name=l41 lab=tail}
-C {lab_pin.sym} 740 400 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 740 430 0 0 {name=l43 lab=tail}
+C {lab_pin.sym} 740 400 0 0 {name=l44 lab=VSS}
 C {sym/nmos_lvt.sym} 880 400 0 0 {name=MIN l=20n nfin=16}
-C {lab_pin.sym} 900 400 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 900 400 0 0 {name=l45 lab=VSS}
 C {sym/nmos_lvt.sym} 580 400 0 0 {name=MAP l=20n nfin=8}
-C {lab_pin.sym} 600 400 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 600 400 0 0 {name=l46 lab=VSS}
 C {sym/nmos_lvt.sym} 1020 400 0 0 {name=MAN l=20n nfin=8}
-C {lab_pin.sym} 1040 400 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 1040 400 0 0 {name=l47 lab=VSS}
 C {sym/nmos_lvt.sym} 800 560 0 0 {name=MT l=20n nfin=24}
-C {lab_pin.sym} 780 560 0 1 {name=l46 lab=CLK}
-C {lab_pin.sym} 820 590 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 820 560 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 780 560 0 1 {name=l48 lab=CLK}
+C {lab_pin.sym} 820 590 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 820 560 0 0 {name=l50 lab=VSS}
 C {sym/pmos_lvt.sym} 1300 60 0 0 {name=XBNP l=20n nfin=2}
-C {lab_pin.sym} 1320 30 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 1320 60 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 1320 30 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 1320 60 0 0 {name=l52 lab=VDD}
 C {sym/nmos_lvt.sym} 1300 160 0 0 {name=XBNN l=20n nfin=2}
-C {lab_pin.sym} 1320 190 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 1320 160 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 1320 190 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 1320 160 0 0 {name=l54 lab=VSS}
 C {sym/pmos_lvt.sym} 1420 60 0 0 {name=XBPP l=20n nfin=2}
-C {lab_pin.sym} 1440 30 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 1440 60 0 0 {name=l54 lab=VDD}
+C {lab_pin.sym} 1440 30 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 1440 60 0 0 {name=l56 lab=VDD}
 C {sym/nmos_lvt.sym} 1420 160 0 0 {name=XBPN l=20n nfin=2}
-C {lab_pin.sym} 1440 190 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 1440 160 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 1440 190 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 1440 160 0 0 {name=l58 lab=VSS}
 C {sym/pmos_lvt.sym} 1560 60 0 0 {name=XLAP0 l=20n nfin=2}
-C {lab_pin.sym} 1580 30 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 1580 60 0 0 {name=l58 lab=VDD}
+C {lab_pin.sym} 1580 30 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 1580 60 0 0 {name=l60 lab=VDD}
 C {sym/pmos_lvt.sym} 1560 140 0 0 {name=XLAP1 l=20n nfin=2}
-C {lab_pin.sym} 1540 140 0 1 {name=l59 lab=qb}
-C {lab_pin.sym} 1580 170 0 0 {name=l60 lab=q}
-C {lab_pin.sym} 1580 140 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 1540 140 0 1 {name=l61 lab=qb}
+C {lab_pin.sym} 1580 170 0 0 {name=l62 lab=q}
+C {lab_pin.sym} 1580 140 0 0 {name=l63 lab=VDD}
 C {sym/nmos_lvt.sym} 1560 260 0 0 {name=XLAN0 l=20n nfin=2}
-C {lab_pin.sym} 1580 290 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 1580 260 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1580 290 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1580 260 0 0 {name=l65 lab=VSS}
 C {sym/nmos_lvt.sym} 1660 260 0 0 {name=XLAN1 l=20n nfin=2}
-C {lab_pin.sym} 1680 290 0 0 {name=l64 lab=VSS}
-C {lab_pin.sym} 1680 260 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1680 290 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 1680 260 0 0 {name=l67 lab=VSS}
 C {sym/pmos_lvt.sym} 1820 60 0 0 {name=XLBP0 l=20n nfin=2}
-C {lab_pin.sym} 1840 30 0 0 {name=l66 lab=VDD}
-C {lab_pin.sym} 1840 60 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 1840 30 0 0 {name=l68 lab=VDD}
+C {lab_pin.sym} 1840 60 0 0 {name=l69 lab=VDD}
 C {sym/pmos_lvt.sym} 1820 140 0 0 {name=XLBP1 l=20n nfin=2}
-C {lab_pin.sym} 1840 140 0 0 {name=l68 lab=VDD}
+C {lab_pin.sym} 1840 140 0 0 {name=l70 lab=VDD}
 C {sym/nmos_lvt.sym} 1820 260 0 0 {name=XLBN0 l=20n nfin=2}
-C {lab_pin.sym} 1840 290 0 0 {name=l69 lab=VSS}
-C {lab_pin.sym} 1840 260 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1840 290 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 1840 260 0 0 {name=l72 lab=VSS}
 C {sym/nmos_lvt.sym} 1920 260 0 0 {name=XLBN1 l=20n nfin=2}
-C {lab_pin.sym} 1940 290 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 1940 260 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 1940 290 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 1940 260 0 0 {name=l74 lab=VSS}
 C {sym/nmos_lvt.sym} 1300 520 0 0 {name=MX1 l=20n nfin=2}
-C {lab_pin.sym} 1280 520 0 1 {name=l73 lab=CHOPB}
-C {lab_pin.sym} 1320 550 0 0 {name=l74 lab=xo}
-C {lab_pin.sym} 1320 520 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 1280 520 0 1 {name=l75 lab=CHOPB}
+C {lab_pin.sym} 1320 550 0 0 {name=l76 lab=xo}
+C {lab_pin.sym} 1320 520 0 0 {name=l77 lab=VSS}
 C {sym/pmos_lvt.sym} 1400 520 0 0 {name=MX2 l=20n nfin=2}
-C {lab_pin.sym} 1380 520 0 1 {name=l76 lab=CHOP}
-C {lab_pin.sym} 1420 520 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 1380 520 0 1 {name=l78 lab=CHOP}
+C {lab_pin.sym} 1420 520 0 0 {name=l79 lab=VDD}
 C {sym/nmos_lvt.sym} 1520 520 0 0 {name=MX3 l=20n nfin=2}
-C {lab_pin.sym} 1500 520 0 1 {name=l78 lab=CHOP}
-C {lab_pin.sym} 1540 520 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 1500 520 0 1 {name=l80 lab=CHOP}
+C {lab_pin.sym} 1540 520 0 0 {name=l81 lab=VSS}
 C {sym/pmos_lvt.sym} 1620 520 0 0 {name=MX4 l=20n nfin=2}
-C {lab_pin.sym} 1600 520 0 1 {name=l80 lab=CHOPB}
-C {lab_pin.sym} 1640 520 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 1600 520 0 1 {name=l82 lab=CHOPB}
+C {lab_pin.sym} 1640 520 0 0 {name=l83 lab=VDD}
 C {sym/pmos_lvt.sym} 2100 60 0 0 {name=XOP0 l=20n nfin=2}
-C {lab_pin.sym} 2120 30 0 0 {name=l82 lab=VDD}
-C {lab_pin.sym} 2120 60 0 0 {name=l83 lab=VDD}
+C {lab_pin.sym} 2120 30 0 0 {name=l84 lab=VDD}
+C {lab_pin.sym} 2120 60 0 0 {name=l85 lab=VDD}
 C {sym/pmos_lvt.sym} 2100 140 0 0 {name=XOP1 l=20n nfin=2}
-C {lab_pin.sym} 2080 140 0 1 {name=l84 lab=ENB}
-C {lab_pin.sym} 2120 140 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 2080 140 0 1 {name=l86 lab=ENB}
+C {lab_pin.sym} 2120 140 0 0 {name=l87 lab=VDD}
 C {sym/nmos_lvt.sym} 2100 260 0 0 {name=XON0 l=20n nfin=2}
-C {lab_pin.sym} 2120 290 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 2120 260 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 2120 290 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 2120 260 0 0 {name=l89 lab=VSS}
 C {sym/nmos_lvt.sym} 2200 260 0 0 {name=XON1 l=20n nfin=2}
-C {lab_pin.sym} 2180 260 0 1 {name=l88 lab=ENB}
-C {lab_pin.sym} 2220 290 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 2220 260 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 2180 260 0 1 {name=l90 lab=ENB}
+C {lab_pin.sym} 2220 290 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 2220 260 0 0 {name=l92 lab=VSS}
 C {sym/pmos_lvt.sym} 500 760 0 0 {name=XKPA l=20n nfin=2}
-C {lab_pin.sym} 520 730 0 0 {name=l91 lab=VDD}
-C {lab_pin.sym} 520 760 0 0 {name=l92 lab=VDD}
+C {lab_pin.sym} 520 730 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 520 760 0 0 {name=l94 lab=VDD}
 C {sym/pmos_lvt.sym} 600 760 0 0 {name=XKPB l=20n nfin=2}
-C {lab_pin.sym} 620 730 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 580 760 0 1 {name=l94 lab=EN}
-C {lab_pin.sym} 620 760 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 620 730 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 580 760 0 1 {name=l96 lab=EN}
+C {lab_pin.sym} 620 760 0 0 {name=l97 lab=VDD}
 C {sym/nmos_lvt.sym} 500 860 0 0 {name=XKNA l=20n nfin=2}
-C {lab_pin.sym} 520 860 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 520 860 0 0 {name=l98 lab=VSS}
 C {sym/nmos_lvt.sym} 500 940 0 0 {name=XKNB l=20n nfin=2}
-C {lab_pin.sym} 480 940 0 1 {name=l97 lab=EN}
-C {lab_pin.sym} 520 970 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 520 940 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 480 940 0 1 {name=l99 lab=EN}
+C {lab_pin.sym} 520 970 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 520 940 0 0 {name=l101 lab=VSS}
 C {sym/pmos_lvt.sym} 800 760 0 0 {name=XKIP l=20n nfin=4}
-C {lab_pin.sym} 820 730 0 0 {name=l100 lab=VDD}
-C {lab_pin.sym} 820 790 0 0 {name=l101 lab=CLK}
-C {lab_pin.sym} 820 760 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 820 730 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 820 790 0 0 {name=l103 lab=CLK}
+C {lab_pin.sym} 820 760 0 0 {name=l104 lab=VDD}
 C {sym/nmos_lvt.sym} 800 860 0 0 {name=XKIN l=20n nfin=4}
-C {lab_pin.sym} 820 830 0 0 {name=l103 lab=CLK}
-C {lab_pin.sym} 820 890 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 820 860 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 820 830 0 0 {name=l105 lab=CLK}
+C {lab_pin.sym} 820 890 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 820 860 0 0 {name=l107 lab=VSS}
 C {sym/pmos_lvt.sym} 1000 760 0 0 {name=XEP l=20n nfin=2}
-C {lab_pin.sym} 1020 730 0 0 {name=l106 lab=VDD}
-C {lab_pin.sym} 980 760 0 1 {name=l107 lab=EN}
-C {lab_pin.sym} 1020 790 0 0 {name=l108 lab=ENB}
-C {lab_pin.sym} 1020 760 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 1020 730 0 0 {name=l108 lab=VDD}
+C {lab_pin.sym} 980 760 0 1 {name=l109 lab=EN}
+C {lab_pin.sym} 1020 790 0 0 {name=l110 lab=ENB}
+C {lab_pin.sym} 1020 760 0 0 {name=l111 lab=VDD}
 C {sym/nmos_lvt.sym} 1000 860 0 0 {name=XEN l=20n nfin=2}
-C {lab_pin.sym} 1020 830 0 0 {name=l110 lab=ENB}
-C {lab_pin.sym} 980 860 0 1 {name=l111 lab=EN}
-C {lab_pin.sym} 1020 890 0 0 {name=l112 lab=VSS}
-C {lab_pin.sym} 1020 860 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} 1020 830 0 0 {name=l112 lab=ENB}
+C {lab_pin.sym} 980 860 0 1 {name=l113 lab=EN}
+C {lab_pin.sym} 1020 890 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 1020 860 0 0 {name=l115 lab=VSS}
 T {4 fins, as the select switches} 130 238 0 0 0.15 0.15 {}
 T {minimum 2 fins} 130 998 0 0 0.15 0.15 {}
+T {takes the kickback, not the switches} 435 295 0 0 0.15 0.15 {}
 T {reset, 2 fins} 530 98 0 0 0.15 0.15 {}
 T {4 fins, regenerates} 750 98 0 0 0.15 0.15 {}
 T {cross-coupled} 750 198 0 0 0.15 0.15 {}
@@ -286,6 +291,21 @@ N 755 370 755 375 {lab=dp}
 N 600 370 615 370 {lab=dp}
 N 615 370 615 375 {lab=dp}
 N 520 375 755 375 {lab=dp}
+N 120 530 120 535 {lab=inn}
+N 240 390 240 535 {lab=inn}
+N 420 530 435 530 {lab=inn}
+N 435 530 435 535 {lab=inn}
+N 860 400 845 400 {lab=inn}
+N 845 400 845 535 {lab=inn}
+N 120 535 845 535 {lab=inn}
+N 120 230 120 405 {lab=inp}
+N 240 670 255 670 {lab=inp}
+N 255 670 255 405 {lab=inp}
+N 420 230 435 230 {lab=inp}
+N 435 230 435 405 {lab=inp}
+N 700 400 685 400 {lab=inp}
+N 685 400 685 405 {lab=inp}
+N 120 405 685 405 {lab=inp}
 N 1320 90 1320 135 {lab=xnb}
 N 1320 130 1335 130 {lab=xnb}
 N 1335 130 1335 135 {lab=xnb}
@@ -308,28 +328,17 @@ N 315 760 315 765 {lab=REF}
 N 315 765 465 765 {lab=REF}
 N 120 470 135 470 {lab=REFS}
 N 135 470 135 475 {lab=REFS}
-N 240 610 240 475 {lab=REFS}
+N 240 610 265 610 {lab=REFS}
+N 265 610 265 475 {lab=REFS}
 N -100 470 -85 470 {lab=REFS}
 N -85 470 -85 475 {lab=REFS}
-N -85 475 240 475 {lab=REFS}
+N -85 475 265 475 {lab=REFS}
 N 120 170 135 170 {lab=SIG}
 N 135 170 135 175 {lab=SIG}
 N 240 330 240 175 {lab=SIG}
 N -100 170 -85 170 {lab=SIG}
 N -85 170 -85 175 {lab=SIG}
 N -85 175 240 175 {lab=SIG}
-N 120 530 145 530 {lab=inn}
-N 145 530 145 405 {lab=inn}
-N 240 390 240 405 {lab=inn}
-N 860 400 845 400 {lab=inn}
-N 845 400 845 405 {lab=inn}
-N 145 405 845 405 {lab=inn}
-N 120 230 120 415 {lab=inp}
-N 240 670 255 670 {lab=inp}
-N 255 670 255 415 {lab=inp}
-N 700 400 685 400 {lab=inp}
-N 685 400 685 415 {lab=inp}
-N 120 415 685 415 {lab=inp}
 N 1000 400 985 400 {lab=VMID}
 N 985 400 985 465 {lab=VMID}
 N 1140 460 1155 460 {lab=VMID}

@@ -16,154 +16,154 @@ C {ipin.sym} 300 0 0 0 {name=p9 lab=TRIM1}
 C {ipin.sym} 80 0 0 0 {name=p10 lab=TRIM0}
 C {opin.sym} 2100 700 0 0 {name=p11 lab=VTRIM}
 C {opin.sym} 2100 1000 0 0 {name=p12 lab=VMID}
-C {sym/pmos_lvt.sym} 0 100 0 0 {name=MH l=20n nfin=4}
+C {sym/pmos_lvt.sym} 0 100 0 0 {name=MH l=20n nfin=16}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 130 0 0 {name=l2 lab=VDDT}
 C {lab_pin.sym} 20 100 0 0 {name=l3 lab=VDD}
-C {sym/pmos_lvt.sym} 200 100 0 0 {name=XT0P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 200 100 0 0 {name=XT0P l=20n nfin=32}
 C {lab_pin.sym} 220 70 0 0 {name=l4 lab=VDDT}
 C {lab_pin.sym} 220 100 0 0 {name=l5 lab=VDD}
-C {sym/nmos_lvt.sym} 200 200 0 0 {name=XT0N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 200 200 0 0 {name=XT0N l=20n nfin=32}
 C {lab_pin.sym} 220 230 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l7 lab=VSS}
-C {sym/pmos_lvt.sym} 200 400 0 0 {name=XU0P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 200 400 0 0 {name=XU0P l=20n nfin=32}
 C {lab_pin.sym} 220 370 0 0 {name=l8 lab=VDDT}
 C {lab_pin.sym} 220 400 0 0 {name=l9 lab=VDD}
-C {sym/nmos_lvt.sym} 200 500 0 0 {name=XU0N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 200 500 0 0 {name=XU0N l=20n nfin=32}
 C {lab_pin.sym} 220 530 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l11 lab=VSS}
-C {sym/pmos_lvt.sym} 420 100 0 0 {name=XT1P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 420 100 0 0 {name=XT1P l=20n nfin=32}
 C {lab_pin.sym} 440 70 0 0 {name=l12 lab=VDDT}
 C {lab_pin.sym} 440 100 0 0 {name=l13 lab=VDD}
-C {sym/nmos_lvt.sym} 420 200 0 0 {name=XT1N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 420 200 0 0 {name=XT1N l=20n nfin=32}
 C {lab_pin.sym} 440 230 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 440 200 0 0 {name=l15 lab=VSS}
-C {sym/pmos_lvt.sym} 420 400 0 0 {name=XU1P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 420 400 0 0 {name=XU1P l=20n nfin=32}
 C {lab_pin.sym} 440 370 0 0 {name=l16 lab=VDDT}
 C {lab_pin.sym} 440 400 0 0 {name=l17 lab=VDD}
-C {sym/nmos_lvt.sym} 420 500 0 0 {name=XU1N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 420 500 0 0 {name=XU1N l=20n nfin=32}
 C {lab_pin.sym} 440 530 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 440 500 0 0 {name=l19 lab=VSS}
-C {sym/pmos_lvt.sym} 640 100 0 0 {name=XT2P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 640 100 0 0 {name=XT2P l=20n nfin=32}
 C {lab_pin.sym} 660 70 0 0 {name=l20 lab=VDDT}
 C {lab_pin.sym} 660 100 0 0 {name=l21 lab=VDD}
-C {sym/nmos_lvt.sym} 640 200 0 0 {name=XT2N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 640 200 0 0 {name=XT2N l=20n nfin=32}
 C {lab_pin.sym} 660 230 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 660 200 0 0 {name=l23 lab=VSS}
-C {sym/pmos_lvt.sym} 640 400 0 0 {name=XU2P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 640 400 0 0 {name=XU2P l=20n nfin=32}
 C {lab_pin.sym} 660 370 0 0 {name=l24 lab=VDDT}
 C {lab_pin.sym} 660 400 0 0 {name=l25 lab=VDD}
-C {sym/nmos_lvt.sym} 640 500 0 0 {name=XU2N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 640 500 0 0 {name=XU2N l=20n nfin=32}
 C {lab_pin.sym} 660 530 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 660 500 0 0 {name=l27 lab=VSS}
-C {sym/pmos_lvt.sym} 860 100 0 0 {name=XT3P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 860 100 0 0 {name=XT3P l=20n nfin=32}
 C {lab_pin.sym} 880 70 0 0 {name=l28 lab=VDDT}
 C {lab_pin.sym} 880 100 0 0 {name=l29 lab=VDD}
-C {sym/nmos_lvt.sym} 860 200 0 0 {name=XT3N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 860 200 0 0 {name=XT3N l=20n nfin=32}
 C {lab_pin.sym} 880 230 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 880 200 0 0 {name=l31 lab=VSS}
-C {sym/pmos_lvt.sym} 860 400 0 0 {name=XU3P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 860 400 0 0 {name=XU3P l=20n nfin=32}
 C {lab_pin.sym} 880 370 0 0 {name=l32 lab=VDDT}
 C {lab_pin.sym} 880 400 0 0 {name=l33 lab=VDD}
-C {sym/nmos_lvt.sym} 860 500 0 0 {name=XU3N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 860 500 0 0 {name=XU3N l=20n nfin=32}
 C {lab_pin.sym} 880 530 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 880 500 0 0 {name=l35 lab=VSS}
-C {sym/pmos_lvt.sym} 1080 100 0 0 {name=XT4P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 1080 100 0 0 {name=XT4P l=20n nfin=32}
 C {lab_pin.sym} 1100 70 0 0 {name=l36 lab=VDDT}
 C {lab_pin.sym} 1100 100 0 0 {name=l37 lab=VDD}
-C {sym/nmos_lvt.sym} 1080 200 0 0 {name=XT4N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 1080 200 0 0 {name=XT4N l=20n nfin=32}
 C {lab_pin.sym} 1100 230 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1100 200 0 0 {name=l39 lab=VSS}
-C {sym/pmos_lvt.sym} 1080 400 0 0 {name=XU4P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 1080 400 0 0 {name=XU4P l=20n nfin=32}
 C {lab_pin.sym} 1100 370 0 0 {name=l40 lab=VDDT}
 C {lab_pin.sym} 1100 400 0 0 {name=l41 lab=VDD}
-C {sym/nmos_lvt.sym} 1080 500 0 0 {name=XU4N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 1080 500 0 0 {name=XU4N l=20n nfin=32}
 C {lab_pin.sym} 1100 530 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 1100 500 0 0 {name=l43 lab=VSS}
-C {sym/pmos_lvt.sym} 1300 100 0 0 {name=XT5P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 1300 100 0 0 {name=XT5P l=20n nfin=32}
 C {lab_pin.sym} 1320 70 0 0 {name=l44 lab=VDDT}
 C {lab_pin.sym} 1320 100 0 0 {name=l45 lab=VDD}
-C {sym/nmos_lvt.sym} 1300 200 0 0 {name=XT5N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 1300 200 0 0 {name=XT5N l=20n nfin=32}
 C {lab_pin.sym} 1320 230 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1320 200 0 0 {name=l47 lab=VSS}
-C {sym/pmos_lvt.sym} 1300 400 0 0 {name=XU5P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 1300 400 0 0 {name=XU5P l=20n nfin=32}
 C {lab_pin.sym} 1320 370 0 0 {name=l48 lab=VDDT}
 C {lab_pin.sym} 1320 400 0 0 {name=l49 lab=VDD}
-C {sym/nmos_lvt.sym} 1300 500 0 0 {name=XU5N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 1300 500 0 0 {name=XU5N l=20n nfin=32}
 C {lab_pin.sym} 1320 530 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 1320 500 0 0 {name=l51 lab=VSS}
-C {sym/pmos_lvt.sym} 1520 100 0 0 {name=XT6P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 1520 100 0 0 {name=XT6P l=20n nfin=32}
 C {lab_pin.sym} 1540 70 0 0 {name=l52 lab=VDDT}
 C {lab_pin.sym} 1540 100 0 0 {name=l53 lab=VDD}
-C {sym/nmos_lvt.sym} 1520 200 0 0 {name=XT6N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 1520 200 0 0 {name=XT6N l=20n nfin=32}
 C {lab_pin.sym} 1540 230 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1540 200 0 0 {name=l55 lab=VSS}
-C {sym/pmos_lvt.sym} 1520 400 0 0 {name=XU6P l=20n nfin=2}
+C {sym/pmos_lvt.sym} 1520 400 0 0 {name=XU6P l=20n nfin=32}
 C {lab_pin.sym} 1540 370 0 0 {name=l56 lab=VDDT}
 C {lab_pin.sym} 1540 400 0 0 {name=l57 lab=VDD}
-C {sym/nmos_lvt.sym} 1520 500 0 0 {name=XU6N l=20n nfin=2}
+C {sym/nmos_lvt.sym} 1520 500 0 0 {name=XU6N l=20n nfin=32}
 C {lab_pin.sym} 1540 530 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 1540 500 0 0 {name=l59 lab=VSS}
-C {res.sym} 120 760 3 0 {name=RAT value="\{125k*rscale\}" m=1}
+C {res.sym} 120 760 3 0 {name=RAT value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 90 760 0 0 {name=l60 lab=VDDT}
-C {res.sym} 200 700 0 0 {name=RAL0 value="\{125k*rscale\}" m=1}
-C {res.sym} 280 760 3 0 {name=RAS0 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 360 700 0 0 {name=RAL1 value="\{125k*rscale\}" m=1}
-C {res.sym} 440 760 3 0 {name=RAS1 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 520 700 0 0 {name=RAL2 value="\{125k*rscale\}" m=1}
-C {res.sym} 600 760 3 0 {name=RAS2 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 680 700 0 0 {name=RAL3 value="\{125k*rscale\}" m=1}
-C {res.sym} 760 760 3 0 {name=RAS3 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 840 700 0 0 {name=RAL4 value="\{125k*rscale\}" m=1}
-C {res.sym} 920 760 3 0 {name=RAS4 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1000 700 0 0 {name=RAL5 value="\{125k*rscale\}" m=1}
-C {res.sym} 1080 760 3 0 {name=RAS5 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1160 700 0 0 {name=RAL6 value="\{125k*rscale\}" m=1}
-C {res.sym} 1240 760 3 0 {name=RAS6 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1320 700 0 0 {name=RAL7 value="\{125k*rscale\}" m=1}
+C {res.sym} 200 700 0 0 {name=RAL0 value="\{250k*rscale\}" m=1}
+C {res.sym} 280 760 3 0 {name=RAS0 value="\{125k*rscale\}" m=1}
+C {res.sym} 360 700 0 0 {name=RAL1 value="\{250k*rscale\}" m=1}
+C {res.sym} 440 760 3 0 {name=RAS1 value="\{125k*rscale\}" m=1}
+C {res.sym} 520 700 0 0 {name=RAL2 value="\{250k*rscale\}" m=1}
+C {res.sym} 600 760 3 0 {name=RAS2 value="\{125k*rscale\}" m=1}
+C {res.sym} 680 700 0 0 {name=RAL3 value="\{250k*rscale\}" m=1}
+C {res.sym} 760 760 3 0 {name=RAS3 value="\{125k*rscale\}" m=1}
+C {res.sym} 840 700 0 0 {name=RAL4 value="\{250k*rscale\}" m=1}
+C {res.sym} 920 760 3 0 {name=RAS4 value="\{125k*rscale\}" m=1}
+C {res.sym} 1000 700 0 0 {name=RAL5 value="\{250k*rscale\}" m=1}
+C {res.sym} 1080 760 3 0 {name=RAS5 value="\{125k*rscale\}" m=1}
+C {res.sym} 1160 700 0 0 {name=RAL6 value="\{250k*rscale\}" m=1}
+C {res.sym} 1240 760 3 0 {name=RAS6 value="\{125k*rscale\}" m=1}
+C {res.sym} 1320 700 0 0 {name=RAL7 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1320 670 0 0 {name=l61 lab=VDDT}
-C {res.sym} 1400 760 3 0 {name=RAS7 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1480 700 0 0 {name=RAL8 value="\{125k*rscale\}" m=1}
+C {res.sym} 1400 760 3 0 {name=RAS7 value="\{125k*rscale\}" m=1}
+C {res.sym} 1480 700 0 0 {name=RAL8 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1480 670 0 0 {name=l62 lab=VDDT}
-C {res.sym} 1560 760 3 0 {name=RAS8 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1640 700 0 0 {name=RAL9 value="\{125k*rscale\}" m=1}
+C {res.sym} 1560 760 3 0 {name=RAS8 value="\{125k*rscale\}" m=1}
+C {res.sym} 1640 700 0 0 {name=RAL9 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1640 670 0 0 {name=l63 lab=VDDT}
-C {res.sym} 1720 760 3 0 {name=RAS9 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1800 700 0 0 {name=RAL10 value="\{125k*rscale\}" m=1}
+C {res.sym} 1720 760 3 0 {name=RAS9 value="\{125k*rscale\}" m=1}
+C {res.sym} 1800 700 0 0 {name=RAL10 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1800 670 0 0 {name=l64 lab=VSS}
-C {capa.sym} 2000 760 0 0 {name=CA value="\{100f*cscale\}" m=1}
+C {capa.sym} 2000 760 0 0 {name=CA value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 2000 790 0 0 {name=l65 lab=VSS}
-C {res.sym} 120 1060 3 0 {name=RBT value="\{125k*rscale\}" m=1}
+C {res.sym} 120 1060 3 0 {name=RBT value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 90 1060 0 0 {name=l66 lab=VSS}
-C {res.sym} 200 1000 0 0 {name=RBL0 value="\{125k*rscale\}" m=1}
-C {res.sym} 280 1060 3 0 {name=RBS0 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 360 1000 0 0 {name=RBL1 value="\{125k*rscale\}" m=1}
-C {res.sym} 440 1060 3 0 {name=RBS1 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 520 1000 0 0 {name=RBL2 value="\{125k*rscale\}" m=1}
-C {res.sym} 600 1060 3 0 {name=RBS2 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 680 1000 0 0 {name=RBL3 value="\{125k*rscale\}" m=1}
-C {res.sym} 760 1060 3 0 {name=RBS3 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 840 1000 0 0 {name=RBL4 value="\{125k*rscale\}" m=1}
-C {res.sym} 920 1060 3 0 {name=RBS4 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1000 1000 0 0 {name=RBL5 value="\{125k*rscale\}" m=1}
-C {res.sym} 1080 1060 3 0 {name=RBS5 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1160 1000 0 0 {name=RBL6 value="\{125k*rscale\}" m=1}
-C {res.sym} 1240 1060 3 0 {name=RBS6 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1320 1000 0 0 {name=RBL7 value="\{125k*rscale\}" m=1}
+C {res.sym} 200 1000 0 0 {name=RBL0 value="\{250k*rscale\}" m=1}
+C {res.sym} 280 1060 3 0 {name=RBS0 value="\{125k*rscale\}" m=1}
+C {res.sym} 360 1000 0 0 {name=RBL1 value="\{250k*rscale\}" m=1}
+C {res.sym} 440 1060 3 0 {name=RBS1 value="\{125k*rscale\}" m=1}
+C {res.sym} 520 1000 0 0 {name=RBL2 value="\{250k*rscale\}" m=1}
+C {res.sym} 600 1060 3 0 {name=RBS2 value="\{125k*rscale\}" m=1}
+C {res.sym} 680 1000 0 0 {name=RBL3 value="\{250k*rscale\}" m=1}
+C {res.sym} 760 1060 3 0 {name=RBS3 value="\{125k*rscale\}" m=1}
+C {res.sym} 840 1000 0 0 {name=RBL4 value="\{250k*rscale\}" m=1}
+C {res.sym} 920 1060 3 0 {name=RBS4 value="\{125k*rscale\}" m=1}
+C {res.sym} 1000 1000 0 0 {name=RBL5 value="\{250k*rscale\}" m=1}
+C {res.sym} 1080 1060 3 0 {name=RBS5 value="\{125k*rscale\}" m=1}
+C {res.sym} 1160 1000 0 0 {name=RBL6 value="\{250k*rscale\}" m=1}
+C {res.sym} 1240 1060 3 0 {name=RBS6 value="\{125k*rscale\}" m=1}
+C {res.sym} 1320 1000 0 0 {name=RBL7 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1320 970 0 0 {name=l67 lab=VDDT}
-C {res.sym} 1400 1060 3 0 {name=RBS7 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1480 1000 0 0 {name=RBL8 value="\{125k*rscale\}" m=1}
+C {res.sym} 1400 1060 3 0 {name=RBS7 value="\{125k*rscale\}" m=1}
+C {res.sym} 1480 1000 0 0 {name=RBL8 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1480 970 0 0 {name=l68 lab=VDDT}
-C {res.sym} 1560 1060 3 0 {name=RBS8 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1640 1000 0 0 {name=RBL9 value="\{125k*rscale\}" m=1}
+C {res.sym} 1560 1060 3 0 {name=RBS8 value="\{125k*rscale\}" m=1}
+C {res.sym} 1640 1000 0 0 {name=RBL9 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1640 970 0 0 {name=l69 lab=VDDT}
-C {res.sym} 1720 1060 3 0 {name=RBS9 value="\{62.5k*rscale\}" m=1}
-C {res.sym} 1800 1000 0 0 {name=RBL10 value="\{125k*rscale\}" m=1}
+C {res.sym} 1720 1060 3 0 {name=RBS9 value="\{125k*rscale\}" m=1}
+C {res.sym} 1800 1000 0 0 {name=RBL10 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l70 lab=VSS}
-C {capa.sym} 2000 1060 0 0 {name=CB value="\{100f*cscale\}" m=1}
+C {capa.sym} 2000 1060 0 0 {name=CB value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 2000 1090 0 0 {name=l71 lab=VSS}
-T {trim rail, off with en low} 30 138 0 0 0.15 0.15 {}
-T {minimum 2 fins, static} 230 238 0 0 0.15 0.15 {}
+T {16 fins, rail within 0.3% over codes} 30 138 0 0 0.15 0.15 {}
+T {32 fins, on-resistance 0.1% of a leg} 230 238 0 0 0.15 0.15 {}
 T {termination, code 64 balances the ladders} 135 795 0 0 0.15 0.15 {}
 T {2r legs, bits 0-6 at 1/2048 to 1/32, fixed 7/16 above} 215 735 0 0 0.15 0.15 {}
 T {holds the trim gate against kickback, 6 ns with the ladder} 2015 795 0 0 0.15 0.15 {}

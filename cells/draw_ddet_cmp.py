@@ -17,6 +17,8 @@ sheet.mos("n", "MC2", 100, 500, "REFS", "CHOPB", "inn", 4)
 sheet.mos("n", "MC3", 220, 360, "SIG", "CHOP", "inn", 4)
 sheet.mos("n", "MC4", 220, 640, "REFS", "CHOP", "inp", 4)
 sheet.inverter("XC", 100, 860, "CHOP", "CHOPB", note="minimum 2 fins")
+sheet.cap("CINP", 420, 260, "inp", "VSS", "20f", "takes the kickback, not the switches")
+sheet.cap("CINN", 420, 560, "inn", "VSS", "20f")
 
 # strongarm latch, nmos inputs
 sheet.mos("p", "MR1", 500, 60, "VDD", "CLK", "dp", 2, "reset, 2 fins")

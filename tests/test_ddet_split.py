@@ -202,8 +202,46 @@ def with_swap(text):
     return text.replace(UNSWAPPED, SWAPPED)
 
 
+HOLDS = """CINP inp VSS {20f*cscale} m=1
+CINN inn VSS {20f*cscale} m=1
+"""
+TRIM_SIZES = [
+    (r"NMH ", MOS.format(fins=4), MOS.format(fins=16), 1),
+    (r"NX[TU]\d[PN] ", MOS.format(fins=2), MOS.format(fins=32), 28),
+    (r"R[AB][LT]\d* ", "{125k*rscale}", "{250k*rscale}", 24),
+    (r"R[AB]S\d ", "{62.5k*rscale}", "{125k*rscale}", 20),
+    (r"C[AB] ", "{100f*cscale}", "{50f*cscale}", 2),
+]
+
+
+def with_holds(text):
+    """a hold capacitor on each of the chopper's outputs, the latch's inputs"""
+    lines = text.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines) if line.startswith("NMC4 refs CHOP inp ")]
+    if len(found) != 1:
+        raise NetlistError("the chopper's lines are not as before the split")
+    lines.insert(found[0] + 1, HOLDS)
+    return "".join(lines)
+
+
+def with_trim_sizes(text):
+    """the trim's rail switch, bit drivers, ladders and hold capacitors at their present sizes"""
+    lines = text.splitlines(keepends=True)
+    for pattern, old, new, count in TRIM_SIZES:
+        found = [index for index, line in enumerate(lines) if re.match(pattern, line) and old in line]
+        if len(found) != count:
+            raise NetlistError(f"{len(found)} lines of {pattern.strip()} at {old}, not {count}")
+        for index in found:
+            lines[index] = lines[index].replace(old, new)
+    return "".join(lines)
+
+
+def with_changes():
+    return with_trim_sizes(with_holds(with_swap(before_split())))
+
+
 def reference():
-    return flatten(subcircuits(with_swap(before_split())), "ddet")
+    return flatten(subcircuits(with_changes()), "ddet")
 
 
 def hierarchy():
@@ -215,16 +253,31 @@ def hierarchy():
     return flatten(subcircuits(text), "ddet")
 
 
-def test_leaves_are_the_flat_cell_with_the_swap():
+def test_leaves_are_the_flat_cell_with_the_written_changes():
     old, new = reference(), hierarchy()
-    assert len(old[1]) == len(new[1]) == 268 + 9
+    assert len(old[1]) == len(new[1]) == 268 + 9 + 2
     assert compare(old, new) is not None
 
 
-def test_the_swap_is_the_only_change():
-    unswapped = flatten(subcircuits(before_split()), "ddet")
-    assert compare(unswapped, hierarchy()) is None
-    assert compare(unswapped, flatten(subcircuits(before_split()), "ddet")) is not None
+@pytest.mark.parametrize("partial", [
+    lambda text: text,
+    lambda text: with_holds(with_trim_sizes(text)),
+    lambda text: with_trim_sizes(with_swap(text)),
+    lambda text: with_holds(with_swap(text)),
+])
+def test_every_change_is_needed(partial):
+    assert compare(flatten(subcircuits(partial(before_split())), "ddet"), hierarchy()) is None
+    unchanged = flatten(subcircuits(before_split()), "ddet")
+    assert compare(unchanged, flatten(subcircuits(before_split()), "ddet")) is not None
+
+
+def test_changes_refuse_a_netlist_not_as_before():
+    with pytest.raises(NetlistError):
+        with_holds(before_split().replace("NMC4 ", "NMC5 "))
+    with pytest.raises(NetlistError):
+        with_trim_sizes(before_split().replace("RBS4 ", "RBX4 "))
+    with pytest.raises(NetlistError):
+        with_trim_sizes(with_trim_sizes(before_split()))
 
 
 def test_every_inner_net_has_one_wire_load():
@@ -235,7 +288,7 @@ def test_every_inner_net_has_one_wire_load():
 
 
 def test_renaming_is_the_same_circuit():
-    text = with_swap(before_split())
+    text = with_changes()
     renamed = re.sub(r"\bnet7\b", "clock_bar", re.sub(r"\bNMIP\b", "Ninput_plus", text))
     assert renamed != text
     assert compare(reference(), flatten(subcircuits(renamed), "ddet")) is not None
@@ -250,16 +303,20 @@ def test_renaming_is_the_same_circuit():
     ("Cw_sig sig VSS {cwire*cscale}\n", ""),
     ("Cw_xo xo VSS {cwire*cscale}", "Cw_xo xp VSS {cwire*cscale}"),
     ("delvtrand={mm*agauss(0,0.01,1)/sqrt( 24 )}", "delvtrand={mm*agauss(0,0.02,1)/sqrt( 24 )}"),
+    ("CINP inp VSS", "CINP sig VSS"),
+    ("CINN inn VSS {20f*cscale}", "CINN inn VSS {10f*cscale}"),
+    ("CB vmid VSS {50f*cscale}", "CB vmid VSS {100f*cscale}"),
+    ("NMH VDD ENB VDDT VDD pmos_lvt l=20n nfin=16", "NMH VDD ENB VDDT VDD pmos_lvt l=20n nfin=4"),
 ])
 def test_a_change_is_caught(old, new):
-    text = with_swap(before_split())
+    text = with_changes()
     changed = text.replace(old, new, 1)
     assert changed != text
     assert compare(reference(), flatten(subcircuits(changed), "ddet")) is None
 
 
 def test_swapped_ports_are_caught():
-    text = with_swap(before_split())
+    text = with_changes()
     swapped = text.replace("CKQ CKQB REF", "CKQB CKQ REF", 1)
     assert compare(reference(), flatten(subcircuits(swapped), "ddet")) is None
 
