@@ -78,9 +78,9 @@ C {lab_pin.sym} 740 430 0 0 {name=l43 lab=tail}
 C {lab_pin.sym} 740 400 0 0 {name=l44 lab=VSS}
 C {sym/nmos_lvt.sym} 880 400 0 0 {name=MIN l=20n nfin=16}
 C {lab_pin.sym} 900 400 0 0 {name=l45 lab=VSS}
-C {sym/nmos_lvt.sym} 580 400 0 0 {name=MAP l=20n nfin=8}
+C {sym/nmos_lvt.sym} 580 400 0 0 {name=MAP l=20n nfin=12}
 C {lab_pin.sym} 600 400 0 0 {name=l46 lab=VSS}
-C {sym/nmos_lvt.sym} 1020 400 0 0 {name=MAN l=20n nfin=8}
+C {sym/nmos_lvt.sym} 1020 400 0 0 {name=MAN l=20n nfin=12}
 C {lab_pin.sym} 1040 400 0 0 {name=l47 lab=VSS}
 C {sym/nmos_lvt.sym} 800 560 0 0 {name=MT l=20n nfin=24}
 C {lab_pin.sym} 780 560 0 1 {name=l48 lab=CLK}
@@ -187,7 +187,7 @@ T {4 fins, regenerates} 750 98 0 0 0.15 0.15 {}
 T {cross-coupled} 750 198 0 0 0.15 0.15 {}
 T {16 fins, 3.5 mV sigma} 750 438 0 0 0.15 0.15 {}
 T {ncms 0.33-0.39 V, nmos at ss} 910 438 0 0 0.15 0.15 {}
-T {half of MIP, 22 mV range} 610 438 0 0 0.15 0.15 {}
+T {12 fins, step 0.34 mV at ss_cold} 610 438 0 0 0.15 0.15 {}
 T {tail, off with clk low} 830 598 0 0 0.15 0.15 {}
 T {equal loads whatever the held state} 1330 198 0 0 0.15 0.15 {}
 T {holds the decision through reset} 1850 298 0 0 0.15 0.15 {}

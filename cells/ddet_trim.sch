@@ -162,8 +162,8 @@ C {res.sym} 1800 1000 0 0 {name=RBL10 value="\{250k*rscale\}" m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l70 lab=VSS}
 C {capa.sym} 2000 1060 0 0 {name=CB value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 2000 1090 0 0 {name=l71 lab=VSS}
-T {16 fins, rail within 0.3% over codes} 30 138 0 0 0.15 0.15 {}
-T {32 fins, on-resistance 0.1% of a leg} 230 238 0 0 0.15 0.15 {}
+T {16 fins, rail within 0.4% over the codes} 30 138 0 0 0.15 0.15 {}
+T {32 fins, even steps across the carry} 230 238 0 0 0.15 0.15 {}
 T {termination, code 64 balances the ladders} 135 795 0 0 0.15 0.15 {}
 T {2r legs, bits 0-6 at 1/2048 to 1/32, fixed 7/16 above} 215 735 0 0 0.15 0.15 {}
 T {holds the trim gate against kickback, 6 ns with the ladder} 2015 795 0 0 0.15 0.15 {}

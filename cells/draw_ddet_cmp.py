@@ -31,8 +31,8 @@ sheet.mos("n", "ML3", 720, 160, "xn", "xp", "dp", 4, "cross-coupled")
 sheet.mos("n", "ML4", 880, 160, "xp", "xn", "dn", 4)
 sheet.mos("n", "MIP", 720, 400, "dp", "inp", "tail", 16, "16 fins, 3.5 mV sigma")
 sheet.mos("n", "MIN", 880, 400, "dn", "inn", "tail", 16, "ncms 0.33-0.39 V, nmos at ss")
-sheet.mos("n", "MAP", 580, 400, "dp", "VTRIM", "tail", 8, "half of MIP, 22 mV range")
-sheet.mos("n", "MAN", 1020, 400, "dn", "VMID", "tail", 8)
+sheet.mos("n", "MAP", 580, 400, "dp", "VTRIM", "tail", 12, "12 fins, step 0.34 mV at ss_cold")
+sheet.mos("n", "MAN", 1020, 400, "dn", "VMID", "tail", 12)
 sheet.mos("n", "MT", 800, 560, "tail", "CLK", "VSS", 24, "tail, off with clk low")
 
 # decision latch

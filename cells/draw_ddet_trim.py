@@ -8,13 +8,13 @@ PORTS += [("VTRIM", "opin", 2100, 700), ("VMID", "opin", 2100, 1000)]
 
 sheet = Sheet("draw_ddet_trim.py", PORTS, labelled={"VDDT"})
 
-sheet.mos("p", "MH", 0, 100, "VDD", "ENB", "VDDT", 16, "16 fins, rail within 0.3% over codes")
+sheet.mos("p", "MH", 0, 100, "VDD", "ENB", "VDDT", 16, "16 fins, rail within 0.4% over the codes")
 
 # bit drivers, ladder a takes the complement
 for index in range(7):
     x = 200 + 220 * index
     sheet.inverter(f"XT{index}", x, 100, f"TRIM{index}", f"tb{index}", rail="VDDT", nfin=32,
-                   note="32 fins, on-resistance 0.1% of a leg" if index == 0 else None)
+                   note="32 fins, even steps across the carry" if index == 0 else None)
     sheet.inverter(f"XU{index}", x, 400, f"tb{index}", f"tc{index}", rail="VDDT", nfin=32)
 
 # r-2r ladders, one on each gate of the trim pair

@@ -206,6 +206,7 @@ HOLDS = """CINP inp VSS {20f*cscale} m=1
 CINN inn VSS {20f*cscale} m=1
 """
 TRIM_SIZES = [
+    (r"NMA[PN] ", MOS.format(fins=8), MOS.format(fins=12), 2),
     (r"NMH ", MOS.format(fins=4), MOS.format(fins=16), 1),
     (r"NX[TU]\d[PN] ", MOS.format(fins=2), MOS.format(fins=32), 28),
     (r"R[AB][LT]\d* ", "{125k*rscale}", "{250k*rscale}", 24),
@@ -225,7 +226,8 @@ def with_holds(text):
 
 
 def with_trim_sizes(text):
-    """the trim's rail switch, bit drivers, ladders and hold capacitors at their present sizes"""
+    """the trim pair, and the trim's rail switch, bit drivers, ladders and hold capacitors, at their
+    present sizes"""
     lines = text.splitlines(keepends=True)
     for pattern, old, new, count in TRIM_SIZES:
         found = [index for index, line in enumerate(lines) if re.match(pattern, line) and old in line]
