@@ -315,16 +315,16 @@ echo DONE
 
 
 def run(deck, name, folder=None):
-    """simulate a deck, again with gmin stepping where source stepping failed, and with a tighter
-    truncation error where the step collapsed"""
+    """simulate a deck, again with source stepping where gmin stepping met a singular matrix, and
+    with a tighter truncation error where the step collapsed"""
     folder = Path(folder) if folder else ngspice.workdir()
     try:
         return ngspice.run(deck, name, folder)
     except ngspice.SimulationError as error:
-        if PROBE_OPTIONS in deck:
-            return run(deck.replace(PROBE_OPTIONS, ROBUST_OPTIONS), name + "_gmin", folder)
         log = folder / f"{name}.log"
         text = (str(error) + (log.read_text() if log.is_file() else "")).lower()
+        if "singular matrix" in text and ROBUST_OPTIONS in deck and PROBE_OPTIONS not in deck:
+            return run(deck.replace(ROBUST_OPTIONS, PROBE_OPTIONS), name + "_source", folder)
         if "timestep too small" not in text or TIGHTER in deck:
             raise
     return run(deck.replace(TRAN_OPTIONS, TRAN_OPTIONS + TIGHTER), name + "_tighter", folder)

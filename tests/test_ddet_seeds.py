@@ -164,3 +164,31 @@ def test_a_collapsed_step_is_run_once_more_tighter_and_other_failures_stand(tmp_
     monkeypatch.setattr(ngspice, "run", failing)
     with pytest.raises(ngspice.SimulationError):
         ddet_seeds.run(f"* deck\n{TRAN_OPTIONS}\n", "ramp", tmp_path)
+
+
+def test_a_singular_matrix_in_gmin_stepping_is_run_once_with_source_stepping(tmp_path, monkeypatch):
+    decks = []
+
+    def singular(deck, name, folder):
+        decks.append((name, deck))
+        if "gminsteps=0" not in deck:
+            (folder / f"{name}.log").write_text("Note: Starting dynamic gmin stepping\n")
+            raise ngspice.SimulationError(f"{name}: Warning: singular matrix:  check node xcmp.inp")
+        return "DONE"
+
+    monkeypatch.setattr(ngspice, "run", singular)
+    deck = f"* deck\n{ddet_seeds.ROBUST_OPTIONS}\n{TRAN_OPTIONS}\n"
+    assert ddet_seeds.run(deck, "probes", tmp_path) == "DONE"
+    assert [name for name, _ in decks] == ["probes", "probes_source"]
+    assert ddet_seeds.PROBE_OPTIONS in decks[1][1] and TRAN_OPTIONS in decks[1][1]
+
+    def always_singular(deck, name, folder):
+        decks.append((name, deck))
+        (folder / f"{name}.log").write_text("Warning: singular matrix:  check node inp\n")
+        raise ngspice.SimulationError(f"{name}: Warning: singular matrix:  check node inp")
+
+    decks.clear()
+    monkeypatch.setattr(ngspice, "run", always_singular)
+    with pytest.raises(ngspice.SimulationError):
+        ddet_seeds.run(deck, "probes", tmp_path)
+    assert [name for name, _ in decks] == ["probes", "probes_source"]
