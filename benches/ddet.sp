@@ -456,7 +456,9 @@ set supply = "$&tran2.supply"
 alterparam part=5
 alterparam divider_mismatch=0
 reset
-option chgtol=1e-17 itl4=100 trtol=1 itl1=500 itl2=500
+* at ss_cold the second point of the unequal sweep does not converge without the shunts, which
+* load both sweeps alike and leave the shift between them
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500 itl2=500 rshunt=1e9
 dc vchop 0 $supply $supply
 let equal_low = v(xd.refs)[0]
 let equal_high = v(xd.refs)[1]
@@ -464,7 +466,7 @@ set equal_low = "$&equal_low"
 set equal_high = "$&equal_high"
 alterparam divider_mismatch = $divider_mismatch
 reset
-option chgtol=1e-17 itl4=100 trtol=1 itl1=500 itl2=500
+option chgtol=1e-17 itl4=100 trtol=1 itl1=500 itl2=500 rshunt=1e9
 dc vchop 0 $supply $supply
 let shift_low = (v(xd.refs)[0] - $equal_low) / $supply * 100
 let shift_high = (v(xd.refs)[1] - $equal_high) / $supply * 100

@@ -44,7 +44,9 @@ RAMP_MARGIN_MV = 0.3
 LEAD_CYCLES = 2
 CHATTER_DECISIONS = 4
 
-TRAN_OPTIONS = "option chgtol=1e-17 itl4=100"
+# at -40 C some operating points need more newton iterations than the default, as in the ddet
+# deck, because the latch's tail and the nodes between off devices are set by leakage alone
+TRAN_OPTIONS = "option chgtol=1e-17 itl4=100 itl1=500 itl2=500"
 
 # a latch that regenerates slowly from near balance can stop a run with a time step too small, as
 # in the ddet deck at ss_cold; such a run is repeated once with the tighter truncation error
