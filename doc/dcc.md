@@ -186,6 +186,10 @@ deselects every output and puts the reference filter on sig instead. The referen
 through an always-on switch, and four off dummies load refs as the other outputs load sig. The
 chopper (MC1 to MC4) swaps sig and refs at the comparator's inputs when CHOP is high, and a
 transmission-gate select after the latch takes the complementary output, so CMP keeps its sense.
+A 20 fF capacitor on each latch input after the chopper (CINP, CINN) takes the input pair's
+kickback while the latch decides. Without them the kickback flowed through the switches, which
+lie outside the chopping loop and pass 0.33 to 0.37 V with little overdrive, so their threshold
+mismatch left an offset that chopping did not cancel (doc/failures/ddet-chopper-residual.md).
 
 The comparator is a StrongARM latch with a 16-fin NMOS input pair (about 3.5 mV sigma of offset)
 and a 24-fin tail clocked by REF AND EN. The inputs sit at 0.33 to 0.39 V. With the tail at ground
@@ -194,12 +198,14 @@ an NMOS pair has that much gate drive, where a PMOS pair under a 0.665 V supply 
 latch's outputs into a NOR set-reset latch, so the latch sees the same load whichever decision it
 holds. CMP is NOR(xo, ENB), low while EN is low.
 
-The offset trim is a second, 8-fin pair on the latch's integrating nodes. Its gates, vtrim and
-vmid, come from two 11-position R-2R ladders (125 k and 62.5 k) on a rail VDDT that MH switches off
+The offset trim is a second, 12-fin pair on the latch's integrating nodes. Its gates, vtrim and
+vmid, come from two 11-position R-2R ladders (250 k and 125 k) on a rail VDDT that MH switches off
 with EN. TRIM6 to TRIM0 drive positions 0 to 6 of ladder B and their complements drive ladder A,
 positions 7 to 9 of both are tied to VDDT and position 10 to VSS, and the terminations go to VDDT
 (A) and VSS (B). The gates therefore sit near 15/32 of VDD and part by VDD/1024 per code, and a
-100 fF capacitor on each holds it through the latch's kickback (6 ns with the ladder). The trim
+50 fF capacitor on each holds it through the latch's kickback (6 ns with the ladder). The bit
+drivers have 32 fins, so their on-resistance, which lies in series with the 250 k legs, no longer
+takes a step out of the carry from code 63 to 64 (doc/failures/ddet-trim-carry.md). The trim
 pair works near weak inversion, so its response is close to a sinh of the gate difference,
 symmetric about code 64, with the smallest step in the middle.
 
@@ -250,17 +256,18 @@ at commit d71a443).
 | ddet_select | MSR, MSD0 to MSD3 | 4 fins | the always-on switch and off dummies load refs as the select loads sig |
 | ddet_select | XS0, XS1, XD0 to XD3 | 2 fins | static decode |
 | ddet_cmp | MC1 to MC4 | 4 fins | chopper, as the select switches |
+| ddet_cmp | CINP, CINN | 20 fF | take the kickback inside the chopping loop, not through MC1 to MC4 |
 | ddet_cmp | MIP, MIN | 16 fins | input pair, about 3.5 mV sigma |
-| ddet_cmp | MAP, MAN | 8 fins | trim pair, half the input pair's gain, 22 mV range |
+| ddet_cmp | MAP, MAN | 12 fins | trim pair, step about 0.34 mV with the inputs held |
 | ddet_cmp | MT | 24 fins | tail, off with CLK low |
 | ddet_cmp | ML1 to ML4 | 4 fins | cross-coupled pairs, regenerate |
 | ddet_cmp | MR1 to MR4 | 2 fins | reset |
 | ddet_cmp | XC, XBN, XBP, XLA, XLB, MX1 to MX4, XO, XK, XE | 2 fins | equal loads on the latch, set-reset latch, output select, gates |
 | ddet_cmp | XKI | 4 fins | drives the 24-fin tail |
-| ddet_trim | MH | 4 fins | trim rail, off with EN low |
-| ddet_trim | XT0 to XT6, XU0 to XU6 | 2 fins | static bit drivers |
-| ddet_trim | RAT, RAL, RAS, RBT, RBL, RBS | 125 k, 62.5 k | R-2R, bits 0 to 6 at 1/2048 to 1/32 of VDDT, 7/16 fixed above |
-| ddet_trim | CA, CB | 100 fF | hold the trim gates against kickback, 6 ns with the ladder |
+| ddet_trim | MH | 16 fins | trim rail, off with EN low, within 0.4% over the codes |
+| ddet_trim | XT0 to XT6, XU0 to XU6 | 32 fins | static bit drivers, even steps across the carry from 63 to 64 |
+| ddet_trim | RAT, RAL, RAS, RBT, RBL, RBS | 250 k, 125 k | R-2R, bits 0 to 6 at 1/2048 to 1/32 of VDDT, 7/16 fixed above |
+| ddet_trim | CA, CB | 50 fF | hold the trim gates against kickback, 6 ns with the ladder |
 
 ### Ports
 
@@ -291,10 +298,73 @@ outputs alike.
 
 The code is TRIM[6:0] read as an unsigned number. Code 64 balances the two ladders and adds no
 trim. Each code above 64 raises the comparator's threshold for sig against refs by about one step
-(0.41 mV at tt, 0.38 to 0.45 mV over the corners measured), and each code below lowers it. The trim sits inside the chopper, so with
+(0.41 mV at tt and 0.34 mV at ss_cold with nominal devices), and each code below lowers it. The trim sits inside the chopper, so with
 CHOP high the same code moves the threshold for sig the other way, and the mean of two chopped
 searches cancels what the trim leaves. The logic nulls the trim with ZERO high: CMP high means
 the comparator's threshold is below zero, so the code must rise.
+
+### Mismatch
+
+ASAP7 has no mismatch models, so every device of the leaves carries a threshold shift of
+10 mV/√nfin sigma (delvtrand), which a bench turns on with `.param mm=1`. The ddet_seeds bench
+(benches/ddet_seeds.py) runs ddet_cmp and ddet_trim with it at 20 seeds and gives, for each seed,
+the thresholds at code 64 in both CHOP states, the trim step, the code that the logic's null
+search sets and the residual, the mean of the two CHOP thresholds at that code. Its rows are
+ddet_threshold (the worst residual, at most 0.1% of duty) and ddet_trim_range (63 steps less the
+larger threshold at code 64, at least 0).
+
+Chopping cancels every offset between the chopper and the output select. The chopper switches
+themselves lie outside that loop, which is why CINP and CINN take the latch's kickback. The
+residual now stays near 0.01% of duty, and the offset sigma is 4.2 to 4.7 mV.
+
+| Corner | Residual, worst seed (%) | Offset sigma (mV) | Largest offset (mV) | Trim margin (mV) | Smallest step (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.0072 (seed 16) | 4.40 | 13.81 | 11.85 | 0.359 | 197 |
+| ss_hot | 0.0082 (seed 2) | 4.56 | 14.56 | 9.84 | 0.359 | 468 |
+| ss_cold | 0.0094 (seed 12) | 4.19 | 12.69 | 9.57 | 0.289 | 412 |
+| ff_hot | 0.0104 (seed 20) | 4.74 | 15.06 | 13.03 | 0.418 | 178 |
+| ff_cold | 0.0100 (seed 20) | 4.35 | 13.56 | 13.64 | 0.371 | 172 |
+
+Each row comes from `signoff sim signoff/aucqua.toml ddet_seeds --corner CORNER` on the
+schematic, tt and ff_hot on commit 33f729d, ff_cold on a137b3f (whose change to the bench did
+not act in that run), and ss_hot and ss_cold on d5fcb8d. CPU is that of the whole command. The
+margin is set by seed 16 at every corner.
+
+The offset sigma is set by the input pair. Runs at tt with the mismatch of one group of devices
+alone (CHOP low, code 64, the same 20 seeds, one decision from the operating point, outside
+signoff on the cells of 33f729d) gave 3.72 mV for MIP and MIN, 2.07 mV for the trim pair, 1.66 mV
+for the cross-coupled, reset and tail devices together and 0.05 mV for every other device, 4.57 mV
+in a root sum of squares against the bench's 4.40 mV. The chopper's switches no longer add to it.
+
+The hold capacitors cost the inputs nothing in settling. In a transient of ddet_cmp and ddet_trim
+alone with nominal devices (sig 1 mV above refs, each through 100 k into 100 fF, outside signoff),
+inp minus inn read 1.001 mV 10 ps before every REF edge at tt and ss_cold, and inp lay within
+12 uV of sig. The kickback on inp during a decision fell from 34.5 to 7.9 mV at tt (5.5 mV at
+ss_cold), and the mean kickback that the 100 k carries lifts sig by 0.87 mV at tt where it was
+1.02 mV. The ddet deck measures the kickback's start on the second filter nodes itself, 0.90 mV
+at tt and 0.61 mV at ss_cold.
+
+The ddet deck with nominal devices, `signoff sim signoff/aucqua.toml ddet --corner CORNER`,
+schematic, tt on commit 33f729d and ss_cold on d5fcb8d:
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| offset_mv, offset_chop_mv | 0.011, -0.083 | -0.073, -0.038 |
+| code48_mv, code80_mv | -6.731, 6.321 | -5.678, 5.250 |
+| trim_step_mv | 0.408 | 0.342 |
+| trim_margin_mv | 12.19 | 7.94 |
+| samples at 50%, CKI / CKIB / CKQ / CKQB (uV) | 63 / 36 / 35 / 28 | 57 / 42 / 39 / 34 |
+| ripple_uv, leak_uv | 51.4, -0.26 | 52.7, -0.06 |
+| threshold_err_pct (row at most 0.1) | 0.0142 | 0.0170 |
+| ddet_vdd_ua (row at most 20 at tt), ddet_off_ua | 10.44, 0.073 | 8.27, 0.082 |
+| dcc_added_mw (row at most 0.3 at tt) | 0.164 | 0.115 |
+| divider_shift_mean_pct (row at most 0.05) | 0.00002 | 0.00003 |
+| zero_ok, cmp_off_low | 1, 1 | 1, 1 |
+
+The detector's current fell from 17.3 to 10.4 uA at tt, because the ladders draw half as much.
+Its current with EN low rose from 0.012 to 0.073 uA, the leakage of the wider MH and bit drivers.
+The ss_cold run is the only one with the divider sweeps' shunts (doc/failures/ddet-divider-sweep-cold.md),
+and the ddet deck has not been run at ss_hot, ff_hot or ff_cold since these changes.
 
 ### Bench
 
@@ -367,8 +437,9 @@ can move to the next REF edge and the figure by that much.
 The mean of the two chopped thresholds does not depend on the code, because the trim moves them
 by equal amounts in opposite directions, so the thresholds at code 64 stand for those at the
 nulled code. ASAP7 carries no mismatch models and a deck is one sample, so the worst offset is the
-nominal offset plus three times 4.5 mV: 3.5 mV of the 16-fin pair and 2.5 mV of the 8-fin trim
-pair through its gain of one half, rounded up for the latch.
+nominal offset plus three times 4.5 mV. The ddet_seeds bench measures a sigma of 4.4 mV at tt and
+up to 4.7 mV at ff_hot over its 20 seeds (Mismatch, above), and its own trim_margin_mv, from each
+seed's thresholds, holds the ddet_trim_range row.
 
 ### Divider mismatch
 
@@ -442,8 +513,8 @@ the settling of the select, not an error of the filters.
 
 The current is 17.3 uA at tt. At ff_cold and ff_hot it rises to 22.4 and 23.1 uA, because the
 ladders and the divider draw more through resistors 20% low on a 0.735 V supply; the row holds it
-at tt, where the power budget is stated. Doubling the ladders' resistors would save about 3 uA at
-the fast corners and has not been run.
+at tt, where the power budget is stated. The ladders' resistors have since been doubled, which
+brings the current at tt to 10.4 uA (Mismatch, above).
 
 The deck was changed after those runs (`trtol=1`, `itl1=500` and the power run's start,
 doc/failures/ddet-timestep.md and doc/failures/ddet-cold-operating-point.md), and ran again. The
