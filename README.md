@@ -44,10 +44,12 @@ estimate.
 | 4, random jitter, 10 kHz to 100 MHz (stretch 3 ps) | at most 4 ps rms | 2.00 ps (ss_hot), an estimate | model from ISF and `.noise` |
 | 5, reference spur | at most -35 dBc | -46.2 dBc (ff_cold) | pump, schematic |
 | 6, supply-induced jitter, 5 mV peak on VDD, worst of 1 to 100 MHz (stretch 6 ps) | at most 12 ps pk-pk | 1.81 ps (ss_hot) | model fed by block benches |
-| 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 2.09 degrees (ss_cold) | divider, schematic |
-| duty at code 0, four outputs, 20 seeds (duty_cki_pct and the like, before calibration) | for information | 52.71 to 54.33% (ss_hot to ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 2d98ced (tt, ss_cold) and 1c83f99 (ss_hot, ff_hot, ff_cold) |
-| duty error at the calibrated codes, four outputs, 20 seeds (duty_err; goal 0.5%, duty_err_goal) | at most 1.0% | 0.153% (ff_cold) | divider, schematic, the codes from the logic on the detector model |
-| quadrature error at the calibrated codes, worst of 20 seeds (quad_cal) | at most 3 degrees | 2.104 degrees (ss_cold) | divider, schematic, the codes from the logic on the detector model |
+| 7, quadrature error at 2.0 GHz, four buffered phases, worst of 20 seeds | at most 3 degrees | 1.983 degrees (ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
+| duty at code 0, four outputs, 20 seeds (duty_cki_pct and the like, before calibration) | for information | 51.88 to 53.13% (ff_hot to ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
+| duty error at the calibrated codes, four outputs, 20 seeds (duty_err; goal 0.5%, duty_err_goal) | at most 1.0% | 0.123% (ff_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851, the codes from the logic on each seed's means over VDD and comparator |
+| quadrature error at the calibrated codes, worst of 20 seeds (quad_cal) | at most 3 degrees | 1.929 degrees (ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
+| mean over VDD less duty at mid-rail at the calibrated codes, 20 seeds (edge_shape) | at most 0.15% | 0.042% (ss_hot) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
+| I-Q skew sigma at code 0, 20 seeds (iq_skew) | at most 1.1 ps | 0.954 ps (ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
 | divide-by-two, lowest input | at most 3.0 GHz | below the 0.25 GHz search floor at every corner, printed as 0.25 GHz, an upper bound (0.075 GHz at tt in the search down to 0.05 GHz of 88c0816) | divider, schematic |
 | divide-by-two, highest input | at least 4.0 GHz | 10.31 GHz (ss_hot) | divider, schematic |
 | divide-by-two range from its time constants (stretch) | at most 20% | 45.1% (ff_hot); missed also at ff_cold (34.2%) and tt (21.5%) | model against its own range search |
@@ -62,13 +64,16 @@ estimate.
 | recovery after a 1 us dip of VDD to 0.5 V (startup_dip) | at most 400 ns | 3.43 ns (ss_hot) | startup, schematic with the ring as its measured current |
 | pump current per unit, code 63 against code 8, VCTRL 0.20 to 0.45 V (pump_iu_spread, and at ss_hot with low R and C) | at most 5% | 2.86% (ff_hot), 2.93% at the crossing | pump, schematic |
 | model cases at ss_hot with low R and C (model_cases_crossing) | 0 | 6 failed cases (signoff/pending) | model |
-| duty adjuster range over the need at 2.0 GHz, 20 seeds (dcc_range) | at least 0 ps | 1.16 ps (ff_cold; need 21.51 ps, smallest range 22.67 ps) | divider, schematic |
-| duty adjuster's largest step (dcc_step) | at most 0.6 ps | 0.544 ps (ss_hot) | divider, schematic |
-| duty falls with the code at every code and seed (dcc_monotonic) | 1 | 1 at every corner | divider, schematic |
-| duty detector threshold after trim and chopping (ddet_threshold) | at most 0.1% of duty | 0.025% (ff_hot) | ddet, schematic |
-| detector trim range over the worst offset (ddet_trim_range) | at least 0 mV | 7.7 mV (ss_cold) | ddet, schematic |
-| detector current at tt (ddet_current) | at most 20 uA | 17.3 uA | ddet, schematic |
-| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.169 mW | ddet, schematic |
+| duty adjuster range over the need at 2.0 GHz, 20 seeds (dcc_range) | at least 0 ps | 1.74 ps (ff_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
+| duty adjuster's largest step (dcc_step) | at most 0.6 ps | 0.380 ps (ss_hot) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
+| duty falls with the code at every code and seed (dcc_monotonic) | 1 | 1 at every corner | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
+| comparator residual after trim and chopping, 20 seeds with mismatch (ddet_threshold) | at most 0.1% of duty | 0.0104% (ff_hot) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851, the comparator and its trim at each seed |
+| nominal detector threshold on the four filtered outputs (ddet_threshold_nominal) | at most 0.1% of duty | 0.0142% at tt | ddet, schematic, `signoff sim signoff/aucqua.toml ddet --corner tt` on 1fbc125 |
+| detector decisions driven by lvlup_dcc at 50.25% and 49.75% duty, both CHOP states (ddet_edge) | 0 wrong | 0 at tt, ss_hot, ff_hot and ff_cold; not measured at ss_cold (signoff/pending) | ddet_edge, schematic, `signoff sim signoff/aucqua.toml ddet_edge --corner CORNER` on 5ec9851 |
+| mean of the two CHOP thresholds with the VDD/2 halves 2.13% apart (ddet_divider_chop) | at most 0.05% | 0.00001% at tt | ddet, schematic, the same run |
+| detector trim range over the worst seed's offset (ddet_trim_range) | at least 0 mV | 9.57 mV (ss_cold) | divider, schematic, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851 |
+| detector current at tt (ddet_current) | at most 20 uA | 10.4 uA | ddet, schematic, the same run |
+| added power of the adjusters at code 0 and the detector at tt (dcc_power) | at most 0.3 mW | 0.233 mW | ddet, schematic, the same run |
 | routed logic (flow_route) | 0 violations | 0 | flow, layout |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0108 ns (slow), 0.0934 ns (fast) | flow, layout |
 | hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0508 ns (slow), 0.0222 ns (fast) | flow, layout |

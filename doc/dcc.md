@@ -800,16 +800,17 @@ edge_shape_pct the largest distance between an output's mean over VDD and its du
 there, and quad_cal_err_deg the worst quadrature error, measured as the quadrature run at code 0
 measures it (doc/divider.md).
 
-The detector in that loop is the model, not a transistor run at the seed. Its comparator has the
-ddet bench's nominal figures for the corner (the Results tables above: offset at trim code 64 with
-CHOP low, trim step, and sig minus refs at 50% on each output, with ss_hot's sig minus refs at
-ss_cold, whose table has none), plus an offset drawn for each seed from a Gaussian of 4.5 mV sigma
-by a generator seeded with the mismatch seed, and 0.2 mV rms of noise a decision. The figures also
-carry offset_chop_mv, the threshold with CHOP high, as minus the CHOP-low offset, which is what the
-nominal model does. The model takes each output's filtered mean to be VDD times its figure, which
-is now the measured mean, so the edge shape of lvlup_dcc's real edges reaches the calibration.
-Between codes 0, 32 and 63 it takes the step to grow linearly with the code, fitted exactly to the
-three measured means.
+The detector in that loop is the model, fed with transistor figures of the seed. Before the
+calibration the bench runs the comparator and its trim at each of the 20 seeds with mismatch on,
+with the ddet_seeds procedure (Comparator at mismatch seeds, above), and each seed's model takes
+that seed's two CHOP thresholds at code 64 and its trim step. The figures of each output's path
+(sig minus refs at 50% through its filter and the select) are the ddet bench's nominal ones, with
+ss_hot's at ss_cold, and each decision carries 0.2 mV rms of noise. The model takes each output's
+filtered mean to be VDD times its figure, which is the measured mean, so the edge shape of
+lvlup_dcc's real edges reaches the calibration. Between codes 0, 32 and 63 it takes the step to
+grow linearly with the code, fitted exactly to the three measured means. The bench prints the
+comparator's worst residual after trim and chopping over the seeds (threshold_err_pct) and its
+smallest trim margin (trim_margin_mv), which the rows ddet_threshold and ddet_trim_range judge.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -818,23 +819,38 @@ three measured means.
 | edge_shape | divider.edge_shape_pct | at most 0.15% at every corner |
 | quad_cal | divider.quad_cal_err_deg | at most 3 degrees at every corner |
 
-| Corner | Duty at the codes (%) | duty_err_pct | Set by | Mean over VDD at the codes (%) | edge_shape_pct | Set by | Codes | Trim | Offset (mV) | quad_cal_err_deg | Set by | CPU, logic and runs at the codes (s) | Bench CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 49.937 to 50.049 | 0.063 | seed 10, CKQB | 49.942 to 50.054 | 0.013 | seed 16, CKI | 35 to 48 | 41 to 83 | -7.99 to +9.01 | 1.750 | seed 9 | 12, 142 | 786 |
-| ss_hot | 49.963 to 50.106 | 0.106 | seed 5, CKIB | 49.937 to 50.077 | 0.041 | seed 20, CKQ | 29 to 41 | 40 to 85 | -7.97 to +9.03 | 1.646 | seed 9 | 12, 117 | 624 |
-| ss_cold | 49.938 to 50.077 | 0.077 | seed 16, CKI | 49.926 to 50.056 | 0.025 | seed 3, CKIB | 33 to 47 | 37 to 87 | -7.85 to +9.15 | 1.929 | seed 9 | 15, 213 | 690 |
-| ff_cold | 49.870 to 50.008 | 0.130 | seed 5, CKQB | 49.878 to 50.010 | 0.034 | seed 17, CKI | 38 to 52 | 42 to 82 | -7.95 to +9.05 | 1.747 | seed 9 | 13, 151 | 767 |
+The figures below come from the schematic, each from `signoff sim signoff/aucqua.toml divider
+--corner CORNER --out build/sims/divider_CORNER` on commit 5ec9851, the five corners run at once on
+a shared machine. Duty cycles and means span the 20 seeds and four outputs at the picked codes, and
+the CPU columns give the comparator's 20 seed runs, the logic's 20 calibrations, the 20 transistor
+runs at the picked codes, and the whole bench.
 
-Duty cycles and means span the 20 seeds and four outputs, and the offset is the model comparator's,
-nominal plus draw. The runs are those of the divider table above.
+| Corner | Duty at the codes (%) | duty_err_pct | Set by | Mean over VDD at the codes (%) | edge_shape_pct | Set by | Codes | Trim | quad_cal_err_deg | Set by | CPU: comparator, logic, runs at the codes (s) | Bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 49.913 to 50.033 | 0.087 | seed 7, CKQB | 49.915 to 50.031 | 0.011 | seed 17, CKI | 36 to 48 | 30 to 79 | 1.750 | seed 9 | 326, 22, 171 | 1077 |
+| ss_hot | 49.949 to 50.077 | 0.077 | seed 11, CKIB | 49.918 to 50.046 | 0.042 | seed 20, CKQ | 29 to 42 | 26 to 79 | 1.651 | seed 9 | 272, 20, 194 | 1032 |
+| ss_cold | 49.938 to 50.048 | 0.062 | seed 10, CKQB | 49.918 to 50.034 | 0.026 | seed 3, CKIB | 34 to 48 | 28 to 81 | 1.929 | seed 9 | 356, 23, 182 | 1088 |
+| ff_hot | 49.910 to 50.022 | 0.090 | seed 8, CKQB | 49.935 to 50.047 | 0.033 | seed 8, CKQB | 37 to 49 | 30 to 77 | 1.528 | seed 9 | 248, 17, 176 | 962 |
+| ff_cold | 49.877 to 49.993 | 0.123 | seed 10, CKQB | 49.891 to 49.998 | 0.035 | seed 8, CKI | 39 to 53 | 33 to 79 | 1.747 | seed 9 | 253, 20, 177 | 1012 |
 
-Every row is met at every corner run, and the goal of 0.5% as well. The edge-shape term at the
-calibrated codes is 0.013 to 0.041%, under a third of its 0.15% budget. The duty error is 0.063 to
-0.130%, about two of the corner's largest code steps (0.064 to 0.076% of duty at 2.0 GHz). The quadrature error at the codes lies within
-0.06 degrees of that at code 0 at each corner, as expected where the adjuster moves the falling edge
-and the phase steps are taken between rising edges. The last two columns give the CPU of the logic's
-20 calibrations and of the 20 transistor runs at the picked codes, and of the whole bench. The error
-has not been split into its parts (the search's rounding, the trim's residual, and the model's steps
-between the three measured codes), and the comparator's CHOP-high threshold is still the nominal
-model's mirror of its CHOP-low offset, not a per-seed ddet run. The plot doc/plots/dcc_calibrated.png
-(`make dcc-calibrated-plot`) still shows the runs of the first lvlup_dcc and has not been redrawn.
+The comparator's figures in the same runs:
+
+| Corner | Offset sigma over the seeds (mV) | threshold_err_pct (worst residual) | Set by | trim_margin_mv | Set by |
+|---|---|---|---|---|---|
+| tt | 4.40 | 0.0093 | seed 12 | 11.85 | seed 16 |
+| ss_hot | 4.56 | 0.0093 | seed 17 | 9.84 | seed 16 |
+| ss_cold | 4.18 | 0.0094 | seed 12 | 9.57 | seed 16 |
+| ff_hot | 4.73 | 0.0104 | seed 20 | 13.03 | seed 16 |
+| ff_cold | 4.36 | 0.0100 | seed 20 | 13.64 | seed 16 |
+
+Every row is met at every corner, and the goal of 0.5% as well. The edge-shape term at the
+calibrated codes is 0.011 to 0.042%, under a third of its 0.15% budget, and the comparator's
+residual after trim and chopping is 0.009 to 0.010% of duty against the budget's 0.1%. The duty
+error is 0.062 to 0.123%, about one and a half of the corner's largest code steps (0.061 to 0.076%
+of duty at 2.0 GHz). At ff_cold every output still ends below 50% (49.88 to 49.99%), as with the
+first cell, and that bias has not been traced. The quadrature error at the codes lies within 0.05
+degrees of that at code 0 at each corner, as expected where the adjuster moves the falling edge and
+the phase steps are taken between rising edges. The error has not been split into its parts (the
+search's rounding, the trim's residual, and the model's steps between the three measured codes).
+The plots doc/plots/dcc_calibrated.png (`make dcc-calibrated-plot`) and doc/plots/dcc_duty_code.png
+show these runs.
