@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all cells deps test loop regulator clean target-sweep supply-check wireload noise-plot rejection-plot flow flow-search layout-plot \
-  release area datasheet-table coldstart-plot tuning-plot dcc-plot dcc-calibrated-plot startup startup-deck startup-slow
+  release area datasheet-table coldstart-plot tuning-plot dcc-plot dcc-calibrated-plot startup startup-deck startup-slow dcc-drift
 .DELETE_ON_ERROR:
 
 all: cells
@@ -89,6 +89,13 @@ target-sweep: cells
 # closed transistor loop at tt, with and without a 5 mV sine on VDD at the model's worst frequency, outside CI
 supply-check: cells
 	signoff sim benches/studies.toml supply_check --corner tt --out build/studies/supply_check_tt
+
+# divider runs at ss_cold and ss_hot, then the codes each picked run at the other corner, outside CI
+dcc-drift: deps cells synth
+	signoff sim signoff/aucqua.toml divider --corner ss_cold --out build/studies/divider_ss_cold
+	signoff sim signoff/aucqua.toml divider --corner ss_hot --out build/studies/divider_ss_hot
+	signoff sim benches/studies.toml divider_codes_from_cold --corner ss_hot --out build/studies/divider_codes_from_cold
+	signoff sim benches/studies.toml divider_codes_from_hot --corner ss_cold --out build/studies/divider_codes_from_hot
 
 # every bench at every corner with the wire load doubled, outside CI, and the table against a run at 0.15f
 WIRE_RUN = build/studies/wire_doubled

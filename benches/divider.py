@@ -1,3 +1,4 @@
+import argparse
 import json
 import re
 import sys
@@ -869,9 +870,54 @@ def calibration(settings, band, vctrl, first_duties, first_means, step_means, pe
           f"the picked codes {ngspice.cpu_seconds() - started - comparator_cpu - logic_cpu:.0f} s")
 
 
+# drift
+def drift(settings, log):
+    """each seed at the codes that another corner's run picked for it, without a calibration here"""
+    started = ngspice.cpu_seconds()
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the codes' log {log}: {error}") from error
+    source, picked = measure.logged_codes(text, SEEDS)
+    print(f"codes from {log}, calibrated at {source}")
+
+    band, vctrl, ghz = tune_ring(settings, QUAD_INPUT_GHZ)
+    print(f"quad_ring_band = {band}")
+    print(f"quad_ring_vctrl_v = {vctrl:.4f}")
+    duties = []
+    for seed in SEEDS:
+        codes = picked[seed]
+        ngspice.run(quadrature_deck(settings, seed, band, vctrl, codes, "drift"), f"drift_seed{seed}")
+        table = ngspice.read_table(ngspice.workdir() / f"drift_seed{seed}.txt")
+        _, seed_duties, _, _ = quadrature_figures(settings, seed, table)
+        duties.append(seed_duties)
+        after = dict(zip(OUTPUTS, seed_duties))
+        print(f"dcc drift at {settings['corner']}, seed {seed}: codes of {source} " + " ".join(str(code) for code in codes)
+              + ", duty % " + " ".join(f"{after[name]:.3f}" for name in DETECTOR_OUTPUTS))
+    duties = np.array(duties)
+    error, at = measure.duty_error(duties)
+    seed, output = divmod(at, len(OUTPUTS))
+    print(f"drift duty error set by seed {SEEDS[seed]}, {OUTPUTS[output].upper()} at {duties[seed, output]:.3f} %, "
+          f"codes from {source}")
+    print(f"drift_duty_err_pct = {error:.3f}")
+    print(f"cpu time: {ngspice.cpu_seconds() - started:.0f} s")
+
+
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--codes-from", metavar="LOG",
+                        help="run each seed at the codes of another divider run's log, without the range, "
+                             "the code sweep or the calibration")
+    return parser.parse_args()
+
+
 if __name__ == "__main__":
     try:
-        main()
+        options = arguments()
+        if options.codes_from:
+            drift(ngspice.corner(), options.codes_from)
+        else:
+            main()
     except (ngspice.SimulationError, MeasurementError, prediction.RangeError, CosimError,
             DetectorError) as error:
         print(f"divider: {error}", file=sys.stderr)

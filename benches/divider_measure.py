@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from waveform import MeasurementError, crossings, series
@@ -377,6 +379,43 @@ def calibrated_codes(result, outputs, bits=6, trim_bits=7):
     if not isinstance(trim, int) or isinstance(trim, bool) or not 0 <= trim < 1 << trim_bits:
         raise MeasurementError(f"the trim is {trim!r}, not one of 0 to {(1 << trim_bits) - 1}")
     return codes, trim
+
+
+LOGGED_PREFIX = "dcc calibrated at "
+LOGGED_LINE = re.compile(
+    r"dcc calibrated at (?P<corner>\w+), seed (?P<seed>\d+): offset [-+]\d+\.\d+ mV, trim \d+, "
+    r"codes (?P<codes>\d+ \d+ \d+ \d+), duty % at code 0(?: \d+\.\d+){4}, at the codes(?: \d+\.\d+){4}, "
+    r"quadrature error \d+\.\d+ deg")
+
+
+def logged_codes(text, seeds, bits=6):
+    """corner and codes of each seed, in the order CKI, CKIB, CKQ, CKQB, from the calibration lines
+    of a divider run's log, refusing a missing, repeated or garbled seed line, a code out of range
+    or lines of more than one corner"""
+    corners = set()
+    codes = {}
+    for line in text.splitlines():
+        if not line.startswith(LOGGED_PREFIX):
+            continue
+        match = LOGGED_LINE.fullmatch(line.rstrip())
+        if not match:
+            raise MeasurementError(f"garbled calibration line: {line!r}")
+        seed = int(match.group("seed"))
+        if seed not in seeds:
+            raise MeasurementError(f"calibration line of seed {seed}, which is not one of the run's seeds")
+        if seed in codes:
+            raise MeasurementError(f"two calibration lines of seed {seed}")
+        found = tuple(int(code) for code in match.group("codes").split())
+        if any(code >= 1 << bits for code in found):
+            raise MeasurementError(f"seed {seed}: codes {found}, not all of 0 to {(1 << bits) - 1}")
+        codes[seed] = found
+        corners.add(match.group("corner"))
+    missing = [seed for seed in seeds if seed not in codes]
+    if missing:
+        raise MeasurementError("no calibration line of seed " + ", ".join(str(seed) for seed in missing))
+    if len(corners) != 1:
+        raise MeasurementError("calibration lines of corners " + ", ".join(sorted(corners)))
+    return corners.pop(), codes
 
 
 def calibrated_runs(result, seeds, outputs, bits=6, trim_bits=7):

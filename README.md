@@ -215,6 +215,7 @@ KLayout's Python module, signoff, the ASAP7 kit under `PDK_ROOT` and OpenROAD-fl
 | `make startup` | runs the startup bench at one corner (STARTUP_CORNER, tt by default) |
 | `make startup-slow` | runs the 100 us supply ramp with LDO_EN high, the ring as its measured current (outside CI) |
 | `make startup-deck` | writes benches/startup.sp and benches/startup_slow.sp from the bias and regulator netlists |
+| `make dcc-drift` | runs the divider bench at ss_cold and ss_hot, then each seed at the other corner with the duty-cycle codes that its calibration picked, without tracking (outside CI) |
 | `make area` | prints the analog area estimate from the netlists |
 | `make datasheet-table` | writes the performance table of doc/datasheet.md from the values of a `make test` run |
 | `make noise-plot`, `make rejection-plot`, `make tuning-plot`, `make dcc-plot`, `make coldstart-plot`, `make layout-plot` | draw the plots in doc/plots from the runs of `make test` |
