@@ -327,6 +327,7 @@ Further figures, which no row judges:
 | supply rejection to VRING | 1 to 30 MHz, ring as load | 35.5 dB or more (ss_hot, 30 MHz) | CI run of 10fffe6, schematic (AC) |
 | supply rejection to VRING | 100 MHz, ring as load | 21.3 dB or more (ss_hot) | CI run of 10fffe6, schematic (AC) |
 | duty cycle | buffered outputs at adjuster code 0, 20 mismatch seeds | 52.7 to 54.3% | divider bench on the tree with the corrector, schematic (doc/dcc.md) |
+| duty-cycle drift, tracking off | codes calibrated at ss_cold run at ss_hot, and the reverse, 20 mismatch seeds | 0.573% (cold codes at ss_hot) and 0.784% (hot codes at ss_cold) from 50%, against 0.712 and 0.412% at each corner's own codes | `make dcc-drift` at 64829c3 and 0a47f7d, divider bench, schematic (doc/dcc.md) |
 | power from VDD | in lock, every corner | 1.73 (ss_cold) to 3.14 mW (ff_hot), 0.21 to 0.57 mW in the pass device | CI run of 5d2a3c6, loop bench (lock run), schematic |
 | VRING | in lock, every corner | 0.552 to 0.554 V | CI run of 5d2a3c6, loop bench (lock run), schematic |
 

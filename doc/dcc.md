@@ -767,3 +767,41 @@ has not been split into its parts (the search's rounding, the trim's residual, a
 between the three measured codes), and the comparator's CHOP-high threshold is still the nominal
 model's mirror of its CHOP-low offset, not a per-seed ddet run. The plot doc/plots/dcc_calibrated.png
 (`make dcc-calibrated-plot`) still shows the runs of the first lvlup_dcc and has not been redrawn.
+
+### Drift over temperature
+
+With tracking off (DCC_CONTROL bit 1 clear) the codes stay as the calibration left them, so a part
+calibrated at one temperature keeps its codes at another. `make dcc-drift` measures this between
+ss_cold (-40 C) and ss_hot (125 C). It runs the divider bench at both corners, and then runs every
+seed of each corner at the codes that the other corner's calibration picked for that seed (studies
+divider_codes_from_cold and divider_codes_from_hot in benches/studies.toml, which run
+`python3 benches/divider.py --codes-from LOG`). That run reads the codes from the calibration lines
+of the other run's log, tunes the ring to 4.0 GHz at its own corner as the full bench does, and runs
+the same quadrature deck as the run at the picked codes. It skips the range search, the code sweep
+and the calibration. drift_duty_err_pct is the largest distance from 50% over the 20 seeds and four
+outputs.
+
+| Run at | Codes picked at | Duty (%) | Duty error (%) | Set by |
+|---|---|---|---|---|
+| ss_cold | ss_cold | 49.822 to 50.712 | 0.712 | seed 16, CKQB |
+| ss_hot | ss_hot | 49.789 to 50.412 | 0.412 | seed 6, CKQ |
+| ss_hot | ss_cold | 49.427 to 50.411 | 0.573 | seed 4, CKQB |
+| ss_cold | ss_hot | 50.119 to 50.784 | 0.784 | seed 16, CKQ |
+
+The first two rows are the divider bench at commit 64829c3
+(`signoff sim signoff/aucqua.toml divider --corner ss_cold --out build/studies/divider_ss_cold`,
+and the same at ss_hot). The last two are the studies at commit 0a47f7d, which adds only the bench
+option (`signoff sim benches/studies.toml divider_codes_from_cold --corner ss_hot --out
+build/studies/divider_codes_from_cold`, and divider_codes_from_hot at ss_cold). All four are on the
+schematic.
+
+The outputs' duty at code 0 is about 0.3% longer cold (52.20 to 53.13%) than hot (51.88 to 52.82%),
+so the calibration at ss_cold picks codes 0 to 8 steps higher than at ss_hot, 4.7 on average.
+Carried to ss_hot, the cold codes shorten every duty by 0 to 0.58%, 0.34% on average. Carried to
+ss_cold, the hot codes lengthen it by 0 to 0.56%, 0.33% on average. Both cases stay within the 1.0%
+of duty_err and exceed the 0.5% goal. The worst case is seed 16 with the hot codes at ss_cold,
+where the drift adds to the 0.71% that the seed's own calibration already leaves at ss_cold.
+
+The duty errors at each corner's own codes (0.712 and 0.412%) are larger than those of the table
+above, whose runs are older than 64829c3. Only the ss corners have been run, and neither tt nor the
+ff corners are covered by a drift run.
