@@ -314,10 +314,11 @@ the schematic) unless a row names another run, and every status that the CI runs
        from its own waveforms and prints the edge-shape term at the picked codes.
      - divider bench edge_shape row (0.15%) at every corner and 20 seeds; ddet_edge bench, the
        detector driven by lvlup_dcc at codes 0.25% above and below 50% in both CHOP states
-     - met on the schematic at the four corners run: edge_shape 0.013 to 0.041% and duty_err 0.063
-       to 0.130% (divider bench, `signoff sim signoff/aucqua.toml divider --corner CORNER` at tt,
-       ss_hot, ss_cold and ff_cold, doc/dcc.md); ddet_edge, which gave 2 wrong decisions at every
-       corner with the old cell, in the CI run of this change
+     - met on the schematic at every corner: edge_shape 0.011 to 0.042% and duty_err 0.062 to 0.123%
+       (divider bench, `signoff sim signoff/aucqua.toml divider --corner CORNER` on 5ec9851,
+       doc/dcc.md); ddet_edge 0 wrong decisions at tt, ss_hot, ff_hot and ff_cold, where the old cell
+       gave 2 at every corner; at ss_cold its operating point is not reached without a singular
+       matrix and the row is open there (signoff/pending, doc/failures/ddet-edge-cold-operating-point.md)
    * - D7
      - The planted 403k against 400k moved the threshold by 0.205% of duty, and CHOP did not swap
        the VDD/2 divider's halves, so their mismatch was never cancelled.
@@ -375,21 +376,22 @@ the schematic) unless a row names another run, and every status that the CI runs
        after the chopper and a trim rail whose drop does not follow the code mend both
        (doc/failures/ddet-chopper-residual.md, ddet-trim-carry.md).
      - rows ddet_threshold and ddet_trim_range on the divider bench's seeds, every corner
-     - met on the schematic after the repair: worst residual 0.006 to 0.011% of duty and trim
-       margin 3.0 to 5.8 mV over the corners, offset sigma 4.1 to 4.5 mV (the comparator at 20 seeds,
-       doc/dcc.md)
+     - met on the schematic after the repair: worst residual 0.0093 to 0.0104% of duty and trim
+       margin 9.57 to 13.64 mV over the corners, offset sigma 4.18 to 4.73 mV over the 20 seeds
+       (divider bench on 5ec9851, doc/dcc.md)
    * - D13
      - Tracking was off after reset, and the picked codes drift 4 to 5 steps between -40 and 125 C.
      - costs the goal
      - Tracking is on after calibration by default (DCC_CONTROL reads 0x0023 after reset).
      - logic bench dcc_calibrate with the reset values; the codes of one corner run at the other
-     - open in part: tracking is on after reset; the duty error of the codes picked at ss_cold run
-       at ss_hot, and the reverse, has not been simulated (signoff/pending, dcc-drift-cold-hot)
+     - tracking is on after reset; without tracking, the codes picked at ss_cold give 0.559% at
+       ss_hot and those of ss_hot 0.494% at ss_cold, within the 1.0% limit and at the goal's edge
+       (`make dcc-drift` studies on 5ec9851, schematic, doc/dcc.md and the datasheet)
    * - D14
      - The 12-fin rising pull-up gave an I-Q skew sigma of 1.16 ps at ss_cold against the plan's
        1.1 ps, and the rising edge moved 0.019 ps per mV of VDD.
      - costs row 7 margin
      - The rise now comes from the balanced output inverter of D6.
      - divider bench iq_skew row (1.1 ps) and quadrature; model bench supply jitter
-     - met at the four corners run: I-Q skew sigma 0.807 to 0.954 ps, quadrature 1.684 to 1.983
-       degrees (divider bench runs of D6); supply jitter in the CI run of this change
+     - met at every corner: I-Q skew sigma 0.727 to 0.954 ps, quadrature 1.561 to 1.983 degrees
+       (divider bench on 5ec9851); supply jitter in the model bench of the CI run of this tree

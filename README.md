@@ -116,7 +116,7 @@ window. The lock run then holds the whole IP in transistors for ten REF cycles, 
 run's VCTRL in lock with a 70 ps phase step, and gives the edge count, the sign of the correction,
 the power and the step response that the model is compared with.
 
-Four planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
+Seven planted faults come with the parts they test. tests/faults/logic-lock-count.patch widens the
 lock detector's CNT check to 16 counts, and the logic bench catches it. tests/faults/lpf-c2-decimal.patch
 writes 3.8p for the filter's 380f, and the model bench shows the bandwidth at 7.76 to 11.54 MHz at
 every corner and ratio. tests/faults/ring-band-bit3.patch enters the ring's bit-3 band capacitors
@@ -126,7 +126,10 @@ if in ns, and the flow bench shows setup slack of -0.142 ns at the slow corner. 
 from the CI run of 5d2a3c6, in which the logic fault gave logic_bench 2. A patched clone run by hand
 gave -0.138 ns at the slow corner and -0.062 ns at the fast one (doc/flow.md).
 tests/faults/dcc-pair-one-state.patch counts only the CHOP-high window at each output's final pair,
-and the logic bench's accuracy cases fail (tb/README.md).
+and the logic bench's accuracy cases fail (tb/README.md). tests/faults/ddet-divider-swap.patch drives the
+VDD/2 divider's exchange switches from EN instead of CHOP, so the halves are never exchanged, and
+the ddet bench's case with the halves 2.13% apart shows a mean shift of 0.531% at tt against the
+0.05% of ddet_divider_chop (patched copy of d4f957c, doc/dcc.md).
 
 The control logic is placed and routed by the kit's stock OpenROAD flow (flow/, doc/flow.md) with
 the cnt clock at 160 ps, 10 ps above the shortest period met in a search. The analog blocks' area is
@@ -154,21 +157,27 @@ corner and the wire load doubled (doc/wireload.md), the ring's top frequency fal
 other row moves by a few percent or less.
 
 Each clock output leaves a duty-cycle adjuster, lvlup_dcc (doc/dcc.md), whose 6-bit code shortens
-its high time by 22 to 29 ps at 2.0 GHz in steps of at most 0.545 ps. At code 0 the outputs run at
-52.7 to 54.3% duty over the 20 seeds, and the range covers each corner's worst seed with 1.16 to
-8.97 ps to spare (divider bench at every corner, doc/plots/dcc_duty_code.png). The duty detector,
-ddet, filters each output and a VDD/2 tap, and a StrongARM comparator clocked by REF with an offset
-trim and chopping decides within 0.03% of duty of 50% at every corner (ddet bench, doc/dcc.md).
-After LOCK the control logic nulls the comparator and sets each code from a binary search and a
-final pair of codes, each judged on both CHOP states' votes together, in 13,813 REF cycles, and then
-tracks the codes with a dead band (rtl/dcc.sv, doc/control.md). The logic
-bench checks it on typed-in detector figures. The divider bench runs the same logic at each seed on
-that seed's measured duty cycles and the ddet bench's comparator figures with a drawn offset, then
-simulates the outputs at the codes it picked: the duty error is 0.074 to 0.153% and the quadrature
-error 1.576 to 2.104 degrees over the corners (schematic, doc/dcc.md, doc/plots/dcc_calibrated.png).
-With the detector enabled and the codes at 0, the loop bench at tt gave 2.59 mW in lock (run of the tree
-with the corrector, commit 34c7a6a), and the model bench at ss_hot gave 1.81 ps of supply-induced
-jitter and 2.00 ps of random jitter (an estimate) with lvlup_dcc in the output paths (commit 2c6f199).
+its high time at 2.0 GHz in steps of at most 0.380 ps. Its output is an inverter driven through a
+second inverter from a NOR of the restored clock and the trimmed gate, so both edges of the output
+have the same shape and the mean over VDD that the detector's filters settle to lies within 0.042%
+of the duty at mid-rail at the calibrated codes. At code 0 the outputs run at 51.9 to 53.1% duty over
+the 20 seeds, and the range covers each corner's worst seed with 1.74 to 6.87 ps to spare (divider
+bench at every corner, doc/plots/dcc_duty_code.png). The duty detector, ddet, is a level
+(spice/ddet.spice) over five leaves: a filter on each output, the VDD/2 reference whose halves CHOP
+exchanges, the select, the comparator and its trim. Its StrongARM comparator, clocked by REF with an
+offset trim and chopping, leaves a residual of at most 0.0104% of duty over 20 mismatch seeds at
+every corner. After LOCK the control logic nulls the comparator and sets each code from a binary
+search and a final pair of codes, each judged on both CHOP states' votes together, in 13,813 REF
+cycles, and then tracks the codes with a dead band, on by default (rtl/dcc.sv, doc/control.md). The
+logic bench checks it on typed-in detector figures. The divider bench runs the same logic at each
+seed on the means over VDD of that seed's own output waveforms and the CHOP thresholds of that
+seed's comparator in transistors, then simulates the outputs at the codes it picked: the duty error
+is 0.062 to 0.123% and the quadrature error 1.528 to 1.929 degrees over the corners (schematic,
+commit 5ec9851, doc/dcc.md, doc/plots/dcc_calibrated.png). With the detector enabled and the codes
+at 0, the loop bench at tt gave 2.59 mW in lock (run of the tree with the first corrector, commit
+34c7a6a), and the model bench at ss_hot gave 1.81 ps of supply-induced jitter and 2.00 ps of random
+jitter (an estimate) with the first lvlup_dcc in the output paths (commit 2c6f199). The CI run of
+this tree gives both with the new output stage.
 
 The control logic (rtl/ctrl.sv, doc/control.md) calibrates the loop itself: it waits for the
 regulator, searches the band with VCTRL preset to VPRE_MID, trims the pump code from counts at
@@ -255,8 +264,8 @@ CPU line.
 
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf cells and the device symbols, netlisted into build/cells by make |
-| spice | hand-written levels above the leaves (ring, div2, divn, outputs, aucqua) |
+| cells | xschem leaf cells (the detector's as ddet_filter, ddet_reference, ddet_select, ddet_cmp and ddet_trim, drawn by their scripts) and the device symbols, netlisted into build/cells by make |
+| spice | hand-written levels above the leaves (ring, div2, divn, outputs, ddet, aucqua) |
 | benches | bench scripts run by signoff, their measurement code, and the study configuration |
 | model | loop plant, sampled-loop analysis, block measurements and the logic's cosimulation |
 | rtl, tb | control logic, its synthesis script and its testbench |

@@ -16,7 +16,7 @@ synthesised with the ASAP7 cells and placed and routed by the kit's OpenROAD flo
 
 - outputs of 1.5, 1.75 and 2.0 GHz from a 250 MHz reference, in four phases (CKI, CKQ, CKIB, CKQB)
 - quadrature error within 3 degrees at 2.0 GHz without trim
-- a duty-cycle adjuster on each clock output (6-bit code, 22 to 29 ps of high time at 2.0 GHz) and a
+- a duty-cycle adjuster on each clock output (6-bit code, 17.7 to 21.8 ps of high time at 2.0 GHz) and a
   duty detector with a trimmed, chopped comparator, with a calibration after lock in the control
   block and an optional tracking mode
 - three-stage pseudo-differential ring of 3.0 to 4.0 GHz with 32 capacitor bands
@@ -36,7 +36,7 @@ synthesised with the ASAP7 cells and placed and routed by the kit's OpenROAD flo
 | divide-by-two | div2 | two cross-coupled dynamic latches, four quadrature phases | doc/divider.md |
 | programmable divider | divn | TSPC divider of 6, 7 or 8 on the in-phase output | doc/divn.md |
 | output buffers | outputs | level-restoring buffers from VRING to VDD, lvlup_dcc with a duty-cycle adjuster on CKI, CKIB, CKQ and CKQB, lvlup on CNT and DIV | doc/divider.md, doc/dcc.md |
-| duty detector | ddet | RC filter on each clock output and on a VDD/2 divider, 4:1 mux, StrongARM comparator on REF with an offset trim and chopping | doc/dcc.md |
+| duty detector | ddet | RC filter on each clock output and on a VDD/2 divider whose halves CHOP exchanges, 4:1 mux, StrongARM comparator on REF with an offset trim and chopping | doc/dcc.md |
 | detector | pfd | TSPC phase-frequency detector with reset | doc/pump.md |
 | pump | cp | current-steering charge pump | doc/pump.md |
 | filter | lpf | passive second-order filter with preset switches | doc/pump.md |
@@ -326,8 +326,9 @@ Further figures, which no row judges:
 | supply-induced jitter | 5 mV peak on VDD, worst of 1 to 100 MHz | 0.28 (tt) to 1.18 ps pk-pk (ss_hot, 100 MHz) | CI run of 10fffe6, model fed by block benches |
 | supply rejection to VRING | 1 to 30 MHz, ring as load | 35.5 dB or more (ss_hot, 30 MHz) | CI run of 10fffe6, schematic (AC) |
 | supply rejection to VRING | 100 MHz, ring as load | 21.3 dB or more (ss_hot) | CI run of 10fffe6, schematic (AC) |
-| duty cycle | buffered outputs at adjuster code 0, 20 mismatch seeds | 52.7 to 54.3% | divider bench on the tree with the corrector, schematic (doc/dcc.md) |
-| duty-cycle drift, tracking off | codes calibrated at ss_cold run at ss_hot, and the reverse, 20 mismatch seeds | 0.573% (cold codes at ss_hot) and 0.784% (hot codes at ss_cold) from 50%, against 0.712 and 0.412% at each corner's own codes | `make dcc-drift` at 64829c3 and 0a47f7d, divider bench, schematic (doc/dcc.md) |
+| duty cycle | buffered outputs at adjuster code 0, 20 mismatch seeds | 51.9 to 53.1% | divider bench at every corner on 5ec9851, schematic (doc/dcc.md) |
+| duty cycle after calibration | buffered outputs at the calibrated codes, 20 mismatch seeds | 49.88 to 50.08% (duty error at most 0.123%) | divider bench at every corner on 5ec9851, schematic (doc/dcc.md) |
+| duty-cycle drift, tracking off | codes calibrated at ss_cold run at ss_hot, and the reverse, 20 mismatch seeds | 0.559% (cold codes at ss_hot) and 0.494% (hot codes at ss_cold) from 50%, against 0.077 and 0.062% at each corner's own codes | divider bench and the dcc-drift studies on 5ec9851, schematic (doc/dcc.md) |
 | power from VDD | in lock, every corner | 1.73 (ss_cold) to 3.14 mW (ff_hot), 0.21 to 0.57 mW in the pass device | CI run of 5d2a3c6, loop bench (lock run), schematic |
 | VRING | in lock, every corner | 0.552 to 0.554 V | CI run of 5d2a3c6, loop bench (lock run), schematic |
 

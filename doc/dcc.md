@@ -870,25 +870,25 @@ outputs.
 
 | Run at | Codes picked at | Duty (%) | Duty error (%) | Set by |
 |---|---|---|---|---|
-| ss_cold | ss_cold | 49.822 to 50.712 | 0.712 | seed 16, CKQB |
-| ss_hot | ss_hot | 49.789 to 50.412 | 0.412 | seed 6, CKQ |
-| ss_hot | ss_cold | 49.427 to 50.411 | 0.573 | seed 4, CKQB |
-| ss_cold | ss_hot | 50.119 to 50.784 | 0.784 | seed 16, CKQ |
+| ss_cold | ss_cold | 49.938 to 50.048 | 0.062 | seed 10, CKQB |
+| ss_hot | ss_hot | 49.949 to 50.077 | 0.077 | seed 11, CKIB |
+| ss_hot | ss_cold | 49.441 to 49.760 | 0.559 | seed 20, CKIB |
+| ss_cold | ss_hot | 50.249 to 50.494 | 0.494 | seed 1, CKIB |
 
-The first two rows are the divider bench at commit 64829c3
-(`signoff sim signoff/aucqua.toml divider --corner ss_cold --out build/studies/divider_ss_cold`,
-and the same at ss_hot). The last two are the studies at commit 0a47f7d, which adds only the bench
-option (`signoff sim benches/studies.toml divider_codes_from_cold --corner ss_hot --out
+The first two rows are the divider bench at commit 5ec9851 (`signoff sim signoff/aucqua.toml
+divider --corner ss_cold --out build/sims/divider_ss_cold`, and the same at ss_hot, the runs of the
+table above). The last two are the studies at commit 5ec9851 with the drift option merged, reading
+those two logs (`signoff sim benches/studies.toml divider_codes_from_cold --corner ss_hot --out
 build/studies/divider_codes_from_cold`, and divider_codes_from_hot at ss_cold). All four are on the
 schematic.
 
 The outputs' duty at code 0 is about 0.3% longer cold (52.20 to 53.13%) than hot (51.88 to 52.82%),
-so the calibration at ss_cold picks codes 0 to 8 steps higher than at ss_hot, 4.7 on average.
-Carried to ss_hot, the cold codes shorten every duty by 0 to 0.58%, 0.34% on average. Carried to
-ss_cold, the hot codes lengthen it by 0 to 0.56%, 0.33% on average. Both cases stay within the 1.0%
-of duty_err and exceed the 0.5% goal. The worst case is seed 16 with the hot codes at ss_cold,
-where the drift adds to the 0.71% that the seed's own calibration already leaves at ss_cold.
-
-The duty errors at each corner's own codes (0.712 and 0.412%) are larger than those of the table
-above, whose runs are older than 64829c3. Only the ss corners have been run, and neither tt nor the
-ff corners are covered by a drift run.
+so the calibration at ss_cold picks codes 4 to 7 steps higher than at ss_hot, 5.7 on average.
+Carried to ss_hot, the cold codes shorten every duty to 49.44 to 49.76%. Carried to ss_cold, the
+hot codes lengthen it to 50.25 to 50.49%. Both stay within the 1.0% of duty_err, and the cold codes
+at ss_hot miss the 0.5% goal by 0.06%, so a part calibrated at one end of the temperature range
+keeps about half the goal's margin at the other only with tracking on, which is its reset state.
+An earlier run of the same studies on commit 64829c3, before the comparator's hold capacitors,
+gave 0.573 and 0.784%, with 0.712 and 0.412% at the corners' own codes, which the chopper's
+residual then set. Only the ss corners have been run, and neither tt nor the ff corners are
+covered by a drift run.
