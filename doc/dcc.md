@@ -636,8 +636,10 @@ The ddet_seeds bench (benches/ddet_seeds.py) runs the comparator and its trim, d
 ddet_trim, alone with mismatch on (`.param mm=1`) at the divider bench's 20 seeds, each seed set
 by replacing the seed of a copy of the corner's header. SIG and REFS are each driven through
 100 k into 100 fF (times rscale and cscale), as by the filters' second pole, with REFS at VDD/2,
-and REF runs at 250 MHz with 20 ps edges. Each seed takes four runs of one ngspice thread, and
-`--workers N` runs N seeds at once (1 in CI).
+and REF runs at 250 MHz with 20 ps edges. Each seed takes four runs of one ngspice thread. The
+divider bench runs the procedure at its seeds, two at once, ahead of its calibration, and prints
+the figures below; `signoff sim benches/studies.toml ddet_seeds --corner CORNER` runs it alone, with
+`--workers N` seeds at once.
 
 | Step | Method | Result |
 |---|---|---|
@@ -674,10 +676,10 @@ share no results, and the deck's own threshold_err_pct keeps its row, ddet_thres
 trim_margin_mv is the smallest over the seeds of 63 of the seed's steps less the larger of its
 two thresholds at code 64. offset_sigma_mv is the sample deviation of offset_mv over the seeds.
 
-The figures below come from the schematic, each from `signoff sim signoff/aucqua.toml ddet_seeds
+The comparator as first drawn, with 4-fin chopper switches straight onto the latch's inputs and
+2-fin trim bit drivers, gave the figures below, each from `signoff sim signoff/aucqua.toml ddet_seeds
 --corner CORNER --out build/sims/ddet_seeds_CORNER` on commit eb8981a (the leaves of d4f957c), one
-bench at a time on a shared machine. CPU is that of the whole command, and the repeated runs are
-those whose step collapsed.
+bench at a time on a shared machine, schematic.
 
 | Corner | Offset sigma (mV) | Largest offset (mV) | threshold_err_pct | trim_margin_mv | Smallest step (mV) | Runs repeated with trtol=1 | CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -687,18 +689,18 @@ those whose step collapsed.
 | ff_hot | 5.82 | +18.69 | 0.211 (seed 14) | 5.97 (seed 16) | 0.314 | 1 | 149 |
 | ff_cold | 5.69 | +18.06 | 0.244 (seed 14) | 7.30 (seed 16) | 0.308 | 0 | 232 |
 
-The ddet_threshold row is missed at every corner, by two to three and a half times, and eight
-of the 20 seeds at tt lie over 0.1%. At code 64 the two thresholds of seed 14 are -2.31 and
--1.95 mV at tt, where chopping should make them opposite. The mismatch of the chopper switches is
-not chopped (doc/failures/ddet-chopper-residual.md), and the row stands in signoff/pending. The
-offset sigma of 5.7 to 6.1 mV is above the 4.5 mV that the divider bench draws for its model.
-The trim reaches every seed, least at ss_cold, where seed 16 (+19.4 mV at code 64) keeps 2.1 mV
-of margin. The smallest steps belong to seeds nulled within eight codes of 64, whose chords span the
-carry from 63 to 64, where the trim loses a step (doc/failures/ddet-trim-carry.md).
-
-The bench takes 7 to 20 s of CPU a seed and 1,140 s over the five corners, a large share of the
-CI's CPU. The operating points by gmin stepping take about half of each probe, and at ss_cold the
-runs repeated after a collapsed step add about a third, by the count of those runs.
+The ddet_threshold row was missed at every corner, by two to three and a half times. The chopper
+switches lay outside the chopping loop, and the latch's kickback flowed through them during the
+decision, so their mismatch left an offset of one sign in both CHOP states
+(doc/failures/ddet-chopper-residual.md). The trim also lost a step at the carry from 63 to 64,
+through the resistance of its bit drivers in series with the ladder legs
+(doc/failures/ddet-trim-carry.md). A 20 fF capacitor on each latch input after the chopper now
+takes the kickback, the trim's bit drivers are 32 fins and its ladders 250 k and 125 k, and the trim
+pair is 12 fins. With those the divider bench's comparator runs on commit 5ec9851 give the figures
+of the table in Duty error after calibration: a worst residual of 0.0093 to 0.0104% of duty, an offset
+sigma of 4.18 to 4.73 mV (input pair 3.7 mV, trim pair 2.1 mV, latch 1.7 mV, the chopper switches
+0.05 mV, from a study at tt with one group mismatched at a time) and a trim margin of 9.6 to 13.6 mV.
+The comparator's seed runs take 248 to 356 s of CPU a corner in the divider bench.
 
 ### Detector driven by lvlup_dcc
 
@@ -723,27 +725,29 @@ from the output before, which decays over 10 ns, where the logic waits 160 REF p
 select. CMP must be high on CKI and low on CKIB in both CHOP states, and edge_decisions_wrong
 counts the decisions that are not. The row ddet_edge holds it to 0.
 
-The figures below come from the schematic, each from `signoff sim signoff/aucqua.toml ddet_edge
---corner CORNER --out build/sims/ddet_edge_CORNER` on commit e662d5d, with lvlup_dcc as on that
-commit. Duty and mean are in percent at the code, and sig minus refs (mV) and CMP are read at each
-REF edge.
+With the first lvlup_dcc, whose mean lay 0.55 to 1.25% under its duty at mid-rail, CKI at the code
+above 50% read 2.4 to 6.6 mV under the reference at every corner and CMP was low in both CHOP
+states, so two decisions were wrong at every corner (`signoff sim signoff/aucqua.toml ddet_edge
+--corner CORNER` on commit e662d5d, doc/failures/ddet-edge-mean.md). With the balanced output stage
+the figures are those below, each from `signoff sim signoff/aucqua.toml ddet_edge --corner CORNER
+--out build/sims/edge_CORNER` on commit 5ec9851, schematic. Duty and mean are in percent at the
+code, and sig minus refs (mV) and CMP are read at each REF edge.
 
 | Corner | Code above 50%: duty, mean | Code below 50%: duty, mean | Trim | CKI, CHOP low | CKI, CHOP high | CKIB, CHOP low | CKIB, CHOP high | edge_decisions_wrong | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 42: 50.240, 49.427 | 47: 49.780, 48.989 | 64 | -4.00, 0 | -3.93, 0 | -7.08, 0 | -6.96, 0 | 2 | 41 |
-| ss_hot | 34: 50.247, 49.000 | 39: 49.758, 48.535 | 64 | -6.65, 0 | -6.55, 0 | -9.74, 0 | -9.60, 0 | 2 | 52 |
-| ss_cold | 39: 50.272, 49.335 | 44: 49.783, 48.882 | 64 | -4.42, 0 | -4.35, 0 | -7.44, 0 | -7.33, 0 | 2 | 55 |
-| ff_hot | 44: 50.218, 49.504 | 50: 49.725, 49.031 | 64 | -3.64, 0 | -3.55, 0 | -7.13, 0 | -6.99, 0 | 2 | 43 |
-| ff_cold | 47: 50.243, 49.673 | 53: 49.739, 49.190 | 64 | -2.40, 0 | -2.33, 0 | -5.96, 0 | -5.84, 0 | 2 | 75 |
+| tt | 35: 50.263, 50.263 | 43: 49.731, 49.731 | 64 | +1.84, 1 | +1.28, 1 | -1.89, 0 | -1.31, 0 | 0 | 66 |
+| ss_hot | 29: 50.227, 50.197 | 36: 49.723, 49.693 | 64 | +1.31, 1 | +0.90, 1 | -2.04, 0 | -1.39, 0 | 0 | 68 |
+| ss_cold | 35: 50.237, 50.225 | 42: 49.741, 49.729 | 64 | not run | | | | not measured | 32 |
+| ff_hot | 34: 50.252, 50.275 | 42: 49.777, 49.800 | 64 | +2.03, 1 | +1.44, 1 | -1.48, 0 | -1.04, 0 | 0 | 69 |
+| ff_cold | 39: 50.223, 50.237 | 47: 49.736, 49.752 | 64 | +1.75, 1 | +1.24, 1 | -1.83, 0 | -1.29, 0 | 0 | 77 |
 
-At every corner the mean of OUT lies 0.55 to 1.25% under its duty at mid-rail, so CKI at the
-code above 50% reads 2.4 to 6.6 mV under the reference and CMP is low in both CHOP states. These
-two decisions are wrong, and the two on CKIB are right. With CHOP low, sig minus refs agrees with
-(mean - 50%) times VDD within 12 uV, so the filters, the select and the periodic start add
-nothing of note, and 4 ns after CHOP moves it reads 0.07 to 0.14 mV higher. The row ddet_edge
-stands in signoff/pending until the adjuster's repair is merged (doc/failures/ddet-edge-mean.md).
-The bench takes 41 to 75 s of CPU a corner and 266 s over the five, of which the code search
-takes 4 to 7 s.
+Every decision is right at the four corners that ran. With CHOP high sig minus refs reads about
+0.3 of its value smaller 4 ns after CHOP moves, as the 20 fF input capacitors and the reference's
+exchanged halves settle, which the logic's 160-cycle wait after a CHOP change covers. At ss_cold the
+operating point of the whole detector on four buffers is not reached by source stepping, and gmin
+stepping passes through a singular matrix at the varactors' inner nodes, so the row is not measured
+there and stands in signoff/pending (doc/failures/ddet-edge-cold-operating-point.md). The bench
+takes 66 to 77 s of CPU a corner.
 
 ## Calibration
 
