@@ -438,9 +438,11 @@ echo "ddet_off_ua = $&off_ua"
 alterparam part=4
 reset
 option chgtol=1e-17 itl4=100 trtol=1 itl1=500
-tran 1p 2.6n 0 1p
-meas tran iplain avg i(vplain) from=0.6n to=2.6n
-meas tran idcc avg i(vdcc) from=0.6n to=2.6n
+* from zero with uic: at ss_cold the operating point of the balanced lvlup_dcc passes through a
+* singular matrix at its varactors' inner nodes, and the buffers settle within their first cycle
+tran 1p 3.1n 0 1p uic
+meas tran iplain avg i(vplain) from=1.1n to=3.1n
+meas tran idcc avg i(vdcc) from=1.1n to=3.1n
 let supply = v(vddc)[0]
 let added_mw = ((iplain - idcc) * supply + tran4.on_ua * 1e-6 * supply) * 1e3
 echo "dcc_added_mw = $&added_mw"
