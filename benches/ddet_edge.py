@@ -311,7 +311,7 @@ def main():
                   f"{(values[keys[1]] - values[keys[2]]) * 1e3:+.3f} mV, CMP {decision} "
                   f"({'right' if decision == wanted else 'wrong'})")
     print(f"edge_decisions_wrong = {wrong_decisions(decisions, expected)}")
-    print(f"ddet_edge cpu: code search {search_cpu:.0f} s, all {ngspice.cpu_seconds() - started:.0f} s")
+    print(f"cpu time: {ngspice.cpu_seconds() - started:.0f} s, of which the code search {search_cpu:.0f} s")
 
 
 if __name__ == "__main__":

@@ -298,10 +298,10 @@ the schematic) unless a row names another run, and every status that the CI runs
        figures, on the dcc module alone except for one case through ctrl.
      - each bench's CPU line in the CI log
      - open: the divider bench runs the logic's calibration of the 20 seeds in one simulation and
-       one transistor run of each seed at the picked codes; in `.ci/run` on a fresh clone of
-       f41936c, on an otherwise idle machine, the divider bench took 996 to 1091 CPU s a corner and
-       the logic bench 164 s, and the whole run passed in 4800 s, over the 40-minute aim
-       (signoff/pending, ci-cpu-aim)
+       one transistor run of each seed at the picked codes, now with the comparator at each seed;
+       in `.ci/run` on a fresh clone of e95941e, on an otherwise idle machine, the divider bench
+       took 784 to 901 CPU s a corner and the logic bench 150 s, and the whole run passed in 2845 s
+       (18,001 CPU s), over the 40-minute aim (signoff/pending, ci-cpu-aim)
    * - D6
      - The detector's filters settle to OUT's mean, and lvlup_dcc rose through a 12-fin pull-up with
        a long tail and fell through 48 fins in about 20 ps, so the mean lay 0.5 to 1.5% under the
@@ -394,4 +394,6 @@ the schematic) unless a row names another run, and every status that the CI runs
      - The rise now comes from the balanced output inverter of D6.
      - divider bench iq_skew row (1.1 ps) and quadrature; model bench supply jitter
      - met at every corner: I-Q skew sigma 0.727 to 0.954 ps, quadrature 1.561 to 1.983 degrees
-       (divider bench on 5ec9851); supply jitter in the model bench of the CI run of this tree
+       (divider bench on 5ec9851, and the same in `.ci/run` of e95941e); supply-induced jitter 0.46
+       to 1.60 ps pk-pk, worst at ss_hot, against 1.81 ps with the first cell (model bench, `.ci/run`
+       of e95941e)

@@ -240,23 +240,24 @@ and prints its CPU time and its wall time.
 
 | Bench | CPU a corner | Corners |
 |---|---|---|
-| ring (with the next stage on div2) | 255 to 360 s | 5 |
-| divider (20 seeds, the range search, the duty code sweep and the calibration of the seeds) | 996 to 1091 s | 5 |
-| pump (with the per-unit sweep) | 230 to 269 s | 5, and the crossing |
-| model (two processes, with the jitter, supply and range parts) | 630 to 789 s (499 to 599 s wall) | 5, and the crossing |
-| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 1099 to 1312 s | 5 |
-| ddet (deck, four short transients and the power run) | 267 to 383 s wall | 5 |
-| startup (deck) | 159 to 174 s of deck time | 5 |
-| logic | 164 s | none |
-| flow (synthesis, placement, routing and the two timing sessions) | 1806 s | none |
+| ring (with the next stage on div2) | 148 to 197 s | 5 |
+| divider (20 seeds, the range search, the duty code sweep, the comparator at each seed and the calibration of the seeds) | 784 to 901 s | 5 |
+| pump (with the per-unit sweep) | 117 to 124 s | 5, and the crossing |
+| model (two processes, with the jitter, supply and range parts) | 339 to 407 s | 5, and the crossing |
+| loop (model at N = 7, then the settling run under the logic and the lock run in transistors) | 564 to 682 s | 5 |
+| ddet (deck, four short transients, the power run and the divider sweeps) | 168 to 232 s wall | 5 |
+| ddet_edge (the detector driven by lvlup_dcc) | 41 to 54 s | 5 (19 s at ss_cold, where it stops) |
+| startup (deck) | 76 to 93 s wall | 5 |
+| logic | 150 s | none |
+| flow (synthesis, placement, routing and the two timing sessions) | 1056 s | none |
 
-The CPU times are those that each bench printed in `.ci/run` on a fresh clone of commit f41936c,
-with an empty HOME, on a machine that ran nothing else. The ddet and startup benches are decks run
-by signoff, which print no CPU line, so their figures are the run folder's wall time and ngspice's
-elapsed time. That run passed in 4800 s and 30,360 s of user CPU. Its spec check took 3075 s and
-passed but for the pending model_cases_crossing, and its faults check took 1680 s and caught all
-seven faults. The run of 88c0816 before these benches were shortened took 7650 s
-(doc/failures/ci-cpu-aim.md, attempts 13 to 19). The whole run is still over the aims of 30 and 40
+The CPU times are those that each bench printed in `.ci/run` on a fresh clone of commit e95941e,
+with an empty HOME, on a machine that ran nothing else (load average 1.13 at the start, decaying
+from earlier runs, and 0.04 after). The ddet and startup benches are decks run by signoff, which
+print no CPU line, so their figures are the run folder's wall time. In that run ddet_edge printed its CPU
+as `ddet_edge cpu: ... all N s`, which `.ci/run`'s list missed, and it now prints a `cpu time:` line. The run passed in 2845 s and 18,001 s of user CPU. Its spec check took
+1809 s and passed but for the pending model_cases_crossing and ddet_edge at ss_cold, and its faults
+check took 1007 s and caught all seven faults. The whole run is still over the aims of 30 and 40
 minutes (signoff/pending, ci-cpu-aim), and `.ci/run` prints its time at its end, with each bench's
 CPU line.
 
