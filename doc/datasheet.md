@@ -329,7 +329,7 @@ Further figures, which no row judges:
 | duty cycle | buffered outputs at adjuster code 0, 20 mismatch seeds | 51.9 to 53.1% | divider bench at every corner on 5ec9851, schematic (doc/dcc.md) |
 | duty cycle after calibration | buffered outputs at the calibrated codes, 20 mismatch seeds | 49.88 to 50.08% (duty error at most 0.123%) | divider bench at every corner on 5ec9851, schematic (doc/dcc.md) |
 | duty-cycle drift, tracking off | codes calibrated at ss_cold run at ss_hot, and the reverse, 20 mismatch seeds | 0.559% (cold codes at ss_hot) and 0.494% (hot codes at ss_cold) from 50%, against 0.077 and 0.062% at each corner's own codes | divider bench and the dcc-drift studies on 5ec9851, schematic (doc/dcc.md) |
-| power from VDD | in lock, every corner, N = 7 | 1.99 (ss_cold) to 3.63 mW (ff_hot), 0.21 to 0.57 mW in the pass device | loop bench (lock run) at commit 772a05d, the "Lock run at 3 ps" table of doc/loop.md, schematic |
+| power from VDD | in lock, every corner, N = 7 | 2.03 (ss_cold) to 3.73 mW (ff_hot), 0.21 to 0.57 mW in the pass device | CI run of 86f1ea1, loop bench (lock run), schematic |
 | VRING | in lock, every corner | 0.552 to 0.554 V | CI run of 5d2a3c6, loop bench (lock run), schematic |
 
 The figures of the closed loop with the control logic through d_cosim are from the loop bench;
