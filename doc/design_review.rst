@@ -97,7 +97,7 @@ the schematic) unless a row names another run, and every status that the CI runs
      - harmless
      - Ring-rail loads counted at VDD.
      - loop bench (power from VDD, pass device share)
-     - met: 2.23 mW from VDD at tt, of which 0.35 mW in the pass device (loop bench, lock run, schematic, CI run of 5d2a3c6)
+     - met: 2.65 mW from VDD at tt, of which 0.35 mW in the pass device (loop bench, lock run, schematic, CI run of 35396f2)
    * - R10
      - Quadrature error had no budget.
      - misses row 7
